@@ -1,0 +1,431 @@
+#!/usr/bin/env python3
+"""Closed-loop bench of domainclock at one corner, run by signoff with every block in cell."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_HZ = 3.2e9
+REF_PERIOD = 10e-9
+PHASE_STEP = 500e-12
+RELEASE = 30e-9
+LOGIC_EDGE = 100e-12
+BANDS = 64
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"${name} is not set: run this bench through signoff")
+    return value
+
+
+class Corner:
+    def __init__(self):
+        self.header = Path(environment("SIGNOFF_HEADER"))
+        self.netlist = Path(environment("SIGNOFF_NETLIST"))
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.name = environment("SIGNOFF_CORNER")
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        self.cpu_minutes = {}
+
+
+def spice_time(seconds):
+    return f"{seconds * 1e9:.6g}n"
+
+
+def ngspice(corner, name, body, minutes):
+    """Run one deck in the corner's folder, and return its log. Any error fails the bench."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(f"* {name} at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n"
+                    f".include {ROOT / 'spice' / 'domainclock.sp'}\n{body}\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name} ran out of its {minutes} minutes") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    corner.cpu_minutes[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line for line in text.split("\n") if any(word in line for word in (
+        "Error", "error:", "Timestep too small", "simulation(s) aborted", "singular matrix", "No such file"))]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {log}")
+    return text
+
+
+def logic_drivers(levels, changes=()):
+    """Bench sources for the logic's outputs, each through a kit buffer as the logic's cells would drive them.
+
+    levels maps a port to 0 or 1; changes holds (port, time, level) for ports that switch once."""
+    lines = ["vlogic vdd_logic 0 {vdd}"]
+    switching = {port: (at, level) for port, at, level in changes}
+    for port, level in levels.items():
+        if port in switching:
+            at, later = switching[port]
+            start, end = f"{level}*{{vdd}}", f"{later}*{{vdd}}"
+            wave = f"pwl(0 {{{start}}} {spice_time(at)} {{{start}}} {spice_time(at + LOGIC_EDGE)} {{{end}}})"
+        else:
+            wave = f"{{{level}*vdd}}"
+        lines.append(f"vsrc_{port} src_{port} 0 {wave}")
+        lines.append(f"xdrv_{port} src_{port} 0 0 vdd_logic vdd_logic {port} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines)
+
+
+def band_levels(band):
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(6)}
+
+
+def output_loads():
+    lines = []
+    for side in ("p", "n"):
+        lines.append(f"xspine_{side} clk_out_{side} 0 0 vdd_logic vdd_logic spine_{side} sky130_fd_sc_hd__clkbuf_16")
+        lines.append(f"cwire_{side} clk_out_{side} 0 50f")
+        lines.append(f"cspine_{side} spine_{side} 0 20f")
+    return "\n".join(lines)
+
+
+TOP = ("xtop ref_in bias_en vco_en pump_en hold band0 band1 band2 band3 band4 band5 div_rst_n out_en "
+       "clk_out_p clk_out_n ref_clk fb_clk vctrl vdd 0 domainclock")
+KICK = ".ic v(xtop.tank_p)={vdd+0.2} v(xtop.tank_n)={vdd-0.2}"
+
+
+def reference(delay):
+    """1.0 V peak-to-peak square wave with 300 ps edges through 50 ohm."""
+    return (f"vref ref_src 0 pulse(0 1.0 {spice_time(delay)} 300p 300p 4.7n 10n)\n"
+            "rref ref_src ref_in 50\ncpad ref_in 0 200f")
+
+
+def oscillator_frequency(corner, band, vctrl):
+    """Frequency of the oscillator at a band with vctrl held by the bench, from div2's output."""
+    name = f"osc_b{band:02d}_{vctrl:.3f}".replace(".", "p")
+    levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 0} | band_levels(band)
+    stop = 25e-9
+    body = f"""vdd vdd 0 {{vdd}}
+vvctrl vctrl 0 {vctrl}
+{reference(1e-9)}
+{logic_drivers(levels)}
+{output_loads()}
+{TOP}
+{KICK}
+.tran 5p {spice_time(stop)} 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat v(xtop.clk1g6)
+.endc"""
+    ngspice(corner, name, body, 5)
+    columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", "v(xtop.clk1g6)"])
+    edges = [edge for edge in measure.crossings(columns["time"], columns["v(xtop.clk1g6)"], corner.vdd / 2) if edge > 12e-9]
+    if len(edges) < 10:
+        raise BenchError(f"band {band}: div2 gave {len(edges)} edges after 12 ns; the oscillator or div2 did not run")
+    return 2 * (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def pick_band(corner):
+    """Band nearest the target at vdd/2: a binary search over the monotonic band table, then its neighbours."""
+    seen = {}
+
+    def frequency(band):
+        if band not in seen:
+            seen[band] = oscillator_frequency(corner, band, corner.vdd / 2)
+        return seen[band]
+
+    low, high = 0, BANDS - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if frequency(middle) > TARGET_HZ:
+            low = middle
+        else:
+            high = middle
+    for band in (low - 1, low, high, high + 1):
+        if 0 <= band < BANDS:
+            frequency(band)
+    best = min(seen, key=lambda band: abs(seen[band] - TARGET_HZ))
+    return best, seen
+
+
+def whole_loop(corner, band, stop):
+    """The whole loop on transistors: pump off and dividers held until the oscillator runs, then closed with the phase step."""
+    levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1} | band_levels(band)
+    probe_stop = RELEASE + 60e-9
+    probe = f"""vdd vdd 0 {{vdd}}
+{reference(1e-9)}
+{logic_drivers(levels, [("div_rst_n", RELEASE, 1)])}
+{output_loads()}
+{TOP}
+{KICK}
+.ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}
+.tran 5p {spice_time(probe_stop)} 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata probe.dat v(ref_clk) v(fb_clk)
+.endc"""
+    ngspice(corner, "probe", probe, 10)
+    columns = measure.read_wrdata(corner.folder / "probe.dat", ["time", "v(ref_clk)", "v(fb_clk)"])
+    fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > RELEASE]
+    ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
+    if not fb or not ref:
+        raise BenchError("the probe run saw no fb_clk or ref_clk edge after the dividers' release")
+
+    # Reference edges are moved to lead fb_clk by the phase step. The pump starts after the first
+    # fb_clk edge has cleared the detector, so the first pulse it acts on is the step itself.
+    shift = (fb[0] - PHASE_STEP - ref[0]) % REF_PERIOD
+    pump_on = fb[0] + 2e-9
+    body = f"""vdd vdd 0 {{vdd}}
+{reference(1e-9 + shift)}
+{logic_drivers(levels, [("div_rst_n", RELEASE, 1), ("pump_en", pump_on, 1)])}
+{output_loads()}
+{TOP}
+{KICK}
+.ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}
+.save v(ref_clk) v(fb_clk) v(vctrl) i(vdd)
+.tran 5p {spice_time(stop)} 0 {spice_time(1 / TARGET_HZ / 50)}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.dat v(ref_clk) v(fb_clk) v(vctrl) i(vdd)
+.endc"""
+    ngspice(corner, "loop", body, 60)
+    return corner.folder / "loop.dat"
+
+
+BEHAVIOURAL = ("xvco", "xcoil", "xcml", "xdiv2", "xdiv16")
+
+
+def behavioural_top(fit):
+    """The top with the oscillator, coil, cml2cmos and dividers replaced by the Verilog-A model fitted at this corner."""
+    text = (ROOT / "spice" / "domainclock.sp").read_text()
+    kept, dropped = [], []
+    for line in text.split("\n"):
+        first = line.split()[0].lower() if line.split() else ""
+        if first in BEHAVIOURAL:
+            dropped.append(first)
+            continue
+        if first == ".subckt":
+            line = line.replace(" domainclock ", " domainclock_va ", 1)
+        if first == ".ends":
+            kept.append(f".model vcodiv vco_div f0={fit['f0']:.9g} vc0={fit['vc0']:.6g} kvco={fit['kvco']:.6g} "
+                        f"kvco2={fit['kvco2']:.6g} phase0={fit['phase0']:.6g}")
+            kept.append("nvco vctrl clk1g6 fb_clk vdd vss vcodiv")
+            line = ".ends domainclock_va"
+        kept.append(line)
+    if sorted(dropped) != sorted(BEHAVIOURAL):
+        raise BenchError(f"spice/domainclock.sp: expected the instances {', '.join(BEHAVIOURAL)}, found {', '.join(dropped)}")
+    return "\n".join(kept)
+
+
+def fit_oscillator(corner, band):
+    """f0, kvco and kvco2 of the band from three oscillator runs around vdd/2."""
+    middle, step = corner.vdd / 2, 0.1
+    low, mid, high = (oscillator_frequency(corner, band, middle + offset) for offset in (-step, 0.0, step))
+    kvco = (high - low) / (2 * step)
+    kvco2 = (high - 2 * mid + low) / (2 * step * step)
+    return {"f0": mid, "vc0": middle, "kvco": kvco, "kvco2": kvco2, "phase0": 0.0}
+
+
+def settling_run(corner, band, fit, stop):
+    """Settling run: the Verilog-A oscillator and dividers, every other block on transistors."""
+    levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 1, "out_en": 1} | band_levels(band)
+    top = TOP.replace(" domainclock", " domainclock_va")
+    probe = f"""vdd vdd 0 {{vdd}}
+{behavioural_top(fit)}
+{reference(1e-9)}
+{logic_drivers(levels)}
+{output_loads()}
+{top}
+.ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}
+.tran 5p 45n 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata settle_probe.dat v(ref_clk) v(fb_clk)
+.endc"""
+    ngspice(corner, "settle_probe", probe, 10)
+    columns = measure.read_wrdata(corner.folder / "settle_probe.dat", ["time", "v(ref_clk)", "v(fb_clk)"])
+    ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
+    fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > 5e-9]
+    if not fb or not ref:
+        raise BenchError("the settling probe saw no fb_clk or ref_clk edge")
+    shift = (fb[0] - PHASE_STEP - ref[0]) % REF_PERIOD
+    body = f"""vdd vdd 0 {{vdd}}
+{behavioural_top(fit)}
+{reference(1e-9 + shift)}
+{logic_drivers(levels, [("pump_en", fb[0] + 2e-9, 1)])}
+{output_loads()}
+{top}
+.ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}
+.save v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlpf.mid)
+.tran 5p {spice_time(stop)} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata settle.dat v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlpf.mid)
+.endc"""
+    ngspice(corner, "settle", body, 60)
+    return corner.folder / "settle.dat"
+
+
+def transistor_cycles(corner, band, vctrl, mid, offset, name, cycles=10):
+    """cycles reference periods on transistors alone, started in lock with the reference leading by offset."""
+    levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1} | band_levels(band)
+    state = f".ic v(vctrl)={vctrl:.6f} v(xtop.xlpf.mid)={mid:.6f}"
+    probe = f"""vdd vdd 0 {{vdd}}
+{reference(1e-9)}
+{logic_drivers(levels, [("div_rst_n", RELEASE, 1)])}
+{output_loads()}
+{TOP}
+{KICK}
+{state}
+.tran 5p {spice_time(RELEASE + 60e-9)} 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}_probe.dat v(ref_clk) v(fb_clk)
+.endc"""
+    ngspice(corner, f"{name}_probe", probe, 10)
+    columns = measure.read_wrdata(corner.folder / f"{name}_probe.dat", ["time", "v(ref_clk)", "v(fb_clk)"])
+    fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > RELEASE]
+    ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
+    if not fb or not ref:
+        raise BenchError(f"{name}: the probe saw no fb_clk or ref_clk edge after the dividers' release")
+    shift = (fb[0] - offset - ref[0]) % REF_PERIOD
+    pump_on = fb[0] + 2e-9
+    first = fb[0] + REF_PERIOD - offset
+    stop = first + (cycles - 0.5) * REF_PERIOD
+    body = f"""vdd vdd 0 {{vdd}}
+{reference(1e-9 + shift)}
+{logic_drivers(levels, [("div_rst_n", RELEASE, 1), ("pump_en", pump_on, 1)])}
+{output_loads()}
+{TOP}
+{KICK}
+{state}
+.save v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlpf.mid) i(vdd)
+.tran 5p {spice_time(stop)} 0 {spice_time(1 / TARGET_HZ / 50)}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlpf.mid) i(vdd)
+.endc"""
+    ngspice(corner, name, body, 30)
+    names = ["time", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "i(vdd)"]
+    columns = measure.read_wrdata(corner.folder / f"{name}.dat", names)
+    times = columns["time"]
+    start = first - REF_PERIOD / 2
+    ref_edges = [edge for edge in measure.crossings(times, columns["v(ref_clk)"], corner.vdd / 2) if edge >= start]
+    fb_edges = [edge for edge in measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2) if edge >= start]
+    moved = measure.value_at(times, columns["v(xtop.xlpf.mid)"], stop) - measure.value_at(times, columns["v(xtop.xlpf.mid)"], start)
+    power = -corner.vdd * measure.average(times, columns["i(vdd)"], start, stop) * 1e3
+    return {"ref_edges": len(ref_edges), "fb_edges": len(fb_edges), "mid_move_mv": moved * 1e3, "power_mw": power}
+
+
+def split_runs(corner, band, stop):
+    fit = fit_oscillator(corner, band)
+    for key in ("f0", "kvco", "kvco2"):
+        print(f"fit_{key} = {fit[key]:.6g}")
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    data = settling_run(corner, band, fit, stop)
+    columns = measure.read_wrdata(data, ["time", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)"])
+    times = columns["time"]
+    ref = measure.crossings(times, columns["v(ref_clk)"], corner.vdd / 2)
+    fb = measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2)
+    settle = measure.lock_figures(ref, fb, times, columns["v(vctrl)"])
+    write_trace(corner, times, ref, fb, columns["v(vctrl)"])
+    vctrl = measure.value_at(times, columns["v(vctrl)"], times[-1])
+    mid = measure.value_at(times, columns["v(xtop.xlpf.mid)"], times[-1])
+    for name, value in settle.items():
+        print(f"settle_{name} = {value:.6g}")
+    print(f"settle_vctrl_v = {vctrl:.6g}")
+
+    lead = transistor_cycles(corner, band, vctrl, mid, 50e-12, "cycles_lead")
+    lag = transistor_cycles(corner, band, vctrl, mid, -50e-12, "cycles_lag")
+    for prefix, figures in (("cycles_lead", lead), ("cycles_lag", lag)):
+        for name, value in figures.items():
+            print(f"{prefix}_{name} = {value:.6g}")
+    counted = all(figures["fb_edges"] == 10 and figures["ref_edges"] == 10 for figures in (lead, lag))
+    signed = lead["mid_move_mv"] > 0 > lag["mid_move_mv"]
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {"locked": int(bool(settle["locked"]) and counted and signed), "phase_error_ps": settle["phase_error_ps"],
+            "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2,
+            "run_minutes": (ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime) / 60}
+
+
+def judge(corner, data):
+    names = ["time", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", "i(vdd)"]
+    columns = measure.read_wrdata(data, names)
+    times = columns["time"]
+    ref = measure.crossings(times, columns["v(ref_clk)"], corner.vdd / 2)
+    fb = measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2)
+    figures = measure.lock_figures(ref, fb, times, columns["v(vctrl)"])
+    start, stop = ref[-51], ref[-1]
+    figures["power_mw"] = -corner.vdd * measure.average(times, columns["i(vdd)"], start, stop) * 1e3
+    figures["vctrl_final_v"] = measure.value_at(times, columns["v(vctrl)"], stop)
+    write_trace(corner, times, ref, fb, columns["v(vctrl)"])
+    return figures
+
+
+def write_trace(corner, times, ref, fb, vctrl):
+    """Phase error and vctrl a reference cycle, for the lock-transient plot."""
+    rows = ["# time_us phase_error_ps vctrl_v"]
+    for edge in ref:
+        near = [value for value in fb if abs(value - edge) < REF_PERIOD / 2]
+        if near:
+            rows.append(f"{edge * 1e6:.5f} {(near[0] - edge) * 1e12:.2f} {measure.value_at(times, vctrl, edge):.5f}")
+    (corner.folder / "lock_trace.txt").write_text("\n".join(rows) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stop-us", type=float, default=3.0, help="length of the closed-loop run")
+    parser.add_argument("--mode", choices=("whole", "split"), default="whole",
+                        help="whole: every block on transistors; split: settling run with the Verilog-A model, then ten cycles on transistors")
+    arguments = parser.parse_args()
+    corner = Corner()
+    band, table = pick_band(corner)
+    for trial in sorted(table):
+        print(f"f_band{trial:02d}_ghz = {table[trial] / 1e9:.5f}")
+    print(f"band = {band}")
+
+    started = time.time()
+    if arguments.mode == "whole":
+        figures = judge(corner, whole_loop(corner, band, arguments.stop_us * 1e-6))
+        figures["run_minutes"] = corner.cpu_minutes["loop"]
+    else:
+        figures = split_runs(corner, band, arguments.stop_us * 1e-6)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"wall_minutes = {(time.time() - started) / 60:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,127 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def square(period, delay, stop, step=1e-12, high=1.8, edge=50e-12):
+    times, values = [], []
+    time = 0.0
+    while time <= stop:
+        phase = (time - delay) % period
+        if phase < edge:
+            value = high * phase / edge
+        elif phase < period / 2:
+            value = high
+        elif phase < period / 2 + edge:
+            value = high * (1 - (phase - period / 2) / edge)
+        else:
+            value = 0.0
+        times.append(time)
+        values.append(value if time >= delay else 0.0)
+        time += step
+    return times, values
+
+
+def test_crossings_rising_and_falling():
+    times, values = square(10e-9, 1e-9, 40e-9, step=5e-12)
+    rising = measure.crossings(times, values, 0.9)
+    falling = measure.crossings(times, values, 0.9, rising=False)
+    assert rising[0] == pytest.approx(1e-9 + 25e-12, abs=1e-13)
+    assert falling[0] == pytest.approx(6e-9 + 25e-12, abs=1e-13)
+    assert len(rising) == 4
+
+
+def test_crossings_needs_a_waveform():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0], [1.0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [1.0], 0.5)
+
+
+def test_average_of_a_ramp_and_window_checks():
+    times, values = [0.0, 1.0, 2.0], [0.0, 2.0, 2.0]
+    assert measure.average(times, values, 0.0, 1.0) == pytest.approx(1.0)
+    assert measure.average(times, values, 0.5, 2.0) == pytest.approx((1.5 * 0.5 + 2.0 * 1.0) / 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.average(times, values, 0.0, 3.0)
+
+
+def test_edge_errors_sign_follows_fb_late():
+    ref = [n * 10e-9 for n in range(1, 21)]
+    late = [edge + 15e-12 for edge in ref]
+    early = [edge - 15e-12 for edge in ref]
+    errors, slips = measure.edge_errors(ref, late, ref[0], ref[-1])
+    assert slips == 0 and all(error == pytest.approx(15e-12) for error in errors)
+    errors, slips = measure.edge_errors(ref, early, ref[0], ref[-1])
+    assert all(error == pytest.approx(-15e-12) for error in errors)
+
+
+def locked_case(fb_offset=5e-12, drop=None, extra=None, vctrl_step=0.0):
+    ref = [n * 10e-9 for n in range(1, 80)]
+    fb = [edge + fb_offset for edge in ref]
+    if drop is not None:
+        fb.pop(drop)
+    if extra is not None:
+        fb = sorted(fb + [extra])
+    times = [n * 1e-9 for n in range(0, 800)]
+    vctrl = [0.9 + (vctrl_step if time > 600e-9 else 0.0) for time in times]
+    return ref, fb, times, vctrl
+
+
+def test_lock_holds_for_a_clean_loop():
+    figures = measure.lock_figures(*locked_case())
+    assert figures["locked"] == 1
+    assert figures["phase_error_ps"] == pytest.approx(5.0)
+
+
+def test_lock_fails_on_large_error_of_either_sign():
+    assert measure.lock_figures(*locked_case(fb_offset=25e-12))["locked"] == 0
+    assert measure.lock_figures(*locked_case(fb_offset=-25e-12))["locked"] == 0
+
+
+def test_lock_fails_on_lost_or_gained_edge():
+    assert measure.lock_figures(*locked_case(drop=70))["slips"] == 1
+    assert measure.lock_figures(*locked_case(drop=70))["locked"] == 0
+    assert measure.lock_figures(*locked_case(extra=705e-9))["locked"] == 0
+
+
+def test_lock_fails_when_vctrl_moves():
+    figures = measure.lock_figures(*locked_case(vctrl_step=3e-3))
+    assert figures["locked"] == 0 and figures["vctrl_move_mv"] == pytest.approx(3.0)
+    assert measure.lock_figures(*locked_case(vctrl_step=1e-3))["locked"] == 1
+
+
+def test_lock_needs_enough_cycles():
+    ref, fb, times, vctrl = locked_case()
+    with pytest.raises(measure.MeasureError):
+        measure.lock_figures(ref[:30], fb, times, vctrl)
+
+
+def test_wrdata_reads_named_columns():
+    columns = measure.read_wrdata(CASES / "wrdata_ok.txt", ["time", "v(fb_clk)"])
+    assert columns["v(fb_clk)"] == [0.0, 0.9, 1.8]
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "wrdata_backwards.txt", "absent.txt"])
+def test_wrdata_rejects_bad_files(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / name, ["time", "v(fb_clk)"])
+
+
+def test_wrdata_rejects_missing_column():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / "wrdata_ok.txt", ["time", "v(ref_clk)"])
+
+
+def test_value_at_interpolates():
+    assert measure.value_at([0.0, 2.0], [0.0, 4.0], 0.5) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at([0.0, 2.0], [0.0, 4.0], 3.0)
+    assert not math.isnan(measure.value_at([0.0, 2.0], [1.0, 1.0], 2.0))
