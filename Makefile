@@ -9,13 +9,15 @@ LOOP_RUN := build/signoff/domainclock.sim.loop/spec/loop/tt
 
 all: build
 
-build: build/va/vco_div.osdi build/tail/vco_core_merged.sp
+TAIL_CORES := build/tail/vco_core_merged.sp build/tail/vco_core_open.sp
+
+build: build/va/vco_div.osdi $(TAIL_CORES)
 
 build/va/vco_div.osdi: benches/va/vco_div.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-build/tail/vco_core_merged.sp: spice/vco_core.sp benches/merge_tails.py
+$(TAIL_CORES) &: spice/vco_core.sp benches/merge_tails.py
 	$(PYTHON) benches/merge_tails.py
 
 test: build
@@ -38,3 +40,12 @@ check: build test
 
 clean:
 	rm -rf build
+
+# Tuning curves from the typical osc run
+OSC_RUN := build/signoff/domainclock.sim.osc/spec/osc/tt
+plots: doc/plots/tuning.png
+
+doc/plots/tuning.png: doc/plots/tuning.gp doc/plots/tuning_data.py
+	signoff sim signoff/domainclock.toml osc --corner tt
+	$(PYTHON) doc/plots/tuning_data.py $(OSC_RUN)/run.log build/tuning.dat 0.4 1.4
+	gnuplot -e "table='build/tuning.dat'; out='$@'" doc/plots/tuning.gp

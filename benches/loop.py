@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 3.2e9
 REF_PERIOD = 10e-9
 PHASE_STEP = 500e-12
-RELEASE = 30e-9
+RELEASE = 12e-9
 LOGIC_EDGE = 100e-12
 BANDS = 64
 
@@ -43,6 +43,7 @@ class Corner:
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
         self.cpu_minutes = {}
+        self.receiver = None
 
 
 def spice_time(seconds):
@@ -66,7 +67,8 @@ def ngspice(corner, name, body, minutes):
     text = done.stdout + done.stderr
     log.write_text(text)
     bad = [line for line in text.split("\n") if any(word in line for word in (
-        "Error", "error:", "Timestep too small", "simulation(s) aborted", "singular matrix", "No such file"))]
+        "Error", "error:", "Timestep too small", "simulation(s) aborted", "singular matrix", "No such file",
+        "non-existent"))]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {log}")
     return text
@@ -105,39 +107,102 @@ def output_loads():
 
 TOP = ("xtop ref_in bias_en vco_en pump_en hold band0 band1 band2 band3 band4 band5 div_rst_n out_en "
        "clk_out_p clk_out_n ref_clk fb_clk vctrl vdd 0 domainclock")
-KICK = ".ic v(xtop.tank_p)={vdd+0.2} v(xtop.tank_n)={vdd-0.2}"
+# A short current pulse across the tank starts the oscillator. An .ic on the tank would put the
+# operating point's coil short across the forced voltage and drive amps through the coil.
+KICK = "ikick xtop.tank_n xtop.tank_p pulse(0 2m 0.1n 20p 20p 100p 1)"
 
 
-def reference(delay):
-    """1.0 V peak-to-peak square wave with 300 ps edges through 50 ohm."""
-    return (f"vref ref_src 0 pulse(0 1.0 {spice_time(delay)} 300p 300p 4.7n 10n)\n"
-            "rref ref_src ref_in 50\ncpad ref_in 0 200f")
+def reference(delay, corner=None):
+    """1.0 V peak-to-peak square wave with 300 ps edges through 50 ohm, first rising at delay.
+
+    The wave is in the phase it would have had before time zero, high or low, so a receiver
+    started in its settled state sees no extra long pulse."""
+    phase = delay % REF_PERIOD
+    if phase < 5.05e-9:
+        wave = f"pulse(0 1.0 {spice_time(phase)} 300p 300p 4.7n 10n)"
+    else:
+        wave = f"pulse(1.0 0 {spice_time(phase - 5.0e-9)} 300p 300p 4.7n 10n)"
+    lines = f"vref ref_src 0 {wave}\nrref ref_src ref_in 50\ncpad ref_in 0 200f"
+    if corner is not None:
+        lines += "\n" + receiver_ic(corner.receiver, delay)
+    return lines
+
+
+OSCILLATOR = ("xbias", "xvco", "xcoil", "xcml", "xdiv2")
+
+
+def oscillator_top():
+    """The top cut down to the bias, the tank and its real loads, for short runs of the oscillator alone."""
+    lines = (ROOT / "spice" / "domainclock.sp").read_text().replace("\n+", " ").split("\n")
+    kept, nets, found = [], set(), []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() in OSCILLATOR:
+            found.append(words[0].lower())
+            nets.update(words[1:-1])
+            kept.append(line)
+    if sorted(found) != sorted(OSCILLATOR):
+        raise BenchError(f"spice/domainclock.sp: expected the instances {', '.join(OSCILLATOR)}, found {', '.join(found)}")
+    loads = [line for line in lines if line.split() and line.split()[0].lower().startswith("cw_") and line.split()[1] in nets]
+    return "\n".join([".subckt oscillator vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd vss", *kept, *loads,
+                      ".ends oscillator"])
+
+
+def receiver_state(corner):
+    """A run of ref_rx alone long enough to settle its coupling. Returns receiver(delay): the
+    settled voltage of its coupled input at time zero for a reference first rising at delay.
+
+    Every closed-loop run starts the receiver there. Its 80 ns bias time constant would otherwise
+    move the reference edges by hundreds of picoseconds over the first cycles."""
+    stop = 800e-9
+    body = f"""vdd vdd 0 {{vdd}}
+{reference(1e-9)}
+xrx ref_in ref_clk vdd 0 ref_rx
+cload ref_clk 0 30f
+.tran 5p {spice_time(stop)} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata receiver.dat v(xrx.g1)
+.endc"""
+    ngspice(corner, "receiver", body, 5)
+    columns = measure.read_wrdata(corner.folder / "receiver.dat", ["time", "v(xrx.g1)"])
+    last_rise = 1e-9 + (int((stop - 1e-9) / REF_PERIOD) - 1) * REF_PERIOD
+
+    def receiver(delay):
+        return measure.value_at(columns["time"], columns["v(xrx.g1)"], last_rise - delay % REF_PERIOD)
+
+    return receiver
+
+
+def receiver_ic(receiver, delay):
+    return f".ic v(xtop.xref.g1)={receiver(delay):.6f}"
 
 
 def oscillator_frequency(corner, band, vctrl):
     """Frequency of the oscillator at a band with vctrl held by the bench, from div2's output."""
     name = f"osc_b{band:02d}_{vctrl:.3f}".replace(".", "p")
-    levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 0} | band_levels(band)
-    stop = 25e-9
+    levels = {"bias_en": 1, "vco_en": 1} | band_levels(band)
+    stop = 14e-9
     body = f"""vdd vdd 0 {{vdd}}
 vvctrl vctrl 0 {vctrl}
-{reference(1e-9)}
 {logic_drivers(levels)}
-{output_loads()}
-{TOP}
-{KICK}
+{oscillator_top()}
+xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
+{KICK.replace("xtop.", "xosc.")}
 .tran 5p {spice_time(stop)} 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.dat v(xtop.clk1g6)
+wrdata {name}.dat v(xosc.clk1g6)
 .endc"""
     ngspice(corner, name, body, 5)
-    columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", "v(xtop.clk1g6)"])
-    edges = [edge for edge in measure.crossings(columns["time"], columns["v(xtop.clk1g6)"], corner.vdd / 2) if edge > 12e-9]
-    if len(edges) < 10:
-        raise BenchError(f"band {band}: div2 gave {len(edges)} edges after 12 ns; the oscillator or div2 did not run")
+    columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", "v(xosc.clk1g6)"])
+    edges = [edge for edge in measure.crossings(columns["time"], columns["v(xosc.clk1g6)"], corner.vdd / 2) if edge > 6e-9]
+    if len(edges) < 8:
+        raise BenchError(f"band {band}: div2 gave {len(edges)} edges after 6 ns; the oscillator or div2 did not run")
     return 2 * (len(edges) - 1) / (edges[-1] - edges[0])
 
 
@@ -167,9 +232,9 @@ def pick_band(corner):
 def whole_loop(corner, band, stop):
     """The whole loop on transistors: pump off and dividers held until the oscillator runs, then closed with the phase step."""
     levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1} | band_levels(band)
-    probe_stop = RELEASE + 60e-9
+    probe_stop = RELEASE + 30e-9
     probe = f"""vdd vdd 0 {{vdd}}
-{reference(1e-9)}
+{reference(1e-9, corner)}
 {logic_drivers(levels, [("div_rst_n", RELEASE, 1)])}
 {output_loads()}
 {TOP}
@@ -194,7 +259,7 @@ wrdata probe.dat v(ref_clk) v(fb_clk)
     shift = (fb[0] - PHASE_STEP - ref[0]) % REF_PERIOD
     pump_on = fb[0] + 2e-9
     body = f"""vdd vdd 0 {{vdd}}
-{reference(1e-9 + shift)}
+{reference(1e-9 + shift, corner)}
 {logic_drivers(levels, [("div_rst_n", RELEASE, 1), ("pump_en", pump_on, 1)])}
 {output_loads()}
 {TOP}
@@ -224,17 +289,28 @@ def behavioural_top(fit):
         if first in BEHAVIOURAL:
             dropped.append(first)
             continue
+        if first == "xout":
+            line = line.replace(" clk1g6 ", " vss ", 1)
         if first == ".subckt":
             line = line.replace(" domainclock ", " domainclock_va ", 1)
         if first == ".ends":
             kept.append(f".model vcodiv vco_div f0={fit['f0']:.9g} vc0={fit['vc0']:.6g} kvco={fit['kvco']:.6g} "
-                        f"kvco2={fit['kvco2']:.6g} phase0={fit['phase0']:.6g}")
-            kept.append("nvco vctrl clk1g6 fb_clk vdd vss vcodiv")
+                        f"kvco2={fit['kvco2']:.6g} phase0={fit['phase0']:.6g} tstep_edge=5p")
+            # outdrv's clock is tied low here: its 1.6 GHz edges would set the time step of the
+            # whole run, and it doesn't act on the loop. Its power comes from the transistor runs.
+            kept.append("nvco vctrl clk1g6_model fb_clk vdd vss vcodiv")
+            # What the model leaves out of vco_core: the varactors' load on vctrl, which C2 counts
+            # on, and the NMOS diode that takes ibias_vco.
+            kept.append("cvaractor vctrl vss 0.2p")
+            kept.append("xdiode ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58")
             line = ".ends domainclock_va"
         kept.append(line)
     if sorted(dropped) != sorted(BEHAVIOURAL):
         raise BenchError(f"spice/domainclock.sp: expected the instances {', '.join(BEHAVIOURAL)}, found {', '.join(dropped)}")
-    return "\n".join(kept)
+
+    # Wire loads on nets that only the replaced blocks reached would float.
+    nets = {net for line in kept if line.split() and line.split()[0].lower().startswith(("x", "n")) for net in line.split()[1:]}
+    return "\n".join(line for line in kept if not (line.split() and line.split()[0].lower().startswith("cw_") and line.split()[1] not in nets))
 
 
 def fit_oscillator(corner, band):
@@ -252,12 +328,12 @@ def settling_run(corner, band, fit, stop):
     top = TOP.replace(" domainclock", " domainclock_va")
     probe = f"""vdd vdd 0 {{vdd}}
 {behavioural_top(fit)}
-{reference(1e-9)}
+{reference(1e-9, corner)}
 {logic_drivers(levels)}
 {output_loads()}
 {top}
 .ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}
-.tran 5p 45n 0 20p
+.tran 5p 45n 0 100p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -273,13 +349,16 @@ wrdata settle_probe.dat v(ref_clk) v(fb_clk)
     shift = (fb[0] - PHASE_STEP - ref[0]) % REF_PERIOD
     body = f"""vdd vdd 0 {{vdd}}
 {behavioural_top(fit)}
-{reference(1e-9 + shift)}
+{reference(1e-9 + shift, corner)}
 {logic_drivers(levels, [("pump_en", fb[0] + 2e-9, 1)])}
 {output_loads()}
 {top}
 .ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}
 .save v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlpf.mid)
-.tran 5p {spice_time(stop)} 0 20p
+* A tight truncation-error tolerance resolves each pump pulse, which sets the settled phase error,
+* while the step may still grow to 200 ps between edges.
+.options trtol=1
+.tran 5p {spice_time(stop)} 0 200p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -291,17 +370,17 @@ wrdata settle.dat v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlpf.mid)
 
 
 def transistor_cycles(corner, band, vctrl, mid, offset, name, cycles=10):
-    """cycles reference periods on transistors alone, started in lock with the reference leading by offset."""
+    """cycles reference periods on transistors alone, started in lock with fb_clk late by offset."""
     levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1} | band_levels(band)
     state = f".ic v(vctrl)={vctrl:.6f} v(xtop.xlpf.mid)={mid:.6f}"
     probe = f"""vdd vdd 0 {{vdd}}
-{reference(1e-9)}
+{reference(1e-9, corner)}
 {logic_drivers(levels, [("div_rst_n", RELEASE, 1)])}
 {output_loads()}
 {TOP}
 {KICK}
 {state}
-.tran 5p {spice_time(RELEASE + 60e-9)} 0 5p
+.tran 5p {spice_time(RELEASE + 30e-9)} 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -319,7 +398,7 @@ wrdata {name}_probe.dat v(ref_clk) v(fb_clk)
     first = fb[0] + REF_PERIOD - offset
     stop = first + (cycles - 0.5) * REF_PERIOD
     body = f"""vdd vdd 0 {{vdd}}
-{reference(1e-9 + shift)}
+{reference(1e-9 + shift, corner)}
 {logic_drivers(levels, [("div_rst_n", RELEASE, 1), ("pump_en", pump_on, 1)])}
 {output_loads()}
 {TOP}
@@ -363,13 +442,19 @@ def split_runs(corner, band, stop):
         print(f"settle_{name} = {value:.6g}")
     print(f"settle_vctrl_v = {vctrl:.6g}")
 
-    lead = transistor_cycles(corner, band, vctrl, mid, 50e-12, "cycles_lead")
-    lag = transistor_cycles(corner, band, vctrl, mid, -50e-12, "cycles_lag")
+    # fb_clk late by 50 ps against the settled offset must pump up more than early by 50 ps.
+    settled = settle["phase_error_ps"] * 1e-12
+    lead = transistor_cycles(corner, band, vctrl, mid, settled + 50e-12, "cycles_lead")
+    lag = transistor_cycles(corner, band, vctrl, mid, settled - 50e-12, "cycles_lag")
     for prefix, figures in (("cycles_lead", lead), ("cycles_lag", lag)):
         for name, value in figures.items():
             print(f"{prefix}_{name} = {value:.6g}")
     counted = all(figures["fb_edges"] == 10 and figures["ref_edges"] == 10 for figures in (lead, lag))
-    signed = lead["mid_move_mv"] > 0 > lag["mid_move_mv"]
+    # The two runs share any frequency error of the fit, so their difference is the pump's answer
+    # to the 100 ps between them.
+    correction = lead["mid_move_mv"] - lag["mid_move_mv"]
+    print(f"correction_mv = {correction:.6g}")
+    signed = correction > 0
     ended = resource.getrusage(resource.RUSAGE_CHILDREN)
     return {"locked": int(bool(settle["locked"]) and counted and signed), "phase_error_ps": settle["phase_error_ps"],
             "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2,
@@ -403,17 +488,30 @@ def write_trace(corner, times, ref, fb, vctrl):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stop-us", type=float, default=3.0, help="length of the closed-loop run")
+    parser.add_argument("--timing-only", action="store_true",
+                        help="whole mode: time a short run and print its phase errors, without the lock judgement")
     parser.add_argument("--mode", choices=("whole", "split"), default="whole",
                         help="whole: every block on transistors; split: settling run with the Verilog-A model, then ten cycles on transistors")
     arguments = parser.parse_args()
     corner = Corner()
+    corner.receiver = receiver_state(corner)
     band, table = pick_band(corner)
     for trial in sorted(table):
         print(f"f_band{trial:02d}_ghz = {table[trial] / 1e9:.5f}")
     print(f"band = {band}")
 
     started = time.time()
-    if arguments.mode == "whole":
+    if arguments.mode == "whole" and arguments.timing_only:
+        data = whole_loop(corner, band, arguments.stop_us * 1e-6)
+        columns = measure.read_wrdata(data, ["time", "v(ref_clk)", "v(fb_clk)", "v(vctrl)"])
+        times = columns["time"]
+        ref = measure.crossings(times, columns["v(ref_clk)"], corner.vdd / 2)
+        fb = measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2)
+        write_trace(corner, times, ref, fb, columns["v(vctrl)"])
+        minutes = corner.cpu_minutes["loop"]
+        figures = {"run_minutes": minutes, "minutes_per_us": minutes / arguments.stop_us,
+                   "whole_3us_minutes": 3 * minutes / arguments.stop_us}
+    elif arguments.mode == "whole":
         figures = judge(corner, whole_loop(corner, band, arguments.stop_us * 1e-6))
         figures["run_minutes"] = corner.cpu_minutes["loop"]
     else:

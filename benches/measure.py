@@ -1,8 +1,5 @@
 """Edge, lock and power measurements on ngspice waveforms written by wrdata."""
 
-import math
-
-
 class MeasureError(Exception):
     pass
 
@@ -95,15 +92,19 @@ def edge_errors(ref_edges, fb_edges, start, stop):
 
 
 def lock_figures(ref_edges, fb_edges, times, vctrl, cycles=50, error_limit=20e-12, vctrl_limit=2e-3):
-    """Lock judgement over the last cycles reference periods of the run."""
+    """Lock judgement over the last cycles reference periods of the run.
+
+    vctrl is averaged over each reference cycle, so the pump's ripple within a cycle (the spur's
+    business) is not taken for a loop that is still settling."""
     if len(ref_edges) < cycles + 1:
         raise MeasureError(f"{len(ref_edges)} reference edges, {cycles + 1} needed")
     start, stop = ref_edges[-cycles - 1], ref_edges[-1]
     errors, slips = edge_errors(ref_edges, fb_edges, start, stop)
     if not errors:
         raise MeasureError("no fb_clk edge pairs with a reference edge in the last cycles")
-    inside = [value for time, value in zip(times, vctrl) if start <= time <= stop]
-    moved = max(inside) - min(inside) if inside else math.inf
+    window = [edge for edge in ref_edges if start <= edge <= stop]
+    means = [average(times, vctrl, left, right) for left, right in zip(window, window[1:])]
+    moved = max(means) - min(means)
     worst = max(abs(error) for error in errors)
     locked = slips == 0 and worst <= error_limit and moved < vctrl_limit
     return {"locked": int(locked), "phase_error_ps": errors[-1] * 1e12, "worst_error_ps": worst * 1e12,

@@ -142,14 +142,29 @@ Second review
 Loop run times
 --------------
 
-The first run of the whole loop on transistors at each corner is recorded here.
+The first whole-transistor loop runs were timed with the ``loop_timing``
+bench (``benches/loop.py --mode whole --timing-only --stop-us 0.2``): the band
+search, a 42 ns probe, then 0.2 us of the closed loop with every block on
+transistors, at a 6.25 ps maximum step. CPU time is for the 0.2 us run alone,
+on a machine shared with five other ngspice runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Run
-     - CPU minutes
+     - CPU minutes for 0.2 us
+     - Scaled to the 3 us run
    * - tt
-     - not run yet
-     -
+     - 7.9
+     - 119
+   * - ss_hot
+     - 7.3
+     - 109
+   * - ff_cold
+     - 8.1
+     - 122
+
+Every corner is far over the 30 minutes above which the plan allows two runs,
+so the loop bench runs the settling with the Verilog-A oscillator and dividers
+fitted at that corner, then ten reference cycles on transistors alone. The
+split run's own CPU time is printed by the loop bench as ``run_minutes``.

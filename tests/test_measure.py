@@ -92,6 +92,14 @@ def test_lock_fails_on_lost_or_gained_edge():
     assert measure.lock_figures(*locked_case(extra=705e-9))["locked"] == 0
 
 
+def test_lock_ignores_ripple_within_a_cycle():
+    ref, fb, times, vctrl = locked_case()
+    times = [n * 0.5e-9 for n in range(0, 1600)]
+    vctrl = [0.9 + (0.01 if 0.2e-9 < (time % 10e-9) < 1.7e-9 else 0.0) for time in times]
+    figures = measure.lock_figures(ref, fb, times, vctrl)
+    assert figures["locked"] == 1 and figures["vctrl_move_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
 def test_lock_fails_when_vctrl_moves():
     figures = measure.lock_figures(*locked_case(vctrl_step=3e-3))
     assert figures["locked"] == 0 and figures["vctrl_move_mv"] == pytest.approx(3.0)

@@ -1,0 +1,469 @@
+* osc: LC oscillator over all bands, loaded by cml2cmos and div2
+
+.param vdd=1.8 sel=0 ik=20m
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+
+* supply, bias and control voltage
+* sel 0 and 1 are the pump window's ends (0.40 V and vdd - 0.40 V), 0.5 is mid-supply
+vsupply vdd 0 {vdd}
+ibias vdd ibias_vco dc 50u
+vtune vctrl_src 0 {0.4+sel*(vdd-0.8)}
+rtune vctrl_src vctrl 1k
+cw_vctrl vctrl 0 1p
+
+* logic inputs through kit buffers
+vband0 code0 0 {b0*vdd}
+vband1 code1 0 {b1*vdd}
+vband2 code2 0 {b2*vdd}
+vband3 code3 0 {b3*vdd}
+vband4 code4 0 {b4*vdd}
+vband5 code5 0 {b5*vdd}
+venable enable 0 {vdd}
+xbuf0 code0 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
+xbuf1 code1 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
+xbuf2 code2 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
+xbuf3 code3 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
+xbuf4 code4 0 0 vdd vdd band4 sky130_fd_sc_hd__buf_2
+xbuf5 code5 0 0 vdd vdd band5 sky130_fd_sc_hd__buf_2
+xbufen enable 0 0 vdd vdd vco_en sky130_fd_sc_hd__buf_2
+
+* oscillator, coil and the real loads
+xdut tank_p tank_n vctrl band0 band1 band2 band3 band4 band5 vco_en ibias_vco vdd 0 vco_core
+xcoil tank_p tank_n vdd 0 coil
+xcml tank_p tank_n clk3g2 vdd 0 cml2cmos
+xdiv2 clk3g2 clk1g6 vdd 0 div2
+
+* div16 and outdrv inputs, estimated
+xload clk1g6 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_2
+cw_clk1g6 clk1g6 0 15f
+cw_load load_out 0 2f
+
+* start-up kick and tail gate
+* A 40 ps current pulse across the tank, scaled from the previous run's swing and
+* frequency, starts each run close to its final amplitude. The amplitude control
+* settles the tail gate in about 10 ns, so each run also starts with the gate at
+* the level that the previous run of the same band, or the neighbouring band,
+* settled to. With both, 2.5 ns settle a run. The first run and the first runs at
+* -40 C and 125 C start from afar and run 25 ns.
+.param vgate=0.8
+.option noinit
+ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
+.ic v(xdut.tail_gate)={vgate}
+
+.control
+setplot new
+set keep = $curplot
+let nbands = 64
+let njobs = 2*nbands + 10
+let fall = vector(njobs)*0
+let tall = vector(njobs)*0
+let vall = vector(njobs)*0
+let good = vector(njobs)*0
+let gall = vector(njobs)*0
+let sall = vector(njobs)*0
+let gate = 0.8
+let stress = 0
+let mismatch = 0
+let ampmax = 0
+let ampmin = 10
+let swing = 1
+let fprev = 3.2e9
+let band = 0
+let sel = 0
+let lock = 0
+save v(vdd) v(tank_p) v(tank_n) v(clk1g6) v(vctrl) v(xdut.src_p) v(xdut.src_n) v(xdut.tail_gate)
+save v(xdut.var_p) v(xdut.var_n) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
+save v(xdut.bank0_p) v(xdut.bank1_p) v(xdut.bank2_p) v(xdut.bank3_p) v(xdut.bank4_p) v(xdut.bank5_p)
+save v(xdut.bank0_n) v(xdut.bank1_n) v(xdut.bank2_n) v(xdut.bank3_n) v(xdut.bank4_n) v(xdut.bank5_n)
+
+* job list
+* Jobs 0 to 127 are every band at both window ends. Then two runs at mid-supply pick
+* the band nearest 3.2 GHz, two runs 0.1 V either side of mid-supply give its gain,
+* and six runs at -40 C and 125 C give its drift and its reach at both temperatures.
+let job = 0
+while job < njobs
+  if job < 2*nbands
+    let band = job - nbands*floor(job/nbands)
+    let sel = floor(job/nbands)
+  end
+  if job = 2*nbands
+    let flo = fall[0,nbands-1]
+    let fhi = fall[nbands,2*nbands-1]
+    let vlo = vall[0]
+    let vhi = vall[nbands]
+    let fmid = (flo+fhi)/2
+    let err = abs(fmid-3.2e9)
+    let guess = 0
+    let k = 1
+    while k < nbands
+      if err[k] < err[guess]
+        let guess = k
+      end
+      let k = k + 1
+    end
+    let band = guess
+    let sel = 0.5
+  end
+  if job = 2*nbands + 1
+    let fguess = fall[job-1]
+    if fguess > 3.2e9
+      let band = guess + 1
+    else
+      let band = guess - 1
+    end
+    if band < 0
+      let band = 1
+    end
+    if band > nbands - 1
+      let band = nbands - 2
+    end
+  end
+  if job = 2*nbands + 2
+    let lock = guess
+    let flock = fall[job-2]
+    if abs(fall[job-1]-3.2e9) < abs(flock-3.2e9)
+      let lock = band
+      let flock = fall[job-1]
+    end
+    let band = lock
+    let sel = 0.5 - 0.1/(vhi-vlo)
+  end
+  if job = 2*nbands + 3
+    let sel = 0.5 + 0.1/(vhi-vlo)
+  end
+  if job > 2*nbands + 3
+    let sel = (job - 2*nbands - 4 - 3*floor((job - 2*nbands - 4)/3))/2
+  end
+
+  let rest = band
+  let bit = 0
+  while bit < 6
+    let level = rest - 2*floor(rest/2)
+    alterparam b$&bit = $&level
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  alterparam sel = $&sel
+  if swing < 0.1
+    let swing = 0.1
+  end
+  let kick = 22m*swing*(3.2e9/fprev)^2
+  alterparam ik = $&kick
+  set code = "$&band"
+  set check = 0
+  if job < 2*nbands
+    if band = 0
+      set check = 1
+    end
+    if band = nbands - 1
+      set check = 1
+    end
+  end
+  set long = 0
+  if job = 0
+    set long = 2
+  end
+  if job = nbands
+    set long = 1
+  end
+  if job > 2*nbands - 1
+    set long = 1
+    if job < 2*nbands + 4
+      let gate = (gall[band] + gall[band+nbands])/2
+    end
+  end
+  if job = 2*nbands + 4
+    set long = 2
+  end
+  if job = 2*nbands + 7
+    set long = 2
+  end
+  alterparam vgate = $&gate
+  reset
+
+  * reset restores the corner's temperature, so the drift runs set theirs after it
+  if job > 2*nbands + 3
+    if job < 2*nbands + 7
+      option temp=-40
+    else
+      option temp=125
+    end
+  end
+  if $long = 2
+    tran 5p 25n 0 5p
+    let start = 22.5n
+  end
+  if $long = 1
+    tran 5p 7n 0 5p
+    let start = 4.5n
+  end
+  if $long = 0
+    tran 5p 5n 0 5p
+    let start = 2.5n
+  end
+  set run = $curplot
+  let stop = start + 2.5n
+
+  * edges in a fixed window
+  * Every crossing is found on the sampled waveform, never with a when-measure, so
+  * a band whose divider drops edges still gives figures. The divider's frequency
+  * is its count of rising edges over the window unless the divider follows the tank.
+  let supply = mean(v(vdd))
+  let half = supply/2
+  let last = length(time) - 1
+  let next = last - 1
+  let t0 = time[0,next]
+  let t1 = time[1,last]
+  let inside = (t1 ge start) * (t1 lt stop)
+  let vd = v(tank_p)-v(tank_n)
+  let a0 = vd[0,next]
+  let a1 = vd[1,last]
+  let tank_edge = (a0 lt 0) * (a1 ge 0) * inside
+  let tank_time = t0 + (t1 - t0)*a0/(a0 - a1 + (a0 eq a1))
+  let ck = v(clk1g6) - half
+  let c0 = ck[0,next]
+  let c1 = ck[1,last]
+  let div_edge = (c0 lt 0) * (c1 ge 0) * inside
+  let div_time = t0 + (t1 - t0)*c0/(c0 - c1 + (c0 eq c1))
+  let ntank = floor(mean(tank_edge)*length(tank_edge) + 0.5)
+  let ndiv = floor(mean(div_edge)*length(div_edge) + 0.5)
+  let tank_first = vecmin(tank_edge*tank_time + (1 - tank_edge)*stop)
+  let tank_last = vecmax(tank_edge*tank_time)
+  let div_first = vecmin(div_edge*div_time + (1 - div_edge)*stop)
+  let div_last = vecmax(div_edge*div_time)
+  let ftank = 0
+  if ntank > 1
+    let ftank = (ntank - 1)/(tank_last - tank_first)
+  end
+
+  * div2 follows when its mean period is two tank periods and its edges fill the
+  * window, so a dropped or extra edge anywhere in the window fails the test
+  let follows = 0
+  if ndiv > 2
+    if ftank > 0
+      let periods = (div_last - div_first)*ftank/(ndiv - 1)
+      if abs(periods - 2) < 0.2
+        if (div_first - start)*ftank < 2.5
+          if (stop - div_last)*ftank < 2.5
+            let follows = 1
+          end
+        end
+      end
+    end
+  end
+  if follows = 1
+    let fdiv = 2*(ndiv - 1)/(div_last - div_first)
+  else
+    let fdiv = 2*ndiv/(stop - start)
+  end
+
+  meas tran vdiff pp vd from=$&start to=$&stop
+  meas tran tune avg v(vctrl) from=$&start to=$&stop
+  meas tran gatenow avg v(xdut.tail_gate) from=$&start to=$&stop
+  let inwindow = (time ge start) * (time le stop)
+
+  * stress over a cycle, lowest and highest band
+  let peak = 0
+  if $check = 1
+    let vgsp = v(tank_n)-v(xdut.src_p)
+    let vgsn = v(tank_p)-v(xdut.src_n)
+    let vgd = abs(v(tank_n)-v(tank_p))
+    let vdsp = v(tank_p)-v(xdut.src_p)
+    let vdsn = v(tank_n)-v(xdut.src_n)
+    let vsbp = v(xdut.src_p)
+    let vsbn = v(xdut.src_n)
+    let vtgs = v(xdut.tail_gate)
+    let vtgdp = abs(v(xdut.src_p)-v(xdut.tail_gate))
+    let vtgdn = abs(v(xdut.src_n)-v(xdut.tail_gate))
+    let vvarp = abs(v(xdut.var_p)-v(vctrl))
+    let vvarn = abs(v(xdut.var_n)-v(vctrl))
+    foreach name vgsp vgsn vgd vdsp vdsn vsbp vsbn vtgs vtgdp vtgdn vvarp vvarn
+      let top = vecmax($name*inwindow)
+      if top > peak
+        let peak = top
+      end
+    end
+    foreach k 0 1 2 3 4 5
+      let swp = v(xdut.bank{$k}_p)
+      let swn = v(xdut.bank{$k}_n)
+      let swgp = abs(v(band{$k})-swp)
+      let swgn = abs(v(band{$k})-swn)
+      let swds = abs(swp-swn)
+      let swbp = abs(swp)
+      let swbn = abs(swn)
+      foreach name swgp swgn swds swbp swbn
+        let top = vecmax($name*inwindow)
+        if top > peak
+          let peak = top
+        end
+      end
+    end
+  end
+
+  setplot $keep
+  let fall[job] = {$run}.fdiv
+  let tall[job] = {$run}.ftank
+  let vall[job] = {$run}.tune
+  let good[job] = {$run}.follows
+  let gall[job] = {$run}.gatenow
+  let gate = gall[job]
+  let swing = {$run}.vdiff/2
+  let fprev = 3.2e9
+  if good[job] = 1
+    let fprev = fall[job]
+  end
+  let peaknow = {$run}.peak
+  if peaknow > stress
+    let stress = peaknow
+  end
+  if swing/2 > ampmax
+    let ampmax = swing/2
+  end
+  if swing/2 < ampmin
+    let ampmin = swing/2
+  end
+  if good[job] = 0
+    let mismatch = mismatch + 1
+    let fshow = fall[job]
+    let tshow = tall[job]
+    echo "div2 does not follow the tank: band $code sel $&sel, div2 $&fshow Hz, tank $&tshow Hz"
+  end
+  destroy $run
+  let job = job + 1
+end
+
+* band table
+* A band that div2 does not follow covers nothing, so each of its adjacent pairs
+* takes the divider's frequency error less 1 MHz as its overlap. The extra 1 MHz
+* makes a band without any oscillation fail too.
+let miss = vector(nbands)*0
+let k = 0
+while k < 2*nbands
+  if good[k] = 0
+    let band = k - nbands*floor(k/nbands)
+    let error = abs(fall[k] - tall[k]) + 1e6
+    if error > miss[band]
+      let miss[band] = error
+    end
+  end
+  let k = k + 1
+end
+let step = vector(nbands)*0
+let overlap = 1e12
+let k = 0
+while k < nbands - 1
+  let step[k] = (flo[k] - flo[k+1] + fhi[k] - fhi[k+1])/2
+  let pair = fhi[k+1] - flo[k]
+  if miss[k] > 0
+    if -miss[k] < pair
+      let pair = -miss[k]
+    end
+  end
+  if miss[k+1] > 0
+    if -miss[k+1] < pair
+      let pair = -miss[k+1]
+    end
+  end
+  if pair < overlap
+    let overlap = pair
+  end
+  let k = k + 1
+end
+let step[nbands-1] = step[nbands-2]
+
+* span in steps of its own band, taking the larger step on either side
+let spanmin = 1e12
+let k = 0
+while k < nbands
+  let local = step[k]
+  if k > 0
+    if step[k-1] > local
+      let local = step[k-1]
+    end
+  end
+  let span = 0
+  if local > 0
+    let span = (fhi[k] - flo[k])/local
+  end
+  if span < spanmin
+    let spanmin = span
+  end
+  let kv = (fhi[k] - flo[k])/(vhi - vlo)/1e6
+  let st = step[k]/1e6
+  let fl = flo[k]/1e9
+  let fh = fhi[k]/1e9
+  if k < 10
+    echo "kvco_b0$&k = $&kv"
+    echo "step_b0$&k = $&st"
+    echo "flo_b0$&k = $&fl"
+    echo "fhi_b0$&k = $&fh"
+  else
+    echo "kvco_b$&k = $&kv"
+    echo "step_b$&k = $&st"
+    echo "flo_b$&k = $&fl"
+    echo "fhi_b$&k = $&fh"
+  end
+  let k = k + 1
+end
+
+* lock band, gain and drift
+let base = 2*nbands + 2
+let kvlock = 0
+if abs(vall[base+1] - vall[base]) > 1m
+  let kvlock = (fall[base+1] - fall[base])/(vall[base+1] - vall[base])/1e6
+end
+let drift = fall[base+6] - fall[base+3]
+let lockstep = step[lock]
+if drift < 0
+  let reachhot = fall[base+7] - fall[base+6]
+  let reachcold = fall[base+3] - fall[base+2]
+else
+  let reachhot = fall[base+6] - fall[base+5]
+  let reachcold = fall[base+4] - fall[base+3]
+end
+let margin = reachhot
+if reachcold < margin
+  let margin = reachcold
+end
+let margin = margin - abs(drift) - lockstep
+
+* a lock-band or drift run that div2 does not follow fails the reach the same way
+let k = 2*nbands
+while k < njobs
+  if good[k] = 0
+    let error = abs(fall[k] - tall[k]) + 1e6
+    if -error < margin
+      let margin = -error
+    end
+  end
+  let k = k + 1
+end
+
+let fmin_ghz = flo[nbands-1]/1e9
+let fmax_ghz = fhi[0]/1e9
+let overlap_min_mhz = overlap/1e6
+let drift_mhz = drift/1e6
+let reach_margin_mhz = margin/1e6
+let reach_hot_mhz = reachhot/1e6
+let reach_cold_mhz = reachcold/1e6
+let flock_ghz = flock/1e9
+let amp_max_v = ampmax
+let amp_min_v = ampmin
+echo "fmin_ghz = $&fmin_ghz"
+echo "fmax_ghz = $&fmax_ghz"
+echo "overlap_min_mhz = $&overlap_min_mhz"
+echo "stress_v = $&stress"
+echo "span_min_steps = $&spanmin"
+echo "lock_band = $&lock"
+echo "lock_freq_ghz = $&flock_ghz"
+echo "kvco_lock_mhz_v = $&kvlock"
+echo "drift_mhz = $&drift_mhz"
+echo "reach_hot_mhz = $&reach_hot_mhz"
+echo "reach_cold_mhz = $&reach_cold_mhz"
+echo "reach_margin_mhz = $&reach_margin_mhz"
+echo "amp_max_v = $&amp_max_v"
+echo "amp_min_v = $&amp_min_v"
+echo "div_mismatch_count = $&mismatch"
+.endc
+
+.end

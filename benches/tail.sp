@@ -1,0 +1,201 @@
+* tail: frequency against tail current, split tails with C1 against merged tails
+.include $ROOT/build/tail/vco_core_open.sp
+.include $ROOT/build/tail/vco_core_merged.sp
+
+.param vdd=1.8 scale=1 ik=22m
+.param reg_on=1 ib_split=30u ib_merged=30u
+
+* supplies and bias
+* Each core has its own bias source, control voltage, band buffers and centre-tap
+* supply, so that the cores cannot pull each other and each tail current can be read.
+vsupply vdd 0 {vdd}
+vct_reg ct_reg 0 {vdd}
+vct_split ct_split 0 {vdd}
+vct_merged ct_merged 0 {vdd}
+ibias_reg vdd ibias_reg dc 50u
+ibias_split vdd ibias_split dc {ib_split*scale}
+ibias_merged vdd ibias_merged dc {ib_merged*scale}
+vtune tune 0 {vdd/2}
+rtune_reg tune vctrl_reg 1k
+cw_vctrl_reg vctrl_reg 0 1p
+rtune_split tune vctrl_split 1k
+cw_vctrl_split vctrl_split 0 1p
+rtune_merged tune vctrl_merged 1k
+cw_vctrl_merged vctrl_merged 0 1p
+
+* band 28, near 3.2 GHz
+vhigh code_high 0 {vdd}
+vlow code_low 0 0
+venable code_reg 0 {reg_on*vdd}
+xbr0 code_low 0 0 vdd vdd br0 sky130_fd_sc_hd__buf_2
+xbr1 code_low 0 0 vdd vdd br1 sky130_fd_sc_hd__buf_2
+xbr2 code_high 0 0 vdd vdd br2 sky130_fd_sc_hd__buf_2
+xbr3 code_high 0 0 vdd vdd br3 sky130_fd_sc_hd__buf_2
+xbr4 code_high 0 0 vdd vdd br4 sky130_fd_sc_hd__buf_2
+xbr5 code_low 0 0 vdd vdd br5 sky130_fd_sc_hd__buf_2
+xbre code_reg 0 0 vdd vdd enr sky130_fd_sc_hd__buf_2
+xbs0 code_low 0 0 vdd vdd bs0 sky130_fd_sc_hd__buf_2
+xbs1 code_low 0 0 vdd vdd bs1 sky130_fd_sc_hd__buf_2
+xbs2 code_high 0 0 vdd vdd bs2 sky130_fd_sc_hd__buf_2
+xbs3 code_high 0 0 vdd vdd bs3 sky130_fd_sc_hd__buf_2
+xbs4 code_high 0 0 vdd vdd bs4 sky130_fd_sc_hd__buf_2
+xbs5 code_low 0 0 vdd vdd bs5 sky130_fd_sc_hd__buf_2
+xbse code_high 0 0 vdd vdd ens sky130_fd_sc_hd__buf_2
+xbm0 code_low 0 0 vdd vdd bm0 sky130_fd_sc_hd__buf_2
+xbm1 code_low 0 0 vdd vdd bm1 sky130_fd_sc_hd__buf_2
+xbm2 code_high 0 0 vdd vdd bm2 sky130_fd_sc_hd__buf_2
+xbm3 code_high 0 0 vdd vdd bm3 sky130_fd_sc_hd__buf_2
+xbm4 code_high 0 0 vdd vdd bm4 sky130_fd_sc_hd__buf_2
+xbm5 code_low 0 0 vdd vdd bm5 sky130_fd_sc_hd__buf_2
+xbme code_high 0 0 vdd vdd enm sky130_fd_sc_hd__buf_2
+
+* regulated core, which sets the operating current
+xreg rp rn vctrl_reg br0 br1 br2 br3 br4 br5 enr ibias_reg vdd 0 vco_core
+xcoil_reg rp rn ct_reg 0 coil
+xcml_reg rp rn clk_reg vdd 0 cml2cmos
+xdiv_reg clk_reg half_reg vdd 0 div2
+cw_half_reg half_reg 0 15f
+ikick_reg rn rp pulse(0 {ik} 10p 10p 10p 40p 1)
+
+* split tails with C1, amplitude control open
+xsplit sp sn vctrl_split bs0 bs1 bs2 bs3 bs4 bs5 ens ibias_split vdd 0 vco_core_open
+xcoil_split sp sn ct_split 0 coil
+xcml_split sp sn clk_split vdd 0 cml2cmos
+xdiv_split clk_split half_split vdd 0 div2
+cw_half_split half_split 0 15f
+ikick_split sn sp pulse(0 {ik} 10p 10p 10p 40p 1)
+
+* merged tails without C1, amplitude control open
+xmerged mp mn vctrl_merged bm0 bm1 bm2 bm3 bm4 bm5 enm ibias_merged vdd 0 vco_core_merged
+xcoil_merged mp mn ct_merged 0 coil
+xcml_merged mp mn clk_merged vdd 0 cml2cmos
+xdiv_merged clk_merged half_merged vdd 0 div2
+cw_half_merged half_merged 0 15f
+ikick_merged mn mp pulse(0 {ik} 10p 10p 10p 40p 1)
+
+.control
+setplot new
+set keep = $curplot
+save v(rp) v(rn) v(sp) v(sn) v(mp) v(mn) i(vct_reg) i(vct_split) i(vct_merged)
+
+* operating current
+* The amplitude control would undo a step of its reference, so the regulated core only
+* gives the tail current at which the two open cores are then stepped. The first run
+* also gives each open core's mirror gain at 30 uA, where neither core's swing is large.
+reset
+tran 5p 25n 0 5p
+meas tran ireg avg i(vct_reg) from=20n to=25n
+meas tran isplit avg i(vct_split) from=20n to=25n
+meas tran imerged avg i(vct_merged) from=20n to=25n
+let vr = v(rp)-v(rn)
+meas tran reg_pp pp vr from=20n to=25n
+set run = $curplot
+setplot $keep
+let itail = {$run}.ireg
+let iopen_split = {$run}.isplit
+let iopen_merged = {$run}.imerged
+let bias_split = 30u
+let bias_merged = 30u
+if abs(iopen_split) > 1u
+  let bias_split = 30u*itail/iopen_split
+end
+if abs(iopen_merged) > 1u
+  let bias_merged = 30u*itail/iopen_merged
+end
+let amplitude = {$run}.reg_pp/4
+destroy $run
+alterparam reg_on = 0
+alterparam ib_split = $&bias_split
+alterparam ib_merged = $&bias_merged
+
+* nominal tail current, then 10 % above and below
+let fsplit = vector(3)*0
+let fmerged = vector(3)*0
+let isplit = vector(3)*0
+let imerged = vector(3)*0
+let index = 0
+foreach level 1 1.1 0.9
+  alterparam scale = $level
+  reset
+  tran 5p 12n 0 5p
+  set run = $curplot
+
+  * rising zero crossings over the last 5 ns, found on the sampled waveform
+  let last = length(time) - 1
+  let next = last - 1
+  let t0 = time[0,next]
+  let t1 = time[1,last]
+  let inside = t1 ge 7n
+  let vs = v(sp)-v(sn)
+  let s0 = vs[0,next]
+  let s1 = vs[1,last]
+  let es = (s0 lt 0) * (s1 ge 0) * inside
+  let ts = t0 + (t1 - t0)*s0/(s0 - s1 + (s0 eq s1))
+  let ns = floor(mean(es)*length(es) + 0.5)
+  let fs = 0
+  if ns > 1
+    let fs = (ns - 1)/(vecmax(es*ts) - vecmin(es*ts + (1 - es)*1))
+  end
+  let vm = v(mp)-v(mn)
+  let m0 = vm[0,next]
+  let m1 = vm[1,last]
+  let em = (m0 lt 0) * (m1 ge 0) * inside
+  let tm = t0 + (t1 - t0)*m0/(m0 - m1 + (m0 eq m1))
+  let nm = floor(mean(em)*length(em) + 0.5)
+  let fm = 0
+  if nm > 1
+    let fm = (nm - 1)/(vecmax(em*tm) - vecmin(em*tm + (1 - em)*1))
+  end
+  meas tran is avg i(vct_split) from=7n to=12n
+  meas tran im avg i(vct_merged) from=7n to=12n
+
+  setplot $keep
+  let fsplit[index] = {$run}.fs
+  let fmerged[index] = {$run}.fm
+  let isplit[index] = {$run}.is
+  let imerged[index] = {$run}.im
+  destroy $run
+  let index = index + 1
+end
+
+* changes scaled to an exact 10 % step of the measured tail current
+let step_split_up = (isplit[1]-isplit[0])/isplit[0]
+let step_split_down = (isplit[2]-isplit[0])/isplit[0]
+let step_merged_up = (imerged[1]-imerged[0])/imerged[0]
+let step_merged_down = (imerged[2]-imerged[0])/imerged[0]
+let split_up_mhz = (fsplit[1]-fsplit[0])/1e6*0.1/abs(step_split_up)
+let split_down_mhz = (fsplit[2]-fsplit[0])/1e6*0.1/abs(step_split_down)
+let merged_up_mhz = (fmerged[1]-fmerged[0])/1e6*0.1/abs(step_merged_up)
+let merged_down_mhz = (fmerged[2]-fmerged[0])/1e6*0.1/abs(step_merged_down)
+let ratio_up = 1e3
+if abs(merged_up_mhz) > 1e-6
+  let ratio_up = abs(split_up_mhz)/abs(merged_up_mhz)
+end
+let ratio_down = 1e3
+if abs(merged_down_mhz) > 1e-6
+  let ratio_down = abs(split_down_mhz)/abs(merged_down_mhz)
+end
+let ratio = ratio_up
+if ratio_down > ratio
+  let ratio = ratio_down
+end
+let split_ghz = fsplit[0]/1e9
+let merged_ghz = fmerged[0]/1e9
+let tail_ma = -itail*1e3
+let amp_v = amplitude
+let step_up_pct = 100*step_split_up
+let step_down_pct = 100*step_split_down
+echo "tail_ma = $&tail_ma"
+echo "amp_v = $&amp_v"
+echo "step_up_pct = $&step_up_pct"
+echo "step_down_pct = $&step_down_pct"
+echo "split_ghz = $&split_ghz"
+echo "merged_ghz = $&merged_ghz"
+echo "df_split_up_mhz = $&split_up_mhz"
+echo "df_split_down_mhz = $&split_down_mhz"
+echo "df_merged_up_mhz = $&merged_up_mhz"
+echo "df_merged_down_mhz = $&merged_down_mhz"
+echo "ratio = $&ratio"
+.endc
+
+.end

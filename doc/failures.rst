@@ -1,0 +1,143 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and fix. Figures are
+from schematic runs of the block's own bench.
+
+Dividers and output
+-------------------
+
+div16 too slow for the retiming window
+   The first div16 used small standard-threshold stacks and took about 120 ps
+   a stage, 450 to 500 ps for four at tt, which would overrun 625 ps less the
+   flop's setup at ss_hot. Low-threshold 2 um pull-down stacks and 2 um output
+   pull-ups brought the ripple to 334 ps at tt and 449 ps at ss_hot.
+
+div2 duty cycle
+   qb falls in one stage of the TSPC flop but rises in two, which gave clk1g6
+   43 % duty and output pulses of 59 and 39 %. A weaker qb pull-down, a
+   stronger pull-up, a low-threshold discharge of the precharged node and a
+   balanced buffer brought the duty to 50 +- 1 %.
+
+outdrv keepers skewed the complement
+   Keepers on the pass-gate node overpowered the pass gate and left the
+   complement output at 37 % duty. Alignment now sits only at the second
+   level, and the NAND's PMOS was resized to bring the duty back to about 50 %.
+
+cml2cmos too weak at slow and cold
+   The first cml2cmos reached only 1.26 V on clk3g2 at ss, 1.71 V, -40 C with
+   a 0.5 V tank swing, and div2 miscounted at 3.6 GHz. Larger inverters and
+   coupling capacitors (still 0.5 mA) fixed it up to 3.8 GHz.
+
+A search measure voided its run
+   An expected failing ``.meas`` at the end of the divider's speed search
+   voided the whole run under signoff. The search now checks the remaining
+   swing before each measure.
+
+Pump and bias
+-------------
+
+mult on kit MOSFETs scaled nothing
+   In the kit's combined models, ``mult`` on a MOSFET scales only its
+   mismatch. A pump mirror written as one device with ``mult=5`` carried a
+   fifth of the intended current, and Icp came out at 40 uA. Wide devices are
+   now written with ``w`` and ``nf``, or as repeated instances.
+
+Enable switch in the pump's source lost 15 % of Icp
+   A 20 mV drop across the source-side enable switch at 200 uA and low
+   overdrive cost 15 % of the current. A one-tenth copy of the switch now sits
+   in the source of the reference diode, so both see the same drop.
+
+Bias drew 88 uA with bias_en low
+   The disabled divider pulled the gates of the amplifier's PMOS pair to
+   ground, and current ran from the pulled-up output node through the pair.
+   The divider's switch moved to the foot, so the tap rises and the pair turns
+   off.
+
+Pump bench started in the up state
+   At ss_hot the operating point let the detector start with up asserted, so
+   vctrl began at 1.54 V, outside the pump window, and the charge figures were
+   wrong. The bench now sets vctrl and the filter's inner node with ``.ic``.
+
+Pump switches both off at every switch-over
+   The detector's latched outputs crossed at mid-rail, where neither switch of
+   a pair conducts, so the drain of the up source rose by 0.13 V and its
+   charge went into vctrl on every pulse. That gave +12.8 fC a cycle at zero
+   phase offset at tt, about 56 ps of static offset in lock. Local gate
+   drivers in cp with unequal edges now make each pair's gates cross near the
+   rail where both switches conduct, and each pair is timed by the rising
+   edges of its two inputs, which brought the charge within 2 fC at every
+   corner.
+
+Oscillator
+----------
+
+Forcing the tank with .ic drove amps through the coil
+   The operating point shorts the coil between the tank nodes and vdd, so an
+   ``.ic`` of a few hundred millivolts on the tank put about 0.2 A through the
+   inductor. The first time step then overflowed the varactor model's cosh
+   and ngspice stopped. Benches now start the oscillator with a short current
+   pulse across the tank.
+
+Frequencies read before the tank settled
+   Frequencies read 1.5 to 4 ns after the start were 3 to 8 MHz off between
+   div2 and the tank, because cml2cmos's self-bias and the varactor gate bias
+   were still settling. The oscillator bench now starts each run from the
+   state of the previous one and reads after 2.5 ns, and the varactor bias
+   resistors are smaller.
+
+Oscillator bench voided by failing measures
+   When div2 dropped edges at ss_hot, its ``when`` measures failed and the
+   errors after them voided the whole run. Edges are now counted over a fixed
+   window, and a band that div2 does not follow fails the overlap row by its
+   frequency error.
+
+cml2cmos keepers latched on small swings
+   Keepers a quarter the size of the main stage formed a latch that a 0.25 V
+   single-ended swing at ss_hot could not flip, so div2 lost edges in the low
+   bands. Halving the keepers lets 0.12 V toggle at every corner from 2.8 to
+   3.7 GHz.
+
+Drift changed sign with amplitude control
+   With the amplitude held flat by the control loop, the core drifted
+   -17 MHz from -40 to 125 C at ss, so a varactor bias rising with
+   temperature would have doubled the error. A bias from two stacked nfet
+   diodes, falling about 1.4 mV/C, brought the drift to -1.8 and +5.1 MHz at
+   ss_hot and ff_cold with C1 = 2 pF.
+
+Tail ratio ill-conditioned at the regulated amplitude
+   At about 0.44 V single-ended, one of the two cores sits near its frequency
+   maximum against tail current, so one frequency change is near zero and the
+   ratio swings between 0.17 and 8 with small design changes. The operating
+   amplitude has to be chosen clear of both cores' turning points before C1
+   is tuned.
+
+Loop benches
+------------
+
+Edge times in .control lost their last digits
+   ``meas`` inside ``.control`` returns seven significant digits, so past
+   1 us absolute edge times resolve to only 1 ps, which first showed a false
+   0.5 ps model error. The model bench now measures short intervals between
+   edges, and the loop bench reads edges from the waveform with its own
+   interpolation.
+
+Receiver started off its running charge
+   A reference source starting at its low level leaves ref_rx's coupling
+   capacitor away from its running charge, and the receiver's delay then
+   drifts from 200 to 531 ps over the first 20 cycles with its 80 ns time
+   constant. In the ten-cycle transistor runs this moved the reference edges
+   by 120 ps. The reference now starts in the phase a running wave would
+   have, and the runs set the coupling node to its settled value.
+
+Long time steps moved the settled phase error
+   With a 50 ps maximum step, the behavioural loop's settled phase error
+   moved by 11 ps against a 20 ps step, because the 30 ps edges of the
+   model's fb_clk were not resolved. The model now bounds its own time step
+   near each fb_clk rising edge, so the rest of the run can take long steps.
+
+Whole loop on transistors too slow
+   The whole loop on transistors runs about 30 to 40 CPU minutes for each
+   microsecond, so the 3 us settling would take 90 to 120 minutes a corner.
+   The loop bench runs the settling with the Verilog-A oscillator and
+   dividers, then ten cycles on transistors alone.

@@ -1,0 +1,146 @@
+* vco_core: NMOS cross-coupled LC core, split tails with source capacitor, 6-bit bank, varactor pair
+.subckt vco_core tank_p tank_n vctrl band0 band1 band2 band3 band4 band5 vco_en ibias_vco vdd vss
+
+* cross-coupled pair
+* 48 um gives start-up margin at ss_hot in the lowest band, where the coil's Q is near 7.
+* There the small C1 limits the loop gain, and 40 um settled at only 0.2 V of swing.
+xm_p tank_p tank_n src_p vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06
+xm_n tank_n tank_p src_n vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06
+
+* split tails and source capacitor
+* Each tail mirrors at most 64 times the 50 uA diode, 6.4 mA in all, which the lowest band
+* needs at ss_hot. C1 of 0.55 pF puts the peak of frequency against tail current at the
+* regulated swing, so a 10 % tail step moves the frequency least. Sweeps from 0.25 pF to 5 pF
+* moved that peak to higher current as C1 shrank, and below 0.35 pF the core barely starts
+* at ss_hot. The tails, C1 and the amplitude control carry tags for benches/merge_tails.py,
+* which builds the tail bench's open-loop cores from these lines.
+xtail_p src_p tail_gate vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=16 ad=37.12 as=41.76 pd=4.64 ps=37.22 $ tag:tail
+xtail_n src_n tail_gate vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=16 ad=37.12 as=41.76 pd=4.64 ps=37.22 $ tag:tail
+xc1 src_p src_n sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ tag:c1
+
+* bias mirror and enable
+* vco_en low opens the pass device and pulls the tail gates to vss
+xdiode ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpass ibias_vco vco_en tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff tail_gate enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_p enable_b vco_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_n enable_b vco_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcgate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* amplitude control
+* Two class-C detectors, AC-coupled to the tank and biased from a replica diode, take
+* current from the bias diode as the swing grows. The shunt capacitors divide the swing
+* at the detector gates by about 0.7, so the loop holds the single-ended amplitude near
+* 0.6 V. There both the core and a plain merged-tail core sit past the peak of frequency
+* against current, which keeps the tail bench's ratio well conditioned. Where the 6.4 mA
+* limit is reached first, as in the low bands at ss_hot, the core runs unregulated.
+* The tail gate's capacitance sets its 10 ns settling.
+xcd_p tank_p det_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ tag:aac
+xcd_n tank_n det_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ tag:aac
+xcs_p det_p vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ tag:aac
+xrd_p det_p vdet vss sky130_fd_pr__res_high_po w=0.35 l=50 $ tag:aac
+xcs_n det_n vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ tag:aac
+xrd_n det_n vdet vss sky130_fd_pr__res_high_po w=0.35 l=50 $ tag:aac
+xdet_p ibias_vco det_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tag:aac
+xdet_n ibias_vco det_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tag:aac
+xrdet vdd vdet vss sky130_fd_pr__res_high_po w=0.35 l=130 $ tag:aac
+xmdet vdet vdet vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tag:aac
+xcdet vdet vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
+
+* bank and varactor references
+* vmid holds off-state bank drains near vdd/2, so an off switch sees about 1.5 V gate to drain.
+* vlow lifts on-state drains by 0.15 V, which keeps the on switch's gate-source peak under 1.95 V
+* at ff_cold, where the tank's common-mode ripple pulls the drains below ground.
+xrmid_t vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrmid_b vmid vlow vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrlow vlow vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* The varactor bias is two stacked subthreshold diodes fed from vdd and falls by about
+* 1.4 mV/C. The core's frequency rises with temperature, so this adds about 10 MHz of
+* drift, but a plain divider in its place raised the tail bench's ratio at ss_hot from
+* 0.24 to 0.34, and a bias rising with temperature from pfet diodes raised it to 0.53 at ff_cold.
+xrvar vdd vvar vss sky130_fd_pr__res_high_po w=0.35 l=300
+xnvar_t vvar vvar vvar_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnvar_b vvar_mid vvar_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Each bit is a differential unit of MIM, switch and MIM. The drive inverter runs between
+* vlow and vmid, and sets the switch's drains through res_high_po. Switch widths scale with
+* the bit for a switched-branch Q near 60.
+* bank bit 0
+xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
+xcb0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
+xsw0 bank0_p band0 bank0_n vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xrb0_p bank0_p drive0 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrb0_n bank0_n drive0 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xdp0 drive0 band0 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn0 drive0 band0 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bank bit 1
+xcb1_p tank_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91
+xcb1_n tank_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91
+xsw1 bank1_p band1 bank1_n vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16
+xrb1_p bank1_p drive1 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrb1_n bank1_n drive1 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xdp1 drive1 band1 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn1 drive1 band1 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bank bit 2
+xcb2_p tank_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=5.52 l=5.52
+xcb2_n tank_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=5.52 l=5.52
+xsw2 bank2_p band2 bank2_n vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=1.16 ps=8.74
+xrb2_p bank2_p drive2 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrb2_n bank2_n drive2 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xdp2 drive2 band2 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn2 drive2 band2 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bank bit 3
+xcb3_p tank_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcb3_n tank_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xsw3 bank3_p band3 bank3_n vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=2.32 ps=9.9
+xrb3_p bank3_p drive3 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrb3_n bank3_n drive3 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xdp3 drive3 band3 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn3 drive3 band3 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bank bit 4
+xcb4_p tank_p bank4_p sky130_fd_pr__cap_mim_m3_1 w=11.04 l=11.04
+xcb4_n tank_n bank4_n sky130_fd_pr__cap_mim_m3_1 w=11.04 l=11.04
+xsw4 bank4_p band4 bank4_n vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=16 ad=8.12 as=9.135 pd=4.64 ps=12.22
+xrb4_p bank4_p drive4 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrb4_n bank4_n drive4 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xdp4 drive4 band4 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn4 drive4 band4 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bank bit 5
+xcb5_p tank_p bank5_p sky130_fd_pr__cap_mim_m3_1 w=15.61 l=15.61
+xcb5_n tank_n bank5_n sky130_fd_pr__cap_mim_m3_1 w=15.61 l=15.61
+xsw5 bank5_p band5 bank5_n vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=32 ad=16.24 as=17.255 pd=9.28 ps=16.86
+xrb5_p bank5_p drive5 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrb5_n bank5_n drive5 vss sky130_fd_pr__res_high_po w=0.35 l=60
+xdp5 drive5 band5 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn5 drive5 band5 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* varactor pair
+* Gates are AC-coupled to the tank and biased from vvar, wells follow vctrl. 10 kohm bias
+* resistors settle the gate level within a few ns and cost about 1 % of the tank's Q.
+xcc_p tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+xcc_n tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
+xvar_p var_p vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=19
+xvar_n var_n vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=19
+xrv_p var_p vvar vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+xrv_n var_n vvar vss sky130_fd_pr__res_high_po w=0.35 l=10.8
+
+* fixed tank capacitance
+* sets band 0 near 3.45 GHz at tt
+xcfix0 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=20 l=22.0
+
+* wire loads
+cw_tank_p tank_p vss 20f
+cw_tank_n tank_n vss 20f
+cw_src_p src_p vss 10f
+cw_src_n src_n vss 10f
+cw_tail_gate tail_gate vss 5f
+cw_var_p var_p vss 3f
+cw_var_n var_n vss 3f
+.ends vco_core

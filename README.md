@@ -1,0 +1,45 @@
+# domainclock
+
+domainclock is a 1.6 GHz integer-N clock PLL for the on-chip network of a switch ASIC, in SKY130 at 1.8 V (1.71 to 1.89 V) from -40 to 125 C. A 3.2 GHz LC oscillator with reactive-power cancellation (each side of the cross-coupled pair has its own tail, and a capacitor C1 joins the two sources) is locked to 32 times a 100 MHz reference. Its half drives a differential clock to the first buffer of the clock spine. A 6-bit capacitor bank sets the band, a varactor pair tunes within it, and the logic (not built yet) will pick the band, detect lock and run a self-test. The IP ships as a design: SPICE blocks, benches, and later the logic, a loop model and one drawn block.
+
+```
+ref_in --50R--> ref_rx --ref_clk--> pfd --up/dn--> cp --vctrl--+--> vco_core <--> coil
+                                     ^              |   lpf ---+      | band[5:0]
+                                     | fb_clk       | hold            v
+                 div16 + retime <-- div2 <-- cml2cmos <---------------+
+                                     |
+                                     +--> outdrv (gated by out_en) --> clk_out_p/n
+bias --> ibias_cp (fraction of vdd over an R1-matched resistor), ibias_vco
+logic (not built yet) --> band, hold, pump_en, vco_en, bias_en, div_rst_n, out_en
+```
+
+## Results
+
+Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, run by `signoff sim` or `signoff run` on the bench named. Nothing is extracted from a layout yet, and the loop model does not exist yet. Rows that are not met are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+The closed loop at each corner runs in two parts, because the whole loop on transistors takes far more than 30 CPU minutes a corner (see the design review's run-time table). The settling run uses the Verilog-A oscillator and dividers (`benches/va/vco_div.va`) fitted at that corner to the transistor oscillator, with ref_rx, pfd, cp, lpf and bias on transistors. Then ten reference cycles run on transistors alone, started in lock at the settled vctrl, once with fb_clk 50 ps late and once 50 ps early. `locked` is 1 only when the settling run holds every edge within 20 ps with vctrl moving less than 2 mV over its last 50 reference cycles, both transistor runs show exactly ten fb_clk edges, and each corrects in the right direction.
+
+## Use
+
+Two commands do the work:
+
+| command | what it does |
+|---|---|
+| `make lock` | builds the Verilog-A model and the merged-tail core, runs the closed loop at typical, and writes `doc/plots/lock_transient.png` |
+| `make check` | builds everything from source, runs the project's own tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+
+`make check` is the test command, and `.ci/run` runs it after installing what it needs (gnuplot-nox, pytest). While designing, one bench runs at one corner with `signoff sim signoff/domainclock.toml BENCH --corner tt`.
+
+The project needs the `signoff` command, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed is on the pending list. The other tools are ngspice 45, OpenVAF, Python 3 with pytest, gnuplot and the SKY130 kit under `$PDK_ROOT`.
+
+## Files
+
+| folder | contents |
+|---|---|
+| `spice/` | one flat subcircuit a block, and the top `domainclock.sp` |
+| `benches/` | ngspice decks, the loop bench script and its measurements, the Verilog-A model |
+| `signoff/` | the configuration, the copy of the locked limits, the pending list |
+| `tests/` | tests of the project's own measurement code, and their cases |
+| `doc/` | datasheet, design review, failure notes, plots |
