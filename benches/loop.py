@@ -395,6 +395,7 @@ wrdata {name}_probe.dat v(ref_clk) v(fb_clk)
         raise BenchError(f"{name}: the probe saw no fb_clk or ref_clk edge after the dividers' release")
     shift = (fb[0] - offset - ref[0]) % REF_PERIOD
     pump_on = fb[0] + 2e-9
+    # The run goes 1 ns past the window, since its printed stop time is rounded.
     first = fb[0] + REF_PERIOD - offset
     stop = first + (cycles - 0.5) * REF_PERIOD
     body = f"""vdd vdd 0 {{vdd}}
@@ -405,7 +406,7 @@ wrdata {name}_probe.dat v(ref_clk) v(fb_clk)
 {KICK}
 {state}
 .save v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlpf.mid) i(vdd)
-.tran 5p {spice_time(stop)} 0 {spice_time(1 / TARGET_HZ / 50)}
+.tran 5p {spice_time(stop + 1e-9)} 0 {spice_time(1 / TARGET_HZ / 50)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -417,8 +418,8 @@ wrdata {name}.dat v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlpf.mid) i(vdd)
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", names)
     times = columns["time"]
     start = first - REF_PERIOD / 2
-    ref_edges = [edge for edge in measure.crossings(times, columns["v(ref_clk)"], corner.vdd / 2) if edge >= start]
-    fb_edges = [edge for edge in measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2) if edge >= start]
+    ref_edges = [edge for edge in measure.crossings(times, columns["v(ref_clk)"], corner.vdd / 2) if start <= edge <= stop]
+    fb_edges = [edge for edge in measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2) if start <= edge <= stop]
     moved = measure.value_at(times, columns["v(xtop.xlpf.mid)"], stop) - measure.value_at(times, columns["v(xtop.xlpf.mid)"], start)
     power = -corner.vdd * measure.average(times, columns["i(vdd)"], start, stop) * 1e3
     return {"ref_edges": len(ref_edges), "fb_edges": len(fb_edges), "mid_move_mv": moved * 1e3, "power_mw": power}

@@ -85,7 +85,133 @@ Loop
 Performance
 -----------
 
-PERFORMANCE_TABLES
+Oscillator
+~~~~~~~~~~
+
+From the ``osc`` bench in the sign-off run (schematic). Frequencies are read
+from div2's output, so a band that div2 does not follow would show as wrong.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Lowest frequency (band 63, vctrl 0.40 V), GHz
+     - 2.925
+     - 2.829
+     - 3.073
+   * - Highest frequency (band 0, vctrl vdd - 0.40 V), GHz
+     - 3.465
+     - 3.309
+     - 3.646
+   * - Smallest overlap of adjacent bands, MHz
+     - 28.1
+     - 8.3
+     - 35.3
+   * - Largest device voltage over a cycle, V
+     - 1.692
+     - 1.694
+     - 1.775
+   * - Smallest varactor span, band steps
+     - 4.65
+     - 2.51
+     - 5.47
+   * - Band nearest 3.2 GHz at vdd/2
+     - 26
+     - 10
+     - 47
+   * - Drift of that band from -40 to 125 C, MHz
+     - +46.2
+     - +35.0
+     - +60.2
+   * - Single-ended amplitude over the bands, V
+     - 0.44 to 0.73
+     - 0.27 to 0.74
+     - 0.40 to 0.68
+
+The span at ss_hot and the reach left after the temperature drift are not
+met, and stand on the pending list. The tuning curves at tt are in
+``doc/plots/tuning.png``, and the bench prints Kvco and the step of every band
+(``kvco_bNN``, ``step_bNN``).
+
+Tail sensitivity
+~~~~~~~~~~~~~~~~
+
+From the ``tail`` bench in the sign-off run (schematic): the frequency change
+of the core for a 10 % step of its tail current, up and down, over that of the
+same core with C1 removed and the tails merged, at band 28 and vdd/2. The
+amplitude control is opened in both cores so that the bench sets the tails'
+current itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Ratio (the larger of the two steps)
+     - 0.171
+     - 0.237
+     - 0.313
+   * - Tail current, mA
+     - 4.34
+     - 5.92
+     - 3.01
+   * - Worst ratio of six mismatch seeds at tt
+     - 0.434
+     -
+     -
+
+Blocks at tt
+~~~~~~~~~~~~
+
+From the design benches, ``signoff sim ... BENCH --corner tt`` (schematic),
+run on the blocks of this landing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure
+     - Value
+     - Bench
+   * - ref_rx
+     - delay rise / fall, duty, supply
+     - 0.48 / 0.60 ns, 51.1 %, 17 uA
+     - refrx
+   * - bias
+     - ibias_vco, ibias_cp, Icp R1, supply
+     - 50.3 uA, 20.0 uA, 5.64 V, 141 uA
+     - bias
+   * - pfd and cp
+     - Icp up / dn at vdd/2, worst mismatch over the window
+     - 201.7 / 201.7 uA, 0.12 %
+     - pfdcp
+   * - pfd and cp
+     - net charge at zero phase offset, the static offset it implies
+     - -1.3 fC, 5.9 ps
+     - pfdcp
+   * - pfd and cp
+     - reset overlap, charge slope over +-100 ps
+     - 0.32 ns, 222 uA
+     - pfdcp
+   * - cml2cmos, div2, div16, outdrv
+     - supply
+     - 0.46, 0.22, 0.10, 0.85 mA
+     - div
+   * - div16
+     - ripple delay, retiming setup and hold margins
+     - 277 to 334 ps, 234 and 265 ps
+     - div
+   * - outdrv
+     - narrowest output pulse when out_en toggles, skew
+     - 0.487 of 625 ps, 2.1 ps
+     - outdrv
+
+LOOP_SECTION
 
 Not yet measured
 ----------------

@@ -69,6 +69,16 @@ Pump switches both off at every switch-over
    edges of its two inputs, which brought the charge within 2 fC at every
    corner.
 
+Pump charge slope above Icp (open)
+   The pump's charge against phase offset is 6 to 16 % steeper than its DC
+   current (222 uA against 202 uA at tt). The dummy buffer follows vctrl
+   several nanoseconds late and overshoots after each one-sided pulse, so the
+   source drains move at switch-over by an amount that grows with the offset.
+   A faster, well-damped buffer that can source and sink the full 200 uA is
+   the fix. A 0.5 pF dummy node with twice the buffer current gave only
+   216 uA and was not kept. The loop runs with the steeper slope, which raises
+   its bandwidth by about the same share.
+
 Oscillator
 ----------
 
@@ -106,11 +116,26 @@ Drift changed sign with amplitude control
    ss_hot and ff_cold with C1 = 2 pF.
 
 Tail ratio ill-conditioned at the regulated amplitude
-   At about 0.44 V single-ended, one of the two cores sits near its frequency
-   maximum against tail current, so one frequency change is near zero and the
-   ratio swings between 0.17 and 8 with small design changes. The operating
-   amplitude has to be chosen clear of both cores' turning points before C1
-   is tuned.
+   With the amplitude control holding about 0.44 V single-ended, the
+   merged-tail reference core sat on its own peak of frequency against tail
+   current, so the ratio's denominator was near zero and the ratio swung
+   between 0.17 and 8 with small design changes. Shunt capacitors at the
+   detector gates now make the control hold 0.55 to 0.6 V, which puts the
+   merged core on its falling slope, and C1 (0.55 pF) places the split core's
+   own peak at the operating current.
+
+Varactor bias drifted the wrong way
+   The varactor bias from two stacked diodes falls by 1.4 mV/C and was meant
+   to offset the coil's drift, but with the amplitude held the core's
+   frequency rises with temperature, so the bias added about 10 MHz of drift.
+   A bias that rises with temperature cut the drift at tt but collapsed Kvco
+   at ss and moved the tail ratio, so it was not kept. The drift stays open.
+
+Lowest bands barely oscillated at ss_hot
+   With a 0.6 pF C1 and a 40 um pair, the lowest bands at ss_hot settled at
+   0.15 V single-ended and the varactor span fell to 1.6 steps. A 48 um pair
+   raised the swing to 0.3 V. A larger C1 would help start-up further but
+   worsens the tail ratio at ff_cold.
 
 Loop benches
 ------------
@@ -131,10 +156,14 @@ Receiver started off its running charge
    have, and the runs set the coupling node to its settled value.
 
 Long time steps moved the settled phase error
-   With a 50 ps maximum step, the behavioural loop's settled phase error
-   moved by 11 ps against a 20 ps step, because the 30 ps edges of the
-   model's fb_clk were not resolved. The model now bounds its own time step
-   near each fb_clk rising edge, so the rest of the run can take long steps.
+   With long maximum steps, the settling run's final phase error moved by
+   about 10 ps between 50, 100 and 200 ps steps, and vctrl wandered by 4 to
+   8 mV from cycle to cycle, because the pump's pulses were integrated
+   coarsely. The model now bounds its own time step near each fb_clk rising
+   edge, and the settling run sets ``trtol=1``. At tt, runs at 50, 100 and
+   200 ps steps then ended at 7.5, 6.6 and 7.1 ps with vctrl held within
+   1 mV, against 10.0 ps for a run at 20 ps steps with the default
+   tolerance.
 
 Whole loop on transistors too slow
    The whole loop on transistors runs about 30 to 40 CPU minutes for each

@@ -1,6 +1,7 @@
 # Lock transient from the loop bench's trace (gnuplot -e "trace='...'; out='...'")
 set terminal pngcairo size 800,520 font "sans,10"
 set output out
+set termoption noenhanced
 set multiplot layout 2,1 title "Settling run at tt: Verilog-A oscillator and dividers, every other block on transistors"
 set grid
 set ylabel "ref to fb_clk error (ps)"

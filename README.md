@@ -17,7 +17,23 @@ logic (not built yet) --> band, hold, pump_en, vco_en, bias_en, div_rst_n, out_e
 
 Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, run by `signoff sim` or `signoff run` on the bench named. Nothing is extracted from a layout yet, and the loop model does not exist yet. Rows that are not met are listed in `signoff/pending`.
 
-RESULTS_TABLE
+The table gives the figures of the run of `signoff run signoff/domainclock.toml` (schematic, all three corners) that preceded this landing; CI repeats it at every landing.
+
+| Row | Figure | tt | ss_hot | ff_cold | Limit | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| osc_fmin | lowest frequency, GHz | 2.925 | 2.829 | 3.073 | at most 3.12 | osc | met |
+| osc_fmax | highest frequency, GHz | 3.465 | 3.309 | 3.646 | at least 3.28 | osc | met |
+| osc_overlap | smallest overlap of adjacent bands, MHz | 28.1 | 8.3 | 35.3 | at least 0 | osc | met |
+| osc_stress | largest device voltage, V | 1.692 | 1.694 | 1.775 | at most 1.95 | osc | met |
+| osc_span | smallest varactor span, band steps | 4.65 | 2.51 | 5.47 | at least 4 | osc | open at ss_hot |
+| drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -29.5 | -27.2 | -40.2 | at least 0 | osc | open |
+| tail_ratio | tail sensitivity, split over merged | 0.171 | 0.237 | 0.313 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
+| tail_ratio_mismatch | worst of six seeds at tt | 0.434 | | | at most 0.5 | tail | met |
+LOOP_ROWS
+| ref_spur, jitter, bandwidth, phase_margin, lock_time, selftest rows, model_agreement | | | | | | spur, model, logic | not built |
+| logic and flow rows | | | | | | logic, flow | not built |
+
+`drift_reach` is the project's own row (second review, case 1). The band nearest 3.2 GHz at vdd/2 at tt is band 26 (3.202 GHz, Kvco 44 MHz/V averaged over the window, step 8.4 MHz), and the oscillator's tuning curves are in `doc/plots/tuning.png`.
 
 The closed loop at each corner runs in two parts, because the whole loop on transistors takes far more than 30 CPU minutes a corner (see the design review's run-time table). The settling run uses the Verilog-A oscillator and dividers (`benches/va/vco_div.va`) fitted at that corner to the transistor oscillator, with ref_rx, pfd, cp, lpf and bias on transistors. Then ten reference cycles run on transistors alone, started in lock at the settled vctrl, once with fb_clk 50 ps late and once 50 ps early. `locked` is 1 only when the settling run holds every edge within 20 ps with vctrl moving less than 2 mV over its last 50 reference cycles, both transistor runs show exactly ten fb_clk edges, and each corrects in the right direction.
 
