@@ -211,7 +211,48 @@ run on the blocks of this landing.
      - 0.487 of 625 ps, 2.1 ps
      - outdrv
 
-LOOP_SECTION
+Closed loop
+~~~~~~~~~~~
+
+From the ``loop`` bench in the sign-off run. The settling run starts from
+vctrl and C1 at vdd/2 with the reference 500 ps ahead of fb_clk, with the
+Verilog-A oscillator and dividers fitted to the transistor oscillator at that
+corner and every other block on transistors, and runs 3 us. The ten-cycle
+runs put every block on transistors, start at the settled vctrl with fb_clk
+50 ps late or early, and give the power. The lock transient at tt is in
+``doc/plots/lock_transient.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band picked at vdd/2
+     - 26
+     - 10
+     - 46
+   * - Fitted frequency at vdd/2, GHz, and Kvco, MHz/V
+     - 3.197, 53
+     - 3.199, 44
+     - 3.196, 51
+   * - Settled error, fb_clk minus ref_clk, ps
+     - 7.6
+     - 14.7
+     - 3.0
+   * - Settled vctrl, V
+     - 0.966
+     - 0.876
+     - 1.018
+   * - fb_clk edges in ten reference cycles, both runs
+     - 10, 10
+     - 10, 10
+     - 10, 10
+   * - Supply power of the analog blocks, mW
+     - 11.5
+     - 13.0
+     - 10.4
 
 Not yet measured
 ----------------

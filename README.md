@@ -17,7 +17,7 @@ logic (not built yet) --> band, hold, pump_en, vco_en, bias_en, div_rst_n, out_e
 
 Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, run by `signoff sim` or `signoff run` on the bench named. Nothing is extracted from a layout yet, and the loop model does not exist yet. Rows that are not met are listed in `signoff/pending`.
 
-The table gives the figures of the run of `signoff run signoff/domainclock.toml` (schematic, all three corners) that preceded this landing; CI repeats it at every landing.
+The table gives the figures of `signoff run signoff/domainclock.toml` in a clean clone by `.ci/run` before this landing (schematic, all three corners); CI repeats the run at every landing. The loop's figures are from its settling run with the Verilog-A oscillator and dividers, and from its ten-cycle runs on transistors alone, as each row says.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,22 +29,28 @@ The table gives the figures of the run of `signoff run signoff/domainclock.toml`
 | drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -29.5 | -27.2 | -40.2 | at least 0 | osc | open |
 | tail_ratio | tail sensitivity, split over merged | 0.171 | 0.237 | 0.313 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
 | tail_ratio_mismatch | worst of six seeds at tt | 0.434 | | | at most 0.5 | tail | met |
-LOOP_ROWS
+| lock_typical | closed loop reaches and holds lock (`locked`) | 1 | | | at least 1 | loop | met |
+| lock_corners | the same at every corner | 1 | 1 | 1 | at least 1 | loop | met |
+| | settled ref_clk to fb_clk error, ps | 7.6 | 14.7 | 3.0 | within 20 | loop, settling run | |
+| | pump's answer to 100 ps between the two transistor runs, mV on C1 | 3.3 | 2.3 | 4.9 | above 0 | loop, transistor runs | |
+| power | supply power of the analog blocks in lock, mW | 11.5 | 13.0 | 10.4 | at most 30 at tt | loop, transistor runs | met |
+| | loop bench CPU time, minutes | 21.5 | 21.2 | 22.2 | at most 30 | loop | |
 | ref_spur, jitter, bandwidth, phase_margin, lock_time, selftest rows, model_agreement | | | | | | spur, model, logic | not built |
 | logic and flow rows | | | | | | logic, flow | not built |
 
 `drift_reach` is the project's own row (second review, case 1). The band nearest 3.2 GHz at vdd/2 at tt is band 26 (3.202 GHz, Kvco 44 MHz/V averaged over the window, step 8.4 MHz), and the oscillator's tuning curves are in `doc/plots/tuning.png`.
 
-The closed loop at each corner runs in two parts, because the whole loop on transistors takes far more than 30 CPU minutes a corner (see the design review's run-time table). The settling run uses the Verilog-A oscillator and dividers (`benches/va/vco_div.va`) fitted at that corner to the transistor oscillator, with ref_rx, pfd, cp, lpf and bias on transistors. Then ten reference cycles run on transistors alone, started in lock at the settled vctrl, once with fb_clk 50 ps late and once 50 ps early. `locked` is 1 only when the settling run holds every edge within 20 ps with vctrl moving less than 2 mV over its last 50 reference cycles, both transistor runs show exactly ten fb_clk edges, and each corrects in the right direction.
+The closed loop at each corner runs in two parts, because the whole loop on transistors takes far more than 30 CPU minutes a corner (see the design review's run-time table). The settling run uses the Verilog-A oscillator and dividers (`benches/va/vco_div.va`) fitted at that corner to the transistor oscillator, with ref_rx, pfd, cp, lpf and bias on transistors. Then ten reference cycles run on transistors alone, started in lock at the settled vctrl, once with fb_clk 50 ps late and once 50 ps early. `locked` is 1 only when the settling run holds every edge within 20 ps over its last 50 reference cycles, with no fb_clk edge gained or lost and vctrl (averaged over each cycle) moving less than 2 mV, and both transistor runs show exactly ten fb_clk edges, with C1 charged more in the run where fb_clk is late. Comparing the two runs takes out any frequency error of the fit that they share.
 
 ## Use
 
-Two commands do the work:
+These are the commands:
 
 | command | what it does |
 |---|---|
 | `make lock` | builds the Verilog-A model and the merged-tail core, runs the closed loop at typical, and writes `doc/plots/lock_transient.png` |
 | `make check` | builds everything from source, runs the project's own tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make plots` | runs the oscillator bench at typical and redraws `doc/plots/tuning.png` |
 
 `make check` is the test command, and `.ci/run` runs it after installing what it needs (gnuplot-nox, pytest). While designing, one bench runs at one corner with `signoff sim signoff/domainclock.toml BENCH --corner tt`.
 
