@@ -159,13 +159,7 @@ def receiver_state(corner):
 {reference(1e-9)}
 xrx ref_in ref_clk vdd 0 ref_rx
 cload ref_clk 0 30f
-.tran 5p {spice_time(stop)} 0 20p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata receiver.dat v(xrx.g1)
-.endc"""
+{transient("receiver", stop, 20e-12, ["v(xrx.g1)"])}"""
     ngspice(corner, "receiver", body, 5)
     columns = measure.read_wrdata(corner.folder / "receiver.dat", ["time", "v(xrx.g1)"])
     last_rise = 1e-9 + (int((stop - 1e-9) / REF_PERIOD) - 1) * REF_PERIOD
@@ -180,6 +174,28 @@ def receiver_ic(receiver, delay):
     return f".ic v(xtop.xref.g1)={receiver(delay):.6f}"
 
 
+def transient(name, stop, step, vectors):
+    """A transient to stop with at most step a time step, writing vectors to NAME.dat."""
+    return f""".tran 5p {spice_time(stop)} 0 {spice_time(step)}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.dat {' '.join(vectors)}
+.endc"""
+
+
+def first_edges(corner, name, circuit, stop, step, fb_after):
+    """Run a short probe and return its first ref_clk edge after 5 ns and its first fb_clk edge after fb_after."""
+    ngspice(corner, name, circuit + "\n" + transient(name, stop, step, ["v(ref_clk)", "v(fb_clk)"]), 10)
+    columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", "v(ref_clk)", "v(fb_clk)"])
+    ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
+    fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > fb_after]
+    if not fb or not ref:
+        raise BenchError(f"{name} saw no ref_clk edge after 5 ns or no fb_clk edge after {fb_after * 1e9:g} ns")
+    return ref[0], fb[0]
+
+
 def oscillator_frequency(corner, band, vctrl):
     """Frequency of the oscillator at a band with vctrl held by the bench, from div2's output."""
     name = f"osc_b{band:02d}_{vctrl:.3f}".replace(".", "p")
@@ -191,13 +207,7 @@ vvctrl vctrl 0 {vctrl}
 {oscillator_top()}
 xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
 {KICK.replace("xtop.", "xosc.")}
-.tran 5p {spice_time(stop)} 0 5p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.dat v(xosc.clk1g6)
-.endc"""
+{transient(name, stop, 5e-12, ["v(xosc.clk1g6)"])}"""
     ngspice(corner, name, body, 5)
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", "v(xosc.clk1g6)"])
     edges = [edge for edge in measure.crossings(columns["time"], columns["v(xosc.clk1g6)"], corner.vdd / 2) if edge > 6e-9]
@@ -232,32 +242,20 @@ def pick_band(corner):
 def whole_loop(corner, band, stop):
     """The whole loop on transistors: pump off and dividers held until the oscillator runs, then closed with the phase step."""
     levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1} | band_levels(band)
-    probe_stop = RELEASE + 30e-9
     probe = f"""vdd vdd 0 {{vdd}}
 {reference(1e-9, corner)}
 {logic_drivers(levels, [("div_rst_n", RELEASE, 1)])}
 {output_loads()}
 {TOP}
 {KICK}
-.ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}
-.tran 5p {spice_time(probe_stop)} 0 5p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata probe.dat v(ref_clk) v(fb_clk)
-.endc"""
-    ngspice(corner, "probe", probe, 10)
-    columns = measure.read_wrdata(corner.folder / "probe.dat", ["time", "v(ref_clk)", "v(fb_clk)"])
-    fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > RELEASE]
-    ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
-    if not fb or not ref:
-        raise BenchError("the probe run saw no fb_clk or ref_clk edge after the dividers' release")
+.ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}"""
+    ref, fb = first_edges(corner, "probe", probe, RELEASE + 30e-9, 5e-12, RELEASE)
 
     # Reference edges are moved to lead fb_clk by the phase step. The pump starts after the first
     # fb_clk edge has cleared the detector, so the first pulse it acts on is the step itself.
-    shift = (fb[0] - PHASE_STEP - ref[0]) % REF_PERIOD
-    pump_on = fb[0] + 2e-9
+    shift = (fb - PHASE_STEP - ref) % REF_PERIOD
+    pump_on = fb + 2e-9
+    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "i(vdd)"]
     body = f"""vdd vdd 0 {{vdd}}
 {reference(1e-9 + shift, corner)}
 {logic_drivers(levels, [("div_rst_n", RELEASE, 1), ("pump_en", pump_on, 1)])}
@@ -265,14 +263,8 @@ wrdata probe.dat v(ref_clk) v(fb_clk)
 {TOP}
 {KICK}
 .ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}
-.save v(ref_clk) v(fb_clk) v(vctrl) i(vdd)
-.tran 5p {spice_time(stop)} 0 {spice_time(1 / TARGET_HZ / 50)}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata loop.dat v(ref_clk) v(fb_clk) v(vctrl) i(vdd)
-.endc"""
+.save {' '.join(vectors)}
+{transient("loop", stop, 1 / TARGET_HZ / 50, vectors)}"""
     ngspice(corner, "loop", body, 60)
     return corner.folder / "loop.dat"
 
@@ -332,39 +324,22 @@ def settling_run(corner, band, fit, stop):
 {logic_drivers(levels)}
 {output_loads()}
 {top}
-.ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}
-.tran 5p 45n 0 100p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata settle_probe.dat v(ref_clk) v(fb_clk)
-.endc"""
-    ngspice(corner, "settle_probe", probe, 10)
-    columns = measure.read_wrdata(corner.folder / "settle_probe.dat", ["time", "v(ref_clk)", "v(fb_clk)"])
-    ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
-    fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > 5e-9]
-    if not fb or not ref:
-        raise BenchError("the settling probe saw no fb_clk or ref_clk edge")
-    shift = (fb[0] - PHASE_STEP - ref[0]) % REF_PERIOD
+.ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}"""
+    ref, fb = first_edges(corner, "settle_probe", probe, 45e-9, 100e-12, 5e-9)
+    shift = (fb - PHASE_STEP - ref) % REF_PERIOD
+    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)"]
     body = f"""vdd vdd 0 {{vdd}}
 {behavioural_top(fit)}
 {reference(1e-9 + shift, corner)}
-{logic_drivers(levels, [("pump_en", fb[0] + 2e-9, 1)])}
+{logic_drivers(levels, [("pump_en", fb + 2e-9, 1)])}
 {output_loads()}
 {top}
 .ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}
-.save v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlpf.mid)
+.save {' '.join(vectors)}
 * A tight truncation-error tolerance resolves each pump pulse, which sets the settled phase error,
 * while the step may still grow to 200 ps between edges.
 .options trtol=1
-.tran 5p {spice_time(stop)} 0 200p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata settle.dat v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlpf.mid)
-.endc"""
+{transient("settle", stop, 200e-12, vectors)}"""
     ngspice(corner, "settle", body, 60)
     return corner.folder / "settle.dat"
 
@@ -379,25 +354,14 @@ def transistor_cycles(corner, band, vctrl, mid, offset, name, cycles=10):
 {output_loads()}
 {TOP}
 {KICK}
-{state}
-.tran 5p {spice_time(RELEASE + 30e-9)} 0 5p
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}_probe.dat v(ref_clk) v(fb_clk)
-.endc"""
-    ngspice(corner, f"{name}_probe", probe, 10)
-    columns = measure.read_wrdata(corner.folder / f"{name}_probe.dat", ["time", "v(ref_clk)", "v(fb_clk)"])
-    fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > RELEASE]
-    ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
-    if not fb or not ref:
-        raise BenchError(f"{name}: the probe saw no fb_clk or ref_clk edge after the dividers' release")
-    shift = (fb[0] - offset - ref[0]) % REF_PERIOD
-    pump_on = fb[0] + 2e-9
+{state}"""
+    ref, fb = first_edges(corner, f"{name}_probe", probe, RELEASE + 30e-9, 5e-12, RELEASE)
+    shift = (fb - offset - ref) % REF_PERIOD
+    pump_on = fb + 2e-9
     # The run goes 1 ns past the window, since its printed stop time is rounded.
-    first = fb[0] + REF_PERIOD - offset
+    first = fb + REF_PERIOD - offset
     stop = first + (cycles - 0.5) * REF_PERIOD
+    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "i(vdd)"]
     body = f"""vdd vdd 0 {{vdd}}
 {reference(1e-9 + shift, corner)}
 {logic_drivers(levels, [("div_rst_n", RELEASE, 1), ("pump_en", pump_on, 1)])}
@@ -405,16 +369,10 @@ wrdata {name}_probe.dat v(ref_clk) v(fb_clk)
 {TOP}
 {KICK}
 {state}
-.save v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlpf.mid) i(vdd)
-.tran 5p {spice_time(stop + 1e-9)} 0 {spice_time(1 / TARGET_HZ / 50)}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.dat v(ref_clk) v(fb_clk) v(vctrl) v(xtop.xlpf.mid) i(vdd)
-.endc"""
+.save {' '.join(vectors)}
+{transient(name, stop + 1e-9, 1 / TARGET_HZ / 50, vectors)}"""
     ngspice(corner, name, body, 30)
-    names = ["time", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "i(vdd)"]
+    names = ["time", *vectors]
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", names)
     times = columns["time"]
     start = first - REF_PERIOD / 2
