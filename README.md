@@ -34,7 +34,7 @@ The table gives the figures of `signoff run signoff/domainclock.toml` in a clean
 | | settled ref_clk to fb_clk error, ps | 7.6 | 14.7 | 3.0 | within 20 | loop, settling run | |
 | | pump's answer to 100 ps between the two transistor runs, mV on C1 | 3.3 | 2.3 | 4.9 | above 0 | loop, transistor runs | |
 | power | supply power of the analog blocks in lock, mW | 11.5 | 13.0 | 10.4 | at most 30 at tt | loop, transistor runs | met |
-| | loop bench CPU time, minutes | 21.5 | 21.2 | 22.2 | at most 30 | loop | |
+| | loop bench CPU time, minutes | 23.0 | 22.6 | 23.5 | at most 30 | loop | |
 | ref_spur, jitter, bandwidth, phase_margin, lock_time, selftest rows, model_agreement | | | | | | spur, model, logic | not built |
 | logic and flow rows | | | | | | logic, flow | not built |
 
