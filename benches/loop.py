@@ -272,6 +272,14 @@ def whole_loop(corner, band, stop):
 BEHAVIOURAL = ("xvco", "xcoil", "xcml", "xdiv2", "xdiv16")
 
 
+def bias_diode():
+    """vco_core's own line for the NMOS diode on ibias_vco."""
+    lines = [line for line in (ROOT / "spice" / "vco_core.sp").read_text().split("\n") if line.split()[:1] == ["xdiode"]]
+    if len(lines) != 1 or lines[0].split()[1:4] != ["ibias_vco", "ibias_vco", "vss"]:
+        raise BenchError("spice/vco_core.sp: expected one line xdiode ibias_vco ibias_vco vss ...")
+    return lines[0]
+
+
 def behavioural_top(fit):
     """The top with the oscillator, coil, cml2cmos and dividers replaced by the Verilog-A model fitted at this corner."""
     text = (ROOT / "spice" / "domainclock.sp").read_text()
@@ -292,9 +300,9 @@ def behavioural_top(fit):
             # whole run, and it doesn't act on the loop. Its power comes from the transistor runs.
             kept.append("nvco vctrl clk1g6_model fb_clk vdd vss vcodiv")
             # What the model leaves out of vco_core: the varactors' load on vctrl, which C2 counts
-            # on, and the NMOS diode that takes ibias_vco.
+            # on, and the NMOS diode that takes ibias_vco, as vco_core draws it.
             kept.append("cvaractor vctrl vss 0.2p")
-            kept.append("xdiode ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58")
+            kept.append(bias_diode())
             line = ".ends domainclock_va"
         kept.append(line)
     if sorted(dropped) != sorted(BEHAVIOURAL):
