@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 LOOP_RUN := build/signoff/domainclock.sim.loop/spec/loop/tt
 
-.PHONY: all build test check lock plots clean
+.PHONY: all build test check lock plots clean rtl-lint reset-test
 
 all: build
 
@@ -49,3 +49,18 @@ doc/plots/tuning.png: doc/plots/tuning.gp doc/plots/tuning_data.py
 	signoff sim signoff/domainclock.toml osc --corner tt
 	$(PYTHON) doc/plots/tuning_data.py $(OSC_RUN)/run.log build/tuning.dat 0.4 1.4
 	gnuplot -e "table='build/tuning.dat'; out='$@'" doc/plots/tuning.gp
+
+# Logic
+RTL := rtl/domainclock_sync.sv rtl/domainclock_ctrl.sv
+
+rtl-lint: $(RTL)
+	verilator --lint-only -Wall --top-module domainclock_ctrl $(RTL)
+	yosys -q -p 'read_verilog -sv $(RTL); synth -top domainclock_ctrl; check -assert; select -assert-none t:$$_DLATCH*'
+	yosys -q -p 'read_slang $(RTL); synth -top domainclock_ctrl; check -assert; select -assert-none t:$$_DLATCH*' 
+
+build/reset/reset_tb.vvp: benches/logic/reset_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+reset-test: build/reset/reset_tb.vvp
+	vvp -n $<

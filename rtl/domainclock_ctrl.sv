@@ -1,0 +1,693 @@
+// Sequencer, band search, lock detector, self-test, band walk and registers of the domainclock PLL.
+// After enable we start the bias and oscillator, pick the band by counting fb_clk against ref_clk with
+// vctrl held at mid-supply, then release the pump and qualify lock on the accumulated count difference.
+// Every count comes from a free-running Gray counter on fb_clk that ref_clk samples each cycle, and a
+// watchdog on fb_clk drops lock, out_en and bist_pass when ref_clk stops.
+
+module domainclock_ctrl #(
+  parameter int START_CYCLES   = 200,
+  parameter int ACQUIRE_CYCLES = 4000,
+  parameter int CAL_LIMIT      = 4,
+  parameter bit TIE_SLOWER     = 1'b1
+) (
+  input  logic        ref_clk,
+  input  logic        fb_clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic [2:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_write,
+  output logic [15:0] reg_rdata,
+  input  logic        vwin_hi,
+  input  logic        vwin_lo,
+  output logic        bias_en,
+  output logic        vco_en,
+  output logic        pump_en,
+  output logic        hold,
+  output logic [5:0]  band,
+  output logic        div_rst_n,
+  output logic        out_en,
+  output logic        track_en,
+  output logic        lock,
+  output logic        cal_fail,
+  output logic        bist_done,
+  output logic        bist_pass
+);
+
+  typedef enum logic [2:0] {
+    OFF      = 3'd0,
+    START    = 3'd1,
+    SEARCH   = 3'd2,
+    RELEASE  = 3'd3,
+    ACQUIRE  = 3'd4,
+    LOCKED   = 3'd5,
+    CAL_FAIL = 3'd6
+  } state_t;
+
+  typedef enum logic [1:0] {
+    TRIAL_RESET = 2'd0,
+    TRIAL_WAIT  = 2'd1,
+    TRIAL_COUNT = 2'd2
+  } phase_t;
+
+  localparam int GRAY_BITS = 4;
+
+  // Twelve quiet fb_clk cycles after the three of synchroniser and edge detect make at most
+  // sixteen since the last ref_clk edge.
+  localparam logic [4:0] WATCHDOG_QUIET = 5'd12;
+
+  localparam logic [3:0]  LOCK_WINDOW_MIN = 4'd4;
+  localparam logic [3:0]  LOCK_WINDOW_MAX = 4'd14;
+  localparam logic [10:0] DIV_RESET_CYCLES = 11'd2;
+  localparam logic [10:0] TRIAL_WAIT_CYCLES = 11'd4;
+  localparam logic [6:0]  FLAG_HOLD_CYCLES = 7'd64;
+
+  // Reset synchronisers
+  logic ref_rst_n;
+  logic fb_rst_n;
+
+  domainclock_sync ref_reset_sync (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
+  domainclock_sync fb_reset_sync  (.clk(fb_clk),  .rst_n(rst_n), .d(1'b1), .q(fb_rst_n));
+
+  // fb_clk domain: Gray counter
+  logic [GRAY_BITS-1:0] fb_count;
+  logic [GRAY_BITS-1:0] fb_count_next;
+  logic [GRAY_BITS-1:0] fb_gray;
+
+  assign fb_count_next = fb_count + 1'b1;
+
+  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
+      fb_count <= '0;
+      fb_gray  <= '0;
+    end else begin
+      fb_count <= fb_count_next;
+      fb_gray  <= fb_count_next ^ (fb_count_next >> 1);
+    end
+  end
+
+  // fb_clk domain: reference watchdog
+  logic       ref_toggle;
+  logic       toggle_sync;
+  logic       toggle_last;
+  logic       ref_edge_fb;
+  logic [4:0] quiet_cycles;
+  logic [3:0] edges_since_loss;
+  logic       ref_lost_fb;
+
+  domainclock_sync toggle_sync_i (.clk(fb_clk), .rst_n(fb_rst_n), .d(ref_toggle), .q(toggle_sync));
+
+  assign ref_edge_fb = toggle_sync ^ toggle_last;
+
+  // Keep ref_lost_fb up for eight ref_clk edges after the reference returns, so that ref_clk
+  // has time to see it through its own synchroniser.
+  always_ff @(posedge fb_clk or negedge fb_rst_n) begin
+    if (!fb_rst_n) begin
+      toggle_last      <= 1'b0;
+      quiet_cycles     <= '0;
+      edges_since_loss <= '0;
+      ref_lost_fb      <= 1'b0;
+    end else begin
+      toggle_last <= toggle_sync;
+
+      if (ref_edge_fb) begin
+        quiet_cycles <= '0;
+      end else if (quiet_cycles != WATCHDOG_QUIET) begin
+        quiet_cycles <= quiet_cycles + 1'b1;
+      end
+
+      if (!ref_edge_fb && quiet_cycles == WATCHDOG_QUIET - 5'd1) begin
+        ref_lost_fb      <= 1'b1;
+        edges_since_loss <= '0;
+      end else if (ref_lost_fb && ref_edge_fb) begin
+        if (edges_since_loss == 4'd7) begin
+          ref_lost_fb <= 1'b0;
+        end
+        edges_since_loss <= edges_since_loss + 1'b1;
+      end
+    end
+  end
+
+  // ref_clk domain: input synchronisers
+  logic                 enable_sync;
+  logic                 vwin_hi_sync;
+  logic                 vwin_lo_sync;
+  logic                 ref_lost_sync;
+  logic [GRAY_BITS-1:0] gray_sync;
+
+  domainclock_sync enable_sync_i   (.clk(ref_clk), .rst_n(ref_rst_n), .d(enable),      .q(enable_sync));
+  domainclock_sync vwin_hi_sync_i  (.clk(ref_clk), .rst_n(ref_rst_n), .d(vwin_hi),     .q(vwin_hi_sync));
+  domainclock_sync vwin_lo_sync_i  (.clk(ref_clk), .rst_n(ref_rst_n), .d(vwin_lo),     .q(vwin_lo_sync));
+  domainclock_sync ref_lost_sync_i (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost_fb), .q(ref_lost_sync));
+  domainclock_sync #(.WIDTH(GRAY_BITS)) gray_sync_i (
+    .clk(ref_clk), .rst_n(ref_rst_n), .d(fb_gray), .q(gray_sync)
+  );
+
+  // fb_clk edges in each ref_clk cycle
+  logic [GRAY_BITS-1:0] fb_binary;
+  logic [GRAY_BITS-1:0] fb_binary_last;
+  logic [GRAY_BITS-1:0] fb_step;
+  logic signed [4:0]    step_error;
+  logic                 ref_lost_last;
+  logic                 ref_lost_event;
+
+  for (genvar i = 0; i < GRAY_BITS; i++) begin : gray_to_binary
+    assign fb_binary[i] = ^gray_sync[GRAY_BITS-1:i];
+  end
+
+  assign fb_step        = fb_binary - fb_binary_last;
+  assign step_error     = $signed({1'b0, fb_step}) - 5'sd1;
+  assign ref_lost_event = ref_lost_sync && !ref_lost_last;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      ref_toggle     <= 1'b0;
+      fb_binary_last <= '0;
+      ref_lost_last  <= 1'b0;
+    end else begin
+      ref_toggle     <= !ref_toggle;
+      fb_binary_last <= fb_binary;
+      ref_lost_last  <= ref_lost_sync;
+    end
+  end
+
+  // Registers
+  logic        ctrl_manual_band;
+  logic        ctrl_auto_recal;
+  logic        ctrl_bist_repeat;
+  logic        ctrl_track_en;
+  logic        ctrl_track_hold;
+  logic [5:0]  manual_band;
+  logic [15:0] bist_window;
+  logic [7:0]  bist_tol;
+  logic [15:0] bist_error;
+  logic [3:0]  lock_window;
+  logic [7:0]  walk_count;
+  logic [7:0]  walk_holdoff;
+  logic        cal_done;
+  logic        lol_seen;
+  logic        ref_lost_seen;
+  logic        track_limit;
+  logic        walk_request;
+
+  logic write_ctrl;
+  logic write_status;
+  logic recal_request;
+  logic bist_start;
+
+  assign write_ctrl    = reg_write && reg_addr == 3'd0;
+  assign write_status  = reg_write && reg_addr == 3'd1;
+  assign recal_request = write_ctrl && reg_wdata[0];
+  assign bist_start    = write_ctrl && reg_wdata[1];
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      ctrl_manual_band <= 1'b0;
+      ctrl_auto_recal  <= 1'b0;
+      ctrl_bist_repeat <= 1'b0;
+      ctrl_track_en    <= 1'b1;
+      ctrl_track_hold  <= 1'b0;
+      manual_band      <= 6'd32;
+      bist_window      <= 16'd32;
+      bist_tol         <= 8'd2;
+      lock_window      <= 4'd10;
+      walk_holdoff     <= 8'd4;
+    end else if (reg_write) begin
+      case (reg_addr)
+        3'd0: begin
+          ctrl_manual_band <= reg_wdata[2];
+          ctrl_auto_recal  <= reg_wdata[3];
+          ctrl_bist_repeat <= reg_wdata[4];
+          ctrl_track_en    <= reg_wdata[5];
+          ctrl_track_hold  <= reg_wdata[6];
+        end
+        3'd2: manual_band <= reg_wdata[5:0];
+        3'd3: bist_window <= reg_wdata;
+        3'd4: bist_tol <= reg_wdata[7:0];
+        3'd6: begin
+          if (reg_wdata[3:0] < LOCK_WINDOW_MIN) begin
+            lock_window <= LOCK_WINDOW_MIN;
+          end else if (reg_wdata[3:0] > LOCK_WINDOW_MAX) begin
+            lock_window <= LOCK_WINDOW_MAX;
+          end else begin
+            lock_window <= reg_wdata[3:0];
+          end
+        end
+        3'd7: walk_holdoff <= reg_wdata[15:8];
+        default: ;
+      endcase
+    end
+  end
+
+  always_comb begin
+    case (reg_addr)
+      3'd0: reg_rdata = {9'd0, ctrl_track_hold, ctrl_track_en, ctrl_bist_repeat, ctrl_auto_recal,
+                         ctrl_manual_band, 2'b00};
+      3'd1: reg_rdata = {7'd0, walk_request, track_limit, ref_lost_seen, lol_seen, bist_pass,
+                         bist_done, cal_fail, cal_done, lock};
+      3'd2: reg_rdata = {2'd0, manual_band, 2'd0, band};
+      3'd3: reg_rdata = bist_window;
+      3'd4: reg_rdata = {8'd0, bist_tol};
+      3'd5: reg_rdata = bist_error;
+      3'd6: reg_rdata = {12'd0, lock_window};
+      default: reg_rdata = {walk_holdoff, walk_count};
+    endcase
+  end
+
+  // Sequencer
+  state_t state;
+  state_t state_next;
+  logic [15:0] state_timer;
+  logic [14:0] lock_length;
+  logic        search_done;
+  logic        search_fail;
+  logic        qualified;
+  logic        lock_lost;
+  logic        acquire_timeout;
+  logic        start_done;
+
+  assign lock_length     = 15'd1 << lock_window;
+  assign start_done      = state_timer == 16'(START_CYCLES - 1);
+  assign acquire_timeout = state_timer == 16'(ACQUIRE_CYCLES - 1) + {1'b0, lock_length};
+
+  always_comb begin
+    state_next = state;
+
+    case (state)
+      OFF:      state_next = START;
+      START: begin
+        if (start_done && ctrl_manual_band) begin
+          state_next = RELEASE;
+        end else if (start_done) begin
+          state_next = SEARCH;
+        end
+      end
+      SEARCH: begin
+        if (search_fail) begin
+          state_next = CAL_FAIL;
+        end else if (search_done) begin
+          state_next = RELEASE;
+        end else if (ref_lost_event) begin
+          state_next = START;
+        end
+      end
+      RELEASE:  state_next = ACQUIRE;
+      ACQUIRE: begin
+        if (qualified) begin
+          state_next = LOCKED;
+        end else if (acquire_timeout) begin
+          state_next = CAL_FAIL;
+        end
+      end
+      LOCKED: begin
+        if (lock_lost && ctrl_auto_recal) begin
+          state_next = START;
+        end else if (lock_lost) begin
+          state_next = ACQUIRE;
+        end
+      end
+      default:  ;
+    endcase
+
+    if (recal_request && state != OFF) begin
+      state_next = START;
+    end
+
+    if (!enable_sync) begin
+      state_next = OFF;
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      state       <= OFF;
+      state_timer <= '0;
+    end else begin
+      state <= state_next;
+      if (state_next != state || recal_request) begin
+        state_timer <= '0;
+      end else if (state_timer != 16'hffff) begin
+        state_timer <= state_timer + 1'b1;
+      end
+    end
+  end
+
+  // Block controls
+  // out_en and lock follow the next state while div_rst_n follows the present one, so out_en
+  // is already low for a cycle when a re-search first resets the divider.
+  logic lock_reg;
+  logic out_en_reg;
+  logic bist_pass_reg;
+  logic searching;
+  logic trial_reset;
+  logic [1:0] trial_phase;
+
+  assign searching   = state == SEARCH;
+  assign trial_reset = searching && trial_phase == TRIAL_RESET;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      bias_en    <= 1'b0;
+      vco_en     <= 1'b0;
+      pump_en    <= 1'b0;
+      hold       <= 1'b0;
+      div_rst_n  <= 1'b0;
+      out_en_reg <= 1'b0;
+      lock_reg   <= 1'b0;
+      track_en   <= 1'b0;
+      cal_fail   <= 1'b0;
+    end else begin
+      bias_en    <= state_next != OFF;
+      vco_en     <= state_next != OFF;
+      pump_en    <= state_next == RELEASE || state_next == ACQUIRE || state_next == LOCKED;
+      hold       <= state_next == START || state_next == SEARCH || state_next == CAL_FAIL;
+      div_rst_n  <= state != OFF && state != START && !trial_reset;
+      out_en_reg <= state_next == LOCKED;
+      lock_reg   <= state_next == LOCKED;
+      track_en   <= state_next == LOCKED && ctrl_track_en;
+      cal_fail   <= state_next == CAL_FAIL;
+    end
+  end
+
+  assign lock      = lock_reg && !ref_lost_fb;
+  assign out_en    = out_en_reg && !ref_lost_fb;
+  assign bist_pass = bist_pass_reg && !ref_lost_fb;
+
+  // Band search
+  logic [2:0]         search_step;
+  logic [10:0]        phase_timer;
+  logic [11:0]        trial_count;
+  logic [12:0]        count_now;
+  logic [10:0]        trial_length;
+  logic [5:0]         result_band;
+  logic signed [12:0] result_error;
+  logic signed [12:0] trial_error;
+  logic [12:0]        trial_target;
+  logic [5:0]         trial_bit;
+  logic [5:0]         kept_band;
+  logic               keep_bit;
+  logic               take_neighbour;
+  logic [12:0]        result_magnitude;
+  logic [12:0]        trial_magnitude;
+  logic               trial_end;
+
+  assign trial_length = search_step[2:1] == 2'b11 ? 11'd1024 : 11'd512;
+  assign trial_target = {2'b00, trial_length};
+  assign count_now    = {1'b0, trial_count} + {9'd0, fb_step};
+  assign trial_error  = $signed(count_now) - $signed(trial_target);
+  assign trial_bit    = 6'd32 >> search_step;
+  assign keep_bit     = count_now > trial_target || (TIE_SLOWER && count_now == trial_target);
+  assign kept_band    = keep_bit ? band : band & ~trial_bit;
+  assign trial_end    = searching && trial_phase == TRIAL_COUNT && phase_timer == trial_length - 11'd1;
+
+  assign result_magnitude = result_error < 0 ? 13'(-result_error) : 13'(result_error);
+  assign trial_magnitude  = trial_error < 0 ? 13'(-trial_error) : 13'(trial_error);
+
+  // A tie between the result and its neighbour goes to the slower band, the larger code.
+  assign take_neighbour = trial_magnitude < result_magnitude ||
+                          (trial_magnitude == result_magnitude && (TIE_SLOWER == (band > result_band)));
+
+  always_comb begin
+    search_done = 1'b0;
+    search_fail = 1'b0;
+
+    if (trial_end) begin
+      if (count_now == '0) begin
+        search_fail = 1'b1;
+      end else if (search_step == 3'd6) begin
+        if ((trial_error > 0 && band == 6'd63) || (trial_error < 0 && band == 6'd0) || trial_error == 0) begin
+          search_done = 1'b1;
+          search_fail = trial_magnitude > 13'(CAL_LIMIT);
+        end
+      end else if (search_step == 3'd7) begin
+        search_done = 1'b1;
+        search_fail = take_neighbour ? trial_magnitude > 13'(CAL_LIMIT)
+                                     : result_magnitude > 13'(CAL_LIMIT);
+      end
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      search_step  <= '0;
+      trial_phase  <= TRIAL_RESET;
+      phase_timer  <= '0;
+      trial_count  <= '0;
+      result_band  <= '0;
+      result_error <= '0;
+    end else if (!searching) begin
+      search_step <= '0;
+      trial_phase <= TRIAL_RESET;
+      phase_timer <= '0;
+      trial_count <= '0;
+    end else begin
+      case (trial_phase)
+        TRIAL_RESET: begin
+          if (phase_timer == DIV_RESET_CYCLES - 11'd1) begin
+            trial_phase <= TRIAL_WAIT;
+            phase_timer <= '0;
+          end else begin
+            phase_timer <= phase_timer + 1'b1;
+          end
+        end
+        TRIAL_WAIT: begin
+          if (phase_timer == TRIAL_WAIT_CYCLES - 11'd1) begin
+            trial_phase <= TRIAL_COUNT;
+            phase_timer <= '0;
+            trial_count <= '0;
+          end else begin
+            phase_timer <= phase_timer + 1'b1;
+          end
+        end
+        default: begin
+          trial_count <= count_now[12] ? 12'hfff : count_now[11:0];
+          phase_timer <= phase_timer + 1'b1;
+          if (trial_end) begin
+            trial_phase <= TRIAL_RESET;
+            phase_timer <= '0;
+            search_step <= search_step + 1'b1;
+            if (search_step == 3'd5) begin
+              result_band <= kept_band;
+            end
+            if (search_step == 3'd6) begin
+              result_error <= trial_error;
+            end
+          end
+        end
+      endcase
+    end
+  end
+
+  // Lock detector
+  logic signed [3:0] lock_difference;
+  logic signed [5:0] difference_next;
+  logic [14:0]       qualify_timer;
+  logic              difference_out;
+  logic              qualifying;
+
+  assign difference_next = {{2{lock_difference[3]}}, lock_difference} + {step_error[4], step_error};
+  assign difference_out  = difference_next >= 6'sd2 || difference_next <= -6'sd2;
+  assign qualifying      = state == ACQUIRE && !difference_out && !ref_lost_event;
+  assign qualified       = qualifying && qualify_timer == lock_length - 15'd1;
+  assign lock_lost       = state == LOCKED && (difference_out || ref_lost_event);
+
+  // The difference carries on from qualification into LOCKED, so a slow slip adds up.
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      lock_difference <= '0;
+      qualify_timer   <= '0;
+    end else if (qualifying && (state_next == ACQUIRE || state_next == LOCKED)) begin
+      lock_difference <= difference_next[3:0];
+      qualify_timer   <= qualify_timer + 1'b1;
+    end else if (state == LOCKED && state_next == LOCKED) begin
+      lock_difference <= difference_next[3:0];
+    end else begin
+      lock_difference <= '0;
+      qualify_timer   <= '0;
+    end
+  end
+
+  // Band register, search trials and walk
+  logic walk_down;
+  logic walk_up;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      band <= 6'd32;
+    end else if (state == START && start_done && ctrl_manual_band) begin
+      band <= manual_band;
+    end else if (state == START) begin
+      band <= 6'd32;
+    end else if (trial_end) begin
+      case (search_step)
+        3'd5: band <= kept_band;
+        3'd6: begin
+          if (trial_error > 0 && band != 6'd63) begin
+            band <= band + 1'b1;
+          end else if (trial_error < 0 && band != 6'd0) begin
+            band <= band - 1'b1;
+          end
+        end
+        3'd7: if (!take_neighbour) band <= result_band;
+        default: band <= kept_band | (trial_bit >> 1);
+      endcase
+    end else if (walk_down) begin
+      band <= band - 1'b1;
+    end else if (walk_up) begin
+      band <= band + 1'b1;
+    end
+  end
+
+  // Status flags
+  logic entering_locked;
+  logic leaving_locked;
+
+  assign entering_locked = state_next == LOCKED && state != LOCKED;
+  assign leaving_locked  = state == LOCKED && state_next != LOCKED;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      cal_done      <= 1'b0;
+      lol_seen      <= 1'b0;
+      ref_lost_seen <= 1'b0;
+    end else begin
+      if (state_next == OFF || state_next == START || state_next == CAL_FAIL) begin
+        cal_done <= 1'b0;
+      end else if (state_next == RELEASE) begin
+        cal_done <= 1'b1;
+      end
+
+      if (lock_lost) begin
+        lol_seen <= 1'b1;
+      end else if (write_status && reg_wdata[5]) begin
+        lol_seen <= 1'b0;
+      end
+
+      if (ref_lost_event) begin
+        ref_lost_seen <= 1'b1;
+      end else if (write_status && reg_wdata[6]) begin
+        ref_lost_seen <= 1'b0;
+      end
+
+    end
+  end
+
+  // Self-test
+  logic               bist_active;
+  logic [19:0]        bist_timer;
+  logic [19:0]        bist_length;
+  logic signed [15:0] bist_sum;
+  logic signed [16:0] bist_sum_next;
+  logic signed [15:0] bist_sum_sat;
+  logic [15:0]        bist_negated;
+  logic [15:0]        bist_magnitude;
+  logic               bist_window_end;
+  logic               bist_window_fail;
+  logic               bist_failed;
+
+  assign bist_length     = bist_window == '0 ? 20'd16 : {bist_window, 4'd0};
+  assign bist_sum_next   = {bist_sum[15], bist_sum} + {{12{step_error[4]}}, step_error};
+  assign bist_sum_sat    = bist_sum_next > 17'sd32767  ? 16'sh7fff :
+                           bist_sum_next < -17'sd32768 ? 16'sh8000 : bist_sum_next[15:0];
+  assign bist_negated    = 16'd0 - bist_sum_sat;
+  assign bist_magnitude  = bist_sum_sat[15] ? bist_negated : bist_sum_sat;
+  assign bist_window_end = state == LOCKED && bist_active && bist_timer == bist_length - 20'd1;
+  assign bist_window_fail = bist_magnitude >= {8'd0, bist_tol};
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      bist_active   <= 1'b0;
+      bist_timer    <= '0;
+      bist_sum      <= '0;
+      bist_error    <= '0;
+      bist_done     <= 1'b0;
+      bist_pass_reg <= 1'b0;
+      bist_failed   <= 1'b0;
+    end else if (leaving_locked) begin
+      if (bist_active) begin
+        bist_error <= bist_sum_sat;
+      end
+      bist_active   <= 1'b0;
+      bist_done     <= 1'b0;
+      bist_pass_reg <= 1'b0;
+      bist_failed   <= 1'b0;
+    end else if (bist_start || entering_locked) begin
+      bist_active   <= entering_locked || state == LOCKED;
+      bist_timer    <= '0;
+      bist_sum      <= '0;
+      bist_done     <= 1'b0;
+      bist_pass_reg <= 1'b0;
+      bist_failed   <= 1'b0;
+    end else if (bist_window_end) begin
+      bist_error    <= bist_sum_sat;
+      bist_done     <= 1'b1;
+      bist_pass_reg <= !bist_window_fail && !bist_failed;
+      bist_failed   <= bist_failed || bist_window_fail;
+      bist_active   <= ctrl_bist_repeat;
+      bist_timer    <= '0;
+      bist_sum      <= '0;
+    end else if (bist_active) begin
+      bist_timer <= bist_timer + 1'b1;
+      bist_sum   <= bist_sum_sat;
+    end
+  end
+
+  // Band walk
+  logic        tracking;
+  logic        flag_last_hi;
+  logic        flag_last_lo;
+  logic [6:0]  flag_timer;
+  logic [15:0] holdoff_timer;
+  logic        walk_due;
+  logic        walk_blocked;
+
+  assign tracking     = state == LOCKED && ctrl_track_en;
+  assign walk_due     = tracking && (vwin_hi_sync ^ vwin_lo_sync) && flag_timer == FLAG_HOLD_CYCLES &&
+                        holdoff_timer >= {walk_holdoff, 8'd0};
+  assign walk_blocked = (vwin_hi_sync && band == 6'd0) || (vwin_lo_sync && band == 6'd63);
+  assign walk_down    = walk_due && !walk_blocked && !ctrl_track_hold && vwin_hi_sync;
+  assign walk_up      = walk_due && !walk_blocked && !ctrl_track_hold && vwin_lo_sync;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      flag_last_hi  <= 1'b0;
+      flag_last_lo  <= 1'b0;
+      flag_timer    <= '0;
+      holdoff_timer <= '0;
+      walk_count    <= '0;
+      walk_request  <= 1'b0;
+      track_limit   <= 1'b0;
+    end else begin
+      flag_last_hi <= vwin_hi_sync;
+      flag_last_lo <= vwin_lo_sync;
+
+      if (!tracking || walk_down || walk_up || vwin_hi_sync == vwin_lo_sync ||
+          vwin_hi_sync != flag_last_hi || vwin_lo_sync != flag_last_lo) begin
+        flag_timer <= '0;
+      end else if (flag_timer != FLAG_HOLD_CYCLES) begin
+        flag_timer <= flag_timer + 1'b1;
+      end
+
+      if (state == OFF || state == START || state == SEARCH || walk_down || walk_up) begin
+        holdoff_timer <= '0;
+      end else if (holdoff_timer != 16'hffff) begin
+        holdoff_timer <= holdoff_timer + 1'b1;
+      end
+
+      if (walk_due && walk_blocked) begin
+        track_limit <= 1'b1;
+      end else if (write_status && reg_wdata[7]) begin
+        track_limit <= 1'b0;
+      end
+
+      if (entering_locked) begin
+        walk_count <= '0;
+      end else if ((walk_down || walk_up) && walk_count != 8'hff) begin
+        walk_count <= walk_count + 1'b1;
+      end
+
+      walk_request <= walk_due && !walk_blocked && ctrl_track_hold;
+    end
+  end
+
+endmodule
