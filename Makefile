@@ -9,6 +9,8 @@ LOOP_RUN := build/signoff/domainclock.sim.loop/spec/loop/tt
 
 all: build
 
+include model/model.mk
+
 TAIL_CORES := build/tail/vco_core_merged.sp build/tail/vco_core_open.sp
 
 build: build/va/vco_div.osdi $(TAIL_CORES)
@@ -20,7 +22,7 @@ build/va/vco_div.osdi: benches/va/vco_div.va
 $(TAIL_CORES) &: spice/vco_core.sp benches/merge_tails.py
 	$(PYTHON) benches/merge_tails.py
 
-test: build
+test: build model-test
 	$(PYTHON) -m pytest -q tests
 
 # Closed loop at typical, then its plot
