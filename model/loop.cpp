@@ -1,0 +1,249 @@
+#include "loop.hpp"
+
+#include <cmath>
+#include <stdexcept>
+
+namespace domainclock {
+
+namespace {
+
+constexpr double rebase_cycles = 1048576;  // even, so clk1g6 keeps its phase
+
+}  // namespace
+
+Loop::Loop(const Params& params, const BandTable& bands, Controller& controller, LoopOptions options)
+    : p_(params),
+      bands_(bands),
+      controller_(controller),
+      options_(options),
+      filter_(params.r1_ohm, params.c1_f, params.c2_f),
+      state_{params.vc0_v, params.vc0_v},
+      temp_c_(options.temp_c),
+      controls_(controller.controls()) {
+    next_ref_ = options_.first_ref_edge_s;
+    div_running_ = controls_.div_rst_n;
+    divider_target_ = 16;
+    divider_level_ = true;
+}
+
+void Loop::set_filter(double vctrl, double plate) { state_ = {vctrl, plate}; }
+
+void Loop::set_next_fb_rise(double time) {
+    const double edge = time - p_.div_delay_s;
+    if (edge < now_) throw std::invalid_argument("fb_clk edge must come after the divider delay");
+    const double f = scale_ * bands_.curve(controls_.band, temp_c_).frequency(pinned_ ? *pinned_ : state_.vctrl);
+    fb_queue_.clear();
+    div_running_ = true;
+    divider_target_ = phase_ + f * (edge - now_);
+    divider_level_ = true;
+}
+
+void Loop::stop_reference(bool stopped) {
+    if (ref_stopped_ && !stopped) {
+        // Restart on the next edge of the original grid
+        const double half = 0.5 / p_.fref_hz;
+        while (next_ref_ <= now_) {
+            next_ref_ += half;
+            ref_level_ = !ref_level_;
+        }
+    }
+    ref_stopped_ = stopped;
+}
+
+void Loop::remove_feedback(bool removed) {
+    fb_removed_ = removed;
+    if (removed) {
+        fb_queue_.clear();
+        if (fb_level_) fb_queue_.push_back({now_ + p_.div_delay_s, false});
+    }
+}
+
+void Loop::pin_vctrl(std::optional<double> voltage) {
+    pinned_ = voltage;
+    if (voltage) state_ = {*voltage, *voltage};
+}
+
+void Loop::scale_frequency(double factor) { scale_ = factor; }
+
+void Loop::set_temperature(double temp_c) { temp_c_ = temp_c; }
+
+double Loop::oscillator_frequency() const {
+    if (!(controls_.vco_en && controls_.bias_en)) return 0;
+    return scale_ * bands_.curve(controls_.band, temp_c_).frequency(state_.vctrl);
+}
+
+double Loop::pump_current() const {
+    double current = p_.icp_leak_a;
+    if (!(controls_.bias_en && controls_.pump_en)) return current;
+
+    // Outside the window the pump's source on that side has no headroom left
+    if (up_ && state_.vctrl < p_.vctrl_max_v) current += p_.icp_up_a;
+    if (dn_ && state_.vctrl > p_.vctrl_min_v) current -= p_.icp_dn_a;
+    return current;
+}
+
+void Loop::apply_controls() {
+    const Controls next = controller_.controls();
+
+    if (controls_.div_rst_n && !next.div_rst_n) {
+        div_running_ = false;
+        fb_queue_.clear();
+        if (fb_level_) fb_queue_.push_back({now_ + p_.div_delay_s, false});
+    } else if (!controls_.div_rst_n && next.div_rst_n) {
+        // Ripple count of 8 clk1g6 edges from zero, then one more for the retiming flop
+        const double first_output = 2 * std::floor(phase_ / 2) + 2;
+        div_running_ = true;
+        divider_target_ = first_output + 16;
+        divider_level_ = true;
+    }
+    controls_ = next;
+}
+
+void Loop::clock_controller() {
+    const double middle = 0.5 * p_.vdd_v;
+    const bool tracking = controls_.track_en;
+    controller_.edge({now_, ref_level_, fb_level_, tracking && state_.vctrl > middle + options_.vwin_offset_v,
+                      tracking && state_.vctrl < middle - options_.vwin_offset_v});
+    apply_controls();
+}
+
+void Loop::divider_edge() {
+    if (!fb_removed_) fb_queue_.push_back({now_ + p_.div_delay_s, divider_level_});
+    divider_target_ += 16;
+    divider_level_ = !divider_level_;
+}
+
+void Loop::run_until(double end) {
+    const double half_period = 0.5 / p_.fref_hz;
+
+    while (now_ < end) {
+        // Next scheduled event
+        double next = end;
+        Event kind = Event::end;
+        if (!ref_stopped_ && next_ref_ < next) {
+            next = next_ref_;
+            kind = Event::ref;
+        }
+        if (reset_at_ >= 0 && reset_at_ < next) {
+            next = reset_at_;
+            kind = Event::pfd_reset;
+        }
+        if (!fb_queue_.empty() && fb_queue_.front().first < next) {
+            next = fb_queue_.front().first;
+            kind = Event::fb;
+        }
+
+        // Filter over the interval
+        FilterSegment segment;
+        if (pinned_) {
+            segment.vctrl = ExpPoly(*pinned_);
+            segment.plate = ExpPoly(*pinned_);
+        } else {
+            const double hold = controls_.hold ? 1 / options_.hold_ohm : 0;
+            segment = filter_.solve(state_, pump_current(), hold, 0.5 * p_.vdd_v);
+        }
+
+        // Oscillator phase over the interval
+        const bool running = controls_.vco_en && controls_.bias_en;
+        ExpPoly frequency;
+        if (running) {
+            const auto curve = bands_.curve(controls_.band, temp_c_);
+            const ExpPoly u = segment.vctrl + ExpPoly(-curve.vc);
+            frequency = (ExpPoly(curve.f0) + u * curve.k1 + u * u * curve.k2) * scale_;
+
+            double target = INFINITY;
+            if (div_running_) target = divider_target_;
+            if (on_output_rise) {
+                if (next_output_ <= phase_) next_output_ = 2 * std::floor(phase_ / 2) + 2;
+                target = std::min(target, next_output_);
+            }
+            const double interval = next - now_;
+            if (target < INFINITY && phase_ + frequency.integral(interval) >= target) {
+                // Newton on the phase, kept inside its bracket
+                double low = 0, high = interval;
+                double tau = std::min(interval, std::max(0.0, (target - phase_) / frequency(0)));
+                for (int i = 0; i < 100; ++i) {
+                    const double error = phase_ + frequency.integral(tau) - target;
+                    if (error >= 0)
+                        high = tau;
+                    else
+                        low = tau;
+                    double step = tau - error / frequency(tau);
+                    if (!(step > low && step < high)) step = 0.5 * (low + high);
+                    if (std::fabs(step - tau) < 1e-18) {
+                        tau = step;
+                        break;
+                    }
+                    tau = step;
+                }
+                next = now_ + tau;
+                kind = Event::divider;
+            }
+        }
+
+        // Advance
+        const double dt = next - now_;
+        if (dt > 0) {
+            state_ = Filter::at(segment, dt);
+            if (running) phase_ += frequency.integral(dt);
+        }
+        now_ = next;
+
+        switch (kind) {
+        case Event::end:
+        case Event::none:
+            break;
+        case Event::ref:
+            ref_level_ = !ref_level_;
+            next_ref_ += half_period;
+            if (ref_level_) {
+                if (reset_at_ < 0) {
+                    up_ = true;
+                    if (dn_) reset_at_ = now_ + p_.pfd_reset_s;
+                }
+                if (on_ref_rise) on_ref_rise(now_);
+            }
+            clock_controller();
+            break;
+        case Event::pfd_reset:
+            up_ = dn_ = false;
+            reset_at_ = -1;
+            break;
+        case Event::fb: {
+            const bool level = fb_queue_.front().second;
+            fb_queue_.pop_front();
+            if (level == fb_level_) break;
+            fb_level_ = level;
+            if (level) {
+                ++fb_rises_;
+                if (reset_at_ < 0) {
+                    dn_ = true;
+                    if (up_) reset_at_ = now_ + p_.pfd_reset_s;
+                }
+                if (on_fb_rise) on_fb_rise(now_);
+            }
+            clock_controller();
+            break;
+        }
+        case Event::divider:
+            // Both the div16 transition and a clk1g6 edge can fall on this instant
+            if (div_running_ && phase_ >= divider_target_ - 1e-9) {
+                phase_ = std::max(phase_, divider_target_);
+                divider_edge();
+            }
+            if (on_output_rise && phase_ >= next_output_ - 1e-9) {
+                on_output_rise(now_);
+                next_output_ += 2;
+            }
+            break;
+        }
+
+        if (phase_ > rebase_cycles) {
+            phase_ -= rebase_cycles;
+            divider_target_ -= rebase_cycles;
+            next_output_ -= rebase_cycles;
+        }
+    }
+}
+
+}  // namespace domainclock

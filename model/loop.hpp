@@ -1,0 +1,135 @@
+// Event-driven loop: PFD, pump, filter, oscillator and dividers around a controller
+#pragma once
+
+#include <deque>
+#include <functional>
+#include <optional>
+
+#include "filter.hpp"
+#include "oscillator.hpp"
+#include "params.hpp"
+
+namespace domainclock {
+
+// What the logic drives into the analog blocks
+struct Controls {
+    bool bias_en = true;
+    bool vco_en = true;
+    bool pump_en = true;
+    bool hold = false;
+    bool div_rst_n = true;
+    bool track_en = false;
+    int band = 0;
+};
+
+// Levels the logic sees at every clock edge
+struct ClockEdge {
+    double time;
+    bool ref_clk;
+    bool fb_clk;
+    bool vwin_hi;
+    bool vwin_lo;
+};
+
+class Controller {
+public:
+    virtual ~Controller() = default;
+    virtual void edge(const ClockEdge& levels) = 0;
+    virtual Controls controls() const = 0;
+};
+
+// Constant controls, for the analog loop alone
+class FixedControls : public Controller {
+public:
+    explicit FixedControls(Controls controls = {}) : controls_(controls) {}
+    void edge(const ClockEdge&) override {}
+    Controls controls() const override { return controls_; }
+    void set(const Controls& controls) { controls_ = controls; }
+
+private:
+    Controls controls_;
+};
+
+struct LoopOptions {
+    double hold_ohm = 10e3;         // 20 kohm to each rail
+    double vwin_offset_v = 0.3;     // window comparator thresholds around vdd/2
+    double first_ref_edge_s = 10e-9;
+    double temp_c = 27;
+};
+
+class Loop {
+public:
+    Loop(const Params& params, const BandTable& bands, Controller& controller, LoopOptions options = {});
+
+    // Start state
+    void set_filter(double vctrl, double plate);
+    void set_next_fb_rise(double time);  // divider running, oscillator phase placed accordingly
+
+    void run_until(double time);
+
+    // Forcing
+    void stop_reference(bool stopped);
+    void remove_feedback(bool removed);
+    void pin_vctrl(std::optional<double> voltage);
+    void scale_frequency(double factor);
+    void set_temperature(double temp_c);
+
+    // Observation
+    double time() const { return now_; }
+    double vctrl() const { return state_.vctrl; }
+    double plate() const { return state_.plate; }
+    double temperature() const { return temp_c_; }
+    double oscillator_frequency() const;
+    const Controls& controls() const { return controls_; }
+    bool ref_clk() const { return ref_level_; }
+    bool fb_clk() const { return fb_level_; }
+    long long fb_rises() const { return fb_rises_; }
+
+    std::function<void(double)> on_ref_rise;
+    std::function<void(double)> on_fb_rise;
+    // Oscillator edges are clk1g6 rising edges (every second core cycle), reported only when set
+    std::function<void(double)> on_output_rise;
+
+private:
+    enum class Event { none, ref, pfd_reset, fb, divider, end };
+
+    double pump_current() const;
+    void clock_controller();
+    void divider_edge();
+    void apply_controls();
+
+    Params p_;
+    BandTable bands_;
+    Controller& controller_;
+    LoopOptions options_;
+    Filter filter_;
+
+    double now_ = 0;
+    FilterState state_;
+    std::optional<double> pinned_;
+    double scale_ = 1;
+    double temp_c_;
+    Controls controls_;
+
+    // Reference
+    bool ref_stopped_ = false;
+    bool ref_level_ = false;
+    double next_ref_ = 0;
+
+    // PFD
+    bool up_ = false, dn_ = false;
+    double reset_at_ = -1;
+
+    // Oscillator phase in core cycles, and the dividers
+    double phase_ = 0;
+    double next_output_ = 0;       // next clk1g6 rising edge, in core cycles
+    bool div_running_ = true;
+    double divider_target_ = 0;    // core cycles of the next div16 output transition
+    bool divider_level_ = true;    // level it goes to
+    std::deque<std::pair<double, bool>> fb_queue_;
+    bool fb_level_ = false;
+    bool fb_removed_ = false;
+    long long fb_rises_ = 0;
+};
+
+}  // namespace domainclock
