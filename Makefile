@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 LOOP_RUN := build/signoff/domainclock.sim.loop/spec/loop/tt
 
-.PHONY: all build test check lock plots clean rtl-lint reset-test
+.PHONY: all build test check lock plots clean rtl-lint reset-test logic-bench
 
 all: build
 
@@ -66,3 +66,26 @@ build/reset/reset_tb.vvp: benches/logic/reset_tb.sv $(RTL)
 
 reset-test: build/reset/reset_tb.vvp
 	vvp -n $<
+
+# Logic bench: two Verilated builds of the RTL (search ties to the slower or the faster band) and the loop model
+LOGIC_BUILD := build/logic
+VERILATE := verilator --cc --build -j 1 -Wall --top-module domainclock_ctrl
+
+$(LOGIC_BUILD)/slower/libVctrl_slower.a: $(RTL)
+	@mkdir -p $(@D)
+	$(VERILATE) --prefix Vctrl_slower -GTIE_SLOWER=1 -Mdir $(@D) $(RTL) > $(@D)/verilator.log
+
+$(LOGIC_BUILD)/faster/libVctrl_faster.a: $(RTL)
+	@mkdir -p $(@D)
+	$(VERILATE) --prefix Vctrl_faster -GTIE_SLOWER=0 -Mdir $(@D) $(RTL) > $(@D)/verilator.log
+
+LOGIC_BENCH_SOURCES := benches/logic/bench_logic.cpp benches/logic/logic_controller.cpp benches/logic/rtl_builds.cpp
+VERILATOR_INCLUDE := $(shell verilator --getenv VERILATOR_ROOT)/include
+
+$(LOGIC_BUILD)/bench_logic: $(LOGIC_BENCH_SOURCES) benches/logic/logic_controller.hpp $(LOGIC_BUILD)/slower/libVctrl_slower.a $(LOGIC_BUILD)/faster/libVctrl_faster.a $(MODEL_BUILD)/libdomainclock_model.a $(MODEL_HEADERS)
+	$(CXX) -std=c++17 -O2 -Wall -Imodel -Ibenches/logic -I$(LOGIC_BUILD)/slower -I$(LOGIC_BUILD)/faster \
+	  -isystem $(VERILATOR_INCLUDE) -isystem $(VERILATOR_INCLUDE)/vltstd $(LOGIC_BENCH_SOURCES) \
+	  $(LOGIC_BUILD)/slower/libVctrl_slower.a $(LOGIC_BUILD)/faster/libVctrl_faster.a \
+	  $(LOGIC_BUILD)/slower/libverilated.a $(MODEL_BUILD)/libdomainclock_model.a -pthread -o $@
+
+logic-bench: $(LOGIC_BUILD)/bench_logic build/reset/reset_tb.vvp

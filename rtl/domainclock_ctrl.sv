@@ -87,28 +87,32 @@ module domainclock_ctrl #(
   end
 
   // fb_clk domain: reference watchdog
-  logic       ref_toggle;
-  logic       toggle_sync;
-  logic       toggle_last;
+  // ref_clk's activity comes across as a 2-bit Gray count rather than a toggle. When edges
+  // coincide, samples that resolve old then new skip a toggle's whole cycle and look quiet.
+  logic [1:0] ref_gray;
+  logic [1:0] ref_gray_sync;
+  logic [1:0] ref_gray_last;
   logic       ref_edge_fb;
   logic [4:0] quiet_cycles;
   logic [3:0] edges_since_loss;
   logic       ref_lost_fb;
 
-  domainclock_sync toggle_sync_i (.clk(fb_clk), .rst_n(fb_rst_n), .d(ref_toggle), .q(toggle_sync));
+  domainclock_sync #(.WIDTH(2)) ref_gray_sync_i (
+    .clk(fb_clk), .rst_n(fb_rst_n), .d(ref_gray), .q(ref_gray_sync)
+  );
 
-  assign ref_edge_fb = toggle_sync ^ toggle_last;
+  assign ref_edge_fb = ref_gray_sync != ref_gray_last;
 
   // Keep ref_lost_fb up for eight ref_clk edges after the reference returns, so that ref_clk
   // has time to see it through its own synchroniser.
   always_ff @(posedge fb_clk or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
-      toggle_last      <= 1'b0;
+      ref_gray_last    <= '0;
       quiet_cycles     <= '0;
       edges_since_loss <= '0;
       ref_lost_fb      <= 1'b0;
     end else begin
-      toggle_last <= toggle_sync;
+      ref_gray_last <= ref_gray_sync;
 
       if (ref_edge_fb) begin
         quiet_cycles <= '0;
@@ -161,11 +165,11 @@ module domainclock_ctrl #(
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      ref_toggle     <= 1'b0;
+      ref_gray       <= '0;
       fb_binary_last <= '0;
       ref_lost_last  <= 1'b0;
     end else begin
-      ref_toggle     <= !ref_toggle;
+      ref_gray       <= {ref_gray[0], !ref_gray[1]};
       fb_binary_last <= fb_binary;
       ref_lost_last  <= ref_lost_sync;
     end
@@ -338,6 +342,7 @@ module domainclock_ctrl #(
   logic lock_reg;
   logic out_en_reg;
   logic bist_pass_reg;
+  logic track_reg;
   logic searching;
   logic trial_reset;
   logic [1:0] trial_phase;
@@ -354,7 +359,7 @@ module domainclock_ctrl #(
       div_rst_n  <= 1'b0;
       out_en_reg <= 1'b0;
       lock_reg   <= 1'b0;
-      track_en   <= 1'b0;
+      track_reg  <= 1'b0;
       cal_fail   <= 1'b0;
     end else begin
       bias_en    <= state_next != OFF;
@@ -364,7 +369,7 @@ module domainclock_ctrl #(
       div_rst_n  <= state != OFF && state != START && !trial_reset;
       out_en_reg <= state_next == LOCKED;
       lock_reg   <= state_next == LOCKED;
-      track_en   <= state_next == LOCKED && ctrl_track_en;
+      track_reg  <= state_next == LOCKED && ctrl_track_en;
       cal_fail   <= state_next == CAL_FAIL;
     end
   end
@@ -372,6 +377,7 @@ module domainclock_ctrl #(
   assign lock      = lock_reg && !ref_lost_fb;
   assign out_en    = out_en_reg && !ref_lost_fb;
   assign bist_pass = bist_pass_reg && !ref_lost_fb;
+  assign track_en  = track_reg && !ref_lost_fb;
 
   // Band search
   logic [2:0]         search_step;

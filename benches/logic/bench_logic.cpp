@@ -1,0 +1,517 @@
+// Logic bench: the Verilated domainclock_ctrl closed around the loop model
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <functional>
+#include <memory>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "logic_controller.hpp"
+#include "loop.hpp"
+#include "oscillator.hpp"
+#include "params.hpp"
+
+using namespace domainclock;
+using namespace logic_bench;
+
+namespace {
+
+constexpr double us = 1e-6;
+constexpr double ns = 1e-9;
+
+// Synthetic typical bank: C grows by 0.6932 % of the fixed tank a code, which spans 3.50 GHz at
+// band 0 to 2.92 GHz at band 63 (about 9 MHz a step near 3.2 GHz); the varactor gain goes as f^3.
+BandTable typical_bands() {
+    std::ostringstream table;
+    for (int band = 0; band < 64; ++band) {
+        const double centre = 3.5e9 / std::sqrt(1 + 0.006932 * band);
+        const double gain = 44e6 * std::pow(centre / 3.2e9, 3);
+        for (double vctrl : {0.4, 0.9, 1.4}) {
+            table << band << " 27 " << vctrl << " " << centre + gain * (vctrl - 0.9) << " " << gain << "\n";
+        }
+    }
+    return BandTable::parse(table.str(), "typical bank");
+}
+
+struct Case {
+    std::string name;
+    int failures = 0;
+    std::vector<std::string> notes;
+
+    void check(bool ok, const std::string& what) {
+        if (!ok) {
+            ++failures;
+            notes.push_back("FAILED " + what);
+        }
+    }
+    void note(const std::string& text) { notes.push_back(text); }
+};
+
+std::string format(const char* pattern, double a, double b = 0, double c = 0) {
+    char text[200];
+    std::snprintf(text, sizeof text, pattern, a, b, c);
+    return text;
+}
+
+class Scenario {
+public:
+    Scenario(const Params& params, const BandTable& bands, std::uint32_t seed, TieRule rule = TieRule::slower,
+             double first_ref_edge = 10 * ns)
+        : logic(rule, seed), loop(params, bands, logic, options(first_ref_edge)), bands_(bands) {
+        // Register writes wait until the reset synchroniser has let go
+        loop.run_until(first_ref_edge + 40 * ns);
+    }
+
+    void run_for(double seconds) { loop.run_until(loop.time() + seconds); }
+
+    // Runs in steps until the condition holds; false at the limit
+    bool run_until(const std::function<bool()>& done, double limit, double step = 100 * ns) {
+        const double end = loop.time() + limit;
+        while (!done()) {
+            if (loop.time() >= end) return false;
+            loop.run_until(std::min(end, loop.time() + step));
+        }
+        return true;
+    }
+
+    void write(int address, int data) {
+        logic.write(address, data);
+        run_until([&] { return !logic.writes_pending(); }, 1 * us, 10 * ns);
+    }
+    int status() { return logic.read(STATUS); }
+    const Outputs& out() const { return logic.outputs(); }
+
+    bool lock_up(double limit = 200 * us) {
+        logic.set_enable(true);
+        return run_until([&] { return out().lock; }, limit);
+    }
+
+    // Control voltage at which the band in use runs at the target times (1 + offset)
+    double vctrl_for(double offset, double scale) const {
+        const TuningCurve curve = bands_.curve(logic.outputs().band, 27);
+        return curve.vc + (3.2e9 * (1 + offset) / scale - curve.f0) / curve.k1;
+    }
+
+    LogicController logic;
+    Loop loop;
+
+private:
+    static LoopOptions options(double first_ref_edge) {
+        LoopOptions options;
+        options.first_ref_edge_s = first_ref_edge;
+        return options;
+    }
+
+    BandTable bands_;
+};
+
+void rules(Case& c, const Scenario& s) {
+    c.check(s.logic.rule_violations() == 0, "rules broken " + std::to_string(s.logic.rule_violations()) +
+                                                " times, first: " + s.logic.first_violation());
+}
+
+int nearest_band(const BandTable& bands, double scale) {
+    int best = 0;
+    double best_error = 1e99;
+    for (int band = 0; band < bands.bands(); ++band) {
+        const double error = std::fabs(scale * bands.curve(band, 27).frequency(0.9) - 3.2e9);
+        if (error < best_error) {
+            best_error = error;
+            best = band;
+        }
+    }
+    return best;
+}
+
+// R1: the search across the whole bank
+void band_sweep(Case& c, const Params& p, const BandTable& bands, TieRule rule, int steps) {
+    int worst = 0;
+    double worst_step_error = 0;
+    for (int i = 0; i <= 2 * steps; ++i) {
+        const double scale = 1 + 0.06 * (i - steps) / steps;
+        std::mt19937 random(1000 + i);
+        const double first_edge = 10 * ns + 10 * ns * std::uniform_real_distribution<double>(0, 1)(random);
+        Scenario s(p, bands, 7000 + i, rule, first_edge);
+        s.loop.scale_frequency(scale);
+        s.logic.set_enable(true);
+        const bool released = s.run_until([&] { return s.out().pump_en || s.out().cal_fail; }, 80 * us);
+        const int band = s.out().band;
+        const int nearest = nearest_band(bands, scale);
+        const double step = scale * (bands.curve(std::max(band, 1) - 1, 27).frequency(0.9) -
+                                     bands.curve(std::max(band, 1), 27).frequency(0.9));
+        const double step_error = std::fabs(scale * bands.curve(band, 27).frequency(0.9) - 3.2e9) / step;
+        worst = std::max(worst, std::abs(band - nearest));
+        worst_step_error = std::max(worst_step_error, step_error);
+        std::ostringstream what;
+        what << "scale " << scale << ": band " << band << ", nearest " << nearest;
+        c.check(released && !s.out().cal_fail, what.str() + ", search did not end with release");
+        c.check(std::abs(band - nearest) <= 1, what.str() + ", more than one band off");
+        rules(c, s);
+    }
+    c.note(format("%.0f points from -6 %% to +6 %%, worst %.0f bands from the nearest, worst error %.2f steps",
+                  2 * steps + 1, worst, worst_step_error));
+}
+
+// R2: static phase offsets from a pump leak, coincident edges resolved at random
+void offset_case(Case& c, const Params& base, const BandTable& bands, double leak, double hold_time) {
+    Params p = base;
+    p.icp_leak_a = leak;
+    Scenario s(p, bands, 42);
+    s.write(CTRL, 0x0030);  // bist_repeat and track_en
+    c.check(s.lock_up(), "no lock");
+    const long long coincident_start = s.logic.coincident_edges();
+
+    double last_ref = 0, offset_sum = 0;
+    long long offset_count = 0;
+    s.loop.on_ref_rise = [&](double t) { last_ref = t; };
+    s.loop.on_fb_rise = [&](double t) {
+        if (last_ref == 0) return;
+        double offset = t - last_ref;
+        if (offset > 5 * ns) offset -= 10 * ns;
+        offset_sum += offset;
+        ++offset_count;
+    };
+    bool dropped = false, bist_failed = false;
+    s.logic.probe = [&](double, const Outputs& out) {
+        dropped = dropped || !out.lock || !out.out_en;
+        bist_failed = bist_failed || (out.bist_done && !out.bist_pass);
+    };
+    s.run_for(hold_time);
+    const int status = s.status();
+    c.check(!dropped, "lock or out_en dropped");
+    c.check(!(status & status_lol_seen), "lol_seen set");
+    c.check(!bist_failed, "self-test failed");
+    c.check((status & status_bist_done) && (status & status_bist_pass), "self-test not passed at the end");
+    c.note(format("mean fb_clk offset %.1f ps over %.0f us, %.0f coincident edge pairs", 1e12 * offset_sum / offset_count,
+                  hold_time / us, s.logic.coincident_edges() - coincident_start));
+    rules(c, s);
+}
+
+// R3: vctrl pinned off target after the search
+void pinned_case(Case& c, const Params& p, const BandTable& bands, double offset) {
+    Scenario s(p, bands, 43);
+    s.logic.set_enable(true);
+    c.check(s.run_until([&] { return s.out().pump_en; }, 80 * us), "no release");
+    s.loop.pin_vctrl(s.vctrl_for(offset, 1));
+    s.run_for(300 * us);
+    const int status = s.status();
+    c.check(!s.out().lock || (status & status_lol_seen), "lock high with lol_seen low");
+    c.note(format("pinned %.2f %%: lock %.0f, lol_seen %.0f", offset * 100, s.out().lock, (status & status_lol_seen) != 0));
+    rules(c, s);
+}
+
+// Calibration that cannot succeed
+void no_feedback_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 44);
+    s.loop.remove_feedback(true);
+    s.logic.set_enable(true);
+    s.run_for(150 * us);
+    const int status = s.status();
+    c.check(s.out().cal_fail && (status & status_cal_fail), "cal_fail low");
+    c.check(!s.out().lock && !s.out().out_en, "lock or out_en high");
+    c.check(!(status & status_cal_done), "cal_done high");
+    rules(c, s);
+}
+
+void outside_bank_case(Case& c, const Params& p, const BandTable& bands, double scale, int edge_band) {
+    Scenario s(p, bands, 45);
+    s.loop.scale_frequency(scale);
+    s.logic.set_enable(true);
+    s.run_for(150 * us);
+    c.check(s.out().cal_fail, "cal_fail low");
+    c.check(!s.out().lock && !s.out().out_en, "lock or out_en high");
+    c.check(s.out().band == edge_band, "search did not end at band " + std::to_string(edge_band));
+    rules(c, s);
+}
+
+// S2: the reference stops in lock
+void stopped_reference_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 46);
+    c.check(s.lock_up(), "no lock");
+    c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us), "self-test did not finish");
+    c.check(s.out().bist_pass, "self-test did not pass before the stop");
+
+    int cleared_after = -1;
+    s.logic.probe = [&](double, const Outputs& out) {
+        if (cleared_after < 0 && !out.lock && !out.out_en && !out.bist_pass) cleared_after = s.logic.fb_since_ref();
+    };
+    s.loop.stop_reference(true);
+    s.run_for(1 * us);
+    c.check(cleared_after >= 0 && cleared_after <= 16,
+            "lock, out_en and bist_pass cleared after " + std::to_string(cleared_after) + " fb_clk cycles");
+    c.note("cleared " + std::to_string(cleared_after) + " fb_clk cycles after the last ref_clk edge");
+    s.logic.probe = nullptr;
+
+    s.loop.stop_reference(false);
+    s.run_for(2 * us);
+    const int status = s.status();
+    c.check(status & status_ref_lost, "ref_lost not set");
+    c.check(s.run_until([&] { return s.out().lock; }, 100 * us), "no lock after the reference returned");
+    rules(c, s);
+}
+
+// S3: an old self-test result never survives a loss of lock
+void relock_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 47);
+    c.check(s.lock_up(), "no lock");
+    c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us), "self-test did not finish");
+    c.check(s.out().bist_pass, "self-test did not pass");
+
+    bool stale_after_exit = false, done_at_relock = false, was_locked = true;
+    s.logic.probe = [&](double, const Outputs& out) {
+        if (!out.lock && (out.bist_done || out.bist_pass)) stale_after_exit = true;
+        if (out.lock && !was_locked && out.bist_done) done_at_relock = true;
+        was_locked = out.lock;
+    };
+    s.loop.pin_vctrl(s.vctrl_for(0.01, 1));
+    c.check(s.run_until([&] { return !s.out().lock; }, 50 * us), "lock not lost with vctrl pinned 1 % off");
+    s.loop.pin_vctrl(std::nullopt);
+    c.check(s.run_until([&] { return s.out().lock; }, 100 * us), "no relock");
+    c.check(!stale_after_exit, "bist_done or bist_pass high after leaving LOCKED");
+    c.check(!done_at_relock, "bist_done high when lock returned");
+    c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "new self-test did not pass");
+
+    // bist_start clears the result at once
+    s.logic.write(CTRL, 0x0022);
+    s.run_until([&] { return !s.logic.writes_pending(); }, 1 * us, 10 * ns);
+    c.check(!s.out().bist_done && !s.out().bist_pass, "bist_start left the old result");
+    c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "self-test after bist_start did not pass");
+    rules(c, s);
+}
+
+// R7: out_en falls before the first divider reset of a re-search, and stays low until lock returns
+void research_case(Case& c, const Params& p, const BandTable& bands, bool by_recal) {
+    Scenario s(p, bands, by_recal ? 48 : 49);
+    s.write(CTRL, 0x0028);  // auto_recal and track_en
+    c.check(s.lock_up(), "no lock");
+
+    double out_en_fell = -1, first_reset = -1, lock_back = -1;
+    bool out_en_early = false, was_out_en = true, was_div = true;
+    s.logic.probe = [&](double t, const Outputs& out) {
+        if (was_out_en && !out.out_en && out_en_fell < 0) out_en_fell = t;
+        if (was_div && !out.div_rst_n && first_reset < 0) first_reset = t;
+        if (first_reset >= 0 && out.lock && lock_back < 0) lock_back = t;
+        if (first_reset >= 0 && lock_back < 0 && out.out_en) out_en_early = true;
+        was_out_en = out.out_en;
+        was_div = out.div_rst_n;
+    };
+    if (by_recal) {
+        s.write(CTRL, 0x0029);
+    } else {
+        s.loop.pin_vctrl(s.vctrl_for(0.01, 1));
+        s.run_until([&] { return !s.out().lock; }, 50 * us);
+        s.loop.pin_vctrl(std::nullopt);
+    }
+    c.check(s.run_until([&] { return lock_back >= 0; }, 150 * us), "no lock after the re-search");
+    c.check(out_en_fell >= 0 && first_reset >= 0 && out_en_fell < first_reset, "out_en did not fall before the divider reset");
+    c.check(!out_en_early, "out_en high before lock returned");
+    c.note(format("out_en fell %.1f ns before the first divider reset", (first_reset - out_en_fell) / ns));
+    rules(c, s);
+}
+
+// Band walk: the frequency is ramped so that vctrl leaves the window, as a temperature drift would
+void ramp(Scenario& s, double& scale, double target, double seconds) {
+    const int steps = 200;
+    const double start = scale;
+    for (int i = 1; i <= steps; ++i) {
+        scale = start + (target - start) * i / steps;
+        s.loop.scale_frequency(scale);
+        s.run_for(seconds / steps);
+    }
+}
+
+// Scale at which a band needs the given control voltage
+double scale_for(const BandTable& bands, int band, double vctrl) { return 3.2e9 / bands.curve(band, 27).frequency(vctrl); }
+
+void walk_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 50);
+    c.check(s.lock_up(), "no lock");
+    const int start_band = s.out().band;
+    bool dropped = false;
+    s.logic.probe = [&](double, const Outputs& out) { dropped = dropped || !out.lock || !out.out_en; };
+
+    double scale = 1;
+    ramp(s, scale, scale_for(bands, start_band, 1.3), 40 * us);
+    s.run_for(40 * us);
+    c.check(s.out().band == start_band - 1, "no walk to band - 1 after a slow drift (band " + std::to_string(s.out().band) + ")");
+    ramp(s, scale, scale_for(bands, start_band - 1, 0.5), 60 * us);
+    s.run_for(40 * us);
+    c.check(s.out().band == start_band, "no walk back to band + 1 after a fast drift (band " + std::to_string(s.out().band) + ")");
+    c.check(!dropped, "lock or out_en dropped during the walks");
+    c.check(!(s.status() & status_lol_seen), "lol_seen set");
+    c.check((s.logic.read(TRACK) & 0xff) == 2, "TRACK walk count is not 2");
+    c.note(format("walked from band %.0f down and back, vctrl %.3f V at the end", start_band, s.loop.vctrl()));
+    rules(c, s);
+}
+
+void limit_case(Case& c, const Params& p, const BandTable& bands, int band) {
+    Scenario s(p, bands, 51 + band);
+    const double centre = bands.curve(band, 27).frequency(0.9);
+    double scale = 3.2e9 / centre;
+    s.loop.scale_frequency(scale);
+    s.write(BAND, band);
+    s.write(CTRL, 0x0024);  // manual_band and track_en
+    c.check(s.lock_up(), "no lock on manual band " + std::to_string(band));
+    bool dropped = false;
+    s.logic.probe = [&](double, const Outputs& out) { dropped = dropped || !out.lock || !out.out_en; };
+
+    // Push vctrl out of the window on the side beyond the bank's end
+    ramp(s, scale, scale_for(bands, band, band == 0 ? 1.3 : 0.5), 40 * us);
+    s.run_for(40 * us);
+    const int status = s.status();
+    c.check(s.out().band == band, "band moved past the end of the bank");
+    c.check(status & status_track_limit, "track_limit not set");
+    c.check((s.logic.read(TRACK) & 0xff) == 0, "a walk was counted");
+    c.check(!dropped, "lock or out_en dropped");
+    s.write(STATUS, status_track_limit);
+    rules(c, s);
+}
+
+void held_walk_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 54);
+    s.write(CTRL, 0x0060);  // track_en and track_hold
+    c.check(s.lock_up(), "no lock");
+    const int start_band = s.out().band;
+
+    double scale = 1;
+    ramp(s, scale, scale_for(bands, start_band, 1.3), 40 * us);
+    s.run_for(40 * us);
+    c.check(s.out().band == start_band, "walk made with track_hold set");
+    c.check(s.status() & status_walk_request, "walk_request low while a walk waits");
+    c.check(s.out().lock, "lock lost while the walk waited");
+
+    s.write(CTRL, 0x0020);
+    s.run_for(5 * us);
+    c.check(s.out().band == start_band - 1, "no walk after track_hold cleared");
+    c.check(!(s.status() & status_walk_request), "walk_request still high after the walk");
+    c.check(s.out().lock && !(s.status() & status_lol_seen), "lock lost around the walk");
+    rules(c, s);
+}
+
+void walk_in_bist_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 55);
+    s.write(BIST_WINDOW, 256);  // 4096 ref cycles a window
+    s.write(CTRL, 0x0030);      // bist_repeat and track_en
+    c.check(s.lock_up(), "no lock");
+    const int start_band = s.out().band;
+
+    bool failed = false;
+    int windows = 0;
+    bool was_done = false;
+    s.logic.probe = [&](double, const Outputs& out) {
+        failed = failed || (out.bist_done && !out.bist_pass) || !out.lock;
+        if (out.bist_done && !was_done) ++windows;
+        was_done = out.bist_done;
+    };
+    double scale = 1;
+    ramp(s, scale, scale_for(bands, start_band, 1.3), 40 * us);
+    s.run_for(90 * us);
+    c.check(s.out().band == start_band - 1, "no walk during the self-test windows");
+    c.check(!failed, "self-test failed or lock dropped across the walk");
+    c.check(s.out().bist_done && s.out().bist_pass, "self-test not passed after the walk");
+    const int error = static_cast<std::int16_t>(s.logic.read(BIST_ERROR));
+    c.note("BIST_ERROR " + std::to_string(error) + " after the walk");
+    rules(c, s);
+}
+
+void enable_drop_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 56);
+    c.check(s.lock_up(), "no lock");
+    const int start_band = s.out().band;
+
+    // Enable falls on the edge where the walk moves the band
+    bool dropped_enable = false;
+    s.logic.probe = [&](double, const Outputs& out) {
+        if (!dropped_enable && out.band != start_band) {
+            s.logic.set_enable(false);
+            dropped_enable = true;
+        }
+    };
+    double scale = 1;
+    ramp(s, scale, scale_for(bands, start_band, 1.3), 40 * us);
+    s.run_for(20 * us);
+    s.logic.probe = nullptr;
+    c.check(dropped_enable, "no walk to drop enable on");
+    const Outputs& out = s.out();
+    c.check(!out.lock && !out.out_en && !out.bias_en && !out.vco_en && !out.pump_en && !out.track_en && !out.div_rst_n,
+            "blocks or flags still on after enable fell");
+    c.check(!(s.status() & status_walk_request), "walk_request high after enable fell");
+
+    s.run_for(5 * us);
+    c.check(s.lock_up(), "no lock after enable returned");
+    c.check(std::abs(s.out().band - nearest_band(bands, scale)) <= 1, "new search more than one band off");
+    rules(c, s);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: %s PARAMS [--quick]\n", argv[0]);
+        return 2;
+    }
+    const bool quick = argc > 2 && std::string(argv[2]) == "--quick";
+
+    Params params;
+    try {
+        params = read_params(argv[1]);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "%s\n", error.what());
+        return 2;
+    }
+    const BandTable bands = typical_bands();
+    const int sweep_steps = quick ? 6 : 60;
+
+    struct Entry {
+        std::string name;
+        std::function<void(Case&)> run;
+    };
+    const std::vector<Entry> entries = {
+        {"band_sweep_tie_slower", [&](Case& c) { band_sweep(c, params, bands, TieRule::slower, sweep_steps); }},
+        {"band_sweep_tie_faster", [&](Case& c) { band_sweep(c, params, bands, TieRule::faster, sweep_steps); }},
+        {"offset_0ns", [&](Case& c) { offset_case(c, params, bands, 0, quick ? 100 * us : 1000 * us); }},
+        {"offset_fb_early_1ns", [&](Case& c) { offset_case(c, params, bands, 20e-6, quick ? 100 * us : 1000 * us); }},
+        {"offset_fb_late_1ns", [&](Case& c) { offset_case(c, params, bands, -20e-6, quick ? 100 * us : 1000 * us); }},
+        {"pinned_fast_0.05pct", [&](Case& c) { pinned_case(c, params, bands, 0.0005); }},
+        {"pinned_slow_0.05pct", [&](Case& c) { pinned_case(c, params, bands, -0.0005); }},
+        {"pinned_fast_0.2pct", [&](Case& c) { pinned_case(c, params, bands, 0.002); }},
+        {"pinned_slow_0.2pct", [&](Case& c) { pinned_case(c, params, bands, -0.002); }},
+        {"pinned_fast_0.35pct", [&](Case& c) { pinned_case(c, params, bands, 0.0035); }},
+        {"pinned_slow_0.35pct", [&](Case& c) { pinned_case(c, params, bands, -0.0035); }},
+        {"cal_fail_no_fb_clk", [&](Case& c) { no_feedback_case(c, params, bands); }},
+        {"cal_fail_bank_too_slow", [&](Case& c) { outside_bank_case(c, params, bands, 0.85, 0); }},
+        {"cal_fail_bank_too_fast", [&](Case& c) { outside_bank_case(c, params, bands, 1.15, 63); }},
+        {"stopped_reference", [&](Case& c) { stopped_reference_case(c, params, bands); }},
+        {"relock_old_selftest", [&](Case& c) { relock_case(c, params, bands); }},
+        {"out_en_research_lol", [&](Case& c) { research_case(c, params, bands, false); }},
+        {"out_en_research_recal", [&](Case& c) { research_case(c, params, bands, true); }},
+        {"walk_each_way", [&](Case& c) { walk_case(c, params, bands); }},
+        {"walk_limit_band_0", [&](Case& c) { limit_case(c, params, bands, 0); }},
+        {"walk_limit_band_63", [&](Case& c) { limit_case(c, params, bands, 63); }},
+        {"walk_held", [&](Case& c) { held_walk_case(c, params, bands); }},
+        {"walk_in_selftest", [&](Case& c) { walk_in_bist_case(c, params, bands); }},
+        {"enable_drop_mid_walk", [&](Case& c) { enable_drop_case(c, params, bands); }},
+    };
+
+    int failures = 0, cases = 0;
+    for (const auto& entry : entries) {
+        Case c{entry.name};
+        try {
+            entry.run(c);
+        } catch (const std::exception& error) {
+            c.check(false, std::string("exception: ") + error.what());
+        }
+        ++cases;
+        failures += c.failures;
+        std::printf("case %s: %s\n", c.name.c_str(), c.failures ? "FAIL" : "pass");
+        for (const auto& text : c.notes) std::printf("    %s\n", text.c_str());
+        std::fflush(stdout);
+    }
+
+    std::printf("failures = %d\n", failures);
+    std::printf("cases = %d\n", cases);
+    return 0;
+}
