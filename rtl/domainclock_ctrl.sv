@@ -60,6 +60,7 @@ module domainclock_ctrl #(
   localparam logic [3:0]  LOCK_WINDOW_MAX = 4'd14;
   localparam logic [10:0] DIV_RESET_CYCLES = 11'd2;
   localparam logic [10:0] TRIAL_WAIT_CYCLES = 11'd4;
+  localparam logic [10:0] FIRST_WAIT_CYCLES = 11'd8;
   localparam logic [6:0]  FLAG_HOLD_CYCLES = 7'd64;
 
   // Reset synchronisers
@@ -396,9 +397,14 @@ module domainclock_ctrl #(
   logic [12:0]        result_magnitude;
   logic [12:0]        trial_magnitude;
   logic               trial_end;
+  logic [10:0]        wait_length;
 
   assign trial_length = search_step[2:1] == 2'b11 ? 11'd1024 : 11'd512;
   assign trial_target = {2'b00, trial_length};
+
+  // fb_clk's reset synchroniser lets go only on fb_clk's own edges, and fb_clk first runs in
+  // the first trial, so that trial waits longer to count from the Gray counter's first step.
+  assign wait_length  = search_step == 3'd0 ? FIRST_WAIT_CYCLES : TRIAL_WAIT_CYCLES;
   assign count_now    = {1'b0, trial_count} + {9'd0, fb_step};
   assign trial_error  = $signed(count_now) - $signed(trial_target);
   assign trial_bit    = 6'd32 >> search_step;
@@ -457,7 +463,7 @@ module domainclock_ctrl #(
           end
         end
         TRIAL_WAIT: begin
-          if (phase_timer == TRIAL_WAIT_CYCLES - 11'd1) begin
+          if (phase_timer == wait_length - 11'd1) begin
             trial_phase <= TRIAL_COUNT;
             phase_timer <= '0;
             trial_count <= '0;

@@ -126,7 +126,9 @@ int nearest_band(const BandTable& bands, double scale) {
     return best;
 }
 
-// R1: the search across the whole bank
+// R1: the search across the whole bank. The chosen band must be within one code of the nearest
+// and within one step of the target: with every trial right, the 1024-cycle compare can only
+// pick the farther of two bands whose errors differ by under two counts, at most 0.84 step.
 void band_sweep(Case& c, const Params& p, const BandTable& bands, TieRule rule, int steps) {
     int worst = 0;
     double worst_step_error = 0;
@@ -149,6 +151,7 @@ void band_sweep(Case& c, const Params& p, const BandTable& bands, TieRule rule, 
         what << "scale " << scale << ": band " << band << ", nearest " << nearest;
         c.check(released && !s.out().cal_fail, what.str() + ", search did not end with release");
         c.check(std::abs(band - nearest) <= 1, what.str() + ", more than one band off");
+        c.check(step_error <= 1, what.str() + format(", %.2f steps from the target", step_error));
         rules(c, s);
     }
     c.note(format("%.0f points from -6 %% to +6 %%, worst %.0f bands from the nearest, worst error %.2f steps",
