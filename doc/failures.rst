@@ -170,3 +170,24 @@ Whole loop on transistors too slow
    microsecond, so the 3 us settling would take 90 to 120 minutes a corner.
    The loop bench runs the settling with the Verilog-A oscillator and
    dividers, then ten cycles on transistors alone.
+
+Logic
+-----
+
+Reference watchdog fired in lock
+   The first watchdog brought ref_clk across to fb_clk as a toggle. With fb_clk
+   edges on top of ref_clk edges, a sample that resolves to the old value
+   followed by one that resolves to the new value skips a whole toggle cycle,
+   so twelve quiet samples in a row came up within a few hundred microseconds
+   and dropped lock (logic bench, offset_0ns with random outcomes at
+   coincident edges). ref_clk now comes across as a 2-bit Gray count, whose
+   samples can stand still for at most one cycle.
+
+First search trial counted short
+   fb_clk's reset synchroniser releases only on fb_clk's own edges, and fb_clk
+   first runs in the first trial, after START. Two edges were lost, so the
+   first trial read about two counts low and could clear the top bit wrongly.
+   Band 32 at +1.2 steps was rejected, and the search ended 1.17 steps from the
+   target (logic bench, band sweep with ties to the faster band, scale
+   1.014). The first trial now waits eight cycles after its divider reset
+   rather than four.

@@ -273,7 +273,7 @@ module domainclock_ctrl #(
 
   assign lock_length     = 15'd1 << lock_window;
   assign start_done      = state_timer == 16'(START_CYCLES - 1);
-  assign acquire_timeout = state_timer == 16'(ACQUIRE_CYCLES - 1) + {1'b0, lock_length};
+  assign acquire_timeout = state_timer >= 16'(ACQUIRE_CYCLES - 1) + {1'b0, lock_length};
 
   always_comb begin
     state_next = state;
@@ -500,7 +500,7 @@ module domainclock_ctrl #(
   assign difference_next = {{2{lock_difference[3]}}, lock_difference} + {step_error[4], step_error};
   assign difference_out  = difference_next >= 6'sd2 || difference_next <= -6'sd2;
   assign qualifying      = state == ACQUIRE && !difference_out && !ref_lost_event;
-  assign qualified       = qualifying && qualify_timer == lock_length - 15'd1;
+  assign qualified       = qualifying && qualify_timer >= lock_length - 15'd1;
   assign lock_lost       = state == LOCKED && (difference_out || ref_lost_event);
 
   // The difference carries on from qualification into LOCKED, so a slow slip adds up.
@@ -603,7 +603,7 @@ module domainclock_ctrl #(
                            bist_sum_next < -17'sd32768 ? 16'sh8000 : bist_sum_next[15:0];
   assign bist_negated    = 16'd0 - bist_sum_sat;
   assign bist_magnitude  = bist_sum_sat[15] ? bist_negated : bist_sum_sat;
-  assign bist_window_end = state == LOCKED && bist_active && bist_timer == bist_length - 20'd1;
+  assign bist_window_end = state == LOCKED && bist_active && bist_timer >= bist_length - 20'd1;
   assign bist_window_fail = bist_magnitude >= {8'd0, bist_tol};
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
