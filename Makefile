@@ -89,3 +89,5 @@ $(LOGIC_BUILD)/bench_logic: $(LOGIC_BENCH_SOURCES) benches/logic/logic_controlle
 	  $(LOGIC_BUILD)/slower/libverilated.a $(MODEL_BUILD)/libdomainclock_model.a -pthread -o $@
 
 logic-bench: $(LOGIC_BUILD)/bench_logic build/reset/reset_tb.vvp
+
+build: logic-bench

@@ -2,6 +2,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <ctime>
 #include <exception>
 #include <functional>
 #include <memory>
@@ -35,6 +36,10 @@ BandTable typical_bands() {
     }
     return BandTable::parse(table.str(), "typical bank");
 }
+
+class Scenario;
+void ramp(Scenario& s, double& scale, double target, double seconds);
+double scale_for(const BandTable& bands, int band, double vctrl);
 
 struct Case {
     std::string name;
@@ -203,6 +208,22 @@ void pinned_case(Case& c, const Params& p, const BandTable& bands, double offset
     const int status = s.status();
     c.check(!s.out().lock || (status & status_lol_seen), "lock high with lol_seen low");
     c.note(format("pinned %.2f %%: lock %.0f, lol_seen %.0f", offset * 100, s.out().lock, (status & status_lol_seen) != 0));
+    rules(c, s);
+}
+
+// R3: a drift past the varactor's reach with tracking off must end in a loss of lock
+void drift_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 57);
+    s.write(CTRL, 0x0000);
+    c.check(s.lock_up(), "no lock");
+    const int band = s.out().band;
+    double scale = 1;
+    ramp(s, scale, scale_for(bands, band, 1.7), 100 * us);
+    s.run_for(20 * us);
+    const int status = s.status();
+    c.check(status & status_lol_seen, "lol_seen not set after the drift");
+    c.check(!s.out().lock || s.out().band != band, "lock high on the old band");
+    c.note(format("vctrl %.3f V at the end, lock %.0f", s.loop.vctrl(), s.out().lock));
     rules(c, s);
 }
 
@@ -478,6 +499,9 @@ int main(int argc, char** argv) {
         {"offset_0ns", [&](Case& c) { offset_case(c, params, bands, 0, quick ? 100 * us : 1000 * us); }},
         {"offset_fb_early_1ns", [&](Case& c) { offset_case(c, params, bands, 20e-6, quick ? 100 * us : 1000 * us); }},
         {"offset_fb_late_1ns", [&](Case& c) { offset_case(c, params, bands, -20e-6, quick ? 100 * us : 1000 * us); }},
+        {"offset_fb_early_20ps", [&](Case& c) { offset_case(c, params, bands, 0.4e-6, quick ? 100 * us : 1000 * us); }},
+        {"offset_fb_late_20ps", [&](Case& c) { offset_case(c, params, bands, -0.4e-6, quick ? 100 * us : 1000 * us); }},
+        {"drift_past_reach", [&](Case& c) { drift_case(c, params, bands); }},
         {"pinned_fast_0.05pct", [&](Case& c) { pinned_case(c, params, bands, 0.0005); }},
         {"pinned_slow_0.05pct", [&](Case& c) { pinned_case(c, params, bands, -0.0005); }},
         {"pinned_fast_0.2pct", [&](Case& c) { pinned_case(c, params, bands, 0.002); }},
@@ -502,6 +526,7 @@ int main(int argc, char** argv) {
     int failures = 0, cases = 0;
     for (const auto& entry : entries) {
         Case c{entry.name};
+        const std::clock_t started = std::clock();
         try {
             entry.run(c);
         } catch (const std::exception& error) {
@@ -509,7 +534,8 @@ int main(int argc, char** argv) {
         }
         ++cases;
         failures += c.failures;
-        std::printf("case %s: %s\n", c.name.c_str(), c.failures ? "FAIL" : "pass");
+        const double cpu = double(std::clock() - started) / CLOCKS_PER_SEC;
+        std::printf("case %s: %s (%.1f s CPU)\n", c.name.c_str(), c.failures ? "FAIL" : "pass", cpu);
         for (const auto& text : c.notes) std::printf("    %s\n", text.c_str());
         std::fflush(stdout);
     }

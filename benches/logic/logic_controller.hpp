@@ -72,7 +72,7 @@ enum Status {
 // clock event before it is applied, which delays the RTL's answer by at most one event.
 class LogicController : public domainclock::Controller {
 public:
-    LogicController(TieRule rule, std::uint32_t seed, double aperture_s = 20e-12);
+    LogicController(TieRule rule, std::uint32_t seed, double aperture_s = 50e-12);
 
     void edge(const domainclock::ClockEdge& levels) override;
     domainclock::Controls controls() const override;
