@@ -1,0 +1,175 @@
+#include "check.hpp"
+#include "filter.hpp"
+#include "loop.hpp"
+#include "step.hpp"
+
+using namespace domainclock;
+
+namespace {
+
+Params typical() { return read_params(check::cases_dir() + "/tt.params"); }
+
+// Reference solution of the filter by RK4 in small steps
+FilterState integrate(const Params& p, FilterState s, double current, double g_hold, double v_hold, double t) {
+    const int steps = 200000;
+    const double h = t / steps;
+    auto slope = [&](const FilterState& y) {
+        const double ir1 = (y.vctrl - y.plate) / p.r1_ohm;
+        return FilterState{(current + g_hold * (v_hold - y.vctrl) - ir1) / p.c2_f, ir1 / p.c1_f};
+    };
+    for (int i = 0; i < steps; ++i) {
+        const auto k1 = slope(s);
+        const auto k2 = slope({s.vctrl + h / 2 * k1.vctrl, s.plate + h / 2 * k1.plate});
+        const auto k3 = slope({s.vctrl + h / 2 * k2.vctrl, s.plate + h / 2 * k2.plate});
+        const auto k4 = slope({s.vctrl + h * k3.vctrl, s.plate + h * k3.plate});
+        s.vctrl += h / 6 * (k1.vctrl + 2 * k2.vctrl + 2 * k3.vctrl + k4.vctrl);
+        s.plate += h / 6 * (k1.plate + 2 * k2.plate + 2 * k3.plate + k4.plate);
+    }
+    return s;
+}
+
+}  // namespace
+
+TEST_CASE(exp_poly_integral_known_answer) {
+    // Integral of t exp(-t / tau) from 0 to T is tau^2 (1 - exp(-x) (1 + x)), x = T / tau
+    ExpPoly poly;
+    const double tau = 27e-9, T = 5e-9, x = T / tau;
+    poly.add(1, 1, 1 / tau);
+    CHECK_NEAR(poly.integral(T), tau * tau * (1 - std::exp(-x) * (1 + x)), 1e-12 * tau * tau);
+    ExpPoly square = poly * poly;
+    CHECK_NEAR(square(T), T * T * std::exp(-2 * x), 1e-30);
+}
+
+TEST_CASE(filter_pump_current_matches_integration) {
+    const auto p = typical();
+    Filter filter(p.r1_ohm, p.c1_f, p.c2_f);
+    const FilterState start{0.9, 0.85};
+    const auto segment = filter.solve(start, 200e-6, 0, 0);
+    const auto exact = Filter::at(segment, 40e-9);
+    const auto reference = integrate(p, start, 200e-6, 0, 0, 40e-9);
+    CHECK_NEAR(exact.vctrl, reference.vctrl, 1e-9);
+    CHECK_NEAR(exact.plate, reference.plate, 1e-9);
+
+    // Every coulomb lands on C1 or C2
+    const double charge = p.c2_f * (exact.vctrl - start.vctrl) + p.c1_f * (exact.plate - start.plate);
+    CHECK_NEAR(charge, 200e-6 * 40e-9, 1e-20);
+}
+
+TEST_CASE(filter_hold_matches_integration) {
+    const auto p = typical();
+    Filter filter(p.r1_ohm, p.c1_f, p.c2_f);
+    const FilterState start{1.4, 0.4};
+    const auto segment = filter.solve(start, -5e-6, 1 / 10e3, 0.9);
+    const auto exact = Filter::at(segment, 300e-9);
+    const auto reference = integrate(p, start, -5e-6, 1 / 10e3, 0.9, 300e-9);
+    CHECK_NEAR(exact.vctrl, reference.vctrl, 1e-9);
+    CHECK_NEAR(exact.plate, reference.plate, 1e-9);
+
+    // Settles at vdd/2 less I R
+    const auto settled = Filter::at(segment, 1e-3);
+    CHECK_NEAR(settled.vctrl, 0.9 - 5e-6 * 10e3, 1e-9);
+    CHECK_NEAR(settled.plate, 0.9 - 5e-6 * 10e3, 1e-9);
+}
+
+TEST_CASE(oscillator_fb_period_is_n_over_f) {
+    auto p = typical();
+    Controls controls;
+    controls.pump_en = false;
+    FixedControls fixed(controls);
+    Loop loop(p, BandTable::single(p), fixed);
+    loop.set_filter(1.0, 1.0);
+    std::vector<double> edges;
+    loop.on_fb_rise = [&](double t) { edges.push_back(t); };
+    loop.run_until(1e-6);
+    CHECK(edges.size() > 50);
+    const double f = p.f0_hz + p.kvco_hz_v * 0.1;
+    CHECK_NEAR(edges.back() - edges[edges.size() - 2], 32 / f, 1e-16);
+    CHECK_NEAR((edges.back() - edges[0]) / (edges.size() - 1), 32 / f, 1e-17);
+}
+
+// A 100 ps late fb_clk gives exactly Icp times 100 ps, and an early one takes it away
+TEST_CASE(pfd_first_pulse_charge_and_sign) {
+    for (double step : {100e-12, -100e-12}) {
+        const auto p = typical();
+        FixedControls fixed;
+        LoopOptions options;
+        options.first_ref_edge_s = 10e-9;
+        Loop loop(p, BandTable::single(p), fixed, options);
+        loop.set_next_fb_rise(10e-9 + step);
+        loop.run_until(14e-9);
+        const double charge = p.c2_f * (loop.vctrl() - p.vc0_v) + p.c1_f * (loop.plate() - p.vc0_v);
+        CHECK_NEAR(charge, 200e-6 * step, 1e-19);
+    }
+}
+
+// Mismatched pump settles where the up and down charges balance, fb_clk early when up is stronger
+TEST_CASE(pump_mismatch_static_offset_both_orders) {
+    struct Case {
+        double up, dn, expected;
+    };
+    // reset 300 ps: e = -tr (Iup - Idn) / Idn when up is stronger, +tr (Idn - Iup) / Iup otherwise
+    for (const auto& c : {Case{220e-6, 200e-6, -30e-12}, Case{200e-6, 220e-6, 30e-12}}) {
+        auto p = typical();
+        p.icp_up_a = c.up;
+        p.icp_dn_a = c.dn;
+        const auto rows = phase_step(p, 0, 800);
+        CHECK_NEAR(rows.back().phase_error_s, c.expected, 0.05e-12);
+    }
+}
+
+TEST_CASE(leakage_static_offset) {
+    auto p = typical();
+    p.icp_leak_a = 100e-9;
+    const auto rows = phase_step(p, 0, 800);
+    // Down pulses must remove 100 nA over each 10 ns period
+    CHECK_NEAR(rows.back().phase_error_s, -100e-9 * 10e-9 / 200e-6, 0.02e-12);
+}
+
+// After a phase step the frequency comes back, so vctrl returns to vc0 and the error to zero
+TEST_CASE(phase_step_settles_with_correct_sign) {
+    const auto p = typical();
+    const auto rows = phase_step(p, 100e-12, 400);
+    CHECK_NEAR(rows[0].phase_error_s, 100e-12, 1e-15);
+    CHECK(rows[1].phase_error_s < rows[0].phase_error_s);
+    CHECK(rows[1].vctrl_v > p.vc0_v);
+    CHECK_NEAR(rows.back().phase_error_s, 0, 0.05e-12);
+    CHECK_NEAR(rows.back().vctrl_v, p.vc0_v, 1e-5);
+
+    // Undershoot of a 65 degree loop, 10 to 20 % of the step
+    double lowest = 0;
+    for (const auto& row : rows) lowest = std::min(lowest, row.phase_error_s);
+    CHECK(lowest < -10e-12 && lowest > -20e-12);
+}
+
+TEST_CASE(divider_reset_stops_fb_clk) {
+    const auto p = typical();
+    Controls controls;
+    controls.pump_en = false;
+    FixedControls fixed(controls);
+    Loop loop(p, BandTable::single(p), fixed);
+    loop.run_until(200e-9);
+    const long long before = loop.fb_rises();
+    CHECK(before >= 19);
+
+    controls.div_rst_n = false;
+    fixed.set(controls);
+    loop.run_until(205e-9);  // applied at the ref edge at 200 ns
+    const long long held = loop.fb_rises();
+    loop.run_until(400e-9);
+    CHECK(loop.fb_rises() == held);
+
+    controls.div_rst_n = true;
+    fixed.set(controls);
+    double first = 0;
+    loop.on_fb_rise = [&](double t) { if (first == 0) first = t; };
+    loop.run_until(600e-9);
+    // Released at the ref edge at 400 ns, then 8 clk1g6 edges, the retiming flop and the delay
+    CHECK(first > 400e-9 + 16 / p.f0_hz + p.div_delay_s);
+    CHECK(first < 400e-9 + 20 / p.f0_hz + p.div_delay_s);
+}
+
+TEST_CASE(step_rejects_bad_arguments) {
+    const auto p = typical();
+    CHECK_THROWS(phase_step(p, 6e-9, 10), "half a reference period");
+    CHECK_THROWS(phase_step(p, 0, 0), "cycles");
+}
