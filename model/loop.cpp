@@ -144,6 +144,7 @@ void Loop::run_until(double end) {
         }
 
         // Oscillator phase over the interval
+        bool output_first = false;
         const bool running = controls_.vco_en && controls_.bias_en;
         ExpPoly frequency;
         if (running) {
@@ -157,6 +158,7 @@ void Loop::run_until(double end) {
                 if (next_output_ <= phase_) next_output_ = 2 * std::floor(phase_ / 2) + 2;
                 target = std::min(target, next_output_);
             }
+            output_first = on_output_rise && target == next_output_;
             const double interval = next - now_;
             if (target < INFINITY && phase_ + frequency.integral(interval) >= target) {
                 // Newton on the phase, kept inside its bracket
@@ -225,17 +227,23 @@ void Loop::run_until(double end) {
             clock_controller();
             break;
         }
-        case Event::divider:
-            // Both the div16 transition and a clk1g6 edge can fall on this instant
-            if (div_running_ && phase_ >= divider_target_ - 1e-9) {
+        case Event::divider: {
+            // The edge the solver aimed at is taken as reached, and the other one too when it falls
+            // on the same instant, because rounding can leave the phase a few ulps short.
+            const double tolerance = 1e-6;
+            const bool divider_due = div_running_ && (!output_first || phase_ >= divider_target_ - tolerance);
+            const bool output_due = on_output_rise && (output_first || phase_ >= next_output_ - tolerance);
+            if (divider_due) {
                 phase_ = std::max(phase_, divider_target_);
                 divider_edge();
             }
-            if (on_output_rise && phase_ >= next_output_ - 1e-9) {
+            if (output_due) {
+                phase_ = std::max(phase_, next_output_);
                 on_output_rise(now_);
                 next_output_ += 2;
             }
             break;
+        }
         }
 
         if (phase_ > rebase_cycles) {

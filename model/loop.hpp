@@ -67,6 +67,9 @@ public:
 
     void run_until(double time);
 
+    // Takes the controller's outputs now, after an asynchronous input changed
+    void refresh_controls() { apply_controls(); }
+
     // Forcing
     void stop_reference(bool stopped);
     void remove_feedback(bool removed);
