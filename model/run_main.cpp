@@ -64,12 +64,14 @@ int main(int argc, char** argv) {
 
         if (options.name == "selftest") {
             std::printf("selftest_detected = %d\n", r.selftest_detected ? 1 : 0);
-            if (r.selftest_detected) std::printf("selftest_detect_us = %.4f\n", r.selftest_detect_us);
+            if (r.selftest_detected) {
+                std::printf("selftest_detect_us = %.4f\n", r.selftest_detect_us);
+                std::printf("selftest_by_window = %d\n", r.selftest_by_window ? 1 : 0);
+            }
             std::printf("lock_dropped = %d\n", r.lock_dropped ? 1 : 0);
             if (r.lock_dropped) std::printf("lock_drop_us = %.4f\n", r.lock_drop_us);
         } else if (options.name == "quiet") {
             std::printf("selftest_false_flags = %d\n", r.selftest_false_flags);
-            std::printf("selftest_windows = %d\n", r.selftest_windows);
             std::printf("track_losses = %d\n", r.track_losses);
         } else if (options.name == "ramp") {
             std::printf("track_losses = %d\n", r.track_losses);

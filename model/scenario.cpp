@@ -58,12 +58,11 @@ public:
     int lock_falls() const { return lock_falls_; }
     int band_changes_in_lock() const { return band_changes_in_lock_; }
     int fail_flags() const { return fail_flags_; }
-    int done_rises() const { return done_rises_; }
     double first_fail() const { return first_fail_; }
     double first_lock_fall() const { return first_lock_fall_; }
 
     void clear_events() {
-        lock_falls_ = band_changes_in_lock_ = fail_flags_ = done_rises_ = 0;
+        lock_falls_ = band_changes_in_lock_ = fail_flags_ = 0;
         first_fail_ = first_lock_fall_ = -1;
     }
 
@@ -109,8 +108,6 @@ private:
             if (first_fail_ < 0) first_fail_ = t;
         }
         fail_ = fail;
-        if (out.bist_done && !done_) ++done_rises_;
-        done_ = out.bist_done;
     }
 
     void fb_edge(double t) {
@@ -128,10 +125,10 @@ private:
     Loop loop_;
 
     double enabled_at_ = 0;
-    bool lock_ = false, fail_ = false, done_ = false;
+    bool lock_ = false, fail_ = false;
     int band_ = -1;
     double lock_rise_ = 0;
-    int lock_falls_ = 0, band_changes_in_lock_ = 0, fail_flags_ = 0, done_rises_ = 0;
+    int lock_falls_ = 0, band_changes_in_lock_ = 0, fail_flags_ = 0;
     double first_fail_ = -1, first_lock_fall_ = -1;
 
     std::vector<double> errors_;
@@ -196,20 +193,24 @@ ScenarioResult run_scenario(const Params& params, const BandTable& bands, const 
         }
         pll.clear_events();
         pll.run_for(50 * us);
-        if (pll.first_fail() >= 0) {
-            result.selftest_detected = true;
-            result.selftest_detect_us = (pll.first_fail() - fault_at) / us;
-        }
+        // The switch sees the clock flagged when a window fails or lock drops, whichever comes first.
+        // A lock lost inside a window clears bist_done at the same edge, so only lock shows it then.
         if (pll.first_lock_fall() >= 0) {
             result.lock_dropped = true;
             result.lock_drop_us = (pll.first_lock_fall() - fault_at) / us;
+        }
+        const double window = pll.first_fail();
+        const double lock = pll.first_lock_fall();
+        if (window >= 0 || lock >= 0) {
+            result.selftest_detected = true;
+            result.selftest_by_window = window >= 0 && (lock < 0 || window <= lock);
+            result.selftest_detect_us = ((result.selftest_by_window ? window : lock) - fault_at) / us;
         }
     } else if (name == "quiet") {
         pll.write(reg_ctrl, ctrl | ctrl_bit::bist_repeat | ctrl_bit::bist_start);
         pll.clear_events();
         pll.run_for(options.quiet_us * us);
         result.selftest_false_flags = pll.fail_flags() + pll.lock_falls();
-        result.selftest_windows = pll.done_rises();
         result.track_losses = pll.lock_falls();
     } else if (name == "ramp") {
         // Output period from clk1g6 edges

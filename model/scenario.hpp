@@ -27,10 +27,10 @@ struct ScenarioResult {
 
     bool selftest_detected = false;
     double selftest_detect_us = 0;
+    bool selftest_by_window = false;
     bool lock_dropped = false;
     double lock_drop_us = 0;
     int selftest_false_flags = 0;
-    int selftest_windows = 0;
 
     int track_losses = 0;
     int walks = 0;
