@@ -19,7 +19,8 @@ Loop::Loop(const Params& params, const BandTable& bands, Controller& controller,
       filter_(params.r1_ohm, params.c1_f, params.c2_f),
       state_{params.vc0_v, params.vc0_v},
       temp_c_(options.temp_c),
-      controls_(controller.controls()) {
+      controls_(controller.controls()),
+      random_(options.seed) {
     next_ref_ = options_.first_ref_edge_s;
     div_running_ = controls_.div_rst_n;
     divider_target_ = 16;
@@ -32,7 +33,7 @@ void Loop::set_next_fb_rise(double time) {
     const double edge = time - p_.div_delay_s;
     if (edge < now_) throw std::invalid_argument("fb_clk edge must come after the divider delay");
     const double f = scale_ * bands_.curve(controls_.band, temp_c_).frequency(pinned_ ? *pinned_ : state_.vctrl);
-    fb_queue_.clear();
+    drop_queued_fb();
     div_running_ = true;
     divider_target_ = phase_ + f * (edge - now_);
     divider_level_ = true;
@@ -47,13 +48,17 @@ void Loop::stop_reference(bool stopped) {
             ref_level_ = !ref_level_;
         }
     }
+    if (stopped && ref_early_) {
+        ref_early_ = false;
+        seen_ref_ = ref_level_;
+    }
     ref_stopped_ = stopped;
 }
 
 void Loop::remove_feedback(bool removed) {
     fb_removed_ = removed;
     if (removed) {
-        fb_queue_.clear();
+        drop_queued_fb();
         if (fb_level_) fb_queue_.push_back({now_ + p_.div_delay_s, false});
     }
 }
@@ -87,7 +92,7 @@ void Loop::apply_controls() {
 
     if (controls_.div_rst_n && !next.div_rst_n) {
         div_running_ = false;
-        fb_queue_.clear();
+        drop_queued_fb();
         if (fb_level_) fb_queue_.push_back({now_ + p_.div_delay_s, false});
     } else if (!controls_.div_rst_n && next.div_rst_n) {
         // Ripple count of 8 clk1g6 edges from zero, then one more for the retiming flop
@@ -99,10 +104,18 @@ void Loop::apply_controls() {
     controls_ = next;
 }
 
+void Loop::drop_queued_fb() {
+    fb_queue_.clear();
+    if (fb_early_) {
+        fb_early_ = false;
+        seen_fb_ = fb_level_;
+    }
+}
+
 void Loop::clock_controller() {
     const double middle = 0.5 * p_.vdd_v;
     const bool tracking = controls_.track_en;
-    controller_.edge({now_, ref_level_, fb_level_, tracking && state_.vctrl > middle + options_.vwin_offset_v,
+    controller_.edge({now_, seen_ref_, seen_fb_, tracking && state_.vctrl > middle + options_.vwin_offset_v,
                       tracking && state_.vctrl < middle - options_.vwin_offset_v});
     apply_controls();
 }
@@ -204,7 +217,18 @@ void Loop::run_until(double end) {
                     if (dn_) reset_at_ = now_ + p_.pfd_reset_s;
                 }
                 if (on_ref_rise) on_ref_rise(now_);
+                if (ref_early_) {
+                    ref_early_ = false;
+                    break;
+                }
+                const bool fb_close = !fb_queue_.empty() && fb_queue_.front().second && !fb_level_ &&
+                                      fb_queue_.front().first - now_ <= options_.aperture_s;
+                if (fb_close && coin()) {
+                    seen_fb_ = fb_early_ = true;
+                    clock_controller();
+                }
             }
+            seen_ref_ = ref_level_;
             clock_controller();
             break;
         case Event::pfd_reset:
@@ -223,7 +247,17 @@ void Loop::run_until(double end) {
                     if (up_) reset_at_ = now_ + p_.pfd_reset_s;
                 }
                 if (on_fb_rise) on_fb_rise(now_);
+                if (fb_early_) {
+                    fb_early_ = false;
+                    break;
+                }
+                const bool ref_close = !ref_stopped_ && !ref_level_ && next_ref_ - now_ <= options_.aperture_s;
+                if (ref_close && coin()) {
+                    seen_ref_ = ref_early_ = true;
+                    clock_controller();
+                }
             }
+            seen_fb_ = fb_level_;
             clock_controller();
             break;
         }

@@ -4,6 +4,7 @@
 #include <deque>
 #include <functional>
 #include <optional>
+#include <random>
 
 #include "filter.hpp"
 #include "oscillator.hpp"
@@ -55,6 +56,9 @@ struct LoopOptions {
     double vwin_offset_v = 0.3;     // window comparator thresholds around vdd/2
     double first_ref_edge_s = 10e-9;
     double temp_c = 27;
+    // ref_clk and fb_clk rising edges closer than this reach the controller in random order
+    double aperture_s = 0;
+    unsigned seed = 1;
 };
 
 class Loop {
@@ -98,6 +102,8 @@ private:
 
     double pump_current() const;
     void clock_controller();
+    void drop_queued_fb();
+    bool coin() { return std::bernoulli_distribution(0.5)(random_); }
     void divider_edge();
     void apply_controls();
 
@@ -133,6 +139,11 @@ private:
     bool fb_level_ = false;
     bool fb_removed_ = false;
     long long fb_rises_ = 0;
+
+    // Levels as the controller has seen them, which can run ahead inside the aperture
+    std::mt19937 random_;
+    bool seen_ref_ = false, seen_fb_ = false;
+    bool ref_early_ = false, fb_early_ = false;
 };
 
 }  // namespace domainclock

@@ -39,6 +39,10 @@ int main(int argc, char** argv) {
                 options.offset_pct = parse_number(arg, value);
             else if (arg == "--fault-delay-us")
                 options.fault_delay_us = parse_number(arg, value);
+            else if (arg == "--aperture-ps")
+                options.aperture_ps = parse_number(arg, value);
+            else if (arg == "--seed")
+                options.seed = static_cast<unsigned>(parse_number(arg, value));
             else if (arg == "--lock-limit-us")
                 options.lock_limit_us = parse_number(arg, value);
             else

@@ -13,8 +13,8 @@ constexpr double us = 1e-6;
 // Loop and logic together, watched at every ref_clk rising edge
 class Pll {
 public:
-    Pll(const Params& params, const BandTable& bands, double temp_c)
-        : params_(params), period_(1 / params.fref_hz), loop_(params, bands, logic_, options(temp_c)) {
+    Pll(const Params& params, const BandTable& bands, const ScenarioOptions& scenario)
+        : params_(params), period_(1 / params.fref_hz), loop_(params, bands, logic_, options(scenario)) {
         loop_.on_ref_rise = [this](double t) { ref_edge(t); };
         loop_.on_fb_rise = [this](double t) { fb_edge(t); };
     }
@@ -83,9 +83,11 @@ public:
     double worst_hit() const { return worst_hit_; }
 
 private:
-    static LoopOptions options(double temp_c) {
+    static LoopOptions options(const ScenarioOptions& scenario) {
         LoopOptions o;
-        o.temp_c = temp_c;
+        o.temp_c = scenario.temp_c;
+        o.aperture_s = scenario.aperture_ps * 1e-12;
+        o.seed = scenario.seed;
         return o;
     }
 
@@ -148,7 +150,7 @@ ScenarioResult run_scenario(const Params& params, const BandTable& bands, const 
         throw std::invalid_argument("a ramp needs the band table at two temperatures");
 
     ScenarioResult result;
-    Pll pll(params, bands, options.temp_c);
+    Pll pll(params, bands, options);
 
     // Cold start and calibration
     pll.start();

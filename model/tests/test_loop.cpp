@@ -173,3 +173,50 @@ TEST_CASE(step_rejects_bad_arguments) {
     CHECK_THROWS(phase_step(p, 6e-9, 10), "half a reference period");
     CHECK_THROWS(phase_step(p, 0, 0), "cycles");
 }
+
+namespace {
+
+// Counts the cycles in which the controller saw fb_clk rise before ref_clk
+class OrderProbe : public FixedControls {
+public:
+    void edge(const ClockEdge& levels) override {
+        if (levels.fb_clk && !fb_ && !levels.ref_clk) fb_first_pending_ = true;
+        if (levels.ref_clk && !ref_) {
+            ++cycles;
+            if (fb_first_pending_) ++fb_first;
+        }
+        if (!levels.fb_clk) fb_first_pending_ = false;
+        ref_ = levels.ref_clk;
+        fb_ = levels.fb_clk;
+    }
+    int cycles = 0, fb_first = 0;
+
+private:
+    bool ref_ = false, fb_ = false, fb_first_pending_ = false;
+};
+
+int fb_first_count(double aperture_s, double leak_a) {
+    auto p = read_params(check::cases_dir() + "/tt.params");
+    p.icp_leak_a = leak_a;
+    OrderProbe probe;
+    LoopOptions options;
+    options.aperture_s = aperture_s;
+    options.seed = 7;
+    Loop loop(p, BandTable::single(p), probe, options);
+    loop.set_next_fb_rise(10e-9);
+    loop.run_until(10e-9 + 400 * 10e-9);
+    return probe.fb_first;
+}
+
+}  // namespace
+
+// A leak of 100 nA settles fb_clk 5 ps early, or late with the opposite sign. Without an aperture
+// the order follows the offset; a 20 ps aperture swaps about half the cycles either way.
+TEST_CASE(coincident_edges_resolve_either_way) {
+    CHECK(fb_first_count(0, 100e-9) > 350);
+    CHECK(fb_first_count(0, -100e-9) < 50);
+    const int early = fb_first_count(20e-12, 100e-9);
+    const int late = fb_first_count(20e-12, -100e-9);
+    CHECK(early > 150 && early < 250);
+    CHECK(late > 150 && late < 250);
+}
