@@ -1,5 +1,6 @@
 #include "loop.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -183,13 +184,12 @@ void Loop::run_until(double end) {
                         high = tau;
                     else
                         low = tau;
-                    double step = tau - error / frequency(tau);
-                    if (!(step > low && step < high)) step = 0.5 * (low + high);
-                    if (std::fabs(step - tau) < 1e-18) {
-                        tau = step;
+                    const double newton = tau - error / frequency(tau);
+                    if (std::fabs(newton - tau) < 1e-18) {
+                        tau = std::clamp(newton, 0.0, interval);
                         break;
                     }
-                    tau = step;
+                    tau = newton > low && newton < high ? newton : 0.5 * (low + high);
                 }
                 next = now_ + tau;
                 kind = Event::divider;
