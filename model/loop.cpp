@@ -1,5 +1,6 @@
 #include "loop.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -19,7 +20,8 @@ Loop::Loop(const Params& params, const BandTable& bands, Controller& controller,
       filter_(params.r1_ohm, params.c1_f, params.c2_f),
       state_{params.vc0_v, params.vc0_v},
       temp_c_(options.temp_c),
-      controls_(controller.controls()) {
+      controls_(controller.controls()),
+      random_(options.seed) {
     next_ref_ = options_.first_ref_edge_s;
     div_running_ = controls_.div_rst_n;
     divider_target_ = 16;
@@ -32,7 +34,7 @@ void Loop::set_next_fb_rise(double time) {
     const double edge = time - p_.div_delay_s;
     if (edge < now_) throw std::invalid_argument("fb_clk edge must come after the divider delay");
     const double f = scale_ * bands_.curve(controls_.band, temp_c_).frequency(pinned_ ? *pinned_ : state_.vctrl);
-    fb_queue_.clear();
+    drop_queued_fb();
     div_running_ = true;
     divider_target_ = phase_ + f * (edge - now_);
     divider_level_ = true;
@@ -47,13 +49,17 @@ void Loop::stop_reference(bool stopped) {
             ref_level_ = !ref_level_;
         }
     }
+    if (stopped && ref_early_) {
+        ref_early_ = false;
+        seen_ref_ = ref_level_;
+    }
     ref_stopped_ = stopped;
 }
 
 void Loop::remove_feedback(bool removed) {
     fb_removed_ = removed;
     if (removed) {
-        fb_queue_.clear();
+        drop_queued_fb();
         if (fb_level_) fb_queue_.push_back({now_ + p_.div_delay_s, false});
     }
 }
@@ -87,7 +93,7 @@ void Loop::apply_controls() {
 
     if (controls_.div_rst_n && !next.div_rst_n) {
         div_running_ = false;
-        fb_queue_.clear();
+        drop_queued_fb();
         if (fb_level_) fb_queue_.push_back({now_ + p_.div_delay_s, false});
     } else if (!controls_.div_rst_n && next.div_rst_n) {
         // Ripple count of 8 clk1g6 edges from zero, then one more for the retiming flop
@@ -99,10 +105,18 @@ void Loop::apply_controls() {
     controls_ = next;
 }
 
+void Loop::drop_queued_fb() {
+    fb_queue_.clear();
+    if (fb_early_) {
+        fb_early_ = false;
+        seen_fb_ = fb_level_;
+    }
+}
+
 void Loop::clock_controller() {
     const double middle = 0.5 * p_.vdd_v;
     const bool tracking = controls_.track_en;
-    controller_.edge({now_, ref_level_, fb_level_, tracking && state_.vctrl > middle + options_.vwin_offset_v,
+    controller_.edge({now_, seen_ref_, seen_fb_, tracking && state_.vctrl > middle + options_.vwin_offset_v,
                       tracking && state_.vctrl < middle - options_.vwin_offset_v});
     apply_controls();
 }
@@ -144,6 +158,7 @@ void Loop::run_until(double end) {
         }
 
         // Oscillator phase over the interval
+        bool output_first = false;
         const bool running = controls_.vco_en && controls_.bias_en;
         ExpPoly frequency;
         if (running) {
@@ -157,6 +172,7 @@ void Loop::run_until(double end) {
                 if (next_output_ <= phase_) next_output_ = 2 * std::floor(phase_ / 2) + 2;
                 target = std::min(target, next_output_);
             }
+            output_first = on_output_rise && target == next_output_;
             const double interval = next - now_;
             if (target < INFINITY && phase_ + frequency.integral(interval) >= target) {
                 // Newton on the phase, kept inside its bracket
@@ -168,13 +184,12 @@ void Loop::run_until(double end) {
                         high = tau;
                     else
                         low = tau;
-                    double step = tau - error / frequency(tau);
-                    if (!(step > low && step < high)) step = 0.5 * (low + high);
-                    if (std::fabs(step - tau) < 1e-18) {
-                        tau = step;
+                    const double newton = tau - error / frequency(tau);
+                    if (std::fabs(newton - tau) < 1e-18) {
+                        tau = std::clamp(newton, 0.0, interval);
                         break;
                     }
-                    tau = step;
+                    tau = newton > low && newton < high ? newton : 0.5 * (low + high);
                 }
                 next = now_ + tau;
                 kind = Event::divider;
@@ -202,7 +217,18 @@ void Loop::run_until(double end) {
                     if (dn_) reset_at_ = now_ + p_.pfd_reset_s;
                 }
                 if (on_ref_rise) on_ref_rise(now_);
+                if (ref_early_) {
+                    ref_early_ = false;
+                    break;
+                }
+                const bool fb_close = !fb_queue_.empty() && fb_queue_.front().second && !fb_level_ &&
+                                      fb_queue_.front().first - now_ <= options_.aperture_s;
+                if (fb_close && coin()) {
+                    seen_fb_ = fb_early_ = true;
+                    clock_controller();
+                }
             }
+            seen_ref_ = ref_level_;
             clock_controller();
             break;
         case Event::pfd_reset:
@@ -221,21 +247,37 @@ void Loop::run_until(double end) {
                     if (up_) reset_at_ = now_ + p_.pfd_reset_s;
                 }
                 if (on_fb_rise) on_fb_rise(now_);
+                if (fb_early_) {
+                    fb_early_ = false;
+                    break;
+                }
+                const bool ref_close = !ref_stopped_ && !ref_level_ && next_ref_ - now_ <= options_.aperture_s;
+                if (ref_close && coin()) {
+                    seen_ref_ = ref_early_ = true;
+                    clock_controller();
+                }
             }
+            seen_fb_ = fb_level_;
             clock_controller();
             break;
         }
-        case Event::divider:
-            // Both the div16 transition and a clk1g6 edge can fall on this instant
-            if (div_running_ && phase_ >= divider_target_ - 1e-9) {
+        case Event::divider: {
+            // The edge the solver aimed at is taken as reached, and the other one too when it falls
+            // on the same instant, because rounding can leave the phase a few ulps short.
+            const double tolerance = 1e-6;
+            const bool divider_due = div_running_ && (!output_first || phase_ >= divider_target_ - tolerance);
+            const bool output_due = on_output_rise && (output_first || phase_ >= next_output_ - tolerance);
+            if (divider_due) {
                 phase_ = std::max(phase_, divider_target_);
                 divider_edge();
             }
-            if (on_output_rise && phase_ >= next_output_ - 1e-9) {
+            if (output_due) {
+                phase_ = std::max(phase_, next_output_);
                 on_output_rise(now_);
                 next_output_ += 2;
             }
             break;
+        }
         }
 
         if (phase_ > rebase_cycles) {
