@@ -160,7 +160,6 @@ module domainclock_ctrl #(
     assign fb_binary[i] = ^gray_sync[GRAY_BITS-1:i];
   end
 
-  assign fb_step        = fb_binary - fb_binary_last;
   assign step_error     = $signed({1'b0, fb_step}) - 5'sd1;
   assign ref_lost_event = ref_lost_sync && !ref_lost_last;
 
@@ -168,10 +167,12 @@ module domainclock_ctrl #(
     if (!ref_rst_n) begin
       ref_gray       <= '0;
       fb_binary_last <= '0;
+      fb_step        <= '0;
       ref_lost_last  <= 1'b0;
     end else begin
       ref_gray       <= {ref_gray[0], !ref_gray[1]};
       fb_binary_last <= fb_binary;
+      fb_step        <= fb_binary - fb_binary_last;
       ref_lost_last  <= ref_lost_sync;
     end
   end
@@ -269,11 +270,12 @@ module domainclock_ctrl #(
   logic        qualified;
   logic        lock_lost;
   logic        acquire_timeout;
+  logic [15:0] acquire_limit;
   logic        start_done;
 
   assign lock_length     = 15'd1 << lock_window;
   assign start_done      = state_timer == 16'(START_CYCLES - 1);
-  assign acquire_timeout = state_timer >= 16'(ACQUIRE_CYCLES - 1) + {1'b0, lock_length};
+  assign acquire_timeout = state_timer >= acquire_limit;
 
   always_comb begin
     state_next = state;
@@ -325,10 +327,12 @@ module domainclock_ctrl #(
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      state       <= OFF;
-      state_timer <= '0;
+      state         <= OFF;
+      state_timer   <= '0;
+      acquire_limit <= '0;
     end else begin
-      state <= state_next;
+      state         <= state_next;
+      acquire_limit <= 16'(ACQUIRE_CYCLES - 1) + {1'b0, lock_length};
       if (state_next != state || recal_request) begin
         state_timer <= '0;
       end else if (state_timer != 16'hffff) begin
@@ -384,57 +388,66 @@ module domainclock_ctrl #(
   logic [2:0]         search_step;
   logic [10:0]        phase_timer;
   logic [11:0]        trial_count;
-  logic [12:0]        count_now;
+  logic [12:0]        trial_sum;
   logic [10:0]        trial_length;
+  logic [11:0]        trial_target;
+  logic               count_fast;
+  logic               count_slow;
+  logic [11:0]        count_magnitude;
+  logic               trial_fast;
+  logic               trial_slow;
+  logic               trial_zero;
+  logic               trial_over_limit;
+  logic               trial_closer;
+  logic               trial_equal;
+  logic [11:0]        trial_magnitude;
+  logic               trial_judge;
   logic [5:0]         result_band;
-  logic signed [12:0] result_error;
-  logic signed [12:0] trial_error;
-  logic [12:0]        trial_target;
+  logic [11:0]        result_magnitude;
   logic [5:0]         trial_bit;
   logic [5:0]         kept_band;
   logic               keep_bit;
   logic               take_neighbour;
-  logic [12:0]        result_magnitude;
-  logic [12:0]        trial_magnitude;
   logic               trial_end;
   logic [10:0]        wait_length;
 
   assign trial_length = search_step[2:1] == 2'b11 ? 11'd1024 : 11'd512;
-  assign trial_target = {2'b00, trial_length};
+  assign trial_target = {1'b0, trial_length};
 
   // fb_clk's reset synchroniser lets go only on fb_clk's own edges, and fb_clk first runs in
   // the first trial, so that trial waits longer to count from the Gray counter's first step.
   assign wait_length  = search_step == 3'd0 ? FIRST_WAIT_CYCLES : TRIAL_WAIT_CYCLES;
-  assign count_now    = {1'b0, trial_count} + {9'd0, fb_step};
-  assign trial_error  = $signed(count_now) - $signed(trial_target);
+  assign trial_sum    = {1'b0, trial_count} + {9'd0, fb_step};
   assign trial_bit    = 6'd32 >> search_step;
-  assign keep_bit     = count_now > trial_target || (TIE_SLOWER && count_now == trial_target);
-  assign kept_band    = keep_bit ? band : band & ~trial_bit;
-  assign trial_end    = searching && trial_phase == TRIAL_COUNT && phase_timer == trial_length - 11'd1;
 
-  assign result_magnitude = result_error < 0 ? 13'(-result_error) : 13'(result_error);
-  assign trial_magnitude  = trial_error < 0 ? 13'(-trial_error) : 13'(trial_error);
+  // The count is compared in the cycle after the window and acted on in the next, to keep
+  // the comparisons out of the sequencer's paths.
+  assign trial_judge     = searching && trial_phase == TRIAL_COUNT && phase_timer == trial_length;
+  assign trial_end       = searching && trial_phase == TRIAL_COUNT && phase_timer == trial_length + 11'd1;
+  assign count_fast      = trial_count > trial_target;
+  assign count_slow      = trial_count < trial_target;
+  assign count_magnitude = count_fast ? trial_count - trial_target : trial_target - trial_count;
+  assign keep_bit        = trial_fast || (TIE_SLOWER && !trial_slow);
+  assign kept_band       = keep_bit ? band : band & ~trial_bit;
 
   // A tie between the result and its neighbour goes to the slower band, the larger code.
-  assign take_neighbour = trial_magnitude < result_magnitude ||
-                          (trial_magnitude == result_magnitude && (TIE_SLOWER == (band > result_band)));
+  assign take_neighbour = trial_closer || (trial_equal && (TIE_SLOWER == (band > result_band)));
 
   always_comb begin
     search_done = 1'b0;
     search_fail = 1'b0;
 
     if (trial_end) begin
-      if (count_now == '0) begin
+      if (trial_zero) begin
         search_fail = 1'b1;
       end else if (search_step == 3'd6) begin
-        if ((trial_error > 0 && band == 6'd63) || (trial_error < 0 && band == 6'd0) || trial_error == 0) begin
+        if ((trial_fast && band == 6'd63) || (trial_slow && band == 6'd0) || (!trial_fast && !trial_slow)) begin
           search_done = 1'b1;
-          search_fail = trial_magnitude > 13'(CAL_LIMIT);
+          search_fail = trial_over_limit;
         end
       end else if (search_step == 3'd7) begin
         search_done = 1'b1;
-        search_fail = take_neighbour ? trial_magnitude > 13'(CAL_LIMIT)
-                                     : result_magnitude > 13'(CAL_LIMIT);
+        search_fail = take_neighbour ? trial_over_limit : result_magnitude > 12'(CAL_LIMIT);
       end
     end
   end
@@ -445,8 +458,15 @@ module domainclock_ctrl #(
       trial_phase  <= TRIAL_RESET;
       phase_timer  <= '0;
       trial_count  <= '0;
-      result_band  <= '0;
-      result_error <= '0;
+      result_band      <= '0;
+      result_magnitude <= '0;
+      trial_fast       <= 1'b0;
+      trial_slow       <= 1'b0;
+      trial_zero       <= 1'b0;
+      trial_over_limit <= 1'b0;
+      trial_closer     <= 1'b0;
+      trial_equal      <= 1'b0;
+      trial_magnitude  <= '0;
     end else if (!searching) begin
       search_step <= '0;
       trial_phase <= TRIAL_RESET;
@@ -472,9 +492,22 @@ module domainclock_ctrl #(
           end
         end
         default: begin
-          trial_count <= count_now[12] ? 12'hfff : count_now[11:0];
-          phase_timer <= phase_timer + 1'b1;
-          if (trial_end) begin
+          if (trial_judge) begin
+            trial_fast       <= count_fast;
+            trial_slow       <= count_slow;
+            trial_zero       <= trial_count == '0;
+            trial_over_limit <= count_magnitude > 12'(CAL_LIMIT);
+            trial_closer     <= count_magnitude < result_magnitude;
+            trial_equal      <= count_magnitude == result_magnitude;
+            trial_magnitude  <= count_magnitude;
+          end
+
+          if (!trial_end) begin
+            if (!trial_judge) begin
+              trial_count <= trial_sum[12] ? 12'hfff : trial_sum[11:0];
+            end
+            phase_timer <= phase_timer + 1'b1;
+          end else begin
             trial_phase <= TRIAL_RESET;
             phase_timer <= '0;
             search_step <= search_step + 1'b1;
@@ -482,7 +515,7 @@ module domainclock_ctrl #(
               result_band <= kept_band;
             end
             if (search_step == 3'd6) begin
-              result_error <= trial_error;
+              result_magnitude <= trial_magnitude;
             end
           end
         end
@@ -494,28 +527,33 @@ module domainclock_ctrl #(
   logic signed [3:0] lock_difference;
   logic signed [5:0] difference_next;
   logic [14:0]       qualify_timer;
-  logic              difference_out;
+  logic              lock_slip;
   logic              qualifying;
 
   assign difference_next = {{2{lock_difference[3]}}, lock_difference} + {step_error[4], step_error};
-  assign difference_out  = difference_next >= 6'sd2 || difference_next <= -6'sd2;
-  assign qualifying      = state == ACQUIRE && !difference_out && !ref_lost_event;
+  assign qualifying      = state == ACQUIRE && !lock_slip && !ref_lost_event;
   assign qualified       = qualifying && qualify_timer >= lock_length - 15'd1;
-  assign lock_lost       = state == LOCKED && (difference_out || ref_lost_event);
+  assign lock_lost       = state == LOCKED && (lock_slip || ref_lost_event);
 
-  // The difference carries on from qualification into LOCKED, so a slow slip adds up.
+  // The difference carries on from qualification into LOCKED, so a slow slip adds up. A slip
+  // of two counts is registered and acted on a cycle later, which keeps the adder out of the
+  // sequencer's paths.
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       lock_difference <= '0;
       qualify_timer   <= '0;
-    end else if (qualifying && (state_next == ACQUIRE || state_next == LOCKED)) begin
+      lock_slip       <= 1'b0;
+    end else if ((qualifying && (state_next == ACQUIRE || state_next == LOCKED)) ||
+                 (state == LOCKED && state_next == LOCKED)) begin
       lock_difference <= difference_next[3:0];
-      qualify_timer   <= qualify_timer + 1'b1;
-    end else if (state == LOCKED && state_next == LOCKED) begin
-      lock_difference <= difference_next[3:0];
+      lock_slip       <= difference_next >= 6'sd2 || difference_next <= -6'sd2;
+      if (state == ACQUIRE) begin
+        qualify_timer <= qualify_timer + 1'b1;
+      end
     end else begin
       lock_difference <= '0;
       qualify_timer   <= '0;
+      lock_slip       <= 1'b0;
     end
   end
 
@@ -534,9 +572,9 @@ module domainclock_ctrl #(
       case (search_step)
         3'd5: band <= kept_band;
         3'd6: begin
-          if (trial_error > 0 && band != 6'd63) begin
+          if (trial_fast && band != 6'd63) begin
             band <= band + 1'b1;
-          end else if (trial_error < 0 && band != 6'd0) begin
+          end else if (trial_slow && band != 6'd0) begin
             band <= band - 1'b1;
           end
         end
@@ -587,23 +625,26 @@ module domainclock_ctrl #(
   // Self-test
   logic               bist_active;
   logic [19:0]        bist_timer;
-  logic [19:0]        bist_length;
+  logic [19:0]        bist_last;
   logic signed [15:0] bist_sum;
   logic signed [16:0] bist_sum_next;
   logic signed [15:0] bist_sum_sat;
   logic [15:0]        bist_negated;
   logic [15:0]        bist_magnitude;
   logic               bist_window_end;
+  logic               bist_judge;
   logic               bist_window_fail;
   logic               bist_failed;
 
-  assign bist_length     = bist_window == '0 ? 20'd16 : {bist_window, 4'd0};
+  assign bist_last       = bist_window == '0 ? 20'd15 : {bist_window, 4'd0} - 20'd1;
   assign bist_sum_next   = {bist_sum[15], bist_sum} + {{12{step_error[4]}}, step_error};
-  assign bist_sum_sat    = bist_sum_next > 17'sd32767  ? 16'sh7fff :
-                           bist_sum_next < -17'sd32768 ? 16'sh8000 : bist_sum_next[15:0];
-  assign bist_negated    = 16'd0 - bist_sum_sat;
-  assign bist_magnitude  = bist_sum_sat[15] ? bist_negated : bist_sum_sat;
-  assign bist_window_end = state == LOCKED && bist_active && bist_timer >= bist_length - 20'd1;
+  assign bist_sum_sat    = bist_sum_next[16] != bist_sum_next[15] ? {bist_sum_next[16], {15{!bist_sum_next[16]}}}
+                                                                : bist_sum_next[15:0];
+  assign bist_window_end = state == LOCKED && bist_active && bist_timer == '0;
+
+  // The window is judged from BIST_ERROR in the cycle after it ends
+  assign bist_negated     = 16'd0 - bist_error;
+  assign bist_magnitude   = bist_error[15] ? bist_negated : bist_error;
   assign bist_window_fail = bist_magnitude >= {8'd0, bist_tol};
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -612,6 +653,7 @@ module domainclock_ctrl #(
       bist_timer    <= '0;
       bist_sum      <= '0;
       bist_error    <= '0;
+      bist_judge    <= 1'b0;
       bist_done     <= 1'b0;
       bist_pass_reg <= 1'b0;
       bist_failed   <= 1'b0;
@@ -620,27 +662,36 @@ module domainclock_ctrl #(
         bist_error <= bist_sum_sat;
       end
       bist_active   <= 1'b0;
+      bist_judge    <= 1'b0;
       bist_done     <= 1'b0;
       bist_pass_reg <= 1'b0;
       bist_failed   <= 1'b0;
     end else if (bist_start || entering_locked) begin
       bist_active   <= entering_locked || state == LOCKED;
-      bist_timer    <= '0;
+      bist_timer    <= bist_last;
       bist_sum      <= '0;
+      bist_judge    <= 1'b0;
       bist_done     <= 1'b0;
       bist_pass_reg <= 1'b0;
       bist_failed   <= 1'b0;
-    end else if (bist_window_end) begin
-      bist_error    <= bist_sum_sat;
-      bist_done     <= 1'b1;
-      bist_pass_reg <= !bist_window_fail && !bist_failed;
-      bist_failed   <= bist_failed || bist_window_fail;
-      bist_active   <= ctrl_bist_repeat;
-      bist_timer    <= '0;
-      bist_sum      <= '0;
-    end else if (bist_active) begin
-      bist_timer <= bist_timer + 1'b1;
-      bist_sum   <= bist_sum_sat;
+    end else begin
+      bist_judge <= bist_window_end;
+
+      if (bist_window_end) begin
+        bist_error  <= bist_sum_sat;
+        bist_active <= ctrl_bist_repeat;
+        bist_timer  <= bist_last;
+        bist_sum    <= '0;
+      end else if (bist_active) begin
+        bist_timer <= bist_timer - 1'b1;
+        bist_sum   <= bist_sum_sat;
+      end
+
+      if (bist_judge) begin
+        bist_done     <= 1'b1;
+        bist_pass_reg <= !bist_window_fail && !bist_failed;
+        bist_failed   <= bist_failed || bist_window_fail;
+      end
     end
   end
 

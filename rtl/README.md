@@ -20,15 +20,15 @@ enable low sends every state to OFF, and CTRL.recal sends every state but OFF to
 
 ## Band search
 
-Each trial holds div_rst_n low for two cycles, waits four cycles (eight in the first trial, so that fb_clk's reset synchroniser has let go), then counts fb_clk over 512 ref_clk cycles. The six trials set the band's bits from the top. A count above 512 keeps the bit, since the band is still too fast and a higher code is slower. The result is then counted over 1024 cycles, and so is its neighbour on the side its error points to (the next code when it runs fast). The band with the smaller error is kept. A count equal to the target keeps the bit, and equal errors keep the slower band, when TIE_SLOWER is 1 (the default). With TIE_SLOWER at 0 both ties go the other way.
+Each trial holds div_rst_n low for two cycles, waits four cycles (eight in the first trial, so that fb_clk's reset synchroniser has let go), then counts fb_clk over 512 ref_clk cycles. The count is compared in the next cycle and acted on in the one after, which keeps the comparisons out of the sequencer's timing paths. The six trials set the band's bits from the top. A count above 512 keeps the bit, since the band is still too fast and a higher code is slower. The result is then counted over 1024 cycles, and so is its neighbour on the side its error points to (the next code when it runs fast). The band with the smaller error is kept. A count equal to the target keeps the bit, and equal errors keep the slower band, when TIE_SLOWER is 1 (the default). With TIE_SLOWER at 0 both ties go the other way.
 
-Calibration fails when any trial counts no fb_clk edge, or when the chosen band is more than CAL_LIMIT counts off in 1024 cycles. CAL_LIMIT is 4 counts (0.39 %, 12.5 MHz at 3.2 GHz). The nearest band is at most half a step (about 5 MHz) plus one count off, and the varactor reaches 17 to 32 MHz a side, so at least 4.5 MHz is left for drift before the band walk takes over. A search takes 5,172 ref_clk cycles (51.7 us).
+Calibration fails when any trial counts no fb_clk edge, or when the chosen band is more than CAL_LIMIT counts off in 1024 cycles. CAL_LIMIT is 4 counts (0.39 %, 12.5 MHz at 3.2 GHz). The nearest band is at most half a step (about 5 MHz) plus one count off, and the varactor reaches 17 to 32 MHz a side, so at least 4.5 MHz is left for drift before the band walk takes over. A search takes at most 5,188 ref_clk cycles (51.9 us).
 
 ## Lock and self-test
 
-The lock detector sums fb_clk edges less ref_clk cycles from the start of qualification. Lock qualifies when the sum has stayed within one count for 2^LOCK_WINDOW cycles, and an accumulated difference of two restarts the qualification. In LOCKED the same sum carries on, and two counts either way is a loss of lock, so a slow steady slip is caught however long it takes. A loop pinned 0.05 % off qualifies and is then lost within about 4,000 cycles.
+The lock detector sums fb_clk edges less ref_clk cycles from the start of qualification. Lock qualifies when the sum has stayed within one count for 2^LOCK_WINDOW cycles, and an accumulated difference of two restarts the qualification. In LOCKED the same sum carries on, and two counts either way is a loss of lock, so a slow steady slip is caught however long it takes. The slip is registered and acted on one cycle later. A loop pinned 0.05 % off qualifies and is then lost within about 4,000 cycles.
 
-The self-test starts on entry to LOCKED and on CTRL.bist_start. It sums fb_clk edges less ref_clk cycles over BIST_WINDOW x 16 cycles, and the window fails when the magnitude of the sum reaches BIST_TOL. With CTRL.bist_repeat the windows run back to back, and bist_pass stays low after any failed window until bist_start or a new lock. bist_done and bist_pass clear on bist_start and on leaving LOCKED, and a window cut short by a loss of lock leaves its partial error in BIST_ERROR.
+The self-test starts on entry to LOCKED and on CTRL.bist_start. It sums fb_clk edges less ref_clk cycles over BIST_WINDOW x 16 cycles, and the window fails when the magnitude of the sum reaches BIST_TOL. The sum goes to BIST_ERROR at the end of the window and is judged in the next cycle. With CTRL.bist_repeat the windows run back to back, and bist_pass stays low after any failed window until bist_start or a new lock. bist_done and bist_pass clear on bist_start and on leaving LOCKED, and a window cut short by a loss of lock leaves its partial error in BIST_ERROR.
 
 ## Watchdog
 
