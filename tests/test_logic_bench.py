@@ -57,4 +57,4 @@ def test_reset_test_catches_a_register_without_reset(tmp_path):
     text = text.replace(reset_line, "    end else if (state == START && start_done")
     returncode, unknowns = reset_test(tmp_path, text)
     assert returncode != 0
-    assert unknowns == 1
+    assert unknowns == 2

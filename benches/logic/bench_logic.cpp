@@ -131,6 +131,39 @@ int nearest_band(const BandTable& bands, double scale) {
     return best;
 }
 
+// Reset values, read-back, clamps and the self-clearing bits
+void register_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 58);
+    const int reset_values[8] = {0x0020, 0x0000, 0x2020, 0x0020, 0x0002, 0x0000, 0x000a, 0x0400};
+    for (int address = 0; address < 8; ++address) {
+        const int value = s.logic.read(address);
+        std::ostringstream what;
+        what << "register " << address << " reads 0x" << std::hex << value << " after reset, not 0x"
+             << reset_values[address];
+        c.check(value == reset_values[address], what.str());
+    }
+
+    struct Access {
+        int address, written, expected;
+    };
+    const Access accesses[] = {
+        {CTRL, 0x007c, 0x007c}, {CTRL, 0x0003, 0x0000}, {CTRL, 0x0020, 0x0020},
+        {BAND, 0xff05, 0x0520}, {BIST_WINDOW, 0xffff, 0xffff}, {BIST_TOL, 0x1234, 0x0034},
+        {LOCK_WINDOW, 0x0002, 0x0004}, {LOCK_WINDOW, 0x000f, 0x000e}, {LOCK_WINDOW, 0x0007, 0x0007},
+        {TRACK, 0xab12, 0xab00}, {BIST_ERROR, 0x1234, 0x0000}, {STATUS, 0xffff, 0x0000},
+    };
+    for (const auto& access : accesses) {
+        s.write(access.address, access.written);
+        const int value = s.logic.read(access.address);
+        std::ostringstream what;
+        what << "register " << access.address << " written 0x" << std::hex << access.written << " reads 0x" << value
+             << ", not 0x" << access.expected;
+        c.check(value == access.expected, what.str());
+    }
+    c.check(!s.out().bias_en && !s.out().lock, "blocks on with enable low");
+    rules(c, s);
+}
+
 // R1: the search across the whole bank. The chosen band must be within one code of the nearest
 // and within one step of the target: with every trial right, the 1024-cycle compare can only
 // pick the farther of two bands whose errors differ by under two counts, at most 0.84 step.
@@ -303,6 +336,11 @@ void relock_case(Case& c, const Params& p, const BandTable& bands) {
     s.run_until([&] { return !s.logic.writes_pending(); }, 1 * us, 10 * ns);
     c.check(!s.out().bist_done && !s.out().bist_pass, "bist_start left the old result");
     c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "self-test after bist_start did not pass");
+
+    // lol_seen stays until it is written with 1
+    c.check(s.status() & status_lol_seen, "lol_seen not set by the loss of lock");
+    s.write(STATUS, status_lol_seen);
+    c.check(!(s.status() & status_lol_seen), "lol_seen not cleared by writing 1");
     rules(c, s);
 }
 
@@ -494,6 +532,7 @@ int main(int argc, char** argv) {
         std::function<void(Case&)> run;
     };
     const std::vector<Entry> entries = {
+        {"registers", [&](Case& c) { register_case(c, params, bands); }},
         {"band_sweep_tie_slower", [&](Case& c) { band_sweep(c, params, bands, TieRule::slower, sweep_steps); }},
         {"band_sweep_tie_faster", [&](Case& c) { band_sweep(c, params, bands, TieRule::faster, sweep_steps); }},
         {"offset_0ns", [&](Case& c) { offset_case(c, params, bands, 0, quick ? 100 * us : 1000 * us); }},
