@@ -350,7 +350,7 @@ module domainclock_ctrl #(
   logic track_reg;
   logic searching;
   logic trial_reset;
-  logic [1:0] trial_phase;
+  phase_t trial_phase;
 
   assign searching   = state == SEARCH;
   assign trial_reset = searching && trial_phase == TRIAL_RESET;
@@ -454,10 +454,10 @@ module domainclock_ctrl #(
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      search_step  <= '0;
-      trial_phase  <= TRIAL_RESET;
-      phase_timer  <= '0;
-      trial_count  <= '0;
+      search_step      <= '0;
+      trial_phase      <= TRIAL_RESET;
+      phase_timer      <= '0;
+      trial_count      <= '0;
       result_band      <= '0;
       result_magnitude <= '0;
       trial_fast       <= 1'b0;
@@ -526,18 +526,18 @@ module domainclock_ctrl #(
   // Lock detector
   logic signed [3:0] lock_difference;
   logic signed [5:0] difference_next;
-  logic [14:0]       qualify_timer;
+  logic [15:0]       qualify_timer;
   logic              lock_slip;
   logic              qualifying;
 
   assign difference_next = {{2{lock_difference[3]}}, lock_difference} + {step_error[4], step_error};
   assign qualifying      = state == ACQUIRE && !lock_slip && !ref_lost_event;
-  assign qualified       = qualifying && qualify_timer >= lock_length - 15'd1;
+  assign qualified       = qualifying && qualify_timer >= {1'b0, lock_length};
   assign lock_lost       = state == LOCKED && (lock_slip || ref_lost_event);
 
   // The difference carries on from qualification into LOCKED, so a slow slip adds up. A slip
   // of two counts is registered and acted on a cycle later, which keeps the adder out of the
-  // sequencer's paths.
+  // sequencer's paths, and qualification waits that cycle too.
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       lock_difference <= '0;
@@ -618,7 +618,6 @@ module domainclock_ctrl #(
       end else if (write_status && reg_wdata[6]) begin
         ref_lost_seen <= 1'b0;
       end
-
     end
   end
 
