@@ -202,7 +202,9 @@ void offset_case(Case& c, const Params& base, const BandTable& bands, double lea
     p.icp_leak_a = leak;
     Scenario s(p, bands, 42);
     s.write(CTRL, 0x0030);  // bist_repeat and track_en
+    const double enabled = s.loop.time();
     c.check(s.lock_up(), "no lock");
+    c.note(format("lock %.1f us after enable, band %.0f", (s.loop.time() - enabled) / us, s.out().band));
     const long long coincident_start = s.logic.coincident_edges();
 
     double last_ref = 0, offset_sum = 0;
