@@ -83,7 +83,7 @@ LOGIC_BENCH_SOURCES := benches/logic/bench_logic.cpp benches/logic/logic_control
 VERILATOR_INCLUDE := $(shell verilator --getenv VERILATOR_ROOT)/include
 
 $(LOGIC_BUILD)/bench_logic: $(LOGIC_BENCH_SOURCES) benches/logic/logic_controller.hpp $(LOGIC_BUILD)/slower/libVctrl_slower.a $(LOGIC_BUILD)/faster/libVctrl_faster.a $(MODEL_BUILD)/libdomainclock_model.a $(MODEL_HEADERS)
-	$(CXX) -std=c++17 -O2 -Wall -Imodel -Ibenches/logic -I$(LOGIC_BUILD)/slower -I$(LOGIC_BUILD)/faster \
+	$(CXX) -std=c++17 -O2 -Wall -Wextra -Imodel -Ibenches/logic -I$(LOGIC_BUILD)/slower -I$(LOGIC_BUILD)/faster \
 	  -isystem $(VERILATOR_INCLUDE) -isystem $(VERILATOR_INCLUDE)/vltstd $(LOGIC_BENCH_SOURCES) \
 	  $(LOGIC_BUILD)/slower/libVctrl_slower.a $(LOGIC_BUILD)/faster/libVctrl_faster.a \
 	  $(LOGIC_BUILD)/slower/libverilated.a $(MODEL_BUILD)/libdomainclock_model.a -pthread -o $@

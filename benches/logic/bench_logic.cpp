@@ -566,7 +566,8 @@ int main(int argc, char** argv) {
 
     int failures = 0, cases = 0;
     for (const auto& entry : entries) {
-        Case c{entry.name};
+        Case c;
+        c.name = entry.name;
         const std::clock_t started = std::clock();
         try {
             entry.run(c);

@@ -71,6 +71,10 @@ cal_done is set when the search (or the manual band) hands over to RELEASE, and 
 | CAL_LIMIT | 4 | largest error of the chosen band in counts over 1024 cycles |
 | TIE_SLOWER | 1 | ties in the search go to the slower band |
 
+## Timing
+
+ref_clk (100 MHz) and fb_clk (up to 112.5 MHz) are asynchronous, so the two clock groups are declared asynchronous and no path between them is timed. The crossings are the 4-bit Gray count (fb_clk to ref_clk), the 2-bit Gray count of ref_clk (ref_clk to fb_clk) and the watchdog flag (fb_clk to ref_clk), each through two flops. The watchdog flag also gates lock, out_en, bist_pass and track_en directly at the outputs, which is a path from an fb_clk flop to those ports. rst_n, enable, vwin_hi and vwin_lo are asynchronous inputs. The register port is timed against ref_clk, and reg_rdata is combinational from reg_addr.
+
 ## Checks
 
 `make rtl-lint` runs Verilator's lint with -Wall and synthesises the RTL in Yosys through both read_verilog and read_slang, failing on any latch. `make reset-test` runs the Icarus reset test, which checks every output for X or Z after reset with fb_clk stopped and with it running. The logic bench (`sh benches/logic/run.sh`, the command bench `logic`) runs the reset test and then the Verilated RTL closed around the loop model.
