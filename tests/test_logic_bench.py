@@ -58,3 +58,10 @@ def test_reset_test_catches_a_register_without_reset(tmp_path):
     returncode, unknowns = reset_test(tmp_path, text)
     assert returncode != 0
     assert unknowns == 2
+
+
+@pytest.mark.parametrize("arguments", [["--phases", "0"], ["--phases"], ["--bogus"]])
+def test_bad_option_fails(arguments):
+    result = run_bench(str(CASES / "logic" / "tt.params"), *arguments)
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout

@@ -2,6 +2,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <ctime>
 #include <exception>
 #include <functional>
@@ -167,14 +168,15 @@ void register_case(Case& c, const Params& p, const BandTable& bands) {
 // R1: the search across the whole bank. The chosen band must be within one code of the nearest
 // and within one step of the target: with every trial right, the 1024-cycle compare can only
 // pick the farther of two bands whose errors differ by under two counts, at most 0.84 step.
-void band_sweep(Case& c, const Params& p, const BandTable& bands, TieRule rule, int steps) {
+void band_sweep(Case& c, const Params& p, const BandTable& bands, TieRule rule, int steps, int phases) {
     int worst = 0;
     double worst_step_error = 0;
-    for (int i = 0; i <= 2 * steps; ++i) {
+    for (int run = 0; run < phases * (2 * steps + 1); ++run) {
+        const int i = run % (2 * steps + 1);
         const double scale = 1 + 0.06 * (i - steps) / steps;
-        std::mt19937 random(1000 + i);
+        std::mt19937 random(1000 + run);
         const double first_edge = 10 * ns + 10 * ns * std::uniform_real_distribution<double>(0, 1)(random);
-        Scenario s(p, bands, 7000 + i, rule, first_edge);
+        Scenario s(p, bands, 7000 + run, rule, first_edge);
         s.loop.scale_frequency(scale);
         s.logic.set_enable(true);
         const bool released = s.run_until([&] { return s.out().pump_en || s.out().cal_fail; }, 80 * us);
@@ -192,8 +194,9 @@ void band_sweep(Case& c, const Params& p, const BandTable& bands, TieRule rule, 
         c.check(step_error <= 1, what.str() + format(", %.2f steps from the target", step_error));
         rules(c, s);
     }
-    c.note(format("%.0f points from -6 %% to +6 %%, worst %.0f bands from the nearest, worst error %.2f steps",
-                  2 * steps + 1, worst, worst_step_error));
+    c.note(format("%.0f points from -6 %% to +6 %%, %.0f phases each, worst %.0f bands from the nearest",
+                  2 * steps + 1, phases, worst) +
+           format(", worst error %.2f steps", worst_step_error));
 }
 
 // R2: static phase offsets from a pump leak, coincident edges resolved at random
@@ -513,11 +516,25 @@ void enable_drop_case(Case& c, const Params& p, const BandTable& bands) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc < 2) {
-        std::fprintf(stderr, "usage: %s PARAMS [--quick]\n", argv[0]);
+    // --quick shortens every case, --phases N runs the band sweep at N reference phases a point
+    bool quick = false;
+    int phases = 1;
+    bool usage = argc < 2;
+    for (int i = 2; i < argc && !usage; ++i) {
+        const std::string option = argv[i];
+        if (option == "--quick") {
+            quick = true;
+        } else if (option == "--phases" && i + 1 < argc) {
+            phases = std::atoi(argv[++i]);
+            usage = phases < 1;
+        } else {
+            usage = true;
+        }
+    }
+    if (usage) {
+        std::fprintf(stderr, "usage: %s PARAMS [--quick] [--phases N]\n", argv[0]);
         return 2;
     }
-    const bool quick = argc > 2 && std::string(argv[2]) == "--quick";
 
     Params params;
     try {
@@ -535,8 +552,8 @@ int main(int argc, char** argv) {
     };
     const std::vector<Entry> entries = {
         {"registers", [&](Case& c) { register_case(c, params, bands); }},
-        {"band_sweep_tie_slower", [&](Case& c) { band_sweep(c, params, bands, TieRule::slower, sweep_steps); }},
-        {"band_sweep_tie_faster", [&](Case& c) { band_sweep(c, params, bands, TieRule::faster, sweep_steps); }},
+        {"band_sweep_tie_slower", [&](Case& c) { band_sweep(c, params, bands, TieRule::slower, sweep_steps, phases); }},
+        {"band_sweep_tie_faster", [&](Case& c) { band_sweep(c, params, bands, TieRule::faster, sweep_steps, phases); }},
         {"offset_0ns", [&](Case& c) { offset_case(c, params, bands, 0, quick ? 100 * us : 1000 * us); }},
         {"offset_fb_early_1ns", [&](Case& c) { offset_case(c, params, bands, 20e-6, quick ? 100 * us : 1000 * us); }},
         {"offset_fb_late_1ns", [&](Case& c) { offset_case(c, params, bands, -20e-6, quick ? 100 * us : 1000 * us); }},
