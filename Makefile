@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 LOOP_RUN := build/signoff/domainclock.sim.loop/spec/loop/tt
 
-.PHONY: all build test check lock plots clean rtl-lint reset-test logic-bench
+.PHONY: all build test check lock plots clean rtl-lint reset-test logic-bench logic-sweep
 
 all: build
 
@@ -91,3 +91,7 @@ $(LOGIC_BUILD)/bench_logic: $(LOGIC_BENCH_SOURCES) benches/logic/logic_controlle
 logic-bench: $(LOGIC_BUILD)/bench_logic build/reset/reset_tb.vvp
 
 build: logic-bench
+
+# The whole logic bench with the band sweep at 20 reference phases a point (about 5 CPU minutes)
+logic-sweep: $(LOGIC_BUILD)/bench_logic
+	$(LOGIC_BUILD)/bench_logic tests/cases/logic/tt.params --phases 20
