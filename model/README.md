@@ -1,33 +1,34 @@
 # Loop model
 
-The loop model is a C++17 event-driven simulator of the domainclock loop. It is built by `make model` into `build/model/`, and `make model-test` runs its own tests.
+The loop model is an event-driven C++17 simulator of the domainclock loop, closed around the Verilated logic (`domainclock_ctrl` from `rtl/`). `make model` builds it into `build/model/`, and `make model-test` runs its own tests, which end with a line `N passed, N failed`. `make test` runs them as well.
 
-## Small-signal loop
+## How it works
 
-`build/model/loopgain PARAMS` evaluates the third-order type-II loop
+Nothing is integrated in small steps. Between two events (a clock edge, the end of the PFD's reset, a divider edge) the pump current is constant, so the filter has a closed-form solution, and the oscillator's phase is the integral of its tuning curve along that solution, also in closed form. Divider edges are found by Newton's method on that phase. Every block is a short class:
 
-    G(s) = Icp/(2 pi) Z(s) (2 pi Kvco / s) / N exp(-s div_delay_s)
-    Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
-
-with Icp the mean of icp_up_a and icp_dn_a, and prints:
-
-| figure | meaning |
+| Block | What the model does |
 |---|---|
-| bandwidth_mhz | closed-loop -3 dB frequency of G/(1+G) |
-| phase_margin_deg | 180 degrees plus the phase of G at the crossover |
-| crossover_mhz | frequency where abs(G) is 1 |
-| peaking_db | largest gain of G/(1+G), 0 when it has none |
+| PFD | tri-state, up on a ref_clk rise and dn on an fb_clk rise; when both are high they reset after pfd_reset_s, and edges inside the reset are lost |
+| Pump | icp_up_a while up, icp_dn_a while dn, icp_leak_a always; off unless bias_en and pump_en |
+| Hold | 10 kohm from vctrl to vdd/2 while hold is asserted (the pump's hold divider is 20 kohm to each rail) |
+| Filter | R1 in series with C1, C2 across both, solved exactly for each interval, also with the hold resistor |
+| Oscillator | a quadratic in vctrl for each band, interpolated linearly in temperature and clamped at the table's ends; stopped unless vco_en and bias_en |
+| Dividers | div2 is never reset; div16 gives fb_clk every 32 core cycles and holds it low while div_rst_n is low; its first rise after release comes 8 clk1g6 edges plus the retiming flop later; every fb_clk transition is delayed by div_delay_s |
+| Window comparator | vwin_hi above vdd/2 + 0.3 V and vwin_lo below vdd/2 - 0.3 V, only while track_en is high |
+| Logic | the Verilated RTL, clocked at every ref_clk and fb_clk edge |
 
-It exits with status 1 and a message naming the file and line when the parameter file is bad.
+We use one compliance rule for the pump. Outside the window (vctrl_min_v to vctrl_max_v) the source that would push vctrl further out is turned off, checked at the start of every interval. The normal loop never gets there.
+
+ref_clk and fb_clk rising edges that fall within an aperture of each other reach the logic in random order (seeded), as the logic's synchronisers would resolve them either way. The scenarios use 20 ps. The analog blocks always see the true times.
 
 ## Parameter file
 
-One `key = value` a line in SI units, `#` starts a comment. Every key below is required, and an unknown, missing, repeated or non-numeric key is an error.
+One `key = value` a line in SI units, and `#` starts a comment. Every key is required, and an unknown, missing, repeated or non-numeric key is an error naming the file and line.
 
-| key | meaning |
+| Key | Meaning |
 |---|---|
 | fref_hz | reference frequency |
-| n_div | feedback division ratio (32) |
+| n_div | division ratio of the loop (32) |
 | icp_up_a, icp_dn_a | pump up and down currents |
 | icp_leak_a | leakage into vctrl, positive charges it |
 | r1_ohm, c1_f, c2_f | filter (C2 includes the vctrl parasitics) |
@@ -35,9 +36,99 @@ One `key = value` a line in SI units, `#` starts a comment. Every key below is r
 | f0_hz | oscillator frequency at vc0_v |
 | vc0_v | vctrl where f0_hz and kvco_hz_v are taken |
 | kvco_hz_v | oscillator gain at vc0_v |
-| kvco2_hz_v2 | second-order term, f = f0 + kvco (v - vc0) + kvco2 (v - vc0)^2 |
+| kvco2_hz_v2 | second-order term, so that f = f0 + kvco (v - vc0) + kvco2 (v - vc0)^2 |
 | pfd_reset_s | width of the PFD's reset pulse |
 | div_delay_s | fb_clk delay after the oscillator edge that ends the count |
 | vctrl_min_v, vctrl_max_v | pump window |
 
-The typical case in `tests/cases/model/tt.params` gives a crossover of 1.18 MHz, a bandwidth of 1.73 MHz and 65.1 degrees of margin.
+`loopgain` and `step` use the single tuning curve of the parameter file. `run` takes the bands from a band table.
+
+## Band table
+
+The band table is a text file with one row a point, `band temp_c vctrl_v freq_hz gain_hz_v`, and `#` comments. Every band from 0 to 63 must be present at the same one or two temperatures. The points of one band at one temperature (we use three, at the window ends and vdd/2) are fitted by least squares to a quadratic in vctrl, with the gains weighted by a 0.5 V scale. A ramp needs two temperatures.
+
+`tests/cases/model/bands_tt.txt` is a synthetic table written by `band_table.py` beside it, from the typical figures (band 0 at 3.465 GHz, 8.57 MHz a step, 44 MHz/V, 35 MHz of drift from -40 C to 125 C). It serves the tests only.
+
+## Commands
+
+| Command | Prints |
+|---|---|
+| `loopgain PARAMS` | bandwidth_mhz, phase_margin_deg, crossover_mhz, peaking_db |
+| `step PARAMS --phase-step-ps P --cycles C --trace OUT` | settled_error_ps, and writes OUT |
+| `run PARAMS --bands TABLE --scenario NAME [options]` | the scenario's figures, below |
+| `spur --kvco-hz-v K --ripple FILE [--tone-hz 100e6] [--division 2]` | ripple_mv, ref_spur_dbc |
+| `jitter PARAMS --source NAME POINT FILE ... [--from 10e3] [--to 50e6] [--division 2]` | jitter_NAME_ps for each source, jitter_ps |
+
+Every command exits with status 1 and a message on a bad input.
+
+`loopgain` evaluates
+
+    G(s) = Icp/(2 pi) Z(s) (2 pi Kvco / s) / N exp(-s div_delay_s)
+    Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
+
+with Icp the mean of the two pump currents. The bandwidth is the closed-loop -3 dB frequency of G/(1+G), and the peaking is its largest gain (0 when it has none). For `tests/cases/model/tt.params` it gives a crossover of 1.178 MHz, a bandwidth of 1.732 MHz, 65.10 degrees of margin and 1.45 dB of peaking.
+
+`step` starts as the loop bench's settling run does: vctrl and C1's plate at vc0_v, the pump on, and the first fb_clk edge P ps after the first ref_clk edge. OUT gets one row a reference edge, `time_us phase_error_ps vctrl_v`, where the phase error is the fb_clk edge less its ref_clk edge. settled_error_ps is the last row's error.
+
+`run` starts from reset, raises enable 100 ns in, and waits up to 200 us for a lock that holds. Lock time counts from enable to the last rise of lock, and only when lock then holds for another 20 us with lol_seen low. Then the scenario goes on:
+
+| Scenario | What happens | Figures besides locked, cal_fail, band, lock_time_us, settled_error_ps |
+|---|---|---|
+| lock | nothing more | |
+| selftest | 10 us later vctrl is pinned, the oscillator is scaled by 1 + offset and bist_start is written | selftest_detected, selftest_detect_us, selftest_by_window, lock_dropped, lock_drop_us |
+| quiet | bist_repeat and bist_start are written, then the loop runs on | selftest_false_flags, track_losses |
+| ramp | the temperature moves linearly in 1 us steps from `--temp-c` to `--to-c` over the ramp, then 20 us more | track_losses, walks, track_limit, worst_phase_hit_ps, worst_period_change_ps, worst_period_change_pct, end_temp_c |
+
+The self-test counts as flagged at the first ref_clk edge with bist_done high and bist_pass low, or with lock low, whichever comes first. A lock lost inside a window clears bist_done at the same edge, so a drop of lock is often the only sign (selftest_by_window is then 0). selftest_false_flags counts failed windows and drops of lock. walks counts band changes while lock is high. The phase hit is the largest fb_clk error against the settled error before the ramp, and the period change is the largest difference between two successive clk1g6 periods while out_en is high.
+
+| Option | Default | Meaning |
+|---|---|---|
+| --temp-c | 27 | temperature of the calibration |
+| --to-c | none | end of the ramp, required for ramp |
+| --ramp-us | 2000 | length of the ramp |
+| --quiet-us | 1000 | length of the quiet run |
+| --offset-pct | 0.5 | clock error of the self-test scenario |
+| --fault-delay-us | off | the fault comes this long after bist_repeat and bist_start instead of before bist_start |
+| --aperture-ps | 20 | coincident edges resolve either way inside this |
+| --seed | 1 | seed of that choice |
+| --lock-limit-us | 200 | longest wait for lock |
+
+The injection points of `jitter` are `reference` (dBc/Hz at the PFD input, through N G/(1+G)), `pump_current` (A^2/Hz into vctrl), `r1_voltage` (V^2/Hz in series with R1), `vctrl_voltage` (V^2/Hz at vctrl), `oscillator` (dBc/Hz of the 3.2 GHz core, through 1/(1+G)) and `output` (dBc/Hz added at 1.6 GHz). A profile file has rows `freq_hz value` with rising frequencies that cover the integration band; dBc/Hz is interpolated linearly against log frequency and the others in log-log. Every source but `output` is divided by 2 on its way to the output. The spur is that of narrow-band FM, 20 log10(Kvco Vm / (2 fm)) at the core less 6 dB at the output, with Vm the amplitude of the ripple's 100 MHz component over the whole periods in the file.
+
+## Library
+
+A bench can build the loop itself. The headers are in `model/`, and a program links
+
+    build/model/libdomainclock_logic.a build/model/verilated/Vdomainclock_ctrl__ALL.a \
+    build/model/verilated/libverilated.a build/model/libdomainclock_model.a -lpthread
+
+or only `libdomainclock_model.a` without the logic. For example:
+
+```cpp
+#include "logic.hpp"
+
+domainclock::Logic logic;
+domainclock::LoopOptions options;
+options.aperture_s = 20e-12;
+domainclock::Loop loop(params, domainclock::BandTable::read("bands.txt"), logic, options);
+logic.set_rst_n(true);
+logic.set_enable(true);
+loop.refresh_controls();
+loop.run_until(100e-6);
+bool locked = logic.outputs().lock;
+```
+
+| Call | Effect |
+|---|---|
+| `Loop::run_until(t)` | runs to time t (s) |
+| `Loop::stop_reference(bool)` | holds ref_clk at its level, and restarts it on the original grid |
+| `Loop::remove_feedback(bool)` | holds fb_clk low |
+| `Loop::pin_vctrl(optional<double>)` | holds vctrl and C1's plate at a voltage, or frees them |
+| `Loop::scale_frequency(x)` | multiplies every band's frequency by x |
+| `Loop::set_temperature(c)` | moves the band table's temperature |
+| `Loop::set_filter(v, plate)`, `set_next_fb_rise(t)` | start states |
+| `on_ref_rise`, `on_fb_rise`, `on_output_rise` | callbacks with the edge time; clk1g6 edges are found only while `on_output_rise` is set |
+| `Logic::write(addr, data)`, `read(addr)` | register port; a write is presented after a ref_clk rise and taken by the next one |
+| `Logic::outputs()`, `Loop::controls()` | the logic's status pins and the block controls |
+
+A bench may also give the loop its own `Controller`, as `FixedControls` does for the analog loop alone.
