@@ -33,7 +33,7 @@ void Loop::set_filter(double vctrl, double plate) { state_ = {vctrl, plate}; }
 void Loop::set_next_fb_rise(double time) {
     const double edge = time - p_.div_delay_s;
     if (edge < now_) throw std::invalid_argument("fb_clk edge must come after the divider delay");
-    const double f = scale_ * bands_.curve(controls_.band, temp_c_).frequency(pinned_ ? *pinned_ : state_.vctrl);
+    const double f = scale_ * tuning().frequency(pinned_ ? *pinned_ : state_.vctrl);
     drop_queued_fb();
     div_running_ = true;
     divider_target_ = phase_ + f * (edge - now_);
@@ -75,7 +75,16 @@ void Loop::set_temperature(double temp_c) { temp_c_ = temp_c; }
 
 double Loop::oscillator_frequency() const {
     if (!(controls_.vco_en && controls_.bias_en)) return 0;
-    return scale_ * bands_.curve(controls_.band, temp_c_).frequency(state_.vctrl);
+    return scale_ * tuning().frequency(state_.vctrl);
+}
+
+const TuningCurve& Loop::tuning() const {
+    if (controls_.band != curve_band_ || temp_c_ != curve_temp_c_) {
+        curve_ = bands_.curve(controls_.band, temp_c_);
+        curve_band_ = controls_.band;
+        curve_temp_c_ = temp_c_;
+    }
+    return curve_;
 }
 
 double Loop::pump_current() const {
@@ -159,12 +168,41 @@ void Loop::run_until(double end) {
 
         // Oscillator phase over the interval
         bool output_first = false;
+        int pending_knot = -1;
         const bool running = controls_.vco_en && controls_.bias_en;
         ExpPoly frequency;
         if (running) {
-            const auto curve = bands_.curve(controls_.band, temp_c_);
-            const ExpPoly u = segment.vctrl + ExpPoly(-curve.vc);
-            frequency = (ExpPoly(curve.f0) + u * curve.k1 + u * u * curve.k2) * scale_;
+            const auto& curve = tuning();
+            int index = knot_piece_ >= 0 && knot_piece_ < curve.pieces() ? knot_piece_ : curve.piece_at(state_.vctrl);
+            knot_piece_ = -1;
+
+            // A vctrl that leaves its piece ends the interval just past the knot
+            if (!pinned_ && curve.pieces() > 1) {
+                const int end_index = curve.piece_at(segment.vctrl(next - now_));
+                if (end_index != index) {
+                    const bool rising = end_index > index;
+                    const int neighbour = index + (rising ? 1 : -1);
+                    const double knot = rising ? curve.piece(index).hi : curve.piece(index).lo;
+                    double before = 0, after = next - now_;
+                    for (int i = 0; i < 80; ++i) {
+                        const double middle = 0.5 * (before + after);
+                        ((segment.vctrl(middle) >= knot) == rising ? after : before) = middle;
+                    }
+                    if (now_ + after > now_) {
+                        next = now_ + after;
+                        kind = Event::none;
+                        pending_knot = neighbour;
+                    } else {
+                        // Already at the knot to within the time resolution
+                        index = neighbour;
+                    }
+                }
+            }
+
+            const auto& piece = curve.piece(index);
+            const ExpPoly u = segment.vctrl + ExpPoly(-piece.origin);
+            const ExpPoly u2 = u * u;
+            frequency = (ExpPoly(piece.c[0]) + u * piece.c[1] + u2 * piece.c[2] + u2 * u * piece.c[3]) * scale_;
 
             double target = INFINITY;
             if (div_running_) target = divider_target_;
@@ -195,6 +233,8 @@ void Loop::run_until(double end) {
                 kind = Event::divider;
             }
         }
+
+        if (kind == Event::none) knot_piece_ = pending_knot;
 
         // Advance
         const double dt = next - now_;

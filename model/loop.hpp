@@ -1,6 +1,7 @@
 // Event-driven loop: PFD, pump, filter, oscillator and dividers around a controller
 #pragma once
 
+#include <cmath>
 #include <deque>
 #include <functional>
 #include <optional>
@@ -101,6 +102,7 @@ private:
     enum class Event { none, ref, pfd_reset, fb, divider, end };
 
     double pump_current() const;
+    const TuningCurve& tuning() const;
     void clock_controller();
     void drop_queued_fb();
     bool coin() { return std::bernoulli_distribution(0.5)(random_); }
@@ -119,6 +121,12 @@ private:
     double scale_ = 1;
     double temp_c_;
     Controls controls_;
+
+    // Tuning curve of the band and temperature in use
+    mutable TuningCurve curve_;
+    mutable int curve_band_ = -1;
+    mutable double curve_temp_c_ = NAN;
+    int knot_piece_ = -1;  // piece to take after a knot, whatever rounding says
 
     // Reference
     bool ref_stopped_ = false;

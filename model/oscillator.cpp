@@ -1,9 +1,7 @@
 #include "oscillator.hpp"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <sstream>
@@ -11,66 +9,55 @@
 
 namespace domainclock {
 
-TuningCurve fit_curve(const std::vector<TablePoint>& points) {
-    if (points.empty()) throw std::runtime_error("tuning curve without points");
-    double vc = 0;
-    for (const auto& point : points) vc += point.vctrl;
-    vc /= points.size();
+TuningCurve TuningCurve::quadratic(double vc, double f0, double k1, double k2) {
+    TuningCurve curve;
+    curve.pieces_.push_back({-INFINITY, INFINITY, vc, {f0, k1, k2, 0}});
+    return curve;
+}
 
-    if (points.size() == 1) return {vc, points[0].frequency, points[0].gain, 0};
+TuningCurve TuningCurve::hermite(const std::vector<TablePoint>& points) {
+    if (points.empty()) throw std::invalid_argument("tuning curve without points");
+    TuningCurve curve;
+    const auto& first = points.front();
+    const auto& last = points.back();
+    curve.pieces_.push_back({-INFINITY, first.vctrl, first.vctrl, {first.frequency, first.gain, 0, 0}});
+    for (size_t i = 1; i < points.size(); ++i) {
+        const auto& a = points[i - 1];
+        const auto& b = points[i];
+        const double h = b.vctrl - a.vctrl;
+        if (!(h > 0)) throw std::invalid_argument("tuning points must rise in vctrl");
+        const double slope = (b.frequency - a.frequency) / h;
+        curve.pieces_.push_back({a.vctrl, b.vctrl, a.vctrl,
+                                 {a.frequency, a.gain, (3 * slope - 2 * a.gain - b.gain) / h,
+                                  (a.gain + b.gain - 2 * slope) / (h * h)}});
+    }
+    curve.pieces_.push_back({last.vctrl, INFINITY, last.vctrl, {last.frequency, last.gain, 0, 0}});
+    return curve;
+}
 
-    // Normal equations of rows (1, u, u^2) = f and (0, s, 2 s u) = s g
-    const double scale = 0.5;
-    double a[3][3] = {}, b[3] = {};
-    auto row = [&](const double r[3], double value) {
-        for (int i = 0; i < 3; ++i) {
-            for (int j = 0; j < 3; ++j) a[i][j] += r[i] * r[j];
-            b[i] += r[i] * value;
-        }
-    };
-    for (const auto& point : points) {
-        const double u = point.vctrl - vc;
-        const double f_row[3] = {1, u, u * u};
-        const double g_row[3] = {0, scale, 2 * scale * u};
-        row(f_row, point.frequency);
-        row(g_row, scale * point.gain);
-    }
-
-    // Gaussian elimination with partial pivoting
-    for (int col = 0; col < 3; ++col) {
-        int pivot = col;
-        for (int r = col + 1; r < 3; ++r)
-            if (std::fabs(a[r][col]) > std::fabs(a[pivot][col])) pivot = r;
-        std::swap(a[col], a[pivot]);
-        std::swap(b[col], b[pivot]);
-        if (std::fabs(a[col][col]) < 1e-300) throw std::runtime_error("tuning curve fit is singular");
-        for (int r = col + 1; r < 3; ++r) {
-            const double factor = a[r][col] / a[col][col];
-            for (int j = col; j < 3; ++j) a[r][j] -= factor * a[col][j];
-            b[r] -= factor * b[col];
-        }
-    }
-    double x[3];
-    for (int i = 2; i >= 0; --i) {
-        x[i] = b[i];
-        for (int j = i + 1; j < 3; ++j) x[i] -= a[i][j] * x[j];
-        x[i] /= a[i][i];
-    }
-    return {vc, x[0], x[1], x[2]};
+int TuningCurve::piece_at(double v) const {
+    int index = 0;
+    while (index + 1 < pieces() && v >= pieces_[index].hi) ++index;
+    return index;
 }
 
 BandTable BandTable::single(const Params& p) {
     BandTable table;
     table.temperatures_ = {27};
-    table.curves_ = {{TuningCurve{p.vc0_v, p.f0_hz, p.kvco_hz_v, p.kvco2_hz_v2}}};
+    table.points_.resize(1);
+    table.single_ = TuningCurve::quadratic(p.vc0_v, p.f0_hz, p.kvco_hz_v, p.kvco2_hz_v2);
+    table.is_single_ = true;
     return table;
 }
 
 BandTable BandTable::parse(const std::string& text, const std::string& source) {
-    std::map<int, std::map<double, std::vector<TablePoint>>> rows;
+    std::map<int, std::map<double, std::map<double, TablePoint>>> rows;
     std::istringstream in(text);
     std::string line;
     int number = 0;
+    auto fail = [&](const std::string& what) {
+        throw std::runtime_error(source + ":" + std::to_string(number) + ": " + what);
+    };
     while (std::getline(in, line)) {
         ++number;
         const auto hash = line.find('#');
@@ -81,34 +68,41 @@ BandTable BandTable::parse(const std::string& text, const std::string& source) {
         double band, temp, vctrl, frequency, gain;
         std::string extra;
         if (!(fields >> band >> temp >> vctrl >> frequency >> gain) || (fields >> extra))
-            throw std::runtime_error(source + ":" + std::to_string(number) +
-                                     ": expected 'band temp_c vctrl_v freq_hz gain_hz_v'");
-        if (band < 0 || band > 63 || band != std::floor(band))
-            throw std::runtime_error(source + ":" + std::to_string(number) + ": band must be 0 to 63");
-        if (!(frequency > 0) || !std::isfinite(gain))
-            throw std::runtime_error(source + ":" + std::to_string(number) + ": frequency must be positive");
-        rows[static_cast<int>(band)][temp].push_back({vctrl, frequency, gain});
+            fail("expected 'band temp_c vctrl_v freq_hz gain_hz_v'");
+        if (band < 0 || band > 63 || band != std::floor(band)) fail("band must be 0 to 63");
+        if (!(frequency > 0) || !std::isfinite(frequency) || !std::isfinite(gain) || !std::isfinite(vctrl) ||
+            !std::isfinite(temp))
+            fail("frequency must be positive and every field finite");
+        auto& points = rows[static_cast<int>(band)][temp];
+        if (points.count(vctrl)) fail("point repeated");
+        points[vctrl] = {vctrl, frequency, gain};
     }
     if (rows.empty()) throw std::runtime_error(source + ": no bands");
 
     BandTable table;
     for (const auto& [temp, points] : rows.begin()->second) table.temperatures_.push_back(temp);
-    if (table.temperatures_.size() > 2)
-        throw std::runtime_error(source + ": at most two temperatures");
+    if (table.temperatures_.size() > 2) throw std::runtime_error(source + ": at most two temperatures");
 
     const int count = rows.rbegin()->first + 1;
     for (int band = 0; band < count; ++band) {
-        if (!rows.count(band)) throw std::runtime_error(source + ": band " + std::to_string(band) + " missing");
-        std::vector<TuningCurve> curves;
+        const std::string name = source + ": band " + std::to_string(band);
+        if (!rows.count(band)) throw std::runtime_error(name + " missing");
+        if (rows[band].size() != table.temperatures_.size()) throw std::runtime_error(name + " has other temperatures");
+        std::vector<std::vector<TablePoint>> at_temperature;
         for (double temp : table.temperatures_) {
             if (!rows[band].count(temp))
-                throw std::runtime_error(source + ": band " + std::to_string(band) + " lacks temperature " +
-                                         std::to_string(temp));
-            curves.push_back(fit_curve(rows[band][temp]));
+                throw std::runtime_error(name + " lacks temperature " + std::to_string(temp));
+            std::vector<TablePoint> points;
+            for (const auto& [vctrl, point] : rows[band][temp]) points.push_back(point);
+            if (!at_temperature.empty()) {
+                const auto& other = at_temperature.front();
+                bool same = other.size() == points.size();
+                for (size_t i = 0; same && i < points.size(); ++i) same = other[i].vctrl == points[i].vctrl;
+                if (!same) throw std::runtime_error(name + " has other vctrl points at another temperature");
+            }
+            at_temperature.push_back(points);
         }
-        if (rows[band].size() != table.temperatures_.size())
-            throw std::runtime_error(source + ": band " + std::to_string(band) + " has other temperatures");
-        table.curves_.push_back(curves);
+        table.points_.push_back(at_temperature);
     }
     return table;
 }
@@ -122,20 +116,19 @@ BandTable BandTable::read(const std::string& path) {
 }
 
 TuningCurve BandTable::curve(int band, double temp_c) const {
+    if (is_single_) return single_;
     band = std::clamp(band, 0, bands() - 1);
-    const auto& curves = curves_[band];
-    if (curves.size() == 1) return curves[0];
+    const auto& at_temperature = points_[band];
+    if (at_temperature.size() == 1) return TuningCurve::hermite(at_temperature[0]);
 
     const double w = std::clamp((temp_c - temperatures_[0]) / (temperatures_[1] - temperatures_[0]), 0.0, 1.0);
-    const auto& cold = curves[0];
-    const auto& hot = curves[1];
-    // Both ends are expressed around the cold curve's vc before mixing
-    auto shifted = [&](const TuningCurve& c) {
-        const double du = cold.vc - c.vc;
-        return TuningCurve{cold.vc, c.frequency(cold.vc), c.k1 + 2 * c.k2 * du, c.k2};
-    };
-    const auto h = shifted(hot);
-    return {cold.vc, cold.f0 + w * (h.f0 - cold.f0), cold.k1 + w * (h.k1 - cold.k1), cold.k2 + w * (h.k2 - cold.k2)};
+    std::vector<TablePoint> mixed = at_temperature[0];
+    for (size_t i = 0; i < mixed.size(); ++i) {
+        const auto& hot = at_temperature[1][i];
+        mixed[i].frequency += w * (hot.frequency - mixed[i].frequency);
+        mixed[i].gain += w * (hot.gain - mixed[i].gain);
+    }
+    return TuningCurve::hermite(mixed);
 }
 
 }  // namespace domainclock

@@ -1,3 +1,5 @@
+#include <sstream>
+
 #include "check.hpp"
 #include "filter.hpp"
 #include "loop.hpp"
@@ -219,4 +221,71 @@ TEST_CASE(coincident_edges_resolve_either_way) {
     const int late = fb_first_count(20e-12, -100e-9);
     CHECK(early > 150 && early < 250);
     CHECK(late > 150 && late < 250);
+}
+
+namespace {
+
+double varactor(double v) { return 3.2e9 + 15e6 * std::tanh((v - 0.9) / 0.3); }
+double varactor_gain(double v) { return 50e6 / std::pow(std::cosh((v - 0.9) / 0.3), 2); }
+
+std::string varactor_table() {
+    std::ostringstream text;
+    text.precision(15);
+    for (double v : {0.4, 0.65, 0.9, 1.15, 1.4}) text << "0 27 " << v << ' ' << varactor(v) << ' ' << varactor_gain(v) << '\n';
+    return text.str();
+}
+
+}  // namespace
+
+TEST_CASE(tuning_curve_hermite_reproduces_a_cubic) {
+    auto cubic = [](double v) { return 3.1e9 + 40e6 * (v - 0.9) - 12e6 * std::pow(v - 0.9, 2) + 7e6 * std::pow(v - 0.9, 3); };
+    auto slope = [](double v) { return 40e6 - 24e6 * (v - 0.9) + 21e6 * std::pow(v - 0.9, 2); };
+    std::vector<TablePoint> points;
+    for (double v : {0.4, 0.9, 1.1, 1.4}) points.push_back({v, cubic(v), slope(v)});
+    const auto curve = TuningCurve::hermite(points);
+    for (double v : {0.45, 0.8, 1.0, 1.23, 1.39}) {
+        CHECK_NEAR(curve.frequency(v), cubic(v), 1e-3);
+        CHECK_NEAR(curve.gain(v), slope(v), 1e-3);
+    }
+    // Straight on beyond the ends
+    CHECK_NEAR(curve.frequency(1.6), cubic(1.4) + 0.2 * slope(1.4), 1e-3);
+    CHECK_NEAR(curve.frequency(0.3), cubic(0.4) - 0.1 * slope(0.4), 1e-3);
+    CHECK_THROWS(TuningCurve::hermite({{1.0, 3e9, 4e7}, {0.9, 3e9, 4e7}}), "rise in vctrl");
+}
+
+// vctrl falls through the knot at 1.15 V under hold; fb_clk edges must match a fine numerical phase
+TEST_CASE(oscillator_phase_exact_across_knots) {
+    const auto p = typical();
+    const auto bands = BandTable::parse(varactor_table(), "varactor");
+    Controls controls;
+    controls.pump_en = false;
+    controls.hold = true;
+    FixedControls fixed(controls);
+    Loop loop(p, bands, fixed);
+    loop.set_filter(1.4, 1.4);
+    std::vector<double> edges;
+    loop.on_fb_rise = [&](double t) { edges.push_back(t); };
+    loop.run_until(400e-9);
+    CHECK(loop.vctrl() < 1.0);
+
+    // Reference: the same filter solution, phase by Simpson's rule at 0.1 ps
+    Filter filter(p.r1_ohm, p.c1_f, p.c2_f);
+    const auto segment = filter.solve({1.4, 1.4}, 0, 1 / 10e3, 0.9);
+    const auto curve = bands.curve(0, 27);
+    auto f = [&](double t) { return curve.frequency(segment.vctrl(t)); };
+    const double h = 0.1e-12;
+    double phase = 0, t = 0;
+    size_t k = 0;
+    while (k < edges.size() && k < 40) {
+        const double next = phase + h / 6 * (f(t) + 4 * f(t + h / 2) + f(t + h));
+        const double target = 16 + 32.0 * k;
+        if (next >= target) {
+            const double crossing = t + h * (target - phase) / (next - phase);
+            CHECK_NEAR(edges[k], crossing + p.div_delay_s, 0.01e-12);
+            ++k;
+        }
+        phase = next;
+        t += h;
+    }
+    CHECK(k == 40);
 }

@@ -4,7 +4,7 @@ The loop model is an event-driven C++17 simulator of the domainclock loop, close
 
 ## How it works
 
-Nothing is integrated in small steps. Between two events (a clock edge, the end of the PFD's reset, a divider edge) the pump current is constant, so the filter has a closed-form solution, and the oscillator's phase is the integral of its tuning curve along that solution, also in closed form. Divider edges are found by Newton's method on that phase. Every block is a short class:
+Nothing is integrated in small steps. Between two events (a clock edge, the end of the PFD's reset, a divider edge, vctrl passing a point of the band table) the pump current is constant, so the filter has a closed-form solution, and the oscillator's phase is the integral of its tuning curve along that solution, also in closed form. Divider edges are found by Newton's method on that phase. Every block is a short class:
 
 | Block | What the model does |
 |---|---|
@@ -12,7 +12,7 @@ Nothing is integrated in small steps. Between two events (a clock edge, the end 
 | Pump | icp_up_a while up, icp_dn_a while dn, icp_leak_a always; off unless bias_en and pump_en |
 | Hold | 10 kohm from vctrl to vdd/2 while hold is asserted (the pump's hold divider is 20 kohm to each rail) |
 | Filter | R1 in series with C1, C2 across both, solved exactly for each interval, also with the hold resistor |
-| Oscillator | a quadratic in vctrl for each band, interpolated linearly in temperature and clamped at the table's ends; stopped unless vco_en and bias_en |
+| Oscillator | a cubic Hermite curve through each band's points (frequency and gain), straight beyond the end points, interpolated linearly in temperature and clamped at the table's ends; stopped unless vco_en and bias_en |
 | Dividers | div2 is never reset; div16 gives fb_clk every 32 core cycles and holds it low while div_rst_n is low; its first rise after release comes 8 clk1g6 edges plus the retiming flop later; every fb_clk transition is delayed by div_delay_s |
 | Window comparator | vwin_hi above vdd/2 + 0.3 V and vwin_lo below vdd/2 - 0.3 V, only while track_en is high |
 | Logic | the Verilated RTL, clocked at every ref_clk and fb_clk edge |
@@ -45,7 +45,7 @@ One `key = value` a line in SI units, and `#` starts a comment. Every key is req
 
 ## Band table
 
-The band table is a text file with one row a point, `band temp_c vctrl_v freq_hz gain_hz_v`, and `#` comments. Every band from 0 to 63 must be present at the same one or two temperatures. The points of one band at one temperature (we use three, at the window ends and vdd/2) are fitted by least squares to a quadratic in vctrl, with the gains weighted by a 0.5 V scale. A ramp needs two temperatures.
+The band table is a text file with one row a point, `band temp_c vctrl_v freq_hz gain_hz_v`, and `#` comments. Every band from 0 to 63 must be present at the same one or two temperatures, with the same vctrl points at both. Between two points the frequency is the cubic that matches both frequencies and both gains, so frequency and gain are continuous. At two temperatures each point's frequency and gain are mixed linearly. A ramp needs two temperatures.
 
 `tests/cases/model/bands_tt.txt` is a synthetic table written by `band_table.py` beside it, from the typical figures (band 0 at 3.465 GHz, 8.57 MHz a step, 44 MHz/V, 35 MHz of drift from -40 C to 125 C). It serves the tests only.
 
