@@ -124,9 +124,10 @@ void Loop::drop_queued_fb() {
 
 void Loop::clock_controller() {
     const double middle = 0.5 * p_.vdd_v;
+    const double high = std::isnan(options_.vwin_hi_v) ? middle + options_.vwin_offset_v : options_.vwin_hi_v;
+    const double low = std::isnan(options_.vwin_lo_v) ? middle - options_.vwin_offset_v : options_.vwin_lo_v;
     const bool tracking = controls_.track_en;
-    controller_.edge({now_, seen_ref_, seen_fb_, tracking && state_.vctrl > middle + options_.vwin_offset_v,
-                      tracking && state_.vctrl < middle - options_.vwin_offset_v});
+    controller_.edge({now_, seen_ref_, seen_fb_, tracking && state_.vctrl > high, tracking && state_.vctrl < low});
     apply_controls();
 }
 

@@ -55,6 +55,8 @@ private:
 struct LoopOptions {
     double hold_ohm = 10e3;         // 20 kohm to each rail
     double vwin_offset_v = 0.3;     // window comparator thresholds around vdd/2
+    double vwin_hi_v = NAN;         // unless these give them
+    double vwin_lo_v = NAN;
     double first_ref_edge_s = 10e-9;
     double temp_c = 27;
     // ref_clk and fb_clk rising edges closer than this reach the controller in random order

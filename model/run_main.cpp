@@ -43,6 +43,10 @@ int main(int argc, char** argv) {
                 options.aperture_ps = parse_number(arg, value);
             else if (arg == "--seed")
                 options.seed = static_cast<unsigned>(parse_number(arg, value));
+            else if (arg == "--vwin-hi-v")
+                options.vwin_hi_v = parse_number(arg, value);
+            else if (arg == "--vwin-lo-v")
+                options.vwin_lo_v = parse_number(arg, value);
             else if (arg == "--lock-limit-us")
                 options.lock_limit_us = parse_number(arg, value);
             else

@@ -88,6 +88,8 @@ private:
         o.temp_c = scenario.temp_c;
         o.aperture_s = scenario.aperture_ps * 1e-12;
         o.seed = scenario.seed;
+        o.vwin_hi_v = scenario.vwin_hi_v;
+        o.vwin_lo_v = scenario.vwin_lo_v;
         return o;
     }
 

@@ -1,6 +1,7 @@
 // Model bench scenarios: the loop closed around the Verilated logic
 #pragma once
 
+#include <cmath>
 #include <string>
 
 #include "logic.hpp"
@@ -18,6 +19,8 @@ struct ScenarioOptions {
     double fault_delay_us = -1;
     double aperture_ps = 20;     // coincident clock edges resolve either way inside this
     unsigned seed = 1;
+    double vwin_hi_v = NAN;      // vdd/2 + 0.3 V when not given
+    double vwin_lo_v = NAN;      // vdd/2 - 0.3 V when not given
     double fault_delay_us_unused = 0;  // self-test fault inside repeating windows, or before bist_start when negative
 };
 

@@ -14,7 +14,7 @@ Nothing is integrated in small steps. Between two events (a clock edge, the end 
 | Filter | R1 in series with C1, C2 across both, solved exactly for each interval, also with the hold resistor |
 | Oscillator | a cubic Hermite curve through each band's points (frequency and gain), straight beyond the end points, interpolated linearly in temperature and clamped at the table's ends; stopped unless vco_en and bias_en |
 | Dividers | div2 is never reset; div16 gives fb_clk every 32 core cycles and holds it low while div_rst_n is low; its first rise after release comes 8 clk1g6 edges plus the retiming flop later; every fb_clk transition is delayed by div_delay_s |
-| Window comparator | vwin_hi above vdd/2 + 0.3 V and vwin_lo below vdd/2 - 0.3 V, only while track_en is high |
+| Window comparator | vwin_hi above vdd/2 + 0.3 V and vwin_lo below vdd/2 - 0.3 V unless other thresholds are given, only while track_en is high |
 | Logic | the Verilated RTL, clocked at every ref_clk and fb_clk edge |
 
 We use one compliance rule for the pump. Outside the window (vctrl_min_v to vctrl_max_v) the source that would push vctrl further out is turned off, checked at the start of every interval. The normal loop never gets there.
@@ -91,6 +91,7 @@ The self-test counts as flagged at the first ref_clk edge with bist_done high an
 | --fault-delay-us | off | the fault comes this long after bist_repeat and bist_start instead of before bist_start |
 | --aperture-ps | 20 | coincident edges resolve either way inside this |
 | --seed | 1 | seed of that choice |
+| --vwin-hi-v, --vwin-lo-v | vdd/2 + 0.3 V, vdd/2 - 0.3 V | thresholds of the window comparator |
 | --lock-limit-us | 200 | longest wait for lock |
 
 The injection points of `jitter` are `reference` (dBc/Hz at the PFD input, through N G/(1+G)), `pump_current` (A^2/Hz into vctrl), `r1_voltage` (V^2/Hz in series with R1), `vctrl_voltage` (V^2/Hz at vctrl), `oscillator` (dBc/Hz of the 3.2 GHz core, through 1/(1+G)) and `output` (dBc/Hz added at 1.6 GHz). A profile file has rows `freq_hz value` with rising frequencies that cover the integration band; dBc/Hz is interpolated linearly against log frequency and the others in log-log. Every source but `output` is divided by 2 on its way to the output. The spur is that of narrow-band FM, 20 log10(Kvco Vm / (2 fm)) at the core less 6 dB at the output, with Vm the amplitude of the ripple's 100 MHz component over the whole periods in the file.
