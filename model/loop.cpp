@@ -22,9 +22,11 @@ Loop::Loop(const Params& params, const BandTable& bands, Controller& controller,
       temp_c_(options.temp_c),
       controls_(controller.controls()),
       random_(options.seed) {
+    if (p_.n_div < 4 || std::fmod(p_.n_div, 2) != 0)
+        throw std::invalid_argument("the divider chain needs an even n_div of 4 or more");
     next_ref_ = options_.first_ref_edge_s;
     div_running_ = controls_.div_rst_n;
-    divider_target_ = 16;
+    divider_target_ = half_count();
     divider_level_ = true;
 }
 
@@ -105,10 +107,10 @@ void Loop::apply_controls() {
         drop_queued_fb();
         if (fb_level_) fb_queue_.push_back({now_ + p_.div_delay_s, false});
     } else if (!controls_.div_rst_n && next.div_rst_n) {
-        // Ripple count of 8 clk1g6 edges from zero, then one more for the retiming flop
+        // Ripple count of n_div/4 clk1g6 edges from zero, then one more for the retiming flop
         const double first_output = 2 * std::floor(phase_ / 2) + 2;
         div_running_ = true;
-        divider_target_ = first_output + 16;
+        divider_target_ = first_output + half_count();
         divider_level_ = true;
     }
     controls_ = next;
@@ -133,7 +135,7 @@ void Loop::clock_controller() {
 
 void Loop::divider_edge() {
     if (!fb_removed_) fb_queue_.push_back({now_ + p_.div_delay_s, divider_level_});
-    divider_target_ += 16;
+    divider_target_ += half_count();
     divider_level_ = !divider_level_;
 }
 

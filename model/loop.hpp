@@ -104,6 +104,7 @@ private:
     enum class Event { none, ref, pfd_reset, fb, divider, end };
 
     double pump_current() const;
+    double half_count() const { return 0.5 * p_.n_div; }  // core cycles per fb_clk half period
     const TuningCurve& tuning() const;
     void clock_controller();
     void drop_queued_fb();

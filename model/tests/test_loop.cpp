@@ -289,3 +289,20 @@ TEST_CASE(oscillator_phase_exact_across_knots) {
     }
     CHECK(k == 40);
 }
+
+TEST_CASE(divider_follows_n_div) {
+    auto p = typical();
+    p.n_div = 16;
+    Controls controls;
+    controls.pump_en = false;
+    FixedControls fixed(controls);
+    Loop loop(p, BandTable::single(p), fixed);
+    std::vector<double> edges;
+    loop.on_fb_rise = [&](double t) { edges.push_back(t); };
+    loop.run_until(200e-9);
+    CHECK(edges.size() > 30);
+    CHECK_NEAR(edges.back() - edges[edges.size() - 2], 16 / p.f0_hz, 1e-16);
+
+    p.n_div = 31;
+    CHECK_THROWS(Loop(p, BandTable::single(p), fixed), "even n_div");
+}
