@@ -45,9 +45,8 @@ void Loop::set_next_fb_rise(double time) {
 void Loop::stop_reference(bool stopped) {
     if (ref_stopped_ && !stopped) {
         // Restart on the next edge of the original grid
-        const double half = 0.5 / p_.fref_hz;
         while (next_ref_ <= now_) {
-            next_ref_ += half;
+            next_ref_ = ref_edge_time(++ref_edges_);
             ref_level_ = !ref_level_;
         }
     }
@@ -140,8 +139,6 @@ void Loop::divider_edge() {
 }
 
 void Loop::run_until(double end) {
-    const double half_period = 0.5 / p_.fref_hz;
-
     while (now_ < end) {
         // Next scheduled event
         double next = end;
@@ -253,7 +250,7 @@ void Loop::run_until(double end) {
             break;
         case Event::ref:
             ref_level_ = !ref_level_;
-            next_ref_ += half_period;
+            next_ref_ = ref_edge_time(++ref_edges_);
             if (ref_level_) {
                 if (reset_at_ < 0) {
                     up_ = true;

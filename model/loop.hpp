@@ -104,6 +104,7 @@ private:
     enum class Event { none, ref, pfd_reset, fb, divider, end };
 
     double pump_current() const;
+    double ref_edge_time(long long edge) const { return options_.first_ref_edge_s + 0.5 * edge / p_.fref_hz; }
     double half_count() const { return 0.5 * p_.n_div; }  // core cycles per fb_clk half period
     const TuningCurve& tuning() const;
     void clock_controller();
@@ -135,6 +136,7 @@ private:
     bool ref_stopped_ = false;
     bool ref_level_ = false;
     double next_ref_ = 0;
+    long long ref_edges_ = 0;  // edges of the grid passed, counting both halves
 
     // PFD
     bool up_ = false, dn_ = false;
