@@ -14,7 +14,7 @@ constexpr double us = 1e-6;
 class Pll {
 public:
     Pll(const Params& params, const BandTable& bands, const ScenarioOptions& scenario)
-        : params_(params), period_(1 / params.fref_hz), loop_(params, bands, logic_, options(scenario)) {
+        : period_(1 / params.fref_hz), loop_(params, bands, logic_, options(scenario)) {
         loop_.on_ref_rise = [this](double t) { ref_edge(t); };
         loop_.on_fb_rise = [this](double t) { fb_edge(t); };
     }
@@ -67,7 +67,6 @@ public:
     }
 
     // Phase error of fb_clk against the nearest ref_clk edge of the grid
-    double last_error() const { return last_error_; }
     double mean_error(int count) const {
         if (errors_.empty()) return 0;
         const int n = std::min<int>(count, errors_.size());
@@ -115,15 +114,13 @@ private:
     }
 
     void fb_edge(double t) {
-        const double first = 10e-9;
-        const double k = std::round((t - first) / period_);
-        last_error_ = t - (first + k * period_);
-        errors_.push_back(last_error_);
+        const double first = LoopOptions{}.first_ref_edge_s;
+        const double error = t - (first + std::round((t - first) / period_) * period_);
+        errors_.push_back(error);
         if (errors_.size() > 4096) errors_.erase(errors_.begin(), errors_.begin() + 2048);
-        if (tracking_) worst_hit_ = std::max(worst_hit_, std::fabs(last_error_ - reference_error_));
+        if (tracking_) worst_hit_ = std::max(worst_hit_, std::fabs(error - reference_error_));
     }
 
-    Params params_;
     double period_;
     Logic logic_;
     Loop loop_;
@@ -136,7 +133,6 @@ private:
     double first_fail_ = -1, first_lock_fall_ = -1;
 
     std::vector<double> errors_;
-    double last_error_ = 0;
     bool tracking_ = false;
     double reference_error_ = 0, worst_hit_ = 0;
 };
