@@ -12,6 +12,7 @@ namespace domainclock {
 TuningCurve TuningCurve::quadratic(double vc, double f0, double k1, double k2) {
     TuningCurve curve;
     curve.pieces_.push_back({-INFINITY, INFINITY, vc, {f0, k1, k2, 0}});
+    curve.expand_at(vc);
     return curve;
 }
 
@@ -32,7 +33,31 @@ TuningCurve TuningCurve::hermite(const std::vector<TablePoint>& points) {
                                   (a.gain + b.gain - 2 * slope) / (h * h)}});
     }
     curve.pieces_.push_back({last.vctrl, INFINITY, last.vctrl, {last.frequency, last.gain, 0, 0}});
+    curve.expand_at(points[points.size() / 2].vctrl);
     return curve;
+}
+
+void TuningCurve::expand_at(double v) {
+    const auto& piece = pieces_[piece_at(v)];
+    const double u = v - piece.origin;
+    vc = v;
+    f0 = piece.frequency(v);
+    k1 = piece.gain(v);
+    k2 = piece.c[2] + 3 * piece.c[3] * u;
+}
+
+double TuningCurve::vctrl_at(double frequency) const {
+    // The frequency rises with vctrl over the table, so bisect between widening limits
+    double low = vc - 1, high = vc + 1;
+    for (int i = 0; i < 8 && this->frequency(low) > frequency; ++i) low -= 1;
+    for (int i = 0; i < 8 && this->frequency(high) < frequency; ++i) high += 1;
+    if (this->frequency(low) > frequency || this->frequency(high) < frequency)
+        throw std::invalid_argument("tuning curve does not reach the frequency");
+    for (int i = 0; i < 100; ++i) {
+        const double middle = 0.5 * (low + high);
+        (this->frequency(middle) < frequency ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
 }
 
 int TuningCurve::piece_at(double v) const {

@@ -44,7 +44,15 @@ public:
     double frequency(double v) const { return pieces_[piece_at(v)].frequency(v); }
     double gain(double v) const { return pieces_[piece_at(v)].gain(v); }
 
+    // vctrl where the curve reaches a frequency; throws when the curve does not rise through it
+    double vctrl_at(double frequency) const;
+
+    // Local expansion f0 + k1 (v - vc) + k2 (v - vc)^2 at the middle point
+    double vc = 0, f0 = 0, k1 = 0, k2 = 0;
+
 private:
+    void expand_at(double v);
+
     std::vector<TuningPiece> pieces_;
 };
 

@@ -306,3 +306,15 @@ TEST_CASE(divider_follows_n_div) {
     p.n_div = 31;
     CHECK_THROWS(Loop(p, BandTable::single(p), fixed), "even n_div");
 }
+
+TEST_CASE(tuning_curve_expansion_and_inverse) {
+    const auto bands = BandTable::parse(varactor_table(), "varactor");
+    const auto curve = bands.curve(0, 27);
+    CHECK_NEAR(curve.vc, 0.9, 1e-12);
+    CHECK_NEAR(curve.f0, 3.2e9, 1e-3);
+    CHECK_NEAR(curve.k1, 50e6, 1e-3);
+    CHECK_NEAR(curve.frequency(curve.vctrl_at(3.205e9)), 3.205e9, 1e-3);
+    CHECK(curve.vctrl_at(3.205e9) > 0.9);
+    CHECK(curve.vctrl_at(3.195e9) < 0.9);
+    CHECK_THROWS(TuningCurve::quadratic(0.9, 3.2e9, 44e6, -100e6).vctrl_at(3.5e9), "does not reach");
+}

@@ -131,5 +131,6 @@ bool locked = logic.outputs().lock;
 | `on_ref_rise`, `on_fb_rise`, `on_output_rise` | callbacks with the edge time; clk1g6 edges are found only while `on_output_rise` is set |
 | `Logic::write(addr, data)`, `read(addr)` | register port; a write is presented after a ref_clk rise and taken by the next one |
 | `Logic::outputs()`, `Loop::controls()` | the logic's status pins and the block controls |
+| `BandTable::curve(band, temp)` | the tuning curve, with `frequency(v)`, `gain(v)`, `vctrl_at(f)` and its expansion `vc`, `f0`, `k1`, `k2` at the middle point |
 
 A bench may also give the loop its own `Controller`, as `FixedControls` does for the analog loop alone.
