@@ -8,16 +8,16 @@ Nothing is integrated in small steps. Between two events (a clock edge, the end 
 
 | Block | What the model does |
 |---|---|
-| PFD | tri-state, up on a ref_clk rise and dn on an fb_clk rise; when both are high they reset after pfd_reset_s, and edges inside the reset are lost |
-| Pump | icp_up_a while up, icp_dn_a while dn, icp_leak_a always; off unless bias_en and pump_en |
-| Hold | 10 kohm from vctrl to vdd/2 while hold is asserted (the pump's hold divider is 20 kohm to each rail) |
-| Filter | R1 in series with C1, C2 across both, solved exactly for each interval, also with the hold resistor |
-| Oscillator | a cubic Hermite curve through each band's points (frequency and gain), straight beyond the end points, interpolated linearly in temperature and clamped at the table's ends; stopped unless vco_en and bias_en |
-| Dividers | div2 is never reset; div16 gives fb_clk every 32 core cycles and holds it low while div_rst_n is low; its first rise after release comes 8 clk1g6 edges plus the retiming flop later; every fb_clk transition is delayed by div_delay_s |
-| Window comparator | vwin_hi above vdd/2 + 0.3 V and vwin_lo below vdd/2 - 0.3 V unless other thresholds are given, only while track_en is high |
-| Logic | the Verilated RTL, clocked at every ref_clk and fb_clk edge |
+| PFD | Tri-state. A ref_clk rise sets up and an fb_clk rise sets dn. Both reset pfd_reset_s after they are both high, and an edge inside the reset is lost. |
+| Pump | icp_up_a flows while up is high and icp_dn_a while dn is high, both only with bias_en and pump_en. icp_leak_a flows always. |
+| Hold | 10 kohm from vctrl to vdd/2 while hold is asserted, because the pump's hold divider is 20 kohm to each rail. |
+| Filter | R1 in series with C1, and C2 across both, solved exactly over each interval (with the hold resistor when it is on). |
+| Oscillator | A cubic Hermite curve through each band's points (frequency and gain), straight beyond the end points and mixed linearly in temperature. It stops while vco_en or bias_en is low. |
+| Dividers | div2 is never reset. div16 gives an fb_clk period every n_div core cycles and holds fb_clk low while div_rst_n is low. After release its first rise comes n_div/4 clk1g6 edges plus one (the retiming flop) later. Every fb_clk transition is delayed by div_delay_s. |
+| Window comparator | vwin_hi is high above vdd/2 + 0.3 V and vwin_lo below vdd/2 - 0.3 V (or at given thresholds), both only while track_en is high. |
+| Logic | The Verilated RTL, clocked at every ref_clk and fb_clk edge. |
 
-We use one compliance rule for the pump. Outside the window (vctrl_min_v to vctrl_max_v) the source that would push vctrl further out is turned off, checked at the start of every interval. The normal loop never gets there.
+We use one compliance rule for the pump. Outside the window (vctrl_min_v to vctrl_max_v) the source that would push vctrl further out is turned off, checked at the start of every interval. A locked loop never gets there, but the first pulse after the release from hold can, because C2 alone takes its charge at first.
 
 ref_clk and fb_clk rising edges that fall within an aperture of each other reach the logic in random order (seeded), as the logic's synchronisers would resolve them either way. The scenarios use 20 ps. The analog blocks always see the true times.
 
@@ -94,7 +94,7 @@ The self-test counts as flagged at the first ref_clk edge with bist_done high an
 | --vwin-hi-v, --vwin-lo-v | vdd/2 + 0.3 V, vdd/2 - 0.3 V | thresholds of the window comparator |
 | --lock-limit-us | 200 | longest wait for lock |
 
-The injection points of `jitter` are `reference` (dBc/Hz at the PFD input, through N G/(1+G)), `pump_current` (A^2/Hz into vctrl), `r1_voltage` (V^2/Hz in series with R1), `vctrl_voltage` (V^2/Hz at vctrl), `oscillator` (dBc/Hz of the 3.2 GHz core, through 1/(1+G)) and `output` (dBc/Hz added at 1.6 GHz). A profile file has rows `freq_hz value` with rising frequencies that cover the integration band; dBc/Hz is interpolated linearly against log frequency and the others in log-log. Every source but `output` is divided by 2 on its way to the output. The spur is that of narrow-band FM, 20 log10(Kvco Vm / (2 fm)) at the core less 6 dB at the output, with Vm the amplitude of the ripple's 100 MHz component over the whole periods in the file.
+The injection points of `jitter` are `reference` (dBc/Hz at the PFD input, through N G/(1+G)), `pump_current` (A^2/Hz into vctrl), `r1_voltage` (V^2/Hz in series with R1), `vctrl_voltage` (V^2/Hz at vctrl), `oscillator` (dBc/Hz of the 3.2 GHz core, through 1/(1+G)) and `output` (dBc/Hz added at 1.6 GHz). A profile file has rows `freq_hz value` with rising frequencies that cover the integration band. dBc/Hz is interpolated linearly against log frequency and the others in log-log. Every source but `output` is divided by 2 on its way to the output. The spur is that of narrow-band FM, 20 log10(Kvco Vm / (2 fm)) at the core less 6 dB at the output, with Vm the amplitude of the ripple's 100 MHz component over the whole periods in the file.
 
 ## Library
 
@@ -128,8 +128,8 @@ bool locked = logic.outputs().lock;
 | `Loop::scale_frequency(x)` | multiplies every band's frequency by x |
 | `Loop::set_temperature(c)` | moves the band table's temperature |
 | `Loop::set_filter(v, plate)`, `set_next_fb_rise(t)` | start states |
-| `on_ref_rise`, `on_fb_rise`, `on_output_rise` | callbacks with the edge time; clk1g6 edges are found only while `on_output_rise` is set |
-| `Logic::write(addr, data)`, `read(addr)` | register port; a write is presented after a ref_clk rise and taken by the next one |
+| `on_ref_rise`, `on_fb_rise`, `on_output_rise` | callbacks with the edge time (clk1g6 edges are found only while `on_output_rise` is set) |
+| `Logic::write(addr, data)`, `read(addr)` | register port, where a write is presented after a ref_clk rise and taken by the next one |
 | `Logic::outputs()`, `Loop::controls()` | the logic's status pins and the block controls |
 | `BandTable::curve(band, temp)` | the tuning curve, with `frequency(v)`, `gain(v)`, `vctrl_at(f)` and its expansion `vc`, `f0`, `k1`, `k2` at the middle point |
 
