@@ -16,12 +16,11 @@ struct ScenarioOptions {
     double quiet_us = 1000;      // quiet run length
     double lock_limit_us = 200;  // longest wait for lock
     double offset_pct = 0.5;     // self-test clock error
-    double fault_delay_us = -1;
+    double fault_delay_us = -1;  // fault inside repeating windows, or before bist_start when negative
     double aperture_ps = 20;     // coincident clock edges resolve either way inside this
     unsigned seed = 1;
     double vwin_hi_v = NAN;      // vdd/2 + 0.3 V when not given
     double vwin_lo_v = NAN;      // vdd/2 - 0.3 V when not given
-    double fault_delay_us_unused = 0;  // self-test fault inside repeating windows, or before bist_start when negative
 };
 
 struct ScenarioResult {
