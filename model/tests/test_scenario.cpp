@@ -39,7 +39,7 @@ TEST_CASE(band_table_fit_is_exact_for_a_quadratic) {
     const auto bands = table();
     CHECK(bands.bands() == 64);
     const auto curve = bands.curve(31, 27);
-    // Halfway between -40 and 125 C is 42.5 C, so 27 C sits 15.5 C below it: 27/165 of 35 MHz
+    // 27 C lies 67/165 of the way from -40 C to 125 C
     const double centre = 3.465e9 - 31 * 8.57e6 - 17.5e6 + 35e6 * 67.0 / 165;
     CHECK_NEAR(curve.frequency(0.9), centre, 1);
     CHECK_NEAR(curve.gain(0.9), 44e6, 1);
