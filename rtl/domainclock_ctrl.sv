@@ -342,7 +342,7 @@ module domainclock_ctrl #(
   end
 
   // Block controls
-  // out_en and lock follow the next state while div_rst_n follows the present one, so out_en
+  // out_en and lock follow the next state while div_rst_n falls with the present one, so out_en
   // is already low for a cycle when a re-search first resets the divider.
   logic lock_reg;
   logic out_en_reg;
@@ -371,7 +371,7 @@ module domainclock_ctrl #(
       vco_en     <= state_next != OFF;
       pump_en    <= state_next == RELEASE || state_next == ACQUIRE || state_next == LOCKED;
       hold       <= state_next == START || state_next == SEARCH || state_next == CAL_FAIL;
-      div_rst_n  <= state != OFF && state != START && !trial_reset;
+      div_rst_n  <= state_next == RELEASE || (state != OFF && state != START && !trial_reset);
       out_en_reg <= state_next == LOCKED;
       lock_reg   <= state_next == LOCKED;
       track_reg  <= state_next == LOCKED && ctrl_track_en;

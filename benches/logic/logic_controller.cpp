@@ -106,6 +106,7 @@ void LogicController::apply(const Change& change) {
     }
     if (outputs_.out_en && !outputs_.lock) violation(change.time, "out_en high without lock");
     if (outputs_.pump_en && outputs_.hold) violation(change.time, "pump_en and hold both high");
+    if (outputs_.pump_en && !outputs_.div_rst_n) violation(change.time, "pump_en high with the divider in reset");
     if (outputs_.track_en && !outputs_.lock) violation(change.time, "track_en high without lock");
 
     if (probe) probe(change.time, outputs_);
