@@ -16,7 +16,7 @@ rst_n is asserted asynchronously and released in each domain through a two-flop 
 | LOCKED | pump_en, lock, out_en, track_en with CTRL.track_en | loss of lock (START with CTRL.auto_recal, else ACQUIRE on the same band) |
 | CAL_FAIL | bias_en, vco_en, hold, cal_fail | CTRL.recal (START) |
 
-enable low sends every state to OFF, and CTRL.recal sends every state but OFF to START. lock, out_en and track_en are registered from the next state, while div_rst_n is registered from the present one. When the loop leaves LOCKED, out_en therefore falls one ref_clk cycle before the first divider reset of a re-search.
+enable low sends every state to OFF, and CTRL.recal sends every state but OFF to START. lock, out_en and track_en are registered from the next state, while div_rst_n falls with the present one and rises on entry to RELEASE. When the loop leaves LOCKED, out_en therefore falls one ref_clk cycle before the first divider reset of a re-search.
 
 ## Band search
 
