@@ -165,9 +165,10 @@ void register_case(Case& c, const Params& p, const BandTable& bands) {
     rules(c, s);
 }
 
-// R1: the search across the whole bank. The chosen band must be within one code of the nearest
-// and within one step of the target: with every trial right, the 1024-cycle compare can only
-// pick the farther of two bands whose errors differ by under two counts, at most 0.84 step.
+// The search across the whole bank (design review R1). The chosen band must be within one code
+// of the nearest and within one step of the target. With every trial right, the 1024-cycle
+// compare can only pick the farther of two bands whose errors differ by under two counts, which
+// is at most 0.84 step.
 void band_sweep(Case& c, const Params& p, const BandTable& bands, TieRule rule, int steps, int phases) {
     int worst = 0;
     double worst_step_error = 0;
@@ -199,7 +200,7 @@ void band_sweep(Case& c, const Params& p, const BandTable& bands, TieRule rule, 
            format(", worst error %.2f steps", worst_step_error));
 }
 
-// R2: static phase offsets from a pump leak, coincident edges resolved at random
+// Static phase offsets from a pump leak, coincident edges resolved at random (design review R2)
 void offset_case(Case& c, const Params& base, const BandTable& bands, double leak, double hold_time) {
     Params p = base;
     p.icp_leak_a = leak;
@@ -236,7 +237,7 @@ void offset_case(Case& c, const Params& base, const BandTable& bands, double lea
     rules(c, s);
 }
 
-// R3: vctrl pinned off target after the search
+// vctrl pinned off target after the search (design review R3)
 void pinned_case(Case& c, const Params& p, const BandTable& bands, double offset) {
     Scenario s(p, bands, 43);
     s.logic.set_enable(true);
@@ -249,7 +250,7 @@ void pinned_case(Case& c, const Params& p, const BandTable& bands, double offset
     rules(c, s);
 }
 
-// R3: a drift past the varactor's reach with tracking off must end in a loss of lock
+// A drift past the varactor's reach with tracking off must end in a loss of lock (design review R3)
 void drift_case(Case& c, const Params& p, const BandTable& bands) {
     Scenario s(p, bands, 57);
     s.write(CTRL, 0x0000);
@@ -289,7 +290,7 @@ void outside_bank_case(Case& c, const Params& p, const BandTable& bands, double 
     rules(c, s);
 }
 
-// S2: the reference stops in lock
+// The reference stops in lock (design review S2)
 void stopped_reference_case(Case& c, const Params& p, const BandTable& bands) {
     Scenario s(p, bands, 46);
     c.check(s.lock_up(), "no lock");
@@ -315,7 +316,7 @@ void stopped_reference_case(Case& c, const Params& p, const BandTable& bands) {
     rules(c, s);
 }
 
-// S3: an old self-test result never survives a loss of lock
+// An old self-test result never survives a loss of lock (design review S3)
 void relock_case(Case& c, const Params& p, const BandTable& bands) {
     Scenario s(p, bands, 47);
     c.check(s.lock_up(), "no lock");
@@ -349,7 +350,8 @@ void relock_case(Case& c, const Params& p, const BandTable& bands) {
     rules(c, s);
 }
 
-// R7: out_en falls before the first divider reset of a re-search, and stays low until lock returns
+// out_en falls before the first divider reset of a re-search and stays low until lock returns
+// (design review R7)
 void research_case(Case& c, const Params& p, const BandTable& bands, bool by_recal) {
     Scenario s(p, bands, by_recal ? 48 : 49);
     s.write(CTRL, 0x0028);  // auto_recal and track_en
