@@ -194,7 +194,7 @@ ScenarioResult run_scenario(const Params& params, const BandTable& bands, const 
         pll.clear_events();
         pll.run_for(50 * us);
         // The switch sees the clock flagged when a window fails or lock drops, whichever comes first.
-        // A lock lost inside a window clears bist_done at the same edge, so only lock shows it then.
+        // A lock lost inside a window records that window's fail on the edge where lock falls.
         if (pll.first_lock_fall() >= 0) {
             result.lock_dropped = true;
             result.lock_drop_us = (pll.first_lock_fall() - fault_at) / us;

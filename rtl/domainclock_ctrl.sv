@@ -634,6 +634,7 @@ module domainclock_ctrl #(
   logic               bist_judge;
   logic               bist_window_fail;
   logic               bist_failed;
+  logic               bist_cut;
 
   assign bist_last       = bist_window == '0 ? 20'd15 : {bist_window, 4'd0} - 20'd1;
   assign bist_sum_next   = {bist_sum[15], bist_sum} + {{12{step_error[4]}}, step_error};
@@ -646,6 +647,10 @@ module domainclock_ctrl #(
   assign bist_magnitude   = bist_error[15] ? bist_negated : bist_error;
   assign bist_window_fail = bist_magnitude >= {8'd0, bist_tol};
 
+  // A window still running or waiting for its judgement when lock is lost counts as failed, since
+  // the slip that drops lock is registered a cycle after the edge that caused it.
+  assign bist_cut = lock_lost && (bist_active || bist_judge);
+
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       bist_active   <= 1'b0;
@@ -657,14 +662,15 @@ module domainclock_ctrl #(
       bist_pass_reg <= 1'b0;
       bist_failed   <= 1'b0;
     end else if (leaving_locked) begin
-      if (bist_active) begin
+      // Keep the finished window's error when a repeat window has only just begun
+      if (bist_active && !bist_judge) begin
         bist_error <= bist_sum_sat;
       end
       bist_active   <= 1'b0;
       bist_judge    <= 1'b0;
-      bist_done     <= 1'b0;
+      bist_done     <= bist_cut;
       bist_pass_reg <= 1'b0;
-      bist_failed   <= 1'b0;
+      bist_failed   <= bist_cut;
     end else if (bist_start || entering_locked) begin
       bist_active   <= entering_locked || state == LOCKED;
       bist_timer    <= bist_last;

@@ -316,13 +316,15 @@ void stopped_reference_case(Case& c, const Params& p, const BandTable& bands) {
     rules(c, s);
 }
 
-// An old self-test result never survives a loss of lock (design review S3)
+// An old self-test result never survives a loss of lock, and a window cut short by one records
+// a fail (design review S3)
 void relock_case(Case& c, const Params& p, const BandTable& bands) {
     Scenario s(p, bands, 47);
     c.check(s.lock_up(), "no lock");
     c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us), "self-test did not finish");
     c.check(s.out().bist_pass, "self-test did not pass");
 
+    // Loss of lock with no window running
     bool stale_after_exit = false, done_at_relock = false, was_locked = true;
     s.logic.probe = [&](double, const Outputs& out) {
         if (!out.lock && (out.bist_done || out.bist_pass)) stale_after_exit = true;
@@ -333,20 +335,76 @@ void relock_case(Case& c, const Params& p, const BandTable& bands) {
     c.check(s.run_until([&] { return !s.out().lock; }, 50 * us), "lock not lost with vctrl pinned 1 % off");
     s.loop.pin_vctrl(std::nullopt);
     c.check(s.run_until([&] { return s.out().lock; }, 100 * us), "no relock");
-    c.check(!stale_after_exit, "bist_done or bist_pass high after leaving LOCKED");
+    c.check(!stale_after_exit, "bist_done or bist_pass high after leaving LOCKED with no window running");
     c.check(!done_at_relock, "bist_done high when lock returned");
     c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "new self-test did not pass");
 
     // bist_start clears the result at once
+    s.logic.probe = nullptr;
     s.logic.write(CTRL, 0x0022);
     s.run_until([&] { return !s.logic.writes_pending(); }, 1 * us, 10 * ns);
     c.check(!s.out().bist_done && !s.out().bist_pass, "bist_start left the old result");
     c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "self-test after bist_start did not pass");
 
+    // Loss of lock inside a window: the fail shows with the drop and lasts until the new window
+    s.write(CTRL, 0x0022);
+    bool fail_missing = false, fail_at_relock = false;
+    was_locked = true;
+    s.logic.probe = [&](double, const Outputs& out) {
+        if (!out.lock && !(out.bist_done && !out.bist_pass)) fail_missing = true;
+        if (out.lock && !was_locked && out.bist_done) fail_at_relock = true;
+        was_locked = out.lock;
+    };
+    s.loop.pin_vctrl(s.vctrl_for(0.01, 1));
+    c.check(s.run_until([&] { return !s.out().lock; }, 50 * us), "lock not lost inside the window");
+    const int status = s.status();
+    const int error = static_cast<std::int16_t>(s.logic.read(BIST_ERROR));
+    c.check((status & status_bist_done) && !(status & status_bist_pass), "STATUS shows no fail after the loss");
+    c.check(error > 0, "BIST_ERROR " + std::to_string(error) + " after a loss of lock 1 % fast, not positive");
+    s.run_for(10 * us);
+    s.loop.pin_vctrl(std::nullopt);
+    c.check(s.run_until([&] { return s.out().lock; }, 100 * us), "no relock after the window's fail");
+    c.check(!fail_missing, "bist_done low or bist_pass high while lock was low after a loss inside a window");
+    c.check(!fail_at_relock, "the cut window's fail outlived the entry to LOCKED");
+    c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "self-test after the relock did not pass");
+    c.note("partial window error " + std::to_string(error) + " counts");
+    s.logic.probe = nullptr;
+
     // lol_seen stays until it is written with 1
     c.check(s.status() & status_lol_seen, "lol_seen not set by the loss of lock");
     s.write(STATUS, status_lol_seen);
     c.check(!(s.status() & status_lol_seen), "lol_seen not cleared by writing 1");
+    rules(c, s);
+}
+
+// The divided clock jumps off frequency in lock with bist_repeat set. The self-test must flag it
+// within 10 us whichever of the window and the lock detector sees it first.
+void selftest_fault_case(Case& c, const Params& p, const BandTable& bands, double offset) {
+    Scenario s(p, bands, offset > 0 ? 59 : 60);
+    s.write(CTRL, 0x0030);  // bist_repeat and track_en
+    c.check(s.lock_up(), "no lock");
+    c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "first self-test did not pass");
+
+    double lock_fell = -1, flagged = -1;
+    bool fail_missing = false;
+    s.logic.probe = [&](double t, const Outputs& out) {
+        if (!out.lock && lock_fell < 0) lock_fell = t;
+        if (out.bist_done && !out.bist_pass && flagged < 0) flagged = t;
+        if (!out.lock && !(out.bist_done && !out.bist_pass)) fail_missing = true;
+    };
+    s.loop.pin_vctrl(s.loop.vctrl());
+    s.loop.scale_frequency(1 + offset);
+    const double fault_at = s.loop.time();
+    c.check(s.run_until([&] { return flagged >= 0; }, 10 * us), "no self-test fail within 10 us");
+    s.run_for(40 * us);
+    const int status = s.status();
+    const int error = static_cast<std::int16_t>(s.logic.read(BIST_ERROR));
+    c.check((status & status_bist_done) && !(status & status_bist_pass), "fail not held 40 us later");
+    c.check(!fail_missing, "bist_done low or bist_pass high while lock was low");
+    c.check(offset > 0 ? error > 0 : error < 0, "BIST_ERROR " + std::to_string(error) + " has the wrong sign");
+    const auto after_fault = [&](double t) { return t < 0 ? -1 : (t - fault_at) / us; };
+    c.note(format("fail flagged %.2f us after the fault, lock fell after %.2f us (-1: never), BIST_ERROR %.0f",
+                  after_fault(flagged), after_fault(lock_fell), error));
     rules(c, s);
 }
 
@@ -573,6 +631,8 @@ int main(int argc, char** argv) {
         {"cal_fail_bank_too_fast", [&](Case& c) { outside_bank_case(c, params, bands, 1.15, 63); }},
         {"stopped_reference", [&](Case& c) { stopped_reference_case(c, params, bands); }},
         {"relock_old_selftest", [&](Case& c) { relock_case(c, params, bands); }},
+        {"selftest_fast_0.5pct", [&](Case& c) { selftest_fault_case(c, params, bands, 0.005); }},
+        {"selftest_slow_0.5pct", [&](Case& c) { selftest_fault_case(c, params, bands, -0.005); }},
         {"out_en_research_lol", [&](Case& c) { research_case(c, params, bands, false); }},
         {"out_en_research_recal", [&](Case& c) { research_case(c, params, bands, true); }},
         {"walk_each_way", [&](Case& c) { walk_case(c, params, bands); }},

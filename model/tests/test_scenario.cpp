@@ -80,6 +80,7 @@ TEST_CASE(scenario_selftest_flags_both_signs) {
         CHECK(r.locked);
         CHECK(r.selftest_detected);
         CHECK(r.selftest_detect_us > 0 && r.selftest_detect_us < 10);
+        CHECK(r.selftest_by_window);
     }
 }
 

@@ -79,7 +79,7 @@ with Icp the mean of the two pump currents. The bandwidth is the closed-loop -3 
 | quiet | bist_repeat and bist_start are written, then the loop runs on | selftest_false_flags, track_losses |
 | ramp | the temperature moves linearly in 1 us steps from `--temp-c` to `--to-c` over the ramp, then 20 us more | track_losses, walks, track_limit, worst_phase_hit_ps, worst_period_change_ps, worst_period_change_pct, end_temp_c |
 
-The self-test counts as flagged at the first ref_clk edge with bist_done high and bist_pass low, or with lock low, whichever comes first. A lock lost inside a window clears bist_done at the same edge, so a drop of lock is often the only sign (selftest_by_window is then 0). selftest_false_flags counts failed windows and drops of lock. walks counts band changes while lock is high. The phase hit is the largest fb_clk error against the settled error before the ramp, and the period change is the largest difference between two successive clk1g6 periods while out_en is high.
+The self-test counts as flagged at the first ref_clk edge with bist_done high and bist_pass low, or with lock low, whichever comes first. A lock lost inside a window is recorded as that window's fail on the same edge, so selftest_by_window is 1 in that case too. It is 0 only when lock falls with no window running. selftest_false_flags counts failed windows and drops of lock. walks counts band changes while lock is high. The phase hit is the largest fb_clk error against the settled error before the ramp, and the period change is the largest difference between two successive clk1g6 periods while out_en is high.
 
 | Option | Default | Meaning |
 |---|---|---|

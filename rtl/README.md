@@ -28,7 +28,9 @@ Calibration fails when any trial counts no fb_clk edge, or when the chosen band 
 
 The lock detector sums fb_clk edges less ref_clk cycles from the start of qualification. Lock qualifies when the sum has stayed within one count for 2^LOCK_WINDOW cycles, and an accumulated difference of two restarts the qualification. In LOCKED the same sum carries on, and two counts either way is a loss of lock, so a slow steady slip is caught however long it takes. The slip is registered and acted on one cycle later. A loop pinned 0.05 % off qualifies and is then lost within about 4,000 cycles.
 
-The self-test starts on entry to LOCKED and on CTRL.bist_start. It sums fb_clk edges less ref_clk cycles over BIST_WINDOW x 16 cycles, and the window fails when the magnitude of the sum reaches BIST_TOL. The sum goes to BIST_ERROR at the end of the window and is judged in the next cycle. With CTRL.bist_repeat the windows run back to back, and bist_pass stays low after any failed window until bist_start or a new lock. bist_done and bist_pass clear on bist_start and on leaving LOCKED, and a window cut short by a loss of lock leaves its partial error in BIST_ERROR.
+The self-test starts on entry to LOCKED and on CTRL.bist_start. It sums fb_clk edges less ref_clk cycles over BIST_WINDOW x 16 cycles, and the window fails when the magnitude of the sum reaches BIST_TOL. The sum goes to BIST_ERROR at the end of the window and is judged in the next cycle. With CTRL.bist_repeat the windows run back to back, and bist_pass stays low after any failed window until bist_start or a new lock. bist_start clears bist_done and bist_pass and starts a new window.
+
+When lock is lost while a window is running (or waiting for its judgement), that window ends as a fail. bist_done is set and bist_pass cleared on the edge where lock falls, and BIST_ERROR takes the partial window's sum. The fail is held through the relock until bist_start or the next entry to LOCKED starts a new window. For example, a divided clock 0.5 % off trips the lock detector 2 to 4 us after the fault, usually before the default 5.12 us window ends, and the switch then reads bist_done high and bist_pass low along with lol_seen. Leaving LOCKED with no window running, or because of enable or CTRL.recal, clears bist_done and bist_pass, so an old pass never stands for a new lock.
 
 ## Watchdog
 
