@@ -191,3 +191,14 @@ First search trial counted short
    target (logic bench, band sweep with ties to the faster band, scale
    1.014). The first trial now waits eight cycles after its divider reset
    rather than four.
+
+Self-test fail lost with the lock
+   Leaving LOCKED cleared bist_done and bist_pass even when a self-test window
+   was running. A divided clock 0.5 % off trips the lock detector 2 to 4 us in,
+   before the 5.12 us window ends, so the window's fail was cleared on the same
+   edge and the self-test never reported the fault (model scenario selftest,
+   which reported only the drop of lock). A loss of lock while a window is
+   running or waiting for its judgement now sets bist_done with bist_pass low
+   and holds them until bist_start or the next entry to LOCKED. The logic
+   bench checks this in relock_old_selftest, selftest_fast_0.5pct and
+   selftest_slow_0.5pct.
