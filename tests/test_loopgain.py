@@ -1,0 +1,189 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loopgain  # noqa: E402
+import measure  # noqa: E402
+
+
+def band_frequency(band, c0=1.10e-12, step=6.0e-15, inductance=2.0e-9):
+    return 1 / (2 * math.pi * math.sqrt(inductance * (c0 + band * step)))
+
+
+def filter_admittance(frequency, r1, c1, c2):
+    s = 2j * math.pi * frequency
+    return s * c2 + s * c1 / (1 + s * r1 * c1)
+
+
+FREQUENCIES = [10 ** (4 + k / 5) for k in range(21)]
+
+
+def test_estimate_band_inverts_the_bank():
+    table = {band: band_frequency(band) for band in (8, 32, 56)}
+    target = band_frequency(26.3)
+    assert loopgain.estimate_band(table, target) == pytest.approx(26.3, abs=0.05)
+    assert loopgain.estimate_band(table, band_frequency(13)) == pytest.approx(13, abs=0.05)
+
+
+def test_estimate_band_refuses_bad_tables():
+    with pytest.raises(measure.MeasureError):
+        loopgain.estimate_band({8: 3.3e9, 32: 3.1e9})
+    with pytest.raises(measure.MeasureError):
+        loopgain.estimate_band({8: 3.1e9, 32: 3.3e9, 56: 2.9e9})
+    with pytest.raises(measure.MeasureError):
+        loopgain.estimate_band({band: band_frequency(band) for band in (8, 32, 56)}, 5e9)
+
+
+def test_next_pair_keeps_a_band_within_half_a_step():
+    table = {26: 3.2012e9, 27: 3.1928e9}
+    assert loopgain.next_pair(table, 26) is None
+    assert loopgain.next_pair(table, 27) == (26, 27)
+
+
+def test_next_pair_moves_toward_the_target_on_either_side():
+    below = {27: 3.1928e9, 28: 3.1845e9}
+    above = {24: 3.2183e9, 25: 3.2097e9}
+    assert loopgain.next_pair(below, 27) == (26, 27)
+    assert loopgain.next_pair(below, 28) == (26, 27)
+    assert loopgain.next_pair(above, 25) == (26, 25)
+    assert loopgain.next_pair(above, 24) == (26, 25)
+
+
+def test_next_pair_refuses_bad_pairs():
+    with pytest.raises(measure.MeasureError):
+        loopgain.next_pair({26: 3.2012e9, 28: 3.1845e9}, 26)
+    with pytest.raises(measure.MeasureError):
+        loopgain.next_pair({26: 3.1928e9, 27: 3.2012e9}, 26)
+    with pytest.raises(measure.MeasureError):
+        loopgain.next_pair({26: 3.2012e9}, 26)
+    with pytest.raises(measure.MeasureError):
+        loopgain.next_pair({0: 3.10e9, 1: 3.09e9}, 0)
+
+
+def test_pump_figures_reads_the_middle_and_the_worst_mismatch_either_way():
+    volts = [0.4, 0.9, 1.4]
+    up = [210e-6, 200e-6, 190e-6]
+    down = [190e-6, 200e-6, 200e-6]
+    figures = loopgain.pump_figures(volts, up, down, 0.9)
+    assert figures["icp_up_a"] == pytest.approx(200e-6)
+    assert figures["icp_dn_a"] == pytest.approx(200e-6)
+    assert figures["mismatch"] == pytest.approx(20 / 200)
+    swapped = loopgain.pump_figures(volts, down, up, 0.9)
+    assert swapped["mismatch"] == pytest.approx(20 / 200)
+    assert loopgain.pump_figures(volts, up, down, 0.65)["icp_up_a"] == pytest.approx(205e-6)
+
+
+def test_pump_figures_refuses_bad_sweeps():
+    with pytest.raises(measure.MeasureError):
+        loopgain.pump_figures([0.4, 1.4], [200e-6, -200e-6], [200e-6, 200e-6], 0.9)
+    with pytest.raises(measure.MeasureError):
+        loopgain.pump_figures([0.4, 1.4], [200e-6], [200e-6, 200e-6], 0.9)
+
+
+def test_filter_fit_recovers_the_elements():
+    admittances = [filter_admittance(f, 28e3, 20e-12, 1.0e-12) for f in FREQUENCIES]
+    fit = loopgain.filter_fit(FREQUENCIES, admittances)
+    assert fit["r1_ohm"] == pytest.approx(28e3, rel=1e-6)
+    assert fit["c1_f"] == pytest.approx(20e-12, rel=1e-6)
+    assert fit["c2_f"] == pytest.approx(1.0e-12, rel=1e-6)
+    other = [filter_admittance(f, 14e3, 20e-12, 0.5e-12) for f in FREQUENCIES]
+    fit = loopgain.filter_fit(FREQUENCIES, other)
+    assert fit["r1_ohm"] == pytest.approx(14e3, rel=1e-6)
+    assert fit["c2_f"] == pytest.approx(0.5e-12, rel=1e-6)
+
+
+def test_filter_fit_refuses_bad_data():
+    admittances = [filter_admittance(f, 28e3, 20e-12, 1.0e-12) for f in FREQUENCIES]
+    with pytest.raises(measure.MeasureError):
+        loopgain.filter_fit(FREQUENCIES[:2], admittances[:2])
+    with pytest.raises(measure.MeasureError):
+        loopgain.filter_fit(FREQUENCIES, [value.conjugate() for value in admittances])
+    with pytest.raises(measure.MeasureError):
+        loopgain.filter_fit(FREQUENCIES, admittances[:-1])
+
+
+def pulse(start, width, stop=20e-9, step=1e-12, high=1.8, edge=20e-12):
+    times, values = [], []
+    for index in range(int(stop / step) + 1):
+        time = index * step
+        if time < start:
+            value = 0.0
+        elif time < start + edge:
+            value = high * (time - start) / edge
+        elif time < start + edge + width:
+            value = high
+        elif time < start + 2 * edge + width:
+            value = high * (1 - (time - start - edge - width) / edge)
+        else:
+            value = 0.0
+        times.append(time)
+        values.append(value)
+    return times, values
+
+
+def test_pulse_width_known_answer_and_failures():
+    times, values = pulse(12e-9, 300e-12)
+    assert loopgain.pulse_width(times, values, 0.9, 10e-9) == pytest.approx(320e-12, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        loopgain.pulse_width(times, values, 0.9, 15e-9)
+    times, values = pulse(12e-9, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        loopgain.pulse_width(times, values, 0.9, 10e-9)
+
+
+def test_settled_frequency_and_its_drift():
+    edges = [n / 3.2e9 for n in range(200)]
+    frequency, drift = loopgain.settled_frequency(edges, 10e-9, 30e-9, 60e-9)
+    assert frequency == pytest.approx(3.2e9, rel=1e-9)
+    assert drift == pytest.approx(0, abs=1e-9)
+    rising = [n / 3.1e9 for n in range(100)]
+    rising += [rising[-1] + (n + 1) / 3.2e9 for n in range(100)]
+    frequency, drift = loopgain.settled_frequency(rising, 5e-9, rising[99] + 1e-12, rising[-1])
+    assert frequency == pytest.approx(3.2e9, rel=1e-6)
+    assert drift > 0
+    with pytest.raises(measure.MeasureError):
+        loopgain.settled_frequency(edges[:2], 0, 1e-10, 2e-10)
+
+
+def test_divider_delay_picks_the_edges_before_fb_clk():
+    tank = [n * 312.5e-12 for n in range(100)]
+    clock = [edge + 60e-12 for edge in tank[::2]]
+    fb = [clock[40] + 120e-12]
+    delays = loopgain.divider_delay(tank, clock, fb, 10e-9)
+    assert delays["div16_delay_ps"] == pytest.approx(120, abs=1e-6)
+    assert delays["div_delay_ps"] == pytest.approx(180, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        loopgain.divider_delay(tank, clock, fb, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        loopgain.divider_delay(tank, [], fb, 10e-9)
+
+
+def test_parameter_text_needs_every_key():
+    values = {key: 1.0 for key in loopgain.KEYS}
+    text = loopgain.parameter_text(values, "tt")
+    assert [line.split(" = ")[0] for line in text.splitlines()[1:]] == list(loopgain.KEYS)
+    del values["c2_f"]
+    with pytest.raises(loopgain.BenchError):
+        loopgain.parameter_text(values, "tt")
+
+
+def test_model_figures_parses_and_refuses_garbage():
+    text = "bandwidth_mhz = 2.4\nphase_margin_deg = 64.2\ncrossover_mhz = 1.6\npeaking_db = 1.2\n"
+    figures = loopgain.model_figures(text)
+    assert figures["bandwidth_mhz"] == 2.4 and figures["phase_margin_deg"] == 64.2
+    with pytest.raises(measure.MeasureError):
+        loopgain.model_figures("bandwidth_mhz = 2.4\n")
+    with pytest.raises(measure.MeasureError):
+        loopgain.model_figures("bandwidth_mhz = fast\nphase_margin_deg = 64.2\n")
+    with pytest.raises(measure.MeasureError):
+        loopgain.model_figures("bandwidth_mhz 2.4\nphase_margin_deg = 64.2\n")
+
+
+def test_cut_top_needs_every_instance():
+    text = loopgain.cut_top("pump", loopgain.PUMP_PORTS, loopgain.PUMP)
+    assert text.startswith(".subckt pump ") and "\nxcp " in text and text.endswith(".ends pump")
+    with pytest.raises(loopgain.BenchError):
+        loopgain.cut_top("pump", loopgain.PUMP_PORTS, ("xbias", "xnothing"))
