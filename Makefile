@@ -5,9 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 LOOP_RUN := build/signoff/domainclock.sim.loop/spec/loop/tt
 
-.PHONY: all build test check lock plots clean
+.PHONY: all build test check lock plots clean rtl-lint reset-test logic-bench
 
 all: build
+
+include model/model.mk
 
 TAIL_CORES := build/tail/vco_core_merged.sp build/tail/vco_core_open.sp
 
@@ -20,7 +22,7 @@ build/va/vco_div.osdi: benches/va/vco_div.va
 $(TAIL_CORES) &: spice/vco_core.sp benches/merge_tails.py
 	$(PYTHON) benches/merge_tails.py
 
-test: build
+test: build model-test
 	$(PYTHON) -m pytest -q tests
 
 # Closed loop at typical, then its plot
@@ -49,3 +51,41 @@ doc/plots/tuning.png: doc/plots/tuning.gp doc/plots/tuning_data.py
 	signoff sim signoff/domainclock.toml osc --corner tt
 	$(PYTHON) doc/plots/tuning_data.py $(OSC_RUN)/run.log build/tuning.dat 0.4 1.4
 	gnuplot -e "table='build/tuning.dat'; out='$@'" doc/plots/tuning.gp
+
+# Logic
+RTL := rtl/domainclock_sync.sv rtl/domainclock_ctrl.sv
+
+rtl-lint: $(RTL)
+	verilator --lint-only -Wall --top-module domainclock_ctrl $(RTL)
+	yosys -q -p 'read_verilog -sv $(RTL); synth -top domainclock_ctrl; check -assert; select -assert-none t:$$_DLATCH*'
+	yosys -q -p 'read_slang $(RTL); synth -top domainclock_ctrl; check -assert; select -assert-none t:$$_DLATCH*' 
+
+build/reset/reset_tb.vvp: benches/logic/reset_tb.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+reset-test: build/reset/reset_tb.vvp
+	vvp -n $<
+
+# Logic bench: two Verilated builds of the RTL (search ties to the slower or the faster band) and the loop model
+LOGIC_BUILD := build/logic
+VERILATE := verilator --cc --build -j 1 -Wall --top-module domainclock_ctrl
+
+$(LOGIC_BUILD)/slower/libVctrl_slower.a: $(RTL)
+	@mkdir -p $(@D)
+	$(VERILATE) --prefix Vctrl_slower -GTIE_SLOWER=1 -Mdir $(@D) $(RTL) > $(@D)/verilator.log
+
+$(LOGIC_BUILD)/faster/libVctrl_faster.a: $(RTL)
+	@mkdir -p $(@D)
+	$(VERILATE) --prefix Vctrl_faster -GTIE_SLOWER=0 -Mdir $(@D) $(RTL) > $(@D)/verilator.log
+
+LOGIC_BENCH_SOURCES := benches/logic/bench_logic.cpp benches/logic/logic_controller.cpp benches/logic/rtl_builds.cpp
+VERILATOR_INCLUDE := $(shell verilator --getenv VERILATOR_ROOT)/include
+
+$(LOGIC_BUILD)/bench_logic: $(LOGIC_BENCH_SOURCES) benches/logic/logic_controller.hpp $(LOGIC_BUILD)/slower/libVctrl_slower.a $(LOGIC_BUILD)/faster/libVctrl_faster.a $(MODEL_BUILD)/libdomainclock_model.a $(MODEL_HEADERS)
+	$(CXX) -std=c++17 -O2 -Wall -Imodel -Ibenches/logic -I$(LOGIC_BUILD)/slower -I$(LOGIC_BUILD)/faster \
+	  -isystem $(VERILATOR_INCLUDE) -isystem $(VERILATOR_INCLUDE)/vltstd $(LOGIC_BENCH_SOURCES) \
+	  $(LOGIC_BUILD)/slower/libVctrl_slower.a $(LOGIC_BUILD)/faster/libVctrl_faster.a \
+	  $(LOGIC_BUILD)/slower/libverilated.a $(MODEL_BUILD)/libdomainclock_model.a -pthread -o $@
+
+logic-bench: $(LOGIC_BUILD)/bench_logic build/reset/reset_tb.vvp
