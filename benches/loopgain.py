@@ -20,11 +20,13 @@ WINDOW_MARGIN = 0.40
 KVCO_STEP = 0.1
 COARSE_STOP = 20e-9
 FINE_STOP = 30e-9
-OSC_STEP = 1 / TARGET_HZ / 50
-COARSE_BANDS = (8, 32, 56)
+# 5 ps is finer than 50 steps a cycle. At 6.25 ps a Newton step at ss_hot drove a varactor's
+# charge equation past the range of cosh and the run stopped.
+OSC_STEP = 5e-12
+COARSE_BANDS = (8, 28, 48)
 # A frequency that still moves by more than this between the last two 6 ns windows of a run
 # has not settled. The coarse runs only pick the band.
-COARSE_SETTLE = 1e-3
+COARSE_SETTLE = 3e-3
 FINE_SETTLE = 2e-4
 
 
@@ -147,7 +149,7 @@ def oscillator_runs(corner, name, cases, stop, settle):
         vectors += [f"v(xosc{index}.tank_p)", f"v(xosc{index}.tank_n)"]
     timed = [index for index, case in enumerate(cases) if case[2]]
     if timed:
-        vectors += [f"v(xosc{timed[0]}.clk1g6)", f"v(fb{timed[0]})"]
+        vectors += [f"v(xosc{timed[0]}.clk3g2)", f"v(xosc{timed[0]}.clk1g6)", f"v(fb{timed[0]})"]
     lines += [f".save {' '.join(vectors)}",
               f".tran 5p {stop * 1e9:g}n 0 {OSC_STEP * 1e12:.4g}p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.dat {' '.join(vectors)}",
@@ -167,8 +169,10 @@ def oscillator_runs(corner, name, cases, stop, settle):
     if not timed:
         return frequencies, {}
     first = timed[0]
-    delays = divider_delay(tanks[first], measure.crossings(times, columns[f"v(xosc{first}.clk1g6)"], corner.vdd / 2),
-                           measure.crossings(times, columns[f"v(fb{first})"], corner.vdd / 2), stop - 12e-9)
+    half = corner.vdd / 2
+    delays = divider_delay(tanks[first], measure.crossings(times, columns[f"v(xosc{first}.clk3g2)"], half),
+                           measure.crossings(times, columns[f"v(xosc{first}.clk1g6)"], half),
+                           measure.crossings(times, columns[f"v(fb{first})"], half), stop - 12e-9)
     return frequencies, delays
 
 
@@ -184,20 +188,23 @@ def settled_frequency(edges, first, middle, last):
     return late, (late - early) / late
 
 
-def divider_delay(tank_edges, clock_edges, fb_edges, after):
-    """Delay of the first fb_clk rising edge after `after` from the clk1g6 and tank edges before it.
+def divider_delay(tank_edges, fast_edges, clock_edges, fb_edges, after):
+    """Delay from the oscillator's rising edge to the first fb_clk rising edge after `after`.
 
-    The tank edge taken is the one before the clk1g6 edge, so the figure holds cml2cmos, div2 and div16."""
+    Each stage is timed from the last rising edge of its own input before its output edge,
+    because the whole chain takes more than one oscillator period: cml2cmos from the tank to
+    clk3g2, div2 from clk3g2 to clk1g6, and div16 from clk1g6 to fb_clk."""
     fb = [edge for edge in fb_edges if edge > after]
     if not fb:
         raise measure.MeasureError("no fb_clk edge: div16 did not run")
-    clock = [edge for edge in clock_edges if edge < fb[0]]
-    if not clock:
-        raise measure.MeasureError("no clk1g6 edge before the fb_clk edge")
-    tank = [edge for edge in tank_edges if edge < clock[-1]]
-    if not tank:
-        raise measure.MeasureError("no oscillator edge before the clk1g6 edge")
-    return {"div16_delay_ps": (fb[0] - clock[-1]) * 1e12, "div_delay_ps": (fb[0] - tank[-1]) * 1e12}
+    chain = [fb[0]]
+    for edges, name in ((clock_edges, "clk1g6"), (fast_edges, "clk3g2"), (tank_edges, "oscillator")):
+        before = [edge for edge in edges if edge < chain[-1]]
+        if not before:
+            raise measure.MeasureError(f"no {name} edge before the stage it drives")
+        chain.append(before[-1])
+    return {"div16_delay_ps": (chain[0] - chain[1]) * 1e12, "div2_delay_ps": (chain[1] - chain[2]) * 1e12,
+            "cml2cmos_delay_ps": (chain[2] - chain[3]) * 1e12, "div_delay_ps": (chain[0] - chain[3]) * 1e12}
 
 
 def estimate_band(table, target=TARGET_HZ):
@@ -330,11 +337,11 @@ def model_figures(text):
 
 
 def fine_run(corner, band, other):
-    """The band at vdd/2 and at vdd/2 +- the Kvco step, each with div16 as in the top, and a
-    neighbouring band at vdd/2 for the step, in one run."""
+    """The band at vdd/2 and at vdd/2 +- the Kvco step, and a neighbouring band at vdd/2 with div16
+    for the step and the divider's delay, in one run."""
     middle = corner.vdd / 2
-    cases = [(band, middle, True), (band, middle - KVCO_STEP, True), (band, middle + KVCO_STEP, True),
-             (other, middle, False)]
+    cases = [(band, middle, False), (band, middle - KVCO_STEP, False), (band, middle + KVCO_STEP, False),
+             (other, middle, True)]
     frequencies, delays = oscillator_runs(corner, f"band{band:02d}", cases, FINE_STOP, FINE_SETTLE)
     centre, low, high, neighbour = frequencies
     return {"band": band, "f0_hz": centre, "kvco_hz_v": (high - low) / (2 * KVCO_STEP),
@@ -550,6 +557,7 @@ def main():
                "r1_kohm": values["r1_ohm"] / 1e3, "c1_pf": values["c1_f"] * 1e12, "c2_pf": values["c2_f"] * 1e12,
                "c2_filter_pf": filter_values["c2_f"] * 1e12, "c_vctrl_load_pf": blocks["c_vctrl_load_f"] * 1e12,
                "div_delay_ps": oscillator["div_delay_ps"], "div16_delay_ps": oscillator["div16_delay_ps"],
+               "div2_delay_ps": oscillator["div2_delay_ps"], "cml2cmos_delay_ps": oscillator["cml2cmos_delay_ps"],
                "pfd_reset_ps": values["pfd_reset_s"] * 1e12, "pfd_up_width_ps": blocks["up_width_s"] * 1e12,
                "pfd_dn_width_ps": blocks["dn_width_s"] * 1e12}
     for name, value in figures.items():

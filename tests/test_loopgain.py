@@ -148,17 +148,20 @@ def test_settled_frequency_and_its_drift():
         loopgain.settled_frequency(edges[:2], 0, 1e-10, 2e-10)
 
 
-def test_divider_delay_picks_the_edges_before_fb_clk():
+def test_divider_delay_adds_the_stages_over_more_than_a_period():
     tank = [n * 312.5e-12 for n in range(100)]
-    clock = [edge + 60e-12 for edge in tank[::2]]
+    fast = [edge + 70e-12 for edge in tank]
+    clock = [edge + 250e-12 for edge in fast[::2]]
     fb = [clock[40] + 120e-12]
-    delays = loopgain.divider_delay(tank, clock, fb, 10e-9)
+    delays = loopgain.divider_delay(tank, fast, clock, fb, 10e-9)
     assert delays["div16_delay_ps"] == pytest.approx(120, abs=1e-6)
-    assert delays["div_delay_ps"] == pytest.approx(180, abs=1e-6)
+    assert delays["div2_delay_ps"] == pytest.approx(250, abs=1e-6)
+    assert delays["cml2cmos_delay_ps"] == pytest.approx(70, abs=1e-6)
+    assert delays["div_delay_ps"] == pytest.approx(440, abs=1e-6)
     with pytest.raises(measure.MeasureError):
-        loopgain.divider_delay(tank, clock, fb, 30e-9)
+        loopgain.divider_delay(tank, fast, clock, fb, 30e-9)
     with pytest.raises(measure.MeasureError):
-        loopgain.divider_delay(tank, [], fb, 10e-9)
+        loopgain.divider_delay(tank, fast, [], fb, 10e-9)
 
 
 def test_parameter_text_needs_every_key():
