@@ -170,3 +170,42 @@ Whole loop on transistors too slow
    microsecond, so the 3 us settling would take 90 to 120 minutes a corner.
    The loop bench runs the settling with the Verilog-A oscillator and
    dividers, then ten cycles on transistors alone.
+
+Window comparator
+-----------------
+
+Low comparator's hysteresis too wide
+   With the cross-coupled loads 1.3 times the diodes, as in the high
+   comparator, the PMOS-input low comparator showed 42 to 48 mV of hysteresis
+   at tt on a 20 mV/us ramp, against 9 mV for the high one. Its NMOS loads
+   switch far more steeply with that ratio. At 1.05 the low comparator has
+   7 to 9 mV and the high one 4 to 6 mV at the three corners, on a 6 mV/us
+   ramp that adds under 1 mV of delay to each threshold.
+
+Loop gain bench
+---------------
+
+Oscillators sharing band lines pulled each other
+   The first band run drove the band inputs of three oscillators from one
+   buffer per logic level. The tanks coupled through the bank switches'
+   gate-drain capacitance, and band 32 read 3.15380 GHz against 3.15587 GHz
+   with its own drivers at tt. Every oscillator in a run now has its own
+   buffers.
+
+Varactor charge overflowed at 6.25 ps steps
+   At ss_hot a run of four oscillators with 6.25 ps maximum steps stopped at
+   19.4 ns, when a Newton step drove the varactor's charge equation past the
+   range of cosh. The same deck at 5 ps runs clean, so the bench uses 5 ps.
+
+Pump swept in one deck with the detector
+   A DC sweep of the pump needed gmin stepping at every point and took 31 s a
+   sweep while the pfd sat in the same deck, and a transient ramp of the
+   pump's output read 2.6 % of mismatch that the static sweep does not show,
+   because the matching amplifier lags the ramp. The pump now has a deck of
+   its own with a DC sweep in 0.05 V steps.
+
+Divider delay read modulo a period
+   The first delay figure took the last oscillator edge before the clk1g6
+   edge and read 176 ps at ss_hot, where the chain takes 489 ps. Each stage
+   is now timed from the last edge of its own input, which holds while every
+   stage is shorter than its input's period.
