@@ -180,7 +180,9 @@ Low comparator's hysteresis too wide
    at tt on a 20 mV/us ramp, against 9 mV for the high one. Its NMOS loads
    switch far more steeply with that ratio. At 1.05 the low comparator has
    7 to 9 mV and the high one 4 to 6 mV at the three corners, on a 6 mV/us
-   ramp that adds under 1 mV of delay to each threshold.
+   ramp. The high comparator read 8.9 mV on the faster ramp and 4.9 mV on the
+   slower one, so the slower ramp's delay leaves about 0.6 mV on each
+   threshold.
 
 Loop gain bench
 ---------------
