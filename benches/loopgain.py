@@ -114,7 +114,7 @@ xone src_one 0 0 vdd_logic vdd_logic one sky130_fd_sc_hd__buf_2
 xzero src_zero 0 0 vdd_logic vdd_logic zero sky130_fd_sc_hd__buf_2"""
 
 
-def oscillator_logic(index, band):
+def oscillator_logic(index, band, divided):
     """A kit buffer for each logic input of one oscillator.
 
     Every oscillator has its own drivers, because a shared band line would couple the tanks
@@ -122,7 +122,8 @@ def oscillator_logic(index, band):
     levels = {"vco_en": 1, "bias_en": 1} | {f"band{bit}": (band >> bit) & 1 for bit in range(6)}
     lines = [f"xl{index}_{port} src_{'one' if level else 'zero'} 0 0 vdd_logic vdd_logic {port}_{index} sky130_fd_sc_hd__buf_2"
              for port, level in levels.items()]
-    lines.append(f"xl{index}_rst src_rst 0 0 vdd_logic vdd_logic rst_{index} sky130_fd_sc_hd__buf_2")
+    if divided:
+        lines.append(f"xl{index}_rst src_rst 0 0 vdd_logic vdd_logic rst_{index} sky130_fd_sc_hd__buf_2")
     nets = " ".join(f"{port}_{index}" for port in levels)
     return "\n".join(lines), nets
 
@@ -136,7 +137,7 @@ def oscillator_runs(corner, name, cases, stop, settle):
              cut_top("oscillator_divided", OSCILLATOR_PORTS + " div_rst_n fb_clk", OSCILLATOR + ("xdiv16",))]
     vectors = []
     for index, (band, vctrl, divided) in enumerate(cases):
-        drivers, nets = oscillator_logic(index, band)
+        drivers, nets = oscillator_logic(index, band, divided)
         lines += [drivers, f"vctrl{index} vctrl{index} 0 {vctrl:.6f}",
                   # A short current pulse across the tank starts it. An .ic on the tank would
                   # fight the coil's DC short.
