@@ -20,8 +20,6 @@ WINDOW_MARGIN = 0.40
 KVCO_STEP = 0.1
 COARSE_STOP = 20e-9
 FINE_STOP = 30e-9
-# 5 ps is finer than 50 steps a cycle. At 6.25 ps a Newton step at ss_hot drove a varactor's
-# charge equation past the range of cosh and the run stopped.
 OSC_STEP = 5e-12
 COARSE_BANDS = (8, 28, 48)
 # A frequency that still moves by more than this between the last two 6 ns windows of a run
@@ -138,7 +136,11 @@ def oscillator_runs(corner, name, cases, stop, settle):
     vectors = []
     for index, (band, vctrl, divided) in enumerate(cases):
         drivers, nets = oscillator_logic(index, band, divided)
-        lines += [drivers, f"vctrl{index} vctrl{index} 0 {vctrl:.6f}",
+        # vctrl is held through 1 kohm and 1 pF, as the oscillator bench holds it. Held by the
+        # source alone, Newton steps at ss_hot and at ss, -40 C drove a varactor's charge
+        # equation past the range of cosh and the run stopped.
+        lines += [drivers, f"vhold{index} hold{index} 0 {vctrl:.6f}", f"rhold{index} hold{index} vctrl{index} 1k",
+                  f"chold{index} vctrl{index} 0 1p",
                   # A short current pulse across the tank starts it. An .ic on the tank would
                   # fight the coil's DC short.
                   f"ikick{index} xosc{index}.tank_n xosc{index}.tank_p pulse(0 2m 0.1n 20p 20p 100p 1)"]

@@ -194,10 +194,13 @@ Oscillators sharing band lines pulled each other
    with its own drivers at tt. Every oscillator in a run now has its own
    buffers.
 
-Varactor charge overflowed at 6.25 ps steps
+Varactor charge overflowed in the band runs
    At ss_hot a run of four oscillators with 6.25 ps maximum steps stopped at
    19.4 ns, when a Newton step drove the varactor's charge equation past the
-   range of cosh. The same deck at 5 ps runs clean, so the bench uses 5 ps.
+   range of cosh. At 5 ps that run finished, but the same failure came back
+   at ss, -40 C. In both runs vctrl was held by a bench source alone. It is
+   now held through 1 kohm and 1 pF, as the oscillator bench holds it, and
+   the run at ss, -40 C then finished at 5 ps and at 6.25 ps.
 
 Pump swept in one deck with the detector
    A DC sweep of the pump needed gmin stepping at every point and took 31 s a
