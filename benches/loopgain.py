@@ -19,7 +19,7 @@ BANDS = 64
 WINDOW_MARGIN = 0.40
 KVCO_STEP = 0.1
 COARSE_STOP = 20e-9
-FINE_STOP = 30e-9
+FINE_STOP = 36e-9
 OSC_STEP = 5e-12
 COARSE_BANDS = (8, 28, 48)
 # A frequency that still moves by more than this between the last two 6 ns windows of a run
