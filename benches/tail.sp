@@ -2,19 +2,16 @@
 .include $ROOT/build/tail/vco_core_open.sp
 .include $ROOT/build/tail/vco_core_merged.sp
 
-.param vdd=1.8 scale=1 ik=22m
-.param reg_on=1 ib_split=30u ib_merged=30u
+.param vdd=1.8 ik=22m reg_on=1
+.param ib_split=27u ib_merged=27u
 
-* supplies and bias
-* Each core has its own bias source, control voltage, band buffers and centre-tap
-* supply, so that the cores cannot pull each other and each tail current can be read.
+* supplies
+* Each core has its own control voltage, band buffers and centre-tap supply, so that
+* the cores cannot pull each other and each tail current can be read.
 vsupply vdd 0 {vdd}
 vct_reg ct_reg 0 {vdd}
 vct_split ct_split 0 {vdd}
 vct_merged ct_merged 0 {vdd}
-ibias_reg vdd ibias_reg dc 50u
-ibias_split vdd ibias_split dc {ib_split*scale}
-ibias_merged vdd ibias_merged dc {ib_merged*scale}
 vtune tune 0 {vdd/2}
 rtune_reg tune vctrl_reg 1k
 cw_vctrl_reg vctrl_reg 0 1p
@@ -22,6 +19,20 @@ rtune_split tune vctrl_split 1k
 cw_vctrl_split vctrl_split 0 1p
 rtune_merged tune vctrl_merged 1k
 cw_vctrl_merged vctrl_merged 0 1p
+
+* bias block for the regulated core
+ven en_src 0 {vdd}
+xben en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
+xbias bias_en ibias_cp ibias_out vdd 0 bias
+vprobe ibias_out ibias_reg 0
+xcpref ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* open cores' bias
+* The open cores have no amplitude loop, so their tail current is the loop's output,
+* which lies outside the core. The bench sets it from its own sources to copy the
+* regulated core's current and to step it.
+ibias_split vdd ibias_split dc {ib_split}
+ibias_merged vdd ibias_merged dc {ib_merged}
 
 * band 28, near 3.2 GHz
 vhigh code_high 0 {vdd}
@@ -76,56 +87,72 @@ ikick_merged mn mp pulse(0 {ik} 10p 10p 10p 40p 1)
 .control
 setplot new
 set keep = $curplot
-save v(rp) v(rn) v(sp) v(sn) v(mp) v(mn) i(vct_reg) i(vct_split) i(vct_merged)
+save v(rp) v(rn) v(sp) v(sn) v(mp) v(mn) i(vct_reg) i(vct_split) i(vct_merged) i(vprobe)
 
+* frequency and mean centre-tap current over whole cycles in a window
+* Rising zero crossings of the tank's differential voltage are found on the sampled
+* waveform. The current is averaged from the first to the last crossing, so the ripple
+* at twice the oscillation frequency does not leave a part cycle in the mean.
 * operating current
 * The amplitude control would undo a step of its reference, so the regulated core only
-* gives the tail current at which the two open cores are then stepped. The first run
-* also gives each open core's mirror gain at 30 uA, where neither core's swing is large.
+* gives the tail current at which the two open cores are then stepped. Its amplitude
+* loop takes about 30 ns to settle. The same run gives each open core's current at
+* 27 uA, about 10 % below the operating point, over the window the levels use.
 reset
-tran 5p 25n 0 5p
-meas tran ireg avg i(vct_reg) from=20n to=25n
-meas tran isplit avg i(vct_split) from=20n to=25n
-meas tran imerged avg i(vct_merged) from=20n to=25n
+tran 6.25p 40n 0 6.25p
+meas tran ireg avg i(vct_reg) from=30n to=40n
 let vr = v(rp)-v(rn)
-meas tran reg_pp pp vr from=20n to=25n
+meas tran reg_pp pp vr from=30n to=40n
+meas tran ibias_vco avg i(vprobe) from=30n to=40n
+meas tran isplit_low avg i(vct_split) from=15n to=25n
+meas tran imerged_low avg i(vct_merged) from=15n to=25n
 set run = $curplot
 setplot $keep
-let itail = {$run}.ireg
-let iopen_split = {$run}.isplit
-let iopen_merged = {$run}.imerged
-let bias_split = 30u
-let bias_merged = 30u
-if abs(iopen_split) > 1u
-  let bias_split = 30u*itail/iopen_split
-end
-if abs(iopen_merged) > 1u
-  let bias_merged = 30u*itail/iopen_merged
-end
+let itail = -{$run}.ireg
+let ibias_vco = {$run}.ibias_vco
 let amplitude = {$run}.reg_pp/4
+let isplit_low = -{$run}.isplit_low
+let imerged_low = -{$run}.imerged_low
 destroy $run
 alterparam reg_on = 0
-alterparam ib_split = $&bias_split
-alterparam ib_merged = $&bias_merged
 
 * nominal tail current, then 10 % above and below
+* Every level starts from rest and is read over the same window, so the slow start of
+* the varactor and tail gate biases is common to the three levels. The nominal bias
+* comes from the mirror's mean gain at 27 uA, and the steps from its local gain between
+* 27 uA and the nominal level.
 let fsplit = vector(3)*0
 let fmerged = vector(3)*0
 let isplit = vector(3)*0
 let imerged = vector(3)*0
+let bias_split = 27u*itail/isplit_low
+let bias_merged = 27u*itail/imerged_low
+let level_split = bias_split
+let level_merged = bias_merged
 let index = 0
-foreach level 1 1.1 0.9
-  alterparam scale = $level
+while index < 3
+  if index = 1
+    let slope_split = (isplit[0] - isplit_low)/(bias_split - 27u)
+    let slope_merged = (imerged[0] - imerged_low)/(bias_merged - 27u)
+    let level_split = bias_split + 0.1*isplit[0]/slope_split
+    let level_merged = bias_merged + 0.1*imerged[0]/slope_merged
+  end
+  if index = 2
+    let level_split = bias_split - 0.1*isplit[0]/slope_split
+    let level_merged = bias_merged - 0.1*imerged[0]/slope_merged
+  end
+  alterparam ib_split = $&level_split
+  alterparam ib_merged = $&level_merged
   reset
-  tran 5p 12n 0 5p
+  tran 6.25p 25n 0 6.25p
   set run = $curplot
 
-  * rising zero crossings over the last 5 ns, found on the sampled waveform
   let last = length(time) - 1
   let next = last - 1
   let t0 = time[0,next]
   let t1 = time[1,last]
-  let inside = t1 ge 7n
+  let inside = (t0 ge 15n)
+
   let vs = v(sp)-v(sn)
   let s0 = vs[0,next]
   let s1 = vs[1,last]
@@ -133,9 +160,13 @@ foreach level 1 1.1 0.9
   let ts = t0 + (t1 - t0)*s0/(s0 - s1 + (s0 eq s1))
   let ns = floor(mean(es)*length(es) + 0.5)
   let fs = 0
+  let ts_first = vecmin(es*ts + (1 - es)*1)
+  let ts_last = vecmax(es*ts)
   if ns > 1
-    let fs = (ns - 1)/(vecmax(es*ts) - vecmin(es*ts + (1 - es)*1))
+    let fs = (ns - 1)/(ts_last - ts_first)
   end
+  meas tran is avg i(vct_split) from=$&ts_first to=$&ts_last
+
   let vm = v(mp)-v(mn)
   let m0 = vm[0,next]
   let m1 = vm[1,last]
@@ -143,22 +174,23 @@ foreach level 1 1.1 0.9
   let tm = t0 + (t1 - t0)*m0/(m0 - m1 + (m0 eq m1))
   let nm = floor(mean(em)*length(em) + 0.5)
   let fm = 0
+  let tm_first = vecmin(em*tm + (1 - em)*1)
+  let tm_last = vecmax(em*tm)
   if nm > 1
-    let fm = (nm - 1)/(vecmax(em*tm) - vecmin(em*tm + (1 - em)*1))
+    let fm = (nm - 1)/(tm_last - tm_first)
   end
-  meas tran is avg i(vct_split) from=7n to=12n
-  meas tran im avg i(vct_merged) from=7n to=12n
+  meas tran im avg i(vct_merged) from=$&tm_first to=$&tm_last
 
   setplot $keep
   let fsplit[index] = {$run}.fs
   let fmerged[index] = {$run}.fm
-  let isplit[index] = {$run}.is
-  let imerged[index] = {$run}.im
+  let isplit[index] = -{$run}.is
+  let imerged[index] = -{$run}.im
   destroy $run
   let index = index + 1
 end
 
-* changes scaled to an exact 10 % step of the measured tail current
+* steps reached, and changes scaled to exactly 10 % of each core's nominal current
 let step_split_up = (isplit[1]-isplit[0])/isplit[0]
 let step_split_down = (isplit[2]-isplit[0])/isplit[0]
 let step_merged_up = (imerged[1]-imerged[0])/imerged[0]
@@ -179,22 +211,44 @@ let ratio = ratio_up
 if ratio_down > ratio
   let ratio = ratio_down
 end
+
+* report
+let tail_ma = itail*1e3
+let amp_v = amplitude
+let ibias_vco_ua = ibias_vco*1e6
+let i_split_ma = isplit[0]*1e3
+let i_split_up_ma = isplit[1]*1e3
+let i_split_down_ma = isplit[2]*1e3
+let i_merged_ma = imerged[0]*1e3
+let i_merged_up_ma = imerged[1]*1e3
+let i_merged_down_ma = imerged[2]*1e3
+let step_split_up_pct = 100*step_split_up
+let step_split_down_pct = 100*step_split_down
+let step_merged_up_pct = 100*step_merged_up
+let step_merged_down_pct = 100*step_merged_down
 let split_ghz = fsplit[0]/1e9
 let merged_ghz = fmerged[0]/1e9
-let tail_ma = -itail*1e3
-let amp_v = amplitude
-let step_up_pct = 100*step_split_up
-let step_down_pct = 100*step_split_down
 echo "tail_ma = $&tail_ma"
 echo "amp_v = $&amp_v"
-echo "step_up_pct = $&step_up_pct"
-echo "step_down_pct = $&step_down_pct"
+echo "ibias_vco_ua = $&ibias_vco_ua"
+echo "i_split_ma = $&i_split_ma"
+echo "i_split_up_ma = $&i_split_up_ma"
+echo "i_split_down_ma = $&i_split_down_ma"
+echo "i_merged_ma = $&i_merged_ma"
+echo "i_merged_up_ma = $&i_merged_up_ma"
+echo "i_merged_down_ma = $&i_merged_down_ma"
+echo "step_split_up_pct = $&step_split_up_pct"
+echo "step_split_down_pct = $&step_split_down_pct"
+echo "step_merged_up_pct = $&step_merged_up_pct"
+echo "step_merged_down_pct = $&step_merged_down_pct"
 echo "split_ghz = $&split_ghz"
 echo "merged_ghz = $&merged_ghz"
 echo "df_split_up_mhz = $&split_up_mhz"
 echo "df_split_down_mhz = $&split_down_mhz"
 echo "df_merged_up_mhz = $&merged_up_mhz"
 echo "df_merged_down_mhz = $&merged_down_mhz"
+echo "ratio_up = $&ratio_up"
+echo "ratio_down = $&ratio_down"
 echo "ratio = $&ratio"
 .endc
 
