@@ -53,6 +53,8 @@ let iup = i(vforce)
 set iup = "$&iup"
 echo "ibias_vco_ua = $&ibias_vco_ua"
 echo "ibias_cp_ua = $&ibias_cp_ua"
+set vco_op = "$&ibias_vco_ua"
+set cp_op = "$&ibias_cp_ua"
 echo "vco_diode_v = $&vvco"
 echo "cp_diode_v = $&vcpd"
 echo "idd_bias_ua = $&idd_bias_ua"
@@ -80,16 +82,27 @@ echo "icp_r1_v = $&icp_r1_v"
 echo "icp_r1_per_vdd = $&icp_r1_per_vdd"
 
 * start-up from the supply ramp
+* Start-up is judged against the currents the ramped copy settles to at the end of
+* the run, which must match the enabled block's own currents. Both outputs must then
+* stay within 10 % of their settled values from 2 us on, the START state's wait.
 tran 2n 3u
 meas tran icp_start avg i(vicp) from=2.8u to=3u
 meas tran ivco_start avg i(vivco) from=2.8u to=3u
-meas tran t_up when i(vivco)=45u rise=1
+let outside_cp = abs(i(vicp) - icp_start) gt 0.1*abs(icp_start)
+let outside_vco = abs(i(vivco) - ivco_start) gt 0.1*abs(ivco_start)
+let outside = (outside_cp + outside_vco) gt 0
+let startup_time_us = vecmax(outside*time)*1e6
 let startup_icp_ua = icp_start*1e6
 let startup_ivco_ua = ivco_start*1e6
-let startup_time_us = t_up*1e6
+let startup_icp_ratio = startup_icp_ua/$cp_op
+let startup_ivco_ratio = startup_ivco_ua/$vco_op
+let startup_ok = (startup_time_us le 2) * (abs(startup_icp_ratio - 1) le 0.1) * (abs(startup_ivco_ratio - 1) le 0.1)
 echo "startup_icp_ua = $&startup_icp_ua"
 echo "startup_ivco_ua = $&startup_ivco_ua"
+echo "startup_icp_ratio = $&startup_icp_ratio"
+echo "startup_ivco_ratio = $&startup_ivco_ratio"
 echo "startup_time_us = $&startup_time_us"
+echo "startup_ok = $&startup_ok"
 
 * bias_en low
 alter ven dc = 0

@@ -69,6 +69,17 @@ Pump switches both off at every switch-over
    edges of its two inputs, which brought the charge within 2 fC at every
    corner.
 
+Pump current collapsed after pump_en
+   The pump was enabled by switches in the mirrors' sources. When pump_en
+   rose, the sink's source node fell by 0.59 V and pulled vbn from 0.768 to
+   0.695 V through the mirror's gate capacitance, and the 100 kohm, 2 pF
+   filter took 340 ns to recover, so the pump ran near half current for about
+   a microsecond. Both mirrors now sit on the rails and pump_en steers their
+   drain currents between the switches and a dump device that holds the drain
+   near the middle of its working range. On the pump's enable bench vbn moves
+   under 2 mV and both currents are within 1.7 % of their settled values
+   50 ns after pump_en, at every corner and across the pump window.
+
 Pump charge slope above Icp (open)
    The pump's charge against phase offset is 6 to 16 % steeper than its DC
    current (222 uA against 202 uA at tt). The dummy buffer follows vctrl
