@@ -1,0 +1,257 @@
+* tail_check: tail ratio from stepped tail gate voltages, a second construction of the tail bench
+* It checks the tail bench's ratio by other means at every step. The open cores copy
+* the regulated core's tail gate voltage instead of its current, the gate is stepped
+* in one run instead of fresh runs, the current is read from the tail devices instead
+* of the centre tap, and the frequency from div2's output instead of the tank.
+.include $ROOT/build/tail/vco_core_open.sp
+.include $ROOT/build/tail/vco_core_merged.sp
+
+.param vdd=1.8 ik=22m reg_on=1
+.param vg=0 dv=0
+
+* supplies
+vsupply vdd 0 {vdd}
+vct_reg ct_reg 0 {vdd}
+vct_split ct_split 0 {vdd}
+vct_merged ct_merged 0 {vdd}
+vtune tune 0 {vdd/2}
+rtune_reg tune vctrl_reg 1k
+cw_vctrl_reg vctrl_reg 0 1p
+rtune_split tune vctrl_split 1k
+cw_vctrl_split vctrl_split 0 1p
+rtune_merged tune vctrl_merged 1k
+cw_vctrl_merged vctrl_merged 0 1p
+
+* bias block for the regulated core
+ven en_src 0 {vdd}
+xben en_src 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
+xbias bias_en ibias_cp ibias_reg vdd 0 bias
+xcpref ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* open cores' tail gates
+* The amplitude loop's output lies outside the open cores, so the bench drives their
+* bias pins, and with them the tail gates, from its own sources. Each level lasts
+* 30 ns: nominal, up, nominal, down, nominal.
+vgate_split ibias_split 0 pwl(0 {vg} 35n {vg} 35.1n {vg+dv} 65n {vg+dv} 65.1n {vg}
++ 95n {vg} 95.1n {vg-dv} 125n {vg-dv} 125.1n {vg})
+vgate_merged ibias_merged 0 pwl(0 {vg} 35n {vg} 35.1n {vg+dv} 65n {vg+dv} 65.1n {vg}
++ 95n {vg} 95.1n {vg-dv} 125n {vg-dv} 125.1n {vg})
+
+* band 28, near 3.2 GHz
+vhigh code_high 0 {vdd}
+vlow code_low 0 0
+venable code_reg 0 {reg_on*vdd}
+xbr0 code_low 0 0 vdd vdd br0 sky130_fd_sc_hd__buf_2
+xbr1 code_low 0 0 vdd vdd br1 sky130_fd_sc_hd__buf_2
+xbr2 code_high 0 0 vdd vdd br2 sky130_fd_sc_hd__buf_2
+xbr3 code_high 0 0 vdd vdd br3 sky130_fd_sc_hd__buf_2
+xbr4 code_high 0 0 vdd vdd br4 sky130_fd_sc_hd__buf_2
+xbr5 code_low 0 0 vdd vdd br5 sky130_fd_sc_hd__buf_2
+xbre code_reg 0 0 vdd vdd enr sky130_fd_sc_hd__buf_2
+xbs0 code_low 0 0 vdd vdd bs0 sky130_fd_sc_hd__buf_2
+xbs1 code_low 0 0 vdd vdd bs1 sky130_fd_sc_hd__buf_2
+xbs2 code_high 0 0 vdd vdd bs2 sky130_fd_sc_hd__buf_2
+xbs3 code_high 0 0 vdd vdd bs3 sky130_fd_sc_hd__buf_2
+xbs4 code_high 0 0 vdd vdd bs4 sky130_fd_sc_hd__buf_2
+xbs5 code_low 0 0 vdd vdd bs5 sky130_fd_sc_hd__buf_2
+xbse code_high 0 0 vdd vdd ens sky130_fd_sc_hd__buf_2
+xbm0 code_low 0 0 vdd vdd bm0 sky130_fd_sc_hd__buf_2
+xbm1 code_low 0 0 vdd vdd bm1 sky130_fd_sc_hd__buf_2
+xbm2 code_high 0 0 vdd vdd bm2 sky130_fd_sc_hd__buf_2
+xbm3 code_high 0 0 vdd vdd bm3 sky130_fd_sc_hd__buf_2
+xbm4 code_high 0 0 vdd vdd bm4 sky130_fd_sc_hd__buf_2
+xbm5 code_low 0 0 vdd vdd bm5 sky130_fd_sc_hd__buf_2
+xbme code_high 0 0 vdd vdd enm sky130_fd_sc_hd__buf_2
+
+* regulated core, which sets the operating point
+xreg rp rn vctrl_reg br0 br1 br2 br3 br4 br5 enr ibias_reg vdd 0 vco_core
+xcoil_reg rp rn ct_reg 0 coil
+xcml_reg rp rn clk_reg vdd 0 cml2cmos
+xdiv_reg clk_reg half_reg vdd 0 div2
+cw_half_reg half_reg 0 15f
+ikick_reg rn rp pulse(0 {ik} 10p 10p 10p 40p 1)
+
+* split tails with C1, amplitude control open
+xsplit sp sn vctrl_split bs0 bs1 bs2 bs3 bs4 bs5 ens ibias_split vdd 0 vco_core_open
+xcoil_split sp sn ct_split 0 coil
+xcml_split sp sn clk_split vdd 0 cml2cmos
+xdiv_split clk_split half_split vdd 0 div2
+cw_half_split half_split 0 15f
+ikick_split sn sp pulse(0 {ik} 10p 10p 10p 40p 1)
+
+* merged tails without C1, amplitude control open
+xmerged mp mn vctrl_merged bm0 bm1 bm2 bm3 bm4 bm5 enm ibias_merged vdd 0 vco_core_merged
+xcoil_merged mp mn ct_merged 0 coil
+xcml_merged mp mn clk_merged vdd 0 cml2cmos
+xdiv_merged clk_merged half_merged vdd 0 div2
+cw_half_merged half_merged 0 15f
+ikick_merged mn mp pulse(0 {ik} 10p 10p 10p 40p 1)
+
+.control
+setplot new
+set keep = $curplot
+
+* operating point
+* The open cores stay off while the regulated core settles. Its mean tail gate
+* voltage over its last 10 ns becomes the open cores' nominal gate voltage, and their
+* gate step for 10 % comes from the DC slope of their own tail current.
+save v(xreg.tail_gate) i(vct_reg)
+tran 6.25p 40n 0 6.25p
+meas tran gate_reg avg v(xreg.tail_gate) from=30n to=40n
+meas tran ireg avg i(vct_reg) from=30n to=40n
+set run = $curplot
+setplot $keep
+let vg_nominal = {$run}.gate_reg
+let itail = -{$run}.ireg
+destroy $run
+alterparam reg_on = 0
+reset
+
+let vg_low = vg_nominal - 5m
+let vg_high = vg_nominal + 5m
+set vg_nominal = "$&vg_nominal"
+alterparam vg = $&vg_low
+reset
+op
+let i_low = @m.xsplit.xtail_p.msky130_fd_pr__nfet_01v8[id] + @m.xsplit.xtail_n.msky130_fd_pr__nfet_01v8[id]
+set i_low = "$&i_low"
+setplot $keep
+alterparam vg = $&vg_high
+reset
+op
+let i_high = @m.xsplit.xtail_p.msky130_fd_pr__nfet_01v8[id] + @m.xsplit.xtail_n.msky130_fd_pr__nfet_01v8[id]
+set i_high = "$&i_high"
+setplot $keep
+let dv_step = 0.1*10m*($i_low + $i_high)/2/($i_high - $i_low)
+alterparam vg = $vg_nominal
+alterparam dv = $&dv_step
+reset
+
+* staircase
+save v(vdd) v(half_split) v(half_merged)
++ @m.xsplit.xtail_p.msky130_fd_pr__nfet_01v8[id] @m.xsplit.xtail_n.msky130_fd_pr__nfet_01v8[id]
++ @m.xmerged.xtail_p.msky130_fd_pr__nfet_01v8[id] @m.xmerged.xtail_n.msky130_fd_pr__nfet_01v8[id]
+tran 6.25p 155n 0 6.25p
+set run = $curplot
+let tail_split = @m.xsplit.xtail_p.msky130_fd_pr__nfet_01v8[id] + @m.xsplit.xtail_n.msky130_fd_pr__nfet_01v8[id]
+let tail_merged = @m.xmerged.xtail_p.msky130_fd_pr__nfet_01v8[id] + @m.xmerged.xtail_n.msky130_fd_pr__nfet_01v8[id]
+
+* rising edges of div2's output give the frequency of each level's last 12 ns
+let last = length(time) - 1
+let next = last - 1
+let t0 = time[0,next]
+let t1 = time[1,last]
+let hs = v(half_split) - 0.5*v(vdd)
+let hm = v(half_merged) - 0.5*v(vdd)
+let s0 = hs[0,next]
+let s1 = hs[1,last]
+let m0 = hm[0,next]
+let m1 = hm[1,last]
+let es = (s0 lt 0) * (s1 ge 0)
+let em = (m0 lt 0) * (m1 ge 0)
+let ts = t0 + (t1 - t0)*s0/(s0 - s1 + (s0 eq s1))
+let tm = t0 + (t1 - t0)*m0/(m0 - m1 + (m0 eq m1))
+
+setplot $keep
+let fsplit = vector(5)*0
+let fmerged = vector(5)*0
+let isplit = vector(5)*0
+let imerged = vector(5)*0
+let level = 0
+while level < 5
+  let stop = 35n + level*30n
+  let start = stop - 12n
+  set stop = "$&stop"
+  set start = "$&start"
+  setplot $run
+  let ws = es*(t1 ge $start)*(t1 lt $stop)
+  let wm = em*(t1 ge $start)*(t1 lt $stop)
+  let ns = floor(mean(ws)*length(ws) + 0.5)
+  let nm = floor(mean(wm)*length(wm) + 0.5)
+  let s_first = vecmin(ws*ts + (1 - ws)*1)
+  let s_last = vecmax(ws*ts)
+  let m_first = vecmin(wm*tm + (1 - wm)*1)
+  let m_last = vecmax(wm*tm)
+  let fs = 0
+  let fm = 0
+  if ns > 1
+    let fs = 2*(ns - 1)/(s_last - s_first)
+  end
+  if nm > 1
+    let fm = 2*(nm - 1)/(m_last - m_first)
+  end
+  meas tran is avg tail_split from=$&s_first to=$&s_last
+  meas tran im avg tail_merged from=$&m_first to=$&m_last
+  setplot $keep
+  let fsplit[level] = {$run}.fs
+  let fmerged[level] = {$run}.fm
+  let isplit[level] = {$run}.is
+  let imerged[level] = {$run}.im
+  let level = level + 1
+end
+
+* each step against the mean of the nominal levels either side, scaled to 10 %
+let split_nominal_up = (fsplit[0] + fsplit[2])/2
+let split_nominal_down = (fsplit[2] + fsplit[4])/2
+let merged_nominal_up = (fmerged[0] + fmerged[2])/2
+let merged_nominal_down = (fmerged[2] + fmerged[4])/2
+let isplit_nominal = (isplit[0] + isplit[2] + isplit[4])/3
+let imerged_nominal = (imerged[0] + imerged[2] + imerged[4])/3
+let step_split_up = isplit[1]/((isplit[0] + isplit[2])/2) - 1
+let step_split_down = isplit[3]/((isplit[2] + isplit[4])/2) - 1
+let step_merged_up = imerged[1]/((imerged[0] + imerged[2])/2) - 1
+let step_merged_down = imerged[3]/((imerged[2] + imerged[4])/2) - 1
+let split_up_mhz = (fsplit[1] - split_nominal_up)/1e6*0.1/abs(step_split_up)
+let split_down_mhz = (fsplit[3] - split_nominal_down)/1e6*0.1/abs(step_split_down)
+let merged_up_mhz = (fmerged[1] - merged_nominal_up)/1e6*0.1/abs(step_merged_up)
+let merged_down_mhz = (fmerged[3] - merged_nominal_down)/1e6*0.1/abs(step_merged_down)
+let ratio_up = 1e3
+if abs(merged_up_mhz) > 1e-6
+  let ratio_up = abs(split_up_mhz)/abs(merged_up_mhz)
+end
+let ratio_down = 1e3
+if abs(merged_down_mhz) > 1e-6
+  let ratio_down = abs(split_down_mhz)/abs(merged_down_mhz)
+end
+let ratio = ratio_up
+if ratio_down > ratio
+  let ratio = ratio_down
+end
+
+* report
+let tail_ma = itail*1e3
+let gate_v = vg_nominal
+let gate_step_mv = dv_step*1e3
+let i_split_ma = isplit_nominal*1e3
+let i_merged_ma = imerged_nominal*1e3
+let drift_split_mhz = (fsplit[4] - fsplit[0])/1e6
+let drift_merged_mhz = (fmerged[4] - fmerged[0])/1e6
+let step_split_up_pct = 100*step_split_up
+let step_split_down_pct = 100*step_split_down
+let step_merged_up_pct = 100*step_merged_up
+let step_merged_down_pct = 100*step_merged_down
+let split_ghz = fsplit[2]/1e9
+let merged_ghz = fmerged[2]/1e9
+echo "tail_ma = $&tail_ma"
+echo "gate_v = $&gate_v"
+echo "gate_step_mv = $&gate_step_mv"
+echo "i_split_ma = $&i_split_ma"
+echo "i_merged_ma = $&i_merged_ma"
+echo "step_split_up_pct = $&step_split_up_pct"
+echo "step_split_down_pct = $&step_split_down_pct"
+echo "step_merged_up_pct = $&step_merged_up_pct"
+echo "step_merged_down_pct = $&step_merged_down_pct"
+echo "split_ghz = $&split_ghz"
+echo "merged_ghz = $&merged_ghz"
+echo "drift_split_mhz = $&drift_split_mhz"
+echo "drift_merged_mhz = $&drift_merged_mhz"
+echo "df_split_up_mhz = $&split_up_mhz"
+echo "df_split_down_mhz = $&split_down_mhz"
+echo "df_merged_up_mhz = $&merged_up_mhz"
+echo "df_merged_down_mhz = $&merged_down_mhz"
+echo "ratio_up = $&ratio_up"
+echo "ratio_down = $&ratio_down"
+echo "ratio = $&ratio"
+.endc
+
+.end
