@@ -1,8 +1,9 @@
 * tail_check: tail ratio from stepped tail gate voltages, a second construction of the tail bench
-* It checks the tail bench's ratio by other means at every step. The open cores copy
-* the regulated core's tail gate voltage instead of its current, the gate is stepped
-* in one run instead of fresh runs, the current is read from the tail devices instead
-* of the centre tap, and the frequency from div2's output instead of the tank.
+* It checks the tail bench's ratio by other means. The open cores copy the regulated
+* core's tail gate voltage instead of its current, the step comes from the tail's DC
+* slope instead of the mirror's measured gain, the current is read from the tail devices
+* instead of the centre tap, and the frequency from div2's output instead of the tank.
+* The two benches should give ratios within 0.05 of each other.
 .include $ROOT/build/tail/vco_core_open.sp
 .include $ROOT/build/tail/vco_core_merged.sp
 
@@ -30,12 +31,12 @@ xcpref ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=
 
 * open cores' tail gates
 * The amplitude loop's output lies outside the open cores, so the bench drives their
-* bias pins, and with them the tail gates, from its own sources. Each level lasts
-* 30 ns: nominal, up, nominal, down, nominal.
-vgate_split ibias_split 0 pwl(0 {vg} 35n {vg} 35.1n {vg+dv} 65n {vg+dv} 65.1n {vg}
-+ 95n {vg} 95.1n {vg-dv} 125n {vg-dv} 125.1n {vg})
-vgate_merged ibias_merged 0 pwl(0 {vg} 35n {vg} 35.1n {vg+dv} 65n {vg+dv} 65.1n {vg}
-+ 95n {vg} 95.1n {vg-dv} 125n {vg-dv} 125.1n {vg})
+* bias pins, and with them the tail gates, from its own sources. Each level starts
+* from rest. A gate stepped within one run settles too slowly behind the vco_en pass
+* device (about 20 ns at ss_hot), and the split core's frequency first jumps the
+* other way, so a staircase read 30 ns after each step gave a ratio of 0.74 there.
+vgate_split ibias_split 0 {vg+dv}
+vgate_merged ibias_merged 0 {vg+dv}
 
 * band 28, near 3.2 GHz
 vhigh code_high 0 {vdd}
@@ -124,48 +125,47 @@ set i_high = "$&i_high"
 setplot $keep
 let dv_step = 0.1*10m*($i_low + $i_high)/2/($i_high - $i_low)
 alterparam vg = $vg_nominal
-alterparam dv = $&dv_step
 reset
 
-* staircase
-save v(vdd) v(half_split) v(half_merged)
-+ @m.xsplit.xtail_p.msky130_fd_pr__nfet_01v8[id] @m.xsplit.xtail_n.msky130_fd_pr__nfet_01v8[id]
-+ @m.xmerged.xtail_p.msky130_fd_pr__nfet_01v8[id] @m.xmerged.xtail_n.msky130_fd_pr__nfet_01v8[id]
-tran 6.25p 155n 0 6.25p
-set run = $curplot
-let tail_split = @m.xsplit.xtail_p.msky130_fd_pr__nfet_01v8[id] + @m.xsplit.xtail_n.msky130_fd_pr__nfet_01v8[id]
-let tail_merged = @m.xmerged.xtail_p.msky130_fd_pr__nfet_01v8[id] + @m.xmerged.xtail_n.msky130_fd_pr__nfet_01v8[id]
-
-* rising edges of div2's output give the frequency of each level's last 12 ns
-let last = length(time) - 1
-let next = last - 1
-let t0 = time[0,next]
-let t1 = time[1,last]
-let hs = v(half_split) - 0.5*v(vdd)
-let hm = v(half_merged) - 0.5*v(vdd)
-let s0 = hs[0,next]
-let s1 = hs[1,last]
-let m0 = hm[0,next]
-let m1 = hm[1,last]
-let es = (s0 lt 0) * (s1 ge 0)
-let em = (m0 lt 0) * (m1 ge 0)
-let ts = t0 + (t1 - t0)*s0/(s0 - s1 + (s0 eq s1))
-let tm = t0 + (t1 - t0)*m0/(m0 - m1 + (m0 eq m1))
-
-setplot $keep
-let fsplit = vector(5)*0
-let fmerged = vector(5)*0
-let isplit = vector(5)*0
-let imerged = vector(5)*0
+* nominal gate voltage, then one step up and one down
+let fsplit = vector(3)*0
+let fmerged = vector(3)*0
+let isplit = vector(3)*0
+let imerged = vector(3)*0
 let level = 0
-while level < 5
-  let stop = 35n + level*30n
-  let start = stop - 12n
-  set stop = "$&stop"
-  set start = "$&start"
-  setplot $run
-  let ws = es*(t1 ge $start)*(t1 lt $stop)
-  let wm = em*(t1 ge $start)*(t1 lt $stop)
+while level < 3
+  let shift = 0
+  if level = 1
+    let shift = dv_step
+  end
+  if level = 2
+    let shift = -dv_step
+  end
+  alterparam dv = $&shift
+  reset
+  save v(vdd) v(half_split) v(half_merged)
+  + @m.xsplit.xtail_p.msky130_fd_pr__nfet_01v8[id] @m.xsplit.xtail_n.msky130_fd_pr__nfet_01v8[id]
+  + @m.xmerged.xtail_p.msky130_fd_pr__nfet_01v8[id] @m.xmerged.xtail_n.msky130_fd_pr__nfet_01v8[id]
+  tran 6.25p 25n 0 6.25p
+  set run = $curplot
+  let tail_split = @m.xsplit.xtail_p.msky130_fd_pr__nfet_01v8[id] + @m.xsplit.xtail_n.msky130_fd_pr__nfet_01v8[id]
+  let tail_merged = @m.xmerged.xtail_p.msky130_fd_pr__nfet_01v8[id] + @m.xmerged.xtail_n.msky130_fd_pr__nfet_01v8[id]
+
+  * rising edges of div2's output from 15 ns on
+  let last = length(time) - 1
+  let next = last - 1
+  let t0 = time[0,next]
+  let t1 = time[1,last]
+  let hs = v(half_split) - 0.5*v(vdd)
+  let hm = v(half_merged) - 0.5*v(vdd)
+  let s0 = hs[0,next]
+  let s1 = hs[1,last]
+  let m0 = hm[0,next]
+  let m1 = hm[1,last]
+  let ws = (s0 lt 0) * (s1 ge 0) * (t0 ge 15n)
+  let wm = (m0 lt 0) * (m1 ge 0) * (t0 ge 15n)
+  let ts = t0 + (t1 - t0)*s0/(s0 - s1 + (s0 eq s1))
+  let tm = t0 + (t1 - t0)*m0/(m0 - m1 + (m0 eq m1))
   let ns = floor(mean(ws)*length(ws) + 0.5)
   let nm = floor(mean(wm)*length(wm) + 0.5)
   let s_first = vecmin(ws*ts + (1 - ws)*1)
@@ -182,29 +182,25 @@ while level < 5
   end
   meas tran is avg tail_split from=$&s_first to=$&s_last
   meas tran im avg tail_merged from=$&m_first to=$&m_last
+
   setplot $keep
   let fsplit[level] = {$run}.fs
   let fmerged[level] = {$run}.fm
   let isplit[level] = {$run}.is
   let imerged[level] = {$run}.im
+  destroy $run
   let level = level + 1
 end
 
-* each step against the mean of the nominal levels either side, scaled to 10 %
-let split_nominal_up = (fsplit[0] + fsplit[2])/2
-let split_nominal_down = (fsplit[2] + fsplit[4])/2
-let merged_nominal_up = (fmerged[0] + fmerged[2])/2
-let merged_nominal_down = (fmerged[2] + fmerged[4])/2
-let isplit_nominal = (isplit[0] + isplit[2] + isplit[4])/3
-let imerged_nominal = (imerged[0] + imerged[2] + imerged[4])/3
-let step_split_up = isplit[1]/((isplit[0] + isplit[2])/2) - 1
-let step_split_down = isplit[3]/((isplit[2] + isplit[4])/2) - 1
-let step_merged_up = imerged[1]/((imerged[0] + imerged[2])/2) - 1
-let step_merged_down = imerged[3]/((imerged[2] + imerged[4])/2) - 1
-let split_up_mhz = (fsplit[1] - split_nominal_up)/1e6*0.1/abs(step_split_up)
-let split_down_mhz = (fsplit[3] - split_nominal_down)/1e6*0.1/abs(step_split_down)
-let merged_up_mhz = (fmerged[1] - merged_nominal_up)/1e6*0.1/abs(step_merged_up)
-let merged_down_mhz = (fmerged[3] - merged_nominal_down)/1e6*0.1/abs(step_merged_down)
+* steps reached, and changes scaled to exactly 10 % of each core's nominal current
+let step_split_up = isplit[1]/isplit[0] - 1
+let step_split_down = isplit[2]/isplit[0] - 1
+let step_merged_up = imerged[1]/imerged[0] - 1
+let step_merged_down = imerged[2]/imerged[0] - 1
+let split_up_mhz = (fsplit[1] - fsplit[0])/1e6*0.1/abs(step_split_up)
+let split_down_mhz = (fsplit[2] - fsplit[0])/1e6*0.1/abs(step_split_down)
+let merged_up_mhz = (fmerged[1] - fmerged[0])/1e6*0.1/abs(step_merged_up)
+let merged_down_mhz = (fmerged[2] - fmerged[0])/1e6*0.1/abs(step_merged_down)
 let ratio_up = 1e3
 if abs(merged_up_mhz) > 1e-6
   let ratio_up = abs(split_up_mhz)/abs(merged_up_mhz)
@@ -222,29 +218,33 @@ end
 let tail_ma = itail*1e3
 let gate_v = vg_nominal
 let gate_step_mv = dv_step*1e3
-let i_split_ma = isplit_nominal*1e3
-let i_merged_ma = imerged_nominal*1e3
-let drift_split_mhz = (fsplit[4] - fsplit[0])/1e6
-let drift_merged_mhz = (fmerged[4] - fmerged[0])/1e6
+let i_split_ma = isplit[0]*1e3
+let i_split_up_ma = isplit[1]*1e3
+let i_split_down_ma = isplit[2]*1e3
+let i_merged_ma = imerged[0]*1e3
+let i_merged_up_ma = imerged[1]*1e3
+let i_merged_down_ma = imerged[2]*1e3
 let step_split_up_pct = 100*step_split_up
 let step_split_down_pct = 100*step_split_down
 let step_merged_up_pct = 100*step_merged_up
 let step_merged_down_pct = 100*step_merged_down
-let split_ghz = fsplit[2]/1e9
-let merged_ghz = fmerged[2]/1e9
+let split_ghz = fsplit[0]/1e9
+let merged_ghz = fmerged[0]/1e9
 echo "tail_ma = $&tail_ma"
 echo "gate_v = $&gate_v"
 echo "gate_step_mv = $&gate_step_mv"
 echo "i_split_ma = $&i_split_ma"
+echo "i_split_up_ma = $&i_split_up_ma"
+echo "i_split_down_ma = $&i_split_down_ma"
 echo "i_merged_ma = $&i_merged_ma"
+echo "i_merged_up_ma = $&i_merged_up_ma"
+echo "i_merged_down_ma = $&i_merged_down_ma"
 echo "step_split_up_pct = $&step_split_up_pct"
 echo "step_split_down_pct = $&step_split_down_pct"
 echo "step_merged_up_pct = $&step_merged_up_pct"
 echo "step_merged_down_pct = $&step_merged_down_pct"
 echo "split_ghz = $&split_ghz"
 echo "merged_ghz = $&merged_ghz"
-echo "drift_split_mhz = $&drift_split_mhz"
-echo "drift_merged_mhz = $&drift_merged_mhz"
 echo "df_split_up_mhz = $&split_up_mhz"
 echo "df_split_down_mhz = $&split_down_mhz"
 echo "df_merged_up_mhz = $&merged_up_mhz"
