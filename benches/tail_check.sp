@@ -33,8 +33,8 @@ xcpref ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=
 * The amplitude loop's output lies outside the open cores, so the bench drives their
 * bias pins, and with them the tail gates, from its own sources. Each level starts
 * from rest. A gate stepped within one run settles too slowly behind the vco_en pass
-* device (about 20 ns at ss_hot), and the split core's frequency first jumps the
-* other way, so a staircase read 30 ns after each step gave a ratio of 0.74 there.
+* device (about 20 ns at ss_hot), and the split core's frequency swings well past its
+* new value first, so a staircase read 30 ns after each step gave a ratio of 0.74 there.
 vgate_split ibias_split 0 {vg+dv}
 vgate_merged ibias_merged 0 {vg+dv}
 

@@ -93,6 +93,27 @@ Pump charge slope above Icp (open)
 Oscillator
 ----------
 
+Tail bench ran the open cores off the operating current
+   The tail bench copied the regulated core's tail current into the open
+   cores through a mirror gain measured late in a 25 ns run, but read the
+   stepped levels from 7 to 12 ns, where the open cores still drew 2 % more
+   (4.44 mA against 4.34 mA at tt). The regulated core also took an ideal
+   50 uA. The split core sits at the peak of its frequency against tail
+   current, so its ratio at tt moves from 0.14 at the operating current to
+   0.17 with 5 % more and 0.23 with 5 % less. The bench now feeds the
+   regulated core from the bias block, sets each open core from its own
+   measured current, steps it by 10 % of that current within a few tenths of
+   a percent, and reads every level over the same window.
+
+A stepped tail gate read the tail ratio too early
+   A check that stepped the open cores' tail gate voltages within one run,
+   30 ns a level, gave a ratio of 0.74 at ss_hot against 0.22 from settled
+   levels. The tail gate sits behind the vco_en pass device and settled with
+   about 20 ns there, and the split core's frequency swings past its new value
+   for 10 to 20 ns after each step while the merged core's does not. Each
+   level of the check now starts from rest.
+
+
 Forcing the tank with .ic drove amps through the coil
    The operating point shorts the coil between the tank nodes and vdd, so an
    ``.ic`` of a few hundred millivolts on the tank put about 0.2 A through the
