@@ -127,13 +127,14 @@ let isplit = vector(3)*0
 let imerged = vector(3)*0
 let bias_split = 27u*itail/isplit_low
 let bias_merged = 27u*itail/imerged_low
+let slope_split = isplit_low/27u
+let slope_merged = imerged_low/27u
 let level_split = bias_split
 let level_merged = bias_merged
+let retry = 1
 let index = 0
 while index < 3
   if index = 1
-    let slope_split = (isplit[0] - isplit_low)/(bias_split - 27u)
-    let slope_merged = (imerged[0] - imerged_low)/(bias_merged - 27u)
     let level_split = bias_split + 0.1*isplit[0]/slope_split
     let level_merged = bias_merged + 0.1*imerged[0]/slope_merged
   end
@@ -187,6 +188,34 @@ while index < 3
   let isplit[index] = -{$run}.is
   let imerged[index] = -{$run}.im
   destroy $run
+
+  * A nominal level more than 0.5 % off the regulated current is run once more from
+  * the local slope, because the split core's ratio moves by about 0.01 for each 1 %.
+  if index = 0
+    if abs(bias_split - 27u) > 1u
+      let slope_split = (isplit[0] - isplit_low)/(bias_split - 27u)
+    end
+    if abs(bias_merged - 27u) > 1u
+      let slope_merged = (imerged[0] - imerged_low)/(bias_merged - 27u)
+    end
+    let error_split = abs(isplit[0]/itail - 1)
+    let error_merged = abs(imerged[0]/itail - 1)
+    if retry > 0
+      if error_split > 0.005
+        let index = -1
+      end
+      if error_merged > 0.005
+        let index = -1
+      end
+      if index < 0
+        let bias_split = bias_split + (itail - isplit[0])/slope_split
+        let bias_merged = bias_merged + (itail - imerged[0])/slope_merged
+        let level_split = bias_split
+        let level_merged = bias_merged
+      end
+      let retry = 0
+    end
+  end
   let index = index + 1
 end
 
