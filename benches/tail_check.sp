@@ -132,6 +132,7 @@ let fsplit = vector(3)*0
 let fmerged = vector(3)*0
 let isplit = vector(3)*0
 let imerged = vector(3)*0
+let retry = 1
 let level = 0
 while level < 3
   let shift = 0
@@ -189,6 +190,20 @@ while level < 3
   let isplit[level] = {$run}.is
   let imerged[level] = {$run}.im
   destroy $run
+
+  * The same gate voltage can give the open cores a different current from the
+  * regulated core's, so a nominal level more than 0.5 % off is run once more with
+  * the gate moved by the DC slope.
+  if level = 0
+    if retry > 0
+      if abs(isplit[0]/itail - 1) > 0.005
+        let vg_nominal = vg_nominal + dv_step*(itail/isplit[0] - 1)/0.1
+        alterparam vg = $&vg_nominal
+        let level = -1
+      end
+      let retry = 0
+    end
+  end
   let level = level + 1
 end
 
