@@ -89,15 +89,11 @@ setplot new
 set keep = $curplot
 save v(rp) v(rn) v(sp) v(sn) v(mp) v(mn) i(vct_reg) i(vct_split) i(vct_merged) i(vprobe)
 
-* frequency and mean centre-tap current over whole cycles in a window
-* Rising zero crossings of the tank's differential voltage are found on the sampled
-* waveform. The current is averaged from the first to the last crossing, so the ripple
-* at twice the oscillation frequency does not leave a part cycle in the mean.
 * operating current
 * The amplitude control would undo a step of its reference, so the regulated core only
 * gives the tail current at which the two open cores are then stepped. Its amplitude
 * loop takes about 30 ns to settle. The same run gives each open core's current at
-* 27 uA, about 10 % below the operating point, over the window the levels use.
+* 27 uA, near 10 % below the operating point at tt, over the window the levels use.
 reset
 tran 6.25p 40n 0 6.25p
 meas tran ireg avg i(vct_reg) from=30n to=40n
@@ -148,6 +144,9 @@ while index < 3
   tran 6.25p 25n 0 6.25p
   set run = $curplot
 
+  * frequency and mean centre-tap current over whole cycles from 15 ns on
+  * The current is averaged from the first to the last rising zero crossing, so the
+  * ripple at twice the oscillation frequency leaves no part cycle in the mean.
   let last = length(time) - 1
   let next = last - 1
   let t0 = time[0,next]
