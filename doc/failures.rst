@@ -69,6 +69,17 @@ Pump switches both off at every switch-over
    edges of its two inputs, which brought the charge within 2 fC at every
    corner.
 
+Pump current collapsed after pump_en
+   The pump was enabled by switches in the mirrors' sources. When pump_en
+   rose, the sink's source node fell by 0.59 V and pulled vbn from 0.768 to
+   0.695 V through the mirror's gate capacitance, and the 100 kohm, 2 pF
+   filter took 340 ns to recover, so the pump ran near half current for about
+   a microsecond. Both mirrors now sit on the rails and pump_en steers their
+   drain currents between the switches and a dump device that holds the drain
+   near the middle of its working range. On the pump's enable bench vbn moves
+   under 2 mV and both currents are within 1.7 % of their settled values
+   50 ns after pump_en, at every corner and across the pump window.
+
 Pump charge slope above Icp (open)
    The pump's charge against phase offset is 6 to 16 % steeper than its DC
    current (222 uA against 202 uA at tt). The dummy buffer follows vctrl
@@ -81,6 +92,27 @@ Pump charge slope above Icp (open)
 
 Oscillator
 ----------
+
+Tail bench ran the open cores off the operating current
+   The tail bench copied the regulated core's tail current into the open
+   cores through a mirror gain measured late in a 25 ns run, but read the
+   stepped levels from 7 to 12 ns, where the open cores still drew 2 % more
+   (4.44 mA against 4.34 mA at tt). The regulated core also took an ideal
+   50 uA. The split core sits at the peak of its frequency against tail
+   current, so its ratio at tt moves from 0.14 at the operating current to
+   0.17 with 5 % more and 0.23 with 5 % less. The bench now feeds the
+   regulated core from the bias block, sets each open core from its own
+   measured current, steps it by 10 % of that current within a few tenths of
+   a percent, and reads every level over the same window.
+
+A stepped tail gate read the tail ratio too early
+   A check that stepped the open cores' tail gate voltages within one run,
+   30 ns a level, gave a ratio of 0.74 at ss_hot against 0.22 from settled
+   levels. The tail gate sits behind the vco_en pass device and settled with
+   about 20 ns there, and the split core's frequency swings past its new value
+   for 10 to 20 ns after each step while the merged core's does not. Each
+   level of the check now starts from rest.
+
 
 Forcing the tank with .ic drove amps through the coil
    The operating point shorts the coil between the tank nodes and vdd, so an
