@@ -1,5 +1,5 @@
 * vco_core: NMOS cross-coupled LC core, split tails with source capacitor, 6-bit bank, varactor pair
-.subckt vco_core tank_p tank_n vctrl band0 band1 band2 band3 band4 band5 vco_en ibias_vco vdd vss
+.subckt vco_core tank_p tank_n vctrl band_in0 band_in1 band_in2 band_in3 band_in4 band_in5 vco_en ibias_vco vdd vss
 
 * cross-coupled pair
 * 48 um gives start-up margin at ss_hot in the lowest band, where the coil's Q is near 7.
@@ -120,6 +120,70 @@ xrb5_p bank5_p drive5 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb5_n bank5_n drive5 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xdp5 drive5 band5 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn5 drive5 band5 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* band-line drivers
+* Two inverters a bit carry the ports band_in0..5 to the switch gates band0..5. A walk across
+* the major carry moves bit 5 against the other five, so all six lines must arrive together,
+* rising or falling. The input stages are equal and every middle node carries the same gate
+* width (dummy gates fill up the smaller bits), so the logic's buffers and the first stages
+* see equal loads. Each output stage is sized to its own line: switch gate, drain-bias
+* inverter and wire. Widths were trimmed at tt to 0.2 ps of spread over both edges of all six
+* bits, and the output stages must be rescaled whenever the switch widths change.
+
+* input stages, equal in every bit
+xbip0 band_b0 band_in0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin0 band_b0 band_in0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip1 band_b1 band_in1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin1 band_b1 band_in1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip2 band_b2 band_in2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin2 band_b2 band_in2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip3 band_b3 band_in3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin3 band_b3 band_in3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip4 band_b4 band_in4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin4 band_b4 band_in4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip5 band_b5 band_in5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin5 band_b5 band_in5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* output stages
+* P to N near 3, because a switch turning off holds its channel charge and a switch turning on does not
+xbop0 band0 band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xbon0 band0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.87 l=0.15 ad=0.2523 as=0.2523 pd=2.32 ps=2.32
+xbop1 band1 band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xbon1 band1 band_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.27 l=0.15 ad=0.3683 as=0.3683 pd=3.12 ps=3.12
+xbop2 band2 band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.42 l=0.15 nf=2 ad=0.7859 as=1.572 pd=0.58 ps=6.58
+xbon2 band2 band_b2 vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=0.15 ad=0.5684 as=0.5684 pd=4.5 ps=4.5
+xbop3 band3 band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=10.09 l=0.15 nf=4 ad=1.463 as=2.195 pd=1.16 ps=6.785
+xbon3 band3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62
+xbop4 band4 band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=19.08 l=0.15 nf=6 ad=2.767 as=3.689 pd=1.74 ps=8.68
+xbon4 band4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=2 ad=0.9744 as=1.949 pd=0.58 ps=7.88
+xbop5 band5 band_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=29.72 l=0.15 nf=8 ad=4.309 as=5.387 pd=2.32 ps=10.33
+xbon5 band5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=9.32 l=0.15 nf=4 ad=1.351 as=2.027 pd=1.16 ps=6.4
+
+* dummy gates
+xbdp0 vdd band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=27.42 l=0.15 nf=8 ad=3.976 as=4.97 pd=2.32 ps=9.755
+xbdn0 vss band_b0 vss vss sky130_fd_pr__nfet_01v8 w=8.45 l=0.15 nf=2 ad=1.225 as=2.45 pd=0.58 ps=9.61
+xbdp1 vdd band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=26.32 l=0.15 nf=6 ad=3.816 as=5.089 pd=1.74 ps=11.09
+xbdn1 vss band_b1 vss vss sky130_fd_pr__nfet_01v8 w=8.05 l=0.15 nf=2 ad=1.167 as=2.335 pd=0.58 ps=9.21
+xbdp2 vdd band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=24.3 l=0.15 nf=6 ad=3.523 as=4.698 pd=1.74 ps=10.42
+xbdn2 vss band_b2 vss vss sky130_fd_pr__nfet_01v8 w=7.36 l=0.15 nf=2 ad=1.067 as=2.134 pd=0.58 ps=8.52
+xbdp3 vdd band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=19.63 l=0.15 nf=6 ad=2.846 as=3.795 pd=1.74 ps=8.863
+xbdn3 vss band_b3 vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 nf=2 ad=0.841 as=1.682 pd=0.58 ps=6.96
+xbdp4 vdd band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=10.64 l=0.15 nf=4 ad=1.543 as=2.314 pd=1.16 ps=7.06
+xbdn4 vss band_b4 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+
+* driver wire loads
+cw_band_b0 band_b0 vss 2f
+cw_band_b1 band_b1 vss 2f
+cw_band_b2 band_b2 vss 2f
+cw_band_b3 band_b3 vss 2f
+cw_band_b4 band_b4 vss 2f
+cw_band_b5 band_b5 vss 2f
+cw_band0 band0 vss 3f
+cw_band1 band1 vss 3f
+cw_band2 band2 vss 3f
+cw_band3 band3 vss 4f
+cw_band4 band4 vss 6f
+cw_band5 band5 vss 8f
 
 * varactor pair
 * Gates are AC-coupled to the tank and biased from vvar, wells follow vctrl. 10 kohm bias
