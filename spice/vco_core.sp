@@ -146,30 +146,30 @@ xbin5 band_b5 band_in5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.8
 
 * output stages
 * P to N near 3, because a switch turning off holds its channel charge and a switch turning on does not
-xbop0 band0 band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
-xbon0 band0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.87 l=0.15 ad=0.2523 as=0.2523 pd=2.32 ps=2.32
-xbop1 band1 band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xbop0 band0 band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.26 l=0.15 ad=0.6554 as=0.6554 pd=5.1 ps=5.1
+xbon0 band0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+xbop1 band1 band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.24 l=0.15 ad=0.9396 as=0.9396 pd=7.06 ps=7.06
 xbon1 band1 band_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.27 l=0.15 ad=0.3683 as=0.3683 pd=3.12 ps=3.12
-xbop2 band2 band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.42 l=0.15 nf=2 ad=0.7859 as=1.572 pd=0.58 ps=6.58
-xbon2 band2 band_b2 vss vss sky130_fd_pr__nfet_01v8 w=1.96 l=0.15 ad=0.5684 as=0.5684 pd=4.5 ps=4.5
-xbop3 band3 band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=10.09 l=0.15 nf=4 ad=1.463 as=2.195 pd=1.16 ps=6.785
-xbon3 band3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=3.52 l=0.15 ad=1.021 as=1.021 pd=7.62 ps=7.62
-xbop4 band4 band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=19.08 l=0.15 nf=6 ad=2.767 as=3.689 pd=1.74 ps=8.68
-xbon4 band4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=2 ad=0.9744 as=1.949 pd=0.58 ps=7.88
-xbop5 band5 band_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=29.72 l=0.15 nf=8 ad=4.309 as=5.387 pd=2.32 ps=10.33
-xbon5 band5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=9.32 l=0.15 nf=4 ad=1.351 as=2.027 pd=1.16 ps=6.4
+xbop2 band2 band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 nf=2 ad=0.7105 as=1.421 pd=0.58 ps=6.06
+xbon2 band2 band_b2 vss vss sky130_fd_pr__nfet_01v8 w=1.94 l=0.15 ad=0.5626 as=0.5626 pd=4.46 ps=4.46
+xbop3 band3 band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=8.88 l=0.15 nf=2 ad=1.288 as=2.575 pd=0.58 ps=10.04
+xbon3 band3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=3.47 l=0.15 ad=1.006 as=1.006 pd=7.52 ps=7.52
+xbop4 band4 band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=16.51 l=0.15 nf=4 ad=2.394 as=3.591 pd=1.16 ps=9.995
+xbon4 band4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.61 l=0.15 nf=2 ad=0.9585 as=1.917 pd=0.58 ps=7.77
+xbop5 band5 band_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=31.52 l=0.15 nf=8 ad=4.57 as=5.713 pd=2.32 ps=10.78
+xbon5 band5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=12.86 l=0.15 nf=4 ad=1.865 as=2.797 pd=1.16 ps=8.17
 
 * dummy gates
-xbdp0 vdd band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=27.42 l=0.15 nf=8 ad=3.976 as=4.97 pd=2.32 ps=9.755
-xbdn0 vss band_b0 vss vss sky130_fd_pr__nfet_01v8 w=8.45 l=0.15 nf=2 ad=1.225 as=2.45 pd=0.58 ps=9.61
-xbdp1 vdd band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=26.32 l=0.15 nf=6 ad=3.816 as=5.089 pd=1.74 ps=11.09
-xbdn1 vss band_b1 vss vss sky130_fd_pr__nfet_01v8 w=8.05 l=0.15 nf=2 ad=1.167 as=2.335 pd=0.58 ps=9.21
-xbdp2 vdd band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=24.3 l=0.15 nf=6 ad=3.523 as=4.698 pd=1.74 ps=10.42
-xbdn2 vss band_b2 vss vss sky130_fd_pr__nfet_01v8 w=7.36 l=0.15 nf=2 ad=1.067 as=2.134 pd=0.58 ps=8.52
-xbdp3 vdd band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=19.63 l=0.15 nf=6 ad=2.846 as=3.795 pd=1.74 ps=8.863
-xbdn3 vss band_b3 vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 nf=2 ad=0.841 as=1.682 pd=0.58 ps=6.96
-xbdp4 vdd band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=10.64 l=0.15 nf=4 ad=1.543 as=2.314 pd=1.16 ps=7.06
-xbdn4 vss band_b4 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xbdp0 vdd band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=29.26 l=0.15 nf=8 ad=4.243 as=5.303 pd=2.32 ps=10.21
+xbdn0 vss band_b0 vss vss sky130_fd_pr__nfet_01v8 w=11.98 l=0.15 nf=4 ad=1.737 as=2.606 pd=1.16 ps=7.73
+xbdp1 vdd band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=28.28 l=0.15 nf=8 ad=4.101 as=5.126 pd=2.32 ps=9.97
+xbdn1 vss band_b1 vss vss sky130_fd_pr__nfet_01v8 w=11.59 l=0.15 nf=4 ad=1.681 as=2.521 pd=1.16 ps=7.535
+xbdp2 vdd band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=26.62 l=0.15 nf=6 ad=3.86 as=5.147 pd=1.74 ps=11.19
+xbdn2 vss band_b2 vss vss sky130_fd_pr__nfet_01v8 w=10.92 l=0.15 nf=4 ad=1.583 as=2.375 pd=1.16 ps=7.2
+xbdp3 vdd band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=22.64 l=0.15 nf=6 ad=3.283 as=4.377 pd=1.74 ps=9.867
+xbdn3 vss band_b3 vss vss sky130_fd_pr__nfet_01v8 w=9.39 l=0.15 nf=4 ad=1.362 as=2.042 pd=1.16 ps=6.435
+xbdp4 vdd band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=15.01 l=0.15 nf=4 ad=2.176 as=3.265 pd=1.16 ps=9.245
+xbdn4 vss band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.15 nf=2 ad=0.9062 as=1.812 pd=0.58 ps=7.41
 
 * driver wire loads
 cw_band_b0 band_b0 vss 2f

@@ -1,0 +1,176 @@
+import bisect
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import walk  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VDD = 1.8
+STEP = 2e-12
+EDGE = 40e-12
+
+
+def level(points, time):
+    """Value of a piecewise-linear waveform given as sorted (time, value) points."""
+    times = [point[0] for point in points]
+    index = bisect.bisect_right(times, time)
+    if index == 0:
+        return points[0][1]
+    if index == len(points):
+        return points[-1][1]
+    (t0, v0), (t1, v1) = points[index - 1], points[index]
+    return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+
+
+def clock_points(periods, first=1e-9):
+    points, rise = [(0.0, 0.0)], first
+    for period in periods:
+        fall = rise + period / 2
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD), (fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0)]
+        rise += period
+    return points
+
+
+def line_points(start_high, moves):
+    """A logic line that starts high or low and toggles at each time in moves."""
+    value = VDD if start_high else 0.0
+    points = [(0.0, value)]
+    for time in moves:
+        points += [(time - EDGE / 2, value), (time + EDGE / 2, VDD - value)]
+        value = VDD - value
+    return points
+
+
+def write_case(path, periods, codes, walk_times, delays):
+    """walk.dat for a clock of the given periods and a band code that starts at codes[0] and
+    takes codes[n + 1] at walk_times[n]; the gate of bit b follows its port after delays[b]."""
+    clock = clock_points(periods)
+    stop = clock[-1][0] + 0.5e-9
+    ports, gates = [], []
+    for bit in range(walk.BITS):
+        moves = [time for time, before, after in zip(walk_times, codes, codes[1:])
+                 if (before >> bit & 1) != (after >> bit & 1)]
+        ports.append(line_points(codes[0] >> bit & 1, moves))
+        gates.append(line_points(codes[0] >> bit & 1, [time + delays[bit] for time in moves]))
+    names = ["time", "v(clk1g6)"] + [f"v(band{bit})" for bit in range(6)] + [f"v(xdut.band{bit})" for bit in range(6)]
+    rows = [" ".join(names)]
+    time = 0.0
+    while time <= stop:
+        values = [time, level(clock, time)] + [level(line, time) for line in ports + gates]
+        rows.append(" ".join(f"{value:.12e}" for value in values))
+        time += STEP
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def figures(path):
+    return walk.walk_figures(*walk.columns_of(path), VDD)
+
+
+def edge_time(periods, count, first=1e-9):
+    return first + sum(periods[:count])
+
+
+def test_known_walk_across_the_major_carry(tmp_path):
+    periods = [625e-12] * 10 + [600e-12] + [626.5625e-12] * 20
+    when = edge_time(periods, 10) + 100e-12
+    delays = [100e-12] * 5 + [110e-12]
+    result, = figures(write_case(tmp_path / "walk.dat", periods, [31, 32], [when], delays))
+    assert (result["from"], result["to"]) == (31, 32)
+    assert result["change_pct"] == pytest.approx(4.0, abs=0.01)
+    assert result["share_pct"] == pytest.approx(0.2494, abs=0.002)
+    assert result["margin_pct"] == pytest.approx(0.2494 + 0.05 - 4.0, abs=0.01)
+    assert result["skew_ps"] == pytest.approx(10.0, abs=0.3)
+    assert result["period_ps"] == pytest.approx(625.0, abs=0.01)
+
+
+def test_a_period_longer_than_the_step_counts(tmp_path):
+    periods = [625e-12] * 10 + [628e-12] + [626.5625e-12] * 20
+    when = edge_time(periods, 10) + 100e-12
+    result, = figures(write_case(tmp_path / "walk.dat", periods, [26, 27], [when], [100e-12] * 6))
+    assert result["change_pct"] == pytest.approx(0.48, abs=0.01)
+    assert result["margin_pct"] == pytest.approx(0.2494 + 0.05 - 0.48, abs=0.01)
+    assert result["skew_ps"] == 0
+
+
+@pytest.mark.parametrize("glitch_first", [True, False])
+def test_the_walk_with_least_margin_decides(tmp_path, glitch_first):
+    if glitch_first:
+        periods = [625e-12] * 10 + [610e-12] + [626.5625e-12] * 29 + [625e-12] * 20
+        expected = 15 / 625 * 100
+    else:
+        periods = [625e-12] * 10 + [626.5625e-12] * 30 + [640e-12] + [625e-12] * 19
+        expected = 13.4375 / 626.5625 * 100
+    walk_times = [edge_time(periods, 10) + 100e-12, edge_time(periods, 40) + 100e-12]
+    results = figures(write_case(tmp_path / "walk.dat", periods, [26, 27, 26], walk_times, [100e-12] * 6))
+    lines = dict(walk.summary(results))
+    assert [(result["from"], result["to"]) for result in results] == [(26, 27), (27, 26)]
+    assert lines["period_change_pct"] == pytest.approx(expected, abs=0.01)
+    assert lines["period_margin_pct"] == min(result["margin_pct"] for result in results)
+    assert lines["period_margin_pct"] == pytest.approx(0.2494 + 0.05 - expected, abs=0.01)
+    assert (results[0]["change_pct"] > results[1]["change_pct"]) == glitch_first
+
+
+@pytest.mark.parametrize("late_bit", [0, 5])
+def test_skew_takes_the_worst_bit_in_both_orders(tmp_path, late_bit):
+    periods = [625e-12] * 10 + [626.5625e-12] * 20
+    when = edge_time(periods, 10) + 100e-12
+    delays = [100e-12] * 6
+    delays[late_bit] = 107e-12
+    result, = figures(write_case(tmp_path / "walk.dat", periods, [32, 31], [when], delays))
+    assert result["skew_ps"] == pytest.approx(7.0, abs=0.3)
+
+
+def test_a_gate_that_moves_the_wrong_way_fails(tmp_path):
+    periods = [625e-12] * 10 + [626.5625e-12] * 20
+    when = edge_time(periods, 10) + 100e-12
+    path = write_case(tmp_path / "walk.dat", periods, [31, 32], [when], [100e-12] * 6)
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    column = header.index("v(xdut.band5)")
+    for number in range(1, len(lines)):
+        words = lines[number].split()
+        if words:
+            words[column] = f"{VDD - float(words[column]):.12e}"
+            lines[number] = " ".join(words)
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="bit 5"):
+        figures(path)
+
+
+def test_a_jump_of_two_codes_fails(tmp_path):
+    periods = [625e-12] * 10 + [626.5625e-12] * 20
+    when = edge_time(periods, 10) + 100e-12
+    with pytest.raises(MeasureError, match="not a walk"):
+        figures(write_case(tmp_path / "walk.dat", periods, [26, 28], [when], [100e-12] * 6))
+
+
+def test_too_few_periods_after_a_walk_fails(tmp_path):
+    periods = [625e-12] * 10 + [626.5625e-12] * 10
+    when = edge_time(periods, 10) + 100e-12
+    with pytest.raises(MeasureError, match="too few"):
+        figures(write_case(tmp_path / "walk.dat", periods, [26, 27], [when], [100e-12] * 6))
+
+
+def test_a_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        figures(tmp_path / "absent.dat")
+    with pytest.raises(MeasureError):
+        figures(Path(__file__).resolve().parent / "cases" / "wrdata_garbled.txt")
+    garbled = tmp_path / "walk.dat"
+    periods = [625e-12] * 10 + [626.5625e-12] * 20
+    write_case(garbled, periods, [26, 27], [edge_time(periods, 10) + 100e-12], [100e-12] * 6)
+    lines = garbled.read_text().split("\n")
+    lines[50] = lines[50].replace("e", "x", 1)
+    garbled.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="not a number"):
+        figures(garbled)
+
+
+def test_a_code_that_never_moves_fails(tmp_path):
+    periods = [625e-12] * 30
+    with pytest.raises(MeasureError, match="never moves"):
+        figures(write_case(tmp_path / "walk.dat", periods, [31], [], [100e-12] * 6))
