@@ -170,3 +170,30 @@ Whole loop on transistors too slow
    microsecond, so the 3 us settling would take 90 to 120 minutes a corner.
    The loop bench runs the settling with the Verilog-A oscillator and
    dividers, then ten cycles on transistors alone.
+
+Band walk
+---------
+
+Bank lines driven straight from the logic
+   With band0..5 going from the logic's buffers straight to the switch
+   gates, bit 5's line (a 112 um gate) lagged bit 0's, and the idle core's
+   lines arrived up to 42 ps apart across the major carry. Each bit now has
+   two inverters, equal input stages, dummy gates that give every middle
+   node the same load, and an output stage sized to its own line. Tuned with
+   walks that start from a bank in one state for a few nanoseconds, bit 5
+   still fell 15 ps late from a settled band 32, because a switch that has
+   been on for long holds its full channel charge. The sizes were trimmed
+   again with each walk starting from settled drains.
+
+A walk across the major carry moves one period by several percent
+   The walk bench moves the core from band 31 to 32, back, and from 31 to
+   30. The ordinary walk changes no period by more than its step plus
+   0.05 %, but across the major carry one clk1g6 period moved by 4.5 % at tt,
+   7.3 % at ss_hot and 2.0 % at ff_cold, although the six switch gates
+   arrived within 8 ps. Two causes were found. A switch that turns on with
+   its drains still at vmid is only weakly on until they settle through the
+   55 kohm bias resistors, about 27 ns for bit 5, so bank 5 is half
+   connected and the frequency first moves the wrong way. Closing 32 units
+   of capacitance into the running tank also kicks the phase by 3 to 6 ps,
+   by where in the cycle the switches close. Stronger drain-bias inverters
+   gained little (4.3 %). This is open.
