@@ -127,8 +127,9 @@ xdn5 drive5 band5 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * rising or falling. The input stages are equal and every middle node carries the same gate
 * width (dummy gates fill up the smaller bits), so the logic's buffers and the first stages
 * see equal loads. Each output stage is sized to its own line: switch gate, drain-bias
-* inverter and wire. Widths were trimmed at tt to 0.2 ps of spread over both edges of all six
-* bits, and the output stages must be rescaled whenever the switch widths change.
+* inverter and wire. The widths were trimmed on the idle core at tt and then on the running
+* core at all three corners, with each walk starting from settled bank drains. The output stages
+* must be rescaled whenever the switch widths change.
 
 * input stages, equal in every bit
 xbip0 band_b0 band_in0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
@@ -146,30 +147,30 @@ xbin5 band_b5 band_in5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.8
 
 * output stages
 * P to N near 3, because a switch turning off holds its channel charge and a switch turning on does not
-xbop0 band0 band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.26 l=0.15 ad=0.6554 as=0.6554 pd=5.1 ps=5.1
-xbon0 band0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+xbop0 band0 band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.27 l=0.15 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
+xbon0 band0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3
 xbop1 band1 band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.24 l=0.15 ad=0.9396 as=0.9396 pd=7.06 ps=7.06
-xbon1 band1 band_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.27 l=0.15 ad=0.3683 as=0.3683 pd=3.12 ps=3.12
-xbop2 band2 band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.9 l=0.15 nf=2 ad=0.7105 as=1.421 pd=0.58 ps=6.06
-xbon2 band2 band_b2 vss vss sky130_fd_pr__nfet_01v8 w=1.94 l=0.15 ad=0.5626 as=0.5626 pd=4.46 ps=4.46
-xbop3 band3 band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=8.88 l=0.15 nf=2 ad=1.288 as=2.575 pd=0.58 ps=10.04
-xbon3 band3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=3.47 l=0.15 ad=1.006 as=1.006 pd=7.52 ps=7.52
-xbop4 band4 band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=16.51 l=0.15 nf=4 ad=2.394 as=3.591 pd=1.16 ps=9.995
-xbon4 band4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.61 l=0.15 nf=2 ad=0.9585 as=1.917 pd=0.58 ps=7.77
-xbop5 band5 band_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=31.52 l=0.15 nf=8 ad=4.57 as=5.713 pd=2.32 ps=10.78
-xbon5 band5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=12.86 l=0.15 nf=4 ad=1.865 as=2.797 pd=1.16 ps=8.17
+xbon1 band1 band_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xbop2 band2 band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.93 l=0.15 nf=2 ad=0.7148 as=1.43 pd=0.58 ps=6.09
+xbon2 band2 band_b2 vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
+xbop3 band3 band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.15 l=0.15 nf=4 ad=1.327 as=1.99 pd=1.16 ps=6.315
+xbon3 band3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=3.41 l=0.15 ad=0.9889 as=0.9889 pd=7.4 ps=7.4
+xbop4 band4 band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=17.49 l=0.15 nf=4 ad=2.536 as=3.804 pd=1.16 ps=10.48
+xbon4 band4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.53 l=0.15 nf=2 ad=0.9468 as=1.894 pd=0.58 ps=7.69
+xbop5 band5 band_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=31.69 l=0.15 nf=8 ad=4.595 as=5.744 pd=2.32 ps=10.82
+xbon5 band5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=12.56 l=0.15 nf=4 ad=1.821 as=2.732 pd=1.16 ps=8.02
 
 * dummy gates
-xbdp0 vdd band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=29.26 l=0.15 nf=8 ad=4.243 as=5.303 pd=2.32 ps=10.21
-xbdn0 vss band_b0 vss vss sky130_fd_pr__nfet_01v8 w=11.98 l=0.15 nf=4 ad=1.737 as=2.606 pd=1.16 ps=7.73
-xbdp1 vdd band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=28.28 l=0.15 nf=8 ad=4.101 as=5.126 pd=2.32 ps=9.97
-xbdn1 vss band_b1 vss vss sky130_fd_pr__nfet_01v8 w=11.59 l=0.15 nf=4 ad=1.681 as=2.521 pd=1.16 ps=7.535
-xbdp2 vdd band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=26.62 l=0.15 nf=6 ad=3.86 as=5.147 pd=1.74 ps=11.19
-xbdn2 vss band_b2 vss vss sky130_fd_pr__nfet_01v8 w=10.92 l=0.15 nf=4 ad=1.583 as=2.375 pd=1.16 ps=7.2
-xbdp3 vdd band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=22.64 l=0.15 nf=6 ad=3.283 as=4.377 pd=1.74 ps=9.867
-xbdn3 vss band_b3 vss vss sky130_fd_pr__nfet_01v8 w=9.39 l=0.15 nf=4 ad=1.362 as=2.042 pd=1.16 ps=6.435
-xbdp4 vdd band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=15.01 l=0.15 nf=4 ad=2.176 as=3.265 pd=1.16 ps=9.245
-xbdn4 vss band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.25 l=0.15 nf=2 ad=0.9062 as=1.812 pd=0.58 ps=7.41
+xbdp0 vdd band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=29.42 l=0.15 nf=8 ad=4.266 as=5.332 pd=2.32 ps=10.26
+xbdn0 vss band_b0 vss vss sky130_fd_pr__nfet_01v8 w=11.7 l=0.15 nf=4 ad=1.696 as=2.545 pd=1.16 ps=7.59
+xbdp1 vdd band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=28.45 l=0.15 nf=8 ad=4.125 as=5.157 pd=2.32 ps=10.01
+xbdn1 vss band_b1 vss vss sky130_fd_pr__nfet_01v8 w=11.31 l=0.15 nf=4 ad=1.64 as=2.46 pd=1.16 ps=7.395
+xbdp2 vdd band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=26.76 l=0.15 nf=6 ad=3.88 as=5.174 pd=1.74 ps=11.24
+xbdn2 vss band_b2 vss vss sky130_fd_pr__nfet_01v8 w=10.64 l=0.15 nf=4 ad=1.543 as=2.314 pd=1.16 ps=7.06
+xbdp3 vdd band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=22.54 l=0.15 nf=6 ad=3.268 as=4.358 pd=1.74 ps=9.833
+xbdn3 vss band_b3 vss vss sky130_fd_pr__nfet_01v8 w=9.15 l=0.15 nf=4 ad=1.327 as=1.99 pd=1.16 ps=6.315
+xbdp4 vdd band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=14.2 l=0.15 nf=4 ad=2.059 as=3.088 pd=1.16 ps=8.84
+xbdn4 vss band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.03 l=0.15 nf=2 ad=0.8743 as=1.749 pd=0.58 ps=7.19
 
 * driver wire loads
 cw_band_b0 band_b0 vss 2f
