@@ -1,7 +1,7 @@
 * walk: oscillator core walked one band across the major carry and an ordinary code
 
 * band 31 until t1, then 32, 31 at t2 and 30 at t3
-.param t1=50n t2=130n t3=210n tstop=260n edge=100p
+.param t1=50n t2=200n t3=350n tstop=420n edge=100p
 
 * supply, bias and control voltage
 vsupply vdd 0 {vdd}
