@@ -196,4 +196,9 @@ A walk across the major carry moves one period by several percent
    connected and the frequency first moves the wrong way. Closing 32 units
    of capacitance into the running tank also kicks the phase by 3 to 6 ps,
    by where in the cycle the switches close. Stronger drain-bias inverters
-   gained little (4.3 %). This is open.
+   gained little (4.3 %). At ss, 1.71 V, -40 C the half-connected bank
+   drops the tank's swing from 1.95 to 0.81 V peak to peak, and div2 loses
+   clk1g6 pulses for about 15 ns. Off-state drains near 0.6 V instead of
+   0.9 V kept the oscillation there and cut the tt hit to 0.8 %, and only
+   walks that switch one or two units of the bank stayed within the step
+   plus 0.05 %. This is open.
