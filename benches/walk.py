@@ -102,8 +102,8 @@ def summary(results):
     lines = []
     for result in results:
         name = f"{result['from']}_to_{result['to']}"
-        for key in ("change_pct", "share_pct", "margin_pct", "skew_ps", "spread_ps"):
-            lines.append((f"{key.rsplit('_', 1)[0]}_{name}_{key.rsplit('_', 1)[1]}", result[key]))
+        for figure, unit in (("change", "pct"), ("share", "pct"), ("margin", "pct"), ("skew", "ps"), ("spread", "ps")):
+            lines.append((f"{figure}_{name}_{unit}", result[f"{figure}_{unit}"]))
     lines += [
         ("period_change_pct", worst["change_pct"]),
         ("step_share_pct", worst["share_pct"]),
