@@ -133,7 +133,7 @@ xdn5 drive5 band5 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * input stages, equal in every bit
 xbip0 band_b0 band_in0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xbin0 band_b0 band_in0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbin0 band_b0 band_in0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 11 um of gate on each logic buffer
 xbip1 band_b1 band_in1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 xbin1 band_b1 band_in1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xbip2 band_b2 band_in2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
@@ -148,7 +148,7 @@ xbin5 band_b5 band_in5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.8
 * output stages
 * P to N near 3, because a switch turning off holds its channel charge and a switch turning on does not
 xbop0 band0 band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.27 l=0.15 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
-xbon0 band0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3
+xbon0 band0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 $ drives 3.5 um of switch, the drain-bias inverter and wire
 xbop1 band1 band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.24 l=0.15 ad=0.9396 as=0.9396 pd=7.06 ps=7.06
 xbon1 band1 band_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xbop2 band2 band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.93 l=0.15 nf=2 ad=0.7148 as=1.43 pd=0.58 ps=6.09
@@ -158,9 +158,9 @@ xbon3 band3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=3.41 l=0.15 ad=0.9889 as=0
 xbop4 band4 band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=17.49 l=0.15 nf=4 ad=2.536 as=3.804 pd=1.16 ps=10.48
 xbon4 band4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.53 l=0.15 nf=2 ad=0.9468 as=1.894 pd=0.58 ps=7.69
 xbop5 band5 band_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=31.69 l=0.15 nf=8 ad=4.595 as=5.744 pd=2.32 ps=10.82
-xbon5 band5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=12.56 l=0.15 nf=4 ad=1.821 as=2.732 pd=1.16 ps=8.02
+xbon5 band5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=12.56 l=0.15 nf=4 ad=1.821 as=2.732 pd=1.16 ps=8.02 $ drives the 112 um switch
 
-* dummy gates
+* dummy gates, up to bit 5's output stage
 xbdp0 vdd band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=29.42 l=0.15 nf=8 ad=4.266 as=5.332 pd=2.32 ps=10.26
 xbdn0 vss band_b0 vss vss sky130_fd_pr__nfet_01v8 w=11.7 l=0.15 nf=4 ad=1.696 as=2.545 pd=1.16 ps=7.59
 xbdp1 vdd band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=28.45 l=0.15 nf=8 ad=4.125 as=5.157 pd=2.32 ps=10.01
@@ -172,7 +172,7 @@ xbdn3 vss band_b3 vss vss sky130_fd_pr__nfet_01v8 w=9.15 l=0.15 nf=4 ad=1.327 as
 xbdp4 vdd band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=14.2 l=0.15 nf=4 ad=2.059 as=3.088 pd=1.16 ps=8.84
 xbdn4 vss band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.03 l=0.15 nf=2 ad=0.8743 as=1.749 pd=0.58 ps=7.19
 
-* driver wire loads
+* driver wire loads, estimated
 cw_band_b0 band_b0 vss 2f
 cw_band_b1 band_b1 vss 2f
 cw_band_b2 band_b2 vss 2f
