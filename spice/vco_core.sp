@@ -1,5 +1,5 @@
 * vco_core: NMOS cross-coupled LC core, split tails with source capacitor, 6-bit bank, varactor pair
-.subckt vco_core tank_p tank_n vctrl band0 band1 band2 band3 band4 band5 vco_en ibias_vco vdd vss
+.subckt vco_core tank_p tank_n vctrl band_in0 band_in1 band_in2 band_in3 band_in4 band_in5 vco_en ibias_vco vdd vss
 
 * cross-coupled pair
 * 48 um gives start-up margin at ss_hot in the lowest band, where the coil's Q is near 7.
@@ -120,6 +120,71 @@ xrb5_p bank5_p drive5 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb5_n bank5_n drive5 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xdp5 drive5 band5 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn5 drive5 band5 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* band-line drivers
+* Two inverters a bit carry the ports band_in0..5 to the switch gates band0..5. A walk across
+* the major carry moves bit 5 against the other five, so all six lines must arrive together,
+* rising or falling. The input stages are equal and every middle node carries the same gate
+* width (dummy gates fill up the smaller bits), so the logic's buffers and the first stages
+* see equal loads. Each output stage is sized to its own line: switch gate, drain-bias
+* inverter and wire. The widths were trimmed on the idle core at tt and then on the running
+* core at all three corners, with each walk starting from settled bank drains. The output stages
+* must be rescaled whenever the switch widths change.
+
+* input stages, equal in every bit
+xbip0 band_b0 band_in0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin0 band_b0 band_in0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 11 um of gate on each logic buffer
+xbip1 band_b1 band_in1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin1 band_b1 band_in1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip2 band_b2 band_in2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin2 band_b2 band_in2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip3 band_b3 band_in3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin3 band_b3 band_in3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip4 band_b4 band_in4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin4 band_b4 band_in4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip5 band_b5 band_in5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin5 band_b5 band_in5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* output stages
+* P to N near 3, because a switch turning off holds its channel charge and a switch turning on does not
+xbop0 band0 band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.27 l=0.15 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
+xbon0 band0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 $ drives 3.5 um of switch, the drain-bias inverter and wire
+xbop1 band1 band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.24 l=0.15 ad=0.9396 as=0.9396 pd=7.06 ps=7.06
+xbon1 band1 band_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xbop2 band2 band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.93 l=0.15 nf=2 ad=0.7148 as=1.43 pd=0.58 ps=6.09
+xbon2 band2 band_b2 vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
+xbop3 band3 band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.15 l=0.15 nf=4 ad=1.327 as=1.99 pd=1.16 ps=6.315
+xbon3 band3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=3.41 l=0.15 ad=0.9889 as=0.9889 pd=7.4 ps=7.4
+xbop4 band4 band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=17.49 l=0.15 nf=4 ad=2.536 as=3.804 pd=1.16 ps=10.48
+xbon4 band4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.53 l=0.15 nf=2 ad=0.9468 as=1.894 pd=0.58 ps=7.69
+xbop5 band5 band_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=31.69 l=0.15 nf=8 ad=4.595 as=5.744 pd=2.32 ps=10.82
+xbon5 band5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=12.56 l=0.15 nf=4 ad=1.821 as=2.732 pd=1.16 ps=8.02 $ drives the 112 um switch
+
+* dummy gates, up to bit 5's output stage
+xbdp0 vdd band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=29.42 l=0.15 nf=8 ad=4.266 as=5.332 pd=2.32 ps=10.26
+xbdn0 vss band_b0 vss vss sky130_fd_pr__nfet_01v8 w=11.7 l=0.15 nf=4 ad=1.696 as=2.545 pd=1.16 ps=7.59
+xbdp1 vdd band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=28.45 l=0.15 nf=8 ad=4.125 as=5.157 pd=2.32 ps=10.01
+xbdn1 vss band_b1 vss vss sky130_fd_pr__nfet_01v8 w=11.31 l=0.15 nf=4 ad=1.64 as=2.46 pd=1.16 ps=7.395
+xbdp2 vdd band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=26.76 l=0.15 nf=6 ad=3.88 as=5.174 pd=1.74 ps=11.24
+xbdn2 vss band_b2 vss vss sky130_fd_pr__nfet_01v8 w=10.64 l=0.15 nf=4 ad=1.543 as=2.314 pd=1.16 ps=7.06
+xbdp3 vdd band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=22.54 l=0.15 nf=6 ad=3.268 as=4.358 pd=1.74 ps=9.833
+xbdn3 vss band_b3 vss vss sky130_fd_pr__nfet_01v8 w=9.15 l=0.15 nf=4 ad=1.327 as=1.99 pd=1.16 ps=6.315
+xbdp4 vdd band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=14.2 l=0.15 nf=4 ad=2.059 as=3.088 pd=1.16 ps=8.84
+xbdn4 vss band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.03 l=0.15 nf=2 ad=0.8743 as=1.749 pd=0.58 ps=7.19
+
+* driver wire loads, estimated
+cw_band_b0 band_b0 vss 2f
+cw_band_b1 band_b1 vss 2f
+cw_band_b2 band_b2 vss 2f
+cw_band_b3 band_b3 vss 2f
+cw_band_b4 band_b4 vss 2f
+cw_band_b5 band_b5 vss 2f
+cw_band0 band0 vss 3f
+cw_band1 band1 vss 3f
+cw_band2 band2 vss 3f
+cw_band3 band3 vss 4f
+cw_band4 band4 vss 6f
+cw_band5 band5 vss 8f
 
 * varactor pair
 * Gates are AC-coupled to the tank and biased from vvar, wells follow vctrl. 10 kohm bias
