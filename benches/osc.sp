@@ -6,7 +6,6 @@
 * supply, bias and control voltage
 * sel 0 and 1 are the pump window's ends (0.40 V and vdd - 0.40 V), 0.5 is mid-supply
 vsupply vdd 0 {vdd}
-ibias vdd ibias_vco dc 50u
 vtune vctrl_src 0 {0.4+sel*(vdd-0.8)}
 rtune vctrl_src vctrl 1k
 cw_vctrl vctrl 0 1p
@@ -19,6 +18,7 @@ vband3 code3 0 {b3*vdd}
 vband4 code4 0 {b4*vdd}
 vband5 code5 0 {b5*vdd}
 venable enable 0 {vdd}
+xbufbias enable 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
 xbuf0 code0 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
 xbuf1 code1 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
 xbuf2 code2 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
@@ -26,6 +26,12 @@ xbuf3 code3 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
 xbuf4 code4 0 0 vdd vdd band4 sky130_fd_sc_hd__buf_2
 xbuf5 code5 0 0 vdd vdd band5 sky130_fd_sc_hd__buf_2
 xbufen enable 0 0 vdd vdd vco_en sky130_fd_sc_hd__buf_2
+
+* bias block, and the pump's reference diode on ibias_cp
+xbias bias_en ibias_cp ibias_out vdd 0 bias
+vibias ibias_out ibias_vco 0
+xcpref ibias_cp ibias_cp cpref_en 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcpref_en cpref_en vdd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * oscillator, coil and the real loads
 xdut tank_p tank_n vctrl band0 band1 band2 band3 band4 band5 vco_en ibias_vco vdd 0 vco_core
@@ -38,17 +44,17 @@ xload clk1g6 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_2
 cw_clk1g6 clk1g6 0 15f
 cw_load load_out 0 2f
 
-* start-up kick and tail gate
+* start-up kick and presets
 * A 40 ps current pulse across the tank, scaled from the previous run's swing and
-* frequency, starts each run close to its final amplitude. The amplitude control
-* settles the tail gate in about 10 ns, so each run also starts with the gate at
-* the level that the previous run of the same band, or the neighbouring band,
-* settled to. With both, 2.5 ns settle a run. The first run and the first runs at
+* frequency, starts each run close to its final amplitude. The amplitude loop takes
+* about 15 ns from afar, so each run also starts with the tail gate and the peak
+* detector at the levels that the previous run of the same band, or the neighbouring
+* band, settled to. With both, 4 ns settle a run. The first run and the first runs at
 * -40 C and 125 C start from afar and run 25 ns.
-.param vgate=0.8
+.param vgate=0.8 vpk=0.35
 .option noinit
 ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
-.ic v(xdut.tail_gate)={vgate}
+.ic v(xdut.tail_gate)={vgate} v(xdut.vpeak)={vpk}
 
 .control
 setplot new
@@ -62,6 +68,11 @@ let good = vector(njobs)*0
 let gall = vector(njobs)*0
 let sall = vector(njobs)*0
 let gate = 0.8
+let peakdet = 0.35
+let ripple = 0
+let ibias_ua = 0
+let pall = vector(njobs)*0
+let wall = vector(njobs)*0
 let stress = 0
 let mismatch = 0
 let ampmax = 0
@@ -72,6 +83,7 @@ let band = 0
 let sel = 0
 let lock = 0
 save v(vdd) v(tank_p) v(tank_n) v(clk1g6) v(vctrl) v(xdut.src_p) v(xdut.src_n) v(xdut.tail_gate)
+save v(xdut.vpeak) v(xdut.vwell) i(vibias)
 save v(xdut.var_p) v(xdut.var_n) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
 save v(xdut.bank0_p) v(xdut.bank1_p) v(xdut.bank2_p) v(xdut.bank3_p) v(xdut.bank4_p) v(xdut.bank5_p)
 save v(xdut.bank0_n) v(xdut.bank1_n) v(xdut.bank2_n) v(xdut.bank3_n) v(xdut.bank4_n) v(xdut.bank5_n)
@@ -144,6 +156,19 @@ while job < njobs
     let bit = bit + 1
   end
   alterparam sel = $&sel
+
+  * the far end of the window starts from the same band's near end
+  if job > nbands - 1
+    if job < 2*nbands
+      let gate = gall[band]
+      let peakdet = pall[band]
+      let swing = wall[band]
+      let fprev = 3.2e9
+      if good[band] = 1
+        let fprev = fall[band]
+      end
+    end
+  end
   if swing < 0.1
     let swing = 0.1
   end
@@ -163,13 +188,11 @@ while job < njobs
   if job = 0
     set long = 2
   end
-  if job = nbands
-    set long = 1
-  end
   if job > 2*nbands - 1
     set long = 1
     if job < 2*nbands + 4
       let gate = (gall[band] + gall[band+nbands])/2
+      let peakdet = (pall[band] + pall[band+nbands])/2
     end
   end
   if job = 2*nbands + 4
@@ -179,6 +202,7 @@ while job < njobs
     set long = 2
   end
   alterparam vgate = $&gate
+  alterparam vpk = $&peakdet
   reset
 
   * reset restores the corner's temperature, so the drift runs set theirs after it
@@ -194,12 +218,12 @@ while job < njobs
     let start = 22.5n
   end
   if $long = 1
-    tran 5p 7n 0 5p
-    let start = 4.5n
+    tran 5p 10n 0 5p
+    let start = 7.5n
   end
   if $long = 0
-    tran 5p 5n 0 5p
-    let start = 2.5n
+    tran 5p 6.5n 0 5p
+    let start = 4n
   end
   set run = $curplot
   let stop = start + 2.5n
@@ -260,6 +284,9 @@ while job < njobs
   meas tran vdiff pp vd from=$&start to=$&stop
   meas tran tune avg v(vctrl) from=$&start to=$&stop
   meas tran gatenow avg v(xdut.tail_gate) from=$&start to=$&stop
+  meas tran peaknow avg v(xdut.vpeak) from=$&start to=$&stop
+  meas tran ripplenow pp v(vctrl) from=$&start to=$&stop
+  meas tran ibnow avg i(vibias) from=$&start to=$&stop
   let inwindow = (time ge start) * (time le stop)
 
   * stress over a cycle, lowest and highest band
@@ -275,8 +302,8 @@ while job < njobs
     let vtgs = v(xdut.tail_gate)
     let vtgdp = abs(v(xdut.src_p)-v(xdut.tail_gate))
     let vtgdn = abs(v(xdut.src_n)-v(xdut.tail_gate))
-    let vvarp = abs(v(xdut.var_p)-v(vctrl))
-    let vvarn = abs(v(xdut.var_n)-v(vctrl))
+    let vvarp = abs(v(xdut.var_p)-v(xdut.vwell))
+    let vvarn = abs(v(xdut.var_n)-v(xdut.vwell))
     foreach name vgsp vgsn vgd vdsp vdsn vsbp vsbn vtgs vtgdp vtgdn vvarp vvarn
       let top = vecmax($name*inwindow)
       if top > peak
@@ -307,7 +334,17 @@ while job < njobs
   let good[job] = {$run}.follows
   let gall[job] = {$run}.gatenow
   let gate = gall[job]
+  let pall[job] = {$run}.peaknow
+  let peakdet = pall[job]
+  let ripplenow = {$run}.ripplenow
+  if ripplenow > ripple
+    let ripple = ripplenow
+  end
+  if job = 0
+    let ibias_ua = {$run}.ibnow*1e6
+  end
   let swing = {$run}.vdiff/2
+  let wall[job] = swing
   let fprev = 3.2e9
   if good[job] = 1
     let fprev = fall[job]
@@ -414,6 +451,8 @@ if abs(vall[base+1] - vall[base]) > 1m
 end
 let drift = fall[base+6] - fall[base+3]
 let lockstep = step[lock]
+let step_lock_mhz = lockstep/1e6
+let vctrl_ripple_mv = ripple*1e3
 if drift < 0
   let reachhot = fall[base+7] - fall[base+6]
   let reachcold = fall[base+3] - fall[base+2]
@@ -457,6 +496,7 @@ echo "span_min_steps = $&spanmin"
 echo "lock_band = $&lock"
 echo "lock_freq_ghz = $&flock_ghz"
 echo "kvco_lock_mhz_v = $&kvlock"
+echo "step_lock_mhz = $&step_lock_mhz"
 echo "drift_mhz = $&drift_mhz"
 echo "reach_hot_mhz = $&reach_hot_mhz"
 echo "reach_cold_mhz = $&reach_cold_mhz"
@@ -464,6 +504,8 @@ echo "reach_margin_mhz = $&reach_margin_mhz"
 echo "amp_max_v = $&amp_max_v"
 echo "amp_min_v = $&amp_min_v"
 echo "div_mismatch_count = $&mismatch"
+echo "vctrl_ripple_mv = $&vctrl_ripple_mv"
+echo "ibias_vco_ua = $&ibias_ua"
 .endc
 
 .end

@@ -16,36 +16,52 @@ xm_n tank_n tank_p src_n vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 a
 * which builds the tail bench's open-loop cores from these lines.
 xtail_p src_p tail_gate vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=16 ad=37.12 as=41.76 pd=4.64 ps=37.22 $ tag:tail
 xtail_n src_n tail_gate vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=16 ad=37.12 as=41.76 pd=4.64 ps=37.22 $ tag:tail
-xc1 src_p src_n sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ tag:c1
+xc1 src_p src_n sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 $ tag:c1
 
-* bias mirror and enable
-* vco_en low opens the pass device and pulls the tail gates to vss
-xdiode ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpass ibias_vco vco_en tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias mirrors and enable
+* ibias_vco comes from the bias block and moves from about 31 to 79 uA over the
+* crossings. It only sets the range of the tail current (1.25 ibias into the tail
+* diode, 64 times that in each tail), never the swing.
+xdiode_in ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror_n pbias ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror_pd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_pt ntail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdiode ntail ntail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpass ntail vco_en tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff tail_gate enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_p enable_b vco_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_n enable_b vco_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcgate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcgate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * amplitude control
-* Two class-C detectors, AC-coupled to the tank and biased from a replica diode, take
-* current from the bias diode as the swing grows. The shunt capacitors divide the swing
-* at the detector gates by about 0.7, so the loop holds the single-ended amplitude near
-* 0.6 V. There both the core and a plain merged-tail core sit past the peak of frequency
-* against current, which keeps the tail bench's ratio well conditioned. Where the 6.4 mA
-* limit is reached first, as in the low bands at ss_hot, the core runs unregulated.
-* The tail gate's capacitance sets its 10 ns settling.
+* Source followers on the divided tank swing hold vpeak near the peak, and a replica
+* follower on vset gives the same level less the same gate-source voltage. The set
+* point is therefore a fraction of vdd from a res_high_po ladder and follows neither
+* the bias current nor the threshold. A pmos pair compares the two and steals current
+* from the tail diode through a 2:1 mirror, so it can take all of 1.25 ibias.
 xcd_p tank_p det_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ tag:aac
 xcd_n tank_n det_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ tag:aac
 xcs_p det_p vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ tag:aac
-xrd_p det_p vdet vss sky130_fd_pr__res_high_po w=0.35 l=50 $ tag:aac
 xcs_n det_n vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ tag:aac
-xrd_n det_n vdet vss sky130_fd_pr__res_high_po w=0.35 l=50 $ tag:aac
-xdet_p ibias_vco det_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tag:aac
-xdet_n ibias_vco det_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tag:aac
-xrdet vdd vdet vss sky130_fd_pr__res_high_po w=0.35 l=130 $ tag:aac
-xmdet vdet vdet vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tag:aac
-xcdet vdet vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
+xrd_p det_p vbase vss sky130_fd_pr__res_high_po w=0.35 l=50 $ tag:aac
+xrd_n det_n vbase vss sky130_fd_pr__res_high_po w=0.35 l=50 $ tag:aac
+xpeak_p vdd det_p vpeak vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tag:aac
+xpeak_n vdd det_n vpeak vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tag:aac
+xpeak_sink vpeak ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tag:aac
+xcpeak vpeak vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
+xreplica vdd vset vrep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tag:aac
+xreplica_sink vrep ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tag:aac
+xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
+xrset_t vdd vset vss sky130_fd_pr__res_high_po w=0.35 l=79 $ tag:aac
+xrset_m vset vbase vss sky130_fd_pr__res_high_po w=0.35 l=46 $ tag:aac
+xrset_b vbase vss vss sky130_fd_pr__res_high_po w=0.35 l=90 $ tag:aac
+xcset vset vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
+xcbase vbase vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
+xcmp_tail cmp_s pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tag:aac
+xcmp_a vss vpeak cmp_s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tag:aac
+xcmp_b steal vrep cmp_s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tag:aac
+xsteal_d steal steal vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tag:aac
+xsteal ntail steal vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tag:aac
 
 * bank and varactor references
 * vmid holds off-state bank drains near vdd/2, so an off switch sees about 1.5 V gate to drain.
@@ -68,54 +84,54 @@ xcvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * vlow and vmid, and sets the switch's drains through res_high_po. Switch widths scale with
 * the bit for a switched-branch Q near 60.
 * bank bit 0
-xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
-xcb0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
-xsw0 bank0_p band0 bank0_n vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
+xcb0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
+xsw0 bank0_p band0 bank0_n vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
 xrb0_p bank0_p drive0 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb0_n bank0_n drive0 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xdp0 drive0 band0 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn0 drive0 band0 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bank bit 1
-xcb1_p tank_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91
-xcb1_n tank_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=3.91 l=3.91
-xsw1 bank1_p band1 bank1_n vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=0.58 ps=8.16
+xcb1_p tank_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
+xcb1_n tank_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
+xsw1 bank1_p band1 bank1_n vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 nf=2 ad=1.102 as=2.204 pd=0.58 ps=8.76
 xrb1_p bank1_p drive1 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb1_n bank1_n drive1 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xdp1 drive1 band1 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn1 drive1 band1 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bank bit 2
-xcb2_p tank_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=5.52 l=5.52
-xcb2_n tank_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=5.52 l=5.52
-xsw2 bank2_p band2 bank2_n vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=1.16 ps=8.74
+xcb2_p tank_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=5.67 l=5.67
+xcb2_n tank_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=5.67 l=5.67
+xsw2 bank2_p band2 bank2_n vss sky130_fd_pr__nfet_01v8 w=15.2 l=0.15 nf=4 ad=2.204 as=3.306 pd=1.16 ps=9.34
 xrb2_p bank2_p drive2 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb2_n bank2_n drive2 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xdp2 drive2 band2 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn2 drive2 band2 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bank bit 3
-xcb3_p tank_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
-xcb3_n tank_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
-xsw3 bank3_p band3 bank3_n vss sky130_fd_pr__nfet_01v8 w=28 l=0.15 nf=8 ad=4.06 as=5.075 pd=2.32 ps=9.9
+xcb3_p tank_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15
+xcb3_n tank_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15
+xsw3 bank3_p band3 bank3_n vss sky130_fd_pr__nfet_01v8 w=30.4 l=0.15 nf=8 ad=4.408 as=5.51 pd=2.32 ps=10.5
 xrb3_p bank3_p drive3 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb3_n bank3_n drive3 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xdp3 drive3 band3 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn3 drive3 band3 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bank bit 4
-xcb4_p tank_p bank4_p sky130_fd_pr__cap_mim_m3_1 w=11.04 l=11.04
-xcb4_n tank_n bank4_n sky130_fd_pr__cap_mim_m3_1 w=11.04 l=11.04
-xsw4 bank4_p band4 bank4_n vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=16 ad=8.12 as=9.135 pd=4.64 ps=12.22
+xcb4_p tank_p bank4_p sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+xcb4_n tank_n bank4_n sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+xsw4 bank4_p band4 bank4_n vss sky130_fd_pr__nfet_01v8 w=60.8 l=0.15 nf=16 ad=8.816 as=9.918 pd=4.64 ps=12.82
 xrb4_p bank4_p drive4 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb4_n bank4_n drive4 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xdp4 drive4 band4 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdn4 drive4 band4 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bank bit 5
-xcb5_p tank_p bank5_p sky130_fd_pr__cap_mim_m3_1 w=15.61 l=15.61
-xcb5_n tank_n bank5_n sky130_fd_pr__cap_mim_m3_1 w=15.61 l=15.61
-xsw5 bank5_p band5 bank5_n vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=32 ad=16.24 as=17.255 pd=9.28 ps=16.86
+xcb5_p tank_p bank5_p sky130_fd_pr__cap_mim_m3_1 w=16.48 l=16.48
+xcb5_n tank_n bank5_n sky130_fd_pr__cap_mim_m3_1 w=16.48 l=16.48
+xsw5 bank5_p band5 bank5_n vss sky130_fd_pr__nfet_01v8 w=121.6 l=0.15 nf=32 ad=17.632 as=18.734 pd=9.28 ps=17.46
 xrb5_p bank5_p drive5 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb5_n bank5_n drive5 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xdp5 drive5 band5 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -124,16 +140,22 @@ xdn5 drive5 band5 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * varactor pair
 * Gates are AC-coupled to the tank and biased from vvar, wells follow vctrl. 10 kohm bias
 * resistors settle the gate level within a few ns and cost about 1 % of the tank's Q.
-xcc_p tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
-xcc_n tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
-xvar_p var_p vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=19
-xvar_n var_n vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=19
+xcc_p tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcc_n tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xvar_p var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=28
+xvar_n var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=28
 xrv_p var_p vvar vss sky130_fd_pr__res_high_po w=0.35 l=10.8
 xrv_n var_n vvar vss sky130_fd_pr__res_high_po w=0.35 l=10.8
 
+* well filter
+* The wells carry the tank's 6.4 GHz common-mode ripple. 10 kohm and 0.5 pF keep it off
+* the loop filter and put their pole near 32 MHz, far above the loop's bandwidth.
+xrwell vctrl vwell vss sky130_fd_pr__res_high_po w=0.35 l=10.8 $ tag:vctrl_rc
+xcwell vwell vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ tag:vctrl_rc
+
 * fixed tank capacitance
 * sets band 0 near 3.45 GHz at tt
-xcfix0 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=20 l=22.0
+xcfix0 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=20 l=21.0
 
 * wire loads
 cw_tank_p tank_p vss 20f
