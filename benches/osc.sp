@@ -45,11 +45,11 @@ cw_clk1g6 clk1g6 0 15f
 cw_load load_out 0 2f
 
 * start-up kick and presets
-* A 40 ps current pulse across the tank, scaled from the previous run's swing and
-* frequency, starts each run close to its final amplitude. The amplitude loop takes
-* about 15 ns from afar, so each run also starts with the tail gate and the peak
-* detector at the levels that the previous run of the same band, or the neighbouring
-* band, settled to. With both, 4 ns settle a run. The first run and the first runs at
+* A 40 ps current pulse across the tank, scaled from the swing and frequency of a
+* settled run, starts each run close to its final amplitude. The amplitude loop takes
+* about 12 ns from afar, so each run also starts with the tail gate and the peak detector
+* where that run settled: the neighbouring band at the near end of the window, the same
+* band at the far end. With both, 4 ns settle a run. The first run and the first runs at
 * -40 C and 125 C start from afar and run 25 ns.
 .param vgate=0.8 vpk=0.35
 .option noinit

@@ -8,20 +8,19 @@ xm_p tank_p tank_n src_p vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 a
 xm_n tank_n tank_p src_n vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=3.48 ps=12.06
 
 * split tails and source capacitor
-* Each tail mirrors at most 64 times the 50 uA diode, 6.4 mA in all, which the lowest band
-* needs at ss_hot. C1 of 0.55 pF puts the peak of frequency against tail current at the
-* regulated swing, so a 10 % tail step moves the frequency least. Sweeps from 0.25 pF to 5 pF
-* moved that peak to higher current as C1 shrank, and below 0.35 pF the core barely starts
-* at ss_hot. The tails, C1 and the amplitude control carry tags for benches/merge_tails.py,
-* which builds the tail bench's open-loop cores from these lines.
+* C1 bounds the pair's negative conductance near omega C1, so the lowest bands at ss_hot run
+* close to their start-up margin and the pair's reactance eats part of the varactor's tuning.
+* 0.62 pF keeps band 63 above four steps of span there. At 0.84 pF the tail bench's ratio
+* reached 0.5 at ff_cold. The tails, C1 and the amplitude control carry tags for
+* benches/merge_tails.py, which builds the tail bench's open-loop cores from these lines.
 xtail_p src_p tail_gate vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=16 ad=37.12 as=41.76 pd=4.64 ps=37.22 $ tag:tail
 xtail_n src_n tail_gate vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=16 ad=37.12 as=41.76 pd=4.64 ps=37.22 $ tag:tail
 xc1 src_p src_n sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 $ tag:c1
 
 * bias mirrors and enable
 * ibias_vco comes from the bias block and moves from about 31 to 79 uA over the
-* crossings. It only sets the range of the tail current (1.25 ibias into the tail
-* diode, 64 times that in each tail), never the swing.
+* crossings. It only sets the range of the tail current (2.5 ibias into the tail
+* diode, 32 times that in each tail), never the swing.
 xdiode_in ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror_n pbias ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror_pd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -31,6 +30,7 @@ xpass ntail vco_en tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xoff tail_gate enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_p enable_b vco_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_n enable_b vco_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The tail gates' own 2 pF set the loop's main pole, about 12 ns to settle from afar.
 xcgate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * amplitude control
@@ -38,7 +38,10 @@ xcgate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * follower on vset gives the same level less the same gate-source voltage. The set
 * point is therefore a fraction of vdd from a res_high_po ladder and follows neither
 * the bias current nor the threshold. A pmos pair compares the two and steals current
-* from the tail diode through a 2:1 mirror, so it can take all of 1.25 ibias.
+* from the tail diode through a 3:1 mirror, so it can take all of 2.5 ibias.
+* The ladder holds about 0.6 V single-ended at tt. Below about 0.55 V the merged-tail
+* reference core sits on its own peak of frequency against current, and the tail
+* bench's ratio spread to 1.0 over the mismatch seeds.
 xcd_p tank_p det_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ tag:aac
 xcd_n tank_n det_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ tag:aac
 xcs_p det_p vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ tag:aac
@@ -71,10 +74,10 @@ xrmid_t vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrmid_b vmid vlow vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrlow vlow vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* The varactor bias is two stacked subthreshold diodes fed from vdd and falls by about
-* 1.4 mV/C. The core's frequency rises with temperature, so this adds about 10 MHz of
-* drift, but a plain divider in its place raised the tail bench's ratio at ss_hot from
-* 0.24 to 0.34, and a bias rising with temperature from pfet diodes raised it to 0.53 at ff_cold.
+* The varactor bias is two stacked subthreshold diodes fed from vdd. It tracks the
+* varactor's process shift and falls by about 1.4 mV/C, which adds 11 to 13 MHz of drift
+* for the band walk to follow. A flat bias (divider and one diode) and one falling 0.8 mV/C
+* gave the same span but raised the tail ratio at tt from 0.19 to 0.28 and 0.27.
 xrvar vdd vvar vss sky130_fd_pr__res_high_po w=0.35 l=300
 xnvar_t vvar vvar vvar_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnvar_b vvar_mid vvar_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -82,7 +85,9 @@ xcvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Each bit is a differential unit of MIM, switch and MIM. The drive inverter runs between
 * vlow and vmid, and sets the switch's drains through res_high_po. Switch widths scale with
-* the bit for a switched-branch Q near 60.
+* the bit for a switched-branch Q near 60. Bits 3 to 5 are 3 to 5 % above binary area,
+* because the MIM's perimeter term favours the small bits and left the major carry's
+* step at a quarter of the others.
 * bank bit 0
 xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
 xcb0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
@@ -138,8 +143,9 @@ xdp5 drive5 band5 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xdn5 drive5 band5 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * varactor pair
-* Gates are AC-coupled to the tank and biased from vvar, wells follow vctrl. 10 kohm bias
-* resistors settle the gate level within a few ns and cost about 1 % of the tank's Q.
+* Gates are AC-coupled to the tank and biased from vvar, and the wells follow vctrl through
+* the well filter. 10 kohm bias resistors settle the gate level within a few ns and cost
+* about 1 % of the tank's Q. The size keeps four steps of span in the lowest bands at ss_hot.
 xcc_p tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc_n tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xvar_p var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=28
@@ -154,7 +160,7 @@ xrwell vctrl vwell vss sky130_fd_pr__res_high_po w=0.35 l=10.8 $ tag:vctrl_rc
 xcwell vwell vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ tag:vctrl_rc
 
 * fixed tank capacitance
-* sets band 0 near 3.45 GHz at tt
+* sets band 0 near 3.46 GHz at mid-window at tt
 xcfix0 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=20 l=21.0
 
 * wire loads
