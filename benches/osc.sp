@@ -48,9 +48,9 @@ cw_load load_out 0 2f
 * A 40 ps current pulse across the tank, scaled from the swing and frequency of a
 * settled run, starts each run close to its final amplitude. The amplitude loop takes
 * about 12 ns from afar, so each run also starts with the tail gate and the peak detector
-* where that run settled: the neighbouring band at the near end of the window, the same
-* band at the far end. With both, 4 ns settle a run. The first run and the first runs at
-* -40 C and 125 C start from afar and run 25 ns.
+* where the neighbouring band settled. With both, 5.5 ns settle a run. The first run at
+* each end of the window and the first runs at -40 C and 125 C start from afar and run
+* 25 ns.
 .param vgate=0.8 vpk=0.35
 .option noinit
 ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
@@ -78,6 +78,7 @@ let mismatch = 0
 let ampmax = 0
 let ampmin = 10
 let swing = 1
+let kgain = 22m
 let fprev = 3.2e9
 let band = 0
 let sel = 0
@@ -157,22 +158,21 @@ while job < njobs
   end
   alterparam sel = $&sel
 
-  * the far end of the window starts from the same band's near end
-  if job > nbands - 1
-    if job < 2*nbands
-      let gate = gall[band]
-      let peakdet = pall[band]
-      let swing = wall[band]
-      let fprev = 3.2e9
-      if good[band] = 1
-        let fprev = fall[band]
-      end
+  * the far end of the window starts from band 0's near end
+  if job = nbands
+    let gate = gall[band]
+    let peakdet = pall[band]
+    let swing = wall[band]
+    let fprev = 3.2e9
+    if good[band] = 1
+      let fprev = fall[band]
     end
   end
   if swing < 0.1
     let swing = 0.1
   end
-  let kick = 22m*swing*(3.2e9/fprev)^2
+  let kswing = swing
+  let kick = kgain*swing*(3.2e9/fprev)^2
   alterparam ik = $&kick
   set code = "$&band"
   set check = 0
@@ -186,6 +186,9 @@ while job < njobs
   end
   set long = 0
   if job = 0
+    set long = 2
+  end
+  if job = nbands
     set long = 2
   end
   if job > 2*nbands - 1
@@ -222,8 +225,8 @@ while job < njobs
     let start = 7.5n
   end
   if $long = 0
-    tran 5p 6.5n 0 5p
-    let start = 4n
+    tran 5p 8n 0 5p
+    let start = 5.5n
   end
   set run = $curplot
   let stop = start + 2.5n
@@ -282,6 +285,7 @@ while job < njobs
   end
 
   meas tran vdiff pp vd from=$&start to=$&stop
+  meas tran vkick pp vd from=0.15n to=0.45n
   meas tran tune avg v(vctrl) from=$&start to=$&stop
   meas tran gatenow avg v(xdut.tail_gate) from=$&start to=$&stop
   meas tran peaknow avg v(xdut.vpeak) from=$&start to=$&stop
@@ -344,6 +348,21 @@ while job < njobs
     let ibias_ua = {$run}.ibnow*1e6
   end
   let swing = {$run}.vdiff/2
+
+  * kick calibration
+  * The swing just after the kick against the swing it aimed at corrects the kick's scale,
+  * because a near-margin band in the low half at ss_hot takes 10 ns or more to reach
+  * its amplitude from a wrong start.
+  let early = {$run}.vkick/2
+  if early > 0.05
+    let kgain = kgain*kswing/early
+  end
+  if kgain < 5m
+    let kgain = 5m
+  end
+  if kgain > 100m
+    let kgain = 100m
+  end
   let wall[job] = swing
   let fprev = 3.2e9
   if good[job] = 1

@@ -137,6 +137,43 @@ Lowest bands barely oscillated at ss_hot
    raised the swing to 0.3 V. A larger C1 would help start-up further but
    worsens the tail ratio at ff_cold.
 
+Swing followed the bias current
+   The first amplitude control took current away from the tail's bias diode,
+   so it settled where the detectors carried most of ibias_vco and the swing
+   rose with that current. The bias block gives 31.5 to 79 uA over the
+   crossings, and at ss, 1.71 V, 125 C with low passives the swing reached
+   0.97 V and the pair's drain-source voltage 2.275 V. The detector is now a
+   pair of source followers compared with a replica follower on a res_high_po
+   ladder, and ibias_vco only sets the range of the tail current.
+
+Major carry step a quarter of the others
+   The bank's MIM areas were binary, but the MIM's perimeter term makes the
+   small bits relatively larger. Bits 3, 4 and 5 came out 3.3, 4.3 and 5.4 %
+   short, and the step from band 31 to 32 was 2.2 MHz at ss_hot against about
+   8 MHz for its neighbours, which cut the span of the bands beside it. Those
+   bits were enlarged by the same shares.
+
+Lowest bands lost span at ss_hot
+   With split tails the pair's negative conductance is bounded near omega C1.
+   At ss_hot (coil Q near 8) the lowest bands ran near their start-up margin
+   with 0.2 V of swing, and the pair's amplitude-dependent reactance cancelled
+   part of the varactor's tuning, so band 63 spanned only 2.56 steps. A wider
+   pair or capacitance from the sources to ground did not help. C1 went from
+   0.55 to 0.62 pF and the varactor from vm=19 to vm=28, which gave 4.78 steps
+   at ss_hot.
+
+Far end of the window read from another band's state
+   The first run at vdd - 0.4 V started from band 63's tail gate and swing,
+   and the next ones from that, so bands 0 and 1 at ss, -40 C read about 6 MHz
+   low and their span 3.65 steps. Each run at the far end now starts from its
+   own band's settled state at the near end.
+
+Tail ratio spread over the seeds at 0.52 V of swing
+   The new amplitude loop first held 0.52 V single-ended at tt, where the
+   merged-tail reference core sits near its own peak of frequency against
+   current. The tail ratio over the six seeds then reached 1.01. Raising the
+   set point to about 0.6 V brought the seeds to 0.17 to 0.21.
+
 Loop benches
 ------------
 
