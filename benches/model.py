@@ -1,0 +1,503 @@
+#!/usr/bin/env python3
+"""Model bench of domainclock at one corner, run by signoff with every block in cell."""
+
+import argparse
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import tank  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_HZ = 3.2e9
+REF_HZ = 100e6
+DIVIDE = 32
+WINDOW_MARGIN = 0.40
+LOGIC_EDGE = 100e-12
+
+# Bands of the fit, and one band left out of it to check the fit
+FIT_BANDS = (0, 1, 2, 4, 8, 16, 32, 63)
+CHECK_BAND = 42
+DRIFT_BANDS = (0, 32, 63)
+TABLE_POINTS = 5
+
+# Oscillator run: a long settle at mid-supply, then a short settle and a window at each other vctrl
+FIRST_SETTLE = 16e-9
+STEP_SETTLE = 2e-9
+WINDOW = 3e-9
+STEP = 5e-12
+SETTLE_LIMIT_HZ = 1.0e6
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"${name} is not set: run this bench through signoff")
+    return value
+
+
+class Corner:
+    def __init__(self):
+        self.header = Path(environment("SIGNOFF_HEADER"))
+        self.netlist = Path(environment("SIGNOFF_NETLIST"))
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.name = environment("SIGNOFF_CORNER")
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.temp = float(environment("SIGNOFF_TEMP"))
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        self.ports = subcircuit_ports(self.netlist.read_text())
+        self.cpu_minutes = {}
+        self.retries = []
+
+    def window(self):
+        return WINDOW_MARGIN, self.vdd - WINDOW_MARGIN
+
+    def vctrl_points(self):
+        low, high = self.window()
+        return [low + (high - low) * index / (TABLE_POINTS - 1) for index in range(TABLE_POINTS)]
+
+
+def subcircuit_ports(text):
+    ports = {}
+    for line in text.replace("\n+", " ").split("\n"):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return ports
+
+
+def instance(corner, name, cell, nets=None):
+    """An instance line of cell with each port on the net of its own name, or on nets[port]."""
+    nets = {"vss": "0"} | (nets or {})
+    if cell not in corner.ports:
+        raise BenchError(f"{cell} is not in the netlist that signoff wrote")
+    unknown = sorted(set(nets) - set(corner.ports[cell]))
+    if unknown:
+        raise BenchError(f"{cell} has no port {', '.join(unknown)}")
+    return " ".join([name, *(nets.get(port, port) for port in corner.ports[cell]), cell])
+
+
+def spice_time(seconds):
+    return f"{seconds * 1e9:.6g}n"
+
+
+def ngspice(corner, name, body, minutes):
+    """Run one deck in the corner's folder and return its log. Any error fails the bench."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(f"* {name} at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name} ran out of its {minutes} minutes") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    corner.cpu_minutes[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line for line in text.split("\n") if any(word in line for word in (
+        "Error", "error:", "Timestep too small", "simulation(s) aborted", "singular matrix", "No such file",
+        "non-existent", "unknown subckt", "Could not find"))]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {log}")
+    return text
+
+
+def logic_drivers(corner, levels):
+    """Bench sources for logic levels, each through a kit buffer as the logic's cells would drive them."""
+    lines = ["vlogic vdd_logic 0 {vdd}"]
+    for port, level in levels.items():
+        lines.append(f"vs_{port} s_{port} 0 {level * corner.vdd:g}")
+        lines.append(f"xdrv_{port} s_{port} 0 0 vdd_logic vdd_logic {port} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines)
+
+
+def band_levels(band):
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(6)}
+
+
+def init_lines():
+    return "set num_threads=1\nset wr_singlescale\nset wr_vecnames"
+
+
+# Oscillator
+
+def oscillator_circuit(corner, band, kick):
+    """Bias block, core, coil and the real loads of the tank: cml2cmos, div2, then div16 and outdrv."""
+    levels = {"bias_en": 1, "vco_en": 1, "div_rst_n": 1, "out_en": 0} | band_levels(band)
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        logic_drivers(corner, levels),
+        instance(corner, "xbias", "bias"),
+        # ibias_cp ends in a diode like the pump's reference device
+        "xcp_diode ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        instance(corner, "xvco", "vco_core"),
+        instance(corner, "xcoil", "coil", {"ct": "vdd"}),
+        instance(corner, "xcml", "cml2cmos"),
+        instance(corner, "xdiv2", "div2"),
+        instance(corner, "xdiv16", "div16"),
+        instance(corner, "xout", "outdrv"),
+        "cw_ibvco ibias_vco 0 20f",
+        "cw_ibcp ibias_cp 0 20f",
+        "cw_clk3g2 clk3g2 0 8f",
+        "cw_clk1g6 clk1g6 0 15f",
+        "cw_fb fb_clk 0 15f",
+        "cw_out_p clk_out_p 0 50f",
+        "cw_out_n clk_out_n 0 50f",
+        kick,
+    ])
+
+
+def vctrl_schedule(corner):
+    """Bench vctrl as a PWL, and the measuring window at each point.
+
+    Mid-supply comes first and gets the long settle, so the amplitude control has settled
+    before the first window; every other point only waits for the varactor's own network."""
+    middle = corner.vdd / 2
+    order = [middle] + [value for value in corner.vctrl_points() if abs(value - middle) > 1e-6]
+    points = [(0.0, middle)]
+    windows = []
+    time = FIRST_SETTLE
+    for index, value in enumerate(order):
+        if index:
+            points.append((time, order[index - 1]))
+            time += LOGIC_EDGE
+            points.append((time, value))
+            time += STEP_SETTLE
+        windows.append((value, time, time + WINDOW))
+        time += WINDOW
+    points.append((time, order[-1]))
+    wave = " ".join(f"{spice_time(at)} {value:.6f}" for at, value in points)
+    # vctrl from an ideal source let the varactor model's log(cosh) overflow on Newton trials
+    # at ss_hot, and ngspice stopped with a time step too small. 100 ohm and 1 pF, much like
+    # C2 at the core, avoid it and settle in 0.1 ns.
+    return f"vvctrl vctrl_source 0 pwl({wave})\nrvctrl vctrl_source vctrl 100\ncvctrl vctrl 0 1p", windows, time
+
+
+OSC_VECTORS = ["v(tank_p)", "v(tank_n)", "v(clk3g2)", "v(clk1g6)", "v(fb_clk)"]
+
+# A second start for a run that stops. Now and then the varactor model's log(cosh) overflows on
+# a Newton trial and ngspice stops with a time step too small; another kick avoids that path.
+KICKS = ("ikick tank_n tank_p pulse(0 2m 0.1n 20p 20p 100p 1)", "ikick tank_n tank_p pulse(0 20m 10p 10p 10p 40p 1)")
+
+
+def oscillator_runs(corner, jobs):
+    """One transient for each job (temperature, band) through the vctrl schedule."""
+    source, windows, stop = vctrl_schedule(corner)
+    results = {}
+    for temp, band in jobs:
+        name = job_file(temp, band)
+        for attempt, kick in enumerate(KICKS):
+            circuit = oscillator_circuit(corner, band, kick)
+            body = "\n".join([circuit, source, f".save {' '.join(OSC_VECTORS)}", ".control", init_lines(),
+                              f"option temp={temp:g}",
+                              f"tran {spice_time(STEP)} {spice_time(stop + 0.1e-9)} 0 {spice_time(STEP)}",
+                              f"wrdata {name}.dat {' '.join(OSC_VECTORS)}", ".endc"])
+            try:
+                ngspice(corner, f"{name}_{attempt}", body, 5)
+                break
+            except BenchError:
+                if attempt == len(KICKS) - 1:
+                    raise
+                corner.retries.append(name)
+        results[(temp, band)] = read_oscillator(corner, f"{name}.dat", windows)
+    return results
+
+
+def job_file(temp, band):
+    return f"osc_t{temp:+04.0f}_b{band:02d}".replace("+", "p").replace("-", "m")
+
+
+def read_oscillator(corner, name, windows):
+    """Frequency at each window from the tank's zero crossings, its change between the
+    window's halves, div2's count over the same window, and the divider chain's delay."""
+    columns = measure.read_wrdata(corner.folder / name, ["time", *OSC_VECTORS])
+    times = columns["time"]
+    difference = [p - n for p, n in zip(columns["v(tank_p)"], columns["v(tank_n)"])]
+    tank_edges = measure.crossings(times, difference, 0.0)
+    div_edges = measure.crossings(times, columns["v(clk1g6)"], corner.vdd / 2)
+    found = {"points": []}
+    for vctrl, start, stop in windows:
+        inside = [edge for edge in tank_edges if start <= edge <= stop]
+        if len(inside) < 6:
+            raise BenchError(f"{name}: {len(inside)} tank cycles at vctrl {vctrl:.3f} V; the oscillator did not run")
+        frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+        half = len(inside) // 2
+        early = half / (inside[half] - inside[0])
+        late = (len(inside) - 1 - half) / (inside[-1] - inside[half])
+        counted = [edge for edge in div_edges if start <= edge <= stop]
+        expected = frequency / 2 * (stop - start)
+        if abs(len(counted) - expected) > 1.5:
+            raise BenchError(f"{name}: div2 gave {len(counted)} edges at vctrl {vctrl:.3f} V, "
+                             f"{expected:.1f} expected; div2 does not follow the tank")
+        found["points"].append({"vctrl": vctrl, "frequency": frequency, "settle": late - early})
+    found["delay"] = divider_delay(corner, columns, tank_edges, windows[0][1])
+    return found
+
+
+def divider_delay(corner, columns, tank_edges, after):
+    """Mean delay from the tank's rising crossing to the fb_clk edge it causes, stage by stage:
+    tank to clk3g2, clk3g2 to clk1g6, clk1g6 to fb_clk, each from the latest edge before."""
+    times = columns["time"]
+    fb = [edge for edge in measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2) if edge > after]
+    if not fb:
+        return None
+    clk3g2 = measure.crossings(times, columns["v(clk3g2)"], corner.vdd / 2)
+    clk1g6 = measure.crossings(times, columns["v(clk1g6)"], corner.vdd / 2)
+    delays = []
+    for edge in fb:
+        total, current = 0.0, edge
+        for earlier in (clk1g6, clk3g2, tank_edges):
+            before = [value for value in earlier if value < current]
+            if not before:
+                break
+            total += current - before[-1]
+            current = before[-1]
+        else:
+            delays.append(total)
+    return sum(delays) / len(delays) if delays else None
+
+
+def band_table(corner):
+    """Measure the fit bands, the check band and the drift bands, fit the bank, and build the tables."""
+    others = [temp for temp in (-40.0, 125.0) if abs(temp - corner.temp) > 1.0]
+    jobs = [(corner.temp, band) for band in (*FIT_BANDS, CHECK_BAND)]
+    jobs += [(temp, band) for temp in others for band in DRIFT_BANDS]
+    results = oscillator_runs(corner, jobs)
+
+    settle = max(abs(point["settle"]) for result in results.values() for point in result["points"])
+    if settle > SETTLE_LIMIT_HZ:
+        raise BenchError(f"a band moved {settle / 1e6:.2f} MHz within its window: the oscillator had not settled")
+
+    # The measured bands go through a file, which the tests read in the same format.
+    path = corner.folder / "bands_measured.txt"
+    tank.write_bands(path, {temp: {(band, point["vctrl"]): point["frequency"] for (at, band), result in results.items()
+                                   if at == temp for point in result["points"]} for temp in {temp for temp, _ in jobs}},
+                     f"bands measured at {corner.name}")
+    bands = tank.read_bands(path)
+
+    def measured(temp, chosen):
+        return {key: value for key, value in bands[temp].items() if key[0] in chosen}
+
+    fit = tank.fit_bank(measured(corner.temp, FIT_BANDS))
+    check = measured(corner.temp, (CHECK_BAND,))
+    error = max(abs(tank.band_frequency(fit, CHECK_BAND, vctrl) - frequency)
+                for (band, vctrl), frequency in check.items())
+    tables = {corner.temp: tank.table(fit)}
+    drifts = {}
+    for temp in others:
+        drift = tank.fit_drift(fit, measured(temp, DRIFT_BANDS))
+        drifts[temp] = drift
+        tables[temp] = tank.table(tank.drifted(fit, drift))
+
+    delays = [result["delay"] for (temp, band), result in results.items() if temp == corner.temp and result["delay"]]
+    if not delays:
+        raise BenchError("no fb_clk edge after the first window in any band: div16 did not run")
+    return {"fit": fit, "tables": tables, "drifts": drifts, "check_error": error, "settle": settle,
+            "delay": sum(delays) / len(delays), "measured": results}
+
+
+# Pump, filter and detector
+
+def pump_currents(corner):
+    """Up, down and leakage currents into vctrl held at vdd/2, the pump fed by the bias block."""
+    levels = {"bias_en": 1, "pump_en": 1, "hold": 0, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1}
+    states = {"up": {"up": 1, "up_b": 0, "dn": 0, "dn_b": 1}, "dn": {"up": 0, "up_b": 1, "dn": 1, "dn_b": 0},
+              "off": {"up": 0, "up_b": 1, "dn": 0, "dn_b": 1}}
+    lines = []
+    for state, inputs in states.items():
+        for port, level in inputs.items():
+            lines.append(f"alter vs_{port} dc = {level * corner.vdd:g}")
+        lines.append("op")
+        lines.append(f"echo \"current_{state} = $&i(vforce)\"")
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        logic_drivers(corner, levels),
+        instance(corner, "xbias", "bias"),
+        instance(corner, "xcp", "cp"),
+        # ibias_vco ends in vco_core's own diode size
+        "xvco_diode ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "cw_ibcp ibias_cp 0 20f",
+        f"vforce vctrl 0 {corner.vdd / 2:.6f}",
+        ".control", init_lines(), *lines, ".endc"])
+    text = ngspice(corner, "pump", body, 5)
+    currents = read_figures(text, [f"current_{state}" for state in states])
+    # vforce's current runs from vctrl through the source, so it is the current into vctrl
+    leak = currents["current_off"]
+    return {"icp_up_a": currents["current_up"] - leak, "icp_dn_a": leak - currents["current_dn"], "icp_leak_a": leak}
+
+
+def read_figures(text, names):
+    found = {}
+    for line in text.split("\n"):
+        words = line.replace("=", " = ").split()
+        if len(words) == 3 and words[1] == "=" and words[0] in names:
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                raise BenchError(f"unparsed figure: {line.strip()}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    return found
+
+
+FILTER_LOW_HZ = 50e3
+FILTER_HIGH_HZ = 1e6
+
+
+def filter_values(corner):
+    """R1, C1 and C2 from the filter's admittance at two frequencies, and the capacitance
+    that the pump, the core and the bias network add on vctrl, which counts into C2."""
+    lines = []
+    for frequency in (FILTER_LOW_HZ, FILTER_HIGH_HZ):
+        lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
+        lines.append("let filter_re = real(-i(vfilter))")
+        lines.append("let filter_im = imag(-i(vfilter))")
+        lines.append("let load_im = imag(-i(vload))")
+        lines.append("echo \"filter_re = $&filter_re filter_im = $&filter_im\"")
+        lines.append("echo \"load_im = $&load_im\"")
+    levels = {"bias_en": 1, "vco_en": 1, "pump_en": 1, "hold": 0, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1} | band_levels(0)
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        f"vfilter vctrl_filter 0 dc {corner.vdd / 2:.6f} ac 1",
+        instance(corner, "xlpf", "lpf", {"vctrl": "vctrl_filter"}),
+        logic_drivers(corner, levels),
+        f"vload vctrl 0 dc {corner.vdd / 2:.6f} ac 1",
+        instance(corner, "xbias", "bias"),
+        instance(corner, "xcp", "cp"),
+        instance(corner, "xvco", "vco_core"),
+        instance(corner, "xcoil", "coil", {"ct": "vdd"}),
+        ".control", init_lines(), *lines, ".endc"])
+    text = ngspice(corner, "filter", body, 5)
+    rows = []
+    for line in text.split("\n"):
+        words = line.replace("=", " = ").split()
+        if words[:2] == ["filter_re", "="]:
+            rows.append([float(words[2]), float(words[5])])
+        elif words[:2] == ["load_im", "="]:
+            if not rows:
+                raise BenchError("filter: load figure before the filter's")
+            rows[-1].append(float(words[2]))
+    if len(rows) != 2 or any(len(row) != 3 for row in rows):
+        raise BenchError("filter: expected two lines of admittance from ngspice")
+    low, high = (complex(row[0], row[1]) for row in rows)
+    r1, c1, c2 = tank.fit_filter(FILTER_LOW_HZ, low, FILTER_HIGH_HZ, high)
+    load = rows[1][2] / (2 * math.pi * FILTER_HIGH_HZ)
+    return {"r1_ohm": r1, "c1_f": c1, "c2_drawn_f": c2, "vctrl_load_f": load, "c2_f": c2 + load}
+
+
+def reset_width(corner):
+    """Width of the up and dn pulses when ref_clk and fb_clk rise together: the pfd's reset pulse."""
+    period = 10e-9
+    shape = ((0, 0), (2e-9, 0), (2.3e-9, 1), (7e-9, 1), (7.3e-9, 0), (12e-9, 0), (12.3e-9, 1), (17e-9, 1), (17.3e-9, 0))
+    wave = " ".join(f"{spice_time(at)} {level * corner.vdd:g}" for at, level in shape)
+    levels = {"bias_en": 1, "pump_en": 1, "hold": 0}
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        logic_drivers(corner, levels),
+        f"vclock clock_src 0 pwl({wave})",
+        "xdrv_ref clock_src 0 0 vdd_logic vdd_logic ref_clk sky130_fd_sc_hd__buf_2",
+        "xdrv_fb clock_src 0 0 vdd_logic vdd_logic fb_clk sky130_fd_sc_hd__buf_2",
+        instance(corner, "xpfd", "pfd"),
+        instance(corner, "xbias", "bias"),
+        instance(corner, "xcp", "cp"),
+        "xvco_diode ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        f"vforce vctrl 0 {corner.vdd / 2:.6f}",
+        "cw_ref ref_clk 0 10f", "cw_fb fb_clk 0 15f", "cw_up up 0 5f", "cw_upb up_b 0 5f", "cw_dn dn 0 5f", "cw_dnb dn_b 0 5f",
+        ".save v(up) v(dn)",
+        ".control", init_lines(), f"tran 2p {spice_time(2 * period)} 0 5p", "wrdata pfd.dat v(up) v(dn)", ".endc"])
+    ngspice(corner, "pfd", body, 5)
+    columns = measure.read_wrdata(corner.folder / "pfd.dat", ["time", "v(up)", "v(dn)"])
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rises = measure.crossings(columns["time"], columns[name], corner.vdd / 2)
+        falls = measure.crossings(columns["time"], columns[name], corner.vdd / 2, rising=False)
+        for rise in rises:
+            after = [fall for fall in falls if fall > rise]
+            if after:
+                widths.append(after[0] - rise)
+    if len(widths) < 4:
+        raise BenchError(f"pfd: {len(widths)} up and dn pulses, 4 expected from two coincident edges")
+    return sum(widths) / len(widths)
+
+
+# Parameter file
+
+def parameters(corner, table, pump, lpf, reset):
+    fit = table["fit"]
+    middle = corner.vdd / 2
+    band = tank.nearest_band(fit, TARGET_HZ, middle)
+    step = 0.05
+    low, mid, high = (tank.band_frequency(fit, band, middle + offset) for offset in (-step, 0.0, step))
+    low_window, high_window = corner.window()
+    return band, {
+        "fref_hz": REF_HZ, "n_div": DIVIDE, "icp_up_a": pump["icp_up_a"], "icp_dn_a": pump["icp_dn_a"],
+        "icp_leak_a": pump["icp_leak_a"], "r1_ohm": lpf["r1_ohm"], "c1_f": lpf["c1_f"], "c2_f": lpf["c2_f"],
+        "vdd_v": corner.vdd, "f0_hz": mid, "vc0_v": middle, "kvco_hz_v": (high - low) / (2 * step),
+        "kvco2_hz_v2": (high - 2 * mid + low) / (2 * step * step), "pfd_reset_s": reset,
+        "div_delay_s": table["delay"], "vctrl_min_v": low_window, "vctrl_max_v": high_window}
+
+
+def write_parameters(path, corner, values, extra=()):
+    lines = [f"# loop model parameters at {corner.name}, measured by benches/model.py"]
+    lines += [f"{key} = {value:.9g}" for key, value in values.items()]
+    lines += [f"{key} = {value}" for key, value in extra]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_table(path, corner, tables):
+    """Band table in the loop model's format, one row a band, temperature and vctrl point."""
+    rows = [f"# band table at {corner.name}, fitted by benches/model.py", "# band temp_c vctrl_v freq_hz gain_hz_v"]
+    for temp in sorted(tables):
+        for band, vctrl, frequency, gain in tables[temp]:
+            rows.append(f"{band} {temp:g} {vctrl:.4f} {frequency:.6e} {gain:.6e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--blocks-only", action="store_true", help="measure the blocks and write the parameters, run no model")
+    arguments = parser.parse_args()
+    corner = Corner()
+
+    table = band_table(corner)
+    pump = pump_currents(corner)
+    lpf = filter_values(corner)
+    reset = reset_width(corner)
+    band, values = parameters(corner, table, pump, lpf, reset)
+    write_table(corner.folder / "band_table.txt", corner, table["tables"])
+    write_parameters(corner.folder / "model.params", corner, values)
+
+    figures = {"table_check_error_mhz": table["check_error"] / 1e6, "table_settle_mhz": table["settle"] / 1e6,
+               "lock_band": band, "f0_ghz": values["f0_hz"] / 1e9, "kvco_mhz_v": values["kvco_hz_v"] / 1e6,
+               "icp_up_ua": pump["icp_up_a"] * 1e6, "icp_dn_ua": pump["icp_dn_a"] * 1e6,
+               "icp_leak_na": pump["icp_leak_a"] * 1e9, "r1_kohm": lpf["r1_ohm"] / 1e3, "c1_pf": lpf["c1_f"] * 1e12,
+               "c2_pf": lpf["c2_f"] * 1e12, "vctrl_load_pf": lpf["vctrl_load_f"] * 1e12,
+               "pfd_reset_ps": reset * 1e12, "div_delay_ps": table["delay"] * 1e12}
+    for temp, drift in sorted(table["drifts"].items()):
+        label = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
+        figures[f"drift_{label}_residual_mhz"] = drift["residual"] / 1e6
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_minutes = {sum(corner.cpu_minutes.values()):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, tank.FitError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
