@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import scenarios  # noqa: E402
 import tank  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,13 +24,21 @@ LOGIC_EDGE = 100e-12
 # Bands of the fit, and one band left out of it to check the fit
 FIT_BANDS = (0, 1, 2, 4, 8, 16, 32, 63)
 CHECK_BAND = 42
-DRIFT_BANDS = (0, 32, 63)
+DRIFT_BANDS = (0, 16, 32, 63)
 TABLE_POINTS = 5
+
+# Model runs. The ramp takes the whole temperature range in 1 ms, far faster than a die
+# can heat, so every walk comes as early and as close to the next as it ever will.
+MODEL = ROOT / "build" / "model" / "run"
+RAMP = (-40.0, 125.0)
+RAMP_US = 1000.0
+QUIET_US = 1000.0
+SELFTEST_OFFSET_PCT = 0.5
 
 # Oscillator run: a long settle at mid-supply, then a short settle and a window at each other vctrl
 FIRST_SETTLE = 16e-9
-STEP_SETTLE = 2e-9
-WINDOW = 3e-9
+STEP_SETTLE = 3e-9
+WINDOW = 2e-9
 STEP = 5e-12
 SETTLE_LIMIT_HZ = 1.0e6
 
@@ -231,7 +240,7 @@ def read_oscillator(corner, name, windows):
     found = {"points": []}
     for vctrl, start, stop in windows:
         inside = [edge for edge in tank_edges if start <= edge <= stop]
-        if len(inside) < 6:
+        if len(inside) < 5:
             raise BenchError(f"{name}: {len(inside)} tank cycles at vctrl {vctrl:.3f} V; the oscillator did not run")
         frequency = (len(inside) - 1) / (inside[-1] - inside[0])
         half = len(inside) // 2
@@ -295,17 +304,17 @@ def band_table(corner):
     check = measured(corner.temp, (CHECK_BAND,))
     error = max(abs(tank.band_frequency(fit, CHECK_BAND, vctrl) - frequency)
                 for (band, vctrl), frequency in check.items())
-    tables = {corner.temp: tank.table(fit)}
+    fits = {corner.temp: fit}
     drifts = {}
     for temp in others:
-        drift = tank.fit_drift(fit, measured(temp, DRIFT_BANDS))
-        drifts[temp] = drift
-        tables[temp] = tank.table(tank.drifted(fit, drift))
+        drifts[temp] = tank.fit_drift(fit, measured(temp, DRIFT_BANDS))
+        fits[temp] = tank.drifted(fit, drifts[temp]["coefficients"])
+    tables = {temp: tank.table(each) for temp, each in fits.items()}
 
     delays = [result["delay"] for (temp, band), result in results.items() if temp == corner.temp and result["delay"]]
     if not delays:
         raise BenchError("no fb_clk edge after the first window in any band: div16 did not run")
-    return {"fit": fit, "tables": tables, "drifts": drifts, "check_error": error, "settle": settle,
+    return {"fit": fit, "fits": fits, "tables": tables, "drifts": drifts, "check_error": error, "settle": settle,
             "delay": sum(delays) / len(delays), "measured": results}
 
 
@@ -467,9 +476,69 @@ def write_table(path, corner, tables):
     path.write_text("\n".join(rows) + "\n")
 
 
+# Loop model
+
+def run_model(corner, name, params, bands, arguments, required):
+    """One scenario of the loop model with the Verilated logic; its figures as a dict."""
+    if not MODEL.is_file():
+        raise BenchError(f"{MODEL} is missing: build it with make model")
+    command = [str(MODEL), str(params), "--bands", str(bands), *arguments]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True, timeout=10 * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"model run {name} ran out of its 10 minutes") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    corner.cpu_minutes[f"model_{name}"] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    (corner.folder / f"model_{name}.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"model run {name} failed: {done.stderr.strip() or 'exit code %d' % done.returncode}")
+    try:
+        return scenarios.read_output(done.stdout, required)
+    except scenarios.ScenarioError as error:
+        raise BenchError(f"model run {name}: {error}") from None
+
+
+def model_figures(corner, params, table):
+    bands = corner.folder / "bands_corner.txt"
+    ramp_bands = corner.folder / "bands_ramp.txt"
+    here = ["--temp-c", f"{corner.temp:g}"]
+    lock = run_model(corner, "lock", params, bands, ["--scenario", "lock", *here], ["lock_time_us", "band"])
+    figures = {"lock_time_us": lock["lock_time_us"], "model_band": lock["band"]}
+
+    runs = {}
+    for label, offset in (("fast", SELFTEST_OFFSET_PCT), ("slow", -SELFTEST_OFFSET_PCT)):
+        runs[label] = run_model(corner, f"selftest_{label}", params, bands,
+                                ["--scenario", "selftest", *here, "--offset-pct", f"{offset:g}"], ["selftest_detected"])
+    quiet = run_model(corner, "quiet", params, bands, ["--scenario", "quiet", *here, "--quiet-us", f"{QUIET_US:g}"],
+                      ["selftest_false_flags", "selftest_windows"])
+    figures["selftest_false_flags"] = quiet["selftest_false_flags"]
+    figures["selftest_windows"] = quiet["selftest_windows"]
+
+    ramps, shares = [], []
+    for start, end in (RAMP, tuple(reversed(RAMP))):
+        label = "warming" if end > start else "cooling"
+        run = run_model(corner, label, params, ramp_bands,
+                        ["--scenario", "ramp", "--temp-c", f"{start:g}", "--to-c", f"{end:g}", "--ramp-us", f"{RAMP_US:g}"],
+                        ["band", "track_losses", "walks", "worst_phase_hit_ps", "worst_period_change_pct"])
+        frequencies = [tank.band_frequency(table["fits"][start], band, corner.vdd / 2) for band in range(tank.BANDS)]
+        band, walks = int(run["band"]), int(run["walks"])
+        shares.append(scenarios.step_share_pct(frequencies, max(band - walks, 0), min(band + walks, tank.BANDS - 1)))
+        ramps.append(run)
+    figures |= scenarios.ramp_figures(ramps[0], ramps[1], shares[0], shares[1])
+    figures["walk_step_share_pct"] = min(shares)
+
+    # A self-test that never flags leaves no figure, which fails the bench after the rest is printed.
+    try:
+        figures["selftest_detect_us"] = scenarios.selftest_detect(runs["fast"], runs["slow"])
+    except scenarios.ScenarioError as error:
+        return figures, str(error)
+    return figures, None
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--blocks-only", action="store_true", help="measure the blocks and write the parameters, run no model")
+    parser.add_argument("--blocks-only", action="store_true", help="measure the blocks and write the model's files, run no model")
     arguments = parser.parse_args()
     corner = Corner()
 
@@ -478,10 +547,14 @@ def main():
     lpf = filter_values(corner)
     reset = reset_width(corner)
     band, values = parameters(corner, table, pump, lpf, reset)
-    write_table(corner.folder / "band_table.txt", corner, table["tables"])
-    write_parameters(corner.folder / "model.params", corner, values)
+    params = corner.folder / "model.params"
+    write_parameters(params, corner, values)
+    write_table(corner.folder / "bands_corner.txt", corner, {corner.temp: table["tables"][corner.temp]})
+    write_table(corner.folder / "bands_ramp.txt", corner, {temp: table["tables"][temp] for temp in RAMP})
 
     figures = {"table_check_error_mhz": table["check_error"] / 1e6, "table_settle_mhz": table["settle"] / 1e6,
+               "table_exponent": table["fit"]["exponent"],
+               "oscillator_retries": len(corner.retries),
                "lock_band": band, "f0_ghz": values["f0_hz"] / 1e9, "kvco_mhz_v": values["kvco_hz_v"] / 1e6,
                "icp_up_ua": pump["icp_up_a"] * 1e6, "icp_dn_ua": pump["icp_dn_a"] * 1e6,
                "icp_leak_na": pump["icp_leak_a"] * 1e9, "r1_kohm": lpf["r1_ohm"] / 1e3, "c1_pf": lpf["c1_f"] * 1e12,
@@ -490,14 +563,20 @@ def main():
     for temp, drift in sorted(table["drifts"].items()):
         label = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
         figures[f"drift_{label}_residual_mhz"] = drift["residual"] / 1e6
+    problem = None
+    if not arguments.blocks_only:
+        found, problem = model_figures(corner, params, table)
+        figures |= found
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_minutes = {sum(corner.cpu_minutes.values()):.3f}")
+    if problem:
+        raise BenchError(problem)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError, tank.FitError) as error:
+    except (BenchError, measure.MeasureError, tank.FitError, scenarios.ScenarioError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -87,28 +87,82 @@ def checked(measured):
     return measured
 
 
-def fit_bank(measured):
-    """Fit 1/f^2 = a0 + sum of bit_i a_i at each measured vctrl: the tank's fixed and
-    switched capacitance, each scaled by 4 pi^2 L.
+def transform(frequency, exponent):
+    return (frequency / 1e9) ** exponent
 
-    measured maps (band, vctrl) to frequency in Hz. Returns {"vctrl": [...], "terms": [[a0..a6], ...]}."""
+
+def untransform(value, exponent):
+    if value <= 0:
+        raise FitError("a band lies outside the fit")
+    return 1e9 * value ** (1.0 / exponent)
+
+
+def grouped_by_vctrl(measured):
     grouped = {}
     for (band, vctrl), frequency in checked(measured).items():
         grouped.setdefault(round(vctrl, 6), []).append((band, frequency))
+    return grouped
+
+
+def fit_terms(grouped, exponent):
+    """Least-squares terms at each vctrl point, and the sum of squared relative frequency errors."""
+    terms, error = [], 0.0
+    for vctrl in sorted(grouped):
+        rows = [[1.0, *bits(band)] for band, _ in grouped[vctrl]]
+        values = [transform(frequency, exponent) for _, frequency in grouped[vctrl]]
+        found = solve(rows, values)
+        terms.append(found)
+        for row, (_, frequency) in zip(rows, grouped[vctrl]):
+            value = sum(w * a for w, a in zip(row, found))
+            error += ((untransform(value, exponent) - frequency) / frequency) ** 2 if value > 0 else 1.0
+    return terms, error
+
+
+EXPONENTS = (-6.0, -1.0)
+
+
+def fit_bank(measured):
+    """Fit (f / 1 GHz)^p = a0 + sum of bit_i a_i at each measured vctrl.
+
+    For a lossless tank p is -2 and the terms are the fixed and switched capacitances times
+    4 pi^2 L. The core's loss and C1's reactive term bend that, so p is fitted too, on the
+    one band more than the bits need (band 63 besides 0 and the single bits).
+
+    measured maps (band, vctrl) to frequency in Hz."""
+    grouped = grouped_by_vctrl(measured)
     if len(grouped) < 2:
         raise FitError("the fit needs two or more vctrl points")
-    points = sorted(grouped)
-    terms = []
-    for vctrl in points:
-        rows = [[1.0, *bits(band)] for band, _ in grouped[vctrl]]
-        values = [1.0 / frequency ** 2 for _, frequency in grouped[vctrl]]
-        terms.append(solve(rows, values))
-    return {"vctrl": points, "terms": terms}
+    counts = {len(grouped[vctrl]) for vctrl in grouped}
+    if min(counts) < BITS + 2:
+        raise FitError(f"the fit needs {BITS + 2} bands at every vctrl point, one more than the bits and the fixed term")
+
+    def error(exponent):
+        return fit_terms(grouped, exponent)[1]
+
+    # scan, then golden-section search around the best point
+    low, high = EXPONENTS
+    samples = [low + (high - low) * index / 50 for index in range(51)]
+    best = min(range(len(samples)), key=lambda index: error(samples[index]))
+    left, right = samples[max(best - 1, 0)], samples[min(best + 1, len(samples) - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        inner_left, inner_right = right - ratio * (right - left), left + ratio * (right - left)
+        if error(inner_left) < error(inner_right):
+            right = inner_right
+        else:
+            left = inner_left
+    exponent = (left + right) / 2
+    terms, _ = fit_terms(grouped, exponent)
+    return {"vctrl": sorted(grouped), "exponent": exponent, "terms": terms, "drift": None}
 
 
-def band_inverse_square(fit, band):
+def band_values(fit, band):
+    """The band's transformed frequency at each vctrl point of the fit, drift included."""
     weights = [1.0, *bits(band)]
-    return [sum(w * a for w, a in zip(weights, terms)) for terms in fit["terms"]]
+    values = [sum(w * a for w, a in zip(weights, terms)) for terms in fit["terms"]]
+    if fit["drift"] is not None:
+        values = [c0 + c1 * value + c2 * value * value for value, (c0, c1, c2) in zip(values, fit["drift"])]
+    return values
 
 
 def interpolate(xs, ys, x):
@@ -145,10 +199,10 @@ def interpolate(xs, ys, x):
 
 
 def band_frequency(fit, band, vctrl):
-    value = interpolate(fit["vctrl"], band_inverse_square(fit, band), vctrl)
+    value = interpolate(fit["vctrl"], band_values(fit, band), vctrl)
     if value <= 0:
         raise FitError(f"band {band} at {vctrl:.3f} V lies outside the fit")
-    return 1.0 / math.sqrt(value)
+    return untransform(value, fit["exponent"])
 
 
 def band_gain(fit, band, vctrl, delta=1e-3):
@@ -165,40 +219,40 @@ def nearest_band(fit, target, vctrl):
     return min(range(BANDS), key=lambda band: abs(band_frequency(fit, band, vctrl) - target))
 
 
-def fit_drift(fit, measured):
-    """Slope and offset of 1/f^2 at another temperature against the fit, at each vctrl point:
-    y = slope y_fit + offset.
+DRIFT_TERMS = 3
 
-    The coil's loss through C1 acts as an added capacitance (the offset), and the loaded
-    inductance scales every band alike (the slope). The varactor's bias moves with
-    temperature, so each vctrl point gets its own pair. Returns the pairs and the largest
-    frequency error of the drifted fit on the measured points (residual, Hz)."""
-    grouped = {}
-    for (band, vctrl), frequency in checked(measured).items():
-        grouped.setdefault(round(vctrl, 6), []).append((band, frequency))
+
+def fit_drift(fit, measured):
+    """The fit at another temperature: at each vctrl point, the transformed frequency there
+    is a quadratic of the one in the fit, y_T = c0 + c1 y + c2 y^2.
+
+    The coil's loss acts through C1 like an added capacitance and a change of the loaded
+    inductance, which alone would give c0 and c1. The low bands, whose amplitude is not
+    regulated at the slow corner, drift more, and c2 takes that. Four or more bands leave a
+    residual: the largest frequency error of the drifted fit on the measured points (Hz)."""
+    if fit["drift"] is not None:
+        raise FitError("a drifted fit is drifted again")
+    grouped = grouped_by_vctrl(measured)
     if sorted(grouped) != list(fit["vctrl"]):
         raise FitError("the drift runs must use the fit's vctrl points")
-    slopes, offsets = [], []
-    for vctrl in fit["vctrl"]:
-        if len({band for band, _ in grouped[vctrl]}) < 2:
-            raise FitError(f"the drift at {vctrl} V needs two or more bands")
-        rows = [[1.0 / band_frequency(fit, band, vctrl) ** 2, 1.0] for band, _ in grouped[vctrl]]
-        values = [1.0 / frequency ** 2 for _, frequency in grouped[vctrl]]
-        slope, offset = solve(rows, values)
-        slopes.append(slope)
-        offsets.append(offset)
-    drift = {"slope": slopes, "offset": offsets}
-    moved = drifted(fit, drift)
-    drift["residual"] = max(abs(band_frequency(moved, band, vctrl) - frequency)
-                            for (band, vctrl), frequency in measured.items())
-    return drift
+    coefficients = []
+    for index, vctrl in enumerate(fit["vctrl"]):
+        if len({band for band, _ in grouped[vctrl]}) < DRIFT_TERMS:
+            raise FitError(f"the drift at {vctrl} V needs {DRIFT_TERMS} or more bands")
+        rows = []
+        for band, _ in grouped[vctrl]:
+            value = band_values(fit, band)[index]
+            rows.append([1.0, value, value * value])
+        values = [transform(frequency, fit["exponent"]) for _, frequency in grouped[vctrl]]
+        coefficients.append(solve(rows, values))
+    moved = drifted(fit, coefficients)
+    residual = max(abs(band_frequency(moved, band, vctrl) - frequency) for (band, vctrl), frequency in measured.items())
+    return {"coefficients": coefficients, "residual": residual}
 
 
-def drifted(fit, drift):
-    terms = []
-    for row, slope, offset in zip(fit["terms"], drift["slope"], drift["offset"]):
-        terms.append([slope * row[0] + offset, *(slope * value for value in row[1:])])
-    return {"vctrl": list(fit["vctrl"]), "terms": terms}
+def drifted(fit, coefficients):
+    return {"vctrl": list(fit["vctrl"]), "exponent": fit["exponent"], "terms": fit["terms"],
+            "drift": [list(row) for row in coefficients]}
 
 
 def fit_filter(low_hz, low, high_hz, high):

@@ -75,19 +75,49 @@ def test_nearest_band():
     assert tank.nearest_band(fit, target, 0.9) == 41
 
 
+def test_lossless_tank_gives_exponent_minus_two():
+    _, fit_points = measured()
+    assert tank.fit_bank(fit_points)["exponent"] == pytest.approx(-2.0, abs=1e-3)
+
+
+def test_bent_tank_gives_its_own_exponent():
+    # f^-3 additive in the bits, as a core whose loss bends the tuning might give
+    values = {}
+    for band in FIT_BANDS:
+        for vctrl in (0.4, 0.9, 1.4):
+            value = 0.03 + 0.0004 * band + 0.002 * vctrl
+            values[(band, vctrl)] = 1e9 * value ** (-1 / 3)
+    fit = tank.fit_bank(values)
+    assert fit["exponent"] == pytest.approx(-3.0, abs=1e-3)
+    assert tank.band_frequency(fit, 42, 0.9) == pytest.approx(1e9 * (0.03 + 0.0004 * 42 + 0.0018) ** (-1 / 3), rel=1e-6)
+
+
 def test_drift_recovers_slope_and_offset():
     bands, fit_points = measured()
     fit = tank.fit_bank(fit_points)
     drift = tank.fit_drift(fit, bands[-40.0])
-    assert drift["slope"] == pytest.approx([ideal.COLD_SCALE] * 5, rel=1e-6)
-    offset = 4 * math.pi ** 2 * ideal.INDUCTANCE * ideal.COLD_SCALE * ideal.COLD_ADDED
-    assert drift["offset"] == pytest.approx([offset] * 5, rel=1e-4)
+    # (f / 1 GHz)^-2 is 4 pi^2 L C times 1e18: cold scales it and adds 4 pi^2 L' dC
+    offset = 4 * math.pi ** 2 * ideal.INDUCTANCE * ideal.COLD_SCALE * ideal.COLD_ADDED * 1e18
+    for c0, c1, c2 in drift["coefficients"]:
+        assert c1 == pytest.approx(ideal.COLD_SCALE, rel=1e-3)
+        assert c0 == pytest.approx(offset, rel=2e-2)
+        assert abs(c2) < 1e-3
     assert drift["residual"] < 1e3
-    cold = tank.drifted(fit, drift)
+    cold = tank.drifted(fit, drift["coefficients"])
     exact = ideal.frequency(26, 0.9, ideal.INDUCTANCE * ideal.COLD_SCALE, ideal.COLD_ADDED)
     assert tank.band_frequency(cold, 26, 0.9) == pytest.approx(exact, abs=1e3)
     # cold is lower in inductance and higher in capacitance: here the frequency rises
     assert exact > ideal.frequency(26, 0.9)
+    with pytest.raises(tank.FitError):
+        tank.fit_drift(cold, bands[-40.0])
+
+
+def test_drift_needs_three_bands():
+    bands, fit_points = measured()
+    fit = tank.fit_bank(fit_points)
+    two = {key: value for key, value in bands[-40.0].items() if key[0] in (0, 63)}
+    with pytest.raises(tank.FitError):
+        tank.fit_drift(fit, two)
 
 
 def test_filter_known_answer_and_order():
@@ -122,9 +152,16 @@ def test_bad_band_files_fail(name):
 
 def test_fit_fails_without_every_bit():
     _, fit_points = measured()
-    missing = {key: value for key, value in fit_points.items() if key[0] not in (32, 63)}
+    missing = {key: value for key, value in fit_points.items() if key[0] != 32}
     with pytest.raises(tank.FitError):
         tank.fit_bank(missing)
+    # eight bands, but bit 5 never alone and never off with the others on
+    swapped = {key: value for key, value in fit_points.items() if key[0] != 32}
+    swapped.update({(21, vctrl): ideal.frequency(21, vctrl) for _, vctrl in fit_points})
+    no_bit5 = {key: value for key, value in swapped.items() if key[0] != 63}
+    no_bit5.update({(3, vctrl): ideal.frequency(3, vctrl) for _, vctrl in fit_points})
+    with pytest.raises(tank.FitError):
+        tank.fit_bank(no_bit5)
     with pytest.raises(tank.FitError):
         tank.fit_bank({})
 

@@ -28,7 +28,7 @@ def main():
     for band in (0, 1, 2, 4, 8, 16, 32, 63, 42):
         for vctrl in VCTRL:
             rows.append(f"27 {band} {vctrl:.4f} {frequency(band, vctrl):.9e}")
-    for band in (0, 32, 63):
+    for band in (0, 16, 32, 63):
         for vctrl in VCTRL:
             rows.append(f"-40 {band} {vctrl:.4f} {frequency(band, vctrl, INDUCTANCE * COLD_SCALE, COLD_ADDED):.9e}")
     (Path(__file__).resolve().parent / "bands_ideal.txt").write_text("\n".join(rows) + "\n")
