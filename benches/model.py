@@ -389,6 +389,7 @@ def filter_values(corner):
         instance(corner, "xcp", "cp"),
         instance(corner, "xvco", "vco_core"),
         instance(corner, "xcoil", "coil", {"ct": "vdd"}),
+        *window_comparator(corner),
         ".control", init_lines(), *lines, ".endc"])
     text = ngspice(corner, "filter", body, 5)
     rows = []
@@ -406,6 +407,14 @@ def filter_values(corner):
     r1, c1, c2 = tank.fit_filter(FILTER_LOW_HZ, low, FILTER_HIGH_HZ, high)
     load = rows[1][2] / (2 * math.pi * FILTER_HIGH_HZ)
     return {"r1_ohm": r1, "c1_f": c1, "c2_drawn_f": c2, "vctrl_load_f": load, "c2_f": c2 + load}
+
+
+def window_comparator(corner):
+    """vwin on vctrl, tracking on, where the netlist has it."""
+    if "vwin" not in corner.ports:
+        return []
+    return ["vs_track_en s_track_en 0 {vdd}", "xdrv_track_en s_track_en 0 0 vdd_logic vdd_logic track_en sky130_fd_sc_hd__buf_2",
+            instance(corner, "xvwin", "vwin"), "cw_vwin_hi vwin_hi 0 5f", "cw_vwin_lo vwin_lo 0 5f"]
 
 
 def reset_width(corner):
@@ -511,9 +520,9 @@ def model_figures(corner, params, table):
         runs[label] = run_model(corner, f"selftest_{label}", params, bands,
                                 ["--scenario", "selftest", *here, "--offset-pct", f"{offset:g}"], ["selftest_detected"])
     quiet = run_model(corner, "quiet", params, bands, ["--scenario", "quiet", *here, "--quiet-us", f"{QUIET_US:g}"],
-                      ["selftest_false_flags", "selftest_windows"])
+                      ["selftest_false_flags", "track_losses"])
     figures["selftest_false_flags"] = quiet["selftest_false_flags"]
-    figures["selftest_windows"] = quiet["selftest_windows"]
+    figures["quiet_lock_losses"] = quiet["track_losses"]
 
     ramps, shares = [], []
     for start, end in (RAMP, tuple(reversed(RAMP))):
@@ -563,12 +572,14 @@ def main():
     for temp, drift in sorted(table["drifts"].items()):
         label = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
         figures[f"drift_{label}_residual_mhz"] = drift["residual"] / 1e6
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
     problem = None
     if not arguments.blocks_only:
         found, problem = model_figures(corner, params, table)
-        figures |= found
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for name, value in found.items():
+            print(f"{name} = {value:.6g}")
     print(f"cpu_minutes = {sum(corner.cpu_minutes.values()):.3f}")
     if problem:
         raise BenchError(problem)
