@@ -170,3 +170,23 @@ Whole loop on transistors too slow
    microsecond, so the 3 us settling would take 90 to 120 minutes a corner.
    The loop bench runs the settling with the Verilog-A oscillator and
    dividers, then ten cycles on transistors alone.
+
+Model bench
+-----------
+
+Lossless tank fit missed the check band
+   The model bench fits the bank to eight bands and checks the fit on band
+   42. With 1/f^2 additive in the bits, as for a lossless tank, band 42 came
+   out 3.6 to 4.7 MHz off at ss_hot, about half a band step, and band 0 was
+   the outlier of the fit. The core's loss and C1's reactive term bend the
+   tuning, so the exponent of f is now fitted on the redundant band. It came
+   out near -2.95 at ss_hot and -2.18 at tt, and the check error is now
+   2.1 MHz at ss_hot and 0.5 MHz at tt.
+
+Varactor model stopped the oscillator runs
+   With vctrl straight from an ideal source, ngspice stopped several ss_hot
+   runs (bands 0 and 1 among them) with "out of range for cosh" in the
+   varactor's charge expression and then a time step too small. The expression's
+   log(cosh) overflows on a wild Newton trial. 100 ohm and 1 pF between the
+   source and vctrl, about C2 at the core, avoided it, and a run that still
+   stops is repeated once with another start-up kick.
