@@ -197,9 +197,13 @@ def vctrl_schedule(corner):
 
 OSC_VECTORS = ["v(tank_p)", "v(tank_n)", "v(clk3g2)", "v(clk1g6)", "v(fb_clk)"]
 
-# A second start for a run that stops. Now and then the varactor model's log(cosh) overflows on
-# a Newton trial and ngspice stops with a time step too small; another kick avoids that path.
-KICKS = ("ikick tank_n tank_p pulse(0 2m 0.1n 20p 20p 100p 1)", "ikick tank_n tank_p pulse(0 20m 10p 10p 10p 40p 1)")
+# Starts for a run that stops. The varactor model's log(cosh) overflows now and then on a
+# Newton trial and ngspice stops with a time step too small, most often at ff and 125 C.
+# Another kick or a larger gmin takes the run along another path, and counts as a retry.
+KICK = "ikick tank_n tank_p pulse(0 2m 0.1n 20p 20p 100p 1)"
+OTHER_KICK = "ikick tank_n tank_p pulse(0 20m 10p 10p 10p 40p 1)"
+STARTS = ((KICK, ""), (KICK, ".options gmin=1e-10"), (OTHER_KICK, ".options gmin=1e-10"), (OTHER_KICK, ""),
+          (KICK, ".options gmin=1e-10 reltol=5e-4"))
 
 
 def oscillator_runs(corner, jobs):
@@ -208,9 +212,9 @@ def oscillator_runs(corner, jobs):
     results = {}
     for temp, band in jobs:
         name = job_file(temp, band)
-        for attempt, kick in enumerate(KICKS):
+        for attempt, (kick, options) in enumerate(STARTS):
             circuit = oscillator_circuit(corner, band, kick)
-            body = "\n".join([circuit, source, f".save {' '.join(OSC_VECTORS)}", ".control", init_lines(),
+            body = "\n".join([circuit, source, options, f".save {' '.join(OSC_VECTORS)}", ".control", init_lines(),
                               f"option temp={temp:g}",
                               f"tran {spice_time(STEP)} {spice_time(stop + 0.1e-9)} 0 {spice_time(STEP)}",
                               f"wrdata {name}.dat {' '.join(OSC_VECTORS)}", ".endc"])
@@ -218,7 +222,7 @@ def oscillator_runs(corner, jobs):
                 ngspice(corner, f"{name}_{attempt}", body, 5)
                 break
             except BenchError:
-                if attempt == len(KICKS) - 1:
+                if attempt == len(STARTS) - 1:
                     raise
                 corner.retries.append(name)
         results[(temp, band)] = read_oscillator(corner, f"{name}.dat", windows)
