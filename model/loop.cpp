@@ -22,9 +22,11 @@ Loop::Loop(const Params& params, const BandTable& bands, Controller& controller,
       temp_c_(options.temp_c),
       controls_(controller.controls()),
       random_(options.seed) {
+    if (p_.n_div < 4 || std::fmod(p_.n_div, 2) != 0)
+        throw std::invalid_argument("the divider chain needs an even n_div of 4 or more");
     next_ref_ = options_.first_ref_edge_s;
     div_running_ = controls_.div_rst_n;
-    divider_target_ = 16;
+    divider_target_ = half_count();
     divider_level_ = true;
 }
 
@@ -33,7 +35,7 @@ void Loop::set_filter(double vctrl, double plate) { state_ = {vctrl, plate}; }
 void Loop::set_next_fb_rise(double time) {
     const double edge = time - p_.div_delay_s;
     if (edge < now_) throw std::invalid_argument("fb_clk edge must come after the divider delay");
-    const double f = scale_ * bands_.curve(controls_.band, temp_c_).frequency(pinned_ ? *pinned_ : state_.vctrl);
+    const double f = scale_ * tuning().frequency(pinned_ ? *pinned_ : state_.vctrl);
     drop_queued_fb();
     div_running_ = true;
     divider_target_ = phase_ + f * (edge - now_);
@@ -43,9 +45,8 @@ void Loop::set_next_fb_rise(double time) {
 void Loop::stop_reference(bool stopped) {
     if (ref_stopped_ && !stopped) {
         // Restart on the next edge of the original grid
-        const double half = 0.5 / p_.fref_hz;
         while (next_ref_ <= now_) {
-            next_ref_ += half;
+            next_ref_ = ref_edge_time(++ref_edges_);
             ref_level_ = !ref_level_;
         }
     }
@@ -75,7 +76,16 @@ void Loop::set_temperature(double temp_c) { temp_c_ = temp_c; }
 
 double Loop::oscillator_frequency() const {
     if (!(controls_.vco_en && controls_.bias_en)) return 0;
-    return scale_ * bands_.curve(controls_.band, temp_c_).frequency(state_.vctrl);
+    return scale_ * tuning().frequency(state_.vctrl);
+}
+
+const TuningCurve& Loop::tuning() const {
+    if (controls_.band != curve_band_ || temp_c_ != curve_temp_c_) {
+        curve_ = bands_.curve(controls_.band, temp_c_);
+        curve_band_ = controls_.band;
+        curve_temp_c_ = temp_c_;
+    }
+    return curve_;
 }
 
 double Loop::pump_current() const {
@@ -96,10 +106,10 @@ void Loop::apply_controls() {
         drop_queued_fb();
         if (fb_level_) fb_queue_.push_back({now_ + p_.div_delay_s, false});
     } else if (!controls_.div_rst_n && next.div_rst_n) {
-        // Ripple count of 8 clk1g6 edges from zero, then one more for the retiming flop
+        // Ripple count of n_div/4 clk1g6 edges from zero, then one more for the retiming flop
         const double first_output = 2 * std::floor(phase_ / 2) + 2;
         div_running_ = true;
-        divider_target_ = first_output + 16;
+        divider_target_ = first_output + half_count();
         divider_level_ = true;
     }
     controls_ = next;
@@ -115,21 +125,20 @@ void Loop::drop_queued_fb() {
 
 void Loop::clock_controller() {
     const double middle = 0.5 * p_.vdd_v;
+    const double high = std::isnan(options_.vwin_hi_v) ? middle + options_.vwin_offset_v : options_.vwin_hi_v;
+    const double low = std::isnan(options_.vwin_lo_v) ? middle - options_.vwin_offset_v : options_.vwin_lo_v;
     const bool tracking = controls_.track_en;
-    controller_.edge({now_, seen_ref_, seen_fb_, tracking && state_.vctrl > middle + options_.vwin_offset_v,
-                      tracking && state_.vctrl < middle - options_.vwin_offset_v});
+    controller_.edge({now_, seen_ref_, seen_fb_, tracking && state_.vctrl > high, tracking && state_.vctrl < low});
     apply_controls();
 }
 
 void Loop::divider_edge() {
     if (!fb_removed_) fb_queue_.push_back({now_ + p_.div_delay_s, divider_level_});
-    divider_target_ += 16;
+    divider_target_ += half_count();
     divider_level_ = !divider_level_;
 }
 
 void Loop::run_until(double end) {
-    const double half_period = 0.5 / p_.fref_hz;
-
     while (now_ < end) {
         // Next scheduled event
         double next = end;
@@ -159,12 +168,41 @@ void Loop::run_until(double end) {
 
         // Oscillator phase over the interval
         bool output_first = false;
+        int pending_knot = -1;
         const bool running = controls_.vco_en && controls_.bias_en;
         ExpPoly frequency;
         if (running) {
-            const auto curve = bands_.curve(controls_.band, temp_c_);
-            const ExpPoly u = segment.vctrl + ExpPoly(-curve.vc);
-            frequency = (ExpPoly(curve.f0) + u * curve.k1 + u * u * curve.k2) * scale_;
+            const auto& curve = tuning();
+            int index = knot_piece_ >= 0 && knot_piece_ < curve.pieces() ? knot_piece_ : curve.piece_at(state_.vctrl);
+            knot_piece_ = -1;
+
+            // A vctrl that leaves its piece ends the interval just past the knot
+            if (!pinned_ && curve.pieces() > 1) {
+                const int end_index = curve.piece_at(segment.vctrl(next - now_));
+                if (end_index != index) {
+                    const bool rising = end_index > index;
+                    const int neighbour = index + (rising ? 1 : -1);
+                    const double knot = rising ? curve.piece(index).hi : curve.piece(index).lo;
+                    double before = 0, after = next - now_;
+                    for (int i = 0; i < 80; ++i) {
+                        const double middle = 0.5 * (before + after);
+                        ((segment.vctrl(middle) >= knot) == rising ? after : before) = middle;
+                    }
+                    if (now_ + after > now_) {
+                        next = now_ + after;
+                        kind = Event::none;
+                        pending_knot = neighbour;
+                    } else {
+                        // Already at the knot to within the time resolution
+                        index = neighbour;
+                    }
+                }
+            }
+
+            const auto& piece = curve.piece(index);
+            const ExpPoly u = segment.vctrl + ExpPoly(-piece.origin);
+            const ExpPoly u2 = u * u;
+            frequency = (ExpPoly(piece.c[0]) + u * piece.c[1] + u2 * piece.c[2] + u2 * u * piece.c[3]) * scale_;
 
             double target = INFINITY;
             if (div_running_) target = divider_target_;
@@ -196,6 +234,8 @@ void Loop::run_until(double end) {
             }
         }
 
+        if (kind == Event::none) knot_piece_ = pending_knot;
+
         // Advance
         const double dt = next - now_;
         if (dt > 0) {
@@ -210,7 +250,7 @@ void Loop::run_until(double end) {
             break;
         case Event::ref:
             ref_level_ = !ref_level_;
-            next_ref_ += half_period;
+            next_ref_ = ref_edge_time(++ref_edges_);
             if (ref_level_) {
                 if (reset_at_ < 0) {
                     up_ = true;

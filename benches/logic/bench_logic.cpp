@@ -2,6 +2,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <ctime>
 #include <exception>
 #include <functional>
 #include <memory>
@@ -35,6 +36,10 @@ BandTable typical_bands() {
     }
     return BandTable::parse(table.str(), "typical bank");
 }
+
+class Scenario;
+void ramp(Scenario& s, double& scale, double target, double seconds);
+double scale_for(const BandTable& bands, int band, double vctrl);
 
 struct Case {
     std::string name;
@@ -126,6 +131,39 @@ int nearest_band(const BandTable& bands, double scale) {
     return best;
 }
 
+// Reset values, read-back, clamps and the self-clearing bits
+void register_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 58);
+    const int reset_values[8] = {0x0020, 0x0000, 0x2020, 0x0020, 0x0002, 0x0000, 0x000a, 0x0400};
+    for (int address = 0; address < 8; ++address) {
+        const int value = s.logic.read(address);
+        std::ostringstream what;
+        what << "register " << address << " reads 0x" << std::hex << value << " after reset, not 0x"
+             << reset_values[address];
+        c.check(value == reset_values[address], what.str());
+    }
+
+    struct Access {
+        int address, written, expected;
+    };
+    const Access accesses[] = {
+        {CTRL, 0x007c, 0x007c}, {CTRL, 0x0003, 0x0000}, {CTRL, 0x0020, 0x0020},
+        {BAND, 0xff05, 0x0520}, {BIST_WINDOW, 0xffff, 0xffff}, {BIST_TOL, 0x1234, 0x0034},
+        {LOCK_WINDOW, 0x0002, 0x0004}, {LOCK_WINDOW, 0x000f, 0x000e}, {LOCK_WINDOW, 0x0007, 0x0007},
+        {TRACK, 0xab12, 0xab00}, {BIST_ERROR, 0x1234, 0x0000}, {STATUS, 0xffff, 0x0000},
+    };
+    for (const auto& access : accesses) {
+        s.write(access.address, access.written);
+        const int value = s.logic.read(access.address);
+        std::ostringstream what;
+        what << "register " << access.address << " written 0x" << std::hex << access.written << " reads 0x" << value
+             << ", not 0x" << access.expected;
+        c.check(value == access.expected, what.str());
+    }
+    c.check(!s.out().bias_en && !s.out().lock, "blocks on with enable low");
+    rules(c, s);
+}
+
 // R1: the search across the whole bank. The chosen band must be within one code of the nearest
 // and within one step of the target: with every trial right, the 1024-cycle compare can only
 // pick the farther of two bands whose errors differ by under two counts, at most 0.84 step.
@@ -164,7 +202,9 @@ void offset_case(Case& c, const Params& base, const BandTable& bands, double lea
     p.icp_leak_a = leak;
     Scenario s(p, bands, 42);
     s.write(CTRL, 0x0030);  // bist_repeat and track_en
+    const double enabled = s.loop.time();
     c.check(s.lock_up(), "no lock");
+    c.note(format("lock %.1f us after enable, band %.0f", (s.loop.time() - enabled) / us, s.out().band));
     const long long coincident_start = s.logic.coincident_edges();
 
     double last_ref = 0, offset_sum = 0;
@@ -203,6 +243,22 @@ void pinned_case(Case& c, const Params& p, const BandTable& bands, double offset
     const int status = s.status();
     c.check(!s.out().lock || (status & status_lol_seen), "lock high with lol_seen low");
     c.note(format("pinned %.2f %%: lock %.0f, lol_seen %.0f", offset * 100, s.out().lock, (status & status_lol_seen) != 0));
+    rules(c, s);
+}
+
+// R3: a drift past the varactor's reach with tracking off must end in a loss of lock
+void drift_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 57);
+    s.write(CTRL, 0x0000);
+    c.check(s.lock_up(), "no lock");
+    const int band = s.out().band;
+    double scale = 1;
+    ramp(s, scale, scale_for(bands, band, 1.7), 100 * us);
+    s.run_for(20 * us);
+    const int status = s.status();
+    c.check(status & status_lol_seen, "lol_seen not set after the drift");
+    c.check(!s.out().lock || s.out().band != band, "lock high on the old band");
+    c.note(format("vctrl %.3f V at the end, lock %.0f", s.loop.vctrl(), s.out().lock));
     rules(c, s);
 }
 
@@ -282,6 +338,11 @@ void relock_case(Case& c, const Params& p, const BandTable& bands) {
     s.run_until([&] { return !s.logic.writes_pending(); }, 1 * us, 10 * ns);
     c.check(!s.out().bist_done && !s.out().bist_pass, "bist_start left the old result");
     c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "self-test after bist_start did not pass");
+
+    // lol_seen stays until it is written with 1
+    c.check(s.status() & status_lol_seen, "lol_seen not set by the loss of lock");
+    s.write(STATUS, status_lol_seen);
+    c.check(!(s.status() & status_lol_seen), "lol_seen not cleared by writing 1");
     rules(c, s);
 }
 
@@ -473,11 +534,15 @@ int main(int argc, char** argv) {
         std::function<void(Case&)> run;
     };
     const std::vector<Entry> entries = {
+        {"registers", [&](Case& c) { register_case(c, params, bands); }},
         {"band_sweep_tie_slower", [&](Case& c) { band_sweep(c, params, bands, TieRule::slower, sweep_steps); }},
         {"band_sweep_tie_faster", [&](Case& c) { band_sweep(c, params, bands, TieRule::faster, sweep_steps); }},
         {"offset_0ns", [&](Case& c) { offset_case(c, params, bands, 0, quick ? 100 * us : 1000 * us); }},
         {"offset_fb_early_1ns", [&](Case& c) { offset_case(c, params, bands, 20e-6, quick ? 100 * us : 1000 * us); }},
         {"offset_fb_late_1ns", [&](Case& c) { offset_case(c, params, bands, -20e-6, quick ? 100 * us : 1000 * us); }},
+        {"offset_fb_early_20ps", [&](Case& c) { offset_case(c, params, bands, 0.4e-6, quick ? 100 * us : 1000 * us); }},
+        {"offset_fb_late_20ps", [&](Case& c) { offset_case(c, params, bands, -0.4e-6, quick ? 100 * us : 1000 * us); }},
+        {"drift_past_reach", [&](Case& c) { drift_case(c, params, bands); }},
         {"pinned_fast_0.05pct", [&](Case& c) { pinned_case(c, params, bands, 0.0005); }},
         {"pinned_slow_0.05pct", [&](Case& c) { pinned_case(c, params, bands, -0.0005); }},
         {"pinned_fast_0.2pct", [&](Case& c) { pinned_case(c, params, bands, 0.002); }},
@@ -501,7 +566,9 @@ int main(int argc, char** argv) {
 
     int failures = 0, cases = 0;
     for (const auto& entry : entries) {
-        Case c{entry.name};
+        Case c;
+        c.name = entry.name;
+        const std::clock_t started = std::clock();
         try {
             entry.run(c);
         } catch (const std::exception& error) {
@@ -509,7 +576,8 @@ int main(int argc, char** argv) {
         }
         ++cases;
         failures += c.failures;
-        std::printf("case %s: %s\n", c.name.c_str(), c.failures ? "FAIL" : "pass");
+        const double cpu = double(std::clock() - started) / CLOCKS_PER_SEC;
+        std::printf("case %s: %s (%.1f s CPU)\n", c.name.c_str(), c.failures ? "FAIL" : "pass", cpu);
         for (const auto& text : c.notes) std::printf("    %s\n", text.c_str());
         std::fflush(stdout);
     }
