@@ -421,6 +421,60 @@ def window_comparator(corner):
             instance(corner, "xvwin", "vwin"), "cw_vwin_hi vwin_hi 0 5f", "cw_vwin_lo vwin_lo 0 5f"]
 
 
+def window_thresholds(corner):
+    """vctrl at which vwin_hi rises on a sweep up and vwin_lo rises on a sweep down, or None
+    where the netlist has no vwin. The sweeps run from the last point, so the comparators'
+    hysteresis acts as it does in the loop."""
+    if "vwin" not in corner.ports:
+        return None
+    low, high = 0.2, corner.vdd - 0.2
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        logic_drivers(corner, {}),
+        f"vload vctrl 0 dc {corner.vdd / 2:.6f}",
+        *window_comparator(corner),
+        ".control", init_lines(),
+        f"dc vload {low:.4f} {high:.4f} 0.001", "wrdata window_up.dat v(vwin_hi) v(vwin_lo)", "destroy all",
+        f"dc vload {high:.4f} {low:.4f} -0.001", "wrdata window_down.dat v(vwin_hi) v(vwin_lo)", ".endc"])
+    ngspice(corner, "window", body, 5)
+    found = {}
+    for name, flag in (("window_up.dat", "v(vwin_hi)"), ("window_down.dat", "v(vwin_lo)")):
+        sweep, level = read_sweep(corner.folder / name, flag)
+        found[flag] = switch_point(sweep, level, corner.vdd / 2)
+    return {"vwin_hi_v": found["v(vwin_hi)"], "vwin_lo_v": found["v(vwin_lo)"]}
+
+
+def switch_point(sweep, level, threshold):
+    """The swept value at which level rises through threshold, for a sweep either way.
+    It must rise exactly once."""
+    if len(sweep) != len(level) or len(sweep) < 2:
+        raise BenchError("a sweep needs two or more points, with a level for each")
+    falling = sweep[-1] < sweep[0]
+    # a falling sweep is read as a rising one of the negated value
+    values = [-value for value in sweep] if falling else list(sweep)
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise BenchError("the sweep does not run one way")
+    flips = measure.crossings(values, level, threshold)
+    if len(flips) != 1 or measure.crossings(values, level, threshold, rising=False):
+        raise BenchError(f"the level crossed {threshold:g} {len(flips)} times upward over the sweep, once expected")
+    return -flips[0] if falling else flips[0]
+
+
+def read_sweep(path, name):
+    """The sweep and one vector of a DC sweep written by wrdata, in the order swept."""
+    try:
+        rows = [line.split() for line in open(path).read().split("\n") if line.strip()]
+    except OSError as error:
+        raise BenchError(f"can't read {path}: {error}") from None
+    if len(rows) < 3 or name not in rows[0]:
+        raise BenchError(f"{path} holds no sweep of {name}")
+    column = rows[0].index(name)
+    try:
+        return [float(row[0]) for row in rows[1:]], [float(row[column]) for row in rows[1:]]
+    except (ValueError, IndexError):
+        raise BenchError(f"{path}: a row is not {len(rows[0])} numbers") from None
+
+
 def reset_width(corner):
     """Width of the up and dn pulses when ref_clk and fb_clk rise together: the pfd's reset pulse."""
     period = 10e-9
@@ -512,10 +566,11 @@ def run_model(corner, name, params, bands, arguments, required):
         raise BenchError(f"model run {name}: {error}") from None
 
 
-def model_figures(corner, params, table):
+def model_figures(corner, params, table, window):
     bands = corner.folder / "bands_corner.txt"
     ramp_bands = corner.folder / "bands_ramp.txt"
-    here = ["--temp-c", f"{corner.temp:g}"]
+    thresholds = [] if window is None else ["--vwin-hi-v", f"{window['vwin_hi_v']:.4f}", "--vwin-lo-v", f"{window['vwin_lo_v']:.4f}"]
+    here = ["--temp-c", f"{corner.temp:g}", *thresholds]
     lock = run_model(corner, "lock", params, bands, ["--scenario", "lock", *here], ["lock_time_us", "band"])
     figures = {"lock_time_us": lock["lock_time_us"], "model_band": lock["band"]}
 
@@ -532,7 +587,8 @@ def model_figures(corner, params, table):
     for start, end in (RAMP, tuple(reversed(RAMP))):
         label = "warming" if end > start else "cooling"
         run = run_model(corner, label, params, ramp_bands,
-                        ["--scenario", "ramp", "--temp-c", f"{start:g}", "--to-c", f"{end:g}", "--ramp-us", f"{RAMP_US:g}"],
+                        ["--scenario", "ramp", "--temp-c", f"{start:g}", "--to-c", f"{end:g}", "--ramp-us", f"{RAMP_US:g}",
+                         *thresholds],
                         ["band", "track_losses", "walks", "worst_phase_hit_ps", "worst_period_change_pct"])
         frequencies = [tank.band_frequency(table["fits"][start], band, corner.vdd / 2) for band in range(tank.BANDS)]
         band, walks = int(run["band"]), int(run["walks"])
@@ -559,6 +615,7 @@ def main():
     pump = pump_currents(corner)
     lpf = filter_values(corner)
     reset = reset_width(corner)
+    window = window_thresholds(corner)
     band, values = parameters(corner, table, pump, lpf, reset)
     params = corner.folder / "model.params"
     write_parameters(params, corner, values)
@@ -573,6 +630,8 @@ def main():
                "icp_leak_na": pump["icp_leak_a"] * 1e9, "r1_kohm": lpf["r1_ohm"] / 1e3, "c1_pf": lpf["c1_f"] * 1e12,
                "c2_pf": lpf["c2_f"] * 1e12, "vctrl_load_pf": lpf["vctrl_load_f"] * 1e12,
                "pfd_reset_ps": reset * 1e12, "div_delay_ps": table["delay"] * 1e12}
+    if window is not None:
+        figures |= window
     for temp, drift in sorted(table["drifts"].items()):
         label = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
         figures[f"drift_{label}_residual_mhz"] = drift["residual"] / 1e6
@@ -581,7 +640,7 @@ def main():
 
     problem = None
     if not arguments.blocks_only:
-        found, problem = model_figures(corner, params, table)
+        found, problem = model_figures(corner, params, table, window)
         for name, value in found.items():
             print(f"{name} = {value:.6g}")
     print(f"cpu_minutes = {sum(corner.cpu_minutes.values()):.3f}")
