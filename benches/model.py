@@ -399,12 +399,13 @@ def filter_values(corner):
     rows = []
     for line in text.split("\n"):
         words = line.replace("=", " = ").split()
-        if words[:2] == ["filter_re", "="]:
-            rows.append([float(words[2]), float(words[5])])
-        elif words[:2] == ["load_im", "="]:
-            if not rows:
-                raise BenchError("filter: load figure before the filter's")
-            rows[-1].append(float(words[2]))
+        try:
+            if words[:2] == ["filter_re", "="] and len(words) == 6:
+                rows.append([float(words[2]), float(words[5])])
+            elif words[:2] == ["load_im", "="] and len(words) == 3 and rows:
+                rows[-1].append(float(words[2]))
+        except ValueError:
+            raise BenchError(f"filter: unparsed line {line.strip()}") from None
     if len(rows) != 2 or any(len(row) != 3 for row in rows):
         raise BenchError("filter: expected two lines of admittance from ngspice")
     low, high = (complex(row[0], row[1]) for row in rows)
