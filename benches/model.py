@@ -644,6 +644,8 @@ def main():
         found, problem = model_figures(corner, params, table, window)
         for name, value in found.items():
             print(f"{name} = {value:.6g}")
+    model_minutes = sum(minutes for name, minutes in corner.cpu_minutes.items() if name.startswith("model_"))
+    print(f"model_cpu_minutes = {model_minutes:.3f}")
     print(f"cpu_minutes = {sum(corner.cpu_minutes.values()):.3f}")
     if problem:
         raise BenchError(problem)
