@@ -20,8 +20,6 @@ WINDOW_MARGIN = 0.40
 KVCO_STEP = 0.1
 COARSE_STOP = 20e-9
 FINE_STOP = 30e-9
-# 5 ps is finer than 50 steps a cycle. At 6.25 ps a Newton step at ss_hot drove a varactor's
-# charge equation past the range of cosh and the run stopped.
 OSC_STEP = 5e-12
 COARSE_BANDS = (8, 28, 48)
 # A frequency that still moves by more than this between the last two 6 ns windows of a run
@@ -114,7 +112,7 @@ xone src_one 0 0 vdd_logic vdd_logic one sky130_fd_sc_hd__buf_2
 xzero src_zero 0 0 vdd_logic vdd_logic zero sky130_fd_sc_hd__buf_2"""
 
 
-def oscillator_logic(index, band):
+def oscillator_logic(index, band, divided):
     """A kit buffer for each logic input of one oscillator.
 
     Every oscillator has its own drivers, because a shared band line would couple the tanks
@@ -122,7 +120,8 @@ def oscillator_logic(index, band):
     levels = {"vco_en": 1, "bias_en": 1} | {f"band{bit}": (band >> bit) & 1 for bit in range(6)}
     lines = [f"xl{index}_{port} src_{'one' if level else 'zero'} 0 0 vdd_logic vdd_logic {port}_{index} sky130_fd_sc_hd__buf_2"
              for port, level in levels.items()]
-    lines.append(f"xl{index}_rst src_rst 0 0 vdd_logic vdd_logic rst_{index} sky130_fd_sc_hd__buf_2")
+    if divided:
+        lines.append(f"xl{index}_rst src_rst 0 0 vdd_logic vdd_logic rst_{index} sky130_fd_sc_hd__buf_2")
     nets = " ".join(f"{port}_{index}" for port in levels)
     return "\n".join(lines), nets
 
@@ -136,8 +135,12 @@ def oscillator_runs(corner, name, cases, stop, settle):
              cut_top("oscillator_divided", OSCILLATOR_PORTS + " div_rst_n fb_clk", OSCILLATOR + ("xdiv16",))]
     vectors = []
     for index, (band, vctrl, divided) in enumerate(cases):
-        drivers, nets = oscillator_logic(index, band)
-        lines += [drivers, f"vctrl{index} vctrl{index} 0 {vctrl:.6f}",
+        drivers, nets = oscillator_logic(index, band, divided)
+        # vctrl is held through 1 kohm and 1 pF, as the oscillator bench holds it. Held by the
+        # source alone, Newton steps at ss_hot and at ss, -40 C drove a varactor's charge
+        # equation past the range of cosh and the run stopped.
+        lines += [drivers, f"vhold{index} hold{index} 0 {vctrl:.6f}", f"rhold{index} hold{index} vctrl{index} 1k",
+                  f"chold{index} vctrl{index} 0 1p",
                   # A short current pulse across the tank starts it. An .ic on the tank would
                   # fight the coil's DC short.
                   f"ikick{index} xosc{index}.tank_n xosc{index}.tank_p pulse(0 2m 0.1n 20p 20p 100p 1)"]
