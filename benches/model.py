@@ -25,7 +25,7 @@ LOGIC_EDGE = 100e-12
 FIT_BANDS = (0, 1, 2, 4, 8, 16, 32, 63)
 CHECK_BAND = 42
 DRIFT_BANDS = (0, 16, 32, 63)
-TABLE_POINTS = 5
+TABLE_POINTS = 3
 
 # Model runs. The ramp takes the whole temperature range in 1 ms, far faster than a die
 # can heat, so every walk comes as early and as close to the next as it ever will.
@@ -35,10 +35,10 @@ RAMP_US = 1000.0
 QUIET_US = 1000.0
 SELFTEST_OFFSET_PCT = 0.5
 
-# Oscillator run: a long settle at mid-supply, then a short settle and a window at each other vctrl
-FIRST_SETTLE = 16e-9
-STEP_SETTLE = 3e-9
+# Oscillator runs: the amplitude control settles, then a window
+SETTLE = 15e-9
 WINDOW = 2e-9
+DELAY_AFTER = 8e-9
 STEP = 5e-12
 SETTLE_LIMIT_HZ = 1.0e6
 
@@ -169,30 +169,11 @@ def oscillator_circuit(corner, band, kick):
     ])
 
 
-def vctrl_schedule(corner):
-    """Bench vctrl as a PWL, and the measuring window at each point.
-
-    Mid-supply comes first and gets the long settle, so the amplitude control has settled
-    before the first window; every other point only waits for the varactor's own network."""
-    middle = corner.vdd / 2
-    order = [middle] + [value for value in corner.vctrl_points() if abs(value - middle) > 1e-6]
-    points = [(0.0, middle)]
-    windows = []
-    time = FIRST_SETTLE
-    for index, value in enumerate(order):
-        if index:
-            points.append((time, order[index - 1]))
-            time += LOGIC_EDGE
-            points.append((time, value))
-            time += STEP_SETTLE
-        windows.append((value, time, time + WINDOW))
-        time += WINDOW
-    points.append((time, order[-1]))
-    wave = " ".join(f"{spice_time(at)} {value:.6f}" for at, value in points)
+def vctrl_source(vctrl):
     # vctrl from an ideal source let the varactor model's log(cosh) overflow on Newton trials
     # at ss_hot, and ngspice stopped with a time step too small. 100 ohm and 1 pF, much like
     # C2 at the core, avoid it and settle in 0.1 ns.
-    return f"vvctrl vctrl_source 0 pwl({wave})\nrvctrl vctrl_source vctrl 100\ncvctrl vctrl 0 1p", windows, time
+    return f"vvctrl vctrl_source 0 {vctrl:.6f}\nrvctrl vctrl_source vctrl 100\ncvctrl vctrl 0 1p"
 
 
 OSC_VECTORS = ["v(tank_p)", "v(tank_n)", "v(clk3g2)", "v(clk1g6)", "v(fb_clk)"]
@@ -207,17 +188,26 @@ STARTS = ((KICK, ""), (KICK, ".options gmin=1e-10"), (OTHER_KICK, ".options gmin
 
 
 def oscillator_runs(corner, jobs):
-    """One transient for each job (temperature, band) through the vctrl schedule."""
-    source, windows, stop = vctrl_schedule(corner)
+    """One ngspice run for each (temperature, band), one transient in it for each vctrl,
+    with vctrl held from the start of the transient.
+
+    The core's wells sit behind an RC of about 5 ns, so a transient that stepped vctrl
+    would have to wait far longer than a fresh start takes to settle."""
+    stop = SETTLE + WINDOW
+    grouped = {}
+    for temp, band, vctrl in jobs:
+        grouped.setdefault((temp, band), []).append(vctrl)
     results = {}
-    for temp, band in jobs:
+    for (temp, band), points in grouped.items():
         name = job_file(temp, band)
         for attempt, (kick, options) in enumerate(STARTS):
-            circuit = oscillator_circuit(corner, band, kick)
-            body = "\n".join([circuit, source, options, f".save {' '.join(OSC_VECTORS)}", ".control", init_lines(),
-                              f"option temp={temp:g}",
-                              f"tran {spice_time(STEP)} {spice_time(stop + 0.1e-9)} 0 {spice_time(STEP)}",
-                              f"wrdata {name}.dat {' '.join(OSC_VECTORS)}", ".endc"])
+            lines = [f"option temp={temp:g}"]
+            for vctrl in points:
+                lines += [f"alter vvctrl dc = {vctrl:.6f}",
+                          f"tran {spice_time(STEP)} {spice_time(stop + 0.1e-9)} 0 {spice_time(STEP)}",
+                          f"wrdata {point_file(name, vctrl)} {' '.join(OSC_VECTORS)}", "destroy all"]
+            body = "\n".join([oscillator_circuit(corner, band, kick), vctrl_source(points[0]), options,
+                              f".save {' '.join(OSC_VECTORS)}", ".control", init_lines(), *lines, ".endc"])
             try:
                 ngspice(corner, f"{name}_{attempt}", body, 5)
                 break
@@ -225,8 +215,19 @@ def oscillator_runs(corner, jobs):
                 if attempt == len(STARTS) - 1:
                     raise
                 corner.retries.append(name)
-        results[(temp, band)] = read_oscillator(corner, f"{name}.dat", windows)
+        entry = {"points": [], "delays": []}
+        for vctrl in points:
+            found = read_oscillator(corner, point_file(name, vctrl), [(vctrl, SETTLE, stop)])
+            entry["points"] += found["points"]
+            if found["delay"] is not None:
+                entry["delays"].append(found["delay"])
+        entry["delay"] = sum(entry["delays"]) / len(entry["delays"]) if entry["delays"] else None
+        results[(temp, band)] = entry
     return results
+
+
+def point_file(name, vctrl):
+    return f"{name}_v{vctrl * 1000:04.0f}.dat"
 
 
 def job_file(temp, band):
@@ -256,7 +257,7 @@ def read_oscillator(corner, name, windows):
             raise BenchError(f"{name}: div2 gave {len(counted)} edges at vctrl {vctrl:.3f} V, "
                              f"{expected:.1f} expected; div2 does not follow the tank")
         found["points"].append({"vctrl": vctrl, "frequency": frequency, "settle": late - early})
-    found["delay"] = divider_delay(corner, columns, tank_edges, windows[0][1])
+    found["delay"] = divider_delay(corner, columns, tank_edges, DELAY_AFTER)
     return found
 
 
@@ -286,8 +287,9 @@ def divider_delay(corner, columns, tank_edges, after):
 def band_table(corner):
     """Measure the fit bands, the check band and the drift bands, fit the bank, and build the tables."""
     others = [temp for temp in (-40.0, 125.0) if abs(temp - corner.temp) > 1.0]
-    jobs = [(corner.temp, band) for band in (*FIT_BANDS, CHECK_BAND)]
-    jobs += [(temp, band) for temp in others for band in DRIFT_BANDS]
+    points = corner.vctrl_points()
+    jobs = [(corner.temp, band, vctrl) for band in (*FIT_BANDS, CHECK_BAND) for vctrl in points]
+    jobs += [(temp, band, vctrl) for temp in others for band in DRIFT_BANDS for vctrl in points]
     results = oscillator_runs(corner, jobs)
 
     settle = max(abs(point["settle"]) for result in results.values() for point in result["points"])
@@ -297,7 +299,7 @@ def band_table(corner):
     # The measured bands go through a file, which the tests read in the same format.
     path = corner.folder / "bands_measured.txt"
     tank.write_bands(path, {temp: {(band, point["vctrl"]): point["frequency"] for (at, band), result in results.items()
-                                   if at == temp for point in result["points"]} for temp in {temp for temp, _ in jobs}},
+                                   if at == temp for point in result["points"]} for temp in {job[0] for job in jobs}},
                      f"bands measured at {corner.name}")
     bands = tank.read_bands(path)
 
@@ -317,7 +319,7 @@ def band_table(corner):
 
     delays = [result["delay"] for (temp, band), result in results.items() if temp == corner.temp and result["delay"]]
     if not delays:
-        raise BenchError("no fb_clk edge after the first window in any band: div16 did not run")
+        raise BenchError("no fb_clk edge after 8 ns in any run: div16 did not run")
     return {"fit": fit, "fits": fits, "tables": tables, "drifts": drifts, "check_error": error, "settle": settle,
             "delay": sum(delays) / len(delays), "measured": results}
 
