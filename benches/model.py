@@ -37,6 +37,7 @@ SELFTEST_OFFSET_PCT = 0.5
 
 # Oscillator runs: the amplitude control settles, then a window
 SETTLE = 15e-9
+LONG_SETTLE = 35e-9
 WINDOW = 2e-9
 DELAY_AFTER = 8e-9
 STEP = 5e-12
@@ -68,6 +69,7 @@ class Corner:
         self.ports = subcircuit_ports(self.netlist.read_text())
         self.cpu_minutes = {}
         self.retries = []
+        self.long_settles = 0
 
     def window(self):
         return WINDOW_MARGIN, self.vdd - WINDOW_MARGIN
@@ -187,40 +189,51 @@ STARTS = ((KICK, ""), (KICK, ".options gmin=1e-10"), (OTHER_KICK, ".options gmin
           (KICK, ".options gmin=1e-10 reltol=5e-4"))
 
 
+def oscillator_session(corner, temp, band, points, settle, name):
+    """One ngspice run of the band with a transient for each vctrl point; the points' figures."""
+    stop = settle + WINDOW
+    for attempt, (kick, options) in enumerate(STARTS):
+        lines = [f"option temp={temp:g}"]
+        for vctrl in points:
+            lines += [f"alter vvctrl dc = {vctrl:.6f}",
+                      f"tran {spice_time(STEP)} {spice_time(stop + 0.1e-9)} 0 {spice_time(STEP)}",
+                      f"wrdata {point_file(name, vctrl)} {' '.join(OSC_VECTORS)}", "destroy all"]
+        body = "\n".join([oscillator_circuit(corner, band, kick), vctrl_source(points[0]), options,
+                          f".save {' '.join(OSC_VECTORS)}", ".control", init_lines(), *lines, ".endc"])
+        try:
+            ngspice(corner, f"{name}_{attempt}", body, 5)
+            break
+        except BenchError:
+            if attempt == len(STARTS) - 1:
+                raise
+            corner.retries.append(name)
+    return {vctrl: read_oscillator(corner, point_file(name, vctrl), [(vctrl, settle, stop)]) for vctrl in points}
+
+
 def oscillator_runs(corner, jobs):
     """One ngspice run for each (temperature, band), one transient in it for each vctrl,
     with vctrl held from the start of the transient.
 
     The core's wells sit behind an RC of about 5 ns, so a transient that stepped vctrl
-    would have to wait far longer than a fresh start takes to settle."""
-    stop = SETTLE + WINDOW
+    would have to wait far longer than a fresh start takes to settle. A point whose
+    frequency still moves in its window is run again with a longer settle: the lowest
+    band at ss_hot builds its swing slowly."""
     grouped = {}
     for temp, band, vctrl in jobs:
         grouped.setdefault((temp, band), []).append(vctrl)
     results = {}
     for (temp, band), points in grouped.items():
         name = job_file(temp, band)
-        for attempt, (kick, options) in enumerate(STARTS):
-            lines = [f"option temp={temp:g}"]
-            for vctrl in points:
-                lines += [f"alter vvctrl dc = {vctrl:.6f}",
-                          f"tran {spice_time(STEP)} {spice_time(stop + 0.1e-9)} 0 {spice_time(STEP)}",
-                          f"wrdata {point_file(name, vctrl)} {' '.join(OSC_VECTORS)}", "destroy all"]
-            body = "\n".join([oscillator_circuit(corner, band, kick), vctrl_source(points[0]), options,
-                              f".save {' '.join(OSC_VECTORS)}", ".control", init_lines(), *lines, ".endc"])
-            try:
-                ngspice(corner, f"{name}_{attempt}", body, 5)
-                break
-            except BenchError:
-                if attempt == len(STARTS) - 1:
-                    raise
-                corner.retries.append(name)
+        found = oscillator_session(corner, temp, band, points, SETTLE, name)
+        late = [vctrl for vctrl in points if abs(found[vctrl]["points"][0]["settle"]) > SETTLE_LIMIT_HZ]
+        if late:
+            corner.long_settles += len(late)
+            found |= oscillator_session(corner, temp, band, late, LONG_SETTLE, f"{name}_long")
         entry = {"points": [], "delays": []}
         for vctrl in points:
-            found = read_oscillator(corner, point_file(name, vctrl), [(vctrl, SETTLE, stop)])
-            entry["points"] += found["points"]
-            if found["delay"] is not None:
-                entry["delays"].append(found["delay"])
+            entry["points"] += found[vctrl]["points"]
+            if found[vctrl]["delay"] is not None:
+                entry["delays"].append(found[vctrl]["delay"])
         entry["delay"] = sum(entry["delays"]) / len(entry["delays"]) if entry["delays"] else None
         results[(temp, band)] = entry
     return results
@@ -627,7 +640,7 @@ def main():
 
     figures = {"table_check_error_mhz": table["check_error"] / 1e6, "table_settle_mhz": table["settle"] / 1e6,
                "table_exponent": table["fit"]["exponent"],
-               "oscillator_retries": len(corner.retries),
+               "oscillator_retries": len(corner.retries), "long_settles": corner.long_settles,
                "lock_band": band, "f0_ghz": values["f0_hz"] / 1e9, "kvco_mhz_v": values["kvco_hz_v"] / 1e6,
                "icp_up_ua": pump["icp_up_a"] * 1e6, "icp_dn_ua": pump["icp_dn_a"] * 1e6,
                "icp_leak_na": pump["icp_leak_a"] * 1e9, "r1_kohm": lpf["r1_ohm"] / 1e3, "c1_pf": lpf["c1_f"] * 1e12,
