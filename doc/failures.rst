@@ -256,8 +256,18 @@ Lossless tank fit missed the check band
    out 3.6 to 4.7 MHz off at ss_hot, about half a band step, and band 0 was
    the outlier of the fit. The core's loss and C1's reactive term bend the
    tuning, so the exponent of f is now fitted on the redundant band. It came
-   out near -2.95 at ss_hot and -2.18 at tt, and the check error is now
-   2.1 MHz at ss_hot and 0.5 MHz at tt.
+   out near -2.95 at ss_hot and -2.18 at tt on the first core, and the check
+   error fell to 2.1 MHz at ss_hot and 0.5 MHz at tt.
+
+Stepped vctrl could not settle on the second core
+   The first bench held each band in one transient and stepped vctrl through
+   the window, with 3 ns to settle after each step. The second core puts its
+   varactor wells behind 10 kohm and 0.5 pF, about 5 ns, so a step would
+   need some 25 ns to settle within 0.1 MHz. Each vctrl point now starts from
+   its own operating point, where the wells already sit at vctrl, and a point
+   whose frequency still moves by more than 1 MHz inside its window is run
+   again with 35 ns to settle. At ss_hot that was band 63 at 0.40 V and
+   125 C, whose swing builds slowly.
 
 Varactor model stopped the oscillator runs
    With vctrl straight from an ideal source, ngspice stopped several ss_hot
