@@ -271,6 +271,7 @@ Self-test fail lost with the lock
    and holds them until bist_start or the next entry to LOCKED. The logic
    bench checks this in relock_old_selftest, selftest_fast_0.5pct and
    selftest_slow_0.5pct.
+
 Window comparator
 -----------------
 
@@ -345,3 +346,35 @@ A walk across the major carry moves one period by several percent
    0.9 V kept the oscillation there and cut the tt hit to 0.8 %, and only
    walks that switch one or two units of the bank stayed within the step
    plus 0.05 %. This is open.
+
+Model bench
+-----------
+
+Lossless tank fit missed the check band
+   The model bench fits the bank to eight bands and checks the fit on band
+   42. With 1/f^2 additive in the bits, as for a lossless tank, band 42 came
+   out 3.6 to 4.7 MHz off at ss_hot, about half a band step, and band 0 was
+   the outlier of the fit. The core's loss and C1's reactive term bend the
+   tuning, so the exponent of f is now fitted on the redundant band. It came
+   out near -2.95 at ss_hot and -2.18 at tt on the first core, and the check
+   error fell to 2.1 MHz at ss_hot and 0.5 MHz at tt.
+
+Stepped vctrl could not settle on the second core
+   The first bench held each band in one transient and stepped vctrl through
+   the window, with 3 ns to settle after each step. The second core puts its
+   varactor wells behind 10 kohm and 0.5 pF, about 5 ns, so a step would
+   need some 25 ns to settle within 0.1 MHz. Each vctrl point now starts from
+   its own operating point, where the wells already sit at vctrl, and a point
+   whose frequency still moves by more than 1 MHz inside its window is run
+   again with 35 ns to settle. At ss_hot that was band 63 at 0.40 V and
+   125 C, whose swing builds slowly.
+
+Varactor model stopped the oscillator runs
+   With vctrl straight from an ideal source, ngspice stopped several ss_hot
+   runs (bands 0 and 1 among them) with "out of range for cosh" in the
+   varactor's charge expression and then a time step too small. The expression's
+   log(cosh) overflows on a wild Newton trial. 100 ohm and 1 pF between the
+   source and vctrl, about C2 at the core, avoided it at ss_hot. At ff_cold
+   the runs at 125 C still stopped, often on both kicks, so a stopped run is
+   now started again with another kick or with gmin raised to 1e-10, up to
+   five starts, and the bench prints how many it needed.
