@@ -17,6 +17,11 @@ TARGET_HZ = 3.2e9
 REF_PERIOD = 10e-9
 PHASE_STEP = 500e-12
 RELEASE = 12e-9
+# The ten-cycle runs judge ten reference cycles that start this many cycles after the pump is
+# turned on, because the pump's own enable transient pulls vctrl down for about 50 ns.
+PUMP_CYCLES = 3
+CYCLES = 10
+DRIFT_LIMIT = 2e-12
 LOGIC_EDGE = 100e-12
 BANDS = 64
 
@@ -196,23 +201,22 @@ def first_edges(corner, name, circuit, stop, step, fb_after):
     return ref[0], fb[0]
 
 
-def oscillator_frequency(corner, band, vctrl):
-    """Frequency of the oscillator at a band with vctrl held by the bench, from div2's output."""
-    name = f"osc_b{band:02d}_{vctrl:.3f}".replace(".", "p")
+def oscillator_frequency(corner, band, vctrl, stop=14e-9, start=6e-9, step=5e-12):
+    """Frequency of the oscillator at a band with vctrl held by the bench, from div2's edges after start."""
+    name = f"osc_b{band:02d}_{vctrl:.3f}_{stop * 1e9:.0f}".replace(".", "p")
     levels = {"bias_en": 1, "vco_en": 1} | band_levels(band)
-    stop = 14e-9
     body = f"""vdd vdd 0 {{vdd}}
 vvctrl vctrl 0 {vctrl}
 {logic_drivers(levels)}
 {oscillator_top()}
 xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
 {KICK.replace("xtop.", "xosc.")}
-{transient(name, stop, 5e-12, ["v(xosc.clk1g6)"])}"""
+{transient(name, stop, step, ["v(xosc.clk1g6)"])}"""
     ngspice(corner, name, body, 5)
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", "v(xosc.clk1g6)"])
-    edges = [edge for edge in measure.crossings(columns["time"], columns["v(xosc.clk1g6)"], corner.vdd / 2) if edge > 6e-9]
+    edges = [edge for edge in measure.crossings(columns["time"], columns["v(xosc.clk1g6)"], corner.vdd / 2) if edge > start]
     if len(edges) < 8:
-        raise BenchError(f"band {band}: div2 gave {len(edges)} edges after 6 ns; the oscillator or div2 did not run")
+        raise BenchError(f"band {band}: div2 gave {len(edges)} edges after {start * 1e9:g} ns; the oscillator or div2 did not run")
     return 2 * (len(edges) - 1) / (edges[-1] - edges[0])
 
 
@@ -272,6 +276,11 @@ def whole_loop(corner, band, stop):
 BEHAVIOURAL = ("xvco", "xcoil", "xcml", "xdiv2", "xdiv16")
 
 
+def vctrl_load():
+    """What the Verilog-A top keeps of vco_core's load on vctrl."""
+    return "cvaractor vctrl vss 0.2p"
+
+
 def bias_diode():
     """vco_core's own line for the NMOS diode on ibias_vco."""
     lines = [line for line in (ROOT / "spice" / "vco_core.sp").read_text().split("\n") if line.split()[:1] == ["xdiode"]]
@@ -301,7 +310,7 @@ def behavioural_top(fit):
             kept.append("nvco vctrl clk1g6_model fb_clk vdd vss vcodiv")
             # What the model leaves out of vco_core: the varactors' load on vctrl, which C2 counts
             # on, and the NMOS diode that takes ibias_vco, as vco_core draws it.
-            kept.append("cvaractor vctrl vss 0.2p")
+            kept.append(vctrl_load())
             kept.append(bias_diode())
             line = ".ends domainclock_va"
         kept.append(line)
@@ -314,12 +323,67 @@ def behavioural_top(fit):
 
 
 def fit_oscillator(corner, band):
-    """f0, kvco and kvco2 of the band from three oscillator runs around vdd/2."""
+    """f0 at vdd/2, kvco and kvco2 of the band, matched to the transistor oscillator as the ten-cycle runs see it.
+
+    Runs of the oscillator alone give the curve's shape and a first guess at where it crosses
+    3.2 GHz. A held run of the whole top there sets the frequency. The band search's short runs
+    read the amplitude before it settles and come out about 0.2 % slow, too far off for this.
+    The runs alone are close enough on the slope. At tt, 0.03 V from the anchor, their slope and a
+    second held run differed by 0.03 MHz."""
     middle, step = corner.vdd / 2, 0.1
-    low, mid, high = (oscillator_frequency(corner, band, middle + offset) for offset in (-step, 0.0, step))
+    low, mid, high = (oscillator_frequency(corner, band, middle + offset, stop=40e-9, start=25e-9, step=1 / TARGET_HZ / 50)
+                      for offset in (-step, 0.0, step))
     kvco = (high - low) / (2 * step)
     kvco2 = (high - 2 * mid + low) / (2 * step * step)
-    return {"f0": mid, "vc0": middle, "kvco": kvco, "kvco2": kvco2, "phase0": 0.0}
+
+    anchor = middle + measure.tuning_offset(mid - TARGET_HZ, kvco, kvco2)
+    held, edges = held_frequency(corner, band, anchor)
+
+    # The model and the settling run start at vdd/2, so the fit is written there.
+    offset = middle - anchor
+    slope = kvco + 2 * kvco2 * (anchor - middle)
+    return {"f0": held + slope * offset + kvco2 * offset * offset, "vc0": middle, "kvco": kvco, "kvco2": kvco2,
+            "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges}
+
+
+def ten_cycle_deck(corner, band, state, pump_on=None, shift=0.0):
+    """The ten-cycle runs' circuit: the whole top with the dividers released at RELEASE and the pump off until pump_on."""
+    levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1} | band_levels(band)
+    changes = [("div_rst_n", RELEASE, 1)] + ([("pump_en", pump_on, 1)] if pump_on is not None else [])
+    return f"""vdd vdd 0 {{vdd}}
+{reference(1e-9 + shift, corner)}
+{logic_drivers(levels, changes)}
+{output_loads()}
+{TOP}
+{KICK}
+{state}"""
+
+
+def held_frequency(corner, band, vctrl):
+    """Oscillator frequency in the ten-cycle runs' own deck, time step and options, pump off and vctrl started at vctrl.
+
+    It is read over the span the ten-cycle runs judge. The amplitude control is still settling
+    there, and the start-up pushes vctrl up by about 10 mV before the filter takes it back, so a
+    later or a shorter window would not give the frequency those runs see. The run also stands
+    as their probe, since the first fb_clk edge comes within a nanosecond of the dividers' release
+    and hardly depends on vctrl. Returns the frequency and the first ref_clk and fb_clk edges."""
+    name = f"held_{vctrl:.4f}".replace(".", "p")
+    stop = RELEASE + 2e-9 + (PUMP_CYCLES + CYCLES) * REF_PERIOD
+    vectors = ["v(xtop.clk1g6)", "v(ref_clk)", "v(fb_clk)"]
+    circuit = ten_cycle_deck(corner, band, f".ic v(vctrl)={vctrl:.6f} v(xtop.xlpf.mid)={vctrl:.6f}")
+    ngspice(corner, name, circuit + "\n" + transient(name, stop, 1 / TARGET_HZ / 50, vectors), 10)
+    columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
+    ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
+    fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > RELEASE]
+    if not ref or not fb:
+        raise BenchError(f"{name} saw no ref_clk edge after 5 ns or no fb_clk edge after {RELEASE * 1e9:g} ns")
+    start = fb[0] + (PUMP_CYCLES - 0.5) * REF_PERIOD
+    end = start + CYCLES * REF_PERIOD
+    edges = [edge for edge in measure.crossings(columns["time"], columns["v(xtop.clk1g6)"], corner.vdd / 2)
+             if start <= edge <= end]
+    if len(edges) < 100:
+        raise BenchError(f"{name}: {len(edges)} clk1g6 edges from {start * 1e9:g} to {end * 1e9:g} ns")
+    return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), (ref[0], fb[0])
 
 
 def settling_run(corner, band, fit, stop):
@@ -352,31 +416,17 @@ def settling_run(corner, band, fit, stop):
     return corner.folder / "settle.dat"
 
 
-def transistor_cycles(corner, band, vctrl, mid, offset, name, cycles=10):
-    """cycles reference periods on transistors alone, started in lock with fb_clk late by offset."""
-    levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1} | band_levels(band)
-    state = f".ic v(vctrl)={vctrl:.6f} v(xtop.xlpf.mid)={mid:.6f}"
-    probe = f"""vdd vdd 0 {{vdd}}
-{reference(1e-9, corner)}
-{logic_drivers(levels, [("div_rst_n", RELEASE, 1)])}
-{output_loads()}
-{TOP}
-{KICK}
-{state}"""
-    ref, fb = first_edges(corner, f"{name}_probe", probe, RELEASE + 30e-9, 5e-12, RELEASE)
+def transistor_cycles(corner, band, state, edges, offset, name):
+    """CYCLES reference periods on transistors alone, started in lock with fb_clk late by offset.
+
+    edges are the first ref_clk and fb_clk edges of a probe of the same deck."""
+    ref, fb = edges
     shift = (fb - offset - ref) % REF_PERIOD
-    pump_on = fb + 2e-9
     # The run goes 1 ns past the window, since its printed stop time is rounded.
-    first = fb + REF_PERIOD - offset
-    stop = first + (cycles - 0.5) * REF_PERIOD
+    first = fb + PUMP_CYCLES * REF_PERIOD - offset
+    stop = first + (CYCLES - 0.5) * REF_PERIOD
     vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "i(vdd)"]
-    body = f"""vdd vdd 0 {{vdd}}
-{reference(1e-9 + shift, corner)}
-{logic_drivers(levels, [("div_rst_n", RELEASE, 1), ("pump_en", pump_on, 1)])}
-{output_loads()}
-{TOP}
-{KICK}
-{state}
+    body = f"""{ten_cycle_deck(corner, band, state, pump_on=fb + 2e-9, shift=shift)}
 .save {' '.join(vectors)}
 {transient(name, stop + 1e-9, 1 / TARGET_HZ / 50, vectors)}"""
     ngspice(corner, name, body, 30)
@@ -388,14 +438,19 @@ def transistor_cycles(corner, band, vctrl, mid, offset, name, cycles=10):
     fb_edges = [edge for edge in measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2) if start <= edge <= stop]
     moved = measure.value_at(times, columns["v(xtop.xlpf.mid)"], stop) - measure.value_at(times, columns["v(xtop.xlpf.mid)"], start)
     power = -corner.vdd * measure.average(times, columns["i(vdd)"], start, stop) * 1e3
-    return {"ref_edges": len(ref_edges), "fb_edges": len(fb_edges), "mid_move_mv": moved * 1e3, "power_mw": power}
+    errors, _ = measure.edge_errors(ref_edges, fb_edges, start, stop)
+    return {"ref_edges": len(ref_edges), "fb_edges": len(fb_edges), "mid_move_mv": moved * 1e3, "power_mw": power,
+            "errors": errors}
+
 
 
 def split_runs(corner, band, stop):
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
     fit = fit_oscillator(corner, band)
     for key in ("f0", "kvco", "kvco2"):
         print(f"fit_{key} = {fit[key]:.6g}")
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"held_vctrl_v = {fit['held_vctrl']:.6g}")
+    print(f"held_ghz = {fit['held_hz'] / 1e9:.7g}")
     data = settling_run(corner, band, fit, stop)
     columns = measure.read_wrdata(data, ["time", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)"])
     times = columns["time"]
@@ -403,27 +458,39 @@ def split_runs(corner, band, stop):
     fb = measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2)
     settle = measure.lock_figures(ref, fb, times, columns["v(vctrl)"])
     write_trace(corner, times, ref, fb, columns["v(vctrl)"])
-    vctrl = measure.value_at(times, columns["v(vctrl)"], times[-1])
-    mid = measure.value_at(times, columns["v(xtop.xlpf.mid)"], times[-1])
+    # The ten-cycle runs start from the quiet point just before the last reference edge, not
+    # from inside a pump pulse.
+    quiet = ref[-1] - 1e-9
+    vctrl = measure.value_at(times, columns["v(vctrl)"], quiet)
+    mid = measure.value_at(times, columns["v(xtop.xlpf.mid)"], quiet)
     for name, value in settle.items():
         print(f"settle_{name} = {value:.6g}")
     print(f"settle_vctrl_v = {vctrl:.6g}")
 
     # fb_clk late by 50 ps against the settled offset must pump up more than early by 50 ps.
     settled = settle["phase_error_ps"] * 1e-12
-    lead = transistor_cycles(corner, band, vctrl, mid, settled + 50e-12, "cycles_lead")
-    lag = transistor_cycles(corner, band, vctrl, mid, settled - 50e-12, "cycles_lag")
+    state = f".ic v(vctrl)={vctrl:.6f} v(xtop.xlpf.mid)={mid:.6f}"
+    lead = transistor_cycles(corner, band, state, fit["edges"], settled + 50e-12, "cycles_lead")
+    lag = transistor_cycles(corner, band, state, fit["edges"], settled - 50e-12, "cycles_lag")
     for prefix, figures in (("cycles_lead", lead), ("cycles_lag", lag)):
         for name, value in figures.items():
-            print(f"{prefix}_{name} = {value:.6g}")
-    counted = all(figures["fb_edges"] == 10 and figures["ref_edges"] == 10 for figures in (lead, lag))
+            if name != "errors":
+                print(f"{prefix}_{name} = {value:.6g}")
+        print(f"{prefix}_first_error_ps = {figures['errors'][0] * 1e12:.6g}")
+        print(f"{prefix}_last_error_ps = {figures['errors'][-1] * 1e12:.6g}")
+    counted = all(figures["fb_edges"] == CYCLES and figures["ref_edges"] == CYCLES for figures in (lead, lag))
     # The two runs share any frequency error of the fit, so their difference is the pump's answer
     # to the 100 ps between them.
     correction = lead["mid_move_mv"] - lag["mid_move_mv"]
     print(f"correction_mv = {correction:.6g}")
     signed = correction > 0
+    # Ten cycles take back only about half of a 50 ps error, so the runs are not asked to reach
+    # zero. The drift they share is the fit's frequency error and must stay small.
+    drift = measure.shared_drift(lead["errors"], lag["errors"])
+    print(f"shared_drift_ps_per_cycle = {drift * 1e12:.6g}")
+    steady = abs(drift) < DRIFT_LIMIT
     ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return {"locked": int(bool(settle["locked"]) and counted and signed), "phase_error_ps": settle["phase_error_ps"],
+    return {"locked": int(bool(settle["locked"]) and counted and signed and steady), "phase_error_ps": settle["phase_error_ps"],
             "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2,
             "run_minutes": (ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime) / 60}
 
@@ -486,6 +553,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"wall_minutes = {(time.time() - started) / 60:.3f}")
+    for name, minutes in corner.cpu_minutes.items():
+        print(f"cpu_{name}_minutes = {minutes:.4g}")
 
 
 if __name__ == "__main__":

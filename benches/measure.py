@@ -1,5 +1,7 @@
 """Edge, lock and power measurements on ngspice waveforms written by wrdata."""
 
+import math
+
 class MeasureError(Exception):
     pass
 
@@ -109,3 +111,92 @@ def lock_figures(ref_edges, fb_edges, times, vctrl, cycles=50, error_limit=20e-1
     locked = slips == 0 and worst <= error_limit and moved < vctrl_limit
     return {"locked": int(locked), "phase_error_ps": errors[-1] * 1e12, "worst_error_ps": worst * 1e12,
             "vctrl_move_mv": moved * 1e3, "slips": slips, "window_start_us": start * 1e6}
+
+
+def slope(values):
+    """Least-squares slope of values against their index."""
+    if len(values) < 3:
+        raise MeasureError(f"{len(values)} points, a slope needs three or more")
+    if any(value != value or abs(value) == float("inf") for value in values):
+        raise MeasureError("a slope needs finite values")
+    count = len(values)
+    middle = (count - 1) / 2
+    mean = sum(values) / count
+    return sum((index - middle) * (value - mean) for index, value in enumerate(values)) / \
+        sum((index - middle) ** 2 for index in range(count))
+
+
+def shared_drift(first, second):
+    """Drift a cycle that two runs of the same length share, as the mean of their slopes.
+
+    Runs started either side of the settled error pump in opposite directions, so their own
+    corrections cancel in the mean and what is left is the frequency error both carry."""
+    if len(first) != len(second):
+        raise MeasureError(f"runs of {len(first)} and {len(second)} cycles")
+    return (slope(first) + slope(second)) / 2
+
+
+def tuning_offset(error, kvco, kvco2):
+    """Offset dv at which error + kvco dv + kvco2 dv^2 is zero, by Newton steps from the linear answer."""
+    if kvco == 0:
+        raise MeasureError("no tuning gain")
+    offset = -error / kvco
+    for _ in range(6):
+        slope = kvco + 2 * kvco2 * offset
+        if slope * kvco <= 0:
+            raise MeasureError("the tuning curve turns over before it reaches the target")
+        offset -= (error + kvco * offset + kvco2 * offset * offset) / slope
+    return offset
+
+
+def step_error_pct(transistor, model, step):
+    """Largest difference of two phase-error traces, cycle by cycle, as a percentage of the step."""
+    if step == 0:
+        raise MeasureError("a zero step")
+    count = min(len(transistor), len(model))
+    if count < 10:
+        raise MeasureError(f"traces of {len(transistor)} and {len(model)} cycles, ten or more needed")
+    if any(value != value for value in transistor[:count] + model[:count]):
+        raise MeasureError("a trace holds a value that is not a number")
+    return 100 * max(abs(a - b) for a, b in zip(transistor[:count], model[:count])) / abs(step)
+
+
+def loop_filter(low, middle):
+    """R1, C1 and C2 of a filter (R1 in series with C1, C2 across both) from its admittance at two frequencies.
+
+    low and middle are (frequency, admittance) pairs. At the low one the filter is C1 + C2 alone.
+    The middle one, near the loop's bandwidth, splits that into C1 and C2 and gives R1."""
+    (f_low, y_low), (f_mid, y_mid) = low, middle
+    if not 0 < f_low < f_mid:
+        raise MeasureError("the low frequency must be above zero and below the middle one")
+    total = y_low.imag / (2 * math.pi * f_low)
+    omega = 2 * math.pi * f_mid
+    if total <= 0 or y_mid.real <= 0:
+        raise MeasureError("the admittance is not that of a capacitive filter")
+
+    # C2 is where the series branch left after taking it out has exactly C1 = total - C2 in it.
+    def excess(c2):
+        return (1 / (y_mid - 1j * omega * c2)).imag + 1 / (omega * (total - c2))
+
+    low_c2, high_c2 = 0.0, total * (1 - 1e-9)
+    if excess(low_c2) * excess(high_c2) > 0:
+        raise MeasureError("the admittance does not split into R1, C1 and C2")
+    for _ in range(200):
+        c2 = (low_c2 + high_c2) / 2
+        if excess(c2) * excess(low_c2) > 0:
+            low_c2 = c2
+        else:
+            high_c2 = c2
+    c1 = total - c2
+    r1 = (1 / (y_mid - 1j * omega * c2)).real
+    return r1, c1, c2
+
+
+def held_flag(times, values, level):
+    """When a flag first rose through level, and whether it then stayed high to the end."""
+    rises = crossings(times, values, level)
+    falls = crossings(times, values, level, rising=False)
+    if not rises:
+        return {"held": 0, "rose": None}
+    held = values[-1] > level and not any(fall > rises[0] for fall in falls)
+    return {"held": int(held), "rose": rises[0]}

@@ -133,3 +133,97 @@ def test_value_at_interpolates():
     with pytest.raises(measure.MeasureError):
         measure.value_at([0.0, 2.0], [0.0, 4.0], 3.0)
     assert not math.isnan(measure.value_at([0.0, 2.0], [1.0, 1.0], 2.0))
+
+
+def test_slope_of_a_line():
+    assert measure.slope([5.0 + 2.0 * k for k in range(10)]) == pytest.approx(2.0)
+    assert measure.slope([-3.0 * k for k in range(4)]) == pytest.approx(-3.0)
+
+
+def test_slope_rejects_short_or_garbled_runs():
+    with pytest.raises(measure.MeasureError):
+        measure.slope([1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.slope([1.0, float("nan"), 3.0])
+
+
+def test_shared_drift_cancels_opposite_corrections():
+    # 17 ps a cycle in common, the pump pulling the two runs apart by 2.5 ps a cycle
+    lead = [50e-12 + (17e-12 - 2.5e-12) * k for k in range(10)]
+    lag = [-50e-12 + (17e-12 + 2.5e-12) * k for k in range(10)]
+    assert measure.shared_drift(lead, lag) == pytest.approx(17e-12)
+    assert measure.shared_drift(lag, lead) == pytest.approx(17e-12)
+    assert measure.shared_drift([-value for value in lead], [-value for value in lag]) == pytest.approx(-17e-12)
+
+
+def test_shared_drift_needs_equal_runs():
+    with pytest.raises(measure.MeasureError):
+        measure.shared_drift([0.0, 1.0, 2.0], [0.0, 1.0, 2.0, 3.0])
+
+
+def test_tuning_offset_linear_and_curved():
+    # 3.2 MHz short at 53 MHz/V is 60.4 mV up
+    assert measure.tuning_offset(-3.2e6, 53e6, 0.0) == pytest.approx(3.2e6 / 53e6)
+    offset = measure.tuning_offset(-3.2e6, 53e6, -20e6)
+    assert -3.2e6 + 53e6 * offset - 20e6 * offset * offset == pytest.approx(0.0, abs=1.0)
+    assert offset > 3.2e6 / 53e6
+    assert measure.tuning_offset(3.2e6, -53e6, 0.0) == pytest.approx(3.2e6 / 53e6)
+
+
+def test_tuning_offset_fails_without_gain():
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_offset(1e6, 0.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_offset(-100e6, 50e6, -50e6)
+
+
+def test_step_error_takes_the_worst_cycle():
+    transistor = [-500.0, -420.0, -300.0, -150.0, -60.0, -10.0, 5.0, 7.0, 7.0, 7.0]
+    model = [-500.0, -400.0, -310.0, -180.0, -70.0, -15.0, 0.0, 2.0, 2.0, 2.0]
+    assert measure.step_error_pct(transistor, model, -500.0) == pytest.approx(6.0)
+    assert measure.step_error_pct(model, transistor, -500.0) == pytest.approx(6.0)
+    assert measure.step_error_pct(transistor + [99.0], model, 500.0) == pytest.approx(6.0)
+
+
+def test_step_error_rejects_short_or_garbled_traces():
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct([1.0] * 5, [1.0] * 5, 500.0)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct([1.0] * 10, [float("nan")] + [1.0] * 9, 500.0)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error_pct([1.0] * 10, [1.0] * 10, 0.0)
+
+
+def admittance(frequency, r1, c1, c2):
+    s = 2j * math.pi * frequency
+    return s * c2 + 1 / (r1 + 1 / (s * c1))
+
+
+def test_loop_filter_recovers_r1_c1_c2():
+    r1, c1, c2 = 28e3, 20e-12, 1e-12
+    found = measure.loop_filter((1e3, admittance(1e3, r1, c1, c2)), (2e6, admittance(2e6, r1, c1, c2)))
+    assert found[0] == pytest.approx(r1, rel=1e-3)
+    assert found[1] == pytest.approx(c1, rel=1e-3)
+    assert found[2] == pytest.approx(c2, rel=1e-2)
+    swapped = measure.loop_filter((1e3, admittance(1e3, r1, c2 * 10, c1 / 10)), (2e6, admittance(2e6, r1, c2 * 10, c1 / 10)))
+    assert swapped[1] == pytest.approx(10e-12, rel=1e-3) and swapped[2] == pytest.approx(2e-12, rel=1e-2)
+
+
+def test_loop_filter_rejects_a_bad_admittance():
+    with pytest.raises(measure.MeasureError):
+        measure.loop_filter((2e6, 1j), (1e3, 1j))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_filter((1e3, -1j * 1e-7), (2e6, 1e-5 + 1e-4j))
+
+
+def test_held_flag_rises_once_and_stays():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert measure.held_flag(times, [0.0, 0.0, 1.8, 1.8, 1.8], 0.9) == {"held": 1, "rose": pytest.approx(1.5)}
+    assert measure.held_flag(times, [0.0, 1.8, 0.0, 1.8, 1.8], 0.9)["held"] == 0
+    assert measure.held_flag(times, [0.0, 1.8, 1.8, 1.8, 0.0], 0.9)["held"] == 0
+    assert measure.held_flag(times, [0.0] * 5, 0.9) == {"held": 0, "rose": None}
+
+
+def test_held_flag_needs_a_waveform():
+    with pytest.raises(measure.MeasureError):
+        measure.held_flag([0.0], [0.0], 0.9)
