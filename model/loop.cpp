@@ -22,9 +22,11 @@ Loop::Loop(const Params& params, const BandTable& bands, Controller& controller,
       temp_c_(options.temp_c),
       controls_(controller.controls()),
       random_(options.seed) {
+    if (p_.n_div < 4 || std::fmod(p_.n_div, 2) != 0)
+        throw std::invalid_argument("the divider chain needs an even n_div of 4 or more");
     next_ref_ = options_.first_ref_edge_s;
     div_running_ = controls_.div_rst_n;
-    divider_target_ = 16;
+    divider_target_ = half_count();
     divider_level_ = true;
 }
 
@@ -43,9 +45,8 @@ void Loop::set_next_fb_rise(double time) {
 void Loop::stop_reference(bool stopped) {
     if (ref_stopped_ && !stopped) {
         // Restart on the next edge of the original grid
-        const double half = 0.5 / p_.fref_hz;
         while (next_ref_ <= now_) {
-            next_ref_ += half;
+            next_ref_ = ref_edge_time(++ref_edges_);
             ref_level_ = !ref_level_;
         }
     }
@@ -105,10 +106,10 @@ void Loop::apply_controls() {
         drop_queued_fb();
         if (fb_level_) fb_queue_.push_back({now_ + p_.div_delay_s, false});
     } else if (!controls_.div_rst_n && next.div_rst_n) {
-        // Ripple count of 8 clk1g6 edges from zero, then one more for the retiming flop
+        // Ripple count of n_div/4 clk1g6 edges from zero, then one more for the retiming flop
         const double first_output = 2 * std::floor(phase_ / 2) + 2;
         div_running_ = true;
-        divider_target_ = first_output + 16;
+        divider_target_ = first_output + half_count();
         divider_level_ = true;
     }
     controls_ = next;
@@ -124,21 +125,20 @@ void Loop::drop_queued_fb() {
 
 void Loop::clock_controller() {
     const double middle = 0.5 * p_.vdd_v;
+    const double high = std::isnan(options_.vwin_hi_v) ? middle + options_.vwin_offset_v : options_.vwin_hi_v;
+    const double low = std::isnan(options_.vwin_lo_v) ? middle - options_.vwin_offset_v : options_.vwin_lo_v;
     const bool tracking = controls_.track_en;
-    controller_.edge({now_, seen_ref_, seen_fb_, tracking && state_.vctrl > middle + options_.vwin_offset_v,
-                      tracking && state_.vctrl < middle - options_.vwin_offset_v});
+    controller_.edge({now_, seen_ref_, seen_fb_, tracking && state_.vctrl > high, tracking && state_.vctrl < low});
     apply_controls();
 }
 
 void Loop::divider_edge() {
     if (!fb_removed_) fb_queue_.push_back({now_ + p_.div_delay_s, divider_level_});
-    divider_target_ += 16;
+    divider_target_ += half_count();
     divider_level_ = !divider_level_;
 }
 
 void Loop::run_until(double end) {
-    const double half_period = 0.5 / p_.fref_hz;
-
     while (now_ < end) {
         // Next scheduled event
         double next = end;
@@ -250,7 +250,7 @@ void Loop::run_until(double end) {
             break;
         case Event::ref:
             ref_level_ = !ref_level_;
-            next_ref_ += half_period;
+            next_ref_ = ref_edge_time(++ref_edges_);
             if (ref_level_) {
                 if (reset_at_ < 0) {
                     up_ = true;

@@ -55,6 +55,8 @@ private:
 struct LoopOptions {
     double hold_ohm = 10e3;         // 20 kohm to each rail
     double vwin_offset_v = 0.3;     // window comparator thresholds around vdd/2
+    double vwin_hi_v = NAN;         // unless these give them
+    double vwin_lo_v = NAN;
     double first_ref_edge_s = 10e-9;
     double temp_c = 27;
     // ref_clk and fb_clk rising edges closer than this reach the controller in random order
@@ -102,6 +104,8 @@ private:
     enum class Event { none, ref, pfd_reset, fb, divider, end };
 
     double pump_current() const;
+    double ref_edge_time(long long edge) const { return options_.first_ref_edge_s + 0.5 * edge / p_.fref_hz; }
+    double half_count() const { return 0.5 * p_.n_div; }  // core cycles per fb_clk half period
     const TuningCurve& tuning() const;
     void clock_controller();
     void drop_queued_fb();
@@ -132,6 +136,7 @@ private:
     bool ref_stopped_ = false;
     bool ref_level_ = false;
     double next_ref_ = 0;
+    long long ref_edges_ = 0;  // edges of the grid passed, counting both halves
 
     // PFD
     bool up_ = false, dn_ = false;
