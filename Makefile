@@ -31,7 +31,7 @@ lock: build
 	$(MAKE) doc/plots/lock_transient.png
 
 doc/plots/lock_transient.png: doc/plots/lock_transient.gp $(LOOP_RUN)/lock_trace.txt
-	gnuplot -e "trace='$(LOOP_RUN)/lock_trace.txt'; out='$@'" doc/plots/lock_transient.gp
+	gnuplot -e "trace='$(LOOP_RUN)/lock_trace.txt'; corner='tt'; out='$@'" doc/plots/lock_transient.gp
 
 check: build test
 	@for config in $(CONFIGS); do \
@@ -91,3 +91,14 @@ $(LOGIC_BUILD)/bench_logic: $(LOGIC_BENCH_SOURCES) benches/logic/logic_controlle
 logic-bench: $(LOGIC_BUILD)/bench_logic build/reset/reset_tb.vvp
 
 build: logic-bench
+
+# The logic as a d_cosim library for the loop bench's settling run
+COSIM := build/cosim/domainclock_cosim.so
+
+# vlnggen names its library after the first .v source, so with .sv sources it writes .so.
+$(COSIM): benches/cosim/domainclock_cosim.sv $(RTL)
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- --top-module domainclock_cosim $(abspath $^) > vlnggen.log 2>&1
+	mv $(@D)/.so $@
+
+build: $(COSIM) $(MODEL_BUILD)/step

@@ -15,13 +15,30 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 3.2e9
 REF_PERIOD = 10e-9
-PHASE_STEP = 500e-12
+# fb_clk leads by the step, so that the pump, which the logic turns on just after a ref_clk
+# edge, is on before the first pulse of the step starts.
+PHASE_STEP = -500e-12
 RELEASE = 12e-9
 # The ten-cycle runs judge ten reference cycles that start this many cycles after the pump is
 # turned on, because the pump's own enable transient pulls vctrl down for about 50 ns.
 PUMP_CYCLES = 3
 CYCLES = 10
 DRIFT_LIMIT = 2e-12
+MODEL_STEP = ROOT / "build" / "model" / "step"
+VCTRL_MIN, VCTRL_MAX = 0.4, 1.4
+FILTER_LOW, FILTER_MIDDLE = 1e3, 2e6
+# The Verilog-A divider's fb_clk follows its phase through 100 ohm into a few tens of fF, a few
+# ps that the model's step response cannot tell from zero.
+VA_DIVIDER_DELAY = 0.0
+COSIM_LIBRARY = ROOT / "build" / "cosim" / "domainclock_cosim.so"
+# Bit order of the wrapper's output vector, first bit the most significant
+LOGIC_OUTPUTS = ("bias_en", "vco_en", "pump_en", "hold", "band5", "band4", "band3", "band2", "band1", "band0",
+                 "div_rst_n", "out_en", "track_en", "lock", "cal_fail")
+LOGIC_DRIVES = ("bias_en", "vco_en", "pump_en", "hold", "band0", "band1", "band2", "band3", "band4", "band5",
+                "div_rst_n", "out_en", "track_en")
+LOGIC_INPUTS = ("ref_clk", "fb_clk", "vwin_hi", "vwin_lo")
+RESET_RELEASE = 6e-9
+SETTLE_PROBE = 300e-9
 LOGIC_EDGE = 100e-12
 BANDS = 64
 
@@ -110,8 +127,8 @@ def output_loads():
     return "\n".join(lines)
 
 
-TOP = ("xtop ref_in bias_en vco_en pump_en hold band0 band1 band2 band3 band4 band5 div_rst_n out_en "
-       "clk_out_p clk_out_n ref_clk fb_clk vctrl vdd 0 domainclock")
+TOP = ("xtop ref_in bias_en vco_en pump_en hold band0 band1 band2 band3 band4 band5 div_rst_n out_en track_en "
+       "clk_out_p clk_out_n ref_clk fb_clk vwin_hi vwin_lo vctrl vdd 0 domainclock")
 # A short current pulse across the tank starts the oscillator. An .ic on the tank would put the
 # operating point's coil short across the forced voltage and drive amps through the coil.
 KICK = "ikick xtop.tank_n xtop.tank_p pulse(0 2m 0.1n 20p 20p 100p 1)"
@@ -245,7 +262,7 @@ def pick_band(corner):
 
 def whole_loop(corner, band, stop):
     """The whole loop on transistors: pump off and dividers held until the oscillator runs, then closed with the phase step."""
-    levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1} | band_levels(band)
+    levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1, "track_en": 0} | band_levels(band)
     probe = f"""vdd vdd 0 {{vdd}}
 {reference(1e-9, corner)}
 {logic_drivers(levels, [("div_rst_n", RELEASE, 1)])}
@@ -283,9 +300,10 @@ def vctrl_load():
 
 def bias_diode():
     """vco_core's own line for the NMOS diode on ibias_vco."""
-    lines = [line for line in (ROOT / "spice" / "vco_core.sp").read_text().split("\n") if line.split()[:1] == ["xdiode"]]
-    if len(lines) != 1 or lines[0].split()[1:4] != ["ibias_vco", "ibias_vco", "vss"]:
-        raise BenchError("spice/vco_core.sp: expected one line xdiode ibias_vco ibias_vco vss ...")
+    lines = [line for line in (ROOT / "spice" / "vco_core.sp").read_text().split("\n")
+             if line.split()[1:4] == ["ibias_vco", "ibias_vco", "vss"]]
+    if len(lines) != 1:
+        raise BenchError("spice/vco_core.sp: expected one diode line NAME ibias_vco ibias_vco vss ...")
     return lines[0]
 
 
@@ -348,7 +366,7 @@ def fit_oscillator(corner, band):
 
 def ten_cycle_deck(corner, band, state, pump_on=None, shift=0.0):
     """The ten-cycle runs' circuit: the whole top with the dividers released at RELEASE and the pump off until pump_on."""
-    levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1} | band_levels(band)
+    levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1, "track_en": 0} | band_levels(band)
     changes = [("div_rst_n", RELEASE, 1)] + ([("pump_en", pump_on, 1)] if pump_on is not None else [])
     return f"""vdd vdd 0 {{vdd}}
 {reference(1e-9 + shift, corner)}
@@ -386,34 +404,113 @@ def held_frequency(corner, band, vctrl):
     return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), (ref[0], fb[0])
 
 
-def settling_run(corner, band, fit, stop):
-    """Settling run: the Verilog-A oscillator and dividers, every other block on transistors."""
-    levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 1, "out_en": 1} | band_levels(band)
-    top = TOP.replace(" domainclock", " domainclock_va")
-    probe = f"""vdd vdd 0 {{vdd}}
-{behavioural_top(fit)}
-{reference(1e-9, corner)}
-{logic_drivers(levels)}
-{output_loads()}
-{top}
-.ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}"""
-    ref, fb = first_edges(corner, "settle_probe", probe, 45e-9, 100e-12, 5e-9)
-    shift = (fb - PHASE_STEP - ref) % REF_PERIOD
-    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)"]
+def logic_cosim(band):
+    """The Verilated logic through d_cosim, with its reset released mid-cycle and the preset band on its inputs.
+
+    ref_clk, fb_clk and vwin's flags reach it through kit buffers, as its first cells would load
+    them, and its outputs drive the blocks through kit buffers. Its status outputs end on bench nodes logic_*."""
+    if not COSIM_LIBRARY.is_file():
+        raise BenchError(f"{COSIM_LIBRARY} is missing: run make build")
+    release = RESET_RELEASE
+    preset = [f"preset{bit}" for bit in range(5, -1, -1)]
+    inputs = ["rst_n", *(f"logic_{name}" for name in LOGIC_INPUTS), *preset]
+    digital_in = " ".join(f"d_{name}" for name in ["rst_n", "ref_clk", "fb_clk", "vwin_hi", "vwin_lo", *preset])
+    digital_out = " ".join(f"q_{name}" for name in LOGIC_OUTPUTS)
+    analog_out = " ".join(f"src_{name}" if name in LOGIC_DRIVES else f"logic_{name}" for name in LOGIC_OUTPUTS)
+    lines = [
+        "vlogic vdd_logic 0 {vdd}",
+        f'.model logic d_cosim simulation="{COSIM_LIBRARY}" delay=10p',
+        ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+        f".model from_logic dac_bridge out_low=0 out_high={{vdd}} t_rise={spice_time(LOGIC_EDGE)} "
+        f"t_fall={spice_time(LOGIC_EDGE)}",
+        f"vrst rst_n 0 pwl(0 0 {spice_time(release)} 0 {spice_time(release + LOGIC_EDGE)} {{vdd}})",
+        *(f"vpreset{bit} preset{bit} 0 {{{(band >> bit) & 1}*vdd}}" for bit in range(6)),
+        *(f"xin_{name} {name} 0 0 vdd_logic vdd_logic logic_{name} sky130_fd_sc_hd__buf_2" for name in LOGIC_INPUTS),
+        f"ain [{' '.join(inputs)}] [{digital_in}] to_logic",
+        f"alogic [{digital_in}] [{digital_out}] logic",
+        f"aout [{digital_out}] [{analog_out}] from_logic",
+        *(f"xdrv_{port} src_{port} 0 0 vdd_logic vdd_logic {port} sky130_fd_sc_hd__buf_2" for port in LOGIC_DRIVES),
+    ]
+    return "\n".join(lines)
+
+
+def start_state(corner):
+    """.ic lines for the state START leaves behind: bias and pump settled, pump off, vctrl and C1 held.
+
+    The product spends 2 us in START, which the settling run can't afford. It takes the operating
+    point of bias, cp, lpf and vwin with hold asserted instead, and runs a short START of its own."""
+    levels = {"bias_en": 1, "pump_en": 0, "hold": 1, "track_en": 0, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1}
     body = f"""vdd vdd 0 {{vdd}}
-{behavioural_top(fit)}
-{reference(1e-9 + shift, corner)}
-{logic_drivers(levels, [("pump_en", fb + 2e-9, 1)])}
+vground vss 0 0
+{logic_drivers(levels)}
+xbias bias_en ibias_cp ibias_vco vdd vss bias
+{bias_diode()}
+xcp up up_b dn dn_b pump_en hold ibias_cp vctrl vdd vss cp
+xlpf vctrl vss lpf
+xwin vctrl track_en vwin_hi vwin_lo vdd vss vwin
+{vctrl_load()}
+.control
+op
+print all
+.endc"""
+    text = ngspice(corner, "start_state", body, 5)
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            continue
+        name = words[0].lower()
+        if name.startswith(("xbias.", "xcp.", "xlpf.", "xwin.")) or name in ("ibias_cp", "ibias_vco"):
+            lines.append(f".ic v(xtop.{name})={float(words[2]):.6g}")
+        elif name == "vctrl":
+            lines.append(f".ic v(vctrl)={float(words[2]):.6g}")
+    if not any(line.startswith(".ic v(vctrl)=") for line in lines) or not any("xtop.xcp." in line for line in lines):
+        raise BenchError("start_state: the operating point printed no vctrl or no pump node")
+    return "\n".join(lines)
+
+
+def settling_run(corner, band, fit, stop):
+    """Settling run: the Verilog-A oscillator and dividers, the Verilated logic, every other block on transistors.
+
+    A probe of the same deck finds the ref_clk edge after the logic turns the pump on. The main run
+    then moves the Verilog-A oscillator's phase so that fb_clk meets that edge PHASE_STEP from it.
+    Nothing before that edge depends on the oscillator's phase, because the pump is off until then.
+    Returns the data and that edge."""
+    top = TOP.replace(" domainclock", " domainclock_va")
+    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "v(pump_en)", "v(logic_lock)"]
+    state = start_state(corner)
+
+    def deck(name, phase, length):
+        return f"""vdd vdd 0 {{vdd}}
+{behavioural_top(fit | {"phase0": phase})}
+{reference(1e-9, corner)}
+{logic_cosim(band)}
 {output_loads()}
 {top}
-.ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}
+{state}
 .save {' '.join(vectors)}
 * A tight truncation-error tolerance resolves each pump pulse, which sets the settled phase error,
 * while the step may still grow to 200 ps between edges.
 .options trtol=1
-{transient("settle", stop, 200e-12, vectors)}"""
-    ngspice(corner, "settle", body, 60)
-    return corner.folder / "settle.dat"
+{transient(name, length, 200e-12, vectors)}"""
+
+    ngspice(corner, "settle_probe", deck("settle_probe", 0.0, SETTLE_PROBE), 10)
+    columns = measure.read_wrdata(corner.folder / "settle_probe.dat", ["time", "v(ref_clk)", "v(fb_clk)", "v(pump_en)"])
+    ref = measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2)
+    fb = measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2)
+    pump = measure.crossings(columns["time"], columns["v(pump_en)"], corner.vdd / 2)
+    if not pump:
+        raise BenchError(f"the logic did not raise pump_en within {SETTLE_PROBE * 1e9:g} ns")
+    following = [edge for edge in ref if edge > pump[0]]
+    if not following or len(fb) < 2 or fb[-1] < following[0] + PHASE_STEP + REF_PERIOD / 2:
+        raise BenchError("settle_probe ends before the first comparison after pump_en")
+    step_edge = following[0]
+    index = min(range(len(fb)), key=lambda index: abs(fb[index] - step_edge - PHASE_STEP))
+    neighbour = index - 1 if index > 0 else index + 1
+    frequency = 32 / abs(fb[index] - fb[neighbour])
+    phase = -(step_edge + PHASE_STEP - fb[index]) * frequency
+    ngspice(corner, "settle", deck("settle", phase, stop), 60)
+    return corner.folder / "settle.dat", step_edge
 
 
 def transistor_cycles(corner, band, state, edges, offset, name):
@@ -444,6 +541,138 @@ def transistor_cycles(corner, band, state, edges, offset, name):
 
 
 
+def echoed(text, names):
+    """name = number lines that a deck's control block echoed, as {name: value}; every name must be there."""
+    found = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in names:
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                raise BenchError(f"not a number: {line.strip()}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"no line {', '.join(missing)} = number")
+    return found
+
+
+def pump_and_filter(corner, vctrl, vctrl_load):
+    """The pump's up, down and idle currents into vctrl held at vctrl (cp with its own bias block,
+    switches held), and the filter's R1, C1 and C2 as vctrl sees them in the settling run (pump,
+    vwin and what the Verilog-A top keeps of vco_core included), from two AC points."""
+    levels = {"bias_en": 1, "pump_en": 1, "hold": 0, "track_en": 0, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1}
+    body = f"""vdd vdd 0 {{vdd}}
+vground vss 0 0
+{logic_drivers(levels)}
+xbias bias_en ibias_cp ibias_vco vdd vss bias
+{bias_diode()}
+xcp up up_b dn dn_b pump_en hold ibias_cp vctrl vdd vss cp
+xlpf vctrl vss lpf
+xwin vctrl track_en vwin_hi vwin_lo vdd vss vwin
+{vctrl_load}
+vvctrl vctrl 0 dc {vctrl:.6f} ac 1
+.control
+op
+let idle = i(vvctrl)
+echo "pump_idle = $&idle"
+alter vsrc_up dc = {corner.vdd}
+alter vsrc_up_b dc = 0
+op
+let up = i(vvctrl)
+echo "pump_up = $&up"
+alter vsrc_up dc = 0
+alter vsrc_up_b dc = {corner.vdd}
+alter vsrc_dn dc = {corner.vdd}
+alter vsrc_dn_b dc = 0
+op
+let down = i(vvctrl)
+echo "pump_down = $&down"
+alter vsrc_dn dc = 0
+alter vsrc_dn_b dc = {corner.vdd}
+ac lin 1 {FILTER_LOW:g} {FILTER_LOW:g}
+let low_re = real(-i(vvctrl))
+let low_im = imag(-i(vvctrl))
+echo "filter_low_re = $&low_re"
+echo "filter_low_im = $&low_im"
+ac lin 1 {FILTER_MIDDLE:g} {FILTER_MIDDLE:g}
+let mid_re = real(-i(vvctrl))
+let mid_im = imag(-i(vvctrl))
+echo "filter_mid_re = $&mid_re"
+echo "filter_mid_im = $&mid_im"
+.endc"""
+    values = echoed(ngspice(corner, "pump_filter", body, 5), ["pump_idle", "pump_up", "pump_down", "filter_low_re",
+                                                               "filter_low_im", "filter_mid_re", "filter_mid_im"])
+    # i(vvctrl) is the current the pump drives into vctrl.
+    up = values["pump_up"] - values["pump_idle"]
+    down = values["pump_idle"] - values["pump_down"]
+    if not (20e-6 < up < 2e-3 and 20e-6 < down < 2e-3):
+        raise BenchError(f"pump currents {up * 1e6:.1f} and {down * 1e6:.1f} uA: the bias block did not start")
+    r1, c1, c2 = measure.loop_filter((FILTER_LOW, complex(values["filter_low_re"], values["filter_low_im"])),
+                                     (FILTER_MIDDLE, complex(values["filter_mid_re"], values["filter_mid_im"])))
+    return {"icp_up_a": up, "icp_dn_a": down, "icp_leak_a": values["pump_idle"], "r1_ohm": r1, "c1_f": c1, "c2_f": c2}
+
+
+def reset_width(corner, vctrl):
+    """Width of the pfd's reset pulse, both inputs clocked by one edge, loaded by the pump."""
+    levels = {"bias_en": 1, "pump_en": 1, "hold": 0}
+    body = f"""vdd vdd 0 {{vdd}}
+vground vss 0 0
+{logic_drivers(levels)}
+vclock clock 0 pulse(0 {{vdd}} 2n {spice_time(LOGIC_EDGE)} {spice_time(LOGIC_EDGE)} 5n 10n)
+xref_drv clock 0 0 vdd_logic vdd_logic ref_clk sky130_fd_sc_hd__buf_2
+xfb_drv clock 0 0 vdd_logic vdd_logic fb_clk sky130_fd_sc_hd__buf_2
+xpfd ref_clk fb_clk up up_b dn dn_b vdd vss pfd
+xbias bias_en ibias_cp ibias_vco vdd vss bias
+{bias_diode()}
+xcp up up_b dn dn_b pump_en hold ibias_cp vctrl vdd vss cp
+vvctrl vctrl 0 {vctrl:.6f}
+{transient("reset_width", 8e-9, 2e-12, ["v(up)", "v(dn)"])}"""
+    ngspice(corner, "reset_width", body, 5)
+    columns = measure.read_wrdata(corner.folder / "reset_width.dat", ["time", "v(up)", "v(dn)"])
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rises = measure.crossings(columns["time"], columns[name], corner.vdd / 2)
+        falls = measure.crossings(columns["time"], columns[name], corner.vdd / 2, rising=False)
+        after = [fall for fall in falls if rises and fall > rises[0]]
+        if not rises or not after:
+            raise BenchError(f"reset_width: no {name} pulse after the clock edge")
+        widths.append(after[0] - rises[0])
+    return sum(widths) / 2
+
+
+def model_step(corner, fit, parts, vc0, cycles):
+    """The C++ model's answer to the same phase step, from a parameter file of this corner's figures."""
+    if not MODEL_STEP.is_file():
+        raise BenchError(f"{MODEL_STEP} is missing: run make build")
+    offset = vc0 - fit["vc0"]
+    values = {"fref_hz": 1 / REF_PERIOD, "n_div": 32, **{key: parts[key] for key in (
+                  "icp_up_a", "icp_dn_a", "icp_leak_a", "r1_ohm", "c1_f", "c2_f")},
+              "vdd_v": corner.vdd, "f0_hz": fit["f0"] + fit["kvco"] * offset + fit["kvco2"] * offset * offset,
+              "vc0_v": vc0, "kvco_hz_v": fit["kvco"] + 2 * fit["kvco2"] * offset, "kvco2_hz_v2": fit["kvco2"],
+              "pfd_reset_s": parts["pfd_reset_s"], "div_delay_s": VA_DIVIDER_DELAY,
+              "vctrl_min_v": VCTRL_MIN, "vctrl_max_v": VCTRL_MAX}
+    params = corner.folder / "model.params"
+    params.write_text(f"# loop model at {corner.name}, written by benches/loop.py from this corner's runs\n" +
+                      "".join(f"{key} = {value:.9g}\n" for key, value in values.items()))
+    trace = corner.folder / "model_trace.txt"
+    done = subprocess.run([str(MODEL_STEP), str(params), "--phase-step-ps", f"{PHASE_STEP * 1e12:g}", "--cycles",
+                           str(cycles), "--trace", str(trace)], capture_output=True, text=True, timeout=300)
+    (corner.folder / "model_step.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"build/model/step failed: {(done.stderr or done.stdout).strip()[:200]}")
+    rows = []
+    for number, line in enumerate(trace.read_text().split("\n"), 1):
+        if line.strip() and not line.startswith("#"):
+            try:
+                rows.append([float(word) for word in line.split()])
+            except ValueError:
+                raise BenchError(f"{trace} line {number}: not a number") from None
+            if len(rows[-1]) != 3:
+                raise BenchError(f"{trace} line {number}: {len(rows[-1])} fields, 3 expected")
+    return [row[1] * 1e-12 for row in rows]
+
+
 def split_runs(corner, band, stop):
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     fit = fit_oscillator(corner, band)
@@ -451,21 +680,42 @@ def split_runs(corner, band, stop):
         print(f"fit_{key} = {fit[key]:.6g}")
     print(f"held_vctrl_v = {fit['held_vctrl']:.6g}")
     print(f"held_ghz = {fit['held_hz'] / 1e9:.7g}")
-    data = settling_run(corner, band, fit, stop)
-    columns = measure.read_wrdata(data, ["time", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)"])
+    data, step_edge = settling_run(corner, band, fit, stop)
+    names = ["time", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "v(logic_lock)"]
+    columns = measure.read_wrdata(data, names)
     times = columns["time"]
     ref = measure.crossings(times, columns["v(ref_clk)"], corner.vdd / 2)
     fb = measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2)
     settle = measure.lock_figures(ref, fb, times, columns["v(vctrl)"])
-    write_trace(corner, times, ref, fb, columns["v(vctrl)"])
+    logic = measure.held_flag(times, columns["v(logic_lock)"], corner.vdd / 2)
+
     # The ten-cycle runs start from the quiet point just before the last reference edge, not
     # from inside a pump pulse.
     quiet = ref[-1] - 1e-9
     vctrl = measure.value_at(times, columns["v(vctrl)"], quiet)
     mid = measure.value_at(times, columns["v(xtop.xlpf.mid)"], quiet)
+
+    # Phase step, transistors against the model
+    errors, slips = measure.edge_errors(ref, fb, step_edge - REF_PERIOD / 4, ref[-1])
+    if slips:
+        raise BenchError(f"the settling run gained or lost {slips} fb_clk edges after the step")
+    parts = pump_and_filter(corner, vctrl, vctrl_load())
+    parts["pfd_reset_s"] = reset_width(corner, vctrl)
+    # C1 holds nearly all of the charge, so its plate is where the model starts.
+    start = measure.value_at(times, columns["v(xtop.xlpf.mid)"], step_edge - 1e-9)
+    model = model_step(corner, fit, parts, start, len(errors))
+    write_trace(corner, step_edge, errors, model)
+
     for name, value in settle.items():
         print(f"settle_{name} = {value:.6g}")
     print(f"settle_vctrl_v = {vctrl:.6g}")
+    print(f"logic_lock = {logic['held']}")
+    if logic["rose"] is not None:
+        print(f"logic_lock_us = {logic['rose'] * 1e6:.6g}")
+    for key in ("icp_up_a", "icp_dn_a", "icp_leak_a", "r1_ohm", "c1_f", "c2_f", "pfd_reset_s"):
+        print(f"model_{key} = {parts[key]:.6g}")
+    print(f"step_start_error_ps = {errors[0] * 1e12:.6g}")
+    print(f"step_error_pct = {measure.step_error_pct(errors, model, PHASE_STEP):.6g}")
 
     # fb_clk late by 50 ps against the settled offset must pump up more than early by 50 ps.
     settled = settle["phase_error_ps"] * 1e-12
@@ -505,17 +755,25 @@ def judge(corner, data):
     start, stop = ref[-51], ref[-1]
     figures["power_mw"] = -corner.vdd * measure.average(times, columns["i(vdd)"], start, stop) * 1e3
     figures["vctrl_final_v"] = measure.value_at(times, columns["v(vctrl)"], stop)
-    write_trace(corner, times, ref, fb, columns["v(vctrl)"])
+    write_whole_trace(corner, times, ref, fb, columns["v(vctrl)"])
     return figures
 
 
-def write_trace(corner, times, ref, fb, vctrl):
-    """Phase error and vctrl a reference cycle, for the lock-transient plot."""
+def write_whole_trace(corner, times, ref, fb, vctrl):
+    """Phase error and vctrl a reference cycle of a whole-transistor run."""
     rows = ["# time_us phase_error_ps vctrl_v"]
     for edge in ref:
         near = [value for value in fb if abs(value - edge) < REF_PERIOD / 2]
         if near:
             rows.append(f"{edge * 1e6:.5f} {(near[0] - edge) * 1e12:.2f} {measure.value_at(times, vctrl, edge):.5f}")
+    (corner.folder / "whole_trace.txt").write_text("\n".join(rows) + "\n")
+
+
+def write_trace(corner, step_edge, errors, model):
+    """Transistor and model phase error a reference cycle from the step, for the lock-transient plot."""
+    rows = ["# time_us transistor_error_ps model_error_ps"]
+    for index, (error, predicted) in enumerate(zip(errors, model)):
+        rows.append(f"{index * REF_PERIOD * 1e6:.5f} {error * 1e12:.2f} {predicted * 1e12:.2f}")
     (corner.folder / "lock_trace.txt").write_text("\n".join(rows) + "\n")
 
 
@@ -541,7 +799,7 @@ def main():
         times = columns["time"]
         ref = measure.crossings(times, columns["v(ref_clk)"], corner.vdd / 2)
         fb = measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2)
-        write_trace(corner, times, ref, fb, columns["v(vctrl)"])
+        write_whole_trace(corner, times, ref, fb, columns["v(vctrl)"])
         minutes = corner.cpu_minutes["loop"]
         figures = {"run_minutes": minutes, "minutes_per_us": minutes / arguments.stop_us,
                    "whole_3us_minutes": 3 * minutes / arguments.stop_us}
