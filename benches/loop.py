@@ -2,6 +2,7 @@
 """Closed-loop bench of domainclock at one corner, run by signoff with every block in cell."""
 
 import argparse
+import math
 import os
 import resource
 import subprocess
@@ -26,7 +27,7 @@ CYCLES = 10
 DRIFT_LIMIT = 2e-12
 MODEL_STEP = ROOT / "build" / "model" / "step"
 VCTRL_MIN, VCTRL_MAX = 0.4, 1.4
-FILTER_LOW, FILTER_MIDDLE = 1e3, 2e6
+FILTER_LOW, FILTER_MIDDLE = 1e3, 1e6
 # The Verilog-A divider's fb_clk follows its phase through 100 ohm into a few tens of fF, a few
 # ps that the model's step response cannot tell from zero.
 VA_DIVIDER_DELAY = 0.0
@@ -293,9 +294,59 @@ def whole_loop(corner, band, stop):
 BEHAVIOURAL = ("xvco", "xcoil", "xcml", "xdiv2", "xdiv16")
 
 
-def vctrl_load():
-    """What the Verilog-A top keeps of vco_core's load on vctrl."""
-    return "cvaractor vctrl vss 0.2p"
+def vctrl_rc():
+    """vco_core's RC between vctrl and the varactor wells, its lines taken by tag, and the wells' net."""
+    lines = [line.split("$")[0].rstrip() for line in (ROOT / "spice" / "vco_core.sp").read_text().split("\n")
+             if line.rstrip().endswith("$ tag:vctrl_rc")]
+    if not lines:
+        raise BenchError("spice/vco_core.sp: no lines tagged $ tag:vctrl_rc")
+    nets = set()
+    for line in lines:
+        words = line.split()
+        model = next((index for index, word in enumerate(words) if word.startswith("sky130_")), len(words))
+        nets.update(words[1:model])
+    wells = sorted(nets - {"vctrl", "vss", "vdd"})
+    if len(wells) != 1:
+        raise BenchError(f"spice/vco_core.sp: the vctrl_rc lines reach {wells}, one net besides vctrl and vss expected")
+    return lines, wells[0]
+
+
+def wells_capacitance(corner, band, vctrl):
+    """Capacitance of the varactor wells: the oscillator's load on vctrl at 1 MHz less that of its own RC alone.
+
+    It is small-signal at the operating point, with the tank not swinging, so it stands for the
+    wells' average over a cycle only roughly."""
+    lines, _ = vctrl_rc()
+    copy = [" ".join("rc_in" if word == "vctrl" else word for word in line.split()) for line in lines]
+    levels = {"bias_en": 1, "vco_en": 1} | band_levels(band)
+    body = f"""vdd vdd 0 {{vdd}}
+vground vss 0 0
+{logic_drivers(levels)}
+{oscillator_top()}
+xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd vss oscillator
+vvctrl vctrl 0 dc {vctrl:.6f} ac 1
+{chr(10).join(copy)}
+vrc rc_in 0 dc {vctrl:.6f} ac 1
+.control
+op
+ac lin 1 1meg 1meg
+let whole = imag(-i(vvctrl))
+let alone = imag(-i(vrc))
+echo "wells_whole = $&whole"
+echo "wells_rc = $&alone"
+.endc"""
+    values = echoed(ngspice(corner, "wells", body, 5), ["wells_whole", "wells_rc"])
+    wells = (values["wells_whole"] - values["wells_rc"]) / (2 * math.pi * 1e6)
+    if not 0 < wells < 20e-12:
+        raise BenchError(f"wells: {wells * 1e12:.3g} pF is not a varactor well's capacitance")
+    return wells
+
+
+def vctrl_load(wells):
+    """vco_core's load on vctrl as the Verilog-A top keeps it: its RC and a capacitor for the wells.
+    Returns the lines and the wells' net, which the Verilog-A oscillator reads as the varactors do."""
+    lines, net = vctrl_rc()
+    return "\n".join([*lines, f"cwells {net} vss {wells:.4g}"]), net
 
 
 def bias_diode():
@@ -307,7 +358,7 @@ def bias_diode():
     return lines[0]
 
 
-def behavioural_top(fit):
+def behavioural_top(fit, load):
     """The top with the oscillator, coil, cml2cmos and dividers replaced by the Verilog-A model fitted at this corner."""
     text = (ROOT / "spice" / "domainclock.sp").read_text()
     kept, dropped = [], []
@@ -325,10 +376,10 @@ def behavioural_top(fit):
                         f"kvco2={fit['kvco2']:.6g} phase0={fit['phase0']:.6g} tstep_edge=5p")
             # outdrv's clock is tied low here: its 1.6 GHz edges would set the time step of the
             # whole run, and it doesn't act on the loop. Its power comes from the transistor runs.
-            kept.append("nvco vctrl clk1g6_model fb_clk vdd vss vcodiv")
-            # What the model leaves out of vco_core: the varactors' load on vctrl, which C2 counts
-            # on, and the NMOS diode that takes ibias_vco, as vco_core draws it.
-            kept.append(vctrl_load())
+            kept.append(f"nvco {load[1]} clk1g6_model fb_clk vdd vss vcodiv")
+            # What the model leaves out of vco_core: its load on vctrl, and the NMOS diode that
+            # takes ibias_vco, as vco_core draws it.
+            kept.append(load[0])
             kept.append(bias_diode())
             line = ".ends domainclock_va"
         kept.append(line)
@@ -434,7 +485,7 @@ def logic_cosim(band):
     return "\n".join(lines)
 
 
-def start_state(corner):
+def start_state(corner, load):
     """.ic lines for the state START leaves behind: bias and pump settled, pump off, vctrl and C1 held.
 
     The product spends 2 us in START, which the settling run can't afford. It takes the operating
@@ -448,7 +499,7 @@ xbias bias_en ibias_cp ibias_vco vdd vss bias
 xcp up up_b dn dn_b pump_en hold ibias_cp vctrl vdd vss cp
 xlpf vctrl vss lpf
 xwin vctrl track_en vwin_hi vwin_lo vdd vss vwin
-{vctrl_load()}
+{load[0]}
 .control
 op
 print all
@@ -469,7 +520,7 @@ print all
     return "\n".join(lines)
 
 
-def settling_run(corner, band, fit, stop):
+def settling_run(corner, band, fit, load, stop):
     """Settling run: the Verilog-A oscillator and dividers, the Verilated logic, every other block on transistors.
 
     A probe of the same deck finds the ref_clk edge after the logic turns the pump on. The main run
@@ -478,11 +529,11 @@ def settling_run(corner, band, fit, stop):
     Returns the data and that edge."""
     top = TOP.replace(" domainclock", " domainclock_va")
     vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "v(pump_en)", "v(logic_lock)"]
-    state = start_state(corner)
+    state = start_state(corner, load)
 
     def deck(name, phase, length):
         return f"""vdd vdd 0 {{vdd}}
-{behavioural_top(fit | {"phase0": phase})}
+{behavioural_top(fit | {"phase0": phase}, load)}
 {reference(1e-9, corner)}
 {logic_cosim(band)}
 {output_loads()}
@@ -557,7 +608,7 @@ def echoed(text, names):
     return found
 
 
-def pump_and_filter(corner, vctrl, vctrl_load):
+def pump_and_filter(corner, vctrl, load_lines):
     """The pump's up, down and idle currents into vctrl held at vctrl (cp with its own bias block,
     switches held), and the filter's R1, C1 and C2 as vctrl sees them in the settling run (pump,
     vwin and what the Verilog-A top keeps of vco_core included), from two AC points."""
@@ -570,7 +621,7 @@ xbias bias_en ibias_cp ibias_vco vdd vss bias
 xcp up up_b dn dn_b pump_en hold ibias_cp vctrl vdd vss cp
 xlpf vctrl vss lpf
 xwin vctrl track_en vwin_hi vwin_lo vdd vss vwin
-{vctrl_load}
+{load_lines}
 vvctrl vctrl 0 dc {vctrl:.6f} ac 1
 .control
 op
@@ -680,7 +731,10 @@ def split_runs(corner, band, stop):
         print(f"fit_{key} = {fit[key]:.6g}")
     print(f"held_vctrl_v = {fit['held_vctrl']:.6g}")
     print(f"held_ghz = {fit['held_hz'] / 1e9:.7g}")
-    data, step_edge = settling_run(corner, band, fit, stop)
+    wells = wells_capacitance(corner, band, fit["held_vctrl"])
+    print(f"wells_pf = {wells * 1e12:.4g}")
+    load = vctrl_load(wells)
+    data, step_edge = settling_run(corner, band, fit, load, stop)
     names = ["time", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "v(logic_lock)"]
     columns = measure.read_wrdata(data, names)
     times = columns["time"]
@@ -699,7 +753,7 @@ def split_runs(corner, band, stop):
     errors, slips = measure.edge_errors(ref, fb, step_edge - REF_PERIOD / 4, ref[-1])
     if slips:
         raise BenchError(f"the settling run gained or lost {slips} fb_clk edges after the step")
-    parts = pump_and_filter(corner, vctrl, vctrl_load())
+    parts = pump_and_filter(corner, vctrl, load[0])
     parts["pfd_reset_s"] = reset_width(corner, vctrl)
     # C1 holds nearly all of the charge, so its plate is where the model starts.
     start = measure.value_at(times, columns["v(xtop.xlpf.mid)"], step_edge - 1e-9)

@@ -171,6 +171,18 @@ Whole loop on transistors too slow
    The loop bench runs the settling with the Verilog-A oscillator and
    dividers, then ten cycles on transistors alone.
 
+Ten-cycle runs did not start in lock
+   The Verilog-A oscillator was fitted to div2's edges 6 to 14 ns after the
+   kick, before the amplitude settled, and ran about 0.2 % slow. fb_clk then
+   walked 15.6 ps a cycle in both ten-cycle runs at tt while the edge count
+   still passed. The fit now takes its level from a held run of the
+   ten-cycle deck itself, over the span those runs judge, and the runs print
+   the drift they share, which must stay under 2 ps a cycle. The first such
+   run still read 2.3 ps a cycle, of which the fit gave about 0.1. The rest
+   came from the pump's enable transient, which pulls vctrl about 20 mV below
+   C1 for some 50 ns after pump_en, so the judged cycles now start three
+   cycles after pump_en.
+
 Logic
 -----
 
