@@ -7,11 +7,12 @@ xr1 vctrl mid vss sky130_fd_pr__res_high_po w=1.41 l=120.2
 * C1, 20 pF
 xc1 mid vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
 
-* C2, 0.7 pF drawn
-* The other 0.3 pF of C2 is taken as already on vctrl: about 0.1 pF from the
-* pump's switches, amplifier inputs and hold resistors, and 0.2 pF from the
-* varactors and their bias network.
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
+* C2, 0.07 pF drawn
+* The blocks on vctrl already give about 0.93 pF at tt: the varactor wells
+* behind their RC, the pump's switches and amplifier inputs, the hold
+* resistors and vwin. A drawn 0.7 pF took C2 to 1.63 pF and the margin to
+* 54 degrees, so only enough is drawn to bring C2 to about 1.0 pF.
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 
 * wire loads
 cmid mid vss 10f
