@@ -18,7 +18,7 @@ xtail_n src_n tail_gate vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=16 ad=37.
 xc1 src_p src_n sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 $ tag:c1
 
 * bias mirrors and enable
-* ibias_vco comes from the bias block and moves from about 31 to 79 uA over the
+* ibias_vco comes from the bias block and moves from 34 to 83 uA over the
 * crossings. It only sets the range of the tail current (2.5 ibias into the tail
 * diode, 32 times that in each tail), never the swing.
 xdiode_in ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -171,4 +171,10 @@ cw_src_n src_n vss 10f
 cw_tail_gate tail_gate vss 5f
 cw_var_p var_p vss 3f
 cw_var_n var_n vss 3f
+cw_vwell vwell vss 5f
+cw_ntail ntail vss 3f
+cw_pbias pbias vss 3f
+cw_vpeak vpeak vss 3f $ tag:aac
+cw_cmp_s cmp_s vss 2f $ tag:aac
+cw_steal steal vss 2f $ tag:aac
 .ends vco_core
