@@ -49,7 +49,7 @@ OSC_RUN := build/signoff/domainclock.sim.osc/spec/osc/tt
 plots: doc/plots/tuning.png
 
 doc/plots/tuning.png: doc/plots/tuning.gp doc/plots/tuning_data.py
-	-signoff sim signoff/domainclock.toml osc --corner tt --at temp=27
+	-signoff sim signoff/domainclock.toml osc --corner tt
 	$(PYTHON) doc/plots/tuning_data.py $(OSC_RUN)/run.log build/tuning.dat 0.4 1.4
 	gnuplot -e "table='build/tuning.dat'; out='$@'" doc/plots/tuning.gp
 
