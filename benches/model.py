@@ -192,15 +192,17 @@ STARTS = ((KICK, ""), (KICK, ".options gmin=1e-10"), (OTHER_KICK, ".options gmin
 
 
 def oscillator_session(corner, temp, band, points, settle, name):
-    """One ngspice run of the band with a transient for each vctrl point; the points' figures."""
+    """One ngspice run of the band with a transient for each vctrl point; the points' figures.
+    After a stopped run only the points without a whole waveform are run again."""
     stop = settle + WINDOW
+    left = list(points)
     for attempt, (kick, options) in enumerate(STARTS):
         lines = [f"option temp={temp:g}"]
-        for vctrl in points:
+        for vctrl in left:
             lines += [f"alter vvctrl dc = {vctrl:.6f}",
                       f"tran {spice_time(STEP)} {spice_time(stop + 0.1e-9)} 0 {spice_time(STEP)}",
                       f"wrdata {point_file(name, vctrl)} {' '.join(OSC_VECTORS)}", "destroy all"]
-        body = "\n".join([oscillator_circuit(corner, band, kick), vctrl_source(points[0]), options,
+        body = "\n".join([oscillator_circuit(corner, band, kick), vctrl_source(left[0]), options,
                           f".save {' '.join(OSC_VECTORS)}", ".control", init_lines(), *lines, ".endc"])
         try:
             ngspice(corner, f"{name}_{attempt}", body, 5)
@@ -209,7 +211,19 @@ def oscillator_session(corner, temp, band, points, settle, name):
             if attempt == len(STARTS) - 1:
                 raise
             corner.retries.append(name)
+            left = [vctrl for vctrl in left if not whole_waveform(corner.folder / point_file(name, vctrl), stop)]
+            if not left:
+                raise
     return {vctrl: read_oscillator(corner, point_file(name, vctrl), [(vctrl, settle, stop)]) for vctrl in points}
+
+
+def whole_waveform(path, stop):
+    """True when a wrdata file reaches the transient's stop time."""
+    try:
+        lines = [line for line in open(path).read().split("\n") if line.strip()]
+        return len(lines) > 2 and float(lines[-1].split()[0]) >= stop
+    except (OSError, ValueError, IndexError):
+        return False
 
 
 def oscillator_runs(corner, jobs):
