@@ -119,7 +119,7 @@ def ngspice(corner, name, body, minutes):
     text = done.stdout + done.stderr
     log.write_text(text)
     # A singular matrix at the operating point is only a warning when ngspice recovers from it,
-    # which the new core's varactor node gives at ff_cold; a run that does not recover aborts.
+    # as the core's varactor node does at ff_cold; a run that does not recover aborts.
     bad = [line for line in text.split("\n") if any(word in line for word in (
         "Error", "error:", "Timestep too small", "simulation(s) aborted", "No such file",
         "non-existent", "unknown subckt", "Could not find"))]
