@@ -25,24 +25,25 @@ First review
      - blocks lock
      - Every trial counts 512 cycles, then the result and its neighbour are
        counted over 1024 cycles and the nearer one is kept.
-     - Logic bench band-table sweep and ``lock_time``; pending (``logic``,
-       ``model``).
+     - Logic bench band-table sweeps (both tie rules, -6 to +6 % in 0.1 %
+       steps) and ``lock_time`` in the model bench.
    * - R2
      - Logic clocked by ref_clk alone samples fb_clk inside its setup window
        in lock and aliases during search.
      - blocks lock and self-test
      - fb_clk domain with a free-running Gray counter, sampled into ref_clk
        through two flops at window boundaries.
-     - Logic bench with fb_clk offsets, flow report of fb_clk paths, reset
-       test with fb_clk stopped; pending (``logic``, ``flow``).
+     - Logic bench with fb_clk offsets of 0, +-20 ps and +-1 ns, and the
+       reset test with fb_clk stopped; the flow report is pending
+       (``flow``).
    * - R3
      - A loop pinned 0.2 % off passes a windowed frequency check while it
        slips a cycle every 5 us.
      - wrong pass
      - Lock and loss of lock judge the accumulated count difference;
        ``lock_time`` counts only a lock that holds.
-     - Logic bench cases pinned 0.05, 0.2 and 0.35 % off; pending
-       (``logic``).
+     - Logic bench cases pinned 0.05, 0.2 and 0.35 % off, both signs, and a
+       drift past the varactor's reach.
    * - R4
      - A beta-multiplier pump current makes Icp R1 rise 1.4 to 1.5 times at
        ss_hot, so bandwidth and margin fail.
@@ -51,7 +52,8 @@ First review
        resistor of R1's width, inside ``bias``. R1 = 28 kohm, C1 = 20 pF,
        C2 = 1.0 pF, Icp = 200 uA.
      - ``bias`` and ``pfdcp`` benches at three corners (Icp R1); the model
-       bench at every corner is pending (``model``).
+       ``loopgain`` bench (``bandwidth``, ``phase_margin``) at every
+       corner.
    * - R5
      - A varactor span of two steps leaves no reach for drift after search.
      - blocks lock
@@ -72,7 +74,8 @@ First review
      - div2 is never reset; outdrv has a gate retimed by clk1g6; out_en is
        high only in LOCKED.
      - ``outdrv`` bench at ss_hot and ff_cold (narrowest pulse); the logic
-       bench check of out_en is pending (``logic``).
+       bench's re-search cases and its rule that no divider reset comes
+       while out_en is high.
    * - R8
      - The two-run substitute for the transistor loop was not justified.
      - blocks lock rows
@@ -89,7 +92,8 @@ First review
      - The pump's in-band jitter was about twice its budget line.
      - margin
      - The pump, R1 and bias get 0.55 ps at ss_hot, 0.62 ps in all.
-     - Pending (``model``).
+     - The model's jitter integration and its tests exist; the row waits
+       for the noise bench (pending, ``noise_bench``).
    * - R11
      - The CI time was understated.
      - margin
@@ -123,14 +127,14 @@ Second review
      - wrong pass
      - A watchdog on fb_clk clears lock, out_en and bist_pass asynchronously
        when ref_clk shows no edge for 16 fb_clk cycles.
-     - Stopped-reference case of the logic bench; pending (``logic``).
+     - Stopped-reference case of the logic bench.
    * - S3
      - An old self-test pass still shows after a re-lock, before the new
        window has run.
      - wrong pass
      - bist_done and bist_pass clear on leaving LOCKED and on bist_start; a
        lock lost inside a window records a fail.
-     - Re-lock case of the logic bench; pending (``logic``).
+     - Re-lock and 0.5 % self-test cases of the logic bench.
    * - S4
      - Stepping the tail current only upward can land both points either
        side of a turning point and report a false null.
@@ -138,6 +142,148 @@ Second review
      - The tail bench steps 10 % down as well as up and reports the larger
        ratio.
      - ``tail_ratio`` row.
+
+Review of the first loop
+------------------------
+
+The first landed loop was reviewed by reading its netlists and the loop
+bench's waveforms at tt, by running every block bench at the four crossings of
+the specification's ranges, and by taking the oscillator's drift over
+temperature apart by source. T3, T5, T6 and T9 concern the pump's ripple and
+offset, and are repaired together with the spur bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The Verilog-A fit read div2 before the amplitude settled and came out
+       0.17 % fast, so fb_clk walked 17 ps a cycle in both ten-cycle runs
+       while ``locked`` read 1.
+     - wrong pass
+     - The fit comes from the settled transistor oscillator at the settled
+       vctrl, with the ten-cycle runs' own time step and options.
+     - ``lock_typical`` and ``lock_corners``: the loop bench fits the level of the Verilog-A oscillator from a held run of the ten-cycle deck itself and prints ``shared_drift_ps_per_cycle``.
+   * - T2
+     - pump_en's edge couples into the vbn filter and holds the pump near
+       half current for about a microsecond.
+     - margin
+     - pump_en steers the mirrors' drain currents to the switches or to a dump device, so the mirrors' sources and gates no longer move.
+     - ``cp_enable`` design bench at tt, ss_hot and ff_cold: vbn moves 1.5 to 1.8 mV and the current is within 1.7 % 50 ns after pump_en.
+   * - T3
+     - The up and down switch drivers differ by one inverter stage, which
+       gives an 11.7 mV spike on vctrl each cycle and about 9 ps of offset.
+     - margin
+     - Equal stages on both sides.
+     - Comes with the spur bench; pending (``spur_bench``).
+   * - T4
+     - The varactor wells put 64 mV peak to peak at 6.4 GHz on vctrl.
+     - margin
+     - 10 kohm and 0.5 pF between vctrl and the varactor wells inside vco_core; the loop bench's Verilog-A top takes the same lines and a measured stand-in for the wells.
+     - ``osc`` bench figure ``vctrl_ripple_mv`` (0.6 to 1.0 mV at the five conditions).
+   * - T5
+     - The dummy buffer has about 35 degrees of margin and its 16 uA tails
+       let the dummy node sit 225 mV from vctrl during acquisition.
+     - margin
+     - Compensation and tail current for the pump window's slew.
+     - Comes with the spur bench; pending (``spur_bench``).
+   * - T6
+     - The pfdcp bench reads the offset on one edge and the charge on the
+       next, and feeds an ideal 20 uA reference.
+     - cosmetic
+     - One edge for both, and the real bias block.
+     - Comes with the spur bench; pending (``spur_bench``).
+   * - T7
+     - At ss, 1.71 V, -40 C with high passives the top band reached only
+       3.266 GHz with 2.073 V of stress and 1.98 steps of span, and hot with
+       low passives the bottom band stayed at 3.136 GHz.
+     - breaks rows
+     - The bank is about 10 % wider, bits 3 to 5 are enlarged to binary weight, C1 is 0.62 pF and the varactor 1.5 times larger.
+     - The oscillator's rows at both crossings (``osc_*_ss_cold``,
+       ``osc_*_ff_hot``).
+   * - T8
+     - The osc bench fed an ideal 50 uA, while the bias block gives 31.5 to
+       79 uA at the crossings; with the real block the stress at ss, 1.71 V,
+       125 C, low passives was 2.275 V.
+     - breaks a row
+     - The amplitude loop compares peak followers on the tank with a replica set from a res_high_po ladder on vdd, and ibias_vco only sets the tail's range. The osc and tail benches take the real bias block.
+     - ``osc_stress`` rows at every corner and both crossings; at ss, 1.71 V, 125 C, low passives (a hand run, not a row) the stress is 1.796 V.
+   * - T9
+     - At ss, 1.71 V, -40 C the pump leaves +12.1 fC at zero phase error and
+       a static offset of -40.8 ps.
+     - margin
+     - The switch-over timing at slow and cold.
+     - ``ref_spur_ss_cold``, with the spur bench; pending.
+   * - T10
+     - The bias bench judged start-up against a fixed 45 uA, while the bias
+       settles at 31.5 to 33.7 uA at two crossings.
+     - cosmetic
+     - Start-up is judged against the block's own settled current.
+     - ``bias`` design bench at the three corners and both crossings.
+   * - T11
+     - The osc bench read the lowest bands before their amplitude settled
+       (band 63 at ss_hot 2829.2 MHz after 2.5 ns, 2821.3 MHz after 16 ns).
+     - margin
+     - Every run settles 5.5 ns from the neighbouring band's state with its kick rescaled, and the first far-end run settles 25 ns.
+     - ``osc`` bench; 25 ns runs of bands 0, 31, 32 and 63 at ss_hot moved the figures by at most 0.85 MHz.
+   * - T12
+     - A band drifts 34 to 59 MHz from -40 C to 125 C at fixed vctrl, more
+       than the varactor reaches.
+     - blocks lock in service
+     - The band walk of the plan's "Temperature tracking". ``drift_reach``
+       stays as the varactor's own figure.
+     - ``temp_track`` (model bench ramps at every corner) and ``drift_reach``, which stays pending.
+   * - T13
+     - The same open core gave a tail ratio of 0.171 in the tail bench and
+       0.42 in a deck that stepped each core by 10 % of its measured current.
+     - margin
+     - Each open core is stepped by 10 % of its own measured tail current and the currents are printed. The split core sits at its frequency peak, so the ratio depends steeply on the operating current (0.135 at 4.3 mA, 0.94 at 3.9 mA at tt), and the first bench ran the open cores about 2 % above the regulated current. The deck that gave 0.42 was not reproduced.
+     - ``tail_ratio`` rows; the ``tail_check`` design bench steps the tail gate instead and agrees within 0.01.
+
+Review of the tracking change
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - A walk across the major carry switches all six bank lines, and 100 ps
+       of skew between them shortens one output period by about 8 ps.
+     - hazard
+     - Band-line drivers inside vco_core, two inverters a bit tapered to each switch, hold the skew at the switch gates to 2 to 6 ps. A walk across the major carry still changes one period by 2 to 7 %, because 32 units of MIM close with their drains at vmid and kick the tank's phase.
+     - ``walk`` bench and row ``walk_period`` (pending), and the model's ``walk_period_model`` row; STATUS.walk_request and CTRL.track_hold in the logic bench.
+   * - U2
+     - A temperature-flat varactor bias raises the tail ratio at ss_hot by
+       1.42 times, which would break the mismatch row.
+     - blocks a row
+     - Three varactor biases were compared on span and tail ratio at every corner, both crossings and the six seeds. The two stacked diodes (-1.4 mV/C) gave the lowest tail ratio at every condition and were kept.
+     - ``tail_ratio``, ``tail_ratio_mismatch`` and the ``osc_span`` rows.
+   * - U3
+     - Requiring the error to move toward zero in both ten-cycle runs fails a
+       working loop, since ten cycles correct only about 25 ps of 50 ps.
+     - false fail
+     - The runs print the drift they share, which must stay under 2 ps a
+       cycle, and the sign is read from C1's charge.
+     - ``lock_corners``; the loop bench requires the shared drift under 2 ps a cycle and C1 charged more in the late run.
+   * - U4
+     - With two crossings, a 64-band model table and the fault reruns, CI
+       would take 186 to 271 CPU minutes.
+     - margin
+     - The loop-gain rows move to a short loopgain bench, the model builds
+       its band table from a few fitted bands, and CI stays under 200 CPU
+       minutes.
+     - CI prints its wall time; the loopgain bench (``bandwidth``, ``phase_margin``) and the model bench's fitted band table.
 
 Loop run times
 --------------
