@@ -90,6 +90,29 @@ Pump charge slope above Icp (open)
    216 uA and was not kept. The loop runs with the steeper slope, which raises
    its bandwidth by about the same share.
 
+dn pulse stretched by its extra driver stage
+   The nfet sink switch needs one inverter more than the pfet source switch,
+   and that first dn stage had a 0.6 um pull-up. It delayed the trailing edge
+   of every dn pulse by about 60 ps more than the leading edge, so the sink
+   stayed on after the source had turned off and the pump sank 1.7 fC a cycle
+   at zero offset at ss_hot (about 13 ps of static phase offset). A 1.5 um
+   pull-up in that stage and in its dummy-side twin moves the zero-offset
+   charge by about +1.9 fC at tt and ss_hot. Swapping the sink drivers onto
+   the complementary detector outputs did not help (-2.7 fC), because the
+   detector's complementary path has two stages of its own.
+
+Pump charge per pulse short of Icp with the small C2 (open)
+   With 0.07 pF of C2 drawn, vctrl sees only about 0.2 pF within a pump
+   pulse, since the varactor wells sit behind their 10 kohm resistor. vctrl
+   then moves by up to 0.3 V during a 500 ps pulse, and the switch and mirror
+   drains follow it, so part of the mirror current charges the pump's own
+   drain nodes and never reaches the filter. At ss_hot a cycle delivers
+   about 75 % of Icp times the offset at 500 ps and 83 % at 50 ps, and the
+   down side, which starts nearer the bottom of the window, is a few percent
+   weaker. With 0.6 pF more on vctrl the charge came within 5 % of Icp
+   times the offset. A cascode between each mirror and its switches, or a
+   larger fast capacitance on vctrl, is the fix.
+
 Oscillator
 ----------
 
