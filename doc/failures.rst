@@ -106,12 +106,11 @@ Pump charge per pulse short of Icp with the small C2 (open)
    pulse, since the varactor wells sit behind their 10 kohm resistor. vctrl
    then moves by up to 0.3 V during a 500 ps pulse, and the switch and mirror
    drains follow it, so part of the mirror current charges the pump's own
-   drain nodes and never reaches the filter. At ss_hot a cycle delivers
-   about 75 % of Icp times the offset at 500 ps and 83 % at 50 ps, and the
-   down side, which starts nearer the bottom of the window, is a few percent
-   weaker. With 0.6 pF more on vctrl the charge came within 5 % of Icp
-   times the offset. A cascode between each mirror and its switches, or a
-   larger fast capacitance on vctrl, is the fix.
+   drain nodes and never reaches the filter. At ss_hot a cycle delivers 70
+   to 80 % of Icp times the offset at 500 ps and about 86 % at 50 ps, on both
+   sides alike. With 0.6 pF more on vctrl the settled cycles came within 5 %
+   of Icp times the offset. A cascode between each mirror and its switches,
+   or a larger fast capacitance on vctrl, is the fix.
 
 Oscillator
 ----------
