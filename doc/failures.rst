@@ -98,8 +98,9 @@ dn pulse stretched by its extra driver stage
    at zero offset at ss_hot (about 13 ps of static phase offset). A 1.5 um
    pull-up in that stage and in its dummy-side twin moves the zero-offset
    charge up by 1.5 to 2.0 fC at tt and ss_hot, which brought the loop's
-   settled error at ss_hot from 29 to 13 ps. At tt the charge now sits near
-   +2 fC, so the stage still wants trimming. Swapping the sink drivers onto
+   settled error from 29 to 13 ps at ss_hot and from 22 to 6 ps at tt. The
+   pump's own bench now reads near +2 fC at tt, so the stage still wants
+   trimming. Swapping the sink drivers onto
    the complementary detector outputs did not help (-2.7 fC), because the
    detector's complementary path has two stages of its own.
 
