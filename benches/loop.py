@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 3.2e9
@@ -66,6 +67,7 @@ class Corner:
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
         self.cpu_minutes = {}
+        self.varactor_retries = 0
         self.receiver = None
 
 
@@ -81,19 +83,13 @@ def ngspice(corner, name, body, minutes):
                     f".include {ROOT / 'spice' / 'domainclock.sp'}\n{body}\n.end\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} ran out of its {minutes} minutes") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    corner.cpu_minutes[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    bad = [line for line in text.split("\n") if any(word in line for word in (
-        "Error", "error:", "Timestep too small", "simulation(s) aborted", "singular matrix", "No such file",
-        "non-existent"))]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {log}")
+        text, retries = spicerun.run(deck, corner.folder, minutes, log)
+    except spicerun.SpiceError as error:
+        raise BenchError(f"{error}; see {log}") from None
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        corner.cpu_minutes[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    corner.varactor_retries += retries
     return text
 
 
@@ -864,6 +860,7 @@ def main():
         figures = split_runs(corner, band, arguments.stop_us * 1e-6)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"varactor_retries = {corner.varactor_retries}")
     print(f"wall_minutes = {(time.time() - started) / 60:.3f}")
     for name, minutes in corner.cpu_minutes.items():
         print(f"cpu_{name}_minutes = {minutes:.4g}")

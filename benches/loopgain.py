@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "loopgain"
@@ -50,6 +51,7 @@ class Corner:
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
         self.cpu_minutes = {}
+        self.varactor_retries = 0
 
 
 def ngspice(corner, name, body, minutes):
@@ -61,19 +63,13 @@ def ngspice(corner, name, body, minutes):
                     f"{body}\n.end\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} ran out of its {minutes} minutes") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    corner.cpu_minutes[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    bad = [line for line in text.split("\n") if any(word in line for word in (
-        "Error", "error:", "Timestep too small", "simulation(s) aborted", "singular matrix", "No such file",
-        "non-existent"))]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {log}")
+        text, retries = spicerun.run(deck, corner.folder, minutes, log)
+    except spicerun.SpiceError as error:
+        raise BenchError(f"{error}; see {log}") from None
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        corner.cpu_minutes[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    corner.varactor_retries += retries
     return text
 
 
@@ -568,6 +564,7 @@ def main():
     for name, minutes in corner.cpu_minutes.items():
         print(f"cpu_{name}_minutes = {minutes:.3f}")
     print(f"cpu_minutes = {sum(corner.cpu_minutes.values()):.3f}")
+    print(f"varactor_retries = {corner.varactor_retries}")
 
     model = run_model(corner, values)
     for name, value in model.items():

@@ -90,12 +90,14 @@ set keep = $curplot
 save v(rp) v(rn) v(sp) v(sn) v(mp) v(mn) i(vct_reg) i(vct_split) i(vct_merged) i(vprobe)
 
 * operating current
+* Every transient steps at most 5 ps. At 6.25 ps a Newton iterate of one mismatch sample put
+* some 90 V across a varactor, whose kit model then overflowed.
 * The amplitude control would undo a step of its reference, so the regulated core only
 * gives the tail current at which the two open cores are then stepped. Its amplitude
 * loop takes about 30 ns to settle. The same run gives each open core's current at
 * 27 uA, near 10 % below the operating point at tt, over the window the levels use.
 reset
-tran 6.25p 40n 0 6.25p
+tran 5p 40n 0 5p
 meas tran ireg avg i(vct_reg) from=30n to=40n
 let vr = v(rp)-v(rn)
 meas tran reg_pp pp vr from=30n to=40n
@@ -141,7 +143,7 @@ while index < 3
   alterparam ib_split = $&level_split
   alterparam ib_merged = $&level_merged
   reset
-  tran 6.25p 25n 0 6.25p
+  tran 5p 25n 0 5p
   set run = $curplot
 
   * frequency and mean centre-tap current over whole cycles from 15 ns on

@@ -97,7 +97,7 @@ set keep = $curplot
 * voltage over its last 10 ns becomes the open cores' nominal gate voltage, and their
 * gate step for 10 % comes from the DC slope of their own tail current.
 save v(xreg.tail_gate) i(vct_reg)
-tran 6.25p 40n 0 6.25p
+tran 5p 40n 0 5p
 meas tran gate_reg avg v(xreg.tail_gate) from=30n to=40n
 meas tran ireg avg i(vct_reg) from=30n to=40n
 set run = $curplot
@@ -147,7 +147,7 @@ while level < 3
   save v(vdd) v(half_split) v(half_merged)
   + @m.xsplit.xtail_p.msky130_fd_pr__nfet_01v8[id] @m.xsplit.xtail_n.msky130_fd_pr__nfet_01v8[id]
   + @m.xmerged.xtail_p.msky130_fd_pr__nfet_01v8[id] @m.xmerged.xtail_n.msky130_fd_pr__nfet_01v8[id]
-  tran 6.25p 25n 0 6.25p
+  tran 5p 25n 0 5p
   set run = $curplot
   let tail_split = @m.xsplit.xtail_p.msky130_fd_pr__nfet_01v8[id] + @m.xsplit.xtail_n.msky130_fd_pr__nfet_01v8[id]
   let tail_merged = @m.xmerged.xtail_p.msky130_fd_pr__nfet_01v8[id] + @m.xmerged.xtail_n.msky130_fd_pr__nfet_01v8[id]

@@ -1,0 +1,69 @@
+"""One ngspice run of a bench deck, with the retries that the kit's varactor model needs."""
+
+import re
+import subprocess
+
+# The kit's cap_var charge holds log(cosh(v / 0.125)), which overflows when a Newton iterate puts
+# some 90 V across a varactor. The iterate is no solution, so we take the same transient again with
+# a finer step limit. A finer step only adds accuracy, and the count is printed with the figures.
+OVERFLOW = "out of range for cosh"
+RETRIES = 3
+SHARE = 0.8
+
+FAILURES = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "singular matrix", "No such file",
+            "non-existent")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+TRAN = re.compile(r"^(\s*\.?tran\s+)(\S+)(\s+)(\S+)(\s+)(\S+)(\s+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+class SpiceError(Exception):
+    pass
+
+
+def seconds(word):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", word.lower())
+    if not match:
+        raise SpiceError(f"can't read the time {word!r}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def finer_steps(text, share):
+    """The deck with every transient's step and step limit scaled by share."""
+    found = []
+
+    def scale(match):
+        found.append(match)
+        step = seconds(match[2]) * share
+        limit = seconds(match[8]) * share
+        return (f"{match[1]}{step * 1e12:.6g}p{match[3]}{match[4]}{match[5]}{match[6]}{match[7]}"
+                f"{limit * 1e12:.6g}p{match[9]}")
+
+    scaled = TRAN.sub(scale, text)
+    if not found:
+        raise SpiceError("the deck has no transient with a step limit to refine")
+    return scaled
+
+
+def failures(text):
+    return [line.strip() for line in text.split("\n") if any(word in line for word in FAILURES)]
+
+
+def run(deck, folder, minutes, log):
+    """Run deck (a Path) in folder, write each attempt's output to log, and return (output, retries)."""
+    original = deck.read_text()
+    retries = 0
+    while True:
+        try:
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                                  timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"{deck.stem} ran out of its {minutes} minutes") from None
+        text = done.stdout + done.stderr
+        log.write_text(text)
+        bad = failures(text)
+        if done.returncode == 0 and not bad:
+            return text, retries
+        if retries == RETRIES or not any(OVERFLOW in line for line in bad):
+            raise SpiceError(f"ngspice failed in {deck.stem}: {(bad or ['exit code %d' % done.returncode])[0]}")
+        retries += 1
+        deck.write_text(finer_steps(original, SHARE ** retries))

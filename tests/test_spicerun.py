@@ -1,0 +1,69 @@
+"""Tests of the varactor retry around ngspice runs."""
+
+import os
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spicerun  # noqa: E402
+
+
+def test_seconds_known_answers():
+    assert spicerun.seconds("6.25p") == pytest.approx(6.25e-12)
+    assert spicerun.seconds("40n") == pytest.approx(40e-9)
+    assert spicerun.seconds("1e-9") == pytest.approx(1e-9)
+
+
+def test_seconds_garbled_fails():
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.seconds("fast")
+
+
+def test_finer_steps_scales_step_and_limit_only():
+    deck = "x\n.tran 5p 40n 0 6.25p\n.control\ntran 6.25p 25n 0 6.25p\n.endc\n"
+    scaled = spicerun.finer_steps(deck, 0.8)
+    assert ".tran 4p 40n 0 5p" in scaled
+    assert "tran 5p 25n 0 5p" in scaled
+
+
+def test_finer_steps_without_transient_fails():
+    with pytest.raises(spicerun.SpiceError):
+        spicerun.finer_steps("* op only\n.op\n", 0.8)
+
+
+def fake_ngspice(folder, body):
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return {**os.environ, "PATH": f"{folder}{os.pathsep}{os.environ['PATH']}"}
+
+
+def test_overflow_is_retried_with_a_finer_step(tmp_path, monkeypatch):
+    # The fake fails while the deck still holds the original step limit.
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, 'grep -q "0 6.25p" "$2" && echo "Error: -866.9 out of range for cosh"; exit 0\n')["PATH"])
+    deck = tmp_path / "run.sp"
+    deck.write_text(".tran 5p 40n 0 6.25p\n")
+    text, retries = spicerun.run(deck, tmp_path, 1, tmp_path / "run.log")
+    assert retries == 1
+    assert "0 5p" in deck.read_text()
+    assert (tmp_path / "run.log").read_text() == text
+
+
+def test_other_errors_are_not_retried(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, 'echo "Error: singular matrix"; exit 0\n')["PATH"])
+    deck = tmp_path / "run.sp"
+    deck.write_text(".tran 5p 40n 0 6.25p\n")
+    with pytest.raises(spicerun.SpiceError, match="singular matrix"):
+        spicerun.run(deck, tmp_path, 1, tmp_path / "run.log")
+    assert "0 6.25p" in deck.read_text()
+
+
+def test_overflow_that_persists_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, 'echo "Error: 3553.7 out of range for cosh"; exit 0\n')["PATH"])
+    deck = tmp_path / "run.sp"
+    deck.write_text(".tran 5p 40n 0 6.25p\n")
+    with pytest.raises(spicerun.SpiceError, match="cosh"):
+        spicerun.run(deck, tmp_path, 1, tmp_path / "run.log")
