@@ -1,16 +1,17 @@
 # domainclock
 
-domainclock is a 1.6 GHz integer-N clock PLL for the on-chip network of a switch ASIC, in SKY130 at 1.8 V (1.71 to 1.89 V) from -40 to 125 C. A 3.2 GHz LC oscillator with reactive-power cancellation (each side of the cross-coupled pair has its own tail, and a capacitor C1 joins the two sources) is locked to 32 times a 100 MHz reference. Its half drives a differential clock to the first buffer of the clock spine. A 6-bit capacitor bank sets the band, a varactor pair tunes within it, and the logic (not built yet) will pick the band, detect lock and run a self-test. The IP ships as a design: SPICE blocks, benches, and later the logic, a loop model and one drawn block.
+domainclock is a 1.6 GHz integer-N clock PLL for the on-chip network of a switch ASIC, in SKY130 at 1.8 V (1.71 to 1.89 V) from -40 to 125 C. A 3.2 GHz LC oscillator with reactive-power cancellation (each side of the cross-coupled pair has its own tail, and a capacitor C1 joins the two sources) is locked to 32 times a 100 MHz reference. Its half drives a differential clock to the first buffer of the clock spine. A 6-bit capacitor bank sets the band and a varactor pair tunes within it. The logic picks the band with vctrl held at mid-supply, detects lock and loss of lock, runs a self-test that lets the switch prove its clock before traffic starts, and walks the band one code at a time in lock when a window comparator on vctrl shows the varactor running out of reach as the die heats or cools. The IP ships as a design: SPICE blocks, the SystemVerilog logic, a C++ loop model and benches, and later one drawn block.
 
 ```
-ref_in --50R--> ref_rx --ref_clk--> pfd --up/dn--> cp --vctrl--+--> vco_core <--> coil
-                                     ^              |   lpf ---+      | band[5:0]
-                                     | fb_clk       | hold            v
-                 div16 + retime <-- div2 <-- cml2cmos <---------------+
-                                     |
-                                     +--> outdrv (gated by out_en) --> clk_out_p/n
+ref_in --50R--> ref_rx --ref_clk--+-----------------> pfd --up/dn--> cp --vctrl--+--> vco_core <--> coil
+                                  |                    ^              |  lpf ----+      | band[5:0]
+                                  |                    | fb_clk       | hold     |      v
+enable, rst_n, registers --> ctrl <---- fb_clk <-- div16 + retime <-- div2 <-- cml2cmos
+                              ^  |  band, hold, pump_en, vco_en,       |
+                              |  |  bias_en, div_rst_n, out_en         +--> outdrv (gated by out_en) --> clk_out_p/n
+           vwin_hi, vwin_lo   |  v  track_en
+                vwin <-- vctrl   lock, cal_fail, bist_done, bist_pass
 bias --> ibias_cp (fraction of vdd over an R1-matched resistor), ibias_vco
-logic (not built yet) --> band, hold, pump_en, vco_en, bias_en, div_rst_n, out_en
 ```
 
 ## Results
@@ -48,20 +49,26 @@ These are the commands:
 
 | command | what it does |
 |---|---|
-| `make lock` | builds the Verilog-A model and the merged-tail core, runs the closed loop at typical, and writes `doc/plots/lock_transient.png` |
 | `make check` | builds everything from source, runs the project's own tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make lock` | builds everything, runs the closed loop at typical, and writes `doc/plots/lock_transient.png` |
 | `make plots` | runs the oscillator bench at typical and redraws `doc/plots/tuning.png` |
+| `make build` | the Verilog-A model, the tail bench's open cores, the C++ model, the Verilated logic for the logic bench and the d_cosim library for the loop bench |
+| `make test` | the model's own tests (`make model-test`) and the pytest tests of the bench measurements |
+| `make rtl-lint`, `make reset-test` | Verilator and Yosys lint of `rtl/`, and the Icarus reset test |
+| `make logic-sweep` | the logic bench with the band sweep at 20 reference phases a point (about 5 CPU minutes, outside CI) |
 
-`make check` is the test command, and `.ci/run` runs it after installing what it needs (gnuplot-nox, pytest). While designing, one bench runs at one corner with `signoff sim signoff/domainclock.toml BENCH --corner tt`.
+`make check` is the test command, and `.ci/run` runs it after installing what it needs (gnuplot-nox, g++, make, Icarus and Verilator where missing, and pytest). While designing, one bench runs at one corner with `signoff sim signoff/domainclock.toml BENCH --corner tt`.
 
-The project needs the `signoff` command, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed is on the pending list. The other tools are ngspice 45, OpenVAF, Python 3 with pytest, gnuplot and the SKY130 kit under `$PDK_ROOT`.
+The project needs the `signoff` command, which judges every row of the specification against the benches. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means everything that failed is on the pending list. The other tools are ngspice 45, OpenVAF, Verilator 5, Icarus Verilog, g++ with C++17, Python 3 with pytest, gnuplot and the SKY130 kit under `$PDK_ROOT`.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `spice/` | one flat subcircuit a block, and the top `domainclock.sp` |
-| `benches/` | ngspice decks, the loop bench script and its measurements, the Verilog-A model |
-| `signoff/` | the configuration, the copy of the locked limits, the pending list |
-| `tests/` | tests of the project's own measurement code, and their cases |
+| `rtl/` | the logic, `domainclock_ctrl` and its synchroniser, with its description and register map in `rtl/README.md` |
+| `model/` | the C++ event-driven loop model around the Verilated logic, its commands and tests (`model/README.md`) |
+| `benches/` | ngspice decks, the command benches (loop, loopgain, model, logic) and their measurements, the Verilog-A model, the d_cosim wrapper |
+| `signoff/` | the configuration, the copies of the locked limits, the pending list |
+| `tests/` | tests of the project's own measurement code, their cases, and the planted faults |
 | `doc/` | datasheet, design review, failure notes, plots |
