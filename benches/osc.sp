@@ -85,7 +85,7 @@ let sel = 0
 let lock = 0
 save v(vdd) v(tank_p) v(tank_n) v(clk1g6) v(vctrl) v(xdut.src_p) v(xdut.src_n) v(xdut.tail_gate)
 save v(xdut.vpeak) v(xdut.vwell) i(vibias)
-save v(xdut.var_p) v(xdut.var_n) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
+save v(xdut.var_p) v(xdut.var_n) v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5)
 save v(xdut.bank0_p) v(xdut.bank1_p) v(xdut.bank2_p) v(xdut.bank3_p) v(xdut.bank4_p) v(xdut.bank5_p)
 save v(xdut.bank0_n) v(xdut.bank1_n) v(xdut.bank2_n) v(xdut.bank3_n) v(xdut.bank4_n) v(xdut.bank5_n)
 
@@ -317,8 +317,8 @@ while job < njobs
     foreach k 0 1 2 3 4 5
       let swp = v(xdut.bank{$k}_p)
       let swn = v(xdut.bank{$k}_n)
-      let swgp = abs(v(band{$k})-swp)
-      let swgn = abs(v(band{$k})-swn)
+      let swgp = abs(v(xdut.gate{$k})-swp)
+      let swgn = abs(v(xdut.gate{$k})-swn)
       let swds = abs(swp-swn)
       let swbp = abs(swp)
       let swbn = abs(swn)

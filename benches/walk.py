@@ -18,10 +18,10 @@ GROUPING = 1e-9
 
 def columns_of(path):
     names = ["time", "v(clk1g6)"] + [f"v(band{bit})" for bit in range(BITS)] + \
-            [f"v(xdut.band{bit})" for bit in range(BITS)]
+            [f"v(xdut.gate{bit})" for bit in range(BITS)]
     data = measure.read_wrdata(path, names)
     return (data["time"], data["v(clk1g6)"], [data[f"v(band{bit})"] for bit in range(BITS)],
-            [data[f"v(xdut.band{bit})"] for bit in range(BITS)])
+            [data[f"v(xdut.gate{bit})"] for bit in range(BITS)])
 
 
 def code_at(times, ports, time, half):

@@ -48,12 +48,12 @@ ikick tank_n tank_p pulse(0 20m 10p 10p 10p 40p 1)
 .tran 5p {tstop} 0 5p
 .control
 save v(clk1g6) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-save v(xdut.band0) v(xdut.band1) v(xdut.band2) v(xdut.band3) v(xdut.band4) v(xdut.band5)
+save v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5)
 run
 set wr_singlescale
 set wr_vecnames
 set wr_precision=12
-wrdata walk.dat v(clk1g6) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(xdut.band0) v(xdut.band1) v(xdut.band2) v(xdut.band3) v(xdut.band4) v(xdut.band5)
+wrdata walk.dat v(clk1g6) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5)
 .endc
 
 .end

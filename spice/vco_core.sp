@@ -1,5 +1,5 @@
 * vco_core: NMOS cross-coupled LC core, split tails with source capacitor, 6-bit bank, varactor pair
-.subckt vco_core tank_p tank_n vctrl band_in0 band_in1 band_in2 band_in3 band_in4 band_in5 vco_en ibias_vco vdd vss
+.subckt vco_core tank_p tank_n vctrl band0 band1 band2 band3 band4 band5 vco_en ibias_vco vdd vss
 
 * cross-coupled pair
 * 48 um gives start-up margin at ss_hot in the lowest band, where the coil's Q is near 7.
@@ -91,59 +91,59 @@ xcvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * bank bit 0
 xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
 xcb0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
-xsw0 bank0_p band0 bank0_n vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
+xsw0 bank0_p gate0 bank0_n vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
 xrb0_p bank0_p drive0 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb0_n bank0_n drive0 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xdp0 drive0 band0 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn0 drive0 band0 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp0 drive0 gate0 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn0 drive0 gate0 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bank bit 1
 xcb1_p tank_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
 xcb1_n tank_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
-xsw1 bank1_p band1 bank1_n vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 nf=2 ad=1.102 as=2.204 pd=0.58 ps=8.76
+xsw1 bank1_p gate1 bank1_n vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 nf=2 ad=1.102 as=2.204 pd=0.58 ps=8.76
 xrb1_p bank1_p drive1 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb1_n bank1_n drive1 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xdp1 drive1 band1 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn1 drive1 band1 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp1 drive1 gate1 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn1 drive1 gate1 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bank bit 2
 xcb2_p tank_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=5.67 l=5.67
 xcb2_n tank_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=5.67 l=5.67
-xsw2 bank2_p band2 bank2_n vss sky130_fd_pr__nfet_01v8 w=15.2 l=0.15 nf=4 ad=2.204 as=3.306 pd=1.16 ps=9.34
+xsw2 bank2_p gate2 bank2_n vss sky130_fd_pr__nfet_01v8 w=15.2 l=0.15 nf=4 ad=2.204 as=3.306 pd=1.16 ps=9.34
 xrb2_p bank2_p drive2 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb2_n bank2_n drive2 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xdp2 drive2 band2 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn2 drive2 band2 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp2 drive2 gate2 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn2 drive2 gate2 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bank bit 3
 xcb3_p tank_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15
 xcb3_n tank_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15
-xsw3 bank3_p band3 bank3_n vss sky130_fd_pr__nfet_01v8 w=30.4 l=0.15 nf=8 ad=4.408 as=5.51 pd=2.32 ps=10.5
+xsw3 bank3_p gate3 bank3_n vss sky130_fd_pr__nfet_01v8 w=30.4 l=0.15 nf=8 ad=4.408 as=5.51 pd=2.32 ps=10.5
 xrb3_p bank3_p drive3 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb3_n bank3_n drive3 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xdp3 drive3 band3 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn3 drive3 band3 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp3 drive3 gate3 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn3 drive3 gate3 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bank bit 4
 xcb4_p tank_p bank4_p sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
 xcb4_n tank_n bank4_n sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
-xsw4 bank4_p band4 bank4_n vss sky130_fd_pr__nfet_01v8 w=60.8 l=0.15 nf=16 ad=8.816 as=9.918 pd=4.64 ps=12.82
+xsw4 bank4_p gate4 bank4_n vss sky130_fd_pr__nfet_01v8 w=60.8 l=0.15 nf=16 ad=8.816 as=9.918 pd=4.64 ps=12.82
 xrb4_p bank4_p drive4 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb4_n bank4_n drive4 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xdp4 drive4 band4 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn4 drive4 band4 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp4 drive4 gate4 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn4 drive4 gate4 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bank bit 5
 xcb5_p tank_p bank5_p sky130_fd_pr__cap_mim_m3_1 w=16.48 l=16.48
 xcb5_n tank_n bank5_n sky130_fd_pr__cap_mim_m3_1 w=16.48 l=16.48
-xsw5 bank5_p band5 bank5_n vss sky130_fd_pr__nfet_01v8 w=121.6 l=0.15 nf=32 ad=17.632 as=18.734 pd=9.28 ps=17.46
+xsw5 bank5_p gate5 bank5_n vss sky130_fd_pr__nfet_01v8 w=121.6 l=0.15 nf=32 ad=17.632 as=18.734 pd=9.28 ps=17.46
 xrb5_p bank5_p drive5 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb5_n bank5_n drive5 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xdp5 drive5 band5 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn5 drive5 band5 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp5 drive5 gate5 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn5 drive5 gate5 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band-line drivers
-* Two inverters a bit carry the ports band_in0..5 to the switch gates band0..5. A walk across
+* Two inverters a bit carry the ports band0..5 to the switch gates gate0..5. A walk across
 * the major carry moves bit 5 against the other five, so all six lines must arrive together,
 * rising or falling. The input stages are equal and every middle node carries the same gate
 * width (dummy gates fill up the smaller bits), so the logic's buffers and the first stages
@@ -153,33 +153,33 @@ xdn5 drive5 band5 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * must be rescaled whenever the switch widths change.
 
 * input stages, equal in every bit
-xbip0 band_b0 band_in0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xbin0 band_b0 band_in0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 11 um of gate on each logic buffer
-xbip1 band_b1 band_in1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xbin1 band_b1 band_in1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbip2 band_b2 band_in2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xbin2 band_b2 band_in2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbip3 band_b3 band_in3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xbin3 band_b3 band_in3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbip4 band_b4 band_in4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xbin4 band_b4 band_in4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbip5 band_b5 band_in5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xbin5 band_b5 band_in5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip0 band_b0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin0 band_b0 band0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 11 um of gate on each logic buffer
+xbip1 band_b1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin1 band_b1 band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip2 band_b2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin2 band_b2 band2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip3 band_b3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin3 band_b3 band3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip4 band_b4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin4 band_b4 band4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbip5 band_b5 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xbin5 band_b5 band5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output stages
 * P to N near 3, because a switch turning off holds its channel charge and a switch turning on does not
-xbop0 band0 band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.27 l=0.15 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
-xbon0 band0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 $ drives 3.5 um of switch, the drain-bias inverter and wire
-xbop1 band1 band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.24 l=0.15 ad=0.9396 as=0.9396 pd=7.06 ps=7.06
-xbon1 band1 band_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xbop2 band2 band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.93 l=0.15 nf=2 ad=0.7148 as=1.43 pd=0.58 ps=6.09
-xbon2 band2 band_b2 vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
-xbop3 band3 band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.15 l=0.15 nf=4 ad=1.327 as=1.99 pd=1.16 ps=6.315
-xbon3 band3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=3.41 l=0.15 ad=0.9889 as=0.9889 pd=7.4 ps=7.4
-xbop4 band4 band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=17.49 l=0.15 nf=4 ad=2.536 as=3.804 pd=1.16 ps=10.48
-xbon4 band4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.53 l=0.15 nf=2 ad=0.9468 as=1.894 pd=0.58 ps=7.69
-xbop5 band5 band_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=31.69 l=0.15 nf=8 ad=4.595 as=5.744 pd=2.32 ps=10.82
-xbon5 band5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=12.56 l=0.15 nf=4 ad=1.821 as=2.732 pd=1.16 ps=8.02 $ drives the 112 um switch
+xbop0 gate0 band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.27 l=0.15 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
+xbon0 gate0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 $ drives 3.5 um of switch, the drain-bias inverter and wire
+xbop1 gate1 band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.24 l=0.15 ad=0.9396 as=0.9396 pd=7.06 ps=7.06
+xbon1 gate1 band_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xbop2 gate2 band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.93 l=0.15 nf=2 ad=0.7148 as=1.43 pd=0.58 ps=6.09
+xbon2 gate2 band_b2 vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
+xbop3 gate3 band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.15 l=0.15 nf=4 ad=1.327 as=1.99 pd=1.16 ps=6.315
+xbon3 gate3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=3.41 l=0.15 ad=0.9889 as=0.9889 pd=7.4 ps=7.4
+xbop4 gate4 band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=17.49 l=0.15 nf=4 ad=2.536 as=3.804 pd=1.16 ps=10.48
+xbon4 gate4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.53 l=0.15 nf=2 ad=0.9468 as=1.894 pd=0.58 ps=7.69
+xbop5 gate5 band_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=31.69 l=0.15 nf=8 ad=4.595 as=5.744 pd=2.32 ps=10.82
+xbon5 gate5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=12.56 l=0.15 nf=4 ad=1.821 as=2.732 pd=1.16 ps=8.02 $ drives the 112 um switch
 
 * dummy gates, up to bit 5's output stage
 xbdp0 vdd band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=29.42 l=0.15 nf=8 ad=4.266 as=5.332 pd=2.32 ps=10.26
@@ -200,12 +200,12 @@ cw_band_b2 band_b2 vss 2f
 cw_band_b3 band_b3 vss 2f
 cw_band_b4 band_b4 vss 2f
 cw_band_b5 band_b5 vss 2f
-cw_band0 band0 vss 3f
-cw_band1 band1 vss 3f
-cw_band2 band2 vss 3f
-cw_band3 band3 vss 4f
-cw_band4 band4 vss 6f
-cw_band5 band5 vss 8f
+cw_band0 gate0 vss 3f
+cw_band1 gate1 vss 3f
+cw_band2 gate2 vss 3f
+cw_band3 gate3 vss 4f
+cw_band4 gate4 vss 6f
+cw_band5 gate5 vss 8f
 
 * varactor pair
 * Gates are AC-coupled to the tank and biased from vvar, and the wells follow vctrl through

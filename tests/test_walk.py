@@ -55,7 +55,7 @@ def write_case(path, periods, codes, walk_times, delays):
                  if (before >> bit & 1) != (after >> bit & 1)]
         ports.append(line_points(codes[0] >> bit & 1, moves))
         gates.append(line_points(codes[0] >> bit & 1, [time + delays[bit] for time in moves]))
-    names = ["time", "v(clk1g6)"] + [f"v(band{bit})" for bit in range(6)] + [f"v(xdut.band{bit})" for bit in range(6)]
+    names = ["time", "v(clk1g6)"] + [f"v(band{bit})" for bit in range(6)] + [f"v(xdut.gate{bit})" for bit in range(6)]
     rows = [" ".join(names)]
     time = 0.0
     while time <= stop:
@@ -130,7 +130,7 @@ def test_a_gate_that_moves_the_wrong_way_fails(tmp_path):
     path = write_case(tmp_path / "walk.dat", periods, [31, 32], [when], [100e-12] * 6)
     lines = path.read_text().split("\n")
     header = lines[0].split()
-    column = header.index("v(xdut.band5)")
+    column = header.index("v(xdut.gate5)")
     for number in range(1, len(lines)):
         words = lines[number].split()
         if words:
