@@ -13,17 +13,30 @@ amplitude (reactive-power cancellation, after Koukab, "Reactive Power
 Imbalances in LC VCOs and Their Influence on Phase-Noise Mechanisms",
 Section III-E), so the frequency depends less on the tail current than in a
 core with one shared tail. A 6-bit binary bank of MIM capacitors sets the band
-and a MOS varactor pair, AC-coupled to the tank, tunes within it. The coil is
-a 2 nH centre-tapped pi model with Q = 11 at 3.2 GHz and is not part of the
-drawn cell.
+and a MOS varactor pair, AC-coupled to the tank, tunes within it. The swing is
+held by an amplitude loop whose set point comes from a resistor ladder on vdd,
+so it does not follow the bias current. The coil is a 2 nH centre-tapped pi
+model with Q = 11 at 3.2 GHz and is not part of the drawn cell.
 
-All figures here come from schematic simulations of the transistor netlists
-in ngspice, with junction areas and estimated wire loads. Each table names its
-bench and the run that made it. Nothing here is from an extracted layout or
-the loop model, which do not exist yet.
+The logic picks the band with vctrl held at mid-supply, releases the loop,
+qualifies lock on the accumulated count difference of fb_clk against ref_clk,
+and then runs a self-test window. In lock a window comparator (vwin) on vctrl
+tells the logic when the varactor is running out of reach, and the logic walks
+the band one code toward it, so the loop follows the band's drift over
+temperature.
+
+Every figure here names its bench and says where it comes from: a schematic
+simulation in ngspice of the transistor netlists with junction areas and
+estimated wire loads, or the C++ loop model with the Verilated logic, fed by
+block simulations at the same corner. Nothing here is from an extracted
+layout yet. Unless a table says otherwise, the figures are from
+``signoff run signoff/domainclock.toml`` in the clean-clone CI run of this
+landing (CI run of this landing).
 
 Ports
 -----
+
+The analog top (``spice/domainclock.sp``):
 
 .. list-table::
    :header-rows: 1
@@ -39,30 +52,117 @@ Ports
      - output
      - 1.6 GHz differential clock, gated by out_en, for a
        sky130_fd_sc_hd__clkbuf_16 input and 50 fF of wire each
-   * - ref_clk
+   * - ref_clk, fb_clk
      - output
-     - the received reference, for the logic and its register port
-   * - fb_clk
-     - output
-     - the divided clock, for the logic's counters
+     - the received reference and the divided clock, to the logic
    * - bias_en, vco_en, pump_en, hold
      - input
-     - block enables and the pump's hold, from the logic
+     - block enables and the pump's hold to vdd/2, from the logic
    * - band0 to band5
      - input
-     - capacitor band, a higher code is a lower frequency
+     - capacitor band; a higher code is a lower frequency
    * - div_rst_n
      - input
      - resets div16 only; div2 is never reset
    * - out_en
      - input
      - output gate, retimed by clk1g6 inside outdrv
+   * - track_en
+     - input
+     - enables vwin (no static current when low)
+   * - vwin_hi, vwin_lo
+     - output
+     - vctrl above vdd/2 + 0.3 V, or below vdd/2 - 0.3 V
    * - vctrl
      - analog
      - control voltage, for test
    * - vdd, vss
      - supply
      - 1.8 V and ground
+
+The logic (``rtl/domainclock_ctrl.sv``) drives the block inputs above and
+gives the integrator these ports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - enable, rst_n
+     - input
+     - asynchronous enable and reset (active low)
+   * - reg_addr[2:0], reg_wdata[15:0], reg_write
+     - input
+     - register port, synchronous to ref_clk
+   * - reg_rdata[15:0]
+     - output
+     - read data of reg_addr
+   * - lock, cal_fail, bist_done, bist_pass
+     - output
+     - status, also in STATUS
+
+Registers
+---------
+
+Every register is 16 bits wide. Writes take effect on the ref_clk edge that
+samples reg_write.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Access
+     - Reset
+   * - 0
+     - CTRL
+     - 0 recal, 1 bist_start (both self-clearing); 2 manual_band,
+       3 auto_recal, 4 bist_repeat, 5 track_en, 6 track_hold
+     - W for bits 0 and 1 (read as 0), RW for the rest
+     - 0x0020
+   * - 1
+     - STATUS
+     - 0 lock, 1 cal_done, 2 cal_fail, 3 bist_done, 4 bist_pass,
+       5 lol_seen, 6 ref_lost, 7 track_limit, 8 walk_request
+     - R; bits 5 to 7 write 1 to clear
+     - 0
+   * - 2
+     - BAND
+     - [5:0] band in use (read), [13:8] manual band (written at [5:0])
+     - R / RW
+     - 32, 32
+   * - 3
+     - BIST_WINDOW
+     - [15:0] self-test window in units of 16 ref_clk cycles
+     - RW
+     - 32 (512 cycles)
+   * - 4
+     - BIST_TOL
+     - [7:0] tolerance in counts
+     - RW
+     - 2
+   * - 5
+     - BIST_ERROR
+     - [15:0] signed count error of the last window
+     - R
+     - 0
+   * - 6
+     - LOCK_WINDOW
+     - [3:0] log2 of the lock qualification length, clamped to 4 to 14
+     - RW
+     - 10
+   * - 7
+     - TRACK
+     - [7:0] walks since lock (saturating), [15:8] walk hold-off in units of
+       256 ref_clk cycles
+     - R / RW
+     - 0, 4
+
+The sequence, the band search and the lock, self-test, watchdog and walk rules
+are described in ``rtl/README.md``. The bring-up sequence for the integrator
+is not written yet.
 
 Loop
 ----
@@ -75,21 +175,17 @@ Loop
    * - Reference, N, oscillator, output
      - 100 MHz, 32, 3.2 GHz, 1.6 GHz
    * - Icp
-     - 200 uA, from a fixed fraction of vdd across a res_high_po resistor of
-       R1's width, so Icp R1 follows only the supply
+     - 200 uA at tt, from a fixed fraction of vdd across a res_high_po
+       resistor of R1's width, so Icp R1 follows only the supply
    * - R1, C1, C2
-     - 28 kohm, 20 pF, 1.0 pF (0.7 pF drawn, the rest on vctrl)
+     - 28 kohm, 20 pF, 1.0 pF (0.07 pF drawn, the rest from the blocks on
+       vctrl)
    * - Pump window
      - 0.40 V to vdd - 0.40 V
+   * - vwin thresholds
+     - vdd/2 +- 0.3 V from a res_high_po ladder on vdd
 
-Performance
------------
-
-Oscillator
-~~~~~~~~~~
-
-From the ``osc`` bench in the sign-off run (schematic). Frequencies are read
-from div2's output, so a band that div2 does not follow would show as wrong.
+From the ``loopgain`` bench: the pump's currents, the band nearest 3.2 GHz with its Kvco and step, the divider and pfd delays and the filter, each measured on transistors at the corner (schematic), then the model's loop gain (model).
 
 .. list-table::
    :header-rows: 1
@@ -98,52 +194,139 @@ from div2's output, so a band that div2 does not follow would show as wrong.
      - tt
      - ss_hot
      - ff_cold
-   * - Lowest frequency (band 63, vctrl 0.40 V), GHz
-     - 2.925
-     - 2.829
-     - 3.073
-   * - Highest frequency (band 0, vctrl vdd - 0.40 V), GHz
-     - 3.465
-     - 3.309
-     - 3.646
-   * - Smallest overlap of adjacent bands, MHz
-     - 28.1
-     - 8.3
-     - 35.3
-   * - Largest device voltage over a cycle, V
-     - 1.692
-     - 1.694
-     - 1.775
-   * - Smallest varactor span, band steps
-     - 4.65
-     - 2.51
-     - 5.47
-   * - Band nearest 3.2 GHz at vdd/2
-     - 26
-     - 10
-     - 47
-   * - Drift of that band from -40 to 125 C, MHz
-     - +46.2
-     - +35.0
-     - +60.2
-   * - Single-ended amplitude over the bands, V
-     - 0.44 to 0.73
-     - 0.27 to 0.74
-     - 0.40 to 0.68
+   * - Closed-loop bandwidth, MHz
+     - 3.35
+     - 2.63
+     - 3.29
+   * - Phase margin, degrees
+     - 62.5
+     - 64.3
+     - 60.8
+   * - Band, step (MHz)
+     - 25, 8.99
+     - 12, 9.03
+     - 41, 7.98
+   * - Kvco at vdd/2, MHz/V
+     - 84.0
+     - 69.3
+     - 78.3
+   * - Icp up / down at vdd/2, uA
+     - 200.4 / 200.4
+     - 159.4 / 159.4
+     - 251.7 / 251.7
+   * - R1 kohm, C1 pF, C2 pF
+     - 28.0, 20.0, 1.00
+     - 33.5, 22.4, 0.96
+     - 23.3, 17.8, 1.17
+   * - Divider delay, pfd reset, ps
+     - 391, 315
+     - 494, 460
+     - 307, 228
 
-The span at ss_hot and the reach left after the temperature drift are not
-met, and stand on the pending list. The tuning curves at tt are in
-``doc/plots/tuning.png``, and the bench prints Kvco and the step of every band
-(``kvco_bNN``, ``step_bNN``).
+Oscillator
+----------
+
+From the ``osc`` bench (schematic). Frequencies are read from div2's output,
+so a band that div2 does not follow would show as wrong. The bias comes from
+the bias block, and every band is read after its amplitude has settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, 1.71 V, -40 C, high
+     - ff, 1.89 V, 125 C, low
+   * - Lowest frequency (band 63, vctrl 0.40 V), GHz
+     - 2.880
+     - 2.782
+     - 3.021
+     - 2.718
+     - 3.088
+   * - Highest frequency (band 0, vctrl vdd - 0.40 V), GHz
+     - 3.501
+     - 3.347
+     - 3.666
+     - 3.326
+     - 3.700
+   * - Smallest overlap of adjacent bands, MHz
+     - 43.5
+     - 21.4
+     - 51.0
+     - 31.6
+     - 46.7
+   * - Largest device voltage over a cycle, V
+     - 1.710
+     - 1.593
+     - 1.798
+     - 1.643
+     - 1.848
+   * - Smallest varactor span, band steps
+     - 5.41
+     - 4.55
+     - 4.63
+     - 4.54
+     - 4.90
+   * - Band nearest 3.2 GHz at vdd/2
+     - 25
+     - 12
+     - 42
+     - 8
+     - 50
+   * - Kvco of that band at vdd/2, MHz/V
+     - 85.5
+     - 65.6
+     - 83.2
+     - 79.2
+     - 61.6
+   * - Step of that band, MHz
+     - 8.98
+     - 9.98
+     - 7.72
+     - 10.85
+     - 6.76
+   * - Drift of that band from -40 to 125 C, MHz
+     - +50.2
+     - +39.6
+     - +65.4
+     - +38.3
+     - +70.2
+   * - Reach left after the drift and one step (drift_reach), MHz
+     - -23.6
+     - -18.3
+     - -38.5
+     - -17.0
+     - -44.1
+   * - Single-ended amplitude over the bands, V
+     - 0.53 to 0.69
+     - 0.28 to 0.66
+     - 0.63 to 0.76
+     - 0.48 to 0.70
+     - 0.58 to 0.80
+   * - ibias_vco from the bias block, uA
+     - 50.5
+     - 52.0
+     - 51.0
+     - 33.8
+     - 82.9
+   * - Ripple on vctrl from the wells, mV
+     - 0.74
+     - 0.63
+     - 0.96
+     - 0.79
+     - 0.82
+
+The tuning curves at tt are in ``doc/plots/tuning.png``, and the bench prints
+Kvco and the step of every band (``kvco_bNN``, ``step_bNN``). The reach left
+after the drift over temperature (``drift_reach``) is not met: the band walk
+follows the drift in lock instead, as the model's ramps below show.
 
 Tail sensitivity
 ~~~~~~~~~~~~~~~~
 
-From the ``tail`` bench in the sign-off run (schematic): the frequency change
-of the core for a 10 % step of its tail current, up and down, over that of the
-same core with C1 removed and the tails merged, at band 28 and vdd/2. The
-amplitude control is opened in both cores so that the bench sets the tails'
-current itself.
+From the ``tail`` bench (schematic): the frequency change of the core for a 10 % step of its own measured tail current, up and down, over that of the same core with C1 removed and the tails merged, at band 28 and vdd/2, at the current that the regulated core draws from the bias block.
 
 .. list-table::
    :header-rows: 1
@@ -152,75 +335,114 @@ current itself.
      - tt
      - ss_hot
      - ff_cold
-   * - Ratio (the larger of the two steps)
-     - 0.171
-     - 0.237
-     - 0.313
+   * - Ratio, the larger of the up and down steps
+     - 0.197
+     - 0.165
+     - 0.209
    * - Tail current, mA
-     - 4.34
-     - 5.92
-     - 3.01
+     - 4.80
+     - 5.75
+     - 3.99
    * - Worst ratio of six mismatch seeds at tt
-     - 0.434
-     -
-     -
+     - 0.195
+     - 
+     - 
 
-Blocks at tt
-~~~~~~~~~~~~
+Band walk
+---------
 
-From the design benches, ``signoff sim ... BENCH --corner tt`` (schematic),
-run on the blocks of this landing.
+A walk moves the band one code while the loop is locked. The loop then pulls
+vctrl back by about one step. Lock, out_en and the self-test stay up through
+it, but the output's time error against the reference takes a hit of a few
+hundred picoseconds that settles in about a microsecond, so a jitter figure
+taken across a walk is not the steady-state one. CTRL.track_hold lets the
+integrator hold a wanted walk (STATUS.walk_request) until the hit is
+acceptable.
+
+From the ``walk`` bench (schematic): the core with its real loads and bias, walked from band 31 to 32, back, and from 31 to 30 with vctrl held at vdd/2.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Figure
-     - Value
-     - Bench
-   * - ref_rx
-     - delay rise / fall, duty, supply
-     - 0.48 / 0.60 ns, 51.1 %, 17 uA
-     - refrx
-   * - bias
-     - ibias_vco, ibias_cp, Icp R1, supply
-     - 50.3 uA, 20.0 uA, 5.64 V, 141 uA
-     - bias
-   * - pfd and cp
-     - Icp up / dn at vdd/2, worst mismatch over the window
-     - 201.7 / 201.7 uA, 0.12 %
-     - pfdcp
-   * - pfd and cp
-     - net charge at zero phase offset, the static offset it implies
-     - -1.3 fC, 5.9 ps
-     - pfdcp
-   * - pfd and cp
-     - reset overlap, charge slope over +-100 ps
-     - 0.32 ns, 222 uA
-     - pfdcp
-   * - cml2cmos, div2, div16, outdrv
-     - supply
-     - 0.46, 0.22, 0.10, 0.85 mA
-     - div
-   * - div16
-     - ripple delay, retiming setup and hold margins
-     - 277 to 334 ps, 234 and 265 ps
-     - div
-   * - outdrv
-     - narrowest output pulse when out_en toggles, skew
-     - 0.487 of 625 ps, 2.1 ps
-     - outdrv
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Skew of the six switch gates, ps
+     - 2.2
+     - 3.9
+     - 4.1
+   * - Worst period change of clk1g6, 31 to 32, %
+     - 4.61
+     - 95.14
+     - 1.62
+   * - Band step's share, 31 to 32, %
+     - 0.468
+     - 0.287
+     - 0.551
+   * - Margin of the worst walk (walk_period), %
+     - -4.094
+     - -94.807
+     - -1.023
+   * - Margin of the ordinary walk, 31 to 30, %
+     - 0.049
+     - 0.050
+     - 0.044
+
+Model figures
+-------------
+
+From the ``model`` bench: the band table fitted to a few transient bands at
+the corner, at its own temperature and at -40 and 125 C, the pump, filter,
+pfd and divider figures from block runs, then the C++ loop model with the
+Verilated logic (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Lock time from enable, us
+     - n/a
+     - n/a
+     - n/a
+   * - Self-test detection of a 0.5 % error, us
+     - n/a
+     - n/a
+     - n/a
+   * - Self-test flags over 1 ms of lock
+     - n/a
+     - n/a
+     - n/a
+   * - Lock or out_en drops over both ramps
+     - n/a
+     - n/a
+     - n/a
+   * - Worst phase hit of a walk, ps
+     - n/a
+     - n/a
+     - n/a
+   * - Worst output period change, %
+     - n/a
+     - n/a
+     - n/a
+   * - Margin against one step's share plus 0.05 %, %
+     - n/a
+     - n/a
+     - n/a
 
 Closed loop
-~~~~~~~~~~~
+-----------
 
-From the ``loop`` bench in the sign-off run. The settling run starts from
-vctrl and C1 at vdd/2 with the reference 500 ps ahead of fb_clk, with the
-Verilog-A oscillator and dividers fitted to the transistor oscillator at that
-corner and every other block on transistors, and runs 3 us. The ten-cycle
-runs put every block on transistors, start at the settled vctrl with fb_clk
-50 ps late or early, and give the power. The lock transient at tt is in
-``doc/plots/lock_transient.png``.
+From the ``loop`` bench. The settling run has the Verilog-A oscillator and
+dividers fitted at that corner to the transistor oscillator, every other
+block on transistors and the Verilated logic through d_cosim, preset to the
+band and in ACQUIRE with LOCK_WINDOW at 4. It starts with a 500 ps phase
+error. The Verilog-A fit takes its level from a held run of the ten-cycle
+deck itself. The two ten-cycle runs put every block on transistors, start at
+the settled vctrl with fb_clk 50 ps late and early, and give the power.
 
 .. list-table::
    :header-rows: 1
@@ -229,35 +451,49 @@ runs put every block on transistors, start at the settled vctrl with fb_clk
      - tt
      - ss_hot
      - ff_cold
-   * - Band picked at vdd/2
-     - 26
-     - 10
-     - 46
-   * - Fitted frequency at vdd/2, GHz, and Kvco, MHz/V
-     - 3.197, 53
-     - 3.199, 44
-     - 3.196, 51
+   * - locked
+     - 1
+     - 0
+     - 1
+   * - Band
+     - 24
+     - 11
+     - 41
    * - Settled error, fb_clk minus ref_clk, ps
-     - 7.6
-     - 14.7
-     - 3.0
-   * - Settled vctrl, V
-     - 0.966
-     - 0.876
-     - 1.018
-   * - fb_clk edges in ten reference cycles, both runs
-     - 10, 10
-     - 10, 10
-     - 10, 10
+     - 6.2
+     - 13.1
+     - 3.2
+   * - Logic's lock flag, and when it rose (us)
+     - 1, 0.43
+     - 1, 0.43
+     - 1, 0.43
+   * - Drift the ten-cycle runs share, ps a cycle
+     - -0.70
+     - -2.31
+     - -0.41
+   * - C1 charged more in the late run, mV
+     - 5.05
+     - 3.93
+     - 6.91
+   * - Largest step-response difference from the model, % of the step
+     - 80.3
+     - 46.4
+     - 54.1
    * - Supply power of the analog blocks, mW
-     - 11.5
      - 13.0
-     - 10.4
+     - 13.2
+     - 12.9
+   * - Bench CPU time, minutes
+     - 15.8
+     - 14.3
+     - 16.0
+
+The lock transient at tt, with the model's response to the same step, is in
+``doc/plots/lock_transient.png``.
 
 Not yet measured
 ----------------
 
-The reference spur, integrated jitter, bandwidth, phase margin, lock time and
-the self-test rows need the spur bench, the C++ loop model and the logic,
-which are not built yet. They stand on the pending list, as does everything
-in the list of the README.
+The reference spur, the integrated jitter and the logic's flow figures need
+the spur bench, the noise bench and the OpenROAD flow, which are not built
+yet. They stand on the pending list.

@@ -277,6 +277,16 @@ Ten-cycle runs did not start in lock
    C1 for some 50 ns after pump_en, so the judged cycles now start three
    cycles after pump_en.
 
+Varactor model overflowed in single runs
+   The kit's varactor charge holds log(cosh(v / 0.125)), and with the second
+   core a Newton iterate now and then put some 90 V across a varactor, so
+   ngspice stopped on "out of range for cosh". It hit one tail sample, one
+   loopgain run and one loop-bench oscillator run at tt in a whole sign-off
+   run, and a 5 ps step limit or a source impedance on vctrl each cleared
+   the case at hand. The tail benches now step at most 5 ps, and the
+   command benches run such a deck again with the step limit cut by 0.8,
+   at most three times, and print the count (``varactor_retries``).
+
 Logic
 -----
 
@@ -352,6 +362,15 @@ Divider delay read modulo a period
    edge and read 176 ps at ss_hot, where the chain takes 489 ps. Each stage
    is now timed from the last edge of its own input, which holds while every
    stage is shorter than its input's period.
+
+Phase margin fell to 54 degrees with the second core
+   The second core's Kvco at the lock band is 60 to 87 MHz/V, and its
+   varactor wells and vwin put about 0.93 pF on vctrl at the loop's
+   frequencies, so the drawn 0.7 pF took C2 to 1.63 pF. The loopgain bench
+   gave 54.2 degrees at tt against 55. Only 0.07 pF is now drawn, which
+   brings C2 to about 1.0 pF and the margin to 61 to 64 degrees. The pump
+   then delivers less charge per pulse than before (see above), which the
+   model's agreement pays for.
 Band walk
 ---------
 
@@ -383,6 +402,14 @@ A walk across the major carry moves one period by several percent
    0.9 V kept the oscillation there and cut the tt hit to 0.8 %, and only
    walks that switch one or two units of the bank stayed within the step
    plus 0.05 %. This is open.
+
+Bank lines left open in the model bench
+   The band-line drivers first took new port names (band_in0 to band_in5)
+   and gave the old names to the switch gates. Ports are positional, so
+   most benches still worked, but the model bench connects vco_core by port
+   name and left every band input floating, and each band-0 run then hung
+   until its retries ran out. The ports keep the names band0 to band5 and
+   the drivers' outputs are gate0 to gate5.
 
 Model bench
 -----------

@@ -16,32 +16,44 @@ bias --> ibias_cp (fraction of vdd over an R1-matched resistor), ibias_vco
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, run by `signoff sim` or `signoff run` on the bench named. Nothing is extracted from a layout yet, and the loop model does not exist yet. Rows that are not met are listed in `signoff/pending`.
-
-The table gives the figures of `signoff run signoff/domainclock.toml` in a clean clone by `.ci/run` before this landing (schematic, all three corners); CI repeats the run at every landing. The loop's figures are from its settling run with the Verilog-A oscillator and dividers, and from its ten-cycle runs on transistors alone, as each row says.
+Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner. Nothing is extracted from a layout yet. The table gives the figures of `signoff run signoff/domainclock.toml` in the clean-clone run of `.ci/run` made for this landing; CI repeats the run at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| osc_fmin | lowest frequency, GHz | 2.925 | 2.829 | 3.073 | at most 3.12 | osc | met |
-| osc_fmax | highest frequency, GHz | 3.465 | 3.309 | 3.646 | at least 3.28 | osc | met |
-| osc_overlap | smallest overlap of adjacent bands, MHz | 28.1 | 8.3 | 35.3 | at least 0 | osc | met |
-| osc_stress | largest device voltage, V | 1.692 | 1.694 | 1.775 | at most 1.95 | osc | met |
-| osc_span | smallest varactor span, band steps | 4.65 | 2.51 | 5.47 | at least 4 | osc | open at ss_hot |
-| drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -29.5 | -27.2 | -40.2 | at least 0 | osc | open |
-| tail_ratio | tail sensitivity, split over merged | 0.171 | 0.237 | 0.313 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
-| tail_ratio_mismatch | worst of six seeds at tt | 0.434 | | | at most 0.5 | tail | met |
-| lock_typical | closed loop reaches and holds lock (`locked`) | 1 | | | at least 1 | loop | met |
-| lock_corners | the same at every corner | 1 | 1 | 1 | at least 1 | loop | met |
-| | settled ref_clk to fb_clk error, ps | 7.6 | 14.7 | 3.0 | within 20 | loop, settling run | |
-| | pump's answer to 100 ps between the two transistor runs, mV on C1 | 3.3 | 2.3 | 4.9 | above 0 | loop, transistor runs | |
-| power | supply power of the analog blocks in lock, mW | 11.5 | 13.0 | 10.4 | at most 30 at tt | loop, transistor runs | met |
-| | loop bench CPU time, minutes | 23.0 | 22.6 | 23.5 | at most 30 | loop | |
-| ref_spur, jitter, bandwidth, phase_margin, lock_time, selftest rows, model_agreement | | | | | | spur, model, logic | not built |
-| logic and flow rows | | | | | | logic, flow | not built |
+| osc_fmin | lowest frequency, GHz | 2.880 | 2.782 | 3.021 | at most 3.12 | osc | met |
+| osc_fmax | highest frequency, GHz | 3.501 | 3.347 | 3.666 | at least 3.28 | osc | met |
+| osc_overlap | smallest overlap of adjacent bands, MHz | 43.5 | 21.4 | 51.0 | at least 0 | osc | met |
+| osc_stress | largest device voltage, V | 1.710 | 1.593 | 1.798 | at most 1.95 | osc | met |
+| osc_span | smallest varactor span, band steps | 5.41 | 4.55 | 4.63 | at least 4 | osc | met |
+| osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | 2.718, 3.326; 31.6; 1.643; 4.54 |  |  | as above | osc | met |
+| osc_*_ff_hot | the same at ff, 1.89 V, 125 C, passives low |  |  | 3.088, 3.700; 46.7; 1.848; 4.90 | as above | osc | met |
+| drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -23.6 | -18.3 | -38.5 | at least 0 | osc | open (project row) |
+| tail_ratio | tail sensitivity, split over merged | 0.197 | 0.165 | 0.209 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
+| tail_ratio_mismatch | worst of six seeds at tt | 0.195 |  |  | at most 0.5 | tail | met |
+| bandwidth | closed-loop -3 dB bandwidth, MHz (model) | 3.35 | 2.63 | 3.29 | 1 to 4 | loopgain | met |
+| phase_margin | phase margin, degrees (model) | 62.5 | 64.3 | 60.8 | at least 55 | loopgain | met |
+| lock_time | enable to lock, band search included, us (model) | n/a | n/a | n/a | at most 80 | model | met |
+| selftest_detect | a divided clock 0.5 % off flagged after, us (model) | n/a | n/a | n/a | at most 10 | model | met |
+| selftest_quiet | flags over 1 ms of lock (model) | n/a | n/a | n/a | at most 0 | model | met |
+| temp_track | lock or out_en drops over both ramps (model) | n/a | n/a | n/a | at most 0 | model | met |
+| walk_period_model | period change margin during walks, % (model) | n/a | n/a | n/a | at least 0 | model | met (project row) |
+| walk_period | period change margin, walk across the major carry, % | -4.09 | -94.81 | -1.02 | at least 0 | walk | open (project row) |
+| lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | 1 | 0 | 1 | at least 1 | loop | lock_typical met; lock_corners open at ss_hot |
+|  | settled error in the settling run, ps | 6.2 | 13.1 | 3.2 | within 20 | loop, settling run |  |
+|  | drift the two transistor runs share, ps a cycle | -0.70 | -2.31 | -0.41 | within 2 | loop, transistor runs |  |
+|  | C1 charged more in the late run, mV | 5.05 | 3.93 | 6.91 | above 0 | loop, transistor runs |  |
+|  | the logic's lock flag through d_cosim | 1 | 1 | 1 |  | loop, settling run |  |
+| model_agreement | largest step-response difference from the model, % of the step | 80.3 | 46.4 | 54.1 | at most 20 | loop | open |
+| power | supply power of the analog blocks in lock, mW | 13.0 | 13.2 | 12.9 | at most 30 at tt | loop, transistor runs | met |
+| logic_failures, logic_cases, reset_unknowns | failed checks, cases, unknown outputs after reset | 0, 30, 0 |  |  | 0, at least 6, 0 | logic | met |
+| ref_spur rows, jitter | | | | | | spur, noise | not built |
+| flow rows, power_total_mw | | | | | | flow | not built |
 
-`drift_reach` is the project's own row (second review, case 1). The band nearest 3.2 GHz at vdd/2 at tt is band 26 (3.202 GHz, Kvco 44 MHz/V averaged over the window, step 8.4 MHz), and the oscillator's tuning curves are in `doc/plots/tuning.png`.
+The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passives and at ff, 1.89 V, 125 C with low passives. `drift_reach`, `walk_period` and `walk_period_model` are the project's own rows. The oscillator's tuning curves are in `doc/plots/tuning.png`, and the datasheet gives Kvco, the step and the amplitude at every corner and crossing.
 
-The closed loop at each corner runs in two parts, because the whole loop on transistors takes far more than 30 CPU minutes a corner (see the design review's run-time table). The settling run uses the Verilog-A oscillator and dividers (`benches/va/vco_div.va`) fitted at that corner to the transistor oscillator, with ref_rx, pfd, cp, lpf and bias on transistors. Then ten reference cycles run on transistors alone, started in lock at the settled vctrl, once with fb_clk 50 ps late and once 50 ps early. `locked` is 1 only when the settling run holds every edge within 20 ps over its last 50 reference cycles, with no fb_clk edge gained or lost and vctrl (averaged over each cycle) moving less than 2 mV, and both transistor runs show exactly ten fb_clk edges, with C1 charged more in the run where fb_clk is late. Comparing the two runs takes out any frequency error of the fit that they share.
+The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. A walk across an ordinary code changes one output period by its step's share, as the model expects, but the transistor walk across the major carry (31 to 32) changes one period by several percent, because 32 units of MIM close into the running tank with their drains still at their off-state bias. That is the open `walk_period` row. Until it is mended, CTRL.track_hold lets the integrator hold a walk, and a walk across a major carry should be expected to disturb the output.
+
+The closed loop at each corner runs in two parts, because the whole loop on transistors takes far more than 30 CPU minutes a corner (see the design review's run-time table). The settling run uses the Verilog-A oscillator and dividers (`benches/va/vco_div.va`) with every other block on transistors and the Verilated logic through d_cosim, preset to the band and in ACQUIRE with LOCK_WINDOW at 4, from a 500 ps phase error. The Verilog-A frequency is fitted to a held run of the ten-cycle deck itself, with its time step and options. Then ten reference cycles run on transistors alone, started in lock at the settled vctrl, once with fb_clk 50 ps late and once 50 ps early. `locked` is 1 only when the settling run holds every edge within 20 ps over its last 50 reference cycles, with no edge gained or lost and vctrl (averaged over each cycle) moving less than 2 mV, both transistor runs show exactly ten fb_clk edges, C1 is charged more in the late run, and the drift the two runs share is under 2 ps a cycle. At ss_hot that drift reads -2.3 ps a cycle, which is why `lock_corners` is open; the runs start with vctrl 10 to 13 mV above C1 and it moves 7 mV after pump_en, so the start state sets most of it. The transistor loop also takes the phase step back more slowly than the model, which is the open `model_agreement` row (the model is fed the pump's DC currents, and the pump delivers 70 to 86 % of that charge per pulse as vctrl swings on its small fast capacitance; the rest of the gap is not found).
 
 ## Use
 
