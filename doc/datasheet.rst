@@ -31,7 +31,7 @@ estimated wire loads, or the C++ loop model with the Verilated logic, fed by
 block simulations at the same corner. Nothing here is from an extracted
 layout yet. Unless a table says otherwise, the figures are from
 ``signoff run signoff/domainclock.toml`` in the clean-clone CI run of this
-landing (CI run of this landing).
+landing (clean-clone CI run of this landing, 1796 s of wall time on 8 cores).
 
 Ports
 -----
@@ -258,10 +258,10 @@ the bias block, and every band is read after its amplitude has settled.
      - 31.6
      - 46.7
    * - Largest device voltage over a cycle, V
-     - 1.710
-     - 1.593
-     - 1.798
-     - 1.643
+     - 1.698
+     - 1.591
+     - 1.783
+     - 1.628
      - 1.848
    * - Smallest varactor span, band steps
      - 5.41
@@ -405,33 +405,33 @@ Verilated logic (model).
      - ss_hot
      - ff_cold
    * - Lock time from enable, us
-     - n/a
-     - n/a
-     - n/a
+     - 53.9
+     - 64.2
+     - 64.2
    * - Self-test detection of a 0.5 % error, us
-     - n/a
-     - n/a
-     - n/a
+     - 4.05
+     - 4.05
+     - 4.06
    * - Self-test flags over 1 ms of lock
-     - n/a
-     - n/a
-     - n/a
+     - 0
+     - 0
+     - 0
    * - Lock or out_en drops over both ramps
-     - n/a
-     - n/a
-     - n/a
+     - 0
+     - 0
+     - 0
    * - Worst phase hit of a walk, ps
-     - n/a
-     - n/a
-     - n/a
+     - 321
+     - 343
+     - 287
    * - Worst output period change, %
-     - n/a
-     - n/a
-     - n/a
+     - 0.227
+     - 0.282
+     - 0.181
    * - Margin against one step's share plus 0.05 %, %
-     - n/a
-     - n/a
-     - n/a
+     - 0.093
+     - 0.077
+     - 0.080
 
 Closed loop
 -----------
@@ -484,9 +484,9 @@ the settled vctrl with fb_clk 50 ps late and early, and give the power.
      - 13.2
      - 12.9
    * - Bench CPU time, minutes
-     - 15.8
-     - 14.3
-     - 16.0
+     - 16.5
+     - 15.6
+     - 16.9
 
 The lock transient at tt, with the model's response to the same step, is in
 ``doc/plots/lock_transient.png``.

@@ -23,20 +23,20 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | osc_fmin | lowest frequency, GHz | 2.880 | 2.782 | 3.021 | at most 3.12 | osc | met |
 | osc_fmax | highest frequency, GHz | 3.501 | 3.347 | 3.666 | at least 3.28 | osc | met |
 | osc_overlap | smallest overlap of adjacent bands, MHz | 43.5 | 21.4 | 51.0 | at least 0 | osc | met |
-| osc_stress | largest device voltage, V | 1.710 | 1.593 | 1.798 | at most 1.95 | osc | met |
+| osc_stress | largest device voltage, V | 1.698 | 1.591 | 1.783 | at most 1.95 | osc | met |
 | osc_span | smallest varactor span, band steps | 5.41 | 4.55 | 4.63 | at least 4 | osc | met |
-| osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | 2.718, 3.326; 31.6; 1.643; 4.54 |  |  | as above | osc | met |
+| osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | 2.718, 3.326; 31.6; 1.628; 4.54 |  |  | as above | osc | met |
 | osc_*_ff_hot | the same at ff, 1.89 V, 125 C, passives low |  |  | 3.088, 3.700; 46.7; 1.848; 4.90 | as above | osc | met |
 | drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -23.6 | -18.3 | -38.5 | at least 0 | osc | open (project row) |
 | tail_ratio | tail sensitivity, split over merged | 0.197 | 0.165 | 0.209 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
 | tail_ratio_mismatch | worst of six seeds at tt | 0.195 |  |  | at most 0.5 | tail | met |
 | bandwidth | closed-loop -3 dB bandwidth, MHz (model) | 3.35 | 2.63 | 3.29 | 1 to 4 | loopgain | met |
 | phase_margin | phase margin, degrees (model) | 62.5 | 64.3 | 60.8 | at least 55 | loopgain | met |
-| lock_time | enable to lock, band search included, us (model) | n/a | n/a | n/a | at most 80 | model | met |
-| selftest_detect | a divided clock 0.5 % off flagged after, us (model) | n/a | n/a | n/a | at most 10 | model | met |
-| selftest_quiet | flags over 1 ms of lock (model) | n/a | n/a | n/a | at most 0 | model | met |
-| temp_track | lock or out_en drops over both ramps (model) | n/a | n/a | n/a | at most 0 | model | met |
-| walk_period_model | period change margin during walks, % (model) | n/a | n/a | n/a | at least 0 | model | met (project row) |
+| lock_time | enable to lock, band search included, us (model) | 53.9 | 64.2 | 64.2 | at most 80 | model | met |
+| selftest_detect | a divided clock 0.5 % off flagged after, us (model) | 4.05 | 4.05 | 4.06 | at most 10 | model | met |
+| selftest_quiet | flags over 1 ms of lock (model) | 0 | 0 | 0 | at most 0 | model | met |
+| temp_track | lock or out_en drops over both ramps (model) | 0 | 0 | 0 | at most 0 | model | met |
+| walk_period_model | period change margin during walks, % (model) | 0.093 | 0.077 | 0.080 | at least 0 | model | met (project row) |
 | walk_period | period change margin, walk across the major carry, % | -4.09 | -94.81 | -1.02 | at least 0 | walk | open (project row) |
 | lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | 1 | 0 | 1 | at least 1 | loop | lock_typical met; lock_corners open at ss_hot |
 |  | settled error in the settling run, ps | 6.2 | 13.1 | 3.2 | within 20 | loop, settling run |  |
