@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
 """Loop gain of domainclock at one corner, from block runs on transistors and the C++ model."""
 
-import os
-import resource
+import functools
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench  # noqa: E402
 import measure  # noqa: E402
-import spicerun  # noqa: E402
+from bench import BenchError, Corner  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "loopgain"
@@ -29,48 +29,7 @@ COARSE_SETTLE = 3e-3
 FINE_SETTLE = 2e-4
 
 
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"${name} is not set: run this bench through signoff")
-    return value
-
-
-class Corner:
-    def __init__(self):
-        self.header = Path(environment("SIGNOFF_HEADER"))
-        self.netlist = Path(environment("SIGNOFF_NETLIST"))
-        self.folder = Path(environment("SIGNOFF_DIR"))
-        self.name = environment("SIGNOFF_CORNER")
-        self.vdd = float(environment("SIGNOFF_VDD"))
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"{path} is missing")
-        self.cpu_minutes = {}
-        self.varactor_retries = 0
-
-
-def ngspice(corner, name, body, minutes):
-    """Run one deck in the corner's folder and return its log. Any error fails the bench."""
-    deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    (corner.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    deck.write_text(f"* {name} at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n"
-                    f"{body}\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        text, retries = spicerun.run(deck, corner.folder, minutes, log)
-    except spicerun.SpiceError as error:
-        raise BenchError(f"{error}; see {log}") from None
-    finally:
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        corner.cpu_minutes[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-    corner.varactor_retries += retries
-    return text
+ngspice = functools.partial(bench.ngspice, spiceinit=bench.SPICEINIT)
 
 
 def top_lines():
@@ -437,10 +396,7 @@ echo "pump_leak_a = $&leak"
     if up["v-sweep"] != down["v-sweep"]:
         raise measure.MeasureError("the up and down sweeps differ in their voltages")
     pump = pump_figures(up["v-sweep"], up["i(vforce)"], [-value for value in down["i(vforce)"]], middle)
-    leaks = [line.split("=")[1] for line in text.split("\n") if line.startswith("pump_leak_a =")]
-    if len(leaks) != 1:
-        raise measure.MeasureError("the pump run printed no leakage")
-    pump["icp_leak_a"] = float(leaks[0])
+    pump["icp_leak_a"] = bench.read_figures(text, ["pump_leak_a"])["pump_leak_a"]
 
     body = f"""vdd vdd 0 {vdd}
 {logic_levels()}

@@ -2,17 +2,18 @@
 """Model bench of domainclock at one corner, run by signoff with every block in cell."""
 
 import argparse
+import functools
 import math
-import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench  # noqa: E402
 import measure  # noqa: E402
 import scenarios  # noqa: E402
 import tank  # noqa: E402
+from bench import BenchError, read_figures, spice_time  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 3.2e9
@@ -44,30 +45,11 @@ STEP = 5e-12
 SETTLE_LIMIT_HZ = 1.0e6
 
 
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"${name} is not set: run this bench through signoff")
-    return value
-
-
-class Corner:
+class Corner(bench.Corner):
     def __init__(self):
-        self.header = Path(environment("SIGNOFF_HEADER"))
-        self.netlist = Path(environment("SIGNOFF_NETLIST"))
-        self.folder = Path(environment("SIGNOFF_DIR"))
-        self.name = environment("SIGNOFF_CORNER")
-        self.vdd = float(environment("SIGNOFF_VDD"))
-        self.temp = float(environment("SIGNOFF_TEMP"))
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"{path} is missing")
+        super().__init__()
+        self.temp = float(bench.environment("SIGNOFF_TEMP"))
         self.ports = subcircuit_ports(self.netlist.read_text())
-        self.cpu_minutes = {}
         self.retries = []
         self.long_settles = 0
 
@@ -99,33 +81,12 @@ def instance(corner, name, cell, nets=None):
     return " ".join([name, *(nets.get(port, port) for port in corner.ports[cell]), cell])
 
 
-def spice_time(seconds):
-    return f"{seconds * 1e9:.6g}n"
-
-
-def ngspice(corner, name, body, minutes):
-    """Run one deck in the corner's folder and return its log. Any error fails the bench."""
-    deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    deck.write_text(f"* {name} at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n{body}\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} ran out of its {minutes} minutes") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    corner.cpu_minutes[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    # A singular matrix at the operating point is only a warning when ngspice recovers from it,
-    # as the core's varactor node does at ff_cold; a run that does not recover aborts.
-    bad = [line for line in text.split("\n") if any(word in line for word in (
-        "Error", "error:", "Timestep too small", "simulation(s) aborted", "No such file",
-        "non-existent", "unknown subckt", "Could not find"))]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}; see {log}")
-    return text
+# A singular matrix at the operating point is only a warning when ngspice recovers from it,
+# as the core's varactor node does at ff_cold; a run that does not recover aborts. The
+# oscillator runs retry a stopped run with other starts of their own.
+FAILURES = ("Error", "error:", "Timestep too small", "simulation(s) aborted", "No such file", "non-existent",
+            "unknown subckt", "Could not find")
+ngspice = functools.partial(bench.ngspice, failures=FAILURES, retries=0)
 
 
 def logic_drivers(corner, levels):
@@ -383,21 +344,6 @@ def pump_currents(corner):
     return {"icp_up_a": currents["current_up"] - leak, "icp_dn_a": leak - currents["current_dn"], "icp_leak_a": leak}
 
 
-def read_figures(text, names):
-    found = {}
-    for line in text.split("\n"):
-        words = line.replace("=", " = ").split()
-        if len(words) == 3 and words[1] == "=" and words[0] in names:
-            try:
-                found[words[0]] = float(words[2])
-            except ValueError:
-                raise BenchError(f"unparsed figure: {line.strip()}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"ngspice printed no {', '.join(missing)}")
-    return found
-
-
 FILTER_LOW_HZ = 50e3
 FILTER_HIGH_HZ = 1e6
 
@@ -582,13 +528,11 @@ def run_model(corner, name, params, bands, arguments, required):
     if not MODEL.is_file():
         raise BenchError(f"{MODEL} is missing: build it with make model")
     command = [str(MODEL), str(params), "--bands", str(bands), *arguments]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True, timeout=10 * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"model run {name} ran out of its 10 minutes") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    corner.cpu_minutes[f"model_{name}"] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    with bench.cpu_time(corner, f"model_{name}"):
+        try:
+            done = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True, timeout=10 * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"model run {name} ran out of its 10 minutes") from None
     (corner.folder / f"model_{name}.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"model run {name} failed: {done.stderr.strip() or 'exit code %d' % done.returncode}")

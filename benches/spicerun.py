@@ -44,12 +44,14 @@ def finer_steps(text, share):
     return scaled
 
 
-def failures(text):
-    return [line.strip() for line in text.split("\n") if any(word in line for word in FAILURES)]
+def failures(text, words=FAILURES):
+    return [line.strip() for line in text.split("\n") if any(word in line for word in words)]
 
 
-def run(deck, folder, minutes, log):
-    """Run deck (a Path) in folder, write each attempt's output to log, and return (output, retries)."""
+def run(deck, folder, minutes, log, words=FAILURES, most=RETRIES):
+    """Run deck (a Path) in folder, write each attempt's output to log, and return (output, retries).
+
+    A line holding any of words fails the run, and an overflow is retried at most `most` times."""
     original = deck.read_text()
     retries = 0
     while True:
@@ -60,10 +62,10 @@ def run(deck, folder, minutes, log):
             raise SpiceError(f"{deck.stem} ran out of its {minutes} minutes") from None
         text = done.stdout + done.stderr
         log.write_text(text)
-        bad = failures(text)
+        bad = failures(text, words)
         if done.returncode == 0 and not bad:
             return text, retries
-        if retries == RETRIES or not any(OVERFLOW in line for line in bad):
+        if retries >= most or not any(OVERFLOW in line for line in bad):
             raise SpiceError(f"ngspice failed in {deck.stem}: {(bad or ['exit code %d' % done.returncode])[0]}")
         retries += 1
         deck.write_text(finer_steps(original, SHARE ** retries))

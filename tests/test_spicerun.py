@@ -1,7 +1,5 @@
 """Tests of the varactor retry around ngspice runs."""
 
-import os
-import stat
 import sys
 from pathlib import Path
 
@@ -34,36 +32,38 @@ def test_finer_steps_without_transient_fails():
         spicerun.finer_steps("* op only\n.op\n", 0.8)
 
 
-def fake_ngspice(folder, body):
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body)
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    return {**os.environ, "PATH": f"{folder}{os.pathsep}{os.environ['PATH']}"}
-
-
-def test_overflow_is_retried_with_a_finer_step(tmp_path, monkeypatch):
+def test_overflow_is_retried_with_a_finer_step(tmp_path, fake_ngspice):
     # The fake fails while the deck still holds the original step limit.
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, 'grep -q "0 6.25p" "$2" && echo "Error: -866.9 out of range for cosh"; exit 0\n')["PATH"])
-    deck = tmp_path / "run.sp"
-    deck.write_text(".tran 5p 40n 0 6.25p\n")
+    deck = fake_ngspice('grep -q "0 6.25p" "$2" && echo "Error: -866.9 out of range for cosh"; exit 0\n')
     text, retries = spicerun.run(deck, tmp_path, 1, tmp_path / "run.log")
     assert retries == 1
     assert "0 5p" in deck.read_text()
     assert (tmp_path / "run.log").read_text() == text
 
 
-def test_other_errors_are_not_retried(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, 'echo "Error: singular matrix"; exit 0\n')["PATH"])
-    deck = tmp_path / "run.sp"
-    deck.write_text(".tran 5p 40n 0 6.25p\n")
+def test_other_errors_are_not_retried(tmp_path, fake_ngspice):
+    deck = fake_ngspice('echo "Error: singular matrix"; exit 0\n')
     with pytest.raises(spicerun.SpiceError, match="singular matrix"):
         spicerun.run(deck, tmp_path, 1, tmp_path / "run.log")
     assert "0 6.25p" in deck.read_text()
 
 
-def test_overflow_that_persists_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, 'echo "Error: 3553.7 out of range for cosh"; exit 0\n')["PATH"])
-    deck = tmp_path / "run.sp"
-    deck.write_text(".tran 5p 40n 0 6.25p\n")
+def test_overflow_that_persists_fails(tmp_path, fake_ngspice):
+    deck = fake_ngspice('echo "Error: 3553.7 out of range for cosh"; exit 0\n')
     with pytest.raises(spicerun.SpiceError, match="cosh"):
         spicerun.run(deck, tmp_path, 1, tmp_path / "run.log")
+
+
+def test_overflow_is_not_retried_when_no_retries_are_allowed(tmp_path, fake_ngspice):
+    deck = fake_ngspice('echo "Error: -866.9 out of range for cosh"; exit 0\n')
+    with pytest.raises(spicerun.SpiceError, match="cosh"):
+        spicerun.run(deck, tmp_path, 1, tmp_path / "run.log", most=0)
+    assert "0 6.25p" in deck.read_text()
+
+
+def test_failure_words_are_the_callers(tmp_path, fake_ngspice):
+    deck = fake_ngspice('echo "Warning: singular matrix"; echo "unknown subckt xfoo"; exit 0\n')
+    text, retries = spicerun.run(deck, tmp_path, 1, tmp_path / "run.log", words=("Error",))
+    assert "singular matrix" in text and retries == 0
+    with pytest.raises(spicerun.SpiceError, match="unknown subckt"):
+        spicerun.run(deck, tmp_path, 1, tmp_path / "run.log", words=("unknown subckt",))
