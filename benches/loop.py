@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import resource
 import subprocess
 import sys
@@ -11,16 +10,24 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench  # noqa: E402
 import measure  # noqa: E402
-import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 3.2e9
 REF_PERIOD = 10e-9
-# fb_clk leads by the step, so that the pump, which the logic turns on just after a ref_clk
-# edge, is on before the first pulse of the step starts.
+# fb_clk leads by the step
 PHASE_STEP = -500e-12
+# The settling run takes the step in lock, by moving the reference's edges later. By then the
+# bias block, which the logic's reset leaves off for the first nanoseconds of the run, and the
+# pump's 200 ns bias filter have settled.
+STEP_AT = 2.5e-6
+STEP_REFERENCE_CYCLES = 20
 RELEASE = 12e-9
+# The ten-cycle runs hold vctrl at its start value while the tank starts, then release the
+# dividers. The start-up pushes about 20 mV onto vctrl through the varactor wells, which the
+# filter would take 30 ns a time constant to return into C1, well into the judged cycles.
+START_HOLD = 30e-9
 # The ten-cycle runs judge ten reference cycles that start this many cycles after the pump is
 # turned on, because the pump's own enable transient pulls vctrl down for about 50 ns.
 PUMP_CYCLES = 3
@@ -45,52 +52,19 @@ LOGIC_EDGE = 100e-12
 BANDS = 64
 
 
-class BenchError(Exception):
-    pass
+BenchError = bench.BenchError
+spice_time = bench.spice_time
 
 
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"${name} is not set: run this bench through signoff")
-    return value
-
-
-class Corner:
+class Corner(bench.Corner):
     def __init__(self):
-        self.header = Path(environment("SIGNOFF_HEADER"))
-        self.netlist = Path(environment("SIGNOFF_NETLIST"))
-        self.folder = Path(environment("SIGNOFF_DIR"))
-        self.name = environment("SIGNOFF_CORNER")
-        self.vdd = float(environment("SIGNOFF_VDD"))
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"{path} is missing")
-        self.cpu_minutes = {}
-        self.varactor_retries = 0
+        super().__init__()
         self.receiver = None
 
 
-def spice_time(seconds):
-    return f"{seconds * 1e9:.6g}n"
-
-
 def ngspice(corner, name, body, minutes):
-    """Run one deck in the corner's folder, and return its log. Any error fails the bench."""
-    deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    deck.write_text(f"* {name} at {corner.name}\n.include {corner.header}\n.include {corner.netlist}\n"
-                    f".include {ROOT / 'spice' / 'domainclock.sp'}\n{body}\n.end\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        text, retries = spicerun.run(deck, corner.folder, minutes, log)
-    except spicerun.SpiceError as error:
-        raise BenchError(f"{error}; see {log}") from None
-    finally:
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        corner.cpu_minutes[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-    corner.varactor_retries += retries
-    return text
+    """Run one deck with the top netlist included, in the corner's folder, and return its log."""
+    return bench.ngspice(corner, name, body, minutes, includes=[ROOT / "spice" / "domainclock.sp"])
 
 
 def logic_drivers(levels, changes=()):
@@ -145,6 +119,18 @@ def reference(delay, corner=None):
     if corner is not None:
         lines += "\n" + receiver_ic(corner.receiver, delay)
     return lines
+
+
+def stepped_reference(delay, corner, at, step):
+    """The reference of reference(delay), its edges from the first one after at moved by -step.
+
+    Two sources differ only in delay and a behavioural source switches between them while
+    both are low, 8 ns after a rising edge."""
+    switch = delay + math.floor((at - delay) / REF_PERIOD) * REF_PERIOD + 8e-9
+    early = reference(delay, corner).replace("vref ref_src 0", "vref_early ref_early 0", 1)
+    late = reference(delay - step).split("\n")[0].replace("vref ref_src 0", "vref_late ref_late 0", 1)
+    lines = early.split("\n")
+    return "\n".join([lines[0], late, f"bref ref_src 0 v = time < {switch:.6e} ? v(ref_early) : v(ref_late)", *lines[1:]]), switch
 
 
 OSCILLATOR = ("xbias", "xvco", "xcoil", "xcml", "xdiv2")
@@ -331,7 +317,7 @@ let alone = imag(-i(vrc))
 echo "wells_whole = $&whole"
 echo "wells_rc = $&alone"
 .endc"""
-    values = echoed(ngspice(corner, "wells", body, 5), ["wells_whole", "wells_rc"])
+    values = bench.read_figures(ngspice(corner, "wells", body, 5), ["wells_whole", "wells_rc"])
     wells = (values["wells_whole"] - values["wells_rc"]) / (2 * math.pi * 1e6)
     if not 0 < wells < 20e-12:
         raise BenchError(f"wells: {wells * 1e12:.3g} pF is not a varactor well's capacitance")
@@ -369,7 +355,7 @@ def behavioural_top(fit, load):
             line = line.replace(" domainclock ", " domainclock_va ", 1)
         if first == ".ends":
             kept.append(f".model vcodiv vco_div f0={fit['f0']:.9g} vc0={fit['vc0']:.6g} kvco={fit['kvco']:.6g} "
-                        f"kvco2={fit['kvco2']:.6g} phase0={fit['phase0']:.6g} tstep_edge=5p")
+                        f"kvco2={fit['kvco2']:.6g} phase0={fit['phase0']:.6g} tedge={fit['tedge']:.4g} tstep_edge=5p")
             # outdrv's clock is tied low here: its 1.6 GHz edges would set the time step of the
             # whole run, and it doesn't act on the loop. Its power comes from the transistor runs.
             kept.append(f"nvco {load[1]} clk1g6_model fb_clk vdd vss vcodiv")
@@ -402,53 +388,61 @@ def fit_oscillator(corner, band):
     kvco2 = (high - 2 * mid + low) / (2 * step * step)
 
     anchor = middle + measure.tuning_offset(mid - TARGET_HZ, kvco, kvco2)
-    held, edges = held_frequency(corner, band, anchor)
+    held, edges, rise = held_frequency(corner, band, anchor)
 
     # The model and the settling run start at vdd/2, so the fit is written there.
     offset = middle - anchor
     slope = kvco + 2 * kvco2 * (anchor - middle)
     return {"f0": held + slope * offset + kvco2 * offset * offset, "vc0": middle, "kvco": kvco, "kvco2": kvco2,
-            "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges}
+            "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges, "tedge": rise}
 
 
-def ten_cycle_deck(corner, band, state, pump_on=None, shift=0.0):
-    """The ten-cycle runs' circuit: the whole top with the dividers released at RELEASE and the pump off until pump_on."""
+def ten_cycle_deck(corner, band, vctrl, mid, pump_on=None, shift=0.0):
+    """The ten-cycle runs' circuit: the whole top started at vctrl and C1's plate at mid, vctrl
+    held there until START_HOLD, the dividers released then and the pump off until pump_on.
+
+    The hold is a bench switch to an ideal source. It stands for the settled state a long lock
+    leaves and is open for every cycle that is judged."""
     levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1, "track_en": 0} | band_levels(band)
-    changes = [("div_rst_n", RELEASE, 1)] + ([("pump_en", pump_on, 1)] if pump_on is not None else [])
+    changes = [("div_rst_n", START_HOLD, 1)] + ([("pump_en", pump_on, 1)] if pump_on is not None else [])
     return f"""vdd vdd 0 {{vdd}}
 {reference(1e-9 + shift, corner)}
 {logic_drivers(levels, changes)}
 {output_loads()}
 {TOP}
 {KICK}
-{state}"""
+.ic v(vctrl)={vctrl:.6f} v(xtop.xlpf.mid)={mid:.6f}
+vstart start_level 0 {vctrl:.6f}
+vstart_gate start_gate 0 pwl(0 1 {spice_time(START_HOLD - 1e-9)} 1 {spice_time(START_HOLD - 0.9e-9)} 0)
+sstart vctrl start_level start_gate 0 start_switch
+.model start_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12"""
 
 
 def held_frequency(corner, band, vctrl):
     """Oscillator frequency in the ten-cycle runs' own deck, time step and options, pump off and vctrl started at vctrl.
 
-    It is read over the span the ten-cycle runs judge. The amplitude control is still settling
-    there, and the start-up pushes vctrl up by about 10 mV before the filter takes it back, so a
-    later or a shorter window would not give the frequency those runs see. The run also stands
+    It is read over the span the ten-cycle runs judge, where the amplitude control may still be
+    settling, so a later or a shorter window would not give the frequency those runs see. The run also stands
     as their probe, since the first fb_clk edge comes within a nanosecond of the dividers' release
     and hardly depends on vctrl. Returns the frequency and the first ref_clk and fb_clk edges."""
     name = f"held_{vctrl:.4f}".replace(".", "p")
-    stop = RELEASE + 2e-9 + (PUMP_CYCLES + CYCLES) * REF_PERIOD
+    stop = START_HOLD + 2e-9 + (PUMP_CYCLES + CYCLES) * REF_PERIOD
     vectors = ["v(xtop.clk1g6)", "v(ref_clk)", "v(fb_clk)"]
-    circuit = ten_cycle_deck(corner, band, f".ic v(vctrl)={vctrl:.6f} v(xtop.xlpf.mid)={vctrl:.6f}")
+    circuit = ten_cycle_deck(corner, band, vctrl, vctrl)
     ngspice(corner, name, circuit + "\n" + transient(name, stop, 1 / TARGET_HZ / 50, vectors), 10)
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
     ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
-    fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > RELEASE]
+    fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > START_HOLD]
     if not ref or not fb:
-        raise BenchError(f"{name} saw no ref_clk edge after 5 ns or no fb_clk edge after {RELEASE * 1e9:g} ns")
+        raise BenchError(f"{name} saw no ref_clk edge after 5 ns or no fb_clk edge after {START_HOLD * 1e9:g} ns")
     start = fb[0] + (PUMP_CYCLES - 0.5) * REF_PERIOD
     end = start + CYCLES * REF_PERIOD
     edges = [edge for edge in measure.crossings(columns["time"], columns["v(xtop.clk1g6)"], corner.vdd / 2)
              if start <= edge <= end]
     if len(edges) < 100:
         raise BenchError(f"{name}: {len(edges)} clk1g6 edges from {start * 1e9:g} to {end * 1e9:g} ns")
-    return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), (ref[0], fb[0])
+    rise = measure.rise_time(columns["time"], columns["v(fb_clk)"], corner.vdd, START_HOLD)
+    return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), (ref[0], fb[0]), rise
 
 
 def logic_cosim(band):
@@ -485,7 +479,9 @@ def start_state(corner, load):
     """.ic lines for the state START leaves behind: bias and pump settled, pump off, vctrl and C1 held.
 
     The product spends 2 us in START, which the settling run can't afford. It takes the operating
-    point of bias, cp, lpf and vwin with hold asserted instead, and runs a short START of its own."""
+    point of bias, cp, lpf and vwin with hold asserted instead, and runs a short START of its own.
+    The logic's reset still holds bias_en low for the run's first nanoseconds, so the bias block
+    starts again and takes about a microsecond to settle. The phase step waits for it."""
     levels = {"bias_en": 1, "pump_en": 0, "hold": 1, "track_en": 0, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1}
     body = f"""vdd vdd 0 {{vdd}}
 vground vss 0 0
@@ -520,17 +516,18 @@ def settling_run(corner, band, fit, load, stop):
     """Settling run: the Verilog-A oscillator and dividers, the Verilated logic, every other block on transistors.
 
     A probe of the same deck finds the ref_clk edge after the logic turns the pump on. The main run
-    then moves the Verilog-A oscillator's phase so that fb_clk meets that edge PHASE_STEP from it.
-    Nothing before that edge depends on the oscillator's phase, because the pump is off until then.
-    Returns the data and that edge."""
+    then moves the Verilog-A oscillator's phase so that fb_clk meets that edge, and the loop
+    acquires from there. Nothing before that edge depends on the oscillator's phase, because the
+    pump is off until then. At STEP_AT the reference takes the phase step. Returns the data and
+    the time of the reference's switch."""
     top = TOP.replace(" domainclock", " domainclock_va")
-    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "v(pump_en)", "v(logic_lock)"]
+    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "v(pump_en)", "v(logic_lock)", "v(xtop.xcp.vbn)"]
     state = start_state(corner, load)
 
-    def deck(name, phase, length):
+    def deck(name, phase, length, source):
         return f"""vdd vdd 0 {{vdd}}
 {behavioural_top(fit | {"phase0": phase}, load)}
-{reference(1e-9, corner)}
+{source}
 {logic_cosim(band)}
 {output_loads()}
 {top}
@@ -541,7 +538,7 @@ def settling_run(corner, band, fit, load, stop):
 .options trtol=1
 {transient(name, length, 200e-12, vectors)}"""
 
-    ngspice(corner, "settle_probe", deck("settle_probe", 0.0, SETTLE_PROBE), 10)
+    ngspice(corner, "settle_probe", deck("settle_probe", 0.0, SETTLE_PROBE, reference(1e-9, corner)), 10)
     columns = measure.read_wrdata(corner.folder / "settle_probe.dat", ["time", "v(ref_clk)", "v(fb_clk)", "v(pump_en)"])
     ref = measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2)
     fb = measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2)
@@ -549,18 +546,21 @@ def settling_run(corner, band, fit, load, stop):
     if not pump:
         raise BenchError(f"the logic did not raise pump_en within {SETTLE_PROBE * 1e9:g} ns")
     following = [edge for edge in ref if edge > pump[0]]
-    if not following or len(fb) < 2 or fb[-1] < following[0] + PHASE_STEP + REF_PERIOD / 2:
+    if not following or len(fb) < 2 or fb[-1] < following[0] + REF_PERIOD / 2:
         raise BenchError("settle_probe ends before the first comparison after pump_en")
-    step_edge = following[0]
-    index = min(range(len(fb)), key=lambda index: abs(fb[index] - step_edge - PHASE_STEP))
+    first = following[0]
+    index = min(range(len(fb)), key=lambda index: abs(fb[index] - first))
     neighbour = index - 1 if index > 0 else index + 1
     frequency = 32 / abs(fb[index] - fb[neighbour])
-    phase = -(step_edge + PHASE_STEP - fb[index]) * frequency
-    ngspice(corner, "settle", deck("settle", phase, stop), 60)
-    return corner.folder / "settle.dat", step_edge
+    phase = -(first - fb[index]) * frequency
+    if STEP_AT + 50 * REF_PERIOD > stop:
+        raise BenchError(f"a {stop * 1e6:g} us settling run leaves too little time after the step at {STEP_AT * 1e6:g} us")
+    source, switch = stepped_reference(1e-9, corner, STEP_AT, PHASE_STEP)
+    ngspice(corner, "settle", deck("settle", phase, stop, source), 60)
+    return corner.folder / "settle.dat", switch
 
 
-def transistor_cycles(corner, band, state, edges, offset, name):
+def transistor_cycles(corner, band, vctrl, mid, edges, offset, name):
     """CYCLES reference periods on transistors alone, started in lock with fb_clk late by offset.
 
     edges are the first ref_clk and fb_clk edges of a probe of the same deck."""
@@ -570,7 +570,7 @@ def transistor_cycles(corner, band, state, edges, offset, name):
     first = fb + PUMP_CYCLES * REF_PERIOD - offset
     stop = first + (CYCLES - 0.5) * REF_PERIOD
     vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "i(vdd)"]
-    body = f"""{ten_cycle_deck(corner, band, state, pump_on=fb + 2e-9, shift=shift)}
+    body = f"""{ten_cycle_deck(corner, band, vctrl, mid, pump_on=fb + 2e-9, shift=shift)}
 .save {' '.join(vectors)}
 {transient(name, stop + 1e-9, 1 / TARGET_HZ / 50, vectors)}"""
     ngspice(corner, name, body, 30)
@@ -586,22 +586,6 @@ def transistor_cycles(corner, band, state, edges, offset, name):
     return {"ref_edges": len(ref_edges), "fb_edges": len(fb_edges), "mid_move_mv": moved * 1e3, "power_mw": power,
             "errors": errors}
 
-
-
-def echoed(text, names):
-    """name = number lines that a deck's control block echoed, as {name: value}; every name must be there."""
-    found = {}
-    for line in text.split("\n"):
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0] in names:
-            try:
-                found[words[0]] = float(words[2])
-            except ValueError:
-                raise BenchError(f"not a number: {line.strip()}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"no line {', '.join(missing)} = number")
-    return found
 
 
 def pump_and_filter(corner, vctrl, load_lines):
@@ -648,7 +632,7 @@ let mid_im = imag(-i(vvctrl))
 echo "filter_mid_re = $&mid_re"
 echo "filter_mid_im = $&mid_im"
 .endc"""
-    values = echoed(ngspice(corner, "pump_filter", body, 5), ["pump_idle", "pump_up", "pump_down", "filter_low_re",
+    values = bench.read_figures(ngspice(corner, "pump_filter", body, 5), ["pump_idle", "pump_up", "pump_down", "filter_low_re",
                                                                "filter_low_im", "filter_mid_re", "filter_mid_im"])
     # i(vvctrl) is the current the pump drives into vctrl.
     up = values["pump_up"] - values["pump_idle"]
@@ -727,34 +711,50 @@ def split_runs(corner, band, stop):
         print(f"fit_{key} = {fit[key]:.6g}")
     print(f"held_vctrl_v = {fit['held_vctrl']:.6g}")
     print(f"held_ghz = {fit['held_hz'] / 1e9:.7g}")
+    print(f"fb_rise_ps = {fit['tedge'] * 1e12:.4g}")
     wells = wells_capacitance(corner, band, fit["held_vctrl"])
     print(f"wells_pf = {wells * 1e12:.4g}")
     load = vctrl_load(wells)
-    data, step_edge = settling_run(corner, band, fit, load, stop)
-    names = ["time", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "v(logic_lock)"]
+    data, switch = settling_run(corner, band, fit, load, stop)
+    names = ["time", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "v(logic_lock)", "v(xtop.xcp.vbn)"]
     columns = measure.read_wrdata(data, names)
     times = columns["time"]
     ref = measure.crossings(times, columns["v(ref_clk)"], corner.vdd / 2)
     fb = measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2)
-    settle = measure.lock_figures(ref, fb, times, columns["v(vctrl)"])
+    step_edge = next((edge for edge in ref if edge > switch), None)
+    if step_edge is None:
+        raise BenchError("the settling run has no reference edge after the step")
+
+    # Lock is judged over the cycles before the step. After it the loop's zero, near 200 kHz,
+    # leaves a tail of tens of ps that takes microseconds to die away.
+    acquired = [edge for edge in ref if edge < step_edge - REF_PERIOD / 2]
+    settle = measure.lock_figures(acquired, [edge for edge in fb if edge < acquired[-1] + REF_PERIOD / 2], times,
+                                  columns["v(vctrl)"])
     logic = measure.held_flag(times, columns["v(logic_lock)"], corner.vdd / 2)
 
-    # The ten-cycle runs start from the quiet point just before the last reference edge, not
-    # from inside a pump pulse.
-    quiet = ref[-1] - 1e-9
+    # The ten-cycle runs start from the quiet point just before the last reference edge ahead of
+    # the step, not from inside a pump pulse.
+    quiet = acquired[-1] - 1e-9
     vctrl = measure.value_at(times, columns["v(vctrl)"], quiet)
     mid = measure.value_at(times, columns["v(xtop.xlpf.mid)"], quiet)
 
-    # Phase step, transistors against the model
+    # Phase step, transistors against the model. The transistor loop's answer is taken from its
+    # own settled error before the step, which the model, free of charge injection, doesn't share.
+    before, slips = measure.edge_errors(ref, fb, step_edge - (STEP_REFERENCE_CYCLES + 0.25) * REF_PERIOD,
+                                        step_edge - 0.75 * REF_PERIOD)
+    if slips or len(before) != STEP_REFERENCE_CYCLES:
+        raise BenchError(f"{len(before)} cycles paired before the step, {STEP_REFERENCE_CYCLES} expected")
+    offset = sum(before) / len(before)
     errors, slips = measure.edge_errors(ref, fb, step_edge - REF_PERIOD / 4, ref[-1])
     if slips:
         raise BenchError(f"the settling run gained or lost {slips} fb_clk edges after the step")
+    response = [error - offset for error in errors]
     parts = pump_and_filter(corner, vctrl, load[0])
     parts["pfd_reset_s"] = reset_width(corner, vctrl)
     # C1 holds nearly all of the charge, so its plate is where the model starts.
     start = measure.value_at(times, columns["v(xtop.xlpf.mid)"], step_edge - 1e-9)
     model = model_step(corner, fit, parts, start, len(errors))
-    write_trace(corner, step_edge, errors, model)
+    write_trace(corner, step_edge, response, model)
 
     for name, value in settle.items():
         print(f"settle_{name} = {value:.6g}")
@@ -764,14 +764,17 @@ def split_runs(corner, band, stop):
         print(f"logic_lock_us = {logic['rose'] * 1e6:.6g}")
     for key in ("icp_up_a", "icp_dn_a", "icp_leak_a", "r1_ohm", "c1_f", "c2_f", "pfd_reset_s"):
         print(f"model_{key} = {parts[key]:.6g}")
-    print(f"step_start_error_ps = {errors[0] * 1e12:.6g}")
-    print(f"step_error_pct = {measure.step_error_pct(errors, model, PHASE_STEP):.6g}")
+    print(f"step_us = {step_edge * 1e6:.6g}")
+    print(f"step_offset_ps = {offset * 1e12:.6g}")
+    print(f"step_start_error_ps = {response[0] * 1e12:.6g}")
+    print(f"step_vbn_v = {measure.value_at(times, columns['v(xtop.xcp.vbn)'], step_edge):.6g}")
+    print(f"end_vbn_v = {measure.value_at(times, columns['v(xtop.xcp.vbn)'], times[-1]):.6g}")
+    print(f"step_error_pct = {measure.step_error_pct(response, model, PHASE_STEP):.6g}")
 
     # fb_clk late by 50 ps against the settled offset must pump up more than early by 50 ps.
     settled = settle["phase_error_ps"] * 1e-12
-    state = f".ic v(vctrl)={vctrl:.6f} v(xtop.xlpf.mid)={mid:.6f}"
-    lead = transistor_cycles(corner, band, state, fit["edges"], settled + 50e-12, "cycles_lead")
-    lag = transistor_cycles(corner, band, state, fit["edges"], settled - 50e-12, "cycles_lag")
+    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled + 50e-12, "cycles_lead")
+    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled - 50e-12, "cycles_lag")
     for prefix, figures in (("cycles_lead", lead), ("cycles_lag", lag)):
         for name, value in figures.items():
             if name != "errors":
@@ -829,7 +832,7 @@ def write_trace(corner, step_edge, errors, model):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stop-us", type=float, default=3.0, help="length of the closed-loop run")
+    parser.add_argument("--stop-us", type=float, default=3.5, help="length of the closed-loop run")
     parser.add_argument("--timing-only", action="store_true",
                         help="whole mode: time a short run and print its phase errors, without the lock judgement")
     parser.add_argument("--mode", choices=("whole", "split"), default="whole",

@@ -48,6 +48,21 @@ def crossings(times, values, level, rising=True):
     return found
 
 
+def rise_time(times, values, swing, after, edges=3):
+    """Median 20 to 80 % time of the rising edges after a time, on a swing from 0 to swing."""
+    lows = [time for time in crossings(times, values, 0.2 * swing) if time > after]
+    highs = crossings(times, values, 0.8 * swing)
+    rises = []
+    for low in lows:
+        high = next((time for time in highs if time > low), None)
+        if high is not None:
+            rises.append(high - low)
+    if len(rises) < edges:
+        raise MeasureError(f"{len(rises)} rising edges after {after * 1e9:g} ns, {edges} needed")
+    rises.sort()
+    return rises[len(rises) // 2]
+
+
 def average(times, values, start, stop):
     """Time average of a piecewise-linear waveform from start to stop."""
     if not times or start < times[0] or stop > times[-1] or stop <= start:

@@ -277,6 +277,30 @@ Ten-cycle runs did not start in lock
    C1 for some 50 ns after pump_en, so the judged cycles now start three
    cycles after pump_en.
 
+Phase step taken while the pump's bias was starting
+   The settling run took its 500 ps step at the first comparison after
+   pump_en, about 250 ns into the run. The logic holds bias_en low through
+   its reset, so the bias block starts again there whatever the run's
+   initial state, and the pump's 200 ns bias filter follows it. At ss_hot
+   vbn stood at 0.643 V at 0.3 us against 0.708 V settled, and the pump
+   sank 40 to 50 uA where its own bench gives 159 uA, so the transistor loop
+   took the step back at about a third of the model's rate (46 % apart at
+   ss_hot, 80 % at tt). The step is now taken in lock at 2.5 us by moving
+   the reference's edges, with vbn within 3 mV of its final value, and the
+   transistor response is read from its own settled error before the step.
+
+Tank start-up charge and a slow fb_clk edge in the ten-cycle runs
+   The ten-cycle runs at ss_hot shared a drift of 2.3 ps a cycle. Two causes
+   were found. The tank's start-up pushes about 20 mV onto vctrl through the
+   varactor wells, which R1 returns to C1 only with a 30 ns time constant,
+   well into the judged cycles. The runs now hold vctrl at its start value
+   through a bench switch for the first 29 ns and release the dividers at
+   30 ns. Second, the Verilog-A divider drove fb_clk with a 30 ps edge where
+   div16 gives about 98 ps (20 to 80 %), and the detector's delay depends
+   on the edge, so the transistor loop settles at another static phase
+   error than the settling run, and the runs did not start centred on it.
+   The Verilog-A edge now takes the rise time measured in the held run.
+
 Varactor model overflowed in single runs
    The kit's varactor charge holds log(cosh(v / 0.125)), and with the second
    core a Newton iterate now and then put some 90 V across a varactor, so

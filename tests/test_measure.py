@@ -227,3 +227,37 @@ def test_held_flag_rises_once_and_stays():
 def test_held_flag_needs_a_waveform():
     with pytest.raises(measure.MeasureError):
         measure.held_flag([0.0], [0.0], 0.9)
+
+
+def asymmetric(rise, fall, period=1e-9, stop=5e-9, step=1e-12):
+    times, values = [], []
+    time = 0.0
+    while time <= stop:
+        phase = time % period
+        if phase < rise:
+            value = phase / rise
+        elif phase < period / 2:
+            value = 1.0
+        elif phase < period / 2 + fall:
+            value = 1.0 - (phase - period / 2) / fall
+        else:
+            value = 0.0
+        times.append(time)
+        values.append(value * 1.8)
+        time += step
+    return times, values
+
+
+def test_rise_time_of_ramps_reads_rising_edges_only():
+    times, values = asymmetric(100e-12, 20e-12)
+    assert measure.rise_time(times, values, 1.8, 0.5e-9) == pytest.approx(60e-12, abs=2e-12)
+    times, values = asymmetric(20e-12, 100e-12)
+    assert measure.rise_time(times, values, 1.8, 0.5e-9) == pytest.approx(12e-12, abs=2e-12)
+
+
+def test_rise_time_needs_edges_after_the_start():
+    times, values = asymmetric(100e-12, 20e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(times, values, 1.8, 4.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time(times, [0.0] * len(times), 1.8, 0.0)

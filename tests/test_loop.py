@@ -1,0 +1,47 @@
+"""Decks of the loop bench: the stepped reference and the ten-cycle runs' start."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+
+class Receiver:
+    receiver = staticmethod(lambda delay: 0.3)
+
+
+def edges(tmp_path, source, stop):
+    deck = tmp_path / "reference.sp"
+    deck.write_text(f"* reference\n{source.replace('xtop.xref.g1', 'ref_in')}\n.tran 5p {loop.spice_time(stop)} 0 50p\n"
+                    ".control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata reference.dat v(ref_src)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, check=True, timeout=60)
+    columns = measure.read_wrdata(tmp_path / "reference.dat", ["time", "v(ref_src)"])
+    return measure.crossings(columns["time"], columns["v(ref_src)"], 0.5)
+
+
+@pytest.mark.parametrize("step", [-500e-12, 300e-12])
+def test_stepped_reference_moves_edges_after_the_switch(tmp_path, step):
+    source, switch = loop.stepped_reference(1e-9, Receiver(), 100e-9, step)
+    assert switch == pytest.approx(99e-9)
+    rises = edges(tmp_path, source, 160e-9)
+    periods = [later - earlier for earlier, later in zip(rises, rises[1:])]
+    assert len(rises) == 16
+    assert periods[9] == pytest.approx(10e-9 - step, abs=2e-12)
+    assert all(period == pytest.approx(10e-9, abs=2e-12) for period in periods[:9] + periods[10:])
+
+
+def test_ten_cycle_deck_holds_vctrl_until_the_dividers_release():
+    deck = loop.ten_cycle_deck(type("Corner", (), {"receiver": staticmethod(lambda delay: 0.3)})(), 11, 0.81, 0.82,
+                               pump_on=40e-9)
+    assert ".ic v(vctrl)=0.810000 v(xtop.xlpf.mid)=0.820000" in deck
+    assert "vstart start_level 0 0.810000" in deck
+    gate = next(line for line in deck.split("\n") if line.startswith("vstart_gate"))
+    opened = float(gate.split()[-2].rstrip("n")) * 1e-9
+    assert opened < loop.START_HOLD
+    release = next(line for line in deck.split("\n") if line.startswith("vsrc_div_rst_n"))
+    assert loop.spice_time(loop.START_HOLD) in release
