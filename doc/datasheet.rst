@@ -439,10 +439,12 @@ Closed loop
 From the ``loop`` bench. The settling run has the Verilog-A oscillator and
 dividers fitted at that corner to the transistor oscillator, every other
 block on transistors and the Verilated logic through d_cosim, preset to the
-band and in ACQUIRE with LOCK_WINDOW at 4. It starts with a 500 ps phase
-error. The Verilog-A fit takes its level from a held run of the ten-cycle
-deck itself. The two ten-cycle runs put every block on transistors, start at
-the settled vctrl with fb_clk 50 ps late and early, and give the power.
+band and in ACQUIRE with LOCK_WINDOW at 4. It acquires from vctrl at
+mid-supply and takes a 500 ps phase step of the reference at 2.5 us. The
+Verilog-A fit takes its level and its fb_clk edge from a held run of the
+ten-cycle deck itself. The two ten-cycle runs put every block on
+transistors, start at vctrl and C1 just before the step with fb_clk 50 ps
+late and early against the settled error, and give the power.
 
 .. list-table::
    :header-rows: 1
@@ -459,34 +461,34 @@ the settled vctrl with fb_clk 50 ps late and early, and give the power.
      - 24
      - 11
      - 41
-   * - Settled error, fb_clk minus ref_clk, ps
-     - 6.2
-     - 13.1
-     - 3.2
+   * - Settled error before the step, fb_clk minus ref_clk, ps
+     - -10.6
+     - -18.1
+     - -6.7
    * - Logic's lock flag, and when it rose (us)
      - 1, 0.43
      - 1, 0.43
      - 1, 0.43
    * - Drift the ten-cycle runs share, ps a cycle
-     - -0.70
-     - -2.31
-     - -0.41
+     - 0.46
+     - -0.18
+     - 0.02
    * - C1 charged more in the late run, mV
-     - 5.05
-     - 3.93
-     - 6.91
+     - 5.04
+     - 3.90
+     - 6.90
    * - Largest step-response difference from the model, % of the step
-     - 80.3
-     - 46.4
-     - 54.1
+     - 27.9
+     - 17.4
+     - 20.3
    * - Supply power of the analog blocks, mW
      - 13.0
      - 13.2
      - 12.9
    * - Bench CPU time, minutes
-     - 16.5
-     - 15.6
-     - 16.9
+     - 21.7
+     - 21.0
+     - 21.1
 
 The lock transient at tt, with the model's response to the same step, is in
 ``doc/plots/lock_transient.png``.

@@ -39,11 +39,11 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | walk_period_model | period change margin during walks, % (model) | 0.093 | 0.077 | 0.080 | at least 0 | model | met (project row) |
 | walk_period | period change margin, walk across the major carry, % | -4.09 | -94.81 | -1.02 | at least 0 | walk | open (project row) |
 | lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | 1 | 0 | 1 | at least 1 | loop | lock_typical met; lock_corners open at ss_hot |
-|  | settled error in the settling run, ps | 6.2 | 13.1 | 3.2 | within 20 | loop, settling run |  |
-|  | drift the two transistor runs share, ps a cycle | -0.70 | -2.31 | -0.41 | within 2 | loop, transistor runs |  |
-|  | C1 charged more in the late run, mV | 5.05 | 3.93 | 6.91 | above 0 | loop, transistor runs |  |
+|  | settled error before the step, last and worst of 50 cycles, ps | -10.6, 16.6 | -18.1, 22.8 | -6.7, 6.9 | within 20 | loop, settling run |  |
+|  | drift the two transistor runs share, ps a cycle | 0.46 | -0.18 | 0.02 | within 2 | loop, transistor runs |  |
+|  | C1 charged more in the late run, mV | 5.04 | 3.90 | 6.90 | above 0 | loop, transistor runs |  |
 |  | the logic's lock flag through d_cosim | 1 | 1 | 1 |  | loop, settling run |  |
-| model_agreement | largest step-response difference from the model, % of the step | 80.3 | 46.4 | 54.1 | at most 20 | loop | open |
+| model_agreement | largest step-response difference from the model, % of the step | 27.9 | 17.4 | 20.3 | at most 20 | loop | open |
 | power | supply power of the analog blocks in lock, mW | 13.0 | 13.2 | 12.9 | at most 30 at tt | loop, transistor runs | met |
 | logic_failures, logic_cases, reset_unknowns | failed checks, cases, unknown outputs after reset | 0, 30, 0 |  |  | 0, at least 6, 0 | logic | met |
 | ref_spur rows, jitter | | | | | | spur, noise | not built |
@@ -53,7 +53,7 @@ The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passiv
 
 The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. A walk across an ordinary code changes one output period by its step's share, as the model expects, but the transistor walk across the major carry (31 to 32) changes one period by several percent, because 32 units of MIM close into the running tank with their drains still at their off-state bias. That is the open `walk_period` row. Until it is mended, CTRL.track_hold lets the integrator hold a walk, and a walk across a major carry should be expected to disturb the output.
 
-The closed loop at each corner runs in two parts, because the whole loop on transistors takes far more than 30 CPU minutes a corner (see the design review's run-time table). The settling run uses the Verilog-A oscillator and dividers (`benches/va/vco_div.va`) with every other block on transistors and the Verilated logic through d_cosim, preset to the band and in ACQUIRE with LOCK_WINDOW at 4, from a 500 ps phase error. The Verilog-A frequency is fitted to a held run of the ten-cycle deck itself, with its time step and options. Then ten reference cycles run on transistors alone, started in lock at the settled vctrl, once with fb_clk 50 ps late and once 50 ps early. `locked` is 1 only when the settling run holds every edge within 20 ps over its last 50 reference cycles, with no edge gained or lost and vctrl (averaged over each cycle) moving less than 2 mV, both transistor runs show exactly ten fb_clk edges, C1 is charged more in the late run, and the drift the two runs share is under 2 ps a cycle. At ss_hot that drift reads -2.3 ps a cycle, which is why `lock_corners` is open; the runs start with vctrl 10 to 13 mV above C1 and it moves 7 mV after pump_en, so the start state sets most of it. The transistor loop also takes the phase step back more slowly than the model, which is the open `model_agreement` row (the model is fed the pump's DC currents, and the pump delivers 70 to 86 % of that charge per pulse as vctrl swings on its small fast capacitance; the rest of the gap is not found).
+The closed loop at each corner runs in two parts, because the whole loop on transistors takes far more than 30 CPU minutes a corner (see the design review's run-time table). The settling run uses the Verilog-A oscillator and dividers (`benches/va/vco_div.va`) with every other block on transistors and the Verilated logic through d_cosim, preset to the band and in ACQUIRE with LOCK_WINDOW at 4. It acquires from vctrl at mid-supply, and at 2.5 us the reference's edges move 500 ps later, which is the phase step that the model is compared on. The Verilog-A frequency is fitted to a held run of the ten-cycle deck itself, with its time step and options, and its fb_clk edge takes div16's rise time measured there, because the detector's delay depends on that edge. Then ten reference cycles run on transistors alone, started at vctrl and C1 of the settling run just before the step, once with fb_clk 50 ps late and once 50 ps early against the settled error; vctrl is held at its start value while the tank starts. `locked` is 1 only when the settling run holds every edge within 20 ps over the 50 reference cycles before the step, with no edge gained or lost and vctrl (averaged over each cycle) moving less than 2 mV, no edge is gained or lost after the step, both transistor runs show exactly ten fb_clk edges, C1 is charged more in the late run, and the drift the two runs share is under 2 ps a cycle. At ss_hot the settled error still creeps from -22.8 to -18.1 ps over those 50 cycles, in the slow tail of the loop's zero near 200 kHz, which keeps `lock_corners` open; the ten-cycle runs there now share only -0.18 ps a cycle. The transistor response to the step follows the model's about two reference cycles late at tt, which keeps `model_agreement` open: the model lets the oscillator follow vctrl at once, while the varactor wells sit behind their 10 kohm resistor.
 
 ## Use
 
