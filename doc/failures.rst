@@ -301,6 +301,15 @@ Tank start-up charge and a slow fb_clk edge in the ten-cycle runs
    error than the settling run, and the runs did not start centred on it.
    The Verilog-A edge now takes the rise time measured in the held run.
 
+Lock judged before the acquisition tail had died away at ss_hot
+   With the step at 2.5 us, the settling run at ss_hot judged lock over
+   2.0 to 2.5 us and its error crept from -22.8 to -18.1 ps there, in the
+   slow tail of the loop's zero near 200 kHz, against the bench's bound of
+   20 ps. The loop was still settling, not held off lock. The step now comes
+   at 3.0 us and the run lasts 4.0 us. The worst error over the 50 cycles
+   before the step became 18.1 ps at ss_hot, 10.8 at tt and 6.7 at ff_cold,
+   for about one more CPU minute a corner.
+
 Varactor model overflowed in single runs
    The kit's varactor charge holds log(cosh(v / 0.125)), and with the second
    core a Newton iterate now and then put some 90 V across a varactor, so
