@@ -308,7 +308,7 @@ Lock judged before the acquisition tail had died away at ss_hot
    20 ps. The loop was still settling, not held off lock. The step now comes
    at 3.0 us and the run lasts 4.0 us. The worst error over the 50 cycles
    before the step became 18.1 ps at ss_hot, 10.8 at tt and 6.7 at ff_cold,
-   for about one more CPU minute a corner.
+   and the settling run took 8.5 to 9.0 CPU minutes a corner, run alone.
 
 Varactor model overflowed in single runs
    The kit's varactor charge holds log(cosh(v / 0.125)), and with the second
