@@ -476,15 +476,11 @@ def logic_cosim(band):
     return "\n".join(lines)
 
 
-def start_state(corner, load):
-    """.ic lines for the state START leaves behind: bias and pump settled, pump off, vctrl and C1 held.
-
-    The product spends 2 us in START, which the settling run can't afford. It takes the operating
-    point of bias, cp, lpf and vwin with hold asserted instead, and runs a short START of its own.
-    The logic's reset still holds bias_en low for the run's first nanoseconds, so the bias block
-    starts again and takes about a microsecond to settle. The phase step waits for it."""
-    levels = {"bias_en": 1, "pump_en": 0, "hold": 1, "track_en": 0, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1}
-    body = f"""vdd vdd 0 {{vdd}}
+def pump_circuit(pump_en, hold, load_lines):
+    """Bias block, pump, filter and window comparator on vctrl, with the pump's switches off and
+    what the Verilog-A top keeps of vco_core's load."""
+    levels = {"bias_en": 1, "pump_en": pump_en, "hold": hold, "track_en": 0, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1}
+    return f"""vdd vdd 0 {{vdd}}
 vground vss 0 0
 {logic_drivers(levels)}
 xbias bias_en ibias_cp ibias_vco vdd vss bias
@@ -492,7 +488,17 @@ xbias bias_en ibias_cp ibias_vco vdd vss bias
 xcp up up_b dn dn_b pump_en hold ibias_cp vctrl vdd vss cp
 xlpf vctrl vss lpf
 xwin vctrl track_en vwin_hi vwin_lo vdd vss vwin
-{load[0]}
+{load_lines}"""
+
+
+def start_state(corner, load):
+    """.ic lines for the state START leaves behind: bias and pump settled, pump off, vctrl and C1 held.
+
+    The product spends 2 us in START, which the settling run can't afford. It takes the operating
+    point of bias, cp, lpf and vwin with hold asserted instead, and runs a short START of its own.
+    The logic's reset still holds bias_en low for the run's first nanoseconds, so the bias block
+    starts again and takes about a microsecond to settle. The phase step waits for it."""
+    body = f"""{pump_circuit(pump_en=0, hold=1, load_lines=load[0])}
 .control
 op
 print all
@@ -593,16 +599,7 @@ def pump_and_filter(corner, vctrl, load_lines):
     """The pump's up, down and idle currents into vctrl held at vctrl (cp with its own bias block,
     switches held), and the filter's R1, C1 and C2 as vctrl sees them in the settling run (pump,
     vwin and what the Verilog-A top keeps of vco_core included), from two AC points."""
-    levels = {"bias_en": 1, "pump_en": 1, "hold": 0, "track_en": 0, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1}
-    body = f"""vdd vdd 0 {{vdd}}
-vground vss 0 0
-{logic_drivers(levels)}
-xbias bias_en ibias_cp ibias_vco vdd vss bias
-{bias_diode()}
-xcp up up_b dn dn_b pump_en hold ibias_cp vctrl vdd vss cp
-xlpf vctrl vss lpf
-xwin vctrl track_en vwin_hi vwin_lo vdd vss vwin
-{load_lines}
+    body = f"""{pump_circuit(pump_en=1, hold=0, load_lines=load_lines)}
 vvctrl vctrl 0 dc {vctrl:.6f} ac 1
 .control
 op

@@ -20,7 +20,7 @@ BANDS = 64
 WINDOW_MARGIN = 0.40
 KVCO_STEP = 0.1
 COARSE_STOP = 20e-9
-FINE_STOP = 36e-9
+FINE_STOP = 32e-9
 OSC_STEP = 5e-12
 COARSE_BANDS = (8, 28, 48)
 # A frequency that still moves by more than this between the last two 6 ns windows of a run
@@ -294,17 +294,33 @@ def model_figures(text):
     return figures
 
 
-def fine_run(corner, band, other):
-    """The band at vdd/2 and at vdd/2 +- the Kvco step, and a neighbouring band at vdd/2 with div16
-    for the step and the divider's delay, in one run."""
+def fine_run(corner, band, other, earlier=None):
+    """The band at vdd/2 and at vdd/2 +- the Kvco step, and a neighbouring band at vdd/2, in one run.
+
+    The first run also runs div16 on the neighbour, for the divider's delay. A later run keeps that
+    delay, from a band one or two codes away, and takes the neighbour's frequency from the earlier
+    run where that measured it without div16, so it runs the band's three points alone."""
     middle = corner.vdd / 2
-    cases = [(band, middle, False), (band, middle - KVCO_STEP, False), (band, middle + KVCO_STEP, False),
-             (other, middle, True)]
+    cases = [(band, middle, False), (band, middle - KVCO_STEP, False), (band, middle + KVCO_STEP, False)]
+    centres = dict(earlier["centres"]) if earlier else {}
+    if earlier is None:
+        cases.append((other, middle, True))
+    elif other not in centres:
+        cases.append((other, middle, False))
     frequencies, delays = oscillator_runs(corner, f"band{band:02d}", cases, FINE_STOP, FINE_SETTLE)
-    centre, low, high, neighbour = frequencies
+    centre, low, high = frequencies[:3]
+    centres[band] = centre
+    if earlier is None:
+        neighbour = frequencies[3]
+    else:
+        delays = earlier["delays"]
+        if len(frequencies) == 4:
+            centres[other] = frequencies[3]
+        neighbour = centres[other]
     return {"band": band, "f0_hz": centre, "kvco_hz_v": (high - low) / (2 * KVCO_STEP),
             "kvco2_hz_v2": (high - 2 * centre + low) / (2 * KVCO_STEP ** 2),
-            "step_hz": abs(centre - neighbour), "table": {band: centre, other: neighbour}} | delays
+            "step_hz": abs(centre - neighbour), "table": {band: centre, other: neighbour},
+            "centres": centres, "delays": delays} | delays
 
 
 def next_pair(table, band, target=TARGET_HZ):
@@ -484,8 +500,9 @@ def main():
     estimate = estimate_band(dict(zip(COARSE_BANDS, frequencies)))
     band = min(BANDS - 1, max(0, round(estimate)))
     other = band + 1 if (estimate >= band or band == 0) and band < BANDS - 1 else band - 1
+    oscillator = None
     for _ in range(3):
-        oscillator = fine_run(corner, band, other)
+        oscillator = fine_run(corner, band, other, oscillator)
         pair = next_pair(oscillator["table"], band)
         if pair is None:
             break
