@@ -219,9 +219,10 @@ xrv_p var_p vvar vss sky130_fd_pr__res_high_po w=0.35 l=10.8
 xrv_n var_n vvar vss sky130_fd_pr__res_high_po w=0.35 l=10.8
 
 * well filter
-* The wells carry the tank's 6.4 GHz common-mode ripple. 10 kohm and 0.5 pF keep it off
-* the loop filter and put their pole near 32 MHz, far above the loop's bandwidth.
-xrwell vctrl vwell vss sky130_fd_pr__res_high_po w=0.35 l=10.8 $ tag:vctrl_rc
+* The wells carry the tank's 6.4 GHz common-mode ripple, which 0.5 pF holds down and the
+* resistor keeps off the loop filter. With the wells' own 0.2 to 0.5 pF, 10 kohm put the
+* pole near 15 MHz and cost 4 to 6 degrees of phase margin, so it is now about 4 kohm.
+xrwell vctrl vwell vss sky130_fd_pr__res_high_po w=0.35 l=3.8 $ tag:vctrl_rc
 xcwell vwell vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ tag:vctrl_rc
 
 * fixed tank capacitance
