@@ -295,6 +295,7 @@ def vctrl_rc():
 
 def wells_capacitance(corner, band, vctrl):
     """Capacitance of the varactor wells: the oscillator's load on vctrl at 1 MHz less that of its own RC alone.
+    Returns it with the series R and C of that RC alone.
 
     It is small-signal at the operating point, with the tank not swinging, so it stands for the
     wells' average over a cycle only roughly."""
@@ -314,14 +315,16 @@ op
 ac lin 1 1meg 1meg
 let whole = imag(-i(vvctrl))
 let alone = imag(-i(vrc))
+let alone_re = real(-i(vrc))
 echo "wells_whole = $&whole"
 echo "wells_rc = $&alone"
+echo "wells_rc_re = $&alone_re"
 .endc"""
-    values = bench.read_figures(ngspice(corner, "wells", body, 5), ["wells_whole", "wells_rc"])
+    values = bench.read_figures(ngspice(corner, "wells", body, 5), ["wells_whole", "wells_rc", "wells_rc_re"])
     wells = (values["wells_whole"] - values["wells_rc"]) / (2 * math.pi * 1e6)
     if not 0 < wells < 20e-12:
         raise BenchError(f"wells: {wells * 1e12:.3g} pF is not a varactor well's capacitance")
-    return wells
+    return wells, measure.series_rc(1e6, complex(values["wells_rc_re"], values["wells_rc"]))
 
 
 def vctrl_load(wells):
@@ -588,10 +591,11 @@ def transistor_cycles(corner, band, vctrl, mid, edges, offset, name):
 
 
 
-def pump_and_filter(corner, vctrl, load_lines):
+def pump_and_filter(corner, vctrl):
     """The pump's up, down and idle currents into vctrl held at vctrl (cp with its own bias block,
-    switches held), and the filter's R1, C1 and C2 as vctrl sees them in the settling run (pump,
-    vwin and what the Verilog-A top keeps of vco_core included), from two AC points."""
+    switches held), and the filter's R1, C1 and C2 as vctrl sees them in the settling run (pump
+    and vwin included), from two AC points. vco_core's RC and wells are left out, because the
+    model has them as a branch of their own."""
     levels = {"bias_en": 1, "pump_en": 1, "hold": 0, "track_en": 0, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1}
     body = f"""vdd vdd 0 {{vdd}}
 vground vss 0 0
@@ -601,7 +605,6 @@ xbias bias_en ibias_cp ibias_vco vdd vss bias
 xcp up up_b dn dn_b pump_en hold ibias_cp vctrl vdd vss cp
 xlpf vctrl vss lpf
 xwin vctrl track_en vwin_hi vwin_lo vdd vss vwin
-{load_lines}
 vvctrl vctrl 0 dc {vctrl:.6f} ac 1
 .control
 op
@@ -678,7 +681,7 @@ def model_step(corner, fit, parts, vc0, cycles):
         raise BenchError(f"{MODEL_STEP} is missing: run make build")
     offset = vc0 - fit["vc0"]
     values = {"fref_hz": 1 / REF_PERIOD, "n_div": 32, **{key: parts[key] for key in (
-                  "icp_up_a", "icp_dn_a", "icp_leak_a", "r1_ohm", "c1_f", "c2_f")},
+                  "icp_up_a", "icp_dn_a", "icp_leak_a", "r1_ohm", "c1_f", "c2_f", "wells_r_ohm", "wells_c_f")},
               "vdd_v": corner.vdd, "f0_hz": fit["f0"] + fit["kvco"] * offset + fit["kvco2"] * offset * offset,
               "vc0_v": vc0, "kvco_hz_v": fit["kvco"] + 2 * fit["kvco2"] * offset, "kvco2_hz_v2": fit["kvco2"],
               "pfd_reset_s": parts["pfd_reset_s"], "div_delay_s": VA_DIVIDER_DELAY,
@@ -712,7 +715,7 @@ def split_runs(corner, band, stop):
     print(f"held_vctrl_v = {fit['held_vctrl']:.6g}")
     print(f"held_ghz = {fit['held_hz'] / 1e9:.7g}")
     print(f"fb_rise_ps = {fit['tedge'] * 1e12:.4g}")
-    wells = wells_capacitance(corner, band, fit["held_vctrl"])
+    wells, (rc_ohm, rc_f) = wells_capacitance(corner, band, fit["held_vctrl"])
     print(f"wells_pf = {wells * 1e12:.4g}")
     load = vctrl_load(wells)
     data, switch = settling_run(corner, band, fit, load, stop)
@@ -749,8 +752,10 @@ def split_runs(corner, band, stop):
     if slips:
         raise BenchError(f"the settling run gained or lost {slips} fb_clk edges after the step")
     response = [error - offset for error in errors]
-    parts = pump_and_filter(corner, vctrl, load[0])
+    parts = pump_and_filter(corner, vctrl)
     parts["pfd_reset_s"] = reset_width(corner, vctrl)
+    # The model's oscillator reads the wells behind vco_core's RC, with the wells beside its MIM.
+    parts |= {"wells_r_ohm": rc_ohm, "wells_c_f": rc_f + wells}
     # C1 holds nearly all of the charge, so its plate is where the model starts.
     start = measure.value_at(times, columns["v(xtop.xlpf.mid)"], step_edge - 1e-9)
     model = model_step(corner, fit, parts, start, len(errors))
@@ -762,7 +767,8 @@ def split_runs(corner, band, stop):
     print(f"logic_lock = {logic['held']}")
     if logic["rose"] is not None:
         print(f"logic_lock_us = {logic['rose'] * 1e6:.6g}")
-    for key in ("icp_up_a", "icp_dn_a", "icp_leak_a", "r1_ohm", "c1_f", "c2_f", "pfd_reset_s"):
+    for key in ("icp_up_a", "icp_dn_a", "icp_leak_a", "r1_ohm", "c1_f", "c2_f", "wells_r_ohm", "wells_c_f",
+                "pfd_reset_s"):
         print(f"model_{key} = {parts[key]:.6g}")
     print(f"step_us = {step_edge * 1e6:.6g}")
     print(f"step_offset_ps = {offset * 1e12:.6g}")

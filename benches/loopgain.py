@@ -262,8 +262,8 @@ def pulse_width(times, values, level, after):
     return falls[0] - rises[0]
 
 
-KEYS = ("fref_hz", "n_div", "icp_up_a", "icp_dn_a", "icp_leak_a", "r1_ohm", "c1_f", "c2_f", "vdd_v", "f0_hz",
-        "vc0_v", "kvco_hz_v", "kvco2_hz_v2", "pfd_reset_s", "div_delay_s", "vctrl_min_v", "vctrl_max_v")
+KEYS = ("fref_hz", "n_div", "icp_up_a", "icp_dn_a", "icp_leak_a", "r1_ohm", "c1_f", "c2_f", "wells_r_ohm", "wells_c_f",
+        "vdd_v", "f0_hz", "vc0_v", "kvco_hz_v", "kvco2_hz_v2", "pfd_reset_s", "div_delay_s", "vctrl_min_v", "vctrl_max_v")
 
 
 def parameter_text(values, corner_name):
@@ -434,15 +434,28 @@ wrdata filter.dat yr yi
                    "filter": filter_fit(columns["frequency"], admittances)}
 
 
+def probe_wells(load_top):
+    """The cut top with a probe source between vctrl and vco_core's own vctrl pin."""
+    lines = load_top.split("\n")
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["xvco"]]
+    if len(found) != 1 or lines[found[0]].split().count("vctrl") != 1:
+        raise BenchError("spice/domainclock.sp: expected one xvco line with vctrl on it")
+    words = lines[found[0]].split()
+    lines[found[0]] = " ".join("vctrl_vco" if word == "vctrl" else word for word in words)
+    lines.insert(len(lines) - 1, "vwells_probe vctrl vctrl_vco 0")
+    return "\n".join(lines)
+
+
 def vctrl_load(corner, band):
-    """Capacitance that every block but the filter puts on vctrl at 2 MHz, in lock at the band."""
+    """What every block but the filter puts on vctrl at 2 MHz, in lock at the band: vco_core's
+    RC and wells as a series R and C, and the capacitance of the rest, which counts into C2."""
     middle = corner.vdd / 2
     load_top, ports = vctrl_load_top()
     levels = LOCKED_LEVELS | {f"band{bit}": ("one" if (band >> bit) & 1 else "zero") for bit in range(6)}
     load_nets = " ".join(levels.get(port, f"load_{port}") for port in ports)
     body = f"""vdd vdd 0 {corner.vdd}
 {logic_levels()}
-{load_top}
+{probe_wells(load_top)}
 vref ref_pad_src 0 0
 rref ref_pad_src ref_pad 50
 vload vload 0 dc {middle} ac 1
@@ -452,12 +465,20 @@ set wr_singlescale
 set wr_vecnames
 ac lin 3 1meg 3meg
 let li = -imag(i(vload))
-wrdata vctrl_load.dat li
+let wr = real(i(v.xload.vwells_probe))
+let wi = imag(i(v.xload.vwells_probe))
+wrdata vctrl_load.dat li wr wi
 .endc"""
     ngspice(corner, "vctrl_load", body, 5)
-    columns = measure.read_wrdata(corner.folder / "vctrl_load.dat", ["frequency", "li"])
-    load = [b / (2 * 3.141592653589793 * f) for f, b in zip(columns["frequency"], columns["li"])]
-    return measure.value_at(columns["frequency"], load, 2e6)
+    columns = measure.read_wrdata(corner.folder / "vctrl_load.dat", ["frequency", "li", "wr", "wi"])
+    frequencies = columns["frequency"]
+    at = 2e6
+    wells = complex(measure.value_at(frequencies, columns["wr"], at), measure.value_at(frequencies, columns["wi"], at))
+    wells_r, wells_c = measure.series_rc(at, wells)
+    rest = (measure.value_at(frequencies, columns["li"], at) - wells.imag) / (2 * 3.141592653589793 * at)
+    if rest <= 0:
+        raise measure.MeasureError(f"vctrl's load less vco_core's is {rest * 1e12:.3g} pF")
+    return {"c_vctrl_load_f": rest, "wells_r_ohm": wells_r, "wells_c_f": wells_c}
 
 
 def run_model(corner, values):
@@ -495,11 +516,12 @@ def main():
     for band, frequency in sorted(oscillator["table"].items()):
         print(f"f_band{band:02d}_ghz = {frequency / 1e9:.5f}")
 
-    blocks = block_runs(corner) | {"c_vctrl_load_f": vctrl_load(corner, oscillator["band"])}
+    blocks = block_runs(corner) | vctrl_load(corner, oscillator["band"])
     filter_values = blocks["filter"]
     values = {"fref_hz": FREF_HZ, "n_div": N_DIV, "icp_up_a": blocks["icp_up_a"], "icp_dn_a": blocks["icp_dn_a"],
               "icp_leak_a": blocks["icp_leak_a"], "r1_ohm": filter_values["r1_ohm"], "c1_f": filter_values["c1_f"],
-              "c2_f": filter_values["c2_f"] + blocks["c_vctrl_load_f"], "vdd_v": corner.vdd,
+              "c2_f": filter_values["c2_f"] + blocks["c_vctrl_load_f"], "wells_r_ohm": blocks["wells_r_ohm"],
+              "wells_c_f": blocks["wells_c_f"], "vdd_v": corner.vdd,
               "f0_hz": oscillator["f0_hz"], "vc0_v": middle, "kvco_hz_v": oscillator["kvco_hz_v"],
               "kvco2_hz_v2": oscillator["kvco2_hz_v2"], "pfd_reset_s": blocks["pfd_reset_s"],
               "div_delay_s": oscillator["div_delay_ps"] * 1e-12, "vctrl_min_v": WINDOW_MARGIN,
@@ -511,6 +533,7 @@ def main():
                "f0_ghz": values["f0_hz"] / 1e9, "band": oscillator["band"], "step_mhz": oscillator["step_hz"] / 1e6,
                "r1_kohm": values["r1_ohm"] / 1e3, "c1_pf": values["c1_f"] * 1e12, "c2_pf": values["c2_f"] * 1e12,
                "c2_filter_pf": filter_values["c2_f"] * 1e12, "c_vctrl_load_pf": blocks["c_vctrl_load_f"] * 1e12,
+               "wells_r_kohm": values["wells_r_ohm"] / 1e3, "wells_c_pf": values["wells_c_f"] * 1e12,
                "div_delay_ps": oscillator["div_delay_ps"], "div16_delay_ps": oscillator["div16_delay_ps"],
                "div2_delay_ps": oscillator["div2_delay_ps"], "cml2cmos_delay_ps": oscillator["cml2cmos_delay_ps"],
                "pfd_reset_ps": values["pfd_reset_s"] * 1e12, "pfd_up_width_ps": blocks["up_width_s"] * 1e12,

@@ -207,6 +207,21 @@ def loop_filter(low, middle):
     return r1, c1, c2
 
 
+def series_rc(frequency, admittance):
+    """R and C of a resistor in series with a capacitor, from its admittance at one frequency.
+
+    Exact for a true series RC at any frequency. A load with more behind it gets the series pair
+    that matches it at that frequency."""
+    if not frequency > 0:
+        raise MeasureError("the frequency must be above zero")
+    if admittance == 0:
+        raise MeasureError("a zero admittance is no series RC")
+    impedance = 1 / admittance
+    if impedance.real <= 0 or impedance.imag >= 0:
+        raise MeasureError(f"the admittance {admittance:.4g} S is not that of a resistor in series with a capacitor")
+    return impedance.real, -1 / (2 * math.pi * frequency * impedance.imag)
+
+
 def held_flag(times, values, level):
     """When a flag first rose through level, and whether it then stayed high to the end."""
     rises = crossings(times, values, level)

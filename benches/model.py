@@ -349,16 +349,20 @@ FILTER_HIGH_HZ = 1e6
 
 
 def filter_values(corner):
-    """R1, C1 and C2 from the filter's admittance at two frequencies, and the capacitance
-    that the pump, the core and the bias network add on vctrl, which counts into C2."""
+    """R1, C1 and C2 from the filter's admittance at two frequencies, and what the pump, the core
+    and the bias network add on vctrl: the core's RC and wells as a series R and C at the higher
+    frequency, and the capacitance of the rest, which counts into C2."""
     lines = []
     for frequency in (FILTER_LOW_HZ, FILTER_HIGH_HZ):
         lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
         lines.append("let filter_re = real(-i(vfilter))")
         lines.append("let filter_im = imag(-i(vfilter))")
         lines.append("let load_im = imag(-i(vload))")
+        lines.append("let wells_re = real(i(vwells))")
+        lines.append("let wells_im = imag(i(vwells))")
         lines.append("echo \"filter_re = $&filter_re filter_im = $&filter_im\"")
         lines.append("echo \"load_im = $&load_im\"")
+        lines.append("echo \"wells_re = $&wells_re wells_im = $&wells_im\"")
     levels = {"bias_en": 1, "vco_en": 1, "pump_en": 1, "hold": 0, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1} | band_levels(0)
     body = "\n".join([
         "vdd vdd 0 {vdd}",
@@ -368,7 +372,8 @@ def filter_values(corner):
         f"vload vctrl 0 dc {corner.vdd / 2:.6f} ac 1",
         instance(corner, "xbias", "bias"),
         instance(corner, "xcp", "cp"),
-        instance(corner, "xvco", "vco_core"),
+        "vwells vctrl vctrl_vco 0",
+        instance(corner, "xvco", "vco_core", {"vctrl": "vctrl_vco"}),
         instance(corner, "xcoil", "coil", {"ct": "vdd"}),
         *window_comparator(corner),
         ".control", init_lines(), *lines, ".endc"])
@@ -381,14 +386,21 @@ def filter_values(corner):
                 rows.append([float(words[2]), float(words[5])])
             elif words[:2] == ["load_im", "="] and len(words) == 3 and rows:
                 rows[-1].append(float(words[2]))
+            elif words[:2] == ["wells_re", "="] and len(words) == 6 and rows:
+                rows[-1] += [float(words[2]), float(words[5])]
         except ValueError:
             raise BenchError(f"filter: unparsed line {line.strip()}") from None
-    if len(rows) != 2 or any(len(row) != 3 for row in rows):
-        raise BenchError("filter: expected two lines of admittance from ngspice")
+    if len(rows) != 2 or any(len(row) != 5 for row in rows):
+        raise BenchError("filter: expected two lines of admittance and two of the wells from ngspice")
     low, high = (complex(row[0], row[1]) for row in rows)
     r1, c1, c2 = tank.fit_filter(FILTER_LOW_HZ, low, FILTER_HIGH_HZ, high)
-    load = rows[1][2] / (2 * math.pi * FILTER_HIGH_HZ)
-    return {"r1_ohm": r1, "c1_f": c1, "c2_drawn_f": c2, "vctrl_load_f": load, "c2_f": c2 + load}
+    wells = complex(rows[1][3], rows[1][4])
+    wells_r, wells_c = measure.series_rc(FILTER_HIGH_HZ, wells)
+    load = (rows[1][2] - wells.imag) / (2 * math.pi * FILTER_HIGH_HZ)
+    if load <= 0:
+        raise BenchError(f"filter: vctrl's load less the core's is {load * 1e12:.3g} pF")
+    return {"r1_ohm": r1, "c1_f": c1, "c2_drawn_f": c2, "vctrl_load_f": load, "c2_f": c2 + load,
+            "wells_r_ohm": wells_r, "wells_c_f": wells_c}
 
 
 def window_comparator(corner):
@@ -500,6 +512,7 @@ def parameters(corner, table, pump, lpf, reset):
     return band, {
         "fref_hz": REF_HZ, "n_div": DIVIDE, "icp_up_a": pump["icp_up_a"], "icp_dn_a": pump["icp_dn_a"],
         "icp_leak_a": pump["icp_leak_a"], "r1_ohm": lpf["r1_ohm"], "c1_f": lpf["c1_f"], "c2_f": lpf["c2_f"],
+        "wells_r_ohm": lpf["wells_r_ohm"], "wells_c_f": lpf["wells_c_f"],
         "vdd_v": corner.vdd, "f0_hz": mid, "vc0_v": middle, "kvco_hz_v": (high - low) / (2 * step),
         "kvco2_hz_v2": (high - 2 * mid + low) / (2 * step * step), "pfd_reset_s": reset,
         "div_delay_s": table["delay"], "vctrl_min_v": low_window, "vctrl_max_v": high_window}
@@ -605,6 +618,7 @@ def main():
                "icp_up_ua": pump["icp_up_a"] * 1e6, "icp_dn_ua": pump["icp_dn_a"] * 1e6,
                "icp_leak_na": pump["icp_leak_a"] * 1e9, "r1_kohm": lpf["r1_ohm"] / 1e3, "c1_pf": lpf["c1_f"] * 1e12,
                "c2_pf": lpf["c2_f"] * 1e12, "vctrl_load_pf": lpf["vctrl_load_f"] * 1e12,
+               "wells_r_kohm": lpf["wells_r_ohm"] / 1e3, "wells_c_pf": lpf["wells_c_f"] * 1e12,
                "pfd_reset_ps": reset * 1e12, "div_delay_ps": table["delay"] * 1e12}
     if window is not None:
         figures |= window

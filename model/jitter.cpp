@@ -47,19 +47,20 @@ double output_transfer(const Params& p, Injection injection, double f, double ou
     const Complex s(0, 2 * M_PI * f);
     const Complex error = error_transfer(p, f);
     const Complex vco = 2 * M_PI * p.kvco_hz_v / s;
+    const Complex wells = wells_transfer(p, f);
     Complex core;  // to the oscillator's phase
     switch (injection) {
     case Injection::reference:
         core = p.n_div * closed_loop_gain(p, f);
         break;
     case Injection::pump_current:
-        core = filter_impedance(p, f) * vco * error;
+        core = filter_impedance(p, f) * wells * vco * error;
         break;
     case Injection::r1_voltage:
-        core = p.c1_f / (p.c1_f + p.c2_f + s * p.r1_ohm * p.c1_f * p.c2_f) * vco * error;
+        core = s * p.c1_f / (1.0 + s * p.r1_ohm * p.c1_f) * filter_impedance(p, f) * wells * vco * error;
         break;
     case Injection::vctrl_voltage:
-        core = vco * error;
+        core = wells * vco * error;
         break;
     case Injection::oscillator:
         core = error;

@@ -17,8 +17,8 @@ Loop::Loop(const Params& params, const BandTable& bands, Controller& controller,
       bands_(bands),
       controller_(controller),
       options_(options),
-      filter_(params.r1_ohm, params.c1_f, params.c2_f),
-      state_{params.vc0_v, params.vc0_v},
+      filter_(params.r1_ohm, params.c1_f, params.c2_f, params.wells_r_ohm, params.wells_c_f),
+      state_{params.vc0_v, params.vc0_v, params.vc0_v},
       temp_c_(options.temp_c),
       controls_(controller.controls()),
       random_(options.seed) {
@@ -30,12 +30,12 @@ Loop::Loop(const Params& params, const BandTable& bands, Controller& controller,
     divider_level_ = true;
 }
 
-void Loop::set_filter(double vctrl, double plate) { state_ = {vctrl, plate}; }
+void Loop::set_filter(double vctrl, double plate, double wells) { state_ = {vctrl, plate, wells}; }
 
 void Loop::set_next_fb_rise(double time) {
     const double edge = time - p_.div_delay_s;
     if (edge < now_) throw std::invalid_argument("fb_clk edge must come after the divider delay");
-    const double f = scale_ * tuning().frequency(pinned_ ? *pinned_ : state_.vctrl);
+    const double f = scale_ * tuning().frequency(pinned_ ? *pinned_ : state_.wells);
     drop_queued_fb();
     div_running_ = true;
     divider_target_ = phase_ + f * (edge - now_);
@@ -67,7 +67,7 @@ void Loop::remove_feedback(bool removed) {
 
 void Loop::pin_vctrl(std::optional<double> voltage) {
     pinned_ = voltage;
-    if (voltage) state_ = {*voltage, *voltage};
+    if (voltage) state_ = {*voltage, *voltage, *voltage};
 }
 
 void Loop::scale_frequency(double factor) { scale_ = factor; }
@@ -76,7 +76,7 @@ void Loop::set_temperature(double temp_c) { temp_c_ = temp_c; }
 
 double Loop::oscillator_frequency() const {
     if (!(controls_.vco_en && controls_.bias_en)) return 0;
-    return scale_ * tuning().frequency(state_.vctrl);
+    return scale_ * tuning().frequency(state_.wells);
 }
 
 const TuningCurve& Loop::tuning() const {
@@ -161,6 +161,7 @@ void Loop::run_until(double end) {
         if (pinned_) {
             segment.vctrl = ExpPoly(*pinned_);
             segment.plate = ExpPoly(*pinned_);
+            segment.wells = ExpPoly(*pinned_);
         } else {
             const double hold = controls_.hold ? 1 / options_.hold_ohm : 0;
             segment = filter_.solve(state_, pump_current(), hold, 0.5 * p_.vdd_v);
@@ -173,12 +174,13 @@ void Loop::run_until(double end) {
         ExpPoly frequency;
         if (running) {
             const auto& curve = tuning();
-            int index = knot_piece_ >= 0 && knot_piece_ < curve.pieces() ? knot_piece_ : curve.piece_at(state_.vctrl);
+            int index = knot_piece_ >= 0 && knot_piece_ < curve.pieces() ? knot_piece_ : curve.piece_at(state_.wells);
             knot_piece_ = -1;
 
-            // A vctrl that leaves its piece ends the interval just past the knot
+            // The varactors see the wells, not vctrl. A wells voltage that leaves its piece ends
+            // the interval just past the knot
             if (!pinned_ && curve.pieces() > 1) {
-                const int end_index = curve.piece_at(segment.vctrl(next - now_));
+                const int end_index = curve.piece_at(segment.wells(next - now_));
                 if (end_index != index) {
                     const bool rising = end_index > index;
                     const int neighbour = index + (rising ? 1 : -1);
@@ -186,7 +188,7 @@ void Loop::run_until(double end) {
                     double before = 0, after = next - now_;
                     for (int i = 0; i < 80; ++i) {
                         const double middle = 0.5 * (before + after);
-                        ((segment.vctrl(middle) >= knot) == rising ? after : before) = middle;
+                        ((segment.wells(middle) >= knot) == rising ? after : before) = middle;
                     }
                     if (now_ + after > now_) {
                         next = now_ + after;
@@ -200,9 +202,10 @@ void Loop::run_until(double end) {
             }
 
             const auto& piece = curve.piece(index);
-            const ExpPoly u = segment.vctrl + ExpPoly(-piece.origin);
-            const ExpPoly u2 = u * u;
-            frequency = (ExpPoly(piece.c[0]) + u * piece.c[1] + u2 * piece.c[2] + u2 * u * piece.c[3]) * scale_;
+            const ExpPoly u = segment.wells + ExpPoly(-piece.origin);
+            frequency = ExpPoly(piece.c[3]);
+            for (int k = 2; k >= 0; --k) frequency = frequency * u + ExpPoly(piece.c[k]);
+            frequency = frequency * scale_;
 
             double target = INFINITY;
             if (div_running_) target = divider_target_;

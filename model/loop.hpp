@@ -69,7 +69,7 @@ public:
     Loop(const Params& params, const BandTable& bands, Controller& controller, LoopOptions options = {});
 
     // Start state
-    void set_filter(double vctrl, double plate);
+    void set_filter(double vctrl, double plate, double wells);
     void set_next_fb_rise(double time);  // divider running, oscillator phase placed accordingly
 
     void run_until(double time);
@@ -80,7 +80,7 @@ public:
     // Forcing
     void stop_reference(bool stopped);
     void remove_feedback(bool removed);
-    void pin_vctrl(std::optional<double> voltage);
+    void pin_vctrl(std::optional<double> voltage);  // C1's plate and the wells too
     void scale_frequency(double factor);
     void set_temperature(double temp_c);
 
@@ -88,6 +88,7 @@ public:
     double time() const { return now_; }
     double vctrl() const { return state_.vctrl; }
     double plate() const { return state_.plate; }
+    double wells() const { return state_.wells; }
     double temperature() const { return temp_c_; }
     double oscillator_frequency() const;
     const Controls& controls() const { return controls_; }

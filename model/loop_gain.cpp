@@ -11,16 +11,14 @@ constexpr double pi = 3.14159265358979323846;
 
 double pump_current(const Params& p) { return 0.5 * (p.icp_up_a + p.icp_dn_a); }
 
-double ctotal(const Params& p) { return p.c1_f + p.c2_f; }
-double zero_tau(const Params& p) { return p.r1_ohm * p.c1_f; }
-double pole_tau(const Params& p) { return p.r1_ohm * p.c1_f * p.c2_f / ctotal(p); }
-
 double magnitude(const Params& p, double f) { return std::abs(open_loop_gain(p, f)); }
 
-// Unwrapped phase of G in degrees
+// Unwrapped phase of G in degrees. s Z(s) W(s) stays within 90 degrees of zero, so its own
+// argument needs no unwrapping.
 double phase_deg(const Params& p, double f) {
-    const double w = 2 * pi * f;
-    const double radians = -pi + std::atan(w * zero_tau(p)) - std::atan(w * pole_tau(p)) - w * p.div_delay_s;
+    const Complex s(0, 2 * pi * f);
+    const Complex shape = s * filter_impedance(p, f) * wells_transfer(p, f);
+    const double radians = -pi + std::arg(shape) - 2 * pi * f * p.div_delay_s;
     return radians * 180 / pi;
 }
 
@@ -30,13 +28,21 @@ double closed_db(const Params& p, double f) { return 20 * std::log10(std::abs(cl
 
 Complex filter_impedance(const Params& p, double f_hz) {
     const Complex s(0, 2 * pi * f_hz);
-    return (1.0 + s * zero_tau(p)) / (s * ctotal(p) * (1.0 + s * pole_tau(p)));
+    const Complex zero_branch = s * p.c1_f / (1.0 + s * p.r1_ohm * p.c1_f);
+    const Complex wells_branch = s * p.wells_c_f / (1.0 + s * p.wells_r_ohm * p.wells_c_f);
+    return 1.0 / (s * p.c2_f + zero_branch + wells_branch);
+}
+
+Complex wells_transfer(const Params& p, double f_hz) {
+    const Complex s(0, 2 * pi * f_hz);
+    return 1.0 / (1.0 + s * p.wells_r_ohm * p.wells_c_f);
 }
 
 Complex open_loop_gain(const Params& p, double f_hz) {
     const Complex s(0, 2 * pi * f_hz);
     const Complex vco = 2 * pi * p.kvco_hz_v / s;
-    return pump_current(p) / (2 * pi) * filter_impedance(p, f_hz) * vco / p.n_div * std::exp(-s * p.div_delay_s);
+    return pump_current(p) / (2 * pi) * filter_impedance(p, f_hz) * wells_transfer(p, f_hz) * vco / p.n_div *
+           std::exp(-s * p.div_delay_s);
 }
 
 Complex closed_loop_gain(const Params& p, double f_hz) {

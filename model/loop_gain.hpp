@@ -1,4 +1,4 @@
-// Small-signal loop of the third-order type-II PLL
+// Small-signal loop of the type-II PLL
 #pragma once
 
 #include <complex>
@@ -16,10 +16,13 @@ struct LoopFigures {
     double peaking_db;
 };
 
-// Z(s) of R1 in series with C1, C2 across both
+// Z(s) at vctrl: C2, R1 in series with C1, and Rw in series with Cw
 Complex filter_impedance(const Params& p, double f_hz);
 
-// Icp/(2 pi) Z(s) 2 pi Kvco / s / N exp(-s div_delay)
+// W(s) = 1 / (1 + s Rw Cw), the wells' voltage over vctrl's
+Complex wells_transfer(const Params& p, double f_hz);
+
+// Icp/(2 pi) Z(s) W(s) 2 pi Kvco / s / N exp(-s div_delay)
 Complex open_loop_gain(const Params& p, double f_hz);
 
 // G / (1 + G), fb_clk phase over ref_clk phase

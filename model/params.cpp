@@ -25,6 +25,8 @@ const Key keys[] = {
     {"r1_ohm", &Params::r1_ohm},
     {"c1_f", &Params::c1_f},
     {"c2_f", &Params::c2_f},
+    {"wells_r_ohm", &Params::wells_r_ohm},
+    {"wells_c_f", &Params::wells_c_f},
     {"vdd_v", &Params::vdd_v},
     {"f0_hz", &Params::f0_hz},
     {"vc0_v", &Params::vc0_v},
@@ -100,6 +102,8 @@ Params parse_params(const std::string& text, const std::string& source) {
     positive("r1_ohm", params.r1_ohm);
     positive("c1_f", params.c1_f);
     positive("c2_f", params.c2_f);
+    positive("wells_r_ohm", params.wells_r_ohm);
+    positive("wells_c_f", params.wells_c_f);
     positive("vdd_v", params.vdd_v);
     positive("f0_hz", params.f0_hz);
     positive("kvco_hz_v", params.kvco_hz_v);

@@ -15,6 +15,8 @@ struct Params {
     double r1_ohm;
     double c1_f;
     double c2_f;
+    double wells_r_ohm;
+    double wells_c_f;
     double vdd_v;
     double f0_hz;
     double vc0_v;

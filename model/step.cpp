@@ -16,7 +16,7 @@ std::vector<StepRow> phase_step(const Params& params, double phase_step_s, int c
     LoopOptions options;
     options.first_ref_edge_s = period;
     Loop loop(params, BandTable::single(params), controls, options);
-    loop.set_filter(params.vc0_v, params.vc0_v);
+    loop.set_filter(params.vc0_v, params.vc0_v, params.vc0_v);
     loop.set_next_fb_rise(options.first_ref_edge_s + phase_step_s);
 
     std::vector<double> ref_edges, fb_edges, vctrl;

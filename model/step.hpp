@@ -13,7 +13,7 @@ struct StepRow {
     double vctrl_v;         // at the ref_clk edge
 };
 
-// vctrl and C1's plate start at vc0_v with the pump on, and the first fb_clk
+// vctrl, C1's plate and the wells start at vc0_v with the pump on, and the first fb_clk
 // edge comes phase_step_s after the first ref_clk edge.
 std::vector<StepRow> phase_step(const Params& params, double phase_step_s, int cycles);
 

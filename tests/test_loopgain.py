@@ -190,3 +190,15 @@ def test_cut_top_needs_every_instance():
     assert text.startswith(".subckt pump ") and "\nxcp " in text and text.endswith(".ends pump")
     with pytest.raises(loopgain.BenchError):
         loopgain.cut_top("pump", loopgain.PUMP_PORTS, ("xbias", "xnothing"))
+
+
+def test_probe_wells_splits_vco_core_off_vctrl():
+    load_top, _ = loopgain.vctrl_load_top()
+    probed = loopgain.probe_wells(load_top).split("\n")
+    vco = [line for line in probed if line.startswith("xvco ")]
+    assert len(vco) == 1 and " vctrl_vco " in vco[0] and " vctrl " not in vco[0]
+    assert probed[-2] == "vwells_probe vctrl vctrl_vco 0" and probed[-1].startswith(".ends ")
+    # Every other block keeps vctrl itself
+    assert any(line.startswith("xcp ") and " vctrl " in line for line in probed)
+    with pytest.raises(loopgain.BenchError, match="one xvco line"):
+        loopgain.probe_wells(load_top.replace("\nxvco ", "\nxother "))

@@ -261,3 +261,34 @@ def test_rise_time_needs_edges_after_the_start():
         measure.rise_time(times, values, 1.8, 4.5e-9)
     with pytest.raises(measure.MeasureError):
         measure.rise_time(times, [0.0] * len(times), 1.8, 0.0)
+
+
+def series_admittance(frequency, r, c):
+    return 1 / (r + 1 / (2j * math.pi * frequency * c))
+
+
+def test_series_rc_known_answer():
+    # 11.7 kohm and 0.935 pF, the wells' branch at tt, read at 1 MHz and at its own pole
+    for frequency in (1e6, 1 / (2 * math.pi * 11.7e3 * 0.935e-12)):
+        r, c = measure.series_rc(frequency, series_admittance(frequency, 11.7e3, 0.935e-12))
+        assert r == pytest.approx(11.7e3, rel=1e-9)
+        assert c == pytest.approx(0.935e-12, rel=1e-9)
+
+
+def test_series_rc_tells_r_from_c():
+    # Doubling R must not move C, and the other way round
+    r, c = measure.series_rc(2e6, series_admittance(2e6, 20e3, 0.5e-12))
+    assert (r, c) == (pytest.approx(20e3, rel=1e-9), pytest.approx(0.5e-12, rel=1e-9))
+    r, c = measure.series_rc(2e6, series_admittance(2e6, 10e3, 1e-12))
+    assert (r, c) == (pytest.approx(10e3, rel=1e-9), pytest.approx(1e-12, rel=1e-9))
+
+
+def test_series_rc_rejects_what_is_not_one():
+    with pytest.raises(measure.MeasureError, match="not that of a resistor"):
+        measure.series_rc(1e6, complex(1e-4, -1e-6))  # inductive
+    with pytest.raises(measure.MeasureError, match="not that of a resistor"):
+        measure.series_rc(1e6, complex(-1e-6, 1e-5))  # negative resistance
+    with pytest.raises(measure.MeasureError, match="zero admittance"):
+        measure.series_rc(1e6, 0j)
+    with pytest.raises(measure.MeasureError, match="frequency"):
+        measure.series_rc(0, series_admittance(1e6, 10e3, 1e-12))

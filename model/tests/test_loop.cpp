@@ -17,17 +17,28 @@ FilterState integrate(const Params& p, FilterState s, double current, double g_h
     const double h = t / steps;
     auto slope = [&](const FilterState& y) {
         const double ir1 = (y.vctrl - y.plate) / p.r1_ohm;
-        return FilterState{(current + g_hold * (v_hold - y.vctrl) - ir1) / p.c2_f, ir1 / p.c1_f};
+        const double irw = (y.vctrl - y.wells) / p.wells_r_ohm;
+        return FilterState{(current + g_hold * (v_hold - y.vctrl) - ir1 - irw) / p.c2_f, ir1 / p.c1_f, irw / p.wells_c_f};
+    };
+    auto step = [](const FilterState& y, double h, const FilterState& k) {
+        return FilterState{y.vctrl + h * k.vctrl, y.plate + h * k.plate, y.wells + h * k.wells};
     };
     for (int i = 0; i < steps; ++i) {
         const auto k1 = slope(s);
-        const auto k2 = slope({s.vctrl + h / 2 * k1.vctrl, s.plate + h / 2 * k1.plate});
-        const auto k3 = slope({s.vctrl + h / 2 * k2.vctrl, s.plate + h / 2 * k2.plate});
-        const auto k4 = slope({s.vctrl + h * k3.vctrl, s.plate + h * k3.plate});
+        const auto k2 = slope(step(s, h / 2, k1));
+        const auto k3 = slope(step(s, h / 2, k2));
+        const auto k4 = slope(step(s, h, k3));
         s.vctrl += h / 6 * (k1.vctrl + 2 * k2.vctrl + 2 * k3.vctrl + k4.vctrl);
         s.plate += h / 6 * (k1.plate + 2 * k2.plate + 2 * k3.plate + k4.plate);
+        s.wells += h / 6 * (k1.wells + 2 * k2.wells + 2 * k3.wells + k4.wells);
     }
     return s;
+}
+
+Filter filter_of(const Params& p) { return Filter(p.r1_ohm, p.c1_f, p.c2_f, p.wells_r_ohm, p.wells_c_f); }
+
+double stored_charge(const Params& p, const FilterState& s, const FilterState& from) {
+    return p.c2_f * (s.vctrl - from.vctrl) + p.c1_f * (s.plate - from.plate) + p.wells_c_f * (s.wells - from.wells);
 }
 
 }  // namespace
@@ -44,33 +55,86 @@ TEST_CASE(exp_poly_integral_known_answer) {
 
 TEST_CASE(filter_pump_current_matches_integration) {
     const auto p = typical();
-    Filter filter(p.r1_ohm, p.c1_f, p.c2_f);
-    const FilterState start{0.9, 0.85};
-    const auto segment = filter.solve(start, 200e-6, 0, 0);
+    const FilterState start{0.9, 0.85, 0.95};
+    const auto segment = filter_of(p).solve(start, 200e-6, 0, 0);
     const auto exact = Filter::at(segment, 40e-9);
     const auto reference = integrate(p, start, 200e-6, 0, 0, 40e-9);
     CHECK_NEAR(exact.vctrl, reference.vctrl, 1e-9);
     CHECK_NEAR(exact.plate, reference.plate, 1e-9);
+    CHECK_NEAR(exact.wells, reference.wells, 1e-9);
 
-    // Every coulomb lands on C1 or C2
-    const double charge = p.c2_f * (exact.vctrl - start.vctrl) + p.c1_f * (exact.plate - start.plate);
-    CHECK_NEAR(charge, 200e-6 * 40e-9, 1e-20);
+    // Every coulomb lands on C1, C2 or Cw
+    CHECK_NEAR(stored_charge(p, exact, start), 200e-6 * 40e-9, 1e-20);
 }
 
 TEST_CASE(filter_hold_matches_integration) {
     const auto p = typical();
-    Filter filter(p.r1_ohm, p.c1_f, p.c2_f);
-    const FilterState start{1.4, 0.4};
-    const auto segment = filter.solve(start, -5e-6, 1 / 10e3, 0.9);
+    const FilterState start{1.4, 0.4, 1.0};
+    const auto segment = filter_of(p).solve(start, -5e-6, 1 / 10e3, 0.9);
     const auto exact = Filter::at(segment, 300e-9);
     const auto reference = integrate(p, start, -5e-6, 1 / 10e3, 0.9, 300e-9);
     CHECK_NEAR(exact.vctrl, reference.vctrl, 1e-9);
     CHECK_NEAR(exact.plate, reference.plate, 1e-9);
+    CHECK_NEAR(exact.wells, reference.wells, 1e-9);
 
     // Settles at vdd/2 less I R
     const auto settled = Filter::at(segment, 1e-3);
     CHECK_NEAR(settled.vctrl, 0.9 - 5e-6 * 10e3, 1e-9);
     CHECK_NEAR(settled.plate, 0.9 - 5e-6 * 10e3, 1e-9);
+    CHECK_NEAR(settled.wells, 0.9 - 5e-6 * 10e3, 1e-9);
+}
+
+// Three equal capacitors C and R1 = Rw = R, worked by hand. With s = (v - x) + (v - w) and
+// q = (v - x) - (v - w), a current I gives s = 2 R I / 3 (1 - exp(-3 t / RC)) from s(0) = 0,
+// q decays as exp(-t / RC), and the charge fixes v = v0 + I t / 3C + s / 3.
+TEST_CASE(filter_three_equal_nodes_known_answer) {
+    const double r = 10e3, c = 1e-12, tau = r * c, current = 100e-6, v0 = 0.9, delta = 0.05;
+    const Filter filter(r, c, c, r, c);
+    const auto segment = filter.solve({v0, v0 + delta, v0 - delta}, current, 0, 0);
+    for (double t : {2e-9, 10e-9, 30e-9}) {
+        const double sum = 2 * r * current / 3 * (1 - std::exp(-3 * t / tau));
+        const double difference = -2 * delta * std::exp(-t / tau);
+        const double v = v0 + current * t / (3 * c) + sum / 3;
+        const auto state = Filter::at(segment, t);
+        CHECK_NEAR(state.vctrl, v, 1e-12);
+        CHECK_NEAR(state.plate, v - (sum + difference) / 2, 1e-12);
+        CHECK_NEAR(state.wells, v - (sum - difference) / 2, 1e-12);
+    }
+}
+
+// On a steady ramp the wells follow vctrl exactly Rw Cw later, and C1's plate R1 C1 later
+TEST_CASE(filter_wells_lag_vctrl_by_their_time_constant) {
+    const auto p = typical();
+    const double current = 50e-6, t = 5e-6;
+    const double ramp = current / (p.c1_f + p.c2_f + p.wells_c_f);
+    const auto segment = filter_of(p).solve({0.9, 0.9, 0.9}, current, 0, 0);
+    const auto state = Filter::at(segment, t);
+    CHECK_NEAR((state.vctrl - state.wells) / ramp, p.wells_r_ohm * p.wells_c_f, 1e-15);
+    CHECK_NEAR((state.vctrl - state.plate) / ramp, p.r1_ohm * p.c1_f, 1e-13);
+
+    // At the first instant the wells have not moved, while vctrl rises at I / C2
+    const double early = 10e-12;
+    const auto start = Filter::at(segment, early);
+    CHECK_NEAR(start.vctrl - 0.9, current * early / p.c2_f, 0.02 * current * early / p.c2_f);
+    const double bend = current * early * early / (2 * p.c2_f * p.wells_r_ohm * p.wells_c_f);
+    CHECK_NEAR(start.wells - 0.9, bend, 0.02 * bend);
+}
+
+// The oscillator runs at the wells' voltage, not at vctrl's
+TEST_CASE(oscillator_reads_the_wells) {
+    auto p = typical();
+    Controls controls;
+    controls.pump_en = false;
+    FixedControls fixed(controls);
+    Loop loop(p, BandTable::single(p), fixed);
+    loop.set_filter(1.0, 1.0, 0.8);
+    CHECK_NEAR(loop.oscillator_frequency(), p.f0_hz - 0.1 * p.kvco_hz_v, 1e-3);
+
+    // Rw and Cw share the 0.2 V step with C1 and C2, so they all end near the charge-weighted mean
+    loop.run_until(2e-6);
+    const double mean = (p.c2_f * 1.0 + p.c1_f * 1.0 + p.wells_c_f * 0.8) / (p.c1_f + p.c2_f + p.wells_c_f);
+    CHECK_NEAR(loop.wells(), mean, 1e-9);
+    CHECK_NEAR(loop.oscillator_frequency(), p.f0_hz + (mean - p.vc0_v) * p.kvco_hz_v, 1e-3);
 }
 
 TEST_CASE(oscillator_fb_period_is_n_over_f) {
@@ -79,7 +143,7 @@ TEST_CASE(oscillator_fb_period_is_n_over_f) {
     controls.pump_en = false;
     FixedControls fixed(controls);
     Loop loop(p, BandTable::single(p), fixed);
-    loop.set_filter(1.0, 1.0);
+    loop.set_filter(1.0, 1.0, 1.0);
     std::vector<double> edges;
     loop.on_fb_rise = [&](double t) { edges.push_back(t); };
     loop.run_until(1e-6);
@@ -99,8 +163,8 @@ TEST_CASE(pfd_first_pulse_charge_and_sign) {
         Loop loop(p, BandTable::single(p), fixed, options);
         loop.set_next_fb_rise(10e-9 + step);
         loop.run_until(14e-9);
-        const double charge = p.c2_f * (loop.vctrl() - p.vc0_v) + p.c1_f * (loop.plate() - p.vc0_v);
-        CHECK_NEAR(charge, 200e-6 * step, 1e-19);
+        const FilterState start{p.vc0_v, p.vc0_v, p.vc0_v};
+        CHECK_NEAR(stored_charge(p, {loop.vctrl(), loop.plate(), loop.wells()}, start), 200e-6 * step, 1e-19);
     }
 }
 
@@ -253,7 +317,7 @@ TEST_CASE(tuning_curve_hermite_reproduces_a_cubic) {
     CHECK_THROWS(TuningCurve::hermite({{1.0, 3e9, 4e7}, {0.9, 3e9, 4e7}}), "rise in vctrl");
 }
 
-// vctrl falls through the knot at 1.15 V under hold; fb_clk edges must match a fine numerical phase
+// The wells fall through the knot at 1.15 V under hold; fb_clk edges must match a fine numerical phase
 TEST_CASE(oscillator_phase_exact_across_knots) {
     const auto p = typical();
     const auto bands = BandTable::parse(varactor_table(), "varactor");
@@ -262,17 +326,16 @@ TEST_CASE(oscillator_phase_exact_across_knots) {
     controls.hold = true;
     FixedControls fixed(controls);
     Loop loop(p, bands, fixed);
-    loop.set_filter(1.4, 1.4);
+    loop.set_filter(1.4, 1.4, 1.4);
     std::vector<double> edges;
     loop.on_fb_rise = [&](double t) { edges.push_back(t); };
     loop.run_until(400e-9);
     CHECK(loop.vctrl() < 1.0);
 
     // Reference: the same filter solution, phase by Simpson's rule at 0.1 ps
-    Filter filter(p.r1_ohm, p.c1_f, p.c2_f);
-    const auto segment = filter.solve({1.4, 1.4}, 0, 1 / 10e3, 0.9);
+    const auto segment = filter_of(p).solve({1.4, 1.4, 1.4}, 0, 1 / 10e3, 0.9);
     const auto curve = bands.curve(0, 27);
-    auto f = [&](double t) { return curve.frequency(segment.vctrl(t)); };
+    auto f = [&](double t) { return curve.frequency(segment.wells(t)); };
     const double h = 0.1e-12;
     double phase = 0, t = 0;
     size_t k = 0;

@@ -11,8 +11,8 @@ Nothing is integrated in small steps. Between two events (a clock edge, the end 
 | PFD | Tri-state. A ref_clk rise sets up and an fb_clk rise sets dn. Both reset pfd_reset_s after they are both high, and an edge inside the reset is lost. |
 | Pump | icp_up_a flows while up is high and icp_dn_a while dn is high, both only with bias_en and pump_en. icp_leak_a flows always. |
 | Hold | 10 kohm from vctrl to vdd/2 while hold is asserted, because the pump's hold divider is 20 kohm to each rail. |
-| Filter | R1 in series with C1, and C2 across both, solved exactly over each interval (with the hold resistor when it is on). |
-| Oscillator | A cubic Hermite curve through each band's points (frequency and gain), straight beyond the end points and mixed linearly in temperature. It stops while vco_en or bias_en is low. |
+| Filter | R1 in series with C1, C2 across both, and the varactor wells behind Rw with Cw to ground, solved exactly over each interval (with the hold resistor when it is on). |
+| Oscillator | A cubic Hermite curve in the wells' voltage through each band's points (frequency and gain), straight beyond the end points and mixed linearly in temperature. It stops while vco_en or bias_en is low. |
 | Dividers | div2 is never reset. div16 gives an fb_clk period every n_div core cycles and holds fb_clk low while div_rst_n is low. After release its first rise comes n_div/4 clk1g6 edges plus one (the retiming flop) later. Every fb_clk transition is delayed by div_delay_s. |
 | Window comparator | vwin_hi is high above vdd/2 + 0.3 V and vwin_lo below vdd/2 - 0.3 V (or at given thresholds), both only while track_en is high. |
 | Logic | The Verilated RTL, clocked at every ref_clk and fb_clk edge. |
@@ -31,7 +31,8 @@ One `key = value` a line in SI units, and `#` starts a comment. Every key is req
 | n_div | division ratio of the loop (32) |
 | icp_up_a, icp_dn_a | pump up and down currents |
 | icp_leak_a | leakage into vctrl, positive charges it |
-| r1_ohm, c1_f, c2_f | filter (C2 includes the vctrl parasitics) |
+| r1_ohm, c1_f, c2_f | filter (C2 includes the vctrl parasitics, but not the wells) |
+| wells_r_ohm, wells_c_f | the wells' resistor from vctrl, and their capacitance to ground (the MIM capacitor and the wells themselves) |
 | vdd_v | supply |
 | f0_hz | oscillator frequency at vc0_v |
 | vc0_v | vctrl where f0_hz and kvco_hz_v are taken |
@@ -63,12 +64,13 @@ Every command exits with status 1 and a message on a bad input.
 
 `loopgain` evaluates
 
-    G(s) = Icp/(2 pi) Z(s) (2 pi Kvco / s) / N exp(-s div_delay_s)
-    Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
+    G(s) = Icp/(2 pi) Z(s) W(s) (2 pi Kvco / s) / N exp(-s div_delay_s)
+    Z(s) = 1 / (s C2 + s C1 / (1 + s R1 C1) + s Cw / (1 + s Rw Cw))
+    W(s) = 1 / (1 + s Rw Cw)
 
-with Icp the mean of the two pump currents. The bandwidth is the closed-loop -3 dB frequency of G/(1+G), and the peaking is its largest gain (0 when it has none). For `tests/cases/model/tt.params` it gives a crossover of 1.178 MHz, a bandwidth of 1.732 MHz, 65.10 degrees of margin and 1.45 dB of peaking.
+with Icp the mean of the two pump currents. The bandwidth is the closed-loop -3 dB frequency of G/(1+G), and the peaking is its largest gain (0 when it has none). Z is the filter's impedance at vctrl and W takes vctrl to the wells, which the varactors see. For `tests/cases/model/tt.params` it gives a crossover of 1.167 MHz, a bandwidth of 1.804 MHz, 61.97 degrees of margin and 1.54 dB of peaking. Without the wells' 8 ns pole, the same 1 pF all on vctrl gives 65.10 degrees.
 
-`step` starts as the loop bench's settling run does: vctrl and C1's plate at vc0_v, the pump on, and the first fb_clk edge P ps after the first ref_clk edge. OUT gets one row a reference edge, `time_us phase_error_ps vctrl_v`, where the phase error is the fb_clk edge less its ref_clk edge. settled_error_ps is the last row's error.
+`step` starts as the loop bench's settling run does: vctrl, C1's plate and the wells at vc0_v, the pump on, and the first fb_clk edge P ps after the first ref_clk edge. OUT gets one row a reference edge, `time_us phase_error_ps vctrl_v`, where the phase error is the fb_clk edge less its ref_clk edge. settled_error_ps is the last row's error.
 
 `run` starts from reset, raises enable 100 ns in, and waits up to 200 us for a lock that holds. Lock time counts from enable to the last rise of lock, and only when lock then holds for another 20 us with lol_seen low. Then the scenario goes on:
 
@@ -94,7 +96,7 @@ The self-test counts as flagged at the first ref_clk edge with bist_done high an
 | --vwin-hi-v, --vwin-lo-v | vdd/2 + 0.3 V, vdd/2 - 0.3 V | thresholds of the window comparator |
 | --lock-limit-us | 200 | longest wait for lock |
 
-The injection points of `jitter` are `reference` (dBc/Hz at the PFD input, through N G/(1+G)), `pump_current` (A^2/Hz into vctrl), `r1_voltage` (V^2/Hz in series with R1), `vctrl_voltage` (V^2/Hz at vctrl), `oscillator` (dBc/Hz of the 3.2 GHz core, through 1/(1+G)) and `output` (dBc/Hz added at 1.6 GHz). A profile file has rows `freq_hz value` with rising frequencies that cover the integration band. dBc/Hz is interpolated linearly against log frequency and the others in log-log. Every source but `output` is divided by 2 on its way to the output. The spur is that of narrow-band FM, 20 log10(Kvco Vm / (2 fm)) at the core less 6 dB at the output, with Vm the amplitude of the ripple's 100 MHz component over the whole periods in the file.
+The injection points of `jitter` are `reference` (dBc/Hz at the PFD input, through N G/(1+G)), `pump_current` (A^2/Hz into vctrl), `r1_voltage` (V^2/Hz in series with R1), `vctrl_voltage` (V^2/Hz at vctrl), `oscillator` (dBc/Hz of the 3.2 GHz core, through 1/(1+G)) and `output` (dBc/Hz added at 1.6 GHz). `pump_current`, `r1_voltage` and `vctrl_voltage` reach the oscillator through W(s). A profile file has rows `freq_hz value` with rising frequencies that cover the integration band. dBc/Hz is interpolated linearly against log frequency and the others in log-log. Every source but `output` is divided by 2 on its way to the output. The spur is that of narrow-band FM, 20 log10(Kvco Vm / (2 fm)) at the core less 6 dB at the output, with Vm the amplitude of the ripple's 100 MHz component over the whole periods in the file.
 
 ## Library
 
@@ -124,10 +126,10 @@ bool locked = logic.outputs().lock;
 | `Loop::run_until(t)` | runs to time t (s) |
 | `Loop::stop_reference(bool)` | holds ref_clk at its level, and restarts it on the original grid |
 | `Loop::remove_feedback(bool)` | holds fb_clk low |
-| `Loop::pin_vctrl(optional<double>)` | holds vctrl and C1's plate at a voltage, or frees them |
+| `Loop::pin_vctrl(optional<double>)` | holds vctrl, C1's plate and the wells at a voltage, or frees them |
 | `Loop::scale_frequency(x)` | multiplies every band's frequency by x |
 | `Loop::set_temperature(c)` | moves the band table's temperature |
-| `Loop::set_filter(v, plate)`, `set_next_fb_rise(t)` | start states |
+| `Loop::set_filter(v, plate, wells)`, `set_next_fb_rise(t)` | start states |
 | `on_ref_rise`, `on_fb_rise`, `on_output_rise` | callbacks with the edge time (clk1g6 edges are found only while `on_output_rise` is set) |
 | `Logic::write(addr, data)`, `read(addr)` | register port, where a write is presented after a ref_clk rise and taken by the next one |
 | `Logic::outputs()`, `Loop::controls()` | the logic's status pins and the block controls |
