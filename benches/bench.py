@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
@@ -37,6 +38,19 @@ class Corner:
                 raise BenchError(f"{path} is missing")
         self.cpu_minutes = {}
         self.varactor_retries = 0
+
+
+def rc_copy(net, ground="0"):
+    """vco_core's RC from vctrl to the varactor wells (its lines tagged vctrl_rc) with vctrl on
+    net, for an AC run of the RC alone. The wells' own net is renamed apart."""
+    lines = [line.split("$")[0].split() for line in (ROOT / "spice" / "vco_core.sp").read_text().split("\n")
+             if line.rstrip().endswith("$ tag:vctrl_rc")]
+    if not lines or not any("vctrl" in words for words in lines):
+        raise BenchError("spice/vco_core.sp: no lines tagged $ tag:vctrl_rc on vctrl")
+    names = {"vctrl": net, "vss": ground}
+    return "\n".join(" ".join([f"{words[0]}_copy", *(names.get(word, word if word.startswith("sky130_") or "=" in word
+                                                                  else f"{word}_copy") for word in words[1:])])
+                     for words in lines)
 
 
 def spice_time(seconds):

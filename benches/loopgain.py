@@ -448,7 +448,7 @@ def probe_wells(load_top):
 
 def vctrl_load(corner, band):
     """What every block but the filter puts on vctrl at 2 MHz, in lock at the band: vco_core's
-    RC and wells as a series R and C, and the capacitance of the rest, which counts into C2."""
+    wells' branch, Rw from a copy of its RC alone, and the capacitance of the rest, which counts into C2."""
     middle = corner.vdd / 2
     load_top, ports = vctrl_load_top()
     levels = LOCKED_LEVELS | {f"band{bit}": ("one" if (band >> bit) & 1 else "zero") for bit in range(6)}
@@ -460,6 +460,8 @@ vref ref_pad_src 0 0
 rref ref_pad_src ref_pad 50
 vload vload 0 dc {middle} ac 1
 xload {load_nets} vctrl_load
+{bench.rc_copy("rc_in")}
+vrc rc_in 0 dc {middle} ac 1
 .control
 set wr_singlescale
 set wr_vecnames
@@ -467,14 +469,17 @@ ac lin 3 1meg 3meg
 let li = -imag(i(vload))
 let wr = real(i(v.xload.vwells_probe))
 let wi = imag(i(v.xload.vwells_probe))
-wrdata vctrl_load.dat li wr wi
+let rr = real(-i(vrc))
+let ri = imag(-i(vrc))
+wrdata vctrl_load.dat li wr wi rr ri
 .endc"""
     ngspice(corner, "vctrl_load", body, 5)
-    columns = measure.read_wrdata(corner.folder / "vctrl_load.dat", ["frequency", "li", "wr", "wi"])
+    columns = measure.read_wrdata(corner.folder / "vctrl_load.dat", ["frequency", "li", "wr", "wi", "rr", "ri"])
     frequencies = columns["frequency"]
     at = 2e6
     wells = complex(measure.value_at(frequencies, columns["wr"], at), measure.value_at(frequencies, columns["wi"], at))
-    wells_r, wells_c = measure.series_rc(at, wells)
+    rc = complex(measure.value_at(frequencies, columns["rr"], at), measure.value_at(frequencies, columns["ri"], at))
+    wells_r, wells_c = measure.wells_branch(at, wells, rc)
     rest = (measure.value_at(frequencies, columns["li"], at) - wells.imag) / (2 * 3.141592653589793 * at)
     if rest <= 0:
         raise measure.MeasureError(f"vctrl's load less vco_core's is {rest * 1e12:.3g} pF")

@@ -222,6 +222,21 @@ def series_rc(frequency, admittance):
     return impedance.real, -1 / (2 * math.pi * frequency * impedance.imag)
 
 
+def wells_branch(frequency, vco, rc):
+    """Rw and Cw of the wells' branch from vco_core's admittance on vctrl and that of its RC alone.
+
+    Rw is the RC's resistor. Cw is what the wells' node holds once Rw is taken off exactly, so it
+    counts the MIM capacitor and the wells, and any loss behind the node is left out."""
+    resistance, _ = series_rc(frequency, rc)
+    if vco == 0:
+        raise MeasureError("a zero admittance is no wells' branch")
+    node = 1 / (1 / vco - resistance)
+    capacitance = node.imag / (2 * math.pi * frequency)
+    if capacitance <= 0:
+        raise MeasureError(f"the wells' node is not capacitive at {frequency:g} Hz")
+    return resistance, capacitance
+
+
 def held_flag(times, values, level):
     """When a flag first rose through level, and whether it then stayed high to the end."""
     rises = crossings(times, values, level)

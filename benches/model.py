@@ -350,8 +350,8 @@ FILTER_HIGH_HZ = 1e6
 
 def filter_values(corner):
     """R1, C1 and C2 from the filter's admittance at two frequencies, and what the pump, the core
-    and the bias network add on vctrl: the core's RC and wells as a series R and C at the higher
-    frequency, and the capacitance of the rest, which counts into C2."""
+    and the bias network add on vctrl at the higher one: the core's wells' branch, with Rw from a
+    copy of its RC alone, and the capacitance of the rest, which counts into C2."""
     lines = []
     for frequency in (FILTER_LOW_HZ, FILTER_HIGH_HZ):
         lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
@@ -360,9 +360,12 @@ def filter_values(corner):
         lines.append("let load_im = imag(-i(vload))")
         lines.append("let wells_re = real(i(vwells))")
         lines.append("let wells_im = imag(i(vwells))")
+        lines.append("let rc_re = real(-i(vrc))")
+        lines.append("let rc_im = imag(-i(vrc))")
         lines.append("echo \"filter_re = $&filter_re filter_im = $&filter_im\"")
         lines.append("echo \"load_im = $&load_im\"")
         lines.append("echo \"wells_re = $&wells_re wells_im = $&wells_im\"")
+        lines.append("echo \"rc_re = $&rc_re rc_im = $&rc_im\"")
     levels = {"bias_en": 1, "vco_en": 1, "pump_en": 1, "hold": 0, "up": 0, "up_b": 1, "dn": 0, "dn_b": 1} | band_levels(0)
     body = "\n".join([
         "vdd vdd 0 {vdd}",
@@ -374,6 +377,8 @@ def filter_values(corner):
         instance(corner, "xcp", "cp"),
         "vwells vctrl vctrl_vco 0",
         instance(corner, "xvco", "vco_core", {"vctrl": "vctrl_vco"}),
+        bench.rc_copy("rc_in"),
+        f"vrc rc_in 0 dc {corner.vdd / 2:.6f} ac 1",
         instance(corner, "xcoil", "coil", {"ct": "vdd"}),
         *window_comparator(corner),
         ".control", init_lines(), *lines, ".endc"])
@@ -386,16 +391,16 @@ def filter_values(corner):
                 rows.append([float(words[2]), float(words[5])])
             elif words[:2] == ["load_im", "="] and len(words) == 3 and rows:
                 rows[-1].append(float(words[2]))
-            elif words[:2] == ["wells_re", "="] and len(words) == 6 and rows:
+            elif words[:2] in (["wells_re", "="], ["rc_re", "="]) and len(words) == 6 and rows:
                 rows[-1] += [float(words[2]), float(words[5])]
         except ValueError:
             raise BenchError(f"filter: unparsed line {line.strip()}") from None
-    if len(rows) != 2 or any(len(row) != 5 for row in rows):
-        raise BenchError("filter: expected two lines of admittance and two of the wells from ngspice")
+    if len(rows) != 2 or any(len(row) != 7 for row in rows):
+        raise BenchError("filter: expected two lines each of the filter's, the load's, the core's and the RC's admittance")
     low, high = (complex(row[0], row[1]) for row in rows)
     r1, c1, c2 = tank.fit_filter(FILTER_LOW_HZ, low, FILTER_HIGH_HZ, high)
     wells = complex(rows[1][3], rows[1][4])
-    wells_r, wells_c = measure.series_rc(FILTER_HIGH_HZ, wells)
+    wells_r, wells_c = measure.wells_branch(FILTER_HIGH_HZ, wells, complex(rows[1][5], rows[1][6]))
     load = (rows[1][2] - wells.imag) / (2 * math.pi * FILTER_HIGH_HZ)
     if load <= 0:
         raise BenchError(f"filter: vctrl's load less the core's is {load * 1e12:.3g} pF")

@@ -164,7 +164,32 @@ void Loop::run_until(double end) {
             segment.wells = ExpPoly(*pinned_);
         } else {
             const double hold = controls_.hold ? 1 / options_.hold_ohm : 0;
-            segment = filter_.solve(state_, pump_current(), hold, 0.5 * p_.vdd_v);
+            double current = pump_current();
+            segment = filter_.solve(state_, current, hold, 0.5 * p_.vdd_v);
+
+            // A pulse into C2 alone can carry vctrl far out of the window before the next event,
+            // so a source that pushes vctrl out stops where vctrl leaves the window. At the edge
+            // of the window to within the time resolution, it is off for the whole interval.
+            const bool pumping = controls_.bias_en && controls_.pump_en;
+            for (const bool rising : {true, false}) {
+                const bool pushing = pumping && (rising ? up_ && state_.vctrl < p_.vctrl_max_v
+                                                        : dn_ && state_.vctrl > p_.vctrl_min_v);
+                const double limit = rising ? p_.vctrl_max_v : p_.vctrl_min_v;
+                auto outside = [&](double t) { return rising ? segment.vctrl(t) >= limit : segment.vctrl(t) <= limit; };
+                if (!pushing || !outside(next - now_)) continue;
+                double before = 0, after = next - now_;
+                for (int i = 0; i < 80; ++i) {
+                    const double middle = 0.5 * (before + after);
+                    (outside(middle) ? after : before) = middle;
+                }
+                if (now_ + after > now_) {
+                    next = now_ + after;
+                    kind = Event::none;
+                } else {
+                    current -= rising ? p_.icp_up_a : -p_.icp_dn_a;
+                    segment = filter_.solve(state_, current, hold, 0.5 * p_.vdd_v);
+                }
+            }
         }
 
         // Oscillator phase over the interval

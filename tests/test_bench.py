@@ -93,3 +93,12 @@ def test_ngspice_without_retries_fails_on_an_overflow(corner_environment, fake_n
     with pytest.raises(bench.BenchError, match="cosh"):
         bench.ngspice(corner, "osc", ".tran 5p 40n 0 6.25p", 1, retries=0)
     assert corner.varactor_retries == 0
+
+
+def test_rc_copy_moves_vctrl_and_keeps_its_own_nets_apart():
+    lines = bench.rc_copy("rc_in").split("\n")
+    assert len(lines) == 2
+    resistor, capacitor = (line.split() for line in lines)
+    assert resistor[0] == "xrwell_copy" and resistor[1:4] == ["rc_in", "vwell_copy", "0"]
+    assert capacitor[1:3] == ["vwell_copy", "0"]
+    assert "vctrl" not in " ".join(lines) and "vss" not in " ".join(lines)

@@ -292,3 +292,27 @@ def test_series_rc_rejects_what_is_not_one():
         measure.series_rc(1e6, 0j)
     with pytest.raises(measure.MeasureError, match="frequency"):
         measure.series_rc(0, series_admittance(1e6, 10e3, 1e-12))
+
+
+def test_wells_branch_known_answer():
+    # 11.7 kohm to a node of 0.5 pF MIM and 0.43 pF of wells reached through 17.6 kohm of loss
+    frequency = 2e6
+    s = 2j * math.pi * frequency
+    node = s * 0.5e-12 + 1 / (17.6e3 + 1 / (s * 0.43e-12))
+    vco = 1 / (11.7e3 + 1 / node)
+    r, c = measure.wells_branch(frequency, vco, series_admittance(frequency, 11.7e3, 0.5e-12))
+    assert r == pytest.approx(11.7e3, rel=1e-9)
+    assert c == pytest.approx(node.imag / (2 * math.pi * frequency), rel=1e-9)
+    assert c == pytest.approx(0.93e-12, rel=0.01)
+    # A series fit of the whole load would put the loss into Rw
+    assert measure.series_rc(frequency, vco)[0] > 12e3
+
+
+def test_wells_branch_rejects_garbled_inputs():
+    rc = series_admittance(2e6, 11.7e3, 0.5e-12)
+    with pytest.raises(measure.MeasureError, match="zero admittance"):
+        measure.wells_branch(2e6, 0j, rc)
+    with pytest.raises(measure.MeasureError, match="not capacitive"):
+        measure.wells_branch(2e6, complex(1e-5, -1e-5), rc)
+    with pytest.raises(measure.MeasureError, match="not that of a resistor"):
+        measure.wells_branch(2e6, rc, complex(1e-4, -1e-6))

@@ -381,3 +381,30 @@ TEST_CASE(tuning_curve_expansion_and_inverse) {
     CHECK(curve.vctrl_at(3.195e9) < 0.9);
     CHECK_THROWS(TuningCurve::quadratic(0.9, 3.2e9, 44e6, -100e6).vctrl_at(3.5e9), "does not reach");
 }
+
+// A pump held on drives vctrl to the edge of the window and no further, although one 10 ns
+// pulse into C2 alone would carry it volts past it. Both sides, sampled every nanosecond.
+TEST_CASE(pump_stops_at_the_window_edge) {
+    for (const bool up : {true, false}) {
+        const auto p = typical();
+        FixedControls fixed;
+        Loop loop(p, BandTable::single(p), fixed);
+        if (up)
+            loop.remove_feedback(true);
+        else
+            loop.stop_reference(true);
+        double highest = 0, lowest = 2;
+        for (int k = 1; k <= 3000; ++k) {
+            loop.run_until(k * 1e-9);
+            highest = std::max(highest, loop.vctrl());
+            lowest = std::min(lowest, loop.vctrl());
+        }
+        if (up) {
+            CHECK(highest <= p.vctrl_max_v + 1e-9);
+            CHECK_NEAR(loop.plate(), p.vctrl_max_v, 0.02);
+        } else {
+            CHECK(lowest >= p.vctrl_min_v - 1e-9);
+            CHECK_NEAR(loop.plate(), p.vctrl_min_v, 0.02);
+        }
+    }
+}

@@ -17,7 +17,7 @@ Nothing is integrated in small steps. Between two events (a clock edge, the end 
 | Window comparator | vwin_hi is high above vdd/2 + 0.3 V and vwin_lo below vdd/2 - 0.3 V (or at given thresholds), both only while track_en is high. |
 | Logic | The Verilated RTL, clocked at every ref_clk and fb_clk edge. |
 
-We use one compliance rule for the pump. Outside the window (vctrl_min_v to vctrl_max_v) the source that would push vctrl further out is turned off, checked at the start of every interval. A locked loop never gets there, but the first pulse after the release from hold can, because C2 alone takes its charge at first.
+We use one compliance rule for the pump. The source that would push vctrl out of the window (vctrl_min_v to vctrl_max_v) is turned off at the instant vctrl leaves it, and stays off until the next interval starts inside the window. Because C2 alone takes a pulse's charge at first, a 500 ps phase step at tt already carries vctrl to the window's edge, and so can the first pulse after the release from hold.
 
 ref_clk and fb_clk rising edges that fall within an aperture of each other reach the logic in random order (seeded), as the logic's synchronisers would resolve them either way. The scenarios use 20 ps. The analog blocks always see the true times.
 
