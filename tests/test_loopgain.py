@@ -232,3 +232,15 @@ def test_fine_run_keeps_the_earlier_delay_and_centre(monkeypatch):
     third = loopgain.fine_run(FakeCorner(), 25, 26, first)
     assert [(case[0], case[2]) for case in calls[2]] == [(25, False)] * 3 + [(26, False)]
     assert third["step_hz"] == pytest.approx(band_frequency(25) - band_frequency(26))
+
+
+def test_probe_wells_splits_vco_core_off_vctrl():
+    load_top, _ = loopgain.vctrl_load_top()
+    probed = loopgain.probe_wells(load_top).split("\n")
+    vco = [line for line in probed if line.startswith("xvco ")]
+    assert len(vco) == 1 and " vctrl_vco " in vco[0] and " vctrl " not in vco[0]
+    assert probed[-2] == "vwells_probe vctrl vctrl_vco 0" and probed[-1].startswith(".ends ")
+    # Every other block keeps vctrl itself
+    assert any(line.startswith("xcp ") and " vctrl " in line for line in probed)
+    with pytest.raises(loopgain.BenchError, match="one xvco line"):
+        loopgain.probe_wells(load_top.replace("\nxvco ", "\nxother "))
