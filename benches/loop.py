@@ -21,8 +21,8 @@ PHASE_STEP = -500e-12
 # The settling run takes the step in lock, by moving the reference's edges later. By then the
 # bias block, which the logic's reset leaves off for the first nanoseconds of the run, and the
 # pump's 200 ns bias filter have settled. At ss_hot the acquisition leaves a tail in the loop's
-# zero near 200 kHz that still creeps a few ps over 2 to 2.5 us, so the lock is judged later.
-STEP_AT = 3.0e-6
+# zero near 200 kHz that still creeps a few ps up to 3 us, so the lock is judged later.
+STEP_AT = 3.5e-6
 STEP_REFERENCE_CYCLES = 20
 RELEASE = 12e-9
 # The ten-cycle runs hold vctrl at its start value while the tank starts, then release the
@@ -837,7 +837,7 @@ def write_trace(corner, step_edge, errors, model):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stop-us", type=float, default=4.0, help="length of the closed-loop run")
+    parser.add_argument("--stop-us", type=float, default=4.5, help="length of the closed-loop run")
     parser.add_argument("--timing-only", action="store_true",
                         help="whole mode: time a short run and print its phase errors, without the lock judgement")
     parser.add_argument("--mode", choices=("whole", "split"), default="whole",

@@ -440,7 +440,7 @@ From the ``loop`` bench. The settling run has the Verilog-A oscillator and
 dividers fitted at that corner to the transistor oscillator, every other
 block on transistors and the Verilated logic through d_cosim, preset to the
 band and in ACQUIRE with LOCK_WINDOW at 4. It acquires from vctrl at
-mid-supply and takes a 500 ps phase step of the reference at 3.0 us. The
+mid-supply and takes a 500 ps phase step of the reference at 3.5 us. The
 Verilog-A fit takes its level and its fb_clk edge from a held run of the
 ten-cycle deck itself. The two ten-cycle runs put every block on
 transistors, start at vctrl and C1 just before the step with fb_clk 50 ps

@@ -305,10 +305,23 @@ Lock judged before the acquisition tail had died away at ss_hot
    With the step at 2.5 us, the settling run at ss_hot judged lock over
    2.0 to 2.5 us and its error crept from -22.8 to -18.1 ps there, in the
    slow tail of the loop's zero near 200 kHz, against the bench's bound of
-   20 ps. The loop was still settling, not held off lock. The step now comes
-   at 3.0 us and the run lasts 4.0 us. The worst error over the 50 cycles
-   before the step became 18.1 ps at ss_hot, 10.8 at tt and 6.7 at ff_cold,
-   and the settling run took 8.5 to 9.0 CPU minutes a corner, run alone.
+   20 ps. The loop was still settling, not held off lock. With the step at
+   3.0 us the worst error over the 50 cycles before it was 18.1 ps at ss_hot,
+   and 19.5 ps once the well resistor was cut to about 4 kohm, while the
+   error still crept by about 2 ps over 2.5 to 2.9 us. The step now comes at
+   3.5 us in a 4.5 us run.
+
+Model slower than the transistors after the phase step
+   The model's oscillator followed vctrl at once, while the wells follow it
+   through their resistor, about 9 ns at tt, and the transistor response
+   lagged the model's by about two reference cycles (27.9 % at tt). With
+   the wells in the model and C2 measured without them (0.16 pF), the
+   500 ps step pulls vctrl down by about 0.38 V within one pulse, and the
+   model applied its pump window only at the start of each interval, so
+   vctrl fell to 0.28 V and the down current then stayed cut while up ran
+   through the reset overlap (47.3 % at tt). A pump source now stops at the
+   instant vctrl leaves the window, and the difference fell to 5.2, 8.9 and
+   6.8 % at tt, ss_hot and ff_cold with the step at 3.0 us.
 
 Varactor model overflowed in single runs
    The kit's varactor charge holds log(cosh(v / 0.125)), and with the second
@@ -404,6 +417,16 @@ Phase margin fell to 54 degrees with the second core
    brings C2 to about 1.0 pF and the margin to 61 to 64 degrees. The pump
    then delivers less charge per pulse than before (see above), which the
    model's agreement pays for.
+
+The wells' pole left out of the loop gain
+   The loop gain lumped the varactor wells into C2, but they sit behind
+   vco_core's well resistor, so at the loop's crossover they load vctrl
+   less and delay the oscillator's input. With the wells as a branch of
+   their own, the margin at 10 kohm fell to 56.2 degrees at tt and 54.9 at
+   ff_cold against 55. The resistor is now about 4 kohm (4.1 to 5.5 kohm by
+   corner), which gave 59.6, 61.9 and 58.2 degrees at tt, ss_hot and
+   ff_cold in the loopgain bench. The wells' 6.4 GHz ripple on vctrl rose
+   from 0.74 to 1.2 to 1.5 mV at tt in the osc bench.
 Band walk
 ---------
 

@@ -53,7 +53,7 @@ The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passiv
 
 The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. A walk across an ordinary code changes one output period by its step's share, as the model expects, but the transistor walk across the major carry (31 to 32) changes one period by several percent, because 32 units of MIM close into the running tank with their drains still at their off-state bias. That is the open `walk_period` row. Until it is mended, CTRL.track_hold lets the integrator hold a walk, and a walk across a major carry should be expected to disturb the output.
 
-The closed loop at each corner runs in two parts, because the whole loop on transistors takes far more than 30 CPU minutes a corner (see the design review's run-time table). The settling run uses the Verilog-A oscillator and dividers (`benches/va/vco_div.va`) with every other block on transistors and the Verilated logic through d_cosim, preset to the band and in ACQUIRE with LOCK_WINDOW at 4. It acquires from vctrl at mid-supply, and at 3.0 us the reference's edges move 500 ps later, which is the phase step that the model is compared on. The Verilog-A frequency is fitted to a held run of the ten-cycle deck itself, with its time step and options, and its fb_clk edge takes div16's rise time measured there, because the detector's delay depends on that edge. Then ten reference cycles run on transistors alone, started at vctrl and C1 of the settling run just before the step, once with fb_clk 50 ps late and once 50 ps early against the settled error; vctrl is held at its start value while the tank starts. `locked` is 1 only when the settling run holds every edge within 20 ps over the 50 reference cycles before the step, with no edge gained or lost and vctrl (averaged over each cycle) moving less than 2 mV, no edge is gained or lost after the step, both transistor runs show exactly ten fb_clk edges, C1 is charged more in the late run, and the drift the two runs share is under 2 ps a cycle. The step waits until 3.0 us because at ss_hot the acquisition leaves a tail in the loop's zero near 200 kHz, which still crept from -22.8 to -18.1 ps over 2.0 to 2.5 us. The transistor response to the step follows the model's about two reference cycles late at tt, which keeps `model_agreement` open: the model lets the oscillator follow vctrl at once, while the varactor wells sit behind their 10 kohm resistor.
+The closed loop at each corner runs in two parts, because the whole loop on transistors takes far more than 30 CPU minutes a corner (see the design review's run-time table). The settling run uses the Verilog-A oscillator and dividers (`benches/va/vco_div.va`) with every other block on transistors and the Verilated logic through d_cosim, preset to the band and in ACQUIRE with LOCK_WINDOW at 4. It acquires from vctrl at mid-supply, and at 3.5 us the reference's edges move 500 ps later, which is the phase step that the model is compared on. The Verilog-A frequency is fitted to a held run of the ten-cycle deck itself, with its time step and options, and its fb_clk edge takes div16's rise time measured there, because the detector's delay depends on that edge. Then ten reference cycles run on transistors alone, started at vctrl and C1 of the settling run just before the step, once with fb_clk 50 ps late and once 50 ps early against the settled error; vctrl is held at its start value while the tank starts. `locked` is 1 only when the settling run holds every edge within 20 ps over the 50 reference cycles before the step, with no edge gained or lost and vctrl (averaged over each cycle) moving less than 2 mV, no edge is gained or lost after the step, both transistor runs show exactly ten fb_clk edges, C1 is charged more in the late run, and the drift the two runs share is under 2 ps a cycle. The step waits until 3.5 us because at ss_hot the acquisition leaves a tail in the loop's zero near 200 kHz, which still creeps by about 2 ps from 2.5 to 2.9 us. The model compared with it has the varactor wells behind their resistor as a branch of the filter, read by its oscillator, and its pump stops at the instant vctrl leaves the pump window.
 
 ## Use
 
