@@ -31,7 +31,7 @@ estimated wire loads, or the C++ loop model with the Verilated logic, fed by
 block simulations at the same corner. Nothing here is from an extracted
 layout yet. Unless a table says otherwise, the figures are from
 ``signoff run signoff/domainclock.toml`` in the clean-clone CI run of this
-landing (clean-clone CI run of this landing, 1796 s of wall time on 8 cores).
+landing (1814 s of wall time and 146.5 CPU minutes on 8 cores).
 
 Ports
 -----
@@ -178,8 +178,9 @@ Loop
      - 200 uA at tt, from a fixed fraction of vdd across a res_high_po
        resistor of R1's width, so Icp R1 follows only the supply
    * - R1, C1, C2
-     - 28 kohm, 20 pF, 1.0 pF (0.07 pF drawn, the rest from the blocks on
-       vctrl)
+     - 28 kohm, 20 pF, 0.16 pF (0.07 pF drawn, the rest from the pump and
+       vwin) at tt, and the varactor wells behind 4.7 kohm with 0.9 pF
+       (0.5 pF MIM and the wells) inside vco_core
    * - Pump window
      - 0.40 V to vdd - 0.40 V
    * - vwin thresholds
@@ -195,32 +196,32 @@ From the ``loopgain`` bench: the pump's currents, the band nearest 3.2 GHz with 
      - ss_hot
      - ff_cold
    * - Closed-loop bandwidth, MHz
-     - 3.35
-     - 2.63
-     - 3.29
+     - 3.38
+     - 2.71
+     - 3.32
    * - Phase margin, degrees
-     - 62.5
-     - 64.3
-     - 60.8
+     - 59.6
+     - 61.9
+     - 58.2
    * - Band, step (MHz)
      - 25, 8.99
-     - 12, 9.03
-     - 41, 7.98
+     - 11, 9.03
+     - 42, 8.99
    * - Kvco at vdd/2, MHz/V
-     - 84.0
-     - 69.3
-     - 78.3
+     - 83.8
+     - 70.2
+     - 77.7
    * - Icp up / down at vdd/2, uA
      - 200.4 / 200.4
      - 159.4 / 159.4
      - 251.7 / 251.7
    * - R1 kohm, C1 pF, C2 pF
-     - 28.0, 20.0, 1.00
-     - 33.5, 22.4, 0.96
-     - 23.3, 17.8, 1.17
+     - 28.0, 20.0, 0.16
+     - 33.5, 22.4, 0.23
+     - 23.3, 17.8, 0.28
    * - Divider delay, pfd reset, ps
      - 391, 315
-     - 494, 460
+     - 493, 460
      - 307, 228
 
 Oscillator
@@ -252,10 +253,10 @@ the bias block, and every band is read after its amplitude has settled.
      - 3.326
      - 3.700
    * - Smallest overlap of adjacent bands, MHz
-     - 43.5
-     - 21.4
-     - 51.0
-     - 31.6
+     - 43.4
+     - 21.5
+     - 50.5
+     - 31.3
      - 46.7
    * - Largest device voltage over a cycle, V
      - 1.698
@@ -264,41 +265,41 @@ the bias block, and every band is read after its amplitude has settled.
      - 1.628
      - 1.848
    * - Smallest varactor span, band steps
-     - 5.41
-     - 4.55
-     - 4.63
-     - 4.54
-     - 4.90
+     - 5.39
+     - 4.56
+     - 4.59
+     - 4.46
+     - 4.91
    * - Band nearest 3.2 GHz at vdd/2
      - 25
-     - 12
+     - 11
      - 42
      - 8
      - 50
    * - Kvco of that band at vdd/2, MHz/V
-     - 85.5
-     - 65.6
-     - 83.2
-     - 79.2
-     - 61.6
+     - 83.9
+     - 67.5
+     - 80.2
+     - 77.3
+     - 61.1
    * - Step of that band, MHz
-     - 8.98
-     - 9.98
+     - 8.99
+     - 9.08
      - 7.72
-     - 10.85
+     - 10.84
      - 6.76
    * - Drift of that band from -40 to 125 C, MHz
-     - +50.2
-     - +39.6
-     - +65.4
+     - +50.0
+     - +39.4
+     - +65.1
      - +38.3
-     - +70.2
+     - +70.0
    * - Reach left after the drift and one step (drift_reach), MHz
-     - -23.6
-     - -18.3
-     - -38.5
-     - -17.0
-     - -44.1
+     - -24.1
+     - -16.8
+     - -38.8
+     - -16.8
+     - -44.5
    * - Single-ended amplitude over the bands, V
      - 0.53 to 0.69
      - 0.28 to 0.66
@@ -312,11 +313,11 @@ the bias block, and every band is read after its amplitude has settled.
      - 33.8
      - 82.9
    * - Ripple on vctrl from the wells, mV
-     - 0.74
-     - 0.63
-     - 0.96
-     - 0.79
-     - 0.82
+     - 1.48
+     - 1.37
+     - 1.92
+     - 1.65
+     - 1.57
 
 The tuning curves at tt are in ``doc/plots/tuning.png``, and the bench prints
 Kvco and the step of every band (``kvco_bNN``, ``step_bNN``). The reach left
@@ -369,25 +370,25 @@ From the ``walk`` bench (schematic): the core with its real loads and bias, walk
      - ss_hot
      - ff_cold
    * - Skew of the six switch gates, ps
-     - 2.2
-     - 3.9
-     - 4.1
+     - 1.7
+     - 3.7
+     - 4.0
    * - Worst period change of clk1g6, 31 to 32, %
-     - 4.61
-     - 95.14
-     - 1.62
+     - 4.63
+     - 95.41
+     - 1.63
    * - Band step's share, 31 to 32, %
-     - 0.468
+     - 0.466
      - 0.287
-     - 0.551
+     - 0.549
    * - Margin of the worst walk (walk_period), %
-     - -4.094
-     - -94.807
-     - -1.023
+     - -4.114
+     - -95.071
+     - -1.030
    * - Margin of the ordinary walk, 31 to 30, %
-     - 0.049
      - 0.050
-     - 0.044
+     - 0.050
+     - 0.045
 
 Model figures
 -------------
@@ -409,9 +410,9 @@ Verilated logic (model).
      - 64.2
      - 64.2
    * - Self-test detection of a 0.5 % error, us
-     - 4.05
-     - 4.05
      - 4.06
+     - 4.05
+     - 4.05
    * - Self-test flags over 1 ms of lock
      - 0
      - 0
@@ -421,17 +422,17 @@ Verilated logic (model).
      - 0
      - 0
    * - Worst phase hit of a walk, ps
-     - 321
-     - 343
-     - 287
+     - 327
+     - 346
+     - 296
    * - Worst output period change, %
-     - 0.227
+     - 0.226
      - 0.282
      - 0.181
    * - Margin against one step's share plus 0.05 %, %
-     - 0.093
-     - 0.077
-     - 0.080
+     - 0.092
+     - 0.076
+     - 0.082
 
 Closed loop
 -----------
@@ -455,40 +456,40 @@ late and early against the settled error, and give the power.
      - ff_cold
    * - locked
      - 1
-     - 0
+     - 1
      - 1
    * - Band
      - 24
      - 11
      - 41
    * - Settled error before the step, fb_clk minus ref_clk, ps
-     - -10.6
-     - -18.1
-     - -6.7
+     - -9.8
+     - -15.5
+     - -6.6
    * - Logic's lock flag, and when it rose (us)
      - 1, 0.43
      - 1, 0.43
      - 1, 0.43
    * - Drift the ten-cycle runs share, ps a cycle
-     - 0.46
-     - -0.18
-     - 0.02
+     - -0.11
+     - -0.26
+     - -0.02
    * - C1 charged more in the late run, mV
-     - 5.04
-     - 3.90
-     - 6.90
+     - 5.25
+     - 4.00
+     - 7.19
    * - Largest step-response difference from the model, % of the step
-     - 27.9
-     - 17.4
-     - 20.3
+     - 5.4
+     - 9.1
+     - 7.1
    * - Supply power of the analog blocks, mW
      - 13.0
      - 13.2
      - 12.9
    * - Bench CPU time, minutes
-     - 21.7
-     - 21.0
-     - 21.1
+     - 17.3
+     - 16.7
+     - 17.5
 
 The lock transient at tt, with the model's response to the same step, is in
 ``doc/plots/lock_transient.png``.

@@ -185,7 +185,7 @@ offset, and are repaired together with the spur bench.
      - The varactor wells put 64 mV peak to peak at 6.4 GHz on vctrl.
      - margin
      - A resistor and 0.5 pF between vctrl and the varactor wells inside vco_core (10 kohm at first, about 4 kohm since the loop gain took the wells' pole); the loop bench's Verilog-A top takes the same lines and a measured stand-in for the wells.
-     - ``osc`` bench figure ``vctrl_ripple_mv`` (0.6 to 1.0 mV at the five conditions with 10 kohm, 1.2 to 1.5 mV at tt with 4 kohm).
+     - ``osc`` bench figure ``vctrl_ripple_mv`` (0.6 to 1.0 mV at the five conditions with 10 kohm, 1.4 to 1.9 mV with about 4 kohm).
    * - T5
      - The dummy buffer has about 35 degrees of margin and its 16 uA tails
        let the dummy node sit 225 mV from vctrl during acquisition.

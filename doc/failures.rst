@@ -426,7 +426,8 @@ The wells' pole left out of the loop gain
    ff_cold against 55. The resistor is now about 4 kohm (4.1 to 5.5 kohm by
    corner), which gave 59.6, 61.9 and 58.2 degrees at tt, ss_hot and
    ff_cold in the loopgain bench. The wells' 6.4 GHz ripple on vctrl rose
-   from 0.74 to 1.2 to 1.5 mV at tt in the osc bench.
+   from 0.6 to 1.0 mV to 1.4 to 1.9 mV over the corners and crossings in
+   the osc bench.
 Band walk
 ---------
 

@@ -22,28 +22,28 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 |---|---|---|---|---|---|---|---|
 | osc_fmin | lowest frequency, GHz | 2.880 | 2.782 | 3.021 | at most 3.12 | osc | met |
 | osc_fmax | highest frequency, GHz | 3.501 | 3.347 | 3.666 | at least 3.28 | osc | met |
-| osc_overlap | smallest overlap of adjacent bands, MHz | 43.5 | 21.4 | 51.0 | at least 0 | osc | met |
+| osc_overlap | smallest overlap of adjacent bands, MHz | 43.4 | 21.5 | 50.5 | at least 0 | osc | met |
 | osc_stress | largest device voltage, V | 1.698 | 1.591 | 1.783 | at most 1.95 | osc | met |
-| osc_span | smallest varactor span, band steps | 5.41 | 4.55 | 4.63 | at least 4 | osc | met |
-| osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | 2.718, 3.326; 31.6; 1.628; 4.54 |  |  | as above | osc | met |
-| osc_*_ff_hot | the same at ff, 1.89 V, 125 C, passives low |  |  | 3.088, 3.700; 46.7; 1.848; 4.90 | as above | osc | met |
-| drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -23.6 | -18.3 | -38.5 | at least 0 | osc | open (project row) |
-| tail_ratio | tail sensitivity, split over merged | 0.197 | 0.165 | 0.209 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
-| tail_ratio_mismatch | worst of six seeds at tt | 0.195 |  |  | at most 0.5 | tail | met |
-| bandwidth | closed-loop -3 dB bandwidth, MHz (model) | 3.35 | 2.63 | 3.29 | 1 to 4 | loopgain | met |
-| phase_margin | phase margin, degrees (model) | 62.5 | 64.3 | 60.8 | at least 55 | loopgain | met |
+| osc_span | smallest varactor span, band steps | 5.39 | 4.56 | 4.59 | at least 4 | osc | met |
+| osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | 2.718, 3.326; 31.3; 1.628; 4.46 |  |  | as above | osc | met |
+| osc_*_ff_hot | the same at ff, 1.89 V, 125 C, passives low |  |  | 3.088, 3.700; 46.7; 1.848; 4.91 | as above | osc | met |
+| drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -24.1 | -16.8 | -38.8 | at least 0 | osc | open (project row) |
+| tail_ratio | tail sensitivity, split over merged | 0.202 | 0.182 | 0.216 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
+| tail_ratio_mismatch | worst of six seeds at tt | 0.201 |  |  | at most 0.5 | tail | met |
+| bandwidth | closed-loop -3 dB bandwidth, MHz (model) | 3.38 | 2.71 | 3.32 | 1 to 4 | loopgain | met |
+| phase_margin | phase margin, degrees (model) | 59.6 | 61.9 | 58.2 | at least 55 | loopgain | met |
 | lock_time | enable to lock, band search included, us (model) | 53.9 | 64.2 | 64.2 | at most 80 | model | met |
-| selftest_detect | a divided clock 0.5 % off flagged after, us (model) | 4.05 | 4.05 | 4.06 | at most 10 | model | met |
+| selftest_detect | a divided clock 0.5 % off flagged after, us (model) | 4.06 | 4.05 | 4.05 | at most 10 | model | met |
 | selftest_quiet | flags over 1 ms of lock (model) | 0 | 0 | 0 | at most 0 | model | met |
 | temp_track | lock or out_en drops over both ramps (model) | 0 | 0 | 0 | at most 0 | model | met |
-| walk_period_model | period change margin during walks, % (model) | 0.093 | 0.077 | 0.080 | at least 0 | model | met (project row) |
-| walk_period | period change margin, walk across the major carry, % | -4.09 | -94.81 | -1.02 | at least 0 | walk | open (project row) |
-| lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | 1 | 0 | 1 | at least 1 | loop | lock_typical met; lock_corners open at ss_hot |
-|  | settled error before the step, last and worst of 50 cycles, ps | -10.6, 16.6 | -18.1, 22.8 | -6.7, 6.9 | within 20 | loop, settling run |  |
-|  | drift the two transistor runs share, ps a cycle | 0.46 | -0.18 | 0.02 | within 2 | loop, transistor runs |  |
-|  | C1 charged more in the late run, mV | 5.04 | 3.90 | 6.90 | above 0 | loop, transistor runs |  |
+| walk_period_model | period change margin during walks, % (model) | 0.092 | 0.076 | 0.082 | at least 0 | model | met (project row) |
+| walk_period | period change margin, walk across the major carry, % | -4.11 | -95.07 | -1.03 | at least 0 | walk | open (project row) |
+| lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | 1 | 1 | 1 | at least 1 | loop | met |
+|  | settled error before the step, last and worst of 50 cycles, ps | -9.8, 10.2 | -15.5, 17.3 | -6.6, 6.6 | within 20 | loop, settling run |  |
+|  | drift the two transistor runs share, ps a cycle | -0.11 | -0.26 | -0.02 | within 2 | loop, transistor runs |  |
+|  | C1 charged more in the late run, mV | 5.25 | 4.00 | 7.19 | above 0 | loop, transistor runs |  |
 |  | the logic's lock flag through d_cosim | 1 | 1 | 1 |  | loop, settling run |  |
-| model_agreement | largest step-response difference from the model, % of the step | 27.9 | 17.4 | 20.3 | at most 20 | loop | open |
+| model_agreement | largest step-response difference from the model, % of the step | 5.4 | 9.1 | 7.1 | at most 20 | loop | met |
 | power | supply power of the analog blocks in lock, mW | 13.0 | 13.2 | 12.9 | at most 30 at tt | loop, transistor runs | met |
 | logic_failures, logic_cases, reset_unknowns | failed checks, cases, unknown outputs after reset | 0, 30, 0 |  |  | 0, at least 6, 0 | logic | met |
 | ref_spur rows, jitter | | | | | | spur, noise | not built |
