@@ -2,7 +2,8 @@
 // After enable we start the bias and oscillator, pick the band by counting fb_clk against ref_clk with
 // vctrl held at mid-supply, then release the pump and qualify lock on the accumulated count difference.
 // Every count comes from a free-running Gray counter on fb_clk that ref_clk samples each cycle, and a
-// watchdog on fb_clk drops lock, out_en and bist_pass when ref_clk stops.
+// watchdog on fb_clk drops lock, out_en and bist_pass when ref_clk stops. enable low clears the
+// sequencer without a clock, and the oscillator and bias stay on a little longer than out_en.
 
 module domainclock_ctrl #(
   parameter int START_CYCLES   = 200,
@@ -41,13 +42,15 @@ module domainclock_ctrl #(
     RELEASE  = 3'd3,
     ACQUIRE  = 3'd4,
     LOCKED   = 3'd5,
-    CAL_FAIL = 3'd6
+    CAL_FAIL = 3'd6,
+    LOST     = 3'd7
   } state_t;
 
   typedef enum logic [1:0] {
     TRIAL_RESET = 2'd0,
     TRIAL_WAIT  = 2'd1,
-    TRIAL_COUNT = 2'd2
+    TRIAL_COUNT = 2'd2,
+    TRIAL_SPARE = 2'd3
   } phase_t;
 
   localparam int GRAY_BITS = 4;
@@ -62,6 +65,12 @@ module domainclock_ctrl #(
   localparam logic [10:0] TRIAL_WAIT_CYCLES = 11'd4;
   localparam logic [10:0] FIRST_WAIT_CYCLES = 11'd8;
   localparam logic [6:0]  FLAG_HOLD_CYCLES = 7'd64;
+  localparam logic [6:0]  SLIP_HOLD_CYCLES = 7'd64;
+  localparam logic [7:0]  BIST_TOL_MIN = 8'd2;
+  localparam logic [7:0]  HOLDOFF_MIN = 8'd1;
+
+  // Twice the longest search (5,188 cycles)
+  localparam logic [15:0] SEARCH_LIMIT = 16'd10376;
 
   // Reset synchronisers
   logic ref_rst_n;
@@ -134,13 +143,18 @@ module domainclock_ctrl #(
   end
 
   // ref_clk domain: input synchronisers
-  logic                 enable_sync;
+  // run_n clears the sequencer, the flags and the counts as soon as enable falls, with or without
+  // ref_clk, and lets go two ref_clk edges after enable rises.
+  logic                 run_n;
+  logic                 enable_clear_n;
   logic                 vwin_hi_sync;
   logic                 vwin_lo_sync;
   logic                 ref_lost_sync;
   logic [GRAY_BITS-1:0] gray_sync;
 
-  domainclock_sync enable_sync_i   (.clk(ref_clk), .rst_n(ref_rst_n), .d(enable),      .q(enable_sync));
+  assign enable_clear_n = ref_rst_n && enable;
+
+  domainclock_sync enable_sync_i   (.clk(ref_clk), .rst_n(enable_clear_n), .d(1'b1),   .q(run_n));
   domainclock_sync vwin_hi_sync_i  (.clk(ref_clk), .rst_n(ref_rst_n), .d(vwin_hi),     .q(vwin_hi_sync));
   domainclock_sync vwin_lo_sync_i  (.clk(ref_clk), .rst_n(ref_rst_n), .d(vwin_lo),     .q(vwin_lo_sync));
   domainclock_sync ref_lost_sync_i (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost_fb), .q(ref_lost_sync));
@@ -209,7 +223,7 @@ module domainclock_ctrl #(
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       ctrl_manual_band <= 1'b0;
-      ctrl_auto_recal  <= 1'b0;
+      ctrl_auto_recal  <= 1'b1;
       ctrl_bist_repeat <= 1'b0;
       ctrl_track_en    <= 1'b1;
       ctrl_track_hold  <= 1'b0;
@@ -229,7 +243,7 @@ module domainclock_ctrl #(
         end
         3'd2: manual_band <= reg_wdata[5:0];
         3'd3: bist_window <= reg_wdata;
-        3'd4: bist_tol <= reg_wdata[7:0];
+        3'd4: bist_tol <= reg_wdata[7:0] < BIST_TOL_MIN ? BIST_TOL_MIN : reg_wdata[7:0];
         3'd6: begin
           if (reg_wdata[3:0] < LOCK_WINDOW_MIN) begin
             lock_window <= LOCK_WINDOW_MIN;
@@ -239,7 +253,7 @@ module domainclock_ctrl #(
             lock_window <= reg_wdata[3:0];
           end
         end
-        3'd7: walk_holdoff <= reg_wdata[15:8];
+        3'd7: walk_holdoff <= reg_wdata[15:8] < HOLDOFF_MIN ? HOLDOFF_MIN : reg_wdata[15:8];
         default: ;
       endcase
     end
@@ -249,7 +263,7 @@ module domainclock_ctrl #(
     case (reg_addr)
       3'd0: reg_rdata = {9'd0, ctrl_track_hold, ctrl_track_en, ctrl_bist_repeat, ctrl_auto_recal,
                          ctrl_manual_band, 2'b00};
-      3'd1: reg_rdata = {7'd0, walk_request, track_limit, ref_lost_seen, lol_seen, bist_pass,
+      3'd1: reg_rdata = {6'd0, out_en, walk_request, track_limit, ref_lost_seen, lol_seen, bist_pass,
                          bist_done, cal_fail, cal_done, lock};
       3'd2: reg_rdata = {2'd0, manual_band, 2'd0, band};
       3'd3: reg_rdata = bist_window;
@@ -272,10 +286,16 @@ module domainclock_ctrl #(
   logic        acquire_timeout;
   logic [15:0] acquire_limit;
   logic        start_done;
+  logic        search_timeout;
+  logic        phase_broken;
+  logic        lol_clear;
+  logic [3:0]  qualify_window;
 
-  assign lock_length     = 15'd1 << lock_window;
+  assign lock_length     = 15'd1 << qualify_window;
   assign start_done      = state_timer == 16'(START_CYCLES - 1);
   assign acquire_timeout = state_timer >= acquire_limit;
+  assign search_timeout  = state_timer >= SEARCH_LIMIT - 16'd1;
+  assign lol_clear       = write_status && reg_wdata[5];
 
   always_comb begin
     state_next = state;
@@ -290,7 +310,7 @@ module domainclock_ctrl #(
         end
       end
       SEARCH: begin
-        if (search_fail) begin
+        if (search_fail || search_timeout) begin
           state_next = CAL_FAIL;
         end else if (search_done) begin
           state_next = RELEASE;
@@ -307,26 +327,32 @@ module domainclock_ctrl #(
         end
       end
       LOCKED: begin
-        if (lock_lost && ctrl_auto_recal) begin
-          state_next = START;
-        end else if (lock_lost) begin
+        if (lock_lost) begin
+          state_next = LOST;
+        end
+      end
+      LOST: begin
+        if (ctrl_auto_recal || recal_request) begin
+          state_next = SEARCH;
+        end else if (lol_clear) begin
           state_next = ACQUIRE;
         end
       end
-      default:  ;
+      CAL_FAIL: ;
+      default:  state_next = OFF;
     endcase
 
-    if (recal_request && state != OFF) begin
+    if (recal_request && state != OFF && state != LOST) begin
       state_next = START;
     end
 
-    if (!enable_sync) begin
+    if (phase_broken) begin
       state_next = OFF;
     end
   end
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n) begin
+  always_ff @(posedge ref_clk or negedge run_n) begin
+    if (!run_n) begin
       state         <= OFF;
       state_timer   <= '0;
       acquire_limit <= '0;
@@ -346,38 +372,64 @@ module domainclock_ctrl #(
   // is already low for a cycle when a re-search first resets the divider.
   logic lock_reg;
   logic out_en_reg;
+  logic bias_en_reg;
+  logic vco_en_reg;
   logic bist_pass_reg;
   logic track_reg;
   logic searching;
   logic trial_reset;
   phase_t trial_phase;
 
-  assign searching   = state == SEARCH;
-  assign trial_reset = searching && trial_phase == TRIAL_RESET;
+  assign searching    = state == SEARCH;
+  assign trial_reset  = searching && trial_phase == TRIAL_RESET;
+  assign phase_broken = searching && trial_phase == TRIAL_SPARE;
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n) begin
-      bias_en    <= 1'b0;
-      vco_en     <= 1'b0;
-      pump_en    <= 1'b0;
-      hold       <= 1'b0;
-      div_rst_n  <= 1'b0;
-      out_en_reg <= 1'b0;
-      lock_reg   <= 1'b0;
-      track_reg  <= 1'b0;
-      cal_fail   <= 1'b0;
+  always_ff @(posedge ref_clk or negedge run_n) begin
+    if (!run_n) begin
+      bias_en_reg <= 1'b0;
+      vco_en_reg  <= 1'b0;
+      pump_en     <= 1'b0;
+      hold        <= 1'b0;
+      out_en_reg  <= 1'b0;
+      lock_reg    <= 1'b0;
+      track_reg   <= 1'b0;
+      cal_fail    <= 1'b0;
     end else begin
-      bias_en    <= state_next != OFF;
-      vco_en     <= state_next != OFF;
-      pump_en    <= state_next == RELEASE || state_next == ACQUIRE || state_next == LOCKED;
-      hold       <= state_next == START || state_next == SEARCH || state_next == CAL_FAIL;
-      div_rst_n  <= state_next == RELEASE || (state != OFF && state != START && !trial_reset);
-      out_en_reg <= state_next == LOCKED;
-      lock_reg   <= state_next == LOCKED;
-      track_reg  <= state_next == LOCKED && ctrl_track_en;
-      cal_fail   <= state_next == CAL_FAIL;
+      bias_en_reg <= state_next != OFF;
+      vco_en_reg  <= state_next != OFF;
+      pump_en     <= state_next == RELEASE || state_next == ACQUIRE || state_next == LOCKED || state_next == LOST;
+      hold        <= state_next == START || state_next == SEARCH || state_next == CAL_FAIL;
+      out_en_reg  <= state_next == LOCKED;
+      lock_reg    <= state_next == LOCKED;
+      track_reg   <= state_next == LOCKED && ctrl_track_en;
+      cal_fail    <= state_next == CAL_FAIL;
     end
   end
+
+  // div_rst_n is left out of run_n's clear, so the divider keeps fb_clk running for the power-down
+  // delay below when enable falls with ref_clk stopped. It follows OFF at the next ref_clk edge.
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      div_rst_n <= 1'b0;
+    end else begin
+      div_rst_n <= state_next == RELEASE || (state != OFF && state != START && !trial_reset);
+    end
+  end
+
+  // Power-down delay
+  // vco_en and bias_en stay up until out_en_reg's fall has passed two flops on fb_clk or two on
+  // ref_clk, whichever comes first. That is 16 to 32 clk1g6 periods, since fb_clk is clk1g6 / 16,
+  // and fb_clk counts it alone when the reference has stopped.
+  logic out_en_fb;
+  logic out_en_ref;
+  logic outdrv_live;
+
+  domainclock_sync out_en_fb_sync_i  (.clk(fb_clk),  .rst_n(fb_rst_n),  .d(out_en_reg), .q(out_en_fb));
+  domainclock_sync out_en_ref_sync_i (.clk(ref_clk), .rst_n(ref_rst_n), .d(out_en_reg), .q(out_en_ref));
+
+  assign outdrv_live = out_en_fb && out_en_ref;
+  assign bias_en     = bias_en_reg || outdrv_live;
+  assign vco_en      = vco_en_reg || outdrv_live;
 
   assign lock      = lock_reg && !ref_lost_fb;
   assign out_en    = out_en_reg && !ref_lost_fb;
@@ -452,8 +504,8 @@ module domainclock_ctrl #(
     end
   end
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n) begin
+  always_ff @(posedge ref_clk or negedge run_n) begin
+    if (!run_n) begin
       search_step      <= '0;
       trial_phase      <= TRIAL_RESET;
       phase_timer      <= '0;
@@ -491,7 +543,7 @@ module domainclock_ctrl #(
             phase_timer <= phase_timer + 1'b1;
           end
         end
-        default: begin
+        TRIAL_COUNT: begin
           if (trial_judge) begin
             trial_fast       <= count_fast;
             trial_slow       <= count_slow;
@@ -519,6 +571,10 @@ module domainclock_ctrl #(
             end
           end
         end
+        default: begin
+          trial_phase <= TRIAL_RESET;
+          phase_timer <= '0;
+        end
       endcase
     end
   end
@@ -537,12 +593,14 @@ module domainclock_ctrl #(
 
   // The difference carries on from qualification into LOCKED, so a slow slip adds up. A slip
   // of two counts is registered and acted on a cycle later, which keeps the adder out of the
-  // sequencer's paths, and qualification waits that cycle too.
-  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n) begin
+  // sequencer's paths, and qualification waits that cycle too. LOCK_WINDOW is copied whenever
+  // the detector is idle, so a write lands at the next qualification.
+  always_ff @(posedge ref_clk or negedge run_n) begin
+    if (!run_n) begin
       lock_difference <= '0;
       qualify_timer   <= '0;
       lock_slip       <= 1'b0;
+      qualify_window  <= 4'd10;
     end else if ((qualifying && (state_next == ACQUIRE || state_next == LOCKED)) ||
                  (state == LOCKED && state_next == LOCKED)) begin
       lock_difference <= difference_next[3:0];
@@ -554,6 +612,7 @@ module domainclock_ctrl #(
       lock_difference <= '0;
       qualify_timer   <= '0;
       lock_slip       <= 1'b0;
+      qualify_window  <= lock_window;
     end
   end
 
@@ -566,7 +625,7 @@ module domainclock_ctrl #(
       band <= 6'd32;
     end else if (state == START && start_done && ctrl_manual_band) begin
       band <= manual_band;
-    end else if (state == START) begin
+    end else if (state == START || (state == LOST && state_next == SEARCH)) begin
       band <= 6'd32;
     end else if (trial_end) begin
       case (search_step)
@@ -595,21 +654,24 @@ module domainclock_ctrl #(
   assign entering_locked = state_next == LOCKED && state != LOCKED;
   assign leaving_locked  = state == LOCKED && state_next != LOCKED;
 
+  always_ff @(posedge ref_clk or negedge run_n) begin
+    if (!run_n) begin
+      cal_done <= 1'b0;
+    end else if (state_next == OFF || state_next == START || state_next == SEARCH || state_next == CAL_FAIL) begin
+      cal_done <= 1'b0;
+    end else if (state_next == RELEASE) begin
+      cal_done <= 1'b1;
+    end
+  end
+
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      cal_done      <= 1'b0;
       lol_seen      <= 1'b0;
       ref_lost_seen <= 1'b0;
     end else begin
-      if (state_next == OFF || state_next == START || state_next == CAL_FAIL) begin
-        cal_done <= 1'b0;
-      end else if (state_next == RELEASE) begin
-        cal_done <= 1'b1;
-      end
-
       if (lock_lost) begin
         lol_seen <= 1'b1;
-      end else if (write_status && reg_wdata[5]) begin
+      end else if (lol_clear) begin
         lol_seen <= 1'b0;
       end
 
@@ -634,7 +696,6 @@ module domainclock_ctrl #(
   logic               bist_judge;
   logic               bist_window_fail;
   logic               bist_failed;
-  logic               bist_cut;
 
   assign bist_last       = bist_window == '0 ? 20'd15 : {bist_window, 4'd0} - 20'd1;
   assign bist_sum_next   = {bist_sum[15], bist_sum} + {{12{step_error[4]}}, step_error};
@@ -647,30 +708,31 @@ module domainclock_ctrl #(
   assign bist_magnitude   = bist_error[15] ? bist_negated : bist_error;
   assign bist_window_fail = bist_magnitude >= {8'd0, bist_tol};
 
-  // A window still running or waiting for its judgement when lock is lost counts as failed, since
-  // the slip that drops lock is registered a cycle after the edge that caused it.
-  assign bist_cut = lock_lost && (bist_active || bist_judge);
-
+  // A window cut by a loss of lock leaves its partial sum in BIST_ERROR. The flags clear, so
+  // LOST never shows an old result.
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
+      bist_error <= '0;
+    end else if ((leaving_locked && bist_active && !bist_judge) || bist_window_end) begin
+      bist_error <= bist_sum_sat;
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge run_n) begin
+    if (!run_n) begin
       bist_active   <= 1'b0;
       bist_timer    <= '0;
       bist_sum      <= '0;
-      bist_error    <= '0;
       bist_judge    <= 1'b0;
       bist_done     <= 1'b0;
       bist_pass_reg <= 1'b0;
       bist_failed   <= 1'b0;
     end else if (leaving_locked) begin
-      // Keep the finished window's error when a repeat window has only just begun
-      if (bist_active && !bist_judge) begin
-        bist_error <= bist_sum_sat;
-      end
       bist_active   <= 1'b0;
       bist_judge    <= 1'b0;
-      bist_done     <= bist_cut;
+      bist_done     <= 1'b0;
       bist_pass_reg <= 1'b0;
-      bist_failed   <= bist_cut;
+      bist_failed   <= 1'b0;
     end else if (bist_start || entering_locked) begin
       bist_active   <= entering_locked || state == LOCKED;
       bist_timer    <= bist_last;
@@ -683,7 +745,6 @@ module domainclock_ctrl #(
       bist_judge <= bist_window_end;
 
       if (bist_window_end) begin
-        bist_error  <= bist_sum_sat;
         bist_active <= ctrl_bist_repeat;
         bist_timer  <= bist_last;
         bist_sum    <= '0;
@@ -708,24 +769,55 @@ module domainclock_ctrl #(
   logic [15:0] holdoff_timer;
   logic        walk_due;
   logic        walk_blocked;
+  logic        walk_go;
+  logic [6:0]  slip_cycles;
 
   assign tracking     = state == LOCKED && ctrl_track_en;
   assign walk_due     = tracking && (vwin_hi_sync ^ vwin_lo_sync) && flag_timer == FLAG_HOLD_CYCLES &&
                         holdoff_timer >= {walk_holdoff, 8'd0};
   assign walk_blocked = (vwin_hi_sync && band == 6'd0) || (vwin_lo_sync && band == 6'd63);
-  assign walk_down    = walk_due && !walk_blocked && !ctrl_track_hold && vwin_hi_sync;
-  assign walk_up      = walk_due && !walk_blocked && !ctrl_track_hold && vwin_lo_sync;
+  assign walk_down    = walk_due && !walk_blocked && walk_go && vwin_hi_sync;
+  assign walk_up      = walk_due && !walk_blocked && walk_go && vwin_lo_sync;
+
+  // A held walk goes once the loop has slipped a count, because a walk costs a couple of
+  // picoseconds of one period and a loss of lock costs the clock. The count must stand for 64
+  // cycles, since a loop whose edges coincide dithers by one count from cycle to cycle.
+  assign walk_go = !ctrl_track_hold || slip_cycles == SLIP_HOLD_CYCLES;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
+      walk_count  <= '0;
+      track_limit <= 1'b0;
+    end else begin
+      if (walk_due && walk_blocked) begin
+        track_limit <= 1'b1;
+      end else if (write_status && reg_wdata[7]) begin
+        track_limit <= 1'b0;
+      end
+
+      if (entering_locked) begin
+        walk_count <= '0;
+      end else if ((walk_down || walk_up) && walk_count != 8'hff) begin
+        walk_count <= walk_count + 1'b1;
+      end
+    end
+  end
+
+  always_ff @(posedge ref_clk or negedge run_n) begin
+    if (!run_n) begin
       flag_last_hi  <= 1'b0;
       flag_last_lo  <= 1'b0;
       flag_timer    <= '0;
       holdoff_timer <= '0;
-      walk_count    <= '0;
       walk_request  <= 1'b0;
-      track_limit   <= 1'b0;
+      slip_cycles   <= '0;
     end else begin
+      if (state != LOCKED || lock_difference == '0) begin
+        slip_cycles <= '0;
+      end else if (slip_cycles != SLIP_HOLD_CYCLES) begin
+        slip_cycles <= slip_cycles + 1'b1;
+      end
+
       flag_last_hi <= vwin_hi_sync;
       flag_last_lo <= vwin_lo_sync;
 
@@ -742,19 +834,7 @@ module domainclock_ctrl #(
         holdoff_timer <= holdoff_timer + 1'b1;
       end
 
-      if (walk_due && walk_blocked) begin
-        track_limit <= 1'b1;
-      end else if (write_status && reg_wdata[7]) begin
-        track_limit <= 1'b0;
-      end
-
-      if (entering_locked) begin
-        walk_count <= '0;
-      end else if ((walk_down || walk_up) && walk_count != 8'hff) begin
-        walk_count <= walk_count + 1'b1;
-      end
-
-      walk_request <= walk_due && !walk_blocked && ctrl_track_hold;
+      walk_request <= walk_due && !walk_blocked && !walk_go;
     end
   end
 

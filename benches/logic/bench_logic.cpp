@@ -90,8 +90,14 @@ public:
     int status() { return logic.read(STATUS); }
     const Outputs& out() const { return logic.outputs(); }
 
+    // enable is asynchronous: the RTL and the loop's controls follow at once
+    void set_enable(bool level) {
+        logic.set_enable(level);
+        loop.refresh_controls();
+    }
+
     bool lock_up(double limit = 200 * us) {
-        logic.set_enable(true);
+        set_enable(true);
         return run_until([&] { return out().lock; }, limit);
     }
 
@@ -135,7 +141,7 @@ int nearest_band(const BandTable& bands, double scale) {
 // Reset values, read-back, clamps and the self-clearing bits
 void register_case(Case& c, const Params& p, const BandTable& bands) {
     Scenario s(p, bands, 58);
-    const int reset_values[8] = {0x0020, 0x0000, 0x2020, 0x0020, 0x0002, 0x0000, 0x000a, 0x0400};
+    const int reset_values[8] = {0x0028, 0x0000, 0x2020, 0x0020, 0x0002, 0x0000, 0x000a, 0x0400};
     for (int address = 0; address < 8; ++address) {
         const int value = s.logic.read(address);
         std::ostringstream what;
@@ -152,6 +158,8 @@ void register_case(Case& c, const Params& p, const BandTable& bands) {
         {BAND, 0xff05, 0x0520}, {BIST_WINDOW, 0xffff, 0xffff}, {BIST_TOL, 0x1234, 0x0034},
         {LOCK_WINDOW, 0x0002, 0x0004}, {LOCK_WINDOW, 0x000f, 0x000e}, {LOCK_WINDOW, 0x0007, 0x0007},
         {TRACK, 0xab12, 0xab00}, {BIST_ERROR, 0x1234, 0x0000}, {STATUS, 0xffff, 0x0000},
+        {BIST_TOL, 0x0000, 0x0002}, {BIST_TOL, 0x0001, 0x0002}, {BIST_TOL, 0x0003, 0x0003},
+        {TRACK, 0x0012, 0x0100}, {TRACK, 0x0200, 0x0200},
     };
     for (const auto& access : accesses) {
         s.write(access.address, access.written);
@@ -179,7 +187,7 @@ void band_sweep(Case& c, const Params& p, const BandTable& bands, TieRule rule, 
         const double first_edge = 10 * ns + 10 * ns * std::uniform_real_distribution<double>(0, 1)(random);
         Scenario s(p, bands, 7000 + run, rule, first_edge);
         s.loop.scale_frequency(scale);
-        s.logic.set_enable(true);
+        s.set_enable(true);
         const bool released = s.run_until([&] { return s.out().pump_en || s.out().cal_fail; }, 80 * us);
         const int band = s.out().band;
         const int nearest = nearest_band(bands, scale);
@@ -240,7 +248,7 @@ void offset_case(Case& c, const Params& base, const BandTable& bands, double lea
 // vctrl pinned off target after the search (design review R3)
 void pinned_case(Case& c, const Params& p, const BandTable& bands, double offset) {
     Scenario s(p, bands, 43);
-    s.logic.set_enable(true);
+    s.set_enable(true);
     c.check(s.run_until([&] { return s.out().pump_en; }, 80 * us), "no release");
     s.loop.pin_vctrl(s.vctrl_for(offset, 1));
     s.run_for(300 * us);
@@ -270,7 +278,7 @@ void drift_case(Case& c, const Params& p, const BandTable& bands) {
 void no_feedback_case(Case& c, const Params& p, const BandTable& bands) {
     Scenario s(p, bands, 44);
     s.loop.remove_feedback(true);
-    s.logic.set_enable(true);
+    s.set_enable(true);
     s.run_for(150 * us);
     const int status = s.status();
     c.check(s.out().cal_fail && (status & status_cal_fail), "cal_fail low");
@@ -282,7 +290,7 @@ void no_feedback_case(Case& c, const Params& p, const BandTable& bands) {
 void outside_bank_case(Case& c, const Params& p, const BandTable& bands, double scale, int edge_band) {
     Scenario s(p, bands, 45);
     s.loop.scale_frequency(scale);
-    s.logic.set_enable(true);
+    s.set_enable(true);
     s.run_for(150 * us);
     c.check(s.out().cal_fail, "cal_fail low");
     c.check(!s.out().lock && !s.out().out_en, "lock or out_en high");
@@ -316,8 +324,8 @@ void stopped_reference_case(Case& c, const Params& p, const BandTable& bands) {
     rules(c, s);
 }
 
-// An old self-test result never survives a loss of lock, and a window cut short by one records
-// a fail (design review S3)
+// An old self-test result never survives a loss of lock, and a window cut short by one leaves its
+// partial sum in BIST_ERROR (design review S3, W1)
 void relock_case(Case& c, const Params& p, const BandTable& bands) {
     Scenario s(p, bands, 47);
     c.check(s.lock_up(), "no lock");
@@ -346,12 +354,12 @@ void relock_case(Case& c, const Params& p, const BandTable& bands) {
     c.check(!s.out().bist_done && !s.out().bist_pass, "bist_start left the old result");
     c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "self-test after bist_start did not pass");
 
-    // Loss of lock inside a window: the fail shows with the drop and lasts until the new window
+    // Loss of lock inside a window: LOST shows no result and BIST_ERROR keeps the cut window's sum
     s.write(CTRL, 0x0022);
-    bool fail_missing = false, fail_at_relock = false;
+    bool flags_in_lost = false, fail_at_relock = false;
     was_locked = true;
     s.logic.probe = [&](double, const Outputs& out) {
-        if (!out.lock && !(out.bist_done && !out.bist_pass)) fail_missing = true;
+        if (!out.lock && (out.bist_done || out.bist_pass)) flags_in_lost = true;
         if (out.lock && !was_locked && out.bist_done) fail_at_relock = true;
         was_locked = out.lock;
     };
@@ -359,26 +367,29 @@ void relock_case(Case& c, const Params& p, const BandTable& bands) {
     c.check(s.run_until([&] { return !s.out().lock; }, 50 * us), "lock not lost inside the window");
     const int status = s.status();
     const int error = static_cast<std::int16_t>(s.logic.read(BIST_ERROR));
-    c.check((status & status_bist_done) && !(status & status_bist_pass), "STATUS shows no fail after the loss");
+    c.check(!(status & (status_bist_done | status_bist_pass)) && (status & status_lol_seen),
+            "STATUS shows a self-test result or no lol_seen after the loss");
     c.check(error > 0, "BIST_ERROR " + std::to_string(error) + " after a loss of lock 1 % fast, not positive");
     s.run_for(10 * us);
     s.loop.pin_vctrl(std::nullopt);
-    c.check(s.run_until([&] { return s.out().lock; }, 100 * us), "no relock after the window's fail");
-    c.check(!fail_missing, "bist_done low or bist_pass high while lock was low after a loss inside a window");
+
+    // With auto_recal off (the CTRL write above), LOST waits for lol_seen to be written with 1
+    s.run_for(20 * us);
+    c.check(!s.out().lock && !s.out().out_en && (s.status() & status_lol_seen), "LOST left without lol_seen cleared");
+    s.write(STATUS, status_lol_seen);
+    c.check(!(s.status() & status_lol_seen), "lol_seen not cleared by writing 1");
+    c.check(s.run_until([&] { return s.out().lock; }, 100 * us),
+            "no relock after the window's fail" + std::string(s.out().cal_fail ? " (cal_fail)" : ""));
+    c.check(!flags_in_lost, "bist_done or bist_pass high while lock was low after a loss inside a window");
     c.check(!fail_at_relock, "the cut window's fail outlived the entry to LOCKED");
     c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "self-test after the relock did not pass");
     c.note("partial window error " + std::to_string(error) + " counts");
     s.logic.probe = nullptr;
-
-    // lol_seen stays until it is written with 1
-    c.check(s.status() & status_lol_seen, "lol_seen not set by the loss of lock");
-    s.write(STATUS, status_lol_seen);
-    c.check(!(s.status() & status_lol_seen), "lol_seen not cleared by writing 1");
     rules(c, s);
 }
 
-// The divided clock jumps off frequency in lock with bist_repeat set. The self-test must flag it
-// within 10 us whichever of the window and the lock detector sees it first.
+// The divided clock jumps off frequency in lock with bist_repeat set. It must be flagged within
+// 10 us, by a failed window or by lock falling with lol_seen set, and LOST shows no self-test result.
 void selftest_fault_case(Case& c, const Params& p, const BandTable& bands, double offset) {
     Scenario s(p, bands, offset > 0 ? 59 : 60);
     s.write(CTRL, 0x0030);  // bist_repeat and track_en
@@ -386,24 +397,24 @@ void selftest_fault_case(Case& c, const Params& p, const BandTable& bands, doubl
     c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "first self-test did not pass");
 
     double lock_fell = -1, flagged = -1;
-    bool fail_missing = false;
+    bool flags_in_lost = false;
     s.logic.probe = [&](double t, const Outputs& out) {
         if (!out.lock && lock_fell < 0) lock_fell = t;
         if (out.bist_done && !out.bist_pass && flagged < 0) flagged = t;
-        if (!out.lock && !(out.bist_done && !out.bist_pass)) fail_missing = true;
+        if (!out.lock && (out.bist_done || out.bist_pass)) flags_in_lost = true;
     };
     s.loop.pin_vctrl(s.loop.vctrl());
     s.loop.scale_frequency(1 + offset);
     const double fault_at = s.loop.time();
-    c.check(s.run_until([&] { return flagged >= 0; }, 10 * us), "no self-test fail within 10 us");
+    c.check(s.run_until([&] { return flagged >= 0 || lock_fell >= 0; }, 10 * us), "not flagged within 10 us");
     s.run_for(40 * us);
     const int status = s.status();
     const int error = static_cast<std::int16_t>(s.logic.read(BIST_ERROR));
-    c.check((status & status_bist_done) && !(status & status_bist_pass), "fail not held 40 us later");
-    c.check(!fail_missing, "bist_done low or bist_pass high while lock was low");
+    c.check((status & status_lol_seen) && !s.out().lock, "lol_seen low or lock high 40 us later");
+    c.check(!flags_in_lost, "bist_done or bist_pass high while lock was low");
     c.check(offset > 0 ? error > 0 : error < 0, "BIST_ERROR " + std::to_string(error) + " has the wrong sign");
     const auto after_fault = [&](double t) { return t < 0 ? -1 : (t - fault_at) / us; };
-    c.note(format("fail flagged %.2f us after the fault, lock fell after %.2f us (-1: never), BIST_ERROR %.0f",
+    c.note(format("window fail %.2f us after the fault, lock fell after %.2f us (-1: never), BIST_ERROR %.0f",
                   after_fault(flagged), after_fault(lock_fell), error));
     rules(c, s);
 }

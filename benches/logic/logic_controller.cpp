@@ -31,7 +31,16 @@ int LogicController::read(int address) {
     return outputs_.reg_rdata;
 }
 
+void LogicController::set_enable(bool enable) {
+    const Outputs before = outputs_;
+    pins_.enable = enable;
+    outputs_ = rtl_->eval(pins_);
+    check_rules(last_time_, before);
+    if (probe) probe(last_time_, outputs_);
+}
+
 void LogicController::edge(const domainclock::ClockEdge& levels) {
+    last_time_ = levels.time;
     pins_.vwin_hi = levels.vwin_hi;
     pins_.vwin_lo = levels.vwin_lo;
 
@@ -100,16 +109,30 @@ void LogicController::apply(const Change& change) {
         }
     }
 
-    // Rules that hold in every case
-    if (before.div_rst_n && !outputs_.div_rst_n && before.out_en) {
-        violation(change.time, "divider reset while out_en was high");
-    }
-    if (outputs_.out_en && !outputs_.lock) violation(change.time, "out_en high without lock");
-    if (outputs_.pump_en && outputs_.hold) violation(change.time, "pump_en and hold both high");
-    if (outputs_.pump_en && !outputs_.div_rst_n) violation(change.time, "pump_en high with the divider in reset");
-    if (outputs_.track_en && !outputs_.lock) violation(change.time, "track_en high without lock");
-
+    check_rules(change.time, before);
     if (probe) probe(change.time, outputs_);
+}
+
+// Rules that hold in every case
+void LogicController::check_rules(double time, const Outputs& before) {
+    const Outputs& out = outputs_;
+    if (before.div_rst_n && !out.div_rst_n && before.out_en) violation(time, "divider reset while out_en was high");
+    if (out.out_en && !out.lock) violation(time, "out_en high without lock");
+    if (out.lock && !out.out_en) violation(time, "lock high with out_en low");
+    if (out.bist_pass && !out.out_en) violation(time, "bist_pass high with out_en low");
+    if (out.pump_en && out.hold) violation(time, "pump_en and hold both high");
+    if (out.pump_en && !out.div_rst_n) violation(time, "pump_en high with the divider in reset");
+    if (out.track_en && !out.lock) violation(time, "track_en high without lock");
+
+    // Power-down order: outdrv's gate needs live clk1g6 edges after out_en falls, so the
+    // oscillator and bias must outlast it by at least 8 clk1g6 periods (5 ns).
+    if (before.out_en && !out.out_en) out_en_fell_ = time;
+    const bool oscillator_fell = (before.vco_en && !out.vco_en) || (before.bias_en && !out.bias_en);
+    if (oscillator_fell && (before.out_en || out.out_en)) {
+        violation(time, "vco_en or bias_en fell while out_en was high");
+    } else if (oscillator_fell && out_en_fell_ >= 0 && time - out_en_fell_ < 5e-9) {
+        violation(time, "vco_en or bias_en fell " + std::to_string((time - out_en_fell_) * 1e9) + " ns after out_en");
+    }
 }
 
 void LogicController::violation(double time, const std::string& what) {

@@ -65,6 +65,7 @@ enum Status {
     status_ref_lost = 1 << 6,
     status_track_limit = 1 << 7,
     status_walk_request = 1 << 8,
+    status_out_en = 1 << 9,
 };
 
 // Rising edges of the two clocks that fall within the aperture are handed to the RTL in random
@@ -77,7 +78,8 @@ public:
     void edge(const domainclock::ClockEdge& levels) override;
     domainclock::Controls controls() const override;
 
-    void set_enable(bool enable) { pins_.enable = enable; }
+    // enable is asynchronous, so the RTL sees it at once
+    void set_enable(bool enable);
     void write(int address, int data) { writes_.push_back({address, data}); }
     bool writes_pending() const { return !writes_.empty(); }
     int read(int address);
@@ -100,6 +102,7 @@ private:
     };
 
     void apply(const Change& change);
+    void check_rules(double time, const Outputs& before);
     void violation(double time, const std::string& what);
 
     std::unique_ptr<Rtl> rtl_;
@@ -112,6 +115,8 @@ private:
     bool seen_ref_ = false;
     bool seen_fb_ = false;
     int fb_since_ref_ = 0;
+    double last_time_ = 0;
+    double out_en_fell_ = -1;
     long long coincident_ = 0;
     int violations_ = 0;
     std::string first_violation_;
