@@ -564,8 +564,8 @@ void enable_drop_case(Case& c, const Params& p, const BandTable& bands) {
     bool dropped_enable = false;
     s.logic.probe = [&](double, const Outputs& out) {
         if (!dropped_enable && out.band != start_band) {
-            s.logic.set_enable(false);
             dropped_enable = true;
+            s.logic.set_enable(false);
         }
     };
     double scale = 1;
@@ -581,6 +581,206 @@ void enable_drop_case(Case& c, const Params& p, const BandTable& bands) {
     s.run_for(5 * us);
     c.check(s.lock_up(), "no lock after enable returned");
     c.check(std::abs(s.out().band - nearest_band(bands, scale)) <= 1, "new search more than one band off");
+    rules(c, s);
+}
+
+
+// vctrl pinned slightly off after the release for 1 ms (design review V7, W1). With auto_recal off
+// lock rises once and the sequencer then waits in LOST. With auto_recal on, every later lock must
+// follow a new search and a full qualification.
+void slipping_case(Case& c, const Params& p, const BandTable& bands, double offset, bool auto_recal) {
+    Scenario s(p, bands, auto_recal ? 61 : 62);
+    s.write(CTRL, auto_recal ? 0x0028 : 0x0020);
+    s.set_enable(true);
+    c.check(s.run_until([&] { return s.out().pump_en; }, 80 * us), "no release");
+    s.loop.pin_vctrl(s.vctrl_for(offset, 1));
+
+    int rises = 0, unsearched = 0, early = 0;
+    bool lost = false, flags_after_loss = false, was_lock = false, was_pump = true, was_div = true, searched = true;
+    double released = s.loop.time();
+    s.logic.probe = [&](double t, const Outputs& out) {
+        if (out.pump_en && !was_pump) released = t;
+        if (was_div && !out.div_rst_n && out.hold) searched = true;
+        if (out.lock && !was_lock) {
+            ++rises;
+            if (!searched) ++unsearched;
+            if (t - released < 1000 * 10 * ns) ++early;  // 1024 cycles, less the 100 ns steps of the release's time
+            searched = false;
+        }
+        if (!out.lock && was_lock) lost = true;
+        if (lost && !out.out_en && (out.lock || out.bist_pass)) flags_after_loss = true;
+        was_lock = out.lock;
+        was_pump = out.pump_en;
+        was_div = out.div_rst_n;
+    };
+    s.run_for(1000 * us);
+    s.logic.probe = nullptr;
+
+    const int status = s.status();
+    c.check(!flags_after_loss, "lock or bist_pass high with out_en low after a loss");
+    c.check(early == 0, std::to_string(early) + " locks less than one qualification after a release");
+    if (auto_recal) {
+        c.check(unsearched == 0, std::to_string(unsearched) + " locks without a search since the last");
+    } else {
+        c.check(rises <= 1, "lock rose " + std::to_string(rises) + " times");
+        c.check(!lost || (!s.out().lock && !s.out().out_en && s.out().pump_en && (status & status_lol_seen)),
+                "not waiting in LOST at the end");
+    }
+    c.note(format("pinned %.2f %%: lock rose %.0f times, lost %.0f", offset * 100, rises, lost) +
+           format(", lol_seen %.0f at the end", (status & status_lol_seen) != 0));
+    rules(c, s);
+}
+
+// A walk held by track_hold while the drift takes vctrl to the pump window's edge must go before
+// the loop loses lock (design review W1)
+void held_walk_edge_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 63);
+    s.write(CTRL, 0x0068);  // auto_recal, track_en and track_hold
+    c.check(s.lock_up(), "no lock");
+    const int start_band = s.out().band;
+    bool dropped = false;
+    double peak = 0;
+    s.logic.probe = [&](double, const Outputs& out) {
+        dropped = dropped || !out.lock || !out.out_en;
+        peak = std::max(peak, s.loop.vctrl());
+    };
+
+    double scale = 1;
+    ramp(s, scale, scale_for(bands, start_band, p.vctrl_max_v + 0.1), 100 * us);
+    s.run_for(40 * us);
+    s.logic.probe = nullptr;
+    const int status = s.status();
+    c.check(s.out().band == start_band - 1, "held walk did not go (band " + std::to_string(s.out().band) + ")");
+    c.check(!dropped, "lock or out_en dropped");
+    c.check(!(status & status_lol_seen), "lol_seen set");
+    c.note(format("band %.0f to %.0f, vctrl peak %.3f V", start_band, s.out().band, peak) +
+           format(", %.3f V at the end", s.loop.vctrl()));
+    rules(c, s);
+}
+
+// The reference stops in lock and enable falls a few fb_clk cycles later, before the watchdog
+// (design review V9, W5). Everything must be off within the power-down delay and stay off.
+void stop_then_disable_case(Case& c, const Params& p, const BandTable& bands, int fb_cycles) {
+    Scenario s(p, bands, 64 + fb_cycles);
+    c.check(s.lock_up(), "no lock");
+    c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "self-test did not pass");
+
+    s.loop.stop_reference(true);
+    s.run_until([&] { return s.logic.fb_since_ref() >= fb_cycles; }, 1 * us, 1 * ns);
+    const double disabled = s.loop.time();
+    double powered_down = -1;
+    s.logic.probe = [&](double t, const Outputs& out) {
+        if (powered_down < 0 && !out.vco_en && !out.bias_en) powered_down = t;
+    };
+    s.set_enable(false);
+    const Outputs at_fall = s.out();
+    c.check(!at_fall.lock && !at_fall.out_en && !at_fall.bist_done && !at_fall.bist_pass && !at_fall.pump_en &&
+                !at_fall.track_en,
+            "lock, out_en, bist_done, bist_pass, pump_en or track_en high after enable fell");
+    s.run_for(10 * us);
+    s.logic.probe = nullptr;
+    const Outputs& out = s.out();
+    c.check(powered_down >= 0 && powered_down - disabled <= 100 * ns, "vco_en and bias_en not low within 100 ns");
+    c.check(!out.vco_en && !out.bias_en && !out.pump_en && !out.lock && !out.bist_pass, "blocks or flags on 10 us later");
+    c.check(!(s.status() & (status_lock | status_bist_done | status_bist_pass | status_out_en)), "STATUS shows lock, out_en or a self-test result");
+    c.note(format("enable fell %.0f fb_clk cycles after the last ref_clk edge, oscillator off %.1f ns later", fb_cycles,
+                  (powered_down - disabled) / ns));
+
+    // The reference returns with enable low, then enable rises
+    s.loop.stop_reference(false);
+    s.run_for(5 * us);
+    c.check(!s.out().bias_en && !s.out().vco_en, "blocks on with enable low after the reference returned");
+    c.check(s.lock_up(), "no lock after enable rose");
+    rules(c, s);
+}
+
+// enable toggled while the reference is stopped, in lock or mid-search, then the reference returns
+// (design review W5). The sequencer must start again from START with a new search.
+void toggle_stopped_case(Case& c, const Params& p, const BandTable& bands, bool in_lock) {
+    Scenario s(p, bands, in_lock ? 70 : 71);
+    if (in_lock) {
+        c.check(s.lock_up(), "no lock");
+    } else {
+        s.set_enable(true);
+        s.run_for(20 * us);
+        c.check(s.out().hold && s.out().bias_en && !s.out().pump_en, "not searching 20 us after enable");
+    }
+
+    s.loop.stop_reference(true);
+    s.run_for(0.5 * us);
+    for (const double low : {1 * us, 0.3 * us, 20 * ns}) {
+        s.set_enable(false);
+        s.run_for(low);
+        s.set_enable(true);
+        s.run_for(1 * us);
+    }
+    const Outputs& stopped = s.out();
+    c.check(!stopped.lock && !stopped.out_en && !stopped.bist_done && !stopped.bist_pass && !stopped.pump_en &&
+                !stopped.vco_en && !stopped.bias_en,
+            "blocks or flags on with the reference stopped after enable toggled");
+
+    bool started = false, searched = false, early = false;
+    bool was_div = s.out().div_rst_n;
+    s.logic.probe = [&](double, const Outputs& out) {
+        if (out.hold && out.bias_en && !out.pump_en) started = true;
+        if (was_div && !out.div_rst_n && out.hold) searched = true;
+        if ((out.pump_en || out.lock) && !searched) early = true;
+        was_div = out.div_rst_n;
+    };
+    s.loop.stop_reference(false);
+    c.check(s.run_until([&] { return s.out().lock; }, 150 * us), "no lock after the reference returned");
+    s.logic.probe = nullptr;
+    c.check(started && searched, "no START and search after the reference returned");
+    c.check(!early, "pump_en or lock before a new search");
+    rules(c, s);
+}
+
+// enable toggled every few reference cycles, from lock or from power-up
+void enable_chatter_case(Case& c, const Params& p, const BandTable& bands, bool from_lock) {
+    Scenario s(p, bands, from_lock ? 72 : 73);
+    if (from_lock) c.check(s.lock_up(), "no lock");
+    std::mt19937 random(from_lock ? 72 : 73);
+    std::uniform_real_distribution<double> gap(15 * ns, 60 * ns);
+
+    bool relocked = false, was_lock = s.out().lock;
+    s.logic.probe = [&](double, const Outputs& out) {
+        if (out.lock && !was_lock) relocked = true;
+        was_lock = out.lock;
+    };
+    bool level = from_lock;
+    for (int i = 0; i < 400; ++i) {
+        level = !level;
+        s.set_enable(level);
+        s.run_for(gap(random));
+    }
+    s.logic.probe = nullptr;
+    c.check(!relocked, "lock rose while enable chattered");
+    c.check(s.lock_up(150 * us), "no lock after enable settled high");
+    rules(c, s);
+}
+
+// Register floors, and a LOCK_WINDOW write that waits for the next qualification
+void floors_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 74);
+    s.write(BIST_TOL, 0);
+    s.set_enable(true);
+    c.check(s.run_until([&] { return s.out().pump_en; }, 80 * us), "no release");
+    const double released = s.loop.time();
+    s.write(LOCK_WINDOW, 14);
+    c.check(s.run_until([&] { return s.out().lock; }, 40 * us), "no lock in ACQUIRE after the LOCK_WINDOW write");
+    const double first = s.loop.time() - released;
+    c.check(first < 20 * us, format("lock %.1f us after release, not with the old window", first / us));
+    c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass,
+            "self-test failed with BIST_TOL written 0");
+
+    s.write(CTRL, 0x0029);  // recal
+    c.check(s.run_until([&] { return s.out().hold; }, 1 * us), "no search after recal");
+    c.check(s.run_until([&] { return s.out().pump_en; }, 80 * us), "no release after recal");
+    const double released_again = s.loop.time();
+    c.check(s.run_until([&] { return s.out().lock; }, 400 * us), "no lock with the new window");
+    const double second = s.loop.time() - released_again;
+    c.check(second >= 16384 * 10 * ns, format("lock %.1f us after release, shorter than the new window", second / us));
+    c.note(format("lock %.1f us after release with the old window, %.1f us with the new", first / us, second / us));
     rules(c, s);
 }
 
@@ -652,6 +852,20 @@ int main(int argc, char** argv) {
         {"walk_held", [&](Case& c) { held_walk_case(c, params, bands); }},
         {"walk_in_selftest", [&](Case& c) { walk_in_bist_case(c, params, bands); }},
         {"enable_drop_mid_walk", [&](Case& c) { enable_drop_case(c, params, bands); }},
+        {"slip_hold_fast_0.05pct", [&](Case& c) { slipping_case(c, params, bands, 0.0005, false); }},
+        {"slip_hold_slow_0.05pct", [&](Case& c) { slipping_case(c, params, bands, -0.0005, false); }},
+        {"slip_hold_fast_0.09pct", [&](Case& c) { slipping_case(c, params, bands, 0.0009, false); }},
+        {"slip_hold_slow_0.09pct", [&](Case& c) { slipping_case(c, params, bands, -0.0009, false); }},
+        {"slip_research_fast_0.05pct", [&](Case& c) { slipping_case(c, params, bands, 0.0005, true); }},
+        {"slip_research_slow_0.09pct", [&](Case& c) { slipping_case(c, params, bands, -0.0009, true); }},
+        {"walk_held_to_pump_edge", [&](Case& c) { held_walk_edge_case(c, params, bands); }},
+        {"ref_stop_enable_fall_3", [&](Case& c) { stop_then_disable_case(c, params, bands, 3); }},
+        {"ref_stop_enable_fall_12", [&](Case& c) { stop_then_disable_case(c, params, bands, 12); }},
+        {"enable_toggle_ref_stopped_locked", [&](Case& c) { toggle_stopped_case(c, params, bands, true); }},
+        {"enable_toggle_ref_stopped_search", [&](Case& c) { toggle_stopped_case(c, params, bands, false); }},
+        {"enable_chatter_from_lock", [&](Case& c) { enable_chatter_case(c, params, bands, true); }},
+        {"enable_chatter_from_off", [&](Case& c) { enable_chatter_case(c, params, bands, false); }},
+        {"register_floors_lock_window", [&](Case& c) { floors_case(c, params, bands); }},
     };
 
     int failures = 0, cases = 0;
