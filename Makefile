@@ -106,4 +106,4 @@ $(COSIM): benches/cosim/domainclock_cosim.sv $(RTL)
 	cd $(@D) && ngspice vlnggen -- --top-module domainclock_cosim $(abspath $^) > vlnggen.log 2>&1
 	mv $(@D)/.so $@
 
-build: $(COSIM) $(MODEL_BUILD)/step
+build: $(COSIM) model

@@ -571,7 +571,8 @@ def model_figures(corner, params, table, window):
     runs = {}
     for label, offset in (("fast", SELFTEST_OFFSET_PCT), ("slow", -SELFTEST_OFFSET_PCT)):
         runs[label] = run_model(corner, f"selftest_{label}", params, bands,
-                                ["--scenario", "selftest", *here, "--offset-pct", f"{offset:g}"], ["selftest_detected"])
+                                ["--scenario", "selftest", *here, "--offset-pct", f"{offset:g}"],
+                                ["selftest_detected", "selftest_window_detected", "lock_dropped"])
     quiet = run_model(corner, "quiet", params, bands, ["--scenario", "quiet", *here, "--quiet-us", f"{QUIET_US:g}"],
                       ["selftest_false_flags", "track_losses"])
     figures["selftest_false_flags"] = quiet["selftest_false_flags"]
@@ -590,6 +591,9 @@ def model_figures(corner, params, table, window):
         ramps.append(run)
     figures |= scenarios.ramp_figures(ramps[0], ramps[1], shares[0], shares[1])
     figures["walk_step_share_pct"] = min(shares)
+
+    # The window's own detection and the lock detector's, apart
+    figures |= scenarios.selftest_paths(runs["fast"], runs["slow"])
 
     # A self-test that never flags leaves no figure, which fails the bench after the rest is printed.
     try:

@@ -44,6 +44,27 @@ def selftest_detect(fast, slow):
     return max(fast["selftest_detect_us"], slow["selftest_detect_us"])
 
 
+def selftest_paths(fast, slow):
+    """The two ways the fast and slow clock were flagged, apart: the self-test's own window
+    (bist_done with bist_pass low) and the lock detector's loss of lock. Each gives the later
+    time of the two runs when both flagged that way, and the count of runs that did not."""
+    figures = {}
+    for path, flag, time in (("window", "selftest_window_detected", "selftest_window_us"),
+                             ("lock_drop", "lock_dropped", "lock_drop_us")):
+        flagged = []
+        for label, run in (("fast", fast), ("slow", slow)):
+            if flag not in run or run[flag] not in (0, 1):
+                raise ScenarioError(f"the {label} clock's run gives no {flag}")
+            if run[flag] == 1:
+                if time not in run:
+                    raise ScenarioError(f"the {label} clock's run gives {flag} but no {time}")
+                flagged.append(run[time])
+        figures[f"selftest_{path}_misses"] = 2 - len(flagged)
+        if len(flagged) == 2:
+            figures[f"selftest_{path}_us"] = max(flagged)
+    return figures
+
+
 def step_share_pct(frequencies, first, last):
     """The smallest step between adjacent bands that a walk from first to last takes, in
     percent of the higher band's frequency, or the steps on either side of first when it

@@ -76,6 +76,8 @@ int main(int argc, char** argv) {
                 std::printf("selftest_detect_us = %.4f\n", r.selftest_detect_us);
                 std::printf("selftest_by_window = %d\n", r.selftest_by_window ? 1 : 0);
             }
+            std::printf("selftest_window_detected = %d\n", r.selftest_window_detected ? 1 : 0);
+            if (r.selftest_window_detected) std::printf("selftest_window_us = %.4f\n", r.selftest_window_us);
             std::printf("lock_dropped = %d\n", r.lock_dropped ? 1 : 0);
             if (r.lock_dropped) std::printf("lock_drop_us = %.4f\n", r.lock_drop_us);
         } else if (options.name == "quiet") {

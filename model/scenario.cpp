@@ -194,13 +194,18 @@ ScenarioResult run_scenario(const Params& params, const BandTable& bands, const 
         pll.clear_events();
         pll.run_for(50 * us);
         // The switch sees the clock flagged when a window fails or lock drops, whichever comes first.
-        // A lock lost inside a window records that window's fail on the edge where lock falls.
+        // LOST clears bist_done and bist_pass, so a window cut by the loss never reports, and the
+        // window's own detection is given apart.
         if (pll.first_lock_fall() >= 0) {
             result.lock_dropped = true;
             result.lock_drop_us = (pll.first_lock_fall() - fault_at) / us;
         }
         const double window = pll.first_fail();
         const double lock = pll.first_lock_fall();
+        if (window >= 0) {
+            result.selftest_window_detected = true;
+            result.selftest_window_us = (window - fault_at) / us;
+        }
         if (window >= 0 || lock >= 0) {
             result.selftest_detected = true;
             result.selftest_by_window = window >= 0 && (lock < 0 || window <= lock);

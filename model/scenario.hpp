@@ -33,6 +33,8 @@ struct ScenarioResult {
     bool selftest_detected = false;
     double selftest_detect_us = 0;
     bool selftest_by_window = false;
+    bool selftest_window_detected = false;  // bist_done with bist_pass low, the window's own count
+    double selftest_window_us = 0;
     bool lock_dropped = false;
     double lock_drop_us = 0;
     int selftest_false_flags = 0;

@@ -47,6 +47,33 @@ def test_selftest_without_a_flag_has_no_figure():
         scenarios.selftest_detect(missed, flagged)
 
 
+def test_selftest_paths_known_answer_in_both_orders():
+    early = {"selftest_window_detected": 1, "selftest_window_us": 5.2, "lock_dropped": 1, "lock_drop_us": 2.0}
+    late = {"selftest_window_detected": 1, "selftest_window_us": 10.4, "lock_dropped": 1, "lock_drop_us": 4.1}
+    for first, second in ((early, late), (late, early)):
+        figures = scenarios.selftest_paths(first, second)
+        assert figures == {"selftest_window_misses": 0, "selftest_window_us": 10.4,
+                           "selftest_lock_drop_misses": 0, "selftest_lock_drop_us": 4.1}
+
+
+def test_selftest_paths_count_a_path_that_never_flagged():
+    window_only = {"selftest_window_detected": 1, "selftest_window_us": 5.2, "lock_dropped": 0}
+    lock_only = {"selftest_window_detected": 0, "lock_dropped": 1, "lock_drop_us": 2.0}
+    figures = scenarios.selftest_paths(window_only, lock_only)
+    assert figures == {"selftest_window_misses": 1, "selftest_lock_drop_misses": 1}
+
+
+@pytest.mark.parametrize("run", [{"lock_dropped": 1, "lock_drop_us": 2.0},
+                                 {"selftest_window_detected": 1, "lock_dropped": 0},
+                                 {"selftest_window_detected": 2, "lock_dropped": 0}])
+def test_selftest_paths_garbled_run_fails(run):
+    good = {"selftest_window_detected": 0, "lock_dropped": 1, "lock_drop_us": 2.0}
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.selftest_paths(good, run)
+    with pytest.raises(scenarios.ScenarioError):
+        scenarios.selftest_paths(run, good)
+
+
 def test_step_share_known_answer():
     # 3.2 GHz falling by 8 MHz a band, then one step of 6 MHz from band 4 to 5
     frequencies = [3.2e9 - 8e6 * band for band in range(5)] + [3.2e9 - 8e6 * 4 - 6e6]

@@ -80,7 +80,11 @@ TEST_CASE(scenario_selftest_flags_both_signs) {
         CHECK(r.locked);
         CHECK(r.selftest_detected);
         CHECK(r.selftest_detect_us > 0 && r.selftest_detect_us < 10);
-        CHECK(r.selftest_by_window);
+
+        // The lock detector trips at two counts, before the 512-cycle window ends, and LOST clears
+        // the window's flags
+        CHECK(r.lock_dropped && r.lock_drop_us > 0 && r.lock_drop_us < 10);
+        CHECK(!r.selftest_by_window && !r.selftest_window_detected);
     }
 }
 
