@@ -365,6 +365,47 @@ Self-test fail lost with the lock
    bench checks this in relock_old_selftest, selftest_fast_0.5pct and
    selftest_slow_0.5pct.
 
+Lock and out_en cycled on a slipping loop
+   After a loss of lock the sequencer went straight back to ACQUIRE and
+   qualified again, so a loop whose varactor had run out of reach raised lock
+   and out_en again every few tens of microseconds with a new self-test pass.
+   With vctrl pinned 0.05 % off, lock rose 34 times in 1 ms (logic bench,
+   slip_hold_fast_0.05pct, run on the RTL before the fix). A loss of lock now
+   goes to LOST, where lock, out_en, bist_done and bist_pass are low, and the
+   only ways out are a new search or software clearing lol_seen, each with a
+   full qualification and a new self-test. Since LOST clears the flags, the
+   fix above for a window cut by the loss no longer shows a fail. The cut
+   window's sum stays in BIST_ERROR, and the lock detector, not the window,
+   flags a clock 0.5 % off.
+
+Oscillator stopped with out_en
+   enable low took out_en, vco_en and bias_en down on the same ref_clk edge,
+   so outdrv's gate had no clk1g6 edges left to close on while the tank
+   decayed in about 1 ns (logic bench, enable_drop_mid_walk and
+   enable_chatter_from_lock, run on the RTL before the fix). vco_en and
+   bias_en are now held until out_en's register has passed two flops on
+   fb_clk or two on ref_clk, 10 to 20 ns.
+
+enable ignored with the reference stopped
+   enable went through a plain two-flop synchroniser on ref_clk, so with the
+   reference stopped the PLL stayed on, and if enable fell within 16 fb_clk
+   cycles of the last ref_clk edge the tank stopped before the watchdog fired
+   and lock and bist_pass stayed high (logic bench, ref_stop_enable_fall_3 and
+   ref_stop_enable_fall_12, run on the RTL before the fix). When the
+   reference came back, every block came on at once from LOCKED. enable now
+   clears the sequencer asynchronously and is released through ref_clk's
+   synchroniser into START. The power-down hold counts on fb_clk too, and
+   div_rst_n is left out of enable's clear so that the divider keeps fb_clk
+   running until the oscillator stops.
+
+Held walk released by the count's dither
+   The first release of a held walk on a lock detector sum of one count let
+   every held walk go at once. A loop whose fb_clk edges fall on ref_clk's
+   dithers between two samples of the Gray count, so the sum sits at one
+   count about half the time (logic bench, walk_held). The sum must now stand
+   at one count or more for 64 cycles, which a real slip does within a
+   microsecond of its first count and dither does not.
+
 Window comparator
 -----------------
 
