@@ -77,11 +77,11 @@ with Icp the mean of the two pump currents. The bandwidth is the closed-loop -3 
 | Scenario | What happens | Figures besides locked, cal_fail, band, lock_time_us, settled_error_ps |
 |---|---|---|
 | lock | nothing more | |
-| selftest | 10 us later vctrl is pinned, the oscillator is scaled by 1 + offset and bist_start is written | selftest_detected, selftest_detect_us, selftest_by_window, lock_dropped, lock_drop_us |
+| selftest | 10 us later vctrl is pinned, the oscillator is scaled by 1 + offset and bist_start is written | selftest_detected, selftest_detect_us, selftest_by_window, selftest_window_detected, selftest_window_us, lock_dropped, lock_drop_us |
 | quiet | bist_repeat and bist_start are written, then the loop runs on | selftest_false_flags, track_losses |
 | ramp | the temperature moves linearly in 1 us steps from `--temp-c` to `--to-c` over the ramp, then 20 us more | track_losses, walks, track_limit, worst_phase_hit_ps, worst_period_change_ps, worst_period_change_pct, end_temp_c |
 
-The self-test counts as flagged at the first ref_clk edge with bist_done high and bist_pass low, or with lock low, whichever comes first. A lock lost inside a window is recorded as that window's fail on the same edge, so selftest_by_window is 1 in that case too. It is 0 only when lock falls with no window running. selftest_false_flags counts failed windows and drops of lock. walks counts band changes while lock is high. The phase hit is the largest fb_clk error against the settled error before the ramp, and the period change is the largest difference between two successive clk1g6 periods while out_en is high.
+The self-test counts as flagged at the first ref_clk edge with bist_done high and bist_pass low, or with lock low, whichever comes first, since the switch sees the clock flagged either way. selftest_window_us gives the window's own detection (bist_done high with bist_pass low) apart from the lock detector's drop (lock_drop_us). LOST clears bist_done and bist_pass, so a window cut by a loss of lock never reports, and with a steady error the lock detector, which also trips at two counts, comes first. selftest_false_flags counts failed windows and drops of lock. walks counts band changes while lock is high. The phase hit is the largest fb_clk error against the settled error before the ramp, and the period change is the largest difference between two successive clk1g6 periods while out_en is high.
 
 | Option | Default | Meaning |
 |---|---|---|
