@@ -92,7 +92,7 @@ cal_done is set when the search (or the manual band) hands over to RELEASE, and 
 
 ## Timing
 
-ref_clk (100 MHz) and fb_clk (up to 112.5 MHz) are asynchronous, so the two clock groups are declared asynchronous and no path between them is timed. The crossings are the 4-bit Gray count (fb_clk to ref_clk), the 2-bit Gray count of ref_clk (ref_clk to fb_clk) and the watchdog flag (fb_clk to ref_clk), each through two flops. The watchdog flag also gates lock, out_en, bist_pass and track_en directly at the outputs, which is a path from an fb_clk flop to those ports. The power-down hold on vco_en and bias_en is an AND of an fb_clk flop and a ref_clk flop, so those two ports also have paths from both domains, and out_en's register crosses to fb_clk through two flops. rst_n, enable, vwin_hi and vwin_lo are asynchronous inputs, and enable drives the asynchronous clear of run_n's synchroniser through an AND with ref_clk's reset. The register port is timed against ref_clk, and reg_rdata is combinational from reg_addr.
+ref_clk (100 MHz) and fb_clk (up to 112.5 MHz) are asynchronous, so the two clock groups are declared asynchronous and no path between them is timed. The crossings are the 4-bit Gray count (fb_clk to ref_clk), the 2-bit Gray count of ref_clk (ref_clk to fb_clk) and the watchdog flag (fb_clk to ref_clk), each through two flops. The watchdog flag also gates lock, out_en, bist_pass and track_en directly at the outputs, which is a path from an fb_clk flop to those ports. The power-down hold on vco_en and bias_en is an AND of an fb_clk flop and a ref_clk flop, so those two ports also have paths from both domains, and out_en's register crosses to fb_clk through two flops. rst_n, enable, vwin_hi and vwin_lo are asynchronous inputs, and enable drives the asynchronous clear of run_n's synchroniser through an AND with ref_clk's reset. run_n's clear is not timed against ref_clk, so a register kept on rst_n alone (div_rst_n, band, the registers and the sticky STATUS bits) can see its input change just before an edge when enable falls. It then resolves either way once, which is harmless because every block it drives is being switched off, and START sets the band again. The register port is timed against ref_clk, and reg_rdata is combinational from reg_addr.
 
 ## Checks
 
