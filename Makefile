@@ -72,13 +72,13 @@ reset-test: build/reset/reset_tb.vvp
 LOGIC_BUILD := build/logic
 VERILATE := verilator --cc --build -j 1 -Wall --top-module domainclock_ctrl
 
-$(LOGIC_BUILD)/slower/libVctrl_slower.a: $(RTL)
+$(LOGIC_BUILD)/slower/libVctrl_slower.a: $(RTL) benches/logic/probe.vlt
 	@mkdir -p $(@D)
-	$(VERILATE) --prefix Vctrl_slower -GTIE_SLOWER=1 -Mdir $(@D) $(RTL) > $(@D)/verilator.log
+	$(VERILATE) --prefix Vctrl_slower -GTIE_SLOWER=1 -Mdir $(@D) benches/logic/probe.vlt $(RTL) > $(@D)/verilator.log
 
-$(LOGIC_BUILD)/faster/libVctrl_faster.a: $(RTL)
+$(LOGIC_BUILD)/faster/libVctrl_faster.a: $(RTL) benches/logic/probe.vlt
 	@mkdir -p $(@D)
-	$(VERILATE) --prefix Vctrl_faster -GTIE_SLOWER=0 -Mdir $(@D) $(RTL) > $(@D)/verilator.log
+	$(VERILATE) --prefix Vctrl_faster -GTIE_SLOWER=0 -Mdir $(@D) benches/logic/probe.vlt $(RTL) > $(@D)/verilator.log
 
 LOGIC_BENCH_SOURCES := benches/logic/bench_logic.cpp benches/logic/logic_controller.cpp benches/logic/rtl_builds.cpp
 VERILATOR_INCLUDE := $(shell verilator --getenv VERILATOR_ROOT)/include

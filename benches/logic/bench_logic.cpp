@@ -784,6 +784,50 @@ void floors_case(Case& c, const Params& p, const BandTable& bands) {
     rules(c, s);
 }
 
+// The trial phase's spare code, written into a running search, must send the sequencer to OFF,
+// from where it starts again
+void spare_phase_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 75);
+    s.set_enable(true);
+    s.run_for(20 * us);
+    c.check(s.out().hold && !s.out().pump_en, "not searching 20 us after enable");
+
+    bool off = false;
+    s.logic.probe = [&](double, const Outputs& out) { off = off || !out.bias_en; };
+    s.logic.rtl().set_trial_phase(3);
+    s.run_for(1 * us);
+    s.logic.probe = nullptr;
+    c.check(off, "bias_en did not drop for OFF");
+    c.check(s.out().hold && s.out().bias_en, "not back in START or SEARCH");
+    c.check(s.run_until([&] { return s.out().lock; }, 100 * us), "no lock after the restart");
+    rules(c, s);
+}
+
+// A search rewound at every trial never ends by itself, and must end in CAL_FAIL after twice the
+// longest search (10,376 cycles)
+void search_timeout_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 76);
+    s.set_enable(true);
+    c.check(s.run_until([&] { return s.out().hold; }, 1 * us, 10 * ns), "no START");
+    c.check(s.run_until([&] { return s.logic.rtl().search_step() == 1; }, 10 * us, 10 * ns), "no second trial");
+    const double searching = s.loop.time() - 5.2 * us;  // the first trial and its reset before it
+
+    bool released = false;
+    const bool failed = s.run_until(
+        [&] {
+            if (s.logic.rtl().search_step() >= 3) s.logic.rtl().set_search_step(1);
+            released = released || s.out().pump_en;
+            return s.out().cal_fail;
+        },
+        150 * us, 1 * us);
+    const double elapsed = s.loop.time() - searching;
+    c.check(failed, "no cal_fail from a search that never ends");
+    c.check(!released, "pump_en rose during the rewound search");
+    c.check(elapsed > 100 * us && elapsed < 110 * us, format("cal_fail %.1f us after the search began", elapsed / us));
+    c.note(format("cal_fail %.1f us after the search began", elapsed / us));
+    rules(c, s);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -866,6 +910,8 @@ int main(int argc, char** argv) {
         {"enable_chatter_from_lock", [&](Case& c) { enable_chatter_case(c, params, bands, true); }},
         {"enable_chatter_from_off", [&](Case& c) { enable_chatter_case(c, params, bands, false); }},
         {"register_floors_lock_window", [&](Case& c) { floors_case(c, params, bands); }},
+        {"search_spare_phase", [&](Case& c) { spare_phase_case(c, params, bands); }},
+        {"search_timeout", [&](Case& c) { search_timeout_case(c, params, bands); }},
     };
 
     int failures = 0, cases = 0;

@@ -47,6 +47,11 @@ class Rtl {
 public:
     virtual ~Rtl() = default;
     virtual Outputs eval(const Pins& pins) = 0;
+
+    // Search state, written only to inject faults
+    virtual int search_step() const = 0;
+    virtual void set_search_step(int step) = 0;
+    virtual void set_trial_phase(int phase) = 0;
 };
 
 // Builds with the search's ties going to the slower or the faster band
@@ -84,6 +89,7 @@ public:
     bool writes_pending() const { return !writes_.empty(); }
     int read(int address);
     const Outputs& outputs() const { return outputs_; }
+    Rtl& rtl() { return *rtl_; }
 
     // Called after every edge the RTL sees
     std::function<void(double, const Outputs&)> probe;

@@ -2,7 +2,9 @@
 #include <memory>
 
 #include "Vctrl_faster.h"
+#include "Vctrl_faster___024root.h"
 #include "Vctrl_slower.h"
+#include "Vctrl_slower___024root.h"
 #include "logic_controller.hpp"
 #include "verilated.h"
 
@@ -49,6 +51,10 @@ public:
         out.bist_pass = model_.bist_pass;
         return out;
     }
+
+    int search_step() const override { return model_.rootp->domainclock_ctrl__DOT__search_step; }
+    void set_search_step(int step) override { model_.rootp->domainclock_ctrl__DOT__search_step = step & 7; }
+    void set_trial_phase(int phase) override { model_.rootp->domainclock_ctrl__DOT__trial_phase = phase & 3; }
 
 private:
     Model model_;
