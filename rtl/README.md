@@ -96,4 +96,4 @@ ref_clk (100 MHz) and fb_clk (up to 112.5 MHz) are asynchronous, so the two cloc
 
 ## Checks
 
-`make rtl-lint` runs Verilator's lint with -Wall and synthesises the RTL in Yosys through both read_verilog and read_slang, failing on any latch. `make reset-test` runs the Icarus reset test, which checks every output for X or Z after reset with fb_clk stopped and with it running. The logic bench (`sh benches/logic/run.sh`, the command bench `logic`) runs the reset test and then the Verilated RTL closed around the loop model. Every case of the logic bench also checks a set of rules on every clock edge and every change of enable: out_en never high without lock, lock and bist_pass never high with out_en low, no divider reset while out_en is high, and vco_en and bias_en never falling while out_en is high or less than 5 ns (8 clk1g6 periods) after it fell.
+`make rtl-lint` runs Verilator's lint with -Wall and synthesises the RTL in Yosys through both read_verilog and read_slang, failing on any latch. `make reset-test` runs the Icarus reset test, which checks every output for X or Z after reset with fb_clk stopped and with it running. The logic bench (`sh benches/logic/run.sh`, the command bench `logic`) runs the reset test and then the Verilated RTL closed around the loop model. The bench's own Verilated builds make trial_phase and search_step writable (`benches/logic/probe.vlt`), so that two cases can write the spare trial phase and rewind a search that would otherwise end. Every case of the logic bench also checks a set of rules on every clock edge and every change of enable: out_en never high without lock, lock and bist_pass never high with out_en low, no divider reset while out_en is high, and vco_en and bias_en never falling while out_en is high or less than 5 ns (8 clk1g6 periods) after it fell.
