@@ -29,7 +29,7 @@ out_en falls first, and vco_en and bias_en follow after a short delay, so that o
 
 The fb_clk chain is what makes this work with the reference stopped. ref_clk then counts nothing, but fb_clk runs as long as the oscillator does. For that reason div_rst_n is not cleared by enable. It stays high until the next ref_clk edge, so the divider keeps fb_clk going until the oscillator stops. When the divider is reset first (enable falls with ref_clk running), the ref_clk chain ends the hold.
 
-With the reference stopped, the logic bench reads the oscillator off 14 ns after enable falls. A rise of enable while ref_clk is stopped is not seen until ref_clk returns, and then the sequencer starts from START with a new search.
+With the reference stopped, the oscillator went off 14.1 and 14.6 ns after enable fell in the logic bench (ref_stop_enable_fall_3 and ref_stop_enable_fall_12, loop model with the Verilated RTL). A rise of enable while ref_clk is stopped is not seen until ref_clk returns, and then the sequencer starts from START with a new search.
 
 ## Band search
 
