@@ -120,12 +120,12 @@ samples reg_write.
      - CTRL
      - 0 recal, 1 bist_start (both self-clearing); 2 manual_band,
        3 auto_recal, 4 bist_repeat, 5 track_en, 6 track_hold
-     - W for bits 0 and 1 (read as 0), RW for the rest
-     - 0x0020
+     - W for bits 0 and 1 (self-clearing, read as 0), RW for the rest
+     - 0x0028 (auto_recal and track_en set)
    * - 1
      - STATUS
      - 0 lock, 1 cal_done, 2 cal_fail, 3 bist_done, 4 bist_pass,
-       5 lol_seen, 6 ref_lost, 7 track_limit, 8 walk_request
+       5 lol_seen, 6 ref_lost, 7 track_limit, 8 walk_request, 9 out_en
      - R; bits 5 to 7 write 1 to clear
      - 0
    * - 2
@@ -140,7 +140,7 @@ samples reg_write.
      - 32 (512 cycles)
    * - 4
      - BIST_TOL
-     - [7:0] tolerance in counts
+     - [7:0] tolerance in counts; a write below 2 is raised to 2
      - RW
      - 2
    * - 5
@@ -150,19 +150,58 @@ samples reg_write.
      - 0
    * - 6
      - LOCK_WINDOW
-     - [3:0] log2 of the lock qualification length, clamped to 4 to 14
+     - [3:0] log2 of the lock qualification length, clamped to 4 to 14,
+       used from the next qualification
      - RW
      - 10
    * - 7
      - TRACK
      - [7:0] walks since lock (saturating), [15:8] walk hold-off in units of
-       256 ref_clk cycles
+       256 ref_clk cycles; a write of 0 is raised to 1
      - R / RW
      - 0, 4
 
-The sequence, the band search and the lock, self-test, watchdog and walk rules
-are described in ``rtl/README.md``. The bring-up sequence for the integrator
-is not written yet.
+Registers are cleared by rst_n only, never by enable. The sequence, the band
+search and the lock, self-test, watchdog and walk rules are described with the
+logic (``rtl/README.md``).
+
+Bring-up
+--------
+
+Hold rst_n low until the supply and the reference are up, release it, then
+raise enable. The logic powers the bias and the oscillator, waits 2 us, searches
+the band with vctrl held at mid-supply and releases the pump. About 54 us after
+enable (model, tt) lock and out_en rise together, and the self-test's first
+window ends 5.12 us later with bist_done. Traffic should wait for bist_pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - What the pins and STATUS show
+     - What to do
+   * - Calibration fails
+     - cal_fail high, lock and out_en low
+     - Write CTRL.recal to search again, or write a band to BAND and set
+       CTRL.manual_band, then write CTRL.recal
+   * - Loss of lock
+     - lock, out_en, bist_done and bist_pass low, STATUS.lol_seen set
+     - With CTRL.auto_recal (the default) nothing: the logic searches again
+       and a new lock runs a new self-test. Without it, write 1 to
+       STATUS.lol_seen to requalify, or write CTRL.recal
+   * - Reference lost
+     - lock, out_en and bist_pass low, STATUS.ref_lost set
+     - Restore the reference; it is treated as a loss of lock
+   * - Walk wanted while CTRL.track_hold is set
+     - STATUS.walk_request high
+     - Clear track_hold when the output can take the hit. A held walk goes
+       by itself once the loop starts to slip by one count
+
+Power the PLL down with enable falling before rst_n. out_en falls first and
+the oscillator and bias follow 10 to 20 ns later (16 to 32 clk1g6 periods), so
+the output gate closes on live edges. This works with the reference stopped
+too, because the delay is also counted on fb_clk (logic bench with the loop
+model, cases ref_stop_enable_fall_3 and ref_stop_enable_fall_12).
 
 Loop
 ----
