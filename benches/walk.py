@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Period and skew figures of the walk bench, from the walk.dat that its deck writes."""
+"""Period, pulse, reference and switch figures of the walk bench, from the files its deck writes."""
 
 import os
 import sys
@@ -14,14 +14,46 @@ SETTLED = 8
 ALLOWANCE_PCT = 0.05
 # Port edges closer than this belong to one walk.
 GROUPING = 1e-9
+# The references' level before a walk is their average over this time.
+REFERENCE_WINDOW = 5e-9
+# A walk that loses or gains an output pulse has lost a whole period. A pulse counts as lost
+# or gained when a gap between clk1g6 edges (or from the walk or to its end) passes 1.5
+# periods or falls under half of one, or when the count misses the expected by 1.5.
+LOST_PULSE_MARGIN_PCT = -100.0
+RAILS = ("von", "voff")
+# A switch counts as off once its gate is below this share of vdd, and as on once it is
+# within this share of vdd, so that its own edges are not read as conduction or stress.
+OFF_GATE = 0.05
+
+
+def walk_names():
+    return (["time", "v(clk1g6)"] + [f"v(band{bit})" for bit in range(BITS)]
+            + [f"v(xdut.gate{bit})" for bit in range(BITS)] + [f"v(xdut.{rail})" for rail in RAILS]
+            + [f"v(xdut.bank{bit}_{side})" for side in "pn" for bit in range(BITS)])
 
 
 def columns_of(path):
-    names = ["time", "v(clk1g6)"] + [f"v(band{bit})" for bit in range(BITS)] + \
-            [f"v(xdut.gate{bit})" for bit in range(BITS)]
-    data = measure.read_wrdata(path, names)
-    return (data["time"], data["v(clk1g6)"], [data[f"v(band{bit})"] for bit in range(BITS)],
-            [data[f"v(xdut.gate{bit})"] for bit in range(BITS)])
+    data = measure.read_wrdata(path, walk_names())
+    return {
+        "times": data["time"],
+        "clock": data["v(clk1g6)"],
+        "ports": [data[f"v(band{bit})"] for bit in range(BITS)],
+        "gates": [data[f"v(xdut.gate{bit})"] for bit in range(BITS)],
+        "rails": {rail: data[f"v(xdut.{rail})"] for rail in RAILS},
+        "drains": [(data[f"v(xdut.bank{bit}_p)"], data[f"v(xdut.bank{bit}_n)"]) for bit in range(BITS)],
+    }
+
+
+def settled_period(path, vdd):
+    """Mean of the last periods of a single-band run, and their drift against the periods before them."""
+    data = measure.read_wrdata(path, ["time", "v(clk1g6)"])
+    edges = measure.crossings(data["time"], data["v(clk1g6)"], vdd / 2)
+    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    if len(periods) < 2 * SETTLED:
+        raise MeasureError(f"{path}: {len(periods)} clk1g6 periods, {2 * SETTLED} needed")
+    last = sum(periods[-SETTLED:]) / SETTLED
+    earlier = sum(periods[-2 * SETTLED:-SETTLED]) / SETTLED
+    return last, abs(last / earlier - 1) * 100
 
 
 def code_at(times, ports, time, half):
@@ -59,8 +91,42 @@ def gate_delays(times, gates, walk, half):
     return delays, arrivals
 
 
-def walk_figures(times, clock, ports, gates, vdd):
-    """Figures of every walk, in time order, as dicts."""
+def rail_excursion(times, values, start, stop):
+    """Largest departure of a reference from its average just before the walk, either way."""
+    level = measure.average(times, values, max(times[0], start - REFERENCE_WINDOW), start)
+    inside = [value for time, value in zip(times, values) if start < time <= stop]
+    if not inside:
+        raise MeasureError(f"no samples between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return max(abs(value - level) for value in inside)
+
+
+def switch_gate_source(times, gates, drains, start, stop, chosen):
+    """Worst gate-source voltage of the switches whose gate level passes chosen, the lower
+    drain being the source. None when no sample qualifies."""
+    worst = None
+    for bit in range(BITS):
+        side_p, side_n = drains[bit]
+        for index, time in enumerate(times):
+            if start < time <= stop and chosen(gates[bit][index]):
+                vgs = gates[bit][index] - min(side_p[index], side_n[index])
+                worst = vgs if worst is None else max(worst, vgs)
+    return worst
+
+
+def pulses_lost(inside, start, stop, period, expected):
+    if abs(len(inside) - expected) >= 1.5:
+        return True
+    if not inside:
+        return True
+    gaps = [later - earlier for earlier, later in zip(inside, inside[1:])]
+    if any(gap < 0.5 * period for gap in gaps):
+        return True
+    return any(gap > 1.5 * period for gap in gaps + [inside[0] - start, stop - inside[-1]])
+
+
+def walk_figures(columns, settled, vdd):
+    """Figures of every walk, in time order, as dicts. settled maps a band to its settled period."""
+    times, clock, ports, gates = columns["times"], columns["clock"], columns["ports"], columns["gates"]
     half = vdd / 2
     edges = measure.crossings(times, clock, half)
     periods = [(later, later - earlier) for earlier, later in zip(edges, edges[1:])]
@@ -76,34 +142,52 @@ def walk_figures(times, clock, ports, gates, vdd):
         if abs(after_code - before_code) != 1:
             raise MeasureError(f"the code moves from {before_code} to {after_code} at {start * 1e9:.3f} ns, "
                                "which is not a walk of one band")
+        for code in (before_code, after_code):
+            if code not in settled:
+                raise MeasureError(f"no settled run of band {code}")
         before = [period for end, period in periods if end <= start][-SETTLED:]
         window = [period for end, period in periods if start < end <= stop]
         if len(before) < SETTLED or len(window) < 2 * SETTLED:
             raise MeasureError(f"too few clk1g6 periods around the walk from {before_code} to {after_code}")
         reference = sum(before) / len(before)
-        settled = sum(window[-SETTLED:]) / SETTLED
         change = max(abs(period - reference) for period in window) / reference * 100
-        share = abs(reference / settled - 1) * 100
+        share = abs(settled[after_code] / settled[before_code] - 1) * 100
+        margin = share + ALLOWANCE_PCT - change
+        inside = [edge for edge in edges if start < edge <= stop]
+        expected = (stop - start) / settled[after_code]
+        if pulses_lost(inside, start, stop, settled[after_code], expected):
+            margin = min(margin, LOST_PULSE_MARGIN_PCT)
         delays, arrivals = gate_delays(times, gates, walk, half)
+        excursions = {rail: rail_excursion(times, columns["rails"][rail], start, stop) for rail in RAILS}
+        off_vgs = switch_gate_source(times, gates, columns["drains"], start, stop,
+                                     lambda gate: gate < OFF_GATE * vdd)
+        on_vgs = switch_gate_source(times, gates, columns["drains"], start, stop,
+                                    lambda gate: gate > (1 - OFF_GATE) * vdd)
         results.append({
             "from": before_code, "to": after_code,
-            "change_pct": change, "share_pct": share, "margin_pct": share + ALLOWANCE_PCT - change,
+            "change_pct": change, "share_pct": share, "margin_pct": margin,
+            "pulses": len(inside), "pulses_expected": expected,
             "skew_ps": (max(delays) - min(delays)) * 1e12,
             "spread_ps": (max(arrivals) - min(arrivals)) * 1e12,
             "before_spread_pct": (max(before) - min(before)) / reference * 100,
             "period_ps": reference * 1e12,
+            "von_mv": excursions["von"] * 1e3, "voff_mv": excursions["voff"] * 1e3,
+            "off_vgs_v": off_vgs, "on_vgs_v": on_vgs,
         })
     return results
 
 
 def summary(results):
-    """The walk with the least margin decides the period figures; skew and spread take the worst walk."""
+    """The walk with the least margin decides the period figures; the others take the worst walk."""
     worst = min(results, key=lambda result: result["margin_pct"])
     lines = []
     for result in results:
         name = f"{result['from']}_to_{result['to']}"
         for figure, unit in (("change", "pct"), ("share", "pct"), ("margin", "pct"), ("skew", "ps"), ("spread", "ps")):
             lines.append((f"{figure}_{name}_{unit}", result[f"{figure}_{unit}"]))
+        lines += [(f"pulses_{name}", result["pulses"]), (f"pulses_expected_{name}", result["pulses_expected"])]
+    off = [result["off_vgs_v"] for result in results if result["off_vgs_v"] is not None]
+    on = [result["on_vgs_v"] for result in results if result["on_vgs_v"] is not None]
     lines += [
         ("period_change_pct", worst["change_pct"]),
         ("step_share_pct", worst["share_pct"]),
@@ -111,7 +195,15 @@ def summary(results):
         ("gate_skew_ps", max(result["skew_ps"] for result in results)),
         ("gate_spread_ps", max(result["spread_ps"] for result in results)),
         ("before_spread_pct", max(result["before_spread_pct"] for result in results)),
+        ("pulse_error", max(abs(result["pulses"] - result["pulses_expected"]) for result in results)),
+        ("von_excursion_mv", max(result["von_mv"] for result in results)),
+        ("voff_excursion_mv", max(result["voff_mv"] for result in results)),
+        ("reference_excursion_mv", max(max(result["von_mv"], result["voff_mv"]) for result in results)),
     ]
+    if off:
+        lines.append(("off_switch_vgs_v", max(off)))
+    if on:
+        lines.append(("on_switch_vgs_v", max(on)))
     return lines
 
 
@@ -121,9 +213,17 @@ def main():
     if not folder or not vdd:
         sys.exit("walk: SIGNOFF_DIR and SIGNOFF_VDD must be set")
     try:
-        results = walk_figures(*columns_of(Path(folder) / "walk.dat"), float(vdd))
+        vdd = float(vdd)
+        settled, drifts = {}, []
+        for band in (30, 31, 32):
+            settled[band], drift = settled_period(Path(folder) / f"settled{band}.dat", vdd)
+            drifts.append(drift)
+        results = walk_figures(columns_of(Path(folder) / "walk.dat"), settled, vdd)
     except (MeasureError, ValueError) as error:
         sys.exit(f"walk: {error}")
+    for band in sorted(settled):
+        print(f"settled_{band}_ps = {settled[band] * 1e12:.6g}")
+    print(f"settled_drift_pct = {max(drifts):.6g}")
     for name, value in summary(results):
         print(f"{name} = {value:.6g}")
 

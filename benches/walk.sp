@@ -1,7 +1,9 @@
 * walk: oscillator core walked one band across the major carry and an ordinary code
 
-* band 31 until t1, then 32, 31 at t2 and 30 at t3
-.param t1=50n t2=200n t3=350n tstop=420n edge=100p
+* The walk run holds band c0 until t1, then takes c1, c2 at t2 and c3 at t3. The
+* settled runs hold one band throughout, at the same vctrl.
+.param c0=31 c1=32 c2=31 c3=30
+.param t1=30n t2=85n t3=140n edge=100p
 
 * supply, bias and control voltage
 vsupply vdd 0 {vdd}
@@ -17,12 +19,18 @@ rtune vctrl_src vctrl 1k
 cw_vctrl vctrl 0 1p
 
 * band code from the logic, through kit buffers
-vcode0 code0 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0)
-vcode1 code1 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd})
-vcode2 code2 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd})
-vcode3 code3 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd})
-vcode4 code4 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t2} 0 {t2+edge} {vdd})
-vcode5 code5 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t2} {vdd} {t2+edge} 0)
+vcode0 code0 0 pwl(0 {vdd*(c0-2*floor(c0/2))} {t1} {vdd*(c0-2*floor(c0/2))} {t1+edge} {vdd*(c1-2*floor(c1/2))}
++ {t2} {vdd*(c1-2*floor(c1/2))} {t2+edge} {vdd*(c2-2*floor(c2/2))} {t3} {vdd*(c2-2*floor(c2/2))} {t3+edge} {vdd*(c3-2*floor(c3/2))})
+vcode1 code1 0 pwl(0 {vdd*(floor(c0/2)-2*floor(c0/4))} {t1} {vdd*(floor(c0/2)-2*floor(c0/4))} {t1+edge} {vdd*(floor(c1/2)-2*floor(c1/4))}
++ {t2} {vdd*(floor(c1/2)-2*floor(c1/4))} {t2+edge} {vdd*(floor(c2/2)-2*floor(c2/4))} {t3} {vdd*(floor(c2/2)-2*floor(c2/4))} {t3+edge} {vdd*(floor(c3/2)-2*floor(c3/4))})
+vcode2 code2 0 pwl(0 {vdd*(floor(c0/4)-2*floor(c0/8))} {t1} {vdd*(floor(c0/4)-2*floor(c0/8))} {t1+edge} {vdd*(floor(c1/4)-2*floor(c1/8))}
++ {t2} {vdd*(floor(c1/4)-2*floor(c1/8))} {t2+edge} {vdd*(floor(c2/4)-2*floor(c2/8))} {t3} {vdd*(floor(c2/4)-2*floor(c2/8))} {t3+edge} {vdd*(floor(c3/4)-2*floor(c3/8))})
+vcode3 code3 0 pwl(0 {vdd*(floor(c0/8)-2*floor(c0/16))} {t1} {vdd*(floor(c0/8)-2*floor(c0/16))} {t1+edge} {vdd*(floor(c1/8)-2*floor(c1/16))}
++ {t2} {vdd*(floor(c1/8)-2*floor(c1/16))} {t2+edge} {vdd*(floor(c2/8)-2*floor(c2/16))} {t3} {vdd*(floor(c2/8)-2*floor(c2/16))} {t3+edge} {vdd*(floor(c3/8)-2*floor(c3/16))})
+vcode4 code4 0 pwl(0 {vdd*(floor(c0/16)-2*floor(c0/32))} {t1} {vdd*(floor(c0/16)-2*floor(c0/32))} {t1+edge} {vdd*(floor(c1/16)-2*floor(c1/32))}
++ {t2} {vdd*(floor(c1/16)-2*floor(c1/32))} {t2+edge} {vdd*(floor(c2/16)-2*floor(c2/32))} {t3} {vdd*(floor(c2/16)-2*floor(c2/32))} {t3+edge} {vdd*(floor(c3/16)-2*floor(c3/32))})
+vcode5 code5 0 pwl(0 {vdd*(floor(c0/32)-2*floor(c0/64))} {t1} {vdd*(floor(c0/32)-2*floor(c0/64))} {t1+edge} {vdd*(floor(c1/32)-2*floor(c1/64))}
++ {t2} {vdd*(floor(c1/32)-2*floor(c1/64))} {t2+edge} {vdd*(floor(c2/32)-2*floor(c2/64))} {t3} {vdd*(floor(c2/32)-2*floor(c2/64))} {t3+edge} {vdd*(floor(c3/32)-2*floor(c3/64))})
 xbuf0 code0 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
 xbuf1 code1 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
 xbuf2 code2 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
@@ -45,15 +53,39 @@ cw_load load_out 0 2f
 ikick tank_n tank_p pulse(0 20m 10p 10p 10p 40p 1)
 
 .options method=trap
-.tran 5p {tstop} 0 5p
 .control
+* settled single-band runs
+foreach band 30 31 32
+  alterparam c0 = $band
+  alterparam c1 = $band
+  alterparam c2 = $band
+  alterparam c3 = $band
+  reset
+  save v(clk1g6)
+  tran 5p 28n 0 5p
+  set wr_singlescale
+  set wr_vecnames
+  set wr_precision=12
+  wrdata settled{$band}.dat v(clk1g6)
+  destroy all
+end
+
+* the walk
+alterparam c0 = 31
+alterparam c1 = 32
+alterparam c2 = 31
+alterparam c3 = 30
+reset
 save v(clk1g6) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
 save v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5)
-run
+save v(xdut.von) v(xdut.voff)
+save v(xdut.bank0_p) v(xdut.bank1_p) v(xdut.bank2_p) v(xdut.bank3_p) v(xdut.bank4_p) v(xdut.bank5_p)
+save v(xdut.bank0_n) v(xdut.bank1_n) v(xdut.bank2_n) v(xdut.bank3_n) v(xdut.bank4_n) v(xdut.bank5_n)
+tran 5p 195n 0 5p
 set wr_singlescale
 set wr_vecnames
 set wr_precision=12
-wrdata walk.dat v(clk1g6) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5)
+wrdata walk.dat v(clk1g6) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5) v(xdut.von) v(xdut.voff) v(xdut.bank0_p) v(xdut.bank1_p) v(xdut.bank2_p) v(xdut.bank3_p) v(xdut.bank4_p) v(xdut.bank5_p) v(xdut.bank0_n) v(xdut.bank1_n) v(xdut.bank2_n) v(xdut.bank3_n) v(xdut.bank4_n) v(xdut.bank5_n)
 .endc
 
 .end

@@ -66,14 +66,42 @@ xcmp_b steal vrep cmp_s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd
 xsteal_d steal steal vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tag:aac
 xsteal ntail steal vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tag:aac
 
-* bank and varactor references
-* vmid holds off-state bank drains near vdd/2, so an off switch sees about 1.5 V gate to drain.
-* vlow lifts on-state drains by 0.15 V, which keeps the on switch's gate-source peak under 1.95 V
-* at ff_cold, where the tank's common-mode ripple pulls the drains below ground.
-xrmid_t vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=60
-xrmid_b vmid vlow vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrlow vlow vss vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* bank references
+* von holds off-state bank drains and voff on-state drains. Both are regulated
+* followers, because a walk across the major carry moves about 0.3 pC between the
+* drains and the rails, and the old resistor taps sagged by 0.15 V for 100 ns.
+* Each rail follows a tap of its own ladder, less the Vgs of a replica at the
+* follower's current density and source level.
+xbank_ref bank_bias bank_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA reference, mirrored 1:2 and 1:4
+xrbank_ref bank_bias vss vss sky130_fd_pr__res_high_po w=0.35 l=80
+
+* voff, shunt follower (flipped voltage follower) that sinks the drains' charge
+* voff sits near 0.4 V so that a switch turning off, with its drains still low,
+* does not conduct on the tank's troughs (0.9 of the swing less the least threshold).
+* It also keeps the on switch's gate-source peak under 1.95 V at ff_cold.
+xroff_t vdd off_gate vss sky130_fd_pr__res_high_po w=0.35 l=97
+xoff_rep off_gate off_gate off_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the follower at a quarter of its current
+xroff_b off_tap vss vss sky130_fd_pr__res_high_po w=0.35 l=66
+xcoff_gate off_gate vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xoff_src off_fb bank_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 $ 32 uA into the follower
+xoff_follow off_fb off_gate voff vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as its replica
+xoff_sink voff off_fb vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=1.74 ps=11.16 $ sinks a few mA when bit 5 closes
+xcoff voff vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ holds voff while the follower slews
+
+* von, super source follower that sources the off drains' charge
+* von sits near 0.75 V, not vdd/2, which halves the charge a walk moves and the
+* drains' creep after a switch opens. An off switch then sees about 1.4 V gate to drain.
+xron_t vdd on_gate vss sky130_fd_pr__res_high_po w=0.35 l=54
+xon_rep on_gate on_gate on_tap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the follower at half its current
+xron_b on_tap vss vss sky130_fd_pr__res_high_po w=0.35 l=80
+xcon_gate on_gate vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xon_src on_fb bank_bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ 16 uA into the follower
+xon_follow on_fb on_gate von vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ same density as its replica, and pulls on_fb down fast
+xon_drive von on_fb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 $ sources the 0.1 mA that opening drains draw
+xron_load von vss vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 40 uA, so von can also sink
+xcon von vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ holds von while opening drains draw their charge
+
+* varactor reference
 * The varactor bias is two stacked subthreshold diodes fed from vdd. It tracks the
 * varactor's process shift and falls by about 1.4 mV/C, which adds 11 to 13 MHz of drift
 * for the band walk to follow. A flat bias (divider and one diode) and one falling 0.8 mV/C
@@ -83,64 +111,84 @@ xnvar_t vvar vvar vvar_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32
 xnvar_b vvar_mid vvar_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Each bit is a differential unit of MIM, switch and MIM. The drive inverter runs between
-* vlow and vmid, and sets the switch's drains through res_high_po. Switch widths scale with
-* the bit for a switched-branch Q near 60. Bits 3 to 5 are 3 to 5 % above binary area,
-* because the MIM's perimeter term favours the small bits and left the major carry's
-* step at a quarter of the others.
+* Each bit is a differential unit of MIM, switch and MIM. Switch widths scale with the bit
+* for a switched-branch Q near 60. Bits 3 to 5 are 3 to 5 % above binary area, because the
+* MIM's perimeter term favours the small bits and left the major carry's step at a quarter
+* of the others. A pull-down on each drain, gated with the switch, takes the drains to voff
+* within an output period, so a closing switch is never left half on. Two nmos move the
+* bias resistors' far end with the bit (voff when on, von when off), so the resistors
+* carry no current in either state. A pmos cannot pull up to von, whose 0.5 V is below
+* its threshold, and the off drains then drifted down to 0.26 V.
+* A switch that opens injects its channel charge into drains that start at voff, and the
+* tank's troughs then take them below ground, so it conducts and pumps its own drains down.
+* The bias resistors of bits 3 to 5 are therefore scaled down with the bit, so that every
+* bit's drains recover in about 4 ns. An off resistor costs Q only while its bit is off,
+* which is in the high bands where the coil's Q is highest.
 * bank bit 0
 xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
 xcb0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
 xsw0 bank0_p gate0 bank0_n vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
+xpd0_p bank0_p gate0 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum device, about 1/30 of the switch's gate
+xpd0_n bank0_n gate0 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrb0_p bank0_p drive0 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb0_n bank0_n drive0 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xdp0 drive0 gate0 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn0 drive0 gate0 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdu0 drive0 band_b0 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn0 drive0 gate0 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bank bit 1
 xcb1_p tank_p bank1_p sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
 xcb1_n tank_n bank1_n sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
 xsw1 bank1_p gate1 bank1_n vss sky130_fd_pr__nfet_01v8 w=7.6 l=0.15 nf=2 ad=1.102 as=2.204 pd=0.58 ps=8.76
+xpd1_p bank1_p gate1 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd1_n bank1_n gate1 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrb1_p bank1_p drive1 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb1_n bank1_n drive1 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xdp1 drive1 gate1 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn1 drive1 gate1 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdu1 drive1 band_b1 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn1 drive1 gate1 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bank bit 2
 xcb2_p tank_p bank2_p sky130_fd_pr__cap_mim_m3_1 w=5.67 l=5.67
 xcb2_n tank_n bank2_n sky130_fd_pr__cap_mim_m3_1 w=5.67 l=5.67
 xsw2 bank2_p gate2 bank2_n vss sky130_fd_pr__nfet_01v8 w=15.2 l=0.15 nf=4 ad=2.204 as=3.306 pd=1.16 ps=9.34
+xpd2_p bank2_p gate2 von vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xpd2_n bank2_n gate2 von vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xrb2_p bank2_p drive2 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb2_n bank2_n drive2 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xdp2 drive2 gate2 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn2 drive2 gate2 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdu2 drive2 band_b2 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn2 drive2 gate2 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bank bit 3
 xcb3_p tank_p bank3_p sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15
 xcb3_n tank_n bank3_n sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15
 xsw3 bank3_p gate3 bank3_n vss sky130_fd_pr__nfet_01v8 w=30.4 l=0.15 nf=8 ad=4.408 as=5.51 pd=2.32 ps=10.5
-xrb3_p bank3_p drive3 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xrb3_n bank3_n drive3 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xdp3 drive3 gate3 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn3 drive3 gate3 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd3_p bank3_p gate3 von vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpd3_n bank3_n gate3 von vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrb3_p bank3_p drive3 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrb3_n bank3_n drive3 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xdu3 drive3 band_b3 voff vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn3 drive3 gate3 von vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bank bit 4
 xcb4_p tank_p bank4_p sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
 xcb4_n tank_n bank4_n sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
 xsw4 bank4_p gate4 bank4_n vss sky130_fd_pr__nfet_01v8 w=60.8 l=0.15 nf=16 ad=8.816 as=9.918 pd=4.64 ps=12.82
-xrb4_p bank4_p drive4 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xrb4_n bank4_n drive4 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xdp4 drive4 gate4 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn4 drive4 gate4 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd4_p bank4_p gate4 von vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpd4_n bank4_n gate4 von vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrb4_p bank4_p drive4 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrb4_n bank4_n drive4 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xdu4 drive4 band_b4 voff vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdn4 drive4 gate4 von vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * bank bit 5
 xcb5_p tank_p bank5_p sky130_fd_pr__cap_mim_m3_1 w=16.48 l=16.48
 xcb5_n tank_n bank5_n sky130_fd_pr__cap_mim_m3_1 w=16.48 l=16.48
 xsw5 bank5_p gate5 bank5_n vss sky130_fd_pr__nfet_01v8 w=121.6 l=0.15 nf=32 ad=17.632 as=18.734 pd=9.28 ps=17.46
-xrb5_p bank5_p drive5 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xrb5_n bank5_n drive5 vss sky130_fd_pr__res_high_po w=0.35 l=60
-xdp5 drive5 gate5 vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn5 drive5 gate5 vlow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpd5_p bank5_p gate5 von vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16 $ about 5 % of the switch, settles 0.55 pF of MIM in about 100 ps
+xpd5_n bank5_n gate5 von vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+xrb5_p bank5_p drive5 vss sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 7 kohm with 0.55 pF of MIM
+xrb5_n bank5_n drive5 vss sky130_fd_pr__res_high_po w=0.35 l=7.5
+xdu5 drive5 band_b5 voff vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ well under the bias resistors' 3.5 kohm
+xdn5 drive5 gate5 von vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * band-line drivers
 * Two inverters a bit carry the ports band0..5 to the switch gates gate0..5. A walk across
@@ -167,31 +215,33 @@ xbip5 band_b5 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2
 xbin5 band_b5 band5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output stages
-* P to N near 3, because a switch turning off holds its channel charge and a switch turning on does not
-xbop0 gate0 band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.27 l=0.15 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
-xbon0 gate0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 $ drives 3.5 um of switch, the drain-bias inverter and wire
-xbop1 gate1 band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.24 l=0.15 ad=0.9396 as=0.9396 pd=7.06 ps=7.06
-xbon1 gate1 band_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xbop2 gate2 band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.93 l=0.15 nf=2 ad=0.7148 as=1.43 pd=0.58 ps=6.09
-xbon2 gate2 band_b2 vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=4.42 ps=4.42
-xbop3 gate3 band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.15 l=0.15 nf=4 ad=1.327 as=1.99 pd=1.16 ps=6.315
-xbon3 gate3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=3.41 l=0.15 ad=0.9889 as=0.9889 pd=7.4 ps=7.4
-xbop4 gate4 band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=17.49 l=0.15 nf=4 ad=2.536 as=3.804 pd=1.16 ps=10.48
-xbon4 gate4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.53 l=0.15 nf=2 ad=0.9468 as=1.894 pd=0.58 ps=7.69
-xbop5 gate5 band_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=31.69 l=0.15 nf=8 ad=4.595 as=5.744 pd=2.32 ps=10.82
-xbon5 gate5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=12.56 l=0.15 nf=4 ad=1.821 as=2.732 pd=1.16 ps=8.02 $ drives the 112 um switch
+* P to N near 2.6, because a switch turning off holds its channel charge and a switch
+* turning on does not. Each stage drives its switch, two pull-downs, the drive inverter
+* and wire, about 10 % more gate than before the pull-downs (15 % in bit 0).
+xbop0 gate0 band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.61 l=0.15 ad=0.7569 as=0.7569 pd=5.8 ps=5.8
+xbon0 gate0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.99 l=0.15 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 $ bit 0's line is mostly wire
+xbop1 gate1 band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.56 l=0.15 ad=1.0324 as=1.0324 pd=7.7 ps=7.7
+xbon1 gate1 band_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34
+xbop2 gate2 band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.42 l=0.15 nf=2 ad=0.7859 as=1.5718 pd=0.58 ps=6.58
+xbon2 gate2 band_b2 vss vss sky130_fd_pr__nfet_01v8 w=2.11 l=0.15 ad=0.6119 as=0.6119 pd=4.8 ps=4.8
+xbop3 gate3 band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=10.07 l=0.15 nf=4 ad=1.4601 as=2.1902 pd=1.16 ps=6.78
+xbon3 gate3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xbop4 gate4 band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=19.24 l=0.15 nf=6 ad=2.7898 as=3.7197 pd=1.74 ps=8.73
+xbon4 gate4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=7.18 l=0.15 nf=2 ad=1.0411 as=2.0822 pd=0.58 ps=8.34
+xbop5 gate5 band_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=34.86 l=0.15 nf=10 ad=5.0547 as=6.0656 pd=2.9 ps=10.45
+xbon5 gate5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=13.82 l=0.15 nf=4 ad=2.0039 as=3.0058 pd=1.16 ps=8.65 $ 122 um of switch and 12 um of pull-downs
 
-* dummy gates, up to bit 5's output stage
-xbdp0 vdd band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=29.42 l=0.15 nf=8 ad=4.266 as=5.332 pd=2.32 ps=10.26
-xbdn0 vss band_b0 vss vss sky130_fd_pr__nfet_01v8 w=11.7 l=0.15 nf=4 ad=1.696 as=2.545 pd=1.16 ps=7.59
-xbdp1 vdd band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=28.45 l=0.15 nf=8 ad=4.125 as=5.157 pd=2.32 ps=10.01
-xbdn1 vss band_b1 vss vss sky130_fd_pr__nfet_01v8 w=11.31 l=0.15 nf=4 ad=1.64 as=2.46 pd=1.16 ps=7.395
-xbdp2 vdd band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=26.76 l=0.15 nf=6 ad=3.88 as=5.174 pd=1.74 ps=11.24
-xbdn2 vss band_b2 vss vss sky130_fd_pr__nfet_01v8 w=10.64 l=0.15 nf=4 ad=1.543 as=2.314 pd=1.16 ps=7.06
-xbdp3 vdd band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=22.54 l=0.15 nf=6 ad=3.268 as=4.358 pd=1.74 ps=9.833
-xbdn3 vss band_b3 vss vss sky130_fd_pr__nfet_01v8 w=9.15 l=0.15 nf=4 ad=1.327 as=1.99 pd=1.16 ps=6.315
-xbdp4 vdd band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=14.2 l=0.15 nf=4 ad=2.059 as=3.088 pd=1.16 ps=8.84
-xbdn4 vss band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.03 l=0.15 nf=2 ad=0.8743 as=1.749 pd=0.58 ps=7.19
+* dummy gates, up to bit 5's output stage and von switch
+xbdp0 vdd band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=32.25 l=0.15 nf=8 ad=4.6762 as=5.8453 pd=2.32 ps=10.96
+xbdn0 vss band_b0 vss vss sky130_fd_pr__nfet_01v8 w=15.41 l=0.15 nf=4 ad=2.2344 as=3.3517 pd=1.16 ps=9.45
+xbdp1 vdd band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=31.3 l=0.15 nf=8 ad=4.5385 as=5.6731 pd=2.32 ps=10.72
+xbdn1 vss band_b1 vss vss sky130_fd_pr__nfet_01v8 w=15.02 l=0.15 nf=4 ad=2.1779 as=3.2668 pd=1.16 ps=9.25
+xbdp2 vdd band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=29.44 l=0.15 nf=8 ad=4.2688 as=5.336 pd=2.32 ps=10.26
+xbdn2 vss band_b2 vss vss sky130_fd_pr__nfet_01v8 w=14.29 l=0.15 nf=4 ad=2.072 as=3.1081 pd=1.16 ps=8.88
+xbdp3 vdd band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=24.79 l=0.15 nf=6 ad=3.5945 as=4.7927 pd=1.74 ps=10.58
+xbdn3 vss band_b3 vss vss sky130_fd_pr__nfet_01v8 w=12.23 l=0.15 nf=4 ad=1.7733 as=2.66 pd=1.16 ps=7.86
+xbdp4 vdd band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=15.62 l=0.15 nf=4 ad=2.2649 as=3.3973 pd=1.16 ps=9.55
+xbdn4 vss band_b4 vss vss sky130_fd_pr__nfet_01v8 w=8.14 l=0.15 nf=2 ad=1.1803 as=2.3606 pd=0.58 ps=9.3
 
 * driver wire loads, estimated
 cw_band_b0 band_b0 vss 2f
@@ -206,6 +256,15 @@ cw_band2 gate2 vss 3f
 cw_band3 gate3 vss 4f
 cw_band4 gate4 vss 6f
 cw_band5 gate5 vss 8f
+
+* bank reference wire loads, estimated
+cw_voff voff vss 30f
+cw_von von vss 30f
+cw_off_fb off_fb vss 3f
+cw_on_fb on_fb vss 3f
+cw_off_gate off_gate vss 2f
+cw_on_gate on_gate vss 2f
+cw_bank_bias bank_bias vss 3f
 
 * varactor pair
 * Gates are AC-coupled to the tank and biased from vvar, and the wells follow vctrl through

@@ -44,30 +44,51 @@ def line_points(start_high, moves):
     return points
 
 
-def write_case(path, periods, codes, walk_times, delays):
+def write_case(path, periods, codes, walk_times, delays, rails=None, drains=None):
     """walk.dat for a clock of the given periods and a band code that starts at codes[0] and
-    takes codes[n + 1] at walk_times[n]; the gate of bit b follows its port after delays[b]."""
+    takes codes[n + 1] at walk_times[n]; the gate of bit b follows its port after delays[b].
+    rails maps von and voff to waveform points, and drains maps a bit to the points of both
+    its drains; by default the rails are flat and every drain sits at voff."""
     clock = clock_points(periods)
-    stop = clock[-1][0] + 0.5e-9
+    stop = clock[-1][0] + 10e-12
+    rails = {"von": [(0.0, 0.6)], "voff": [(0.0, 0.38)], **(rails or {})}
+    drains = drains or {}
     ports, gates = [], []
     for bit in range(walk.BITS):
         moves = [time for time, before, after in zip(walk_times, codes, codes[1:])
                  if (before >> bit & 1) != (after >> bit & 1)]
         ports.append(line_points(codes[0] >> bit & 1, moves))
         gates.append(line_points(codes[0] >> bit & 1, [time + delays[bit] for time in moves]))
-    names = ["time", "v(clk1g6)"] + [f"v(band{bit})" for bit in range(6)] + [f"v(xdut.gate{bit})" for bit in range(6)]
-    rows = [" ".join(names)]
+    lines = ports + gates + [rails["von"], rails["voff"]]
+    lines += [drains.get(bit, [(0.0, 0.38)]) for bit in range(walk.BITS)] * 2
+    rows = [" ".join(walk.walk_names())]
     time = 0.0
     while time <= stop:
-        values = [time, level(clock, time)] + [level(line, time) for line in ports + gates]
+        values = [time, level(clock, time)] + [level(line, time) for line in lines]
         rows.append(" ".join(f"{value:.12e}" for value in values))
         time += STEP
     path.write_text("\n".join(rows) + "\n")
     return path
 
 
-def figures(path):
-    return walk.walk_figures(*walk.columns_of(path), VDD)
+def write_settled(path, period, count=40, drift=0.0):
+    """clk1g6 of a single-band run whose period moves by drift (a fraction) over the run."""
+    periods = [period * (1 + drift * (number / count - 1)) for number in range(count)]
+    clock = clock_points(periods)
+    rows = ["time v(clk1g6)"]
+    time = 0.0
+    while time <= clock[-1][0]:
+        rows.append(f"{time:.12e} {level(clock, time):.12e}")
+        time += STEP
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+SETTLED = {26: 625e-12, 27: 626.5625e-12, 28: 628e-12, 30: 624e-12, 31: 625e-12, 32: 626.5625e-12}
+
+
+def figures(path, settled=SETTLED):
+    return walk.walk_figures(walk.columns_of(path), settled, VDD)
 
 
 def edge_time(periods, count, first=1e-9):
@@ -174,3 +195,124 @@ def test_a_code_that_never_moves_fails(tmp_path):
     periods = [625e-12] * 30
     with pytest.raises(MeasureError, match="never moves"):
         figures(write_case(tmp_path / "walk.dat", periods, [31], [], [100e-12] * 6))
+
+
+def test_the_share_comes_from_the_settled_runs(tmp_path):
+    periods = [625e-12] * 10 + [627.5e-12] * 20
+    when = edge_time(periods, 10) + 100e-12
+    result, = figures(write_case(tmp_path / "walk.dat", periods, [31, 32], [when], [100e-12] * 6))
+    assert result["share_pct"] == pytest.approx(0.25, abs=0.001)
+    assert result["change_pct"] == pytest.approx(0.4, abs=0.005)
+    assert result["margin_pct"] == pytest.approx(0.25 + 0.05 - 0.4, abs=0.005)
+
+
+def test_a_band_without_a_settled_run_fails(tmp_path):
+    periods = [625e-12] * 10 + [626.5625e-12] * 20
+    when = edge_time(periods, 10) + 100e-12
+    path = write_case(tmp_path / "walk.dat", periods, [31, 32], [when], [100e-12] * 6)
+    with pytest.raises(MeasureError, match="band 32"):
+        figures(path, {31: 625e-12})
+
+
+def test_pulses_are_counted_against_the_settled_period(tmp_path):
+    periods = [625e-12] * 10 + [626.5625e-12] * 20
+    when = edge_time(periods, 10) + 100e-12
+    result, = figures(write_case(tmp_path / "walk.dat", periods, [31, 32], [when], [100e-12] * 6))
+    stop = edge_time(periods, 29) + 626.5625e-12 / 2 + EDGE / 2 + 10e-12
+    assert result["pulses"] == 19
+    assert result["pulses_expected"] == pytest.approx((stop - when) / 626.5625e-12, abs=0.01)
+    assert abs(result["pulses"] - result["pulses_expected"]) < 1
+
+
+def test_a_lost_pulse_fails_the_walk(tmp_path):
+    periods = [625e-12] * 10 + [626.5625e-12] * 2 + [2 * 626.5625e-12] + [626.5625e-12] * 19
+    when = edge_time(periods, 10) + 100e-12
+    result, = figures(write_case(tmp_path / "walk.dat", periods, [31, 32], [when], [100e-12] * 6))
+    assert result["pulses"] == 21
+    assert result["pulses_expected"] == pytest.approx(22.4, abs=0.1)
+    assert result["margin_pct"] <= -100
+
+
+def test_an_extra_pulse_fails_the_walk(tmp_path):
+    periods = [625e-12] * 10 + [626.5625e-12] * 2 + [250e-12, 376.5625e-12] + [626.5625e-12] * 18
+    when = edge_time(periods, 10) + 100e-12
+    result, = figures(write_case(tmp_path / "walk.dat", periods, [31, 32], [when], [100e-12] * 6))
+    assert result["pulses"] == 21
+    assert result["margin_pct"] <= -100
+
+
+@pytest.mark.parametrize("voff_moves", [True, False])
+def test_the_worst_reference_excursion_either_way(tmp_path, voff_moves):
+    periods = [625e-12] * 10 + [626.5625e-12] * 20
+    when = edge_time(periods, 10) + 100e-12
+    rise = [(0.0, 0.38), (when + 0.2e-9, 0.38), (when + 0.4e-9, 0.41), (when + 2e-9, 0.38)]
+    dip = [(0.0, 0.6), (when + 0.2e-9, 0.6), (when + 0.4e-9, 0.588), (when + 2e-9, 0.6)]
+    if not voff_moves:
+        rise = [(time, value + 0.22) for time, value in rise]
+        dip = [(time, value - 0.22) for time, value in dip]
+    rails = {"voff": rise, "von": dip} if voff_moves else {"von": rise, "voff": dip}
+    result, = figures(write_case(tmp_path / "walk.dat", periods, [31, 32], [when], [100e-12] * 6, rails=rails))
+    lines = dict(walk.summary([result]))
+    big, small = ("voff_mv", "von_mv") if voff_moves else ("von_mv", "voff_mv")
+    assert result[big] == pytest.approx(30, abs=0.1)
+    assert result[small] == pytest.approx(12, abs=0.1)
+    assert lines["reference_excursion_mv"] == pytest.approx(30, abs=0.1)
+
+
+@pytest.mark.parametrize("worst_bit", [0, 4])
+def test_off_switch_gate_source_takes_the_worst_bit(tmp_path, worst_bit):
+    periods = [625e-12] * 10 + [626.5625e-12] * 20
+    when = edge_time(periods, 10) + 100e-12
+
+    def dip(depth):
+        return [(0.0, 0.38), (when + 0.5e-9, 0.38), (when + 0.6e-9, -depth), (when + 0.8e-9, -depth),
+                (when + 0.9e-9, 0.68)]
+
+    drains = {0: dip(0.3), 4: dip(0.3), 5: [(0.0, 0.68), (when + 0.5e-9, 0.68), (when + 0.6e-9, -0.9)]}
+    drains[worst_bit] = dip(0.45)
+    result, = figures(write_case(tmp_path / "walk.dat", periods, [31, 32], [when], [100e-12] * 6, drains=drains))
+    assert result["off_vgs_v"] == pytest.approx(0.45, abs=0.01)
+    assert dict(walk.summary([result]))["off_switch_vgs_v"] == pytest.approx(0.45, abs=0.01)
+
+
+def test_a_settled_run_gives_its_last_periods(tmp_path):
+    period, drift = walk.settled_period(write_settled(tmp_path / "settled31.dat", 625e-12), VDD)
+    assert period == pytest.approx(625e-12, abs=0.05e-12)
+    assert drift == pytest.approx(0, abs=0.002)
+    period, drift = walk.settled_period(write_settled(tmp_path / "settled32.dat", 625e-12, drift=0.02), VDD)
+    assert period < 625e-12
+    assert drift == pytest.approx(0.02 * 100 * 8 / 40, rel=0.05)
+
+
+def test_a_short_missing_or_garbled_settled_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="periods"):
+        walk.settled_period(write_settled(tmp_path / "short.dat", 625e-12, count=12), VDD)
+    with pytest.raises(MeasureError):
+        walk.settled_period(tmp_path / "absent.dat", VDD)
+    garbled = write_settled(tmp_path / "garbled.dat", 625e-12)
+    lines = garbled.read_text().split("\n")
+    lines[40] = lines[40].replace("e", "x", 1)
+    garbled.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="not a number"):
+        walk.settled_period(garbled, VDD)
+
+
+def test_a_walk_without_its_reference_columns_fails(tmp_path):
+    periods = [625e-12] * 10 + [626.5625e-12] * 20
+    path = write_case(tmp_path / "walk.dat", periods, [31, 32], [edge_time(periods, 10) + 100e-12], [100e-12] * 6)
+    lines = path.read_text().split("\n")
+    lines[0] = lines[0].replace("v(xdut.voff)", "v(xdut.vof)")
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasureError, match="voff"):
+        figures(path)
+
+
+def test_on_switch_gate_source_peak(tmp_path):
+    periods = [625e-12] * 10 + [626.5625e-12] * 20
+    when = edge_time(periods, 10) + 100e-12
+    drains = {5: [(0.0, 0.68), (when + 0.5e-9, 0.38), (when + 0.7e-9, 0.38), (when + 0.8e-9, -0.12),
+                  (when + 0.9e-9, 0.38)],
+              0: [(0.0, 0.38), (when - 2e-9, 0.38), (when - 1.9e-9, -0.3), (when - 1.8e-9, 0.38)]}
+    result, = figures(write_case(tmp_path / "walk.dat", periods, [31, 32], [when], [100e-12] * 6, drains=drains))
+    assert result["on_vgs_v"] == pytest.approx(VDD + 0.12, abs=0.01)
+    assert dict(walk.summary([result]))["on_switch_vgs_v"] == pytest.approx(VDD + 0.12, abs=0.01)
