@@ -215,33 +215,35 @@ xbip5 band_b5 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2
 xbin5 band_b5 band5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output stages
-* P to N near 2.6, because a switch turning off holds its channel charge and a switch
-* turning on does not. Each stage drives its switch, two pull-downs, the drive inverter
+* P to N near 3.4, so that the falling gates cross their half point about 5 ps after the
+* rising ones. An opening switch, its drains at von, stops conducting early in its gate's
+* fall, and a closing one, its drains at voff, starts near the half point of its rise.
+* Equal half points left the bank open for about 20 ps at a carry. Each stage drives its switch, two pull-downs, the drive inverter
 * and wire, about 10 % more gate than before the pull-downs (15 % in bit 0).
 xbop0 gate0 band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.61 l=0.15 ad=0.7569 as=0.7569 pd=5.8 ps=5.8
-xbon0 gate0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.99 l=0.15 ad=0.2871 as=0.2871 pd=2.56 ps=2.56 $ bit 0's line is mostly wire
+xbon0 gate0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ bit 0's line is mostly wire
 xbop1 gate1 band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.56 l=0.15 ad=1.0324 as=1.0324 pd=7.7 ps=7.7
-xbon1 gate1 band_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3.34 ps=3.34
+xbon1 gate1 band_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
 xbop2 gate2 band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.42 l=0.15 nf=2 ad=0.7859 as=1.5718 pd=0.58 ps=6.58
-xbon2 gate2 band_b2 vss vss sky130_fd_pr__nfet_01v8 w=2.11 l=0.15 ad=0.6119 as=0.6119 pd=4.8 ps=4.8
+xbon2 gate2 band_b2 vss vss sky130_fd_pr__nfet_01v8 w=1.59 l=0.15 ad=0.4611 as=0.4611 pd=3.76 ps=3.76
 xbop3 gate3 band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=10.07 l=0.15 nf=4 ad=1.4601 as=2.1902 pd=1.16 ps=6.78
-xbon3 gate3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+xbon3 gate3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=2.81 l=0.15 ad=0.8149 as=0.8149 pd=6.2 ps=6.2
 xbop4 gate4 band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=19.24 l=0.15 nf=6 ad=2.7898 as=3.7197 pd=1.74 ps=8.73
-xbon4 gate4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=7.18 l=0.15 nf=2 ad=1.0411 as=2.0822 pd=0.58 ps=8.34
+xbon4 gate4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=5.39 l=0.15 nf=2 ad=0.7815 as=1.5631 pd=0.58 ps=6.55
 xbop5 gate5 band_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=34.86 l=0.15 nf=10 ad=5.0547 as=6.0656 pd=2.9 ps=10.45
-xbon5 gate5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=13.82 l=0.15 nf=4 ad=2.0039 as=3.0058 pd=1.16 ps=8.65 $ 122 um of switch and 12 um of pull-downs
+xbon5 gate5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=10.36 l=0.15 nf=4 ad=1.5022 as=2.2533 pd=1.16 ps=6.92 $ 122 um of switch and 12 um of pull-downs
 
 * dummy gates, up to bit 5's output stage and von switch
 xbdp0 vdd band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=32.25 l=0.15 nf=8 ad=4.6762 as=5.8453 pd=2.32 ps=10.96
-xbdn0 vss band_b0 vss vss sky130_fd_pr__nfet_01v8 w=15.41 l=0.15 nf=4 ad=2.2344 as=3.3517 pd=1.16 ps=9.45
+xbdn0 vss band_b0 vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.15 nf=4 ad=1.769 as=2.6535 pd=1.16 ps=7.84
 xbdp1 vdd band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=31.3 l=0.15 nf=8 ad=4.5385 as=5.6731 pd=2.32 ps=10.72
-xbdn1 vss band_b1 vss vss sky130_fd_pr__nfet_01v8 w=15.02 l=0.15 nf=4 ad=2.1779 as=3.2668 pd=1.16 ps=9.25
+xbdn1 vss band_b1 vss vss sky130_fd_pr__nfet_01v8 w=11.9 l=0.15 nf=4 ad=1.7255 as=2.5882 pd=1.16 ps=7.69
 xbdp2 vdd band_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=29.44 l=0.15 nf=8 ad=4.2688 as=5.336 pd=2.32 ps=10.26
-xbdn2 vss band_b2 vss vss sky130_fd_pr__nfet_01v8 w=14.29 l=0.15 nf=4 ad=2.072 as=3.1081 pd=1.16 ps=8.88
+xbdn2 vss band_b2 vss vss sky130_fd_pr__nfet_01v8 w=11.35 l=0.15 nf=4 ad=1.6457 as=2.4686 pd=1.16 ps=7.42
 xbdp3 vdd band_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=24.79 l=0.15 nf=6 ad=3.5945 as=4.7927 pd=1.74 ps=10.58
-xbdn3 vss band_b3 vss vss sky130_fd_pr__nfet_01v8 w=12.23 l=0.15 nf=4 ad=1.7733 as=2.66 pd=1.16 ps=7.86
+xbdn3 vss band_b3 vss vss sky130_fd_pr__nfet_01v8 w=9.71 l=0.15 nf=4 ad=1.408 as=2.1119 pd=1.16 ps=6.6
 xbdp4 vdd band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=15.62 l=0.15 nf=4 ad=2.2649 as=3.3973 pd=1.16 ps=9.55
-xbdn4 vss band_b4 vss vss sky130_fd_pr__nfet_01v8 w=8.14 l=0.15 nf=2 ad=1.1803 as=2.3606 pd=0.58 ps=9.3
+xbdn4 vss band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.47 l=0.15 nf=2 ad=0.9381 as=1.8763 pd=0.58 ps=7.63
 
 * driver wire loads, estimated
 cw_band_b0 band_b0 vss 2f
