@@ -458,7 +458,42 @@ A walk across the major carry moves one period by several percent
    clk1g6 pulses for about 15 ns. Off-state drains near 0.6 V instead of
    0.9 V kept the oscillation there and cut the tt hit to 0.8 %, and only
    walks that switch one or two units of the bank stayed within the step
-   plus 0.05 %. This is open.
+   plus 0.05 %. The repair is in the entries below.
+
+Bank references too soft for a carry
+   vmid and vlow were resistor taps with 0.2 pF. In the carry walk vlow
+   rose from 0.15 to 0.30 V and vmid sagged from 0.86 to 0.70 V, and both
+   took over 100 ns to recover. Each bit now has a pull device on each
+   drain, gated with its switch, to a rail of its own level, and both rails
+   are followers with 3.2 pF. The walk bench prints their excursion.
+
+Opening switches pumped their own drains down
+   With the pull devices to a 0.39 V rail and the off drains at 0.68 V, a
+   switch that opened took its channel charge and overlap feedthrough into
+   its drains, which fell by 0.4 to 0.5 V, below ground. It then conducted
+   on every trough and held them there for over 100 ns, and the walk run's
+   band 32 stayed 0.13 % off the settled run. A pulse that tied the opening
+   drains to vmid for 1.2 ns did not help, because it tied the bit's MIM to
+   an AC ground, so the bit stayed in the tank and the first periods after
+   a carry walk grew by 1.2 % at tt. Gate resistors that slowed every edge
+   to about 0.3 ns cut the drop but left a 1.4 % short period at ss_hot.
+   The rails are now the other way round: on drains sit at von, near
+   0.6 V, and off drains at voff, near 0.39 V, so the feedthrough carries
+   the drains from one rail to the other in both directions.
+
+A pmos cannot hold an off-state rail of 0.5 V
+   The drive inverter's pmos had its source at the off-state rail, below its
+   threshold, so the off drains floated on leakage and sank to 0.26 V over
+   tens of ns. Two nmos now set the bias resistors' far end, one gated by
+   the switch gate and one by the middle node of the band-line driver.
+
+Rising and falling gates at equal half points
+   An opening switch with its drains at von stops conducting early in its
+   gate's fall, and a closing one with its drains at voff starts near the
+   half point of its rise, so at a carry the bank was fully open for a few
+   ps. The output stages' nmos were made weaker, so falling gates cross
+   their half point about 5 ps after rising ones, and the skew at the switch
+   gates stays under 10 ps.
 
 Bank lines left open in the model bench
    The band-line drivers first took new port names (band_in0 to band_in5)

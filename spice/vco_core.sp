@@ -67,39 +67,38 @@ xsteal_d steal steal vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 p
 xsteal ntail steal vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tag:aac
 
 * bank references
-* von holds off-state bank drains and voff on-state drains. Both are regulated
-* followers, because a walk across the major carry moves about 0.3 pC between the
-* drains and the rails, and the old resistor taps sagged by 0.15 V for 100 ns.
-* Each rail follows a tap of its own ladder, less the Vgs of a replica at the
-* follower's current density and source level.
-xbank_ref bank_bias bank_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA reference, mirrored 1:2 and 1:4
+* von holds on-state bank drains near 0.6 V and voff off-state drains near 0.39 V. A
+* switch's gate edge moves its drains by about their difference, up as it closes and down
+* as it opens, so the feedthrough itself carries them from one rail to the other and a walk
+* draws little charge. Each rail is a follower on its own ladder tap, less the Vgs of a
+* replica at the follower's current density and source level.
+xbank_ref bank_bias bank_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, mirrored 2:1 and 4:1
 xrbank_ref bank_bias vss vss sky130_fd_pr__res_high_po w=0.35 l=80
 
-* voff, shunt follower (flipped voltage follower) that sinks the drains' charge
-* voff sits near 0.4 V so that a switch turning off, with its drains still low,
-* does not conduct on the tank's troughs (0.9 of the swing less the least threshold).
-* It also keeps the on switch's gate-source peak under 1.95 V at ff_cold.
+* voff, flipped voltage follower
+* voff sits low enough for an off switch's troughs to stay above ground at the largest
+* swing, and high enough that an opening switch, pushed down by its feedthrough, does
+* not conduct on them.
 xroff_t vdd off_gate vss sky130_fd_pr__res_high_po w=0.35 l=97
-xoff_rep off_gate off_gate off_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the follower at a quarter of its current
+xoff_rep off_gate off_gate off_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the follower at a quarter of its current
 xroff_b off_tap vss vss sky130_fd_pr__res_high_po w=0.35 l=66
 xcoff_gate off_gate vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xoff_src off_fb bank_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 $ 32 uA into the follower
-xoff_follow off_fb off_gate voff vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as its replica
-xoff_sink voff off_fb vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=1.74 ps=11.16 $ sinks a few mA when bit 5 closes
-xcoff voff vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ holds voff while the follower slews
+xoff_src off_fb bank_bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 $ 32 uA
+xoff_follow off_fb off_gate voff vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff_sink voff off_fb vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=1.74 ps=11.16 $ sinks a few mA at a carry
+xcoff voff vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, carries the first nanosecond of a walk
 
-* von, super source follower that sources the off drains' charge
-* von sits near 0.75 V, not vdd/2, which halves the charge a walk moves and the
-* drains' creep after a switch opens. An off switch then sees about 1.4 V gate to drain.
+* von, super source follower
+* The on switches' gate-source peak is 1.89 V less von, well under 1.95 V at ff_cold.
 xron_t vdd on_gate vss sky130_fd_pr__res_high_po w=0.35 l=54
-xon_rep on_gate on_gate on_tap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of the follower at half its current
+xon_rep on_gate on_gate on_tap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the follower at half its current
 xron_b on_tap vss vss sky130_fd_pr__res_high_po w=0.35 l=80
 xcon_gate on_gate vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xon_src on_fb bank_bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ 16 uA into the follower
-xon_follow on_fb on_gate von vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ same density as its replica, and pulls on_fb down fast
-xon_drive von on_fb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 $ sources the 0.1 mA that opening drains draw
-xron_load von vss vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 40 uA, so von can also sink
-xcon von vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ holds von while opening drains draw their charge
+xon_src on_fb bank_bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ 16 uA
+xon_follow on_fb on_gate von vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ wide, to pull on_fb down fast
+xon_drive von on_fb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 $ sources the closing drains' charge
+xron_load von vss vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 45 uA, so von can also sink
+xcon von vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, as voff
 
 * varactor reference
 * The varactor bias is two stacked subthreshold diodes fed from vdd. It tracks the
@@ -114,21 +113,18 @@ xcvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Each bit is a differential unit of MIM, switch and MIM. Switch widths scale with the bit
 * for a switched-branch Q near 60. Bits 3 to 5 are 3 to 5 % above binary area, because the
 * MIM's perimeter term favours the small bits and left the major carry's step at a quarter
-* of the others. A pull-down on each drain, gated with the switch, takes the drains to voff
+* of the others. A pull device on each drain, gated with the switch, takes the drains to von
 * within an output period, so a closing switch is never left half on. Two nmos move the
-* bias resistors' far end with the bit (voff when on, von when off), so the resistors
-* carry no current in either state. A pmos cannot pull up to von, whose 0.5 V is below
-* its threshold, and the off drains then drifted down to 0.26 V.
-* A switch that opens injects its channel charge into drains that start at voff, and the
-* tank's troughs then take them below ground, so it conducts and pumps its own drains down.
-* The bias resistors of bits 3 to 5 are therefore scaled down with the bit, so that every
-* bit's drains recover in about 4 ns. An off resistor costs Q only while its bit is off,
+* bias resistors' far end with the bit (von when on, voff when off), so the resistors carry
+* no current in either state. A pmos cannot be used for voff, which is below its threshold.
+* The bias resistors of bits 3 to 5 are scaled down with the bit, so that every bit's drains
+* settle in about 4 ns after a walk. An off resistor costs Q only while its bit is off,
 * which is in the high bands where the coil's Q is highest.
 * bank bit 0
 xcb0_p tank_p bank0_p sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
 xcb0_n tank_n bank0_n sky130_fd_pr__cap_mim_m3_1 w=2.84 l=2.84
 xsw0 bank0_p gate0 bank0_n vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
-xpd0_p bank0_p gate0 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum device, about 1/30 of the switch's gate
+xpd0_p bank0_p gate0 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum device, a tenth of the switch
 xpd0_n bank0_n gate0 von vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrb0_p bank0_p drive0 vss sky130_fd_pr__res_high_po w=0.35 l=60
 xrb0_n bank0_n drive0 vss sky130_fd_pr__res_high_po w=0.35 l=60
@@ -183,11 +179,11 @@ xdn4 drive4 gate4 von vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 xcb5_p tank_p bank5_p sky130_fd_pr__cap_mim_m3_1 w=16.48 l=16.48
 xcb5_n tank_n bank5_n sky130_fd_pr__cap_mim_m3_1 w=16.48 l=16.48
 xsw5 bank5_p gate5 bank5_n vss sky130_fd_pr__nfet_01v8 w=121.6 l=0.15 nf=32 ad=17.632 as=18.734 pd=9.28 ps=17.46
-xpd5_p bank5_p gate5 von vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16 $ about 5 % of the switch, settles 0.55 pF of MIM in about 100 ps
+xpd5_p bank5_p gate5 von vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16 $ 5 % of the switch, settles 0.55 pF of MIM in about 100 ps
 xpd5_n bank5_n gate5 von vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
 xrb5_p bank5_p drive5 vss sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 7 kohm with 0.55 pF of MIM
 xrb5_n bank5_n drive5 vss sky130_fd_pr__res_high_po w=0.35 l=7.5
-xdu5 drive5 band_b5 voff vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ well under the bias resistors' 3.5 kohm
+xdu5 drive5 band_b5 voff vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ well under the bias resistors' 7 kohm
 xdn5 drive5 gate5 von vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * band-line drivers
@@ -195,10 +191,10 @@ xdn5 drive5 gate5 von vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 * the major carry moves bit 5 against the other five, so all six lines must arrive together,
 * rising or falling. The input stages are equal and every middle node carries the same gate
 * width (dummy gates fill up the smaller bits), so the logic's buffers and the first stages
-* see equal loads. Each output stage is sized to its own line: switch gate, drain-bias
-* inverter and wire. The widths were trimmed on the idle core at tt and then on the running
-* core at all three corners, with each walk starting from settled bank drains. The output stages
-* must be rescaled whenever the switch widths change.
+* see equal loads. Each output stage is sized to its own line: switch gate, pull devices,
+* drive nmos and wire. The widths were trimmed on the running core at tt and ss_hot, with
+* each walk starting from settled bank drains. The output stages must be rescaled whenever
+* the switch widths change.
 
 * input stages, equal in every bit
 xbip0 band_b0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
@@ -217,9 +213,8 @@ xbin5 band_b5 band5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 p
 * output stages
 * P to N near 3.4, so that the falling gates cross their half point about 5 ps after the
 * rising ones. An opening switch, its drains at von, stops conducting early in its gate's
-* fall, and a closing one, its drains at voff, starts near the half point of its rise.
-* Equal half points left the bank open for about 20 ps at a carry. Each stage drives its switch, two pull-downs, the drive inverter
-* and wire, about 10 % more gate than before the pull-downs (15 % in bit 0).
+* fall, and a closing one, its drains at voff, starts near the half point of its rise, so
+* equal half points would leave the bank open for a few ps at a carry.
 xbop0 gate0 band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.61 l=0.15 ad=0.7569 as=0.7569 pd=5.8 ps=5.8
 xbon0 gate0 band_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 $ bit 0's line is mostly wire
 xbop1 gate1 band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.56 l=0.15 ad=1.0324 as=1.0324 pd=7.7 ps=7.7
@@ -231,9 +226,9 @@ xbon3 gate3 band_b3 vss vss sky130_fd_pr__nfet_01v8 w=2.81 l=0.15 ad=0.8149 as=0
 xbop4 gate4 band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=19.24 l=0.15 nf=6 ad=2.7898 as=3.7197 pd=1.74 ps=8.73
 xbon4 gate4 band_b4 vss vss sky130_fd_pr__nfet_01v8 w=5.39 l=0.15 nf=2 ad=0.7815 as=1.5631 pd=0.58 ps=6.55
 xbop5 gate5 band_b5 vdd vdd sky130_fd_pr__pfet_01v8 w=34.86 l=0.15 nf=10 ad=5.0547 as=6.0656 pd=2.9 ps=10.45
-xbon5 gate5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=10.36 l=0.15 nf=4 ad=1.5022 as=2.2533 pd=1.16 ps=6.92 $ 122 um of switch and 12 um of pull-downs
+xbon5 gate5 band_b5 vss vss sky130_fd_pr__nfet_01v8 w=10.36 l=0.15 nf=4 ad=1.5022 as=2.2533 pd=1.16 ps=6.92 $ 122 um of switch, 12 um of pull devices
 
-* dummy gates, up to bit 5's output stage and von switch
+* dummy gates, up to bit 5's output stage and voff switch
 xbdp0 vdd band_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=32.25 l=0.15 nf=8 ad=4.6762 as=5.8453 pd=2.32 ps=10.96
 xbdn0 vss band_b0 vss vss sky130_fd_pr__nfet_01v8 w=12.2 l=0.15 nf=4 ad=1.769 as=2.6535 pd=1.16 ps=7.84
 xbdp1 vdd band_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=31.3 l=0.15 nf=8 ad=4.5385 as=5.6731 pd=2.32 ps=10.72
