@@ -495,6 +495,18 @@ Rising and falling gates at equal half points
    their half point about 5 ps after rising ones, and the skew at the switch
    gates stays under 10 ps.
 
+The carry walk after the bank repair
+   With the pull devices, the two regulated rails and the trimmed drivers,
+   the walk bench's margin rose from -4.11, -95.07 and -1.03 % to -0.250,
+   -0.532 and -0.214 % at tt, ss_hot and ff_cold (``signoff sim`` runs of
+   the walk bench on the schematic), and no clk1g6 pulse was lost. The
+   ordinary walk (31 to 30) passes at tt and ff_cold and misses by
+   0.034 % at ss_hot. The drains now settle within a few ns of a walk.
+   What remains is the tank's own response: across the carry one period
+   moves 4 to 5 ps at the switching, and the frequency overshoots the new
+   band by 0.2 to 0.3 % and relaxes over about 5 ns, close to the amplitude
+   loop's settling time. The row stays open.
+
 Bank lines left open in the model bench
    The band-line drivers first took new port names (band_in0 to band_in5)
    and gave the old names to the switch gates. Ports are positional, so
