@@ -471,7 +471,7 @@ Opening switches pumped their own drains down
    With the pull devices to a 0.39 V rail and the off drains at 0.68 V, a
    switch that opened took its channel charge and overlap feedthrough into
    its drains, which fell by 0.4 to 0.5 V, below ground. It then conducted
-   on every trough and held them there for over 100 ns, and the walk run's
+   on every trough and held them there for tens of ns, and the walk run's
    band 32 stayed 0.13 % off the settled run. A pulse that tied the opening
    drains to vmid for 1.2 ns did not help, because it tied the bit's MIM to
    an AC ground, so the bit stayed in the tank and the first periods after
