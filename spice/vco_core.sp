@@ -72,13 +72,12 @@ xsteal ntail steal vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd
 * as it opens, so the feedthrough itself carries them from one rail to the other and a walk
 * draws little charge. Each rail is a follower on its own ladder tap, less the Vgs of a
 * replica at the follower's current density and source level.
-xbank_ref bank_bias bank_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, mirrored 2:1 and 4:1
+xbank_ref bank_bias bank_bias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, mirrored to 16 and 32 uA
 xrbank_ref bank_bias vss vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * voff, flipped voltage follower
-* voff sits low enough for an off switch's troughs to stay above ground at the largest
-* swing, and high enough that an opening switch, pushed down by its feedthrough, does
-* not conduct on them.
+* voff is high enough that an off switch's troughs stay within about 0.13 V of ground
+* at the largest swing (ff_cold), so an off switch does not conduct.
 xroff_t vdd off_gate vss sky130_fd_pr__res_high_po w=0.35 l=97
 xoff_rep off_gate off_gate off_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the follower at a quarter of its current
 xroff_b off_tap vss vss sky130_fd_pr__res_high_po w=0.35 l=66
