@@ -46,15 +46,15 @@ cw_load load_out 0 2f
 
 * start-up kick and presets
 * A 40 ps current pulse across the tank, scaled from the swing and frequency of a
-* settled run, starts each run close to its final amplitude. The amplitude loop takes
-* about 12 ns from afar, so each run also starts with the tail gate and the peak detector
-* where the neighbouring band settled. With both, 5.5 ns settle a run. The first run at
-* each end of the window and the first runs at -40 C and 125 C start from afar and run
-* 25 ns.
-.param vgate=0.8 vpk=0.35
+* settled run, starts each run close to its final amplitude. The amplitude loop integrates
+* and takes up to 40 ns from afar at ss_hot, where it steals little current, so each run
+* also starts with the tail gate, the peak detector and the integrator where the
+* neighbouring band settled. With these, 5.5 ns settle a run. The first run at each end
+* of the window and the first runs at -40 C and 125 C start from afar and run 50 ns.
+.param vgate=0.8 vpk=0.35 vint=0.7
 .option noinit
 ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
-.ic v(xdut.tail_gate)={vgate} v(xdut.vpeak)={vpk}
+.ic v(xdut.tail_gate)={vgate} v(xdut.vpeak)={vpk} v(xdut.steal)={vint} v(xdut.int)={vint}
 
 .control
 setplot new
@@ -66,9 +66,10 @@ let tall = vector(njobs)*0
 let vall = vector(njobs)*0
 let good = vector(njobs)*0
 let gall = vector(njobs)*0
-let sall = vector(njobs)*0
+let iall = vector(njobs)*0
 let gate = 0.8
 let peakdet = 0.35
+let integ = 0.7
 let ripple = 0
 let ibias_ua = 0
 let pall = vector(njobs)*0
@@ -84,7 +85,7 @@ let band = 0
 let sel = 0
 let lock = 0
 save v(vdd) v(tank_p) v(tank_n) v(clk1g6) v(vctrl) v(xdut.src_p) v(xdut.src_n) v(xdut.tail_gate)
-save v(xdut.vpeak) v(xdut.vwell) i(vibias)
+save v(xdut.vpeak) v(xdut.int) v(xdut.vwell) i(vibias)
 save v(xdut.var_p) v(xdut.var_n) v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5)
 save v(xdut.bank0_p) v(xdut.bank1_p) v(xdut.bank2_p) v(xdut.bank3_p) v(xdut.bank4_p) v(xdut.bank5_p)
 save v(xdut.bank0_n) v(xdut.bank1_n) v(xdut.bank2_n) v(xdut.bank3_n) v(xdut.bank4_n) v(xdut.bank5_n)
@@ -162,6 +163,7 @@ while job < njobs
   if job = nbands
     let gate = gall[band]
     let peakdet = pall[band]
+    let integ = iall[band]
     let swing = wall[band]
     let fprev = 3.2e9
     if good[band] = 1
@@ -196,6 +198,7 @@ while job < njobs
     if job < 2*nbands + 4
       let gate = (gall[band] + gall[band+nbands])/2
       let peakdet = (pall[band] + pall[band+nbands])/2
+      let integ = (iall[band] + iall[band+nbands])/2
     end
   end
   if job = 2*nbands + 4
@@ -206,6 +209,7 @@ while job < njobs
   end
   alterparam vgate = $&gate
   alterparam vpk = $&peakdet
+  alterparam vint = $&integ
   reset
 
   * reset restores the corner's temperature, so the drift runs set theirs after it
@@ -217,8 +221,8 @@ while job < njobs
     end
   end
   if $long = 2
-    tran 5p 25n 0 5p
-    let start = 22.5n
+    tran 5p 50n 0 5p
+    let start = 47.5n
   end
   if $long = 1
     tran 5p 10n 0 5p
@@ -289,6 +293,7 @@ while job < njobs
   meas tran tune avg v(vctrl) from=$&start to=$&stop
   meas tran gatenow avg v(xdut.tail_gate) from=$&start to=$&stop
   meas tran peaknow avg v(xdut.vpeak) from=$&start to=$&stop
+  meas tran intnow avg v(xdut.int) from=$&start to=$&stop
   meas tran ripplenow pp v(vctrl) from=$&start to=$&stop
   meas tran ibnow avg i(vibias) from=$&start to=$&stop
   let inwindow = (time ge start) * (time le stop)
@@ -340,6 +345,8 @@ while job < njobs
   let gate = gall[job]
   let pall[job] = {$run}.peaknow
   let peakdet = pall[job]
+  let iall[job] = {$run}.intnow
+  let integ = iall[job]
   let ripplenow = {$run}.ripplenow
   if ripplenow > ripple
     let ripple = ripplenow
@@ -505,8 +512,8 @@ let reach_margin_mhz = margin/1e6
 let reach_hot_mhz = reachhot/1e6
 let reach_cold_mhz = reachcold/1e6
 let flock_ghz = flock/1e9
-let amp_max_v = ampmax
-let amp_min_v = ampmin
+let swing_max_v = ampmax
+let swing_min_v = ampmin
 echo "fmin_ghz = $&fmin_ghz"
 echo "fmax_ghz = $&fmax_ghz"
 echo "overlap_min_mhz = $&overlap_min_mhz"
@@ -520,8 +527,8 @@ echo "drift_mhz = $&drift_mhz"
 echo "reach_hot_mhz = $&reach_hot_mhz"
 echo "reach_cold_mhz = $&reach_cold_mhz"
 echo "reach_margin_mhz = $&reach_margin_mhz"
-echo "amp_max_v = $&amp_max_v"
-echo "amp_min_v = $&amp_min_v"
+echo "swing_min_v = $&swing_min_v"
+echo "swing_max_v = $&swing_max_v"
 echo "div_mismatch_count = $&mismatch"
 echo "vctrl_ripple_mv = $&vctrl_ripple_mv"
 echo "ibias_vco_ua = $&ibias_ua"

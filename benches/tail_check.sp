@@ -38,31 +38,44 @@ xcpref ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=
 vgate_split ibias_split 0 {vg+dv}
 vgate_merged ibias_merged 0 {vg+dv}
 
-* band 28, near 3.2 GHz
-vhigh code_high 0 {vdd}
-vlow code_low 0 0
+* band code and enables
+* Every core takes the same band. The open cores stay off while the band is searched.
+.param b0=0 b1=0 b2=1 b3=1 b4=1 b5=0 open_on=1
+vband0 code0 0 {b0*vdd}
+vband1 code1 0 {b1*vdd}
+vband2 code2 0 {b2*vdd}
+vband3 code3 0 {b3*vdd}
+vband4 code4 0 {b4*vdd}
+vband5 code5 0 {b5*vdd}
 venable code_reg 0 {reg_on*vdd}
-xbr0 code_low 0 0 vdd vdd br0 sky130_fd_sc_hd__buf_2
-xbr1 code_low 0 0 vdd vdd br1 sky130_fd_sc_hd__buf_2
-xbr2 code_high 0 0 vdd vdd br2 sky130_fd_sc_hd__buf_2
-xbr3 code_high 0 0 vdd vdd br3 sky130_fd_sc_hd__buf_2
-xbr4 code_high 0 0 vdd vdd br4 sky130_fd_sc_hd__buf_2
-xbr5 code_low 0 0 vdd vdd br5 sky130_fd_sc_hd__buf_2
+vopen code_open 0 {open_on*vdd}
+xbr0 code0 0 0 vdd vdd br0 sky130_fd_sc_hd__buf_2
+xbr1 code1 0 0 vdd vdd br1 sky130_fd_sc_hd__buf_2
+xbr2 code2 0 0 vdd vdd br2 sky130_fd_sc_hd__buf_2
+xbr3 code3 0 0 vdd vdd br3 sky130_fd_sc_hd__buf_2
+xbr4 code4 0 0 vdd vdd br4 sky130_fd_sc_hd__buf_2
+xbr5 code5 0 0 vdd vdd br5 sky130_fd_sc_hd__buf_2
 xbre code_reg 0 0 vdd vdd enr sky130_fd_sc_hd__buf_2
-xbs0 code_low 0 0 vdd vdd bs0 sky130_fd_sc_hd__buf_2
-xbs1 code_low 0 0 vdd vdd bs1 sky130_fd_sc_hd__buf_2
-xbs2 code_high 0 0 vdd vdd bs2 sky130_fd_sc_hd__buf_2
-xbs3 code_high 0 0 vdd vdd bs3 sky130_fd_sc_hd__buf_2
-xbs4 code_high 0 0 vdd vdd bs4 sky130_fd_sc_hd__buf_2
-xbs5 code_low 0 0 vdd vdd bs5 sky130_fd_sc_hd__buf_2
-xbse code_high 0 0 vdd vdd ens sky130_fd_sc_hd__buf_2
-xbm0 code_low 0 0 vdd vdd bm0 sky130_fd_sc_hd__buf_2
-xbm1 code_low 0 0 vdd vdd bm1 sky130_fd_sc_hd__buf_2
-xbm2 code_high 0 0 vdd vdd bm2 sky130_fd_sc_hd__buf_2
-xbm3 code_high 0 0 vdd vdd bm3 sky130_fd_sc_hd__buf_2
-xbm4 code_high 0 0 vdd vdd bm4 sky130_fd_sc_hd__buf_2
-xbm5 code_low 0 0 vdd vdd bm5 sky130_fd_sc_hd__buf_2
-xbme code_high 0 0 vdd vdd enm sky130_fd_sc_hd__buf_2
+xbs0 code0 0 0 vdd vdd bs0 sky130_fd_sc_hd__buf_2
+xbs1 code1 0 0 vdd vdd bs1 sky130_fd_sc_hd__buf_2
+xbs2 code2 0 0 vdd vdd bs2 sky130_fd_sc_hd__buf_2
+xbs3 code3 0 0 vdd vdd bs3 sky130_fd_sc_hd__buf_2
+xbs4 code4 0 0 vdd vdd bs4 sky130_fd_sc_hd__buf_2
+xbs5 code5 0 0 vdd vdd bs5 sky130_fd_sc_hd__buf_2
+xbse code_open 0 0 vdd vdd ens sky130_fd_sc_hd__buf_2
+xbm0 code0 0 0 vdd vdd bm0 sky130_fd_sc_hd__buf_2
+xbm1 code1 0 0 vdd vdd bm1 sky130_fd_sc_hd__buf_2
+xbm2 code2 0 0 vdd vdd bm2 sky130_fd_sc_hd__buf_2
+xbm3 code3 0 0 vdd vdd bm3 sky130_fd_sc_hd__buf_2
+xbm4 code4 0 0 vdd vdd bm4 sky130_fd_sc_hd__buf_2
+xbm5 code5 0 0 vdd vdd bm5 sky130_fd_sc_hd__buf_2
+xbme code_open 0 0 vdd vdd enm sky130_fd_sc_hd__buf_2
+
+* regulated core's presets
+* The amplitude loop integrates and needs up to 40 ns from afar, so each run starts the
+* regulated core's tail gate, integrator and peak detector where the previous run left them.
+.param vgate=0.8 vint=0.7 vpk=0.35
+.ic v(xreg.tail_gate)={vgate} v(xreg.steal)={vint} v(xreg.int)={vint} v(xreg.vpeak)={vpk}
 
 * regulated core, which sets the operating point
 xreg rp rn vctrl_reg br0 br1 br2 br3 br4 br5 enr ibias_reg vdd 0 vco_core
@@ -92,11 +105,117 @@ ikick_merged mn mp pulse(0 {ik} 10p 10p 10p 40p 1)
 setplot new
 set keep = $curplot
 
+save v(rp) v(rn) v(xreg.tail_gate) v(xreg.int) v(xreg.vpeak)
+
+* band nearest 3.2 GHz
+* Runs of 20 ns with the regulated core alone walk the band by the step measured between
+* the last two runs (7 MHz before the second run) until the next guess has been run, at
+* most six runs. Each run starts from the levels where the last one stopped.
+alterparam open_on = 0
+let fband = vector(64)*0
+let band = 28
+let previous = -1
+let step = 7e6
+let gate = 0.8
+let integ = 0.7
+let peakdet = 0.35
+let walk = 0
+while walk < 6
+  let rest = band
+  let bit = 0
+  while bit < 6
+    let level = rest - 2*floor(rest/2)
+    alterparam b$&bit = $&level
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  alterparam vgate = $&gate
+  alterparam vint = $&integ
+  alterparam vpk = $&peakdet
+  reset
+  tran 5p 20n 0 5p
+  set run = $curplot
+  let last = length(time) - 1
+  let before = last - 1
+  let t0 = time[0,before]
+  let t1 = time[1,last]
+  let vr = v(rp)-v(rn)
+  let r0 = vr[0,before]
+  let r1 = vr[1,last]
+  let er = (r0 lt 0) * (r1 ge 0) * (t0 ge 12n)
+  let tr = t0 + (t1 - t0)*r0/(r0 - r1 + (r0 eq r1))
+  let nr = floor(mean(er)*length(er) + 0.5)
+  let fr = 0
+  if nr > 1
+    let fr = (nr - 1)/(vecmax(er*tr) - vecmin(er*tr + (1 - er)*1))
+  end
+  meas tran gatenow avg v(xreg.tail_gate) from=15n to=20n
+  meas tran intnow avg v(xreg.int) from=15n to=20n
+  meas tran peaknow avg v(xreg.vpeak) from=15n to=20n
+  setplot $keep
+  let fnow = {$run}.fr
+  let gate = {$run}.gatenow
+  let integ = {$run}.intnow
+  let peakdet = {$run}.peaknow
+  destroy $run
+  if fnow < 1e9
+    echo "tail: the regulated core does not oscillate in band $&band"
+    quit 1
+  end
+  let fband[band] = fnow
+  if previous > -1
+    let step = (fband[previous] - fnow)/(band - previous)
+  end
+  if step < 1e6
+    let step = 7e6
+  end
+  let guess = band + floor((fnow - 3.2e9)/step + 0.5)
+  if guess < 0
+    let guess = 0
+  end
+  if guess > 63
+    let guess = 63
+  end
+  let previous = band
+  let walk = walk + 1
+  if fband[guess] > 0
+    let walk = 6
+  end
+  let band = guess
+end
+let band = 0
+let k = 0
+while k < 64
+  if fband[k] > 0
+    if fband[band] = 0
+      let band = k
+    end
+    if abs(fband[k] - 3.2e9) < abs(fband[band] - 3.2e9)
+      let band = k
+    end
+  end
+  let k = k + 1
+end
+let rest = band
+let bit = 0
+while bit < 6
+  let level = rest - 2*floor(rest/2)
+  alterparam b$&bit = $&level
+  let rest = floor(rest/2)
+  let bit = bit + 1
+end
+let band_ghz = fband[band]/1e9
+alterparam vgate = $&gate
+alterparam vint = $&integ
+alterparam vpk = $&peakdet
+alterparam open_on = 1
+
 * operating point
 * The open cores stay off while the regulated core settles. Its mean tail gate
 * voltage over its last 10 ns becomes the open cores' nominal gate voltage, and their
 * gate step for 10 % comes from the DC slope of their own tail current.
 save v(xreg.tail_gate) i(vct_reg)
+reset
 tran 5p 40n 0 5p
 meas tran gate_reg avg v(xreg.tail_gate) from=30n to=40n
 meas tran ireg avg i(vct_reg) from=30n to=40n
@@ -245,6 +364,8 @@ let step_merged_up_pct = 100*step_merged_up
 let step_merged_down_pct = 100*step_merged_down
 let split_ghz = fsplit[0]/1e9
 let merged_ghz = fmerged[0]/1e9
+echo "band = $&band"
+echo "band_ghz = $&band_ghz"
 echo "tail_ma = $&tail_ma"
 echo "gate_v = $&gate_v"
 echo "gate_step_mv = $&gate_step_mv"

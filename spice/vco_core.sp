@@ -18,9 +18,10 @@ xtail_n src_n tail_gate vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=16 ad=37.
 xc1 src_p src_n sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 $ tag:c1
 
 * bias mirrors and enable
-* ibias_vco comes from the bias block and moves from 34 to 83 uA over the
+* ibias_vco comes from the bias block and moves from 31 to 93 uA over the
 * crossings. It only sets the range of the tail current (2.5 ibias into the tail
-* diode, 32 times that in each tail), never the swing.
+* diode, 32 times that in each tail), never the swing. The range is sized at the
+* least current (ss, 1.71 V, -40 C, passives high).
 xdiode_in ibias_vco ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror_n pbias ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror_pd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -34,36 +35,62 @@ xinv_n enable_b vco_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xcgate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * amplitude control
-* Source followers on the divided tank swing hold vpeak near the peak, and a replica
-* follower on vset gives the same level less the same gate-source voltage. The set
-* point is therefore a fraction of vdd from a res_high_po ladder and follows neither
-* the bias current nor the threshold. A pmos pair compares the two and steals current
-* from the tail diode through a 3:1 mirror, so it can take all of 2.5 ibias.
-* The ladder holds about 0.6 V single-ended at tt. Below about 0.55 V the merged-tail
-* reference core sits on its own peak of frequency against current, and the tail
-* bench's ratio spread to 1.0 over the mismatch seeds.
+* The loop integrates the difference between the detected peak and a set point, so the swing
+* has no static error that follows ibias_vco. The set point is a share of one nfet Vgs, fed
+* from ibias_vco, where the threshold's fall with temperature and the overdrive's rise
+* (current as 1/(mu R^2)) nearly cancel. It spans 0.66 to 0.77 V single-ended over the
+* corners and crossings. The ladder only places vbase, the detector's DC level, and the
+* swing does not depend on it.
+
+* capacitive divider
 xcd_p tank_p det_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ tag:aac
 xcd_n tank_n det_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ tag:aac
 xcs_p det_p vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ tag:aac
 xcs_n det_n vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ tag:aac
 xrd_p det_p vbase vss sky130_fd_pr__res_high_po w=0.35 l=50 $ tag:aac
 xrd_n det_n vbase vss sky130_fd_pr__res_high_po w=0.35 l=50 $ tag:aac
-xpeak_p vdd det_p vpeak vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tag:aac
-xpeak_n vdd det_n vpeak vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tag:aac
-xpeak_sink vpeak ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tag:aac
+
+* peak detector and replica
+* Wide followers at ibias/8 stay near weak inversion, so the peak's extra Vgs over the replica
+* is a few tens of mV and does not grow with the overdrive at hot, low-resistance corners.
+xpeak_p vdd det_p vpeak vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tag:aac
+xpeak_n vdd det_n vpeak vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tag:aac
+xpeak_sink vpeak ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tag:aac
 xcpeak vpeak vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
-xreplica vdd vset vrep vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tag:aac
+xreplica vdd vtap vrep vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tag:aac
 xreplica_sink vrep ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tag:aac
 xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
-xrset_t vdd vset vss sky130_fd_pr__res_high_po w=0.35 l=79 $ tag:aac
-xrset_m vset vbase vss sky130_fd_pr__res_high_po w=0.35 l=46 $ tag:aac
-xrset_b vbase vss vss sky130_fd_pr__res_high_po w=0.35 l=90 $ tag:aac
-xcset vset vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
+
+* set point
+* ibias/8 into a 2/0.5 diode gives about 0.2 V of overdrive, the level at which its Vgs
+* holds within 4 % over process, temperature and bias current. The tap takes 0.545 of it.
+xref_src vset pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tag:aac
+xref vset vset vbase vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tag:aac
+xrtap_t vset vtap vss sky130_fd_pr__res_high_po w=0.35 l=100 $ tag:aac
+xrtap_b vtap vbase vss sky130_fd_pr__res_high_po w=0.35 l=120 $ tag:aac
+xrbase_t vdd vbase vss sky130_fd_pr__res_high_po w=0.35 l=39 $ tag:aac
+xrbase_b vbase vss vss sky130_fd_pr__res_high_po w=0.35 l=15 $ tag:aac
+xcset vtap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
 xcbase vbase vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
+
+* integrator
+* The 7.4 kohm source resistors set the pair's gm near 60 uS and the 3.7 kohm in series with
+* 1 pF adds a zero near 4 ns. The loop gain moves about 2.5 times with ibias_vco, and this pair
+* of values settles in about 25 ns without ringing at ff_cold, where the gain is highest.
 xcmp_tail cmp_s pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tag:aac
-xcmp_a vss vpeak cmp_s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tag:aac
-xcmp_b steal vrep cmp_s vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tag:aac
-xsteal_d steal steal vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tag:aac
+xrcmp_a cmp_s cmp_sa vss sky130_fd_pr__res_high_po w=0.35 l=8 $ tag:aac
+xrcmp_b cmp_s cmp_sb vss sky130_fd_pr__res_high_po w=0.35 l=8 $ tag:aac
+xcmp_a load vpeak cmp_sa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tag:aac
+xcmp_b steal vrep cmp_sb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tag:aac
+xload_d load load vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tag:aac
+xload_o steal load vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tag:aac
+xrint steal int vss sky130_fd_pr__res_high_po w=0.35 l=4 $ tag:aac
+xcint int vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ tag:aac
+
+* steal from the tail diode
+* While vco_en is low the integrator is held at vdd, so the core starts with the tails off and
+* the swing rises to the set point from below instead of overshooting from the full range.
+xstart steal vco_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tag:aac
 xsteal ntail steal vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tag:aac
 
 * bank and varactor references
@@ -243,4 +270,6 @@ cw_pbias pbias vss 3f
 cw_vpeak vpeak vss 3f $ tag:aac
 cw_cmp_s cmp_s vss 2f $ tag:aac
 cw_steal steal vss 2f $ tag:aac
+cw_vtap vtap vss 2f $ tag:aac
+cw_vbase vbase vss 3f $ tag:aac
 .ends vco_core
