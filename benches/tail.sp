@@ -104,7 +104,7 @@ save v(rp) v(rn) v(sp) v(sn) v(mp) v(mn) i(vct_reg) i(vct_split) i(vct_merged) i
 save v(xreg.tail_gate) v(xreg.int) v(xreg.vpeak)
 
 * band nearest 3.2 GHz
-* Runs of 20 ns with the regulated core alone walk the band by the step measured between
+* Runs of 15 ns with the regulated core alone walk the band by the step measured between
 * the last two runs (7 MHz before the second run) until the next guess has been run, at
 * most six runs. Each run starts from the levels where the last one stopped.
 alterparam open_on = 0
@@ -129,7 +129,7 @@ while walk < 6
   alterparam vint = $&integ
   alterparam vpk = $&peakdet
   reset
-  tran 5p 20n 0 5p
+  tran 5p 15n 0 5p
   set run = $curplot
   let last = length(time) - 1
   let before = last - 1
@@ -138,16 +138,16 @@ while walk < 6
   let vr = v(rp)-v(rn)
   let r0 = vr[0,before]
   let r1 = vr[1,last]
-  let er = (r0 lt 0) * (r1 ge 0) * (t0 ge 12n)
+  let er = (r0 lt 0) * (r1 ge 0) * (t0 ge 9n)
   let tr = t0 + (t1 - t0)*r0/(r0 - r1 + (r0 eq r1))
   let nr = floor(mean(er)*length(er) + 0.5)
   let fr = 0
   if nr > 1
     let fr = (nr - 1)/(vecmax(er*tr) - vecmin(er*tr + (1 - er)*1))
   end
-  meas tran gatenow avg v(xreg.tail_gate) from=15n to=20n
-  meas tran intnow avg v(xreg.int) from=15n to=20n
-  meas tran peaknow avg v(xreg.vpeak) from=15n to=20n
+  meas tran gatenow avg v(xreg.tail_gate) from=10n to=15n
+  meas tran intnow avg v(xreg.int) from=10n to=15n
+  meas tran peaknow avg v(xreg.vpeak) from=10n to=15n
   setplot $keep
   let fnow = {$run}.fr
   let gate = {$run}.gatenow
@@ -159,6 +159,7 @@ while walk < 6
     quit 1
   end
   let fband[band] = fnow
+  echo "search: band $&band runs at $&fnow Hz"
   if previous > -1
     let step = (fband[previous] - fnow)/(band - previous)
   end
@@ -209,7 +210,8 @@ alterparam open_on = 1
 
 * operating current
 * Every transient steps at most 5 ps. At 6.25 ps a Newton iterate of one mismatch sample put
-* some 90 V across a varactor, whose kit model then overflowed.
+* some 90 V across a varactor, whose kit model then overflowed, and at 5 ps the merged core
+* did the same at tt at 3 mA a side, so the stepped levels take 4 ps.
 * The amplitude control would undo a step of its reference, so the regulated core only
 * gives the tail current at which the two open cores are then stepped. Started from the
 * search's last levels, its loop settles well before 30 ns. The same run gives each open
@@ -262,7 +264,7 @@ while index < 3
   alterparam ib_split = $&level_split
   alterparam ib_merged = $&level_merged
   reset
-  tran 5p 25n 0 5p
+  tran 4p 25n 0 4p
   set run = $curplot
 
   * frequency and mean centre-tap current over whole cycles from 15 ns on

@@ -108,7 +108,7 @@ set keep = $curplot
 save v(rp) v(rn) v(xreg.tail_gate) v(xreg.int) v(xreg.vpeak)
 
 * band nearest 3.2 GHz
-* Runs of 20 ns with the regulated core alone walk the band by the step measured between
+* Runs of 15 ns with the regulated core alone walk the band by the step measured between
 * the last two runs (7 MHz before the second run) until the next guess has been run, at
 * most six runs. Each run starts from the levels where the last one stopped.
 alterparam open_on = 0
@@ -133,7 +133,7 @@ while walk < 6
   alterparam vint = $&integ
   alterparam vpk = $&peakdet
   reset
-  tran 5p 20n 0 5p
+  tran 5p 15n 0 5p
   set run = $curplot
   let last = length(time) - 1
   let before = last - 1
@@ -142,16 +142,16 @@ while walk < 6
   let vr = v(rp)-v(rn)
   let r0 = vr[0,before]
   let r1 = vr[1,last]
-  let er = (r0 lt 0) * (r1 ge 0) * (t0 ge 12n)
+  let er = (r0 lt 0) * (r1 ge 0) * (t0 ge 9n)
   let tr = t0 + (t1 - t0)*r0/(r0 - r1 + (r0 eq r1))
   let nr = floor(mean(er)*length(er) + 0.5)
   let fr = 0
   if nr > 1
     let fr = (nr - 1)/(vecmax(er*tr) - vecmin(er*tr + (1 - er)*1))
   end
-  meas tran gatenow avg v(xreg.tail_gate) from=15n to=20n
-  meas tran intnow avg v(xreg.int) from=15n to=20n
-  meas tran peaknow avg v(xreg.vpeak) from=15n to=20n
+  meas tran gatenow avg v(xreg.tail_gate) from=10n to=15n
+  meas tran intnow avg v(xreg.int) from=10n to=15n
+  meas tran peaknow avg v(xreg.vpeak) from=10n to=15n
   setplot $keep
   let fnow = {$run}.fr
   let gate = {$run}.gatenow
@@ -163,6 +163,7 @@ while walk < 6
     quit 1
   end
   let fband[band] = fnow
+  echo "search: band $&band runs at $&fnow Hz"
   if previous > -1
     let step = (fband[previous] - fnow)/(band - previous)
   end
@@ -266,7 +267,7 @@ while level < 3
   save v(vdd) v(half_split) v(half_merged)
   + @m.xsplit.xtail_p.msky130_fd_pr__nfet_01v8[id] @m.xsplit.xtail_n.msky130_fd_pr__nfet_01v8[id]
   + @m.xmerged.xtail_p.msky130_fd_pr__nfet_01v8[id] @m.xmerged.xtail_n.msky130_fd_pr__nfet_01v8[id]
-  tran 5p 25n 0 5p
+  tran 4p 25n 0 4p
   set run = $curplot
   let tail_split = @m.xsplit.xtail_p.msky130_fd_pr__nfet_01v8[id] + @m.xsplit.xtail_n.msky130_fd_pr__nfet_01v8[id]
   let tail_merged = @m.xmerged.xtail_p.msky130_fd_pr__nfet_01v8[id] + @m.xmerged.xtail_n.msky130_fd_pr__nfet_01v8[id]
