@@ -49,8 +49,10 @@ cw_load load_out 0 2f
 * settled run, starts each run close to its final amplitude. The amplitude loop integrates
 * and takes up to 40 ns from afar at ss_hot, where it steals little current, so each run
 * also starts with the tail gate, the peak detector and the integrator where the
-* neighbouring band settled. With these, 5.5 ns settle a run. The first run at each end
-* of the window and the first runs at -40 C and 125 C start from afar and run 50 ns.
+* neighbouring band settled. With these, 5.5 ns settle a run. The first run of all starts
+* from afar and runs 100 ns, because at ss, -40 C a 50 ns start left the swing ringing
+* between 0.62 and 0.87 V over the next ten bands. The first run at the far end of the
+* window and the first runs at -40 C and 125 C start from a settled state and run 50 ns.
 .param vgate=0.8 vpk=0.35 vint=0.7
 .option noinit
 ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
@@ -188,7 +190,7 @@ while job < njobs
   end
   set long = 0
   if job = 0
-    set long = 2
+    set long = 3
   end
   if job = nbands
     set long = 2
@@ -219,6 +221,10 @@ while job < njobs
     else
       option temp=125
     end
+  end
+  if $long = 3
+    tran 5p 100n 0 5p
+    let start = 97.5n
   end
   if $long = 2
     tran 5p 50n 0 5p
