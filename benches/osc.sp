@@ -47,7 +47,7 @@ cw_load load_out 0 2f
 * start-up kick and presets
 * A 40 ps current pulse across the tank, scaled from the swing and frequency of a
 * settled run, starts each run close to its final amplitude. The amplitude loop integrates
-* and takes up to 40 ns from afar at ss_hot, where it steals little current, so each run
+* and takes up to 100 ns from afar at ss, -40 C, where it steals little current, so each run
 * also starts with the tail gate, the peak detector and the integrator where the
 * neighbouring band settled. With these, 5.5 ns settle a run. The first run of all starts
 * from afar and runs 100 ns, because at ss, -40 C a 50 ns start left the swing ringing

@@ -68,8 +68,9 @@ xbm5 code5 0 0 vdd vdd bm5 sky130_fd_sc_hd__buf_2
 xbme code_open 0 0 vdd vdd enm sky130_fd_sc_hd__buf_2
 
 * regulated core's presets
-* The amplitude loop integrates and needs up to 40 ns from afar, so each run starts the
-* regulated core's tail gate, integrator and peak detector where the previous run left them.
+* The amplitude loop integrates and needs up to 100 ns from afar at ss, -40 C, so each run
+* starts the regulated core's tail gate, integrator and peak detector where the last one
+* left them.
 .param vgate=0.8 vint=0.7 vpk=0.35
 .ic v(xreg.tail_gate)={vgate} v(xreg.steal)={vint} v(xreg.int)={vint} v(xreg.vpeak)={vpk}
 

@@ -231,6 +231,49 @@ Tail ratio spread over the seeds at 0.52 V of swing
    current. The tail ratio over the six seeds then reached 1.01. Raising the
    set point to about 0.6 V brought the seeds to 0.17 to 0.21.
 
+Set point followed the supply and the loop's error followed the bias
+   The calibrated core's set point was a share of vdd from a res_high_po
+   ladder, and its proportional loop settled with an error that grew with
+   ibias_vco. In the design review's runs at ss, 1.89 V, 125 C with low
+   passives the swing reached 0.80 to 0.86 V and the pair's drain-source
+   voltage 1.994 V. At ss, 1.71 V, -40 C with high passives it fell to
+   0.528 V, where the merged-tail reference sits on its own peak of
+   frequency against current, and the tail bench read 2.49 in band 28
+   (3.016 GHz). The loop now integrates on 1 pF, and its set point is 0.545
+   of the Vgs of an nfet diode fed with ibias/8, which holds within 4 % over
+   process, temperature and bias current. The tail bench now searches the
+   band nearest 3.2 GHz at its own condition. At ss, 1.71 V, -40 C with
+   high passives the tail bench then read 0.270 in band 7 (3.204 GHz), and
+   the oscillator bench held 0.72 V in its settled bands.
+
+A held swing overstressed the pair at 1.89 V and 125 C
+   With the integrating loop the lowest bands hold the same swing as the
+   highest, where the old loop let them sag. At 1.89 V and 125 C the lowest
+   band's sources dip to about 0.39 V under the larger tail current, so the
+   pair's drain-source voltage reached 2.043 V in the oscillator bench at
+   ff, 1.89 V, 125 C with low passives (swing 0.71 to 0.78 V) and 2.131 V in
+   the hand run at ss, 1.89 V, 125 C with low passives (0.74 to 0.79 V).
+   At ff, 1.89 V, 125 C the same swing leaves the split core below its own
+   peak of frequency against current, so the tail bench read 1.09 in band 51
+   at 0.735 V. Lower set points gave 0.71 at 0.677 V and 0.49 at 0.625 V,
+   but the lowest of them read 0.79 at ss, 1.71 V, -40 C (0.583 V). A set
+   point that falls with temperature and with fast process, by about 15 %
+   from ss, -40 C to ff, 125 C, is the next step. It is still open.
+
+Lowest bands at ss_hot out of tail range
+   At ss_hot the lowest bands at the low end of the pump window need more
+   than the 80 ibias_vco a side that the tail mirror gives when nothing is
+   stolen. The swing there falls to 0.36 V in band 63, with the integrator
+   at its floor. In a run of the core alone, a mirror of 4 ibias in place
+   of 2.5 raised band 63's swing after 30 ns from 0.32 to 0.43 V, and the
+   pair's negative conductance, bounded near omega C1, limits it further.
+   The mirror was not changed.
+
+Tail bench varactor overflow at 3 mA a side
+   With the tails at 3 mA a side at tt, one stepped level of the merged core
+   stopped with "out of range for cosh" at 5 ps steps and voided the run.
+   The stepped levels now step at most 4 ps.
+
 Loop benches
 ------------
 

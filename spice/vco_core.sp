@@ -31,7 +31,7 @@ xpass ntail vco_en tail_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xoff tail_gate enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_p enable_b vco_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_n enable_b vco_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* The tail gates' own 2 pF set the loop's main pole, about 12 ns to settle from afar.
+* The tail gates' own 2 pF behind the tail diode are the amplitude loop's second pole, 2 to 3 ns.
 xcgate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * amplitude control
