@@ -272,7 +272,10 @@ Lowest bands at ss_hot out of tail range
 Tail bench varactor overflow at 3 mA a side
    With the tails at 3 mA a side at tt, one stepped level of the merged core
    stopped with "out of range for cosh" at 5 ps steps and voided the run.
-   The stepped levels now step at most 4 ps.
+   The stepped levels now step at most 4 ps. That did not hold for the
+   fourth mismatch seed at tt (6.45 mA), whose +10 % level stopped the same
+   way, so tail_ratio_mismatch is still voided by that seed. The other five
+   seeds read 0.225 to 0.240.
 
 Loop benches
 ------------

@@ -38,9 +38,10 @@ xcgate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * The loop integrates the difference between the detected peak and a set point, so the swing
 * has no static error that follows ibias_vco. The set point is a share of one nfet Vgs, fed
 * from ibias_vco, where the threshold's fall with temperature and the overdrive's rise
-* (current as 1/(mu R^2)) nearly cancel. It spans 0.66 to 0.77 V single-ended over the
-* corners and crossings. The ladder only places vbase, the detector's DC level, and the
-* swing does not depend on it.
+* (current as 1/(mu R^2)) nearly cancel. Settled swings sit between 0.68 and 0.79 V
+* single-ended at the corners and crossings, except in the lowest bands, where the tails
+* run out of range. The ladder only places vbase, the detector's DC level, and
+* the swing does not depend on it.
 
 * capacitive divider
 xcd_p tank_p det_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ tag:aac

@@ -1,0 +1,135 @@
+Crossings
+=========
+
+The kit's corners pair the process with the passives and the temperature in one
+way only. ss_hot has slow transistors with high resistance and capacitance at
+125 C and 1.71 V, and ff_cold has the reverse. The specification's ranges also
+hold the other pairings, and the oscillator is sensitive to them because the
+bias block's current goes as 1/(mu Cox R^2). Hot with low resistance gives the
+most ibias_vco (93 uA) and the least tank Q, and cold with high resistance gives
+the least (31 uA). The locked rows already run the oscillator and tail benches at
+the two crossings that temperature alone can reach (ss_hot at -40 C and ff_cold
+at 125 C). A row's ``at`` sets temperature and supply but not the kit's res and
+cap corners, so the four crossings below are run by hand and recorded here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply, V
+     - Temperature, C
+     - res and cap
+     - What it stresses
+   * - H1
+     - ss
+     - 1.89
+     - 125
+     - low
+     - most ibias_vco at the highest supply, the pair's drain-source voltage
+   * - H2
+     - ss
+     - 1.71
+     - 125
+     - low
+     - most ibias_vco with the least headroom
+   * - H3
+     - ff
+     - 1.89
+     - -40
+     - high
+     - least ibias_vco with fast transistors
+   * - H4
+     - ff
+     - 1.71
+     - -40
+     - high
+     - least ibias_vco at the lowest supply
+
+Running a crossing
+------------------
+
+We start from a deck that ``signoff sim`` wrote under ``build/signoff/``, which
+holds the corner's kit sections, the cells and the bench. ``benches/crossing_deck.py``
+moves its process, res and cap sections, temperature and supply, copies the
+cells beside it and writes a ``.spiceinit`` with one thread and the kit's hsa
+mode. For example, H1 of the oscillator bench:
+
+.. code-block:: sh
+
+   signoff sim -j 1 signoff/domainclock.toml osc --corner ff_cold --at temp=-40 --out build/signoff/osc_ff_cold
+   python3 benches/crossing_deck.py build/signoff/osc_ff_cold/spec/osc/ff_cold_temp_-40.0/run.sp \
+       build/crossings/osc_h1 --process ss --res low --cap low --temp 125 --vdd 1.89
+   cd build/crossings/osc_h1 && ngspice -b run.sp > run.log
+
+The tail runs start from the tail bench's deck at ff_cold, 125 C in the same way.
+Without the hsa mode the ff models fail their parameter check at -40 C.
+
+Results
+-------
+
+All figures are from schematic runs of the oscillator and tail benches on the
+design of the commit that added this page, on a machine shared with other simulations, so the
+CPU times are loaded figures. The limits are those of the oscillator and tail
+rows: fmin at most 3.12 GHz, fmax at least 3.28 GHz, overlap at least 0, stress
+at most 1.95 V, span at least 4 steps and tail ratio at most 0.5. The swing is
+the single-ended peak amplitude, worst low and worst high over every run of the
+oscillator bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Figures
+     - CPU, min
+     - Result
+   * - H1
+     - osc
+     - fmin 3.098 GHz, fmax 3.702 GHz, overlap 37.9 MHz, stress 2.131 V, span 4.14, swing 0.736 to 0.792 V, lock band 51, ibias_vco 93.3 uA
+     - 6.9
+     - stress missed
+   * - H1
+     - tail
+     - ratio 0.330 in band 51 (3.200 GHz), swing 0.757 V, tail 9.50 mA
+     - 3.1
+     - met
+   * - H2
+     - osc
+     - fmin 3.097 GHz, fmax 3.691 GHz, overlap 35.7 MHz, stress 2.008 V, span 3.80, swing 0.504 to 0.793 V, lock band 51, ibias_vco 82.0 uA
+     - 7.9
+     - stress and span missed
+   * - H2
+     - tail
+     - ratio 0.188 in band 51 (3.197 GHz), swing 0.744 V, tail 9.46 mA
+     - 2.8
+     - met
+   * - H3
+     - osc
+     - fmin 2.706 GHz, fmax 3.316 GHz, overlap 38.3 MHz, stress 1.780 V, span 5.50, swing 0.570 to 0.767 V, lock band 7, ibias_vco 31.5 uA
+     - 8.2
+     - met, swing below 0.6 V in bands 53 to 63 at vctrl = 0.40 V
+   * - H3
+     - tail
+     - ratio 0.437 in band 7 (3.195 GHz), swing 0.692 V, tail 4.43 mA
+     - 2.7
+     - met
+   * - H4
+     - osc
+     - fmin 2.706 GHz, fmax 3.303 GHz, overlap 31.9 MHz, stress 1.618 V, span 4.43, swing 0.559 to 0.751 V, lock band 6, ibias_vco 30.7 uA
+     - 7.7
+     - met, swing below 0.6 V in bands 50 to 63 at vctrl = 0.40 V
+   * - H4
+     - tail
+     - ratio 0.392 in band 6 (3.201 GHz), swing 0.662 V, tail 4.22 mA
+     - 3.0
+     - met
+
+At H1 the stress is the pair's drain-source voltage in band 63. A run of the
+core alone there showed 2.11 V at 0.73 V of swing, with the sources pulled down
+to 0.39 V by the larger tail current. The loop holds the swing in the lowest
+bands, where the calibrated core's swing sagged, and in the design review that
+core gave 1.994 V at H1 and 1.797 V at H2. At the least bias current (H3 and H4)
+the swing falls below 0.6 V in the lowest bands at the low end of the pump window,
+where the integrator reaches its floor. Both are open and are described in the
+design failures under Oscillator.
