@@ -69,12 +69,12 @@ Results
 -------
 
 All figures are from schematic runs of the oscillator and tail benches on the
-design of the commit that added this page, on a machine shared with other simulations, so the
-CPU times are loaded figures. The limits are those of the oscillator and tail
-rows: fmin at most 3.12 GHz, fmax at least 3.28 GHz, overlap at least 0, stress
-at most 1.95 V, span at least 4 steps and tail ratio at most 0.5. The swing is
-the single-ended peak amplitude, worst low and worst high over every run of the
-oscillator bench.
+design of the commit that added this page, on a machine shared with other
+simulations, so the CPU times are loaded figures. The limits are those of the
+oscillator and tail rows: fmin at most 3.12 GHz, fmax at least 3.28 GHz, overlap
+at least 0, stress at most 1.95 V, span at least 4 steps and tail ratio at most
+0.5. The swing is the single-ended peak amplitude, worst low and worst high over
+every run of the oscillator bench.
 
 .. list-table::
    :header-rows: 1
@@ -130,6 +130,6 @@ core alone there showed 2.11 V at 0.73 V of swing, with the sources pulled down
 to 0.39 V by the larger tail current. The loop holds the swing in the lowest
 bands, where the calibrated core's swing sagged, and in the design review that
 core gave 1.994 V at H1 and 1.797 V at H2. At the least bias current (H3 and H4)
-the swing falls below 0.6 V in the lowest bands at the low end of the pump window,
-where the integrator reaches its floor. Both are open and are described in the
-design failures under Oscillator.
+the swing falls below 0.6 V in the lowest bands at the low end of the pump
+window, where the integrator reaches its floor. Both are open and are described
+in the design failures under Oscillator.
