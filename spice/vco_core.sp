@@ -193,28 +193,68 @@ xbdn3 vss band_b3 vss vss sky130_fd_pr__nfet_01v8 w=9.15 l=0.15 nf=4 ad=1.327 as
 xbdp4 vdd band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=14.2 l=0.15 nf=4 ad=2.059 as=3.088 pd=1.16 ps=8.84
 xbdn4 vss band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.03 l=0.15 nf=2 ad=0.8743 as=1.749 pd=0.58 ps=7.19
 
-* driver wire loads, estimated
-cw_band_b0 band_b0 vss 2f
-cw_band_b1 band_b1 vss 2f
-cw_band_b2 band_b2 vss 2f
-cw_band_b3 band_b3 vss 2f
-cw_band_b4 band_b4 vss 2f
-cw_band_b5 band_b5 vss 2f
-cw_band0 gate0 vss 3f
-cw_band1 gate1 vss 3f
-cw_band2 gate2 vss 3f
-cw_band3 gate3 vss 4f
-cw_band4 gate4 vss 6f
-cw_band5 gate5 vss 8f
-
 * varactor pair
 * Gates are AC-coupled to the tank and biased from vvar, and the wells follow vctrl through
 * the well filter. 10 kohm bias resistors settle the gate level within a few ns and cost
 * about 1 % of the tank's Q. The size keeps four steps of span in the lowest bands at ss_hot.
 xcc_p tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc_n tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xvar_p var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=28
-xvar_n var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=28
+xvar_p1 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p2 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p3 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p4 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p5 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p6 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p7 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p8 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p9 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p10 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p11 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p12 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p13 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p14 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p15 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p16 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p17 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p18 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p19 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p20 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p21 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p22 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p23 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p24 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p25 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p26 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p27 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p28 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n1 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n2 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n3 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n4 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n5 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n6 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n7 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n8 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n9 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n10 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n11 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n12 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n13 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n14 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n15 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n16 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n17 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n18 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n19 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n20 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n21 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n22 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n23 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n24 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n25 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n26 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n27 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_n28 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
 xrv_p var_p vvar vss sky130_fd_pr__res_high_po w=0.35 l=10.8
 xrv_n var_n vvar vss sky130_fd_pr__res_high_po w=0.35 l=10.8
 
@@ -229,18 +269,4 @@ xcwell vwell vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ tag:vctrl_rc
 * sets band 0 near 3.46 GHz at mid-window at tt
 xcfix0 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=20 l=21.0
 
-* wire loads
-cw_tank_p tank_p vss 20f
-cw_tank_n tank_n vss 20f
-cw_src_p src_p vss 10f
-cw_src_n src_n vss 10f
-cw_tail_gate tail_gate vss 5f
-cw_var_p var_p vss 3f
-cw_var_n var_n vss 3f
-cw_vwell vwell vss 5f
-cw_ntail ntail vss 3f
-cw_pbias pbias vss 3f
-cw_vpeak vpeak vss 3f $ tag:aac
-cw_cmp_s cmp_s vss 2f $ tag:aac
-cw_steal steal vss 2f $ tag:aac
 .ends vco_core

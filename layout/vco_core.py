@@ -1,0 +1,882 @@
+# vco_core layout, drawn with klayout.db
+import sys
+
+import klayout.db as db
+
+# Device sizes, from spice/vco_core.sp (um)
+PAIR_W, PAIR_L, PAIR_NF = 48.0, 0.15, 12
+TAIL_W, TAIL_L, TAIL_NF = 256.0, 0.5, 16
+C1_SIDE = 17.6
+CFIX_W, CFIX_L = 20.0, 21.0
+CC_SIDE = 20.0
+VAR_W, VAR_L, VAR_COUNT = 2.0, 0.5, 28
+RV_L = 10.8
+RWELL_L, CWELL_SIDE = 3.8, 15.8
+CGATE_SIDE = 5.0
+
+# Bias, amplitude control, references, drain resistors and band-line drivers:
+# kind, w, l, fingers and nets (d g s for transistors, top and bottom plate for MIMs)
+DEVICES = {
+    "diode_in": ("n", 4, 0.5, 1, "ibias_vco", "ibias_vco", "vss"),
+    "mirror_n": ("n", 4, 0.5, 1, "pbias", "ibias_vco", "vss"),
+    "mirror_pd": ("p", 8, 1, 1, "pbias", "pbias", "vdd"),
+    "mirror_pt": ("p", 20, 1, 4, "ntail", "pbias", "vdd"),
+    "diode": ("n", 8, 0.5, 1, "ntail", "ntail", "vss"),
+    "pass": ("n", 2, 0.15, 1, "ntail", "vco_en", "tail_gate"),
+    "off": ("n", 1, 0.15, 1, "tail_gate", "enable_b", "vss"),
+    "inv_p": ("p", 1, 0.15, 1, "enable_b", "vco_en", "vdd"),
+    "inv_n": ("n", 0.5, 0.15, 1, "enable_b", "vco_en", "vss"),
+    "cgate": ("c", 5, 5, 0, "tail_gate", "vss"),
+    "cs_p": ("c", 3.2, 3.2, 0, "det_p", "vss"),
+    "cs_n": ("c", 3.2, 3.2, 0, "det_n", "vss"),
+    "rd_p": ("r", 0.35, 50, 0, "det_p", "vbase"),
+    "rd_n": ("r", 0.35, 50, 0, "det_n", "vbase"),
+    "peak_p": ("n", 2, 0.15, 1, "vdd", "det_p", "vpeak"),
+    "peak_n": ("n", 2, 0.15, 1, "vdd", "det_n", "vpeak"),
+    "peak_sink": ("n", 1, 0.5, 1, "vpeak", "ibias_vco", "vss"),
+    "cpeak": ("c", 10, 10, 0, "vpeak", "vss"),
+    "replica": ("n", 2, 0.15, 1, "vdd", "vset", "vrep"),
+    "replica_sink": ("n", 0.5, 0.5, 1, "vrep", "ibias_vco", "vss"),
+    "crep": ("c", 10, 10, 0, "vrep", "vss"),
+    "rset_t": ("r", 0.35, 79, 0, "vdd", "vset"),
+    "rset_m": ("r", 0.35, 46, 0, "vset", "vbase"),
+    "rset_b": ("r", 0.35, 90, 0, "vbase", "vss"),
+    "cset": ("c", 10, 10, 0, "vset", "vss"),
+    "cbase": ("c", 10, 10, 0, "vbase", "vss"),
+    "cmp_tail": ("p", 8, 1, 1, "cmp_s", "pbias", "vdd"),
+    "cmp_a": ("p", 8, 0.5, 1, "vss", "vpeak", "cmp_s"),
+    "cmp_b": ("p", 8, 0.5, 1, "steal", "vrep", "cmp_s"),
+    "steal_d": ("n", 4, 0.5, 1, "steal", "steal", "vss"),
+    "steal": ("n", 12, 0.5, 2, "ntail", "steal", "vss"),
+    "rmid_t": ("r", 0.35, 60, 0, "vdd", "vmid"),
+    "rmid_b": ("r", 0.35, 50, 0, "vmid", "vlow"),
+    "rlow": ("r", 0.35, 10, 0, "vlow", "vss"),
+    "cmid": ("c", 10, 10, 0, "vmid", "vss"),
+    "rvar": ("r", 0.35, 300, 0, "vdd", "vvar"),
+    "nvar_t": ("n", 8, 0.5, 1, "vvar", "vvar", "vvar_mid"),
+    "nvar_b": ("n", 8, 0.5, 1, "vvar_mid", "vvar_mid", "vss"),
+    "cvar": ("c", 10, 10, 0, "vvar", "vss"),
+    "rb0_p": ("r", 0.35, 60, 0, "bank0_p", "drive0"),
+    "rb0_n": ("r", 0.35, 60, 0, "bank0_n", "drive0"),
+    "dp0": ("p", 0.42, 0.15, 1, "drive0", "gate0", "vmid"),
+    "dn0": ("n", 0.42, 0.15, 1, "drive0", "gate0", "vlow"),
+    "rb1_p": ("r", 0.35, 60, 0, "bank1_p", "drive1"),
+    "rb1_n": ("r", 0.35, 60, 0, "bank1_n", "drive1"),
+    "dp1": ("p", 0.42, 0.15, 1, "drive1", "gate1", "vmid"),
+    "dn1": ("n", 0.42, 0.15, 1, "drive1", "gate1", "vlow"),
+    "rb2_p": ("r", 0.35, 60, 0, "bank2_p", "drive2"),
+    "rb2_n": ("r", 0.35, 60, 0, "bank2_n", "drive2"),
+    "dp2": ("p", 0.42, 0.15, 1, "drive2", "gate2", "vmid"),
+    "dn2": ("n", 0.42, 0.15, 1, "drive2", "gate2", "vlow"),
+    "rb3_p": ("r", 0.35, 60, 0, "bank3_p", "drive3"),
+    "rb3_n": ("r", 0.35, 60, 0, "bank3_n", "drive3"),
+    "dp3": ("p", 0.42, 0.15, 1, "drive3", "gate3", "vmid"),
+    "dn3": ("n", 0.42, 0.15, 1, "drive3", "gate3", "vlow"),
+    "rb4_p": ("r", 0.35, 60, 0, "bank4_p", "drive4"),
+    "rb4_n": ("r", 0.35, 60, 0, "bank4_n", "drive4"),
+    "dp4": ("p", 0.42, 0.15, 1, "drive4", "gate4", "vmid"),
+    "dn4": ("n", 0.42, 0.15, 1, "drive4", "gate4", "vlow"),
+    "rb5_p": ("r", 0.35, 60, 0, "bank5_p", "drive5"),
+    "rb5_n": ("r", 0.35, 60, 0, "bank5_n", "drive5"),
+    "dp5": ("p", 0.42, 0.15, 1, "drive5", "gate5", "vmid"),
+    "dn5": ("n", 0.42, 0.15, 1, "drive5", "gate5", "vlow"),
+    "bip0": ("p", 8, 0.15, 2, "band_b0", "band0", "vdd"),
+    "bin0": ("n", 3, 0.15, 1, "band_b0", "band0", "vss"),
+    "bip1": ("p", 8, 0.15, 2, "band_b1", "band1", "vdd"),
+    "bin1": ("n", 3, 0.15, 1, "band_b1", "band1", "vss"),
+    "bip2": ("p", 8, 0.15, 2, "band_b2", "band2", "vdd"),
+    "bin2": ("n", 3, 0.15, 1, "band_b2", "band2", "vss"),
+    "bip3": ("p", 8, 0.15, 2, "band_b3", "band3", "vdd"),
+    "bin3": ("n", 3, 0.15, 1, "band_b3", "band3", "vss"),
+    "bip4": ("p", 8, 0.15, 2, "band_b4", "band4", "vdd"),
+    "bin4": ("n", 3, 0.15, 1, "band_b4", "band4", "vss"),
+    "bip5": ("p", 8, 0.15, 2, "band_b5", "band5", "vdd"),
+    "bin5": ("n", 3, 0.15, 1, "band_b5", "band5", "vss"),
+    "bop0": ("p", 2.27, 0.15, 1, "gate0", "band_b0", "vdd"),
+    "bon0": ("n", 0.86, 0.15, 1, "gate0", "band_b0", "vss"),
+    "bop1": ("p", 3.24, 0.15, 1, "gate1", "band_b1", "vdd"),
+    "bon1": ("n", 1.25, 0.15, 1, "gate1", "band_b1", "vss"),
+    "bop2": ("p", 4.93, 0.15, 2, "gate2", "band_b2", "vdd"),
+    "bon2": ("n", 1.92, 0.15, 1, "gate2", "band_b2", "vss"),
+    "bop3": ("p", 9.15, 0.15, 4, "gate3", "band_b3", "vdd"),
+    "bon3": ("n", 3.41, 0.15, 1, "gate3", "band_b3", "vss"),
+    "bop4": ("p", 17.49, 0.15, 4, "gate4", "band_b4", "vdd"),
+    "bon4": ("n", 6.53, 0.15, 2, "gate4", "band_b4", "vss"),
+    "bop5": ("p", 31.69, 0.15, 8, "gate5", "band_b5", "vdd"),
+    "bon5": ("n", 12.56, 0.15, 4, "gate5", "band_b5", "vss"),
+    "bdp0": ("p", 29.42, 0.15, 8, "vdd", "band_b0", "vdd"),
+    "bdn0": ("n", 11.7, 0.15, 4, "vss", "band_b0", "vss"),
+    "bdp1": ("p", 28.45, 0.15, 8, "vdd", "band_b1", "vdd"),
+    "bdn1": ("n", 11.31, 0.15, 4, "vss", "band_b1", "vss"),
+    "bdp2": ("p", 26.76, 0.15, 6, "vdd", "band_b2", "vdd"),
+    "bdn2": ("n", 10.64, 0.15, 4, "vss", "band_b2", "vss"),
+    "bdp3": ("p", 22.54, 0.15, 6, "vdd", "band_b3", "vdd"),
+    "bdn3": ("n", 9.15, 0.15, 4, "vss", "band_b3", "vss"),
+    "bdp4": ("p", 14.2, 0.15, 4, "vdd", "band_b4", "vdd"),
+    "bdn4": ("n", 6.03, 0.15, 2, "vss", "band_b4", "vss"),
+    "rv_p": ("r", 0.35, 10.8, 0, "var_p", "vvar"),
+    "rv_n": ("r", 0.35, 10.8, 0, "var_n", "vvar"),
+    "rwell": ("r", 0.35, 3.8, 0, "vctrl", "vwell"),
+    "cwell": ("c", 15.8, 15.8, 0, "vwell", "vss"),
+}
+
+RES_W = 0.35
+
+GRID = 0.005
+
+# GDS layers
+DIFF = (65, 20)
+TAP = (65, 44)
+NWELL = (64, 20)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+RPM = (86, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+
+METALS = [LI, MET1, MET2, MET3, MET4]
+CUTS = {LI: MCON, MET1: VIA1, MET2: VIA2, MET3: VIA3}
+# cut size, cut spacing, enclosure below, enclosure above
+CUT_RULES = {MCON: (0.17, 0.19, 0.0, 0.06), VIA1: (0.15, 0.17, 0.085, 0.085),
+             VIA2: (0.20, 0.20, 0.085, 0.065), VIA3: (0.20, 0.20, 0.09, 0.065)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    cell.shapes(layout.layer(*layer)).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def cuts(cell, layer, x1, y1, x2, y2, size, space):
+    """Fill a rectangle with a centred array of square cuts."""
+    pitch = size + space
+    nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    x0 = snap((x1 + x2 - (nx - 1) * pitch - size) / 2)
+    y0 = snap((y1 + y2 - (ny - 1) * pitch - size) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            box(cell, layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+
+def via(cell, bottom, top, x1, y1, x2, y2):
+    """Metal pads on every layer from bottom to top, with cuts between, over one rectangle."""
+    low, high = METALS.index(bottom), METALS.index(top)
+    for index in range(low, high + 1):
+        box(cell, METALS[index], x1, y1, x2, y2)
+    for index in range(low, high):
+        cut = CUTS[METALS[index]]
+        size, space, below, above = CUT_RULES[cut]
+        margin = max(below, above) + 0.005
+        cuts(cell, cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space)
+
+
+def label(cell, layer, name, x1, y1, x2, y2):
+    box(cell, PIN[layer], x1, y1, x2, y2)
+    cell.shapes(layout.layer(*LABEL[layer])).insert(
+        db.DText(name, db.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
+
+
+def place(parent, child, x, y, mirror=False, rotate=0):
+    parent.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1, rotate, mirror, snap(x), snap(y))))
+
+
+def bounds(cell, layer):
+    return cell.dbbox_per_layer(layout.layer(*layer))
+
+
+# Primitives
+
+SD = 0.29          # contact region beside each gate
+ENDCAP = 0.13
+GATE_GAP = 0.35    # diffusion edge to gate contact bar
+
+
+def mos(name, kind, finger_w, length, fingers, body=True):
+    """Multi-finger MOSFET. Gates join on a poly bar above the diffusion (met1 bar G),
+    sources join on a met1 bar below (S), drains on a met2 strap over the diffusion (D)."""
+    cell = layout.create_cell(name)
+    pitch = SD + length
+    width = fingers * pitch + SD
+    box(cell, DIFF, 0, 0, width, finger_w)
+    implant = NSDM if kind == "n" else PSDM
+    box(cell, implant, -0.125, -0.125, width + 0.125, finger_w + 0.125)
+
+    bar_y1, bar_y2 = finger_w + GATE_GAP, finger_w + GATE_GAP + 0.33
+    for finger in range(fingers):
+        x = SD + finger * pitch
+        box(cell, POLY, x, -ENDCAP, x + length, bar_y2)
+    bar_x1, bar_x2 = min(SD, width / 2 - 0.25), max(width - SD, width / 2 + 0.25)
+    box(cell, POLY, bar_x1, bar_y1, bar_x2, bar_y2)
+    box(cell, NPC, bar_x1 - 0.1, bar_y1 - 0.05, bar_x2 + 0.1, bar_y2 + 0.05)
+    cuts(cell, LICON, bar_x1 + 0.05, bar_y1 + 0.08, bar_x2 - 0.05, bar_y2 - 0.08, 0.17, 0.17)
+    box(cell, LI, bar_x1, bar_y1, bar_x2, bar_y2)
+    cuts(cell, MCON, bar_x1 + 0.05, bar_y1 + 0.08, bar_x2 - 0.05, bar_y2 - 0.08, 0.17, 0.19)
+    box(cell, MET1, bar_x1 - 0.03, bar_y1 - 0.02, bar_x2 + 0.03, bar_y2 + 0.02)
+
+    source_y1, source_y2 = -0.75, -0.42
+    for region in range(fingers + 1):
+        x = region * pitch + SD / 2
+        cuts(cell, LICON, x - 0.085, 0.06, x + 0.085, finger_w - 0.06, 0.17, 0.17)
+        box(cell, LI, x - 0.085, -0.03, x + 0.085, finger_w + 0.03)
+        cuts(cell, MCON, x - 0.085, 0.06, x + 0.085, finger_w - 0.06, 0.17, 0.19)
+        if region % 2 == 0:
+            box(cell, MET1, x - 0.13, source_y1, x + 0.13, finger_w)
+        else:
+            box(cell, MET1, x - 0.13, 0.0, x + 0.13, finger_w)
+            cuts(cell, VIA1, x - 0.075, 0.085, x + 0.075, finger_w - 0.085, 0.15, 0.17)
+    box(cell, MET1, SD / 2 - 0.13, source_y1, fingers * pitch + SD / 2 + 0.13, source_y2)
+    first, last = pitch + SD / 2, (fingers - (0 if fingers % 2 else 1)) * pitch + SD / 2
+    box(cell, MET2, first - 0.13, 0.0, last + 0.13, finger_w)
+    cell.pins = {"g": (bar_x1, bar_y1, bar_x2, bar_y2), "s": (0, source_y1, width, source_y2),
+                 "d": (pitch + SD / 2 - 0.13, 0, width - SD / 2, finger_w), "width": width}
+    return cell
+
+
+def tap_strip(cell, kind, x1, y1, x2, y2):
+    """Substrate (p) or well (n) tap with li and met1 over its whole length."""
+    box(cell, TAP, x1, y1, x2, y2)
+    box(cell, PSDM if kind == "p" else NSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cuts(cell, LICON, x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.17, 0.17)
+    box(cell, LI, x1 - 0.03, y1, x2 + 0.03, y2)
+    cuts(cell, MCON, x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.17, 0.19)
+    box(cell, MET1, x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+
+
+RES_PITCH = 1.0
+RES_HEAD = 2.16
+
+
+def resistor(name, length, segments):
+    """res_high_po of width RES_W, folded into equal series segments side by side.
+    Pins a and b are met1 pads on the free heads."""
+    cell = layout.create_cell(name)
+    body = snap(length / segments)
+    heads = []
+    for index in range(segments):
+        x = index * RES_PITCH
+        box(cell, POLY, x, -RES_HEAD, x + RES_W, body + RES_HEAD)
+        box(cell, POLYRES, x, 0, x + RES_W, body)
+        for y1, y2 in ((-RES_HEAD + 0.08, -0.08), (body + 0.08, body + RES_HEAD - 0.08)):
+            box(cell, LICON, x + 0.08, y1, x + RES_W - 0.08, y2)
+            box(cell, LI, x, y1 - 0.08, x + RES_W, y2 + 0.08)
+        heads.append(((x, -RES_HEAD, x + RES_W, -0.0), (x, body, x + RES_W, body + RES_HEAD)))
+    width = (segments - 1) * RES_PITCH + RES_W
+    box(cell, NPC, -0.095, -RES_HEAD - 0.095, width + 0.095, body + RES_HEAD + 0.095)
+    box(cell, PSDM, -0.11, -RES_HEAD - 0.11, width + 0.11, body + RES_HEAD + 0.11)
+    grow = max(0.2, (1.27 - width) / 2)
+    box(cell, RPM, -grow, -RES_HEAD - 0.2, width + grow, body + RES_HEAD + 0.2)
+
+    # joins alternate between the top and bottom heads
+    for index in range(segments - 1):
+        end = 1 if index % 2 == 0 else 0
+        x1 = heads[index][end][0]
+        x2 = heads[index + 1][end][2]
+        y1, y2 = heads[index][end][1], heads[index][end][3]
+        box(cell, LI, x1, y1 + 0.5, x2, y2 - 0.5)
+    free_b = heads[-1][1 if segments % 2 == 1 else 0]
+    pads = {}
+    for pin, (x1, y1, x2, y2) in (("a", heads[0][0]), ("b", free_b)):
+        cuts(cell, MCON, x1, y1 + 0.3, x2, y2 - 0.3, 0.17, 0.19)
+        box(cell, MET1, x1 - 0.03, y1 + 0.2, x2 + 0.03, y2 - 0.2)
+        pads[pin] = (x1 - 0.03, y1 + 0.2, x2 + 0.03, y2 - 0.2)
+    cell.pins = pads
+    return cell
+
+
+def mim(name, width, length, tab="bottom"):
+    """MIM capacitor: capm width x length, top plate met4 over it, bottom plate met3
+    with a clear tab of 2 um on one side for its own via."""
+    cell = layout.create_cell(name)
+    box(cell, CAPM, 0, 0, width, length)
+    box(cell, MET4, 0, 0, width, length)
+    cuts(cell, VIA3, 0.4, 0.4, width - 0.4, length - 0.4, 0.2, 0.6)
+    extra = {"bottom": (0, -2.0, 0, 0), "top": (0, 0, 0, 2.0), "left": (-2.0, 0, 0, 0), "right": (0, 0, 2.0, 0)}[tab]
+    box(cell, MET3, -0.2 + extra[0], -0.2 + extra[1], width + 0.2 + extra[2], length + 0.2 + extra[3])
+    cell.pins = {"top": (0, 0, width, length),
+                 "tab": {"bottom": (0, -2.0, width, -0.6), "top": (0, length + 0.6, width, length + 2.0),
+                         "left": (-2.0, 0, -0.6, length), "right": (width + 0.6, 0, width + 2.0, length)}[tab]}
+    return cell
+
+
+VAR_SD = 0.67      # contact to varactor gate is 0.25 at least
+
+
+def varactor(name, fingers):
+    """cap_var_lvt fingers in an n-tap over their own n-well; gates on a poly bar above
+    (met1 bar g), well contacts joined on a met2 strap (w)."""
+    cell = layout.create_cell(name)
+    pitch = VAR_SD + VAR_L
+    width = fingers * pitch + VAR_SD
+    box(cell, TAP, 0, 0, width, VAR_W)
+    box(cell, NSDM, -0.125, -0.125, width + 0.125, VAR_W + 0.125)
+    bar_y1, bar_y2 = VAR_W + GATE_GAP, VAR_W + GATE_GAP + 0.33
+    for finger in range(fingers):
+        x = VAR_SD + finger * pitch
+        box(cell, POLY, x, -ENDCAP, x + VAR_L, bar_y2)
+    box(cell, POLY, VAR_SD, bar_y1, width - VAR_SD, bar_y2)
+    box(cell, NPC, VAR_SD - 0.1, bar_y1 - 0.05, width - VAR_SD + 0.1, bar_y2 + 0.05)
+    cuts(cell, LICON, VAR_SD + 0.05, bar_y1 + 0.08, width - VAR_SD - 0.05, bar_y2 - 0.08, 0.17, 0.17)
+    box(cell, LI, VAR_SD, bar_y1, width - VAR_SD, bar_y2)
+    cuts(cell, MCON, VAR_SD + 0.05, bar_y1 + 0.08, width - VAR_SD - 0.05, bar_y2 - 0.08, 0.17, 0.19)
+    box(cell, MET1, VAR_SD - 0.03, bar_y1 - 0.02, width - VAR_SD + 0.03, bar_y2 + 0.02)
+    for region in range(fingers + 1):
+        x = region * pitch + VAR_SD / 2
+        cuts(cell, LICON, x - 0.085, 0.06, x + 0.085, VAR_W - 0.06, 0.17, 0.17)
+        box(cell, LI, x - 0.085, -0.03, x + 0.085, VAR_W + 0.03)
+        cuts(cell, MCON, x - 0.085, 0.06, x + 0.085, VAR_W - 0.06, 0.17, 0.19)
+        box(cell, MET1, x - 0.13, 0.0, x + 0.13, VAR_W)
+        cuts(cell, VIA1, x - 0.075, 0.085, x + 0.075, VAR_W - 0.085, 0.15, 0.17)
+    box(cell, MET2, VAR_SD / 2 - 0.13, 0.0, width - VAR_SD / 2 + 0.13, VAR_W)
+    box(cell, NWELL, -0.4, -0.4, width + 0.4, bar_y2 + 0.4)
+    cell.pins = {"g": (VAR_SD, bar_y1, width - VAR_SD, bar_y2), "w": (0, 0, width, VAR_W), "width": width}
+    return cell
+
+
+# Row cells: every pin ends as a met2 stub on the cell's top edge (cell.tops: pin -> x)
+
+STUB = 0.3
+
+
+def stub(cell, x, y1, y2):
+    box(cell, MET2, x - STUB / 2, y1, x + STUB / 2, y2)
+
+
+cache = {}
+
+
+def mos_cell(kind, width, length, fingers):
+    key = (kind, width, length, fingers)
+    if key in cache:
+        return cache[key]
+    finger_w = snap(width / fingers)
+    name = "%sfet_w%s_l%s_nf%d" % (kind, str(finger_w).replace(".", "p"), str(length).replace(".", "p"), fingers)
+    cell = mos(name, kind, finger_w, length, fingers)
+    x1, y1, x2, y2 = cell.pins["g"]
+    top = y2 + 0.6
+    width_d = cell.pins["width"]
+
+    # source riser on the left
+    box(cell, MET1, -0.9, -0.75, SD, -0.42)
+    via(cell, MET1, MET2, -0.9, -0.79, -0.5, -0.38)
+    stub(cell, -0.7, -0.79, top)
+
+    # drain stub from the strap
+    dx1, dy1, dx2, dy2 = cell.pins["d"]
+    drain_x = pitch_x = SD + length + SD / 2
+    stub(cell, drain_x, dy1, top)
+
+    # gate via beyond the right end
+    box(cell, MET1, x2, y1 - 0.02, width_d + 1.1, y2 + 0.02)
+    via(cell, MET1, MET2, width_d + 0.6, y1 - 0.02, width_d + 1.1, y2 + 0.02)
+    stub(cell, width_d + 0.85, y1 - 0.02, top)
+    cell.tops = {"s": -0.7, "d": drain_x, "g": width_d + 0.85}
+    cell.top = top
+    cell.finger_w = finger_w
+    cache[key] = cell
+    return cell
+
+
+def resistor_cell(name, length, segments):
+    cell = resistor(name, length, segments)
+    body = snap(length / segments)
+    top = body + RES_HEAD + 0.4
+    x1, y1, x2, y2 = cell.pins["a"]
+    box(cell, MET1, -1.1, y1, x2, y2)
+    via(cell, MET1, MET2, -1.1, y1, -0.6, y2)
+    stub(cell, -0.85, y1, top)
+    x1, y1, x2, y2 = cell.pins["b"]
+    if y1 > 0:
+        via(cell, MET1, MET2, x1, y1, x2, y2)
+        stub(cell, (x1 + x2) / 2, y1, top)
+        cell.tops = {"a": -0.85, "b": (x1 + x2) / 2}
+    else:
+        box(cell, MET1, x1, y1, x2 + 1.1, y2)
+        via(cell, MET1, MET2, x2 + 0.6, y1, x2 + 1.1, y2)
+        stub(cell, x2 + 0.85, y1, top)
+        cell.tops = {"a": -0.85, "b": x2 + 0.85}
+    cell.top = top
+    return cell
+
+
+def mim_cell(name, width, length):
+    cell = mim(name, width, length, tab="top")
+    top = length + 2.6
+
+    # bottom plate from its tab, top plate through a met3 island kept clear of the capm
+    via(cell, MET2, MET3, 0.4, length + 1.0, 0.9, length + 1.6)
+    stub(cell, 0.65, length + 1.0, top)
+    box(cell, MET4, width - 1.0, length - 1.2, width + 2.4, length)
+    via(cell, MET2, MET4, width + 1.6, length - 1.2, width + 2.4, length)
+    stub(cell, width + 2.0, length - 1.2, top)
+    cell.tops = {"bot": 0.65, "top": width + 2.0}
+    cell.top = top
+    return cell
+
+
+# Rows and channels
+
+ROW_GAP = 1.4
+TRACK_PITCH = 0.8
+TRACK_W = 0.4
+
+
+class Channel:
+    def __init__(self):
+        self.pins = []       # (x, net, y_end)
+
+    def add(self, x, net, y_end):
+        self.pins.append((x, net, y_end))
+
+
+def row(top, x0, y0, items, kind=None, body=None):
+    """Place cells left to right with their local y=0 at y0. items: (cell, {pin: net}).
+    Returns the pins (x, net) on the row's top edge, the row's top and right edge."""
+    x = x0
+    pins = []
+    top_y = y0
+    for cell, nets in items:
+        bbox = cell.dbbox()
+        left = bbox.left - 0.3
+        place(top, cell, x - left, y0)
+        for pin, net in nets.items():
+            pins.append((x - left + cell.tops[pin], net))
+        top_y = max(top_y, y0 + cell.top)
+        x += bbox.width() + 0.3 + ROW_GAP
+    right = x - ROW_GAP
+    x = x0
+    for cell, nets in items:
+        bbox = cell.dbbox()
+        for pin in nets:
+            x_pin = x - (bbox.left - 0.3) + cell.tops[pin]
+            stub(top, x_pin, y0 + cell.top - 0.1, top_y)
+        x += bbox.width() + 0.3 + ROW_GAP
+    if kind is not None:
+        # body tap below the row, its riser at the left end
+        tap_strip(top, "p" if kind == "n" else "n", x0 - 1.5, y0 - 1.71, right, y0 - 1.25)
+        via(top, MET1, MET2, x0 - 1.5, y0 - 1.74, x0 - 1.0, y0 - 1.22)
+        box(top, MET2, x0 - 1.4, y0 - 1.74, x0 - 1.1, top_y)
+        pins.append((x0 - 1.25, body))
+        if kind == "p":
+            box(top, NWELL, x0 - 1.9, y0 - 2.05, right + 0.4, top_y - 0.3)
+    return pins, top_y, right
+
+
+def check_pins(pins):
+    xs = sorted(x for x, net in pins)
+    for a, b in zip(xs, xs[1:]):
+        if b - a < 0.75:
+            raise SystemExit("pins too close at x=%.3f and %.3f" % (a, b))
+
+
+def channel_height(nets):
+    return 1.0 + len(nets) * TRACK_PITCH + 1.0
+
+
+def draw_channel(top, y_bottom, pins_below, pins_above, y_top, risers, tracks_out):
+    """One met3 track a net; met2 drops from the pins, via2 at the track."""
+    nets = sorted({net for x, net in pins_below + pins_above})
+    for index, net in enumerate(nets):
+        y = y_bottom + 1.0 + index * TRACK_PITCH
+        xs = [x for x, n in pins_below + pins_above if n == net]
+        if net in risers:
+            xs.append(risers[net])
+        box(top, MET3, min(xs) - 0.25, y - TRACK_W / 2, max(xs) + 0.25, y + TRACK_W / 2)
+        for x, n in pins_below:
+            if n == net:
+                box(top, MET2, x - STUB / 2, y_bottom - 0.01, x + STUB / 2, y + 0.25)
+                via(top, MET2, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        for x, n in pins_above:
+            if n == net:
+                box(top, MET2, x - STUB / 2, y - 0.25, x + STUB / 2, y_top + 0.01)
+                via(top, MET2, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        if net in risers:
+            via(top, MET3, MET4, risers[net] - 0.3, y - 0.25, risers[net] + 0.3, y + 0.25)
+            tracks_out.setdefault(net, []).append(y)
+    if nets:
+        assert y_bottom + 1.0 + (len(nets) - 1) * TRACK_PITCH + 1.0 <= y_top + 1e-6
+
+
+# Tank region
+
+TRUNK_IN, TRUNK_W = 34.0, 3.0
+CAP_IN = 13.2          # capm inner edge of the side caps, clear of the bus
+BUS_PITCH = 0.8
+SWITCH_W, SWITCH_L = 3.8, 0.15
+BANK_SIDE = [2.84, 4.02, 5.67, 8.15, 11.6, 16.48]
+BANK_FINGERS = [1, 2, 4, 8, 16, 32]
+CD_SIDE = 5.0
+
+BUS = (["det_p", "var_p"] + ["bank%d_p" % k for k in (5, 4, 3, 2, 1, 0)]
+       + ["gate0", "gate1", "gate2", "vss", "tail_gate", "vwell", "gate3", "gate4", "gate5"]
+       + ["bank%d_n" % k for k in (0, 1, 2, 3, 4, 5)] + ["var_n", "det_n"])
+BUS_X = {net: (index - (len(BUS) - 1) / 2) * BUS_PITCH for index, net in enumerate(BUS)}
+
+
+def bus_tap(top, net, y, low):
+    """Drop from a bus line to a pad on layer low, centred at height y."""
+    x = BUS_X[net]
+    via(top, low, MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    return y
+
+
+def side_cap(top, name, side, y, net_tab):
+    """A cap of one tank side: top plate on that side's trunk, tab towards the bus."""
+    if net_tab is None:
+        pass
+    cell = mim(name + "_cell", side, side, tab="right")
+    x = -CAP_IN - side
+    place(top, cell, x, y)
+    box(top, MET4, -TRUNK_IN - 0.01, y, x, y + side)
+    mirror = mim(name + "_cell_n", side, side, tab="left")
+    place(top, mirror, CAP_IN, y)
+    box(top, MET4, CAP_IN + side, y, TRUNK_IN + 0.01, y + side)
+    # tab x ranges (p side, n side)
+    return (-CAP_IN + 0.6, -CAP_IN + 2.0), (CAP_IN - 2.0, CAP_IN - 0.6)
+
+
+bus_ends = {}
+
+
+def bus_reach(net, y):
+    bus_ends[net] = max(bus_ends.get(net, -1e9), y)
+
+
+def bank_band(top, bit, y_base):
+    """Switch on the axis, its caps on either side, taps to the bus."""
+    side = BANK_SIDE[bit]
+    fingers = BANK_FINGERS[bit]
+    switch = mos("switch%d" % bit, "n", SWITCH_W, SWITCH_L, fingers)
+    width = switch.pins["width"]
+    y_b = y_base + 2.6
+    place(top, switch, -width / 2, y_b)
+    cap_y = y_b - 1.2
+    (p1, p2), (n1, n2) = side_cap(top, "cb%d" % bit, side, cap_y, None)
+    span = 10.2
+
+    # drain strap to the p cap, source bar to the n cap
+    strap_top = min(y_b + SWITCH_W, cap_y + side - 0.3)
+    box(top, MET2, -CAP_IN + 0.5, y_b, width / 2 - 0.1, strap_top)
+    via(top, MET2, MET3, p1, y_b + 0.05, p2, strap_top - 0.05)
+    box(top, MET1, -width / 2 + SD / 2 - 0.13, y_b - 0.75, CAP_IN - 0.5, y_b - 0.42)
+    via(top, MET1, MET3, n1, y_b - 0.79, n2, y_b - 0.38)
+
+    # gate bar across the bus
+    g = switch.pins["g"]
+    box(top, MET1, -3.0, y_b + g[1] - 0.02, 3.0, y_b + g[3] + 0.02)
+    gate_y = y_b + (g[1] + g[3]) / 2
+    via(top, MET1, MET3, BUS_X["gate%d" % bit] - 0.2, gate_y - 0.2, BUS_X["gate%d" % bit] + 0.2, gate_y + 0.2)
+    bus_reach("gate%d" % bit, gate_y + 0.2)
+
+    x = BUS_X["bank%d_p" % bit]
+    via(top, MET2, MET3, x - 0.2, y_b + 0.3, x + 0.2, y_b + 0.7)
+    bus_reach("bank%d_p" % bit, y_b + 0.7)
+    x = BUS_X["bank%d_n" % bit]
+    via(top, MET1, MET3, x - 0.2, y_b - 0.79, x + 0.2, y_b - 0.38)
+    bus_reach("bank%d_n" % bit, y_b - 0.38)
+
+    # substrate tap under the switch
+    tap_strip(top, "p", -span, y_b - 1.71, span, y_b - 1.25)
+    x = BUS_X["vss"]
+    via(top, MET1, MET3, x - 0.2, y_b - 1.74, x + 0.2, y_b - 1.22)
+    bus_reach("vss", y_b - 1.22)
+    height = max(side - 1.2, SWITCH_W + 0.7) + 1.8
+    return y_base + height + 2.8
+
+
+def detector_band(top, y_base):
+    """cd_p and cd_n: the tank sides into the amplitude detector."""
+    cap_y = y_base + 0.5
+    (p1, p2), (n1, n2) = side_cap(top, "cd", CD_SIDE, cap_y, None)
+    y = cap_y + CD_SIDE / 2
+    for net, (x1, x2) in (("det_p", (p1, p2)), ("det_n", (n1, n2))):
+        x = BUS_X[net]
+        via(top, MET2, MET3, x1, y - 0.25, x2, y + 0.25)
+        box(top, MET2, min(x1, x) - 0.2, y - 0.25, max(x2, x) + 0.2, y + 0.25)
+        via(top, MET2, MET3, x - 0.2, y - 0.25, x + 0.2, y + 0.25)
+        bus_reach(net, y + 0.25)
+    return cap_y + CD_SIDE + 2.5
+
+
+def varactor_band(top, y_base):
+    """cc_p and cc_n with their varactors above them, gates on the caps' tabs."""
+    cap_y = y_base + 0.5
+    (p1, p2), (n1, n2) = side_cap(top, "cc", CC_SIDE, cap_y, None)
+    half = varactor("varactor_half", VAR_COUNT // 4)
+    width = half.pins["width"]
+    bar = half.pins["g"]
+    y_rows = [cap_y + CC_SIDE + 2.0, cap_y + CC_SIDE + 2.0 + bar[3] + 1.2]
+    link_y = cap_y + CC_SIDE / 2
+    for sign, net, (t1, t2) in ((-1, "p", (p1, p2)), (1, "n", (n1, n2))):
+        for y in y_rows:
+            for column in range(2):
+                x = -CAP_IN - 1.0 - width * (column + 1) - 1.0 * column if sign < 0 else CAP_IN + 1.0 + (width + 1.0) * column
+                place(top, half, x, y)
+                box(top, MET2, x + VAR_SD / 2 - 0.13, y + 0.2, x + width - VAR_SD / 2 + 0.13, y + VAR_W - 0.2)
+        x_lo = -CAP_IN - 1.0 - 2 * width - 1.0 if sign < 0 else CAP_IN + 1.0
+        x_hi = x_lo + 2 * width + 1.0
+        box(top, NWELL, x_lo - 0.4, y_rows[0] - 0.4, x_hi + 0.4, y_rows[1] + bar[3] + 0.4)
+
+        # gates: met1 bars out to a met1 spine over the tab
+        spine_x = (t1 + t2) / 2
+        for y in y_rows:
+            bx1, bx2 = (x_hi - 0.5, spine_x + 0.3) if sign < 0 else (spine_x - 0.3, x_lo + 0.5)
+            box(top, MET1, bx1, y + bar[1] - 0.02, bx2, y + bar[3] + 0.02)
+            # bridge the two halves of a row
+            box(top, MET1, x_lo + 0.5, y + bar[1] - 0.02, x_hi - 0.5, y + bar[3] + 0.02)
+        box(top, MET1, spine_x - 0.3, link_y - 0.3, spine_x + 0.3, y_rows[1] + bar[3] + 0.02)
+        via(top, MET1, MET3, t1, link_y - 0.3, t2, link_y + 0.3)
+        x = BUS_X["var_" + net]
+        box(top, MET2, min(t1, x) - 0.2, link_y - 0.25, max(t2, x) + 0.2, link_y + 0.25)
+        via(top, MET2, MET3, x - 0.2, link_y - 0.25, x + 0.2, link_y + 0.25)
+        bus_reach("var_" + net, link_y + 0.25)
+
+        # wells: straps of each row joined on met2, out to the bus above the gates
+        well_y = y_rows[1] + bar[3] + 1.0
+        for y in y_rows:
+            box(top, MET2, x_lo + 0.2, y + 0.2, x_hi - 0.2, y + VAR_W - 0.2)
+        edge = x_hi - 1.0 if sign < 0 else x_lo + 0.6
+        box(top, MET2, edge, y_rows[0] + 0.2, edge + 0.4, well_y + 0.3)
+        x = BUS_X["vwell"]
+        box(top, MET2, min(edge, x) - 0.2, well_y - 0.25, max(edge + 0.4, x) + 0.2, well_y + 0.25)
+    via(top, MET2, MET3, BUS_X["vwell"] - 0.2, well_y - 0.25, BUS_X["vwell"] + 0.2, well_y + 0.25)
+    bus_reach("vwell", well_y + 0.25)
+    return well_y + 2.0
+
+
+def tail_band(top, y_base):
+    """Split tails mirrored about the axis; sources on vss, gates on tail_gate."""
+    tail = mos("tail", "n", snap(TAIL_W / TAIL_NF), TAIL_L, TAIL_NF)
+    width = tail.pins["width"]
+    finger_w = snap(TAIL_W / TAIL_NF)
+    y_b = y_base + 2.0
+    gap = 1.2
+    place(top, tail, -gap - width, y_b)
+    top.insert(db.DCellInstArray(tail.cell_index(), db.DCplxTrans(1, 180, True, snap(gap + width), snap(y_b))))
+    g = tail.pins["g"]
+
+    # joined gate bars and source bars across the axis
+    box(top, MET1, -gap - width + SD, y_b + g[1] - 0.02, gap + width - SD, y_b + g[3] + 0.02)
+    tap_strip(top, "p", -gap - width - 1.2, y_b - 1.71, gap + width + 1.2, y_b - 1.25)
+
+    # side and centre taps, so no drain is more than 15 um from one
+    for x1, x2 in ((-gap - width - 1.2, -gap - width - 0.75), (-0.3, 0.3), (gap + width + 0.75, gap + width + 1.2)):
+        tap_strip(top, "p", x1, y_b - 1.25, x2, y_b + finger_w)
+    box(top, MET1, -gap - width - 1.2, y_b - 0.75, gap + width + 1.2, y_b - 0.42)
+    x = BUS_X["vss"]
+    via(top, MET1, MET3, x - 0.2, y_b - 0.79, x + 0.2, y_b - 0.38)
+    bus_reach("vss", y_b - 0.38)
+    gate_y = y_b + (g[1] + g[3]) / 2
+    x = BUS_X["tail_gate"]
+    via(top, MET1, MET3, x - 0.2, gate_y - 0.2, x + 0.2, gate_y + 0.2)
+    bus_reach("tail_gate", gate_y + 0.2)
+    return y_b, finger_w, width, gap, gate_y
+
+
+def source_band(top, y_tail, finger_w, tail_width, gap, gate_y):
+    """C1 between the tails and the pair: src_p on its top plate (met4), src_n on its bottom plate."""
+    c1 = mim("c1_cell", C1_SIDE, C1_SIDE, tab="bottom")
+    y_c1 = gate_y + 5.0
+    place(top, c1, -C1_SIDE / 2, y_c1)
+    # top tab of the bottom plate, up to the pair
+    box(top, MET3, -C1_SIDE / 2 - 0.2, y_c1 + C1_SIDE, -2.5, y_c1 + C1_SIDE + 2.6)
+    box(top, MET3, 2.5, y_c1 + C1_SIDE, C1_SIDE / 2 + 0.2, y_c1 + C1_SIDE + 2.6)
+
+    # tail_p drain up to the top plate on met4
+    strap_y = y_tail + finger_w - 1.2
+    x1, x2 = -gap - tail_width + 1.0, -gap - 1.0
+    via(top, MET2, MET4, x1, strap_y, x2, strap_y + 0.9)
+    box(top, MET4, -C1_SIDE / 2 + 0.5, strap_y, -2.0, y_c1 + 1.0)
+
+    # tail_n drain up to the bottom tab on met3
+    via(top, MET2, MET3, gap + 1.0, strap_y, gap + tail_width - 1.0, strap_y + 0.9)
+    box(top, MET3, 2.0, strap_y, C1_SIDE / 2 - 0.5, y_c1 - 1.0)
+    return y_c1 + C1_SIDE
+
+
+def pair_band(top, y_c1_top):
+    """Cross-coupled pair as a common-centroid ABBA row; tank_p bar above it, tank_n bar above that."""
+    unit = mos("pair_unit", "n", snap(PAIR_W / PAIR_NF), PAIR_L, PAIR_NF // 2)
+    finger_w = snap(PAIR_W / PAIR_NF)
+    width = unit.pins["width"]
+    y_p = y_c1_top + 4.0
+    step = width + 1.2
+    xs = [-2 * step + 0.6, -step + 0.6, 0.6, step + 0.6]
+    names = "abba"
+    for x in xs:
+        place(top, unit, x, y_p)
+    g = unit.pins["g"]
+    gate_y = y_p + (g[1] + g[3]) / 2
+    bar_p = (y_p + finger_w + 1.6, y_p + finger_w + 3.1)
+    bar_n = (y_p + finger_w + 3.9, y_p + finger_w + 5.4)
+    box(top, MET4, -TRUNK_IN - 0.01, bar_p[0], xs[3] + width + 0.5, bar_p[1])
+    box(top, MET4, xs[0] - 0.5, bar_n[0], TRUNK_IN + 0.01, bar_n[1])
+    tap_strip(top, "p", xs[0] - 1.0, y_p - 1.71, xs[3] + width + 1.0, y_p - 1.25)
+
+    for x, name in zip(xs, names):
+        drain_x = x + SD + PAIR_L + SD / 2
+        gate_x = x + width - SD - 0.3
+        drain_bar, gate_bar = (bar_p, bar_n) if name == "a" else (bar_n, bar_p)
+        # drain straight up on met2 (to tank_p) or met3 (to tank_n)
+        if name == "a":
+            box(top, MET2, drain_x - 0.15, y_p + 1.0, drain_x + 0.15, drain_bar[1] - 0.1)
+            via(top, MET2, MET4, drain_x - 0.3, drain_bar[0] + 0.1, drain_x + 0.3, drain_bar[1] - 0.1)
+            via(top, MET1, MET3, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
+            box(top, MET3, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_bar[1] - 0.1)
+            via(top, MET3, MET4, gate_x - 0.3, gate_bar[0] + 0.1, gate_x + 0.3, gate_bar[1] - 0.1)
+        else:
+            via(top, MET2, MET3, drain_x - 0.2, y_p + 1.0, drain_x + 0.2, y_p + 1.6)
+            box(top, MET3, drain_x - 0.2, y_p + 1.0, drain_x + 0.2, drain_bar[1] - 0.1)
+            via(top, MET3, MET4, drain_x - 0.3, drain_bar[0] + 0.1, drain_x + 0.3, drain_bar[1] - 0.1)
+            via(top, MET1, MET2, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
+            box(top, MET2, gate_x - 0.15, gate_y - 0.2, gate_x + 0.15, gate_bar[1] - 0.1)
+            via(top, MET2, MET4, gate_x - 0.3, gate_bar[0] + 0.1, gate_x + 0.3, gate_bar[1] - 0.1)
+
+        # sources down: a units onto the met4 top plate of C1, b units onto its met3 tab
+        source_x1, source_x2 = x + SD / 2 - 0.13, x + width - SD / 2 + 0.13
+        box(top, MET1, source_x1, y_p - 0.75, source_x2, y_p - 0.42)
+        if name == "a":
+            via(top, MET1, MET4, source_x1, y_p - 0.8, source_x2, y_p - 0.37)
+            box(top, MET4, source_x1, y_c1_top - 1.0, source_x2, y_p - 0.37)
+        else:
+            via(top, MET1, MET3, source_x1, y_p - 0.8, source_x2, y_p - 0.37)
+            box(top, MET3, source_x1, y_c1_top, source_x2, y_p - 0.37)
+    return bar_n[1]
+
+
+def fixed_band(top, y_base):
+    """cfix0: top plate tank_p from the left trunk, bottom plate tank_n through its right tab."""
+    cell = mim("cfix_cell", CFIX_W, CFIX_L, tab="right")
+    y = y_base + 2.0
+    place(top, cell, -CFIX_W / 2, y)
+    box(top, MET4, -TRUNK_IN - 0.01, y, -CFIX_W / 2, y + CFIX_L)
+    via(top, MET3, MET4, CFIX_W / 2 + 0.6, y, CFIX_W / 2 + 2.0, y + CFIX_L)
+    box(top, MET4, CFIX_W / 2 + 0.6, y, TRUNK_IN + 0.01, y + CFIX_L)
+    return y + CFIX_L
+
+
+# Row region, bottom to top
+ROWS = [
+    ("c", ["cwell", "cpeak", "crep", "cset"]),
+    ("c", ["cbase", "cmid", "cvar", "cgate", "cs_p", "cs_n"]),
+    ("r", ["rvar", "rd_p", "rd_n", "rset_t", "rset_m", "rset_b"]),
+    ("r", ["rmid_t", "rmid_b", "rlow", "rwell", "rv_p", "rv_n"]),
+    ("r", ["rb%d_%s" % (bit, side) for bit in range(6) for side in "pn"]),
+    ("n", ["diode_in", "mirror_n", "diode", "pass", "off", "inv_n", "peak_p", "peak_n", "peak_sink",
+           "replica", "replica_sink", "steal_d", "steal", "nvar_t", "nvar_b"]),
+    ("p", ["mirror_pd", "mirror_pt", "inv_p", "cmp_tail", "cmp_a", "cmp_b"] + ["bip%d" % bit for bit in range(6)]),
+    ("n", ["bin%d" % bit for bit in range(6)] + ["bon%d" % bit for bit in range(6)]),
+    ("p", ["bop%d" % bit for bit in range(6)] + ["bdp%d" % bit for bit in range(5)]),
+    ("n", ["bdn%d" % bit for bit in range(5)] + ["dn%d" % bit for bit in range(6)]),
+    ("vmid", ["dp%d" % bit for bit in range(6)]),
+]
+PORTS = ["vctrl", "band0", "band1", "band2", "band3", "band4", "band5", "vco_en", "ibias_vco", "vdd", "vss"]
+RES_SEGMENT = 15.0
+LEFT = -TRUNK_IN - TRUNK_W
+
+
+def row_item(name):
+    kind, width, length, fingers, *nets = DEVICES[name]
+    if kind in "np":
+        return mos_cell(kind, width, length, fingers), dict(zip("dgs", nets))
+    if kind == "r":
+        segments = max(1, int(-(-length // RES_SEGMENT)))
+        return resistor_cell("r_" + name, length, segments), dict(zip("ab", nets))
+    return mim_cell("c_" + name, width, length), {"top": nets[0], "bot": nets[1]}
+
+
+def build(path):
+    top = layout.create_cell("vco_core")
+
+    # rows and their channels
+    channels = []
+    y = 0.0
+    widest = LEFT
+    for kind, names in ROWS:
+        items = [row_item(name) for name in names]
+        offset = {"c": 0.5, "r": RES_HEAD + 0.5}.get(kind, 2.6)
+        y0 = y + offset
+        body = {"n": "vss", "p": "vdd", "vmid": "vmid"}.get(kind)
+        well = {"n": "n", "p": "p", "vmid": "p"}.get(kind)
+        pins, top_y, right = row(top, LEFT + 2.0, y0, items, well, body)
+        check_pins(pins)
+        widest = max(widest, right)
+        nets = {net for x, net in pins}
+        channels.append([top_y, pins, []])
+        y = top_y + channel_height(nets)
+    channels.append([y, [], [(BUS_X[net], net) for net in BUS]])
+    y_bus = y + channel_height(set(BUS))
+
+    # risers for nets in more than one channel, and for the ports
+    seen = {}
+    for index, (y_bottom, below, above) in enumerate(channels):
+        for x, net in below + above:
+            seen.setdefault(net, set()).add(index)
+    riser_nets = sorted(net for net in seen if len(seen[net]) > 1 or net in PORTS)
+    risers = {net: widest + 2.0 + index * 1.0 for index, net in enumerate(riser_nets)}
+    tracks = {}
+    for index, (y_bottom, below, above) in enumerate(channels):
+        nets = {net for x, net in below + above}
+        y_top = y_bottom + channel_height(nets)
+        draw_channel(top, y_bottom, below, above, y_top, risers, tracks)
+    for net, x in risers.items():
+        ys = tracks.get(net, [])
+        y1, y2 = (min(ys), max(ys)) if ys else (0, 1)
+        if net in PORTS:
+            y1 = min(y1, -3.0)
+        box(top, MET4, x - 0.3, y1 - 0.3, x + 0.3, y2 + 0.3)
+        if net in PORTS:
+            label(top, MET4, net, x - 0.3, y1 - 0.3, x + 0.3, y1 + 0.5)
+
+    # tank region, bottom to top
+    y = y_bus
+    y_bank = y
+    for bit in range(6):
+        y = bank_band(top, bit, y)
+    y = detector_band(top, y)
+    y = varactor_band(top, y)
+    y_tail, finger_w, tail_width, gap, gate_y = tail_band(top, y)
+    y = source_band(top, y_tail, finger_w, tail_width, gap, gate_y)
+    y = pair_band(top, y)
+    y = fixed_band(top, y)
+
+    # bus lines, from the bus channel to each net's last tap
+    for net in BUS:
+        x = BUS_X[net]
+        via(top, MET2, MET3, x - 0.2, y_bus - 0.25, x + 0.2, y_bus + 0.25)
+        box(top, MET3, x - 0.2, y_bus - 0.25, x + 0.2, bus_ends[net])
+
+    # trunks and tank ports
+    for sign, net in ((-1, "tank_p"), (1, "tank_n")):
+        x1, x2 = sorted((sign * TRUNK_IN, sign * (TRUNK_IN + TRUNK_W)))
+        box(top, MET4, x1, y_bank, x2, y)
+        label(top, MET4, net, x1, y - 3.0, x2, y)
+
+    bbox = top.dbbox()
+    print("vco_core: %.1f x %.1f um, %.0f um2" % (bbox.width(), bbox.height(), bbox.width() * bbox.height()))
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/vco_core.gds")
