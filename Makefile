@@ -107,3 +107,23 @@ $(COSIM): benches/cosim/domainclock_cosim.sv $(RTL)
 	mv $(@D)/.so $@
 
 build: $(COSIM) $(MODEL_BUILD)/step
+
+# Oscillator core layout (the GDS is built, never committed)
+LAYOUT_GDS := build/layout/vco_core.gds
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+$(LAYOUT_GDS): layout/vco_core.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/vco_core.py $@
+
+layout: $(LAYOUT_GDS)
+
+build: layout
+
+doc/plots/layout.png: doc/plots/layout_png.py $(LAYOUT_GDS)
+	$(KLAYOUT_PYTHON) doc/plots/layout_png.py $(LAYOUT_GDS) $(LYP) $@
+
+layout-plot: doc/plots/layout.png
+
+.PHONY: layout layout-plot
