@@ -302,6 +302,7 @@ def resistor(name, length, segments):
         box(cell, MET1, x1 - 0.03, y1 + 0.2, x2 + 0.03, y2 - 0.2)
         pads[pin] = (x1 - 0.03, y1 + 0.2, x2 + 0.03, y2 - 0.2)
     cell.pins = pads
+    cell.length, cell.segments = length, segments
     return cell
 
 
@@ -439,7 +440,7 @@ def mim_cell(name, width, length):
 
 ROW_GAP = 1.4
 TRACK_PITCH = 0.8
-TRACK_W = 0.4
+TRACK_W = 0.5
 
 
 class Channel:
@@ -502,7 +503,7 @@ def draw_channel(top, y_bottom, pins_below, pins_above, y_top, risers, tracks_ou
         xs = [x for x, n in pins_below + pins_above if n == net]
         if net in risers:
             xs.append(risers[net])
-        box(top, MET3, min(xs) - 0.25, y - TRACK_W / 2, max(xs) + 0.25, y + TRACK_W / 2)
+        box(top, MET3, min(xs) - 0.3, y - TRACK_W / 2, max(xs) + 0.3, y + TRACK_W / 2)
         for x, n in pins_below:
             if n == net:
                 box(top, MET2, x - STUB / 2, y_bottom - 0.01, x + STUB / 2, y + 0.25)
@@ -528,10 +529,29 @@ BANK_SIDE = [2.84, 4.02, 5.67, 8.15, 11.6, 16.48]
 BANK_FINGERS = [1, 2, 4, 8, 16, 32]
 CD_SIDE = 5.0
 
-BUS = (["det_p", "var_p"] + ["bank%d_p" % k for k in (5, 4, 3, 2, 1, 0)]
-       + ["gate0", "gate1", "gate2", "vss", "tail_gate", "vwell", "gate3", "gate4", "gate5"]
-       + ["bank%d_n" % k for k in (0, 1, 2, 3, 4, 5)] + ["var_n", "det_n"])
+BUS_PITCH = 0.7
+BUS = (["det_p", "drive0", "drive1", "drive2", "gate0", "gate1", "gate2", "vss", "tail_gate",
+        "vwell", "vvar", "gate3", "gate4", "gate5", "drive3", "drive4", "drive5", "det_n"])
 BUS_X = {net: (index - (len(BUS) - 1) / 2) * BUS_PITCH for index, net in enumerate(BUS)}
+RB_SEGMENTS = 5
+
+
+def flat_resistor(top, cell, x, y, flip):
+    """Place a resistor turned on its side: end a on the left (right if flip), b on the other end.
+    x is the centre, y the lowest segment. Returns the pads of a and b."""
+    angle = 90 if flip else 270
+    body = snap(cell.length / cell.segments)
+    half = body / 2
+    if flip:
+        trans = db.DCplxTrans(1, 90, False, snap(x + half), snap(y))
+    else:
+        trans = db.DCplxTrans(1, 270, False, snap(x - half), snap(y + (cell.segments - 1) * RES_PITCH + RES_W))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    pads = {}
+    for pin in "ab":
+        moved = trans * db.DBox(*cell.pins[pin])
+        pads[pin] = (moved.left, moved.bottom, moved.right, moved.top)
+    return pads
 
 
 def bus_tap(top, net, y, low):
@@ -564,45 +584,59 @@ def bus_reach(net, y):
 
 
 def bank_band(top, bit, y_base):
-    """Switch on the axis, its caps on either side, taps to the bus."""
+    """Switch on the axis with its caps on either side; drain resistors above and below it."""
     side = BANK_SIDE[bit]
     fingers = BANK_FINGERS[bit]
     switch = mos("switch%d" % bit, "n", SWITCH_W, SWITCH_L, fingers)
     width = switch.pins["width"]
-    y_b = y_base + 2.6
+    resistor_cell = cache.get("rb") or cache.setdefault("rb", resistor("rb", DEVICES["rb0_p"][2], RB_SEGMENTS))
+    y_n = y_base + 0.8
+    y_b = y_n + (RB_SEGMENTS - 1) * RES_PITCH + RES_W + 2.9
+    y_p = y_b + SWITCH_W + 1.9
     place(top, switch, -width / 2, y_b)
     cap_y = y_b - 1.2
     (p1, p2), (n1, n2) = side_cap(top, "cb%d" % bit, side, cap_y, None)
-    span = 10.2
 
     # drain strap to the p cap, source bar to the n cap
     strap_top = min(y_b + SWITCH_W, cap_y + side - 0.3)
     box(top, MET2, -CAP_IN + 0.5, y_b, width / 2 - 0.1, strap_top)
+    box(top, MET2, -CAP_IN + 0.5, y_b, -7.0, y_b + SWITCH_W)
     via(top, MET2, MET3, p1, y_b + 0.05, p2, strap_top - 0.05)
     box(top, MET1, -width / 2 + SD / 2 - 0.13, y_b - 0.75, CAP_IN - 0.5, y_b - 0.42)
     via(top, MET1, MET3, n1, y_b - 0.79, n2, y_b - 0.38)
 
     # gate bar across the bus
     g = switch.pins["g"]
-    box(top, MET1, -3.0, y_b + g[1] - 0.02, 3.0, y_b + g[3] + 0.02)
+    box(top, MET1, -3.6, y_b + g[1] - 0.02, 3.6, y_b + g[3] + 0.02)
     gate_y = y_b + (g[1] + g[3]) / 2
-    via(top, MET1, MET3, BUS_X["gate%d" % bit] - 0.2, gate_y - 0.2, BUS_X["gate%d" % bit] + 0.2, gate_y + 0.2)
+    x = BUS_X["gate%d" % bit]
+    via(top, MET1, MET3, x - 0.2, gate_y - 0.2, x + 0.2, gate_y + 0.2)
     bus_reach("gate%d" % bit, gate_y + 0.2)
 
-    x = BUS_X["bank%d_p" % bit]
-    via(top, MET2, MET3, x - 0.2, y_b + 0.3, x + 0.2, y_b + 0.7)
-    bus_reach("bank%d_p" % bit, y_b + 0.7)
-    x = BUS_X["bank%d_n" % bit]
-    via(top, MET1, MET3, x - 0.2, y_b - 0.79, x + 0.2, y_b - 0.38)
-    bus_reach("bank%d_n" % bit, y_b - 0.38)
-
     # substrate tap under the switch
-    tap_strip(top, "p", -span, y_b - 1.71, span, y_b - 1.25)
+    tap_strip(top, "p", -10.2, y_b - 1.71, 10.2, y_b - 1.25)
     x = BUS_X["vss"]
     via(top, MET1, MET3, x - 0.2, y_b - 1.74, x + 0.2, y_b - 1.22)
     bus_reach("vss", y_b - 1.22)
-    height = max(side - 1.2, SWITCH_W + 0.7) + 1.8
-    return y_base + height + 2.8
+
+    # drain resistors: bank_p above the switch, bank_n below, both returned to drive on the bus
+    drive = BUS_X["drive%d" % bit]
+    for y_r, flip, drain_y in ((y_p, False, (y_b + 1.0, y_b + 1.5)), (y_n, True, (y_b - 0.79, y_b - 0.38))):
+        pads = flat_resistor(top, resistor_cell, 0.0, y_r, flip)
+        x1, y1, x2, y2 = pads["a"]
+        x_via = x1 + 0.25 if not flip else x2 - 0.25
+        via(top, MET1, MET2, x_via - 0.25, y1, x_via + 0.25, y2)
+        box(top, MET2, x_via - 0.15, min(y1, drain_y[0]), x_via + 0.15, max(y2, drain_y[1]))
+        if flip:
+            via(top, MET1, MET2, x_via - 0.25, drain_y[0], x_via + 0.25, drain_y[1])
+        x1, y1, x2, y2 = pads["b"]
+        x_via = x2 - 0.25 if not flip else x1 + 0.25
+        via(top, MET1, MET2, x_via - 0.25, y1, x_via + 0.25, y2)
+        box(top, MET2, min(x_via, drive) - 0.25, y1, max(x_via, drive) + 0.25, y2)
+        via(top, MET2, MET3, drive - 0.2, y1, drive + 0.2, y2)
+        bus_reach("drive%d" % bit, y2)
+    top_y = max(y_p + (RB_SEGMENTS - 1) * RES_PITCH + RES_W + 0.6, cap_y + side + 1.6)
+    return top_y + 0.4
 
 
 def detector_band(top, y_base):
@@ -647,10 +681,6 @@ def varactor_band(top, y_base):
             box(top, MET1, x_lo + 0.5, y + bar[1] - 0.02, x_hi - 0.5, y + bar[3] + 0.02)
         box(top, MET1, spine_x - 0.3, link_y - 0.3, spine_x + 0.3, y_rows[1] + bar[3] + 0.02)
         via(top, MET1, MET3, t1, link_y - 0.3, t2, link_y + 0.3)
-        x = BUS_X["var_" + net]
-        box(top, MET2, min(t1, x) - 0.2, link_y - 0.25, max(t2, x) + 0.2, link_y + 0.25)
-        via(top, MET2, MET3, x - 0.2, link_y - 0.25, x + 0.2, link_y + 0.25)
-        bus_reach("var_" + net, link_y + 0.25)
 
         # wells: straps of each row joined on met2, out to the bus above the gates
         well_y = y_rows[1] + bar[3] + 1.0
@@ -662,7 +692,24 @@ def varactor_band(top, y_base):
         box(top, MET2, min(edge, x) - 0.2, well_y - 0.25, max(edge + 0.4, x) + 0.2, well_y + 0.25)
     via(top, MET2, MET3, BUS_X["vwell"] - 0.2, well_y - 0.25, BUS_X["vwell"] + 0.2, well_y + 0.25)
     bus_reach("vwell", well_y + 0.25)
-    return well_y + 2.0
+
+    # gate bias resistors above the wells: var_p or var_n down to the gate bars, vvar to the bus
+    bias = resistor("rv", RV_L, 1)
+    y_r = well_y + 1.2
+    vvar = BUS_X["vvar"]
+    for sign in (-1, 1):
+        centre = sign * (CAP_IN + 1.0 + width + 0.5)
+        pads = flat_resistor(top, bias, centre, y_r, sign > 0)
+        x1, y1, x2, y2 = pads["a"]
+        x_gate = x1 + 0.3 if sign < 0 else x2 - 0.3
+        box(top, MET1, x_gate - 0.2, y_rows[1] + bar[1], x_gate + 0.2, y2)
+        x1, y1, x2, y2 = pads["b"]
+        x_via = x2 - 0.25 if sign < 0 else x1 + 0.25
+        via(top, MET1, MET2, x_via - 0.25, y1, x_via + 0.25, y2)
+        box(top, MET2, min(x_via, vvar) - 0.25, y1, max(x_via, vvar) + 0.25, y2)
+    via(top, MET2, MET3, vvar - 0.2, y1, vvar + 0.2, y2)
+    bus_reach("vvar", y2)
+    return y_r + 3.0
 
 
 def tail_band(top, y_base):
@@ -781,8 +828,7 @@ ROWS = [
     ("c", ["cwell", "cpeak", "crep", "cset"]),
     ("c", ["cbase", "cmid", "cvar", "cgate", "cs_p", "cs_n"]),
     ("r", ["rvar", "rd_p", "rd_n", "rset_t", "rset_m", "rset_b"]),
-    ("r", ["rmid_t", "rmid_b", "rlow", "rwell", "rv_p", "rv_n"]),
-    ("r", ["rb%d_%s" % (bit, side) for bit in range(6) for side in "pn"]),
+    ("r", ["rmid_t", "rmid_b", "rlow", "rwell"]),
     ("n", ["diode_in", "mirror_n", "diode", "pass", "off", "inv_n", "peak_p", "peak_n", "peak_sink",
            "replica", "replica_sink", "steal_d", "steal", "nvar_t", "nvar_b"]),
     ("p", ["mirror_pd", "mirror_pt", "inv_p", "cmp_tail", "cmp_a", "cmp_b"] + ["bip%d" % bit for bit in range(6)]),
@@ -806,13 +852,44 @@ def row_item(name):
     return mim_cell("c_" + name, width, length), {"top": nets[0], "bot": nets[1]}
 
 
+def assign_risers(channels, track_y, obstacles):
+    """A met4 lane for each net that spans channels, as near its pins as the lanes allow."""
+    spans, pins = {}, {}
+    for index, (y_bottom, below, above) in enumerate(channels):
+        for x, net in below + above:
+            y = track_y[index][net]
+            low, high = spans.get(net, (y, y))
+            spans[net] = (min(low, y), max(high, y))
+            pins.setdefault(net, []).append(x)
+    nets = [net for net in spans if spans[net][1] > spans[net][0] or net in PORTS]
+    nets.sort(key=lambda net: spans[net][0] - spans[net][1])
+    taken = []
+    risers = {}
+    for net in nets:
+        low, high = spans[net]
+        if net in PORTS:
+            low -= 1.5
+        xs = sorted(pins[net])
+        wanted = xs[len(xs) // 2]
+        lanes = sorted((LEFT + 1.0 + index * 1.0 for index in range(400)), key=lambda x: abs(x - wanted))
+        for x in lanes:
+            clash = any(abs(x - x_other) < 0.95 and low < high_other + 1.0 and low_other < high + 1.0
+                        for x_other, low_other, high_other in taken)
+            blocked = any(x1 - 0.5 < x < x2 + 0.5 and low < y2 and y1 < high for x1, y1, x2, y2 in obstacles)
+            if not clash and not blocked:
+                break
+        taken.append((x, low, high))
+        risers[net] = (x, low, high)
+    return risers
+
+
 def build(path):
     top = layout.create_cell("vco_core")
 
     # rows and their channels
     channels = []
+    obstacles = []
     y = 0.0
-    widest = LEFT
     for kind, names in ROWS:
         items = [row_item(name) for name in names]
         offset = {"c": 0.5, "r": RES_HEAD + 0.5}.get(kind, 2.6)
@@ -821,33 +898,27 @@ def build(path):
         well = {"n": "n", "p": "p", "vmid": "p"}.get(kind)
         pins, top_y, right = row(top, LEFT + 2.0, y0, items, well, body)
         check_pins(pins)
-        widest = max(widest, right)
-        nets = {net for x, net in pins}
+        if kind == "c":
+            obstacles.append((LEFT, y, right, top_y))
         channels.append([top_y, pins, []])
-        y = top_y + channel_height(nets)
+        y = top_y + channel_height({net for x, net in pins})
     channels.append([y, [], [(BUS_X[net], net) for net in BUS]])
     y_bus = y + channel_height(set(BUS))
 
-    # risers for nets in more than one channel, and for the ports
-    seen = {}
-    for index, (y_bottom, below, above) in enumerate(channels):
-        for x, net in below + above:
-            seen.setdefault(net, set()).add(index)
-    riser_nets = sorted(net for net in seen if len(seen[net]) > 1 or net in PORTS)
-    risers = {net: widest + 2.0 + index * 1.0 for index, net in enumerate(riser_nets)}
+    track_y = []
+    for y_bottom, below, above in channels:
+        nets = sorted({net for x, net in below + above})
+        track_y.append({net: y_bottom + 1.0 + index * TRACK_PITCH for index, net in enumerate(nets)})
+    risers = assign_risers(channels, track_y, obstacles)
     tracks = {}
+    riser_x = {net: x for net, (x, low, high) in risers.items()}
     for index, (y_bottom, below, above) in enumerate(channels):
-        nets = {net for x, net in below + above}
-        y_top = y_bottom + channel_height(nets)
-        draw_channel(top, y_bottom, below, above, y_top, risers, tracks)
-    for net, x in risers.items():
-        ys = tracks.get(net, [])
-        y1, y2 = (min(ys), max(ys)) if ys else (0, 1)
+        y_top = y_bottom + channel_height({net for x, net in below + above})
+        draw_channel(top, y_bottom, below, above, y_top, riser_x, tracks)
+    for net, (x, low, high) in risers.items():
+        box(top, MET4, x - 0.3, low - 0.3, x + 0.3, high + 0.3)
         if net in PORTS:
-            y1 = min(y1, -3.0)
-        box(top, MET4, x - 0.3, y1 - 0.3, x + 0.3, y2 + 0.3)
-        if net in PORTS:
-            label(top, MET4, net, x - 0.3, y1 - 0.3, x + 0.3, y1 + 0.5)
+            label(top, MET4, net, x - 0.3, low - 0.3, x + 0.3, low + 0.5)
 
     # tank region, bottom to top
     y = y_bus
