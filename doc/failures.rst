@@ -499,3 +499,27 @@ Varactor model stopped the oscillator runs
    the runs at 125 C still stopped, often on both kicks, so a stopped run is
    now started again with another kick or with gmin raised to 1e-10, up to
    five starts, and the bench prints how many it needed.
+
+Core layout
+-----------
+
+Bank nodes loaded by the first floorplan
+   The first drawn core kept the drain resistors with the other small devices
+   below the tank and carried every bank node down a met3 bus and across the
+   channels to them. The long parallel runs gave bank0_p 84 fF of wiring
+   against 16 fF of its own MIM, which would have taken most of bit 0's step.
+   The drain resistors now lie across each bit above and below its switch,
+   and only the drive and gate lines use the bus, so bank0_p carries 8 fF.
+
+Tail drains out of reach of a tap
+   Magic's latch-up rule (LU.2) flagged the upper half of the 16 um tail
+   fingers, which were more than 15 um from the substrate tap under them.
+   Tap columns now sit at both outer ends and between the two tails.
+
+Varactors fail Magic's licon.16
+   Magic's full rules report "All taps must be contacted (licon.16)" on the
+   gate of every cap_var_lvt finger, 56 marks in the core. The kit's tech file
+   counts the varactor type among the taps but grows the contacted set from
+   plain taps only, so no varactor can pass. The kit's own generated cell
+   (magic::gencell sky130::sky130_fd_pr__cap_var_lvt, four fingers) shows the
+   same four marks. KLayout's deck passes the varactors, and LVS matches them.
