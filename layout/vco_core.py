@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-# Device sizes, from spice/vco_core.sp (um)
+# Device sizes from spice/vco_core.sp (um)
 PAIR_W, PAIR_L, PAIR_NF = 48.0, 0.15, 12
 TAIL_W, TAIL_L, TAIL_NF = 256.0, 0.5, 16
 C1_SIDE = 17.6
@@ -11,11 +11,14 @@ CFIX_W, CFIX_L = 20.0, 21.0
 CC_SIDE = 20.0
 VAR_W, VAR_L, VAR_COUNT = 2.0, 0.5, 28
 RV_L = 10.8
-RWELL_L, CWELL_SIDE = 3.8, 15.8
-CGATE_SIDE = 5.0
+CD_SIDE = 5.0
+BANK_SIDE = [2.84, 4.02, 5.67, 8.15, 11.6, 16.48]
+SWITCH_W, SWITCH_L = 3.8, 0.15
+BANK_FINGERS = [1, 2, 4, 8, 16, 32]
+RB_L = 60.0
 
-# Bias, amplitude control, references, drain resistors and band-line drivers:
-# kind, w, l, fingers and nets (d g s for transistors, top and bottom plate for MIMs)
+# Bias, amplitude control, references and band-line drivers: kind, w, l, fingers and
+# nets (d g s, or the two ends, or top and bottom plate)
 DEVICES = {
     "diode_in": ("n", 4, 0.5, 1, "ibias_vco", "ibias_vco", "vss"),
     "mirror_n": ("n", 4, 0.5, 1, "pbias", "ibias_vco", "vss"),
@@ -56,28 +59,16 @@ DEVICES = {
     "nvar_t": ("n", 8, 0.5, 1, "vvar", "vvar", "vvar_mid"),
     "nvar_b": ("n", 8, 0.5, 1, "vvar_mid", "vvar_mid", "vss"),
     "cvar": ("c", 10, 10, 0, "vvar", "vss"),
-    "rb0_p": ("r", 0.35, 60, 0, "bank0_p", "drive0"),
-    "rb0_n": ("r", 0.35, 60, 0, "bank0_n", "drive0"),
     "dp0": ("p", 0.42, 0.15, 1, "drive0", "gate0", "vmid"),
     "dn0": ("n", 0.42, 0.15, 1, "drive0", "gate0", "vlow"),
-    "rb1_p": ("r", 0.35, 60, 0, "bank1_p", "drive1"),
-    "rb1_n": ("r", 0.35, 60, 0, "bank1_n", "drive1"),
     "dp1": ("p", 0.42, 0.15, 1, "drive1", "gate1", "vmid"),
     "dn1": ("n", 0.42, 0.15, 1, "drive1", "gate1", "vlow"),
-    "rb2_p": ("r", 0.35, 60, 0, "bank2_p", "drive2"),
-    "rb2_n": ("r", 0.35, 60, 0, "bank2_n", "drive2"),
     "dp2": ("p", 0.42, 0.15, 1, "drive2", "gate2", "vmid"),
     "dn2": ("n", 0.42, 0.15, 1, "drive2", "gate2", "vlow"),
-    "rb3_p": ("r", 0.35, 60, 0, "bank3_p", "drive3"),
-    "rb3_n": ("r", 0.35, 60, 0, "bank3_n", "drive3"),
     "dp3": ("p", 0.42, 0.15, 1, "drive3", "gate3", "vmid"),
     "dn3": ("n", 0.42, 0.15, 1, "drive3", "gate3", "vlow"),
-    "rb4_p": ("r", 0.35, 60, 0, "bank4_p", "drive4"),
-    "rb4_n": ("r", 0.35, 60, 0, "bank4_n", "drive4"),
     "dp4": ("p", 0.42, 0.15, 1, "drive4", "gate4", "vmid"),
     "dn4": ("n", 0.42, 0.15, 1, "drive4", "gate4", "vlow"),
-    "rb5_p": ("r", 0.35, 60, 0, "bank5_p", "drive5"),
-    "rb5_n": ("r", 0.35, 60, 0, "bank5_n", "drive5"),
     "dp5": ("p", 0.42, 0.15, 1, "drive5", "gate5", "vmid"),
     "dn5": ("n", 0.42, 0.15, 1, "drive5", "gate5", "vlow"),
     "bip0": ("p", 8, 0.15, 2, "band_b0", "band0", "vdd"),
@@ -114,8 +105,6 @@ DEVICES = {
     "bdn3": ("n", 9.15, 0.15, 4, "vss", "band_b3", "vss"),
     "bdp4": ("p", 14.2, 0.15, 4, "vdd", "band_b4", "vdd"),
     "bdn4": ("n", 6.03, 0.15, 2, "vss", "band_b4", "vss"),
-    "rv_p": ("r", 0.35, 10.8, 0, "var_p", "vvar"),
-    "rv_n": ("r", 0.35, 10.8, 0, "var_n", "vvar"),
     "rwell": ("r", 0.35, 3.8, 0, "vctrl", "vwell"),
     "cwell": ("c", 15.8, 15.8, 0, "vwell", "vss"),
 }
@@ -169,7 +158,6 @@ def box(cell, layer, x1, y1, x2, y2):
 
 
 def cuts(cell, layer, x1, y1, x2, y2, size, space):
-    """Fill a rectangle with a centred array of square cuts."""
     pitch = size + space
     nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
     ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
@@ -181,7 +169,6 @@ def cuts(cell, layer, x1, y1, x2, y2, size, space):
 
 
 def via(cell, bottom, top, x1, y1, x2, y2):
-    """Metal pads on every layer from bottom to top, with cuts between, over one rectangle."""
     low, high = METALS.index(bottom), METALS.index(top)
     for index in range(low, high + 1):
         box(cell, METALS[index], x1, y1, x2, y2)
@@ -202,10 +189,6 @@ def place(parent, child, x, y, mirror=False, rotate=0):
     parent.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1, rotate, mirror, snap(x), snap(y))))
 
 
-def bounds(cell, layer):
-    return cell.dbbox_per_layer(layout.layer(*layer))
-
-
 # Primitives
 
 SD = 0.29          # contact region beside each gate
@@ -213,9 +196,8 @@ ENDCAP = 0.13
 GATE_GAP = 0.35    # diffusion edge to gate contact bar
 
 
-def mos(name, kind, finger_w, length, fingers, body=True):
-    """Multi-finger MOSFET. Gates join on a poly bar above the diffusion (met1 bar G),
-    sources join on a met1 bar below (S), drains on a met2 strap over the diffusion (D)."""
+def mos(name, kind, finger_w, length, fingers):
+    # gates on a poly bar above the diffusion, sources on a met1 bar below, drains on a met2 strap
     cell = layout.create_cell(name)
     pitch = SD + length
     width = fingers * pitch + SD
@@ -255,7 +237,6 @@ def mos(name, kind, finger_w, length, fingers, body=True):
 
 
 def tap_strip(cell, kind, x1, y1, x2, y2):
-    """Substrate (p) or well (n) tap with li and met1 over its whole length."""
     box(cell, TAP, x1, y1, x2, y2)
     box(cell, PSDM if kind == "p" else NSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     cuts(cell, LICON, x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.17, 0.17)
@@ -269,8 +250,7 @@ RES_HEAD = 2.16
 
 
 def resistor(name, length, segments):
-    """res_high_po of width RES_W, folded into equal series segments side by side.
-    Pins a and b are met1 pads on the free heads."""
+    # equal series segments side by side, pads a and b on the free heads
     cell = layout.create_cell(name)
     body = snap(length / segments)
     heads = []
@@ -307,8 +287,7 @@ def resistor(name, length, segments):
 
 
 def mim(name, width, length, tab="bottom"):
-    """MIM capacitor: capm width x length, top plate met4 over it, bottom plate met3
-    with a clear tab of 2 um on one side for its own via."""
+    # bottom plate with a 2 um tab on one side for its vias
     cell = layout.create_cell(name)
     box(cell, CAPM, 0, 0, width, length)
     box(cell, MET4, 0, 0, width, length)
@@ -323,10 +302,12 @@ def mim(name, width, length, tab="bottom"):
 
 VAR_SD = 0.67      # contact to varactor gate is 0.25 at least
 
+# Magic's full rules mark every varactor gate with licon.16, as they do on the kit's own
+# generated cap_var_lvt; KLayout's deck passes it and LVS matches it.
+
 
 def varactor(name, fingers):
-    """cap_var_lvt fingers in an n-tap over their own n-well; gates on a poly bar above
-    (met1 bar g), well contacts joined on a met2 strap (w)."""
+    # gates on a poly bar above, well contacts on a met2 strap
     cell = layout.create_cell(name)
     pitch = VAR_SD + VAR_L
     width = fingers * pitch + VAR_SD
@@ -384,9 +365,9 @@ def mos_cell(kind, width, length, fingers):
     stub(cell, -0.7, -0.79, top)
 
     # drain stub from the strap
-    dx1, dy1, dx2, dy2 = cell.pins["d"]
-    drain_x = pitch_x = SD + length + SD / 2
-    stub(cell, drain_x, dy1, top)
+    drain_y = cell.pins["d"][1]
+    drain_x = SD + length + SD / 2
+    stub(cell, drain_x, drain_y, top)
 
     # gate via beyond the right end
     box(cell, MET1, x2, y1 - 0.02, width_d + 1.1, y2 + 0.02)
@@ -394,7 +375,6 @@ def mos_cell(kind, width, length, fingers):
     stub(cell, width_d + 0.85, y1 - 0.02, top)
     cell.tops = {"s": -0.7, "d": drain_x, "g": width_d + 0.85}
     cell.top = top
-    cell.finger_w = finger_w
     cache[key] = cell
     return cell
 
@@ -425,7 +405,8 @@ def mim_cell(name, width, length):
     cell = mim(name, width, length, tab="top")
     top = length + 2.6
 
-    # bottom plate from its tab, top plate through a met3 island kept clear of the capm
+    # Magic wants unrelated met3 1.34 um from any capm, so the top plate comes down
+    # through a met3 island beside the cap rather than over its tab.
     via(cell, MET2, MET3, 0.4, length + 1.0, 0.9, length + 1.6)
     stub(cell, 0.65, length + 1.0, top)
     box(cell, MET4, width - 1.0, length - 1.2, width + 2.4, length)
@@ -443,17 +424,7 @@ TRACK_PITCH = 0.8
 TRACK_W = 0.5
 
 
-class Channel:
-    def __init__(self):
-        self.pins = []       # (x, net, y_end)
-
-    def add(self, x, net, y_end):
-        self.pins.append((x, net, y_end))
-
-
 def row(top, x0, y0, items, kind=None, body=None):
-    """Place cells left to right with their local y=0 at y0. items: (cell, {pin: net}).
-    Returns the pins (x, net) on the row's top edge, the row's top and right edge."""
     x = x0
     pins = []
     top_y = y0
@@ -496,7 +467,6 @@ def channel_height(nets):
 
 
 def draw_channel(top, y_bottom, pins_below, pins_above, y_top, risers, tracks_out):
-    """One met3 track a net; met2 drops from the pins, via2 at the track."""
     nets = sorted({net for x, net in pins_below + pins_above})
     for index, net in enumerate(nets):
         y = y_bottom + 1.0 + index * TRACK_PITCH
@@ -523,23 +493,15 @@ def draw_channel(top, y_bottom, pins_below, pins_above, y_top, risers, tracks_ou
 
 TRUNK_IN, TRUNK_W = 34.0, 3.0
 CAP_IN = 13.2          # capm inner edge of the side caps, clear of the bus
-BUS_PITCH = 0.8
-SWITCH_W, SWITCH_L = 3.8, 0.15
-BANK_SIDE = [2.84, 4.02, 5.67, 8.15, 11.6, 16.48]
-BANK_FINGERS = [1, 2, 4, 8, 16, 32]
-CD_SIDE = 5.0
-
 BUS_PITCH = 0.7
 BUS = (["det_p", "drive0", "drive1", "drive2", "gate0", "gate1", "gate2", "vss", "tail_gate",
         "vwell", "vvar", "gate3", "gate4", "gate5", "drive3", "drive4", "drive5", "det_n"])
 BUS_X = {net: (index - (len(BUS) - 1) / 2) * BUS_PITCH for index, net in enumerate(BUS)}
-RB_SEGMENTS = 5
+RB_SEGMENTS = 5        # odd, so the two ends lie on opposite sides
 
 
 def flat_resistor(top, cell, x, y, flip):
-    """Place a resistor turned on its side: end a on the left (right if flip), b on the other end.
-    x is the centre, y the lowest segment. Returns the pads of a and b."""
-    angle = 90 if flip else 270
+    # turned on its side about centre x, a on the left (on the right if flip)
     body = snap(cell.length / cell.segments)
     half = body / 2
     if flip:
@@ -554,17 +516,7 @@ def flat_resistor(top, cell, x, y, flip):
     return pads
 
 
-def bus_tap(top, net, y, low):
-    """Drop from a bus line to a pad on layer low, centred at height y."""
-    x = BUS_X[net]
-    via(top, low, MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    return y
-
-
-def side_cap(top, name, side, y, net_tab):
-    """A cap of one tank side: top plate on that side's trunk, tab towards the bus."""
-    if net_tab is None:
-        pass
+def side_cap(top, name, side, y):
     cell = mim(name + "_cell", side, side, tab="right")
     x = -CAP_IN - side
     place(top, cell, x, y)
@@ -572,7 +524,7 @@ def side_cap(top, name, side, y, net_tab):
     mirror = mim(name + "_cell_n", side, side, tab="left")
     place(top, mirror, CAP_IN, y)
     box(top, MET4, CAP_IN + side, y, TRUNK_IN + 0.01, y + side)
-    # tab x ranges (p side, n side)
+    # tab x ranges, p side and n side
     return (-CAP_IN + 0.6, -CAP_IN + 2.0), (CAP_IN - 2.0, CAP_IN - 0.6)
 
 
@@ -584,18 +536,20 @@ def bus_reach(net, y):
 
 
 def bank_band(top, bit, y_base):
-    """Switch on the axis with its caps on either side; drain resistors above and below it."""
+    # switch on the axis, caps either side, drain resistors above and below
     side = BANK_SIDE[bit]
     fingers = BANK_FINGERS[bit]
     switch = mos("switch%d" % bit, "n", SWITCH_W, SWITCH_L, fingers)
     width = switch.pins["width"]
-    resistor_cell = cache.get("rb") or cache.setdefault("rb", resistor("rb", DEVICES["rb0_p"][2], RB_SEGMENTS))
+    if "rb" not in cache:
+        cache["rb"] = resistor("rb", RB_L, RB_SEGMENTS)
+    resistor_cell = cache["rb"]
     y_n = y_base + 0.8
     y_b = y_n + (RB_SEGMENTS - 1) * RES_PITCH + RES_W + 2.9
     y_p = y_b + SWITCH_W + 1.9
     place(top, switch, -width / 2, y_b)
     cap_y = y_b - 1.2
-    (p1, p2), (n1, n2) = side_cap(top, "cb%d" % bit, side, cap_y, None)
+    (p1, p2), (n1, n2) = side_cap(top, "cb%d" % bit, side, cap_y)
 
     # drain strap to the p cap, source bar to the n cap
     strap_top = min(y_b + SWITCH_W, cap_y + side - 0.3)
@@ -640,9 +594,8 @@ def bank_band(top, bit, y_base):
 
 
 def detector_band(top, y_base):
-    """cd_p and cd_n: the tank sides into the amplitude detector."""
     cap_y = y_base + 0.5
-    (p1, p2), (n1, n2) = side_cap(top, "cd", CD_SIDE, cap_y, None)
+    (p1, p2), (n1, n2) = side_cap(top, "cd", CD_SIDE, cap_y)
     y = cap_y + CD_SIDE / 2
     for net, (x1, x2) in (("det_p", (p1, p2)), ("det_n", (n1, n2))):
         x = BUS_X[net]
@@ -654,9 +607,9 @@ def detector_band(top, y_base):
 
 
 def varactor_band(top, y_base):
-    """cc_p and cc_n with their varactors above them, gates on the caps' tabs."""
+    # cc_p and cc_n with their varactors above them
     cap_y = y_base + 0.5
-    (p1, p2), (n1, n2) = side_cap(top, "cc", CC_SIDE, cap_y, None)
+    (p1, p2), (n1, n2) = side_cap(top, "cc", CC_SIDE, cap_y)
     half = varactor("varactor_half", VAR_COUNT // 4)
     width = half.pins["width"]
     bar = half.pins["g"]
@@ -713,7 +666,6 @@ def varactor_band(top, y_base):
 
 
 def tail_band(top, y_base):
-    """Split tails mirrored about the axis; sources on vss, gates on tail_gate."""
     tail = mos("tail", "n", snap(TAIL_W / TAIL_NF), TAIL_L, TAIL_NF)
     width = tail.pins["width"]
     finger_w = snap(TAIL_W / TAIL_NF)
@@ -727,7 +679,8 @@ def tail_band(top, y_base):
     box(top, MET1, -gap - width + SD, y_b + g[1] - 0.02, gap + width - SD, y_b + g[3] + 0.02)
     tap_strip(top, "p", -gap - width - 1.2, y_b - 1.71, gap + width + 1.2, y_b - 1.25)
 
-    # side and centre taps, so no drain is more than 15 um from one
+    # side and centre taps, since the 16 um fingers put the top of a drain out of
+    # latch-up reach (15 um) of the tap below
     for x1, x2 in ((-gap - width - 1.2, -gap - width - 0.75), (-0.3, 0.3), (gap + width + 0.75, gap + width + 1.2)):
         tap_strip(top, "p", x1, y_b - 1.25, x2, y_b + finger_w)
     box(top, MET1, -gap - width - 1.2, y_b - 0.75, gap + width + 1.2, y_b - 0.42)
@@ -742,7 +695,7 @@ def tail_band(top, y_base):
 
 
 def source_band(top, y_tail, finger_w, tail_width, gap, gate_y):
-    """C1 between the tails and the pair: src_p on its top plate (met4), src_n on its bottom plate."""
+    # src_p on C1's top plate (met4), src_n on its bottom plate (met3)
     c1 = mim("c1_cell", C1_SIDE, C1_SIDE, tab="bottom")
     y_c1 = gate_y + 5.0
     place(top, c1, -C1_SIDE / 2, y_c1)
@@ -763,7 +716,7 @@ def source_band(top, y_tail, finger_w, tail_width, gap, gate_y):
 
 
 def pair_band(top, y_c1_top):
-    """Cross-coupled pair as a common-centroid ABBA row; tank_p bar above it, tank_n bar above that."""
+    # common-centroid ABBA row, tank_p bar above it and tank_n bar above that
     unit = mos("pair_unit", "n", snap(PAIR_W / PAIR_NF), PAIR_L, PAIR_NF // 2)
     finger_w = snap(PAIR_W / PAIR_NF)
     width = unit.pins["width"]
@@ -813,7 +766,6 @@ def pair_band(top, y_c1_top):
 
 
 def fixed_band(top, y_base):
-    """cfix0: top plate tank_p from the left trunk, bottom plate tank_n through its right tab."""
     cell = mim("cfix_cell", CFIX_W, CFIX_L, tab="right")
     y = y_base + 2.0
     place(top, cell, -CFIX_W / 2, y)
@@ -853,7 +805,7 @@ def row_item(name):
 
 
 def assign_risers(channels, track_y, obstacles):
-    """A met4 lane for each net that spans channels, as near its pins as the lanes allow."""
+    # a met4 lane for each net that spans channels, near its pins
     spans, pins = {}, {}
     for index, (y_bottom, below, above) in enumerate(channels):
         for x, net in below + above:
