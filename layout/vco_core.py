@@ -699,9 +699,6 @@ def source_band(top, y_tail, finger_w, tail_width, gap, gate_y):
     c1 = mim("c1_cell", C1_SIDE, C1_SIDE, tab="bottom")
     y_c1 = gate_y + 5.0
     place(top, c1, -C1_SIDE / 2, y_c1)
-    # top tab of the bottom plate, up to the pair
-    box(top, MET3, -C1_SIDE / 2 - 0.2, y_c1 + C1_SIDE, -2.5, y_c1 + C1_SIDE + 2.6)
-    box(top, MET3, 2.5, y_c1 + C1_SIDE, C1_SIDE / 2 + 0.2, y_c1 + C1_SIDE + 2.6)
 
     # tail_p drain up to the top plate on met4
     strap_y = y_tail + finger_w - 1.2
@@ -715,30 +712,49 @@ def source_band(top, y_tail, finger_w, tail_width, gap, gate_y):
     return y_c1 + C1_SIDE
 
 
-def pair_band(top, y_c1_top):
-    # common-centroid ABBA row, tank_p bar above it and tank_n bar above that
-    unit = mos("pair_unit", "n", snap(PAIR_W / PAIR_NF), PAIR_L, PAIR_NF // 2)
+PAIR_PATTERN = "abababbababa"   # 2-finger units, common centroid and mirrored about the axis
+PAIR_UNIT_GAP = 1.5
+
+
+def pair_band(top, y_c1_top, tail_tap_y):
+    # tank_p bar above the pair, tank_n bar above that
+    fingers = PAIR_NF * 2 // len(PAIR_PATTERN)
     finger_w = snap(PAIR_W / PAIR_NF)
+    unit = mos("pair_unit", "n", finger_w, PAIR_L, fingers)
     width = unit.pins["width"]
     y_p = y_c1_top + 4.0
-    step = width + 1.2
-    xs = [-2 * step + 0.6, -step + 0.6, 0.6, step + 0.6]
-    names = "abba"
+    step = width + PAIR_UNIT_GAP
+    x0 = -(len(PAIR_PATTERN) * step - PAIR_UNIT_GAP) / 2
+    x_end = -x0
+    xs = [x0 + index * step for index in range(len(PAIR_PATTERN))]
     for x in xs:
         place(top, unit, x, y_p)
     g = unit.pins["g"]
     gate_y = y_p + (g[1] + g[3]) / 2
     bar_p = (y_p + finger_w + 1.6, y_p + finger_w + 3.1)
     bar_n = (y_p + finger_w + 3.9, y_p + finger_w + 5.4)
-    box(top, MET4, -TRUNK_IN - 0.01, bar_p[0], xs[3] + width + 0.5, bar_p[1])
-    box(top, MET4, xs[0] - 0.5, bar_n[0], TRUNK_IN + 0.01, bar_n[1])
-    tap_strip(top, "p", xs[0] - 1.0, y_p - 1.71, xs[3] + width + 1.0, y_p - 1.25)
+    box(top, MET4, -TRUNK_IN - 0.01, bar_p[0], x_end + 0.5, bar_p[1])
+    box(top, MET4, x0 - 0.5, bar_n[0], TRUNK_IN + 0.01, bar_n[1])
 
-    for x, name in zip(xs, names):
+    # substrate tap under the pair, tied to the tails' tap on met1 at both ends
+    tap_strip(top, "p", x0 - 1.0, y_p - 1.71, x_end + 1.0, y_p - 1.25)
+    for sign in (-1, 1):
+        x1, x2 = sorted((sign * (x_end + 1.0), sign * (x_end + 1.5)))
+        box(top, MET1, min(x1, sign * x_end), y_p - 1.74, max(x2, sign * x_end), y_p - 1.22)
+        box(top, MET1, x1, tail_tap_y, x2, y_p - 1.22)
+        box(top, MET1, sign * 14.0, tail_tap_y, sign * (x_end + 1.5), tail_tap_y + 0.46)
+
+    # source collectors: src_p on met4 into C1's top plate, src_n on met3 out of its bottom plate
+    box(top, MET4, x0 - 0.2, y_c1_top - 1.0, x_end + 0.2, y_c1_top + 1.0)
+    box(top, MET3, -C1_SIDE / 2 - 0.2, y_c1_top, C1_SIDE / 2 + 0.2, y_c1_top + 2.6)
+    box(top, MET3, x0 - 0.2, y_c1_top + 1.6, x_end + 0.2, y_c1_top + 2.6)
+
+    for x, name in zip(xs, PAIR_PATTERN):
         drain_x = x + SD + PAIR_L + SD / 2
-        gate_x = x + width - SD - 0.3
+        gate_x = x + width + 0.35
+        box(top, MET1, x + width - 0.3, y_p + g[1] - 0.02, gate_x + 0.2, y_p + g[3] + 0.02)
         drain_bar, gate_bar = (bar_p, bar_n) if name == "a" else (bar_n, bar_p)
-        # drain straight up on met2 (to tank_p) or met3 (to tank_n)
+        # tank_p goes up on met2, tank_n on met3 under the tank_p bar
         if name == "a":
             box(top, MET2, drain_x - 0.15, y_p + 1.0, drain_x + 0.15, drain_bar[1] - 0.1)
             via(top, MET2, MET4, drain_x - 0.3, drain_bar[0] + 0.1, drain_x + 0.3, drain_bar[1] - 0.1)
@@ -753,15 +769,13 @@ def pair_band(top, y_c1_top):
             box(top, MET2, gate_x - 0.15, gate_y - 0.2, gate_x + 0.15, gate_bar[1] - 0.1)
             via(top, MET2, MET4, gate_x - 0.3, gate_bar[0] + 0.1, gate_x + 0.3, gate_bar[1] - 0.1)
 
-        # sources down: a units onto the met4 top plate of C1, b units onto its met3 tab
         source_x1, source_x2 = x + SD / 2 - 0.13, x + width - SD / 2 + 0.13
-        box(top, MET1, source_x1, y_p - 0.75, source_x2, y_p - 0.42)
         if name == "a":
             via(top, MET1, MET4, source_x1, y_p - 0.8, source_x2, y_p - 0.37)
-            box(top, MET4, source_x1, y_c1_top - 1.0, source_x2, y_p - 0.37)
+            box(top, MET4, source_x1, y_c1_top, source_x2, y_p - 0.37)
         else:
             via(top, MET1, MET3, source_x1, y_p - 0.8, source_x2, y_p - 0.37)
-            box(top, MET3, source_x1, y_c1_top, source_x2, y_p - 0.37)
+            box(top, MET3, source_x1, y_c1_top + 2.0, source_x2, y_p - 0.37)
     return bar_n[1]
 
 
@@ -881,7 +895,7 @@ def build(path):
     y = varactor_band(top, y)
     y_tail, finger_w, tail_width, gap, gate_y = tail_band(top, y)
     y = source_band(top, y_tail, finger_w, tail_width, gap, gate_y)
-    y = pair_band(top, y)
+    y = pair_band(top, y, y_tail - 1.71)
     y = fixed_band(top, y)
 
     # bus lines, from the bus channel to each net's last tap
