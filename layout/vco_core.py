@@ -494,17 +494,21 @@ def draw_channel(top, y_bottom, pins_below, pins_above, y_top, risers, tracks_ou
 TRUNK_IN, TRUNK_W = 34.0, 3.0
 CAP_IN = 13.2          # capm inner edge of the side caps, clear of the bus
 BUS_PITCH = 0.7
-BUS = (["det_p", "drive0", "drive1", "drive2", "gate0", "gate1", "gate2", "vss", "tail_gate",
-        "vwell", "vvar", "gate3", "gate4", "gate5", "drive3", "drive4", "drive5", "det_n"])
+BUS = (["vbase", "drive0", "drive1", "drive2", "gate0", "gate1", "gate2", "vss", "tail_gate",
+        "vwell", "vvar", "vdd", "gate3", "gate4", "gate5", "drive3", "drive4", "drive5", "vpeak"])
 BUS_X = {net: (index - (len(BUS) - 1) / 2) * BUS_PITCH for index, net in enumerate(BUS)}
 RB_SEGMENTS = 5        # odd, so the two ends lie on opposite sides
 
 
-def flat_resistor(top, cell, x, y, flip):
-    # turned on its side about centre x, a on the left (on the right if flip)
+def flat_resistor(top, cell, x, y, flip, mirrored=False):
+    # turned on its side about centre x, a on the left (on the right if flip); mirrored
+    # gives the mirror image about the axis of the resistor that centre -x would give
     body = snap(cell.length / cell.segments)
     half = body / 2
-    if flip:
+    if mirrored:
+        trans = db.DCplxTrans(1, 180, True, 0, 0) * db.DCplxTrans(
+            1, 270, False, snap(-x - half), snap(y + (cell.segments - 1) * RES_PITCH + RES_W))
+    elif flip:
         trans = db.DCplxTrans(1, 90, False, snap(x + half), snap(y))
     else:
         trans = db.DCplxTrans(1, 270, False, snap(x - half), snap(y + (cell.segments - 1) * RES_PITCH + RES_W))
@@ -594,16 +598,89 @@ def bank_band(top, bit, y_base):
 
 
 def detector_band(top, y_base):
-    cap_y = y_base + 0.5
-    (p1, p2), (n1, n2) = side_cap(top, "cd", CD_SIDE, cap_y)
-    y = cap_y + CD_SIDE / 2
-    for net, (x1, x2) in (("det_p", (p1, p2)), ("det_n", (n1, n2))):
+    # The divider node det_p (det_n) takes every fF of wiring off the detected swing, so cs,
+    # rd and the peak follower of each side sit around their own cd with a short met2 spine.
+    kind, width, length, fingers = DEVICES["peak_p"][:4]
+    follower = mos("peak_follower", kind, snap(width / fingers), length, fingers)
+    finger_w = snap(width / fingers)
+    follower_w = follower.pins["width"]
+    g = follower.pins["g"]
+    cs_side = DEVICES["cs_p"][1]
+    divider = cache.get("rd") or cache.setdefault("rd", resistor("rd", DEVICES["rd_p"][2], RB_SEGMENTS))
+    y_r = y_base + 0.8
+    y_tap = y_r + (RB_SEGMENTS - 1) * RES_PITCH + RES_W + 1.3
+    y_m = y_tap + 1.8
+    y_c = y_m + finger_w + 2.2
+    spine = 19.65
+    for sign in (-1, 1):
+        def span(x1, x2):
+            return sorted((sign * x1, sign * x2))
+
+        # cd with its tab outwards, cs beyond it, their plates joined on the tab by via3
+        outer, inner = ("left", "right") if sign < 0 else ("right", "left")
+        cd = mim("cd_%s" % outer, CD_SIDE, CD_SIDE, tab=outer)
+        place(top, cd, span(CAP_IN, CAP_IN + CD_SIDE)[0], y_c)
+        x1, x2 = span(CAP_IN - 0.5, TRUNK_IN + 0.01)
+        box(top, MET4, x1, y_c + CD_SIDE - 1.0, x2, y_c + CD_SIDE + 1.0)
+        cs = mim("cs_%s" % outer, cs_side, cs_side, tab=outer)
+        place(top, cs, span(21.8, 21.8 + cs_side)[0], y_c)
+        x1, x2 = span(21.8, 19.0)
+        box(top, MET4, x1, y_c + 1.0, x2, y_c + 2.2)
+        x1, x2 = span(20.2, 19.4)
+        via(top, MET3, MET4, x1, y_c + 1.0, x2, y_c + 2.2)
+        via(top, MET2, MET3, x1, y_c + 0.2, x2, y_c + 0.8)
+        x1, x2 = span(spine - 0.15, spine + 0.15)
+        box(top, MET2, x1, y_r + 3.9, x2, y_c + 0.8)
+
+        # cs bottom plate down to the substrate tap
+        x1, x2 = span(27.0, 25.6)
+        via(top, MET2, MET3, x1, y_c + 0.2, x2, y_c + 0.8)
+        x1, x2 = span(26.45, 26.15)
+        box(top, MET2, x1, y_tap, x2, y_c + 0.8)
+        via(top, MET1, MET2, x1 - 0.1, y_tap - 0.03, x2 + 0.1, y_tap + 0.49)
+        x1, x2 = span(28.0, 0.0)
+        tap_strip(top, "p", x1, y_tap, x2, y_tap + 0.46)
+
+        # peak follower: gate on the spine, drain to vdd and source to vpeak on the bus
+        x0 = -17.0 - follower_w if sign < 0 else 17.0
+        place(top, follower, x0, y_m)
+        x1, x2 = span(spine + 0.25, 17.0 - 0.2)
+        box(top, MET1, x1, y_m + g[1] - 0.02, x2, y_m + g[3] + 0.02)
+        x1, x2 = span(spine - 0.25, spine + 0.25)
+        via(top, MET1, MET2, x1, y_m + g[1] - 0.02, x2, y_m + g[3] + 0.02)
+        x_far = x0 if sign < 0 else x0 + follower_w
+        box(top, MET2, min(x_far, 0), y_m + 0.3, max(x_far, 0), y_m + 0.8)
+        box(top, MET1, x0, y_m - 0.75, x0 + follower_w, y_m - 0.42)
+        x1, x2 = (x0 + follower_w, 0) if sign < 0 else (0, x0)
+        box(top, MET1, x1, y_m - 0.75, x2, y_m - 0.42)
+
+        # divider resistor to vbase
+        pads = flat_resistor(top, divider, sign * 21.0, y_r, False, mirrored=sign > 0)
+        x1, y1, x2, y2 = pads["a"]
+        x_a = x2 - 0.25 if sign < 0 else x1 + 0.25
+        xa1, xa2 = sorted((x_a, sign * (spine - 0.15)))
+        box(top, MET1, xa1, y1, xa2, y2)
+        xs1, xs2 = span(spine - 0.25, spine + 0.25)
+        via(top, MET1, MET2, xs1, y1, xs2, y2)
+        x1, y1, x2, y2 = pads["b"]
+        x_b = x1 + 0.25 if sign < 0 else x2 - 0.25
+        via(top, MET1, MET2, x_b - 0.25, y1, x_b + 0.25, y2)
+        xb1, xb2 = sorted((x_b, 0.0))
+        box(top, MET2, xb1 - 0.25, y1, xb2 + 0.25, y2)
+        vbase_y = (y1, y2)
+
+    # bus taps for the shared nets
+    for net, y1, y2 in (("vdd", y_m + 0.3, y_m + 0.8), ("vbase", *vbase_y)):
         x = BUS_X[net]
-        via(top, MET2, MET3, x1, y - 0.25, x2, y + 0.25)
-        box(top, MET2, min(x1, x) - 0.2, y - 0.25, max(x2, x) + 0.2, y + 0.25)
-        via(top, MET2, MET3, x - 0.2, y - 0.25, x + 0.2, y + 0.25)
-        bus_reach(net, y + 0.25)
-    return cap_y + CD_SIDE + 2.5
+        via(top, MET2, MET3, x - 0.2, y1, x + 0.2, y2)
+        bus_reach(net, y2)
+    x = BUS_X["vpeak"]
+    via(top, MET1, MET3, x - 0.2, y_m - 0.79, x + 0.2, y_m - 0.38)
+    bus_reach("vpeak", y_m - 0.38)
+    x = BUS_X["vss"]
+    via(top, MET1, MET3, x - 0.2, y_tap - 0.03, x + 0.2, y_tap + 0.49)
+    bus_reach("vss", y_tap + 0.49)
+    return y_c + CD_SIDE + 2.5
 
 
 def varactor_band(top, y_base):
@@ -792,10 +869,10 @@ def fixed_band(top, y_base):
 # Row region, bottom to top
 ROWS = [
     ("c", ["cwell", "cpeak", "crep", "cset"]),
-    ("c", ["cbase", "cmid", "cvar", "cgate", "cs_p", "cs_n"]),
-    ("r", ["rvar", "rd_p", "rd_n", "rset_t", "rset_m", "rset_b"]),
+    ("c", ["cbase", "cmid", "cvar", "cgate"]),
+    ("r", ["rvar", "rset_t", "rset_m", "rset_b"]),
     ("r", ["rmid_t", "rmid_b", "rlow", "rwell"]),
-    ("n", ["diode_in", "mirror_n", "diode", "pass", "off", "inv_n", "peak_p", "peak_n", "peak_sink",
+    ("n", ["diode_in", "mirror_n", "diode", "pass", "off", "inv_n", "peak_sink",
            "replica", "replica_sink", "steal_d", "steal", "nvar_t", "nvar_b"]),
     ("p", ["mirror_pd", "mirror_pt", "inv_p", "cmp_tail", "cmp_a", "cmp_b"] + ["bip%d" % bit for bit in range(6)]),
     ("n", ["bin%d" % bit for bit in range(6)] + ["bon%d" % bit for bit in range(6)]),
