@@ -286,12 +286,19 @@ def resistor(name, length, segments):
     return cell
 
 
+def plate_inset(width, length):
+    # Magic counts met4 over the rim of a capm once more as wiring, about 1.6 fF an um of
+    # inset on a 16 um cap, so the top plate's met4 stops short of the capm's edge.
+    return min(2.0, max(0.4, (min(width, length) - 3.0) / 2))
+
+
 def mim(name, width, length, tab="bottom"):
     # bottom plate with a 2 um tab on one side for its vias
     cell = layout.create_cell(name)
     box(cell, CAPM, 0, 0, width, length)
-    box(cell, MET4, 0, 0, width, length)
-    cuts(cell, VIA3, 0.4, 0.4, width - 0.4, length - 0.4, 0.2, 0.6)
+    inset = plate_inset(width, length)
+    box(cell, MET4, inset, inset, width - inset, length - inset)
+    cuts(cell, VIA3, inset + 0.2, inset + 0.2, width - inset - 0.2, length - inset - 0.2, 0.2, 0.6)
     extra = {"bottom": (0, -2.0, 0, 0), "top": (0, 0, 0, 2.0), "left": (-2.0, 0, 0, 0), "right": (0, 0, 2.0, 0)}[tab]
     box(cell, MET3, -0.2 + extra[0], -0.2 + extra[1], width + 0.2 + extra[2], length + 0.2 + extra[3])
     cell.pins = {"top": (0, 0, width, length),
@@ -409,9 +416,11 @@ def mim_cell(name, width, length):
     # through a met3 island beside the cap rather than over its tab.
     via(cell, MET2, MET3, 0.4, length + 1.0, 0.9, length + 1.6)
     stub(cell, 0.65, length + 1.0, top)
-    box(cell, MET4, width - 1.0, length - 1.2, width + 2.4, length)
-    via(cell, MET2, MET4, width + 1.6, length - 1.2, width + 2.4, length)
-    stub(cell, width + 2.0, length - 1.2, top)
+    inset = plate_inset(width, length)
+    y1, y2 = length - inset - 1.2, length - inset
+    box(cell, MET4, width - inset - 0.6, y1, width + 2.4, y2)
+    via(cell, MET2, MET4, width + 1.6, y1, width + 2.4, y2)
+    stub(cell, width + 2.0, y1, top)
     cell.tops = {"bot": 0.65, "top": width + 2.0}
     cell.top = top
     return cell
@@ -524,10 +533,11 @@ def side_cap(top, name, side, y):
     cell = mim(name + "_cell", side, side, tab="right")
     x = -CAP_IN - side
     place(top, cell, x, y)
-    box(top, MET4, -TRUNK_IN - 0.01, y, x, y + side)
+    inset = plate_inset(side, side)
+    box(top, MET4, -TRUNK_IN - 0.01, y + inset, x + inset + 0.6, y + side - inset)
     mirror = mim(name + "_cell_n", side, side, tab="left")
     place(top, mirror, CAP_IN, y)
-    box(top, MET4, CAP_IN + side, y, TRUNK_IN + 0.01, y + side)
+    box(top, MET4, CAP_IN + side - inset - 0.6, y + inset, TRUNK_IN + 0.01, y + side - inset)
     # tab x ranges, p side and n side
     return (-CAP_IN + 0.6, -CAP_IN + 2.0), (CAP_IN - 2.0, CAP_IN - 0.6)
 
@@ -621,13 +631,13 @@ def detector_band(top, y_base):
         cd = mim("cd_%s" % outer, CD_SIDE, CD_SIDE, tab=outer)
         place(top, cd, span(CAP_IN, CAP_IN + CD_SIDE)[0], y_c)
         x1, x2 = span(CAP_IN - 0.5, TRUNK_IN + 0.01)
-        box(top, MET4, x1, y_c + CD_SIDE - 1.0, x2, y_c + CD_SIDE + 1.0)
+        box(top, MET4, x1, y_c + 3.7, x2, y_c + 6.0)
         cs = mim("cs_%s" % outer, cs_side, cs_side, tab=outer)
-        place(top, cs, span(21.8, 21.8 + cs_side)[0], y_c)
-        x1, x2 = span(21.8, 19.0)
-        box(top, MET4, x1, y_c + 1.0, x2, y_c + 2.2)
+        place(top, cs, span(21.8, 21.8 + cs_side)[0], y_c + 0.2)
+        x1, x2 = span(21.8 + 1.0, 19.0)
+        box(top, MET4, x1, y_c + 1.2, x2, y_c + 2.2)
         x1, x2 = span(20.2, 19.4)
-        via(top, MET3, MET4, x1, y_c + 1.0, x2, y_c + 2.2)
+        via(top, MET3, MET4, x1, y_c + 1.2, x2, y_c + 2.2)
         via(top, MET2, MET3, x1, y_c + 0.2, x2, y_c + 0.8)
         x1, x2 = span(spine - 0.15, spine + 0.15)
         box(top, MET2, x1, y_r + 3.9, x2, y_c + 0.8)
@@ -781,7 +791,7 @@ def source_band(top, y_tail, finger_w, tail_width, gap, gate_y):
     strap_y = y_tail + finger_w - 1.2
     x1, x2 = -gap - tail_width + 1.0, -gap - 1.0
     via(top, MET2, MET4, x1, strap_y, x2, strap_y + 0.9)
-    box(top, MET4, -C1_SIDE / 2 + 0.5, strap_y, -2.0, y_c1 + 1.0)
+    box(top, MET4, -C1_SIDE / 2 + 2.5, strap_y, -2.0, y_c1 + 3.0)
 
     # tail_n drain up to the bottom tab on met3
     via(top, MET2, MET3, gap + 1.0, strap_y, gap + tail_width - 1.0, strap_y + 0.9)
@@ -822,7 +832,7 @@ def pair_band(top, y_c1_top, tail_tap_y):
         box(top, MET1, sign * 14.0, tail_tap_y, sign * (x_end + 1.5), tail_tap_y + 0.46)
 
     # source collectors: src_p on met4 into C1's top plate, src_n on met3 out of its bottom plate
-    box(top, MET4, x0 - 0.2, y_c1_top - 1.0, x_end + 0.2, y_c1_top + 1.0)
+    box(top, MET4, x0 - 0.2, y_c1_top - 3.0, x_end + 0.2, y_c1_top + 1.0)
     box(top, MET3, -C1_SIDE / 2 - 0.2, y_c1_top, C1_SIDE / 2 + 0.2, y_c1_top + 2.6)
     box(top, MET3, x0 - 0.2, y_c1_top + 1.6, x_end + 0.2, y_c1_top + 2.6)
 
@@ -860,7 +870,7 @@ def fixed_band(top, y_base):
     cell = mim("cfix_cell", CFIX_W, CFIX_L, tab="right")
     y = y_base + 2.0
     place(top, cell, -CFIX_W / 2, y)
-    box(top, MET4, -TRUNK_IN - 0.01, y, -CFIX_W / 2, y + CFIX_L)
+    box(top, MET4, -TRUNK_IN - 0.01, y + 2.0, -CFIX_W / 2 + 2.6, y + CFIX_L - 2.0)
     via(top, MET3, MET4, CFIX_W / 2 + 0.6, y, CFIX_W / 2 + 2.0, y + CFIX_L)
     box(top, MET4, CFIX_W / 2 + 0.6, y, TRUNK_IN + 0.01, y + CFIX_L)
     return y + CFIX_L
