@@ -523,3 +523,25 @@ Varactors fail Magic's licon.16
    plain taps only, so no varactor can pass. The kit's own generated cell
    (magic::gencell sky130::sky130_fd_pr__cap_var_lvt, four fingers) shows the
    same four marks. KLayout's deck passes the varactors, and LVS matches them.
+
+Detector node loaded by the bus
+   The first floorplan also carried det_p and det_n down the bus to cs, rd and
+   the peak followers among the small devices, which gave each node 71 fF of
+   wiring against the 20 fF of cs. The divider then passed less of the swing,
+   and in a 20 ns hand run of the extracted core at tt (the osc bench's circuit,
+   band 0, mid-window) the loop raised the swing from 1.35 to 1.71 V peak to
+   peak. Each side's cs, rd and follower now sit around its own cd on a short
+   met2 spine, which leaves 9.5 fF on the node and 1.48 V in the same run.
+
+Extracted core slower than the schematic
+   The same hand runs put band 0 at 3.254 GHz extracted against 3.474 GHz on
+   the schematic without wire loads (2.818 against 2.913 GHz in band 63).
+   Removing groups of the extracted capacitors one at a time shows where it
+   goes: tank_p to tank_n (41 fF) costs about 62 MHz at band 0, the tank nodes
+   to vss (49 and 58 fF) 50 MHz, the switches' own finger coupling across each
+   bit (26 fF in bit 5) 45 MHz, the sources 17 MHz and the varactor gates
+   14 MHz. Magic counts met4 over the rim of a capm once more as wiring (25 fF
+   on one 16.48 um cap alone), so the top plates now stop up to 2 um short of
+   the capm's edge, which gained 15 MHz. The rest is wiring that any drawing of
+   this core carries, and cfix0 is the part to trim once the benches simulate
+   the extracted core.
