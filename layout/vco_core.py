@@ -197,7 +197,7 @@ GATE_GAP = 0.35    # diffusion edge to gate contact bar
 
 
 def mos(name, kind, finger_w, length, fingers):
-    # gates on a poly bar above the diffusion, sources on a met1 bar below, drains on a met2 strap
+    # gate bar above, source bar below, drain strap over
     cell = layout.create_cell(name)
     pitch = SD + length
     width = fingers * pitch + SD
@@ -250,7 +250,7 @@ RES_HEAD = 2.16
 
 
 def resistor(name, length, segments):
-    # equal series segments side by side, pads a and b on the free heads
+    # series segments side by side
     cell = layout.create_cell(name)
     body = snap(length / segments)
     heads = []
@@ -268,7 +268,7 @@ def resistor(name, length, segments):
     grow = max(0.2, (1.27 - width) / 2)
     box(cell, RPM, -grow, -RES_HEAD - 0.2, width + grow, body + RES_HEAD + 0.2)
 
-    # joins alternate between the top and bottom heads
+    # joins at alternate ends
     for index in range(segments - 1):
         end = 1 if index % 2 == 0 else 0
         x1 = heads[index][end][0]
@@ -293,7 +293,7 @@ def plate_inset(width, length):
 
 
 def mim(name, width, length, tab="bottom"):
-    # bottom plate with a 2 um tab on one side for its vias
+    # bottom plate tab for its vias
     cell = layout.create_cell(name)
     box(cell, CAPM, 0, 0, width, length)
     inset = plate_inset(width, length)
@@ -314,7 +314,7 @@ VAR_SD = 0.67      # contact to varactor gate is 0.25 at least
 
 
 def varactor(name, fingers):
-    # gates on a poly bar above, well contacts on a met2 strap
+    # gate bar above, well strap over
     cell = layout.create_cell(name)
     pitch = VAR_SD + VAR_L
     width = fingers * pitch + VAR_SD
@@ -343,7 +343,7 @@ def varactor(name, fingers):
     return cell
 
 
-# Row cells: every pin ends as a met2 stub on the cell's top edge (cell.tops: pin -> x)
+# Row cells end every pin as a met2 stub on their top edge (cell.tops).
 
 STUB = 0.3
 
@@ -510,8 +510,8 @@ RB_SEGMENTS = 5        # odd, so the two ends lie on opposite sides
 
 
 def flat_resistor(top, cell, x, y, flip, mirrored=False):
-    # turned on its side about centre x, a on the left (on the right if flip); mirrored
-    # gives the mirror image about the axis of the resistor that centre -x would give
+    # On its side about centre x, end a on the left or, with flip, on the right.
+    # mirrored gives the mirror image of the one at centre -x.
     body = snap(cell.length / cell.segments)
     half = body / 2
     if mirrored:
@@ -550,7 +550,7 @@ def bus_reach(net, y):
 
 
 def bank_band(top, bit, y_base):
-    # switch on the axis, caps either side, drain resistors above and below
+    # switch, caps and drain resistors
     side = BANK_SIDE[bit]
     fingers = BANK_FINGERS[bit]
     switch = mos("switch%d" % bit, "n", SWITCH_W, SWITCH_L, fingers)
@@ -587,7 +587,7 @@ def bank_band(top, bit, y_base):
     via(top, MET1, MET3, x - 0.2, y_b - 1.74, x + 0.2, y_b - 1.22)
     bus_reach("vss", y_b - 1.22)
 
-    # drain resistors: bank_p above the switch, bank_n below, both returned to drive on the bus
+    # drain resistors to the drive line
     drive = BUS_X["drive%d" % bit]
     for y_r, flip, drain_y in ((y_p, False, (y_b + 1.0, y_b + 1.5)), (y_n, True, (y_b - 0.79, y_b - 0.38))):
         pads = flat_resistor(top, resistor_cell, 0.0, y_r, flip)
@@ -626,7 +626,7 @@ def detector_band(top, y_base):
         def span(x1, x2):
             return sorted((sign * x1, sign * x2))
 
-        # cd with its tab outwards, cs beyond it, their plates joined on the tab by via3
+        # cd, and cs joined on its tab
         outer, inner = ("left", "right") if sign < 0 else ("right", "left")
         cd = mim("cd_%s" % outer, CD_SIDE, CD_SIDE, tab=outer)
         place(top, cd, span(CAP_IN, CAP_IN + CD_SIDE)[0], y_c)
@@ -642,7 +642,7 @@ def detector_band(top, y_base):
         x1, x2 = span(spine - 0.15, spine + 0.15)
         box(top, MET2, x1, y_r + 3.9, x2, y_c + 0.8)
 
-        # cs bottom plate down to the substrate tap
+        # cs bottom plate to the tap
         x1, x2 = span(27.0, 25.6)
         via(top, MET2, MET3, x1, y_c + 0.2, x2, y_c + 0.8)
         x1, x2 = span(26.45, 26.15)
@@ -651,7 +651,7 @@ def detector_band(top, y_base):
         x1, x2 = span(28.0, 0.0)
         tap_strip(top, "p", x1, y_tap, x2, y_tap + 0.46)
 
-        # peak follower: gate on the spine, drain to vdd and source to vpeak on the bus
+        # peak follower
         x0 = -17.0 - follower_w if sign < 0 else 17.0
         place(top, follower, x0, y_m)
         x1, x2 = span(spine + 0.25, 17.0 - 0.2)
@@ -679,7 +679,7 @@ def detector_band(top, y_base):
         box(top, MET2, xb1 - 0.25, y1, xb2 + 0.25, y2)
         vbase_y = (y1, y2)
 
-    # bus taps for the shared nets
+    # shared nets to the bus
     for net, y1, y2 in (("vdd", y_m + 0.3, y_m + 0.8), ("vbase", *vbase_y)):
         x = BUS_X[net]
         via(top, MET2, MET3, x - 0.2, y1, x + 0.2, y2)
@@ -694,7 +694,7 @@ def detector_band(top, y_base):
 
 
 def varactor_band(top, y_base):
-    # cc_p and cc_n with their varactors above them
+    # cc caps and varactors
     cap_y = y_base + 0.5
     (p1, p2), (n1, n2) = side_cap(top, "cc", CC_SIDE, cap_y)
     half = varactor("varactor_half", VAR_COUNT // 4)
@@ -712,17 +712,17 @@ def varactor_band(top, y_base):
         x_hi = x_lo + 2 * width + 1.0
         box(top, NWELL, x_lo - 0.4, y_rows[0] - 0.4, x_hi + 0.4, y_rows[1] + bar[3] + 0.4)
 
-        # gates: met1 bars out to a met1 spine over the tab
+        # gate bars to the tab
         spine_x = (t1 + t2) / 2
         for y in y_rows:
             bx1, bx2 = (x_hi - 0.5, spine_x + 0.3) if sign < 0 else (spine_x - 0.3, x_lo + 0.5)
             box(top, MET1, bx1, y + bar[1] - 0.02, bx2, y + bar[3] + 0.02)
-            # bridge the two halves of a row
+            # join row halves
             box(top, MET1, x_lo + 0.5, y + bar[1] - 0.02, x_hi - 0.5, y + bar[3] + 0.02)
         box(top, MET1, spine_x - 0.3, link_y - 0.3, spine_x + 0.3, y_rows[1] + bar[3] + 0.02)
         via(top, MET1, MET3, t1, link_y - 0.3, t2, link_y + 0.3)
 
-        # wells: straps of each row joined on met2, out to the bus above the gates
+        # well straps to the bus
         well_y = y_rows[1] + bar[3] + 1.0
         for y in y_rows:
             box(top, MET2, x_lo + 0.2, y + 0.2, x_hi - 0.2, y + VAR_W - 0.2)
@@ -733,7 +733,7 @@ def varactor_band(top, y_base):
     via(top, MET2, MET3, BUS_X["vwell"] - 0.2, well_y - 0.25, BUS_X["vwell"] + 0.2, well_y + 0.25)
     bus_reach("vwell", well_y + 0.25)
 
-    # gate bias resistors above the wells: var_p or var_n down to the gate bars, vvar to the bus
+    # gate bias resistors
     bias = resistor("rv", RV_L, 1)
     y_r = well_y + 1.2
     vvar = BUS_X["vvar"]
@@ -762,7 +762,7 @@ def tail_band(top, y_base):
     top.insert(db.DCellInstArray(tail.cell_index(), db.DCplxTrans(1, 180, True, snap(gap + width), snap(y_b))))
     g = tail.pins["g"]
 
-    # joined gate bars and source bars across the axis
+    # gate and source bars joined
     box(top, MET1, -gap - width + SD, y_b + g[1] - 0.02, gap + width - SD, y_b + g[3] + 0.02)
     tap_strip(top, "p", -gap - width - 1.2, y_b - 1.71, gap + width + 1.2, y_b - 1.25)
 
@@ -823,7 +823,7 @@ def pair_band(top, y_c1_top, tail_tap_y):
     box(top, MET4, -TRUNK_IN - 0.01, bar_p[0], x_end + 0.5, bar_p[1])
     box(top, MET4, x0 - 0.5, bar_n[0], TRUNK_IN + 0.01, bar_n[1])
 
-    # substrate tap under the pair, tied to the tails' tap on met1 at both ends
+    # substrate tap, tied to the tails' tap
     tap_strip(top, "p", x0 - 1.0, y_p - 1.71, x_end + 1.0, y_p - 1.25)
     for sign in (-1, 1):
         x1, x2 = sorted((sign * (x_end + 1.0), sign * (x_end + 1.5)))
@@ -831,7 +831,7 @@ def pair_band(top, y_c1_top, tail_tap_y):
         box(top, MET1, x1, tail_tap_y, x2, y_p - 1.22)
         box(top, MET1, sign * 14.0, tail_tap_y, sign * (x_end + 1.5), tail_tap_y + 0.46)
 
-    # source collectors: src_p on met4 into C1's top plate, src_n on met3 out of its bottom plate
+    # source collectors
     box(top, MET4, x0 - 0.2, y_c1_top - 3.0, x_end + 0.2, y_c1_top + 1.0)
     box(top, MET3, -C1_SIDE / 2 - 0.2, y_c1_top, C1_SIDE / 2 + 0.2, y_c1_top + 2.6)
     box(top, MET3, x0 - 0.2, y_c1_top + 1.6, x_end + 0.2, y_c1_top + 2.6)
@@ -841,7 +841,7 @@ def pair_band(top, y_c1_top, tail_tap_y):
         gate_x = x + width + 0.35
         box(top, MET1, x + width - 0.3, y_p + g[1] - 0.02, gate_x + 0.2, y_p + g[3] + 0.02)
         drain_bar, gate_bar = (bar_p, bar_n) if name == "a" else (bar_n, bar_p)
-        # tank_p goes up on met2, tank_n on met3 under the tank_p bar
+        # tank_p up on met2, tank_n on met3
         if name == "a":
             box(top, MET2, drain_x - 0.15, y_p + 1.0, drain_x + 0.15, drain_bar[1] - 0.1)
             via(top, MET2, MET4, drain_x - 0.3, drain_bar[0] + 0.1, drain_x + 0.3, drain_bar[1] - 0.1)
