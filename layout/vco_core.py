@@ -129,8 +129,6 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
 MET4 = (71, 20)
-VIA4 = (71, 44)
-MET5 = (72, 20)
 CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
@@ -994,13 +992,9 @@ def build(path):
         box(top, MET3, x - 0.2, y_bus - 0.25, x + 0.2, bus_ends[net])
 
     # trunks and tank ports
-    # met5 doubles each trunk, whose 200 um of met4 alone would add about 3 ohm to the
-    # bank's path to the coil, close to the coil's own loss
     for sign, net in ((-1, "tank_p"), (1, "tank_n")):
         x1, x2 = sorted((sign * TRUNK_IN, sign * (TRUNK_IN + TRUNK_W)))
         box(top, MET4, x1, y_bank, x2, y)
-        box(top, MET5, x1, y_bank, x2, y)
-        cuts(top, VIA4, x1 + 0.35, y_bank + 0.35, x2 - 0.35, y - 0.35, 0.8, 0.8)
         label(top, MET4, net, x1, y - 3.0, x2, y)
 
     bbox = top.dbbox()
