@@ -15,7 +15,7 @@ CD_SIDE = 5.0
 BANK_SIDE = [2.84, 4.02, 5.67, 8.15, 11.6, 16.48]
 SWITCH_W, SWITCH_L = 3.8, 0.15
 BANK_FINGERS = [1, 2, 4, 8, 16, 32]
-RB_L = 60.0
+RB_L = [60.0, 60.0, 60.0, 60.0, 60.0, 60.0]
 
 # Bias, amplitude control, references and band-line drivers: kind, w, l, fingers and
 # nets (d g s, or the two ends, or top and bottom plate)
@@ -555,9 +555,13 @@ def bank_band(top, bit, y_base):
     fingers = BANK_FINGERS[bit]
     switch = mos("switch%d" % bit, "n", SWITCH_W, SWITCH_L, fingers)
     width = switch.pins["width"]
-    if "rb" not in cache:
-        cache["rb"] = resistor("rb", RB_L, RB_SEGMENTS)
-    resistor_cell = cache["rb"]
+    length = RB_L[bit]
+    key = ("rb", length)
+    if key not in cache:
+        segments = max(1, int(-(-length // 12.0)))
+        cache[key] = resistor("rb_%s" % str(length).replace(".", "p"), length, segments + 1 - segments % 2)
+    resistor_cell = cache[key]
+    offset = 6.0 - snap(length / resistor_cell.segments) / 2
     y_n = y_base + 0.8
     y_b = y_n + (RB_SEGMENTS - 1) * RES_PITCH + RES_W + 2.9
     y_p = y_b + SWITCH_W + 1.9
@@ -575,7 +579,8 @@ def bank_band(top, bit, y_base):
 
     # gate bar across the bus
     g = switch.pins["g"]
-    box(top, MET1, -3.6, y_b + g[1] - 0.02, 3.6, y_b + g[3] + 0.02)
+    reach = max(abs(BUS_X["gate%d" % k]) for k in range(6)) + 0.3
+    box(top, MET1, -reach, y_b + g[1] - 0.02, reach, y_b + g[3] + 0.02)
     gate_y = y_b + (g[1] + g[3]) / 2
     x = BUS_X["gate%d" % bit]
     via(top, MET1, MET3, x - 0.2, gate_y - 0.2, x + 0.2, gate_y + 0.2)
@@ -590,7 +595,8 @@ def bank_band(top, bit, y_base):
     # drain resistors to the drive line
     drive = BUS_X["drive%d" % bit]
     for y_r, flip, drain_y in ((y_p, False, (y_b + 1.0, y_b + 1.5)), (y_n, True, (y_b - 0.79, y_b - 0.38))):
-        pads = flat_resistor(top, resistor_cell, 0.0, y_r, flip)
+        lift = 0 if flip else (RB_SEGMENTS - resistor_cell.segments) * RES_PITCH
+        pads = flat_resistor(top, resistor_cell, offset if flip else -offset, y_r + lift, flip)
         x1, y1, x2, y2 = pads["a"]
         x_via = x1 + 0.25 if not flip else x2 - 0.25
         via(top, MET1, MET2, x_via - 0.25, y1, x_via + 0.25, y2)
@@ -603,6 +609,53 @@ def bank_band(top, bit, y_base):
         box(top, MET2, min(x_via, drive) - 0.25, y1, max(x_via, drive) + 0.25, y2)
         via(top, MET2, MET3, drive - 0.2, y1, drive + 0.2, y2)
         bus_reach("drive%d" % bit, y2)
+
+    # pull-downs to von, gated with the switch: p in the row above, n turned over in the row below
+    if "pd%d_p" % bit in DEVICES:
+        kind, pd_width, pd_length, pd_fingers = DEVICES["pd%d_p" % bit][:4]
+        finger_w = snap(pd_width / pd_fingers)
+        pull = mos("pulldown%d" % bit, kind, finger_w, pd_length, pd_fingers)
+        pull_w = pull.pins["width"]
+        g = pull.pins["g"]
+        von, gate = BUS_X["von"], BUS_X["gate%d" % bit]
+        for sign in (-1, 1):
+            if sign < 0:
+                x0, row_y, drain_x = -9.6 - pull_w, y_p, -7.74
+                y0 = row_y + 3.1 - finger_w
+                place(top, pull, x0, y0)
+                gate_y = (y0 + g[1] - 0.02, y0 + g[3] + 0.02)
+                source_y = (y0 - 0.75, y0 - 0.42)
+                line_y = (row_y + 0.6, row_y + 1.0)
+                bar = (x0 + g[0], x0 + g[2])
+                inner = x0 + pull_w + 0.45
+            else:
+                x0, row_y, drain_x = 9.6, y_n, 7.71
+                y0 = row_y + 1.3
+                top.insert(db.DCellInstArray(pull.cell_index(), db.DCplxTrans(1, 180, False, snap(x0 + pull_w), snap(y0 + finger_w))))
+                gate_y = (y0 + finger_w - g[3] - 0.02, y0 + finger_w - g[1] + 0.02)
+                source_y = (y0 + finger_w + 0.42, y0 + finger_w + 0.75)
+                line_y = (row_y + 3.45, row_y + 3.85)
+                bar = (x0 + pull_w - g[2], x0 + pull_w - g[0])
+                inner = x0 - 0.45
+
+            # source bar round to a von line across the resistor row
+            x1, x2 = sorted((x0 + SD / 2 - 0.13, x0 + pull_w - SD / 2 + 0.13))
+            box(top, MET1, min(x1, inner - 0.15), source_y[0], max(x2, inner + 0.15), source_y[1])
+            box(top, MET1, inner - 0.15, min(source_y[0], line_y[0]), inner + 0.15, max(source_y[1], line_y[1]))
+            box(top, MET1, min(inner, von) - 0.2, line_y[0], max(inner, von) + 0.2, line_y[1])
+            via(top, MET1, MET3, von - 0.2, line_y[0], von + 0.2, line_y[1])
+            bus_reach("von", line_y[1])
+
+            # gate bar across to the gate line
+            x1, x2 = min(bar[0], gate - 0.2), max(bar[1], gate + 0.2)
+            box(top, MET1, x1, gate_y[0], x2, gate_y[1])
+            via(top, MET1, MET3, gate - 0.2, gate_y[0], gate + 0.2, gate_y[1])
+            bus_reach("gate%d" % bit, gate_y[1])
+
+            # drain strap over to the resistor's bank end
+            middle = y0 + finger_w / 2
+            x1, x2 = sorted((x0 + pull_w / 2, drain_x))
+            box(top, MET2, x1 - 0.15, middle - 0.2, x2 + 0.15, middle + 0.2)
     top_y = max(y_p + (RB_SEGMENTS - 1) * RES_PITCH + RES_W + 0.6, cap_y + side + 1.6)
     return top_y + 0.4
 
@@ -772,8 +825,8 @@ def tail_band(top, y_base):
         tap_strip(top, "p", x1, y_b - 1.25, x2, y_b + finger_w)
     box(top, MET1, -gap - width - 1.2, y_b - 0.75, gap + width + 1.2, y_b - 0.42)
     x = BUS_X["vss"]
-    via(top, MET1, MET3, x - 0.2, y_b - 0.79, x + 0.2, y_b - 0.38)
-    bus_reach("vss", y_b - 0.38)
+    via(top, MET1, MET3, x - 0.2, y_b - 1.74, x + 0.2, y_b - 1.22)
+    bus_reach("vss", y_b - 1.22)
     gate_y = y_b + (g[1] + g[3]) / 2
     x = BUS_X["tail_gate"]
     via(top, MET1, MET3, x - 0.2, gate_y - 0.2, x + 0.2, gate_y + 0.2)
