@@ -292,11 +292,11 @@ def plate_inset(width, length):
     return min(2.0, max(0.4, (min(width, length) - 3.0) / 2))
 
 
-def mim(name, width, length, tab="bottom"):
+def mim(name, width, length, tab="bottom", inset=None):
     # bottom plate tab for its vias
     cell = layout.create_cell(name)
     box(cell, CAPM, 0, 0, width, length)
-    inset = plate_inset(width, length)
+    inset = plate_inset(width, length) if inset is None else inset
     box(cell, MET4, inset, inset, width - inset, length - inset)
     cuts(cell, VIA3, inset + 0.2, inset + 0.2, width - inset - 0.2, length - inset - 0.2, 0.2, 0.6)
     extra = {"bottom": (0, -2.0, 0, 0), "top": (0, 0, 0, 2.0), "left": (-2.0, 0, 0, 0), "right": (0, 0, 2.0, 0)}[tab]
@@ -920,12 +920,15 @@ def pair_band(top, y_c1_top, tail_tap_y):
 
 
 def fixed_band(top, y_base):
-    cell = mim("cfix_cell", CFIX_W, CFIX_L, tab="right")
+    # cfix0 joins the two tank nodes, so its plate keeps 4 um off the capm's edge and both
+    # feeds are 3 um wide
+    cell = mim("cfix_cell", CFIX_W, CFIX_L, tab="right", inset=4.0)
     y = y_base + 2.0
+    middle = y + CFIX_L / 2
     place(top, cell, -CFIX_W / 2, y)
-    box(top, MET4, -TRUNK_IN - 0.01, y + 2.0, -CFIX_W / 2 + 2.6, y + CFIX_L - 2.0)
-    via(top, MET3, MET4, CFIX_W / 2 + 0.6, y, CFIX_W / 2 + 2.0, y + CFIX_L)
-    box(top, MET4, CFIX_W / 2 + 0.6, y, TRUNK_IN + 0.01, y + CFIX_L)
+    box(top, MET4, -TRUNK_IN - 0.01, middle - 1.5, -CFIX_W / 2 + 4.6, middle + 1.5)
+    via(top, MET3, MET4, CFIX_W / 2 + 0.8, middle - 1.5, CFIX_W / 2 + 2.0, middle + 1.5)
+    box(top, MET4, CFIX_W / 2 + 0.8, middle - 1.5, TRUNK_IN + 0.01, middle + 1.5)
     return y + CFIX_L
 
 
