@@ -196,8 +196,9 @@ ENDCAP = 0.13
 GATE_GAP = 0.35    # diffusion edge to gate contact bar
 
 
-def mos(name, kind, finger_w, length, fingers):
-    # gate bar above, source bar below, drain strap over
+def mos(name, kind, finger_w, length, fingers, top_strap=False):
+    # gate bar above, source bar below, drain strap over; top_strap keeps the drain strap
+    # off the fingers, which takes about a sixth off the drain-source wiring of a switch
     cell = layout.create_cell(name)
     pitch = SD + length
     width = fingers * pitch + SD
@@ -223,14 +224,19 @@ def mos(name, kind, finger_w, length, fingers):
         cuts(cell, LICON, x - 0.085, 0.06, x + 0.085, finger_w - 0.06, 0.17, 0.17)
         box(cell, LI, x - 0.085, -0.03, x + 0.085, finger_w + 0.03)
         cuts(cell, MCON, x - 0.085, 0.06, x + 0.085, finger_w - 0.06, 0.17, 0.19)
+        half = 0.115 if top_strap else 0.13
         if region % 2 == 0:
-            box(cell, MET1, x - 0.13, source_y1, x + 0.13, finger_w)
+            box(cell, MET1, x - half, source_y1, x + half, finger_w)
+        elif top_strap:
+            box(cell, MET1, x - half, 0.0, x + half, finger_w)
+            box(cell, MET1, x - 0.13, finger_w - 0.35, x + 0.13, finger_w)
+            cuts(cell, VIA1, x - 0.075, finger_w - 0.35, x + 0.075, finger_w, 0.15, 0.17)
         else:
             box(cell, MET1, x - 0.13, 0.0, x + 0.13, finger_w)
             cuts(cell, VIA1, x - 0.075, 0.085, x + 0.075, finger_w - 0.085, 0.15, 0.17)
     box(cell, MET1, SD / 2 - 0.13, source_y1, fingers * pitch + SD / 2 + 0.13, source_y2)
     first, last = pitch + SD / 2, (fingers - (0 if fingers % 2 else 1)) * pitch + SD / 2
-    box(cell, MET2, first - 0.13, 0.0, last + 0.13, finger_w)
+    box(cell, MET2, first - 0.13, finger_w - 0.35 if top_strap else 0.0, last + 0.13, finger_w)
     cell.pins = {"g": (bar_x1, bar_y1, bar_x2, bar_y2), "s": (0, source_y1, width, source_y2),
                  "d": (pitch + SD / 2 - 0.13, 0, width - SD / 2, finger_w), "width": width}
     return cell
@@ -553,7 +559,7 @@ def bank_band(top, bit, y_base):
     # switch, caps and drain resistors
     side = BANK_SIDE[bit]
     fingers = BANK_FINGERS[bit]
-    switch = mos("switch%d" % bit, "n", SWITCH_W, SWITCH_L, fingers)
+    switch = mos("switch%d" % bit, "n", SWITCH_W, SWITCH_L, fingers, top_strap=True)
     width = switch.pins["width"]
     length = RB_L[bit]
     key = ("rb", length)
@@ -571,8 +577,8 @@ def bank_band(top, bit, y_base):
 
     # drain strap to the p cap, source bar to the n cap
     strap_top = min(y_b + SWITCH_W, cap_y + side - 0.3)
-    box(top, MET2, -CAP_IN + 0.5, y_b, width / 2 - 0.1, strap_top)
-    box(top, MET2, -CAP_IN + 0.5, y_b, -7.0, y_b + SWITCH_W)
+    box(top, MET2, p1, y_b + SWITCH_W - 0.35, width / 2 - 0.1, y_b + SWITCH_W)
+    box(top, MET2, p1, y_b, p2, y_b + SWITCH_W)
     via(top, MET2, MET3, p1, y_b + 0.05, p2, strap_top - 0.05)
     box(top, MET1, -width / 2 + SD / 2 - 0.13, y_b - 0.75, CAP_IN - 0.5, y_b - 0.42)
     via(top, MET1, MET3, n1, y_b - 0.79, n2, y_b - 0.38)
@@ -594,7 +600,7 @@ def bank_band(top, bit, y_base):
 
     # drain resistors to the drive line
     drive = BUS_X["drive%d" % bit]
-    for y_r, flip, drain_y in ((y_p, False, (y_b + 1.0, y_b + 1.5)), (y_n, True, (y_b - 0.79, y_b - 0.38))):
+    for y_r, flip, drain_y in ((y_p, False, (y_b + SWITCH_W - 0.35, y_b + SWITCH_W)), (y_n, True, (y_b - 0.79, y_b - 0.38))):
         lift = 0 if flip else (RB_SEGMENTS - resistor_cell.segments) * RES_PITCH
         pads = flat_resistor(top, resistor_cell, offset if flip else -offset, y_r + lift, flip)
         x1, y1, x2, y2 = pads["a"]
