@@ -534,14 +534,15 @@ Detector node loaded by the bus
    met2 spine, which leaves 9.5 fF on the node and 1.48 V in the same run.
 
 Extracted core slower than the schematic
-   The same hand runs put band 0 at 3.254 GHz extracted against 3.474 GHz on
-   the schematic without wire loads (2.818 against 2.913 GHz in band 63).
-   Removing groups of the extracted capacitors one at a time shows where it
-   goes: tank_p to tank_n (41 fF) costs about 62 MHz at band 0, the tank nodes
+   The same hand runs put band 0 at 3.239 GHz extracted against 3.474 GHz on
+   the schematic without wire loads (2.802 against 2.913 GHz in band 63).
+   Removing groups of the extracted capacitors one at a time showed where it
+   went: tank_p to tank_n (41 fF) cost about 62 MHz at band 0, the tank nodes
    to vss (49 and 58 fF) 50 MHz, the switches' own finger coupling across each
    bit (26 fF in bit 5) 45 MHz, the sources 17 MHz and the varactor gates
    14 MHz. Magic counts met4 over the rim of a capm once more as wiring (25 fF
    on one 16.48 um cap alone), so the top plates now stop up to 2 um short of
-   the capm's edge, which gained 15 MHz. The rest is wiring that any drawing of
-   this core carries, and cfix0 is the part to trim once the benches simulate
-   the extracted core.
+   the capm's edge, and 4 um on cfix0. The switches' drain straps now lie
+   above the fingers. Band 0 then ran at 3.284 GHz and band 63 at 2.829 GHz.
+   The rest is wiring that any drawing of this core carries, and cfix0 is the
+   part to trim once the benches simulate the extracted core.
