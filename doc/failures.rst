@@ -231,6 +231,52 @@ Tail ratio spread over the seeds at 0.52 V of swing
    current. The tail ratio over the six seeds then reached 1.01. Raising the
    set point to about 0.6 V brought the seeds to 0.17 to 0.21.
 
+Set point followed the supply and the loop's error followed the bias
+   The calibrated core's set point was a share of vdd from a res_high_po
+   ladder, and its proportional loop settled with an error that grew with
+   ibias_vco. In the design review's runs at ss, 1.89 V, 125 C with low
+   passives the swing reached 0.80 to 0.86 V and the pair's drain-source
+   voltage 1.994 V. At ss, 1.71 V, -40 C with high passives it fell to
+   0.528 V, where the merged-tail reference sits on its own peak of
+   frequency against current, and the tail bench read 2.49 in band 28
+   (3.016 GHz). The loop now integrates on 1 pF, and its set point is 0.545
+   of the Vgs of an nfet diode fed with ibias/8, which holds within 4 % over
+   process, temperature and bias current. The tail bench now searches the
+   band nearest 3.2 GHz at its own condition. At ss, 1.71 V, -40 C with
+   high passives the tail bench then read 0.270 in band 7 (3.204 GHz), and
+   the oscillator bench held 0.72 V in its settled bands.
+
+A held swing overstressed the pair at 1.89 V and 125 C
+   With the integrating loop the lowest bands hold the same swing as the
+   highest, where the old loop let them sag. At 1.89 V and 125 C the lowest
+   band's sources dip to about 0.39 V under the larger tail current, so the
+   pair's drain-source voltage reached 2.043 V in the oscillator bench at
+   ff, 1.89 V, 125 C with low passives (swing 0.71 to 0.78 V) and 2.131 V in
+   the hand run at ss, 1.89 V, 125 C with low passives (0.74 to 0.79 V).
+   At ff, 1.89 V, 125 C the same swing leaves the split core below its own
+   peak of frequency against current, so the tail bench read 1.09 in band 51
+   at 0.735 V. Lower set points gave 0.71 at 0.677 V and 0.49 at 0.625 V,
+   but the lowest of them read 0.79 at ss, 1.71 V, -40 C (0.583 V). A set
+   point that falls with temperature and with fast process, by about 15 %
+   from ss, -40 C to ff, 125 C, is the next step. It is still open.
+
+Lowest bands at ss_hot out of tail range
+   At ss_hot the lowest bands at the low end of the pump window need more
+   than the 80 ibias_vco a side that the tail mirror gives when nothing is
+   stolen. The swing there falls to 0.36 V in band 63, with the integrator
+   at its floor. In a run of the core alone, a mirror of 4 ibias in place
+   of 2.5 raised band 63's swing after 30 ns from 0.32 to 0.43 V, and the
+   pair's negative conductance, bounded near omega C1, limits it further.
+   The mirror was not changed.
+
+Tail bench varactor overflow at 3 mA a side
+   With the tails at 3 mA a side at tt, one stepped level of the merged core
+   stopped with "out of range for cosh" at 5 ps steps and voided the run.
+   The stepped levels now step at most 4 ps. That did not hold for the
+   fourth mismatch seed at tt (6.45 mA), whose +10 % level stopped the same
+   way, so tail_ratio_mismatch is still voided by that seed. The other five
+   seeds read 0.225 to 0.240.
+
 Loop benches
 ------------
 
@@ -365,6 +411,47 @@ Self-test fail lost with the lock
    bench checks this in relock_old_selftest, selftest_fast_0.5pct and
    selftest_slow_0.5pct.
 
+Lock and out_en cycled on a slipping loop
+   After a loss of lock the sequencer went straight back to ACQUIRE and
+   qualified again, so a loop whose varactor had run out of reach raised lock
+   and out_en again every few tens of microseconds with a new self-test pass.
+   With vctrl pinned 0.05 % off, lock rose 34 times in 1 ms (logic bench,
+   slip_hold_fast_0.05pct, run on the RTL before the fix). A loss of lock now
+   goes to LOST, where lock, out_en, bist_done and bist_pass are low, and the
+   only ways out are a new search or software clearing lol_seen, each with a
+   full qualification and a new self-test. Since LOST clears the flags, the
+   fix above for a window cut by the loss no longer shows a fail. The cut
+   window's sum stays in BIST_ERROR, and the lock detector, not the window,
+   flags a clock 0.5 % off.
+
+Oscillator stopped with out_en
+   enable low took out_en, vco_en and bias_en down on the same ref_clk edge,
+   so outdrv's gate had no clk1g6 edges left to close on while the tank
+   decayed in about 1 ns (logic bench, enable_drop_mid_walk and
+   enable_chatter_from_lock, run on the RTL before the fix). vco_en and
+   bias_en are now held until out_en's register has passed two flops on
+   fb_clk or two on ref_clk, 10 to 20 ns.
+
+enable ignored with the reference stopped
+   enable went through a plain two-flop synchroniser on ref_clk, so with the
+   reference stopped the PLL stayed on, and if enable fell within 16 fb_clk
+   cycles of the last ref_clk edge the tank stopped before the watchdog fired
+   and lock and bist_pass stayed high (logic bench, ref_stop_enable_fall_3 and
+   ref_stop_enable_fall_12, run on the RTL before the fix). When the
+   reference came back, every block came on at once from LOCKED. enable now
+   clears the sequencer asynchronously and is released through ref_clk's
+   synchroniser into START. The power-down hold counts on fb_clk too, and
+   div_rst_n is left out of enable's clear so that the divider keeps fb_clk
+   running until the oscillator stops.
+
+Held walk released by the count's dither
+   The first release of a held walk on a lock detector sum of one count let
+   every held walk go at once. A loop whose fb_clk edges fall on ref_clk's
+   dithers between two samples of the Gray count, so the sum sits at one
+   count about half the time (logic bench, walk_held). The sum must now stand
+   at one count or more for 64 cycles, which a real slip does within a
+   microsecond of its first count and dither does not.
+
 Window comparator
 -----------------
 
@@ -458,7 +545,54 @@ A walk across the major carry moves one period by several percent
    clk1g6 pulses for about 15 ns. Off-state drains near 0.6 V instead of
    0.9 V kept the oscillation there and cut the tt hit to 0.8 %, and only
    walks that switch one or two units of the bank stayed within the step
-   plus 0.05 %. This is open.
+   plus 0.05 %. The repair is in the entries below.
+
+Bank references too soft for a carry
+   vmid and vlow were resistor taps with 0.2 pF. In the carry walk vlow
+   rose from 0.15 to 0.30 V and vmid sagged from 0.86 to 0.70 V, and both
+   took over 100 ns to recover. Each bit now has a pull device on each
+   drain, gated with its switch, to a rail of its own level, and both rails
+   are followers with 3.2 pF. The walk bench prints their excursion.
+
+Opening switches pumped their own drains down
+   With the pull devices to a 0.39 V rail and the off drains at 0.68 V, a
+   switch that opened took its channel charge and overlap feedthrough into
+   its drains, which fell by 0.4 to 0.5 V, below ground. It then conducted
+   on every trough and held them there for tens of ns, and the walk run's
+   band 32 stayed 0.13 % off the settled run. A pulse that tied the opening
+   drains to vmid for 1.2 ns did not help, because it tied the bit's MIM to
+   an AC ground, so the bit stayed in the tank and the first periods after
+   a carry walk grew by 1.2 % at tt. Gate resistors that slowed every edge
+   to about 0.3 ns cut the drop but left a 1.4 % short period at ss_hot.
+   The rails are now the other way round: on drains sit at von, near
+   0.6 V, and off drains at voff, near 0.39 V, so the feedthrough carries
+   the drains from one rail to the other in both directions.
+
+A pmos cannot hold an off-state rail of 0.5 V
+   The drive inverter's pmos had its source at the off-state rail, below its
+   threshold, so the off drains floated on leakage and sank to 0.26 V over
+   tens of ns. Two nmos now set the bias resistors' far end, one gated by
+   the switch gate and one by the middle node of the band-line driver.
+
+Rising and falling gates at equal half points
+   An opening switch with its drains at von stops conducting early in its
+   gate's fall, and a closing one with its drains at voff starts near the
+   half point of its rise, so at a carry the bank was fully open for a few
+   ps. The output stages' nmos were made weaker, so falling gates cross
+   their half point about 5 ps after rising ones, and the skew at the switch
+   gates stays under 10 ps.
+
+The carry walk after the bank repair
+   With the pull devices, the two regulated rails and the trimmed drivers,
+   the walk bench's margin rose from -4.11, -95.07 and -1.03 % to -0.250,
+   -0.532 and -0.214 % at tt, ss_hot and ff_cold (``signoff sim`` runs of
+   the walk bench on the schematic), and no clk1g6 pulse was lost. The
+   ordinary walk (31 to 30) passes at tt and ff_cold and misses by
+   0.034 % at ss_hot. The drains now settle within a few ns of a walk.
+   What remains is the tank's own response: across the carry one period
+   moves 4 to 5 ps at the switching, and the frequency overshoots the new
+   band by 0.2 to 0.3 % and relaxes over about 5 ns, close to the amplitude
+   loop's settling time. The row stays open.
 
 Bank lines left open in the model bench
    The band-line drivers first took new port names (band_in0 to band_in5)

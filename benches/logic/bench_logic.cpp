@@ -90,8 +90,14 @@ public:
     int status() { return logic.read(STATUS); }
     const Outputs& out() const { return logic.outputs(); }
 
+    // enable is asynchronous: the RTL and the loop's controls follow at once
+    void set_enable(bool level) {
+        logic.set_enable(level);
+        loop.refresh_controls();
+    }
+
     bool lock_up(double limit = 200 * us) {
-        logic.set_enable(true);
+        set_enable(true);
         return run_until([&] { return out().lock; }, limit);
     }
 
@@ -135,7 +141,7 @@ int nearest_band(const BandTable& bands, double scale) {
 // Reset values, read-back, clamps and the self-clearing bits
 void register_case(Case& c, const Params& p, const BandTable& bands) {
     Scenario s(p, bands, 58);
-    const int reset_values[8] = {0x0020, 0x0000, 0x2020, 0x0020, 0x0002, 0x0000, 0x000a, 0x0400};
+    const int reset_values[8] = {0x0028, 0x0000, 0x2020, 0x0020, 0x0002, 0x0000, 0x000a, 0x0400};
     for (int address = 0; address < 8; ++address) {
         const int value = s.logic.read(address);
         std::ostringstream what;
@@ -152,6 +158,8 @@ void register_case(Case& c, const Params& p, const BandTable& bands) {
         {BAND, 0xff05, 0x0520}, {BIST_WINDOW, 0xffff, 0xffff}, {BIST_TOL, 0x1234, 0x0034},
         {LOCK_WINDOW, 0x0002, 0x0004}, {LOCK_WINDOW, 0x000f, 0x000e}, {LOCK_WINDOW, 0x0007, 0x0007},
         {TRACK, 0xab12, 0xab00}, {BIST_ERROR, 0x1234, 0x0000}, {STATUS, 0xffff, 0x0000},
+        {BIST_TOL, 0x0000, 0x0002}, {BIST_TOL, 0x0001, 0x0002}, {BIST_TOL, 0x0003, 0x0003},
+        {TRACK, 0x0012, 0x0100}, {TRACK, 0x0200, 0x0200},
     };
     for (const auto& access : accesses) {
         s.write(access.address, access.written);
@@ -179,7 +187,7 @@ void band_sweep(Case& c, const Params& p, const BandTable& bands, TieRule rule, 
         const double first_edge = 10 * ns + 10 * ns * std::uniform_real_distribution<double>(0, 1)(random);
         Scenario s(p, bands, 7000 + run, rule, first_edge);
         s.loop.scale_frequency(scale);
-        s.logic.set_enable(true);
+        s.set_enable(true);
         const bool released = s.run_until([&] { return s.out().pump_en || s.out().cal_fail; }, 80 * us);
         const int band = s.out().band;
         const int nearest = nearest_band(bands, scale);
@@ -240,7 +248,7 @@ void offset_case(Case& c, const Params& base, const BandTable& bands, double lea
 // vctrl pinned off target after the search (design review R3)
 void pinned_case(Case& c, const Params& p, const BandTable& bands, double offset) {
     Scenario s(p, bands, 43);
-    s.logic.set_enable(true);
+    s.set_enable(true);
     c.check(s.run_until([&] { return s.out().pump_en; }, 80 * us), "no release");
     s.loop.pin_vctrl(s.vctrl_for(offset, 1));
     s.run_for(300 * us);
@@ -270,7 +278,7 @@ void drift_case(Case& c, const Params& p, const BandTable& bands) {
 void no_feedback_case(Case& c, const Params& p, const BandTable& bands) {
     Scenario s(p, bands, 44);
     s.loop.remove_feedback(true);
-    s.logic.set_enable(true);
+    s.set_enable(true);
     s.run_for(150 * us);
     const int status = s.status();
     c.check(s.out().cal_fail && (status & status_cal_fail), "cal_fail low");
@@ -282,7 +290,7 @@ void no_feedback_case(Case& c, const Params& p, const BandTable& bands) {
 void outside_bank_case(Case& c, const Params& p, const BandTable& bands, double scale, int edge_band) {
     Scenario s(p, bands, 45);
     s.loop.scale_frequency(scale);
-    s.logic.set_enable(true);
+    s.set_enable(true);
     s.run_for(150 * us);
     c.check(s.out().cal_fail, "cal_fail low");
     c.check(!s.out().lock && !s.out().out_en, "lock or out_en high");
@@ -316,8 +324,8 @@ void stopped_reference_case(Case& c, const Params& p, const BandTable& bands) {
     rules(c, s);
 }
 
-// An old self-test result never survives a loss of lock, and a window cut short by one records
-// a fail (design review S3)
+// An old self-test result never survives a loss of lock, and a window cut short by one leaves its
+// partial sum in BIST_ERROR (design review S3, W1)
 void relock_case(Case& c, const Params& p, const BandTable& bands) {
     Scenario s(p, bands, 47);
     c.check(s.lock_up(), "no lock");
@@ -346,12 +354,12 @@ void relock_case(Case& c, const Params& p, const BandTable& bands) {
     c.check(!s.out().bist_done && !s.out().bist_pass, "bist_start left the old result");
     c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "self-test after bist_start did not pass");
 
-    // Loss of lock inside a window: the fail shows with the drop and lasts until the new window
+    // Loss of lock inside a window: LOST shows no result and BIST_ERROR keeps the cut window's sum
     s.write(CTRL, 0x0022);
-    bool fail_missing = false, fail_at_relock = false;
+    bool flags_in_lost = false, fail_at_relock = false;
     was_locked = true;
     s.logic.probe = [&](double, const Outputs& out) {
-        if (!out.lock && !(out.bist_done && !out.bist_pass)) fail_missing = true;
+        if (!out.lock && (out.bist_done || out.bist_pass)) flags_in_lost = true;
         if (out.lock && !was_locked && out.bist_done) fail_at_relock = true;
         was_locked = out.lock;
     };
@@ -359,26 +367,29 @@ void relock_case(Case& c, const Params& p, const BandTable& bands) {
     c.check(s.run_until([&] { return !s.out().lock; }, 50 * us), "lock not lost inside the window");
     const int status = s.status();
     const int error = static_cast<std::int16_t>(s.logic.read(BIST_ERROR));
-    c.check((status & status_bist_done) && !(status & status_bist_pass), "STATUS shows no fail after the loss");
+    c.check(!(status & (status_bist_done | status_bist_pass)) && (status & status_lol_seen),
+            "STATUS shows a self-test result or no lol_seen after the loss");
     c.check(error > 0, "BIST_ERROR " + std::to_string(error) + " after a loss of lock 1 % fast, not positive");
     s.run_for(10 * us);
     s.loop.pin_vctrl(std::nullopt);
-    c.check(s.run_until([&] { return s.out().lock; }, 100 * us), "no relock after the window's fail");
-    c.check(!fail_missing, "bist_done low or bist_pass high while lock was low after a loss inside a window");
+
+    // With auto_recal off (the CTRL write above), LOST waits for lol_seen to be written with 1
+    s.run_for(20 * us);
+    c.check(!s.out().lock && !s.out().out_en && (s.status() & status_lol_seen), "LOST left without lol_seen cleared");
+    s.write(STATUS, status_lol_seen);
+    c.check(!(s.status() & status_lol_seen), "lol_seen not cleared by writing 1");
+    c.check(s.run_until([&] { return s.out().lock; }, 100 * us),
+            "no relock after the window's fail" + std::string(s.out().cal_fail ? " (cal_fail)" : ""));
+    c.check(!flags_in_lost, "bist_done or bist_pass high while lock was low after a loss inside a window");
     c.check(!fail_at_relock, "the cut window's fail outlived the entry to LOCKED");
     c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "self-test after the relock did not pass");
     c.note("partial window error " + std::to_string(error) + " counts");
     s.logic.probe = nullptr;
-
-    // lol_seen stays until it is written with 1
-    c.check(s.status() & status_lol_seen, "lol_seen not set by the loss of lock");
-    s.write(STATUS, status_lol_seen);
-    c.check(!(s.status() & status_lol_seen), "lol_seen not cleared by writing 1");
     rules(c, s);
 }
 
-// The divided clock jumps off frequency in lock with bist_repeat set. The self-test must flag it
-// within 10 us whichever of the window and the lock detector sees it first.
+// The divided clock jumps off frequency in lock with bist_repeat set. It must be flagged within
+// 10 us, by a failed window or by lock falling with lol_seen set, and LOST shows no self-test result.
 void selftest_fault_case(Case& c, const Params& p, const BandTable& bands, double offset) {
     Scenario s(p, bands, offset > 0 ? 59 : 60);
     s.write(CTRL, 0x0030);  // bist_repeat and track_en
@@ -386,24 +397,24 @@ void selftest_fault_case(Case& c, const Params& p, const BandTable& bands, doubl
     c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "first self-test did not pass");
 
     double lock_fell = -1, flagged = -1;
-    bool fail_missing = false;
+    bool flags_in_lost = false;
     s.logic.probe = [&](double t, const Outputs& out) {
         if (!out.lock && lock_fell < 0) lock_fell = t;
         if (out.bist_done && !out.bist_pass && flagged < 0) flagged = t;
-        if (!out.lock && !(out.bist_done && !out.bist_pass)) fail_missing = true;
+        if (!out.lock && (out.bist_done || out.bist_pass)) flags_in_lost = true;
     };
     s.loop.pin_vctrl(s.loop.vctrl());
     s.loop.scale_frequency(1 + offset);
     const double fault_at = s.loop.time();
-    c.check(s.run_until([&] { return flagged >= 0; }, 10 * us), "no self-test fail within 10 us");
+    c.check(s.run_until([&] { return flagged >= 0 || lock_fell >= 0; }, 10 * us), "not flagged within 10 us");
     s.run_for(40 * us);
     const int status = s.status();
     const int error = static_cast<std::int16_t>(s.logic.read(BIST_ERROR));
-    c.check((status & status_bist_done) && !(status & status_bist_pass), "fail not held 40 us later");
-    c.check(!fail_missing, "bist_done low or bist_pass high while lock was low");
+    c.check((status & status_lol_seen) && !s.out().lock, "lol_seen low or lock high 40 us later");
+    c.check(!flags_in_lost, "bist_done or bist_pass high while lock was low");
     c.check(offset > 0 ? error > 0 : error < 0, "BIST_ERROR " + std::to_string(error) + " has the wrong sign");
     const auto after_fault = [&](double t) { return t < 0 ? -1 : (t - fault_at) / us; };
-    c.note(format("fail flagged %.2f us after the fault, lock fell after %.2f us (-1: never), BIST_ERROR %.0f",
+    c.note(format("window fail %.2f us after the fault, lock fell after %.2f us (-1: never), BIST_ERROR %.0f",
                   after_fault(flagged), after_fault(lock_fell), error));
     rules(c, s);
 }
@@ -553,8 +564,8 @@ void enable_drop_case(Case& c, const Params& p, const BandTable& bands) {
     bool dropped_enable = false;
     s.logic.probe = [&](double, const Outputs& out) {
         if (!dropped_enable && out.band != start_band) {
-            s.logic.set_enable(false);
             dropped_enable = true;
+            s.logic.set_enable(false);
         }
     };
     double scale = 1;
@@ -570,6 +581,250 @@ void enable_drop_case(Case& c, const Params& p, const BandTable& bands) {
     s.run_for(5 * us);
     c.check(s.lock_up(), "no lock after enable returned");
     c.check(std::abs(s.out().band - nearest_band(bands, scale)) <= 1, "new search more than one band off");
+    rules(c, s);
+}
+
+
+// vctrl pinned slightly off after the release for 1 ms (design review V7, W1). With auto_recal off
+// lock rises once and the sequencer then waits in LOST. With auto_recal on, every later lock must
+// follow a new search and a full qualification.
+void slipping_case(Case& c, const Params& p, const BandTable& bands, double offset, bool auto_recal) {
+    Scenario s(p, bands, auto_recal ? 61 : 62);
+    s.write(CTRL, auto_recal ? 0x0028 : 0x0020);
+    s.set_enable(true);
+    c.check(s.run_until([&] { return s.out().pump_en; }, 80 * us), "no release");
+    s.loop.pin_vctrl(s.vctrl_for(offset, 1));
+
+    int rises = 0, unsearched = 0, early = 0;
+    bool lost = false, flags_after_loss = false, was_lock = false, was_pump = true, was_div = true, searched = true;
+    double released = s.loop.time();
+    s.logic.probe = [&](double t, const Outputs& out) {
+        if (out.pump_en && !was_pump) released = t;
+        if (was_div && !out.div_rst_n && out.hold) searched = true;
+        if (out.lock && !was_lock) {
+            ++rises;
+            if (!searched) ++unsearched;
+            if (t - released < 1000 * 10 * ns) ++early;  // 1024 cycles, less the 100 ns steps of the release's time
+            searched = false;
+        }
+        if (!out.lock && was_lock) lost = true;
+        if (lost && !out.out_en && (out.lock || out.bist_pass)) flags_after_loss = true;
+        was_lock = out.lock;
+        was_pump = out.pump_en;
+        was_div = out.div_rst_n;
+    };
+    s.run_for(1000 * us);
+    s.logic.probe = nullptr;
+
+    const int status = s.status();
+    c.check(!flags_after_loss, "lock or bist_pass high with out_en low after a loss");
+    c.check(early == 0, std::to_string(early) + " locks less than one qualification after a release");
+    if (auto_recal) {
+        c.check(unsearched == 0, std::to_string(unsearched) + " locks without a search since the last");
+    } else {
+        c.check(rises <= 1, "lock rose " + std::to_string(rises) + " times");
+        c.check(!lost || (!s.out().lock && !s.out().out_en && s.out().pump_en && (status & status_lol_seen)),
+                "not waiting in LOST at the end");
+    }
+    c.note(format("pinned %.2f %%: lock rose %.0f times, lost %.0f", offset * 100, rises, lost) +
+           format(", lol_seen %.0f at the end", (status & status_lol_seen) != 0));
+    rules(c, s);
+}
+
+// A walk held by track_hold while the drift takes vctrl to the pump window's edge must go before
+// the loop loses lock (design review W1)
+void held_walk_edge_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 63);
+    s.write(CTRL, 0x0068);  // auto_recal, track_en and track_hold
+    c.check(s.lock_up(), "no lock");
+    const int start_band = s.out().band;
+    bool dropped = false;
+    double peak = 0;
+    s.logic.probe = [&](double, const Outputs& out) {
+        dropped = dropped || !out.lock || !out.out_en;
+        peak = std::max(peak, s.loop.vctrl());
+    };
+
+    double scale = 1;
+    ramp(s, scale, scale_for(bands, start_band, p.vctrl_max_v + 0.1), 100 * us);
+    s.run_for(40 * us);
+    s.logic.probe = nullptr;
+    const int status = s.status();
+    c.check(s.out().band == start_band - 1, "held walk did not go (band " + std::to_string(s.out().band) + ")");
+    c.check(!dropped, "lock or out_en dropped");
+    c.check(!(status & status_lol_seen), "lol_seen set");
+    c.note(format("band %.0f to %.0f, vctrl peak %.3f V", start_band, s.out().band, peak) +
+           format(", %.3f V at the end", s.loop.vctrl()));
+    rules(c, s);
+}
+
+// The reference stops in lock and enable falls a few fb_clk cycles later, before the watchdog
+// (design review V9, W5). Everything must be off within the power-down delay and stay off.
+void stop_then_disable_case(Case& c, const Params& p, const BandTable& bands, int fb_cycles) {
+    Scenario s(p, bands, 64 + fb_cycles);
+    c.check(s.lock_up(), "no lock");
+    c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass, "self-test did not pass");
+
+    s.loop.stop_reference(true);
+    s.run_until([&] { return s.logic.fb_since_ref() >= fb_cycles; }, 1 * us, 1 * ns);
+    const double disabled = s.loop.time();
+    double powered_down = -1;
+    s.logic.probe = [&](double t, const Outputs& out) {
+        if (powered_down < 0 && !out.vco_en && !out.bias_en) powered_down = t;
+    };
+    s.set_enable(false);
+    const Outputs at_fall = s.out();
+    c.check(!at_fall.lock && !at_fall.out_en && !at_fall.bist_done && !at_fall.bist_pass && !at_fall.pump_en &&
+                !at_fall.track_en,
+            "lock, out_en, bist_done, bist_pass, pump_en or track_en high after enable fell");
+    s.run_for(10 * us);
+    s.logic.probe = nullptr;
+    const Outputs& out = s.out();
+    c.check(powered_down >= 0 && powered_down - disabled <= 100 * ns, "vco_en and bias_en not low within 100 ns");
+    c.check(!out.vco_en && !out.bias_en && !out.pump_en && !out.lock && !out.bist_pass, "blocks or flags on 10 us later");
+    c.check(!(s.status() & (status_lock | status_bist_done | status_bist_pass | status_out_en)), "STATUS shows lock, out_en or a self-test result");
+    c.note(format("enable fell %.0f fb_clk cycles after the last ref_clk edge, oscillator off %.1f ns later", fb_cycles,
+                  (powered_down - disabled) / ns));
+
+    // The reference returns with enable low, then enable rises
+    s.loop.stop_reference(false);
+    s.run_for(5 * us);
+    c.check(!s.out().bias_en && !s.out().vco_en, "blocks on with enable low after the reference returned");
+    c.check(s.lock_up(), "no lock after enable rose");
+    rules(c, s);
+}
+
+// enable toggled while the reference is stopped, in lock or mid-search, then the reference returns
+// (design review W5). The sequencer must start again from START with a new search.
+void toggle_stopped_case(Case& c, const Params& p, const BandTable& bands, bool in_lock) {
+    Scenario s(p, bands, in_lock ? 70 : 71);
+    if (in_lock) {
+        c.check(s.lock_up(), "no lock");
+    } else {
+        s.set_enable(true);
+        s.run_for(20 * us);
+        c.check(s.out().hold && s.out().bias_en && !s.out().pump_en, "not searching 20 us after enable");
+    }
+
+    s.loop.stop_reference(true);
+    s.run_for(0.5 * us);
+    for (const double low : {1 * us, 0.3 * us, 20 * ns}) {
+        s.set_enable(false);
+        s.run_for(low);
+        s.set_enable(true);
+        s.run_for(1 * us);
+    }
+    const Outputs& stopped = s.out();
+    c.check(!stopped.lock && !stopped.out_en && !stopped.bist_done && !stopped.bist_pass && !stopped.pump_en &&
+                !stopped.vco_en && !stopped.bias_en,
+            "blocks or flags on with the reference stopped after enable toggled");
+
+    bool started = false, searched = false, early = false;
+    bool was_div = s.out().div_rst_n;
+    s.logic.probe = [&](double, const Outputs& out) {
+        if (out.hold && out.bias_en && !out.pump_en) started = true;
+        if (was_div && !out.div_rst_n && out.hold) searched = true;
+        if ((out.pump_en || out.lock) && !searched) early = true;
+        was_div = out.div_rst_n;
+    };
+    s.loop.stop_reference(false);
+    c.check(s.run_until([&] { return s.out().lock; }, 150 * us), "no lock after the reference returned");
+    s.logic.probe = nullptr;
+    c.check(started && searched, "no START and search after the reference returned");
+    c.check(!early, "pump_en or lock before a new search");
+    rules(c, s);
+}
+
+// enable toggled every few reference cycles, from lock or from power-up
+void enable_chatter_case(Case& c, const Params& p, const BandTable& bands, bool from_lock) {
+    Scenario s(p, bands, from_lock ? 72 : 73);
+    if (from_lock) c.check(s.lock_up(), "no lock");
+    std::mt19937 random(from_lock ? 72 : 73);
+    std::uniform_real_distribution<double> gap(15 * ns, 60 * ns);
+
+    bool relocked = false, was_lock = s.out().lock;
+    s.logic.probe = [&](double, const Outputs& out) {
+        if (out.lock && !was_lock) relocked = true;
+        was_lock = out.lock;
+    };
+    bool level = from_lock;
+    for (int i = 0; i < 400; ++i) {
+        level = !level;
+        s.set_enable(level);
+        s.run_for(gap(random));
+    }
+    s.logic.probe = nullptr;
+    c.check(!relocked, "lock rose while enable chattered");
+    c.check(s.lock_up(150 * us), "no lock after enable settled high");
+    rules(c, s);
+}
+
+// Register floors, and a LOCK_WINDOW write that waits for the next qualification
+void floors_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 74);
+    s.write(BIST_TOL, 0);
+    s.set_enable(true);
+    c.check(s.run_until([&] { return s.out().pump_en; }, 80 * us), "no release");
+    const double released = s.loop.time();
+    s.write(LOCK_WINDOW, 14);
+    c.check(s.run_until([&] { return s.out().lock; }, 40 * us), "no lock in ACQUIRE after the LOCK_WINDOW write");
+    const double first = s.loop.time() - released;
+    c.check(first < 20 * us, format("lock %.1f us after release, not with the old window", first / us));
+    c.check(s.run_until([&] { return s.out().bist_done; }, 20 * us) && s.out().bist_pass,
+            "self-test failed with BIST_TOL written 0");
+
+    s.write(CTRL, 0x0029);  // recal
+    c.check(s.run_until([&] { return s.out().hold; }, 1 * us), "no search after recal");
+    c.check(s.run_until([&] { return s.out().pump_en; }, 80 * us), "no release after recal");
+    const double released_again = s.loop.time();
+    c.check(s.run_until([&] { return s.out().lock; }, 400 * us), "no lock with the new window");
+    const double second = s.loop.time() - released_again;
+    c.check(second >= 16384 * 10 * ns, format("lock %.1f us after release, shorter than the new window", second / us));
+    c.note(format("lock %.1f us after release with the old window, %.1f us with the new", first / us, second / us));
+    rules(c, s);
+}
+
+// The trial phase's spare code, written into a running search, must send the sequencer to OFF,
+// from where it starts again
+void spare_phase_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 75);
+    s.set_enable(true);
+    s.run_for(20 * us);
+    c.check(s.out().hold && !s.out().pump_en, "not searching 20 us after enable");
+
+    bool off = false;
+    s.logic.probe = [&](double, const Outputs& out) { off = off || !out.bias_en; };
+    s.logic.rtl().set_trial_phase(3);
+    s.run_for(1 * us);
+    s.logic.probe = nullptr;
+    c.check(off, "bias_en did not drop for OFF");
+    c.check(s.out().hold && s.out().bias_en, "not back in START or SEARCH");
+    c.check(s.run_until([&] { return s.out().lock; }, 100 * us), "no lock after the restart");
+    rules(c, s);
+}
+
+// A search rewound at every trial never ends by itself, and must end in CAL_FAIL after twice the
+// longest search (10,376 cycles)
+void search_timeout_case(Case& c, const Params& p, const BandTable& bands) {
+    Scenario s(p, bands, 76);
+    s.set_enable(true);
+    c.check(s.run_until([&] { return s.out().hold; }, 1 * us, 10 * ns), "no START");
+    c.check(s.run_until([&] { return s.logic.rtl().search_step() == 1; }, 10 * us, 10 * ns), "no second trial");
+    const double searching = s.loop.time() - 5.2 * us;  // the first trial and its reset before it
+
+    bool released = false;
+    const bool failed = s.run_until(
+        [&] {
+            if (s.logic.rtl().search_step() >= 3) s.logic.rtl().set_search_step(1);
+            released = released || s.out().pump_en;
+            return s.out().cal_fail;
+        },
+        150 * us, 1 * us);
+    const double elapsed = s.loop.time() - searching;
+    c.check(failed, "no cal_fail from a search that never ends");
+    c.check(!released, "pump_en rose during the rewound search");
+    c.check(elapsed > 100 * us && elapsed < 110 * us, format("cal_fail %.1f us after the search began", elapsed / us));
+    c.note(format("cal_fail %.1f us after the search began", elapsed / us));
     rules(c, s);
 }
 
@@ -641,6 +896,22 @@ int main(int argc, char** argv) {
         {"walk_held", [&](Case& c) { held_walk_case(c, params, bands); }},
         {"walk_in_selftest", [&](Case& c) { walk_in_bist_case(c, params, bands); }},
         {"enable_drop_mid_walk", [&](Case& c) { enable_drop_case(c, params, bands); }},
+        {"slip_hold_fast_0.05pct", [&](Case& c) { slipping_case(c, params, bands, 0.0005, false); }},
+        {"slip_hold_slow_0.05pct", [&](Case& c) { slipping_case(c, params, bands, -0.0005, false); }},
+        {"slip_hold_fast_0.09pct", [&](Case& c) { slipping_case(c, params, bands, 0.0009, false); }},
+        {"slip_hold_slow_0.09pct", [&](Case& c) { slipping_case(c, params, bands, -0.0009, false); }},
+        {"slip_research_fast_0.05pct", [&](Case& c) { slipping_case(c, params, bands, 0.0005, true); }},
+        {"slip_research_slow_0.09pct", [&](Case& c) { slipping_case(c, params, bands, -0.0009, true); }},
+        {"walk_held_to_pump_edge", [&](Case& c) { held_walk_edge_case(c, params, bands); }},
+        {"ref_stop_enable_fall_3", [&](Case& c) { stop_then_disable_case(c, params, bands, 3); }},
+        {"ref_stop_enable_fall_12", [&](Case& c) { stop_then_disable_case(c, params, bands, 12); }},
+        {"enable_toggle_ref_stopped_locked", [&](Case& c) { toggle_stopped_case(c, params, bands, true); }},
+        {"enable_toggle_ref_stopped_search", [&](Case& c) { toggle_stopped_case(c, params, bands, false); }},
+        {"enable_chatter_from_lock", [&](Case& c) { enable_chatter_case(c, params, bands, true); }},
+        {"enable_chatter_from_off", [&](Case& c) { enable_chatter_case(c, params, bands, false); }},
+        {"register_floors_lock_window", [&](Case& c) { floors_case(c, params, bands); }},
+        {"search_spare_phase", [&](Case& c) { spare_phase_case(c, params, bands); }},
+        {"search_timeout", [&](Case& c) { search_timeout_case(c, params, bands); }},
     };
 
     int failures = 0, cases = 0;

@@ -47,6 +47,11 @@ class Rtl {
 public:
     virtual ~Rtl() = default;
     virtual Outputs eval(const Pins& pins) = 0;
+
+    // Search state, written only to inject faults
+    virtual int search_step() const = 0;
+    virtual void set_search_step(int step) = 0;
+    virtual void set_trial_phase(int phase) = 0;
 };
 
 // Builds with the search's ties going to the slower or the faster band
@@ -65,6 +70,7 @@ enum Status {
     status_ref_lost = 1 << 6,
     status_track_limit = 1 << 7,
     status_walk_request = 1 << 8,
+    status_out_en = 1 << 9,
 };
 
 // Rising edges of the two clocks that fall within the aperture are handed to the RTL in random
@@ -77,11 +83,13 @@ public:
     void edge(const domainclock::ClockEdge& levels) override;
     domainclock::Controls controls() const override;
 
-    void set_enable(bool enable) { pins_.enable = enable; }
+    // enable is asynchronous, so the RTL sees it at once
+    void set_enable(bool enable);
     void write(int address, int data) { writes_.push_back({address, data}); }
     bool writes_pending() const { return !writes_.empty(); }
     int read(int address);
     const Outputs& outputs() const { return outputs_; }
+    Rtl& rtl() { return *rtl_; }
 
     // Called after every edge the RTL sees
     std::function<void(double, const Outputs&)> probe;
@@ -100,6 +108,7 @@ private:
     };
 
     void apply(const Change& change);
+    void check_rules(double time, const Outputs& before);
     void violation(double time, const std::string& what);
 
     std::unique_ptr<Rtl> rtl_;
@@ -112,6 +121,8 @@ private:
     bool seen_ref_ = false;
     bool seen_fb_ = false;
     int fb_since_ref_ = 0;
+    double last_time_ = 0;
+    double out_en_fell_ = -1;
     long long coincident_ = 0;
     int violations_ = 0;
     std::string first_violation_;
