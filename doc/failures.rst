@@ -678,5 +678,8 @@ Extracted core slower than the schematic
    on one 16.48 um cap alone), so the top plates now stop up to 2 um short of
    the capm's edge, and 4 um on cfix0. The switches' drain straps now lie
    above the fingers. Band 0 then ran at 3.284 GHz and band 63 at 2.829 GHz.
-   The rest is wiring that any drawing of this core carries, and cfix0 is the
-   part to trim once the benches simulate the extracted core.
+   With the final bank and amplitude loop the same runs give 3.269 against
+   3.456 GHz in band 0 and 2.842 against 2.927 GHz in band 63, and the swing
+   1.64 against 1.50 V peak to peak. The rest is wiring that any drawing of
+   this core carries, and cfix0 is the part to trim once the benches simulate
+   the extracted core.
