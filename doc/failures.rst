@@ -633,3 +633,53 @@ Varactor model stopped the oscillator runs
    the runs at 125 C still stopped, often on both kicks, so a stopped run is
    now started again with another kick or with gmin raised to 1e-10, up to
    five starts, and the bench prints how many it needed.
+
+Core layout
+-----------
+
+Bank nodes loaded by the first floorplan
+   The first drawn core kept the drain resistors with the other small devices
+   below the tank and carried every bank node down a met3 bus and across the
+   channels to them. The long parallel runs gave bank0_p 84 fF of wiring
+   against 16 fF of its own MIM, which would have taken most of bit 0's step.
+   The drain resistors now lie across each bit above and below its switch,
+   and only the drive and gate lines use the bus, so bank0_p carries 8 fF.
+
+Tail drains out of reach of a tap
+   Magic's latch-up rule (LU.2) flagged the upper half of the 16 um tail
+   fingers, which were more than 15 um from the substrate tap under them.
+   Tap columns now sit at both outer ends and between the two tails.
+
+Varactors fail Magic's licon.16
+   Magic's full rules report "All taps must be contacted (licon.16)" on the
+   gate of every cap_var_lvt finger, 56 marks in the core. The kit's tech file
+   counts the varactor type among the taps but grows the contacted set from
+   plain taps only, so no varactor can pass. The kit's own generated cell
+   (magic::gencell sky130::sky130_fd_pr__cap_var_lvt, four fingers) shows the
+   same four marks. KLayout's deck passes the varactors, and LVS matches them.
+
+Detector node loaded by the bus
+   The first floorplan also carried det_p and det_n down the bus to cs, rd and
+   the peak followers among the small devices, which gave each node 71 fF of
+   wiring against the 20 fF of cs. The divider then passed less of the swing,
+   and in a 20 ns hand run of the extracted core at tt (the osc bench's circuit,
+   band 0, mid-window) the loop raised the swing from 1.35 to 1.71 V peak to
+   peak. Each side's cs, rd and follower now sit around its own cd on a short
+   met2 spine, which leaves 9.5 fF on the node and 1.48 V in the same run.
+
+Extracted core slower than the schematic
+   The same hand runs put band 0 at 3.239 GHz extracted against 3.474 GHz on
+   the schematic without wire loads (2.802 against 2.913 GHz in band 63).
+   Removing groups of the extracted capacitors one at a time showed where it
+   went: tank_p to tank_n (41 fF) cost about 62 MHz at band 0, the tank nodes
+   to vss (49 and 58 fF) 50 MHz, the switches' own finger coupling across each
+   bit (26 fF in bit 5) 45 MHz, the sources 17 MHz and the varactor gates
+   14 MHz. Magic counts met4 over the rim of a capm once more as wiring (25 fF
+   on one 16.48 um cap alone), so the top plates now stop up to 2 um short of
+   the capm's edge, and 4 um on cfix0. The switches' drain straps now lie
+   above the fingers. Band 0 then ran at 3.284 GHz and band 63 at 2.829 GHz.
+   With the final bank and amplitude loop the same runs give 3.269 against
+   3.456 GHz in band 0 and 2.842 against 2.927 GHz in band 63, and the swing
+   1.64 against 1.50 V peak to peak. The rest is wiring that any drawing of
+   this core carries, and cfix0 is the part to trim once the benches simulate
+   the extracted core.
