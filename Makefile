@@ -117,7 +117,16 @@ $(LAYOUT_GDS): layout/vco_core.py
 	@mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) layout/vco_core.py $@
 
-layout: $(LAYOUT_GDS)
+# The drawn core is matched against its schematic less the estimated wire loads,
+# which the benches still simulate until they take the extracted core.
+LAYOUT_LVS := build/layout/vco_core_lvs.sp
+
+$(LAYOUT_LVS): spice/vco_core.sp
+	@mkdir -p $(@D)
+	{ echo '* generated from spice/vco_core.sp by the Makefile: the estimated wire loads (cw_) left out'; \
+	  grep -v '^cw_' $<; } > $@
+
+layout: $(LAYOUT_GDS) $(LAYOUT_LVS)
 
 build: layout
 

@@ -62,11 +62,7 @@ ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
 setplot new
 set keep = $curplot
 let nbands = 64
-let nextra = 10
-if $?bands_only
-  let nextra = 0
-end
-let njobs = 2*nbands + nextra
+let njobs = 2*nbands + 10
 let fall = vector(njobs)*0
 let tall = vector(njobs)*0
 let vall = vector(njobs)*0
@@ -406,12 +402,6 @@ while job < njobs
 end
 
 * band table
-if nextra = 0
-  let flo = fall[0,nbands-1]
-  let fhi = fall[nbands,2*nbands-1]
-  let vlo = vall[0]
-  let vhi = vall[nbands]
-end
 * A band that div2 does not follow covers nothing, so each of its adjacent pairs
 * takes the divider's frequency error less 1 MHz as its overlap. The extra 1 MHz
 * makes a band without any oscillation fail too.
@@ -485,81 +475,69 @@ while k < nbands
   let k = k + 1
 end
 
+* lock band, gain and drift
+let base = 2*nbands + 2
+let kvlock = 0
+if abs(vall[base+1] - vall[base]) > 1m
+  let kvlock = (fall[base+1] - fall[base])/(vall[base+1] - vall[base])/1e6
+end
+let drift = fall[base+6] - fall[base+3]
+let lockstep = step[lock]
+let step_lock_mhz = lockstep/1e6
+let vctrl_ripple_mv = ripple*1e3
+if drift < 0
+  let reachhot = fall[base+7] - fall[base+6]
+  let reachcold = fall[base+3] - fall[base+2]
+else
+  let reachhot = fall[base+6] - fall[base+5]
+  let reachcold = fall[base+4] - fall[base+3]
+end
+let margin = reachhot
+if reachcold < margin
+  let margin = reachcold
+end
+let margin = margin - abs(drift) - lockstep
+
+* a lock-band or drift run that div2 does not follow fails the reach the same way
+let k = 2*nbands
+while k < njobs
+  if good[k] = 0
+    let error = abs(fall[k] - tall[k]) + 1e6
+    if -error < margin
+      let margin = -error
+    end
+  end
+  let k = k + 1
+end
+
 let fmin_ghz = flo[nbands-1]/1e9
 let fmax_ghz = fhi[0]/1e9
 let overlap_min_mhz = overlap/1e6
+let drift_mhz = drift/1e6
+let reach_margin_mhz = margin/1e6
+let reach_hot_mhz = reachhot/1e6
+let reach_cold_mhz = reachcold/1e6
+let flock_ghz = flock/1e9
 let swing_max_v = ampmax
 let swing_min_v = ampmin
-let vctrl_ripple_mv = ripple*1e3
-
-* coverage of 3.12 to 3.28 GHz, the worse end
-let cover_low = 3120 - flo[nbands-1]/1e6
-let cover_high = fhi[0]/1e6 - 3280
-let cover_margin_mhz = cover_low
-if cover_high < cover_margin_mhz
-  let cover_margin_mhz = cover_high
-end
 echo "fmin_ghz = $&fmin_ghz"
 echo "fmax_ghz = $&fmax_ghz"
 echo "overlap_min_mhz = $&overlap_min_mhz"
-echo "cover_margin_mhz = $&cover_margin_mhz"
 echo "stress_v = $&stress"
 echo "span_min_steps = $&spanmin"
+echo "lock_band = $&lock"
+echo "lock_freq_ghz = $&flock_ghz"
+echo "kvco_lock_mhz_v = $&kvlock"
+echo "step_lock_mhz = $&step_lock_mhz"
+echo "drift_mhz = $&drift_mhz"
+echo "reach_hot_mhz = $&reach_hot_mhz"
+echo "reach_cold_mhz = $&reach_cold_mhz"
+echo "reach_margin_mhz = $&reach_margin_mhz"
 echo "swing_min_v = $&swing_min_v"
 echo "swing_max_v = $&swing_max_v"
 echo "div_mismatch_count = $&mismatch"
 echo "vctrl_ripple_mv = $&vctrl_ripple_mv"
 echo "ibias_vco_ua = $&ibias_ua"
-
-* lock band, gain and drift, skipped where the bands alone are asked for
-if nextra > 0
-  let base = 2*nbands + 2
-  let kvlock = 0
-  if abs(vall[base+1] - vall[base]) > 1m
-    let kvlock = (fall[base+1] - fall[base])/(vall[base+1] - vall[base])/1e6
-  end
-  let drift = fall[base+6] - fall[base+3]
-  let lockstep = step[lock]
-  let step_lock_mhz = lockstep/1e6
-  if drift < 0
-    let reachhot = fall[base+7] - fall[base+6]
-    let reachcold = fall[base+3] - fall[base+2]
-  else
-    let reachhot = fall[base+6] - fall[base+5]
-    let reachcold = fall[base+4] - fall[base+3]
-  end
-  let margin = reachhot
-  if reachcold < margin
-    let margin = reachcold
-  end
-  let margin = margin - abs(drift) - lockstep
-
-  * a lock-band or drift run that div2 does not follow fails the reach the same way
-  let k = 2*nbands
-  while k < njobs
-    if good[k] = 0
-      let error = abs(fall[k] - tall[k]) + 1e6
-      if -error < margin
-        let margin = -error
-      end
-    end
-    let k = k + 1
-  end
-
-  let drift_mhz = drift/1e6
-  let reach_margin_mhz = margin/1e6
-  let reach_hot_mhz = reachhot/1e6
-  let reach_cold_mhz = reachcold/1e6
-  let flock_ghz = flock/1e9
-  echo "lock_band = $&lock"
-  echo "lock_freq_ghz = $&flock_ghz"
-  echo "kvco_lock_mhz_v = $&kvlock"
-  echo "step_lock_mhz = $&step_lock_mhz"
-  echo "drift_mhz = $&drift_mhz"
-  echo "reach_hot_mhz = $&reach_hot_mhz"
-  echo "reach_cold_mhz = $&reach_cold_mhz"
-  echo "reach_margin_mhz = $&reach_margin_mhz"
-end
 .endc
 
 .end

@@ -285,6 +285,240 @@ Review of the tracking change
        minutes.
      - CI prints its wall time; the loopgain bench (``bandwidth``, ``phase_margin``) and the model bench's fitted band table.
 
+Review of the calibrated loop
+-----------------------------
+
+The loop with its logic, model and band walk was reviewed by reading its
+netlists, benches, RTL and model, by rerunning the walk bench with probes and
+variants at ss_hot and tt, the loopgain, model and loop benches at tt, the logic
+bench with 21 added cases and a trial stock flow of the logic, and by running the
+osc, tail, bias and vwin benches at conditions that CI does not run. V11 to V14
+concern the model and are repaired together with the spur and noise benches,
+and V10 (the logic's power) with the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A walk from band 31 to 32 at ss_hot: bit 5 closes with its drains at
+       vmid, stays half on for tens of ns, the swing falls from 0.86 to
+       0.11 V and clk1g6 loses pulses (-95.1 %; -4.1 % at tt).
+     - breaks a row
+     - A pull device on each switch drain, gated with its switch and 5 % of
+       the switch's width, takes the drains to the on-state rail von (about
+       0.6 V) within an output period. The carry walk then loses no pulse,
+       and walk_period reads -0.250, -0.532 and -0.214 % at tt, ss_hot and
+       ff_cold: the bank's drains settle in a few ns, and the tank's own
+       response to the carry (4 to 5 ps on one period, then a 0.2 to 0.3 %
+       overshoot of the new band for about 5 ns) still misses the 0.05 %
+       allowance.
+     - ``walk`` bench, row ``walk_period`` at every corner.
+   * - V2
+     - In the same walk vlow rose from 0.154 to 0.298 V and vmid sagged from
+       0.862 to 0.70 V, both recovering over more than 100 ns.
+     - breaks a row
+     - vmid and vlow are replaced by two regulated rails, voff (a flipped
+       voltage follower, about 0.39 V) and von (a super source follower,
+       about 0.6 V), each on its own ladder tap less a replica Vgs, with 3.2
+       pF each. In the walks voff moves 4 to 5 mV and von 26 to 28 mV for a
+       few ns, which misses the 10 mV aim.
+     - ``walk`` bench, which prints the references' worst excursion.
+   * - V3
+     - The walk bench took the step's share from a period that had not
+       settled: 0.466 % one way and 0.297 % back at tt.
+     - margin
+     - The walk bench runs bands 30, 31 and 32 alone at the same vctrl and
+       takes each step's share from their settled last eight periods (drift
+       under 0.014 %).
+     - ``walk`` bench.
+   * - V4
+     - The model switches tuning curves, so its period change during a walk
+       is at most one step by construction and cannot see a hit on the tank.
+     - false assurance
+     - The model's walk rows judge the loop's response only, and the
+       documents say so; ``walk_period`` on transistors judges the hit.
+     - ``walk_period_model`` (model), ``walk_period`` (transistors).
+   * - V5
+     - At ss, 1.89 V, 125 C with low passives the pair's drain-source
+       voltage reaches 1.994 V, because the set point is a fraction of vdd.
+     - breaks a row
+     - An integrating amplitude loop whose set point is 0.545 of the Vgs of
+       an nfet diode fed with ibias/8, so the swing follows neither vdd nor
+       the bias current. It holds the swing in the lowest bands too, where
+       the old loop let it sag, so the stress at this crossing rose to 2.131
+       V (hand run) and osc_stress_ff_hot to 2.043 V. Open: the set point
+       must fall about 15 % from slow and cold to fast and hot.
+     - ``osc_stress`` at every corner and both crossings, and the recorded
+       run in the crossings record.
+   * - V6
+     - At ss, 1.71 V, -40 C with high passives the swing regulates to
+       0.528 V, the merged-tail reference sits on its own peak and the tail
+       ratio reads 2.49; the bench measured band 28 at 3.016 GHz there.
+     - breaks a row
+     - The same loop, and the tail benches search the band nearest 3.2 GHz at
+       their own condition. tail_ratio_ss_cold reads 0.270 (band 7);
+       tail_ratio_ff_hot misses at 1.091 (band 51, swing 0.735 V). A fourth
+       set point (a wider diode with a temperature slope) met both tail rows
+       in single runs and is not yet in the core.
+     - ``tail_ratio_ss_cold``, ``tail_ratio_ff_hot``.
+   * - V7
+     - vctrl pinned 0.05 % off: lock rose 35 times in 1 ms, with a self-test
+       pass after each relock and no cal_fail.
+     - hazard
+     - A loss of lock moves the sequencer to LOST, with lock, out_en,
+       bist_done and bist_pass low. out_en returns only after a new search
+       (auto_recal, now default 1, or recal) or after software clears
+       lol_seen, each followed by a full qualification and a new self-test.
+     - Logic bench cases slip_hold at 0.05 and 0.09 % both ways (lock rises
+       at most once in 1 ms) and slip_research (every later lock follows a
+       search).
+   * - V8
+     - enable low drops out_en, vco_en and bias_en on the same reference
+       edge, while outdrv's gate needs live clk1g6 edges to close cleanly.
+     - hazard
+     - vco_en and bias_en are held until out_en's fall has passed two fb_clk
+       or two ref_clk flops, 16 to 32 clk1g6 periods, in every power-down.
+     - A rule in every logic bench case: vco_en and bias_en never fall while
+       out_en is high or less than 5 ns after it fell.
+   * - V9
+     - With the reference stopped and enable low for 10 us, bias_en, vco_en
+       and pump_en stayed high (about 12 mA).
+     - hazard
+     - enable's fall clears the sequencer, flags and counts asynchronously,
+       and the power-down delay is counted on fb_clk while the oscillator
+       runs.
+     - Logic bench cases ref_stop_enable_fall_3 and ref_stop_enable_fall_12
+       (oscillator off 14.1 and 14.6 ns after enable falls).
+   * - V10
+     - A trial stock flow drew 3.58 mW at its default activity, mostly in the
+       clock network of 329 flip-flops, against 0.18 mW planned.
+     - budget
+     - Comes with the flow: power from an activity the logic bench records,
+       and the counters idle in lock gated.
+     - ``flow`` and ``power_total_mw`` (pending).
+   * - V11
+     - A 500 ps step drives vctrl into the pump window's typed floor, so
+       ``model_agreement`` scores a pump 1.4 times too strong at 8.0 %.
+     - false pass
+     - Comes with the spur and noise benches: a step of at most 50 ps,
+       natural frequency and damping scored, window and delay measured.
+     - ``model_agreement`` (to be rescored).
+   * - V12
+     - The model is compared with a Verilog-A loop that shares its fit, and
+       a pump at a fifth of its current would still read locked.
+     - false pass
+     - Comes with the spur and noise benches: the two ten-cycle runs'
+       half-difference compared with the model cycle by cycle.
+     - ``lock_corners``, ``model_agreement`` (to be rescored).
+   * - V13
+     - The model bench's band table puts Kvco 22 % low at tt (65.4 against
+       83.8 MHz/V).
+     - margin
+     - Comes with the spur and noise benches: gains from the varactor's
+       capacitance at vdd/2 and at the vwin thresholds.
+     - model bench (to be repaired).
+   * - V14
+     - Bandwidth and margin are judged at vdd/2 only, while tracking holds
+       vctrl anywhere between the vwin thresholds.
+     - margin
+     - Comes with the spur and noise benches: both figures at all three
+       points, each judged.
+     - ``bandwidth``, ``phase_margin`` (to be extended).
+   * - V15
+     - Smaller findings of the same review: the self-test's 0.5 % detection
+       came from the lock detector; the spare trial phase had no exit and
+       SEARCH no time-out; BIST_TOL of 0 and a walk hold-off of 0 were
+       accepted; a LOCK_WINDOW write acted at once; ``make build`` left out
+       two model commands.
+     - margin
+     - The model bench prints the self-test window's own detection apart from
+       the lock detector's. The spare trial phase goes to OFF, a search
+       longer than 10,376 cycles ends in CAL_FAIL, BIST_TOL writes below 2
+       read as 2 and a hold-off of 0 as 1, LOCK_WINDOW is taken at the next
+       qualification, and ``make build`` builds every model command. The
+       window itself cannot flag the 0.5 % clock before the lock detector,
+       because both act on two counts of the same sample (listed as
+       ``selftest_window``).
+     - Logic bench cases search_spare_phase, search_timeout, registers and
+       register_floors_lock_window; the model bench's selftest_window_misses
+       and selftest_lock_drop_us.
+
+Review of the repairs' plan
+---------------------------
+
+The repairs' plan was reviewed by one reviewer, who worked its changes by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - After a loss of lock with out_en alone held low, lock requalifies in
+       10.24 us and the old bist_pass stands, so the pins read locked and
+       tested with the clock gated.
+     - hazard
+     - The LOST state of V7, with all four flags low, out_en in STATUS, and a
+       held walk that goes once the lock detector's difference has stood at
+       one count for 64 cycles.
+     - The slip cases, the rule in every case that lock and bist_pass are
+       never high while out_en is low, and walk_held_to_pump_edge (band 28 to
+       27, vctrl peak 1.400 V, lock held).
+   * - W2
+     - Taking vdd out of the set point still leaves swings of 0.556 to
+       0.82 V, because the loop's static error follows the bias current.
+     - blocks rows
+     - The integrating loop of V5, with its range sized at the least bias
+       current; the osc bench prints the swing (0.36 to 0.85 V over the
+       corners and crossings). Partly met: the swing is too high hot and
+       fast, and too low in the lowest bands at the least bias current.
+     - osc and tail rows at the corners and crossings, and the crossings
+       record.
+   * - W3
+     - Drain resistors returned to vmid while the drains sit at the low rail
+       draw about 30 uA a node, and a switch turning off from a ground rail
+       conducts on troughs of -0.45 to -0.72 V for 7 to 10 periods.
+     - margin
+     - Two nmos return each bit's bias resistors to von when the bit is on
+       and to voff when it is off, so no DC current flows in either state.
+       The off rail sits about 0.22 V below the on rail, the size of a
+       switch's gate feedthrough, so an opening switch lands its drains near
+       voff rather than below ground. Bits 3 to 5 have 28, 14 and 7 kohm. A
+       brief pull to the off rail at turn-off was tried and dropped, because
+       it lengthened periods by 1.2 %. The off switches' worst gate-source
+       voltage in the walks is 0.30, 0.18 and 0.52 V, just after opening.
+     - ``walk`` bench, which prints the off switches' worst gate-source
+       voltage.
+   * - W4
+     - The model comparison as first written needs 1.2 to 2 us after a
+       linear step and did not fit the CPU budget.
+     - blocks a row
+     - Comes with the spur and noise benches: a second, linear step inside
+       the settling run, and the ten-cycle half-difference.
+     - ``model_agreement`` (to be rescored).
+   * - W5
+     - If the reference stops and enable falls within 16 fb_clk cycles, the
+       watchdog never fires and lock and bist_pass stay high with the PLL
+       off; enable toggled while the reference is stopped is never seen.
+     - hazard
+     - enable's fall puts the sequencer in OFF asynchronously and clears the
+       flags and counts, its rise is released through the ref_clk
+       synchroniser and starts from START, and the power-down order of V8
+       holds with the reference stopped.
+     - Logic bench cases enable_toggle_ref_stopped_locked,
+       enable_toggle_ref_stopped_search, enable_chatter_from_lock and
+       enable_chatter_from_off.
+
 Loop run times
 --------------
 

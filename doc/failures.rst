@@ -260,6 +260,23 @@ A held swing overstressed the pair at 1.89 V and 125 C
    point that falls with temperature and with fast process, by about 15 %
    from ss, -40 C to ff, 125 C, is the next step. It is still open.
 
+Set point fell too little from cold and slow to hot and fast
+   The tail ratio at ff, 1.89 V, 125 C with low passives needs the held
+   swing near 0.53 V, because the split core sits below its own peak of
+   frequency against current there. At ss, 1.71 V, -40 C with high passives
+   the merged reference core nears its own peak as the swing falls, and the
+   ratio rose from 0.34 at 0.68 V to 2.32 at 0.56 V. The 2/0.5 diode's Vgs
+   holds within 4 %, and the detector's offset makes the swing fall less
+   than the set point, so a set point that falls about 28 % is needed. With
+   a 32 um diode on ibias/8 (a 10 % fall) the tail bench read 1.03 at
+   0.630 V hot and 2.32 at 0.561 V cold. A 512 um diode fed through a 4 um
+   long pfet, with a 0.73 tap, gave 0.482 at 0.527 V hot, 0.221 at 0.587 V
+   cold and 0.203 at tt (schematic, tail bench at those three conditions
+   alone). That set point is not in the core yet: it was found after the
+   core was drawn, its oscillator bench hot, the plain corners, the mismatch
+   seeds, the crossings and its settling at power-up (about 2 pF of gate on
+   a 1 uA feed) were not run, and the drawn core must take the wide diode.
+
 Lowest bands at ss_hot out of tail range
    At ss_hot the lowest bands at the low end of the pump window need more
    than the 80 ibias_vco a side that the tail mirror gives when nothing is

@@ -267,6 +267,29 @@ xbdn3 vss band_b3 vss vss sky130_fd_pr__nfet_01v8 w=9.71 l=0.15 nf=4 ad=1.408 as
 xbdp4 vdd band_b4 vdd vdd sky130_fd_pr__pfet_01v8 w=15.62 l=0.15 nf=4 ad=2.2649 as=3.3973 pd=1.16 ps=9.55
 xbdn4 vss band_b4 vss vss sky130_fd_pr__nfet_01v8 w=6.47 l=0.15 nf=2 ad=0.9381 as=1.8763 pd=0.58 ps=7.63
 
+* driver wire loads, estimated
+cw_band_b0 band_b0 vss 2f
+cw_band_b1 band_b1 vss 2f
+cw_band_b2 band_b2 vss 2f
+cw_band_b3 band_b3 vss 2f
+cw_band_b4 band_b4 vss 2f
+cw_band_b5 band_b5 vss 2f
+cw_band0 gate0 vss 3f
+cw_band1 gate1 vss 3f
+cw_band2 gate2 vss 3f
+cw_band3 gate3 vss 4f
+cw_band4 gate4 vss 6f
+cw_band5 gate5 vss 8f
+
+* bank reference wire loads, estimated
+cw_voff voff vss 30f
+cw_von von vss 30f
+cw_off_fb off_fb vss 3f
+cw_on_fb on_fb vss 3f
+cw_off_gate off_gate vss 2f
+cw_on_gate on_gate vss 2f
+cw_bank_bias bank_bias vss 3f
+
 * varactor pair
 * Gates are AC-coupled to the tank and biased from vvar, and the wells follow vctrl through
 * the well filter. 10 kohm bias resistors settle the gate level within a few ns and cost
@@ -343,4 +366,20 @@ xcwell vwell vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ tag:vctrl_rc
 * sets band 0 near 3.46 GHz at mid-window at tt
 xcfix0 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=20 l=21.0
 
+* wire loads
+cw_tank_p tank_p vss 20f
+cw_tank_n tank_n vss 20f
+cw_src_p src_p vss 10f
+cw_src_n src_n vss 10f
+cw_tail_gate tail_gate vss 5f
+cw_var_p var_p vss 3f
+cw_var_n var_n vss 3f
+cw_vwell vwell vss 5f
+cw_ntail ntail vss 3f
+cw_pbias pbias vss 3f
+cw_vpeak vpeak vss 3f $ tag:aac
+cw_cmp_s cmp_s vss 2f $ tag:aac
+cw_steal steal vss 2f $ tag:aac
+cw_vtap vtap vss 2f $ tag:aac
+cw_vbase vbase vss 3f $ tag:aac
 .ends vco_core

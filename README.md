@@ -1,6 +1,6 @@
 # domainclock
 
-domainclock is a 1.6 GHz integer-N clock PLL for the on-chip network of a switch ASIC, in SKY130 at 1.8 V (1.71 to 1.89 V) from -40 to 125 C. A 3.2 GHz LC oscillator with reactive-power cancellation (each side of the cross-coupled pair has its own tail, and a capacitor C1 joins the two sources) is locked to 32 times a 100 MHz reference. Its half drives a differential clock to the first buffer of the clock spine. A 6-bit capacitor bank sets the band and a varactor pair tunes within it. The logic picks the band with vctrl held at mid-supply, detects lock and loss of lock, runs a self-test that lets the switch prove its clock before traffic starts, and walks the band one code at a time in lock when a window comparator on vctrl shows the varactor running out of reach as the die heats or cools. The IP ships as a design: SPICE blocks, the SystemVerilog logic, a C++ loop model and benches, and later one drawn block.
+domainclock is a 1.6 GHz integer-N clock PLL for the on-chip network of a switch ASIC, in SKY130 at 1.8 V (1.71 to 1.89 V) from -40 to 125 C. A 3.2 GHz LC oscillator with reactive-power cancellation (each side of the cross-coupled pair has its own tail, and a capacitor C1 joins the two sources) is locked to 32 times a 100 MHz reference. Its half drives a differential clock to the first buffer of the clock spine. A 6-bit capacitor bank sets the band and a varactor pair tunes within it. The logic picks the band with vctrl held at mid-supply, detects lock and loss of lock, runs a self-test that lets the switch prove its clock before traffic starts, and walks the band one code at a time in lock when a window comparator on vctrl shows the varactor running out of reach as the die heats or cools. The IP ships as a design: SPICE blocks, the SystemVerilog logic, a C++ loop model and benches, and the oscillator core drawn by a klayout.db script.
 
 ```
 ref_in --50R--> ref_rx --ref_clk--+-----------------> pfd --up/dn--> cp --vctrl--+--> vco_core <--> coil
@@ -51,7 +51,11 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 
 The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passives and at ff, 1.89 V, 125 C with low passives. `drift_reach`, `walk_period` and `walk_period_model` are the project's own rows. The oscillator's tuning curves are in `doc/plots/tuning.png`, and the datasheet gives Kvco, the step and the amplitude at every corner and crossing.
 
-The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. A walk across an ordinary code changes one output period by its step's share, as the model expects, but the transistor walk across the major carry (31 to 32) changes one period by several percent, because 32 units of MIM close into the running tank with their drains still at their off-state bias. That is the open `walk_period` row. Until it is mended, CTRL.track_hold lets the integrator hold a walk, and a walk across a major carry should be expected to disturb the output.
+The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. The model sees a walk only as a change of tuning curve, so its `walk_period_model` row judges the loop's response alone, and the transistor walk bench judges the hit on the tank. Each bank bit has a pull device on each switch drain, gated with its switch, that takes the drains to a regulated on-state rail (von, near 0.6 V) within an output period, and two nmos return the bit's bias resistors to von when it is on and to voff (near 0.39 V) when it is off, so no DC current flows through them. A switch's gate edge moves its drains by about the two rails' difference, so the drains land near their new rail by themselves. With this bank a walk across the major carry (31 to 32 and back) loses no output pulse, where the calibrated loop's bank lost pulses at ss_hot, but one period still moves by up to about 0.9 %, against a step share of 0.3 to 0.5 %: one period moves 4 to 5 ps at the switching, and the frequency overshoots the new band for about 5 ns. That is the open `walk_period` row. Until it is mended, CTRL.track_hold lets the integrator hold a walk, and a walk across a major carry should be expected to move one output period by up to 1 %.
+
+The amplitude loop integrates, so the swing has no static error that follows the bias current, and its set point is a share of an nfet's Vgs, which holds over supply. At the crossings that pair temperature against the passives the swing must stay in a narrow window: above the level where the merged-tail reference sits on its own peak of frequency against current (cold and slow), and low enough for the tail ratio and the pair's stress (hot and fast). The present set point holds the cold end (`tail_ratio_ss_cold` met) but not the hot one, where `tail_ratio_ff_hot` and `osc_stress_ff_hot` miss. A set point that falls about 28 % from cold and slow to hot and fast met both tail rows in single schematic runs and is the next change to the core (see the design failures under Oscillator). The four crossings that the corners can't pair (the kit's res and cap corners against process and temperature) are run by hand and recorded in `doc/crossings.rst`.
+
+The oscillator core is drawn by `layout/vco_core.py` (`make build` writes `build/layout/vco_core.gds`, and `make layout-plot` redraws `doc/plots/layout.png`) and checked by `signoff/vco_core.toml`. It matches its schematic in Magic and netgen, less the estimated wire loads, and KLayout's deck finds nothing. Magic's full rules mark every varactor finger with licon.16, as they do on the kit's own generated varactor cell. The core measures 82.3 by 677.3 um (55,739 um2) and carries 3006 fF of extracted wiring. Its extraction runs 5.4 % low in band 0 and 2.9 % low in band 63 at tt against the schematic (hand runs of the oscillator bench's circuit), because the tank's routing, the MIM rims and the switches' finger coupling add about 150 fF to each tank node against the 20 fF estimated. The `core` bench of the drawn configuration judges `core_cover` on the extracted core. The benches of `signoff/domainclock.toml` still simulate the schematic with its estimated wire loads, because the extracted core's range must first be widened and its runs take about seven times the schematic's CPU time.
 
 The closed loop at each corner runs in two parts, because the whole loop on transistors takes far more than 30 CPU minutes a corner (see the design review's run-time table). The settling run uses the Verilog-A oscillator and dividers (`benches/va/vco_div.va`) with every other block on transistors and the Verilated logic through d_cosim, preset to the band and in ACQUIRE with LOCK_WINDOW at 4. It acquires from vctrl at mid-supply, and at 3.5 us the reference's edges move 500 ps later, which is the phase step that the model is compared on. The Verilog-A frequency is fitted to a held run of the ten-cycle deck itself, with its time step and options, and its fb_clk edge takes div16's rise time measured there, because the detector's delay depends on that edge. Then ten reference cycles run on transistors alone, started at vctrl and C1 of the settling run just before the step, once with fb_clk 50 ps late and once 50 ps early against the settled error; vctrl is held at its start value while the tank starts. `locked` is 1 only when the settling run holds every edge within 20 ps over the 50 reference cycles before the step, with no edge gained or lost and vctrl (averaged over each cycle) moving less than 2 mV, no edge is gained or lost after the step, both transistor runs show exactly ten fb_clk edges, C1 is charged more in the late run, and the drift the two runs share is under 2 ps a cycle. The step waits until 3.5 us because at ss_hot the acquisition leaves a tail in the loop's zero near 200 kHz, which still creeps by about 2 ps from 2.5 to 2.9 us. The model compared with it has the varactor wells behind their resistor as a branch of the filter, read by its oscillator, and its pump stops at the instant vctrl leaves the pump window.
 
@@ -64,7 +68,8 @@ These are the commands:
 | `make check` | builds everything from source, runs the project's own tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make lock` | builds everything, runs the closed loop at typical, and writes `doc/plots/lock_transient.png` |
 | `make plots` | runs the oscillator bench at typical and redraws `doc/plots/tuning.png` |
-| `make build` | the Verilog-A model, the tail bench's open cores, the C++ model, the Verilated logic for the logic bench and the d_cosim library for the loop bench |
+| `make build` | the Verilog-A model, the tail bench's open cores, the C++ model and its commands, the Verilated logic for the logic bench, the d_cosim library for the loop bench, and the drawn core's GDS with its LVS netlist |
+| `make layout-plot` | redraws `doc/plots/layout.png` from the drawn core |
 | `make test` | the model's own tests (`make model-test`) and the pytest tests of the bench measurements |
 | `make rtl-lint`, `make reset-test` | Verilator and Yosys lint of `rtl/`, and the Icarus reset test |
 | `make logic-sweep` | the logic bench with the band sweep at 20 reference phases a point (about 5 CPU minutes, outside CI) |
@@ -78,9 +83,10 @@ The project needs the `signoff` command, which judges every row of the specifica
 | folder | contents |
 |---|---|
 | `spice/` | one flat subcircuit a block, and the top `domainclock.sp` |
+| `layout/` | the oscillator core's klayout.db script |
 | `rtl/` | the logic, `domainclock_ctrl` and its synchroniser, with its description and register map in `rtl/README.md` |
 | `model/` | the C++ event-driven loop model around the Verilated logic, its commands and tests (`model/README.md`) |
 | `benches/` | ngspice decks, the command benches (loop, loopgain, model, logic) and their measurements, the Verilog-A model, the d_cosim wrapper |
-| `signoff/` | the configuration, the copies of the locked limits, the pending list |
+| `signoff/` | the configurations (the PLL's models and the drawn core), the copies of the locked limits, the pending list |
 | `tests/` | tests of the project's own measurement code, their cases, and the planted faults |
-| `doc/` | datasheet, design review, failure notes, plots |
+| `doc/` | datasheet, design review, failure notes, crossings record, plots |
