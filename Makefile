@@ -117,14 +117,21 @@ $(LAYOUT_GDS): layout/vco_core.py
 	@mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) layout/vco_core.py $@
 
-# The drawn core is matched against its schematic less the estimated wire loads,
-# which the benches still simulate until they take the extracted core.
+# The drawn core is matched against its schematic less the estimated wire loads, which the
+# benches still simulate, and with each varactor's vm written out as repeated units, because
+# LVS counts only m. The benches keep vm, since 28 instances a side cost the osc bench about
+# three times its CPU time.
 LAYOUT_LVS := build/layout/vco_core_lvs.sp
 
 $(LAYOUT_LVS): spice/vco_core.sp
 	@mkdir -p $(@D)
-	{ echo '* generated from spice/vco_core.sp by the Makefile: the estimated wire loads (cw_) left out'; \
-	  grep -v '^cw_' $<; } > $@
+	{ echo '* generated from spice/vco_core.sp by the Makefile: wire loads left out, varactor units repeated'; \
+	  awk '/^cw_/ { next } \
+	       /cap_var_lvt/ && match($$0, / vm=[0-9]+/) { \
+	         count = substr($$0, RSTART + 4, RLENGTH - 4) + 0; line = $$0; sub(/ vm=[0-9]+/, "", line); \
+	         name = $$1; rest = substr(line, length(name) + 1); \
+	         for (unit = 1; unit <= count; unit++) print name unit rest; next } \
+	       { print }' $<; } > $@
 
 layout: $(LAYOUT_GDS) $(LAYOUT_LVS)
 

@@ -363,6 +363,53 @@ Kvco and the step of every band (``kvco_bNN``, ``step_bNN``). The reach left
 after the drift over temperature (``drift_reach``) is not met: the band walk
 follows the drift in lock instead, as the model's ramps below show.
 
+Drawn core
+~~~~~~~~~~
+
+The oscillator core is drawn by ``layout/vco_core.py`` and measures 82.3 by
+677.3 um (55,739 um2, from the layout's bounding box in the drawn
+configuration's run). The coil joins it at the top of two met4 trunks, tank_p
+on the left and tank_n on the right, and the bank halves are mirrored about the
+axis between them. The pair is twelve interdigitated two-finger units in a
+common-centroid pattern. The layout is shown in ``doc/plots/layout.png``.
+
+Magic and netgen match it to its schematic less the estimated wire loads, and
+the kit's KLayout deck finds nothing. Magic's full rules mark every varactor
+finger (licon.16), as they do on the kit's own generated varactor cell, which
+stands on the pending list. Extracted wiring (Magic, capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring, fF
+     - Of which to vss, fF
+   * - tank_p, tank_n
+     - 154, 164
+     - 48, 57
+   * - tank_p to tank_n
+     - 28.5
+     -
+   * - src_p, src_n
+     - 104, 109
+     - 47, 52
+   * - var_p, var_n
+     - 57 each
+     -
+   * - gate0 to gate5
+     - 35 to 72
+     -
+   * - whole core
+     - 3006
+     -
+
+The extracted core runs lower than its schematic, by 5.4 % in band 0 and 2.9 %
+in band 63 at tt, so the drawn core's range is narrower. The ``core`` bench of
+the drawn configuration (the extracted core with the coil, the bias block,
+cml2cmos and div2) reads 2.823 to 3.302 GHz at tt and 2.754 to 3.177 GHz at
+ss_hot, where div2 also falls behind the tank in band 63. The PLL's other
+figures below are still from the schematic with estimated wire loads.
+
 Tail sensitivity
 ~~~~~~~~~~~~~~~~
 

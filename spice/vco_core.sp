@@ -296,62 +296,8 @@ cw_bank_bias bank_bias vss 3f
 * about 1 % of the tank's Q. The size keeps four steps of span in the lowest bands at ss_hot.
 xcc_p tank_p var_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcc_n tank_n var_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xvar_p1 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p2 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p3 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p4 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p5 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p6 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p7 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p8 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p9 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p10 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p11 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p12 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p13 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p14 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p15 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p16 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p17 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p18 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p19 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p20 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p21 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p22 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p23 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p24 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p25 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p26 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p27 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_p28 var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n1 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n2 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n3 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n4 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n5 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n6 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n7 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n8 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n9 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n10 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n11 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n12 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n13 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n14 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n15 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n16 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n17 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n18 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n19 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n20 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n21 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n22 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n23 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n24 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n25 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n26 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n27 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
-xvar_n28 var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5
+xvar_p var_p vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=28
+xvar_n var_n vwell vss sky130_fd_pr__cap_var_lvt w=2 l=0.5 vm=28
 xrv_p var_p vvar vss sky130_fd_pr__res_high_po w=0.35 l=10.8
 xrv_n var_n vvar vss sky130_fd_pr__res_high_po w=0.35 l=10.8
 

@@ -16,36 +16,39 @@ bias --> ibias_cp (fraction of vdd over an R1-matched resistor), ibias_vco
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner. Nothing is extracted from a layout yet. The table gives the figures of `signoff run signoff/domainclock.toml` in the clean-clone run of `.ci/run` made for this landing; CI repeats the run at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
+Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner, except `core_cover`, which is from the extracted drawn core. This landing changed the oscillator core (bank, amplitude loop) and the logic, and the pre-landing `.ci/run` was stopped before its oscillator and tail figures were read, so the table marks where each figure comes from: "CI" is that pre-landing run, "bench" a single `signoff sim` run of the repaired core at the named corner, and "before" the previous landing's core, not rerun at this landing. CI repeats every row at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| osc_fmin | lowest frequency, GHz | 2.880 | 2.782 | 3.021 | at most 3.12 | osc | met |
-| osc_fmax | highest frequency, GHz | 3.501 | 3.347 | 3.666 | at least 3.28 | osc | met |
-| osc_overlap | smallest overlap of adjacent bands, MHz | 43.4 | 21.5 | 50.5 | at least 0 | osc | met |
-| osc_stress | largest device voltage, V | 1.698 | 1.591 | 1.783 | at most 1.95 | osc | met |
-| osc_span | smallest varactor span, band steps | 5.39 | 4.56 | 4.59 | at least 4 | osc | met |
+| osc_fmin | lowest frequency, GHz | 2.880 | 2.782 | 3.021 | at most 3.12 | osc (before) | met before |
+| osc_fmax | highest frequency, GHz | 3.501 | 3.347 | 3.666 | at least 3.28 | osc (before) | met before |
+| osc_overlap | smallest overlap of adjacent bands, MHz | 43.4 | 21.5 | 50.5 | at least 0 | osc (before) | met before |
+| osc_stress | largest device voltage, V | 1.770 | 1.790 | 1.781 | at most 1.95 | osc (bench, new amplitude loop alone) | met |
+| osc_span | smallest varactor span, band steps | 4.87 | 4.44 | 4.53 | at least 4 | osc (bench, new amplitude loop alone) | met |
 | osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | 2.718, 3.326; 31.3; 1.628; 4.46 |  |  | as above | osc | met |
 | osc_*_ff_hot | the same at ff, 1.89 V, 125 C, passives low |  |  | 3.088, 3.700; 46.7; 1.848; 4.91 | as above | osc | met |
+| osc_stress_ff_hot | stress at ff, 1.89 V, 125 C, passives low, V |  |  | 2.043 (1.848 before) | at most 1.95 | osc (bench) | open |
 | drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -24.1 | -16.8 | -38.8 | at least 0 | osc | open (project row) |
-| tail_ratio | tail sensitivity, split over merged | 0.202 | 0.182 | 0.216 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
-| tail_ratio_mismatch | worst of six seeds at tt | 0.201 |  |  | at most 0.5 | tail | met |
-| bandwidth | closed-loop -3 dB bandwidth, MHz (model) | 3.38 | 2.71 | 3.32 | 1 to 4 | loopgain | met |
-| phase_margin | phase margin, degrees (model) | 59.6 | 61.9 | 58.2 | at least 55 | loopgain | met |
-| lock_time | enable to lock, band search included, us (model) | 53.9 | 64.2 | 64.2 | at most 80 | model | met |
+| tail_ratio | tail sensitivity, split over merged, band nearest 3.2 GHz | 0.235 | 0.308 | 0.177 | at most 0.5 (stretch 0.333) | tail (bench) | met, stretch met |
+| tail_ratio_ss_cold, tail_ratio_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 0.270 (2.49 before) | 1.091 | at most 0.5 | tail (bench) | met, open |
+| tail_ratio_mismatch | worst of six seeds at tt | 0.240 of five |  |  | at most 0.5 | tail (bench) | open: seed 4 stops on the varactor model |
+| bandwidth | closed-loop -3 dB bandwidth, MHz (model) | 2.48 | 2.30 | | 1 to 4 | loopgain (bench tt, CI ss_hot) | met |
+| phase_margin | phase margin, degrees (model) | 61.4 | 63.3 | | at least 55 | loopgain (bench tt, CI ss_hot) | met |
+| lock_time | enable to lock, band search included, us (model) | 64.17 | 64.17 | | at most 80 | model (bench tt, CI ss_hot) | met |
 | selftest_detect | a divided clock 0.5 % off flagged after, us (model) | 4.06 | 4.05 | 4.05 | at most 10 | model | met |
 | selftest_quiet | flags over 1 ms of lock (model) | 0 | 0 | 0 | at most 0 | model | met |
 | temp_track | lock or out_en drops over both ramps (model) | 0 | 0 | 0 | at most 0 | model | met |
 | walk_period_model | period change margin during walks, % (model) | 0.092 | 0.076 | 0.082 | at least 0 | model | met (project row) |
-| walk_period | period change margin, walk across the major carry, % | -4.11 | -95.07 | -1.03 | at least 0 | walk | open (project row) |
-| lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | 1 | 1 | 1 | at least 1 | loop | met |
+| walk_period | period change margin, worst of 31 to 32, 32 to 31 and 31 to 30, % | -0.579 | -0.886 | -0.521 | at least 0 | walk (CI) | open, no pulse lost (-4.11, -95.07, -1.03 before) |
+| lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | 1 | 1 (before) | 1 (before) | at least 1 | loop (bench tt) | met at tt, not yet rerun at ss_hot and ff_cold |
 |  | settled error before the step, last and worst of 50 cycles, ps | -9.8, 10.2 | -15.5, 17.3 | -6.6, 6.6 | within 20 | loop, settling run |  |
 |  | drift the two transistor runs share, ps a cycle | -0.11 | -0.26 | -0.02 | within 2 | loop, transistor runs |  |
 |  | C1 charged more in the late run, mV | 5.25 | 4.00 | 7.19 | above 0 | loop, transistor runs |  |
 |  | the logic's lock flag through d_cosim | 1 | 1 | 1 |  | loop, settling run |  |
-| model_agreement | largest step-response difference from the model, % of the step | 5.4 | 9.1 | 7.1 | at most 20 | loop | met |
-| power | supply power of the analog blocks in lock, mW | 13.0 | 13.2 | 12.9 | at most 30 at tt | loop, transistor runs | met |
-| logic_failures, logic_cases, reset_unknowns | failed checks, cases, unknown outputs after reset | 0, 30, 0 |  |  | 0, at least 6, 0 | logic | met |
+| model_agreement | largest step-response difference from the model, % of the step | 7.43 | 9.1 (before) | 7.1 (before) | at most 20 | loop (bench tt) | met |
+| power | supply power of the analog blocks in lock, mW | 17.9 | | | at most 30 at tt | loop (bench), transistor runs | met |
+| logic_failures, logic_cases, reset_unknowns | failed checks, cases, unknown outputs after reset | 0, 46, 0 |  |  | 0, at least 6, 0 | logic | met |
+| core_cover | margin by which the extracted drawn core covers 3.12 to 3.28 GHz, MHz | +22.0 | -103.3 (div2 behind in band 63) | | at least 0 | core, vco_core configuration (bench) | open |
 | ref_spur rows, jitter | | | | | | spur, noise | not built |
 | flow rows, power_total_mw | | | | | | flow | not built |
 
