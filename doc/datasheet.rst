@@ -373,7 +373,8 @@ on the left and tank_n on the right, and the bank halves are mirrored about the
 axis between them. The pair is twelve interdigitated two-finger units in a
 common-centroid pattern. The layout is shown in ``doc/plots/layout.png``.
 
-Magic and netgen match it to its schematic less the estimated wire loads, and
+Magic and netgen match it to its schematic less the estimated wire loads, with
+the varactors' vm written out as repeated units, and
 the kit's KLayout deck finds nothing. Magic's full rules mark every varactor
 finger (licon.16), as they do on the kit's own generated varactor cell, which
 stands on the pending list. Extracted wiring (Magic, capacitance only):

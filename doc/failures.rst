@@ -700,3 +700,13 @@ Extracted core slower than the schematic
    1.64 against 1.50 V peak to peak. The rest is wiring that any drawing of
    this core carries, and cfix0 is the part to trim once the benches simulate
    the extracted core.
+
+Repeated varactor units tripled the oscillator bench's CPU
+   The varactor pair was written as 28 repeated units a side so that LVS,
+   which counts only m, could match the drawn core. The oscillator bench then
+   took about three times its CPU time (20.5 CPU minutes at tt in one run, and
+   the pre-landing CI run stopped it after 10 minutes with 52 of its 138 runs
+   done). The schematic keeps vm=28 for the benches, and the Makefile writes
+   the LVS netlist with the units repeated. vm counts the model's fixed
+   0.15 fF gate-to-substrate term once, so the benches see about 4 fF less
+   than the 28 drawn units, which moved the bands by 1 to 3 MHz at tt.
