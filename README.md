@@ -52,6 +52,8 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | ref_spur rows, jitter | | | | | | spur, noise | not built |
 | flow rows, power_total_mw | | | | | | flow | not built |
 
+The oscillator bench on the merged core at tt, run once after the pre-landing CI run (7.5 minutes wall), reads fmin 2.894 GHz, fmax 3.479 GHz, overlap 39.9 MHz, stress 1.737 V, span 4.57 steps and a swing of 0.63 to 0.79 V, all met.
+
 The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passives and at ff, 1.89 V, 125 C with low passives. `drift_reach`, `walk_period` and `walk_period_model` are the project's own rows. The oscillator's tuning curves are in `doc/plots/tuning.png`, and the datasheet gives Kvco, the step and the amplitude at every corner and crossing.
 
 The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. The model sees a walk only as a change of tuning curve, so its `walk_period_model` row judges the loop's response alone, and the transistor walk bench judges the hit on the tank. Each bank bit has a pull device on each switch drain, gated with its switch, that takes the drains to a regulated on-state rail (von, near 0.6 V) within an output period, and two nmos return the bit's bias resistors to von when it is on and to voff (near 0.39 V) when it is off, so no DC current flows through them. A switch's gate edge moves its drains by about the two rails' difference, so the drains land near their new rail by themselves. With this bank a walk across the major carry (31 to 32 and back) loses no output pulse, where the calibrated loop's bank lost pulses at ss_hot, but one period still moves by up to about 0.9 %, against a step share of 0.3 to 0.5 %: one period moves 4 to 5 ps at the switching, and the frequency overshoots the new band for about 5 ns. That is the open `walk_period` row. Until it is mended, CTRL.track_hold lets the integrator hold a walk, and a walk across a major carry should be expected to move one output period by up to 1 %.
