@@ -145,11 +145,14 @@ def test_skew_takes_the_worst_bit_in_both_orders(tmp_path, late_bit):
     assert result["skew_ps"] == pytest.approx(7.0, abs=0.3)
 
 
-def test_a_gate_that_moves_the_wrong_way_fails(tmp_path):
+def plain_walk(tmp_path):
     periods = [625e-12] * 10 + [626.5625e-12] * 20
-    when = edge_time(periods, 10) + 100e-12
-    path = write_case(tmp_path / "walk.dat", periods, [31, 32], [when], [100e-12] * 6)
-    lines = path.read_text().split("\n")
+    path = write_case(tmp_path / "walk.dat", periods, [31, 32], [edge_time(periods, 10) + 100e-12], [100e-12] * 6)
+    return path, path.read_text().split("\n")
+
+
+def test_a_gate_that_moves_the_wrong_way_fails(tmp_path):
+    path, lines = plain_walk(tmp_path)
     header = lines[0].split()
     column = header.index("v(xdut.gate5)")
     for number in range(1, len(lines)):
@@ -298,9 +301,7 @@ def test_a_short_missing_or_garbled_settled_run_fails(tmp_path):
 
 
 def test_a_walk_without_its_reference_columns_fails(tmp_path):
-    periods = [625e-12] * 10 + [626.5625e-12] * 20
-    path = write_case(tmp_path / "walk.dat", periods, [31, 32], [edge_time(periods, 10) + 100e-12], [100e-12] * 6)
-    lines = path.read_text().split("\n")
+    path, lines = plain_walk(tmp_path)
     lines[0] = lines[0].replace("v(xdut.voff)", "v(xdut.vof)")
     path.write_text("\n".join(lines))
     with pytest.raises(MeasureError, match="voff"):
