@@ -68,7 +68,7 @@ def cpu_time(corner, name):
         corner.cpu_minutes[name] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
 
 
-def ngspice(corner, name, body, minutes, includes=(), spiceinit=None, failures=spicerun.FAILURES,
+def ngspice(corner, name, body, includes=(), spiceinit=None, failures=spicerun.FAILURES,
             retries=spicerun.RETRIES):
     """Run one deck in the corner's folder and return its log. Any error fails the bench.
 
@@ -84,7 +84,7 @@ def ngspice(corner, name, body, minutes, includes=(), spiceinit=None, failures=s
     deck.write_text("\n".join(lines) + "\n")
     with cpu_time(corner, name):
         try:
-            text, done = spicerun.run(deck, corner.folder, minutes, log, failures, retries)
+            text, done = spicerun.run(deck, corner.folder, log, failures, retries)
         except spicerun.SpiceError as error:
             raise BenchError(f"{error}; see {log}") from None
     corner.varactor_retries += done

@@ -63,9 +63,9 @@ class Corner(bench.Corner):
         self.receiver = None
 
 
-def ngspice(corner, name, body, minutes):
+def ngspice(corner, name, body):
     """Run one deck with the top netlist included, in the corner's folder, and return its log."""
-    return bench.ngspice(corner, name, body, minutes, includes=[ROOT / "spice" / "domainclock.sp"])
+    return bench.ngspice(corner, name, body, includes=[ROOT / "spice" / "domainclock.sp"])
 
 
 def logic_drivers(levels, changes=()):
@@ -166,7 +166,7 @@ def receiver_state(corner):
 xrx ref_in ref_clk vdd 0 ref_rx
 cload ref_clk 0 30f
 {transient("receiver", stop, 20e-12, ["v(xrx.g1)"])}"""
-    ngspice(corner, "receiver", body, 5)
+    ngspice(corner, "receiver", body)
     columns = measure.read_wrdata(corner.folder / "receiver.dat", ["time", "v(xrx.g1)"])
     last_rise = 1e-9 + (int((stop - 1e-9) / REF_PERIOD) - 1) * REF_PERIOD
 
@@ -193,7 +193,7 @@ wrdata {name}.dat {' '.join(vectors)}
 
 def first_edges(corner, name, circuit, stop, step, fb_after):
     """Run a short probe and return its first ref_clk edge after 5 ns and its first fb_clk edge after fb_after."""
-    ngspice(corner, name, circuit + "\n" + transient(name, stop, step, ["v(ref_clk)", "v(fb_clk)"]), 10)
+    ngspice(corner, name, circuit + "\n" + transient(name, stop, step, ["v(ref_clk)", "v(fb_clk)"]))
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", "v(ref_clk)", "v(fb_clk)"])
     ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
     fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > fb_after]
@@ -213,7 +213,7 @@ vvctrl vctrl 0 {vctrl}
 xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
 {KICK.replace("xtop.", "xosc.")}
 {transient(name, stop, step, ["v(xosc.clk1g6)"])}"""
-    ngspice(corner, name, body, 5)
+    ngspice(corner, name, body)
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", "v(xosc.clk1g6)"])
     edges = [edge for edge in measure.crossings(columns["time"], columns["v(xosc.clk1g6)"], corner.vdd / 2) if edge > start]
     if len(edges) < 8:
@@ -270,7 +270,7 @@ def whole_loop(corner, band, stop):
 .ic v(vctrl)={{vdd/2}} v(xtop.xlpf.mid)={{vdd/2}}
 .save {' '.join(vectors)}
 {transient("loop", stop, 1 / TARGET_HZ / 50, vectors)}"""
-    ngspice(corner, "loop", body, 60)
+    ngspice(corner, "loop", body)
     return corner.folder / "loop.dat"
 
 
@@ -321,7 +321,7 @@ echo "wells_whole = $&whole"
 echo "wells_rc = $&alone"
 echo "wells_rc_re = $&alone_re"
 .endc"""
-    values = bench.read_figures(ngspice(corner, "wells", body, 5), ["wells_whole", "wells_rc", "wells_rc_re"])
+    values = bench.read_figures(ngspice(corner, "wells", body), ["wells_whole", "wells_rc", "wells_rc_re"])
     wells = (values["wells_whole"] - values["wells_rc"]) / (2 * math.pi * 1e6)
     if not 0 < wells < 20e-12:
         raise BenchError(f"wells: {wells * 1e12:.3g} pF is not a varactor well's capacitance")
@@ -433,7 +433,7 @@ def held_frequency(corner, band, vctrl):
     stop = START_HOLD + 2e-9 + (PUMP_CYCLES + CYCLES) * REF_PERIOD
     vectors = ["v(xtop.clk1g6)", "v(ref_clk)", "v(fb_clk)"]
     circuit = ten_cycle_deck(corner, band, vctrl, vctrl)
-    ngspice(corner, name, circuit + "\n" + transient(name, stop, 1 / TARGET_HZ / 50, vectors), 10)
+    ngspice(corner, name, circuit + "\n" + transient(name, stop, 1 / TARGET_HZ / 50, vectors))
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
     ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
     fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > START_HOLD]
@@ -506,7 +506,7 @@ def start_state(corner, load):
 op
 print all
 .endc"""
-    text = ngspice(corner, "start_state", body, 5)
+    text = ngspice(corner, "start_state", body)
     lines = []
     for line in text.split("\n"):
         words = line.split()
@@ -548,7 +548,7 @@ def settling_run(corner, band, fit, load, stop):
 .options trtol=1
 {transient(name, length, 200e-12, vectors)}"""
 
-    ngspice(corner, "settle_probe", deck("settle_probe", 0.0, SETTLE_PROBE, reference(1e-9, corner)), 10)
+    ngspice(corner, "settle_probe", deck("settle_probe", 0.0, SETTLE_PROBE, reference(1e-9, corner)))
     columns = measure.read_wrdata(corner.folder / "settle_probe.dat", ["time", "v(ref_clk)", "v(fb_clk)", "v(pump_en)"])
     ref = measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2)
     fb = measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2)
@@ -566,7 +566,7 @@ def settling_run(corner, band, fit, load, stop):
     if STEP_AT + 50 * REF_PERIOD > stop:
         raise BenchError(f"a {stop * 1e6:g} us settling run leaves too little time after the step at {STEP_AT * 1e6:g} us")
     source, switch = stepped_reference(1e-9, corner, STEP_AT, PHASE_STEP)
-    ngspice(corner, "settle", deck("settle", phase, stop, source), 60)
+    ngspice(corner, "settle", deck("settle", phase, stop, source))
     return corner.folder / "settle.dat", switch
 
 
@@ -583,7 +583,7 @@ def transistor_cycles(corner, band, vctrl, mid, edges, offset, name):
     body = f"""{ten_cycle_deck(corner, band, vctrl, mid, pump_on=fb + 2e-9, shift=shift)}
 .save {' '.join(vectors)}
 {transient(name, stop + 1e-9, 1 / TARGET_HZ / 50, vectors)}"""
-    ngspice(corner, name, body, 30)
+    ngspice(corner, name, body)
     names = ["time", *vectors]
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", names)
     times = columns["time"]
@@ -634,7 +634,7 @@ let mid_im = imag(-i(vvctrl))
 echo "filter_mid_re = $&mid_re"
 echo "filter_mid_im = $&mid_im"
 .endc"""
-    values = bench.read_figures(ngspice(corner, "pump_filter", body, 5), ["pump_idle", "pump_up", "pump_down", "filter_low_re",
+    values = bench.read_figures(ngspice(corner, "pump_filter", body), ["pump_idle", "pump_up", "pump_down", "filter_low_re",
                                                                "filter_low_im", "filter_mid_re", "filter_mid_im"])
     # i(vvctrl) is the current the pump drives into vctrl.
     up = values["pump_up"] - values["pump_idle"]
@@ -661,7 +661,7 @@ xbias bias_en ibias_cp ibias_vco vdd vss bias
 xcp up up_b dn dn_b pump_en hold ibias_cp vctrl vdd vss cp
 vvctrl vctrl 0 {vctrl:.6f}
 {transient("reset_width", 8e-9, 2e-12, ["v(up)", "v(dn)"])}"""
-    ngspice(corner, "reset_width", body, 5)
+    ngspice(corner, "reset_width", body)
     columns = measure.read_wrdata(corner.folder / "reset_width.dat", ["time", "v(up)", "v(dn)"])
     widths = []
     for name in ("v(up)", "v(dn)"):
@@ -690,7 +690,7 @@ def model_step(corner, fit, parts, vc0, cycles):
                       "".join(f"{key} = {value:.9g}\n" for key, value in values.items()))
     trace = corner.folder / "model_trace.txt"
     done = subprocess.run([str(MODEL_STEP), str(params), "--phase-step-ps", f"{PHASE_STEP * 1e12:g}", "--cycles",
-                           str(cycles), "--trace", str(trace)], capture_output=True, text=True, timeout=300)
+                           str(cycles), "--trace", str(trace)], capture_output=True, text=True)
     (corner.folder / "model_step.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"build/model/step failed: {(done.stderr or done.stdout).strip()[:200]}")

@@ -112,7 +112,7 @@ def oscillator_runs(corner, name, cases, stop, settle):
               f".tran 5p {stop * 1e9:g}n 0 {OSC_STEP * 1e12:.4g}p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.dat {' '.join(vectors)}",
               ".endc"]
-    ngspice(corner, name, "\n".join(lines), 15)
+    ngspice(corner, name, "\n".join(lines))
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
     times = columns["time"]
     frequencies, tanks = [], []
@@ -406,7 +406,7 @@ op
 let leak = i(vforce)
 echo "pump_leak_a = $&leak"
 .endc"""
-    text = ngspice(corner, "pump", body, 10)
+    text = ngspice(corner, "pump", body)
     up = measure.read_wrdata(corner.folder / "pump_up.dat", ["v-sweep", "i(vforce)"])
     down = measure.read_wrdata(corner.folder / "pump_dn.dat", ["v-sweep", "i(vforce)"])
     if up["v-sweep"] != down["v-sweep"]:
@@ -440,7 +440,7 @@ let yr = -real(i(vfilter))
 let yi = -imag(i(vfilter))
 wrdata filter.dat yr yi
 .endc"""
-    ngspice(corner, "pfd_filter", body, 10)
+    ngspice(corner, "pfd_filter", body)
     pfd = measure.read_wrdata(corner.folder / "pfd.dat", ["time", "v(p_up)", "v(p_dn)"])
     widths = [pulse_width(pfd["time"], pfd[name], vdd / 2, 10e-9) for name in ("v(p_up)", "v(p_dn)")]
 
@@ -489,7 +489,7 @@ let rr = real(-i(vrc))
 let ri = imag(-i(vrc))
 wrdata vctrl_load.dat li wr wi rr ri
 .endc"""
-    ngspice(corner, "vctrl_load", body, 5)
+    ngspice(corner, "vctrl_load", body)
     columns = measure.read_wrdata(corner.folder / "vctrl_load.dat", ["frequency", "li", "wr", "wi", "rr", "ri"])
     frequencies = columns["frequency"]
     at = 2e6
@@ -507,7 +507,7 @@ def run_model(corner, values):
     params.write_text(parameter_text(values, corner.name))
     if not MODEL.is_file():
         raise BenchError(f"{MODEL} is missing: run make model")
-    done = subprocess.run([str(MODEL), str(params)], capture_output=True, text=True, timeout=60)
+    done = subprocess.run([str(MODEL), str(params)], capture_output=True, text=True)
     (corner.folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"loopgain model failed on {params}: {(done.stderr or done.stdout).strip()}")

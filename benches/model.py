@@ -166,7 +166,7 @@ def oscillator_session(corner, temp, band, points, settle, name):
         body = "\n".join([oscillator_circuit(corner, band, kick), vctrl_source(left[0]), options,
                           f".save {' '.join(OSC_VECTORS)}", ".control", init_lines(), *lines, ".endc"])
         try:
-            ngspice(corner, f"{name}_{attempt}", body, 5)
+            ngspice(corner, f"{name}_{attempt}", body)
             break
         except BenchError:
             if attempt == len(STARTS) - 1:
@@ -337,7 +337,7 @@ def pump_currents(corner):
         "cw_ibcp ibias_cp 0 20f",
         f"vforce vctrl 0 {corner.vdd / 2:.6f}",
         ".control", init_lines(), *lines, ".endc"])
-    text = ngspice(corner, "pump", body, 5)
+    text = ngspice(corner, "pump", body)
     currents = read_figures(text, [f"current_{state}" for state in states])
     # vforce's current runs from vctrl through the source, so it is the current into vctrl
     leak = currents["current_off"]
@@ -382,7 +382,7 @@ def filter_values(corner):
         instance(corner, "xcoil", "coil", {"ct": "vdd"}),
         *window_comparator(corner),
         ".control", init_lines(), *lines, ".endc"])
-    text = ngspice(corner, "filter", body, 5)
+    text = ngspice(corner, "filter", body)
     rows = []
     for line in text.split("\n"):
         words = line.replace("=", " = ").split()
@@ -431,7 +431,7 @@ def window_thresholds(corner):
         ".control", init_lines(),
         f"dc vload {low:.4f} {high:.4f} 0.001", "wrdata window_up.dat v(vwin_hi) v(vwin_lo)", "destroy all",
         f"dc vload {high:.4f} {low:.4f} -0.001", "wrdata window_down.dat v(vwin_hi) v(vwin_lo)", ".endc"])
-    ngspice(corner, "window", body, 5)
+    ngspice(corner, "window", body)
     found = {}
     for name, flag in (("window_up.dat", "v(vwin_hi)"), ("window_down.dat", "v(vwin_lo)")):
         sweep, level = read_sweep(corner.folder / name, flag)
@@ -490,7 +490,7 @@ def reset_width(corner):
         "cw_ref ref_clk 0 10f", "cw_fb fb_clk 0 15f", "cw_up up 0 5f", "cw_upb up_b 0 5f", "cw_dn dn 0 5f", "cw_dnb dn_b 0 5f",
         ".save v(up) v(dn)",
         ".control", init_lines(), f"tran 2p {spice_time(2 * period)} 0 5p", "wrdata pfd.dat v(up) v(dn)", ".endc"])
-    ngspice(corner, "pfd", body, 5)
+    ngspice(corner, "pfd", body)
     columns = measure.read_wrdata(corner.folder / "pfd.dat", ["time", "v(up)", "v(dn)"])
     widths = []
     for name in ("v(up)", "v(dn)"):
@@ -547,10 +547,7 @@ def run_model(corner, name, params, bands, arguments, required):
         raise BenchError(f"{MODEL} is missing: build it with make model")
     command = [str(MODEL), str(params), "--bands", str(bands), *arguments]
     with bench.cpu_time(corner, f"model_{name}"):
-        try:
-            done = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True, timeout=10 * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"model run {name} ran out of its 10 minutes") from None
+        done = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True)
     (corner.folder / f"model_{name}.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"model run {name} failed: {done.stderr.strip() or 'exit code %d' % done.returncode}")

@@ -1,6 +1,8 @@
 """One ngspice run of a bench deck, with the retries that the kit's varactor model needs."""
 
+import ctypes
 import re
+import signal
 import subprocess
 
 # The kit's cap_var charge holds log(cosh(v / 0.125)), which overflows when a Newton iterate puts
@@ -48,18 +50,22 @@ def failures(text, words=FAILURES):
     return [line.strip() for line in text.split("\n") if any(word in line for word in words)]
 
 
-def run(deck, folder, minutes, log, words=FAILURES, most=RETRIES):
+def die_with_parent():
+    # PR_SET_PDEATHSIG: ngspice gets SIGKILL when the bench is stopped at its time limit
+    ctypes.CDLL(None, use_errno=True).prctl(1, signal.SIGKILL)
+
+
+def run(deck, folder, log, words=FAILURES, most=RETRIES):
     """Run deck (a Path) in folder, write each attempt's output to log, and return (output, retries).
 
-    A line holding any of words fails the run, and an overflow is retried at most `most` times."""
+    A line holding any of words fails the run, and an overflow is retried at most `most` times.
+    A run has no time limit of its own, because the bench's limit in the sign-off configuration
+    bounds the whole bench and a wall-clock limit here trips on a loaded machine."""
     original = deck.read_text()
     retries = 0
     while True:
-        try:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                                  timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SpiceError(f"{deck.stem} ran out of its {minutes} minutes") from None
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                              preexec_fn=die_with_parent)
         text = done.stdout + done.stderr
         log.write_text(text)
         bad = failures(text, words)

@@ -62,7 +62,7 @@ def test_read_figures_garbled_number_fails():
 def test_ngspice_writes_the_deck_and_times_the_run(corner_environment, tmp_path, fake_ngspice):
     fake_ngspice('echo "leak = 2e-12"; exit 0\n')
     corner = bench.Corner()
-    text = bench.ngspice(corner, "pump", "vdd vdd 0 1.8", 1, includes=["/top.sp"], spiceinit="set num_threads=1\n")
+    text = bench.ngspice(corner, "pump", "vdd vdd 0 1.8", includes=["/top.sp"], spiceinit="set num_threads=1\n")
     deck = (tmp_path / "pump.sp").read_text()
     assert deck == (f"* pump at tt\n.include {tmp_path / 'header.sp'}\n.include {tmp_path / 'netlist.sp'}\n"
                     ".include /top.sp\nvdd vdd 0 1.8\n.end\n")
@@ -74,7 +74,7 @@ def test_ngspice_writes_the_deck_and_times_the_run(corner_environment, tmp_path,
 def test_ngspice_counts_varactor_retries(corner_environment, tmp_path, fake_ngspice):
     fake_ngspice('grep -q "0 6.25p" "$2" && echo "Error: -866.9 out of range for cosh"; exit 0\n')
     corner = bench.Corner()
-    bench.ngspice(corner, "osc", ".tran 5p 40n 0 6.25p", 1)
+    bench.ngspice(corner, "osc", ".tran 5p 40n 0 6.25p")
     assert corner.varactor_retries == 1
     assert not (tmp_path / ".spiceinit").exists()
 
@@ -83,7 +83,7 @@ def test_ngspice_failure_names_the_log(corner_environment, tmp_path, fake_ngspic
     fake_ngspice('echo "Error: unknown model"; exit 0\n')
     corner = bench.Corner()
     with pytest.raises(bench.BenchError, match="unknown model; see .*osc.log"):
-        bench.ngspice(corner, "osc", ".op", 1)
+        bench.ngspice(corner, "osc", ".op")
     assert "osc" in corner.cpu_minutes
 
 
@@ -91,7 +91,7 @@ def test_ngspice_without_retries_fails_on_an_overflow(corner_environment, fake_n
     fake_ngspice('echo "Error: -866.9 out of range for cosh"; exit 0\n')
     corner = bench.Corner()
     with pytest.raises(bench.BenchError, match="cosh"):
-        bench.ngspice(corner, "osc", ".tran 5p 40n 0 6.25p", 1, retries=0)
+        bench.ngspice(corner, "osc", ".tran 5p 40n 0 6.25p", retries=0)
     assert corner.varactor_retries == 0
 
 

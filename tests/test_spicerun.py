@@ -1,6 +1,10 @@
 """Tests of the varactor retry around ngspice runs."""
 
+import os
+import signal
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -35,7 +39,7 @@ def test_finer_steps_without_transient_fails():
 def test_overflow_is_retried_with_a_finer_step(tmp_path, fake_ngspice):
     # The fake fails while the deck still holds the original step limit.
     deck = fake_ngspice('grep -q "0 6.25p" "$2" && echo "Error: -866.9 out of range for cosh"; exit 0\n')
-    text, retries = spicerun.run(deck, tmp_path, 1, tmp_path / "run.log")
+    text, retries = spicerun.run(deck, tmp_path, tmp_path / "run.log")
     assert retries == 1
     assert "0 5p" in deck.read_text()
     assert (tmp_path / "run.log").read_text() == text
@@ -44,26 +48,50 @@ def test_overflow_is_retried_with_a_finer_step(tmp_path, fake_ngspice):
 def test_other_errors_are_not_retried(tmp_path, fake_ngspice):
     deck = fake_ngspice('echo "Error: singular matrix"; exit 0\n')
     with pytest.raises(spicerun.SpiceError, match="singular matrix"):
-        spicerun.run(deck, tmp_path, 1, tmp_path / "run.log")
+        spicerun.run(deck, tmp_path, tmp_path / "run.log")
     assert "0 6.25p" in deck.read_text()
 
 
 def test_overflow_that_persists_fails(tmp_path, fake_ngspice):
     deck = fake_ngspice('echo "Error: 3553.7 out of range for cosh"; exit 0\n')
     with pytest.raises(spicerun.SpiceError, match="cosh"):
-        spicerun.run(deck, tmp_path, 1, tmp_path / "run.log")
+        spicerun.run(deck, tmp_path, tmp_path / "run.log")
 
 
 def test_overflow_is_not_retried_when_no_retries_are_allowed(tmp_path, fake_ngspice):
     deck = fake_ngspice('echo "Error: -866.9 out of range for cosh"; exit 0\n')
     with pytest.raises(spicerun.SpiceError, match="cosh"):
-        spicerun.run(deck, tmp_path, 1, tmp_path / "run.log", most=0)
+        spicerun.run(deck, tmp_path, tmp_path / "run.log", most=0)
     assert "0 6.25p" in deck.read_text()
 
 
 def test_failure_words_are_the_callers(tmp_path, fake_ngspice):
     deck = fake_ngspice('echo "Warning: singular matrix"; echo "unknown subckt xfoo"; exit 0\n')
-    text, retries = spicerun.run(deck, tmp_path, 1, tmp_path / "run.log", words=("Error",))
+    text, retries = spicerun.run(deck, tmp_path, tmp_path / "run.log", words=("Error",))
     assert "singular matrix" in text and retries == 0
     with pytest.raises(spicerun.SpiceError, match="unknown subckt"):
-        spicerun.run(deck, tmp_path, 1, tmp_path / "run.log", words=("unknown subckt",))
+        spicerun.run(deck, tmp_path, tmp_path / "run.log", words=("unknown subckt",))
+
+
+def test_ngspice_dies_with_a_stopped_bench(tmp_path):
+    benches = Path(__file__).resolve().parent.parent / "benches"
+    parent = subprocess.Popen([sys.executable, "-c",
+                               f"import subprocess, sys; sys.path.insert(0, {str(benches)!r}); import spicerun\n"
+                               "child = subprocess.Popen(['sleep', '60'], preexec_fn=spicerun.die_with_parent)\n"
+                               "print(child.pid, flush=True); child.wait()"],
+                              stdout=subprocess.PIPE, text=True)
+    pid = int(parent.stdout.readline())
+    os.kill(pid, 0)
+    parent.kill()
+    parent.wait()
+    for _ in range(50):
+        try:
+            status = Path(f"/proc/{pid}/status").read_text()
+        except FileNotFoundError:
+            return
+        # a killed child that nobody has reaped yet stays as a zombie
+        if "\nState:\tZ" in status:
+            return
+        time.sleep(0.1)
+    os.kill(pid, signal.SIGKILL)
+    pytest.fail("the child outlived its stopped parent")
