@@ -22,8 +22,9 @@ DIVIDE = 32
 WINDOW_MARGIN = 0.40
 LOGIC_EDGE = 100e-12
 
-# Bands of the fit, and one band left out of it to check the fit
-FIT_BANDS = (0, 1, 2, 4, 8, 16, 32, 63)
+# Bands of the fit, and one band left out of it to check the fit. Band 31 sets the fit's
+# exponent rather than band 63, whose swing falls out of regulation at ss_hot.
+FIT_BANDS = (0, 1, 2, 4, 8, 16, 32, 31)
 CHECK_BAND = 42
 DRIFT_BANDS = (0, 16, 32, 63)
 TABLE_POINTS = 3

@@ -105,16 +105,17 @@ def grouped_by_vctrl(measured):
 
 
 def fit_terms(grouped, exponent):
-    """Least-squares terms at each vctrl point, and the sum of squared relative frequency errors."""
+    """Terms at each vctrl point, through band 0 and the single bits exactly, and the sum of
+    squared relative frequency errors of the other bands."""
     terms, error = [], 0.0
     for vctrl in sorted(grouped):
-        rows = [[1.0, *bits(band)] for band, _ in grouped[vctrl]]
-        values = [transform(frequency, exponent) for _, frequency in grouped[vctrl]]
-        found = solve(rows, values)
-        terms.append(found)
-        for row, (_, frequency) in zip(rows, grouped[vctrl]):
-            value = sum(w * a for w, a in zip(row, found))
-            error += ((untransform(value, exponent) - frequency) / frequency) ** 2 if value > 0 else 1.0
+        found = dict(grouped[vctrl])
+        fixed = transform(found[0], exponent)
+        terms.append([fixed, *(transform(found[1 << bit], exponent) - fixed for bit in range(BITS))])
+        for band, frequency in grouped[vctrl]:
+            if band & (band - 1):
+                value = sum(w * a for w, a in zip([1.0, *bits(band)], terms[-1]))
+                error += ((untransform(value, exponent) - frequency) / frequency) ** 2 if value > 0 else 1.0
     return terms, error
 
 
@@ -126,15 +127,22 @@ def fit_bank(measured):
 
     For a lossless tank p is -2 and the terms are the fixed and switched capacitances times
     4 pi^2 L. The core's loss and C1's reactive term bend that, so p is fitted too, on the
-    one band more than the bits need (band 63 besides 0 and the single bits).
+    bands with two or more bits set (band 31 besides 0 and the single bits).
+
+    The terms pass through band 0 and the single bits, so a band that the additive form
+    misses moves only p. In a least-squares fit of all eight bands most of band 63's misfit
+    landed on band 0, the fixed term of every band, and at ss_hot the steps between bands
+    with different counts of set bits came out up to 6 MHz off.
 
     measured maps (band, vctrl) to frequency in Hz."""
     grouped = grouped_by_vctrl(measured)
     if len(grouped) < 2:
         raise FitError("the fit needs two or more vctrl points")
-    counts = {len(grouped[vctrl]) for vctrl in grouped}
-    if min(counts) < BITS + 2:
-        raise FitError(f"the fit needs {BITS + 2} bands at every vctrl point, one more than the bits and the fixed term")
+    basis = {0, *(1 << bit for bit in range(BITS))}
+    for vctrl, found in grouped.items():
+        present = {band for band, _ in found}
+        if not basis <= present or not present - basis:
+            raise FitError(f"the fit needs band 0, every single bit and a band of two or more bits at {vctrl} V")
 
     def error(exponent):
         return fit_terms(grouped, exponent)[1]

@@ -10,7 +10,7 @@ import make_tank_cases as ideal  # noqa: E402
 import tank  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-FIT_BANDS = (0, 1, 2, 4, 8, 16, 32, 63)
+FIT_BANDS = (0, 1, 2, 4, 8, 16, 32, 31)
 
 
 def measured():
@@ -90,6 +90,40 @@ def test_bent_tank_gives_its_own_exponent():
     fit = tank.fit_bank(values)
     assert fit["exponent"] == pytest.approx(-3.0, abs=1e-3)
     assert tank.band_frequency(fit, 42, 0.9) == pytest.approx(1e9 * (0.03 + 0.0004 * 42 + 0.0018) ** (-1 / 3), rel=1e-6)
+
+
+def test_misfit_band_moves_only_the_exponent():
+    # band 31 3 MHz below the additive tank
+    _, fit_points = measured()
+    bent = {key: value - (3e6 if key[0] == 31 else 0.0) for key, value in fit_points.items()}
+    fit = tank.fit_bank(bent)
+    assert fit["exponent"] != pytest.approx(-2.0, abs=0.05)
+    for band in (0, 1, 2, 4, 8, 16, 32):
+        assert tank.band_frequency(fit, band, 0.9) == pytest.approx(ideal.frequency(band, 0.9), abs=1e3)
+    # the steps between the low bits keep the ideal tank's, either side of a carry
+    for band in range(5, 12):
+        step = tank.band_frequency(fit, band, 0.9) - tank.band_frequency(fit, band + 1, 0.9)
+        exact = ideal.frequency(band, 0.9) - ideal.frequency(band + 1, 0.9)
+        assert step == pytest.approx(exact, rel=0.02)
+    # band 63 30 MHz low, as its swing out of regulation gives at ss_hot, moves no measured band
+    bands, _ = measured()
+    lowest = {key: value - (30e6 if key[0] == 63 else 0.0) for key, value in bands[27.0].items()
+              if key[0] in (0, 1, 2, 4, 8, 16, 32, 63)}
+    fit = tank.fit_bank(lowest)
+    for band in (0, 1, 2, 4, 8, 16, 32):
+        assert tank.band_frequency(fit, band, 0.9) == pytest.approx(ideal.frequency(band, 0.9), abs=1e3)
+
+
+def test_fit_needs_a_band_of_two_bits():
+    _, fit_points = measured()
+    singles = {key: value for key, value in fit_points.items() if key[0] != 31}
+    with pytest.raises(tank.FitError):
+        tank.fit_bank(singles)
+    # band 31 at one vctrl point only
+    one = dict(singles)
+    one[(31, 0.9)] = fit_points[(31, 0.9)]
+    with pytest.raises(tank.FitError):
+        tank.fit_bank(one)
 
 
 def test_drift_recovers_slope_and_offset():
