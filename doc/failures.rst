@@ -651,6 +651,29 @@ Varactor model stopped the oscillator runs
    now started again with another kick or with gmin raised to 1e-10, up to
    five starts, and the bench prints how many it needed.
 
+Bank fit moved the steps near the lock band
+   The bank was fitted by least squares to band 0, the six single bits and
+   band 63. At ss_hot band 63's swing is out of regulation and its
+   frequency does not add up with the others, and most of its misfit
+   landed on band 0, the fixed term of every band. Each table entry then
+   moved by about 3 MHz for each set bit, so band 42 read 6.8 MHz high and
+   the steps near the lock band alternated between 5.9 and 17.6 MHz, where
+   transient runs of the bands themselves give 8.2 to 11.3 MHz (bands 3 to
+   15 at 125 C and 7 to 11 at -40 C). The ramp from -40 C walked from band
+   7 to 8 on a table step of 0.49 % against a smallest step of 0.20 %, and
+   walk_period_model read -0.155 % at ss_hot. The fit now passes exactly
+   through band 0 and the single bits at each vctrl point, and band 31,
+   nearer the bands the loop uses, sets the exponent. Over the bands the
+   ramps walk (7 to 11) the table's steps then agree with the transient
+   runs within 0.5 MHz, and walk_period_model reads 0.064, 0.022 and
+   0.061 % at tt, ss_hot and ff_cold (``signoff sim`` runs of the model
+   bench). Band 63 is now extrapolated, 22 MHz high at ss_hot, a band that
+   the search never reaches there. Band 31 cannot show how bit 5 combines
+   with the others, so at ff_cold, whose loop works in bands 41 to 55, those
+   bands come out 1 to 5 MHz high (band 42 by 2.0 MHz, 1.1 MHz before),
+   while their steps still agree with transient runs of bands 42 to 52
+   within 0.6 MHz.
+
 Core layout
 -----------
 
