@@ -41,10 +41,10 @@ DEVICES = {
     "replica": ("n", 8, 0.15, 1, "vdd", "vtap", "vrep"),
     "replica_sink": ("n", 0.5, 0.5, 1, "vrep", "ibias_vco", "vss"),
     "crep": ("c", 10, 10, 0, "vrep", "vss"),
-    "ref_src": ("p", 1, 1, 1, "vset", "pbias", "vdd"),
-    "ref": ("n", 2, 0.5, 1, "vset", "vset", "vbase"),
-    "rtap_t": ("r", 0.35, 100, 0, "vset", "vtap"),
-    "rtap_b": ("r", 0.35, 120, 0, "vtap", "vbase"),
+    "ref_src": ("p", 1, 4, 1, "vset", "pbias", "vdd"),
+    "ref": ("n", 512, 0.5, 32, "vset", "vset", "vbase"),
+    "rtap_t": ("r", 0.35, 162, 0, "vset", "vtap"),
+    "rtap_b": ("r", 0.35, 438, 0, "vtap", "vbase"),
     "rbase_t": ("r", 0.35, 39, 0, "vdd", "vbase"),
     "rbase_b": ("r", 0.35, 15, 0, "vbase", "vss"),
     "cset": ("c", 10, 10, 0, "vtap", "vss"),
@@ -391,13 +391,52 @@ def stub(cell, x, y1, y2):
 cache = {}
 
 
+LATCHUP_REACH = 15.0
+SPLIT_GAP = 1.2
+
+
+def tap_column(cell, x1, y1, x2, y2):
+    # contacted on li alone, so a source bar on met1 can cross it
+    box(cell, TAP, x1, y1, x2, y2)
+    box(cell, PSDM, x1 - 0.125, y1, x2 + 0.125, y2 + 0.125)
+    cuts(cell, LICON, x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06, 0.17, 0.17)
+    box(cell, LI, x1 - 0.03, y1, x2 + 0.03, y2)
+
+
+def split_mos(name, kind, finger_w, length, fingers):
+    # Fingers taller than the latch-up reach above the row's tap get tap columns at both
+    # ends and between two halves, as the tails have.
+    cell = layout.create_cell(name)
+    half = mos(name + "_half", kind, finger_w, length, fingers // 2)
+    half_w = half.pins["width"]
+    second = half_w + 2 * SPLIT_GAP
+    place(cell, half, 0, 0)
+    place(cell, half, second, 0)
+    width = second + half_w
+    for x in (-1.9, half_w + SPLIT_GAP - 0.3, width + 0.5):
+        tap_column(cell, x, -1.25, x + 0.6, finger_w)
+
+    # halves joined
+    g = half.pins["g"]
+    box(cell, MET1, g[0] - 0.03, g[1] - 0.02, second + g[2] + 0.03, g[3] + 0.02)
+    box(cell, MET1, SD / 2 - 0.13, -0.75, width - SD / 2 + 0.13, -0.42)
+    pitch = SD + length
+    box(cell, MET2, pitch + SD / 2 - 0.13, 0.0, width - pitch - SD / 2 + 0.13, finger_w)
+    cell.pins = {"g": (g[0], g[1], second + g[2], g[3]), "s": (0, -0.75, width, -0.42),
+                 "d": (pitch + SD / 2 - 0.13, 0, width - SD / 2, finger_w), "width": width}
+    return cell
+
+
 def mos_cell(kind, width, length, fingers):
     key = (kind, width, length, fingers)
     if key in cache:
         return cache[key]
     finger_w = snap(width / fingers)
     name = "%sfet_w%s_l%s_nf%d" % (kind, str(finger_w).replace(".", "p"), str(length).replace(".", "p"), fingers)
-    cell = mos(name, kind, finger_w, length, fingers)
+    if finger_w + 1.25 > LATCHUP_REACH:
+        cell = split_mos(name, kind, finger_w, length, fingers)
+    else:
+        cell = mos(name, kind, finger_w, length, fingers)
     x1, y1, x2, y2 = cell.pins["g"]
     top = y2 + 0.6
     width_d = cell.pins["width"]
@@ -978,8 +1017,8 @@ ROWS = [
     ("r", ["rbase_t", "rbase_b", "rcmp_a", "rcmp_b", "rint", "rwell", "rbank_ref"]),
     ("r", ["roff_t", "roff_b", "ron_t", "ron_b", "ron_load"]),
     ("n", ["diode_in", "mirror_n", "diode", "pass", "off", "inv_n", "peak_sink",
-           "replica", "replica_sink", "ref", "load_d", "load_o", "steal", "nvar_t", "nvar_b"]),
-    ("n", ["off_rep", "off_follow", "off_sink", "on_rep", "on_follow"]),
+           "replica", "replica_sink", "load_d", "load_o", "steal", "nvar_t", "nvar_b"]),
+    ("n", ["ref", "off_rep", "off_follow", "off_sink", "on_rep", "on_follow"]),
     ("p", ["mirror_pd", "mirror_pt", "inv_p", "cmp_tail", "cmp_a", "cmp_b", "ref_src", "start",
            "bank_ref", "off_src", "on_src", "on_drive"]),
     ("p", ["bip%d" % bit for bit in range(6)]),
