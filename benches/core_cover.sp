@@ -4,7 +4,7 @@
 .include $ROOT/spice/cml2cmos.sp
 .include $ROOT/spice/div2.sp
 
-.param vdd=1.8 sel=0 code=0
+.param vdd=1.8 sel=0 code=0 ik=30m vgate=0.86 vpk=0.26 vint=0.3
 
 * supply, bias and control voltage
 * sel 0 and 1 are the pump window's ends (0.40 V and vdd - 0.40 V)
@@ -39,55 +39,191 @@ xload clk1g6 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_2
 cw_clk1g6 clk1g6 0 15f
 cw_load load_out 0 2f
 
-* start-up kick
-ikick tank_n tank_p pulse(0 20m 10p 10p 10p 40p 1)
+* start-up kick and presets
+* As in the oscillator bench, the kick is scaled to the swing and frequency expected, and
+* the tail gate, the peak detector and the integrator start where the end last settled.
+* From its operating point the integrator slews for 80 ns at tt and over 100 ns at ss_hot
+* before the swing reaches the set point. The first run of each end starts from the
+* settled state of a 100 ns run at tt.
+ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
+.ic v(xdut.tail_gate)={vgate} v(xdut.vpeak)={vpk} v(xdut.steal)={vint} v(xdut.int)={vint}
+.option noinit
+* SPARSE is this build's default solver, and KLU runs the extracted core about 15 % faster
+* with the same waveforms.
+.options klu
 
 * Only the range's two ends are run: band 63 at the window's low end gives the lowest
-* frequency and band 0 at its high end the highest. The extracted core takes about seven
-* times the schematic's CPU a run, so a sweep of all 128 band and window points would
-* take about 40 CPU minutes a corner. Each run lasts 100 ns, because the integrating
-* amplitude loop takes up to 100 ns to settle from a cold start at ss, -40 C, and the
-* frequency is read from the tank's zero crossings over the last 5 ns.
-.option noinit
-
+* frequency and band 0 at its high end the highest. Each run lasts 30 ns, and the
+* frequency and swing are read over 2.5 ns twice, 7.5 ns apart. An end whose frequency
+* moves by more than 0.3 MHz, whose swing moves by more than 40 mV or whose integrator
+* moves by more than 10 mV between the two (unless it sits at its floor) is run again
+* from the state it reached, up to three runs. An end that does not settle leaves the
+* margin unprinted.
 .control
 setplot new
 set keep = $curplot
 let fends = vector(2)*0
 let follows = 1
+let settled = 1
+let tstop = 30n
 let job = 0
 while job < 2
   if job = 0
     alterparam code = 1
     alterparam sel = 0
+    let gate = 0.857
+    let peakdet = 0.263
+    let integ = 0.30
+    let swing = 2.51
+    let fguess = 2.82e9
   else
     alterparam code = 0
     alterparam sel = 1
+    let gate = 0.787
+    let peakdet = 0.263
+    let integ = 0.745
+    let swing = 2.58
+    let fguess = 3.31e9
   end
-  reset
-  save v(tank_p) v(tank_n) v(clk1g6)
-  tran 5p 100n 0 5p
-  set run = $curplot
-  let vd = v(tank_p) - v(tank_n)
-  meas tran tfirst when vd=0 rise=1 from=95n
-  meas tran tlast when vd=0 rise=11 from=95n
-  meas tran dfirst when v(clk1g6)=0.9 rise=1 from=95n
-  meas tran dlast when v(clk1g6)=0.9 rise=5 from=95n
-  let ftank = 10/(tlast - tfirst)
-  let fdiv = 8/(dlast - dfirst)
-  let slip = abs(fdiv/ftank - 1)
-  setplot $keep
-  let fends[job] = {$run}.ftank
-  let slip = {$run}.slip
-  if slip > 0.01
+  let attempt = 0
+  let done = 0
+  while done = 0
+    let kick = 11m*swing*(3.2e9/fguess)^2
+    alterparam ik = $&kick
+    alterparam vgate = $&gate
+    alterparam vpk = $&peakdet
+    alterparam vint = $&integ
+    reset
+    save v(vdd) v(tank_p) v(tank_n) v(clk1g6) v(xdut.tail_gate) v(xdut.vpeak) v(xdut.vrep) v(xdut.int)
+    tran 5p $&tstop 0 5p
+    set run = $curplot
+
+    * tank and divider edges, found on the sampled waveform so that a divider that
+    * stops still gives figures
+    let half = mean(v(vdd))/2
+    let last = length(time) - 1
+    let next = last - 1
+    let t0 = time[0,next]
+    let t1 = time[1,last]
+    let vd = v(tank_p) - v(tank_n)
+    let a0 = vd[0,next]
+    let a1 = vd[1,last]
+    let tank_time = t0 + (t1 - t0)*a0/(a0 - a1 + (a0 eq a1))
+    let ck = v(clk1g6) - half
+    let c0 = ck[0,next]
+    let c1 = ck[1,last]
+    let div_time = t0 + (t1 - t0)*c0/(c0 - c1 + (c0 eq c1))
+    let fwin = vector(2)*0
+    let ppwin = vector(2)*0
+    let intwin = vector(2)*0
+    let win = 0
+    while win < 2
+      let start = time[last] - 10n + 7.5n*win
+      let stop = start + 2.5n
+      let inside = (t1 ge start) * (t1 lt stop)
+      let tank_edge = (a0 lt 0) * (a1 ge 0) * inside
+      let ntank = floor(mean(tank_edge)*length(tank_edge) + 0.5)
+      let tank_first = vecmin(tank_edge*tank_time + (1 - tank_edge)*stop)
+      let tank_last = vecmax(tank_edge*tank_time)
+      if ntank > 1
+        let fwin[win] = (ntank - 1)/(tank_last - tank_first)
+      end
+      meas tran vdiff pp vd from=$&start to=$&stop
+      meas tran intnow avg v(xdut.int) from=$&start to=$&stop
+      let ppwin[win] = vdiff
+      let intwin[win] = intnow
+      let win = win + 1
+    end
+    let ftank = fwin[1]
+
+    * div2 follows when its mean period over the late window is two tank periods and
+    * its edges fill the window
+    let div_edge = (c0 lt 0) * (c1 ge 0) * inside
+    let ndiv = floor(mean(div_edge)*length(div_edge) + 0.5)
+    let div_first = vecmin(div_edge*div_time + (1 - div_edge)*stop)
+    let div_last = vecmax(div_edge*div_time)
+    let divides = 0
+    if ndiv > 2
+      if ftank > 0
+        let periods = (div_last - div_first)*ftank/(ndiv - 1)
+        if abs(periods - 2) < 0.02
+          if (div_first - start)*ftank < 2.5
+            if (stop - div_last)*ftank < 2.5
+              let divides = 1
+            end
+          end
+        end
+      end
+    end
+    meas tran gatenow avg v(xdut.tail_gate) from=$&start to=$&stop
+    meas tran peaknow avg v(xdut.vpeak) from=$&start to=$&stop
+    meas tran repnow avg v(xdut.vrep) from=$&start to=$&stop
+    let int_drift = intwin[1] - intwin[0]
+    let drift_mhz = (fwin[1] - fwin[0])/1e6
+    let swing_drift = ppwin[1] - ppwin[0]
+    let swing_now = ppwin[1]
+
+    setplot $keep
+    let attempt = attempt + 1
+    let ftank = {$run}.ftank
+    let drift = {$run}.drift_mhz
+    let moved = {$run}.swing_drift
+    let swing = {$run}.swing_now
+    let gate = {$run}.gatenow
+    let peakdet = {$run}.peaknow
+    let integ = {$run}.intnow
+    let moving = {$run}.int_drift
+    let above = {$run}.peaknow - {$run}.repnow
+    let divides = {$run}.divides
+    let fmhz = ftank/1e6
+    echo "core: end $&job run $&attempt: tank $&fmhz MHz, swing $&swing V pp, integrator $&integ V, peak over replica $&above V; over the last 7.5 ns moved $&drift MHz, $&moved V pp, $&moving V; divides $&divides"
+    destroy $run
+    if ftank > 0
+      let fguess = ftank
+    end
+    * steady frequency and swing, and an integrator that has stopped or sits at its
+    * floor with the swing under the set point
+    if abs(drift) le 0.3
+      if abs(moved) le 0.04
+        if abs(moving) le 0.01
+          let done = 1
+        end
+        if above < 0
+          let done = 1
+        end
+      end
+    end
+
+    * A swing that falls with the tails at full current is a tank that cannot hold its
+    * oscillation, and another run would only start it lower.
+    if done = 0
+      if above < 0
+        if moved < -0.02*swing
+          let tau = 7.5/ln((swing - moved)/swing)
+          echo "core: the tank decays in end $&job with the tails at full current, time constant $&tau ns"
+          let done = 1
+          let settled = 0
+        end
+      end
+    end
+    if done = 0
+      if attempt ge 3
+        let done = 1
+        let settled = 0
+        echo "core: run $&job did not settle in three runs"
+      end
+    end
+  end
+  let fends[job] = ftank
+  if divides = 0
     let follows = 0
     echo "core: div2 does not follow the tank in run $&job"
   end
-  destroy $run
   let job = job + 1
 end
 
-* a run that div2 does not follow leaves the margin unprinted, so the row fails
+* an end that div2 does not follow, or that did not settle, leaves the margin unprinted,
+* so the row fails
 let fmin_ghz = fends[0]/1e9
 let fmax_ghz = fends[1]/1e9
 let cover_low = 3120 - fends[0]/1e6
@@ -99,7 +235,9 @@ end
 echo "fmin_ghz = $&fmin_ghz"
 echo "fmax_ghz = $&fmax_ghz"
 if follows = 1
-  echo "cover_margin_mhz = $&cover_margin_mhz"
+  if settled = 1
+    echo "cover_margin_mhz = $&cover_margin_mhz"
+  end
 end
 .endc
 
