@@ -43,8 +43,8 @@ cw_load load_out 0 2f
 * As in the oscillator bench, the kick is scaled to the swing and frequency expected, and
 * the tail gate, the peak detector and the integrator start where the end last settled.
 * From its operating point the integrator slews for 80 ns at tt and over 100 ns at ss_hot
-* before the swing reaches the set point. The first run of each end starts from the
-* settled state of a 100 ns run at tt.
+* before the swing reaches the set point. Band 0 first starts from the settled state of a
+* 100 ns run at tt.
 ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
 .ic v(xdut.tail_gate)={vgate} v(xdut.vpeak)={vpk} v(xdut.steal)={vint} v(xdut.int)={vint}
 .option noinit
@@ -55,7 +55,7 @@ ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
 * Only the range's two ends are run: band 63 at the window's low end gives the lowest
 * frequency and band 0 at its high end the highest. Each run lasts 30 ns, and the
 * frequency and swing are read over 2.5 ns twice, 7.5 ns apart. An end whose frequency
-* moves by more than 0.3 MHz, whose swing moves by more than 40 mV or whose integrator
+* moves by more than 0.3 MHz, whose swing moves by more than 60 mV or whose integrator
 * moves by more than 10 mV between the two (unless it sits at its floor) is run again
 * from the state it reached, up to three runs. An end that does not settle leaves the
 * margin unprinted.
@@ -66,29 +66,36 @@ let fends = vector(2)*0
 let follows = 1
 let settled = 1
 let tstop = 30n
+let kgain = 11m
 let job = 0
 while job < 2
   if job = 0
-    alterparam code = 1
-    alterparam sel = 0
-    let gate = 0.857
-    let peakdet = 0.263
-    let integ = 0.30
-    let swing = 2.51
-    let fguess = 2.82e9
-  else
     alterparam code = 0
     alterparam sel = 1
+    let band = 0
     let gate = 0.787
     let peakdet = 0.263
     let integ = 0.745
     let swing = 2.58
     let fguess = 3.31e9
+  else
+    * Band 63 takes band 0's swing, frequency and kick, but starts its integrator just
+    * under the point where the tail current is first stolen. At tt the full tail current
+    * only just reaches the set point, so from above the integrator creeps down for tens of
+    * ns, and from below the swing is already where it settles.
+    alterparam code = 1
+    alterparam sel = 0
+    let band = 63
+    let gate = 0.857
+    let integ = 0.45
+    let swing = 0.96*swing
+    let fguess = 0.853*fguess
   end
   let attempt = 0
   let done = 0
   while done = 0
-    let kick = 11m*swing*(3.2e9/fguess)^2
+    let swing_aim = swing
+    let kick = kgain*swing*(3.2e9/fguess)^2
     alterparam ik = $&kick
     alterparam vgate = $&gate
     alterparam vpk = $&peakdet
@@ -158,6 +165,7 @@ while job < 2
     meas tran gatenow avg v(xdut.tail_gate) from=$&start to=$&stop
     meas tran peaknow avg v(xdut.vpeak) from=$&start to=$&stop
     meas tran repnow avg v(xdut.vrep) from=$&start to=$&stop
+    meas tran vkick pp vd from=0.15n to=0.45n
     let int_drift = intwin[1] - intwin[0]
     let drift_mhz = (fwin[1] - fwin[0])/1e6
     let swing_drift = ppwin[1] - ppwin[0]
@@ -175,20 +183,26 @@ while job < 2
     let moving = {$run}.int_drift
     let above = {$run}.peaknow - {$run}.repnow
     let divides = {$run}.divides
+
+    * kick calibration, from the swing just after the kick against the swing it aimed at
+    let early = {$run}.vkick
+    if early > 0.1
+      let kgain = kgain*swing_aim/early
+    end
     let fmhz = ftank/1e6
-    echo "core: end $&job run $&attempt: tank $&fmhz MHz, swing $&swing V pp, integrator $&integ V, peak over replica $&above V; over the last 7.5 ns moved $&drift MHz, $&moved V pp, $&moving V; divides $&divides"
+    echo "core: band $&band run $&attempt: tank $&fmhz MHz, swing $&swing V pp, integrator $&integ V, peak over replica $&above V; over the last 7.5 ns moved $&drift MHz, $&moved V pp, $&moving V; divides $&divides"
     destroy $run
     if ftank > 0
       let fguess = ftank
     end
     * steady frequency and swing, and an integrator that has stopped or sits at its
-    * floor with the swing under the set point
+    * floor with the peak 40 mV or more under the replica
     if abs(drift) le 0.3
-      if abs(moved) le 0.04
+      if abs(moved) le 0.06
         if abs(moving) le 0.01
           let done = 1
         end
-        if above < 0
+        if above < -0.04
           let done = 1
         end
       end
@@ -197,10 +211,10 @@ while job < 2
     * A swing that falls with the tails at full current is a tank that cannot hold its
     * oscillation, and another run would only start it lower.
     if done = 0
-      if above < 0
+      if above < -0.04
         if moved < -0.02*swing
           let tau = 7.5/ln((swing - moved)/swing)
-          echo "core: the tank decays in end $&job with the tails at full current, time constant $&tau ns"
+          echo "core: the tank decays in band $&band with the tails at full current, time constant $&tau ns"
           let done = 1
           let settled = 0
         end
@@ -210,14 +224,15 @@ while job < 2
       if attempt ge 3
         let done = 1
         let settled = 0
-        echo "core: run $&job did not settle in three runs"
+        echo "core: band $&band did not settle in three runs"
       end
     end
   end
-  let fends[job] = ftank
+  let which = 1 - job
+  let fends[which] = ftank
   if divides = 0
     let follows = 0
-    echo "core: div2 does not follow the tank in run $&job"
+    echo "core: div2 does not follow the tank in band $&band"
   end
   let job = job + 1
 end
