@@ -710,3 +710,36 @@ Repeated varactor units tripled the oscillator bench's CPU
    the LVS netlist with the units repeated. vm counts the model's fixed
    0.15 fF gate-to-substrate term once, so the benches see about 4 fF less
    than the 28 drawn units, which moved the bands by 1 to 3 MHz at tt.
+
+Core bench read the amplitude loop before it settled
+   The core bench ran each end for 100 ns from the operating point, where the
+   integrator sits near 0.1 V, and read the last 5 ns. The integrator then
+   slews at about 10 mV/ns at tt and 4 mV/ns at ss_hot, so in band 0 the swing
+   reached the set point only after about 85 ns at tt and not within 100 ns
+   at ss_hot, where the run ended with the integrator at 0.585 V and 2.90 V
+   peak to peak across the tank against 0.705 V and 2.11 V settled. At tt
+   band 0 ran at 3302.1 MHz at 50 ns and rang between 3310.6 and 3310.8 MHz
+   over the last 10 ns (100 ns runs of the bench's circuit on the extracted
+   core). Each end now starts with the tail gate, the peak detector and the
+   integrator preset and a kick scaled to the expected swing, runs 30 ns, and
+   is run again from the state it reached until its frequency, swing and
+   integrator hold still over the last 7.5 ns. The tt ends then read 3310.68
+   and 2822.79 MHz in one 30 ns run each, against 3310.6 to 3310.8 and
+   2822.80 MHz at 100 ns.
+
+Band 63 decays at ss_hot
+   At ss_hot div2 fell behind the tank in band 63 at the window's low end.
+   The tank is at fault, not div2. With the tails at full current (integrator
+   at its floor, tail gate at 0.865 V, vpeak 0.06 V against the replica's
+   0.23 V) the swing falls from 1.08 V peak to peak after the kick to 0.12 V
+   at 100 ns. Its time constant is 38 ns at 30 ns and 62 ns near 0.12 V, so
+   it falls at small swing too and the core cannot start there. div2 divides
+   by two until the swing falls to about 0.2 V, where clk3g2 runs only from
+   about 0.3 to 1.15 V, and then divides by three. The frequency there,
+   2.752 GHz, is the lowest of the range, and div2 follows band 0 at
+   3.176 GHz at the same corner. The schematic with its estimated wire loads
+   decays the same way in this bench (time constant 34 ns at 2.828 GHz), so
+   the drawing is not the cause. The oscillator bench reads each band over
+   8 ns, in which such a decay barely shows. The core bench now reports a
+   swing that falls with the tails at full current and prints no margin. It
+   is still open.
