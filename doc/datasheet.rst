@@ -367,7 +367,7 @@ Drawn core
 ~~~~~~~~~~
 
 The oscillator core is drawn by ``layout/vco_core.py`` and measures 82.3 by
-677.3 um (55,739 um2, from the layout's bounding box in the drawn
+689.3 um (56,727 um2, from the layout's bounding box in the drawn
 configuration's run). The coil joins it at the top of two met4 trunks, tank_p
 on the left and tank_n on the right, and the bank halves are mirrored about the
 axis between them. The pair is twelve interdigitated two-finger units in a
@@ -401,14 +401,17 @@ stands on the pending list. Extracted wiring (Magic, capacitance only):
      - 35 to 72
      -
    * - whole core
-     - 3006
+     - 3168
      -
 
 The extracted core runs lower than its schematic, by 5.4 % in band 0 and 2.9 %
 in band 63 at tt, so the drawn core's range is narrower. The ``core`` bench of
 the drawn configuration (the extracted core with the coil, the bias block,
-cml2cmos and div2) reads 2.823 to 3.302 GHz at tt and 2.754 to 3.177 GHz at
-ss_hot, where div2 also falls behind the tank in band 63. The PLL's other
+cml2cmos and div2, one ``signoff sim`` run a corner) reads 2.823 to
+3.311 GHz at tt and 2.943 to 3.452 GHz at ff_cold. At ss_hot band 0 reaches
+only 3.176 GHz, and band 63 at the window's low end does not oscillate: with
+the tails at full current its swing decays with a time constant of about
+38 ns, on the schematic as well, and div2 stops dividing once it has fallen. The PLL's other
 figures below are still from the schematic with estimated wire loads.
 
 Tail sensitivity
