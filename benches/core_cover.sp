@@ -55,10 +55,10 @@ ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
 * Only the range's two ends are run: band 63 at the window's low end gives the lowest
 * frequency and band 0 at its high end the highest. Each run lasts 30 ns, and the
 * frequency and swing are read over 2.5 ns twice, 7.5 ns apart. An end whose frequency
-* moves by more than 0.3 MHz, whose swing moves by more than 60 mV or whose integrator
-* moves by more than 10 mV between the two (unless it sits at its floor) is run again
-* from the state it reached, up to three runs. An end that does not settle leaves the
-* margin unprinted.
+* moves by more than 0.3 MHz, whose swing moves by more than 2 % or 60 mV, or whose
+* integrator moves by more than 10 mV between the two (unless it sits at its floor) is
+* run again from the state it reached, up to three runs. An end that does not settle
+* leaves the margin unprinted.
 .control
 setplot new
 set keep = $curplot
@@ -197,8 +197,12 @@ while job < 2
     end
     * steady frequency and swing, and an integrator that has stopped or sits at its
     * floor with the peak 40 mV or more under the replica
+    let swing_limit = 0.02*swing
+    if swing_limit > 0.06
+      let swing_limit = 0.06
+    end
     if abs(drift) le 0.3
-      if abs(moved) le 0.06
+      if abs(moved) le swing_limit
         if abs(moving) le 0.01
           let done = 1
         end
@@ -208,15 +212,18 @@ while job < 2
       end
     end
 
-    * A swing that falls with the tails at full current is a tank that cannot hold its
-    * oscillation, and another run would only start it lower.
+    * A swing that falls with the tails at full current may only be coming down from the
+    * kick, so the end is run once more from the swing it reached. If it falls again, the
+    * tank cannot hold its oscillation.
     if done = 0
       if above < -0.04
         if moved < -0.02*swing
-          let tau = 7.5/ln((swing - moved)/swing)
-          echo "core: the tank decays in band $&band with the tails at full current, time constant $&tau ns"
-          let done = 1
-          let settled = 0
+          if attempt ge 2
+            let tau = 7.5/ln((swing - moved)/swing)
+            echo "core: the tank decays in band $&band with the tails at full current, time constant $&tau ns"
+            let done = 1
+            let settled = 0
+          end
         end
       end
     end
