@@ -67,6 +67,18 @@ let follows = 1
 let settled = 1
 let tstop = 30n
 let kgain = 11m
+
+* The settled swing across the tank is about 9.45 times the replica's level at every
+* corner (2.63 V pp on 0.278 V at tt, 2.11 on 0.228 at ss_hot, 3.04 on 0.317 at
+* ff_cold), and the peak detector settles 7 mV under it.
+op
+set oprun = $curplot
+let replica_op = v(xdut.vrep)
+setplot $keep
+let replica = {$oprun}.replica_op
+destroy $oprun
+echo "core: replica at the operating point $&replica V"
+
 let job = 0
 while job < 2
   if job = 0
@@ -74,9 +86,9 @@ while job < 2
     alterparam sel = 1
     let band = 0
     let gate = 0.787
-    let peakdet = 0.263
+    let peakdet = replica - 0.007
     let integ = 0.745
-    let swing = 2.58
+    let swing = 9.45*replica
     let fguess = 3.31e9
   else
     * Band 63 takes band 0's swing, frequency and kick, but starts its integrator just
