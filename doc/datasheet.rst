@@ -410,8 +410,8 @@ the drawn configuration (the extracted core with the coil, the bias block,
 cml2cmos and div2, one ``signoff sim`` run a corner) reads 2.823 to
 3.311 GHz at tt and 2.943 to 3.452 GHz at ff_cold. At ss_hot band 0 reaches
 only 3.176 GHz, and band 63 at the window's low end does not oscillate: with
-the tails at full current its swing decays with a time constant of about
-38 ns, on the schematic as well, and div2 stops dividing once it has fallen. The PLL's other
+the tails at full current its swing decays with a time constant of 38 to
+52 ns, on the schematic as well, and div2 stops dividing once it has fallen. The PLL's other
 figures below are still from the schematic with estimated wire loads.
 
 Tail sensitivity

@@ -60,7 +60,7 @@ The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the v
 
 The amplitude loop integrates, so the swing has no static error that follows the bias current, and its set point is a share of an nfet's Vgs, which holds over supply. At the crossings that pair temperature against the passives the swing must stay in a narrow window: above the level where the merged-tail reference sits on its own peak of frequency against current (cold and slow), and low enough for the tail ratio and the pair's stress (hot and fast). The present set point holds the cold end (`tail_ratio_ss_cold` met) but not the hot one, where `tail_ratio_ff_hot` and `osc_stress_ff_hot` miss. A set point that falls about 28 % from cold and slow to hot and fast met both tail rows in single schematic runs and is the next change to the core (see the design failures under Oscillator). The four crossings that the corners can't pair (the kit's res and cap corners against process and temperature) are run by hand and recorded in `doc/crossings.rst`.
 
-The oscillator core is drawn by `layout/vco_core.py` (`make build` writes `build/layout/vco_core.gds`, and `make layout-plot` redraws `doc/plots/layout.png`) and checked by `signoff/vco_core.toml`. It matches its schematic in Magic and netgen (the schematic less its estimated wire loads, with each varactor's vm written out as repeated units), and KLayout's deck finds nothing. Magic's full rules mark every varactor finger with licon.16, as they do on the kit's own generated varactor cell. The core measures 82.3 by 689.3 um (56,727 um2) and carries 3168 fF of extracted wiring, of which the 512 um set point diode and its longer ladder add about 160 fF on DC nodes, and the tank nodes keep 154 and 164 fF. Its extraction runs 5.4 % low in band 0 and 2.9 % low in band 63 at tt against the schematic (hand runs of the oscillator bench's circuit), because the tank's routing, the MIM rims and the switches' finger coupling add about 150 fF to each tank node against the 20 fF estimated. The `core` bench of the drawn configuration judges `core_cover` on the extracted core. It runs band 0 at the pump window's high end and band 63 at its low end. Each end starts from a preset amplitude loop, runs for 30 ns and is run again from the state it reached until its frequency, swing and integrator hold still. In single `signoff sim` runs it took 1.5, 2.1 and 3.1 CPU minutes at tt, ss_hot and ff_cold. At ss_hot band 63 decays with the tails at full current (time constant about 38 ns), on the extracted core and on the schematic alike, so that corner gives no value. The benches of `signoff/domainclock.toml` still simulate the schematic with its estimated wire loads, because the extracted core's range must first be widened. In one ss_hot run of the core bench on each, the extracted core took 2.4 times the schematic's CPU time.
+The oscillator core is drawn by `layout/vco_core.py` (`make build` writes `build/layout/vco_core.gds`, and `make layout-plot` redraws `doc/plots/layout.png`) and checked by `signoff/vco_core.toml`. It matches its schematic in Magic and netgen (the schematic less its estimated wire loads, with each varactor's vm written out as repeated units), and KLayout's deck finds nothing. Magic's full rules mark every varactor finger with licon.16, as they do on the kit's own generated varactor cell. The core measures 82.3 by 689.3 um (56,727 um2) and carries 3168 fF of extracted wiring, of which the 512 um set point diode and its longer ladder add about 160 fF on DC nodes, and the tank nodes keep 154 and 164 fF. Its extraction runs 5.4 % low in band 0 and 2.9 % low in band 63 at tt against the schematic (hand runs of the oscillator bench's circuit), because the tank's routing, the MIM rims and the switches' finger coupling add about 150 fF to each tank node against the 20 fF estimated. The `core` bench of the drawn configuration judges `core_cover` on the extracted core. It runs band 0 at the pump window's high end and band 63 at its low end. Each end starts from a preset amplitude loop, runs for 30 ns and is run again from the state it reached until its frequency, swing and integrator hold still. In single `signoff sim` runs, with the machine's load average at 4 to 6 on 8 cores, it took 2.2, 4.0 and 3.4 CPU minutes at tt, ss_hot and ff_cold. At ss_hot band 63 decays with the tails at full current (time constant 38 to 52 ns), on the extracted core and on the schematic alike, so that corner gives no value. The benches of `signoff/domainclock.toml` still simulate the schematic with its estimated wire loads, because the extracted core's range must first be widened. In one ss_hot run of the core bench on each, the extracted core took 2.4 times the schematic's CPU time.
 
 The closed loop at each corner runs in two parts, because the whole loop on transistors takes far more than 30 CPU minutes a corner (see the design review's run-time table). The settling run uses the Verilog-A oscillator and dividers (`benches/va/vco_div.va`) with every other block on transistors and the Verilated logic through d_cosim, preset to the band and in ACQUIRE with LOCK_WINDOW at 4. It acquires from vctrl at mid-supply, and at 3.5 us the reference's edges move 500 ps later, which is the phase step that the model is compared on. The Verilog-A frequency is fitted to a held run of the ten-cycle deck itself, with its time step and options, and its fb_clk edge takes div16's rise time measured there, because the detector's delay depends on that edge. Then ten reference cycles run on transistors alone, started at vctrl and C1 of the settling run just before the step, once with fb_clk 50 ps late and once 50 ps early against the settled error; vctrl is held at its start value while the tank starts. `locked` is 1 only when the settling run holds every edge within 20 ps over the 50 reference cycles before the step, with no edge gained or lost and vctrl (averaged over each cycle) moving less than 2 mV, no edge is gained or lost after the step, both transistor runs show exactly ten fb_clk edges, C1 is charged more in the late run, and the drift the two runs share is under 2 ps a cycle. The step waits until 3.5 us because at ss_hot the acquisition leaves a tail in the loop's zero near 200 kHz, which still creeps by about 2 ps from 2.5 to 2.9 us. The model compared with it has the varactor wells behind their resistor as a branch of the filter, read by its oscillator, and its pump stops at the instant vctrl leaves the pump window.
 
