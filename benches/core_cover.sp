@@ -43,13 +43,13 @@ cw_load load_out 0 2f
 * As in the oscillator bench, the kick is scaled to the swing and frequency expected, and
 * the tail gate, the peak detector and the integrator start where the end last settled.
 * From its operating point the integrator slews for 80 ns at tt and over 100 ns at ss_hot
-* before the swing reaches the set point. Band 0 first starts from the settled state of a
-* 100 ns run at tt.
+* before the swing reaches the set point. Band 0's first run takes its tail gate and
+* integrator from a 100 ns run at tt, and its swing and peak from the replica.
 ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
 .ic v(xdut.tail_gate)={vgate} v(xdut.vpeak)={vpk} v(xdut.steal)={vint} v(xdut.int)={vint}
 .option noinit
-* SPARSE is this build's default solver, and KLU runs the extracted core about 15 % faster
-* with the same waveforms.
+* Without this option these runs use SPARSE, and KLU runs the extracted core about 15 %
+* faster with the same waveforms.
 .options klu
 
 * Only the range's two ends are run: band 63 at the window's low end gives the lowest
