@@ -4,7 +4,7 @@
 .include $ROOT/spice/cml2cmos.sp
 .include $ROOT/spice/div2.sp
 
-.param vdd=1.8 sel=0 code=0
+.param vdd=1.8 sel=0 code=0 ik=30m vgate=0.86 vpk=0.26 vint=0.3
 
 * supply, bias and control voltage
 * sel 0 and 1 are the pump window's ends (0.40 V and vdd - 0.40 V)
@@ -39,55 +39,225 @@ xload clk1g6 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_2
 cw_clk1g6 clk1g6 0 15f
 cw_load load_out 0 2f
 
-* start-up kick
-ikick tank_n tank_p pulse(0 20m 10p 10p 10p 40p 1)
+* start-up kick and presets
+* As in the oscillator bench, the kick is scaled to the swing and frequency expected, and
+* the tail gate, the peak detector and the integrator start where the end last settled.
+* From its operating point the integrator slews for 80 ns at tt and over 100 ns at ss_hot
+* before the swing reaches the set point. Band 0's first run takes its tail gate and
+* integrator from a 100 ns run at tt, and its swing and peak from the replica.
+ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
+.ic v(xdut.tail_gate)={vgate} v(xdut.vpeak)={vpk} v(xdut.steal)={vint} v(xdut.int)={vint}
+.option noinit
+* Without this option these runs use SPARSE, and KLU runs the extracted core about 15 %
+* faster with the same waveforms.
+.options klu
 
 * Only the range's two ends are run: band 63 at the window's low end gives the lowest
-* frequency and band 0 at its high end the highest. The extracted core takes about seven
-* times the schematic's CPU a run, so a sweep of all 128 band and window points would
-* take about 40 CPU minutes a corner. Each run lasts 100 ns, because the integrating
-* amplitude loop takes up to 100 ns to settle from a cold start at ss, -40 C, and the
-* frequency is read from the tank's zero crossings over the last 5 ns.
-.option noinit
-
+* frequency and band 0 at its high end the highest. Each run lasts 30 ns, and the
+* frequency and swing are read over 2.5 ns twice, 7.5 ns apart. An end whose frequency
+* moves by more than 0.3 MHz, whose swing moves by more than 2 % or 60 mV, or whose
+* integrator moves by more than 10 mV between the two (unless it sits at its floor) is
+* run again from the state it reached, up to three runs. An end that does not settle
+* leaves the margin unprinted.
 .control
 setplot new
 set keep = $curplot
 let fends = vector(2)*0
 let follows = 1
+let settled = 1
+let tstop = 30n
+let kgain = 11m
+
+* The settled swing across the tank is about 9.45 times the replica's level at every
+* corner (2.63 V pp on 0.278 V at tt, 2.11 on 0.228 at ss_hot, 3.04 on 0.317 at
+* ff_cold), and the peak detector settles 7 mV under it.
+op
+set oprun = $curplot
+let replica_op = v(xdut.vrep)
+setplot $keep
+let replica = {$oprun}.replica_op
+destroy $oprun
+echo "core: replica at the operating point $&replica V"
+
 let job = 0
 while job < 2
   if job = 0
-    alterparam code = 1
-    alterparam sel = 0
-  else
     alterparam code = 0
     alterparam sel = 1
+    let band = 0
+    let gate = 0.787
+    let peakdet = replica - 0.007
+    let integ = 0.745
+    let swing = 9.45*replica
+    let fguess = 3.31e9
+  else
+    * Band 63 takes band 0's swing, frequency and kick, but starts its integrator just
+    * under the point where the tail current is first stolen. At tt the full tail current
+    * only just reaches the set point, so from above the integrator creeps down for tens of
+    * ns, and from below the swing is already where it settles.
+    alterparam code = 1
+    alterparam sel = 0
+    let band = 63
+    let gate = 0.857
+    let integ = 0.45
+    let swing = 0.96*swing
+    let fguess = 0.853*fguess
   end
-  reset
-  save v(tank_p) v(tank_n) v(clk1g6)
-  tran 5p 100n 0 5p
-  set run = $curplot
-  let vd = v(tank_p) - v(tank_n)
-  meas tran tfirst when vd=0 rise=1 from=95n
-  meas tran tlast when vd=0 rise=11 from=95n
-  meas tran dfirst when v(clk1g6)=0.9 rise=1 from=95n
-  meas tran dlast when v(clk1g6)=0.9 rise=5 from=95n
-  let ftank = 10/(tlast - tfirst)
-  let fdiv = 8/(dlast - dfirst)
-  let slip = abs(fdiv/ftank - 1)
-  setplot $keep
-  let fends[job] = {$run}.ftank
-  let slip = {$run}.slip
-  if slip > 0.01
+  let attempt = 0
+  let done = 0
+  while done = 0
+    let swing_aim = swing
+    let kick = kgain*swing*(3.2e9/fguess)^2
+    alterparam ik = $&kick
+    alterparam vgate = $&gate
+    alterparam vpk = $&peakdet
+    alterparam vint = $&integ
+    reset
+    save v(vdd) v(tank_p) v(tank_n) v(clk1g6) v(xdut.tail_gate) v(xdut.vpeak) v(xdut.vrep) v(xdut.int)
+    tran 5p $&tstop 0 5p
+    set run = $curplot
+
+    * tank and divider edges, found on the sampled waveform so that a divider that
+    * stops still gives figures
+    let half = mean(v(vdd))/2
+    let last = length(time) - 1
+    let next = last - 1
+    let t0 = time[0,next]
+    let t1 = time[1,last]
+    let vd = v(tank_p) - v(tank_n)
+    let a0 = vd[0,next]
+    let a1 = vd[1,last]
+    let tank_time = t0 + (t1 - t0)*a0/(a0 - a1 + (a0 eq a1))
+    let ck = v(clk1g6) - half
+    let c0 = ck[0,next]
+    let c1 = ck[1,last]
+    let div_time = t0 + (t1 - t0)*c0/(c0 - c1 + (c0 eq c1))
+    let fwin = vector(2)*0
+    let ppwin = vector(2)*0
+    let intwin = vector(2)*0
+    let win = 0
+    while win < 2
+      let start = time[last] - 10n + 7.5n*win
+      let stop = start + 2.5n
+      let inside = (t1 ge start) * (t1 lt stop)
+      let tank_edge = (a0 lt 0) * (a1 ge 0) * inside
+      let ntank = floor(mean(tank_edge)*length(tank_edge) + 0.5)
+      let tank_first = vecmin(tank_edge*tank_time + (1 - tank_edge)*stop)
+      let tank_last = vecmax(tank_edge*tank_time)
+      if ntank > 1
+        let fwin[win] = (ntank - 1)/(tank_last - tank_first)
+      end
+      meas tran vdiff pp vd from=$&start to=$&stop
+      meas tran intnow avg v(xdut.int) from=$&start to=$&stop
+      let ppwin[win] = vdiff
+      let intwin[win] = intnow
+      let win = win + 1
+    end
+    let ftank = fwin[1]
+
+    * div2 follows when its mean period over the late window is two tank periods and
+    * its edges fill the window
+    let div_edge = (c0 lt 0) * (c1 ge 0) * inside
+    let ndiv = floor(mean(div_edge)*length(div_edge) + 0.5)
+    let div_first = vecmin(div_edge*div_time + (1 - div_edge)*stop)
+    let div_last = vecmax(div_edge*div_time)
+    let divides = 0
+    if ndiv > 2
+      if ftank > 0
+        let periods = (div_last - div_first)*ftank/(ndiv - 1)
+        if abs(periods - 2) < 0.02
+          if (div_first - start)*ftank < 2.5
+            if (stop - div_last)*ftank < 2.5
+              let divides = 1
+            end
+          end
+        end
+      end
+    end
+    meas tran gatenow avg v(xdut.tail_gate) from=$&start to=$&stop
+    meas tran peaknow avg v(xdut.vpeak) from=$&start to=$&stop
+    meas tran repnow avg v(xdut.vrep) from=$&start to=$&stop
+    meas tran vkick pp vd from=0.15n to=0.45n
+    let int_drift = intwin[1] - intwin[0]
+    let drift_mhz = (fwin[1] - fwin[0])/1e6
+    let swing_drift = ppwin[1] - ppwin[0]
+    let swing_now = ppwin[1]
+
+    setplot $keep
+    let attempt = attempt + 1
+    let ftank = {$run}.ftank
+    let drift = {$run}.drift_mhz
+    let moved = {$run}.swing_drift
+    let swing = {$run}.swing_now
+    let gate = {$run}.gatenow
+    let peakdet = {$run}.peaknow
+    let integ = {$run}.intnow
+    let moving = {$run}.int_drift
+    let above = {$run}.peaknow - {$run}.repnow
+    let divides = {$run}.divides
+
+    * kick calibration, from the swing just after the kick against the swing it aimed at
+    let early = {$run}.vkick
+    if early > 0.1
+      let kgain = kgain*swing_aim/early
+    end
+    let fmhz = ftank/1e6
+    echo "core: band $&band run $&attempt: tank $&fmhz MHz, swing $&swing V pp, integrator $&integ V, peak over replica $&above V; over the last 7.5 ns moved $&drift MHz, $&moved V pp, $&moving V; divides $&divides"
+    destroy $run
+    if ftank > 0
+      let fguess = ftank
+    end
+    * steady frequency and swing, and an integrator that has stopped or sits at its
+    * floor with the peak 40 mV or more under the replica
+    let swing_limit = 0.02*swing
+    if swing_limit > 0.06
+      let swing_limit = 0.06
+    end
+    if abs(drift) le 0.3
+      if abs(moved) le swing_limit
+        if abs(moving) le 0.01
+          let done = 1
+        end
+        if above < -0.04
+          let done = 1
+        end
+      end
+    end
+
+    * A swing that falls with the tails at full current may only be coming down from the
+    * kick, so the end is run once more from the swing it reached. If it falls again, the
+    * tank cannot hold its oscillation.
+    if done = 0
+      if above < -0.04
+        if moved < -0.02*swing
+          if attempt ge 2
+            let tau = 7.5/ln((swing - moved)/swing)
+            echo "core: the tank decays in band $&band with the tails at full current, time constant $&tau ns"
+            let done = 1
+            let settled = 0
+          end
+        end
+      end
+    end
+    if done = 0
+      if attempt ge 3
+        let done = 1
+        let settled = 0
+        echo "core: band $&band did not settle in three runs"
+      end
+    end
+  end
+  let which = 1 - job
+  let fends[which] = ftank
+  if divides = 0
     let follows = 0
-    echo "core: div2 does not follow the tank in run $&job"
+    echo "core: div2 does not follow the tank in band $&band"
   end
-  destroy $run
   let job = job + 1
 end
 
-* a run that div2 does not follow leaves the margin unprinted, so the row fails
+* an end that div2 does not follow, or that did not settle, leaves the margin unprinted,
+* so the row fails
 let fmin_ghz = fends[0]/1e9
 let fmax_ghz = fends[1]/1e9
 let cover_low = 3120 - fends[0]/1e6
@@ -99,7 +269,9 @@ end
 echo "fmin_ghz = $&fmin_ghz"
 echo "fmax_ghz = $&fmax_ghz"
 if follows = 1
-  echo "cover_margin_mhz = $&cover_margin_mhz"
+  if settled = 1
+    echo "cover_margin_mhz = $&cover_margin_mhz"
+  end
 end
 .endc
 
