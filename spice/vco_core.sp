@@ -36,12 +36,11 @@ xcgate tail_gate vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * amplitude control
 * The loop integrates the difference between the detected peak and a set point, so the swing
-* has no static error that follows ibias_vco. The set point is a share of one nfet Vgs, fed
-* from ibias_vco, where the threshold's fall with temperature and the overdrive's rise
-* (current as 1/(mu R^2)) nearly cancel. Settled swings sit between 0.68 and 0.79 V
-* single-ended at the corners and crossings, except in the lowest bands, where the tails
-* run out of range. The ladder only places vbase, the detector's DC level, and
-* the swing does not depend on it.
+* has no static error that follows ibias_vco. The set point is a share of one nfet Vgs that
+* falls with temperature and fast process, because the split core needs less swing hot and
+* fast and the merged reference core needs more cold and slow for the tail ratio to hold.
+* The held swing in the tail bench goes from 0.59 V at ss, -40 C to 0.53 V at ff, 125 C.
+* The ladder only places vbase, the detector's DC level, and the swing does not depend on it.
 
 * capacitive divider
 xcd_p tank_p det_p sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ tag:aac
@@ -63,12 +62,15 @@ xreplica_sink vrep ibias_vco vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.14
 xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
 
 * set point
-* ibias/8 into a 2/0.5 diode gives about 0.2 V of overdrive, the level at which its Vgs
-* holds within 4 % over process, temperature and bias current. The tap takes 0.545 of it.
-xref_src vset pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tag:aac
-xref vset vset vbase vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tag:aac
-xrtap_t vset vtap vss sky130_fd_pr__res_high_po w=0.35 l=100 $ tag:aac
-xrtap_b vtap vbase vss sky130_fd_pr__res_high_po w=0.35 l=120 $ tag:aac
+* A 4 um long feed (nominally ibias/32) into a 512 um diode keeps it in weak inversion, so its
+* Vgs falls about 28 % from ss, -40 C to ff, 125 C. At ss, -40 C the ladder draws most of the
+* feed, which steepens the fall. The tap takes 0.73 of it.
+* Note that the diode's 2 pF of gate on a feed near 1 uA takes a few microseconds to settle
+* after power-up (a hand estimate, no run covers it).
+xref_src vset pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tag:aac
+xref vset vset vbase vss sky130_fd_pr__nfet_01v8 w=512 l=0.5 nf=32 ad=74.24 as=78.88 pd=9.28 ps=41.86 $ tag:aac
+xrtap_t vset vtap vss sky130_fd_pr__res_high_po w=0.35 l=162 $ tag:aac
+xrtap_b vtap vbase vss sky130_fd_pr__res_high_po w=0.35 l=438 $ tag:aac
 xrbase_t vdd vbase vss sky130_fd_pr__res_high_po w=0.35 l=39 $ tag:aac
 xrbase_b vbase vss vss sky130_fd_pr__res_high_po w=0.35 l=15 $ tag:aac
 xcset vtap vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
