@@ -258,7 +258,23 @@ A held swing overstressed the pair at 1.89 V and 125 C
    at 0.735 V. Lower set points gave 0.71 at 0.677 V and 0.49 at 0.625 V,
    but the lowest of them read 0.79 at ss, 1.71 V, -40 C (0.583 V). A set
    point that falls with temperature and with fast process, by about 15 %
-   from ss, -40 C to ff, 125 C, is the next step. It is still open.
+   from ss, -40 C to ff, 125 C, is the next step.
+
+Set point fell too little from cold and slow to hot and fast
+   The tail ratio at ff, 1.89 V, 125 C with low passives needs the held
+   swing near 0.53 V, because the split core sits below its own peak of
+   frequency against current there. At ss, 1.71 V, -40 C with high passives
+   the merged reference core nears its own peak as the swing falls, and the
+   ratio rose from 0.34 at 0.68 V to 2.32 at 0.56 V. The old 2/0.5 diode's
+   Vgs held within 4 %, and the detector's offset makes the swing fall less
+   than the set point, so a set point that falls 28 % was needed. With a
+   32 um diode on ibias/8 (a 10 % fall) the tail bench read 1.03 at 0.630 V
+   hot and 2.32 at 0.561 V cold. A 512 um diode fed nominally ibias/32
+   through a 4 um long pfet, with a 0.73 tap, gave 0.482 at 0.527 V hot and
+   0.221 at 0.587 V cold, and 0.203 at 0.606 V at tt. That set point is
+   now in the core. With the same diode on a 2 um feed and a 0.667
+   tap, the oscillator bench hot held 0.51 to 0.69 V and read 1.687 V of
+   stress.
 
 Set point fell too little from cold and slow to hot and fast
    The tail ratio at ff, 1.89 V, 125 C with low passives needs the held
