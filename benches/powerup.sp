@@ -86,9 +86,21 @@ meas tran ibias_end avg i(vibias) from=$&late to=$&finish
 meas tran vset_end avg v(xdut.vset) from=$&late to=$&finish
 meas tran vbase_end avg v(xdut.vbase) from=$&late to=$&finish
 
-* the tail counts as settled only when it stayed inside 1 % to its end
-let last_tap = abs(tap[nwin-1] - tap_final)/tap_final
-let last_swing = abs(swing[nwin-1] - swing_final)/swing_final
+* a run that never oscillated, or still moves over its last 50 ns, gives no figure
+let tap_spread = (vecmax(tap[nwin-tail,nwin-1]) - vecmin(tap[nwin-tail,nwin-1]))/tap_final
+let swing_spread = (vecmax(swing[nwin-tail,nwin-1]) - vecmin(swing[nwin-tail,nwin-1]))/swing_final
+if swing_final < 0.2
+  echo "powerup: the tank holds only $&swing_final V at the end of the run"
+  quit 1
+end
+if tap_spread > 2m
+  echo "powerup: vtap still moves by $&tap_spread over the last 50 ns"
+  quit 1
+end
+if swing_spread > 2m
+  echo "powerup: the swing still moves by $&swing_spread over the last 50 ns"
+  quit 1
+end
 let vtap_final_v = tap_final
 let swing_final_v = swing_final
 let vtap_settle_us = tap_settle/1u
@@ -98,7 +110,7 @@ let ibias_vco_ua = ibias_end*1e6
 let vset_v = vset_end
 let vbase_v = vbase_end
 print vtap_final_v swing_final_v vtap_settle_us swing_settle_us run_us ibias_vco_ua vset_v vbase_v
-print last_tap last_swing
+print tap_spread swing_spread
 let window_us = (vector(nwin) + 1)*width/1u
 setscale window_us
 wrdata powerup_windows.txt tap swing
