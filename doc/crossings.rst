@@ -68,13 +68,18 @@ Without the hsa mode the ff models fail their parameter check at -40 C.
 Results
 -------
 
-All figures are from schematic runs of the oscillator and tail benches on the
-design of the commit that added this page, on a machine shared with other
-simulations, so the CPU times are loaded figures. The limits are those of the
+All figures are from schematic runs of the oscillator and tail benches, on a
+machine shared with other simulations, so the CPU times are loaded figures. The limits are those of the
 oscillator and tail rows: fmin at most 3.12 GHz, fmax at least 3.28 GHz, overlap
 at least 0, stress at most 1.95 V, span at least 4 steps and tail ratio at most
 0.5. The swing is the single-ended peak amplitude, worst low and worst high over
 every run of the oscillator bench.
+
+First integrating set point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs are on the design of the commit that added this page, whose set
+point was 0.545 of the Vgs of a 2/0.5 nfet diode fed ibias/8.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +138,70 @@ core gave 1.994 V at H1 and 1.797 V at H2. At the least bias current (H3 and H4)
 the swing falls below 0.6 V in the lowest bands at the low end of the pump
 window, where the integrator reaches its floor. Both are open and are described
 in the design failures under Oscillator.
+
+Falling set point
+~~~~~~~~~~~~~~~~~
+
+These runs are on the set point that falls with temperature and fast process
+(a 512/0.5 nfet diode in weak inversion fed nominally ibias/32, tapped at 0.73),
+started from decks of ``signoff sim`` at ff_cold, -40 C (osc) and ff_cold,
+125 C (tail) on the same design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench
+     - Figures
+     - CPU, min
+     - Result
+   * - H1
+     - osc
+     - fmin 3.111 GHz, fmax 3.689 GHz, overlap 41.6 MHz, stress 1.808 V, span 4.32, swing 0.553 to 0.732 V, lock band 53, ibias_vco 93.3 uA
+     - 8.9
+     - met
+   * - H1
+     - tail
+     - ratio 0.124 in band 53 (3.203 GHz), swing 0.568 V, tail 7.82 mA
+     - 3.4
+     - met
+   * - H2
+     - osc
+     - fmin 3.1198 GHz, fmax 3.681 GHz, overlap 39.1 MHz, stress 1.747 V, span 4.13, swing 0.516 to 0.766 V, lock band 54, ibias_vco 82.0 uA
+     - 8.6
+     - met, fmin 0.2 MHz inside its limit
+   * - H2
+     - tail
+     - ratio 0.240 in band 54 (3.200 GHz), swing 0.554 V, tail 8.02 mA
+     - 3.3
+     - met
+   * - H3
+     - osc
+     - fmin 2.711 GHz, fmax 3.314 GHz, overlap 40.4 MHz, stress 1.472 V, span 5.82, swing 0.460 to 0.696 V, lock band 6, ibias_vco 31.5 uA
+     - 8.2
+     - met
+   * - H3
+     - tail
+     - ratio 0.395 in band 6 (3.201 GHz), swing 0.636 V, tail 4.19 mA
+     - 3.9
+     - met
+   * - H4
+     - osc
+     - fmin 2.713 GHz, fmax 3.301 GHz, overlap 34.1 MHz, stress 1.442 V, span 4.69, swing 0.440 to 0.690 V, lock band 5, ibias_vco 30.7 uA
+     - 8.6
+     - met
+   * - H4
+     - tail
+     - ratio 0.322 in band 6 (3.195 GHz), swing 0.609 V, tail 4.03 mA
+     - 3.3
+     - met
+
+The falling set point mends both of the first set point's misses. At H1 the
+pair's stress falls from 2.131 to 1.808 V and at H2 from 2.008 to 1.747 V,
+and H2's span rises from 3.80 to 4.13 steps. Every tail ratio is lower than
+on the first set point, the highest being 0.395 at H3. The lowest swings of
+the oscillator bench fell at H3 and H4, to 0.46 and 0.44 V from 0.57 and
+0.56 V, in the lowest bands at the low end of the pump window. These runs
+don't tell how much of that fall comes from the set point, because the first
+set point's runs were made on an earlier core. H2's fmin is now the nearest
+of all the oscillator figures to its limit.
