@@ -201,7 +201,6 @@ pair's stress falls from 2.131 to 1.808 V and at H2 from 2.008 to 1.747 V,
 and H2's span rises from 3.80 to 4.13 steps. Every tail ratio is lower than
 on the first set point, the highest being 0.395 at H3. The lowest swings of
 the oscillator bench fell at H3 and H4, to 0.46 and 0.44 V from 0.57 and
-0.56 V, in the lowest bands at the low end of the pump window. These runs
-don't tell how much of that fall comes from the set point, because the first
-set point's runs were made on an earlier core. H2's fmin is now the nearest
+0.56 V. These runs don't tell how much of that fall comes from the set
+point, because the first set point's runs were made on an earlier core. H2's fmin is now the nearest
 of all the oscillator figures to its limit.
