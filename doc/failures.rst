@@ -302,6 +302,19 @@ Lowest bands at ss_hot out of tail range
    pair's negative conductance, bounded near omega C1, limits it further.
    The mirror was not changed.
 
+Lowest bands at ss_hot do not start by themselves
+   On the falling set point the oscillator bench at ss_hot read its lowest
+   swing at 0.115 V, with every row met. Hand runs of the bench's circuit in
+   bands 63, 62 and 61 at vctrl = 0.40 V, each started from a 4 mA, 40 ps
+   kick and run for 150 ns, ended at 0.14 mV, 0.68 mV and 3.7 mV, with the
+   integrator at its floor and the tails fully on. The first integrating set
+   point gave 0.63 mV, 3.2 mV and 16.9 mV in the same runs, so these bands
+   have no start-up margin on either set point. The bench's kick, scaled from
+   the neighbouring band's swing, starts them near their amplitude, and the
+   band is read within 8 ns, so its fmin in band 63 may come from a
+   decaying oscillation. The search does not reach these bands at ss_hot.
+   It is still open.
+
 Tail bench varactor overflow at 3 mA a side
    With the tails at 3 mA a side at tt, one stepped level of the merged core
    stopped with "out of range for cosh" at 5 ps steps and voided the run.
