@@ -204,3 +204,9 @@ the oscillator bench fell at H3 and H4, to 0.46 and 0.44 V from 0.57 and
 0.56 V. These runs don't tell how much of that fall comes from the set
 point, because the first set point's runs were made on an earlier core. H2's fmin is now the nearest
 of all the oscillator figures to its limit.
+
+The power-up bench, started from its deck at ss_hot, -40 C, ran at H4, the
+crossing with the least ibias_vco (30.7 uA). vtap came within 1 % of its final
+0.890 V 0.66 us after enable and the held swing within 1 % of its final
+0.533 V after 0.51 us, against 0.75 us at ss_hot, -40 C, so both are well
+before the first band count at 2.1 us (24.4 CPU minutes).

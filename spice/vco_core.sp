@@ -65,8 +65,9 @@ xcrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ tag:aac
 * The diode runs in weak inversion, so its Vgs falls about 28 % from ss, -40 C to ff, 125 C.
 * At ss, -40 C the ladder draws most of the feed, which steepens the fall. The feed is near
 * 1 uA, and vtap and the held swing came within 1 % of their final values 0.75 us after
-* bias_en at ss, 1.71 V, -40 C with high passives and 0.42 us at tt (power-up bench,
-* schematic), well before the first band count at 2.1 us.
+* bias_en at ss, 1.71 V, -40 C with high passives, 0.66 us at ff, 1.71 V, -40 C with high
+* passives and 0.42 us at tt (power-up bench, schematic), well before the first band count
+* at 2.1 us.
 xref_src vset pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ibias/32 nominally, so the diode stays in weak inversion $ tag:aac
 xref vset vset vbase vss sky130_fd_pr__nfet_01v8 w=512 l=0.5 nf=32 ad=74.24 as=78.88 pd=9.28 ps=41.86 $ wide for weak inversion, where Vgs falls with temperature $ tag:aac
 xrtap_t vset vtap vss sky130_fd_pr__res_high_po w=0.35 l=162 $ tap at 0.73 of the diode's Vgs $ tag:aac
