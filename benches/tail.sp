@@ -3,6 +3,7 @@
 .include $ROOT/build/tail/vco_core_merged.sp
 
 .param vdd=1.8 ik=22m reg_on=1
+.options klu
 .param ib_split=27u ib_merged=27u
 
 * supplies
@@ -105,12 +106,15 @@ save v(rp) v(rn) v(sp) v(sn) v(mp) v(mn) i(vct_reg) i(vct_split) i(vct_merged) i
 save v(xreg.tail_gate) v(xreg.int) v(xreg.vpeak)
 
 * band nearest 3.2 GHz
-* Runs of 15 ns with the regulated core alone walk the band by the step measured between
-* the last two runs (7 MHz before the second run) until the next guess has been run, at
-* most six runs. Each run starts from the levels where the last one stopped.
-alterparam open_on = 0
+* Runs of 15 ns of the regulated core walk the band by the step measured between the
+* last two runs (7 MHz before the second run) until the next guess has been run, at
+* most six runs. The walk starts at band 25, the answer at tt, so that a typical run
+* needs two runs. Each run starts from the levels where the last one stopped. The open
+* cores run along at 27 uA, because they cost as much switched off, and their current
+* and the regulated core's give a first guess of the operating point.
 let fband = vector(64)*0
-let band = 28
+let retries = 0
+let band = 25
 let previous = -1
 let step = 7e6
 let gate = 0.8
@@ -129,9 +133,38 @@ while walk < 6
   alterparam vgate = $&gate
   alterparam vint = $&integ
   alterparam vpk = $&peakdet
-  reset
-  tran 5p 15n 0 5p
-  set run = $curplot
+
+  * rerun of a stopped transient
+  * A Newton trial can put some 90 V across a varactor, whose kit model then overflows
+  * its cosh, and ngspice stops the transient. That transient alone is run again with its
+  * step limit 0.25 % finer each time, which moves every time point and shifts the
+  * frequency by under 0.001 %, at most three times.
+  let limit = 5p
+  let attempt = 0
+  let stopped = 1
+  while stopped > 0
+    reset
+    tran $&limit 15n 0 $&limit
+    set run = $curplot
+    let lastpoint = length(time) - 1
+    let tend = time[lastpoint]
+    setplot $keep
+    let stopped = 0
+    let ended = {$run}.tend
+    if ended < 15n - 1p
+      let stopped = 1
+      destroy $run
+      let attempt = attempt + 1
+      if attempt > 3
+        echo "tail: a search run at band $&band stopped four times"
+        quit 1
+      end
+      let limit = limit*0.9975
+      let retries = retries + 1
+      echo "tail: rerun of the search run at band $&band, step limit $&limit s"
+    end
+  end
+  setplot $run
   let last = length(time) - 1
   let before = last - 1
   let t0 = time[0,before]
@@ -149,11 +182,17 @@ while walk < 6
   meas tran gatenow avg v(xreg.tail_gate) from=10n to=15n
   meas tran intnow avg v(xreg.int) from=10n to=15n
   meas tran peaknow avg v(xreg.vpeak) from=10n to=15n
+  meas tran iregnow avg i(vct_reg) from=10n to=15n
+  meas tran isplitnow avg i(vct_split) from=10n to=15n
+  meas tran imergednow avg i(vct_merged) from=10n to=15n
   setplot $keep
   let fnow = {$run}.fr
   let gate = {$run}.gatenow
   let integ = {$run}.intnow
   let peakdet = {$run}.peaknow
+  let guess_reg = -{$run}.iregnow
+  let guess_split = -{$run}.isplitnow
+  let guess_merged = -{$run}.imergednow
   destroy $run
   if fnow < 1e9
     echo "tail: the regulated core does not oscillate in band $&band"
@@ -206,7 +245,6 @@ let band_ghz = fband[band]/1e9
 alterparam vgate = $&gate
 alterparam vint = $&integ
 alterparam vpk = $&peakdet
-alterparam open_on = 1
 
 
 * operating current
@@ -216,39 +254,73 @@ alterparam open_on = 1
 * The amplitude control would undo a step of its reference, so the regulated core only
 * gives the tail current at which the two open cores are then stepped. Started from the
 * search's last levels, its loop settles well before 30 ns. The same run gives each open
-* core's current at 27 uA, near 10 % below the operating point at tt, over the window the
-* levels use.
-reset
-tran 5p 40n 0 5p
+* core's current over the window the levels use, at a bias scaled from the last search
+* run to the regulated core's current there, so that the mirror is read within a few
+* percent of the operating point and the nominal level needs no second run.
+let first_split = 27u
+let first_merged = 27u
+if guess_split > 0.1*guess_reg
+  let first_split = 27u*guess_reg/guess_split
+end
+if guess_merged > 0.1*guess_reg
+  let first_merged = 27u*guess_reg/guess_merged
+end
+alterparam ib_split = $&first_split
+alterparam ib_merged = $&first_merged
+let limit = 5p
+let attempt = 0
+let stopped = 1
+while stopped > 0
+  reset
+  tran $&limit 40n 0 $&limit
+  set run = $curplot
+  let lastpoint = length(time) - 1
+  let tend = time[lastpoint]
+  setplot $keep
+  let stopped = 0
+  let ended = {$run}.tend
+  if ended < 40n - 1p
+    let stopped = 1
+    destroy $run
+    let attempt = attempt + 1
+    if attempt > 3
+      echo "tail: the operating point run stopped four times"
+      quit 1
+    end
+    let limit = limit*0.9975
+    let retries = retries + 1
+    echo "tail: rerun of the operating point run, step limit $&limit s"
+  end
+end
+setplot $run
 meas tran ireg avg i(vct_reg) from=30n to=40n
 let vr = v(rp)-v(rn)
 meas tran reg_pp pp vr from=30n to=40n
 meas tran ibias_vco avg i(vprobe) from=30n to=40n
-meas tran isplit_low avg i(vct_split) from=15n to=25n
-meas tran imerged_low avg i(vct_merged) from=15n to=25n
-set run = $curplot
+meas tran isplit_first avg i(vct_split) from=15n to=25n
+meas tran imerged_first avg i(vct_merged) from=15n to=25n
 setplot $keep
 let itail = -{$run}.ireg
 let ibias_vco = {$run}.ibias_vco
 let amplitude = {$run}.reg_pp/4
-let isplit_low = -{$run}.isplit_low
-let imerged_low = -{$run}.imerged_low
+let isplit_first = -{$run}.isplit_first
+let imerged_first = -{$run}.imerged_first
 destroy $run
 alterparam reg_on = 0
 
 * nominal tail current, then 10 % above and below
 * Every level starts from rest and is read over the same window, so the slow start of
 * the varactor and tail gate biases is common to the three levels. The nominal bias
-* comes from the mirror's mean gain at 27 uA, and the steps from its local gain between
-* 27 uA and the nominal level.
+* comes from the mirror's mean gain at the first bias, and the steps from its local gain
+* between the first bias and the nominal level.
 let fsplit = vector(3)*0
 let fmerged = vector(3)*0
 let isplit = vector(3)*0
 let imerged = vector(3)*0
-let bias_split = 27u*itail/isplit_low
-let bias_merged = 27u*itail/imerged_low
-let slope_split = isplit_low/27u
-let slope_merged = imerged_low/27u
+let bias_split = first_split*itail/isplit_first
+let bias_merged = first_merged*itail/imerged_first
+let slope_split = isplit_first/first_split
+let slope_merged = imerged_first/first_merged
 let level_split = bias_split
 let level_merged = bias_merged
 let retry = 1
@@ -264,9 +336,32 @@ while index < 3
   end
   alterparam ib_split = $&level_split
   alterparam ib_merged = $&level_merged
-  reset
-  tran 4p 25n 0 4p
-  set run = $curplot
+  let limit = 4p
+  let attempt = 0
+  let stopped = 1
+  while stopped > 0
+    reset
+    tran $&limit 25n 0 $&limit
+    set run = $curplot
+    let lastpoint = length(time) - 1
+    let tend = time[lastpoint]
+    setplot $keep
+    let stopped = 0
+    let ended = {$run}.tend
+    if ended < 25n - 1p
+      let stopped = 1
+      destroy $run
+      let attempt = attempt + 1
+      if attempt > 3
+        echo "tail: level $&index stopped four times"
+        quit 1
+      end
+      let limit = limit*0.9975
+      let retries = retries + 1
+      echo "tail: rerun of level $&index, step limit $&limit s"
+    end
+  end
+  setplot $run
 
   * frequency and mean centre-tap current over whole cycles from 15 ns on
   * The current is averaged from the first to the last rising zero crossing, so the
@@ -315,11 +410,11 @@ while index < 3
   * A nominal level more than 0.5 % off the regulated current is run once more from
   * the local slope, because the split core's ratio moves by about 0.01 for each 1 %.
   if index = 0
-    if abs(bias_split - 27u) > 1u
-      let slope_split = (isplit[0] - isplit_low)/(bias_split - 27u)
+    if abs(bias_split - first_split) > 1u
+      let slope_split = (isplit[0] - isplit_first)/(bias_split - first_split)
     end
-    if abs(bias_merged - 27u) > 1u
-      let slope_merged = (imerged[0] - imerged_low)/(bias_merged - 27u)
+    if abs(bias_merged - first_merged) > 1u
+      let slope_merged = (imerged[0] - imerged_first)/(bias_merged - first_merged)
     end
     let error_split = abs(isplit[0]/itail - 1)
     let error_merged = abs(imerged[0]/itail - 1)
@@ -404,6 +499,7 @@ echo "df_merged_down_mhz = $&merged_down_mhz"
 echo "ratio_up = $&ratio_up"
 echo "ratio_down = $&ratio_down"
 echo "ratio = $&ratio"
+echo "varactor_retries = $&retries"
 .endc
 
 .end

@@ -1,0 +1,92 @@
+"""Tests of the tail bench's log judgement."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import tail  # noqa: E402
+from bench import BenchError  # noqa: E402
+
+
+def figure_lines(retries=0, ratio=0.1863):
+    values = {name: 1.0 for name in tail.FIGURES} | {"ratio": ratio, "band": 25, "varactor_retries": retries}
+    return "\n".join(f"{name} = {value:g}" for name, value in values.items())
+
+
+STOP = """Error: -749.971 out of range for cosh
+    in line b.xmerged.xvar_p.bcg
+doAnalyses: TRAN:  Timestep too small; time = 3.76379e-09, timestep = 5e-24: trouble with node "vctrl_merged"
+tran simulation(s) aborted"""
+
+
+def test_clean_log_gives_its_figures():
+    figures, reruns = tail.judge("No. of Data Rows : 6315\n" + figure_lines())
+    assert reruns == 0
+    assert figures["ratio"] == pytest.approx(0.1863)
+    assert figures["band"] == 25
+
+
+def test_stopped_level_with_its_rerun_passes():
+    text = "\n".join([STOP, "tail: rerun of level 1, step limit 3.99e-12 s", figure_lines(retries=1)])
+    figures, reruns = tail.judge(text)
+    assert reruns == 1
+    assert figures["varactor_retries"] == 1
+
+
+def test_stopped_level_without_rerun_fails():
+    with pytest.raises(BenchError, match="1 transients stopped and 0"):
+        tail.judge("\n".join([STOP, figure_lines()]))
+
+
+def test_two_stops_and_one_rerun_fail():
+    text = "\n".join([STOP, "tail: rerun of level 1, step limit 3.99e-12 s", STOP, figure_lines(retries=1)])
+    with pytest.raises(BenchError, match="2 transients stopped and 1"):
+        tail.judge(text)
+
+
+def test_deck_count_must_match_its_log():
+    text = "\n".join([STOP, "tail: rerun of level 1, step limit 3.99e-12 s", figure_lines(retries=0)])
+    with pytest.raises(BenchError, match="counts 0 reruns"):
+        tail.judge(text)
+
+
+def test_recovered_overflow_alone_passes():
+    # ngspice cut the step itself and the transient ran to its end
+    figures, reruns = tail.judge("Error: -749.971 out of range for cosh\n" + figure_lines())
+    assert reruns == 0
+    assert figures["ratio"] == pytest.approx(0.1863)
+
+
+def test_other_error_fails():
+    with pytest.raises(BenchError, match="unknown subckt"):
+        tail.judge("Error: unknown subckt: x1 a b vco_core_open\n" + figure_lines())
+    with pytest.raises(BenchError, match="No such file"):
+        tail.judge("Error: No such file cells.spice\n" + figure_lines())
+
+
+def test_missing_figure_fails():
+    text = "\n".join(line for line in figure_lines().split("\n") if not line.startswith("ratio ="))
+    with pytest.raises(BenchError, match="no ratio"):
+        tail.judge(text)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(BenchError, match="not a number"):
+        tail.judge(figure_lines().replace("ratio = 0.1863", "ratio = nan%"))
+
+
+def test_body_drops_title_and_end_and_spells_out_root():
+    text = "* tail: title\n.include $ROOT/build/tail/vco_core_open.sp\nv1 a 0 1\n.end\n"
+    kept = tail.body(text)
+    assert kept.split("\n")[0] == f".include {tail.ROOT}/build/tail/vco_core_open.sp"
+    assert ".end" not in kept
+    assert "title" not in kept
+
+
+def test_body_without_title_or_end_fails():
+    with pytest.raises(BenchError, match="title"):
+        tail.body("v1 a 0 1\n.end\n")
+    with pytest.raises(BenchError, match=".end"):
+        tail.body("* tail\nv1 a 0 1\n")
