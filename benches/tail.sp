@@ -108,13 +108,12 @@ save v(xreg.tail_gate) v(xreg.int) v(xreg.vpeak)
 * band nearest 3.2 GHz
 * Runs of 15 ns of the regulated core walk the band by the step measured between the
 * last two runs (7 MHz before the second run) until the next guess has been run, at
-* most six runs. The walk starts at band 25, the answer at tt, so that a typical run
-* needs two runs. Each run starts from the levels where the last one stopped. The open
+* most six runs. Each run starts from the levels where the last one stopped. The open
 * cores run along at 27 uA, because they cost as much switched off, and their current
 * and the regulated core's give a first guess of the operating point.
 let fband = vector(64)*0
 let retries = 0
-let band = 25
+let band = 28
 let previous = -1
 let step = 7e6
 let gate = 0.8
