@@ -69,10 +69,13 @@ def main():
     for core in CORES:
         if not core.is_file():
             raise BenchError(f"{core} is missing: run make build")
-    deck = corner.folder / "tail.sp"
-    log = corner.folder / "tail.log"
+    # The deck is written as signoff writes a deck bench's run.sp, header inline and the
+    # cells beside it, so that benches/crossing_deck.py can move it to a crossing.
+    deck = corner.folder / "run.sp"
+    log = corner.folder / "run.log"
     (corner.folder / ".spiceinit").write_text(SPICEINIT)
-    lines = [f"* tail at {corner.name}", f".include {corner.header}", f".include {corner.netlist}",
+    netlist = corner.netlist.name if corner.netlist.parent == corner.folder else str(corner.netlist)
+    lines = [f"* tail at {corner.name}", corner.header.read_text().rstrip("\n"), f".include {netlist}",
              body(DECK.read_text()), ".end"]
     deck.write_text("\n".join(lines) + "\n")
     with bench.cpu_time(corner, "tail"):

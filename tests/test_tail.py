@@ -90,3 +90,35 @@ def test_body_without_title_or_end_fails():
         tail.body("v1 a 0 1\n.end\n")
     with pytest.raises(BenchError, match=".end"):
         tail.body("* tail\nv1 a 0 1\n")
+
+
+def test_main_writes_the_deck_and_prints_the_figures(tmp_path, monkeypatch, fake_ngspice, capsys):
+    fake_ngspice(f"cat <<'END'\n{figure_lines()}\nEND\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    header = folder / "header.spice"
+    header.write_text("* tt\n.option seed=4\n.temp 27\n.param vdd=1.8\n")
+    (folder / "cells.spice").write_text(".subckt bias a b\n.ends bias\n")
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": folder / "cells.spice", "SIGNOFF_DIR": folder,
+                        "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}.items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(tail, "CORES", ())
+    tail.main()
+    deck = (folder / "run.sp").read_text()
+    assert ".option seed=4" in deck and ".include cells.spice" in deck
+    assert deck.rstrip().endswith(".end") and "$ROOT" not in deck
+    assert "ratio = 0.1863" in capsys.readouterr().out
+
+
+def test_main_fails_on_a_stopped_level_left_alone(tmp_path, monkeypatch, fake_ngspice):
+    fake_ngspice(f"cat <<'END'\n{STOP}\n{figure_lines()}\nEND\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "header.spice").write_text("* tt\n")
+    (folder / "cells.spice").write_text("\n")
+    for name, value in {"SIGNOFF_HEADER": folder / "header.spice", "SIGNOFF_NETLIST": folder / "cells.spice",
+                        "SIGNOFF_DIR": folder, "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}.items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(tail, "CORES", ())
+    with pytest.raises(BenchError, match="stopped"):
+        tail.main()
