@@ -48,6 +48,19 @@ def body(text):
     return "\n".join(kept[:-1])
 
 
+def supplied(text, header):
+    """The deck's text with the header's supply set again after the deck's own .param vdd line,
+    as signoff does for a deck bench, since the later line wins."""
+    supply = [line for line in header.split("\n") if line.startswith(".param vdd=")]
+    if len(supply) != 1:
+        raise BenchError(f"the header holds {len(supply)} .param vdd lines, 1 expected")
+    lines = text.split("\n")
+    own = [number for number, line in enumerate(lines) if line.startswith(".param vdd=")]
+    if len(own) != 1:
+        raise BenchError(f"{DECK} holds {len(own)} .param vdd lines, 1 expected")
+    return "\n".join(lines[:own[0] + 1] + supply + lines[own[0] + 1:])
+
+
 def judge(text):
     """The figures of one tail run's log, and the number of transients the deck ran again."""
     lines = text.split("\n")
@@ -75,8 +88,8 @@ def main():
     log = corner.folder / "run.log"
     (corner.folder / ".spiceinit").write_text(SPICEINIT)
     netlist = corner.netlist.name if corner.netlist.parent == corner.folder else str(corner.netlist)
-    lines = [f"* tail at {corner.name}", corner.header.read_text().rstrip("\n"), f".include {netlist}",
-             body(DECK.read_text()), ".end"]
+    header = corner.header.read_text().rstrip("\n")
+    lines = [f"* tail at {corner.name}", header, f".include {netlist}", supplied(body(DECK.read_text()), header), ".end"]
     deck.write_text("\n".join(lines) + "\n")
     with bench.cpu_time(corner, "tail"):
         try:

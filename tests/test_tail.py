@@ -97,7 +97,7 @@ def test_main_writes_the_deck_and_prints_the_figures(tmp_path, monkeypatch, fake
     folder = tmp_path / "run"
     folder.mkdir()
     header = folder / "header.spice"
-    header.write_text("* tt\n.option seed=4\n.temp 27\n.param vdd=1.8\n")
+    header.write_text("* tt\n.option seed=4\n.temp 27\n.param vdd=1.71\n")
     (folder / "cells.spice").write_text(".subckt bias a b\n.ends bias\n")
     for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": folder / "cells.spice", "SIGNOFF_DIR": folder,
                         "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}.items():
@@ -106,6 +106,7 @@ def test_main_writes_the_deck_and_prints_the_figures(tmp_path, monkeypatch, fake
     tail.main()
     deck = (folder / "run.sp").read_text()
     assert ".option seed=4" in deck and ".include cells.spice" in deck
+    assert deck.index(".param vdd=1.71", deck.index(".param vdd=1.8")) > 0
     assert deck.rstrip().endswith(".end") and "$ROOT" not in deck
     assert "ratio = 0.1863" in capsys.readouterr().out
 
@@ -114,7 +115,7 @@ def test_main_fails_on_a_stopped_level_left_alone(tmp_path, monkeypatch, fake_ng
     fake_ngspice(f"cat <<'END'\n{STOP}\n{figure_lines()}\nEND\n")
     folder = tmp_path / "run"
     folder.mkdir()
-    (folder / "header.spice").write_text("* tt\n")
+    (folder / "header.spice").write_text("* tt\n.param vdd=1.8\n")
     (folder / "cells.spice").write_text("\n")
     for name, value in {"SIGNOFF_HEADER": folder / "header.spice", "SIGNOFF_NETLIST": folder / "cells.spice",
                         "SIGNOFF_DIR": folder, "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}.items():
@@ -122,3 +123,16 @@ def test_main_fails_on_a_stopped_level_left_alone(tmp_path, monkeypatch, fake_ng
     monkeypatch.setattr(tail, "CORES", ())
     with pytest.raises(BenchError, match="stopped"):
         tail.main()
+
+
+def test_supply_follows_the_decks_own_line():
+    text = ".param vdd=1.8 ik=22m\nvsupply vdd 0 {vdd}"
+    kept = tail.supplied(text, "* ss_hot\n.temp 125\n.param vdd=1.71").split("\n")
+    assert kept == [".param vdd=1.8 ik=22m", ".param vdd=1.71", "vsupply vdd 0 {vdd}"]
+
+
+def test_supply_missing_or_doubled_fails():
+    with pytest.raises(BenchError, match="header holds 0"):
+        tail.supplied(".param vdd=1.8", "* tt\n.temp 27")
+    with pytest.raises(BenchError, match="holds 2"):
+        tail.supplied(".param vdd=1.8\n.param vdd=1.9", ".param vdd=1.71")
