@@ -51,10 +51,9 @@ cw_load load_out 0 2f
 * and takes up to 100 ns from afar at ss, -40 C, where it steals little current, so each run
 * also starts with the tail gate, the peak detector and the integrator where the
 * neighbouring band settled. With these, 4.5 to 5.5 ns settle a run. The first run of all
-* starts from afar and runs 100 ns unless it has settled within 50 ns, because at ss,
-* -40 C a 50 ns start left the swing ringing between 0.62 and 0.87 V over the next ten
-* bands. The first run at the far end of the window and the first runs at -40 C and
-* 125 C start from a settled state and run 50 ns.
+* starts from afar and runs 100 ns, because at ss, -40 C a 50 ns start left the swing
+* ringing between 0.62 and 0.87 V over the next ten bands. The first run at the far end of
+* the window and the first runs at -40 C and 125 C start from a settled state and run 50 ns.
 .param vgate=0.8 vpk=0.35 vint=0.7
 .option noinit
 ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
@@ -234,14 +233,11 @@ while job < njobs
   end
 
   * run lengths
-  * The first run of all goes 50 ns, and only if it has not settled by then is it run
-  * again for 100 ns. It has settled when the swing, the tail gate, the integrator and the
-  * tank's period hold over its last 5 ns. The four runs after each long run and band 63
-  * settle 5.5 ns, because the kick's scale is still catching up after a long run and
-  * band 63 is the slowest to build its swing. Every other band settles 4.5 ns.
+  * The four runs after each long run and band 63 settle 5.5 ns, because the kick's scale
+  * is still catching up after a long run and band 63 is the slowest to build its swing.
+  * Every other band settles 4.5 ns.
   if $long = 3
-    set span = 50n
-    set full = 100n
+    set span = 100n
   end
   if $long = 2
     set span = 50n
@@ -260,58 +256,6 @@ while job < njobs
   let lastpoint = length(time) - 1
   let stop = time[lastpoint]
   let start = stop - 2.5n
-  if $long = 3
-    let early = start - 2.5n
-    let vd = v(tank_p)-v(tank_n)
-    meas tran swing_early pp vd from=$&early to=$&start
-    meas tran swing_late pp vd from=$&start to=$&stop
-    meas tran gate_early avg v(xdut.tail_gate) from=$&early to=$&start
-    meas tran gate_late avg v(xdut.tail_gate) from=$&start to=$&stop
-    meas tran int_early avg v(xdut.int) from=$&early to=$&start
-    meas tran int_late avg v(xdut.int) from=$&start to=$&stop
-    let last = length(time) - 1
-    let next = last - 1
-    let t0 = time[0,next]
-    let t1 = time[1,last]
-    let a0 = vd[0,next]
-    let a1 = vd[1,last]
-    let edge = (a0 lt 0) * (a1 ge 0)
-    let when = t0 + (t1 - t0)*a0/(a0 - a1 + (a0 eq a1))
-    let edge_early = edge * (t1 ge early) * (t1 lt start)
-    let edge_late = edge * (t1 ge start) * (t1 lt stop)
-    let count_early = floor(mean(edge_early)*length(edge_early) + 0.5)
-    let count_late = floor(mean(edge_late)*length(edge_late) + 0.5)
-    let period_early = 1
-    let period_late = 2
-    if count_early > 1
-      let period_early = (vecmax(edge_early*when) - vecmin(edge_early*when + (1 - edge_early)*stop))/(count_early - 1)
-    end
-    if count_late > 1
-      let period_late = (vecmax(edge_late*when) - vecmin(edge_late*when + (1 - edge_late)*stop))/(count_late - 1)
-    end
-    let moved = 0
-    if abs(swing_late - swing_early) > 2m
-      let moved = 1
-    end
-    if abs(gate_late - gate_early) > 1m
-      let moved = 1
-    end
-    if abs(int_late - int_early) > 2m
-      let moved = 1
-    end
-    if abs(period_late/period_early - 1) > 3e-5
-      let moved = 1
-    end
-    if moved > 0
-      setplot $keep
-      destroy $run
-      tran 5p $full 0 5p
-      set run = $curplot
-      let lastpoint = length(time) - 1
-      let stop = time[lastpoint]
-      let start = stop - 2.5n
-    end
-  end
 
   * edges in a fixed window
   * Every crossing is found on the sampled waveform, never with a when-measure, so
