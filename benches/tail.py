@@ -21,13 +21,14 @@ FIGURES = ("band", "band_ghz", "tail_ma", "amp_v", "ibias_vco_ua", "i_split_ma",
            "df_split_down_mhz", "df_merged_up_mhz", "df_merged_down_mhz", "ratio_up", "ratio_down", "ratio",
            "varactor_retries")
 
-# The varactor model's cosh overflow stops a transient now and then, and the deck runs that
-# transient again and says so. Those lines are allowed only when every stopped transient has
-# its rerun line; a rejected Newton trial that ngspice itself recovers from leaves an overflow
-# line in a transient that runs to its end.
+# The varactor model's charge overflows now and then on a Newton trial, in its cosh or in the
+# product after it, and stops the transient. The deck runs that transient again and says so.
+# Those lines are allowed only when every stopped transient has its rerun line; a rejected
+# trial that ngspice itself recovers from leaves an overflow line in a transient that runs to
+# its end.
 STOPPED = "simulation(s) aborted"
 RERUN = "tail: rerun of "
-ALLOWED = (spicerun.OVERFLOW, "Timestep too small", STOPPED)
+ALLOWED = ("out of range for ", "Timestep too small", STOPPED)
 
 # A singular matrix that ngspice recovers from at the operating point is only a warning, as
 # at ff_cold; one that it does not recover from stops the run.

@@ -294,6 +294,34 @@ Tail bench varactor overflow at 3 mA a side
    way, so tail_ratio_mismatch is still voided by that seed. The other five
    seeds read 0.225 to 0.240.
 
+Tail bench voided at ff, 125 C by the varactor model
+   At ff, 1.89 V, 125 C with low passives the merged core's +10 % level
+   stopped at 3.8 ns with "out of range for cosh" and a time step too small,
+   and the run gave no ratio. Any error in a deck bench's log voids its run,
+   so a rerun inside the deck alone could not save it. The tail deck now runs
+   through ``benches/tail.py`` as a command bench. The deck runs a stopped
+   transient again, that transient alone, with its step limit 0.25 % finer
+   each time and at most three times, and the script allows the overflow
+   lines only where every stopped transient has its rerun. A finer limit
+   shifts the tank frequency by under 10 kHz a try, where the steps move it
+   by 0.6 to 6 MHz.
+
+Tail script ran every corner at 1.8 V
+   The first run of the tail deck through its script set the corner's supply
+   in the header ahead of the deck's own ``.param vdd=1.8`` line, which then
+   won, so ss_hot and ff_cold ran at 1.8 V (ss_hot read 7.73 mA of tail
+   current against 7.38 mA at 1.71 V). The script now sets the header's
+   supply again after the deck's line, as signoff does for a deck bench.
+
+Tail bench read the mirror far from the operating point
+   The operating-point run read the open cores at 27 uA, about 40 % below
+   their operating current at tt, so the nominal level set from that mean
+   gain landed 2.7 % low and was run again. The search runs now carry the
+   open cores at 27 uA, which costs nothing since a core switched off costs
+   as much as one running, and their current and the regulated core's put
+   the operating-point run's bias within about 3 %. The nominal level then
+   lands within 0.3 % and needs no second run.
+
 Loop benches
 ------------
 
@@ -710,3 +738,17 @@ Repeated varactor units tripled the oscillator bench's CPU
    the LVS netlist with the units repeated. vm counts the model's fixed
    0.15 fF gate-to-substrate term once, so the benches see about 4 fF less
    than the 28 drawn units, which moved the bands by 1 to 3 MHz at tt.
+
+Oscillator bench over its CPU budget
+   With the integrating amplitude loop the oscillator bench took 8.0 CPU
+   minutes at tt against its 5. Its band runs of 8 ns settle for 5.5 ns. A
+   run of 6 ns that settled 3.5 ns read the bands 0.2 to 0.6 MHz low, band 3
+   at the far end 1.5 MHz low, and the stress 22 mV high, so the tank had
+   not settled. The band runs now settle 4.5 ns, except the four after each
+   long run, while the kick's scale catches up, and band 63, which builds its
+   swing slowest. The deck also names KLU, because ngspice otherwise solves
+   it with Sparse 1.3 here, and KLU gave the same figures to every printed
+   digit. Stopping the first run at 50 ns once its swing, tail gate,
+   integrator and period held over 5 ns moved the stress by 6 mV at ff_cold,
+   and setting the band, vctrl, kick and presets with alter in place of
+   alterparam and a reset saved no measurable time, so neither was kept.

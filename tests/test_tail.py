@@ -136,3 +136,9 @@ def test_supply_missing_or_doubled_fails():
         tail.supplied(".param vdd=1.8", "* tt\n.temp 27")
     with pytest.raises(BenchError, match="holds 2"):
         tail.supplied(".param vdd=1.8\n.param vdd=1.9", ".param vdd=1.71")
+
+
+def test_overflow_of_the_product_after_cosh_is_rerun_too():
+    stop = STOP.replace("-749.971 out of range for cosh", "-4.62427e+307, -8 out of range for *")
+    text = "\n".join([stop, "tail: rerun of level 1, step limit 3.99e-12 s", figure_lines(retries=1)])
+    assert tail.judge(text)[1] == 1

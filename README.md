@@ -91,7 +91,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 | `layout/` | the oscillator core's klayout.db script |
 | `rtl/` | the logic, `domainclock_ctrl` and its synchroniser, with its description and register map in `rtl/README.md` |
 | `model/` | the C++ event-driven loop model around the Verilated logic, its commands and tests (`model/README.md`) |
-| `benches/` | ngspice decks, the command benches (loop, loopgain, model, logic) and their measurements, the Verilog-A model, the d_cosim wrapper |
+| `benches/` | ngspice decks, the command benches (loop, loopgain, model, logic, tail) and their measurements, the Verilog-A model, the d_cosim wrapper |
 | `signoff/` | the configurations (the PLL's models and the drawn core), the copies of the locked limits, the pending list |
 | `tests/` | tests of the project's own measurement code, their cases, and the planted faults |
 | `doc/` | datasheet, design review, failure notes, crossings record, plots |
