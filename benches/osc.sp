@@ -194,7 +194,7 @@ while job < njobs
     if band < 5
       set long = 4
     end
-    if band = nbands - 1
+    if band > nbands - 6
       set long = 4
     end
   end
@@ -233,9 +233,10 @@ while job < njobs
   end
 
   * run lengths
-  * The four runs after each long run and band 63 settle 5.5 ns, because the kick's scale
-  * is still catching up after a long run and band 63 is the slowest to build its swing.
-  * Every other band settles 4.5 ns.
+  * The four runs after each long run and the five lowest bands settle 5.5 ns, because the
+  * kick's scale is still catching up after a long run and the lowest bands are the slowest
+  * to build their swing. Band 63 gives the stress, so the bands ahead of it must leave its
+  * presets where they left them before. Every other band settles 4.5 ns.
   if $long = 3
     set span = 100n
   end

@@ -304,7 +304,9 @@ Tail bench voided at ff, 125 C by the varactor model
    each time and at most three times, and the script allows the overflow
    lines only where every stopped transient has its rerun. A finer limit
    shifts the tank frequency by under 10 kHz a try, where the steps move it
-   by 0.6 to 6 MHz.
+   by 0.6 to 6 MHz. At ff, 1.89 V, 125 C the +10 % level then stopped once,
+   on the product after the cosh, ran on its second try at 3.99 ps, and the
+   ratio read 1.907 (the open tail_ratio_ff_hot row).
 
 Tail script ran every corner at 1.8 V
    The first run of the tail deck through its script set the corner's supply
@@ -745,10 +747,16 @@ Oscillator bench over its CPU budget
    run of 6 ns that settled 3.5 ns read the bands 0.2 to 0.6 MHz low, band 3
    at the far end 1.5 MHz low, and the stress 22 mV high, so the tank had
    not settled. The band runs now settle 4.5 ns, except the four after each
-   long run, while the kick's scale catches up, and band 63, which builds its
-   swing slowest. The deck also names KLU, because ngspice otherwise solves
+   long run, while the kick's scale catches up, and the five lowest bands,
+   which build their swing slowest. With band 63 alone kept at 5.5 ns its
+   presets came from a shorter band 62 run, and the stress, which band 63
+   sets, moved by 6 mV at ff_cold. The deck also names KLU, because ngspice otherwise solves
    it with Sparse 1.3 here, and KLU gave the same figures to every printed
    digit. Stopping the first run at 50 ns once its swing, tail gate,
    integrator and period held over 5 ns moved the stress by 6 mV at ff_cold,
    and setting the band, vctrl, kick and presets with alter in place of
    alterparam and a reset saved no measurable time, so neither was kept.
+   Run side by side on the shared machine at tt, the old bench took 8.1 CPU
+   minutes and the new one 7.1 (7.3 with the five lowest bands at 5.5 ns, in
+   another run), still over the budget. At tt and ff_cold the bands then
+   moved by at most 0.61 MHz and the stress by at most 1.6 mV.
