@@ -2,6 +2,7 @@
 
 .param vdd=1.8 sel=0 ik=20m
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
+.options klu
 
 * supply, bias and control voltage
 * sel 0 and 1 are the pump window's ends (0.40 V and vdd - 0.40 V), 0.5 is mid-supply
@@ -49,10 +50,10 @@ cw_load load_out 0 2f
 * settled run, starts each run close to its final amplitude. The amplitude loop integrates
 * and takes up to 100 ns from afar at ss, -40 C, where it steals little current, so each run
 * also starts with the tail gate, the peak detector and the integrator where the
-* neighbouring band settled. With these, 5.5 ns settle a run. The first run of all starts
-* from afar and runs 100 ns, because at ss, -40 C a 50 ns start left the swing ringing
-* between 0.62 and 0.87 V over the next ten bands. The first run at the far end of the
-* window and the first runs at -40 C and 125 C start from a settled state and run 50 ns.
+* neighbouring band settled. With these, 4.5 to 5.5 ns settle a run. The first run of all
+* starts from afar and runs 100 ns, because at ss, -40 C a 50 ns start left the swing
+* ringing between 0.62 and 0.87 V over the next ten bands. The first run at the far end of
+* the window and the first runs at -40 C and 125 C start from a settled state and run 50 ns.
 .param vgate=0.8 vpk=0.35 vint=0.7
 .option noinit
 ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
@@ -189,6 +190,14 @@ while job < njobs
     end
   end
   set long = 0
+  if job < 2*nbands
+    if band < 5
+      set long = 4
+    end
+    if band > nbands - 6
+      set long = 4
+    end
+  end
   if job = 0
     set long = 3
   end
@@ -222,24 +231,32 @@ while job < njobs
       option temp=125
     end
   end
+
+  * run lengths
+  * The four runs after each long run and the five lowest bands settle 5.5 ns, because the
+  * kick's scale is still catching up after a long run and the lowest bands are the slowest
+  * to build their swing. Band 63 gives the stress, so the bands ahead of it must leave its
+  * presets where they left them before. Every other band settles 4.5 ns.
   if $long = 3
-    tran 5p 100n 0 5p
-    let start = 97.5n
+    set span = 100n
   end
   if $long = 2
-    tran 5p 50n 0 5p
-    let start = 47.5n
+    set span = 50n
   end
   if $long = 1
-    tran 5p 10n 0 5p
-    let start = 7.5n
+    set span = 10n
+  end
+  if $long = 4
+    set span = 8n
   end
   if $long = 0
-    tran 5p 8n 0 5p
-    let start = 5.5n
+    set span = 7n
   end
+  tran 5p $span 0 5p
   set run = $curplot
-  let stop = start + 2.5n
+  let lastpoint = length(time) - 1
+  let stop = time[lastpoint]
+  let start = stop - 2.5n
 
   * edges in a fixed window
   * Every crossing is found on the sampled waveform, never with a when-measure, so
