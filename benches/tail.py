@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "tail.sp"
 CORES = (ROOT / "build" / "tail" / "vco_core_open.sp", ROOT / "build" / "tail" / "vco_core_merged.sp")
 SPICEINIT = bench.SPICEINIT + "set norefvalue\nset numdgt=10\n"
-MINUTES = 10
 
 FIGURES = ("band", "band_ghz", "tail_ma", "amp_v", "ibias_vco_ua", "i_split_ma", "i_split_up_ma", "i_split_down_ma",
            "i_merged_ma", "i_merged_up_ma", "i_merged_down_ma", "step_split_up_pct", "step_split_down_pct",
@@ -94,7 +93,7 @@ def main():
     deck.write_text("\n".join(lines) + "\n")
     with bench.cpu_time(corner, "tail"):
         try:
-            text, _ = spicerun.run(deck, corner.folder, MINUTES, log, words=(), most=0)
+            text, _ = spicerun.run(deck, corner.folder, log, words=(), most=0)
         except spicerun.SpiceError as error:
             raise BenchError(f"{error}; see {log}") from None
     figures, _ = judge(text)
