@@ -80,7 +80,7 @@ def ngspice(corner, name, body, includes=(), spiceinit=None, failures=spicerun.F
     if spiceinit is not None:
         (corner.folder / ".spiceinit").write_text(spiceinit)
     lines = [f"* {name} at {corner.name}", *(f".include {path}" for path in (corner.header, corner.netlist, *includes)),
-             body, ".end"]
+             ".options klu", body, ".end"]
     deck.write_text("\n".join(lines) + "\n")
     with cpu_time(corner, name):
         try:

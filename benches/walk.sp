@@ -52,7 +52,7 @@ cw_load load_out 0 2f
 * start-up kick
 ikick tank_n tank_p pulse(0 20m 10p 10p 10p 40p 1)
 
-.options method=trap
+.options method=trap klu
 .control
 * settled single-band runs
 foreach band 30 31 32
