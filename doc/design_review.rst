@@ -352,8 +352,11 @@ and V10 (the logic's power) with the flow.
        an nfet diode fed with ibias/8, so the swing follows neither vdd nor
        the bias current. It holds the swing in the lowest bands too, where
        the old loop let it sag, so the stress at this crossing rose to 2.131
-       V (hand run) and osc_stress_ff_hot to 2.043 V. Open: the set point
-       must fall about 15 % from slow and cold to fast and hot.
+       V (hand run) and osc_stress_ff_hot to 2.043 V. The set point now
+       comes from a 512/0.5 nfet diode in weak inversion, fed nominally
+       ibias/32, tapped at 0.73, so it falls about 28 % from slow and cold to
+       fast and hot. osc_stress_ff_hot reads 1.667 V and the hand crossing
+       1.808 V.
      - ``osc_stress`` at every corner and both crossings, and the recorded
        run in the crossings record.
    * - V6
@@ -363,9 +366,9 @@ and V10 (the logic's power) with the flow.
      - breaks a row
      - The same loop, and the tail benches search the band nearest 3.2 GHz at
        their own condition. tail_ratio_ss_cold reads 0.270 (band 7);
-       tail_ratio_ff_hot misses at 1.091 (band 51, swing 0.735 V). A fourth
-       set point (a wider diode with a temperature slope) met both tail rows
-       in single runs and is not yet in the core.
+       tail_ratio_ff_hot missed at 1.091 (band 51, swing 0.735 V) until the
+       falling set point of V5, with which it reads 0.482 (band 53, swing
+       0.527 V) and tail_ratio_ss_cold 0.221 (band 7).
      - ``tail_ratio_ss_cold``, ``tail_ratio_ff_hot``.
    * - V7
      - vctrl pinned 0.05 % off: lock rose 35 times in 1 ms, with a self-test
@@ -480,8 +483,11 @@ The repairs' plan was reviewed by one reviewer, who worked its changes by hand.
      - blocks rows
      - The integrating loop of V5, with its range sized at the least bias
        current; the osc bench prints the swing (0.36 to 0.85 V over the
-       corners and crossings). Partly met: the swing is too high hot and
-       fast, and too low in the lowest bands at the least bias current.
+       corners and crossings). With the falling set point of V5 the held
+       swing runs 0.44 to 0.81 V over the corners and crossings, except the
+       lowest bands at ss_hot (X2). The set point and swing settle within
+       0.75 us of bias_en at ss, 1.71 V, -40 C (power-up bench), before the
+       first band count at 2.1 us. The drawn core carries the new diode.
      - osc and tail rows at the corners and crossings, and the crossings
        record.
    * - W3
@@ -518,6 +524,58 @@ The repairs' plan was reviewed by one reviewer, who worked its changes by hand.
      - Logic bench cases enable_toggle_ref_stopped_locked,
        enable_toggle_ref_stopped_search, enable_chatter_from_lock and
        enable_chatter_from_off.
+
+Found while repairing and drawing the core
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The model bench's least-squares bank fit put band 63's misfit (its
+       swing out of regulation at ss_hot) on band 0, so the table's steps
+       near the lock band alternated between 5.9 and 17.6 MHz and
+       walk_period_model read -0.155 % at ss_hot.
+     - breaks a row
+     - The fit passes through band 0 and the single bits at each vctrl, and
+       band 31 sets the exponent. The table's steps over the bands walked
+       agree with transient runs within 0.5 MHz.
+     - ``walk_period_model`` at every corner, and the tank fit's tests.
+   * - X2
+     - At ss_hot bands 61 to 63 at vctrl 0.40 V do not sustain oscillation
+       with the tails at full current (hand runs from a kick, 150 ns, on
+       either set point; the core bench on the extracted core and on the
+       schematic). The calibration never reaches these bands at ss_hot.
+     - margin
+     - Open: more negative conductance in the lowest bands, which the split
+       tails bound near omega C1.
+     - ``core_cover`` at ss_hot, which reports the decay; listed as
+       ``start_margin``.
+   * - X3
+     - The oscillator bench reads each band over 7 to 8 ns from a kick
+       scaled to the neighbouring band's swing, so a decaying band still
+       gives a frequency and the ss_hot swing minimum (0.115 V) comes from
+       one.
+     - false assurance
+     - Open, with X2: the bench is to report a band whose swing falls with
+       the tails at full current, as the core bench does.
+     - Listed as ``start_margin``.
+   * - X4
+     - The tail bench, a plain deck, lost its run whenever the varactor
+       model's cosh overflowed on one stepped level (ff, 1.89 V, 125 C and
+       a mismatch seed), because any error line voids a deck's run.
+     - blocks a row
+     - The tail deck runs through its own script, which reruns only the
+       stopped transient with a finer step limit (three tries at most) and
+       accepts the overflow lines only when they match the reruns.
+     - ``tail_ratio_ff_hot``, ``tail_ratio_mismatch``, and the script's
+       tests.
 
 Loop run times
 --------------

@@ -58,7 +58,7 @@ The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passiv
 
 The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. The model sees a walk only as a change of tuning curve, so its `walk_period_model` row judges the loop's response alone, and the transistor walk bench judges the hit on the tank. Each bank bit has a pull device on each switch drain, gated with its switch, that takes the drains to a regulated on-state rail (von, near 0.6 V) within an output period, and two nmos return the bit's bias resistors to von when it is on and to voff (near 0.39 V) when it is off, so no DC current flows through them. A switch's gate edge moves its drains by about the two rails' difference, so the drains land near their new rail by themselves. With this bank a walk across the major carry (31 to 32 and back) loses no output pulse, where the calibrated loop's bank lost pulses at ss_hot, but one period still moves by up to about 0.9 %, against a step share of 0.3 to 0.5 %: one period moves 4 to 5 ps at the switching, and the frequency overshoots the new band for about 5 ns. That is the open `walk_period` row. Until it is mended, CTRL.track_hold lets the integrator hold a walk, and a walk across a major carry should be expected to move one output period by up to 1 %.
 
-The amplitude loop integrates, so the swing has no static error that follows the bias current, and its set point is a share of an nfet's Vgs, which holds over supply. At the crossings that pair temperature against the passives the swing must stay in a narrow window: above the level where the merged-tail reference sits on its own peak of frequency against current (cold and slow), and low enough for the tail ratio and the pair's stress (hot and fast). The present set point holds the cold end (`tail_ratio_ss_cold` met) but not the hot one, where `tail_ratio_ff_hot` and `osc_stress_ff_hot` miss. A set point that falls about 28 % from cold and slow to hot and fast met both tail rows in single schematic runs and is the next change to the core (see the design failures under Oscillator). The four crossings that the corners can't pair (the kit's res and cap corners against process and temperature) are run by hand and recorded in `doc/crossings.rst`.
+The amplitude loop integrates, so the swing has no static error that follows the bias current. Its set point is 0.73 of the Vgs of a 512/0.5 nfet diode held in weak inversion by a feed of nominally ibias/32, so it holds over supply and falls about 28 % from slow and cold to fast and hot. That fall is what the crossings that pair temperature against the passives need: cold and slow, the swing must stay above the level where the merged-tail reference sits on its own peak of frequency against current, and hot and fast it must be low enough for the tail ratio and the pair's stress. The held swing runs from 0.59 V at ss, 1.71 V, -40 C to 0.53 V at ff, 1.89 V, 125 C (tail bench). After bias_en the set point and the swing settle within 1 % in 0.75 us at ss, 1.71 V, -40 C with high passives (`powerup` bench, schematic, run by hand), before the calibration's first band count at 2.1 us. The four crossings that the corners can't pair (the kit's res and cap corners against process and temperature) are run by hand and recorded in `doc/crossings.rst`; every osc and tail row holds at all four on this set point. At ss_hot the lowest bands (61 to 63) at the pump window's low end do not sustain oscillation with the tails at full current, on this set point and on the one before; the calibration never reaches them there, and the item is listed as `start_margin`.
 
 The oscillator core is drawn by `layout/vco_core.py` (`make build` writes `build/layout/vco_core.gds`, and `make layout-plot` redraws `doc/plots/layout.png`) and checked by `signoff/vco_core.toml`. It matches its schematic in Magic and netgen (the schematic less its estimated wire loads, with each varactor's vm written out as repeated units), and KLayout's deck finds nothing. Magic's full rules mark every varactor finger with licon.16, as they do on the kit's own generated varactor cell. The core measures 82.3 by 689.3 um (56,727 um2) and carries 3168 fF of extracted wiring, of which the 512 um set point diode and its longer ladder add about 160 fF on DC nodes, and the tank nodes keep 154 and 164 fF. Its extraction runs 5.4 % low in band 0 and 2.9 % low in band 63 at tt against the schematic (hand runs of the oscillator bench's circuit), because the tank's routing, the MIM rims and the switches' finger coupling add about 150 fF to each tank node against the 20 fF estimated. The `core` bench of the drawn configuration judges `core_cover` on the extracted core. It runs band 0 at the pump window's high end and band 63 at its low end. Each end starts from a preset amplitude loop, runs for 30 ns and is run again from the state it reached until its frequency, swing and integrator hold still. In single `signoff sim` runs, with the machine's load average at 4 to 6 on 8 cores, it took 2.2, 4.0 and 3.4 CPU minutes at tt, ss_hot and ff_cold. At ss_hot band 63 decays with the tails at full current (time constant 38 to 52 ns), on the extracted core and on the schematic alike, so that corner gives no value. The benches of `signoff/domainclock.toml` still simulate the schematic with its estimated wire loads, because the extracted core's range must first be widened. In one ss_hot run of the core bench on each, the extracted core took 2.4 times the schematic's CPU time.
 
