@@ -65,7 +65,7 @@ def test_ngspice_writes_the_deck_and_times_the_run(corner_environment, tmp_path,
     text = bench.ngspice(corner, "pump", "vdd vdd 0 1.8", includes=["/top.sp"], spiceinit="set num_threads=1\n")
     deck = (tmp_path / "pump.sp").read_text()
     assert deck == (f"* pump at tt\n.include {tmp_path / 'header.sp'}\n.include {tmp_path / 'netlist.sp'}\n"
-                    ".include /top.sp\nvdd vdd 0 1.8\n.end\n")
+                    ".include /top.sp\n.options klu\nvdd vdd 0 1.8\n.end\n")
     assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
     assert "leak = 2e-12" in text and (tmp_path / "pump.log").read_text() == text
     assert corner.cpu_minutes["pump"] >= 0 and corner.varactor_retries == 0
