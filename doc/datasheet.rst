@@ -14,8 +14,9 @@ Imbalances in LC VCOs and Their Influence on Phase-Noise Mechanisms",
 Section III-E), so the frequency depends less on the tail current than in a
 core with one shared tail. A 6-bit binary bank of MIM capacitors sets the band
 and a MOS varactor pair, AC-coupled to the tank, tunes within it. The swing is
-held by an amplitude loop whose set point comes from a resistor ladder on vdd,
-so it does not follow the bias current. The coil is a 2 nH centre-tapped pi
+held by an integrating amplitude loop whose set point is a share of the Vgs of
+a wide nfet diode in weak inversion, so it follows neither the supply nor the
+bias current and falls about 28 % from slow and cold to fast and hot. The coil is a 2 nH centre-tapped pi
 model with Q = 11 at 3.2 GHz and is not part of the drawn cell.
 
 The logic picks the band with vctrl held at mid-supply, releases the loop,
@@ -28,10 +29,10 @@ temperature.
 Every figure here names its bench and says where it comes from: a schematic
 simulation in ngspice of the transistor netlists with junction areas and
 estimated wire loads, or the C++ loop model with the Verilated logic, fed by
-block simulations at the same corner. Nothing here is from an extracted
-layout yet. Unless a table says otherwise, the figures are from
+block simulations at the same corner. Only the drawn core's own section
+gives figures of an extracted layout. Unless a table says otherwise, the figures are from
 ``signoff run signoff/domainclock.toml`` in the clean-clone CI run of this
-landing (1814 s of wall time and 146.5 CPU minutes on 8 cores).
+landing (1983 s of wall time and 157.8 CPU minutes on 8 cores).
 
 Ports
 -----
@@ -280,71 +281,71 @@ the bias block, and every band is read after its amplitude has settled.
      - ss, 1.71 V, -40 C, high
      - ff, 1.89 V, 125 C, low
    * - Lowest frequency (band 63, vctrl 0.40 V), GHz
-     - 2.880
-     - 2.782
-     - 3.021
-     - 2.718
-     - 3.088
+     - 2.893
+     - 2.813
+     - 3.022
+     - 2.727
+     - 3.107
    * - Highest frequency (band 0, vctrl vdd - 0.40 V), GHz
-     - 3.501
-     - 3.347
-     - 3.666
-     - 3.326
+     - 3.489
+     - 3.332
+     - 3.656
+     - 3.311
      - 3.700
    * - Smallest overlap of adjacent bands, MHz
-     - 43.4
-     - 21.5
-     - 50.5
-     - 31.3
-     - 46.7
+     - 41.8
+     - 21.4
+     - 50.0
+     - 30.4
+     - 45.8
    * - Largest device voltage over a cycle, V
-     - 1.698
-     - 1.591
-     - 1.783
-     - 1.628
-     - 1.848
+     - 1.631
+     - 1.492
+     - 1.607
+     - 1.656
+     - 1.667
    * - Smallest varactor span, band steps
-     - 5.39
-     - 4.56
-     - 4.59
+     - 5.07
+     - 4.28
      - 4.46
-     - 4.91
+     - 4.41
+     - 5.19
    * - Band nearest 3.2 GHz at vdd/2
      - 25
      - 11
-     - 42
-     - 8
-     - 50
+     - 41
+     - 6
+     - 53
    * - Kvco of that band at vdd/2, MHz/V
-     - 83.9
-     - 67.5
-     - 80.2
-     - 77.3
-     - 61.1
+     - 83.3
+     - 66.4
+     - 79.8
+     - 85.2
+     - 59.2
    * - Step of that band, MHz
-     - 8.99
-     - 9.08
-     - 7.72
-     - 10.84
-     - 6.76
+     - 8.60
+     - 8.43
+     - 7.79
+     - 9.13
+     - 6.22
    * - Drift of that band from -40 to 125 C, MHz
-     - +50.0
-     - +39.4
-     - +65.1
-     - +38.3
-     - +70.0
+     - +61.1
+     - +45.8
+     - +78.9
+     - +40.4
+     - +89.6
    * - Reach left after the drift and one step (drift_reach), MHz
-     - -24.1
-     - -16.8
-     - -38.8
-     - -16.8
-     - -44.5
+     - -33.4
+     - -30.0
+     - -47.3
+     - -24.2
+     - -59.7
    * - Single-ended amplitude over the bands, V
-     - 0.53 to 0.69
-     - 0.28 to 0.66
-     - 0.63 to 0.76
-     - 0.48 to 0.70
-     - 0.58 to 0.80
+     - 0.50 to 0.70
+     - 0.12 to 0.81
+     - 0.52 to 0.71
+     - 0.47 to 0.80
+     - 0.50 to 0.70
    * - ibias_vco from the bias block, uA
      - 50.5
      - 52.0
@@ -352,13 +353,18 @@ the bias block, and every band is read after its amplitude has settled.
      - 33.8
      - 82.9
    * - Ripple on vctrl from the wells, mV
-     - 1.48
-     - 1.37
-     - 1.92
-     - 1.65
-     - 1.57
+     - 1.47
+     - 1.53
+     - 2.04
+     - 1.64
+     - 1.21
 
-The tuning curves at tt are in ``doc/plots/tuning.png``, and the bench prints
+At ss_hot the amplitude's low end, 0.12 V, is band 63 at vctrl 0.40 V, which does not
+sustain oscillation there (see the drawn core below and the pending item
+``start_margin``); the bench reads it from a kick over 8 ns.
+
+The tuning curves at tt are in ``doc/plots/tuning.png``, drawn from the tt osc
+run of this landing's CI run, and the bench prints
 Kvco and the step of every band (``kvco_bNN``, ``step_bNN``). The reach left
 after the drift over temperature (``drift_reach``) is not met: the band walk
 follows the drift in lock instead, as the model's ramps below show.
@@ -417,7 +423,7 @@ figures below are still from the schematic with estimated wire loads.
 Tail sensitivity
 ~~~~~~~~~~~~~~~~
 
-From the ``tail`` bench (schematic): the frequency change of the core for a 10 % step of its own measured tail current, up and down, over that of the same core with C1 removed and the tails merged, at band 28 and vdd/2, at the current that the regulated core draws from the bias block.
+From the ``tail`` bench (schematic): the frequency change of the core for a 10 % step of its own measured tail current, up and down, over that of the same core with C1 removed and the tails merged, at the band nearest 3.2 GHz at the run's own condition and vdd/2, at the current that the regulated core draws from the bias block.
 
 .. list-table::
    :header-rows: 1
@@ -426,16 +432,36 @@ From the ``tail`` bench (schematic): the frequency change of the core for a 10 %
      - tt
      - ss_hot
      - ff_cold
+     - ss, 1.71 V, -40 C, high
+     - ff, 1.89 V, 125 C, low
+   * - Band nearest 3.2 GHz
+     - 25
+     - 11
+     - 41
+     - 7
+     - 53
    * - Ratio, the larger of the up and down steps
-     - 0.197
-     - 0.165
-     - 0.209
+     - 0.203
+     - 0.310
+     - 0.206
+     - 0.221
+     - 0.480
    * - Tail current, mA
-     - 4.80
-     - 5.75
-     - 3.99
+     - 5.47
+     - 5.93
+     - 4.87
+     - 3.44
+     - 7.77
+   * - Held single-ended swing, V
+     - 0.606
+     - 0.504
+     - 0.692
+     - 0.587
+     - 0.527
    * - Worst ratio of six mismatch seeds at tt
-     - 0.195
+     - 0.215
+     - 
+     - 
      - 
      - 
 
@@ -460,25 +486,37 @@ From the ``walk`` bench (schematic): the core with its real loads and bias, walk
      - ss_hot
      - ff_cold
    * - Skew of the six switch gates, ps
-     - 1.7
-     - 3.7
-     - 4.0
-   * - Worst period change of clk1g6, 31 to 32, %
-     - 4.63
-     - 95.41
-     - 1.63
+     - 7.2
+     - 8.9
+     - 6.6
+   * - Period change of clk1g6, 31 to 32 and 32 to 31, %
+     - 0.41, 0.76
+     - 0.85, 0.52
+     - 0.72, 0.77
    * - Band step's share, 31 to 32, %
-     - 0.466
-     - 0.287
-     - 0.549
+     - 0.388
+     - 0.291
+     - 0.493
    * - Margin of the worst walk (walk_period), %
-     - -4.114
-     - -95.071
-     - -1.030
+     - -0.328
+     - -0.512
+     - -0.228
    * - Margin of the ordinary walk, 31 to 30, %
-     - 0.050
-     - 0.050
-     - 0.045
+     - 0.020
+     - -0.022
+     - 0.046
+   * - Output pulses lost or gained
+     - 0
+     - 0
+     - 0
+   * - Worst excursion of von and voff, mV
+     - 25.6, 4.3
+     - 27.5, 5.3
+     - 30.3, 5.1
+   * - Off switches' worst gate-source voltage, V
+     - 0.48
+     - 0.31
+     - 0.63
 
 Model figures
 -------------
@@ -496,13 +534,13 @@ Verilated logic (model).
      - ss_hot
      - ff_cold
    * - Lock time from enable, us
+     - 64.2
+     - 53.8
      - 53.9
-     - 64.2
-     - 64.2
    * - Self-test detection of a 0.5 % error, us
      - 4.06
-     - 4.05
-     - 4.05
+     - 4.06
+     - 4.06
    * - Self-test flags over 1 ms of lock
      - 0
      - 0
@@ -511,18 +549,22 @@ Verilated logic (model).
      - 0
      - 0
      - 0
+   * - Band walks, warming and cooling ramp
+     - 6, 7
+     - 2, 4
+     - 12, 12
    * - Worst phase hit of a walk, ps
-     - 327
-     - 346
-     - 296
+     - 316
+     - 356
+     - 315
    * - Worst output period change, %
-     - 0.226
-     - 0.282
-     - 0.181
+     - 0.214
+     - 0.298
+     - 0.167
    * - Margin against one step's share plus 0.05 %, %
-     - 0.092
-     - 0.076
-     - 0.082
+     - 0.065
+     - 0.022
+     - 0.062
 
 Closed loop
 -----------
@@ -547,42 +589,48 @@ late and early against the settled error, and give the power.
    * - locked
      - 1
      - 1
-     - 1
+     - 0 (bench, see below)
    * - Band
      - 24
      - 11
      - 41
    * - Settled error before the step, fb_clk minus ref_clk, ps
-     - -9.8
-     - -15.5
-     - -6.6
+     - -10.1
+     - -16.2
+     - -6.5
    * - Logic's lock flag, and when it rose (us)
      - 1, 0.43
      - 1, 0.43
      - 1, 0.43
    * - Drift the ten-cycle runs share, ps a cycle
-     - -0.11
-     - -0.26
-     - -0.02
+     - 1.05
+     - -0.09
+     - -3.91
    * - C1 charged more in the late run, mV
-     - 5.25
-     - 4.00
-     - 7.19
+     - 8.32
+     - 4.26
+     - 3.51
    * - Largest step-response difference from the model, % of the step
-     - 5.4
-     - 9.1
-     - 7.1
+     - 7.5
+     - 6.4
+     - 9.9
    * - Supply power of the analog blocks, mW
-     - 13.0
-     - 13.2
-     - 12.9
+     - 15.8
+     - 16.6
+     - 14.3
    * - Bench CPU time, minutes
-     - 17.3
-     - 16.7
-     - 17.5
+     - 17.1
+     - 15.2
+     - 16.5
+
+At ff_cold the lead run was run again at a finer step after the varactor
+model's overflow, while the held run and the lag run were not, and the step
+alone reads as the shared drift, so ``locked`` is 0 there.
+The settling run holds lock at every corner.
 
 The lock transient at tt, with the model's response to the same step, is in
-``doc/plots/lock_transient.png``.
+``doc/plots/lock_transient.png``, drawn from the tt loop run of this landing's
+CI run.
 
 Not yet measured
 ----------------

@@ -16,45 +16,56 @@ bias --> ibias_cp (fraction of vdd over an R1-matched resistor), ibias_vco
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner, except `core_cover`, which is from the extracted drawn core. This landing changed the oscillator core (bank, amplitude loop) and the logic, and the pre-landing `.ci/run` was stopped before its oscillator and tail figures were read, so the table marks where each figure comes from: "CI" is that pre-landing run, "bench" a single `signoff sim` run of the repaired core at the named corner, and "before" the previous landing's core, not rerun at this landing. CI repeats every row at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
+Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner, except `core_cover`, which is from the extracted drawn core. All of them come from one `.ci/run` on a clean clone of this landing's code (1983 s of wall time and 157.8 CPU minutes on 8 cores), and CI repeats every row at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| osc_fmin | lowest frequency, GHz | 2.880 | 2.782 | 3.021 | at most 3.12 | osc (before) | met before |
-| osc_fmax | highest frequency, GHz | 3.501 | 3.347 | 3.666 | at least 3.28 | osc (before) | met before |
-| osc_overlap | smallest overlap of adjacent bands, MHz | 43.4 | 21.5 | 50.5 | at least 0 | osc (before) | met before |
-| osc_stress | largest device voltage, V | 1.770 | 1.790 | 1.781 | at most 1.95 | osc (bench, new amplitude loop alone) | met |
-| osc_span | smallest varactor span, band steps | 4.87 | 4.44 | 4.53 | at least 4 | osc (bench, new amplitude loop alone) | met |
-| osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | 2.718, 3.326; 31.3; 1.628; 4.46 |  |  | as above | osc | met |
-| osc_*_ff_hot | the same at ff, 1.89 V, 125 C, passives low |  |  | 3.088, 3.700; 46.7; 1.848; 4.91 | as above | osc | met |
-| osc_stress_ff_hot | stress at ff, 1.89 V, 125 C, passives low, V |  |  | 2.043 (1.848 before) | at most 1.95 | osc (bench) | open |
-| drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -24.1 | -16.8 | -38.8 | at least 0 | osc | open (project row) |
-| tail_ratio | tail sensitivity, split over merged, band nearest 3.2 GHz | 0.235 | 0.308 | 0.177 | at most 0.5 (stretch 0.333) | tail (bench) | met, stretch met |
-| tail_ratio_ss_cold, tail_ratio_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 0.270 (2.49 before) | 1.091 | at most 0.5 | tail (bench) | met, open |
-| tail_ratio_mismatch | worst of six seeds at tt | 0.240 of five |  |  | at most 0.5 | tail (bench) | open: seed 4 stops on the varactor model |
-| bandwidth | closed-loop -3 dB bandwidth, MHz (model) | 2.48 | 2.30 | | 1 to 4 | loopgain (bench tt, CI ss_hot) | met |
-| phase_margin | phase margin, degrees (model) | 61.4 | 63.3 | | at least 55 | loopgain (bench tt, CI ss_hot) | met |
-| lock_time | enable to lock, band search included, us (model) | 64.17 | 64.17 | | at most 80 | model (bench tt, CI ss_hot) | met |
-| selftest_detect | a divided clock 0.5 % off flagged after, us (model) | 4.06 | 4.05 | 4.05 | at most 10 | model | met |
+| osc_fmin | lowest frequency, GHz | 2.893 | 2.813 | 3.022 | at most 3.12 | osc | met |
+| osc_fmax | highest frequency, GHz | 3.489 | 3.332 | 3.656 | at least 3.28 | osc | met |
+| osc_overlap | smallest overlap of adjacent bands, MHz | 41.8 | 21.4 | 50.0 | at least 0 | osc | met |
+| osc_stress | largest device voltage, V | 1.631 | 1.492 | 1.607 | at most 1.95 | osc | met |
+| osc_span | smallest varactor span, band steps | 5.07 | 4.28 | 4.46 | at least 4 | osc | met |
+| osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | | 2.727, 3.311; 30.4; 1.656; 4.41 | | as above | osc | met |
+| osc_*_ff_hot | the same at ff, 1.89 V, 125 C, passives low | | | 3.107, 3.700; 45.8; 1.667; 5.19 | as above | osc | met (3.1255 GHz and 2.056 V with the previous set point) |
+| drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -33.4 | -30.0 | -47.3 | at least 0 | osc | open (project row) |
+| tail_ratio | tail sensitivity, split over merged, band nearest 3.2 GHz | 0.203 | 0.310 | 0.206 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
+| tail_ratio_ss_cold, tail_ratio_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 0.221 | 0.480 | at most 0.5 | tail | met (the ff_hot run gave no value with the previous set point) |
+| tail_ratio_mismatch | worst of six seeds at tt | 0.215 | | | at most 0.5 | tail | met |
+| bandwidth | closed-loop -3 dB bandwidth, MHz (model) | 2.48 | 2.31 | 2.46 | 1 to 4 | loopgain | met |
+| phase_margin | phase margin, degrees (model) | 61.4 | 63.4 | 59.7 | at least 55 | loopgain | met |
+| lock_time | enable to lock, band search included, us (model) | 64.17 | 53.84 | 53.85 | at most 80 | model | met |
+| selftest_detect | a divided clock 0.5 % off flagged after, us (model) | 4.06 | 4.06 | 4.06 | at most 10 | model | met |
 | selftest_quiet | flags over 1 ms of lock (model) | 0 | 0 | 0 | at most 0 | model | met |
 | temp_track | lock or out_en drops over both ramps (model) | 0 | 0 | 0 | at most 0 | model | met |
-| walk_period_model | period change margin during walks, % (model) | 0.092 | 0.076 | 0.082 | at least 0 | model | met (project row) |
-| walk_period | period change margin, worst of 31 to 32, 32 to 31 and 31 to 30, % | -0.579 | -0.886 | -0.521 | at least 0 | walk (CI) | open, no pulse lost (-4.11, -95.07, -1.03 before) |
-| lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | 1 | 1 (before) | 1 (before) | at least 1 | loop (bench tt) | met at tt, not yet rerun at ss_hot and ff_cold |
-|  | settled error before the step, last and worst of 50 cycles, ps | -9.8, 10.2 | -15.5, 17.3 | -6.6, 6.6 | within 20 | loop, settling run |  |
-|  | drift the two transistor runs share, ps a cycle | -0.11 | -0.26 | -0.02 | within 2 | loop, transistor runs |  |
-|  | C1 charged more in the late run, mV | 5.25 | 4.00 | 7.19 | above 0 | loop, transistor runs |  |
+| walk_period_model | period change margin during walks, % (model) | 0.065 | 0.022 | 0.062 | at least 0 | model | met (project row; -0.155 at ss_hot with the old bank fit) |
+| walk_period | period change margin, worst of 31 to 32, 32 to 31 and 31 to 30, % | -0.328 | -0.512 | -0.228 | at least 0 | walk | open, no pulse lost |
+| lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | 1 | 1 | 0 | at least 1 | loop | open at ff_cold (see below) |
+|  | settled error before the step, last and worst of 50 cycles, ps | -10.1, 10.2 | -16.2, 16.4 | -6.5, 6.5 | within 20 | loop, settling run |  |
+|  | drift the two transistor runs share, ps a cycle | 1.05 | -0.09 | -3.91 | within 2 | loop, transistor runs |  |
+|  | C1 charged more in the late run, mV | 8.32 | 4.26 | 3.51 | above 0 | loop, transistor runs |  |
 |  | the logic's lock flag through d_cosim | 1 | 1 | 1 |  | loop, settling run |  |
-| model_agreement | largest step-response difference from the model, % of the step | 7.43 | 9.1 (before) | 7.1 (before) | at most 20 | loop (bench tt) | met |
-| power | supply power of the analog blocks in lock, mW | 17.9 | | | at most 30 at tt | loop (bench), transistor runs | met |
+| model_agreement | largest step-response difference from the model, % of the step | 7.49 | 6.36 | 9.86 | at most 20 | loop | met |
+| power | supply power of the analog blocks in lock, mW | 15.8 | | | at most 30 at tt | loop, transistor runs | met |
 | logic_failures, logic_cases, reset_unknowns | failed checks, cases, unknown outputs after reset | 0, 46, 0 |  |  | 0, at least 6, 0 | logic | met |
-| core_cover | margin by which the extracted drawn core covers 3.12 to 3.28 GHz, MHz | +30.7 | no value (band 63 decays; band 0 gives -103.5) | +171.8 | at least 0 | core, vco_core configuration (bench) | open |
+| core_cover | margin by which the extracted drawn core covers 3.12 to 3.28 GHz, MHz | +30.7 | no value (band 63 decays; band 0 gives -103.5) | +171.8 | at least 0 | core, vco_core configuration | open |
 | ref_spur rows, jitter | | | | | | spur, noise | not built |
 | flow rows, power_total_mw | | | | | | flow | not built |
 
-The oscillator bench on the merged core at tt, run once after the pre-landing CI run (7.5 minutes wall), reads fmin 2.894 GHz, fmax 3.479 GHz, overlap 39.9 MHz, stress 1.737 V, span 4.57 steps and a swing of 0.63 to 0.79 V, all met.
+`lock_corners` misses at ff_cold because of the loop bench, not the loop. The lead transistor run stopped on the varactor model's overflow and was run again at a 5 ps step limit, while the held run that fits the Verilog-A oscillator and the lag run stayed at 6.25 ps. By a hand estimate of the trapezoidal rule's phase error (not a run), that finer step moves the simulated tank's frequency by about 0.05 %, close to the 0.039 % that -3.9 ps a cycle means. The tt run mixed its steps too (held and lag at 5 ps, lead at 6.25 ps), and its shared drift of 1.05 ps a cycle passed. The three runs are to share one step limit, with the fit and the settling run made again when one of them needs a finer step.
 
-The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passives and at ff, 1.89 V, 125 C with low passives. `drift_reach`, `walk_period` and `walk_period_model` are the project's own rows. The oscillator's tuning curves are in `doc/plots/tuning.png`, and the datasheet gives Kvco, the step and the amplitude at every corner and crossing.
+Bench CPU time a run, against the plan's budget. The command benches print their own; osc and walk are plain decks, timed by hand in single `signoff sim` runs of this landing's code. osc and tail stay over their lines: each holds an integrating amplitude loop that must settle in every band, and the tail deck carries three cores in every transient.
+
+| Bench | CPU minutes a run | Budget | Source |
+|---|---|---|---|
+| osc | 6.5 at ff, 1.89 V, 125 C; 7.1 to 7.3 at tt | 5 | single runs |
+| tail | 2.2 to 2.5 (eleven runs) | 1.5 | CI run |
+| walk | 1.3 at tt | 2 | single run |
+| loop | 17.1, 15.2, 16.5 | 25 | CI run |
+| loopgain | 2.6, 1.9, 2.0 | 3 | CI run |
+| model | 9.0, 6.3, 8.4 | 10 | CI run |
+| core (drawn core) | 2.2, 4.0, 3.4 | 4 | single runs |
+
+The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passives and at ff, 1.89 V, 125 C with low passives. `drift_reach` and `walk_period_model` are the project's own rows. The oscillator's tuning curves are in `doc/plots/tuning.png` and the lock transient in `doc/plots/lock_transient.png`, both drawn from the tt runs of the CI run above, and the datasheet gives Kvco, the step and the amplitude at every corner and crossing.
 
 The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. The model sees a walk only as a change of tuning curve, so its `walk_period_model` row judges the loop's response alone, and the transistor walk bench judges the hit on the tank. Each bank bit has a pull device on each switch drain, gated with its switch, that takes the drains to a regulated on-state rail (von, near 0.6 V) within an output period, and two nmos return the bit's bias resistors to von when it is on and to voff (near 0.39 V) when it is off, so no DC current flows through them. A switch's gate edge moves its drains by about the two rails' difference, so the drains land near their new rail by themselves. With this bank a walk across the major carry (31 to 32 and back) loses no output pulse, where the calibrated loop's bank lost pulses at ss_hot, but one period still moves by up to about 0.9 %, against a step share of 0.3 to 0.5 %: one period moves 4 to 5 ps at the switching, and the frequency overshoots the new band for about 5 ns. That is the open `walk_period` row. Until it is mended, CTRL.track_hold lets the integrator hold a walk, and a walk across a major carry should be expected to move one output period by up to 1 %.
 
