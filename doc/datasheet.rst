@@ -589,7 +589,7 @@ late and early against the settled error, and give the power.
    * - locked
      - 1
      - 1
-     - 0 (bench, see below)
+     - 0
    * - Band
      - 24
      - 11
@@ -623,10 +623,10 @@ late and early against the settled error, and give the power.
      - 15.2
      - 16.5
 
-At ff_cold the lead run was run again at a finer step after the varactor
-model's overflow, while the held run and the lag run were not, and the step
-alone reads as the shared drift, so ``locked`` is 0 there.
-The settling run holds lock at every corner.
+At ff_cold the two ten-cycle runs share a drift of -3.9 ps a cycle, against
+the 2 ps that ``locked`` allows, so ``locked`` is 0 there. vctrl rises in both
+runs over the judged cycles, and the cause is still open. The settling run
+holds lock at every corner.
 
 The lock transient at tt, with the model's response to the same step, is in
 ``doc/plots/lock_transient.png``, drawn from the tt loop run of this landing's

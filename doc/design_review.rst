@@ -576,6 +576,16 @@ Found while repairing and drawing the core
        accepts the overflow lines only when they match the reruns.
      - ``tail_ratio_ff_hot``, ``tail_ratio_mismatch``, and the script's
        tests.
+   * - X5
+     - On the falling set point the loop bench's two ten-cycle runs at
+       ff_cold share a drift of -3.9 ps a cycle (limit 2); vctrl rises in
+       both over the judged cycles. A side run with the held and both
+       ten-cycle runs at one 5 ps step limit read -3.4, so the lead run's
+       retry at a finer step is not the cause.
+     - breaks a row
+     - Open. The pump's behaviour after pump_en at ff_cold is the first
+       suspect, with the pump repairs of the third table.
+     - ``lock_corners`` at ff_cold.
 
 Loop run times
 --------------

@@ -51,7 +51,7 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | ref_spur rows, jitter | | | | | | spur, noise | not built |
 | flow rows, power_total_mw | | | | | | flow | not built |
 
-`lock_corners` misses at ff_cold because of the loop bench, not the loop. The lead transistor run stopped on the varactor model's overflow and was run again at a 5 ps step limit, while the held run that fits the Verilog-A oscillator and the lag run stayed at 6.25 ps. By a hand estimate of the trapezoidal rule's phase error (not a run), that finer step moves the simulated tank's frequency by about 0.05 %, close to the 0.039 % that -3.9 ps a cycle means. The tt run mixed its steps too (held and lag at 5 ps, lead at 6.25 ps), and its shared drift of 1.05 ps a cycle passed. The three runs are to share one step limit, with the fit and the settling run made again when one of them needs a finer step.
+`lock_corners` misses at ff_cold on the drift that the two ten-cycle transistor runs share, -3.9 ps a cycle against a limit of 2, while the settled error, the correction's sign and the model's agreement are met. In that CI run the lead run had been retried at a 5 ps step limit after the varactor model's overflow, while the held run that fits the Verilog-A oscillator and the lag run ran at 6.25 ps. A side run of the loop bench with all three at 5 ps and no retry still read -3.4 ps a cycle (-0.9 at ss_hot and 0.14 at tt), so the step is not the cause. vctrl rises in both runs over the judged cycles, which the held run, with the pump off, does not see, and the pump's behaviour after pump_en at ff_cold is the first suspect.
 
 Bench CPU time a run, against the plan's budget. The command benches print their own; osc and walk are plain decks, timed by hand in single `signoff sim` runs of this landing's code. osc and tail stay over their lines: each holds an integrating amplitude loop that must settle in every band, and the tail deck carries three cores in every transient.
 
