@@ -455,6 +455,20 @@ Varactor model overflowed in single runs
    command benches run such a deck again with the step limit cut by 0.8,
    at most three times, and print the count (``varactor_retries``).
 
+Ten-cycle runs drifted together at ff_cold
+   With the falling set point in the core the loop bench's two ten-cycle
+   runs at ff_cold shared a drift of -3.9 ps a cycle, against 2 allowed,
+   and lock_corners read 0 there (the pre-landing CI run); tt read 1.05 and
+   ss_hot -0.09. The lead run had been run again at a 5 ps step limit after
+   the varactor model's overflow, while the held run and the lag run stayed
+   at 6.25 ps, and a hand estimate of the trapezoidal rule's phase error
+   made that step change worth about the drift seen. A side run with the
+   held run and both ten-cycle runs at 5 ps and no retry still read -3.4
+   (0.14 at tt, -0.93 at ss_hot), so the step was not the cause. vctrl
+   rises in both runs over the judged cycles, the lag run ending about
+   9 mV above its start, which the held run with the pump off does not
+   see. It is still open.
+
 Logic
 -----
 
