@@ -625,10 +625,10 @@ late and early against the settled error, and give the power.
 
 At ff_cold the two ten-cycle runs share a drift of -3.9 ps a cycle, against
 the 2 ps that ``locked`` allows, so ``locked`` is 0 there. vctrl rises in both
-runs over the judged cycles, because the Verilog-A fit's slope is read from
-oscillator-alone runs a third below the whole top's and the settling run
-locks where the transistors run fast. The settling run holds lock at every
-corner.
+runs over the judged cycles. Part of the cause is the Verilog-A fit, whose
+slope is read from oscillator-alone runs a third below the whole top's, so
+the settling run locks where the transistors do not run at 3.2 GHz. The
+settling run holds lock at every corner.
 
 The lock transient at tt, with the model's response to the same step, is in
 ``doc/plots/lock_transient.png``, drawn from the tt loop run of this landing's

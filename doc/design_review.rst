@@ -583,11 +583,11 @@ Found while repairing and drawing the core
        ten-cycle runs at one 5 ps step limit read -3.4, so the lead run's
        retry at a finer step is not the cause.
      - breaks a row
-     - Open. Side runs show the Verilog-A fit at fault: its held run lies
-       50 mV from the whole top's lock point at ff_cold, and the
-       oscillator-alone runs read the slope 56 MHz/V against 76 MHz/V
+     - Open. Side runs point to the Verilog-A fit as part of the cause: its
+       held run lies 50 mV from the whole top's lock point at ff_cold, and
+       the oscillator-alone runs read the slope 56 MHz/V against 76 MHz/V
        between two held runs. A held run moved to its own lock point gave
-       -2.7; the slope from two held runs is the next step.
+       -2.7, so part of the drift is still unexplained.
      - ``lock_corners`` at ff_cold.
 
 Loop run times

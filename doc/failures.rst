@@ -467,12 +467,12 @@ Ten-cycle runs drifted together at ff_cold
    (0.14 at tt, -0.93 at ss_hot), so the step was not the cause. vctrl
    rises in both runs over the judged cycles, the lag run ending about
    9 mV above its start, which the held run with the pump off does not
-   see. The fit is at fault. Its held run sits where the oscillator-alone
-   runs put 3.2 GHz, which at ff_cold is 50 mV from where the whole top
-   runs at 3.2 GHz, and the oscillator-alone runs read the slope as
-   56 MHz/V against 76 MHz/V between two held runs, so the settling run
-   locks where the transistors run fast. A held run moved to its own lock
-   point read -2.7 ps a cycle. It is still open.
+   see. The fit is part of the cause. Its held run sits where the
+   oscillator-alone runs put 3.2 GHz, which at ff_cold is 50 mV from where
+   the whole top runs at 3.2 GHz, and the oscillator-alone runs read the
+   slope as 56 MHz/V against 76 MHz/V between two held runs, so the
+   settling run locks where the transistors do not run at 3.2 GHz. A held
+   run moved to its own lock point read -2.7 ps a cycle. It is still open.
 
 Logic
 -----
