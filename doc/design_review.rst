@@ -587,7 +587,8 @@ Found while repairing and drawing the core
        held run lies 50 mV from the whole top's lock point at ff_cold, and
        the oscillator-alone runs read the slope 56 MHz/V against 76 MHz/V
        between two held runs. A held run moved to its own lock point gave
-       -2.7, so part of the drift is still unexplained.
+       -2.7, and with the slope from two held runs -2.2, so part of the
+       drift is still unexplained.
      - ``lock_corners`` at ff_cold.
 
 Loop run times

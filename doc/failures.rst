@@ -472,7 +472,8 @@ Ten-cycle runs drifted together at ff_cold
    the whole top runs at 3.2 GHz, and the oscillator-alone runs read the
    slope as 56 MHz/V against 76 MHz/V between two held runs, so the
    settling run locks where the transistors do not run at 3.2 GHz. A held
-   run moved to its own lock point read -2.7 ps a cycle. It is still open.
+   run moved to its own lock point read -2.7 ps a cycle, and with the
+   slope taken from two held runs -2.2. It is still open.
 
 Logic
 -----

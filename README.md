@@ -51,7 +51,7 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | ref_spur rows, jitter | | | | | | spur, noise | not built |
 | flow rows, power_total_mw | | | | | | flow | not built |
 
-`lock_corners` misses at ff_cold on the drift that the two ten-cycle transistor runs share, -3.9 ps a cycle against a limit of 2, while the settled error, the correction's sign and the model's agreement are met. In that CI run the lead run had been retried at a 5 ps step limit after the varactor model's overflow, while the held run that fits the Verilog-A oscillator and the lag run ran at 6.25 ps. A side run of the loop bench with all three at 5 ps and no retry still read -3.4 ps a cycle (-0.9 at ss_hot and 0.14 at tt), so the step is not the cause. vctrl rises in both runs over the judged cycles. Side runs point to the fit of the Verilog-A oscillator as part of the cause. Its held run sits where the oscillator-alone runs put 3.2 GHz, which at ff_cold is 50 mV from where the whole top runs at 3.2 GHz, and the oscillator-alone runs read the band's slope as 56 MHz/V against 76 MHz/V between two held runs, so the settling run locks at a vctrl where the transistors do not run at 3.2 GHz. Moving the held run to its own lock point took the drift to -2.7 ps a cycle, so part of it is still unexplained.
+`lock_corners` misses at ff_cold on the drift that the two ten-cycle transistor runs share, -3.9 ps a cycle against a limit of 2, while the settled error, the correction's sign and the model's agreement are met. In that CI run the lead run had been retried at a 5 ps step limit after the varactor model's overflow, while the held run that fits the Verilog-A oscillator and the lag run ran at 6.25 ps. A side run of the loop bench with all three at 5 ps and no retry still read -3.4 ps a cycle (-0.9 at ss_hot and 0.14 at tt), so the step is not the cause. vctrl rises in both runs over the judged cycles. Side runs point to the fit of the Verilog-A oscillator as part of the cause. Its held run sits where the oscillator-alone runs put 3.2 GHz, which at ff_cold is 50 mV from where the whole top runs at 3.2 GHz, and the oscillator-alone runs read the band's slope as 56 MHz/V against 76 MHz/V between two held runs, so the settling run locks at a vctrl where the transistors do not run at 3.2 GHz. Moving the held run to its own lock point took the drift to -2.7 ps a cycle, and taking the slope from two held runs to -2.2, so part of it is still unexplained.
 
 Bench CPU time a run, against the plan's budget. The command benches print their own; osc and walk are plain decks, timed by hand in single `signoff sim` runs of this landing's code. osc and tail stay over their lines: each holds an integrating amplitude loop that must settle in every band, and the tail deck carries three cores in every transient.
 
