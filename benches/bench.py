@@ -38,6 +38,7 @@ class Corner:
                 raise BenchError(f"{path} is missing")
         self.cpu_minutes = {}
         self.varactor_retries = 0
+        self.step_levels = {}
 
 
 def rc_copy(net, ground="0"):
@@ -69,12 +70,14 @@ def cpu_time(corner, name):
 
 
 def ngspice(corner, name, body, includes=(), spiceinit=None, failures=spicerun.FAILURES,
-            retries=spicerun.RETRIES):
+            retries=spicerun.RETRIES, finer=0):
     """Run one deck in the corner's folder and return its log. Any error fails the bench.
 
     The deck includes the corner's header and netlist, then includes. spiceinit, where given,
     is written to the folder's .spiceinit. A log line holding any of failures fails the run, and
-    a varactor overflow is retried at most retries times with a finer step limit."""
+    a varactor overflow is retried one level finer at a time, up to level retries.
+    finer starts the run that many levels finer, and the level of the run that succeeded is kept
+    as corner.step_levels[name]."""
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     if spiceinit is not None:
@@ -84,10 +87,11 @@ def ngspice(corner, name, body, includes=(), spiceinit=None, failures=spicerun.F
     deck.write_text("\n".join(lines) + "\n")
     with cpu_time(corner, name):
         try:
-            text, done = spicerun.run(deck, corner.folder, log, failures, retries)
+            text, level = spicerun.run(deck, corner.folder, log, failures, retries, finer)
         except spicerun.SpiceError as error:
             raise BenchError(f"{error}; see {log}") from None
-    corner.varactor_retries += done
+    corner.varactor_retries += level - finer
+    corner.step_levels[name] = level
     return text
 
 

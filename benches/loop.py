@@ -63,9 +63,9 @@ class Corner(bench.Corner):
         self.receiver = None
 
 
-def ngspice(corner, name, body):
+def ngspice(corner, name, body, finer=0):
     """Run one deck with the top netlist included, in the corner's folder, and return its log."""
-    return bench.ngspice(corner, name, body, includes=[ROOT / "spice" / "domainclock.sp"])
+    return bench.ngspice(corner, name, body, includes=[ROOT / "spice" / "domainclock.sp"], finer=finer)
 
 
 def logic_drivers(levels, changes=()):
@@ -377,14 +377,15 @@ def behavioural_top(fit, load):
     return "\n".join(line for line in kept if not (line.split() and line.split()[0].lower().startswith("cw_") and line.split()[1] not in nets))
 
 
-def fit_oscillator(corner, band):
+def fit_oscillator(corner, band, finer=0):
     """f0 at vdd/2, kvco and kvco2 of the band, matched to the transistor oscillator as the ten-cycle runs see it.
 
     Runs of the oscillator alone give the curve's shape and a first guess at where it crosses
     3.2 GHz. A held run of the whole top there sets the frequency. The band search's short runs
     read the amplitude before it settles and come out about 0.2 % slow, too far off for this.
     The runs alone are close enough on the slope. At tt, 0.03 V from the anchor, their slope and a
-    second held run differed by 0.03 MHz."""
+    second held run differed by 0.03 MHz. The held run starts finer levels finer, as the
+    ten-cycle runs do."""
     middle, step = corner.vdd / 2, 0.1
     low, mid, high = (oscillator_frequency(corner, band, middle + offset, stop=40e-9, start=25e-9, step=1 / TARGET_HZ / 50)
                       for offset in (-step, 0.0, step))
@@ -392,13 +393,13 @@ def fit_oscillator(corner, band):
     kvco2 = (high - 2 * mid + low) / (2 * step * step)
 
     anchor = middle + measure.tuning_offset(mid - TARGET_HZ, kvco, kvco2)
-    held, edges, rise = held_frequency(corner, band, anchor)
+    held, edges, rise, name = held_frequency(corner, band, anchor, finer)
 
     # The model and the settling run start at vdd/2, so the fit is written there.
     offset = middle - anchor
     slope = kvco + 2 * kvco2 * (anchor - middle)
     return {"f0": held + slope * offset + kvco2 * offset * offset, "vc0": middle, "kvco": kvco, "kvco2": kvco2,
-            "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges, "tedge": rise}
+            "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges, "tedge": rise, "held_run": name}
 
 
 def ten_cycle_deck(corner, band, vctrl, mid, pump_on=None, shift=0.0):
@@ -422,18 +423,19 @@ sstart vctrl start_level start_gate 0 start_switch
 .model start_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12"""
 
 
-def held_frequency(corner, band, vctrl):
+def held_frequency(corner, band, vctrl, finer=0):
     """Oscillator frequency in the ten-cycle runs' own deck, time step and options, pump off and vctrl started at vctrl.
 
     It is read over the span the ten-cycle runs judge, where the amplitude control may still be
     settling, so a later or a shorter window would not give the frequency those runs see. The run also stands
     as their probe, since the first fb_clk edge comes within a nanosecond of the dividers' release
-    and hardly depends on vctrl. Returns the frequency and the first ref_clk and fb_clk edges."""
+    and hardly depends on vctrl. Returns the frequency, the first ref_clk and fb_clk edges, the
+    fb_clk rise time and the run's name."""
     name = f"held_{vctrl:.4f}".replace(".", "p")
     stop = START_HOLD + 2e-9 + (PUMP_CYCLES + CYCLES) * REF_PERIOD
     vectors = ["v(xtop.clk1g6)", "v(ref_clk)", "v(fb_clk)"]
     circuit = ten_cycle_deck(corner, band, vctrl, vctrl)
-    ngspice(corner, name, circuit + "\n" + transient(name, stop, 1 / TARGET_HZ / 50, vectors))
+    ngspice(corner, name, circuit + "\n" + transient(name, stop, 1 / TARGET_HZ / 50, vectors), finer)
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
     ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
     fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > START_HOLD]
@@ -446,7 +448,7 @@ def held_frequency(corner, band, vctrl):
     if len(edges) < 100:
         raise BenchError(f"{name}: {len(edges)} clk1g6 edges from {start * 1e9:g} to {end * 1e9:g} ns")
     rise = measure.rise_time(columns["time"], columns["v(fb_clk)"], corner.vdd, START_HOLD)
-    return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), (ref[0], fb[0]), rise
+    return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), (ref[0], fb[0]), rise, name
 
 
 def logic_cosim(band):
@@ -570,10 +572,11 @@ def settling_run(corner, band, fit, load, stop):
     return corner.folder / "settle.dat", switch
 
 
-def transistor_cycles(corner, band, vctrl, mid, edges, offset, name):
+def transistor_cycles(corner, band, vctrl, mid, edges, offset, name, finer=0):
     """CYCLES reference periods on transistors alone, started in lock with fb_clk late by offset.
 
-    edges are the first ref_clk and fb_clk edges of a probe of the same deck."""
+    edges are the first ref_clk and fb_clk edges of a probe of the same deck, and the run starts
+    finer levels finer, as the held run did."""
     ref, fb = edges
     shift = (fb - offset - ref) % REF_PERIOD
     # The run goes 1 ns past the window, since its printed stop time is rounded.
@@ -583,7 +586,7 @@ def transistor_cycles(corner, band, vctrl, mid, edges, offset, name):
     body = f"""{ten_cycle_deck(corner, band, vctrl, mid, pump_on=fb + 2e-9, shift=shift)}
 .save {' '.join(vectors)}
 {transient(name, stop + 1e-9, 1 / TARGET_HZ / 50, vectors)}"""
-    ngspice(corner, name, body)
+    ngspice(corner, name, body, finer)
     names = ["time", *vectors]
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", names)
     times = columns["time"]
@@ -706,16 +709,18 @@ def model_step(corner, fit, parts, vc0, cycles):
     return [row[1] * 1e-12 for row in rows]
 
 
-def split_runs(corner, band, stop):
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    fit = fit_oscillator(corner, band)
+def split_attempt(corner, band, stop, finer, lines):
+    """One pass of the split runs with the held and ten-cycle runs started finer levels finer.
+    Its printed lines go to lines. Returns the figures and the finest level that the held and
+    ten-cycle runs reached."""
+    fit = fit_oscillator(corner, band, finer)
     for key in ("f0", "kvco", "kvco2"):
-        print(f"fit_{key} = {fit[key]:.6g}")
-    print(f"held_vctrl_v = {fit['held_vctrl']:.6g}")
-    print(f"held_ghz = {fit['held_hz'] / 1e9:.7g}")
-    print(f"fb_rise_ps = {fit['tedge'] * 1e12:.4g}")
+        lines.append(f"fit_{key} = {fit[key]:.6g}")
+    lines.append(f"held_vctrl_v = {fit['held_vctrl']:.6g}")
+    lines.append(f"held_ghz = {fit['held_hz'] / 1e9:.7g}")
+    lines.append(f"fb_rise_ps = {fit['tedge'] * 1e12:.4g}")
     wells, (rc_ohm, rc_f) = wells_capacitance(corner, band, fit["held_vctrl"])
-    print(f"wells_pf = {wells * 1e12:.4g}")
+    lines.append(f"wells_pf = {wells * 1e12:.4g}")
     load = vctrl_load(wells)
     data, switch = settling_run(corner, band, fit, load, stop)
     names = ["time", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "v(logic_lock)", "v(xtop.xcp.vbn)"]
@@ -761,46 +766,68 @@ def split_runs(corner, band, stop):
     write_trace(corner, step_edge, response, model)
 
     for name, value in settle.items():
-        print(f"settle_{name} = {value:.6g}")
-    print(f"settle_vctrl_v = {vctrl:.6g}")
-    print(f"logic_lock = {logic['held']}")
+        lines.append(f"settle_{name} = {value:.6g}")
+    lines.append(f"settle_vctrl_v = {vctrl:.6g}")
+    lines.append(f"logic_lock = {logic['held']}")
     if logic["rose"] is not None:
-        print(f"logic_lock_us = {logic['rose'] * 1e6:.6g}")
+        lines.append(f"logic_lock_us = {logic['rose'] * 1e6:.6g}")
     for key in ("icp_up_a", "icp_dn_a", "icp_leak_a", "r1_ohm", "c1_f", "c2_f", "wells_r_ohm", "wells_c_f",
                 "pfd_reset_s"):
-        print(f"model_{key} = {parts[key]:.6g}")
-    print(f"step_us = {step_edge * 1e6:.6g}")
-    print(f"step_offset_ps = {offset * 1e12:.6g}")
-    print(f"step_start_error_ps = {response[0] * 1e12:.6g}")
-    print(f"step_vbn_v = {measure.value_at(times, columns['v(xtop.xcp.vbn)'], step_edge):.6g}")
-    print(f"end_vbn_v = {measure.value_at(times, columns['v(xtop.xcp.vbn)'], times[-1]):.6g}")
-    print(f"step_error_pct = {measure.step_error_pct(response, model, PHASE_STEP):.6g}")
+        lines.append(f"model_{key} = {parts[key]:.6g}")
+    lines.append(f"step_us = {step_edge * 1e6:.6g}")
+    lines.append(f"step_offset_ps = {offset * 1e12:.6g}")
+    lines.append(f"step_start_error_ps = {response[0] * 1e12:.6g}")
+    lines.append(f"step_vbn_v = {measure.value_at(times, columns['v(xtop.xcp.vbn)'], step_edge):.6g}")
+    lines.append(f"end_vbn_v = {measure.value_at(times, columns['v(xtop.xcp.vbn)'], times[-1]):.6g}")
+    lines.append(f"step_error_pct = {measure.step_error_pct(response, model, PHASE_STEP):.6g}")
 
     # fb_clk late by 50 ps against the settled offset must pump up more than early by 50 ps.
     settled = settle["phase_error_ps"] * 1e-12
-    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled + 50e-12, "cycles_lead")
-    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled - 50e-12, "cycles_lag")
+    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled + 50e-12, "cycles_lead", finer)
+    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled - 50e-12, "cycles_lag", finer)
     for prefix, figures in (("cycles_lead", lead), ("cycles_lag", lag)):
         for name, value in figures.items():
             if name != "errors":
-                print(f"{prefix}_{name} = {value:.6g}")
-        print(f"{prefix}_first_error_ps = {figures['errors'][0] * 1e12:.6g}")
-        print(f"{prefix}_last_error_ps = {figures['errors'][-1] * 1e12:.6g}")
+                lines.append(f"{prefix}_{name} = {value:.6g}")
+        lines.append(f"{prefix}_first_error_ps = {figures['errors'][0] * 1e12:.6g}")
+        lines.append(f"{prefix}_last_error_ps = {figures['errors'][-1] * 1e12:.6g}")
     counted = all(figures["fb_edges"] == CYCLES and figures["ref_edges"] == CYCLES for figures in (lead, lag))
     # The two runs share any frequency error of the fit, so their difference is the pump's answer
     # to the 100 ps between them.
     correction = lead["mid_move_mv"] - lag["mid_move_mv"]
-    print(f"correction_mv = {correction:.6g}")
+    lines.append(f"correction_mv = {correction:.6g}")
     signed = correction > 0
     # Ten cycles take back only about half of a 50 ps error, so the runs are not asked to reach
     # zero. The drift they share is the fit's frequency error and must stay small.
     drift = measure.shared_drift(lead["errors"], lag["errors"])
-    print(f"shared_drift_ps_per_cycle = {drift * 1e12:.6g}")
+    lines.append(f"shared_drift_ps_per_cycle = {drift * 1e12:.6g}")
     steady = abs(drift) < DRIFT_LIMIT
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    reached = max(corner.step_levels[name] for name in (fit["held_run"], "cycles_lead", "cycles_lag"))
     return {"locked": int(bool(settle["locked"]) and counted and signed and steady), "phase_error_ps": settle["phase_error_ps"],
-            "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2,
-            "run_minutes": (ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime) / 60}
+            "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2}, reached
+
+
+def split_runs(corner, band, stop):
+    """The split runs, made again from the fit on when the held run and the ten-cycle runs end at
+    different step limits.
+
+    A 20 % finer step limit moves the simulated tank by a few hundredths of a percent, which the
+    ten cycles would read as drift, so the three runs must share one. The varactor model's overflow
+    sends a run to a finer step, and the count of levels is bounded by spicerun.RETRIES."""
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    finer = 0
+    while True:
+        lines = []
+        figures, reached = split_attempt(corner, band, stop, finer, lines)
+        if reached == finer:
+            break
+        finer = reached
+    for line in lines:
+        print(line)
+    print(f"ten_cycle_step_level = {finer}")
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["run_minutes"] = (ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime) / 60
+    return figures
 
 
 def judge(corner, data):

@@ -55,14 +55,18 @@ def die_with_parent():
     ctypes.CDLL(None, use_errno=True).prctl(1, signal.SIGKILL)
 
 
-def run(deck, folder, log, words=FAILURES, most=RETRIES):
-    """Run deck (a Path) in folder, write each attempt's output to log, and return (output, retries).
+def run(deck, folder, log, words=FAILURES, most=RETRIES, finer=0):
+    """Run deck (a Path) in folder, write each attempt's output to log, and return (output, level).
 
-    A line holding any of words fails the run, and an overflow is retried at most `most` times.
+    level is how many times the step and step limit were scaled by SHARE in the run that
+    succeeded, starting at finer. A line holding any of words fails the run, and an overflow is
+    retried at one level finer until level reaches `most`.
     A run has no time limit of its own, because the bench's limit in the sign-off configuration
     bounds the whole bench and a wall-clock limit here trips on a loaded machine."""
     original = deck.read_text()
-    retries = 0
+    level = finer
+    if level:
+        deck.write_text(finer_steps(original, SHARE ** level))
     while True:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                               preexec_fn=die_with_parent)
@@ -70,8 +74,8 @@ def run(deck, folder, log, words=FAILURES, most=RETRIES):
         log.write_text(text)
         bad = failures(text, words)
         if done.returncode == 0 and not bad:
-            return text, retries
-        if retries >= most or not any(OVERFLOW in line for line in bad):
+            return text, level
+        if level >= most or not any(OVERFLOW in line for line in bad):
             raise SpiceError(f"ngspice failed in {deck.stem}: {(bad or ['exit code %d' % done.returncode])[0]}")
-        retries += 1
-        deck.write_text(finer_steps(original, SHARE ** retries))
+        level += 1
+        deck.write_text(finer_steps(original, SHARE ** level))

@@ -102,3 +102,12 @@ def test_rc_copy_moves_vctrl_and_keeps_its_own_nets_apart():
     assert resistor[0] == "xrwell_copy" and resistor[1:4] == ["rc_in", "vwell_copy", "0"]
     assert capacitor[1:3] == ["vwell_copy", "0"]
     assert "vctrl" not in " ".join(lines) and "vss" not in " ".join(lines)
+
+
+def test_ngspice_keeps_each_runs_step_level(corner_environment, fake_ngspice):
+    fake_ngspice('grep -q "0 5p" "$2" && echo "Error: -866.9 out of range for cosh"; exit 0\n')
+    corner = bench.Corner()
+    bench.ngspice(corner, "plain", ".tran 5p 40n 0 6.25p")
+    bench.ngspice(corner, "started_finer", ".tran 5p 40n 0 6.25p", finer=1)
+    assert corner.step_levels == {"plain": 0, "started_finer": 2}
+    assert corner.varactor_retries == 1

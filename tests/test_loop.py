@@ -45,3 +45,33 @@ def test_ten_cycle_deck_holds_vctrl_until_the_dividers_release():
     assert opened < loop.START_HOLD
     release = next(line for line in deck.split("\n") if line.startswith("vsrc_div_rst_n"))
     assert loop.spice_time(loop.START_HOLD) in release
+
+
+def test_split_runs_repeat_at_the_finest_step_any_run_needed(monkeypatch, capsys):
+    calls = []
+
+    def attempt(corner, band, stop, finer, lines):
+        calls.append(finer)
+        lines.append(f"pass = {finer}")
+        return {"locked": 1}, {0: 1, 1: 2, 2: 2}[finer]
+
+    monkeypatch.setattr(loop, "split_attempt", attempt)
+    figures = loop.split_runs(None, 24, 4.5e-6)
+    assert calls == [0, 1, 2]
+    printed = capsys.readouterr().out
+    assert "pass = 2" in printed and "pass = 0" not in printed and "pass = 1" not in printed
+    assert "ten_cycle_step_level = 2" in printed
+    assert figures["locked"] == 1 and figures["run_minutes"] >= 0
+
+
+def test_split_runs_once_when_the_steps_agree(monkeypatch, capsys):
+    calls = []
+
+    def attempt(corner, band, stop, finer, lines):
+        calls.append(finer)
+        return {"locked": 0}, finer
+
+    monkeypatch.setattr(loop, "split_attempt", attempt)
+    loop.split_runs(None, 24, 4.5e-6)
+    assert calls == [0]
+    assert "ten_cycle_step_level = 0" in capsys.readouterr().out

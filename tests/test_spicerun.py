@@ -95,3 +95,23 @@ def test_ngspice_dies_with_a_stopped_bench(tmp_path):
         time.sleep(0.1)
     os.kill(pid, signal.SIGKILL)
     pytest.fail("the child outlived its stopped parent")
+
+
+def test_a_run_can_start_finer(tmp_path, fake_ngspice):
+    deck = fake_ngspice("exit 0\n")
+    text, level = spicerun.run(deck, tmp_path, tmp_path / "run.log", finer=1)
+    assert level == 1
+    assert ".tran 4p 40n 0 5p" in deck.read_text()
+
+
+def test_a_finer_start_retries_only_up_to_the_last_level(tmp_path, fake_ngspice):
+    deck = fake_ngspice('grep -q "0 6.25p" "$2" && echo "Error: -866.9 out of range for cosh"; exit 0\n')
+    with pytest.raises(spicerun.SpiceError, match="cosh"):
+        spicerun.run(deck, tmp_path, tmp_path / "run.log", most=0)
+    deck.write_text(".tran 5p 40n 0 6.25p\n")
+    deck = fake_ngspice('grep -q "0 5p" "$2" && echo "Error: -866.9 out of range for cosh"; exit 0\n')
+    text, level = spicerun.run(deck, tmp_path, tmp_path / "run.log", most=2, finer=1)
+    assert level == 2 and "0 4p" in deck.read_text()
+    deck.write_text(".tran 5p 40n 0 6.25p\n")
+    with pytest.raises(spicerun.SpiceError, match="cosh"):
+        spicerun.run(deck, tmp_path, tmp_path / "run.log", most=1, finer=1)
