@@ -29,6 +29,9 @@ RELEASE = 12e-9
 # dividers. The start-up pushes about 20 mV onto vctrl through the varactor wells, which the
 # filter would take 30 ns a time constant to return into C1, well into the judged cycles.
 START_HOLD = 30e-9
+# Step limit of the held and ten-cycle runs. At 6.25 ps the varactor model overflowed in one
+# of the three runs at tt and at ff_cold.
+TEN_CYCLE_STEP = 5e-12
 # The ten-cycle runs judge ten reference cycles that start this many cycles after the pump is
 # turned on, because the pump's own enable transient pulls vctrl down for about 50 ns.
 PUMP_CYCLES = 3
@@ -435,7 +438,7 @@ def held_frequency(corner, band, vctrl, finer=0):
     stop = START_HOLD + 2e-9 + (PUMP_CYCLES + CYCLES) * REF_PERIOD
     vectors = ["v(xtop.clk1g6)", "v(ref_clk)", "v(fb_clk)"]
     circuit = ten_cycle_deck(corner, band, vctrl, vctrl)
-    ngspice(corner, name, circuit + "\n" + transient(name, stop, 1 / TARGET_HZ / 50, vectors), finer)
+    ngspice(corner, name, circuit + "\n" + transient(name, stop, TEN_CYCLE_STEP, vectors), finer)
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
     ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
     fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > START_HOLD]
@@ -585,7 +588,7 @@ def transistor_cycles(corner, band, vctrl, mid, edges, offset, name, finer=0):
     vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "i(vdd)"]
     body = f"""{ten_cycle_deck(corner, band, vctrl, mid, pump_on=fb + 2e-9, shift=shift)}
 .save {' '.join(vectors)}
-{transient(name, stop + 1e-9, 1 / TARGET_HZ / 50, vectors)}"""
+{transient(name, stop + 1e-9, TEN_CYCLE_STEP, vectors)}"""
     ngspice(corner, name, body, finer)
     names = ["time", *vectors]
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", names)

@@ -61,7 +61,7 @@ def test_split_runs_repeat_at_the_finest_step_any_run_needed(monkeypatch, capsys
     printed = capsys.readouterr().out
     assert "pass = 2" in printed and "pass = 0" not in printed and "pass = 1" not in printed
     assert "ten_cycle_step_level = 2" in printed
-    assert figures["locked"] == 1 and figures["run_minutes"] >= 0
+    assert figures["locked"] == 1 and figures["run_minutes"] == pytest.approx(0, abs=0.01)
 
 
 def test_split_runs_once_when_the_steps_agree(monkeypatch, capsys):
