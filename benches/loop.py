@@ -32,6 +32,8 @@ START_HOLD = 30e-9
 # Step limit of the held and ten-cycle runs. At 6.25 ps the varactor model overflowed in one
 # of the three runs at tt and at ff_cold.
 TEN_CYCLE_STEP = 5e-12
+# The held run is made again at the lock point it shows when that lies further than this away.
+HELD_MOVE = 0.01
 # The ten-cycle runs judge ten reference cycles that start this many cycles after the pump is
 # turned on, because the pump's own enable transient pulls vctrl down for about 50 ns.
 PUMP_CYCLES = 3
@@ -397,6 +399,14 @@ def fit_oscillator(corner, band, finer=0):
 
     anchor = middle + measure.tuning_offset(mid - TARGET_HZ, kvco, kvco2)
     held, edges, rise, name = held_frequency(corner, band, anchor, finer)
+
+    # The whole top can run a few MHz off the oscillator alone, which puts the lock point tens of
+    # mV from the anchor, too far to reach on the runs alone's slope. The held run is then made
+    # again where its own offset puts 3.2 GHz.
+    moved = anchor + measure.tuning_offset(held - TARGET_HZ, kvco + 2 * kvco2 * (anchor - middle), kvco2)
+    if abs(moved - anchor) > HELD_MOVE:
+        anchor = moved
+        held, edges, rise, name = held_frequency(corner, band, anchor, finer)
 
     # The model and the settling run start at vdd/2, so the fit is written there.
     offset = middle - anchor
