@@ -75,3 +75,38 @@ def test_split_runs_once_when_the_steps_agree(monkeypatch, capsys):
     loop.split_runs(None, 24, 4.5e-6)
     assert calls == [0]
     assert "ten_cycle_step_level = 0" in capsys.readouterr().out
+
+
+class FitCorner:
+    vdd = 1.8
+
+
+def fake_oscillator(monkeypatch, whole_offset_hz):
+    """Oscillator alone at 3.2 GHz + 56 MHz/V from vdd/2 less 50 mV; the whole top whole_offset_hz above it."""
+    def alone(corner, band, vctrl, **_):
+        return 3.2e9 + 56e6 * (vctrl - 0.85)
+
+    held = []
+
+    def whole(corner, band, vctrl, finer=0):
+        held.append(vctrl)
+        return alone(corner, band, vctrl) + whole_offset_hz, (1e-9, 31e-9), 80e-12, f"held_{len(held)}"
+
+    monkeypatch.setattr(loop, "oscillator_frequency", alone)
+    monkeypatch.setattr(loop, "held_frequency", whole)
+    return held
+
+
+def test_held_run_moves_to_the_lock_point_it_shows(monkeypatch):
+    held = fake_oscillator(monkeypatch, 2.8e6)
+    fit = loop.fit_oscillator(FitCorner(), 41)
+    assert held[0] == pytest.approx(0.85, abs=1e-6)
+    assert len(held) == 2 and held[1] == pytest.approx(0.85 - 2.8e6 / 56e6, abs=1e-4)
+    assert fit["held_vctrl"] == pytest.approx(held[1]) and fit["held_run"] == "held_2"
+    assert fit["f0"] == pytest.approx(3.2e9 + 56e6 * 0.05 + 2.8e6, rel=1e-6)
+
+
+def test_held_run_stays_when_the_lock_point_is_near(monkeypatch):
+    held = fake_oscillator(monkeypatch, -0.2e6)
+    fit = loop.fit_oscillator(FitCorner(), 41)
+    assert len(held) == 1 and fit["held_run"] == "held_1"
