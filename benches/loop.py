@@ -403,10 +403,13 @@ def fit_oscillator(corner, band, finer=0):
     # The whole top can run a few MHz off the oscillator alone, which puts the lock point tens of
     # mV from the anchor, too far to reach on the runs alone's slope. The held run is then made
     # again where its own offset puts 3.2 GHz.
+    # The two held runs then also give the slope, since the runs alone can read it a third low.
     moved = anchor + measure.tuning_offset(held - TARGET_HZ, kvco + 2 * kvco2 * (anchor - middle), kvco2)
     if abs(moved - anchor) > HELD_MOVE:
+        first, first_held = anchor, held
         anchor = moved
         held, edges, rise, name = held_frequency(corner, band, anchor, finer)
+        kvco = (held - first_held) / (anchor - first) - kvco2 * (anchor + first - 2 * middle)
 
     # The model and the settling run start at vdd/2, so the fit is written there.
     offset = middle - anchor

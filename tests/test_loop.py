@@ -104,6 +104,22 @@ def test_held_run_moves_to_the_lock_point_it_shows(monkeypatch):
     assert len(held) == 2 and held[1] == pytest.approx(0.85 - 2.8e6 / 56e6, abs=1e-4)
     assert fit["held_vctrl"] == pytest.approx(held[1]) and fit["held_run"] == "held_2"
     assert fit["f0"] == pytest.approx(3.2e9 + 56e6 * 0.05 + 2.8e6, rel=1e-6)
+    assert fit["kvco"] == pytest.approx(56e6, rel=1e-3)
+
+
+def test_two_held_runs_give_the_slope(monkeypatch):
+    held = fake_oscillator(monkeypatch, 2.8e6)
+    steeper = loop.held_frequency
+
+    def whole(corner, band, vctrl, finer=0):
+        frequency, edges, rise, name = steeper(corner, band, vctrl, finer)
+        return frequency + 20e6 * (vctrl - 0.85), edges, rise, name
+
+    monkeypatch.setattr(loop, "held_frequency", whole)
+    fit = loop.fit_oscillator(FitCorner(), 41)
+    assert len(held) == 2
+    assert fit["kvco"] == pytest.approx(76e6, rel=1e-3)
+    assert fit["f0"] + fit["kvco"] * (held[1] - 0.9) == pytest.approx(3.2e9 + 2.8e6 + 76e6 * (held[1] - 0.85), rel=1e-9)
 
 
 def test_held_run_stays_when_the_lock_point_is_near(monkeypatch):
