@@ -133,7 +133,18 @@ $(LAYOUT_LVS): spice/vco_core.sp
 	         for (unit = 1; unit <= count; unit++) print name unit rest; next } \
 	       { print }' $<; } > $@
 
-layout: $(LAYOUT_GDS) $(LAYOUT_LVS)
+# Magic's netlist of the drawn core, flat and finger by finger, with identical parallel
+# fingers then merged into one instance with m=N, which ngspice evaluates once.
+LAYOUT_MAGIC := build/layout/magic/vco_core.spice
+LAYOUT_PEX := build/layout/vco_core_pex_merged.sp
+
+$(LAYOUT_MAGIC): $(LAYOUT_GDS) $(LAYOUT_LVS) signoff/vco_core.toml
+	signoff extract --out build/layout/extract --to $(@D) signoff/vco_core.toml vco_core
+
+$(LAYOUT_PEX): layout/merge_parallel.py $(LAYOUT_MAGIC)
+	$(PYTHON) layout/merge_parallel.py $(LAYOUT_MAGIC) $@
+
+layout: $(LAYOUT_GDS) $(LAYOUT_LVS) $(LAYOUT_PEX)
 
 build: layout
 
