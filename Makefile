@@ -144,13 +144,17 @@ $(LAYOUT_MAGIC): $(LAYOUT_GDS) $(LAYOUT_LVS) signoff/vco_core.toml
 $(LAYOUT_PEX): layout/merge_parallel.py $(LAYOUT_MAGIC)
 	$(PYTHON) layout/merge_parallel.py $(LAYOUT_MAGIC) $@
 
-layout: $(LAYOUT_GDS) $(LAYOUT_LVS) $(LAYOUT_PEX)
+layout: $(LAYOUT_GDS) $(LAYOUT_LVS)
 
-build: layout
+# Kept out of layout, which a layout fault's build runs: signoff extract refuses a layout
+# that does not match, and the fault must reach signoff's own lvs check.
+pex: $(LAYOUT_PEX)
+
+build: layout pex
 
 doc/plots/layout.png: doc/plots/layout_png.py $(LAYOUT_GDS)
 	$(KLAYOUT_PYTHON) doc/plots/layout_png.py $(LAYOUT_GDS) $(LYP) $@
 
 layout-plot: doc/plots/layout.png
 
-.PHONY: layout layout-plot
+.PHONY: layout pex layout-plot
