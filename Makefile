@@ -139,7 +139,7 @@ LAYOUT_MAGIC := build/layout/magic/vco_core.spice
 LAYOUT_PEX := build/layout/vco_core_pex_merged.sp
 
 $(LAYOUT_MAGIC): $(LAYOUT_GDS) $(LAYOUT_LVS) signoff/vco_core.toml
-	signoff extract --out build/layout/extract --to $(@D) signoff/vco_core.toml vco_core
+	signoff extract -D merged_pex= --out build/layout/extract --to $(@D) signoff/vco_core.toml vco_core
 
 $(LAYOUT_PEX): layout/merge_parallel.py $(LAYOUT_MAGIC)
 	$(PYTHON) layout/merge_parallel.py $(LAYOUT_MAGIC) $@
