@@ -829,6 +829,19 @@ Core bench read the amplitude loop before it settled
    and 2822.79 MHz in one 30 ns run each, against 3310.6 to 3310.8 and
    2822.80 MHz at 100 ns.
 
+Extracted core ran past the oscillator bench's limit
+   Magic writes the drawn core flat and finger by finger, 573 devices with 56
+   varactor units, each with its own nonlinear charge and gate resistance. On
+   that netlist the oscillator bench at tt stopped at its 20 minute limit with
+   about four fifths of its runs done, and a rerun with a longer time-out took
+   24.5 CPU minutes against 5.9 on the schematic. The walk bench took 5.1
+   against 1.2. Identical parallel fingers are now merged into one instance
+   with m=N before the benches read the netlist, which leaves 316 devices.
+   The same two benches then took 8.2 and 1.8 CPU minutes, and the core bench
+   0.43 against 1.21, with every row and every printed figure the same to
+   within 2e-6 of its value in the oscillator bench and 1.2e-4 in the walk
+   bench (single runs at tt on one machine).
+
 Band 63 decays at ss_hot
    At ss_hot div2 fell behind the tank in band 63 at the window's low end.
    The tank is at fault, not div2. With the tails at full current (integrator

@@ -73,6 +73,17 @@ The amplitude loop integrates, so the swing has no static error that follows the
 
 The oscillator core is drawn by `layout/vco_core.py` (`make build` writes `build/layout/vco_core.gds`, and `make layout-plot` redraws `doc/plots/layout.png`) and checked by `signoff/vco_core.toml`. It matches its schematic in Magic and netgen (the schematic less its estimated wire loads, with each varactor's vm written out as repeated units), and KLayout's deck finds nothing. Magic's full rules mark every varactor finger with licon.16, as they do on the kit's own generated varactor cell. The core measures 82.3 by 689.3 um (56,727 um2) and carries 3168 fF of extracted wiring, of which the 512 um set point diode and its longer ladder add about 160 fF on DC nodes, and the tank nodes keep 154 and 164 fF. Its extraction runs 5.4 % low in band 0 and 2.9 % low in band 63 at tt against the schematic (hand runs of the oscillator bench's circuit), because the tank's routing, the MIM rims and the switches' finger coupling add about 150 fF to each tank node against the 20 fF estimated. The `core` bench of the drawn configuration judges `core_cover` on the extracted core. It runs band 0 at the pump window's high end and band 63 at its low end. Each end starts from a preset amplitude loop, runs for 30 ns and is run again from the state it reached until its frequency, swing and integrator hold still. In single `signoff sim` runs, with the machine's load average at 4 to 6 on 8 cores, it took 2.2, 4.0 and 3.4 CPU minutes at tt, ss_hot and ff_cold. At ss_hot band 63 decays with the tails at full current (time constant 38 to 52 ns), on the extracted core and on the schematic alike, so that corner gives no value. The benches of `signoff/domainclock.toml` still simulate the schematic with its estimated wire loads, because the extracted core's range must first be widened. In one ss_hot run of the core bench on each, the extracted core took 2.4 times the schematic's CPU time.
 
+Magic's netlist of the core is flat and finger by finger, with 573 devices (239 nfet, 92 pfet, 56 varactor units, 32 MIM and 154 resistor segments) against the schematic's 167 instances. `make pex`, part of `make build`, has `signoff extract` write it into `build/layout/magic/`, and `layout/merge_parallel.py` then merges each group of parallel devices that agree in model, nodes, size and junction areas into one instance with m=N, which ngspice evaluates once. That leaves 316 devices and moves no node and no capacitance. A MOSFET's source and drain may be exchanged along with their areas, and so may a resistor's ends. A merged MOSFET, MIM or resistor also gets mult=N, so that its mismatch spread is that of N devices. The varactor model takes no mult, so under mismatch samples a merged group of 28 units would move as one unit with one unit's spread. No mismatch row simulates the drawn core yet. `signoff/vco_core.toml` names the merged netlist as the core's `extracted` netlist, and signoff matches it to the schematic and finds all 3168 fF of Magic's wiring in it. The core bench since runs on it. Single `signoff sim` runs at tt, with the machine's load average at 5 to 7 on 8 cores, gave these CPU minutes (the osc bench at 27 C):
+
+| Bench | schematic | Magic's netlist | merged | Magic's netlist against merged |
+|---|---|---|---|---|
+| core | | 1.21 | 0.43 | all 19 printed values identical, core_cover 30.6847 MHz |
+| osc | 5.93 | 24.5 | 8.17 | every row identical, 7 of 274 figures differ by at most 2e-6 of their value |
+| walk | 1.24 | 5.11 | 1.79 | walk_period -0.490394 % on both, 37 figures within 1.2e-4 of their value |
+| loopgain | 2.19 | not run | 5.72 | |
+
+On Magic's netlist the osc bench ran past its 20 minutes, so its figures come from a rerun with a longer time-out in a local configuration. The merged netlist is the same circuit evaluated as fewer devices, some with source and drain exchanged, so the two differ only by rounding, which the adaptive time step carries into the last digits.
+
 The closed loop at each corner runs in two parts, because the whole loop on transistors takes far more than 30 CPU minutes a corner (see the design review's run-time table). The settling run uses the Verilog-A oscillator and dividers (`benches/va/vco_div.va`) with every other block on transistors and the Verilated logic through d_cosim, preset to the band and in ACQUIRE with LOCK_WINDOW at 4. It acquires from vctrl at mid-supply, and at 3.5 us the reference's edges move 500 ps later, which is the phase step that the model is compared on. The Verilog-A frequency is fitted to a held run of the ten-cycle deck itself, with its time step and options, and its fb_clk edge takes div16's rise time measured there, because the detector's delay depends on that edge. Then ten reference cycles run on transistors alone, started at vctrl and C1 of the settling run just before the step, once with fb_clk 50 ps late and once 50 ps early against the settled error; vctrl is held at its start value while the tank starts. `locked` is 1 only when the settling run holds every edge within 20 ps over the 50 reference cycles before the step, with no edge gained or lost and vctrl (averaged over each cycle) moving less than 2 mV, no edge is gained or lost after the step, both transistor runs show exactly ten fb_clk edges, C1 is charged more in the late run, and the drift the two runs share is under 2 ps a cycle. The step waits until 3.5 us because at ss_hot the acquisition leaves a tail in the loop's zero near 200 kHz, which still creeps by about 2 ps from 2.5 to 2.9 us. The model compared with it has the varactor wells behind their resistor as a branch of the filter, read by its oscillator, and its pump stops at the instant vctrl leaves the pump window.
 
 ## Use
