@@ -842,6 +842,19 @@ Extracted core ran past the oscillator bench's limit
    within 2e-6 of its value in the oscillator bench and 1.2e-4 in the walk
    bench (single runs at tt on one machine).
 
+The PLL's benches on the extracted core
+   With the merged extraction in place of the schematic, single runs at tt
+   gave osc_span 3.09 band steps against 4, because the major carry (band 31
+   to 32) steps 17.4 MHz against 12.3 on the schematic while the other steps
+   shrink to 4.5 to 8 MHz. The loop bench lost ``locked``, with a drift of
+   3.1 ps a cycle shared by the two transistor runs, C1 charged 0.14 mV less
+   in the late run, and model_agreement at 300 %, while the settling run
+   itself held lock within 10.2 ps. The tail bench still judges the open cores
+   that are written from the schematic, so on the extracted core its
+   regulated run picks band 8 at 3.203 GHz and the open cores then run at
+   3.37 and 3.33 GHz. These are open, and the benches of the PLL still
+   simulate the schematic.
+
 Band 63 decays at ss_hot
    At ss_hot div2 fell behind the tank in band 63 at the window's low end.
    The tank is at fault, not div2. With the tails at full current (integrator
