@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Merge identical parallel devices of an extracted netlist into one instance with m=N.
-
-Devices merge only when model, nodes and every parameter agree, so no node, size or
-junction area changes and the simulation is the same circuit evaluated fewer times.
-"""
+"""Merge identical parallel devices of an extracted netlist into one instance with m=N."""
 
 import re
 import sys
@@ -47,7 +43,11 @@ def parse_device(line, number):
 
 
 def canonical(nodes, model, parameters):
-    """The device as a key, with exchangeable terminals in one order."""
+    """The device as a key, with exchangeable terminals in one order.
+
+    Every parameter is part of the key, junction areas too, so that no merge changes the
+    circuit. Magic gives a shared diffusion's whole area to one finger, and BSIM4 clips a
+    finger's sidewall perimeter at zero, so averaging areas over unequal fingers would not be exact."""
     nodes, parameters = list(nodes), dict(parameters)
     if model.startswith(MOS):
         if len(nodes) != 4:
