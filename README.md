@@ -81,6 +81,7 @@ Magic's netlist of the core is flat and finger by finger, with 573 devices (239 
 | osc | 5.93 | 24.5 | 8.17 | every row identical, 7 of 274 figures differ by at most 2e-6 of their value |
 | walk | 1.24 | 5.11 | 1.79 | walk_period -0.490394 % on both, 37 figures within 1.2e-4 of their value |
 | loopgain | 2.19 | not run | 5.72 | |
+| loop | 18.0 | not run | 25.7 | |
 | model | 8.82 | not run | 11.02 | |
 | tail, three runs (27, -40 and 125 C), the regulated core alone extracted | 7.33 | not run | 8.99 | |
 
