@@ -133,13 +133,28 @@ $(LAYOUT_LVS): spice/vco_core.sp
 	         for (unit = 1; unit <= count; unit++) print name unit rest; next } \
 	       { print }' $<; } > $@
 
+# Magic's netlist of the drawn core, flat and finger by finger, with identical parallel
+# fingers then merged into one instance with m=N, which ngspice evaluates once.
+LAYOUT_MAGIC := build/layout/magic/vco_core.spice
+LAYOUT_PEX := build/layout/vco_core_pex_merged.sp
+
+$(LAYOUT_MAGIC): $(LAYOUT_GDS) $(LAYOUT_LVS) signoff/vco_core.toml
+	signoff extract -D merged_pex= --out build/layout/extract --to $(@D) signoff/vco_core.toml vco_core
+
+$(LAYOUT_PEX): layout/merge_parallel.py $(LAYOUT_MAGIC)
+	$(PYTHON) layout/merge_parallel.py $(LAYOUT_MAGIC) $@
+
 layout: $(LAYOUT_GDS) $(LAYOUT_LVS)
 
-build: layout
+# Kept out of layout, which a layout fault's build runs: signoff extract refuses a layout
+# that does not match, and the fault must reach signoff's own lvs check.
+pex: $(LAYOUT_PEX)
+
+build: layout pex
 
 doc/plots/layout.png: doc/plots/layout_png.py $(LAYOUT_GDS)
 	$(KLAYOUT_PYTHON) doc/plots/layout_png.py $(LAYOUT_GDS) $(LYP) $@
 
 layout-plot: doc/plots/layout.png
 
-.PHONY: layout layout-plot
+.PHONY: layout pex layout-plot
