@@ -79,16 +79,21 @@ let pall = vector(njobs)*0
 let wall = vector(njobs)*0
 let stress = 0
 let mismatch = 0
-let ampmax = 0
-let ampmin = 10
 let swing = 1
 let kgain = 22m
 let fprev = 3.2e9
 let band = 0
 let sel = 0
 let lock = 0
+let jobs = vector(njobs)
+let bands = vector(njobs)*0
+let sels = vector(njobs)*0
+let first_pp = vector(njobs)*0
+let last_pp = vector(njobs)*0
+let peak_under = vector(njobs)*0
+let steal_v = vector(njobs)*0
 save v(vdd) v(tank_p) v(tank_n) v(clk1g6) v(vctrl) v(xdut.src_p) v(xdut.src_n) v(xdut.tail_gate)
-save v(xdut.vpeak) v(xdut.int) v(xdut.vwell) i(vibias)
+save v(xdut.vpeak) v(xdut.int) v(xdut.vwell) i(vibias) v(xdut.vrep) v(xdut.steal)
 save v(xdut.var_p) v(xdut.var_n) v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5)
 save v(xdut.bank0_p) v(xdut.bank1_p) v(xdut.bank2_p) v(xdut.bank3_p) v(xdut.bank4_p) v(xdut.bank5_p)
 save v(xdut.bank0_n) v(xdut.bank1_n) v(xdut.bank2_n) v(xdut.bank3_n) v(xdut.bank4_n) v(xdut.bank5_n)
@@ -319,6 +324,15 @@ while job < njobs
   meas tran intnow avg v(xdut.int) from=$&start to=$&stop
   meas tran ripplenow pp v(vctrl) from=$&start to=$&stop
   meas tran ibnow avg i(vibias) from=$&start to=$&stop
+  meas tran repnow avg v(xdut.vrep) from=$&start to=$&stop
+  meas tran stealnow avg v(xdut.steal) from=$&start to=$&stop
+
+  * swing 5 ns and 1 ns before the end
+  let w0 = stop - 5n
+  let w1 = stop - 4n
+  let w4 = stop - 1n
+  meas tran env0 pp vd from=$&w0 to=$&w1
+  meas tran env4 pp vd from=$&w4 to=$&stop
   let inwindow = (time ge start) * (time le stop)
 
   * stress over a cycle, lowest and highest band
@@ -378,6 +392,12 @@ while job < njobs
     let ibias_ua = {$run}.ibnow*1e6
   end
   let swing = {$run}.vdiff/2
+  let bands[job] = band
+  let sels[job] = sel
+  let first_pp[job] = {$run}.env0
+  let last_pp[job] = {$run}.env4
+  let peak_under[job] = {$run}.peaknow - {$run}.repnow
+  let steal_v[job] = {$run}.stealnow
 
   * kick calibration
   * The swing just after the kick against the swing it aimed at corrects the kick's scale,
@@ -402,12 +422,6 @@ while job < njobs
   if peaknow > stress
     let stress = peaknow
   end
-  if swing/2 > ampmax
-    let ampmax = swing/2
-  end
-  if swing/2 < ampmin
-    let ampmin = swing/2
-  end
   if good[job] = 0
     let mismatch = mismatch + 1
     let fshow = fall[job]
@@ -418,62 +432,26 @@ while job < njobs
   let job = job + 1
 end
 
-* band table
-* A band that div2 does not follow covers nothing, so each of its adjacent pairs
-* takes the divider's frequency error less 1 MHz as its overlap. The extra 1 MHz
-* makes a band without any oscillation fail too.
-let miss = vector(nbands)*0
-let k = 0
-while k < 2*nbands
-  if good[k] = 0
-    let band = k - nbands*floor(k/nbands)
-    let error = abs(fall[k] - tall[k]) + 1e6
-    if error > miss[band]
-      let miss[band] = error
-    end
-  end
-  let k = k + 1
-end
+* one record a run for osc_bands.py
+* wrdata takes the plot's scale for every column, so jobs is made the scale first.
+setscale jobs
+set wr_singlescale
+set wr_vecnames
+set wr_precision=12
+wrdata osc_runs.txt jobs bands sels fall tall good vall wall first_pp last_pp peak_under steal_v
+
+* tuning curves
+* Range, overlap, span, reach, swing and dead bands come from osc_bands.py, which reads the
+* records. These lines feed the tuning plot and the datasheet.
 let step = vector(nbands)*0
-let overlap = 1e12
 let k = 0
 while k < nbands - 1
   let step[k] = (flo[k] - flo[k+1] + fhi[k] - fhi[k+1])/2
-  let pair = fhi[k+1] - flo[k]
-  if miss[k] > 0
-    if -miss[k] < pair
-      let pair = -miss[k]
-    end
-  end
-  if miss[k+1] > 0
-    if -miss[k+1] < pair
-      let pair = -miss[k+1]
-    end
-  end
-  if pair < overlap
-    let overlap = pair
-  end
   let k = k + 1
 end
 let step[nbands-1] = step[nbands-2]
-
-* span in steps of its own band, taking the larger step on either side
-let spanmin = 1e12
 let k = 0
 while k < nbands
-  let local = step[k]
-  if k > 0
-    if step[k-1] > local
-      let local = step[k-1]
-    end
-  end
-  let span = 0
-  if local > 0
-    let span = (fhi[k] - flo[k])/local
-  end
-  if span < spanmin
-    let spanmin = span
-  end
   let kv = (fhi[k] - flo[k])/(vhi - vlo)/1e6
   let st = step[k]/1e6
   let fl = flo[k]/1e9
@@ -492,66 +470,11 @@ while k < nbands
   let k = k + 1
 end
 
-* lock band, gain and drift
-let base = 2*nbands + 2
-let kvlock = 0
-if abs(vall[base+1] - vall[base]) > 1m
-  let kvlock = (fall[base+1] - fall[base])/(vall[base+1] - vall[base])/1e6
-end
-let drift = fall[base+6] - fall[base+3]
-let lockstep = step[lock]
-let step_lock_mhz = lockstep/1e6
-let vctrl_ripple_mv = ripple*1e3
-if drift < 0
-  let reachhot = fall[base+7] - fall[base+6]
-  let reachcold = fall[base+3] - fall[base+2]
-else
-  let reachhot = fall[base+6] - fall[base+5]
-  let reachcold = fall[base+4] - fall[base+3]
-end
-let margin = reachhot
-if reachcold < margin
-  let margin = reachcold
-end
-let margin = margin - abs(drift) - lockstep
-
-* a lock-band or drift run that div2 does not follow fails the reach the same way
-let k = 2*nbands
-while k < njobs
-  if good[k] = 0
-    let error = abs(fall[k] - tall[k]) + 1e6
-    if -error < margin
-      let margin = -error
-    end
-  end
-  let k = k + 1
-end
-
-let fmin_ghz = flo[nbands-1]/1e9
-let fmax_ghz = fhi[0]/1e9
-let overlap_min_mhz = overlap/1e6
-let drift_mhz = drift/1e6
-let reach_margin_mhz = margin/1e6
-let reach_hot_mhz = reachhot/1e6
-let reach_cold_mhz = reachcold/1e6
 let flock_ghz = flock/1e9
-let swing_max_v = ampmax
-let swing_min_v = ampmin
-echo "fmin_ghz = $&fmin_ghz"
-echo "fmax_ghz = $&fmax_ghz"
-echo "overlap_min_mhz = $&overlap_min_mhz"
+let vctrl_ripple_mv = ripple*1e3
 echo "stress_v = $&stress"
-echo "span_min_steps = $&spanmin"
 echo "lock_band = $&lock"
 echo "lock_freq_ghz = $&flock_ghz"
-echo "kvco_lock_mhz_v = $&kvlock"
-echo "step_lock_mhz = $&step_lock_mhz"
-echo "drift_mhz = $&drift_mhz"
-echo "reach_hot_mhz = $&reach_hot_mhz"
-echo "reach_cold_mhz = $&reach_cold_mhz"
-echo "reach_margin_mhz = $&reach_margin_mhz"
-echo "swing_min_v = $&swing_min_v"
-echo "swing_max_v = $&swing_max_v"
 echo "div_mismatch_count = $&mismatch"
 echo "vctrl_ripple_mv = $&vctrl_ripple_mv"
 echo "ibias_vco_ua = $&ibias_ua"

@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Band table, range, reach and dead bands of the osc bench, from the records its deck writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError  # noqa: E402
+
+BANDS = 64
+JOBS = 2 * BANDS + 10
+# The deck's wrdata columns after its scale, which is the job number again
+COLUMNS = ["jobs", "bands", "sels", "fall", "tall", "good", "vall", "wall", "first_pp", "last_pp",
+           "peak_under", "steal_v"]
+# A run is dead when its swing falls by more than FALL between the first and the last
+# nanosecond of its last 5 ns while the detected peak sits UNDER or more below the replica,
+# where the integrator is near its floor and the tails take full current. At ss_hot the low
+# end's bands fall 2.2, 2.6, 3.1, 3.7 and 4.2 % (53 to 57) in the bench, and 100 ns runs at
+# full current hold 53 and 54, leave 55 still settling and decay from 56 on. Running bands
+# settling from the kick fall up to 10 % at ss, -40 C, but with the peak at most 38 mV under.
+FALL = 0.033
+UNDER = -0.08
+# A band that div2 does not follow covers nothing: each of its pairs takes the divider's
+# error plus this much as a negative overlap, so a band with no oscillation fails too.
+MISS_EXTRA = 1e6
+# The lock band's runs: two at mid-supply, two 0.1 V either side, then three at -40 C and
+# three at 125 C at the window's low end, mid-supply and high end.
+LOCK_BASE = 2 * BANDS + 2
+
+
+def read_runs(path):
+    """The deck's records as dicts, one a job in job order, checked for shape and values."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from error
+    if not lines or lines[0].split() != COLUMNS[:1] + COLUMNS:
+        raise MeasureError(f"{path}: the header is not the osc deck's")
+    runs = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(COLUMNS) + 1:
+            raise MeasureError(f"{path} line {number}: {len(words)} fields, {len(COLUMNS) + 1} expected")
+        try:
+            values = [float(word) for word in words]
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number}: a value is not finite")
+        run = dict(zip(COLUMNS, values[1:]))
+        for name in ("jobs", "bands", "good"):
+            if run[name] != int(run[name]) or (name == "good" and run[name] not in (0, 1)):
+                raise MeasureError(f"{path} line {number}: {name} is {run[name]}")
+        run = {
+            "job": int(run["jobs"]), "band": int(run["bands"]), "sel": run["sels"],
+            "fdiv_hz": run["fall"], "ftank_hz": run["tall"], "follows": int(run["good"]),
+            "vctrl_v": run["vall"], "swing_v": run["wall"], "first_pp_v": run["first_pp"],
+            "last_pp_v": run["last_pp"], "peak_under_v": run["peak_under"], "steal_v": run["steal_v"],
+        }
+        runs.append(run)
+    if len(runs) != JOBS:
+        raise MeasureError(f"{path}: {len(runs)} runs, {JOBS} expected")
+    for job, run in enumerate(runs):
+        if run["job"] != job:
+            raise MeasureError(f"{path}: run {run['job']} where run {job} was expected")
+        if job < 2 * BANDS and (run["band"] != job % BANDS or run["sel"] != job // BANDS):
+            raise MeasureError(f"{path}: run {job} holds band {run['band']} at sel {run['sel']}")
+    return runs
+
+
+def falling(run):
+    """Share by which the swing fell over the run's last 4 ns."""
+    first, last = run["first_pp_v"], run["last_pp_v"]
+    if first <= 0 or last < 0:
+        raise MeasureError(f"run {run['job']}: no swing read ({first} and {last} V pp)")
+    return 1 - last / first
+
+
+def is_dead(run):
+    """True when the swing falls with the tails at full current."""
+    fall = falling(run)
+    return run["peak_under_v"] <= UNDER and fall > FALL
+
+
+def describe(run):
+    if run["job"] < 2 * BANDS:
+        end = "high" if run["sel"] else "low"
+        where = f"band {run['band']} at the window's {end} end"
+    else:
+        where = f"lock-band run {run['job'] - 2 * BANDS} (band {run['band']}, sel {run['sel']:.3g})"
+    return (f"{where} does not sustain oscillation: its swing fell {falling(run) * 100:.2f} % in 4 ns "
+            f"to {run['last_pp_v']:.4g} V pp with the peak {-run['peak_under_v'] * 1e3:.0f} mV under the replica")
+
+
+def band_figures(runs):
+    """The bench's judged figures as (name, value) pairs, and the dead runs."""
+    dead = [is_dead(run) for run in runs]
+    freq = [run["fdiv_hz"] for run in runs]
+    low, high = freq[:BANDS], freq[BANDS:2 * BANDS]
+    low_ran, high_ran = [not flag for flag in dead[:BANDS]], [not flag for flag in dead[BANDS:2 * BANDS]]
+    lines = []
+
+    # range, from the ends that ran
+    lowest = [band for band in range(BANDS) if low_ran[band]]
+    highest = [band for band in range(BANDS) if high_ran[band]]
+    if lowest:
+        lines.append(("fmin_ghz", low[lowest[-1]] / 1e9))
+    if highest:
+        lines.append(("fmax_ghz", high[highest[0]] / 1e9))
+
+    # overlap of adjacent bands, each pair judged on the two ends it uses
+    miss = [0.0] * BANDS
+    for job in range(2 * BANDS):
+        if not runs[job]["follows"]:
+            band = job % BANDS
+            miss[band] = max(miss[band], abs(runs[job]["fdiv_hz"] - runs[job]["ftank_hz"]) + MISS_EXTRA)
+    pairs = []
+    for band in range(BANDS - 1):
+        if not (low_ran[band] and high_ran[band + 1]):
+            continue
+        pair = high[band + 1] - low[band]
+        for side in (band, band + 1):
+            if miss[side] > 0:
+                pair = min(pair, -miss[side])
+        pairs.append(pair)
+    if pairs:
+        lines.append(("overlap_min_mhz", min(pairs) / 1e6))
+
+    # span in steps of its own band, taking the larger step on either side
+    ran = [low_ran[band] and high_ran[band] for band in range(BANDS)]
+    step = [None] * BANDS
+    for band in range(BANDS - 1):
+        if ran[band] and ran[band + 1]:
+            step[band] = (low[band] - low[band + 1] + high[band] - high[band + 1]) / 2
+    step[BANDS - 1] = step[BANDS - 2]
+    spans = []
+    for band in range(BANDS):
+        sides = [step[band]] + ([step[band - 1]] if band > 0 else [])
+        if not ran[band] or None in sides:
+            continue
+        local = max(sides)
+        spans.append((high[band] - low[band]) / local if local > 0 else 0.0)
+    if spans:
+        lines.append(("span_min_steps", min(spans)))
+
+    # lock band, gain, drift and reach
+    base = LOCK_BASE
+    lock = runs[base]["band"]
+    vctrl = [run["vctrl_v"] for run in runs]
+    if not (dead[base] or dead[base + 1]):
+        gain = 0.0
+        if abs(vctrl[base + 1] - vctrl[base]) > 1e-3:
+            gain = (freq[base + 1] - freq[base]) / (vctrl[base + 1] - vctrl[base]) / 1e6
+        lines.append(("kvco_lock_mhz_v", gain))
+    if step[lock] is not None:
+        lines.append(("step_lock_mhz", step[lock] / 1e6))
+    if step[lock] is not None and not any(dead[base:]):
+        drift = freq[base + 6] - freq[base + 3]
+        if drift < 0:
+            reach_hot = freq[base + 7] - freq[base + 6]
+            reach_cold = freq[base + 3] - freq[base + 2]
+        else:
+            reach_hot = freq[base + 6] - freq[base + 5]
+            reach_cold = freq[base + 4] - freq[base + 3]
+        margin = min(reach_hot, reach_cold) - abs(drift) - step[lock]
+        for run in runs[2 * BANDS:]:
+            if not run["follows"]:
+                margin = min(margin, -(abs(run["fdiv_hz"] - run["ftank_hz"]) + MISS_EXTRA))
+        lines += [("drift_mhz", drift / 1e6), ("reach_hot_mhz", reach_hot / 1e6),
+                  ("reach_cold_mhz", reach_cold / 1e6), ("reach_margin_mhz", margin / 1e6)]
+
+    # swing of the runs that ran, as a single-ended amplitude
+    swings = [run["swing_v"] / 2 for run, flag in zip(runs, dead) if not flag]
+    if swings:
+        lines += [("swing_min_v", min(swings)), ("swing_max_v", max(swings))]
+    lines.append(("dead_bands", sum(dead)))
+    return lines, [run for run, flag in zip(runs, dead) if flag]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if len(sys.argv) == 2:
+        path = Path(sys.argv[1])
+    elif folder:
+        path = Path(folder) / "osc_runs.txt"
+    else:
+        sys.exit("osc_bands: SIGNOFF_DIR must be set, or a record file given")
+    try:
+        runs = read_runs(path)
+        lines, dead = band_figures(runs)
+    except MeasureError as error:
+        sys.exit(f"osc_bands: {error}")
+    for run in dead:
+        print(f"osc: {describe(run)}")
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,239 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import osc_bands  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+BANDS = osc_bands.BANDS
+TOP = 3.40e9
+STEP = 10e6
+KVCO_SPAN = 60e6
+# lock band 20: its mid-supply pair, 0.1 V either side, then -40 C and 125 C at three points
+LOCK = 20
+LOCK_RUNS = [(3.195e9, 0.9), (3.205e9, 0.9), (3.190e9, 0.8), (3.200e9, 1.0),
+             (3.230e9, 0.4), (3.255e9, 0.9), (3.280e9, 1.4),
+             (3.180e9, 0.4), (3.205e9, 0.9), (3.230e9, 1.4)]
+
+
+def clean_runs():
+    """A bench whose every band runs: 10 MHz steps, 60 MHz of varactor span, 0.5 V swing."""
+    runs = []
+    for job in range(2 * BANDS):
+        band, sel = job % BANDS, job // BANDS
+        freq = TOP - band * STEP + sel * KVCO_SPAN
+        runs.append(record(job, band, sel, freq, 0.4 + sel, swing=0.5))
+    for number, (freq, vctrl) in enumerate(LOCK_RUNS):
+        runs.append(record(2 * BANDS + number, LOCK, 0.5, freq, vctrl, swing=0.5))
+    return runs
+
+
+def record(job, band, sel, freq, vctrl, swing):
+    return {"job": job, "band": band, "sel": sel, "fdiv_hz": freq, "ftank_hz": freq, "follows": 1,
+            "vctrl_v": vctrl, "swing_v": swing, "first_pp_v": 4 * swing, "last_pp_v": 4 * swing,
+            "peak_under_v": -0.01, "steal_v": 0.6}
+
+
+def fade(run, first, last, under=-0.15):
+    """The run's swing falls from first to last V pp with the peak under the replica."""
+    run.update(first_pp_v=first, last_pp_v=last, peak_under_v=under, swing_v=last / 2)
+
+
+# the deck's wrdata columns against the names the measurement uses
+FIELDS = {"jobs": "job", "bands": "band", "sels": "sel", "fall": "fdiv_hz", "tall": "ftank_hz",
+          "good": "follows", "vall": "vctrl_v", "wall": "swing_v", "first_pp": "first_pp_v",
+          "last_pp": "last_pp_v", "peak_under": "peak_under_v", "steal_v": "steal_v"}
+
+
+def write(path, runs, header=None):
+    """The records as the deck's wrdata writes them: a scale column, then one column a vector."""
+    lines = [" ".join(header or ["jobs"] + osc_bands.COLUMNS)]
+    for run in runs:
+        values = [run["job"]] + [run[FIELDS[name]] for name in osc_bands.COLUMNS]
+        lines.append(" ".join(f"{value:.8e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def figures(runs):
+    lines, dead = osc_bands.band_figures(runs)
+    return dict(lines), dead
+
+
+def test_known_bands():
+    values, dead = figures(clean_runs())
+    assert dead == []
+    assert values["dead_bands"] == 0
+    assert values["fmin_ghz"] == pytest.approx((TOP - 63 * STEP) / 1e9)
+    assert values["fmax_ghz"] == pytest.approx((TOP + KVCO_SPAN) / 1e9)
+    assert values["overlap_min_mhz"] == pytest.approx(50.0)
+    assert values["span_min_steps"] == pytest.approx(6.0)
+    assert values["kvco_lock_mhz_v"] == pytest.approx(50.0)
+    assert values["step_lock_mhz"] == pytest.approx(10.0)
+    assert values["drift_mhz"] == pytest.approx(-50.0)
+    # drift falls, so the hot side needs the reach above and the cold side the reach below
+    assert values["reach_hot_mhz"] == pytest.approx(25.0)
+    assert values["reach_cold_mhz"] == pytest.approx(25.0)
+    assert values["reach_margin_mhz"] == pytest.approx(25.0 - 50.0 - 10.0)
+    assert values["swing_min_v"] == pytest.approx(0.25)
+
+
+def test_lock_gain_keeps_its_sign():
+    runs = clean_runs()
+    runs[osc_bands.LOCK_BASE]["fdiv_hz"] = 3.205e9
+    runs[osc_bands.LOCK_BASE + 1]["fdiv_hz"] = 3.190e9
+    values, _ = figures(runs)
+    assert values["kvco_lock_mhz_v"] == pytest.approx(-75.0)
+
+
+@pytest.mark.parametrize("band", [10, 50])
+def test_the_narrowest_overlap_decides_wherever_it_is(band):
+    runs = clean_runs()
+    runs[band]["fdiv_hz"] += 45e6
+    values, _ = figures(runs)
+    assert values["overlap_min_mhz"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.4), (0.4, 0.3)])
+def test_the_smallest_swing_decides_in_either_order(first, second):
+    runs = clean_runs()
+    runs[5]["swing_v"], runs[70]["swing_v"] = first, second
+    values, _ = figures(runs)
+    assert values["swing_min_v"] == pytest.approx(0.15)
+
+
+def test_a_decaying_band_is_counted_and_never_sets_the_range():
+    runs = clean_runs()
+    for band in (61, 62, 63):
+        fade(runs[band], 0.50, 0.44)
+    fade(runs[BANDS], 1.0, 0.9)
+    values, dead = figures(runs)
+    assert values["dead_bands"] == 4
+    assert [run["job"] for run in dead] == [61, 62, 63, BANDS]
+    clean, _ = figures(clean_runs())
+    assert values["fmin_ghz"] == pytest.approx((TOP - 60 * STEP) / 1e9)
+    assert values["fmin_ghz"] > clean["fmin_ghz"]
+    assert values["fmax_ghz"] == pytest.approx((TOP - STEP + KVCO_SPAN) / 1e9)
+    assert values["fmax_ghz"] < clean["fmax_ghz"]
+    assert values["swing_min_v"] == pytest.approx(0.25)
+    text = osc_bands.describe(dead[0])
+    assert "band 61 at the window's low end" in text
+    assert "fell 12.00 %" in text
+
+
+def test_a_dead_band_end_leaves_its_pair_unjudged():
+    runs = clean_runs()
+    runs[30]["fdiv_hz"] += 55e6
+    fade(runs[30], 1.0, 0.9)
+    values, _ = figures(runs)
+    assert values["overlap_min_mhz"] == pytest.approx(50.0)
+    assert values["dead_bands"] == 1
+
+
+@pytest.mark.parametrize("first, last, under", [
+    (1.0, 0.97, -0.15),   # falls too little
+    (1.0, 0.90, -0.05),   # falls while the loop still steals current
+    (1.0, 1.05, -0.15),   # grows at full current
+])
+def test_a_band_that_holds_or_is_regulated_runs(first, last, under):
+    runs = clean_runs()
+    fade(runs[63], first, last, under)
+    values, dead = figures(runs)
+    assert dead == []
+    assert values["dead_bands"] == 0
+
+
+def test_the_bench_flags_the_decaying_bands_of_a_slow_hot_run():
+    runs = clean_runs()
+    # swing over the last 4 ns and peak under the replica of bands 53 to 63 at the low end,
+    # ss_hot, from the bench's own records
+    falls = [2.16, 2.56, 3.07, 3.67, 4.22, 4.98, 5.70, 6.60, 8.11, 10.04, 12.20]
+    unders = [-0.102, -0.107, -0.112, -0.117, -0.122, -0.127, -0.134, -0.140, -0.146, -0.152, -0.157]
+    for band, fall, under in zip(range(53, 64), falls, unders):
+        fade(runs[band], 1.0, 1.0 - fall / 100, under)
+    _, dead = figures(runs)
+    assert [run["band"] for run in dead] == list(range(56, 64))
+
+
+def test_a_dead_lock_run_leaves_the_reach_unprinted():
+    runs = clean_runs()
+    fade(runs[osc_bands.LOCK_BASE + 6], 1.0, 0.8)
+    values, _ = figures(runs)
+    assert "reach_margin_mhz" not in values
+    assert values["dead_bands"] == 1
+
+
+def test_a_divider_that_does_not_follow_fails_its_pairs():
+    runs = clean_runs()
+    runs[40]["follows"] = 0
+    runs[40]["fdiv_hz"] = runs[40]["ftank_hz"] - 3e6
+    values, _ = figures(runs)
+    assert values["overlap_min_mhz"] == pytest.approx(-4.0)
+
+
+def test_a_run_without_swing_fails():
+    runs = clean_runs()
+    runs[63]["first_pp_v"] = 0.0
+    with pytest.raises(MeasureError):
+        osc_bands.band_figures(runs)
+
+
+def test_records_round_trip(tmp_path):
+    runs = clean_runs()
+    fade(runs[63], 0.5, 0.4)
+    read = osc_bands.read_runs(write(tmp_path / "osc_runs.txt", runs))
+    assert figures(read)[0] == figures(runs)[0]
+
+
+@pytest.mark.parametrize("damage", ["header", "short", "word", "nan", "missing", "order", "band", "flag"])
+def test_garbled_records_fail(tmp_path, damage):
+    runs = clean_runs()
+    header = None
+    if damage == "header":
+        header = ["jobs"] + osc_bands.COLUMNS
+        header[4], header[5] = header[5], header[4]
+    elif damage == "missing":
+        del runs[-1]
+    elif damage == "order":
+        runs[10], runs[11] = runs[11], runs[10]
+    elif damage == "band":
+        runs[10]["band"] = 11
+    elif damage == "flag":
+        runs[10]["follows"] = 0.5
+    path = write(tmp_path / "osc_runs.txt", runs, header)
+    if damage == "short":
+        lines = path.read_text().splitlines()
+        lines[5] = " ".join(lines[5].split()[:-1])
+        path.write_text("\n".join(lines) + "\n")
+    elif damage in ("word", "nan"):
+        lines = path.read_text().splitlines()
+        words = lines[5].split()
+        words[4] = "3.2e9x" if damage == "word" else "nan"
+        lines[5] = " ".join(words)
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        osc_bands.read_runs(path)
+
+
+def test_the_script_fails_without_records(tmp_path):
+    result = subprocess.run([sys.executable, str(BENCHES / "osc_bands.py")], cwd=tmp_path,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "dead_bands" not in result.stdout
+
+
+def test_the_script_prints_the_count(tmp_path):
+    runs = clean_runs()
+    fade(runs[63], 0.5, 0.4)
+    write(tmp_path / "osc_runs.txt", runs)
+    result = subprocess.run([sys.executable, str(BENCHES / "osc_bands.py")], cwd=tmp_path,
+                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "dead_bands = 1" in result.stdout.splitlines()
+    assert "band 63 at the window's low end does not sustain oscillation" in result.stdout
