@@ -315,6 +315,46 @@ Lowest bands at ss_hot do not start by themselves
    decaying oscillation. The search does not reach these bands at ss_hot.
    It is still open.
 
+Oscillator bench read decaying bands as running
+   The oscillator bench starts each band from a kick scaled to the previous
+   band's swing and reads it within 7 or 8 ns, so at ss_hot a chain of
+   decaying bands still gave frequencies, the range rows were met and the
+   smallest swing (0.115 V) came from band 63. The deck now records the
+   swing over the first and the last nanosecond of each run's last 5 ns and
+   the detected peak against the replica, and ``benches/osc_bands.py`` counts
+   a run as dead when its swing falls by more than 3.3 % there with the peak
+   80 mV or more under the replica, that is with the tails at full current.
+   A dead run's frequency and swing stay out of the range, overlap, span,
+   reach and swing figures, and the ``osc_dead_bands`` row fails. At ss_hot
+   the bench's low end fell 2.2, 2.6, 3.1, 3.7 and 4.2 % in bands 53 to 57,
+   and 100 ns runs of the bench's circuit at 1.71 V with the tails at full
+   current, started from about 1.1 V peak to peak, held band 53 at 0.78 V,
+   slowed band 54 near 0.64 V, left band 55 still falling at 0.45 V and
+   decayed from band 56 on. So bands 56 to 63 are counted, five more than
+   the hand runs above found. On what ran, ss_hot now reads fmin 2.863 GHz
+   (band 55), the smallest swing 0.271 V and the span 4.34 steps (4.28 with
+   the dead bands), and tt reads as before.
+
+A linear start-up probe misjudged the bands
+   A first version ran each suspect band again for 4 ns from a kick of about
+   0.1 V peak to peak with the steal device off, and called it dead if that
+   swing fell. The answer depended on the kick and the presets. Band 55 grew
+   9 % in 1.25 ns from 0.12 V and 1 % from 0.10 V, and band 63 fell 2.6 % in
+   the bench against 10 % in a side run from 0.09 V. The pair's negative
+   conductance seems to grow with the swing over this range, so a linear start does
+   not tell whether the band holds its oscillation. The probe was dropped,
+   which also spared the 55 extra runs it took at ss_hot.
+
+Side decks cut from a bench's run ran at 1.8 V
+   A deck cut from a bench run's ``run.sp`` above its control section keeps
+   the deck's own ``.param vdd=1.8`` after signoff's ``.param vdd=1.71``, and
+   loses signoff's second supply line after the control section, so it runs
+   at 1.8 V. At ss_hot such runs kept bands 56 and 58 running and decayed
+   bands 60 to 62 only slowly (time constant about 140 ns in band 60), where
+   the same runs at 1.71 V decay from band 56 on (about 20 ns in band 60). A
+   side deck now sets the corner's supply on the deck's own line and prints
+   the supply it ran at.
+
 Tail bench varactor overflow at 3 mA a side
    With the tails at 3 mA a side at tt, one stepped level of the merged core
    stopped with "out of range for cosh" at 5 ps steps and voided the run.
