@@ -327,7 +327,7 @@ while job < njobs
   meas tran repnow avg v(xdut.vrep) from=$&start to=$&stop
   meas tran stealnow avg v(xdut.steal) from=$&start to=$&stop
 
-  * swing 5 ns and 1 ns before the end
+  * swing over the first and last nanosecond of the last 5 ns
   let w0 = stop - 5n
   let w1 = stop - 4n
   let w4 = stop - 1n

@@ -27,6 +27,8 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | osc_span | smallest varactor span, band steps | 5.07 | 4.28 | 4.46 | at least 4 | osc | met |
 | osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | | 2.727, 3.311; 30.4; 1.656; 4.41 | | as above | osc | met |
 | osc_*_ff_hot | the same at ff, 1.89 V, 125 C, passives low | | | 3.107, 3.700; 45.8; 1.667; 5.19 | as above | osc | met (3.1255 GHz and 2.056 V with the previous set point) |
+| osc_dead_bands | band runs whose swing falls with the tails at full current (single runs of the osc bench) | 0 | 8 (bands 56 to 63 at the window's low end) | | at most 0 | osc | open at ss_hot (project row) |
+| osc_dead_bands_ss_cold, osc_dead_bands_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low (single runs) | | 0 | 0 | at most 0 | osc | met (project rows) |
 | drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -33.4 | -30.0 | -47.3 | at least 0 | osc | open (project row) |
 | tail_ratio | tail sensitivity, split over merged, band nearest 3.2 GHz | 0.203 | 0.310 | 0.206 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
 | tail_ratio_ss_cold, tail_ratio_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 0.221 | 0.480 | at most 0.5 | tail | met (the ff_hot run gave no value with the previous set point) |
@@ -57,7 +59,7 @@ Bench CPU time a run, against the plan's budget. The command benches print their
 
 | Bench | CPU minutes a run | Budget | Source |
 |---|---|---|---|
-| osc | 6.5 at ff, 1.89 V, 125 C; 7.1 to 7.3 at tt | 5 | single runs |
+| osc | 6.1 at tt and 5.9 at ss_hot with the dead-band count (load average 5 to 7 on 8 cores); before it 6.5 at ff, 1.89 V, 125 C and 7.1 to 7.3 at tt | 5 | single runs |
 | tail | 2.2 to 2.5 (eleven runs) | 1.5 | CI run |
 | walk | 1.3 at tt | 2 | single run |
 | loop | 17.1, 15.2, 16.5 | 25 | CI run |
@@ -69,7 +71,9 @@ The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passiv
 
 The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. The model sees a walk only as a change of tuning curve, so its `walk_period_model` row judges the loop's response alone, and the transistor walk bench judges the hit on the tank. Each bank bit has a pull device on each switch drain, gated with its switch, that takes the drains to a regulated on-state rail (von, near 0.6 V) within an output period, and two nmos return the bit's bias resistors to von when it is on and to voff (near 0.39 V) when it is off, so no DC current flows through them. A switch's gate edge moves its drains by about the two rails' difference, so the drains land near their new rail by themselves. With this bank a walk across the major carry (31 to 32 and back) loses no output pulse, where the calibrated loop's bank lost pulses at ss_hot, but one period still moves by up to about 0.9 %, against a step share of 0.3 to 0.5 %: one period moves 4 to 5 ps at the switching, and the frequency overshoots the new band for about 5 ns. That is the open `walk_period` row. Until it is mended, CTRL.track_hold lets the integrator hold a walk, and a walk across a major carry should be expected to move one output period by up to 1 %.
 
-The amplitude loop integrates, so the swing has no static error that follows the bias current. Its set point is 0.73 of the Vgs of a 512/0.5 nfet diode held in weak inversion by a feed of nominally ibias/32, so it holds over supply and falls about 28 % from slow and cold to fast and hot. That fall is what the crossings that pair temperature against the passives need: cold and slow, the swing must stay above the level where the merged-tail reference sits on its own peak of frequency against current, and hot and fast it must be low enough for the tail ratio and the pair's stress. The held swing runs from 0.59 V at ss, 1.71 V, -40 C to 0.53 V at ff, 1.89 V, 125 C (tail bench). After bias_en the set point and the swing settle within 1 % in 0.75 us at ss, 1.71 V, -40 C with high passives (`powerup` bench, schematic, run by hand), before the calibration's first band count at 2.1 us. The four crossings that the corners can't pair (the kit's res and cap corners against process and temperature) are run by hand and recorded in `doc/crossings.rst`; every osc and tail row holds at all four on this set point. At ss_hot the lowest bands (61 to 63) at the pump window's low end do not sustain oscillation with the tails at full current, on this set point and on the one before; the calibration never reaches them there, and the item is listed as `start_margin`.
+The amplitude loop integrates, so the swing has no static error that follows the bias current. Its set point is 0.73 of the Vgs of a 512/0.5 nfet diode held in weak inversion by a feed of nominally ibias/32, so it holds over supply and falls about 28 % from slow and cold to fast and hot. That fall is what the crossings that pair temperature against the passives need: cold and slow, the swing must stay above the level where the merged-tail reference sits on its own peak of frequency against current, and hot and fast it must be low enough for the tail ratio and the pair's stress. The held swing runs from 0.59 V at ss, 1.71 V, -40 C to 0.53 V at ff, 1.89 V, 125 C (tail bench). After bias_en the set point and the swing settle within 1 % in 0.75 us at ss, 1.71 V, -40 C with high passives (`powerup` bench, schematic, run by hand), before the calibration's first band count at 2.1 us. The four crossings that the corners can't pair (the kit's res and cap corners against process and temperature) are run by hand and recorded in `doc/crossings.rst`; every osc and tail row holds at all four on this set point. At ss_hot the lowest bands (56 to 63) at the pump window's low end do not sustain oscillation with the tails at full current; the calibration never reaches them there, and the item is listed as `start_margin`.
+
+The osc bench counts such bands in `osc_dead_bands`. Each band run starts from a kick scaled to the previous band's swing and lasts 7 or 8 ns, too short to see a slow decay end, so the deck records each run's swing over the first and the last nanosecond of its last 5 ns and the detected peak against the replica, and `benches/osc_bands.py` counts a run as dead when that swing falls by more than 3.3 % with the peak 80 mV or more under the replica (the integrator near its floor, so the tails take full current). A dead run's frequency and swing stay out of fmin, fmax, the overlap, the span, the reach and the swing, which are judged on what ran, and the count row fails. In single runs tt counts none and reads as before; ss_hot counts bands 56 to 63 at the low end and reads fmin 2.863 GHz (band 55), the smallest swing 0.271 V and the span 4.34 steps (2.813 GHz, 0.115 V and 4.28 with them). 100 ns runs of the bench's circuit at 1.71 V with the tails at full current hold band 53, slow band 54 near 0.64 V peak to peak and decay from band 56 on.
 
 The oscillator core is drawn by `layout/vco_core.py` (`make build` writes `build/layout/vco_core.gds`, and `make layout-plot` redraws `doc/plots/layout.png`) and checked by `signoff/vco_core.toml`. It matches its schematic in Magic and netgen (the schematic less its estimated wire loads, with each varactor's vm written out as repeated units), and KLayout's deck finds nothing. Magic's full rules mark every varactor finger with licon.16, as they do on the kit's own generated varactor cell. The core measures 82.3 by 689.3 um (56,727 um2) and carries 3168 fF of extracted wiring, of which the 512 um set point diode and its longer ladder add about 160 fF on DC nodes, and the tank nodes keep 154 and 164 fF. Its extraction runs 5.4 % low in band 0 and 2.9 % low in band 63 at tt against the schematic (hand runs of the oscillator bench's circuit), because the tank's routing, the MIM rims and the switches' finger coupling add about 150 fF to each tank node against the 20 fF estimated. The `core` bench of the drawn configuration judges `core_cover` on the extracted core. It runs band 0 at the pump window's high end and band 63 at its low end. Each end starts from a preset amplitude loop, runs for 30 ns and is run again from the state it reached until its frequency, swing and integrator hold still. In single `signoff sim` runs, with the machine's load average at 4 to 6 on 8 cores, it took 2.2, 4.0 and 3.4 CPU minutes at tt, ss_hot and ff_cold. At ss_hot band 63 decays with the tails at full current (time constant 38 to 52 ns), on the extracted core and on the schematic alike, so that corner gives no value. The benches of `signoff/domainclock.toml` still simulate the schematic with its estimated wire loads, because the extracted core's range must first be widened. In one ss_hot run of the core bench on each, the extracted core took 2.4 times the schematic's CPU time.
 
