@@ -27,7 +27,7 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | osc_span | smallest varactor span, band steps | 5.07 | 4.28 | 4.46 | at least 4 | osc | met |
 | osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | | 2.727, 3.311; 30.4; 1.656; 4.41 | | as above | osc | met |
 | osc_*_ff_hot | the same at ff, 1.89 V, 125 C, passives low | | | 3.107, 3.700; 45.8; 1.667; 5.19 | as above | osc | met (3.1255 GHz and 2.056 V with the previous set point) |
-| osc_dead_bands | band runs whose swing falls with the tails at full current (single runs of the osc bench) | 0 | 8 (bands 56 to 63 at the window's low end) | | at most 0 | osc | open at ss_hot (project row) |
+| osc_dead_bands | band runs whose swing falls with the tails at full current (single runs of the osc bench) | 0 | 8 (bands 56 to 63 at the window's low end) | 0 | at most 0 | osc | open at ss_hot (project row) |
 | osc_dead_bands_ss_cold, osc_dead_bands_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low (single runs) | | 0 | 0 | at most 0 | osc | met (project rows) |
 | drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -33.4 | -30.0 | -47.3 | at least 0 | osc | open (project row) |
 | tail_ratio | tail sensitivity, split over merged, band nearest 3.2 GHz | 0.203 | 0.310 | 0.206 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
