@@ -32,7 +32,7 @@ estimated wire loads, or the C++ loop model with the Verilated logic, fed by
 block simulations at the same corner. Only the drawn core's own section
 gives figures of an extracted layout. Unless a table says otherwise, the figures are from
 ``signoff run signoff/domainclock.toml`` in the clean-clone CI run of this
-landing (1983 s of wall time and 157.8 CPU minutes on 8 cores).
+landing (2076 s of wall time and 162.9 CPU minutes on 8 cores).
 
 Ports
 -----
@@ -280,9 +280,9 @@ the bias block, and every band is read after its amplitude has settled.
      - ff_cold
      - ss, 1.71 V, -40 C, high
      - ff, 1.89 V, 125 C, low
-   * - Lowest frequency (band 63, vctrl 0.40 V), GHz
+   * - Lowest frequency (lowest band that runs, vctrl 0.40 V), GHz
      - 2.893
-     - 2.813
+     - 2.863
      - 3.022
      - 2.727
      - 3.107
@@ -306,10 +306,16 @@ the bias block, and every band is read after its amplitude has settled.
      - 1.667
    * - Smallest varactor span, band steps
      - 5.07
-     - 4.28
+     - 4.34
      - 4.46
      - 4.41
      - 5.19
+   * - Band runs that do not sustain oscillation (osc_dead_bands)
+     - 0
+     - 8
+     - 0
+     - 0
+     - 0
    * - Band nearest 3.2 GHz at vdd/2
      - 25
      - 11
@@ -342,7 +348,7 @@ the bias block, and every band is read after its amplitude has settled.
      - -59.7
    * - Single-ended amplitude over the bands, V
      - 0.50 to 0.70
-     - 0.12 to 0.81
+     - 0.27 to 0.81
      - 0.52 to 0.71
      - 0.47 to 0.80
      - 0.50 to 0.70
@@ -359,9 +365,13 @@ the bias block, and every band is read after its amplitude has settled.
      - 1.64
      - 1.21
 
-At ss_hot the amplitude's low end, 0.12 V, is band 63 at vctrl 0.40 V, which does not
-sustain oscillation there (see the drawn core below and the pending item
-``start_margin``); the bench reads it from a kick over 8 ns.
+At ss_hot bands 56 to 63 at vctrl 0.40 V do not sustain oscillation with the
+tails at full current. The bench calls a run dead when its swing falls more
+than 3.3 % over the last 4 ns with the detected peak 80 mV or more under the
+replica, and leaves it out of the range, overlap, span, reach and amplitude
+figures above, so at ss_hot the lowest frequency is band 55's. The calibration
+never reaches these bands at ss_hot. They stay open as ``osc_dead_bands`` and
+``start_margin``.
 
 The tuning curves at tt are in ``doc/plots/tuning.png``, drawn from the tt osc
 run of this landing's CI run, and the bench prints
@@ -417,8 +427,11 @@ cml2cmos and div2, one ``signoff sim`` run a corner) reads 2.823 to
 3.311 GHz at tt and 2.943 to 3.452 GHz at ff_cold. At ss_hot band 0 reaches
 only 3.176 GHz, and band 63 at the window's low end does not oscillate: with
 the tails at full current its swing decays with a time constant of 38 to
-52 ns, on the schematic as well, and div2 stops dividing once it has fallen. The PLL's other
-figures below are still from the schematic with estimated wire loads.
+52 ns, on the schematic as well, and div2 stops dividing once it has fallen. The ``core`` bench simulates
+Magic's netlist with its identical parallel fingers merged into one instance
+each (316 devices for 573), which gives the same figures as the unmerged
+netlist at a third of its CPU time. The PLL's other figures below are still
+from the schematic with estimated wire loads.
 
 Tail sensitivity
 ~~~~~~~~~~~~~~~~
@@ -574,8 +587,9 @@ dividers fitted at that corner to the transistor oscillator, every other
 block on transistors and the Verilated logic through d_cosim, preset to the
 band and in ACQUIRE with LOCK_WINDOW at 4. It acquires from vctrl at
 mid-supply and takes a 500 ps phase step of the reference at 3.5 us. The
-Verilog-A fit takes its level and its fb_clk edge from a held run of the
-ten-cycle deck itself. The two ten-cycle runs put every block on
+Verilog-A fit takes its level, its slope and its fb_clk edge from two held
+runs of the ten-cycle deck itself, the second at the lock point that the
+first shows. The two ten-cycle runs put every block on
 transistors, start at vctrl and C1 just before the step with fb_clk 50 ps
 late and early against the settled error, and give the power.
 
@@ -595,39 +609,38 @@ late and early against the settled error, and give the power.
      - 11
      - 41
    * - Settled error before the step, fb_clk minus ref_clk, ps
-     - -10.1
-     - -16.2
-     - -6.5
+     - -10.2
+     - -17.1
+     - -6.6
    * - Logic's lock flag, and when it rose (us)
      - 1, 0.43
      - 1, 0.43
      - 1, 0.43
    * - Drift the ten-cycle runs share, ps a cycle
-     - 1.05
-     - -0.09
-     - -3.91
+     - 0.67
+     - -0.04
+     - -2.25
    * - C1 charged more in the late run, mV
-     - 8.32
-     - 4.26
-     - 3.51
+     - 5.65
+     - 4.24
+     - 7.27
    * - Largest step-response difference from the model, % of the step
-     - 7.5
-     - 6.4
-     - 9.9
+     - 7.4
+     - 6.9
+     - 9.2
    * - Supply power of the analog blocks, mW
      - 15.8
      - 16.6
-     - 14.3
+     - 14.4
    * - Bench CPU time, minutes
-     - 17.1
-     - 15.2
-     - 16.5
+     - 19.7
+     - 18.9
+     - 20.5
 
-At ff_cold the two ten-cycle runs share a drift of -3.9 ps a cycle, against
-the 2 ps that ``locked`` allows, so ``locked`` is 0 there. vctrl rises in both
-runs over the judged cycles. Part of the cause is the Verilog-A fit, whose
-slope is read from oscillator-alone runs a third below the whole top's, so
-the settling run locks where the transistors do not run at 3.2 GHz. The
+At ff_cold the two ten-cycle runs share a drift of -2.25 ps a cycle, against
+the 2 ps that ``locked`` allows, so ``locked`` is 0 there. Both runs open
+about 14 ps later than the settled error plus their offset and then drift
+together, about 0.7 MHz of frequency error in the transistor runs. The
 settling run holds lock at every corner.
 
 The lock transient at tt, with the model's response to the same step, is in

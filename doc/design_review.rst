@@ -548,24 +548,41 @@ Found while repairing and drawing the core
        agree with transient runs within 0.5 MHz.
      - ``walk_period_model`` at every corner, and the tank fit's tests.
    * - X2
-     - At ss_hot bands 61 to 63 at vctrl 0.40 V do not sustain oscillation
-       with the tails at full current (hand runs from a kick, 150 ns, on
-       either set point; the core bench on the extracted core and on the
-       schematic). The calibration never reaches these bands at ss_hot.
+     - At ss_hot bands 56 to 63 at vctrl 0.40 V do not sustain oscillation
+       with the tails at full current. The osc bench counts them, and 100 ns
+       runs of its circuit at 1.71 V from about 1.1 V peak to peak decay
+       from band 56 on while bands 53 and 54 hold. Earlier hand runs named
+       61 to 63, but a deck cut above its control section keeps the deck's
+       own 1.8 V, and at 1.8 V bands 56 and 58 still run. The calibration
+       never reaches these bands at ss_hot.
      - margin
-     - Open: more negative conductance in the lowest bands, which the split
-       tails bound near omega C1.
-     - ``core_cover`` at ss_hot, which reports the decay; listed as
+     - Open. The split tails bound the pair's negative conductance near
+       omega C1. A trial core with C1 at 0.80 pF, wire loads taken from the
+       extraction and a retrimmed bank held band 63 at ss_hot (0.70 mS to
+       spare in AC, 1.23 V peak to peak on the extracted core) and met
+       ``core_cover`` at the three corners, but raised the tail ratio to
+       0.41 at ss_hot and 0.634 at the hand crossing H4, stopped the tail
+       deck at ss, 1.71 V, -40 C on the varactor's overflow, and took
+       ``walk_period`` at ss_hot to -1.209 %. It was not taken into the
+       core.
+     - ``osc_dead_bands`` at ss_hot and ``core_cover`` at ss_hot; listed as
        ``start_margin``.
    * - X3
-     - The oscillator bench reads each band over 7 to 8 ns from a kick
+     - The oscillator bench read each band over 7 to 8 ns from a kick
        scaled to the neighbouring band's swing, so a decaying band still
-       gives a frequency and the ss_hot swing minimum (0.115 V) comes from
+       gave a frequency and the ss_hot swing minimum (0.115 V) came from
        one.
      - false assurance
-     - Open, with X2: the bench is to report a band whose swing falls with
-       the tails at full current, as the core bench does.
-     - Listed as ``start_margin``.
+     - The deck records each run's swing over the first and last
+       nanosecond of its last 5 ns and the detected peak against the
+       replica. ``benches/osc_bands.py`` calls a run dead when its swing
+       falls more than 3.3 % there with the peak 80 mV or more under the
+       replica, keeps it out of the range, overlap, span, reach and swing
+       figures, and counts it. A band that decays while the amplitude loop
+       still steals current is caught only once the chain of bands has
+       pulled the loop to its floor.
+     - ``osc_dead_bands`` at every corner and both osc crossings, and the
+       script's tests.
    * - X4
      - The tail bench, a plain deck, lost its run whenever the varactor
        model's cosh overflowed on one stepped level (ff, 1.89 V, 125 C and
@@ -578,18 +595,47 @@ Found while repairing and drawing the core
        tests.
    * - X5
      - On the falling set point the loop bench's two ten-cycle runs at
-       ff_cold share a drift of -3.9 ps a cycle (limit 2); vctrl rises in
+       ff_cold shared a drift of -3.9 ps a cycle (limit 2); vctrl rises in
        both over the judged cycles. A side run with the held and both
        ten-cycle runs at one 5 ps step limit read -3.4, so the lead run's
        retry at a finer step is not the cause.
      - breaks a row
-     - Open. Side runs point to the Verilog-A fit as part of the cause: its
-       held run lies 50 mV from the whole top's lock point at ff_cold, and
-       the oscillator-alone runs read the slope 56 MHz/V against 76 MHz/V
-       between two held runs. A held run moved to its own lock point gave
-       -2.7, and with the slope from two held runs -2.2, so part of the
-       drift is still unexplained.
-     - ``lock_corners`` at ff_cold.
+     - Partly mended. The held run lay 50 mV from the whole top's lock
+       point at ff_cold, and the oscillator-alone runs read the slope
+       56 MHz/V against 76 MHz/V between two held runs. The held run is now
+       made again at the lock point it shows, the slope comes from the two
+       held runs, and all three runs share one step limit. The drift reads
+       -2.25 ps a cycle at ff_cold (0.67 at tt, -0.04 at ss_hot). Both
+       ten-cycle runs still open about 14 ps late and drift together, which
+       points at the pump after pump_en (T3, T9).
+     - ``lock_corners`` at ff_cold, and the loop bench's tests of the held
+       runs.
+   * - X6
+     - Magic's netlist of the drawn core is flat and finger by finger (573
+       devices against the schematic's 167 instances) and costs 4.1 times
+       the schematic's CPU in the osc and walk benches at tt. The osc bench
+       ran past its 20 minutes on it.
+     - blocks rows
+     - ``layout/merge_parallel.py`` merges parallel devices that agree in
+       model, nodes, size and junction areas into one instance with m=N
+       (316 devices), the same circuit. The core, osc and walk figures at tt
+       agree with Magic's netlist to 2e-6 and 1.2e-4 of their values, and
+       the cost falls to 1.25 to 1.44 times the schematic's (loopgain 2.6).
+     - ``core`` bench of the drawn configuration, which now simulates the
+       merged netlist, and the script's tests.
+   * - X7
+     - On the merged extraction at tt (single runs) ``osc_span`` reads 3.09
+       band steps (the major carry steps 17.4 MHz against 12.3 on the
+       schematic), the loop bench reads locked 0 (shared drift 3.1 ps a
+       cycle) and ``model_agreement`` 300 %, and the tail bench's open
+       cores are still written from the schematic's tagged lines. With the
+       extraction in every bench CI would take about 215 CPU minutes.
+     - blocks rows
+     - Open: the bank's weights and the loop's fit must follow the
+       extracted core, the tail bench must take its open cores from the
+       given netlist by net, and run time must come down before the PLL's
+       benches simulate the extraction.
+     - Listed as ``extracted_core``.
 
 Loop run times
 --------------

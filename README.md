@@ -16,19 +16,19 @@ bias --> ibias_cp (fraction of vdd over an R1-matched resistor), ibias_vco
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner, except `core_cover`, which is from the extracted drawn core. All of them come from one `.ci/run` on a clean clone of this landing's code (1983 s of wall time and 157.8 CPU minutes on 8 cores), and CI repeats every row at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
+Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner, except `core_cover`, which is from the extracted drawn core. All of them come from one `.ci/run` on a clean clone of this landing's code (2076 s of wall time and 162.9 CPU minutes on 8 cores), and CI repeats every row at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| osc_fmin | lowest frequency, GHz | 2.893 | 2.813 | 3.022 | at most 3.12 | osc | met |
+| osc_fmin | lowest frequency of the bands that run, GHz | 2.893 | 2.863 (band 55; 2.813 with the dead bands read as running) | 3.022 | at most 3.12 | osc | met |
 | osc_fmax | highest frequency, GHz | 3.489 | 3.332 | 3.656 | at least 3.28 | osc | met |
 | osc_overlap | smallest overlap of adjacent bands, MHz | 41.8 | 21.4 | 50.0 | at least 0 | osc | met |
 | osc_stress | largest device voltage, V | 1.631 | 1.492 | 1.607 | at most 1.95 | osc | met |
-| osc_span | smallest varactor span, band steps | 5.07 | 4.28 | 4.46 | at least 4 | osc | met |
+| osc_span | smallest varactor span, band steps | 5.07 | 4.34 (4.28 with the dead bands) | 4.46 | at least 4 | osc | met |
 | osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | | 2.727, 3.311; 30.4; 1.656; 4.41 | | as above | osc | met |
 | osc_*_ff_hot | the same at ff, 1.89 V, 125 C, passives low | | | 3.107, 3.700; 45.8; 1.667; 5.19 | as above | osc | met (3.1255 GHz and 2.056 V with the previous set point) |
-| osc_dead_bands | band runs whose swing falls with the tails at full current (single runs of the osc bench) | 0 | 8 (bands 56 to 63 at the window's low end) | 0 | at most 0 | osc | open at ss_hot (project row) |
-| osc_dead_bands_ss_cold, osc_dead_bands_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low (single runs) | | 0 | 0 | at most 0 | osc | met (project rows) |
+| osc_dead_bands | band runs whose swing falls with the tails at full current | 0 | 8 (bands 56 to 63 at the window's low end) | 0 | at most 0 | osc | open at ss_hot (project row) |
+| osc_dead_bands_ss_cold, osc_dead_bands_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 0 | 0 | at most 0 | osc | met (project rows) |
 | drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -33.4 | -30.0 | -47.3 | at least 0 | osc | open (project row) |
 | tail_ratio | tail sensitivity, split over merged, band nearest 3.2 GHz | 0.203 | 0.310 | 0.206 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
 | tail_ratio_ss_cold, tail_ratio_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 0.221 | 0.480 | at most 0.5 | tail | met (the ff_hot run gave no value with the previous set point) |
@@ -42,18 +42,18 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | walk_period_model | period change margin during walks, % (model) | 0.065 | 0.022 | 0.062 | at least 0 | model | met (project row; -0.155 at ss_hot with the old bank fit) |
 | walk_period | period change margin, worst of 31 to 32, 32 to 31 and 31 to 30, % | -0.328 | -0.512 | -0.228 | at least 0 | walk | open, no pulse lost |
 | lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | 1 | 1 | 0 | at least 1 | loop | open at ff_cold (see below) |
-|  | settled error before the step, last and worst of 50 cycles, ps | -10.1, 10.2 | -16.2, 16.4 | -6.5, 6.5 | within 20 | loop, settling run |  |
-|  | drift the two transistor runs share, ps a cycle | 1.05 | -0.09 | -3.91 | within 2 | loop, transistor runs |  |
-|  | C1 charged more in the late run, mV | 8.32 | 4.26 | 3.51 | above 0 | loop, transistor runs |  |
+|  | settled error before the step, last and worst of 50 cycles, ps | -10.2, 10.3 | -17.1, 17.1 | -6.6, 6.6 | within 20 | loop, settling run |  |
+|  | drift the two transistor runs share, ps a cycle | 0.67 | -0.04 | -2.25 | within 2 | loop, transistor runs |  |
+|  | C1 charged more in the late run, mV | 5.65 | 4.24 | 7.27 | above 0 | loop, transistor runs |  |
 |  | the logic's lock flag through d_cosim | 1 | 1 | 1 |  | loop, settling run |  |
-| model_agreement | largest step-response difference from the model, % of the step | 7.49 | 6.36 | 9.86 | at most 20 | loop | met |
+| model_agreement | largest step-response difference from the model, % of the step | 7.36 | 6.91 | 9.17 | at most 20 | loop | met |
 | power | supply power of the analog blocks in lock, mW | 15.8 | | | at most 30 at tt | loop, transistor runs | met |
 | logic_failures, logic_cases, reset_unknowns | failed checks, cases, unknown outputs after reset | 0, 46, 0 |  |  | 0, at least 6, 0 | logic | met |
-| core_cover | margin by which the extracted drawn core covers 3.12 to 3.28 GHz, MHz | +30.7 | no value (band 63 decays; band 0 gives -103.5) | +171.8 | at least 0 | core, vco_core configuration | open |
+| core_cover | margin by which the extracted drawn core covers 3.12 to 3.28 GHz, MHz (merged extraction) | +30.7 | no value (band 63 decays; band 0 gives -103.5) | +171.8 | at least 0 | core, vco_core configuration | open |
 | ref_spur rows, jitter | | | | | | spur, noise | not built |
 | flow rows, power_total_mw | | | | | | flow | not built |
 
-`lock_corners` misses at ff_cold on the drift that the two ten-cycle transistor runs share, -3.9 ps a cycle against a limit of 2, while the settled error, the correction's sign and the model's agreement are met. In that CI run the lead run had been retried at a 5 ps step limit after the varactor model's overflow, while the held run that fits the Verilog-A oscillator and the lag run ran at 6.25 ps. A side run of the loop bench with all three at 5 ps and no retry still read -3.4 ps a cycle (-0.9 at ss_hot and 0.14 at tt), so the step is not the cause. vctrl rises in both runs over the judged cycles. Side runs point to the fit of the Verilog-A oscillator as part of the cause. Its held run sits where the oscillator-alone runs put 3.2 GHz, which at ff_cold is 50 mV from where the whole top runs at 3.2 GHz, and the oscillator-alone runs read the band's slope as 56 MHz/V against 76 MHz/V between two held runs, so the settling run locks at a vctrl where the transistors do not run at 3.2 GHz. Moving the held run to its own lock point took the drift to -2.7 ps a cycle, and taking the slope from two held runs to -2.2, so part of it is still unexplained.
+`lock_corners` misses at ff_cold on the drift that the two ten-cycle transistor runs share, -2.25 ps a cycle against a limit of 2, while the settled error, the correction's sign and the model's agreement are met. The loop bench now runs the held run and both ten-cycle runs at one 5 ps step limit, makes the held run again at the lock point it shows when that lies more than 10 mV from the first, and takes the Verilog-A oscillator's slope from the two held runs. At the previous landing the held run sat where oscillator-alone runs put 3.2 GHz, 50 mV from where the whole top runs at 3.2 GHz at ff_cold, and the oscillator-alone runs read the slope as 56 MHz/V against 76 MHz/V between two held runs, so the settling run locked where the transistors did not run at 3.2 GHz; the drift read -3.9 ps a cycle. With the fit now within about 13 mV of a held run at 3.199 GHz, both ten-cycle runs still open about 14 ps later than the settled error plus their 50 ps offset and then drift together, which is about 0.7 MHz of frequency error in the transistor runs. The pump's behaviour once pump_en rises (the driver skew and both switches briefly off, T3 and T9 of the design review) is the next suspect, and its repair comes with the spur bench.
 
 Bench CPU time a run, against the plan's budget. The command benches print their own; osc and walk are plain decks, timed by hand in single `signoff sim` runs of this landing's code. osc and tail stay over their lines: each holds an integrating amplitude loop that must settle in every band, and the tail deck carries three cores in every transient.
 
@@ -62,10 +62,10 @@ Bench CPU time a run, against the plan's budget. The command benches print their
 | osc | 6.1 at tt and 5.9 at ss_hot with the dead-band count (load average 5 to 7 on 8 cores); before it 6.5 at ff, 1.89 V, 125 C and 7.1 to 7.3 at tt | 5 | single runs |
 | tail | 2.2 to 2.5 (eleven runs) | 1.5 | CI run |
 | walk | 1.3 at tt | 2 | single run |
-| loop | 17.1, 15.2, 16.5 | 25 | CI run |
-| loopgain | 2.6, 1.9, 2.0 | 3 | CI run |
-| model | 9.0, 6.3, 8.4 | 10 | CI run |
-| core (drawn core) | 2.2, 4.0, 3.4 | 4 | single runs |
+| loop | 19.7, 18.9, 20.5 (17.1, 15.2, 16.5 before the held runs and the one step limit) | 25 | CI run |
+| loopgain | 2.8, 1.7, 2.0 | 3 | CI run |
+| model | 8.8, 6.2, 8.4 | 10 | CI run |
+| core (drawn core) | 0.43 at tt on the merged extraction and 1.21 on Magic's netlist; 2.2, 4.0, 3.4 on Magic's netlist at the previous landing | 4 | single runs |
 
 The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passives and at ff, 1.89 V, 125 C with low passives. `drift_reach` and `walk_period_model` are the project's own rows. The oscillator's tuning curves are in `doc/plots/tuning.png` and the lock transient in `doc/plots/lock_transient.png`, both drawn from the tt runs of the CI run above, and the datasheet gives Kvco, the step and the amplitude at every corner and crossing.
 
@@ -75,7 +75,7 @@ The amplitude loop integrates, so the swing has no static error that follows the
 
 The osc bench counts such bands in `osc_dead_bands`. Each band run starts from a kick scaled to the previous band's swing and lasts 7 or 8 ns, too short to see a slow decay end, so the deck records each run's swing over the first and the last nanosecond of its last 5 ns and the detected peak against the replica, and `benches/osc_bands.py` counts a run as dead when that swing falls by more than 3.3 % with the peak 80 mV or more under the replica (the integrator near its floor, so the tails take full current). A dead run's frequency and swing stay out of fmin, fmax, the overlap, the span, the reach and the swing, which are judged on what ran, and the count row fails. In single runs tt counts none and reads as before; ss_hot counts bands 56 to 63 at the low end and reads fmin 2.863 GHz (band 55), the smallest swing 0.271 V and the span 4.34 steps (2.813 GHz, 0.115 V and 4.28 with them). 100 ns runs of the bench's circuit at 1.71 V with the tails at full current hold band 53, slow band 54 near 0.64 V peak to peak and decay from band 56 on.
 
-The oscillator core is drawn by `layout/vco_core.py` (`make build` writes `build/layout/vco_core.gds`, and `make layout-plot` redraws `doc/plots/layout.png`) and checked by `signoff/vco_core.toml`. It matches its schematic in Magic and netgen (the schematic less its estimated wire loads, with each varactor's vm written out as repeated units), and KLayout's deck finds nothing. Magic's full rules mark every varactor finger with licon.16, as they do on the kit's own generated varactor cell. The core measures 82.3 by 689.3 um (56,727 um2) and carries 3168 fF of extracted wiring, of which the 512 um set point diode and its longer ladder add about 160 fF on DC nodes, and the tank nodes keep 154 and 164 fF. Its extraction runs 5.4 % low in band 0 and 2.9 % low in band 63 at tt against the schematic (hand runs of the oscillator bench's circuit), because the tank's routing, the MIM rims and the switches' finger coupling add about 150 fF to each tank node against the 20 fF estimated. The `core` bench of the drawn configuration judges `core_cover` on the extracted core. It runs band 0 at the pump window's high end and band 63 at its low end. Each end starts from a preset amplitude loop, runs for 30 ns and is run again from the state it reached until its frequency, swing and integrator hold still. In single `signoff sim` runs, with the machine's load average at 4 to 6 on 8 cores, it took 2.2, 4.0 and 3.4 CPU minutes at tt, ss_hot and ff_cold. At ss_hot band 63 decays with the tails at full current (time constant 38 to 52 ns), on the extracted core and on the schematic alike, so that corner gives no value. The benches of `signoff/domainclock.toml` still simulate the schematic with its estimated wire loads, because the extracted core's range must first be widened. In one ss_hot run of the core bench on each, the extracted core took 2.4 times the schematic's CPU time.
+The oscillator core is drawn by `layout/vco_core.py` (`make build` writes `build/layout/vco_core.gds`, and `make layout-plot` redraws `doc/plots/layout.png`) and checked by `signoff/vco_core.toml`. It matches its schematic in Magic and netgen (the schematic less its estimated wire loads, with each varactor's vm written out as repeated units), and KLayout's deck finds nothing. Magic's full rules mark every varactor finger with licon.16, as they do on the kit's own generated varactor cell. The core measures 82.3 by 689.3 um (56,727 um2) and carries 3168 fF of extracted wiring, of which the 512 um set point diode and its longer ladder add about 160 fF on DC nodes, and the tank nodes keep 154 and 164 fF. Its extraction runs 5.4 % low in band 0 and 2.9 % low in band 63 at tt against the schematic (hand runs of the oscillator bench's circuit), because the tank's routing, the MIM rims and the switches' finger coupling add about 150 fF to each tank node against the 20 fF estimated. The `core` bench of the drawn configuration judges `core_cover` on the extracted core. It runs band 0 at the pump window's high end and band 63 at its low end. Each end starts from a preset amplitude loop, runs for 30 ns and is run again from the state it reached until its frequency, swing and integrator hold still. In single `signoff sim` runs, with the machine's load average at 4 to 6 on 8 cores, it took 2.2, 4.0 and 3.4 CPU minutes at tt, ss_hot and ff_cold. At ss_hot band 63 decays with the tails at full current (time constant 38 to 52 ns), on the extracted core and on the schematic alike, so that corner gives no value. The benches of `signoff/domainclock.toml` still simulate the schematic with its estimated wire loads. On the merged extraction at tt the osc bench reads a span of 3.09 band steps and the loop bench loses lock, the tail bench still builds its open cores from the schematic, and CI would grow to about 215 CPU minutes (design review, X7), so the bank, the loop's fit and the tail bench must follow the extraction first. In one ss_hot run of the core bench on each, the extracted core took 2.4 times the schematic's CPU time.
 
 Magic's netlist of the core is flat and finger by finger, with 573 devices (239 nfet, 92 pfet, 56 varactor units, 32 MIM and 154 resistor segments) against the schematic's 167 instances. `make pex`, part of `make build`, has `signoff extract` write it into `build/layout/magic/`, and `layout/merge_parallel.py` then merges each group of parallel devices that agree in model, nodes, size and junction areas into one instance with m=N, which ngspice evaluates once. That leaves 316 devices and moves no node and no capacitance. A MOSFET's source and drain may be exchanged along with their areas, and so may a resistor's ends. A merged MOSFET, MIM or resistor also gets mult=N, so that its mismatch spread is that of N devices. The varactor model takes no mult, so under mismatch samples a merged group of 28 units would move as one unit with one unit's spread. No mismatch row simulates the drawn core yet. `signoff/vco_core.toml` names the merged netlist as the core's `extracted` netlist, and signoff matches it to the schematic and finds all 3168 fF of Magic's wiring in it. The core bench since runs on it. Single `signoff sim` runs at tt, with the machine's load average at 5 to 7 on 8 cores, gave these CPU minutes (the osc bench at 27 C):
 
