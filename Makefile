@@ -119,8 +119,7 @@ $(LAYOUT_GDS): layout/vco_core.py
 
 # The drawn core is matched against its schematic less the estimated wire loads, which the
 # benches still simulate, and with each varactor's vm written out as repeated units, because
-# LVS counts only m. The benches keep vm, since 28 instances a side cost the osc bench about
-# three times its CPU time.
+# LVS counts only m. The benches keep vm, which ngspice evaluates once a side.
 LAYOUT_LVS := build/layout/vco_core_lvs.sp
 
 $(LAYOUT_LVS): spice/vco_core.sp

@@ -399,6 +399,7 @@ def fit_oscillator(corner, band, finer=0):
 
     anchor = middle + measure.tuning_offset(mid - TARGET_HZ, kvco, kvco2)
     held, edges, rise, name = held_frequency(corner, band, anchor, finer)
+    names = [name]
 
     # The whole top can run a few MHz off the oscillator alone, which puts the lock point tens of
     # mV from the anchor, too far to reach on the runs alone's slope. The held run is then made
@@ -409,13 +410,14 @@ def fit_oscillator(corner, band, finer=0):
         first, first_held = anchor, held
         anchor = moved
         held, edges, rise, name = held_frequency(corner, band, anchor, finer)
+        names.append(name)
         kvco = (held - first_held) / (anchor - first) - kvco2 * (anchor + first - 2 * middle)
 
     # The model and the settling run start at vdd/2, so the fit is written there.
     offset = middle - anchor
     slope = kvco + 2 * kvco2 * (anchor - middle)
     return {"f0": held + slope * offset + kvco2 * offset * offset, "vc0": middle, "kvco": kvco, "kvco2": kvco2,
-            "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges, "tedge": rise, "held_run": name}
+            "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges, "tedge": rise, "held_runs": names}
 
 
 def ten_cycle_deck(corner, band, vctrl, mid, pump_on=None, shift=0.0):
@@ -818,7 +820,8 @@ def split_attempt(corner, band, stop, finer, lines):
     drift = measure.shared_drift(lead["errors"], lag["errors"])
     lines.append(f"shared_drift_ps_per_cycle = {drift * 1e12:.6g}")
     steady = abs(drift) < DRIFT_LIMIT
-    reached = max(corner.step_levels[name] for name in (fit["held_run"], "cycles_lead", "cycles_lag"))
+    # Both held runs count, since the slope comes from the two of them.
+    reached = max(corner.step_levels[name] for name in (*fit["held_runs"], "cycles_lead", "cycles_lag"))
     return {"locked": int(bool(settle["locked"]) and counted and signed and steady), "phase_error_ps": settle["phase_error_ps"],
             "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2}, reached
 

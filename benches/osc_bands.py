@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, read_wrdata  # noqa: E402
 
 BANDS = 64
 JOBS = 2 * BANDS + 10
@@ -32,34 +32,23 @@ LOCK_BASE = 2 * BANDS + 2
 
 def read_runs(path):
     """The deck's records as dicts, one a job in job order, checked for shape and values."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from error
-    if not lines or lines[0].split() != COLUMNS[:1] + COLUMNS:
+    columns = read_wrdata(path, COLUMNS)
+    if [word.lower() for word in Path(path).read_text().split("\n", 1)[0].split()] != COLUMNS[:1] + COLUMNS:
         raise MeasureError(f"{path}: the header is not the osc deck's")
     runs = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(COLUMNS) + 1:
-            raise MeasureError(f"{path} line {number}: {len(words)} fields, {len(COLUMNS) + 1} expected")
-        try:
-            values = [float(word) for word in words]
-        except ValueError as error:
-            raise MeasureError(f"{path} line {number}: {error}") from error
+    for job, values in enumerate(zip(*(columns[name] for name in COLUMNS))):
         if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} line {number}: a value is not finite")
-        run = dict(zip(COLUMNS, values[1:]))
+            raise MeasureError(f"{path} run {job}: a value is not finite")
+        run = dict(zip(COLUMNS, values))
         for name in ("jobs", "bands", "good"):
             if run[name] != int(run[name]) or (name == "good" and run[name] not in (0, 1)):
-                raise MeasureError(f"{path} line {number}: {name} is {run[name]}")
-        run = {
+                raise MeasureError(f"{path} run {job}: {name} is {run[name]}")
+        runs.append({
             "job": int(run["jobs"]), "band": int(run["bands"]), "sel": run["sels"],
             "fdiv_hz": run["fall"], "ftank_hz": run["tall"], "follows": int(run["good"]),
             "vctrl_v": run["vall"], "swing_v": run["wall"], "first_pp_v": run["first_pp"],
             "last_pp_v": run["last_pp"], "peak_under_v": run["peak_under"], "steal_v": run["steal_v"],
-        }
-        runs.append(run)
+        })
     if len(runs) != JOBS:
         raise MeasureError(f"{path}: {len(runs)} runs, {JOBS} expected")
     for job, run in enumerate(runs):

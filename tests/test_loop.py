@@ -102,7 +102,7 @@ def test_held_run_moves_to_the_lock_point_it_shows(monkeypatch):
     fit = loop.fit_oscillator(FitCorner(), 41)
     assert held[0] == pytest.approx(0.85, abs=1e-6)
     assert len(held) == 2 and held[1] == pytest.approx(0.85 - 2.8e6 / 56e6, abs=1e-4)
-    assert fit["held_vctrl"] == pytest.approx(held[1]) and fit["held_run"] == "held_2"
+    assert fit["held_vctrl"] == pytest.approx(held[1]) and fit["held_runs"] == ["held_1", "held_2"]
     assert fit["f0"] == pytest.approx(3.2e9 + 56e6 * 0.05 + 2.8e6, rel=1e-6)
     assert fit["kvco"] == pytest.approx(56e6, rel=1e-3)
 
@@ -125,4 +125,4 @@ def test_two_held_runs_give_the_slope(monkeypatch):
 def test_held_run_stays_when_the_lock_point_is_near(monkeypatch):
     held = fake_oscillator(monkeypatch, -0.2e6)
     fit = loop.fit_oscillator(FitCorner(), 41)
-    assert len(held) == 1 and fit["held_run"] == "held_1"
+    assert len(held) == 1 and fit["held_runs"] == ["held_1"]
