@@ -16,7 +16,7 @@ bias --> ibias_cp (fraction of vdd over an R1-matched resistor), ibias_vco
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner, except `core_cover`, which is from the extracted drawn core. All of them come from one `.ci/run` on a clean clone of this landing's code (2076 s of wall time and 162.9 CPU minutes on 8 cores), and CI repeats every row at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
+Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner, except `core_cover`, which is from the extracted drawn core. All of them come from one `.ci/run` on a clean clone of this landing's code (2076 s of wall time and 162.9 CPU minutes on 8 cores; a second run after two small fixes to record parsing gave the same figures in 2624 s and 205.3 CPU minutes, with every bench about 30 % slower on identical work, so the 200-minute budget is not met with margin), and CI repeats every row at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Bench | Status |
 |---|---|---|---|---|---|---|---|
