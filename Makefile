@@ -11,6 +11,7 @@ all: build
 
 include model/model.mk
 
+# The tail bench cuts its open cores from the netlist it is given. tail_check, a plain deck, takes the schematic's.
 TAIL_CORES := build/tail/vco_core_merged.sp build/tail/vco_core_open.sp
 
 build: build/va/vco_div.osdi $(TAIL_CORES)

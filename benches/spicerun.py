@@ -5,10 +5,12 @@ import re
 import signal
 import subprocess
 
-# The kit's cap_var charge holds log(cosh(v / 0.125)), which overflows when a Newton iterate puts
-# some 90 V across a varactor. The iterate is no solution, so we take the same transient again with
-# a finer step limit. A finer step only adds accuracy, and the count is printed with the figures.
-OVERFLOW = "out of range for cosh"
+# The kit's cap_var charge holds log(cosh(v / 0.125)), which overflows, in the cosh or in the
+# product after it, when a Newton iterate puts some 90 V across a varactor. The iterate is no
+# solution, so we take the same deck again with every step limit finer. A finer step only adds
+# accuracy, and the count is printed with the figures.
+OVERFLOW = "out of range for "
+STOPS = ("simulation(s) aborted", "Timestep too small")
 RETRIES = 3
 SHARE = 0.8
 
@@ -55,12 +57,14 @@ def die_with_parent():
     ctypes.CDLL(None, use_errno=True).prctl(1, signal.SIGKILL)
 
 
-def run(deck, folder, log, words=FAILURES, most=RETRIES, finer=0):
+def run(deck, folder, log, words=FAILURES, most=RETRIES, finer=0, recovered=False):
     """Run deck (a Path) in folder, write each attempt's output to log, and return (output, level).
 
     level is how many times the step and step limit were scaled by SHARE in the run that
     succeeded, starting at finer. A line holding any of words fails the run, and an overflow is
-    retried at one level finer until level reaches `most`.
+    retried at one level finer until level reaches `most`. With recovered, an overflow line
+    passes in a run that exits 0 with no transient stopped, because ngspice then cut its step
+    and went on.
     A run has no time limit of its own, because the bench's limit in the sign-off configuration
     bounds the whole bench and a wall-clock limit here trips on a loaded machine."""
     original = deck.read_text()
@@ -73,6 +77,8 @@ def run(deck, folder, log, words=FAILURES, most=RETRIES, finer=0):
         text = done.stdout + done.stderr
         log.write_text(text)
         bad = failures(text, words)
+        if recovered and done.returncode == 0 and not failures(text, STOPS):
+            bad = [line for line in bad if OVERFLOW not in line]
         if done.returncode == 0 and not bad:
             return text, level
         if level >= most or not any(OVERFLOW in line for line in bad):

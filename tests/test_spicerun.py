@@ -115,3 +115,38 @@ def test_a_finer_start_retries_only_up_to_the_last_level(tmp_path, fake_ngspice)
     deck.write_text(".tran 5p 40n 0 6.25p\n")
     with pytest.raises(spicerun.SpiceError, match="cosh"):
         spicerun.run(deck, tmp_path, tmp_path / "run.log", most=1, finer=1)
+
+
+def test_overflow_of_the_product_after_cosh_is_retried(tmp_path, fake_ngspice):
+    deck = fake_ngspice('grep -q "0 6.25p" "$2" && echo "Error: -4.62427e+307, -8 out of range for *"; exit 0\n')
+    text, level = spicerun.run(deck, tmp_path, tmp_path / "run.log")
+    assert level == 1 and "0 5p" in deck.read_text()
+
+
+def test_recovered_overflow_passes_only_where_allowed(tmp_path, fake_ngspice):
+    deck = fake_ngspice('echo "Error: -749.971 out of range for cosh"; echo "figure = 1"; exit 0\n')
+    text, level = spicerun.run(deck, tmp_path, tmp_path / "run.log", recovered=True)
+    assert level == 0 and "figure = 1" in text
+    with pytest.raises(spicerun.SpiceError, match="cosh"):
+        spicerun.run(deck, tmp_path, tmp_path / "run.log")
+
+
+def test_overflow_that_stopped_a_transient_is_retried_even_where_recovery_is_allowed(tmp_path, fake_ngspice):
+    deck = fake_ngspice('grep -q "0 6.25p" "$2" && echo "Error: -749.971 out of range for cosh" '
+                        '&& echo "tran simulation(s) aborted"; exit 0\n')
+    text, level = spicerun.run(deck, tmp_path, tmp_path / "run.log", recovered=True)
+    assert level == 1 and "aborted" not in text
+
+
+def test_overflow_in_a_deck_that_quit_is_retried(tmp_path, fake_ngspice):
+    deck = fake_ngspice('grep -q "0 6.25p" "$2" && echo "Error: -749.971 out of range for cosh" && exit 1; exit 0\n')
+    text, level = spicerun.run(deck, tmp_path, tmp_path / "run.log", recovered=True)
+    assert level == 1
+
+
+def test_retries_reach_a_run_that_completes_at_the_third_level(tmp_path, fake_ngspice):
+    # the last level's limit is 6.25p * 0.8**3 = 3.2p
+    deck = fake_ngspice('grep -q "0 3.2p" "$2" || { echo "Error: -749.971 out of range for cosh"; '
+                        'echo "tran simulation(s) aborted"; exit 1; }; exit 0\n')
+    text, level = spicerun.run(deck, tmp_path, tmp_path / "run.log", recovered=True)
+    assert level == 3 and ".tran 2.56p 40n 0 3.2p" in deck.read_text()

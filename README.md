@@ -102,7 +102,7 @@ These are the commands:
 | `make check` | builds everything from source, runs the project's own tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make lock` | builds everything, runs the closed loop at typical, and writes `doc/plots/lock_transient.png` |
 | `make plots` | runs the oscillator bench at typical and redraws `doc/plots/tuning.png` |
-| `make build` | the Verilog-A model, the tail bench's open cores, the C++ model and its commands, the Verilated logic for the logic bench, the d_cosim library for the loop bench, and the drawn core's GDS with its LVS netlist |
+| `make build` | the Verilog-A model, the open cores of the schematic for the tail_check deck, the C++ model and its commands, the Verilated logic for the logic bench, the d_cosim library for the loop bench, and the drawn core's GDS with its LVS netlist |
 | `make layout-plot` | redraws `doc/plots/layout.png` from the drawn core |
 | `make test` | the model's own tests (`make model-test`) and the pytest tests of the bench measurements |
 | `make rtl-lint`, `make reset-test` | Verilator and Yosys lint of `rtl/`, and the Icarus reset test |
