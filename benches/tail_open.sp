@@ -67,8 +67,13 @@ ikick_merged mn mp pulse(0 {ik} 10p 10p 10p 40p 1)
 .control
 setplot new
 set keep = $curplot
+save v(sp) v(sn) v(mp) v(mn) i(vct_split) i(vct_merged)
 
-* first bias from each core's mirror gain at rest
+* first bias
+* The mirrors' mean gain at rest puts the first level near the regulated current. A
+* running core draws a little more than one at rest, so the level 10 % under runs first,
+* and its current, with the gain's change at rest from there to the nominal bias, sets the
+* nominal level.
 op
 set run = $curplot
 let rest_split = -i(vct_split)
@@ -77,32 +82,65 @@ setplot $keep
 let first_split = 27u*itail/{$run}.rest_split
 let first_merged = 27u*itail/{$run}.rest_merged
 destroy $run
+let low_split = 0.9*first_split
+let low_merged = 0.9*first_merged
+alterparam ib_split = $&low_split
+alterparam ib_merged = $&low_merged
+reset
+op
+set run = $curplot
+let rest_split = -i(vct_split)
+let rest_merged = -i(vct_merged)
+setplot $keep
+let low_rest_split = {$run}.rest_split
+let low_rest_merged = {$run}.rest_merged
+destroy $run
+alterparam ib_split = $&first_split
+alterparam ib_merged = $&first_merged
+reset
+op
+set run = $curplot
+let rest_split = -i(vct_split)
+let rest_merged = -i(vct_merged)
+setplot $keep
+let rise_split = 0.9*{$run}.rest_split/low_rest_split
+let rise_merged = 0.9*{$run}.rest_merged/low_rest_merged
+destroy $run
 
-* nominal tail current, then 10 % above and below
+* levels 10 % under, at and 10 % over the regulated current
 * Every transient steps at most 4 ps, because at 5 ps a Newton iterate of the merged core
 * put some 90 V across a varactor at tt at 3 mA a side. Every level starts from rest and
 * is read over the same window, so the slow start of the varactor and tail gate biases is
-* common to the three levels. A nominal level more than 0.5 % off the regulated current
-* is run once more at the mean gain it showed, because the split core's ratio moves by
-* about 0.01 for each 1 %.
+* common to the three levels. The split core's ratio moves by about 0.01 for each 1 % of
+* current, so a nominal level more than 0.5 % off the regulated current is run again, on
+* the line through it and the last level run, at most twice. A running core drew 17 % more
+* than one at rest at ss, -40 C (extracted core), so the lower level is run again at 10 %
+* under the nominal bias when it lies outside 8 to 12 % under the nominal current.
 let fsplit = vector(3)*0
 let fmerged = vector(3)*0
 let isplit = vector(3)*0
 let imerged = vector(3)*0
+let order = vector(4)
+let order[0] = 2
+let order[1] = 0
+let order[2] = 1
+let order[3] = 2
+let runs = 3
 let bias_split = first_split
 let bias_merged = first_merged
-let level_split = bias_split
-let level_merged = bias_merged
 let nominal_runs = 0
-let index = 0
-while index < 3
+let position = 0
+while position < runs
+  let index = order[position]
+  let level_split = bias_split
+  let level_merged = bias_merged
   if index = 1
     let level_split = 1.1*bias_split
     let level_merged = 1.1*bias_merged
   end
   if index = 2
-    let level_split = 0.9*bias_split
-    let level_merged = 0.9*bias_merged
+    let level_split = low_split
+    let level_merged = low_merged
   end
   alterparam ib_split = $&level_split
   alterparam ib_merged = $&level_merged
@@ -159,26 +197,64 @@ while index < 3
   let imerged[index] = -{$run}.im
   destroy $run
 
+  let position = position + 1
+
+  * next bias on the line through this level and the last one
+  if index = 2
+    let bias_split = low_split*itail/(isplit[2]*rise_split)
+    let bias_merged = low_merged*itail/(imerged[2]*rise_merged)
+    let last_split = low_split
+    let last_merged = low_merged
+    let current_split = isplit[2]
+    let current_merged = imerged[2]
+  end
   if index = 0
     let nominal_runs = nominal_runs + 1
-    let error_split = abs(isplit[0]/itail - 1)
-    let error_merged = abs(imerged[0]/itail - 1)
-    if nominal_runs < 2
-      if error_split > 0.005
-        let index = -1
-      end
-      if error_merged > 0.005
-        let index = -1
-      end
-      if index < 0
-        let bias_split = bias_split*itail/isplit[0]
-        let bias_merged = bias_merged*itail/imerged[0]
-        let level_split = bias_split
-        let level_merged = bias_merged
+    let next_split = bias_split
+    let next_merged = bias_merged
+    if abs(isplit[0]/itail - 1) > 0.005
+      if abs(bias_split/last_split - 1) > 0.001
+        let next_split = bias_split + (itail - isplit[0])*(bias_split - last_split)/(isplit[0] - current_split)
       end
     end
+    if abs(imerged[0]/itail - 1) > 0.005
+      if abs(bias_merged/last_merged - 1) > 0.001
+        let next_merged = bias_merged + (itail - imerged[0])*(bias_merged - last_merged)/(imerged[0] - current_merged)
+      end
+    end
+    if nominal_runs < 3
+      if next_split ne bias_split
+        let position = 1
+      end
+      if next_merged ne bias_merged
+        let position = 1
+      end
+    end
+    if position = 1
+      let last_split = bias_split
+      let last_merged = bias_merged
+      let current_split = isplit[0]
+      let current_merged = imerged[0]
+      let bias_split = next_split
+      let bias_merged = next_merged
+    end
   end
-  let index = index + 1
+  if index = 1
+    let low_split = 0.9*bias_split
+    let low_merged = 0.9*bias_merged
+    if isplit[2]/isplit[0] > 0.92
+      let runs = 4
+    end
+    if isplit[2]/isplit[0] < 0.88
+      let runs = 4
+    end
+    if imerged[2]/imerged[0] > 0.92
+      let runs = 4
+    end
+    if imerged[2]/imerged[0] < 0.88
+      let runs = 4
+    end
+  end
 end
 
 * steps reached, and changes scaled to exactly 10 % of each core's nominal current
