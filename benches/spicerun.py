@@ -57,14 +57,15 @@ def die_with_parent():
     ctypes.CDLL(None, use_errno=True).prctl(1, signal.SIGKILL)
 
 
-def run(deck, folder, log, words=FAILURES, most=RETRIES, finer=0, recovered=False):
+def run(deck, folder, log, words=FAILURES, most=RETRIES, finer=0, recovered=False, stops=False):
     """Run deck (a Path) in folder, write each attempt's output to log, and return (output, level).
 
     level is how many times the step and step limit were scaled by SHARE in the run that
     succeeded, starting at finer. A line holding any of words fails the run, and an overflow is
     retried at one level finer until level reaches `most`. With recovered, an overflow line
     passes in a run that exits 0 with no transient stopped, because ngspice then cut its step
-    and went on.
+    and went on. With stops, a transient stopped on too small a time step is retried the same
+    way, overflow line or not.
     A run has no time limit of its own, because the bench's limit in the sign-off configuration
     bounds the whole bench and a wall-clock limit here trips on a loaded machine."""
     original = deck.read_text()
@@ -81,7 +82,8 @@ def run(deck, folder, log, words=FAILURES, most=RETRIES, finer=0, recovered=Fals
             bad = [line for line in bad if OVERFLOW not in line]
         if done.returncode == 0 and not bad:
             return text, level
-        if level >= most or not any(OVERFLOW in line for line in bad):
+        retried = any(OVERFLOW in line for line in bad) or (stops and failures(text, STOPS))
+        if level >= most or not retried:
             raise SpiceError(f"ngspice failed in {deck.stem}: {(bad or ['exit code %d' % done.returncode])[0]}")
         level += 1
         deck.write_text(finer_steps(original, SHARE ** level))

@@ -24,7 +24,9 @@ OPEN_FIGURES = ("nominal_runs", "i_split_ma", "i_split_up_ma", "i_split_down_ma"
 FIGURES = REGULATED_FIGURES + OPEN_FIGURES + ("varactor_retries",)
 
 # A singular matrix that ngspice recovers from at the operating point is only a warning, as
-# at ff_cold; one that it does not recover from stops the run.
+# at ff_cold; one that it does not recover from stops the run. One mismatch sample of the
+# extracted core stopped every transient at its last time point on a varactor's inner node
+# with no overflow line, so a stopped transient is run again finer as an overflow is.
 WORDS = tuple(word for word in spicerun.FAILURES if word != "singular matrix") + ("unknown subckt", "Could not find")
 PRESET = re.compile(r"^\.param b0=\S+ b1=\S+ b2=\S+ b3=\S+ b4=\S+ b5=\S+ itail=\S+$", re.MULTILINE)
 
@@ -83,7 +85,7 @@ def simulate(corner, name, text):
     path.write_text(text)
     with bench.cpu_time(corner, name):
         try:
-            output, level = spicerun.run(path, corner.folder, log, words=WORDS, recovered=True)
+            output, level = spicerun.run(path, corner.folder, log, words=WORDS, recovered=True, stops=True)
         except spicerun.SpiceError as error:
             raise BenchError(f"{error}; see {log}") from None
     return output, level

@@ -150,3 +150,12 @@ def test_retries_reach_a_run_that_completes_at_the_third_level(tmp_path, fake_ng
                         'echo "tran simulation(s) aborted"; exit 1; }; exit 0\n')
     text, level = spicerun.run(deck, tmp_path, tmp_path / "run.log", recovered=True)
     assert level == 3 and ".tran 2.56p 40n 0 3.2p" in deck.read_text()
+
+
+def test_stopped_transient_without_overflow_is_retried_only_where_asked(tmp_path, fake_ngspice):
+    deck = fake_ngspice('grep -q "0 6.25p" "$2" && echo "doAnalyses: TRAN:  Timestep too small; time = 1.5e-08, '
+                        'timestep = 5e-24: trouble with node xreg.x1.p2" && echo "tran simulation(s) aborted"; exit 0\n')
+    with pytest.raises(spicerun.SpiceError, match="Timestep too small"):
+        spicerun.run(deck, tmp_path, tmp_path / "run.log", recovered=True)
+    text, level = spicerun.run(deck, tmp_path, tmp_path / "run.log", recovered=True, stops=True)
+    assert level == 1 and "0 5p" in deck.read_text()

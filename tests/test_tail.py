@@ -167,3 +167,14 @@ def test_netlist_without_a_tail_device_fails(corner, fake_ngspice):
     with pytest.raises(BenchError, match="no tail device on src_n"):
         tail.main()
     assert not (corner / "reg.sp").exists()
+
+
+def test_transient_stopped_at_its_end_is_run_again_finer(corner, fake_ngspice, capsys):
+    stop = 'doAnalyses: TRAN:  Timestep too small; time = 1.5e-08, timestep = 5e-24: trouble with node "xreg.x1.p2"'
+    fake_ngspice(f"""case "$2" in
+  *reg.sp) if grep -q "tran 5p 15n 0 5p" "$2"; then printf '%s\\n' '{stop}' 'tran simulation(s) aborted'; fi ;;
+esac
+""" + FAKE)
+    tail.main()
+    assert "tran 4p 15n 0 4p" in (corner / "reg.sp").read_text()
+    assert "varactor_retries = 1\n" in capsys.readouterr().out
