@@ -393,6 +393,54 @@ Tail bench read the mirror far from the operating point
    the operating-point run's bias within about 3 %. The nominal level then
    lands within 0.3 % and needs no second run.
 
+Tail bench kept the schematic's open cores on the extracted core
+   The open cores were written at build time from the tagged lines of the
+   core's schematic, so with the extraction in the configuration only the
+   regulated core was drawn. The bench now cuts both open cores from the
+   vco_core that it is given, and finds what it removes by net: the tails
+   (nfets from src_p or src_n to vss gated by tail_gate), C1 (the MIM
+   between src_p and src_n) and the amplitude control (every element reached
+   from its own nets without crossing the ports, pbias or ntail, which takes
+   the pieces of its extracted resistors along). On the schematic this
+   removes exactly the 37 lines tagged as the amplitude control, and on the
+   merged extraction 82 devices and 540 coupling capacitors. The extracted
+   core runs slow, so the band nearest 3.2 GHz moves from 25 to 8 at tt
+   and to band 0 at ss_hot.
+
+Tail deck's own retry barely moved the failing step
+   The deck ran a stopped transient again with its step limit 0.25 % finer,
+   at most three times. On a trial core at ss, -40 C the same transient
+   stopped all four times and the run gave no value. The bench now uses the
+   retry of the other command benches: the whole deck runs again with every
+   step limit 0.8 times finer, at most three times, so the levels that are
+   compared always share one limit. An overflow line in a transient that ran
+   to its end is allowed, because ngspice then cut its step and went on.
+
+Tail deck carried three cores in every transient
+   The band search and the operating-point run need the regulated core alone,
+   and the stepped levels the two open cores alone, but every transient
+   carried all three. They are now two decks, and the open cores' deck saves
+   only the four tank nodes and two currents it reads. At tt on the schematic
+   the bench took 3.76 CPU minutes before and 1.71 after, with the machine's
+   load average near 7 in both, and the ratio moved from 0.2033 to 0.2032.
+
+Open cores' first level set from the mirror at rest
+   Without the regulated core in their deck, the open cores' first bias comes
+   from the mirrors' gain at rest. A running core draws 0.4 to 0.7 % more at
+   tt, but 17 % more at ss, -40 C on the extracted core, where a nominal
+   level rerun once at the mean gain still landed 1.8 % high and read a
+   ratio of 0.413 for 0.465 at the right current. The nominal level is now
+   rerun on the line through its last two runs, and the lower level, which
+   runs first, is run again when it does not lie 8 to 12 % under the nominal
+   current.
+
+Extracted mismatch seed stopped every transient at its end
+   With the third mismatch seed at tt on the merged extraction, every
+   transient of the regulated deck stopped at its last time point on too
+   small a time step, at the varactor's inner node and with no overflow line,
+   and the run gave no value. The bench now runs a deck again with finer
+   steps when a transient stopped this way too.
+
 Loop benches
 ------------
 

@@ -55,12 +55,12 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 
 `lock_corners` misses at ff_cold on the drift that the two ten-cycle transistor runs share, -2.25 ps a cycle against a limit of 2, while the settled error, the correction's sign and the model's agreement are met. The loop bench now runs the held run and both ten-cycle runs at one 5 ps step limit, makes the held run again at the lock point it shows when that lies more than 10 mV from the first, and takes the Verilog-A oscillator's slope from the two held runs. At the previous landing the held run sat where oscillator-alone runs put 3.2 GHz, 50 mV from where the whole top runs at 3.2 GHz at ff_cold, and the oscillator-alone runs read the slope as 56 MHz/V against 76 MHz/V between two held runs, so the settling run locked where the transistors did not run at 3.2 GHz; the drift read -3.9 ps a cycle. With the fit now within about 13 mV of a held run at 3.199 GHz, both ten-cycle runs still open about 14 ps later than the settled error plus their 50 ps offset and then drift together, which is about 0.7 MHz of frequency error in the transistor runs. The pump's behaviour once pump_en rises (the driver skew and both switches briefly off, T3 and T9 of the design review) is the next suspect, and its repair comes with the spur bench.
 
-Bench CPU time a run, against the plan's budget. The command benches print their own; osc and walk are plain decks, timed by hand in single `signoff sim` runs of this landing's code. osc and tail stay over their lines: each holds an integrating amplitude loop that must settle in every band, and the tail deck carries three cores in every transient.
+Bench CPU time a run, against the plan's budget. The command benches print their own; osc and walk are plain decks, timed by hand in single `signoff sim` runs of this landing's code. osc and tail stay over their lines: each holds an integrating amplitude loop that must settle in every band. The tail bench now runs the regulated core and the two open cores as two decks, which took its CPU time at tt on the schematic from 3.76 to 1.71 minutes in single runs with the machine's load average near 7.
 
 | Bench | CPU minutes a run | Budget | Source |
 |---|---|---|---|
 | osc | 6.1 at tt and 5.9 at ss_hot with the dead-band count (load average 5 to 7 on 8 cores); before it 6.5 at ff, 1.89 V, 125 C and 7.1 to 7.3 at tt | 5 | single runs |
-| tail | 2.2 to 2.5 (eleven runs) | 1.5 | CI run |
+| tail | 1.71 at tt (3.76 with one deck, same load), 1.32 to 1.77 at the other four conditions; 2.0 to 3.0 on the merged extraction (load average 2.5 to 7) | 1.5 | single runs |
 | walk | 1.3 at tt | 2 | single run |
 | loop | 19.7, 18.9, 20.5 (17.1, 15.2, 16.5 before the held runs and the one step limit) | 25 | CI run |
 | loopgain | 2.8, 1.7, 2.0 | 3 | CI run |
@@ -75,7 +75,7 @@ The amplitude loop integrates, so the swing has no static error that follows the
 
 The osc bench counts such bands in `osc_dead_bands`. Each band run starts from a kick scaled to the previous band's swing and lasts 7 or 8 ns, too short to see a slow decay end, so the deck records each run's swing over the first and the last nanosecond of its last 5 ns and the detected peak against the replica, and `benches/osc_bands.py` counts a run as dead when that swing falls by more than 3.3 % with the peak 80 mV or more under the replica (the integrator near its floor, so the tails take full current). A dead run's frequency and swing stay out of fmin, fmax, the overlap, the span, the reach and the swing, which are judged on what ran, and the count row fails. In single runs tt counts none and reads as before; ss_hot counts bands 56 to 63 at the low end and reads fmin 2.863 GHz (band 55), the smallest swing 0.271 V and the span 4.34 steps (2.813 GHz, 0.115 V and 4.28 with them). 100 ns runs of the bench's circuit at 1.71 V with the tails at full current hold band 53, slow band 54 near 0.64 V peak to peak and decay from band 56 on.
 
-The oscillator core is drawn by `layout/vco_core.py` (`make build` writes `build/layout/vco_core.gds`, and `make layout-plot` redraws `doc/plots/layout.png`) and checked by `signoff/vco_core.toml`. It matches its schematic in Magic and netgen (the schematic less its estimated wire loads, with each varactor's vm written out as repeated units), and KLayout's deck finds nothing. Magic's full rules mark every varactor finger with licon.16, as they do on the kit's own generated varactor cell. The core measures 82.3 by 689.3 um (56,727 um2) and carries 3168 fF of extracted wiring, of which the 512 um set point diode and its longer ladder add about 160 fF on DC nodes, and the tank nodes keep 154 and 164 fF. Its extraction runs 5.4 % low in band 0 and 2.9 % low in band 63 at tt against the schematic (hand runs of the oscillator bench's circuit), because the tank's routing, the MIM rims and the switches' finger coupling add about 150 fF to each tank node against the 20 fF estimated. The `core` bench of the drawn configuration judges `core_cover` on the extracted core. It runs band 0 at the pump window's high end and band 63 at its low end. Each end starts from a preset amplitude loop, runs for 30 ns and is run again from the state it reached until its frequency, swing and integrator hold still. In single `signoff sim` runs, with the machine's load average at 4 to 6 on 8 cores, it took 2.2, 4.0 and 3.4 CPU minutes at tt, ss_hot and ff_cold. At ss_hot band 63 decays with the tails at full current (time constant 38 to 52 ns), on the extracted core and on the schematic alike, so that corner gives no value. The benches of `signoff/domainclock.toml` still simulate the schematic with its estimated wire loads. On the merged extraction at tt the osc bench reads a span of 3.09 band steps and the loop bench loses lock, the tail bench still builds its open cores from the schematic, and CI would grow to about 215 CPU minutes (design review, X7), so the bank, the loop's fit and the tail bench must follow the extraction first. In one ss_hot run of the core bench on each, the extracted core took 2.4 times the schematic's CPU time.
+The oscillator core is drawn by `layout/vco_core.py` (`make build` writes `build/layout/vco_core.gds`, and `make layout-plot` redraws `doc/plots/layout.png`) and checked by `signoff/vco_core.toml`. It matches its schematic in Magic and netgen (the schematic less its estimated wire loads, with each varactor's vm written out as repeated units), and KLayout's deck finds nothing. Magic's full rules mark every varactor finger with licon.16, as they do on the kit's own generated varactor cell. The core measures 82.3 by 689.3 um (56,727 um2) and carries 3168 fF of extracted wiring, of which the 512 um set point diode and its longer ladder add about 160 fF on DC nodes, and the tank nodes keep 154 and 164 fF. Its extraction runs 5.4 % low in band 0 and 2.9 % low in band 63 at tt against the schematic (hand runs of the oscillator bench's circuit), because the tank's routing, the MIM rims and the switches' finger coupling add about 150 fF to each tank node against the 20 fF estimated. The `core` bench of the drawn configuration judges `core_cover` on the extracted core. It runs band 0 at the pump window's high end and band 63 at its low end. Each end starts from a preset amplitude loop, runs for 30 ns and is run again from the state it reached until its frequency, swing and integrator hold still. In single `signoff sim` runs, with the machine's load average at 4 to 6 on 8 cores, it took 2.2, 4.0 and 3.4 CPU minutes at tt, ss_hot and ff_cold. At ss_hot band 63 decays with the tails at full current (time constant 38 to 52 ns), on the extracted core and on the schematic alike, so that corner gives no value. The benches of `signoff/domainclock.toml` still simulate the schematic with its estimated wire loads. On the merged extraction at tt the osc bench reads a span of 3.09 band steps and the loop bench loses lock, and CI would grow to about 215 CPU minutes (design review, X7), so the bank and the loop's fit must follow the extraction first. The tail bench cuts its open cores from whichever vco_core it is given, so on the extraction all three of its cores are drawn. In one ss_hot run of the core bench on each, the extracted core took 2.4 times the schematic's CPU time.
 
 Magic's netlist of the core is flat and finger by finger, with 573 devices (239 nfet, 92 pfet, 56 varactor units, 32 MIM and 154 resistor segments) against the schematic's 167 instances. `make pex`, part of `make build`, has `signoff extract` write it into `build/layout/magic/`, and `layout/merge_parallel.py` then merges each group of parallel devices that agree in model, nodes, size and junction areas into one instance with m=N, which ngspice evaluates once. That leaves 316 devices and moves no node and no capacitance. A MOSFET's source and drain may be exchanged along with their areas, and so may a resistor's ends. A merged MOSFET, MIM or resistor also gets mult=N, so that its mismatch spread is that of N devices. The varactor model takes no mult, so under mismatch samples a merged group of 28 units would move as one unit with one unit's spread. No mismatch row simulates the drawn core yet. `signoff/vco_core.toml` names the merged netlist as the core's `extracted` netlist, and signoff matches it to the schematic and finds all 3168 fF of Magic's wiring in it. The core bench since runs on it. Single `signoff sim` runs at tt, with the machine's load average at 5 to 7 on 8 cores, gave these CPU minutes (the osc bench at 27 C):
 
@@ -87,7 +87,20 @@ Magic's netlist of the core is flat and finger by finger, with 573 devices (239 
 | loopgain | 2.19 | not run | 5.72 | |
 | loop | 18.0 | not run | 25.7 | |
 | model | 8.82 | not run | 11.02 | |
-| tail, three runs (27, -40 and 125 C), the regulated core alone extracted | 7.33 | not run | 8.99 | |
+| tail, two decks, all three cores extracted | 1.71 | not run | 2.46 | band 25 on the schematic, band 8 on the merged extraction |
+
+The tail bench on the merged extraction (single `signoff sim` runs of `signoff/domainclock.toml` with the drawn core's block added, not committed) meets every tail row:
+
+| Condition | band | swing (V) | tail ratio | CPU minutes |
+|---|---|---|---|---|
+| tt, 27 C | 8 | 0.635 | 0.050 | 2.46 |
+| ss_hot | 0 | 0.526 | 0.313 | 1.97 |
+| ff_cold | 26 | 0.729 | 0.015 | 2.99 |
+| ss, 1.71 V, -40 C, passives high | 0 | 0.649 | 0.465 | 2.56 |
+| ff, 1.89 V, 125 C, passives low | 35 | 0.556 | 0.197 | 2.14 |
+| six seeds at tt | 8 and 9 | 0.598 to 0.669 | 0.014 to 0.053 | 2.2 to 3.8 |
+
+The slow crossing misses the stretch goal of 0.333. The same decks on the schematic read 0.203, 0.308, 0.206, 0.224 and 0.474 at those five conditions, within 1.4 % of the CI run's figures above. At ss_hot and its crossing the band nearest 3.2 GHz is band 0, the highest, at 3.158 and 3.119 GHz. The third seed's regulated deck ran at a step limit two levels finer.
 
 On Magic's netlist the osc bench ran past its 20 minutes, so its figures come from a rerun with a longer time-out in a local configuration. The merged netlist is the same circuit evaluated as fewer devices, some with source and drain exchanged, so the two differ only by rounding, which the adaptive time step carries into the last digits.
 
