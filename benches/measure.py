@@ -6,8 +6,11 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as {name: [values]}."""
+def read_wrdata(path, names, header=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as {name: [values]}.
+
+    With header given, the file's header line must hold exactly those names in that order.
+    """
     try:
         lines = open(path).read().split("\n")
     except OSError as error:
@@ -15,20 +18,22 @@ def read_wrdata(path, names):
     rows = [line.split() for line in lines if line.strip()]
     if len(rows) < 3:
         raise MeasureError(f"{path} holds no waveform")
-    header = [word.lower() for word in rows[0]]
-    missing = [name for name in names if name.lower() not in header]
+    found = [word.lower() for word in rows[0]]
+    if header is not None and found != [name.lower() for name in header]:
+        raise MeasureError(f"{path}: header {' '.join(rows[0])}, {' '.join(header)} expected")
+    missing = [name for name in names if name.lower() not in found]
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)}")
     columns = {name: [] for name in names}
     for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(header):
-            raise MeasureError(f"{path} line {number}: {len(row)} fields, {len(header)} expected")
+        if len(row) != len(found):
+            raise MeasureError(f"{path} line {number}: {len(row)} fields, {len(found)} expected")
         try:
             values = [float(word) for word in row]
         except ValueError:
             raise MeasureError(f"{path} line {number}: not a number in {' '.join(row)}") from None
         for name in names:
-            columns[name].append(values[header.index(name.lower())])
+            columns[name].append(values[found.index(name.lower())])
     times = columns[names[0]]
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError(f"{path}: time runs backwards")

@@ -32,9 +32,7 @@ LOCK_BASE = 2 * BANDS + 2
 
 def read_runs(path):
     """The deck's records as dicts, one a job in job order, checked for shape and values."""
-    columns = read_wrdata(path, COLUMNS)
-    if [word.lower() for word in Path(path).read_text().split("\n", 1)[0].split()] != COLUMNS[:1] + COLUMNS:
-        raise MeasureError(f"{path}: the header is not the osc deck's")
+    columns = read_wrdata(path, COLUMNS, header=COLUMNS[:1] + COLUMNS)
     runs = []
     for job, values in enumerate(zip(*(columns[name] for name in COLUMNS))):
         if not all(math.isfinite(value) for value in values):

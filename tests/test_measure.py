@@ -123,6 +123,15 @@ def test_wrdata_rejects_bad_files(name):
         measure.read_wrdata(CASES / name, ["time", "v(fb_clk)"])
 
 
+def test_wrdata_checks_a_whole_header_when_given():
+    names = ["time", "v(fb_clk)", "v(vctrl)"]
+    assert measure.read_wrdata(CASES / "wrdata_ok.txt", names[:2], header=names)["time"][1] == 1e-9
+    for header in (names[:2], names[::-1], names + ["v(ref_clk)"]):
+        with pytest.raises(measure.MeasureError):
+            measure.read_wrdata(CASES / "wrdata_ok.txt", names[:2], header=header)
+    assert measure.read_wrdata(CASES / "wrdata_ok.txt", names[:2])["time"][1] == 1e-9
+
+
 def test_wrdata_rejects_missing_column():
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(CASES / "wrdata_ok.txt", ["time", "v(ref_clk)"])

@@ -189,6 +189,27 @@ def test_records_round_trip(tmp_path):
     assert figures(read)[0] == figures(runs)[0]
 
 
+def test_records_are_read_once(tmp_path, monkeypatch):
+    path = write(tmp_path / "osc_runs.txt", clean_runs())
+    opened = []
+    real_open = open
+
+    def counting_open(name, *args, **kwargs):
+        opened.append(str(name))
+        return real_open(name, *args, **kwargs)
+
+    monkeypatch.setattr("builtins.open", counting_open)
+    monkeypatch.setattr(Path, "read_text", lambda self, *args, **kwargs: pytest.fail("second read"))
+    osc_bands.read_runs(path)
+    assert opened == [str(path)]
+
+
+def test_the_header_is_judged_on_the_line_the_values_follow(tmp_path):
+    path = write(tmp_path / "osc_runs.txt", clean_runs())
+    path.write_text("\n" + path.read_text())
+    assert figures(osc_bands.read_runs(path))[0] == figures(clean_runs())[0]
+
+
 @pytest.mark.parametrize("damage", ["header", "short", "word", "nan", "missing", "order", "band", "flag"])
 def test_garbled_records_fail(tmp_path, damage):
     runs = clean_runs()
