@@ -257,7 +257,12 @@ while job < njobs
   if $long = 0
     set span = 7n
   end
-  tran 5p $span 0 5p
+
+  * time step
+  * A 50th of the period the previous run found, which is our accuracy for frequency with
+  * trapezoidal integration. A fixed 5 ps gave the lowest bands 70 steps a cycle for nothing.
+  let tmax = 1/(50*fprev)
+  tran $&tmax $span 0 $&tmax
   set run = $curplot
   let lastpoint = length(time) - 1
   let stop = time[lastpoint]
