@@ -258,11 +258,10 @@ while job < njobs
     set span = 7n
   end
 
-  * time step
-  * A 50th of the period the previous run found, which is our accuracy for frequency with
-  * trapezoidal integration. A fixed 5 ps gave the lowest bands 70 steps a cycle for nothing.
-  let tmax = 1/(50*fprev)
-  tran $&tmax $span 0 $&tmax
+  * The step stays at 5 ps in every run. A 50th of the period (6.4 ps near 3.1 GHz) overflowed
+  * the varactor model's cosh in a lock-band run of the extracted core at ss, 1.71 V, -40 C,
+  * and that error voids the whole run.
+  tran 5p $span 0 5p
   set run = $curplot
   let lastpoint = length(time) - 1
   let stop = time[lastpoint]
