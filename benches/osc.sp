@@ -257,6 +257,10 @@ while job < njobs
   if $long = 0
     set span = 7n
   end
+
+  * The step stays at 5 ps in every run. A 50th of the period (6.4 ps near 3.1 GHz) overflowed
+  * the varactor model's cosh in a lock-band run of the extracted core at ss, 1.71 V, -40 C,
+  * and that error voids the whole run.
   tran 5p $span 0 5p
   set run = $curplot
   let lastpoint = length(time) - 1
