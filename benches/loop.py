@@ -209,6 +209,11 @@ def first_edges(corner, name, circuit, stop, step, fb_after):
 
 def oscillator_frequency(corner, band, vctrl, stop=14e-9, start=6e-9, step=5e-12):
     """Frequency of the oscillator at a band with vctrl held by the bench, from div2's edges after start."""
+    return oscillator_run(corner, band, vctrl, stop, start, step)[0]
+
+
+def oscillator_run(corner, band, vctrl, stop, start, step, finer=0):
+    """oscillator_frequency started finer levels finer. Returns the frequency and the level the run ended at."""
     name = f"osc_b{band:02d}_{vctrl:.3f}_{stop * 1e9:.0f}".replace(".", "p")
     levels = {"bias_en": 1, "vco_en": 1} | band_levels(band)
     body = f"""vdd vdd 0 {{vdd}}
@@ -218,12 +223,43 @@ vvctrl vctrl 0 {vctrl}
 xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
 {KICK.replace("xtop.", "xosc.")}
 {transient(name, stop, step, ["v(xosc.clk1g6)"])}"""
-    ngspice(corner, name, body)
+    ngspice(corner, name, body, finer)
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", "v(xosc.clk1g6)"])
     edges = [edge for edge in measure.crossings(columns["time"], columns["v(xosc.clk1g6)"], corner.vdd / 2) if edge > start]
     if len(edges) < 8:
         raise BenchError(f"band {band}: div2 gave {len(edges)} edges after {start * 1e9:g} ns; the oscillator or div2 did not run")
-    return 2 * (len(edges) - 1) / (edges[-1] - edges[0])
+    return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), corner.step_levels[name]
+
+
+def tuning_points(corner, band, voltages, stop, start, step):
+    """The oscillator alone at each of voltages, every run at one step limit. Returns the
+    frequencies and that limit's level.
+
+    A varactor overflow sends a run to a finer step limit, which moves the frequency by about
+    0.1 %. Three points 0.1 V apart would read that as hundreds of MHz/V^2 of curvature, so
+    every run left coarser than the finest is made again at the finest level."""
+    runs = {vctrl: oscillator_run(corner, band, vctrl, stop, start, step) for vctrl in voltages}
+    while len({level for _, level in runs.values()}) > 1:
+        finest = max(level for _, level in runs.values())
+        for vctrl, (_, level) in list(runs.items()):
+            if level < finest:
+                runs[vctrl] = oscillator_run(corner, band, vctrl, stop, start, step, finest)
+    return [runs[vctrl][0] for vctrl in voltages], runs[voltages[0]][1]
+
+
+def rising(band, middle, kvco, kvco2, what):
+    """Fails when the curve of kvco and kvco2 about middle does not rise over the whole pump window."""
+    try:
+        measure.rising_tuning(middle, kvco, kvco2, VCTRL_MIN, VCTRL_MAX)
+    except measure.MeasureError as error:
+        raise BenchError(f"band {band}: {error}, in {what}") from None
+
+
+def inside_window(band, vctrl, what):
+    """Fails when the vctrl that puts band at the target lies outside the pump window."""
+    if not VCTRL_MIN <= vctrl <= VCTRL_MAX:
+        raise BenchError(f"band {band}: {what} puts {TARGET_HZ / 1e9:g} GHz at vctrl {vctrl:.3f} V, outside the pump "
+                         f"window of {VCTRL_MIN:g} to {VCTRL_MAX:g} V, so the loop can't lock in this band")
 
 
 def pick_band(corner):
@@ -392,12 +428,14 @@ def fit_oscillator(corner, band, finer=0):
     second held run differed by 0.03 MHz. The held run starts finer levels finer, as the
     ten-cycle runs do."""
     middle, step = corner.vdd / 2, 0.1
-    low, mid, high = (oscillator_frequency(corner, band, middle + offset, stop=40e-9, start=25e-9, step=1 / TARGET_HZ / 50)
-                      for offset in (-step, 0.0, step))
+    (low, mid, high), alone_level = tuning_points(corner, band, [middle - step, middle, middle + step], stop=40e-9,
+                                                  start=25e-9, step=1 / TARGET_HZ / 50)
     kvco = (high - low) / (2 * step)
     kvco2 = (high - 2 * mid + low) / (2 * step * step)
+    rising(band, middle, kvco, kvco2, "the oscillator alone")
 
     anchor = middle + measure.tuning_offset(mid - TARGET_HZ, kvco, kvco2)
+    inside_window(band, anchor, "the oscillator alone")
     held, edges, rise, name = held_frequency(corner, band, anchor, finer)
     names = [name]
 
@@ -407,17 +445,22 @@ def fit_oscillator(corner, band, finer=0):
     # The two held runs then also give the slope, since the runs alone can read it a third low.
     moved = anchor + measure.tuning_offset(held - TARGET_HZ, kvco + 2 * kvco2 * (anchor - middle), kvco2)
     if abs(moved - anchor) > HELD_MOVE:
+        inside_window(band, moved, "the held run")
         first, first_held = anchor, held
         anchor = moved
         held, edges, rise, name = held_frequency(corner, band, anchor, finer)
         names.append(name)
         kvco = (held - first_held) / (anchor - first) - kvco2 * (anchor + first - 2 * middle)
 
-    # The model and the settling run start at vdd/2, so the fit is written there.
+    # The model and the settling run start at vdd/2, so the fit is written there. A phase step
+    # swings vctrl far from the lock point, and a fit that turns over inside the pump window
+    # would let the loop run away there.
     offset = middle - anchor
     slope = kvco + 2 * kvco2 * (anchor - middle)
+    rising(band, middle, kvco, kvco2, "the fitted oscillator")
     return {"f0": held + slope * offset + kvco2 * offset * offset, "vc0": middle, "kvco": kvco, "kvco2": kvco2,
-            "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges, "tedge": rise, "held_runs": names}
+            "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges, "tedge": rise, "held_runs": names,
+            "alone_level": alone_level}
 
 
 def ten_cycle_deck(corner, band, vctrl, mid, pump_on=None, shift=0.0):
@@ -737,6 +780,7 @@ def split_attempt(corner, band, stop, finer, lines):
     lines.append(f"held_vctrl_v = {fit['held_vctrl']:.6g}")
     lines.append(f"held_ghz = {fit['held_hz'] / 1e9:.7g}")
     lines.append(f"fb_rise_ps = {fit['tedge'] * 1e12:.4g}")
+    lines.append(f"alone_step_level = {fit['alone_level']}")
     wells, (rc_ohm, rc_f) = wells_capacitance(corner, band, fit["held_vctrl"])
     lines.append(f"wells_pf = {wells * 1e12:.4g}")
     load = vctrl_load(wells)

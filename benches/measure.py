@@ -164,6 +164,22 @@ def tuning_offset(error, kvco, kvco2):
     return offset
 
 
+def rising_tuning(vc0, kvco, kvco2, low, high):
+    """Fails unless the curve f0 + kvco (v - vc0) + kvco2 (v - vc0)^2 rises over all of [low, high].
+
+    Its slope is linear in v, so it rises over the window when it rises at both ends."""
+    values = (vc0, kvco, kvco2, low, high)
+    if any(value != value or abs(value) == float("inf") for value in values):
+        raise MeasureError("a tuning curve needs finite values")
+    if not low < high:
+        raise MeasureError(f"the window {low:g} to {high:g} V is empty")
+    for end in (low, high):
+        slope = kvco + 2 * kvco2 * (end - vc0)
+        if slope <= 0:
+            turn = f" and turns over at {vc0 - kvco / (2 * kvco2):.3f} V" if kvco2 else ""
+            raise MeasureError(f"the tuning curve falls at {end:g} V ({slope / 1e6:.3g} MHz/V){turn}")
+
+
 def step_error_pct(transistor, model, step):
     """Largest difference of two phase-error traces, cycle by cycle, as a percentage of the step."""
     if step == 0:

@@ -83,7 +83,7 @@ class FitCorner:
 
 def fake_oscillator(monkeypatch, whole_offset_hz):
     """Oscillator alone at 3.2 GHz + 56 MHz/V from vdd/2 less 50 mV; the whole top whole_offset_hz above it."""
-    def alone(corner, band, vctrl, **_):
+    def alone(corner, band, vctrl, *_, **__):
         return 3.2e9 + 56e6 * (vctrl - 0.85)
 
     held = []
@@ -93,6 +93,7 @@ def fake_oscillator(monkeypatch, whole_offset_hz):
         return alone(corner, band, vctrl) + whole_offset_hz, (1e-9, 31e-9), 80e-12, f"held_{len(held)}"
 
     monkeypatch.setattr(loop, "oscillator_frequency", alone)
+    monkeypatch.setattr(loop, "oscillator_run", lambda *arguments, **_: (alone(*arguments), 0))
     monkeypatch.setattr(loop, "held_frequency", whole)
     return held
 
@@ -126,3 +127,70 @@ def test_held_run_stays_when_the_lock_point_is_near(monkeypatch):
     held = fake_oscillator(monkeypatch, -0.2e6)
     fit = loop.fit_oscillator(FitCorner(), 41)
     assert len(held) == 1 and fit["held_runs"] == ["held_1"]
+
+
+def stepped_oscillator(monkeypatch, overflowing):
+    """Oscillator alone on a curve of 50 MHz/V and 20 MHz/V^2 about 0.9 V, each step level finer
+    reading 2.8 MHz higher. A run at a vctrl in overflowing stops at level 0 and ends at level 2."""
+    runs = []
+
+    def run(corner, band, vctrl, stop, start, step, finer=0):
+        level = max(finer, 2 if round(vctrl, 3) in overflowing else 0)
+        runs.append((round(vctrl, 3), finer, level))
+        offset = vctrl - 0.9
+        return 3.2e9 + 50e6 * offset + 20e6 * offset * offset + 2.8e6 * level, level
+
+    monkeypatch.setattr(loop, "oscillator_run", run)
+    return runs
+
+
+@pytest.mark.parametrize("overflowing", [{0.8, 1.0}, {0.9}, {1.0}])
+def test_tuning_points_share_the_finest_step(monkeypatch, overflowing):
+    runs = stepped_oscillator(monkeypatch, overflowing)
+    (low, mid, high), level = loop.tuning_points(FitCorner(), 9, [0.8, 0.9, 1.0], 40e-9, 25e-9, 6.25e-12)
+    assert level == 2
+    assert (high - 2 * mid + low) / (2 * 0.01) == pytest.approx(20e6, rel=1e-6)
+    assert (high - low) / 0.2 == pytest.approx(50e6, rel=1e-6)
+    reruns = [vctrl for vctrl, finer, _ in runs if finer]
+    assert sorted(reruns) == sorted({0.8, 0.9, 1.0} - overflowing)
+
+
+def test_tuning_points_run_once_when_the_steps_agree(monkeypatch):
+    runs = stepped_oscillator(monkeypatch, set())
+    _, level = loop.tuning_points(FitCorner(), 9, [0.8, 0.9, 1.0], 40e-9, 25e-9, 6.25e-12)
+    assert level == 0 and len(runs) == 3
+
+
+def test_fit_takes_its_curvature_at_one_step(monkeypatch):
+    """The extracted core's tt runs: 0.8 and 1.0 V overflowed at 6.25 ps and 0.9 V did not. Mixed,
+    the three points read 300 MHz/V^2 and turned over inside the pump window."""
+    held = fake_oscillator(monkeypatch, 0.0)
+    stepped_oscillator(monkeypatch, {0.8, 1.0})
+    fit = loop.fit_oscillator(FitCorner(), 9)
+    assert fit["kvco2"] == pytest.approx(20e6, rel=1e-6) and fit["alone_level"] == 2
+    assert held
+
+
+@pytest.mark.parametrize("whole_offset_hz, message", [(-40e6, "the oscillator alone"), (0.0, None)])
+def test_lock_point_outside_the_pump_window_fails(monkeypatch, whole_offset_hz, message):
+    held = fake_oscillator(monkeypatch, 0.0)
+    alone = loop.oscillator_run
+
+    def slow(corner, band, vctrl, *arguments, **keywords):
+        frequency, level = alone(corner, band, vctrl, *arguments, **keywords)
+        return frequency + whole_offset_hz, level
+
+    monkeypatch.setattr(loop, "oscillator_run", slow)
+    if message is None:
+        assert loop.fit_oscillator(FitCorner(), 41)["held_vctrl"] == pytest.approx(0.85, abs=1e-6)
+        return
+    with pytest.raises(loop.BenchError, match=f"outside the pump window.*|{message}"):
+        loop.fit_oscillator(FitCorner(), 0)
+    assert held == []
+
+
+def test_held_run_outside_the_pump_window_fails(monkeypatch):
+    held = fake_oscillator(monkeypatch, -35e6)
+    with pytest.raises(loop.BenchError, match="the held run puts 3.2 GHz at vctrl 1.475 V, outside the pump window"):
+        loop.fit_oscillator(FitCorner(), 0)
+    assert len(held) == 1

@@ -316,3 +316,23 @@ def test_wells_branch_rejects_garbled_inputs():
         measure.wells_branch(2e6, complex(1e-5, -1e-5), rc)
     with pytest.raises(measure.MeasureError, match="not that of a resistor"):
         measure.wells_branch(2e6, rc, complex(1e-4, -1e-6))
+
+
+def test_rising_tuning_known_answers():
+    # The extracted core's mixed-step fit at tt turns over at 0.824 V; one step level reads 22 MHz/V^2.
+    with pytest.raises(measure.MeasureError, match="turns over at 0.824 V"):
+        measure.rising_tuning(0.9, 45.28e6, 296.5e6, 0.4, 1.4)
+    measure.rising_tuning(0.9, 45.28e6, 22e6, 0.4, 1.4)
+    # Turning over above the window's top end fails the same way.
+    with pytest.raises(measure.MeasureError, match="falls at 1.4 V"):
+        measure.rising_tuning(0.9, 45e6, -50e6, 0.4, 1.4)
+    measure.rising_tuning(0.9, 45e6, -40e6, 0.4, 1.4)
+
+
+def test_rising_tuning_fails_on_a_falling_curve_and_bad_input():
+    with pytest.raises(measure.MeasureError, match="falls"):
+        measure.rising_tuning(0.9, -45e6, 0.0, 0.4, 1.4)
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.rising_tuning(0.9, 45e6, 0.0, 1.4, 0.4)
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.rising_tuning(0.9, float("nan"), 0.0, 0.4, 1.4)
