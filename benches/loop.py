@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
 import measure  # noqa: E402
+import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 3.2e9
@@ -34,6 +35,7 @@ START_HOLD = 30e-9
 TEN_CYCLE_STEP = 5e-12
 # The held run is made again at the lock point it shows when that lies further than this away.
 HELD_MOVE = 0.01
+COLLAPSE = "Timestep too small"
 # The ten-cycle runs judge ten reference cycles that start this many cycles after the pump is
 # turned on, because the pump's own enable transient pulls vctrl down for about 50 ns.
 PUMP_CYCLES = 3
@@ -223,7 +225,18 @@ vvctrl vctrl 0 {vctrl}
 xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
 {KICK.replace("xtop.", "xosc.")}
 {transient(name, stop, step, ["v(xosc.clk1g6)"])}"""
-    ngspice(corner, name, body, finer)
+    # On the extracted core at ff_cold one run ended with its step collapsed at the stop time,
+    # after an overflow had sent it one level finer. Such a run is started again one level finer
+    # each time, up to the overflow's last level.
+    level = finer
+    while True:
+        try:
+            ngspice(corner, name, body, level)
+            break
+        except BenchError as error:
+            if COLLAPSE not in str(error) or level >= spicerun.RETRIES:
+                raise
+            level += 1
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", "v(xosc.clk1g6)"])
     edges = [edge for edge in measure.crossings(columns["time"], columns["v(xosc.clk1g6)"], corner.vdd / 2) if edge > start]
     if len(edges) < 8:

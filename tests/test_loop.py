@@ -194,3 +194,48 @@ def test_held_run_outside_the_pump_window_fails(monkeypatch):
     with pytest.raises(loop.BenchError, match="the held run puts 3.2 GHz at vctrl 1.475 V, outside the pump window"):
         loop.fit_oscillator(FitCorner(), 0)
     assert len(held) == 1
+
+
+class RunCorner:
+    vdd = 1.8
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.step_levels = {}
+
+
+def fake_runs(monkeypatch, tmp_path, failing):
+    """ngspice for the oscillator alone: a run started below a level in failing fails with
+    that level's message, any other writes 3.2 GHz edges and keeps its level."""
+    started = []
+
+    def run(corner, name, body, finer=0):
+        started.append(finer)
+        for level, message in failing.items():
+            if finer < level:
+                raise loop.BenchError(f"ngspice failed in {name}: {message}")
+        period = 1 / 1.6e9
+        rows = ["time v(xosc.clk1g6)"]
+        for index in range(400):
+            rows.append(f"{index * period / 8:.6e} {1.8 if index % 8 < 4 else 0.0}")
+        (corner.folder / f"{name}.dat").write_text("\n".join(rows) + "\n")
+        corner.step_levels[name] = finer
+        return ""
+
+    monkeypatch.setattr(loop, "ngspice", run)
+    return started
+
+
+def test_collapsed_step_is_run_again_finer(monkeypatch, tmp_path):
+    started = fake_runs(monkeypatch, tmp_path, {2: "doAnalyses: TRAN:  Timestep too small; time = 4e-08"})
+    frequency, level = loop.oscillator_run(RunCorner(tmp_path), 26, 1.045, 40e-9, 25e-9, 6.25e-12)
+    assert started == [0, 1, 2] and level == 2
+    assert frequency == pytest.approx(1.6e9 * 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("failing", [{1: "singular matrix"}, {9: "doAnalyses: TRAN:  Timestep too small"}])
+def test_other_failures_and_the_last_level_still_fail(monkeypatch, tmp_path, failing):
+    started = fake_runs(monkeypatch, tmp_path, failing)
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_run(RunCorner(tmp_path), 26, 1.045, 40e-9, 25e-9, 6.25e-12)
+    assert started == ([0] if 1 in failing else list(range(loop.spicerun.RETRIES + 1)))
