@@ -451,6 +451,7 @@ def fit_oscillator(corner, band, finer=0):
     inside_window(band, anchor, "the oscillator alone")
     held, edges, rise, name = held_frequency(corner, band, anchor, finer)
     names = [name]
+    level = corner.step_levels[name]
 
     # The whole top can run a few MHz off the oscillator alone, which puts the lock point tens of
     # mV from the anchor, too far to reach on the runs alone's slope. The held run is then made
@@ -461,8 +462,13 @@ def fit_oscillator(corner, band, finer=0):
         inside_window(band, moved, "the held run")
         first, first_held = anchor, held
         anchor = moved
-        held, edges, rise, name = held_frequency(corner, band, anchor, finer)
+        held, edges, rise, name = held_frequency(corner, band, anchor, level)
         names.append(name)
+        # The slope between two held runs at different step limits would carry the limit's
+        # frequency shift, so the first is made again at the second's finer level.
+        if corner.step_levels[name] > level:
+            level = corner.step_levels[name]
+            first_held = held_frequency(corner, band, first, level)[0]
         kvco = (held - first_held) / (anchor - first) - kvco2 * (anchor + first - 2 * middle)
 
     # The model and the settling run start at vdd/2, so the fit is written there. A phase step
@@ -473,7 +479,7 @@ def fit_oscillator(corner, band, finer=0):
     rising(band, middle, kvco, kvco2, "the fitted oscillator")
     return {"f0": held + slope * offset + kvco2 * offset * offset, "vc0": middle, "kvco": kvco, "kvco2": kvco2,
             "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges, "tedge": rise, "held_runs": names,
-            "alone_level": alone_level}
+            "alone_level": alone_level, "level": level}
 
 
 def ten_cycle_deck(corner, band, vctrl, mid, pump_on=None, shift=0.0):
@@ -858,8 +864,8 @@ def split_attempt(corner, band, stop, finer, lines):
 
     # fb_clk late by 50 ps against the settled offset must pump up more than early by 50 ps.
     settled = settle["phase_error_ps"] * 1e-12
-    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled + 50e-12, "cycles_lead", finer)
-    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled - 50e-12, "cycles_lag", finer)
+    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled + 50e-12, "cycles_lead", fit["level"])
+    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled - 50e-12, "cycles_lag", fit["level"])
     for prefix, figures in (("cycles_lead", lead), ("cycles_lag", lag)):
         for name, value in figures.items():
             if name != "errors":
@@ -878,26 +884,28 @@ def split_attempt(corner, band, stop, finer, lines):
     lines.append(f"shared_drift_ps_per_cycle = {drift * 1e12:.6g}")
     steady = abs(drift) < DRIFT_LIMIT
     # Both held runs count, since the slope comes from the two of them.
-    reached = max(corner.step_levels[name] for name in (*fit["held_runs"], "cycles_lead", "cycles_lag"))
+    levels = [corner.step_levels[name] for name in (*fit["held_runs"], "cycles_lead", "cycles_lag")]
     return {"locked": int(bool(settle["locked"]) and counted and signed and steady), "phase_error_ps": settle["phase_error_ps"],
-            "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2}, reached
+            "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2}, levels
 
 
 def split_runs(corner, band, stop):
-    """The split runs, made again from the fit on when the held run and the ten-cycle runs end at
-    different step limits.
+    """The split runs, made again from the fit on at the finest step limit reached when the held
+    runs and the ten-cycle runs end at different limits.
 
     A 20 % finer step limit moves the simulated tank by a few hundredths of a percent, which the
-    ten cycles would read as drift, so the three runs must share one. The varactor model's overflow
-    sends a run to a finer step, and the count of levels is bounded by spicerun.RETRIES."""
+    ten cycles would read as drift, so the runs must share one. The varactor model's overflow
+    sends a run to a finer step, and the count of levels is bounded by spicerun.RETRIES. The
+    ten-cycle runs start at the held runs' level, so a pass is made again only when one of them
+    overflows further."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     finer = 0
     while True:
         lines = []
-        figures, reached = split_attempt(corner, band, stop, finer, lines)
-        if reached == finer:
+        figures, levels = split_attempt(corner, band, stop, finer, lines)
+        finer = max(levels)
+        if min(levels) == finer:
             break
-        finer = reached
     for line in lines:
         print(line)
     print(f"ten_cycle_step_level = {finer}")

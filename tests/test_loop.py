@@ -53,7 +53,7 @@ def test_split_runs_repeat_at_the_finest_step_any_run_needed(monkeypatch, capsys
     def attempt(corner, band, stop, finer, lines):
         calls.append(finer)
         lines.append(f"pass = {finer}")
-        return {"locked": 1}, {0: 1, 1: 2, 2: 2}[finer]
+        return {"locked": 1}, {0: [0, 1, 1, 1], 1: [1, 1, 2, 1], 2: [2, 2, 2, 2]}[finer]
 
     monkeypatch.setattr(loop, "split_attempt", attempt)
     figures = loop.split_runs(None, 24, 4.5e-6)
@@ -69,7 +69,7 @@ def test_split_runs_once_when_the_steps_agree(monkeypatch, capsys):
 
     def attempt(corner, band, stop, finer, lines):
         calls.append(finer)
-        return {"locked": 0}, finer
+        return {"locked": 0}, [finer] * 4
 
     monkeypatch.setattr(loop, "split_attempt", attempt)
     loop.split_runs(None, 24, 4.5e-6)
@@ -79,6 +79,9 @@ def test_split_runs_once_when_the_steps_agree(monkeypatch, capsys):
 
 class FitCorner:
     vdd = 1.8
+
+    def __init__(self):
+        self.step_levels = {}
 
 
 def fake_oscillator(monkeypatch, whole_offset_hz):
@@ -90,6 +93,7 @@ def fake_oscillator(monkeypatch, whole_offset_hz):
 
     def whole(corner, band, vctrl, finer=0):
         held.append(vctrl)
+        corner.step_levels[f"held_{len(held)}"] = finer
         return alone(corner, band, vctrl) + whole_offset_hz, (1e-9, 31e-9), 80e-12, f"held_{len(held)}"
 
     monkeypatch.setattr(loop, "oscillator_frequency", alone)
@@ -239,3 +243,47 @@ def test_other_failures_and_the_last_level_still_fail(monkeypatch, tmp_path, fai
     with pytest.raises(loop.BenchError):
         loop.oscillator_run(RunCorner(tmp_path), 26, 1.045, 40e-9, 25e-9, 6.25e-12)
     assert started == ([0] if 1 in failing else list(range(loop.spicerun.RETRIES + 1)))
+
+
+def test_split_runs_keep_a_level_all_runs_share(monkeypatch, capsys):
+    """Held runs that overflowed to level 2 start the ten-cycle runs there, and one pass is enough."""
+    calls = []
+
+    def attempt(corner, band, stop, finer, lines):
+        calls.append(finer)
+        return {"locked": 1}, [2, 2, 2, 2]
+
+    monkeypatch.setattr(loop, "split_attempt", attempt)
+    loop.split_runs(None, 9, 4.5e-6)
+    assert calls == [0]
+    assert "ten_cycle_step_level = 2" in capsys.readouterr().out
+
+
+class LevelCorner(FitCorner):
+    def __init__(self, levels):
+        super().__init__()
+        self.levels = levels
+
+
+def test_second_held_run_at_a_finer_step_remakes_the_first(monkeypatch):
+    """The second held run overflows to level 1. The first is made again there, and the slope
+    comes from the two at level 1, free of the 2.8 MHz the finer step adds."""
+    corner = LevelCorner({0.85: 0})
+    calls = []
+
+    def alone(corner, band, vctrl, *_, **__):
+        return 3.2e9 + 56e6 * (vctrl - 0.85), 0
+
+    def whole(corner, band, vctrl, finer=0):
+        level = max(finer, corner.levels.get(round(vctrl, 2), 1))
+        name = f"held_{len(calls)}"
+        calls.append((round(vctrl, 2), finer, level))
+        corner.step_levels[name] = level
+        return 3.2e9 + 76e6 * (vctrl - 0.85) + 3.8e6 + 2.8e6 * level, (1e-9, 31e-9), 80e-12, name
+
+    monkeypatch.setattr(loop, "oscillator_run", alone)
+    monkeypatch.setattr(loop, "held_frequency", whole)
+    fit = loop.fit_oscillator(corner, 41)
+    assert [call[:2] for call in calls] == [(0.85, 0), (0.78, 0), (0.85, 1)]
+    assert fit["level"] == 1
+    assert fit["kvco"] == pytest.approx(76e6, rel=1e-3)
