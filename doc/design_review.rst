@@ -634,7 +634,13 @@ Found while repairing and drawing the core
      - Open: the bank's weights and the loop's fit must follow the
        extracted core, the tail bench must take its open cores from the
        given netlist by net, and run time must come down before the PLL's
-       benches simulate the extraction.
+       benches simulate the extraction. The 300 % came from a fit whose
+       three oscillator-alone runs ended at different step limits, which
+       read as a curvature that turned the fitted oscillator over inside the
+       pump window. They now share one limit. At tt the settling run then
+       held lock through the step and agreed with the model within 10.0 %,
+       but the bench ran past its 60 minutes, and at ss_hot the extracted
+       core reaches 3.2 GHz only above the pump window.
      - Listed as ``extracted_core``.
 
 Loop run times

@@ -515,6 +515,26 @@ Ten-cycle runs drifted together at ff_cold
    run moved to its own lock point read -2.7 ps a cycle, and with the
    slope taken from two held runs -2.2. It is still open.
 
+Loop fit read a step-limit change as curvature
+   On the merged extraction at tt the loop bench lost an fb_clk edge in the
+   settling run after the phase step (an earlier run of the bench read
+   model_agreement 300 %). The oscillator-alone runs at 0.8 and 1.0 V had
+   overflowed the varactor model and ended at a 4 ps step limit, while the
+   run at 0.9 V stayed at 6.25 ps and read 2.8 MHz lower for the step alone.
+   The three points then gave 296 MHz/V^2 of curvature, so the fitted
+   oscillator turned over at 0.82 V, 115 mV under the lock point. The step
+   pumped vctrl below it, the Verilog-A oscillator sped up again, and vctrl
+   ran to ground. The three runs are now made at one step limit (19 MHz/V^2
+   at tt, and the step answer agreed with the model within 10.0 % of the
+   step), and a fit whose slope falls anywhere in the pump window fails the
+   bench. At ss_hot band 0 of the extracted core reaches 3.2 GHz only near
+   vctrl 1.72 V, and the held runs had been made at 1.72 and 2.20 V. A lock
+   point outside the pump window now fails the bench before any held run.
+   With both held runs at 4 ps and the ten-cycle runs started at 6.25 ps,
+   every pass was to be made twice, and the tt run stopped at the bench's
+   60 minute limit in its first pass (54.8 CPU minutes). The ten-cycle runs
+   now start at the held runs' step limit.
+
 Logic
 -----
 
