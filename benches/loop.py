@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
 import measure  # noqa: E402
+import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 3.2e9
@@ -34,6 +35,7 @@ START_HOLD = 30e-9
 TEN_CYCLE_STEP = 5e-12
 # The held run is made again at the lock point it shows when that lies further than this away.
 HELD_MOVE = 0.01
+COLLAPSE = "Timestep too small"
 # The ten-cycle runs judge ten reference cycles that start this many cycles after the pump is
 # turned on, because the pump's own enable transient pulls vctrl down for about 50 ns.
 PUMP_CYCLES = 3
@@ -209,6 +211,11 @@ def first_edges(corner, name, circuit, stop, step, fb_after):
 
 def oscillator_frequency(corner, band, vctrl, stop=14e-9, start=6e-9, step=5e-12):
     """Frequency of the oscillator at a band with vctrl held by the bench, from div2's edges after start."""
+    return oscillator_run(corner, band, vctrl, stop, start, step)[0]
+
+
+def oscillator_run(corner, band, vctrl, stop, start, step, finer=0):
+    """oscillator_frequency started finer levels finer. Returns the frequency and the level the run ended at."""
     name = f"osc_b{band:02d}_{vctrl:.3f}_{stop * 1e9:.0f}".replace(".", "p")
     levels = {"bias_en": 1, "vco_en": 1} | band_levels(band)
     body = f"""vdd vdd 0 {{vdd}}
@@ -218,12 +225,54 @@ vvctrl vctrl 0 {vctrl}
 xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
 {KICK.replace("xtop.", "xosc.")}
 {transient(name, stop, step, ["v(xosc.clk1g6)"])}"""
-    ngspice(corner, name, body)
+    # On the extracted core at ff_cold one run ended with its step collapsed at the stop time,
+    # after an overflow had sent it one level finer. Such a run is started again one level finer
+    # each time, up to the overflow's last level.
+    level = finer
+    while True:
+        try:
+            ngspice(corner, name, body, level)
+            break
+        except BenchError as error:
+            if COLLAPSE not in str(error) or level >= spicerun.RETRIES:
+                raise
+            level += 1
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", "v(xosc.clk1g6)"])
     edges = [edge for edge in measure.crossings(columns["time"], columns["v(xosc.clk1g6)"], corner.vdd / 2) if edge > start]
     if len(edges) < 8:
         raise BenchError(f"band {band}: div2 gave {len(edges)} edges after {start * 1e9:g} ns; the oscillator or div2 did not run")
-    return 2 * (len(edges) - 1) / (edges[-1] - edges[0])
+    return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), corner.step_levels[name]
+
+
+def tuning_points(corner, band, voltages, stop, start, step):
+    """The oscillator alone at each of voltages, every run at one step limit. Returns the
+    frequencies and that limit's level.
+
+    A varactor overflow sends a run to a finer step limit, which moves the frequency by about
+    0.1 %. Three points 0.1 V apart would read that as hundreds of MHz/V^2 of curvature, so
+    every run left coarser than the finest is made again at the finest level."""
+    runs = {vctrl: oscillator_run(corner, band, vctrl, stop, start, step) for vctrl in voltages}
+    while len({level for _, level in runs.values()}) > 1:
+        finest = max(level for _, level in runs.values())
+        for vctrl, (_, level) in list(runs.items()):
+            if level < finest:
+                runs[vctrl] = oscillator_run(corner, band, vctrl, stop, start, step, finest)
+    return [runs[vctrl][0] for vctrl in voltages], runs[voltages[0]][1]
+
+
+def rising(band, middle, kvco, kvco2, what):
+    """Fails when the curve of kvco and kvco2 about middle does not rise over the whole pump window."""
+    try:
+        measure.rising_tuning(middle, kvco, kvco2, VCTRL_MIN, VCTRL_MAX)
+    except measure.MeasureError as error:
+        raise BenchError(f"band {band}: {error}, in {what}") from None
+
+
+def inside_window(band, vctrl, what):
+    """Fails when the vctrl that puts band at the target lies outside the pump window."""
+    if not VCTRL_MIN <= vctrl <= VCTRL_MAX:
+        raise BenchError(f"band {band}: {what} puts {TARGET_HZ / 1e9:g} GHz at vctrl {vctrl:.3f} V, outside the pump "
+                         f"window of {VCTRL_MIN:g} to {VCTRL_MAX:g} V, so the loop can't lock in this band")
 
 
 def pick_band(corner):
@@ -392,14 +441,17 @@ def fit_oscillator(corner, band, finer=0):
     second held run differed by 0.03 MHz. The held run starts finer levels finer, as the
     ten-cycle runs do."""
     middle, step = corner.vdd / 2, 0.1
-    low, mid, high = (oscillator_frequency(corner, band, middle + offset, stop=40e-9, start=25e-9, step=1 / TARGET_HZ / 50)
-                      for offset in (-step, 0.0, step))
+    (low, mid, high), alone_level = tuning_points(corner, band, [middle - step, middle, middle + step], stop=40e-9,
+                                                  start=25e-9, step=1 / TARGET_HZ / 50)
     kvco = (high - low) / (2 * step)
     kvco2 = (high - 2 * mid + low) / (2 * step * step)
+    rising(band, middle, kvco, kvco2, "the oscillator alone")
 
     anchor = middle + measure.tuning_offset(mid - TARGET_HZ, kvco, kvco2)
+    inside_window(band, anchor, "the oscillator alone")
     held, edges, rise, name = held_frequency(corner, band, anchor, finer)
     names = [name]
+    level = corner.step_levels[name]
 
     # The whole top can run a few MHz off the oscillator alone, which puts the lock point tens of
     # mV from the anchor, too far to reach on the runs alone's slope. The held run is then made
@@ -407,17 +459,27 @@ def fit_oscillator(corner, band, finer=0):
     # The two held runs then also give the slope, since the runs alone can read it a third low.
     moved = anchor + measure.tuning_offset(held - TARGET_HZ, kvco + 2 * kvco2 * (anchor - middle), kvco2)
     if abs(moved - anchor) > HELD_MOVE:
+        inside_window(band, moved, "the held run")
         first, first_held = anchor, held
         anchor = moved
-        held, edges, rise, name = held_frequency(corner, band, anchor, finer)
+        held, edges, rise, name = held_frequency(corner, band, anchor, level)
         names.append(name)
+        # The slope between two held runs at different step limits would carry the limit's
+        # frequency shift, so the first is made again at the second's finer level.
+        if corner.step_levels[name] > level:
+            level = corner.step_levels[name]
+            first_held = held_frequency(corner, band, first, level)[0]
         kvco = (held - first_held) / (anchor - first) - kvco2 * (anchor + first - 2 * middle)
 
-    # The model and the settling run start at vdd/2, so the fit is written there.
+    # The model and the settling run start at vdd/2, so the fit is written there. A phase step
+    # swings vctrl far from the lock point, and a fit that turns over inside the pump window
+    # would let the loop run away there.
     offset = middle - anchor
     slope = kvco + 2 * kvco2 * (anchor - middle)
+    rising(band, middle, kvco, kvco2, "the fitted oscillator")
     return {"f0": held + slope * offset + kvco2 * offset * offset, "vc0": middle, "kvco": kvco, "kvco2": kvco2,
-            "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges, "tedge": rise, "held_runs": names}
+            "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges, "tedge": rise, "held_runs": names,
+            "alone_level": alone_level, "level": level}
 
 
 def ten_cycle_deck(corner, band, vctrl, mid, pump_on=None, shift=0.0):
@@ -737,6 +799,7 @@ def split_attempt(corner, band, stop, finer, lines):
     lines.append(f"held_vctrl_v = {fit['held_vctrl']:.6g}")
     lines.append(f"held_ghz = {fit['held_hz'] / 1e9:.7g}")
     lines.append(f"fb_rise_ps = {fit['tedge'] * 1e12:.4g}")
+    lines.append(f"alone_step_level = {fit['alone_level']}")
     wells, (rc_ohm, rc_f) = wells_capacitance(corner, band, fit["held_vctrl"])
     lines.append(f"wells_pf = {wells * 1e12:.4g}")
     load = vctrl_load(wells)
@@ -801,8 +864,8 @@ def split_attempt(corner, band, stop, finer, lines):
 
     # fb_clk late by 50 ps against the settled offset must pump up more than early by 50 ps.
     settled = settle["phase_error_ps"] * 1e-12
-    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled + 50e-12, "cycles_lead", finer)
-    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled - 50e-12, "cycles_lag", finer)
+    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled + 50e-12, "cycles_lead", fit["level"])
+    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled - 50e-12, "cycles_lag", fit["level"])
     for prefix, figures in (("cycles_lead", lead), ("cycles_lag", lag)):
         for name, value in figures.items():
             if name != "errors":
@@ -821,26 +884,28 @@ def split_attempt(corner, band, stop, finer, lines):
     lines.append(f"shared_drift_ps_per_cycle = {drift * 1e12:.6g}")
     steady = abs(drift) < DRIFT_LIMIT
     # Both held runs count, since the slope comes from the two of them.
-    reached = max(corner.step_levels[name] for name in (*fit["held_runs"], "cycles_lead", "cycles_lag"))
+    levels = [corner.step_levels[name] for name in (*fit["held_runs"], "cycles_lead", "cycles_lag")]
     return {"locked": int(bool(settle["locked"]) and counted and signed and steady), "phase_error_ps": settle["phase_error_ps"],
-            "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2}, reached
+            "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2}, levels
 
 
 def split_runs(corner, band, stop):
-    """The split runs, made again from the fit on when the held run and the ten-cycle runs end at
-    different step limits.
+    """The split runs, made again from the fit on at the finest step limit reached when the held
+    runs and the ten-cycle runs end at different limits.
 
     A 20 % finer step limit moves the simulated tank by a few hundredths of a percent, which the
-    ten cycles would read as drift, so the three runs must share one. The varactor model's overflow
-    sends a run to a finer step, and the count of levels is bounded by spicerun.RETRIES."""
+    ten cycles would read as drift, so the runs must share one. The varactor model's overflow
+    sends a run to a finer step, and the count of levels is bounded by spicerun.RETRIES. The
+    ten-cycle runs start at the held runs' level, so a pass is made again only when one of them
+    overflows further."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     finer = 0
     while True:
         lines = []
-        figures, reached = split_attempt(corner, band, stop, finer, lines)
-        if reached == finer:
+        figures, levels = split_attempt(corner, band, stop, finer, lines)
+        finer = max(levels)
+        if min(levels) == finer:
             break
-        finer = reached
     for line in lines:
         print(line)
     print(f"ten_cycle_step_level = {finer}")

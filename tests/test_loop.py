@@ -53,7 +53,7 @@ def test_split_runs_repeat_at_the_finest_step_any_run_needed(monkeypatch, capsys
     def attempt(corner, band, stop, finer, lines):
         calls.append(finer)
         lines.append(f"pass = {finer}")
-        return {"locked": 1}, {0: 1, 1: 2, 2: 2}[finer]
+        return {"locked": 1}, {0: [0, 1, 1, 1], 1: [1, 1, 2, 1], 2: [2, 2, 2, 2]}[finer]
 
     monkeypatch.setattr(loop, "split_attempt", attempt)
     figures = loop.split_runs(None, 24, 4.5e-6)
@@ -69,7 +69,7 @@ def test_split_runs_once_when_the_steps_agree(monkeypatch, capsys):
 
     def attempt(corner, band, stop, finer, lines):
         calls.append(finer)
-        return {"locked": 0}, finer
+        return {"locked": 0}, [finer] * 4
 
     monkeypatch.setattr(loop, "split_attempt", attempt)
     loop.split_runs(None, 24, 4.5e-6)
@@ -80,19 +80,24 @@ def test_split_runs_once_when_the_steps_agree(monkeypatch, capsys):
 class FitCorner:
     vdd = 1.8
 
+    def __init__(self):
+        self.step_levels = {}
+
 
 def fake_oscillator(monkeypatch, whole_offset_hz):
     """Oscillator alone at 3.2 GHz + 56 MHz/V from vdd/2 less 50 mV; the whole top whole_offset_hz above it."""
-    def alone(corner, band, vctrl, **_):
+    def alone(corner, band, vctrl, *_, **__):
         return 3.2e9 + 56e6 * (vctrl - 0.85)
 
     held = []
 
     def whole(corner, band, vctrl, finer=0):
         held.append(vctrl)
+        corner.step_levels[f"held_{len(held)}"] = finer
         return alone(corner, band, vctrl) + whole_offset_hz, (1e-9, 31e-9), 80e-12, f"held_{len(held)}"
 
     monkeypatch.setattr(loop, "oscillator_frequency", alone)
+    monkeypatch.setattr(loop, "oscillator_run", lambda *arguments, **_: (alone(*arguments), 0))
     monkeypatch.setattr(loop, "held_frequency", whole)
     return held
 
@@ -126,3 +131,159 @@ def test_held_run_stays_when_the_lock_point_is_near(monkeypatch):
     held = fake_oscillator(monkeypatch, -0.2e6)
     fit = loop.fit_oscillator(FitCorner(), 41)
     assert len(held) == 1 and fit["held_runs"] == ["held_1"]
+
+
+def stepped_oscillator(monkeypatch, overflowing):
+    """Oscillator alone on a curve of 50 MHz/V and 20 MHz/V^2 about 0.9 V, each step level finer
+    reading 2.8 MHz higher. A run at a vctrl in overflowing stops at level 0 and ends at level 2."""
+    runs = []
+
+    def run(corner, band, vctrl, stop, start, step, finer=0):
+        level = max(finer, 2 if round(vctrl, 3) in overflowing else 0)
+        runs.append((round(vctrl, 3), finer, level))
+        offset = vctrl - 0.9
+        return 3.2e9 + 50e6 * offset + 20e6 * offset * offset + 2.8e6 * level, level
+
+    monkeypatch.setattr(loop, "oscillator_run", run)
+    return runs
+
+
+@pytest.mark.parametrize("overflowing", [{0.8, 1.0}, {0.9}, {1.0}])
+def test_tuning_points_share_the_finest_step(monkeypatch, overflowing):
+    runs = stepped_oscillator(monkeypatch, overflowing)
+    (low, mid, high), level = loop.tuning_points(FitCorner(), 9, [0.8, 0.9, 1.0], 40e-9, 25e-9, 6.25e-12)
+    assert level == 2
+    assert (high - 2 * mid + low) / (2 * 0.01) == pytest.approx(20e6, rel=1e-6)
+    assert (high - low) / 0.2 == pytest.approx(50e6, rel=1e-6)
+    reruns = [vctrl for vctrl, finer, _ in runs if finer]
+    assert sorted(reruns) == sorted({0.8, 0.9, 1.0} - overflowing)
+
+
+def test_tuning_points_run_once_when_the_steps_agree(monkeypatch):
+    runs = stepped_oscillator(monkeypatch, set())
+    _, level = loop.tuning_points(FitCorner(), 9, [0.8, 0.9, 1.0], 40e-9, 25e-9, 6.25e-12)
+    assert level == 0 and len(runs) == 3
+
+
+def test_fit_takes_its_curvature_at_one_step(monkeypatch):
+    """The extracted core's tt runs: 0.8 and 1.0 V overflowed at 6.25 ps and 0.9 V did not. Mixed,
+    the three points read 300 MHz/V^2 and turned over inside the pump window."""
+    held = fake_oscillator(monkeypatch, 0.0)
+    stepped_oscillator(monkeypatch, {0.8, 1.0})
+    fit = loop.fit_oscillator(FitCorner(), 9)
+    assert fit["kvco2"] == pytest.approx(20e6, rel=1e-6) and fit["alone_level"] == 2
+    assert held
+
+
+@pytest.mark.parametrize("whole_offset_hz, message", [(-40e6, "the oscillator alone"), (0.0, None)])
+def test_lock_point_outside_the_pump_window_fails(monkeypatch, whole_offset_hz, message):
+    held = fake_oscillator(monkeypatch, 0.0)
+    alone = loop.oscillator_run
+
+    def slow(corner, band, vctrl, *arguments, **keywords):
+        frequency, level = alone(corner, band, vctrl, *arguments, **keywords)
+        return frequency + whole_offset_hz, level
+
+    monkeypatch.setattr(loop, "oscillator_run", slow)
+    if message is None:
+        assert loop.fit_oscillator(FitCorner(), 41)["held_vctrl"] == pytest.approx(0.85, abs=1e-6)
+        return
+    with pytest.raises(loop.BenchError, match=f"outside the pump window.*|{message}"):
+        loop.fit_oscillator(FitCorner(), 0)
+    assert held == []
+
+
+def test_held_run_outside_the_pump_window_fails(monkeypatch):
+    held = fake_oscillator(monkeypatch, -35e6)
+    with pytest.raises(loop.BenchError, match="the held run puts 3.2 GHz at vctrl 1.475 V, outside the pump window"):
+        loop.fit_oscillator(FitCorner(), 0)
+    assert len(held) == 1
+
+
+class RunCorner:
+    vdd = 1.8
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.step_levels = {}
+
+
+def fake_runs(monkeypatch, tmp_path, failing):
+    """ngspice for the oscillator alone: a run started below a level in failing fails with
+    that level's message, any other writes 3.2 GHz edges and keeps its level."""
+    started = []
+
+    def run(corner, name, body, finer=0):
+        started.append(finer)
+        for level, message in failing.items():
+            if finer < level:
+                raise loop.BenchError(f"ngspice failed in {name}: {message}")
+        period = 1 / 1.6e9
+        rows = ["time v(xosc.clk1g6)"]
+        for index in range(400):
+            rows.append(f"{index * period / 8:.6e} {1.8 if index % 8 < 4 else 0.0}")
+        (corner.folder / f"{name}.dat").write_text("\n".join(rows) + "\n")
+        corner.step_levels[name] = finer
+        return ""
+
+    monkeypatch.setattr(loop, "ngspice", run)
+    return started
+
+
+def test_collapsed_step_is_run_again_finer(monkeypatch, tmp_path):
+    started = fake_runs(monkeypatch, tmp_path, {2: "doAnalyses: TRAN:  Timestep too small; time = 4e-08"})
+    frequency, level = loop.oscillator_run(RunCorner(tmp_path), 26, 1.045, 40e-9, 25e-9, 6.25e-12)
+    assert started == [0, 1, 2] and level == 2
+    assert frequency == pytest.approx(1.6e9 * 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("failing", [{1: "singular matrix"}, {9: "doAnalyses: TRAN:  Timestep too small"}])
+def test_other_failures_and_the_last_level_still_fail(monkeypatch, tmp_path, failing):
+    started = fake_runs(monkeypatch, tmp_path, failing)
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_run(RunCorner(tmp_path), 26, 1.045, 40e-9, 25e-9, 6.25e-12)
+    assert started == ([0] if 1 in failing else list(range(loop.spicerun.RETRIES + 1)))
+
+
+def test_split_runs_keep_a_level_all_runs_share(monkeypatch, capsys):
+    """Held runs that overflowed to level 2 start the ten-cycle runs there, and one pass is enough."""
+    calls = []
+
+    def attempt(corner, band, stop, finer, lines):
+        calls.append(finer)
+        return {"locked": 1}, [2, 2, 2, 2]
+
+    monkeypatch.setattr(loop, "split_attempt", attempt)
+    loop.split_runs(None, 9, 4.5e-6)
+    assert calls == [0]
+    assert "ten_cycle_step_level = 2" in capsys.readouterr().out
+
+
+class LevelCorner(FitCorner):
+    def __init__(self, levels):
+        super().__init__()
+        self.levels = levels
+
+
+def test_second_held_run_at_a_finer_step_remakes_the_first(monkeypatch):
+    """The second held run overflows to level 1. The first is made again there, and the slope
+    comes from the two at level 1, free of the 2.8 MHz the finer step adds."""
+    corner = LevelCorner({0.85: 0})
+    calls = []
+
+    def alone(corner, band, vctrl, *_, **__):
+        return 3.2e9 + 56e6 * (vctrl - 0.85), 0
+
+    def whole(corner, band, vctrl, finer=0):
+        level = max(finer, corner.levels.get(round(vctrl, 2), 1))
+        name = f"held_{len(calls)}"
+        calls.append((round(vctrl, 2), finer, level))
+        corner.step_levels[name] = level
+        return 3.2e9 + 76e6 * (vctrl - 0.85) + 3.8e6 + 2.8e6 * level, (1e-9, 31e-9), 80e-12, name
+
+    monkeypatch.setattr(loop, "oscillator_run", alone)
+    monkeypatch.setattr(loop, "held_frequency", whole)
+    fit = loop.fit_oscillator(corner, 41)
+    assert [call[:2] for call in calls] == [(0.85, 0), (0.78, 0), (0.85, 1)]
+    assert fit["level"] == 1
+    assert fit["kvco"] == pytest.approx(76e6, rel=1e-3)
