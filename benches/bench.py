@@ -41,6 +41,19 @@ class Corner:
         self.step_levels = {}
 
 
+def body(text, deck):
+    """The deck without its title line and its .end."""
+    lines = text.split("\n")
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError(f"{deck} does not start with a title line")
+    kept = lines[1:]
+    while kept and not kept[-1].strip():
+        kept.pop()
+    if not kept or kept[-1].strip().lower() != ".end":
+        raise BenchError(f"{deck} does not end with .end")
+    return "\n".join(kept[:-1])
+
+
 def rc_copy(net, ground="0"):
     """vco_core's RC from vctrl to the varactor wells (its lines tagged vctrl_rc) with vctrl on
     net, for an AC run of the RC alone. The wells' own net is renamed apart."""

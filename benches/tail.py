@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
 import merge_tails  # noqa: E402
 import spicerun  # noqa: E402
-from bench import BenchError, Corner  # noqa: E402
+from bench import BenchError, Corner, body  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REGULATED = ROOT / "benches" / "tail_reg.sp"
@@ -29,19 +29,6 @@ FIGURES = REGULATED_FIGURES + OPEN_FIGURES + ("varactor_retries",)
 # with no overflow line, so a stopped transient is run again finer as an overflow is.
 WORDS = tuple(word for word in spicerun.FAILURES if word != "singular matrix") + ("unknown subckt", "Could not find")
 PRESET = re.compile(r"^\.param b0=\S+ b1=\S+ b2=\S+ b3=\S+ b4=\S+ b5=\S+ itail=\S+$", re.MULTILINE)
-
-
-def body(text, deck):
-    """The deck without its title line and its .end."""
-    lines = text.split("\n")
-    if not lines or not lines[0].startswith("*"):
-        raise BenchError(f"{deck} does not start with a title line")
-    kept = lines[1:]
-    while kept and not kept[-1].strip():
-        kept.pop()
-    if not kept or kept[-1].strip().lower() != ".end":
-        raise BenchError(f"{deck} does not end with .end")
-    return "\n".join(kept[:-1])
 
 
 def supplied(text, header, deck):

@@ -1,13 +1,27 @@
 #!/usr/bin/env python3
-"""Period, pulse, reference and switch figures of the walk bench, from the files its deck writes."""
+"""Walk bench: the core walked across the major carry and an ordinary code, against settled runs."""
 
-import os
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench  # noqa: E402
 import measure  # noqa: E402
+import spicerun  # noqa: E402
+from bench import BenchError, Corner  # noqa: E402
 from measure import MeasureError  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "walk.sp"
+SPICEINIT = bench.SPICEINIT + "set norefvalue\nset numdgt=10\n"
+# band c0, then c1, c2 and c3 at the deck's t1, t2 and t3
+WALK = (31, 32, 31, 30)
+# The walk's own start, which holds band c0 until t1 at 30 ns, stands for the settled run of c0.
+SETTLED_STOP = 28e-9
+WALK_STOP = 195e-9
+STEP = "5p"
+WORDS = spicerun.FAILURES + ("unknown subckt", "Could not find")
+BANDS = re.compile(r"^\.param c0=\S+ c1=\S+ c2=\S+ c3=\S+$", re.MULTILINE)
 
 BITS = 6
 SETTLED = 8
@@ -44,10 +58,15 @@ def columns_of(path):
     }
 
 
-def settled_period(path, vdd):
-    """Mean of the last periods of a single-band run, and their drift against the periods before them."""
+def settled_period(path, vdd, stop=None):
+    """Mean of the last periods of a single-band run, and their drift against the periods before
+    them. With stop, only the edges up to stop count."""
     data = measure.read_wrdata(path, ["time", "v(clk1g6)"])
     edges = measure.crossings(data["time"], data["v(clk1g6)"], vdd / 2)
+    if stop is not None:
+        if data["time"][-1] < stop:
+            raise MeasureError(f"{path} ends at {data['time'][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+        edges = [edge for edge in edges if edge <= stop]
     periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
     if len(periods) < 2 * SETTLED:
         raise MeasureError(f"{path}: {len(periods)} clk1g6 periods, {2 * SETTLED} needed")
@@ -207,26 +226,78 @@ def summary(results):
     return lines
 
 
+def control(stop, vectors, data):
+    """A control block that runs one transient to stop and writes vectors to data."""
+    names = " ".join(vectors)
+    return "\n".join([".control", f"save {names}", f"tran {STEP} {bench.spice_time(stop)} 0 {STEP}", "set wr_singlescale",
+                      "set wr_vecnames", "set wr_precision=12", f"wrdata {data} {names}", ".endc"])
+
+
+def deck(corner, netlist, source, name, bands, block):
+    """One run's deck: the corner's header inline, the cells, the bench with its bands set, and block."""
+    text, count = BANDS.subn(".param " + " ".join(f"c{index}={band}" for index, band in enumerate(bands)),
+                             bench.body(source, DECK.name))
+    if count != 1:
+        raise BenchError(f"{DECK} holds {count} band lines, 1 expected")
+    lines = [f"* walk {name} at {corner.name}", corner.header.read_text().rstrip("\n"), f".include {netlist}",
+             text, block, ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, name, text):
+    """Run one deck and return how many times its steps were made finer."""
+    path = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    path.write_text(text)
+    with bench.cpu_time(corner, name):
+        try:
+            _, level = spicerun.run(path, corner.folder, log, words=WORDS, recovered=True, stops=True)
+        except spicerun.SpiceError as error:
+            raise BenchError(f"{error}; see {log}") from None
+    return level
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        sys.exit("walk: SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    corner = Corner()
+    (corner.folder / ".spiceinit").write_text(SPICEINIT)
+    netlist = corner.netlist.name if corner.netlist.parent == corner.folder else str(corner.netlist)
+    source = DECK.read_text()
+
+    # one deck a run, so that a stopped transient is run again alone
+    retries = 0
+    for band in sorted(set(WALK) - {WALK[0]}):
+        name = f"settled{band}"
+        block = control(SETTLED_STOP, ["v(clk1g6)"], f"{name}.dat")
+        retries += simulate(corner, name, deck(corner, netlist, source, name, [band] * 4, block))
+    block = control(WALK_STOP, walk_names()[1:], "walk.dat")
+    retries += simulate(corner, "walk", deck(corner, netlist, source, "walk", WALK, block))
+
     try:
-        vdd = float(vdd)
+        walked = corner.folder / "walk.dat"
+        columns = columns_of(walked)
+        first = port_events(columns["times"], columns["ports"], corner.vdd / 2)
+        if first and first[0][0] <= SETTLED_STOP:
+            raise MeasureError(f"the band code moves at {first[0][0] * 1e9:.3f} ns, before the settled part ends")
         settled, drifts = {}, []
-        for band in (30, 31, 32):
-            settled[band], drift = settled_period(Path(folder) / f"settled{band}.dat", vdd)
+        for band in sorted(set(WALK)):
+            path, stop = (walked, SETTLED_STOP) if band == WALK[0] else (corner.folder / f"settled{band}.dat", None)
+            settled[band], drift = settled_period(path, corner.vdd, stop)
             drifts.append(drift)
-        results = walk_figures(columns_of(Path(folder) / "walk.dat"), settled, vdd)
-    except (MeasureError, ValueError) as error:
-        sys.exit(f"walk: {error}")
+        results = walk_figures(columns, settled, corner.vdd)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
     for band in sorted(settled):
         print(f"settled_{band}_ps = {settled[band] * 1e12:.6g}")
     print(f"settled_drift_pct = {max(drifts):.6g}")
     for name, value in summary(results):
         print(f"{name} = {value:.6g}")
+    print(f"varactor_retries = {retries}")
+    print(f"cpu_minutes = {sum(corner.cpu_minutes.values()):.3f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except BenchError as error:
+        print(f"walk: {error}", file=sys.stderr)
+        sys.exit(1)

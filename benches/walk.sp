@@ -1,7 +1,7 @@
 * walk: oscillator core walked one band across the major carry and an ordinary code
 
 * The walk run holds band c0 until t1, then takes c1, c2 at t2 and c3 at t3. The
-* settled runs hold one band throughout, at the same vctrl.
+* settled runs hold one band throughout, at the same vctrl. The bench's script sets the bands.
 .param c0=31 c1=32 c2=31 c3=30
 .param t1=30n t2=85n t3=140n edge=100p
 
@@ -53,39 +53,5 @@ cw_load load_out 0 2f
 ikick tank_n tank_p pulse(0 20m 10p 10p 10p 40p 1)
 
 .options method=trap klu
-.control
-* settled single-band runs
-foreach band 30 31 32
-  alterparam c0 = $band
-  alterparam c1 = $band
-  alterparam c2 = $band
-  alterparam c3 = $band
-  reset
-  save v(clk1g6)
-  tran 5p 28n 0 5p
-  set wr_singlescale
-  set wr_vecnames
-  set wr_precision=12
-  wrdata settled{$band}.dat v(clk1g6)
-  destroy all
-end
-
-* the walk
-alterparam c0 = 31
-alterparam c1 = 32
-alterparam c2 = 31
-alterparam c3 = 30
-reset
-save v(clk1g6) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-save v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5)
-save v(xdut.von) v(xdut.voff)
-save v(xdut.bank0_p) v(xdut.bank1_p) v(xdut.bank2_p) v(xdut.bank3_p) v(xdut.bank4_p) v(xdut.bank5_p)
-save v(xdut.bank0_n) v(xdut.bank1_n) v(xdut.bank2_n) v(xdut.bank3_n) v(xdut.bank4_n) v(xdut.bank5_n)
-tran 5p 195n 0 5p
-set wr_singlescale
-set wr_vecnames
-set wr_precision=12
-wrdata walk.dat v(clk1g6) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5) v(xdut.von) v(xdut.voff) v(xdut.bank0_p) v(xdut.bank1_p) v(xdut.bank2_p) v(xdut.bank3_p) v(xdut.bank4_p) v(xdut.bank5_p) v(xdut.bank0_n) v(xdut.bank1_n) v(xdut.bank2_n) v(xdut.bank3_n) v(xdut.bank4_n) v(xdut.bank5_n)
-.endc
 
 .end

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import walk  # noqa: E402
+from bench import BenchError  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 1.8
@@ -317,3 +318,103 @@ def test_on_switch_gate_source_peak(tmp_path):
     result, = figures(write_case(tmp_path / "walk.dat", periods, [31, 32], [when], [100e-12] * 6, drains=drains))
     assert result["on_vgs_v"] == pytest.approx(VDD + 0.12, abs=0.01)
     assert dict(walk.summary([result]))["on_switch_vgs_v"] == pytest.approx(VDD + 0.12, abs=0.01)
+
+
+# main: decks, runs and figures
+STOP = 'doAnalyses: TRAN:  Timestep too small; time = 3e-08, timestep = 6.25e-24: trouble with node "xdut.x5.p2"'
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    header = folder / "header.spice"
+    header.write_text("* ff_cold\n.option seed=4\n.temp -40\n.param vdd=1.8\n")
+    (folder / "cells.spice").write_text(".subckt vco_core a b\n.ends\n")
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": folder / "cells.spice", "SIGNOFF_DIR": folder,
+                        "SIGNOFF_CORNER": "ff_cold", "SIGNOFF_VDD": str(VDD)}.items():
+        monkeypatch.setenv(name, str(value))
+    return folder
+
+
+@pytest.fixture
+def waveforms(tmp_path):
+    """Files for a walk 31, 32, 31, 30 whose first period after the carry is 15 ps short. Band
+    31 holds for 50 periods, past the settled part's end at 28 ns."""
+    folder = tmp_path / "data"
+    folder.mkdir()
+    for band in (30, 32):
+        write_settled(folder / f"settled{band}.dat", SETTLED[band])
+    periods = [625e-12] * 50 + [610e-12] + [626.5625e-12] * 29 + [625e-12] * 30 + [624e-12] * 30
+    walk_times = [edge_time(periods, count) + 100e-12 for count in (50, 80, 110)]
+    write_case(folder / "walk.dat", periods, [31, 32, 31, 30], walk_times, [100e-12] * 6)
+    return folder
+
+
+def copies(folder, stop_when=""):
+    """A fake ngspice body that copies each deck's file from folder, after printing a stopped
+    transient for a deck that holds stop_when."""
+    stop = f"if grep -q '{stop_when}' \"$2\"; then printf '%s\\n' '{STOP}' 'tran simulation(s) aborted'; exit 0; fi\n"
+    return (stop if stop_when else "") + f"""case "$2" in
+  *settled30.sp) cp {folder}/settled30.dat . ;;
+  *settled32.sp) cp {folder}/settled32.dat . ;;
+  *walk.sp) cp {folder}/walk.dat . ;;
+esac
+"""
+
+
+def test_main_runs_a_deck_a_run_and_prints_the_figures(corner, waveforms, fake_ngspice, capsys):
+    fake_ngspice(copies(waveforms))
+    walk.main()
+    assert not (corner / "settled31.sp").exists()
+    for band in (30, 32):
+        deck = (corner / f"settled{band}.sp").read_text()
+        assert f".param c0={band} c1={band} c2={band} c3={band}\n" in deck
+        assert "tran 5p 28n 0 5p" in deck and f"wrdata settled{band}.dat v(clk1g6)\n" in deck
+    deck = (corner / "walk.sp").read_text()
+    assert deck.startswith("* walk walk at ff_cold\n* ff_cold\n.option seed=4\n")
+    assert ".include cells.spice\n" in deck and ".param c0=31 c1=32 c2=31 c3=30\n" in deck
+    assert "tran 5p 195n 0 5p" in deck and "wrdata walk.dat v(clk1g6) v(band0)" in deck
+    assert deck.count(".control") == 1 and deck.rstrip().endswith(".endc\n.end")
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(lines["period_margin_pct"]) == pytest.approx(0.2494 + 0.05 - 2.4, abs=0.01)
+    assert float(lines["change_31_to_32_pct"]) == pytest.approx(2.4, abs=0.01)
+    assert float(lines["margin_31_to_30_pct"]) == pytest.approx(0.16 + 0.05 - 0.16, abs=0.01)
+    assert float(lines["settled_31_ps"]) == pytest.approx(625.0, abs=0.01)
+    assert lines["varactor_retries"] == "0"
+
+
+def test_a_walk_before_the_settled_part_ends_fails(corner, waveforms, fake_ngspice, monkeypatch):
+    monkeypatch.setattr(walk, "SETTLED_STOP", 40e-9)
+    fake_ngspice(copies(waveforms))
+    with pytest.raises(BenchError, match="before the settled part ends"):
+        walk.main()
+
+
+def test_a_stopped_walk_is_run_again_finer_alone(corner, waveforms, fake_ngspice, capsys):
+    fake_ngspice(copies(waveforms, "tran 5p 195n 0 5p"))
+    walk.main()
+    assert "tran 4p 195n 0 4p" in (corner / "walk.sp").read_text()
+    assert "tran 5p 28n 0 5p" in (corner / "settled30.sp").read_text()
+    assert "varactor_retries = 1\n" in capsys.readouterr().out
+
+
+def test_a_stop_that_stays_fails(corner, waveforms, fake_ngspice):
+    fake_ngspice(copies(waveforms, "tran"))
+    with pytest.raises(BenchError, match="Timestep too small"):
+        walk.main()
+
+
+def test_a_run_that_writes_no_waveform_fails(corner, waveforms, fake_ngspice):
+    (waveforms / "walk.dat").unlink()
+    fake_ngspice(copies(waveforms))
+    with pytest.raises(BenchError, match="walk.dat"):
+        walk.main()
+
+
+def test_a_deck_without_its_band_line_fails(corner, monkeypatch, tmp_path):
+    source = tmp_path / "walk.sp"
+    source.write_text("* walk\nv1 a 0 1\n.end\n")
+    monkeypatch.setattr(walk, "DECK", source)
+    with pytest.raises(BenchError, match="0 band lines"):
+        walk.main()
