@@ -244,16 +244,17 @@ def deck(corner, netlist, source, name, bands, block):
     return "\n".join(lines) + "\n"
 
 
-def simulate(corner, name, text):
-    """Run one deck and return how many times its steps were made finer."""
+def simulate(corner, name, text, finer):
+    """Run one deck from level finer and return the level it ran at."""
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(text)
-    with bench.cpu_time(corner, name):
+    with bench.cpu_time(corner, f"{name} from level {finer}"):
         try:
-            _, level = spicerun.run(path, corner.folder, log, words=WORDS, recovered=True, stops=True)
+            _, level = spicerun.run(path, corner.folder, log, words=WORDS, finer=finer, recovered=True, stops=True)
         except spicerun.SpiceError as error:
             raise BenchError(f"{error}; see {log}") from None
+    corner.varactor_retries += level - finer
     return level
 
 
@@ -263,14 +264,20 @@ def main():
     netlist = corner.netlist.name if corner.netlist.parent == corner.folder else str(corner.netlist)
     source = DECK.read_text()
 
-    # one deck a run, so that a stopped transient is run again alone
-    retries = 0
-    for band in sorted(set(WALK) - {WALK[0]}):
-        name = f"settled{band}"
-        block = control(SETTLED_STOP, ["v(clk1g6)"], f"{name}.dat")
-        retries += simulate(corner, name, deck(corner, netlist, source, name, [band] * 4, block))
-    block = control(WALK_STOP, walk_names()[1:], "walk.dat")
-    retries += simulate(corner, "walk", deck(corner, netlist, source, "walk", WALK, block))
+    # One deck a run, so that a stopped transient is run again alone. Every run must end at
+    # one step level, because the trapezoidal step moves the period itself (by 0.035 % from 5
+    # to 4 ps at ff_cold, most of the 0.05 % allowance).
+    walk_block = control(WALK_STOP, walk_names()[1:], "walk.dat")
+    level = simulate(corner, "walk", deck(corner, netlist, source, "walk", WALK, walk_block), 0)
+    while True:
+        levels = []
+        for band in sorted(set(WALK) - {WALK[0]}):
+            name = f"settled{band}"
+            block = control(SETTLED_STOP, ["v(clk1g6)"], f"{name}.dat")
+            levels.append(simulate(corner, name, deck(corner, netlist, source, name, [band] * 4, block), level))
+        if max(levels) == level:
+            break
+        level = simulate(corner, "walk", deck(corner, netlist, source, "walk", WALK, walk_block), max(levels))
 
     try:
         walked = corner.folder / "walk.dat"
@@ -291,7 +298,8 @@ def main():
     print(f"settled_drift_pct = {max(drifts):.6g}")
     for name, value in summary(results):
         print(f"{name} = {value:.6g}")
-    print(f"varactor_retries = {retries}")
+    print(f"varactor_retries = {corner.varactor_retries}")
+    print(f"step_limit_ps = {float(STEP[:-1]) * spicerun.SHARE ** level:.6g}")
     print(f"cpu_minutes = {sum(corner.cpu_minutes.values()):.3f}")
 
 

@@ -351,10 +351,11 @@ def waveforms(tmp_path):
     return folder
 
 
-def copies(folder, stop_when=""):
+def copies(folder, *stop_when):
     """A fake ngspice body that copies each deck's file from folder, after printing a stopped
-    transient for a deck that holds stop_when."""
-    stop = f"if grep -q '{stop_when}' \"$2\"; then printf '%s\\n' '{STOP}' 'tran simulation(s) aborted'; exit 0; fi\n"
+    transient for a deck that holds every one of stop_when."""
+    test = " && ".join(f"grep -q '{text}' \"$2\"" for text in stop_when)
+    stop = f"if {test}; then printf '%s\\n' '{STOP}' 'tran simulation(s) aborted'; exit 0; fi\n"
     return (stop if stop_when else "") + f"""case "$2" in
   *settled30.sp) cp {folder}/settled30.dat . ;;
   *settled32.sp) cp {folder}/settled32.dat . ;;
@@ -391,12 +392,23 @@ def test_a_walk_before_the_settled_part_ends_fails(corner, waveforms, fake_ngspi
         walk.main()
 
 
-def test_a_stopped_walk_is_run_again_finer_alone(corner, waveforms, fake_ngspice, capsys):
+def test_a_stopped_walk_puts_every_run_at_its_level(corner, waveforms, fake_ngspice, capsys):
     fake_ngspice(copies(waveforms, "tran 5p 195n 0 5p"))
     walk.main()
     assert "tran 4p 195n 0 4p" in (corner / "walk.sp").read_text()
-    assert "tran 5p 28n 0 5p" in (corner / "settled30.sp").read_text()
-    assert "varactor_retries = 1\n" in capsys.readouterr().out
+    for band in (30, 32):
+        assert "tran 4p 28n 0 4p" in (corner / f"settled{band}.sp").read_text()
+    out = capsys.readouterr().out
+    assert "varactor_retries = 1\n" in out and "step_limit_ps = 4\n" in out
+
+
+def test_a_stopped_settled_run_takes_the_walk_to_its_level(corner, waveforms, fake_ngspice, capsys):
+    fake_ngspice(copies(waveforms, "c0=32 c1=32", "tran 5p"))
+    walk.main()
+    for name in ("walk", "settled30", "settled32"):
+        assert "tran 4p" in (corner / f"{name}.sp").read_text()
+    out = capsys.readouterr().out
+    assert "varactor_retries = 1\n" in out and "step_limit_ps = 4\n" in out
 
 
 def test_a_stop_that_stays_fails(corner, waveforms, fake_ngspice):
