@@ -798,6 +798,74 @@ The carry walk after the bank repair
    band by 0.2 to 0.3 % and relaxes over about 5 ns, close to the amplitude
    loop's settling time. The row stays open.
 
+Walk stopped at ff_cold on the extraction
+   On the merged extraction at ff_cold the walk's transient stopped with a
+   time step too small on a varactor's internal node, exactly at the walk's
+   first edge (30 ns, a breakpoint of the band code's sources). The walk
+   alone, run by hand to 32 ns, stopped at the same point. With the walk
+   moved by 1.3 ps it passed, and with the band code from behavioral
+   sources, which set no breakpoints, it stopped at its last time point
+   instead. The stop thus comes at a breakpoint and depends on where the
+   oscillation is there, as in the tail bench. The walk bench now runs the
+   walk and each settled band as decks of their own through the varactor
+   retry, so only a stopped deck runs again finer. Every deck ends at the
+   walk's step level, because the trapezoidal step itself moved band 31's
+   period by 0.035 % from 5 to 4 ps at ff_cold, most of the 0.05 %
+   allowance. The walk's first 28 ns stand for band 31's settled run, whose
+   period they give to the last digit.
+
+The carry hit on the extraction
+   On the merged extraction at ss_hot one clk1g6 period moves by 1.05 %
+   from 31 to 32 and 1.40 % back, against a step of 0.21 %. The hit lies
+   in the period that holds the switching and the one after it. From the
+   third period on, the periods stay within 0.08 % of the new band's, and
+   that rest follows the opening bits' drains. The feedthrough carries them
+   only about halfway to voff, and bits 2 to 5 then settle with a time
+   constant of 8 to 10 ns. We ran the walk deck by hand to 100 ns at ss_hot
+   with the falling band lines delayed at the ports and the walk moved
+   within the tank's cycle. The table gives the margin of each carry walk
+   and the clk1g6 edge time it loses over the next 12 ns. The first row is
+   the bench's own run.
+
+   ======================  ==================  ==================
+   Falling lines, moved    31 to 32            32 to 31
+   ======================  ==================  ==================
+   as drawn, 0 ps          -0.79 %, -16.6 ps   -1.13 %, -7.5 ps
+   as drawn, +80 ps        -1.08 %, -16.8 ps   -0.94 %, -6.4 ps
+   as drawn, +160 ps       -0.80 %, -17.3 ps   -1.11 %, -7.0 ps
+   40 ps later, 0 ps       +0.02 %, -9.3 ps    -0.95 %, -7.6 ps
+   40 ps later, +80 ps                         -0.05 %, +0.8 ps
+   40 ps later, +160 ps                        -0.71 %, -6.9 ps
+   80 ps later, 0 ps       -0.46 %, -5.0 ps    -0.20 %, -3.0 ps
+   80 ps later, +80 ps     -0.02 %, -13.0 ps   -0.32 %, +4.1 ps
+   ======================  ==================  ==================
+
+   von moved by 36 to 37 mV in every 31 to 32 walk and by 28 to 29 mV in
+   every 32 to 31 walk, so von does not set the hit. Most of the lost time
+   in 31 to 32 comes from the bank being open at the carry: an opening
+   switch, its drains at von, stops conducting early in its gate's fall,
+   and a closing one, its drains at voff, conducts well only late in its
+   rise, so equal half points leave the bank open at the carry. With the
+   lines as drawn, 31 to 32 loses 17 ps at all three phases. Falling lines
+   40 or 80 ps late cut that to 5 to 13 ps and lifted every carry margin in
+   these runs, by 0.18 to 1.06 %, but what is left depends on the tank's
+   phase at the switching,
+   probably because the closing bits share charge with the running tank.
+   One walk samples one phase, and the single-period figure also depends on
+   where the lost time falls among the clk1g6 edges, so a single run can
+   read up to about 0.9 % better or worse than another phase of the same
+   core. None of these runs changed the core, and they were made at ss_hot
+   only.
+
+Opening drains below ground at ff_cold
+   In the walk bench on the merged extraction at ff_cold, bits 0 to 4,
+   which open in the walk from 31 to 32, take their drains down to about
+   -0.6 V on the tank's troughs, and bit 4's stay below -0.3 V on the
+   troughs for about 12 ns. Their switches then conduct with a gate-source
+   voltage of up to 0.665 V, against 0.515 V at tt and 0.295 V at ss_hot.
+   This is the same pumping as before the rails were swapped, now at the
+   largest swing only.
+
 Bank lines left open in the model bench
    The band-line drivers first took new port names (band_in0 to band_in5)
    and gave the old names to the switch gates. Ports are positional, so
