@@ -863,8 +863,7 @@ Opening drains below ground at ff_cold
    -0.6 V on the tank's troughs, and bit 4's stay below -0.3 V on the
    troughs for about 12 ns. Their switches then conduct with a gate-source
    voltage of up to 0.665 V, against 0.515 V at tt and 0.295 V at ss_hot.
-   This is the same pumping as before the rails were swapped, now at the
-   largest swing only.
+   The cause has not been looked into yet.
 
 Bank lines left open in the model bench
    The band-line drivers first took new port names (band_in0 to band_in5)
