@@ -53,19 +53,20 @@ ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
 .options klu
 
 * Only the range's two ends are run: band 63 at the window's low end gives the lowest
-* frequency and band 0 at its high end the highest. Each run lasts 30 ns, and the
-* frequency and swing are read over 2.5 ns twice, 7.5 ns apart. An end whose frequency
-* moves by more than 0.3 MHz, whose swing moves by more than 2 % or 60 mV, or whose
-* integrator moves by more than 10 mV between the two (unless it sits at its floor) is
-* run again from the state it reached, up to three runs. An end that does not settle
-* leaves the margin unprinted.
+* frequency and band 0 at its high end the highest. The first run lasts 30 ns, and the
+* frequency and swing are read over 2.5 ns twice, 7.5 ns apart, at its end. An end whose
+* frequency moves by more than 0.3 MHz, whose swing moves by more than 2 % or 60 mV, or
+* whose integrator moves by more than 10 mV between the two (unless it sits at its floor)
+* is run again from the state it reached, for twice as long, up to three runs. Each run
+* starts from a kick, so on the extracted core at ff_cold band 0 still moved 0.6 MHz in
+* three 30 ns runs where a 150 ns run settles. An end that does not settle leaves the
+* margin unprinted.
 .control
 setplot new
 set keep = $curplot
 let fends = vector(2)*0
 let follows = 1
 let settled = 1
-let tstop = 30n
 let kgain = 11m
 
 * The settled swing across the tank is about 9.45 times the replica's level at every
@@ -105,6 +106,7 @@ while job < 2
   end
   let attempt = 0
   let done = 0
+  let tstop = 30n
   while done = 0
     let swing_aim = swing
     let kick = kgain*swing*(3.2e9/fguess)^2
@@ -245,6 +247,9 @@ while job < 2
         let settled = 0
         echo "core: band $&band did not settle in three runs"
       end
+    end
+    if done = 0
+      let tstop = 2*tstop
     end
   end
   let which = 1 - job
