@@ -1066,3 +1066,27 @@ Oscillator bench over its CPU budget
    minutes and the new one 7.1 (7.3 with the five lowest bands at 5.5 ns, in
    another run), still over the budget. At tt and ff_cold the bands then
    moved by at most 0.61 MHz and the stress by at most 1.6 mV.
+
+Bank sized on the extraction, not kept
+   On the merged extraction the major carry stepped 17.4 MHz against about
+   8 MHz beside it, because an off bit's drains carry its switch's finger
+   coupling, junctions and wiring (12 fF on bit 0, 142 fF on bit 5), which
+   takes 20 % off bit 0's switched capacitance and 5 % off bit 5's. A trial
+   core set the bank's MIM sides from 2.84, 4.02, 5.67, 8.15, 11.6 and
+   16.48 um to 3.17, 4.32, 6.04, 8.48, 11.93 and 16.81 um, cfix0 from 21 to
+   18.2 um by 20 um, and retrimmed the band-line output stages for the
+   extracted gate lines (36 to 72 fF). It passed LVS and the kit's KLayout
+   deck (82.3 by 687.2 um). On the extraction, in single runs, the span rose
+   to 6.46 band steps at tt, 4.98 at ss_hot, 4.92 at ff_cold and 5.86 at ff,
+   1.89 V, 125 C, and ``core_cover`` read +197.3 MHz at tt and +103.8 MHz at
+   ff_cold, with band 0 at 3.337 GHz at ss_hot. At ss, 1.71 V, -40 C with
+   high passives it failed: the oscillator deck stopped on the varactor
+   model's overflow in a lock-band run (twice on the extraction, and once on
+   the schematic carrying the extraction's wiring as lumped loads), and the
+   tail ratio read 0.81 on the extraction (band 7, swing 0.63 V) and 0.96 on
+   that schematic (band 3, swing 0.78 V), against 0.465 for the drawn core
+   as it stands. ``walk_period`` read -1.130 % at ss_hot on the extraction
+   and -0.908 and -0.612 % at ss_hot and ff_cold on that schematic. The
+   trial was kept out, and the PLL's benches still simulate the schematic
+   with its estimated wire loads. The slow and cold crossing must be
+   understood before the bank is reweighted again.
