@@ -1088,5 +1088,17 @@ Bank sized on the extraction, not kept
    as it stands. ``walk_period`` read -1.130 % at ss_hot on the extraction
    and -0.908 and -0.612 % at ss_hot and ff_cold on that schematic. The
    trial was kept out, and the PLL's benches still simulate the schematic
-   with its estimated wire loads. The slow and cold crossing must be
+   with its estimated wire loads.
+
+   The tail ratio there follows the source nodes' wiring. Each source node
+   of the drawn core carries about 50 fF to vss and 14 fF to tail_gate,
+   which left the split core below its own peak of frequency against
+   current (+0.60 and -0.61 MHz for +9.2 and -9.8 % of current) while the
+   merged core sat near its peak. With those capacitors taken out of a copy
+   of the extraction the ratio read 0.328. Narrowing the tails on the trial
+   core from 256 to 224 um (diode 8 to 7 um) brought the crossing to 0.221,
+   with 0.173, 0.261, 0.277 and 0.353 at tt, ss_hot, ff_cold and ff, 1.89 V,
+   125 C, but band 63 at ss_hot then decayed faster in the core bench
+   (0.096 V at 60 ns against 0.344 V), and the oscillator deck at the slow
+   and cold crossing was not run on it. The slow and cold crossing must be
    understood before the bank is reweighted again.
