@@ -32,7 +32,7 @@ estimated wire loads, or the C++ loop model with the Verilated logic, fed by
 block simulations at the same corner. Only the drawn core's own section
 gives figures of an extracted layout. Unless a table says otherwise, the figures are from
 ``signoff run signoff/domainclock.toml`` in the clean-clone CI run of this
-landing (2076 s of wall time and 162.9 CPU minutes on 8 cores).
+landing (2721 s of wall time and 191.3 CPU minutes on 8 cores).
 
 Ports
 -----
@@ -436,7 +436,7 @@ from the schematic with estimated wire loads.
 Tail sensitivity
 ~~~~~~~~~~~~~~~~
 
-From the ``tail`` bench (schematic): the frequency change of the core for a 10 % step of its own measured tail current, up and down, over that of the same core with C1 removed and the tails merged, at the band nearest 3.2 GHz at the run's own condition and vdd/2, at the current that the regulated core draws from the bias block.
+From the ``tail`` bench (schematic): the frequency change of the core for a 10 % step of its own measured tail current, up and down, over that of the same core with C1 removed and the tails merged, at the band nearest 3.2 GHz at the run's own condition and vdd/2, at the current that the regulated core draws from the bias block. The bench runs the regulated core and the two open cores as two decks, and cuts the open cores by net from the netlist of the core that it is given.
 
 .. list-table::
    :header-rows: 1
@@ -455,10 +455,10 @@ From the ``tail`` bench (schematic): the frequency change of the core for a 10 %
      - 53
    * - Ratio, the larger of the up and down steps
      - 0.203
-     - 0.310
+     - 0.308
      - 0.206
-     - 0.221
-     - 0.480
+     - 0.224
+     - 0.474
    * - Tail current, mA
      - 5.47
      - 5.93
@@ -472,7 +472,7 @@ From the ``tail`` bench (schematic): the frequency change of the core for a 10 %
      - 0.587
      - 0.527
    * - Worst ratio of six mismatch seeds at tt
-     - 0.215
+     - 0.206
      - 
      - 
      - 
@@ -609,7 +609,7 @@ late and early against the settled error, and give the power.
      - 11
      - 41
    * - Settled error before the step, fb_clk minus ref_clk, ps
-     - -10.2
+     - -9.8
      - -17.1
      - -6.6
    * - Logic's lock flag, and when it rose (us)
@@ -617,7 +617,7 @@ late and early against the settled error, and give the power.
      - 1, 0.43
      - 1, 0.43
    * - Drift the ten-cycle runs share, ps a cycle
-     - 0.67
+     - 0.50
      - -0.04
      - -2.25
    * - C1 charged more in the late run, mV
@@ -625,7 +625,7 @@ late and early against the settled error, and give the power.
      - 4.24
      - 7.27
    * - Largest step-response difference from the model, % of the step
-     - 7.4
+     - 7.5
      - 6.9
      - 9.2
    * - Supply power of the analog blocks, mW
@@ -633,9 +633,9 @@ late and early against the settled error, and give the power.
      - 16.6
      - 14.4
    * - Bench CPU time, minutes
-     - 19.7
-     - 18.9
-     - 20.5
+     - 27.6
+     - 26.0
+     - 27.4
 
 At ff_cold the two ten-cycle runs share a drift of -2.25 ps a cycle, against
 the 2 ps that ``locked`` allows, so ``locked`` is 0 there. Both runs open

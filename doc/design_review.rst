@@ -605,7 +605,7 @@ Found while repairing and drawing the core
        56 MHz/V against 76 MHz/V between two held runs. The held run is now
        made again at the lock point it shows, the slope comes from the two
        held runs, and all three runs share one step limit. The drift reads
-       -2.25 ps a cycle at ff_cold (0.67 at tt, -0.04 at ss_hot). Both
+       -2.25 ps a cycle at ff_cold (0.50 at tt, -0.04 at ss_hot, in the CI run of the landing that made the tail and walk benches command benches). Both
        ten-cycle runs still open about 14 ps late and drift together, which
        points at the pump after pump_en (T3, T9).
      - ``lock_corners`` at ff_cold, and the loop bench's tests of the held
@@ -631,16 +631,20 @@ Found while repairing and drawing the core
        cores are still written from the schematic's tagged lines. With the
        extraction in every bench CI would take about 215 CPU minutes.
      - blocks rows
-     - Open: the bank's weights and the loop's fit must follow the
-       extracted core, the tail bench must take its open cores from the
-       given netlist by net, and run time must come down before the PLL's
-       benches simulate the extraction. The 300 % came from a fit whose
-       three oscillator-alone runs ended at different step limits, which
-       read as a curvature that turned the fitted oscillator over inside the
-       pump window. They now share one limit. At tt the settling run then
-       held lock through the step and agreed with the model within 10.0 %,
-       but the bench ran past its 60 minutes, and at ss_hot the extracted
-       core reaches 3.2 GHz only above the pump window.
+     - Partly mended. The tail bench cuts its open cores by net from the
+       netlist it is given. The 300 % came from a fit whose three
+       oscillator-alone runs ended at different step limits, which read as
+       a curvature that turned the fitted oscillator over inside the pump
+       window. They now share one limit, and a fit that turns inside the
+       window fails the bench. At tt the settling run then held lock
+       through the step and agreed with the model within 10.0 %, but the
+       bench ran past its 60 minutes (55 CPU minutes at tt and ff_cold), and
+       at ss_hot the extracted core reaches 3.2 GHz only above the pump
+       window. The osc bench takes 11.2 CPU minutes on the extraction. A
+       trial bank sized on the extraction evened the carry (6.46 band steps
+       at tt) but failed at ss, 1.71 V, -40 C (failure notes), so it was
+       kept out. Run time must come down and the slow and cold crossing be
+       understood before the PLL's benches simulate the extraction.
      - Listed as ``extracted_core``.
 
 Loop run times

@@ -16,7 +16,7 @@ bias --> ibias_cp (fraction of vdd over an R1-matched resistor), ibias_vco
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner, except `core_cover`, which is from the extracted drawn core. All of them come from one `.ci/run` on a clean clone of this landing's code (2076 s of wall time and 162.9 CPU minutes on 8 cores; a second run after two small fixes to record parsing gave the same figures in 2624 s and 205.3 CPU minutes, with every bench about 30 % slower on identical work, so the 200-minute budget is not met with margin), and CI repeats every row at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
+Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner, except `core_cover`, which is from the extracted drawn core. All of them come from one `.ci/run` on a clean clone of this landing's code (2721 s of wall time and 191.3 CPU minutes on 8 cores), and CI repeats every row at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -30,9 +30,9 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | osc_dead_bands | band runs whose swing falls with the tails at full current | 0 | 8 (bands 56 to 63 at the window's low end) | 0 | at most 0 | osc | open at ss_hot (project row) |
 | osc_dead_bands_ss_cold, osc_dead_bands_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 0 | 0 | at most 0 | osc | met (project rows) |
 | drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -33.4 | -30.0 | -47.3 | at least 0 | osc | open (project row) |
-| tail_ratio | tail sensitivity, split over merged, band nearest 3.2 GHz | 0.203 | 0.310 | 0.206 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
-| tail_ratio_ss_cold, tail_ratio_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 0.221 | 0.480 | at most 0.5 | tail | met (the ff_hot run gave no value with the previous set point) |
-| tail_ratio_mismatch | worst of six seeds at tt | 0.215 | | | at most 0.5 | tail | met |
+| tail_ratio | tail sensitivity, split over merged, band nearest 3.2 GHz | 0.203 | 0.308 | 0.206 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
+| tail_ratio_ss_cold, tail_ratio_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 0.224 | 0.474 | at most 0.5 | tail | met (the ff_hot run gave no value with the previous set point) |
+| tail_ratio_mismatch | worst of six seeds at tt | 0.206 | | | at most 0.5 | tail | met |
 | bandwidth | closed-loop -3 dB bandwidth, MHz (model) | 2.48 | 2.31 | 2.46 | 1 to 4 | loopgain | met |
 | phase_margin | phase margin, degrees (model) | 61.4 | 63.4 | 59.7 | at least 55 | loopgain | met |
 | lock_time | enable to lock, band search included, us (model) | 64.17 | 53.84 | 53.85 | at most 80 | model | met |
@@ -42,11 +42,11 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | walk_period_model | period change margin during walks, % (model) | 0.065 | 0.022 | 0.062 | at least 0 | model | met (project row; -0.155 at ss_hot with the old bank fit) |
 | walk_period | period change margin, worst of 31 to 32, 32 to 31 and 31 to 30, % | -0.328 | -0.512 | -0.228 | at least 0 | walk | open, no pulse lost |
 | lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | 1 | 1 | 0 | at least 1 | loop | open at ff_cold (see below) |
-|  | settled error before the step, last and worst of 50 cycles, ps | -10.2, 10.3 | -17.1, 17.1 | -6.6, 6.6 | within 20 | loop, settling run |  |
-|  | drift the two transistor runs share, ps a cycle | 0.67 | -0.04 | -2.25 | within 2 | loop, transistor runs |  |
+|  | settled error before the step, last and worst of 50 cycles, ps | -9.8, 10.3 | -17.1, 17.1 | -6.6, 6.6 | within 20 | loop, settling run |  |
+|  | drift the two transistor runs share, ps a cycle | 0.50 | -0.04 | -2.25 | within 2 | loop, transistor runs |  |
 |  | C1 charged more in the late run, mV | 5.65 | 4.24 | 7.27 | above 0 | loop, transistor runs |  |
 |  | the logic's lock flag through d_cosim | 1 | 1 | 1 |  | loop, settling run |  |
-| model_agreement | largest step-response difference from the model, % of the step | 7.36 | 6.91 | 9.17 | at most 20 | loop | met |
+| model_agreement | largest step-response difference from the model, % of the step | 7.51 | 6.91 | 9.17 | at most 20 | loop | met |
 | power | supply power of the analog blocks in lock, mW | 15.8 | | | at most 30 at tt | loop, transistor runs | met |
 | logic_failures, logic_cases, reset_unknowns | failed checks, cases, unknown outputs after reset | 0, 46, 0 |  |  | 0, at least 6, 0 | logic | met |
 | core_cover | margin by which the extracted drawn core covers 3.12 to 3.28 GHz, MHz (merged extraction) | +30.7 | no value (band 63 decays; band 0 gives -103.5) | +171.8 | at least 0 | core, vco_core configuration | open |
@@ -55,27 +55,27 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 
 `lock_corners` misses at ff_cold on the drift that the two ten-cycle transistor runs share, -2.25 ps a cycle against a limit of 2, while the settled error, the correction's sign and the model's agreement are met. The loop bench now runs the held run and both ten-cycle runs at one 5 ps step limit, makes the held run again at the lock point it shows when that lies more than 10 mV from the first, and takes the Verilog-A oscillator's slope from the two held runs. At the previous landing the held run sat where oscillator-alone runs put 3.2 GHz, 50 mV from where the whole top runs at 3.2 GHz at ff_cold, and the oscillator-alone runs read the slope as 56 MHz/V against 76 MHz/V between two held runs, so the settling run locked where the transistors did not run at 3.2 GHz; the drift read -3.9 ps a cycle. With the fit now within about 13 mV of a held run at 3.199 GHz, both ten-cycle runs still open about 14 ps later than the settled error plus their 50 ps offset and then drift together, which is about 0.7 MHz of frequency error in the transistor runs. The pump's behaviour once pump_en rises (the driver skew and both switches briefly off, T3 and T9 of the design review) is the next suspect, and its repair comes with the spur bench.
 
-Bench CPU time a run, against the plan's budget. The command benches print their own; osc and walk are plain decks, timed by hand in single `signoff sim` runs of this landing's code. osc and tail stay over their lines: each holds an integrating amplitude loop that must settle in every band. The tail bench now runs the regulated core and the two open cores as two decks, which took its CPU time at tt on the schematic from 3.76 to 1.71 minutes in single runs with the machine's load average near 7.
+Bench CPU time a run, against the plan's budget. The command benches print their own; osc is a plain deck, timed by hand in single `signoff sim` runs. osc stays over its line, because it holds an integrating amplitude loop that must settle in every band, and the tail bench's slow and cold run took 1.66. In this CI run the loop, loopgain and model benches also ran over their lines at some corners, on the same simulations that took 19.7, 2.8 and 8.8 CPU minutes at tt at the previous landing, so about 30 % of it is the machine's speed. The walk bench's CPU time is now printed by the bench. The tail bench now runs the regulated core and the two open cores as two decks, which took its CPU time at tt on the schematic from 3.76 to 1.71 minutes in single runs with the machine's load average near 7.
 
 | Bench | CPU minutes a run | Budget | Source |
 |---|---|---|---|
 | osc | 6.1 at tt and 5.9 at ss_hot with the dead-band count (load average 5 to 7 on 8 cores); before it 6.5 at ff, 1.89 V, 125 C and 7.1 to 7.3 at tt | 5 | single runs |
-| tail | 1.71 at tt (3.76 with one deck, same load), 1.32 to 1.77 at the other four conditions; 2.0 to 3.0 on the merged extraction (load average 2.5 to 7) | 1.5 | single runs |
-| walk | 1.3 at tt | 2 | single run |
-| loop | 19.7, 18.9, 20.5 (17.1, 15.2, 16.5 before the held runs and the one step limit) | 25 | CI run |
-| loopgain | 2.8, 1.7, 2.0 | 3 | CI run |
-| model | 8.8, 6.2, 8.4 | 10 | CI run |
+| tail | 1.27 to 1.66 (eleven runs; 2.2 to 2.5 with one deck at the previous landing); 2.0 to 3.0 on the merged extraction in single runs | 1.5 | CI run |
+| walk | 1.41, 1.44, 1.53; 2.56, 2.17, 3.32 on the merged extraction of a trial bank in single runs | 2 | CI run |
+| loop | 27.6, 26.0, 27.4 (19.7, 18.9, 20.5 at the previous landing with the same runs: two held runs of 3.7 to 3.8, the settling run 9.4 to 9.8 and two ten-cycle runs of about 4 each) | 25 | CI run |
+| loopgain | 3.2, 2.1, 2.7 | 3 | CI run |
+| model | 10.1, 7.5, 9.9 | 10 | CI run |
 | core (drawn core) | 0.43 at tt on the merged extraction and 1.21 on Magic's netlist; 2.2, 4.0, 3.4 on Magic's netlist at the previous landing | 4 | single runs |
 
 The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passives and at ff, 1.89 V, 125 C with low passives. `drift_reach` and `walk_period_model` are the project's own rows. The oscillator's tuning curves are in `doc/plots/tuning.png` and the lock transient in `doc/plots/lock_transient.png`, both drawn from the tt runs of the CI run above, and the datasheet gives Kvco, the step and the amplitude at every corner and crossing.
 
-The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. The model sees a walk only as a change of tuning curve, so its `walk_period_model` row judges the loop's response alone, and the transistor walk bench judges the hit on the tank. Each bank bit has a pull device on each switch drain, gated with its switch, that takes the drains to a regulated on-state rail (von, near 0.6 V) within an output period, and two nmos return the bit's bias resistors to von when it is on and to voff (near 0.39 V) when it is off, so no DC current flows through them. A switch's gate edge moves its drains by about the two rails' difference, so the drains land near their new rail by themselves. With this bank a walk across the major carry (31 to 32 and back) loses no output pulse, where the calibrated loop's bank lost pulses at ss_hot, but one period still moves by up to about 0.9 %, against a step share of 0.3 to 0.5 %: one period moves 4 to 5 ps at the switching, and the frequency overshoots the new band for about 5 ns. That is the open `walk_period` row. Until it is mended, CTRL.track_hold lets the integrator hold a walk, and a walk across a major carry should be expected to move one output period by up to 1 %.
+The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. The model sees a walk only as a change of tuning curve, so its `walk_period_model` row judges the loop's response alone, and the transistor walk bench judges the hit on the tank. Each bank bit has a pull device on each switch drain, gated with its switch, that takes the drains to a regulated on-state rail (von, near 0.6 V) within an output period, and two nmos return the bit's bias resistors to von when it is on and to voff (near 0.39 V) when it is off, so no DC current flows through them. A switch's gate edge moves its drains by about the two rails' difference, so the drains land near their new rail by themselves. With this bank a walk across the major carry (31 to 32 and back) loses no output pulse, where the calibrated loop's bank lost pulses at ss_hot, but one period still moves by up to about 0.9 %, against a step share of 0.3 to 0.5 %: one period moves 4 to 5 ps at the switching, and the frequency overshoots the new band for about 5 ns. That is the open `walk_period` row. Until it is mended, CTRL.track_hold lets the integrator hold a walk, and a walk across a major carry should be expected to move one output period by up to 1 %. The walk bench writes each of its runs as a deck of its own and runs it through the varactor retry that the tail bench also uses (the whole deck again with every step limit 0.8 times finer, at most three times), and every deck of a run takes the step level that the walk itself needed, because the step alone moves band 31's period by about 0.035 %. The walk holds band 31 for its first 30 ns, which stands in for the separate settled run of band 31.
 
 The amplitude loop integrates, so the swing has no static error that follows the bias current. Its set point is 0.73 of the Vgs of a 512/0.5 nfet diode held in weak inversion by a feed of nominally ibias/32, so it holds over supply and falls about 28 % from slow and cold to fast and hot. That fall is what the crossings that pair temperature against the passives need: cold and slow, the swing must stay above the level where the merged-tail reference sits on its own peak of frequency against current, and hot and fast it must be low enough for the tail ratio and the pair's stress. The held swing runs from 0.59 V at ss, 1.71 V, -40 C to 0.53 V at ff, 1.89 V, 125 C (tail bench). After bias_en the set point and the swing settle within 1 % in 0.75 us at ss, 1.71 V, -40 C with high passives (`powerup` bench, schematic, run by hand), before the calibration's first band count at 2.1 us. The four crossings that the corners can't pair (the kit's res and cap corners against process and temperature) are run by hand and recorded in `doc/crossings.rst`; every osc and tail row holds at all four on this set point. At ss_hot the lowest bands (56 to 63) at the pump window's low end do not sustain oscillation with the tails at full current; the calibration never reaches them there, and the item is listed as `start_margin`.
 
 The osc bench counts such bands in `osc_dead_bands`. Each band run starts from a kick scaled to the previous band's swing and lasts 7 or 8 ns, too short to see a slow decay end, so the deck records each run's swing over the first and the last nanosecond of its last 5 ns and the detected peak against the replica, and `benches/osc_bands.py` counts a run as dead when that swing falls by more than 3.3 % with the peak 80 mV or more under the replica (the integrator near its floor, so the tails take full current). A dead run's frequency and swing stay out of fmin, fmax, the overlap, the span, the reach and the swing, which are judged on what ran, and the count row fails. In single runs tt counts none and reads as before; ss_hot counts bands 56 to 63 at the low end and reads fmin 2.863 GHz (band 55), the smallest swing 0.271 V and the span 4.34 steps (2.813 GHz, 0.115 V and 4.28 with them). 100 ns runs of the bench's circuit at 1.71 V with the tails at full current hold band 53, slow band 54 near 0.64 V peak to peak and decay from band 56 on.
 
-The oscillator core is drawn by `layout/vco_core.py` (`make build` writes `build/layout/vco_core.gds`, and `make layout-plot` redraws `doc/plots/layout.png`) and checked by `signoff/vco_core.toml`. It matches its schematic in Magic and netgen (the schematic less its estimated wire loads, with each varactor's vm written out as repeated units), and KLayout's deck finds nothing. Magic's full rules mark every varactor finger with licon.16, as they do on the kit's own generated varactor cell. The core measures 82.3 by 689.3 um (56,727 um2) and carries 3168 fF of extracted wiring, of which the 512 um set point diode and its longer ladder add about 160 fF on DC nodes, and the tank nodes keep 154 and 164 fF. Its extraction runs 5.4 % low in band 0 and 2.9 % low in band 63 at tt against the schematic (hand runs of the oscillator bench's circuit), because the tank's routing, the MIM rims and the switches' finger coupling add about 150 fF to each tank node against the 20 fF estimated. The `core` bench of the drawn configuration judges `core_cover` on the extracted core. It runs band 0 at the pump window's high end and band 63 at its low end. Each end starts from a preset amplitude loop, runs for 30 ns and is run again from the state it reached until its frequency, swing and integrator hold still. In single `signoff sim` runs, with the machine's load average at 4 to 6 on 8 cores, it took 2.2, 4.0 and 3.4 CPU minutes at tt, ss_hot and ff_cold. At ss_hot band 63 decays with the tails at full current (time constant 38 to 52 ns), on the extracted core and on the schematic alike, so that corner gives no value. The benches of `signoff/domainclock.toml` still simulate the schematic with its estimated wire loads. On the merged extraction at tt the osc bench reads a span of 3.09 band steps and the loop bench loses lock, and CI would grow to about 215 CPU minutes (design review, X7), so the bank and the loop's fit must follow the extraction first. The tail bench cuts its open cores from whichever vco_core it is given, so on the extraction all three of its cores are drawn. In one ss_hot run of the core bench on each, the extracted core took 2.4 times the schematic's CPU time.
+The oscillator core is drawn by `layout/vco_core.py` (`make build` writes `build/layout/vco_core.gds`, and `make layout-plot` redraws `doc/plots/layout.png`) and checked by `signoff/vco_core.toml`. It matches its schematic in Magic and netgen (the schematic less its estimated wire loads, with each varactor's vm written out as repeated units), and KLayout's deck finds nothing. Magic's full rules mark every varactor finger with licon.16, as they do on the kit's own generated varactor cell. The core measures 82.3 by 689.3 um (56,727 um2) and carries 3168 fF of extracted wiring, of which the 512 um set point diode and its longer ladder add about 160 fF on DC nodes, and the tank nodes keep 154 and 164 fF. Its extraction runs 5.4 % low in band 0 and 2.9 % low in band 63 at tt against the schematic (hand runs of the oscillator bench's circuit), because the tank's routing, the MIM rims and the switches' finger coupling add about 150 fF to each tank node against the 20 fF estimated. The `core` bench of the drawn configuration judges `core_cover` on the extracted core. It runs band 0 at the pump window's high end and band 63 at its low end. Each end starts from a preset amplitude loop, runs for 30 ns and is run again from the state it reached, for twice as long each time and at most three runs, until its frequency, swing and integrator hold still. In single `signoff sim` runs, with the machine's load average at 4 to 6 on 8 cores, it took 2.2, 4.0 and 3.4 CPU minutes at tt, ss_hot and ff_cold. At ss_hot band 63 decays with the tails at full current (time constant 38 to 52 ns), on the extracted core and on the schematic alike, so that corner gives no value. The benches of `signoff/domainclock.toml` still simulate the schematic with its estimated wire loads, because on the merged extraction neither the core nor the run time is ready (design review, X7). There the osc bench reads a span of 3.09 band steps at tt and takes 11.2 CPU minutes against its 5, and the loop bench ran past its 60 minutes at tt and ff_cold (55 CPU minutes each) and cannot lock at ss_hot, where the drawn core puts 3.2 GHz at vctrl 1.72 V, above the pump window. A trial bank sized on the extraction evened the carry (span 6.46 steps at tt) and met `core_cover` at tt and ff_cold, but failed at ss, 1.71 V, -40 C, so it was kept out (failure notes). The earlier reading of 300 % for `model_agreement` on the extraction came from the loop bench's fit: its three oscillator-alone runs ended at different step limits after varactor retries, which read as a false curvature that turned the fitted oscillator over inside the pump window. They now run at one step limit, and a fit whose slope turns inside the pump window fails the bench. The tail bench cuts its open cores from whichever vco_core it is given, by net, so on the extraction all three of its cores are drawn. In one ss_hot run of the core bench on each, the extracted core took 2.4 times the schematic's CPU time.
 
 Magic's netlist of the core is flat and finger by finger, with 573 devices (239 nfet, 92 pfet, 56 varactor units, 32 MIM and 154 resistor segments) against the schematic's 167 instances. `make pex`, part of `make build`, has `signoff extract` write it into `build/layout/magic/`, and `layout/merge_parallel.py` then merges each group of parallel devices that agree in model, nodes, size and junction areas into one instance with m=N, which ngspice evaluates once. That leaves 316 devices and moves no node and no capacitance. A MOSFET's source and drain may be exchanged along with their areas, and so may a resistor's ends. A merged MOSFET, MIM or resistor also gets mult=N, so that its mismatch spread is that of N devices. The varactor model takes no mult, so under mismatch samples a merged group of 28 units would move as one unit with one unit's spread. No mismatch row simulates the drawn core yet. `signoff/vco_core.toml` names the merged netlist as the core's `extracted` netlist, and signoff matches it to the schematic and finds all 3168 fF of Magic's wiring in it. The core bench since runs on it. Single `signoff sim` runs at tt, with the machine's load average at 5 to 7 on 8 cores, gave these CPU minutes (the osc bench at 27 C):
 
@@ -133,7 +133,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 | `layout/` | the oscillator core's klayout.db script |
 | `rtl/` | the logic, `domainclock_ctrl` and its synchroniser, with its description and register map in `rtl/README.md` |
 | `model/` | the C++ event-driven loop model around the Verilated logic, its commands and tests (`model/README.md`) |
-| `benches/` | ngspice decks, the command benches (loop, loopgain, model, logic, tail) and their measurements, the Verilog-A model, the d_cosim wrapper |
+| `benches/` | ngspice decks, the command benches (loop, loopgain, model, logic, tail, walk) and their measurements, the Verilog-A model, the d_cosim wrapper |
 | `signoff/` | the configurations (the PLL's models and the drawn core), the copies of the locked limits, the pending list |
 | `tests/` | tests of the project's own measurement code, their cases, and the planted faults |
 | `doc/` | datasheet, design review, failure notes, crossings record, plots |
