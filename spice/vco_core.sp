@@ -11,8 +11,8 @@ xm_n tank_n tank_p src_n vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 a
 * C1 bounds the pair's negative conductance near omega C1, so the lowest bands at ss_hot run
 * close to their start-up margin and the pair's reactance eats part of the varactor's tuning.
 * 0.62 pF keeps band 63 above four steps of span there. At 0.84 pF the tail bench's ratio
-* reached 0.5 at ff_cold. The tails, C1 and the amplitude control carry tags for
-* benches/merge_tails.py, which builds the tail bench's open-loop cores from these lines.
+* reached 0.5 at ff_cold. The tails, C1 and the amplitude control carry tags, against which
+* the tests check the tail bench's search for them by net.
 xtail_p src_p tail_gate vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=16 ad=37.12 as=41.76 pd=4.64 ps=37.22 $ tag:tail
 xtail_n src_n tail_gate vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.5 nf=16 ad=37.12 as=41.76 pd=4.64 ps=37.22 $ tag:tail
 xc1 src_p src_n sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6 $ tag:c1
