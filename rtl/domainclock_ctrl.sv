@@ -2,8 +2,9 @@
 // After enable we start the bias and oscillator, pick the band by counting fb_clk against ref_clk with
 // vctrl held at mid-supply, then release the pump and qualify lock on the accumulated count difference.
 // Every count comes from a free-running Gray counter on fb_clk that ref_clk samples each cycle, and a
-// watchdog on fb_clk drops lock, out_en and bist_pass when ref_clk stops. enable low clears the
-// sequencer without a clock, and the oscillator and bias stay on a little longer than out_en.
+// watchdog on fb_clk drops lock, out_en and bist_pass when ref_clk stops. enable low and rst_n
+// clear the sequencer without a clock, and after a lock the oscillator and bias stay on a little
+// longer than out_en.
 
 module domainclock_ctrl #(
   parameter int START_CYCLES   = 200,
@@ -21,6 +22,8 @@ module domainclock_ctrl #(
   output logic [15:0] reg_rdata,
   input  logic        vwin_hi,
   input  logic        vwin_lo,
+  input  logic        vwin_far_hi,
+  input  logic        vwin_far_lo,
   output logic        bias_en,
   output logic        vco_en,
   output logic        pump_en,
@@ -65,7 +68,6 @@ module domainclock_ctrl #(
   localparam logic [10:0] TRIAL_WAIT_CYCLES = 11'd4;
   localparam logic [10:0] FIRST_WAIT_CYCLES = 11'd8;
   localparam logic [6:0]  FLAG_HOLD_CYCLES = 7'd64;
-  localparam logic [6:0]  SLIP_HOLD_CYCLES = 7'd64;
   localparam logic [7:0]  BIST_TOL_MIN = 8'd2;
   localparam logic [7:0]  HOLDOFF_MIN = 8'd1;
 
@@ -75,6 +77,8 @@ module domainclock_ctrl #(
   // Reset synchronisers
   logic ref_rst_n;
   logic fb_rst_n;
+  logic powerdown_hold;
+  logic ref_late_rst_n;
 
   domainclock_sync ref_reset_sync (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
   domainclock_sync fb_reset_sync  (.clk(fb_clk),  .rst_n(rst_n), .d(1'b1), .q(fb_rst_n));
@@ -149,6 +153,8 @@ module domainclock_ctrl #(
   logic                 enable_clear_n;
   logic                 vwin_hi_sync;
   logic                 vwin_lo_sync;
+  logic                 vwin_far_hi_sync;
+  logic                 vwin_far_lo_sync;
   logic                 ref_lost_sync;
   logic [GRAY_BITS-1:0] gray_sync;
 
@@ -157,6 +163,8 @@ module domainclock_ctrl #(
   domainclock_sync enable_sync_i   (.clk(ref_clk), .rst_n(enable_clear_n), .d(1'b1),   .q(run_n));
   domainclock_sync vwin_hi_sync_i  (.clk(ref_clk), .rst_n(ref_rst_n), .d(vwin_hi),     .q(vwin_hi_sync));
   domainclock_sync vwin_lo_sync_i  (.clk(ref_clk), .rst_n(ref_rst_n), .d(vwin_lo),     .q(vwin_lo_sync));
+  domainclock_sync vwin_far_hi_sync_i (.clk(ref_clk), .rst_n(ref_rst_n), .d(vwin_far_hi), .q(vwin_far_hi_sync));
+  domainclock_sync vwin_far_lo_sync_i (.clk(ref_clk), .rst_n(ref_rst_n), .d(vwin_far_lo), .q(vwin_far_lo_sync));
   domainclock_sync ref_lost_sync_i (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost_fb), .q(ref_lost_sync));
   domainclock_sync #(.WIDTH(GRAY_BITS)) gray_sync_i (
     .clk(ref_clk), .rst_n(ref_rst_n), .d(fb_gray), .q(gray_sync)
@@ -289,6 +297,9 @@ module domainclock_ctrl #(
   logic        search_timeout;
   logic        phase_broken;
   logic        lol_clear;
+  logic        lost_late;
+  logic        lost_auto_exit;
+  logic        lost_exit;
   logic [3:0]  qualify_window;
 
   assign lock_length     = 15'd1 << qualify_window;
@@ -296,6 +307,8 @@ module domainclock_ctrl #(
   assign acquire_timeout = state_timer >= acquire_limit;
   assign search_timeout  = state_timer >= SEARCH_LIMIT - 16'd1;
   assign lol_clear       = write_status && reg_wdata[5];
+  assign lost_auto_exit  = ctrl_auto_recal && lost_late;
+  assign lost_exit       = lost_auto_exit || recal_request || lol_clear;
 
   always_comb begin
     state_next = state;
@@ -332,7 +345,9 @@ module domainclock_ctrl #(
         end
       end
       LOST: begin
-        if (ctrl_auto_recal || recal_request) begin
+        if (lost_exit && ctrl_manual_band) begin
+          state_next = ACQUIRE;
+        end else if (lost_auto_exit || recal_request) begin
           state_next = SEARCH;
         end else if (lol_clear) begin
           state_next = ACQUIRE;
@@ -351,11 +366,14 @@ module domainclock_ctrl #(
     end
   end
 
+  // A loss after less than 65,535 cycles in LOCKED waits in LOST for software, so a loop that
+  // slips soon after every lock raises lock once. state_timer stands at its ceiling after that.
   always_ff @(posedge ref_clk or negedge run_n) begin
     if (!run_n) begin
       state         <= OFF;
       state_timer   <= '0;
       acquire_limit <= '0;
+      lost_late     <= 1'b0;
     end else begin
       state         <= state_next;
       acquire_limit <= 16'(ACQUIRE_CYCLES - 1) + {1'b0, lock_length};
@@ -363,6 +381,9 @@ module domainclock_ctrl #(
         state_timer <= '0;
       end else if (state_timer != 16'hffff) begin
         state_timer <= state_timer + 1'b1;
+      end
+      if (state == LOCKED) begin
+        lost_late <= state_timer == 16'hffff;
       end
     end
   end
@@ -406,30 +427,39 @@ module domainclock_ctrl #(
     end
   end
 
-  // div_rst_n is left out of run_n's clear, so the divider keeps fb_clk running for the power-down
-  // delay below when enable falls with ref_clk stopped. It follows OFF at the next ref_clk edge.
-  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n) begin
+  // div_rst_n is left out of run_n's clear, and OFF keeps it released until the power-down hold
+  // has ended. The divider then keeps fb_clk running for the hold even when the reference stops
+  // right after enable falls, since a divider reset would stop the only clock still counting.
+  always_ff @(posedge ref_clk or negedge ref_late_rst_n) begin
+    if (!ref_late_rst_n) begin
       div_rst_n <= 1'b0;
     end else begin
-      div_rst_n <= state_next == RELEASE || (state != OFF && state != START && !trial_reset);
+      div_rst_n <= state_next == RELEASE || (state != OFF && state != START && !trial_reset) ||
+                   (state == OFF && powerdown_hold);
     end
   end
 
-  // Power-down delay
+  // Power-down hold
   // vco_en and bias_en stay up until out_en_reg's fall has passed two flops on fb_clk or two on
-  // ref_clk, whichever comes first. That is 16 to 32 clk1g6 periods, since fb_clk is clk1g6 / 16,
-  // and fb_clk counts it alone when the reference has stopped.
+  // ref_clk, whichever comes first. That is 16 to 32 clk1g6 periods, since fb_clk is clk1g6 / 16.
+  // fb_clk counts it alone when the reference has stopped, and ref_clk when the oscillator has
+  // died in lock. Where out_en was low both flops are low already, and the blocks go off at once.
   logic out_en_fb;
   logic out_en_ref;
-  logic outdrv_live;
 
-  domainclock_sync out_en_fb_sync_i  (.clk(fb_clk),  .rst_n(fb_rst_n),  .d(out_en_reg), .q(out_en_fb));
-  domainclock_sync out_en_ref_sync_i (.clk(ref_clk), .rst_n(ref_rst_n), .d(out_en_reg), .q(out_en_ref));
+  // The hold's flops have no reset, which would end the hold at rst_n. out_en_reg is low from
+  // reset on, so each chain clears on its own clock, and one running clock clears the hold.
+  domainclock_sync out_en_fb_sync_i  (.clk(fb_clk),  .rst_n(1'b1), .d(out_en_reg), .q(out_en_fb));
+  domainclock_sync out_en_ref_sync_i (.clk(ref_clk), .rst_n(1'b1), .d(out_en_reg), .q(out_en_ref));
 
-  assign outdrv_live = out_en_fb && out_en_ref;
-  assign bias_en     = bias_en_reg || outdrv_live;
-  assign vco_en      = vco_en_reg || outdrv_live;
+  // rst_n clears div_rst_n and the band only once the hold has ended, so a reset in lock powers
+  // down in the same order as enable's fall. During a reset the hold can only fall, so this
+  // clear does not glitch.
+  assign powerdown_hold = out_en_fb && out_en_ref;
+  assign ref_late_rst_n = ref_rst_n || powerdown_hold;
+
+  assign bias_en = bias_en_reg || powerdown_hold;
+  assign vco_en  = vco_en_reg || powerdown_hold;
 
   assign lock      = lock_reg && !ref_lost_fb;
   assign out_en    = out_en_reg && !ref_lost_fb;
@@ -620,8 +650,8 @@ module domainclock_ctrl #(
   logic walk_down;
   logic walk_up;
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-    if (!ref_rst_n) begin
+  always_ff @(posedge ref_clk or negedge ref_late_rst_n) begin
+    if (!ref_late_rst_n) begin
       band <= 6'd32;
     end else if (state == START && start_done && ctrl_manual_band) begin
       band <= manual_band;
@@ -770,7 +800,6 @@ module domainclock_ctrl #(
   logic        walk_due;
   logic        walk_blocked;
   logic        walk_go;
-  logic [6:0]  slip_cycles;
 
   assign tracking     = state == LOCKED && ctrl_track_en;
   assign walk_due     = tracking && (vwin_hi_sync ^ vwin_lo_sync) && flag_timer == FLAG_HOLD_CYCLES &&
@@ -779,10 +808,10 @@ module domainclock_ctrl #(
   assign walk_down    = walk_due && !walk_blocked && walk_go && vwin_hi_sync;
   assign walk_up      = walk_due && !walk_blocked && walk_go && vwin_lo_sync;
 
-  // A held walk goes once the loop has slipped a count, because a walk costs a couple of
-  // picoseconds of one period and a loss of lock costs the clock. The count must stand for 64
-  // cycles, since a loop whose edges coincide dithers by one count from cycle to cycle.
-  assign walk_go = !ctrl_track_hold || slip_cycles == SLIP_HOLD_CYCLES;
+  // A held walk goes once vctrl passes vwin's outer threshold on its side, before the loop can
+  // slip. The lock detector cannot serve here, because a static phase offset can rest its sum at
+  // one count, and the next count is already a loss of lock.
+  assign walk_go = !ctrl_track_hold || (vwin_hi_sync && vwin_far_hi_sync) || (vwin_lo_sync && vwin_far_lo_sync);
 
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
@@ -810,14 +839,7 @@ module domainclock_ctrl #(
       flag_timer    <= '0;
       holdoff_timer <= '0;
       walk_request  <= 1'b0;
-      slip_cycles   <= '0;
     end else begin
-      if (state != LOCKED || lock_difference == '0) begin
-        slip_cycles <= '0;
-      end else if (slip_cycles != SLIP_HOLD_CYCLES) begin
-        slip_cycles <= slip_cycles + 1'b1;
-      end
-
       flag_last_hi <= vwin_hi_sync;
       flag_last_lo <= vwin_lo_sync;
 

@@ -25,6 +25,7 @@ module reset_tb;
   domainclock_ctrl #(.START_CYCLES(20)) stopped (
     .ref_clk, .fb_clk(1'b0), .rst_n, .enable, .reg_addr, .reg_wdata, .reg_write,
     .reg_rdata(stopped_outputs[46:31]), .vwin_hi(1'b0), .vwin_lo(1'b0),
+    .vwin_far_hi(1'b0), .vwin_far_lo(1'b0),
     .bias_en(stopped_outputs[30]), .vco_en(stopped_outputs[29]), .pump_en(stopped_outputs[28]),
     .hold(stopped_outputs[27]), .band(stopped_outputs[26:21]), .div_rst_n(stopped_outputs[20]),
     .out_en(stopped_outputs[19]), .track_en(stopped_outputs[18]), .lock(stopped_outputs[17]),
@@ -34,6 +35,7 @@ module reset_tb;
   domainclock_ctrl #(.START_CYCLES(20)) running (
     .ref_clk, .fb_clk, .rst_n, .enable, .reg_addr, .reg_wdata, .reg_write,
     .reg_rdata(running_outputs[46:31]), .vwin_hi(1'b0), .vwin_lo(1'b0),
+    .vwin_far_hi(1'b0), .vwin_far_lo(1'b0),
     .bias_en(running_outputs[30]), .vco_en(running_outputs[29]), .pump_en(running_outputs[28]),
     .hold(running_outputs[27]), .band(running_outputs[26:21]), .div_rst_n(running_outputs[20]),
     .out_en(running_outputs[19]), .track_en(running_outputs[18]), .lock(running_outputs[17]),
