@@ -25,6 +25,8 @@ Logic::Logic() : model_(std::make_unique<Model>()) {
     top.reg_write = 0;
     top.vwin_hi = 0;
     top.vwin_lo = 0;
+    top.vwin_far_hi = 0;
+    top.vwin_far_lo = 0;
     top.eval();
 }
 
@@ -37,6 +39,8 @@ void Logic::edge(const ClockEdge& levels) {
     top.fb_clk = levels.fb_clk;
     top.vwin_hi = levels.vwin_hi;
     top.vwin_lo = levels.vwin_lo;
+    top.vwin_far_hi = levels.vwin_far_hi;
+    top.vwin_far_lo = levels.vwin_far_lo;
     top.eval();
 
     if (ref_rise) {

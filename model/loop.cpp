@@ -127,8 +127,12 @@ void Loop::clock_controller() {
     const double middle = 0.5 * p_.vdd_v;
     const double high = std::isnan(options_.vwin_hi_v) ? middle + options_.vwin_offset_v : options_.vwin_hi_v;
     const double low = std::isnan(options_.vwin_lo_v) ? middle - options_.vwin_offset_v : options_.vwin_lo_v;
+    const double far_high = std::isnan(options_.vwin_far_hi_v) ? middle + options_.vwin_far_offset_v : options_.vwin_far_hi_v;
+    const double far_low = std::isnan(options_.vwin_far_lo_v) ? middle - options_.vwin_far_offset_v : options_.vwin_far_lo_v;
     const bool tracking = controls_.track_en;
-    controller_.edge({now_, seen_ref_, seen_fb_, tracking && state_.vctrl > high, tracking && state_.vctrl < low});
+    const double v = state_.vctrl;
+    controller_.edge({now_, seen_ref_, seen_fb_, tracking && v > high, tracking && v < low, tracking && v > far_high,
+                      tracking && v < far_low});
     apply_controls();
 }
 

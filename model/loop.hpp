@@ -31,6 +31,8 @@ struct ClockEdge {
     bool fb_clk;
     bool vwin_hi;
     bool vwin_lo;
+    bool vwin_far_hi = false;
+    bool vwin_far_lo = false;
 };
 
 class Controller {
@@ -57,6 +59,9 @@ struct LoopOptions {
     double vwin_offset_v = 0.3;     // window comparator thresholds around vdd/2
     double vwin_hi_v = NAN;         // unless these give them
     double vwin_lo_v = NAN;
+    double vwin_far_offset_v = 0.42;  // outer pair, the same way
+    double vwin_far_hi_v = NAN;
+    double vwin_far_lo_v = NAN;
     double first_ref_edge_s = 10e-9;
     double temp_c = 27;
     // ref_clk and fb_clk rising edges closer than this reach the controller in random order

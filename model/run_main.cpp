@@ -47,6 +47,10 @@ int main(int argc, char** argv) {
                 options.vwin_hi_v = parse_number(arg, value);
             else if (arg == "--vwin-lo-v")
                 options.vwin_lo_v = parse_number(arg, value);
+            else if (arg == "--vwin-far-hi-v")
+                options.vwin_far_hi_v = parse_number(arg, value);
+            else if (arg == "--vwin-far-lo-v")
+                options.vwin_far_lo_v = parse_number(arg, value);
             else if (arg == "--lock-limit-us")
                 options.lock_limit_us = parse_number(arg, value);
             else

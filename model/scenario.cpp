@@ -89,6 +89,8 @@ private:
         o.seed = scenario.seed;
         o.vwin_hi_v = scenario.vwin_hi_v;
         o.vwin_lo_v = scenario.vwin_lo_v;
+        o.vwin_far_hi_v = scenario.vwin_far_hi_v;
+        o.vwin_far_lo_v = scenario.vwin_far_lo_v;
         return o;
     }
 

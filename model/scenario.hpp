@@ -21,6 +21,8 @@ struct ScenarioOptions {
     unsigned seed = 1;
     double vwin_hi_v = NAN;      // vdd/2 + 0.3 V when not given
     double vwin_lo_v = NAN;      // vdd/2 - 0.3 V when not given
+    double vwin_far_hi_v = NAN;  // vdd/2 + 0.42 V when not given
+    double vwin_far_lo_v = NAN;  // vdd/2 - 0.42 V when not given
 };
 
 struct ScenarioResult {

@@ -14,7 +14,7 @@ Nothing is integrated in small steps. Between two events (a clock edge, the end 
 | Filter | R1 in series with C1, C2 across both, and the varactor wells behind Rw with Cw to ground, solved exactly over each interval (with the hold resistor when it is on). |
 | Oscillator | A cubic Hermite curve in the wells' voltage through each band's points (frequency and gain), straight beyond the end points and mixed linearly in temperature. It stops while vco_en or bias_en is low. |
 | Dividers | div2 is never reset. div16 gives an fb_clk period every n_div core cycles and holds fb_clk low while div_rst_n is low. After release its first rise comes n_div/4 clk1g6 edges plus one (the retiming flop) later. Every fb_clk transition is delayed by div_delay_s. |
-| Window comparator | vwin_hi is high above vdd/2 + 0.3 V and vwin_lo below vdd/2 - 0.3 V (or at given thresholds), both only while track_en is high. |
+| Window comparator | vwin_hi is high above vdd/2 + 0.3 V and vwin_lo below vdd/2 - 0.3 V, and the outer pair vwin_far_hi and vwin_far_lo above vdd/2 + 0.42 V and below vdd/2 - 0.42 V (or at given thresholds), all only while track_en is high. |
 | Logic | The Verilated RTL, clocked at every ref_clk and fb_clk edge. |
 
 We use one compliance rule for the pump. The source that would push vctrl out of the window (vctrl_min_v to vctrl_max_v) is turned off at the instant vctrl leaves it, and stays off until the next interval starts inside the window. Because C2 alone takes a pulse's charge at first, a 500 ps phase step at tt already carries vctrl to the window's edge, and so can the first pulse after the release from hold.
@@ -94,6 +94,7 @@ The self-test counts as flagged at the first ref_clk edge with bist_done high an
 | --aperture-ps | 20 | coincident edges resolve either way inside this |
 | --seed | 1 | seed of that choice |
 | --vwin-hi-v, --vwin-lo-v | vdd/2 + 0.3 V, vdd/2 - 0.3 V | thresholds of the window comparator |
+| --vwin-far-hi-v, --vwin-far-lo-v | vdd/2 + 0.42 V, vdd/2 - 0.42 V | thresholds of the window comparator's outer pair |
 | --lock-limit-us | 200 | longest wait for lock |
 
 The injection points of `jitter` are `reference` (dBc/Hz at the PFD input, through N G/(1+G)), `pump_current` (A^2/Hz into vctrl), `r1_voltage` (V^2/Hz in series with R1), `vctrl_voltage` (V^2/Hz at vctrl), `oscillator` (dBc/Hz of the 3.2 GHz core, through 1/(1+G)) and `output` (dBc/Hz added at 1.6 GHz). `pump_current`, `r1_voltage` and `vctrl_voltage` reach the oscillator through W(s). A profile file has rows `freq_hz value` with rising frequencies that cover the integration band. dBc/Hz is interpolated linearly against log frequency and the others in log-log. Every source but `output` is divided by 2 on its way to the output. The spur is that of narrow-band FM, 20 log10(Kvco Vm / (2 fm)) at the core less 6 dB at the output, with Vm the amplitude of the ripple's 100 MHz component over the whole periods in the file.
