@@ -4,11 +4,12 @@
 
 namespace logic_bench {
 
-LogicController::LogicController(TieRule rule, std::uint32_t seed, double aperture_s)
+LogicController::LogicController(TieRule rule, std::uint32_t seed, double aperture_s, bool reset_held)
     : rtl_(make_rtl(rule)), random_(seed), aperture_(aperture_s) {
-    // Reset asserted, then released before the first clock edge
+    // Reset asserted, then released before the first clock edge unless held
     pins_.rst_n = false;
     outputs_ = rtl_->eval(pins_);
+    if (reset_held) return;
     pins_.rst_n = true;
     outputs_ = rtl_->eval(pins_);
 }
@@ -39,10 +40,20 @@ void LogicController::set_enable(bool enable) {
     if (probe) probe(last_time_, outputs_);
 }
 
+void LogicController::set_rst_n(bool level) {
+    const Outputs before = outputs_;
+    pins_.rst_n = level;
+    outputs_ = rtl_->eval(pins_);
+    check_rules(last_time_, before);
+    if (probe) probe(last_time_, outputs_);
+}
+
 void LogicController::edge(const domainclock::ClockEdge& levels) {
     last_time_ = levels.time;
     pins_.vwin_hi = levels.vwin_hi;
     pins_.vwin_lo = levels.vwin_lo;
+    pins_.vwin_far_hi = levels.vwin_far_hi;
+    pins_.vwin_far_lo = levels.vwin_far_lo;
 
     Change change{levels.time, false, false};
     if (levels.ref_clk != seen_ref_) {

@@ -22,6 +22,8 @@ struct Pins {
     bool reg_write = false;
     bool vwin_hi = false;
     bool vwin_lo = false;
+    bool vwin_far_hi = false;
+    bool vwin_far_lo = false;
     int reg_addr = 0;
     int reg_wdata = 0;
 };
@@ -78,17 +80,20 @@ enum Status {
 // clock event before it is applied, which delays the RTL's answer by at most one event.
 class LogicController : public domainclock::Controller {
 public:
-    LogicController(TieRule rule, std::uint32_t seed, double aperture_s = 50e-12);
+    // With reset_held, rst_n stays low from power-up until set_rst_n(true)
+    LogicController(TieRule rule, std::uint32_t seed, double aperture_s = 50e-12, bool reset_held = false);
 
     void edge(const domainclock::ClockEdge& levels) override;
     domainclock::Controls controls() const override;
 
-    // enable is asynchronous, so the RTL sees it at once
+    // enable and rst_n are asynchronous, so the RTL sees them at once
     void set_enable(bool enable);
+    void set_rst_n(bool level);
     void write(int address, int data) { writes_.push_back({address, data}); }
     bool writes_pending() const { return !writes_.empty(); }
     int read(int address);
     const Outputs& outputs() const { return outputs_; }
+    const Pins& pins() const { return pins_; }
     Rtl& rtl() { return *rtl_; }
 
     // Called after every edge the RTL sees

@@ -33,6 +33,8 @@ public:
         model_.reg_write = pins.reg_write;
         model_.vwin_hi = pins.vwin_hi;
         model_.vwin_lo = pins.vwin_lo;
+        model_.vwin_far_hi = pins.vwin_far_hi;
+        model_.vwin_far_lo = pins.vwin_far_lo;
         model_.eval();
 
         Outputs out;
