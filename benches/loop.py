@@ -53,7 +53,7 @@ LOGIC_OUTPUTS = ("bias_en", "vco_en", "pump_en", "hold", "band5", "band4", "band
                  "div_rst_n", "out_en", "track_en", "lock", "cal_fail")
 LOGIC_DRIVES = ("bias_en", "vco_en", "pump_en", "hold", "band0", "band1", "band2", "band3", "band4", "band5",
                 "div_rst_n", "out_en", "track_en")
-LOGIC_INPUTS = ("ref_clk", "fb_clk", "vwin_hi", "vwin_lo")
+LOGIC_INPUTS = ("ref_clk", "fb_clk", "vwin_hi", "vwin_lo", "vwin_far_hi", "vwin_far_lo")
 RESET_RELEASE = 6e-9
 SETTLE_PROBE = 300e-9
 LOGIC_EDGE = 100e-12
@@ -107,7 +107,7 @@ def output_loads():
 
 
 TOP = ("xtop ref_in bias_en vco_en pump_en hold band0 band1 band2 band3 band4 band5 div_rst_n out_en track_en "
-       "clk_out_p clk_out_n ref_clk fb_clk vwin_hi vwin_lo vctrl vdd 0 domainclock")
+       "clk_out_p clk_out_n ref_clk fb_clk vwin_hi vwin_lo vwin_far_hi vwin_far_lo vctrl vdd 0 domainclock")
 # A short current pulse across the tank starts the oscillator. An .ic on the tank would put the
 # operating point's coil short across the forced voltage and drive amps through the coil.
 KICK = "ikick xtop.tank_n xtop.tank_p pulse(0 2m 0.1n 20p 20p 100p 1)"
@@ -541,7 +541,7 @@ def logic_cosim(band):
     release = RESET_RELEASE
     preset = [f"preset{bit}" for bit in range(5, -1, -1)]
     inputs = ["rst_n", *(f"logic_{name}" for name in LOGIC_INPUTS), *preset]
-    digital_in = " ".join(f"d_{name}" for name in ["rst_n", "ref_clk", "fb_clk", "vwin_hi", "vwin_lo", *preset])
+    digital_in = " ".join(f"d_{name}" for name in ["rst_n", *LOGIC_INPUTS, *preset])
     digital_out = " ".join(f"q_{name}" for name in LOGIC_OUTPUTS)
     analog_out = " ".join(f"src_{name}" if name in LOGIC_DRIVES else f"logic_{name}" for name in LOGIC_OUTPUTS)
     lines = [
@@ -572,7 +572,7 @@ xbias bias_en ibias_cp ibias_vco vdd vss bias
 {bias_diode()}
 xcp up up_b dn dn_b pump_en hold ibias_cp vctrl vdd vss cp
 xlpf vctrl vss lpf
-xwin vctrl track_en vwin_hi vwin_lo vdd vss vwin
+xwin vctrl track_en vwin_hi vwin_lo vwin_far_hi vwin_far_lo vdd vss vwin
 {load_lines}"""
 
 

@@ -414,13 +414,14 @@ def window_comparator(corner):
     if "vwin" not in corner.ports:
         return []
     return ["vs_track_en s_track_en 0 {vdd}", "xdrv_track_en s_track_en 0 0 vdd_logic vdd_logic track_en sky130_fd_sc_hd__buf_2",
-            instance(corner, "xvwin", "vwin"), "cw_vwin_hi vwin_hi 0 5f", "cw_vwin_lo vwin_lo 0 5f"]
+            instance(corner, "xvwin", "vwin"), "cw_vwin_hi vwin_hi 0 5f", "cw_vwin_lo vwin_lo 0 5f",
+            "cw_vwin_far_hi vwin_far_hi 0 5f", "cw_vwin_far_lo vwin_far_lo 0 5f"]
 
 
 def window_thresholds(corner):
-    """vctrl at which vwin_hi rises on a sweep up and vwin_lo rises on a sweep down, or None
-    where the netlist has no vwin. The sweeps run from the last point, so the comparators'
-    hysteresis acts as it does in the loop."""
+    """vctrl at which vwin_hi and vwin_far_hi rise on a sweep up and vwin_lo and vwin_far_lo
+    rise on a sweep down, or None where the netlist has no vwin. The sweeps run from the last
+    point, so the comparators' hysteresis acts as it does in the loop."""
     if "vwin" not in corner.ports:
         return None
     low, high = 0.2, corner.vdd - 0.2
@@ -430,14 +431,15 @@ def window_thresholds(corner):
         f"vload vctrl 0 dc {corner.vdd / 2:.6f}",
         *window_comparator(corner),
         ".control", init_lines(),
-        f"dc vload {low:.4f} {high:.4f} 0.001", "wrdata window_up.dat v(vwin_hi) v(vwin_lo)", "destroy all",
-        f"dc vload {high:.4f} {low:.4f} -0.001", "wrdata window_down.dat v(vwin_hi) v(vwin_lo)", ".endc"])
+        f"dc vload {low:.4f} {high:.4f} 0.001", "wrdata window_up.dat v(vwin_hi) v(vwin_far_hi)", "destroy all",
+        f"dc vload {high:.4f} {low:.4f} -0.001", "wrdata window_down.dat v(vwin_lo) v(vwin_far_lo)", ".endc"])
     ngspice(corner, "window", body)
     found = {}
-    for name, flag in (("window_up.dat", "v(vwin_hi)"), ("window_down.dat", "v(vwin_lo)")):
-        sweep, level = read_sweep(corner.folder / name, flag)
-        found[flag] = switch_point(sweep, level, corner.vdd / 2)
-    return {"vwin_hi_v": found["v(vwin_hi)"], "vwin_lo_v": found["v(vwin_lo)"]}
+    for name, flag in (("window_up.dat", "vwin_hi"), ("window_up.dat", "vwin_far_hi"), ("window_down.dat", "vwin_lo"),
+                       ("window_down.dat", "vwin_far_lo")):
+        sweep, level = read_sweep(corner.folder / name, f"v({flag})")
+        found[f"{flag}_v"] = switch_point(sweep, level, corner.vdd / 2)
+    return found
 
 
 def switch_point(sweep, level, threshold):
@@ -561,7 +563,9 @@ def run_model(corner, name, params, bands, arguments, required):
 def model_figures(corner, params, table, window):
     bands = corner.folder / "bands_corner.txt"
     ramp_bands = corner.folder / "bands_ramp.txt"
-    thresholds = [] if window is None else ["--vwin-hi-v", f"{window['vwin_hi_v']:.4f}", "--vwin-lo-v", f"{window['vwin_lo_v']:.4f}"]
+    thresholds = [] if window is None else [
+        option for flag in ("vwin_hi", "vwin_lo", "vwin_far_hi", "vwin_far_lo")
+        for option in (f"--{flag.replace('_', '-')}-v", f"{window[flag + '_v']:.4f}")]
     here = ["--temp-c", f"{corner.temp:g}", *thresholds]
     lock = run_model(corner, "lock", params, bands, ["--scenario", "lock", *here], ["lock_time_us", "band"])
     figures = {"lock_time_us": lock["lock_time_us"], "model_band": lock["band"]}

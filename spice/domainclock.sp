@@ -1,13 +1,13 @@
 * domainclock top: every analog block, logic outputs as ports
 .subckt domainclock ref_in bias_en vco_en pump_en hold band0 band1 band2 band3 band4 band5
-+ div_rst_n out_en track_en clk_out_p clk_out_n ref_clk fb_clk vwin_hi vwin_lo vctrl vdd vss
++ div_rst_n out_en track_en clk_out_p clk_out_n ref_clk fb_clk vwin_hi vwin_lo vwin_far_hi vwin_far_lo vctrl vdd vss
 
 * reference path
 xref ref_in ref_clk vdd vss ref_rx
 xpfd ref_clk fb_clk up up_b dn dn_b vdd vss pfd
 xcp up up_b dn dn_b pump_en hold ibias_cp vctrl vdd vss cp
 xlpf vctrl vss lpf
-xwin vctrl track_en vwin_hi vwin_lo vdd vss vwin
+xwin vctrl track_en vwin_hi vwin_lo vwin_far_hi vwin_far_lo vdd vss vwin
 xbias bias_en ibias_cp ibias_vco vdd vss bias
 
 * oscillator and dividers
@@ -31,4 +31,6 @@ cw_clk3g2 clk3g2 vss 8f
 cw_clk1g6 clk1g6 vss 15f
 cw_vwin_hi vwin_hi vss 10f
 cw_vwin_lo vwin_lo vss 10f
+cw_vwin_far_hi vwin_far_hi vss 10f
+cw_vwin_far_lo vwin_far_lo vss 10f
 .ends domainclock

@@ -6,14 +6,14 @@
 module domainclock_cosim #(
   parameter int START_CYCLES = 20
 ) (
-  input  logic [10:0] inputs,
+  input  logic [12:0] inputs,
   output logic [14:0] outputs
 );
 
   // Input and output bits
-  logic       rst_n, ref_clk, fb_clk, vwin_hi, vwin_lo;
+  logic       rst_n, ref_clk, fb_clk, vwin_hi, vwin_lo, vwin_far_hi, vwin_far_lo;
   logic [5:0] preset_band;
-  assign {rst_n, ref_clk, fb_clk, vwin_hi, vwin_lo, preset_band} = inputs;
+  assign {rst_n, ref_clk, fb_clk, vwin_hi, vwin_lo, vwin_far_hi, vwin_far_lo, preset_band} = inputs;
 
   logic        bias_en, vco_en, pump_en, hold, div_rst_n, out_en, track_en, lock, cal_fail;
   logic [5:0]  band;
@@ -52,7 +52,7 @@ module domainclock_cosim #(
   // Logic under test
   domainclock_ctrl #(.START_CYCLES(START_CYCLES)) ctrl (
     .ref_clk, .fb_clk, .rst_n, .enable, .reg_addr, .reg_wdata, .reg_write, .reg_rdata(), .vwin_hi, .vwin_lo,
-    .bias_en, .vco_en, .pump_en, .hold, .band, .div_rst_n, .out_en, .track_en, .lock, .cal_fail, .bist_done(),
+    .vwin_far_hi, .vwin_far_lo, .bias_en, .vco_en, .pump_en, .hold, .band, .div_rst_n, .out_en, .track_en, .lock, .cal_fail, .bist_done(),
     .bist_pass()
   );
 
