@@ -185,24 +185,39 @@ window ends 5.12 us later with bist_done. Traffic should wait for bist_pass.
      - cal_fail high, lock and out_en low
      - Write CTRL.recal to search again, or write a band to BAND and set
        CTRL.manual_band, then write CTRL.recal
-   * - Loss of lock
+   * - Loss of lock after 655 us or more of lock
      - lock, out_en, bist_done and bist_pass low, STATUS.lol_seen set
      - With CTRL.auto_recal (the default) nothing: the logic searches again
        and a new lock runs a new self-test. Without it, write 1 to
        STATUS.lol_seen to requalify, or write CTRL.recal
+   * - Loss of lock sooner after lock
+     - the same, and the logic waits
+     - Write 1 to STATUS.lol_seen to requalify, or write CTRL.recal. The
+       wait keeps a slipping loop from raising lock and out_en again and
+       again
    * - Reference lost
      - lock, out_en and bist_pass low, STATUS.ref_lost set
-     - Restore the reference; it is treated as a loss of lock
+     - Restore the reference. It is treated as a loss of lock, with the same
+       wait after a short lock
    * - Walk wanted while CTRL.track_hold is set
      - STATUS.walk_request high
      - Clear track_hold when the output can take the hit. A held walk goes
-       by itself once the loop starts to slip by one count
+       by itself once vctrl passes vdd/2 +- 0.42 V, before the loop can
+       slip
+
+In manual band (CTRL.manual_band) a loss of lock re-acquires on the band in
+use when lock was lost, which band walks may have moved from the written one.
+BAND shows it. Write CTRL.recal outside LOST to start again from the written
+band.
 
 Power the PLL down with enable falling before rst_n. out_en falls first and
 the oscillator and bias follow 10 to 20 ns later (16 to 32 clk1g6 periods), so
 the output gate closes on live edges. This works with the reference stopped
-too, because the delay is also counted on fb_clk (logic bench with the loop
-model, cases ref_stop_enable_fall_3 and ref_stop_enable_fall_12).
+too, because the hold is also counted on fb_clk and the divider is not reset
+until it ends: in the logic bench with the loop model the oscillator went off
+17.0 ns after enable fell for every reference stop from 0 to 30 ns after the
+fall. rst_n powers down in the same order. Where out_en was never high, as in
+CAL_FAIL, the oscillator and bias go off with enable at once.
 
 Loop
 ----

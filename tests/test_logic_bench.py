@@ -60,8 +60,28 @@ def test_reset_test_catches_a_register_without_reset(tmp_path):
     assert unknowns == 2
 
 
-@pytest.mark.parametrize("arguments", [["--phases", "0"], ["--phases"], ["--bogus"]])
+@pytest.mark.parametrize("arguments", [["--phases", "0"], ["--phases"], ["--bogus"], ["--only"], ["--only", "no_such_case"]])
 def test_bad_option_fails(arguments):
     result = run_bench(str(CASES / "logic" / "tt.params"), *arguments)
     assert result.returncode != 0
     assert "failures =" not in result.stdout
+
+
+def counts(stdout):
+    found = {name: re.findall(rf"^{name} = (\d+)$", stdout, re.M) for name in ("failures", "cases", "listed_misses")}
+    assert all(len(values) == 1 for values in found.values()), stdout
+    return {name: int(values[0]) for name, values in found.items()}
+
+
+def test_listed_miss_is_counted_apart():
+    # A held walk with vctrl falling and fb_clk 1 ns early loses lock: four failed checks
+    result = run_bench(str(CASES / "logic" / "tt.params"), "--only", "walk_held_fb_early_1ns_falling")
+    assert result.returncode == 0
+    assert "case walk_held_fb_early_1ns_falling: listed miss" in result.stdout
+    assert counts(result.stdout) == {"failures": 0, "cases": 1, "listed_misses": 4}
+
+
+def test_passing_case_counts_no_failure():
+    result = run_bench(str(CASES / "logic" / "tt.params"), "--only", "registers", "--only", "cal_fail_no_fb_clk")
+    assert result.returncode == 0
+    assert counts(result.stdout) == {"failures": 0, "cases": 2, "listed_misses": 0}

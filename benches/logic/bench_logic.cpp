@@ -1123,9 +1123,11 @@ void late_losses_case(Case& c, const Params& p, const BandTable& bands) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    // --quick shortens every case, --phases N runs the band sweep at N reference phases a point
+    // --quick shortens every case, --phases N runs the band sweep at N reference phases a point,
+    // --only NAME runs the named cases alone
     bool quick = false;
     int phases = 1;
+    std::vector<std::string> only;
     bool usage = argc < 2;
     for (int i = 2; i < argc && !usage; ++i) {
         const std::string option = argv[i];
@@ -1134,12 +1136,14 @@ int main(int argc, char** argv) {
         } else if (option == "--phases" && i + 1 < argc) {
             phases = std::atoi(argv[++i]);
             usage = phases < 1;
+        } else if (option == "--only" && i + 1 < argc) {
+            only.push_back(argv[++i]);
         } else {
             usage = true;
         }
     }
     if (usage) {
-        std::fprintf(stderr, "usage: %s PARAMS [--quick] [--phases N]\n", argv[0]);
+        std::fprintf(stderr, "usage: %s PARAMS [--quick] [--phases N] [--only NAME]...\n", argv[0]);
         return 2;
     }
 
@@ -1229,8 +1233,17 @@ int main(int argc, char** argv) {
         "walk_held_fb_late_100ps_falling",
     };
 
+    for (const auto& name : only) {
+        const bool known = std::any_of(entries.begin(), entries.end(), [&](const Entry& entry) { return entry.name == name; });
+        if (!known) {
+            std::fprintf(stderr, "no case %s\n", name.c_str());
+            return 2;
+        }
+    }
+
     int failures = 0, cases = 0, misses = 0;
     for (const auto& entry : entries) {
+        if (!only.empty() && std::find(only.begin(), only.end(), entry.name) == only.end()) continue;
         Case c;
         c.name = entry.name;
         const std::clock_t started = std::clock();
