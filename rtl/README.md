@@ -33,7 +33,7 @@ out_en falls first, and vco_en and bias_en follow after a short hold, so that ou
 
 The fb_clk chain is what makes this work with the reference stopped, and the ref_clk chain covers an oscillator that has died in lock. div_rst_n is left out of enable's clear, and in OFF it stays released until the hold has ended, so the divider keeps fb_clk going until the oscillator stops. A reference that stops within one period of enable's fall therefore cannot reset the divider and leave the oscillator on. Note that with both clocks stopped the hold ends only when one of them returns.
 
-rst_n takes the same path. It clears run_n, and so out_en, lock and every other output at once, but div_rst_n and the band are cleared by rst_n only once the hold has ended, and the hold's own four flops have no reset at all, because a reset would end the hold. out_en's register is low from reset on, so each chain clears on its own clock, and one running clock clears the hold. At power-up with rst_n low the flops are unknown until two ref_clk edges have passed, which the reset test checks with fb_clk stopped.
+rst_n takes the same path. It clears run_n, and so out_en, lock, pump_en and the flags at once, while vco_en and bias_en wait for the hold. div_rst_n and the band are cleared by rst_n only once the hold has ended, and the hold's own four flops have no reset at all, because a reset would end the hold. out_en's register is low from reset on, so each chain clears on its own clock, and one running clock clears the hold. At power-up with rst_n low the flops are unknown until two ref_clk edges have passed, which the reset test checks with fb_clk stopped.
 
 In the logic bench the oscillator went off 17.0 ns after enable fell in lock for every reference stop from 0 to 30 ns after the fall (ref_stop_after_enable_fall_0_to_30ns), and 14.1 and 14.6 ns after enable fell with the reference already stopped (ref_stop_enable_fall_3 and ref_stop_enable_fall_12). rst_n in lock, mid-walk and mid-self-test turned the oscillator off 17.0, 10.0 and 17.0 ns after out_en fell, with band and div_rst_n unchanged until then. All of these are loop model runs with the Verilated RTL. A rise of enable while ref_clk is stopped is not seen until ref_clk returns, and then the sequencer starts from START with a new search.
 
