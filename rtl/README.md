@@ -106,4 +106,4 @@ ref_clk (100 MHz) and fb_clk (up to 112.5 MHz) are asynchronous, so the two cloc
 
 `make rtl-lint` runs Verilator's lint with -Wall and synthesises the RTL in Yosys through both read_verilog and read_slang, failing on any latch. `make reset-test` runs the Icarus reset test, which checks every output for X or Z after reset with fb_clk stopped and with it running. The logic bench (`sh benches/logic/run.sh`, the command bench `logic`) runs the reset test and then the Verilated RTL closed around the loop model. The bench's own Verilated builds make trial_phase and search_step writable (`benches/logic/probe.vlt`), so that two cases can write the spare trial phase and rewind a search that would otherwise end. Every case of the logic bench also checks a set of rules on every clock edge and every change of enable or rst_n: out_en never high without lock, lock and bist_pass never high with out_en low, no divider reset while out_en is high, and vco_en and bias_en never falling while out_en is high or less than 5 ns (8 clk1g6 periods) after it fell.
 
-The bench prints `failures`, `cases` and `listed_misses`. A listed miss is a case that fails for a known reason with its own row in the pending list. Its failed checks go to `listed_misses` rather than `failures`, so that a planted fault still shows in `failures`, and a listed case that passes counts as a failure until it is taken off the list. The listed misses are three held walks with vctrl drifting down: walk_held_fb_late_1ns_falling, walk_held_fb_late_100ps_falling and walk_held_fb_early_1ns_falling. The bench's flags are vctrl compared at the clock edges, and the leak that sets the offset drops across R1 between the pump's pulses (56 mV at 2 uA for 100 ps, 0.56 V at 20 uA for 1 ns). With fb_clk late the flags see vctrl at the end of the up pulse, so vwin_far_lo never reaches the logic while the mean of vctrl is past it and the walk waits (there is no slip, since only the up source is in use). With fb_clk 1 ns early vctrl reaches the pump window's edge at 0.40 V between the pulses before the outer flag rises, and lock is lost. A 1 ns offset from a leak moves vctrl by more than the 80 mV between the outer pair and the pump window, and the rising case with fb_clk 1 ns late passes because the flags see vctrl at its peak there. vwin's own response (25 to 84 ns) to such a ripple was not simulated.
+The bench prints `failures`, `cases` and `listed_misses`. A listed miss is a case that fails for a known reason with its own row in the pending list. Its failed checks go to `listed_misses` rather than `failures`, so that a planted fault still shows in `failures`, and a listed case that passes counts as a failure until it is taken off the list. The listed misses are three held walks with vctrl drifting down: walk_held_fb_late_1ns_falling, walk_held_fb_late_100ps_falling and walk_held_fb_early_1ns_falling. The bench's flags are vctrl compared at the clock edges, and the leak that sets the offset drops across R1 between the pump's pulses (56 mV at 2 uA for 100 ps, 0.56 V at 20 uA for 1 ns). With fb_clk late the flags see vctrl at the end of the up pulse, so vwin_far_lo never reaches the logic while the mean of vctrl is past it and the walk waits (there is no slip, since only the up source is in use). With fb_clk 1 ns early vctrl dips to the pump window's edge at 0.40 V in the down pulses before the outer flag rises, and lock is lost. A 1 ns offset from a leak moves vctrl by more than the 80 mV between the outer pair and the pump window, and the rising case with fb_clk 1 ns late passes because the flags see vctrl at its peak there. vwin's own response (25 to 84 ns) to such a ripple was not simulated.
