@@ -2,7 +2,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <sstream>
 #include <stdexcept>
+#include <vector>
 
 namespace domainclock {
 
@@ -30,7 +32,10 @@ Loop::Loop(const Params& params, const BandTable& bands, Controller& controller,
     divider_level_ = true;
 }
 
-void Loop::set_filter(double vctrl, double plate, double wells) { state_ = {vctrl, plate, wells}; }
+void Loop::set_filter(double vctrl, double plate, double wells) {
+    state_ = {vctrl, plate, wells};
+    release_.reset();
+}
 
 void Loop::set_next_fb_rise(double time) {
     const double edge = time - p_.div_delay_s;
@@ -68,6 +73,7 @@ void Loop::remove_feedback(bool removed) {
 void Loop::pin_vctrl(std::optional<double> voltage) {
     pinned_ = voltage;
     if (voltage) state_ = {*voltage, *voltage, *voltage};
+    release_.reset();
 }
 
 void Loop::scale_frequency(double factor) { scale_ = factor; }
@@ -88,14 +94,137 @@ const TuningCurve& Loop::tuning() const {
     return curve_;
 }
 
-double Loop::pump_current() const {
-    double current = p_.icp_leak_a;
-    if (!(controls_.bias_en && controls_.pump_en)) return current;
+// Filter from now_ to next. The interval ends early where a pump source drives vctrl onto an
+// edge of the window (vctrl_min_v to vctrl_max_v), because past it the source has no headroom.
+FilterSegment Loop::filter_segment(double& next, Event& kind) {
+    const double hold = controls_.hold ? 1 / options_.hold_ohm : 0;
+    const double middle = 0.5 * p_.vdd_v;
+    const bool pumping = controls_.bias_en && controls_.pump_en;
+    const bool up_on = pumping && up_ && state_.vctrl <= p_.vctrl_max_v;
+    const bool dn_on = pumping && dn_ && state_.vctrl >= p_.vctrl_min_v;
+    const double current = p_.icp_leak_a + (up_on ? p_.icp_up_a : 0) - (dn_on ? p_.icp_dn_a : 0);
 
-    // Outside the window the pump's source on that side has no headroom left
-    if (up_ && state_.vctrl < p_.vctrl_max_v) current += p_.icp_up_a;
-    if (dn_ && state_.vctrl > p_.vctrl_min_v) current -= p_.icp_dn_a;
-    return current;
+    int side = 0;
+    if (up_on && state_.vctrl == p_.vctrl_max_v) side = 1;
+    if (dn_on && state_.vctrl == p_.vctrl_min_v) side = -1;
+    if (side == 0) {
+        const auto segment = filter_.solve(state_, current, hold, middle);
+
+        // A pulse into C2 alone can carry vctrl far out of the window before the next event
+        for (const int s : {1, -1}) {
+            if (!(s > 0 ? up_on : dn_on)) continue;
+            const double limit = s > 0 ? p_.vctrl_max_v : p_.vctrl_min_v;
+            auto outside = [&](double t) { return s * (segment.vctrl(t) - limit) >= 0; };
+            if (!outside(next - now_)) continue;
+            double before = 0, after = next - now_;
+            for (int i = 0; i < 80; ++i) {
+                const double half = 0.5 * (before + after);
+                (outside(half) ? after : before) = half;
+            }
+            if (now_ + after > now_) {
+                next = now_ + after;
+                kind = Event::none;
+                snap_at_ = next;
+                snap_v_ = limit;
+            } else {
+                // At the edge already to within the time resolution
+                state_.vctrl = limit;
+                side = s;
+                break;
+            }
+        }
+        if (side == 0) return segment;
+    }
+    return edge_segment(side, current, hold, next, kind);
+}
+
+// vctrl sits on the edge on side (1 the top, -1 the bottom) with that side's source on. The
+// source holds it there while that takes less than its full current, and only then.
+FilterSegment Loop::edge_segment(int side, double current, double hold, double& next, Event& kind) {
+    const double middle = 0.5 * p_.vdd_v;
+    const double edge = side > 0 ? p_.vctrl_max_v : p_.vctrl_min_v;
+    const double full = side > 0 ? p_.icp_up_a : p_.icp_dn_a;
+    const double others = current - side * full;
+    const double span = next - now_;
+
+    // Current the source gives while vctrl is held, a + b exp(-rate1 t) + c exp(-rate_w t), as C1's
+    // plate and the wells relax towards the edge
+    const double rate1 = 1 / (p_.r1_ohm * p_.c1_f), rate_w = 1 / (p_.wells_r_ohm * p_.wells_c_f);
+    const double a = -side * (others + hold * (middle - edge));
+    const double b = -side * (state_.plate - edge) / p_.r1_ohm;
+    const double c = -side * (state_.wells - edge) / p_.wells_r_ohm;
+    auto demand = [&](double t) { return a + b * std::exp(-rate1 * t) + c * std::exp(-rate_w * t); };
+    auto source_for = [&](double t) {
+        const double d = demand(t);
+        return d >= full ? Source::full : d <= 0 ? Source::off : Source::holding;
+    };
+
+    Source source = release_ ? *release_ : source_for(0);
+    release_.reset();
+
+    if (source == Source::holding) {
+        // The demand has at most one turning point, so each side of it is searched on its own
+        std::vector<double> ends;
+        if (b * c < 0 && rate1 != rate_w) {
+            const double turn = std::log(-rate_w * c / (rate1 * b)) / (rate_w - rate1);
+            if (turn > 0 && turn < span) ends.push_back(turn);
+        }
+        ends.push_back(span);
+        double start = 0;
+        for (const double end : ends) {
+            if (source_for(end) == Source::holding) {
+                start = end;
+                continue;
+            }
+            double before = start, after = end;
+            for (int i = 0; i < 80; ++i) {
+                const double half = 0.5 * (before + after);
+                (source_for(half) == Source::holding ? before : after) = half;
+            }
+            if (now_ + after > now_) {
+                next = now_ + after;
+                kind = Event::none;
+                release_at_ = next;
+                release_to_ = source_for(after);
+            } else {
+                source = source_for(after);
+            }
+            break;
+        }
+    }
+
+    if (source == Source::holding) {
+        FilterSegment segment;
+        segment.vctrl = ExpPoly(edge);
+        segment.plate = ExpPoly(edge);
+        segment.plate.add(state_.plate - edge, 0, rate1);
+        segment.wells = ExpPoly(edge);
+        segment.wells.add(state_.wells - edge, 0, rate_w);
+        return segment;
+    }
+    if (source == Source::off) return filter_.solve(state_, others, hold, middle);
+
+    // At full current vctrl leaves the edge inwards, and it can come back within the interval.
+    // The first sample past the edge brackets the return.
+    const auto segment = filter_.solve(state_, current, hold, middle);
+    auto outside = [&](double t) { return side * (segment.vctrl(t) - edge) >= 0; };
+    const int samples = 32;
+    for (int k = 1; k <= samples; ++k) {
+        double before = span * (k - 1) / samples, after = span * k / samples;
+        if (!outside(after)) continue;
+        for (int i = 0; i < 80; ++i) {
+            const double half = 0.5 * (before + after);
+            (outside(half) ? after : before) = half;
+        }
+        if (now_ + after > now_) {
+            next = now_ + after;
+            kind = Event::none;
+            snap_at_ = next;
+            snap_v_ = edge;
+        }
+        break;
+    }
+    return segment;
 }
 
 void Loop::apply_controls() {
@@ -140,6 +269,13 @@ void Loop::divider_edge() {
 
 void Loop::run_until(double end) {
     while (now_ < end) {
+        if (++events_ > options_.event_limit) {
+            std::ostringstream message;
+            message << "the loop model stopped after " << options_.event_limit << " events at " << now_ * 1e6
+                    << " us with vctrl at " << state_.vctrl << " V, more than any real run takes";
+            throw std::runtime_error(message.str());
+        }
+
         // Next scheduled event
         double next = end;
         Event kind = Event::end;
@@ -163,33 +299,7 @@ void Loop::run_until(double end) {
             segment.plate = ExpPoly(*pinned_);
             segment.wells = ExpPoly(*pinned_);
         } else {
-            const double hold = controls_.hold ? 1 / options_.hold_ohm : 0;
-            double current = pump_current();
-            segment = filter_.solve(state_, current, hold, 0.5 * p_.vdd_v);
-
-            // A pulse into C2 alone can carry vctrl far out of the window before the next event,
-            // so a source that pushes vctrl out stops where vctrl leaves the window. At the edge
-            // of the window to within the time resolution, it is off for the whole interval.
-            const bool pumping = controls_.bias_en && controls_.pump_en;
-            for (const bool rising : {true, false}) {
-                const bool pushing = pumping && (rising ? up_ && state_.vctrl < p_.vctrl_max_v
-                                                        : dn_ && state_.vctrl > p_.vctrl_min_v);
-                const double limit = rising ? p_.vctrl_max_v : p_.vctrl_min_v;
-                auto outside = [&](double t) { return rising ? segment.vctrl(t) >= limit : segment.vctrl(t) <= limit; };
-                if (!pushing || !outside(next - now_)) continue;
-                double before = 0, after = next - now_;
-                for (int i = 0; i < 80; ++i) {
-                    const double middle = 0.5 * (before + after);
-                    (outside(middle) ? after : before) = middle;
-                }
-                if (now_ + after > now_) {
-                    next = now_ + after;
-                    kind = Event::none;
-                } else {
-                    current -= rising ? p_.icp_up_a : -p_.icp_dn_a;
-                    segment = filter_.solve(state_, current, hold, 0.5 * p_.vdd_v);
-                }
-            }
+            segment = filter_segment(next, kind);
         }
 
         // Oscillator phase over the interval
@@ -271,6 +381,9 @@ void Loop::run_until(double end) {
             if (running) phase_ += frequency.integral(dt);
         }
         now_ = next;
+        if (now_ == snap_at_) state_.vctrl = snap_v_;
+        if (now_ == release_at_) release_ = release_to_;
+        snap_at_ = release_at_ = -1;
 
         switch (kind) {
         case Event::end:

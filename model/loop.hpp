@@ -62,6 +62,11 @@ struct LoopOptions {
     // ref_clk and fb_clk rising edges closer than this reach the controller in random order
     double aperture_s = 0;
     unsigned seed = 1;
+    // A run stops with an error past this many events, because a run that stalls at one instant
+    // would otherwise spin until the bench's time limit. The longest runs the model bench makes,
+    // the 1 ms temperature ramps with their clk1g6 edges, take 2.2 million, and the default 2 ms
+    // ramp 4.3 million.
+    long long event_limit = 10000000;
 };
 
 class Loop {
@@ -95,6 +100,7 @@ public:
     bool ref_clk() const { return ref_level_; }
     bool fb_clk() const { return fb_level_; }
     long long fb_rises() const { return fb_rises_; }
+    long long events() const { return events_; }
 
     std::function<void(double)> on_ref_rise;
     std::function<void(double)> on_fb_rise;
@@ -103,8 +109,11 @@ public:
 
 private:
     enum class Event { none, ref, pfd_reset, fb, divider, end };
+    // A pump source pushing vctrl against an edge of the window
+    enum class Source { off, holding, full };
 
-    double pump_current() const;
+    FilterSegment filter_segment(double& next, Event& kind);
+    FilterSegment edge_segment(int side, double current, double hold, double& next, Event& kind);
     double ref_edge_time(long long edge) const { return options_.first_ref_edge_s + 0.5 * edge / p_.fref_hz; }
     double half_count() const { return 0.5 * p_.n_div; }  // core cycles per fb_clk half period
     const TuningCurve& tuning() const;
@@ -126,6 +135,14 @@ private:
     double scale_ = 1;
     double temp_c_;
     Controls controls_;
+    long long events_ = 0;
+
+    // Pump at the window's edges: where the interval ends on an edge vctrl is set exactly to it,
+    // and where a source stops holding vctrl there the next interval takes its new state
+    double snap_at_ = -1, snap_v_ = 0;
+    double release_at_ = -1;
+    Source release_to_ = Source::off;
+    std::optional<Source> release_;
 
     // Tuning curve of the band and temperature in use
     mutable TuningCurve curve_;

@@ -17,7 +17,9 @@ Nothing is integrated in small steps. Between two events (a clock edge, the end 
 | Window comparator | vwin_hi is high above vdd/2 + 0.3 V and vwin_lo below vdd/2 - 0.3 V (or at given thresholds), both only while track_en is high. |
 | Logic | The Verilated RTL, clocked at every ref_clk and fb_clk edge. |
 
-We use one compliance rule for the pump. The source that would push vctrl out of the window (vctrl_min_v to vctrl_max_v) is turned off at the instant vctrl leaves it, and stays off until the next interval starts inside the window. Because C2 alone takes a pulse's charge at first, a 500 ps phase step at tt already carries vctrl to the window's edge, and so can the first pulse after the release from hold.
+We use one compliance rule for the pump. A source that drives vctrl onto an edge of the window (vctrl_min_v to vctrl_max_v) holds it exactly there for the rest of the interval, giving only the current that this takes while C1's plate and the wells relax into the edge. It lets go when that would need more than its full current, and vctrl then moves back inside, or when the rest of the circuit (a leak, say) pulls vctrl out by itself, and the source then stays off until an interval starts inside the window again. Because C2 alone takes a pulse's charge at first, a 500 ps phase step at tt already carries vctrl to the window's edge, and so can the first pulse after the release from hold.
+
+Every run is bounded by a count of events (`LoopOptions::event_limit`, several times what the model bench's longest runs take), so a run that stalls at one instant stops with an error instead of spinning until a bench's time limit.
 
 ref_clk and fb_clk rising edges that fall within an aperture of each other reach the logic in random order (seeded), as the logic's synchronisers would resolve them either way. The scenarios use 20 ps. The analog blocks always see the true times.
 
@@ -60,7 +62,7 @@ The band table is a text file with one row a point, `band temp_c vctrl_v freq_hz
 | `spur --kvco-hz-v K --ripple FILE [--tone-hz 100e6] [--division 2]` | ripple_mv, ref_spur_dbc |
 | `jitter PARAMS --source NAME POINT FILE ... [--from 10e3] [--to 50e6] [--division 2]` | jitter_NAME_ps for each source, jitter_ps |
 
-Every command exits with status 1 and a message on a bad input.
+Every command exits with status 1 and a message on a bad input, and `step` and `run` also on a run that passes the event bound.
 
 `loopgain` evaluates
 
@@ -130,6 +132,7 @@ bool locked = logic.outputs().lock;
 | `Loop::scale_frequency(x)` | multiplies every band's frequency by x |
 | `Loop::set_temperature(c)` | moves the band table's temperature |
 | `Loop::set_filter(v, plate, wells)`, `set_next_fb_rise(t)` | start states |
+| `Loop::events()` | events taken so far, against `LoopOptions::event_limit` |
 | `on_ref_rise`, `on_fb_rise`, `on_output_rise` | callbacks with the edge time (clk1g6 edges are found only while `on_output_rise` is set) |
 | `Logic::write(addr, data)`, `read(addr)` | register port, where a write is presented after a ref_clk rise and taken by the next one |
 | `Logic::outputs()`, `Loop::controls()` | the logic's status pins and the block controls |
