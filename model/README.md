@@ -4,7 +4,7 @@ The loop model is an event-driven C++17 simulator of the domainclock loop, close
 
 ## How it works
 
-Nothing is integrated in small steps. Between two events (a clock edge, the end of the PFD's reset, a divider edge, vctrl passing a point of the band table) the pump current is constant, so the filter has a closed-form solution, and the oscillator's phase is the integral of its tuning curve along that solution, also in closed form. Divider edges are found by Newton's method on that phase. Every block is a short class:
+Nothing is integrated in small steps. Between two events (a clock edge, the end of the PFD's reset, a divider edge, vctrl passing a point of the band table, or reaching or leaving an edge of the pump window) the pump current is constant or holds vctrl on an edge, so the filter has a closed-form solution, and the oscillator's phase is the integral of its tuning curve along that solution, also in closed form. Divider edges are found by Newton's method on that phase. Every block is a short class:
 
 | Block | What the model does |
 |---|---|
