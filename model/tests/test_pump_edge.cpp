@@ -29,14 +29,28 @@ Params without_divider_delay() {
     return p;
 }
 
+// Events of a phase step run as phase_step makes it, under a small bound, so that a stall fails
+// at once rather than after the default bound
+long long bounded_step_events(const Params& p, double step_s, int cycles) {
+    FixedControls fixed;
+    LoopOptions options;
+    options.first_ref_edge_s = 10e-9;
+    options.event_limit = 40LL * cycles;
+    Loop loop(p, BandTable::single(p), fixed, options);
+    loop.set_next_fb_rise(10e-9 + step_s);
+    loop.run_until(10e-9 + (cycles - 0.5) * 10e-9);
+    return loop.events();
+}
+
 }  // namespace
 
-// The case that once stalled the event loop: R1 doubled and the loop bench's 500 ps step with
-// fb_clk early. vctrl sits on the bottom edge at the ref_clk edges of cycles 2 to 7 while the
-// down pulses last, then the loop recovers.
+// R1 doubled and the loop bench's 500 ps step with fb_clk early. vctrl sits on the bottom edge at
+// the ref_clk edges of cycles 2 to 7 while the down pulses last, then the loop recovers.
 TEST_CASE(pump_holds_vctrl_at_the_edge_with_r1_doubled) {
     auto p = typical();
     p.r1_ohm *= 2;
+    CHECK(bounded_step_events(p, -500e-12, 400) > 2000);
+
     const auto rows = phase_step(p, -500e-12, 400);
     for (size_t k = 0; k < rows.size(); ++k) CHECK(rows[k].vctrl_v >= p.vctrl_min_v);
     CHECK(rows[1].vctrl_v > p.vctrl_min_v + 1e-3);
@@ -48,16 +62,20 @@ TEST_CASE(pump_holds_vctrl_at_the_edge_with_r1_doubled) {
     CHECK_NEAR(rows[10].phase_error_s, -179.58e-12, 0.3e-12);
     CHECK(std::fabs(rows.back().phase_error_s) < 2e-12);
     CHECK_NEAR(rows.back().vctrl_v, p.vc0_v, 1e-3);
+}
 
-    // A few events a cycle, far under any bound
-    FixedControls fixed;
-    LoopOptions options;
-    options.first_ref_edge_s = 10e-9;
-    options.event_limit = 20000;
-    Loop loop(p, BandTable::single(p), fixed, options);
-    loop.set_next_fb_rise(10e-9 - 500e-12);
-    loop.run_until(10e-9 + 399.5 * 10e-9);
-    CHECK(loop.events() > 2000 && loop.events() < 20000);
+// The same step on the values that stalled the event loop: vctrl reaches the edge within the
+// first cycle and stays there to cycle 7
+TEST_CASE(pump_edge_step_that_stalled_finishes) {
+    const auto p = read_params(check::cases_dir() + "/edge_stall.params");
+    CHECK(bounded_step_events(p, -500e-12, 300) > 1500);
+
+    const auto rows = phase_step(p, -500e-12, 300);
+    for (size_t k = 0; k <= 7; ++k) CHECK(rows[k].vctrl_v == p.vctrl_min_v);
+    CHECK(rows[8].vctrl_v > p.vctrl_min_v + 1e-3);
+    for (size_t k = 1; k < 12; ++k) CHECK(rows[k].phase_error_s > rows[k - 1].phase_error_s);
+    CHECK(std::fabs(rows.back().phase_error_s) < 3e-12);
+    CHECK_NEAR(rows.back().vctrl_v, p.vc0_v, 1e-3);
 }
 
 // Held on the edge, vctrl stays exactly there while C1's plate and the wells relax into it with
