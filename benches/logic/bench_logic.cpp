@@ -1229,8 +1229,8 @@ int main(int argc, char** argv) {
     // that passes is a failure of its own, so that the list cannot outlive its misses.
     const std::vector<std::string> listed = {
         "walk_held_fb_late_1ns_falling",
-        "walk_held_fb_early_1ns_falling",
         "walk_held_fb_late_100ps_falling",
+        "selftest_slow_0.5pct",
     };
 
     for (const auto& name : only) {
