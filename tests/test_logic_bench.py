@@ -74,11 +74,11 @@ def counts(stdout):
 
 
 def test_listed_miss_is_counted_apart():
-    # A held walk with vctrl falling and fb_clk 1 ns early loses lock: four failed checks
-    result = run_bench(str(CASES / "logic" / "tt.params"), "--only", "walk_held_fb_early_1ns_falling")
+    # A held walk with vctrl falling and fb_clk 100 ps late never sees the outer flag: two failed checks
+    result = run_bench(str(CASES / "logic" / "tt.params"), "--only", "walk_held_fb_late_100ps_falling")
     assert result.returncode == 0
-    assert "case walk_held_fb_early_1ns_falling: listed miss" in result.stdout
-    assert counts(result.stdout) == {"failures": 0, "cases": 1, "listed_misses": 4}
+    assert "case walk_held_fb_late_100ps_falling: listed miss" in result.stdout
+    assert counts(result.stdout) == {"failures": 0, "cases": 1, "listed_misses": 2}
 
 
 def test_passing_case_counts_no_failure():
