@@ -56,8 +56,9 @@ ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
 * frequency and band 0 at its high end the highest. The first run lasts 30 ns, and the
 * frequency and swing are read over 2.5 ns twice, 7.5 ns apart, at its end. An end whose
 * frequency moves by more than 0.3 MHz, whose swing moves by more than 2 % or 60 mV, or
-* whose integrator moves by more than 10 mV between the two (unless it sits at its floor)
-* is run again from the state it reached, for twice as long, up to three runs. Each run
+* whose integrator moves by more than 10 mV between the two (unless it sits at its floor),
+* or whose amplitude fails the settled check below, is run again from the state it reached,
+* for twice as long, up to three runs. Each run
 * starts from a kick, so on the extracted core at ff_cold band 0 still moved 0.6 MHz in
 * three 30 ns runs where a 150 ns run settles. An end that does not settle leaves the
 * margin unprinted.
@@ -72,13 +73,28 @@ let kgain = 11m
 * The settled swing across the tank is about 9.45 times the replica's level at every
 * corner (2.63 V pp on 0.278 V at tt, 2.11 on 0.228 at ss_hot, 3.04 on 0.317 at
 * ff_cold), and the peak detector settles 7 mV under it.
+* Nothing oscillates at the operating point, so the integrator rests at its floor and the
+* tail gate sits at its full-current level.
 op
 set oprun = $curplot
 let replica_op = v(xdut.vrep)
+let gate_op = v(xdut.tail_gate)
 setplot $keep
 let replica = {$oprun}.replica_op
+let full_level = {$oprun}.gate_op
 destroy $oprun
-echo "core: replica at the operating point $&replica V"
+echo "core: replica at the operating point $&replica V, tail gate at full current $&full_level V"
+
+* settled amplitude, by the oscillator bench's rules (osc_bands.py): the swing within
+* swing_tolerance of its set point (the peak against the replica over vtap - vbase) and the
+* integrator moving less than int_still over the last 4 ns, or the swing under its set point
+* with the tail gate within full_gate of its full-current level
+let swing_tolerance = 0.02
+let int_still = 1.5m
+let full_gate = 5m
+let swing_errors = vector(2)*0
+let int_moves = vector(2)*0
+let full_ends = vector(2)*0
 
 let job = 0
 while job < 2
@@ -116,6 +132,7 @@ while job < 2
     alterparam vint = $&integ
     reset
     save v(vdd) v(tank_p) v(tank_n) v(clk1g6) v(xdut.tail_gate) v(xdut.vpeak) v(xdut.vrep) v(xdut.int)
+    save v(xdut.vtap) v(xdut.vbase)
     tran 5p $&tstop 0 5p
     set run = $curplot
 
@@ -179,6 +196,13 @@ while job < 2
     meas tran gatenow avg v(xdut.tail_gate) from=$&start to=$&stop
     meas tran peaknow avg v(xdut.vpeak) from=$&start to=$&stop
     meas tran repnow avg v(xdut.vrep) from=$&start to=$&stop
+    meas tran tapnow avg v(xdut.vtap) from=$&start to=$&stop
+    meas tran basenow avg v(xdut.vbase) from=$&start to=$&stop
+    let w0 = stop - 5n
+    let w1 = stop - 4n
+    let w4 = stop - 1n
+    meas tran int0 avg v(xdut.int) from=$&w0 to=$&w1
+    meas tran int4 avg v(xdut.int) from=$&w4 to=$&stop
     meas tran vkick pp vd from=0.15n to=0.45n
     let int_drift = intwin[1] - intwin[0]
     let drift_mhz = (fwin[1] - fwin[0])/1e6
@@ -197,6 +221,19 @@ while job < 2
     let moving = {$run}.int_drift
     let above = {$run}.peaknow - {$run}.repnow
     let divides = {$run}.divides
+    let swing_error = above/({$run}.tapnow - {$run}.basenow)
+    let int_move = {$run}.int4 - {$run}.int0
+    let amplitude = 0
+    if abs(swing_error) le swing_tolerance
+      if abs(int_move) le int_still
+        let amplitude = 1
+      end
+    end
+    if swing_error < -swing_tolerance
+      if full_level - gate le full_gate
+        let amplitude = 2
+      end
+    end
 
     * kick calibration, from the swing just after the kick against the swing it aimed at
     let early = {$run}.vkick
@@ -204,7 +241,11 @@ while job < 2
       let kgain = kgain*swing_aim/early
     end
     let fmhz = ftank/1e6
+    let error_pct = swing_error*100
+    let move_mv = int_move*1e3
+    let under_mv = (full_level - gate)*1e3
     echo "core: band $&band run $&attempt: tank $&fmhz MHz, swing $&swing V pp, integrator $&integ V, peak over replica $&above V; over the last 7.5 ns moved $&drift MHz, $&moved V pp, $&moving V; divides $&divides"
+    echo "core: band $&band run $&attempt: swing $&error_pct % from its set point, integrator moved $&move_mv mV in 4 ns, tail gate $&under_mv mV under full current, amplitude state $&amplitude (1 regulated, 2 full current, 0 unsettled)"
     destroy $run
     if ftank > 0
       let fguess = ftank
@@ -224,6 +265,9 @@ while job < 2
           let done = 1
         end
       end
+    end
+    if amplitude = 0
+      let done = 0
     end
 
     * A swing that falls with the tails at full current may only be coming down from the
@@ -254,6 +298,12 @@ while job < 2
   end
   let which = 1 - job
   let fends[which] = ftank
+  let swing_errors[which] = swing_error
+  let int_moves[which] = int_move
+  let full_ends[which] = 0
+  if amplitude = 2
+    let full_ends[which] = 1
+  end
   if divides = 0
     let follows = 0
     echo "core: div2 does not follow the tank in band $&band"
@@ -271,6 +321,18 @@ let cover_margin_mhz = cover_low
 if cover_high < cover_margin_mhz
   let cover_margin_mhz = cover_high
 end
+let error_low_pct = swing_errors[0]*100
+let error_high_pct = swing_errors[1]*100
+let move_low_mv = int_moves[0]*1e3
+let move_high_mv = int_moves[1]*1e3
+let full_low = full_ends[0]
+let full_high = full_ends[1]
+echo "swing_error_b63_pct = $&error_low_pct"
+echo "swing_error_b00_pct = $&error_high_pct"
+echo "int_move_b63_mv = $&move_low_mv"
+echo "int_move_b00_mv = $&move_high_mv"
+echo "full_current_b63 = $&full_low"
+echo "full_current_b00 = $&full_high"
 echo "fmin_ghz = $&fmin_ghz"
 echo "fmax_ghz = $&fmax_ghz"
 if follows = 1

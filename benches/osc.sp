@@ -92,8 +92,12 @@ let first_pp = vector(njobs)*0
 let last_pp = vector(njobs)*0
 let peak_under = vector(njobs)*0
 let steal_v = vector(njobs)*0
+let set_size = vector(njobs)*0
+let int_move = vector(njobs)*0
+let gate_full = vector(njobs)*0
+let full_level = 0
 save v(vdd) v(tank_p) v(tank_n) v(clk1g6) v(vctrl) v(xdut.src_p) v(xdut.src_n) v(xdut.tail_gate)
-save v(xdut.vpeak) v(xdut.int) v(xdut.vwell) i(vibias) v(xdut.vrep) v(xdut.steal)
+save v(xdut.vpeak) v(xdut.int) v(xdut.vwell) i(vibias) v(xdut.vrep) v(xdut.steal) v(xdut.vtap) v(xdut.vbase)
 save v(xdut.var_p) v(xdut.var_n) v(xdut.gate0) v(xdut.gate1) v(xdut.gate2) v(xdut.gate3) v(xdut.gate4) v(xdut.gate5)
 save v(xdut.bank0_p) v(xdut.bank1_p) v(xdut.bank2_p) v(xdut.bank3_p) v(xdut.bank4_p) v(xdut.bank5_p)
 save v(xdut.bank0_n) v(xdut.bank1_n) v(xdut.bank2_n) v(xdut.bank3_n) v(xdut.bank4_n) v(xdut.bank5_n)
@@ -237,6 +241,28 @@ while job < njobs
     end
   end
 
+  * tail gate at full current
+  * Nothing oscillates at the operating point, so the integrator rests at its floor, nothing is
+  * stolen and the tail gate sits at its full-current level. .ic holds only the transient.
+  set fresh = 0
+  if job = 0
+    set fresh = 1
+  end
+  if job = 2*nbands + 4
+    set fresh = 1
+  end
+  if job = 2*nbands + 7
+    set fresh = 1
+  end
+  if $fresh = 1
+    op
+    set opplot = $curplot
+    let gate_op = v(xdut.tail_gate)
+    setplot $keep
+    let full_level = {$opplot}.gate_op
+    destroy $opplot
+  end
+
   * run lengths
   * The four runs after each long run and the five lowest bands settle 5.5 ns, because the
   * kick's scale is still catching up after a long run and the lowest bands are the slowest
@@ -330,13 +356,19 @@ while job < njobs
   meas tran ibnow avg i(vibias) from=$&start to=$&stop
   meas tran repnow avg v(xdut.vrep) from=$&start to=$&stop
   meas tran stealnow avg v(xdut.steal) from=$&start to=$&stop
+  meas tran tapnow avg v(xdut.vtap) from=$&start to=$&stop
+  meas tran basenow avg v(xdut.vbase) from=$&start to=$&stop
 
-  * swing over the first and last nanosecond of the last 5 ns
+  * swing and integrator over the first and last nanosecond of the last 5 ns
+  * osc_bands.py judges the settled amplitude on these and on the peak, replica and set point
+  * over the last 2.5 ns.
   let w0 = stop - 5n
   let w1 = stop - 4n
   let w4 = stop - 1n
   meas tran env0 pp vd from=$&w0 to=$&w1
   meas tran env4 pp vd from=$&w4 to=$&stop
+  meas tran int0 avg v(xdut.int) from=$&w0 to=$&w1
+  meas tran int4 avg v(xdut.int) from=$&w4 to=$&stop
   let inwindow = (time ge start) * (time le stop)
 
   * stress over a cycle, lowest and highest band
@@ -402,6 +434,9 @@ while job < njobs
   let last_pp[job] = {$run}.env4
   let peak_under[job] = {$run}.peaknow - {$run}.repnow
   let steal_v[job] = {$run}.stealnow
+  let set_size[job] = {$run}.tapnow - {$run}.basenow
+  let int_move[job] = {$run}.int4 - {$run}.int0
+  let gate_full[job] = full_level
 
   * kick calibration
   * The swing just after the kick against the swing it aimed at corrects the kick's scale,
@@ -442,7 +477,7 @@ setscale jobs
 set wr_singlescale
 set wr_vecnames
 set wr_precision=12
-wrdata osc_runs.txt jobs bands sels fall tall good vall wall first_pp last_pp peak_under steal_v
+wrdata osc_runs.txt jobs bands sels fall tall good vall wall first_pp last_pp peak_under steal_v set_size int_move gall gate_full
 
 * tuning curves
 * Range, overlap, span, reach, swing and dead bands come from osc_bands.py, which reads the

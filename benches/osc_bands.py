@@ -13,7 +13,7 @@ BANDS = 64
 JOBS = 2 * BANDS + 10
 # The deck's wrdata columns after its scale, which is the job number again
 COLUMNS = ["jobs", "bands", "sels", "fall", "tall", "good", "vall", "wall", "first_pp", "last_pp",
-           "peak_under", "steal_v"]
+           "peak_under", "steal_v", "set_size", "int_move", "gall", "gate_full"]
 # A run is dead when its swing falls by more than FALL between the first and the last
 # nanosecond of its last 5 ns while the detected peak sits UNDER or more below the replica,
 # where the integrator is near its floor and the tails take full current. At ss_hot the low
@@ -22,6 +22,26 @@ COLUMNS = ["jobs", "bands", "sels", "fall", "tall", "good", "vall", "wall", "fir
 # settling from the kick fall up to 10 % at ss, -40 C, but with the peak at most 38 mV under.
 FALL = 0.033
 UNDER = -0.08
+# Settled amplitude
+# The integrating amplitude loop takes 50 to 100 ns to settle after a kick, and a run that ends
+# before then reads the start-up swing. Each run is judged over its last WINDOW: the swing and
+# the integrator over its first and last nanosecond, and the peak detector, the replica and the
+# set point (vtap - vbase) over the last JUDGED, where the frequency is read. The detector's
+# amplitude leaves the set point by about as much as the peak leaves the replica, so the peak
+# against the replica over vtap - vbase is the swing's error against its set point.
+WINDOW = 5e-9
+JUDGED = 2.5e-9
+SWING_TOLERANCE = 0.02
+# The integrator is 1 pF behind a pair of about 60 uS, so a 2 % error (7 mV) ramps it about
+# 0.4 mV/ns. One that moves more than INT_STILL over the 4 ns between its two windows is
+# still on its way.
+INT_STILL = 1.5e-3
+# Below the set point the loop can only add tail current. Once the tail gate is within
+# FULL_GATE (about 5 % of the tail current) of its level at the operating point, where nothing
+# oscillates and the integrator rests at its floor, the run is at full current, however far
+# the integrator still has to fall through the range where it steals nothing.
+FULL_GATE = 5e-3
+REGULATED, FULL_CURRENT, UNSETTLED = "regulated", "at full current", "unsettled"
 # A band that div2 does not follow covers nothing: each of its pairs takes the divider's
 # error plus this much as a negative overlap, so a band with no oscillation fails too.
 MISS_EXTRA = 1e6
@@ -46,6 +66,8 @@ def read_runs(path):
             "fdiv_hz": run["fall"], "ftank_hz": run["tall"], "follows": int(run["good"]),
             "vctrl_v": run["vall"], "swing_v": run["wall"], "first_pp_v": run["first_pp"],
             "last_pp_v": run["last_pp"], "peak_under_v": run["peak_under"], "steal_v": run["steal_v"],
+            "set_size_v": run["set_size"], "int_move_v": run["int_move"],
+            "gate_v": run["gall"], "gate_full_v": run["gate_full"],
         })
     if len(runs) != JOBS:
         raise MeasureError(f"{path}: {len(runs)} runs, {JOBS} expected")
@@ -71,13 +93,55 @@ def is_dead(run):
     return run["peak_under_v"] <= UNDER and fall > FALL
 
 
-def describe(run):
+def amplitude_state(run):
+    """The run's state and its swing error against the set point, as a share."""
+    size = run["set_size_v"]
+    if not size > 0:
+        raise MeasureError(f"run {run['job']}: the set point vtap - vbase is {size} V")
+    error = run["peak_under_v"] / size
+    if abs(error) <= SWING_TOLERANCE and abs(run["int_move_v"]) <= INT_STILL:
+        return REGULATED, error
+    if error < -SWING_TOLERANCE and run["gate_full_v"] - run["gate_v"] <= FULL_GATE:
+        return FULL_CURRENT, error
+    return UNSETTLED, error
+
+
+def where(run):
     if run["job"] < 2 * BANDS:
         end = "high" if run["sel"] else "low"
-        where = f"band {run['band']} at the window's {end} end"
-    else:
-        where = f"lock-band run {run['job'] - 2 * BANDS} (band {run['band']}, sel {run['sel']:.3g})"
-    return (f"{where} does not sustain oscillation: its swing fell {falling(run) * 100:.2f} % in 4 ns "
+        return f"band {run['band']} at the window's {end} end"
+    return f"lock-band run {run['job'] - 2 * BANDS} (band {run['band']}, sel {run['sel']:.3g})"
+
+
+def amplitude_figures(run):
+    state, error = amplitude_state(run)
+    return (f"swing {error * 100:+.2f} % from its set point ({run['peak_under_v'] * 1e3:+.1f} mV of peak over "
+            f"replica on {run['set_size_v'] * 1e3:.1f} mV), integrator moved {run['int_move_v'] * 1e3:+.2f} mV "
+            f"in 4 ns, tail gate {(run['gate_full_v'] - run['gate_v']) * 1e3:.1f} mV under full current, "
+            f"swing {run['first_pp_v']:.4g} then {run['last_pp_v']:.4g} V pp")
+
+
+def settling(runs):
+    """Every run's amplitude state, dead runs apart: the count of runs checked, the worst swing
+    error of the regulated ones, the runs at full current and the runs that have not settled."""
+    checked, worst, full, unsettled = 0, None, [], []
+    for run in runs:
+        if is_dead(run):
+            continue
+        state, error = amplitude_state(run)
+        checked += 1
+        if state == REGULATED:
+            if worst is None or abs(error) > abs(worst):
+                worst = error
+        elif state == FULL_CURRENT:
+            full.append(run)
+        else:
+            unsettled.append(run)
+    return checked, worst, full, unsettled
+
+
+def describe(run):
+    return (f"{where(run)} does not sustain oscillation: its swing fell {falling(run) * 100:.2f} % in 4 ns "
             f"to {run['last_pp_v']:.4g} V pp with the peak {-run['peak_under_v'] * 1e3:.0f} mV under the replica")
 
 
@@ -176,11 +240,22 @@ def main():
         sys.exit("osc_bands: SIGNOFF_DIR must be set, or a record file given")
     try:
         runs = read_runs(path)
+        checked, worst, full, unsettled = settling(runs)
+        if unsettled:
+            for run in unsettled:
+                print(f"osc_bands: {where(run)} has not settled: {amplitude_figures(run)}", file=sys.stderr)
+            sys.exit(f"osc_bands: {len(unsettled)} of {checked} runs have not settled")
         lines, dead = band_figures(runs)
     except MeasureError as error:
         sys.exit(f"osc_bands: {error}")
     for run in dead:
         print(f"osc: {describe(run)}")
+    for run in full:
+        print(f"osc: {where(run)} holds at full current: {amplitude_figures(run)}")
+    print(f"settle_runs_checked = {checked}")
+    print(f"full_current_runs = {len(full)}")
+    if worst is not None:
+        print(f"swing_error_worst_pct = {worst * 100:.6g}")
     for name, value in lines:
         print(f"{name} = {value:.6g}")
 

@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
 import measure  # noqa: E402
+import osc_bands  # noqa: E402
 import spicerun  # noqa: E402
 from bench import BenchError, Corner  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -22,6 +23,18 @@ WALK_STOP = 195e-9
 STEP = "5p"
 WORDS = spicerun.FAILURES + ("unknown subckt", "Could not find")
 BANDS = re.compile(r"^\.param c0=\S+ c1=\S+ c2=\S+ c3=\S+$", re.MULTILINE)
+KICK_LINE = re.compile(r"^\.param ik=\S+$", re.MULTILINE)
+
+# settled start
+# Every run starts from the end of a settling run of band c0 at the walk's vctrl, because the
+# amplitude loop takes 50 to 100 ns to settle after a kick. The settling run is made again from
+# the state it reached until the oscillator bench's rules call it settled, at most SETTLE_RUNS
+# times in all. The kick is scaled from the swing just after the first kick to the settled one.
+SETTLE_STOP = 100e-9
+SETTLE_RUNS = 3
+KICK = 20e-3
+KICK_WINDOW = (0.15e-9, 0.45e-9)
+PRESETS = ("int", "steal", "tail_gate", "vpeak", "vrep", "vwell")
 
 BITS = 6
 SETTLED = 8
@@ -44,6 +57,57 @@ def walk_names():
     return (["time", "v(clk1g6)"] + [f"v(band{bit})" for bit in range(BITS)]
             + [f"v(xdut.gate{bit})" for bit in range(BITS)] + [f"v(xdut.{rail})" for rail in RAILS]
             + [f"v(xdut.bank{bit}_{side})" for side in "pn" for bit in range(BITS)])
+
+
+def amplitude_names():
+    return ["time", "v(tank_p)", "v(tank_n)"] + [f"v(xdut.{node})" for node in PRESETS + ("vtap", "vbase")]
+
+
+def swing_pp(times, diff, start, stop):
+    inside = [value for time, value in zip(times, diff) if start <= time <= stop]
+    if len(inside) < 2:
+        raise MeasureError(f"no swing between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return max(inside) - min(inside)
+
+
+def amplitude_columns(path):
+    data = measure.read_wrdata(path, amplitude_names())
+    columns = {name: data[f"v(xdut.{name})"] for name in PRESETS + ("vtap", "vbase")}
+    columns["time"] = data["time"]
+    columns["diff"] = [p - n for p, n in zip(data["v(tank_p)"], data["v(tank_n)"])]
+    columns["under"] = [peak - replica for peak, replica in zip(columns["vpeak"], columns["vrep"])]
+    columns["size"] = [tap - base for tap, base in zip(columns["vtap"], columns["vbase"])]
+    return columns
+
+
+def peak_over_replica(columns, stop):
+    """The detected peak against the replica over the oscillator bench's judged window ending at stop."""
+    return measure.average(columns["time"], columns["under"], stop - osc_bands.JUDGED, stop)
+
+
+def amplitude_run(columns, stop, full_gate):
+    """The amplitude loop's figures over the oscillator bench's window ending at stop, as one of
+    its records, and the state the loop reached (each preset node over the last nanosecond).
+    full_gate is the tail gate's level at full current."""
+    times = columns["time"]
+    first, last = stop - osc_bands.WINDOW, stop - 1e-9
+    run = {
+        "gate_v": measure.average(times, columns["tail_gate"], stop - osc_bands.JUDGED, stop),
+        "gate_full_v": full_gate,
+        "job": 0, "first_pp_v": swing_pp(times, columns["diff"], first, first + 1e-9),
+        "last_pp_v": swing_pp(times, columns["diff"], last, stop),
+        "peak_under_v": peak_over_replica(columns, stop),
+        "set_size_v": measure.average(times, columns["size"], stop - osc_bands.JUDGED, stop),
+        "int_move_v": (measure.average(times, columns["int"], last, stop)
+                       - measure.average(times, columns["int"], first, first + 1e-9)),
+    }
+    state = {name: measure.average(times, columns[name], last, stop) for name in PRESETS}
+    return run, state
+
+
+def amplitude_text(run):
+    state, error = osc_bands.amplitude_state(run)
+    return f"{state}, {osc_bands.amplitude_figures(run)}"
 
 
 def columns_of(path):
@@ -226,22 +290,69 @@ def summary(results):
     return lines
 
 
-def control(stop, vectors, data):
-    """A control block that runs one transient to stop and writes vectors to data."""
-    names = " ".join(vectors)
-    return "\n".join([".control", f"save {names}", f"tran {STEP} {bench.spice_time(stop)} 0 {STEP}", "set wr_singlescale",
-                      "set wr_vecnames", "set wr_precision=12", f"wrdata {data} {names}", ".endc"])
+def control(stop, vectors, data, amplitude=None, full=False):
+    """A control block that runs one transient to stop and writes vectors to data, with amplitude
+    the amplitude loop's nodes to that file, and with full the tail gate at the operating point,
+    where nothing oscillates and the integrator rests at its floor (.ic holds only the transient)."""
+    loop = amplitude_names()[1:] if amplitude else []
+    lines = [".control"]
+    if full:
+        lines += ["op", "let full_gate = v(xdut.tail_gate)", 'echo "full_gate_v = $&full_gate"']
+    lines += [f"save {' '.join(list(vectors) + loop)}", f"tran {STEP} {bench.spice_time(stop)} 0 {STEP}",
+              "set wr_singlescale", "set wr_vecnames", "set wr_precision=12"]
+    if vectors:
+        lines.append(f"wrdata {data} {' '.join(vectors)}")
+    if amplitude:
+        lines.append(f"wrdata {amplitude} {' '.join(loop)}")
+    return "\n".join(lines + [".endc"])
 
 
-def deck(corner, netlist, source, name, bands, block):
-    """One run's deck: the corner's header inline, the cells, the bench with its bands set, and block."""
+def deck(corner, netlist, source, name, bands, block, start=None):
+    """One run's deck: the corner's header inline, the cells, the bench with its bands set, and block.
+    start is the kick and the preset state, or None for the deck's own kick from the operating point."""
     text, count = BANDS.subn(".param " + " ".join(f"c{index}={band}" for index, band in enumerate(bands)),
                              bench.body(source, DECK.name))
     if count != 1:
         raise BenchError(f"{DECK} holds {count} band lines, 1 expected")
-    lines = [f"* walk {name} at {corner.name}", corner.header.read_text().rstrip("\n"), f".include {netlist}",
-             text, block, ".end"]
-    return "\n".join(lines) + "\n"
+    lines = [f"* walk {name} at {corner.name}", corner.header.read_text().rstrip("\n"), f".include {netlist}"]
+    if start is not None:
+        kick, state = start
+        text, count = KICK_LINE.subn(f".param ik={kick:.6g}", text)
+        if count != 1:
+            raise BenchError(f"{DECK} holds {count} kick lines, 1 expected")
+        text += "\n.ic " + " ".join(f"v(xdut.{node})={state[node]:.6g}" for node in PRESETS)
+    return "\n".join(lines + [text, block, ".end"]) + "\n"
+
+
+def settle(corner, netlist, source):
+    """The kick and the settled state of band c0 at the walk's vctrl, from settling runs, the count
+    of runs and the tail gate's full-current level."""
+    start, kick = None, KICK
+    for number in range(1, SETTLE_RUNS + 1):
+        name = f"settle{number}"
+        block = control(SETTLE_STOP, [], None, f"{name}.dat", full=True)
+        simulate(corner, name, deck(corner, netlist, source, name, [WALK[0]] * 4, block, start), 0)
+        try:
+            full = re.findall(r"(?m)^full_gate_v = (\S+)$", (corner.folder / f"{name}.log").read_text())
+            if len(full) != 1:
+                raise MeasureError(f"{name}.log holds {len(full)} full-current gate levels, 1 expected")
+            full_gate = float(full[0])
+            columns = amplitude_columns(corner.folder / f"{name}.dat")
+            run, state = amplitude_run(columns, SETTLE_STOP, full_gate)
+            early = swing_pp(columns["time"], columns["diff"], *KICK_WINDOW)
+            verdict, _ = osc_bands.amplitude_state(run)
+        except MeasureError as error:
+            raise BenchError(str(error)) from None
+        print(f"walk: settling run {number} of band {WALK[0]}: {amplitude_text(run)}")
+        if start is None:
+            if early <= 0:
+                raise BenchError(f"no swing after the kick in {name}")
+            kick = KICK * run["last_pp_v"] / early
+        start = (kick, state)
+        if verdict != osc_bands.UNSETTLED and not osc_bands.is_dead(run):
+            return start, number, full_gate
+    raise BenchError(f"band {WALK[0]} has not settled in {SETTLE_RUNS} settling runs of "
+                     f"{SETTLE_STOP * 1e9:g} ns: {amplitude_text(run)}")
 
 
 def simulate(corner, name, text, finer):
@@ -267,17 +378,19 @@ def main():
     # One deck a run, so that a stopped transient is run again alone. Every run must end at
     # one step level, because the trapezoidal step moves the period itself (by 0.035 % from 5
     # to 4 ps at ff_cold, most of the 0.05 % allowance).
-    walk_block = control(WALK_STOP, walk_names()[1:], "walk.dat")
-    level = simulate(corner, "walk", deck(corner, netlist, source, "walk", WALK, walk_block), 0)
+    start, settle_runs, full_gate = settle(corner, netlist, source)
+    walk_block = control(WALK_STOP, walk_names()[1:], "walk.dat", "walk_amp.dat")
+    walk_deck = deck(corner, netlist, source, "walk", WALK, walk_block, start)
+    level = simulate(corner, "walk", walk_deck, 0)
     while True:
         levels = []
         for band in sorted(set(WALK) - {WALK[0]}):
             name = f"settled{band}"
             block = control(SETTLED_STOP, ["v(clk1g6)"], f"{name}.dat")
-            levels.append(simulate(corner, name, deck(corner, netlist, source, name, [band] * 4, block), level))
+            levels.append(simulate(corner, name, deck(corner, netlist, source, name, [band] * 4, block, start), level))
         if max(levels) == level:
             break
-        level = simulate(corner, "walk", deck(corner, netlist, source, "walk", WALK, walk_block), max(levels))
+        level = simulate(corner, "walk", walk_deck, max(levels))
 
     try:
         walked = corner.folder / "walk.dat"
@@ -291,8 +404,25 @@ def main():
             settled[band], drift = settled_period(path, corner.vdd, stop)
             drifts.append(drift)
         results = walk_figures(columns, settled, corner.vdd)
+
+        # the amplitude loop before the first walk, and the peak at every walk
+        loop = amplitude_columns(corner.folder / "walk_amp.dat")
+        starts = [walk[0][0] for walk in group_walks(first)]
+        before, _ = amplitude_run(loop, starts[0], full_gate)
+        verdict, error = osc_bands.amplitude_state(before)
+        if verdict == osc_bands.UNSETTLED or osc_bands.is_dead(before):
+            raise MeasureError(f"band {WALK[0]} has not settled before the first walk at {starts[0] * 1e9:.3f} ns: "
+                               f"{amplitude_text(before)}")
+        peaks = [peak_over_replica(loop, time) for time in starts]
     except MeasureError as error:
         raise BenchError(str(error)) from None
+    print(f"walk: before the first walk, {amplitude_text(before)}")
+    print(f"settle_runs = {settle_runs}")
+    print(f"start_swing_error_pct = {error * 100:.6g}")
+    print(f"start_int_move_mv = {before['int_move_v'] * 1e3:.6g}")
+    print(f"start_full_current = {int(verdict == osc_bands.FULL_CURRENT)}")
+    for result, peak in zip(results, peaks):
+        print(f"peak_over_replica_{result['from']}_to_{result['to']}_mv = {peak * 1e3:.6g}")
     for band in sorted(settled):
         print(f"settled_{band}_ps = {settled[band] * 1e12:.6g}")
     print(f"settled_drift_pct = {max(drifts):.6g}")

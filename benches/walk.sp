@@ -50,7 +50,9 @@ cw_clk1g6 clk1g6 0 15f
 cw_load load_out 0 2f
 
 * start-up kick
-ikick tank_n tank_p pulse(0 20m 10p 10p 10p 40p 1)
+* The bench's script scales the kick to the settled swing and adds the settled state.
+.param ik=20m
+ikick tank_n tank_p pulse(0 {ik} 10p 10p 10p 40p 1)
 
 .options method=trap klu
 

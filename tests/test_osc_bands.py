@@ -9,6 +9,7 @@ import osc_bands  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
+CASES = Path(__file__).resolve().parent / "cases"
 BANDS = osc_bands.BANDS
 TOP = 3.40e9
 STEP = 10e6
@@ -35,7 +36,8 @@ def clean_runs():
 def record(job, band, sel, freq, vctrl, swing):
     return {"job": job, "band": band, "sel": sel, "fdiv_hz": freq, "ftank_hz": freq, "follows": 1,
             "vctrl_v": vctrl, "swing_v": swing, "first_pp_v": 4 * swing, "last_pp_v": 4 * swing,
-            "peak_under_v": -0.01, "steal_v": 0.6}
+            "peak_under_v": -0.0036, "steal_v": 0.6, "set_size_v": 0.36, "int_move_v": 0.0,
+            "gate_v": 0.81, "gate_full_v": 0.85}
 
 
 def fade(run, first, last, under=-0.15):
@@ -46,7 +48,8 @@ def fade(run, first, last, under=-0.15):
 # the deck's wrdata columns against the names the measurement uses
 FIELDS = {"jobs": "job", "bands": "band", "sels": "sel", "fall": "fdiv_hz", "tall": "ftank_hz",
           "good": "follows", "vall": "vctrl_v", "wall": "swing_v", "first_pp": "first_pp_v",
-          "last_pp": "last_pp_v", "peak_under": "peak_under_v", "steal_v": "steal_v"}
+          "last_pp": "last_pp_v", "peak_under": "peak_under_v", "steal_v": "steal_v",
+          "set_size": "set_size_v", "int_move": "int_move_v", "gall": "gate_v", "gate_full": "gate_full_v"}
 
 
 def write(path, runs, header=None):
@@ -258,3 +261,106 @@ def test_the_script_prints_the_count(tmp_path):
     assert result.returncode == 0
     assert "dead_bands = 1" in result.stdout.splitlines()
     assert "band 63 at the window's low end does not sustain oscillation" in result.stdout
+
+
+# settled amplitude
+def run_script(folder, case):
+    (folder / "osc_runs.txt").write_text((CASES / case).read_text())
+    return subprocess.run([sys.executable, str(BENCHES / "osc_bands.py")], cwd=folder,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+
+
+def test_a_known_settled_bench_passes(tmp_path):
+    result = run_script(tmp_path, "osc_settled.txt")
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert lines["settle_runs_checked"] == "138"
+    assert lines["full_current_runs"] == "0"
+    assert float(lines["swing_error_worst_pct"]) == pytest.approx(-1.0)
+    assert float(lines["fmin_ghz"]) == pytest.approx(2.77)
+
+
+@pytest.mark.parametrize("case, error", [("osc_swing_high.txt", "+3.00 %"), ("osc_swing_low.txt", "-3.00 %")])
+def test_a_run_3_percent_off_its_set_point_fails(tmp_path, case, error):
+    result = run_script(tmp_path, case)
+    assert result.returncode != 0
+    assert "fmin_ghz" not in result.stdout
+    assert f"band 6 at the window's high end has not settled: swing {error} from its set point" in result.stderr
+    assert "1 of 138 runs have not settled" in result.stderr
+
+
+@pytest.mark.parametrize("case, move", [("osc_int_rising.txt", "+2.00 mV"), ("osc_int_falling.txt", "-2.00 mV")])
+def test_a_ramping_integrator_fails(tmp_path, case, move):
+    result = run_script(tmp_path, case)
+    assert result.returncode != 0
+    assert f"integrator moved {move} in 4 ns" in result.stderr
+    assert "band 6 at the window's high end has not settled" in result.stderr
+
+
+def test_a_run_at_full_current_is_reported_and_passes(tmp_path):
+    result = run_script(tmp_path, "osc_full_current.txt")
+    assert result.returncode == 0, result.stderr
+    assert "osc: band 63 at the window's low end holds at full current: swing -11.11 %" in result.stdout
+    assert "full_current_runs = 1" in result.stdout.splitlines()
+
+
+@pytest.mark.parametrize("case", ["osc_no_set_point.txt", "osc_garbled_move.txt"])
+def test_a_missing_or_garbled_amplitude_column_fails(tmp_path, case):
+    result = run_script(tmp_path, case)
+    assert result.returncode != 0
+    assert "dead_bands" not in result.stdout
+
+
+@pytest.mark.parametrize("under, move, gate, state", [
+    (-0.0072, 0.0, 0.81, osc_bands.REGULATED),          # exactly 2 % under
+    (0.0071, 1.5e-3, 0.81, osc_bands.REGULATED),        # just inside both limits
+    (0.0073, 0.0, 0.81, osc_bands.UNSETTLED),
+    (-0.0073, 0.0, 0.81, osc_bands.UNSETTLED),          # under, with current to spare
+    (-0.0073, 0.0, 0.846, osc_bands.FULL_CURRENT),      # under, 4 mV from full current
+    (0.0, 1.6e-3, 0.81, osc_bands.UNSETTLED),
+    (0.0, -1.6e-3, 0.81, osc_bands.UNSETTLED),
+])
+def test_the_amplitude_rules(under, move, gate, state):
+    run = record(0, 0, 0, 3.2e9, 0.4, 0.5)
+    run.update(peak_under_v=under, int_move_v=move, gate_v=gate)
+    assert osc_bands.amplitude_state(run) == (state, pytest.approx(under / 0.36))
+
+
+def test_a_set_point_of_no_size_fails():
+    run = record(0, 0, 0, 3.2e9, 0.4, 0.5)
+    run["set_size_v"] = 0.0
+    with pytest.raises(MeasureError):
+        osc_bands.amplitude_state(run)
+
+
+@pytest.mark.parametrize("first, second", [(-0.0054, 0.0065), (0.0065, -0.0054)])
+def test_the_worst_swing_error_in_either_order(first, second):
+    runs = clean_runs()
+    runs[3]["peak_under_v"], runs[90]["peak_under_v"] = first, second
+    checked, worst, full, unsettled = osc_bands.settling(runs)
+    assert (checked, full, unsettled) == (138, [], [])
+    assert worst == pytest.approx(0.0065 / 0.36)
+
+
+def test_dead_runs_are_not_checked():
+    runs = clean_runs()
+    fade(runs[63], 0.50, 0.44)
+    checked, _, full, unsettled = osc_bands.settling(runs)
+    assert (checked, full, unsettled) == (137, [], [])
+
+
+def test_the_deck_reads_the_amplitude_over_the_judged_windows():
+    deck = (BENCHES / "osc.sp").read_text()
+    assert "let start = stop - 2.5n" in deck and osc_bands.JUDGED == 2.5e-9
+    assert "let w0 = stop - 5n" in deck and osc_bands.WINDOW == 5e-9
+    for line in ("meas tran int0 avg v(xdut.int) from=$&w0 to=$&w1", "meas tran int4 avg v(xdut.int) from=$&w4 to=$&stop",
+                 "meas tran tapnow avg v(xdut.vtap) from=$&start to=$&stop",
+                 "meas tran basenow avg v(xdut.vbase) from=$&start to=$&stop"):
+        assert line in deck
+
+
+def test_the_core_deck_keeps_the_same_limits():
+    deck = (BENCHES / "core_cover.sp").read_text()
+    assert f"let swing_tolerance = {osc_bands.SWING_TOLERANCE:g}\n" in deck
+    assert f"let int_still = {osc_bands.INT_STILL * 1e3:g}m\n" in deck
+    assert f"let full_gate = {osc_bands.FULL_GATE * 1e3:g}m\n" in deck

@@ -1,4 +1,6 @@
 import bisect
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -320,6 +322,58 @@ def test_on_switch_gate_source_peak(tmp_path):
     assert dict(walk.summary([result]))["on_switch_vgs_v"] == pytest.approx(VDD + 0.12, abs=0.01)
 
 
+# amplitude loop
+SIZE = 0.36
+FULL_GATE = 0.85
+
+
+def write_amplitude(path, stop, under=-0.002, ramp=0.0, gate=0.80, swing=2.4, kick_swing=2.0, step=5e-12):
+    """The amplitude loop's nodes of a run to stop: a 3.2 GHz swing of swing V pp (kick_swing
+    over the first half nanosecond), the peak under the replica by under, and the integrator
+    moving by ramp volts a nanosecond."""
+    rows = [" ".join(walk.amplitude_names())]
+    count = int(round(stop / step))
+    for index in range(count + 1):
+        time = index * step
+        amplitude = (kick_swing if time < 0.5e-9 else swing) / 4
+        wave = amplitude * math.sin(2 * math.pi * 3.2e9 * time)
+        integ = 0.7 + ramp * time * 1e9
+        nodes = {"int": integ, "steal": integ, "tail_gate": gate, "vpeak": 0.29 + under, "vrep": 0.29,
+                 "vwell": 0.9, "vtap": 0.53 + SIZE, "vbase": 0.53}
+        values = [time, 1.8 + wave, 1.8 - wave] + [nodes[name] for name in walk.PRESETS + ("vtap", "vbase")]
+        rows.append(" ".join(f"{value:.12e}" for value in values))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_known_amplitude_figures(tmp_path):
+    columns = walk.amplitude_columns(write_amplitude(tmp_path / "a.dat", 20e-9, under=-0.0054, ramp=0.1e-3))
+    run, state = walk.amplitude_run(columns, 20e-9, FULL_GATE)
+    assert run["peak_under_v"] == pytest.approx(-0.0054)
+    assert run["set_size_v"] == pytest.approx(SIZE)
+    assert run["int_move_v"] == pytest.approx(0.4e-3, rel=0.01)
+    assert run["first_pp_v"] == pytest.approx(2.4, rel=0.01)
+    assert run["last_pp_v"] == pytest.approx(2.4, rel=0.01)
+    assert state["int"] == pytest.approx(0.7 + 0.1e-3 * 19.5, abs=1e-5)
+    assert state["tail_gate"] == pytest.approx(0.80)
+    assert walk.osc_bands.amplitude_state(run) == (walk.osc_bands.REGULATED, pytest.approx(-0.015))
+
+
+@pytest.mark.parametrize("under, ramp", [(0.0108, 0.0), (-0.0108, 0.0), (0.0, 0.5e-3), (0.0, -0.5e-3)])
+def test_an_unsettled_amplitude_is_named(tmp_path, under, ramp):
+    columns = walk.amplitude_columns(write_amplitude(tmp_path / "a.dat", 20e-9, under=under, ramp=ramp))
+    run, _ = walk.amplitude_run(columns, 20e-9, FULL_GATE)
+    assert walk.osc_bands.amplitude_state(run)[0] == walk.osc_bands.UNSETTLED
+
+
+def test_an_amplitude_file_without_a_column_fails(tmp_path):
+    path = write_amplitude(tmp_path / "a.dat", 10e-9)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(MeasureError):
+        walk.amplitude_columns(path)
+
+
 # main: decks, runs and figures
 STOP = 'doAnalyses: TRAN:  Timestep too small; time = 3e-08, timestep = 6.25e-24: trouble with node "xdut.x5.p2"'
 
@@ -340,7 +394,8 @@ def corner(tmp_path, monkeypatch):
 @pytest.fixture
 def waveforms(tmp_path):
     """Files for a walk 31, 32, 31, 30 whose first period after the carry is 15 ps short. Band
-    31 holds for 50 periods, past the settled part's end at 28 ns."""
+    31 holds for 50 periods, past the settled part's end at 28 ns. The first settling run ends
+    with its integrator ramping, the second settled."""
     folder = tmp_path / "data"
     folder.mkdir()
     for band in (30, 32):
@@ -348,18 +403,23 @@ def waveforms(tmp_path):
     periods = [625e-12] * 50 + [610e-12] + [626.5625e-12] * 29 + [625e-12] * 30 + [624e-12] * 30
     walk_times = [edge_time(periods, count) + 100e-12 for count in (50, 80, 110)]
     write_case(folder / "walk.dat", periods, [31, 32, 31, 30], walk_times, [100e-12] * 6)
+    write_amplitude(folder / "walk_amp.dat", walk_times[-1] + 20e-9, under=-0.0036, step=10e-12)
+    write_amplitude(folder / "settle1.dat", walk.SETTLE_STOP, ramp=-1e-3, step=10e-12)
+    write_amplitude(folder / "settle2.dat", walk.SETTLE_STOP, step=10e-12)
     return folder
 
 
-def copies(folder, *stop_when):
+def copies(folder, *stop_when, settle="settle2"):
     """A fake ngspice body that copies each deck's file from folder, after printing a stopped
-    transient for a deck that holds every one of stop_when."""
+    transient for a deck that holds every one of stop_when. The later settling runs copy settle."""
     test = " && ".join(f"grep -q '{text}' \"$2\"" for text in stop_when)
     stop = f"if {test}; then printf '%s\\n' '{STOP}' 'tran simulation(s) aborted'; exit 0; fi\n"
-    return (stop if stop_when else "") + f"""case "$2" in
-  *settled30.sp) cp {folder}/settled30.dat . ;;
-  *settled32.sp) cp {folder}/settled32.dat . ;;
-  *walk.sp) cp {folder}/walk.dat . ;;
+    return (stop if stop_when else "") + f"""case "$(basename "$2")" in
+  settled30.sp) cp {folder}/settled30.dat . ;;
+  settled32.sp) cp {folder}/settled32.dat . ;;
+  settle1.sp) cp {folder}/settle1.dat . ; echo "full_gate_v = {FULL_GATE}" ;;
+  settle*.sp) cp {folder}/{settle}.dat "$(basename "$2" .sp).dat" ; echo "full_gate_v = {FULL_GATE}" ;;
+  walk.sp) cp {folder}/walk.dat {folder}/walk_amp.dat . ;;
 esac
 """
 
@@ -368,6 +428,13 @@ def test_main_runs_a_deck_a_run_and_prints_the_figures(corner, waveforms, fake_n
     fake_ngspice(copies(waveforms))
     walk.main()
     assert not (corner / "settled31.sp").exists()
+    assert not (corner / "settle3.sp").exists()
+    first = (corner / "settle1.sp").read_text()
+    assert ".ic " not in first and ".param ik=20m\n" in first and "\nop\n" in first
+    second = (corner / "settle2.sp").read_text()
+    # the kick scaled from 2.0 to 2.4 V pp, the integrator where the ramp left it
+    assert float(re.search(r"^\.param ik=(\S+)$", second, re.MULTILINE)[1]) == pytest.approx(0.024, rel=0.01)
+    assert ".ic v(xdut.int)=0.6005 v(xdut.steal)=0.6005 v(xdut.tail_gate)=0.8 v(xdut.vpeak)=0.288" in second
     for band in (30, 32):
         deck = (corner / f"settled{band}.sp").read_text()
         assert f".param c0={band} c1={band} c2={band} c3={band}\n" in deck
@@ -383,6 +450,27 @@ def test_main_runs_a_deck_a_run_and_prints_the_figures(corner, waveforms, fake_n
     assert float(lines["margin_31_to_30_pct"]) == pytest.approx(0.16 + 0.05 - 0.16, abs=0.01)
     assert float(lines["settled_31_ps"]) == pytest.approx(625.0, abs=0.01)
     assert lines["varactor_retries"] == "0"
+    assert lines["settle_runs"] == "2"
+    assert float(lines["start_swing_error_pct"]) == pytest.approx(-1.0, abs=0.01)
+    assert float(lines["peak_over_replica_32_to_31_mv"]) == pytest.approx(-3.6, abs=0.01)
+    assert lines["start_full_current"] == "0"
+    assert ".ic v(xdut.int)=0.7 " in (corner / "walk.sp").read_text()
+    assert ".ic v(xdut.int)=0.7 " in (corner / "settled30.sp").read_text()
+
+
+def test_a_band_that_never_settles_fails(corner, waveforms, fake_ngspice):
+    fake_ngspice(copies(waveforms, settle="settle1"))
+    with pytest.raises(BenchError, match="has not settled in 3 settling runs"):
+        walk.main()
+    assert (corner / "settle3.sp").exists()
+
+
+@pytest.mark.parametrize("under", [0.0108, -0.0108])
+def test_a_walk_that_starts_off_its_set_point_fails(corner, waveforms, fake_ngspice, under):
+    write_amplitude(waveforms / "walk_amp.dat", 120e-9, under=under, step=10e-12)
+    fake_ngspice(copies(waveforms))
+    with pytest.raises(BenchError, match="has not settled before the first walk"):
+        walk.main()
 
 
 def test_a_walk_before_the_settled_part_ends_fails(corner, waveforms, fake_ngspice, monkeypatch):
