@@ -30,11 +30,14 @@ KICK_LINE = re.compile(r"^\.param ik=\S+$", re.MULTILINE)
 # amplitude loop takes 50 to 100 ns to settle after a kick. The settling run is made again from
 # the state it reached until the oscillator bench's rules call it settled, at most SETTLE_RUNS
 # times in all. The kick is scaled from the swing just after the first kick to the settled one.
+# The sources and the varactor gates start at their level in oscillation too, because from the
+# operating point they shift the tail gate and the tank as they settle, and a walk run started
+# with the amplitude loop alone preset came back to the first walk 2.3 % under its set point.
 SETTLE_STOP = 100e-9
 SETTLE_RUNS = 3
 KICK = 20e-3
 KICK_WINDOW = (0.15e-9, 0.45e-9)
-PRESETS = ("int", "steal", "tail_gate", "vpeak", "vrep", "vwell")
+PRESETS = ("int", "steal", "tail_gate", "vpeak", "vrep", "vwell", "src_p", "src_n", "var_p", "var_n")
 
 BITS = 6
 SETTLED = 8

@@ -339,7 +339,8 @@ def write_amplitude(path, stop, under=-0.002, ramp=0.0, gate=0.80, swing=2.4, ki
         wave = amplitude * math.sin(2 * math.pi * 3.2e9 * time)
         integ = 0.7 + ramp * time * 1e9
         nodes = {"int": integ, "steal": integ, "tail_gate": gate, "vpeak": 0.29 + under, "vrep": 0.29,
-                 "vwell": 0.9, "vtap": 0.53 + SIZE, "vbase": 0.53}
+                 "vwell": 0.9, "vtap": 0.53 + SIZE, "vbase": 0.53, "src_p": 0.92, "src_n": 0.92,
+                 "var_p": 1.26, "var_n": 1.26}
         values = [time, 1.8 + wave, 1.8 - wave] + [nodes[name] for name in walk.PRESETS + ("vtap", "vbase")]
         rows.append(" ".join(f"{value:.12e}" for value in values))
     path.write_text("\n".join(rows) + "\n")
