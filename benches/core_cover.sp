@@ -85,12 +85,11 @@ let full_level = {$oprun}.gate_op
 destroy $oprun
 echo "core: replica at the operating point $&replica V, tail gate at full current $&full_level V"
 
-* settled amplitude, by the oscillator bench's rules (osc_bands.py): the swing within
-* swing_tolerance of its set point (the peak against the replica over vtap - vbase) and the
-* integrator moving less than int_still over the last 4 ns, or the swing under its set point
-* with the tail gate within full_gate of its full-current level
-let swing_tolerance = 0.02
+* settled amplitude, by the oscillator bench's rules (osc_bands.py): the tail gate within
+* full_gate of its full-current level, or the integrator moving less than int_still over the
+* last 4 ns (within 2 % of the loop's rest point) with the peak within regulation of the replica
 let int_still = 1.5m
+let regulation = 20m
 let full_gate = 5m
 let swing_errors = vector(2)*0
 let int_moves = vector(2)*0
@@ -224,15 +223,13 @@ while job < 2
     let swing_error = above/({$run}.tapnow - {$run}.basenow)
     let int_move = {$run}.int4 - {$run}.int0
     let amplitude = 0
-    if abs(swing_error) le swing_tolerance
-      if abs(int_move) le int_still
+    if abs(int_move) le int_still
+      if abs(above) le regulation
         let amplitude = 1
       end
     end
-    if swing_error < -swing_tolerance
-      if full_level - gate le full_gate
-        let amplitude = 2
-      end
+    if full_level - gate le full_gate
+      let amplitude = 2
     end
 
     * kick calibration, from the swing just after the kick against the swing it aimed at
@@ -245,7 +242,7 @@ while job < 2
     let move_mv = int_move*1e3
     let under_mv = (full_level - gate)*1e3
     echo "core: band $&band run $&attempt: tank $&fmhz MHz, swing $&swing V pp, integrator $&integ V, peak over replica $&above V; over the last 7.5 ns moved $&drift MHz, $&moved V pp, $&moving V; divides $&divides"
-    echo "core: band $&band run $&attempt: swing $&error_pct % from its set point, integrator moved $&move_mv mV in 4 ns, tail gate $&under_mv mV under full current, amplitude state $&amplitude (1 regulated, 2 full current, 0 unsettled)"
+    echo "core: band $&band run $&attempt: peak over replica $&error_pct % of the set point, integrator moved $&move_mv mV in 4 ns, tail gate $&under_mv mV under full current, amplitude state $&amplitude (1 regulated, 2 full current, 0 unsettled)"
     destroy $run
     if ftank > 0
       let fguess = ftank

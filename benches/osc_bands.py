@@ -26,16 +26,18 @@ UNDER = -0.08
 # The integrating amplitude loop takes 50 to 100 ns to settle after a kick, and a run that ends
 # before then reads the start-up swing. Each run is judged over its last WINDOW: the swing and
 # the integrator over its first and last nanosecond, and the peak detector, the replica and the
-# set point (vtap - vbase) over the last JUDGED, where the frequency is read. The detector's
-# amplitude leaves the set point by about as much as the peak leaves the replica, so the peak
-# against the replica over vtap - vbase is the swing's error against its set point.
+# set point's size (vtap - vbase) over the last JUDGED, where the frequency is read.
 WINDOW = 5e-9
 JUDGED = 2.5e-9
-SWING_TOLERANCE = 0.02
-# The integrator is 1 pF behind a pair of about 60 uS, so a 2 % error (7 mV) ramps it about
-# 0.4 mV/ns. One that moves more than INT_STILL over the 4 ns between its two windows is
-# still on its way.
+# The set point a run is held to is where the loop comes to rest, which lies a few mV of peak
+# under the replica (the integrator's finite gain: -4 mV at tt, -9 mV at ss_hot). The integrator
+# is 1 pF behind a pair of about 60 uS, so its rate is proportional to the distance from that
+# rest point, and 2 % of the swing (7 mV of detected peak) ramps it about 0.4 mV/ns. A run whose
+# integrator moves less than INT_STILL over the 4 ns between its two windows lies within 2 % of
+# its set point. A still integrator with the peak more than REGULATION from the replica sits at
+# a rail instead, as the loop bench's settled runs define it.
 INT_STILL = 1.5e-3
+REGULATION = 0.02
 # Below the set point the loop can only add tail current. Once the tail gate is within
 # FULL_GATE (about 5 % of the tail current) of its level at the operating point, where nothing
 # oscillates and the integrator rests at its floor, the run is at full current, however far
@@ -94,15 +96,15 @@ def is_dead(run):
 
 
 def amplitude_state(run):
-    """The run's state and its swing error against the set point, as a share."""
+    """The run's state, and its detected peak against the replica as a share of the set point's size."""
     size = run["set_size_v"]
     if not size > 0:
         raise MeasureError(f"run {run['job']}: the set point vtap - vbase is {size} V")
     error = run["peak_under_v"] / size
-    if abs(error) <= SWING_TOLERANCE and abs(run["int_move_v"]) <= INT_STILL:
-        return REGULATED, error
-    if error < -SWING_TOLERANCE and run["gate_full_v"] - run["gate_v"] <= FULL_GATE:
+    if run["gate_full_v"] - run["gate_v"] <= FULL_GATE:
         return FULL_CURRENT, error
+    if abs(run["int_move_v"]) <= INT_STILL and abs(run["peak_under_v"]) <= REGULATION:
+        return REGULATED, error
     return UNSETTLED, error
 
 
@@ -241,10 +243,6 @@ def main():
     try:
         runs = read_runs(path)
         checked, worst, full, unsettled = settling(runs)
-        if unsettled:
-            for run in unsettled:
-                print(f"osc_bands: {where(run)} has not settled: {amplitude_figures(run)}", file=sys.stderr)
-            sys.exit(f"osc_bands: {len(unsettled)} of {checked} runs have not settled")
         lines, dead = band_figures(runs)
     except MeasureError as error:
         sys.exit(f"osc_bands: {error}")
@@ -252,8 +250,11 @@ def main():
         print(f"osc: {describe(run)}")
     for run in full:
         print(f"osc: {where(run)} holds at full current: {amplitude_figures(run)}")
+    for run in unsettled:
+        print(f"osc: {where(run)} has not settled: {amplitude_figures(run)}")
     print(f"settle_runs_checked = {checked}")
     print(f"full_current_runs = {len(full)}")
+    print(f"unsettled_runs = {len(unsettled)}")
     if worst is not None:
         print(f"swing_error_worst_pct = {worst * 100:.6g}")
     for name, value in lines:

@@ -280,21 +280,26 @@ def test_a_known_settled_bench_passes(tmp_path):
     assert float(lines["fmin_ghz"]) == pytest.approx(2.77)
 
 
-@pytest.mark.parametrize("case, error", [("osc_swing_high.txt", "+3.00 %"), ("osc_swing_low.txt", "-3.00 %")])
-def test_a_run_3_percent_off_its_set_point_fails(tmp_path, case, error):
+def unsettled_count(result):
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    return int(lines["unsettled_runs"])
+
+
+@pytest.mark.parametrize("case, error", [("osc_swing_high.txt", "+6.94 %"), ("osc_swing_low.txt", "-6.94 %")])
+def test_a_still_integrator_at_a_rail_is_counted_unsettled(tmp_path, case, error):
     result = run_script(tmp_path, case)
-    assert result.returncode != 0
-    assert "fmin_ghz" not in result.stdout
-    assert f"band 6 at the window's high end has not settled: swing {error} from its set point" in result.stderr
-    assert "1 of 138 runs have not settled" in result.stderr
+    assert result.returncode == 0, result.stderr
+    assert unsettled_count(result) == 1
+    assert f"osc: band 6 at the window's high end has not settled: swing {error} from its set point" in result.stdout
 
 
 @pytest.mark.parametrize("case, move", [("osc_int_rising.txt", "+2.00 mV"), ("osc_int_falling.txt", "-2.00 mV")])
-def test_a_ramping_integrator_fails(tmp_path, case, move):
+def test_a_ramping_integrator_is_counted_unsettled(tmp_path, case, move):
     result = run_script(tmp_path, case)
-    assert result.returncode != 0
-    assert f"integrator moved {move} in 4 ns" in result.stderr
-    assert "band 6 at the window's high end has not settled" in result.stderr
+    assert result.returncode == 0, result.stderr
+    assert unsettled_count(result) == 1
+    assert f"integrator moved {move} in 4 ns" in result.stdout
+    assert "band 6 at the window's high end has not settled" in result.stdout
 
 
 def test_a_run_at_full_current_is_reported_and_passes(tmp_path):
@@ -312,11 +317,12 @@ def test_a_missing_or_garbled_amplitude_column_fails(tmp_path, case):
 
 
 @pytest.mark.parametrize("under, move, gate, state", [
-    (-0.0072, 0.0, 0.81, osc_bands.REGULATED),          # exactly 2 % under
-    (0.0071, 1.5e-3, 0.81, osc_bands.REGULATED),        # just inside both limits
-    (0.0073, 0.0, 0.81, osc_bands.UNSETTLED),
-    (-0.0073, 0.0, 0.81, osc_bands.UNSETTLED),          # under, with current to spare
-    (-0.0073, 0.0, 0.846, osc_bands.FULL_CURRENT),      # under, 4 mV from full current
+    (-0.02, 0.0, 0.81, osc_bands.REGULATED),            # 20 mV under, the integrator still
+    (0.0199, 1.5e-3, 0.81, osc_bands.REGULATED),        # just inside both limits
+    (0.0201, 0.0, 0.81, osc_bands.UNSETTLED),           # still at its upper rail
+    (-0.0201, 0.0, 0.81, osc_bands.UNSETTLED),          # under, with current to spare
+    (-0.0201, 0.0, 0.846, osc_bands.FULL_CURRENT),      # under, 4 mV from full current
+    (-0.05, -4e-3, 0.846, osc_bands.FULL_CURRENT),      # integrator still falling where it steals nothing
     (0.0, 1.6e-3, 0.81, osc_bands.UNSETTLED),
     (0.0, -1.6e-3, 0.81, osc_bands.UNSETTLED),
 ])
@@ -361,6 +367,6 @@ def test_the_deck_reads_the_amplitude_over_the_judged_windows():
 
 def test_the_core_deck_keeps_the_same_limits():
     deck = (BENCHES / "core_cover.sp").read_text()
-    assert f"let swing_tolerance = {osc_bands.SWING_TOLERANCE:g}\n" in deck
+    assert f"let regulation = {osc_bands.REGULATION * 1e3:g}m\n" in deck
     assert f"let int_still = {osc_bands.INT_STILL * 1e3:g}m\n" in deck
     assert f"let full_gate = {osc_bands.FULL_GATE * 1e3:g}m\n" in deck

@@ -360,7 +360,7 @@ def test_known_amplitude_figures(tmp_path):
     assert walk.osc_bands.amplitude_state(run) == (walk.osc_bands.REGULATED, pytest.approx(-0.015))
 
 
-@pytest.mark.parametrize("under, ramp", [(0.0108, 0.0), (-0.0108, 0.0), (0.0, 0.5e-3), (0.0, -0.5e-3)])
+@pytest.mark.parametrize("under, ramp", [(0.025, 0.0), (-0.025, 0.0), (0.0, 0.5e-3), (0.0, -0.5e-3)])
 def test_an_unsettled_amplitude_is_named(tmp_path, under, ramp):
     columns = walk.amplitude_columns(write_amplitude(tmp_path / "a.dat", 20e-9, under=under, ramp=ramp))
     run, _ = walk.amplitude_run(columns, 20e-9, FULL_GATE)
@@ -466,9 +466,9 @@ def test_a_band_that_never_settles_fails(corner, waveforms, fake_ngspice):
     assert (corner / "settle3.sp").exists()
 
 
-@pytest.mark.parametrize("under", [0.0108, -0.0108])
-def test_a_walk_that_starts_off_its_set_point_fails(corner, waveforms, fake_ngspice, under):
-    write_amplitude(waveforms / "walk_amp.dat", 120e-9, under=under, step=10e-12)
+@pytest.mark.parametrize("under, ramp", [(0.0108, 0.5e-3), (-0.0108, -0.5e-3)])
+def test_a_walk_that_starts_off_its_set_point_fails(corner, waveforms, fake_ngspice, under, ramp):
+    write_amplitude(waveforms / "walk_amp.dat", 120e-9, under=under, ramp=ramp, step=10e-12)
     fake_ngspice(copies(waveforms))
     with pytest.raises(BenchError, match="has not settled before the first walk"):
         walk.main()

@@ -15,11 +15,12 @@ LOCK_RUNS = [(3.195e9, 0.9), (3.205e9, 0.9), (3.190e9, 0.8), (3.200e9, 1.0),
 SET_POINT = 0.36
 UNDER = -0.0036
 GATE, FULL = 0.81, 0.85
-# the run changed in each case, and its peak against the replica, integrator move and tail gate
+# the run changed in each case, and its peak against the replica, integrator move and tail gate;
+# the swing cases have the integrator still at a rail, 25 mV of peak from the replica
 CASES = {
     "osc_settled.txt": None,
-    "osc_swing_high.txt": (70, 0.0108, 0.0, GATE),
-    "osc_swing_low.txt": (70, -0.0108, 0.0, GATE),
+    "osc_swing_high.txt": (70, 0.025, 0.0, GATE),
+    "osc_swing_low.txt": (70, -0.025, 0.0, GATE),
     "osc_int_rising.txt": (70, UNDER, 2e-3, GATE),
     "osc_int_falling.txt": (70, UNDER, -2e-3, GATE),
     "osc_full_current.txt": (63, -0.04, -6e-3, FULL - 0.002),
