@@ -210,3 +210,66 @@ crossing with the least ibias_vco (30.7 uA). vtap came within 1 % of its final
 0.890 V 0.66 us after enable and the held swing within 1 % of its final
 0.533 V after 0.51 us, against 0.75 us at ss_hot, -40 C, so both are well
 before the first band count at 2.1 us (24.4 CPU minutes).
+
+Window comparator
+~~~~~~~~~~~~~~~~~
+
+vwin gained its outer pair at vdd/2 +- 0.42 V, so its bench was run at the
+three corners, at the pairings below and at H1 (single ``signoff sim`` runs of
+the ``vwin`` bench and decks rewritten by ``benches/crossing_deck.py``,
+schematic, 0.7 to 1.0 CPU minutes each). Thresholds are vctrl at which a flag
+rises on a sweep toward it and falls on the way back. The margin is the
+nearer outer threshold's distance to the pump window (0.40 V to vdd - 0.40 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - vwin_far_hi rise, fall (V)
+     - vwin_far_lo rise, fall (V)
+     - Margin to the pump window (mV)
+     - vwin_hi, vwin_lo rise (V)
+   * - tt
+     - 1.3208, 1.3170
+     - 0.4768, 0.4851
+     - 76.8
+     - 1.2016, 0.5966
+   * - ss_hot
+     - 1.2556, 1.2507
+     - 0.4530, 0.4621
+     - 53.0
+     - 1.1423, 0.5666
+   * - ff_cold
+     - 1.3863, 1.3833
+     - 0.5013, 0.5083
+     - 101.3
+     - 1.2612, 0.6269
+   * - ss, 1.71 V, -40 C, high
+     - 1.2537, 1.2518
+     - 0.4527, 0.4610
+     - 52.7
+     - 1.1410, 0.5657
+   * - ff, 1.71 V, 125 C, low
+     - 1.2550, 1.2510
+     - 0.4536, 0.4612
+     - 53.6
+     - 1.1418, 0.5672
+   * - H2 (ss, 1.71 V, 125 C, low)
+     - 1.2558, 1.2499
+     - 0.4541, 0.4621
+     - 54.1
+     - 1.1428, 0.5674
+   * - H3 (ff, 1.89 V, -40 C, high)
+     - 1.3866, 1.3836
+     - 0.5008, 0.5083
+     - 100.8
+     - 1.2612, 0.6266
+   * - H1 (ss, 1.89 V, 125 C, low)
+     - 1.3886, 1.3810
+     - 0.5020, 0.5103
+     - 101.4
+     - 1.2634, 0.6272
+
+The thresholds follow vdd, because the ladder is on vdd, so at 1.71 V the
+outer pair sits at about +-0.399 V from mid-supply and keeps at least 52.7 mV
+to the pump window. The inner pair moved by less than 0.1 mV at tt.
