@@ -74,6 +74,9 @@ The analog top (``spice/domainclock.sp``):
    * - vwin_hi, vwin_lo
      - output
      - vctrl above vdd/2 + 0.3 V, or below vdd/2 - 0.3 V
+   * - vwin_far_hi, vwin_far_lo
+     - output
+     - vctrl above vdd/2 + 0.42 V, or below vdd/2 - 0.42 V; releases a held walk
    * - vctrl
      - analog
      - control voltage, for test
