@@ -441,6 +441,28 @@ Extracted mismatch seed stopped every transient at its end
    and the run gave no value. The bench now runs a deck again with finer
    steps when a transient stopped this way too.
 
+Osc bench band runs read an unsettled amplitude
+   The osc bench runs each band for 7 to 10 ns from the presets its
+   neighbour left. The integrator moves about 1 mV a run while the bands'
+   need moves about 1.4 mV a band, so the chain lags. Judged by the
+   integrator's rate (over 1.5 mV in 4 ns is more than about 2 % from the
+   loop's rest point, with the tails not at full current), 30 of 138 runs at
+   tt and 61 of 130 at ss_hot had not settled. A Newton correction of the
+   integrator preset from the last run's error overshot (7 mV of preset moved
+   the error by 7 %, against 2.5 % expected) and was withdrawn. The bench now
+   counts such runs in ``osc_unsettled_runs``, and a fix must settle each
+   band, or predict its integrator level, within the bench's CPU budget.
+
+Amplitude loop's rest point 2.3 % under its set point at ss_hot
+   Settled for 100 ns, band 0 at ss_hot rests with its detected peak 2.36 %
+   of the set point under the replica on the schematic (2.2 to 2.3 % on the
+   extraction), with its integrator still, against about 1 % at tt. The
+   integrator's finite gain puts its rest point off by an amount that follows
+   its output level. A first settled check that held the peak within 2 % of
+   the replica called that band unsettled, so the check now holds a run to
+   the loop's rest point, read from the integrator's rate, and the static
+   error is printed beside it.
+
 Loop benches
 ------------
 
@@ -583,6 +605,52 @@ Loop fit read a step-limit change as curvature
    60 minute limit in its first pass (54.8 CPU minutes). The ten-cycle runs
    now start at the held runs' step limit.
 
+Ten-cycle runs opened before the amplitude loop settled
+   At ff_cold the ten-cycle runs held the swing at 1.98 V differential peak
+   until about 37 ns, falling to 1.385 V by 60 ns, with the tank 5 to 7 MHz
+   slow and the wells pulling vctrl down 17 mV. fb_clk opened 26 ps late and
+   the loop's pull-back read as -2.25 ps a cycle of shared drift, which had
+   been blamed on the pump after pump_en. With the amplitude loop, wells and
+   sources started from a settled state the opening error is 2.2 ps and the
+   shared drift -0.16 ps a cycle at ff_cold.
+
+Settled states took 180 to 420 ns from the operating point
+   The first settled run started the integrator at its operating point, near
+   0.15 V, against 0.65 to 0.73 V in regulation, and it slewed for 60 to
+   240 ns while the swing stayed flat at 2.5 to 3.9 V pp. The first run now
+   starts the integrator at 0.6 V, below its settled value at every corner,
+   and all three corners regulate within that 60 ns run.
+
+Varactor nodes held at their operating point read false curvature
+   The varactor bias vvar, behind about 280 kohm, is pushed about 24 mV by
+   the swing and takes about 150 ns to come back. States made with the
+   varactor nodes held at their operating point, and their frequency from a
+   second run, left that run 4 mV high at ff_cold, which read 93 MHz/V2 of
+   curvature and the fit refused the band. Repeating runs until the bias came
+   within 1 mV never got closer than 5 mV in three runs. The states keep the
+   nodes' late means, and a state made from the operating point or from one
+   at another vctrl gets a second run of its own.
+
+Oscillator-alone runs and the held run at different time steps
+   The fit's oscillator-alone runs used 6.25 ps and the held and ten-cycle
+   runs 5 ps, which moves the tank by about 0.047 % (1.5 MHz), so the held
+   run put the lock point 25 mV from its anchor at tt and ss_hot and every
+   corner needed a second held run. The alone points now come from the
+   settled runs at the ten-cycle step, and one held run lands within 10 mV.
+
+A restarted run moves the integrator for its first 15 ns
+   A run started from a settled state sees vpeak dip about 9 mV within half a
+   nanosecond of the kick, so the integrator falls about 2 mV and the swing
+   overshoots about 2 % before both recover near 15 ns. Runs from another
+   deck's state at the same vctrl now last 26 ns.
+
+The stopped rule counted the integrator following vctrl
+   In the ten-cycle runs the pump moves vctrl by about 20 mV, and the
+   integrator follows the tank's loss at about 57 mV/V. At ss_hot the rule
+   read 1.97 mV against 1.52 allowed with the swing 0.25 % from its set point.
+   The check now takes off the move that vctrl explains, at the slope between
+   the settled states at vdd/2 -+ 0.1 V.
+
 Logic
 -----
 
@@ -655,6 +723,31 @@ Held walk released by the count's dither
    count about half the time (logic bench, walk_held). The sum must now stand
    at one count or more for 64 cycles, which a real slip does within a
    microsecond of its first count and dither does not.
+
+Power-down hold with a reset made from itself
+   rst_n first cleared the power-down hold's own synchronisers once the hold
+   had ended, through a clear made from the hold. Yosys found a logic loop
+   through the flops' asynchronous loads. The hold's four flops now have no
+   reset: out_en's register is low from reset, so each chain clears on its
+   own clock, and rst_n clears div_rst_n and the band through ref_clk's reset
+   ORed with the hold.
+
+Held walks on a rippling vctrl
+   The outer vwin pair did not release a held walk with vctrl drifting down
+   in two logic bench cases. The bench's flags sample vctrl at the clock
+   edges, and the leak that sets a static offset drops 56 mV (100 ps) or
+   0.56 V (1 ns) across R1, so with fb_clk late the flags see the peak and the
+   walk waits, with no slip. The cases stay as listed misses. vwin's own
+   response to such a ripple was not simulated.
+
+Cut self-test window's sign depends on the seed
+   In ``selftest_slow_0.5pct`` the window that the loss of lock cuts short
+   can leave 0 in BIST_ERROR instead of a negative sum, because the random
+   order of coincident ref_clk and fb_clk edges in lock moves the count
+   before the window starts. The model's pump-window edge rule moved vctrl
+   by about 1e-12 V at the fault and the case read 0; logic seeds 63 and 64
+   read 0 on the model before it too. The case is a listed miss until the
+   check, or what BIST_ERROR holds for a cut window, is settled.
 
 Window comparator
 -----------------
@@ -873,6 +966,13 @@ Bank lines left open in the model bench
    until its retries ran out. The ports keep the names band0 to band5 and
    the drivers' outputs are gate0 to gate5.
 
+Walk started from a preset amplitude loop came back under its set point
+   With the integrator, tail gate, peak, replica and wells preset from a
+   settled run of band 31, the walk run was 2.30 % under its set point at its
+   first walk, because the sources and varactor gates started from the
+   operating point. Presetting them as well gave -1.30 % with the integrator
+   still at tt.
+
 Model bench
 -----------
 
@@ -927,6 +1027,16 @@ Bank fit moved the steps near the lock band
    bands come out 1 to 5 MHz high (band 42 by 2.0 MHz, 1.1 MHz before),
    while their steps still agree with transient runs of bands 42 to 52
    within 0.6 MHz.
+
+Loop model stalled at the pump window's edge
+   With R1 doubled at tt, a 500 ps step left vctrl two ulps above the bottom
+   edge with dn high, and every event advanced time by about 3e-24 s. The
+   source was turned off at the crossing, but the filter's rounded value put
+   vctrl back inside, so the crossing was found again at once. The source
+   now holds vctrl on the edge while that takes less than its full current
+   and lets go only when it would need more or when the rest of the circuit
+   pulls vctrl out, and every run stops with a message past 10 million
+   events.
 
 Core layout
 -----------
