@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
 import measure  # noqa: E402
+import settled  # noqa: E402
 import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,10 +27,9 @@ PHASE_STEP = -500e-12
 STEP_AT = 3.5e-6
 STEP_REFERENCE_CYCLES = 20
 RELEASE = 12e-9
-# The ten-cycle runs hold vctrl at its start value while the tank starts, then release the
-# dividers. The start-up pushes about 20 mV onto vctrl through the varactor wells, which the
-# filter would take 30 ns a time constant to return into C1, well into the judged cycles.
-START_HOLD = 30e-9
+# The ten-cycle runs start from the settled amplitude state and hold vctrl at its start value
+# while the wells take the kick, then release the dividers.
+START_HOLD = 5e-9
 # Step limit of the held and ten-cycle runs. At 6.25 ps the varactor model overflowed in one
 # of the three runs at tt and at ff_cold.
 TEN_CYCLE_STEP = 5e-12
@@ -37,10 +37,19 @@ TEN_CYCLE_STEP = 5e-12
 HELD_MOVE = 0.01
 COLLAPSE = "Timestep too small"
 # The ten-cycle runs judge ten reference cycles that start this many cycles after the pump is
-# turned on, because the pump's own enable transient pulls vctrl down for about 50 ns.
-PUMP_CYCLES = 3
+# turned on.
+PUMP_CYCLES = 1
 CYCLES = 10
 DRIFT_LIMIT = 2e-12
+# The first judged edge of each ten-cycle run against the settled error plus its offset
+OPENING_LIMIT = 5e-12
+# Oscillator-alone runs of the fit, started settled, and judged from ALONE_START
+ALONE_STOP = 16e-9
+ALONE_START = 6e-9
+# The fit's, loopgain's and the model bench's Kvco at the lock band must agree this closely.
+KVCO_AGREEMENT = 0.05
+OSC_PREFIX = "xosc.xvco"
+TOP_PREFIX = "xtop.xvco"
 MODEL_STEP = ROOT / "build" / "model" / "step"
 VCTRL_MIN, VCTRL_MAX = 0.4, 1.4
 FILTER_LOW, FILTER_MIDDLE = 1e3, 1e6
@@ -68,6 +77,41 @@ class Corner(bench.Corner):
     def __init__(self):
         super().__init__()
         self.receiver = None
+        self.checks = {}
+        self.problem = None
+
+
+def settled_check(name, columns, prefix, state, start, stop):
+    try:
+        return settled.check(name, columns, prefix, state, start, stop)
+    except settled.SettledError as error:
+        raise BenchError(str(error)) from None
+
+
+def settled_state(corner, band, vctrl):
+    """The band's settled amplitude state at vctrl, from runs of the oscillator alone with vctrl
+    held through 100 ohm and 1 pF, at the ten-cycle runs' step limit."""
+    levels = {"bias_en": 1, "vco_en": 1} | band_levels(band)
+    vectors = settled.vectors(OSC_PREFIX)
+
+    def run(attempt, stop, lines):
+        name = f"settled_b{band:02d}_{attempt}"
+        body = f"""vdd vdd 0 {{vdd}}
+vvctrl vctrl_source 0 {vctrl:.6f}
+rvctrl vctrl_source vctrl 100
+cvctrl vctrl 0 1p
+{logic_drivers(levels)}
+{oscillator_top()}
+xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
+{lines}
+{transient(name, stop, TEN_CYCLE_STEP, vectors)}"""
+        ngspice(corner, name, body)
+        return measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
+
+    try:
+        return settled.settle(run, OSC_PREFIX, band, vctrl)
+    except settled.SettledError as error:
+        raise BenchError(str(error)) from None
 
 
 def ngspice(corner, name, body, finer=0):
@@ -214,17 +258,20 @@ def oscillator_frequency(corner, band, vctrl, stop=14e-9, start=6e-9, step=5e-12
     return oscillator_run(corner, band, vctrl, stop, start, step)[0]
 
 
-def oscillator_run(corner, band, vctrl, stop, start, step, finer=0):
-    """oscillator_frequency started finer levels finer. Returns the frequency and the level the run ended at."""
+def oscillator_run(corner, band, vctrl, stop, start, step, finer=0, state=None):
+    """oscillator_frequency started finer levels finer, and from state where given, which the run
+    is then checked against from start on. Returns the frequency and the level the run ended at."""
     name = f"osc_b{band:02d}_{vctrl:.3f}_{stop * 1e9:.0f}".replace(".", "p")
     levels = {"bias_en": 1, "vco_en": 1} | band_levels(band)
+    kick = KICK.replace("xtop.", "xosc.") if state is None else settled.start_lines(OSC_PREFIX, state, vctrl)
+    vectors = ["v(xosc.clk1g6)"] + ([] if state is None else settled.vectors(OSC_PREFIX))
     body = f"""vdd vdd 0 {{vdd}}
 vvctrl vctrl 0 {vctrl}
 {logic_drivers(levels)}
 {oscillator_top()}
 xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
-{KICK.replace("xtop.", "xosc.")}
-{transient(name, stop, step, ["v(xosc.clk1g6)"])}"""
+{kick}
+{transient(name, stop, step, vectors)}"""
     # On the extracted core at ff_cold one run ended with its step collapsed at the stop time,
     # after an overflow had sent it one level finer. Such a run is started again one level finer
     # each time, up to the overflow's last level.
@@ -237,26 +284,28 @@ xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
             if COLLAPSE not in str(error) or level >= spicerun.RETRIES:
                 raise
             level += 1
-    columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", "v(xosc.clk1g6)"])
+    columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
+    if state is not None:
+        corner.checks[name] = settled_check(name, columns, OSC_PREFIX, state, start, stop)
     edges = [edge for edge in measure.crossings(columns["time"], columns["v(xosc.clk1g6)"], corner.vdd / 2) if edge > start]
     if len(edges) < 8:
         raise BenchError(f"band {band}: div2 gave {len(edges)} edges after {start * 1e9:g} ns; the oscillator or div2 did not run")
     return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), corner.step_levels[name]
 
 
-def tuning_points(corner, band, voltages, stop, start, step):
+def tuning_points(corner, band, voltages, stop, start, step, state=None):
     """The oscillator alone at each of voltages, every run at one step limit. Returns the
     frequencies and that limit's level.
 
     A varactor overflow sends a run to a finer step limit, which moves the frequency by about
     0.1 %. Three points 0.1 V apart would read that as hundreds of MHz/V^2 of curvature, so
     every run left coarser than the finest is made again at the finest level."""
-    runs = {vctrl: oscillator_run(corner, band, vctrl, stop, start, step) for vctrl in voltages}
+    runs = {vctrl: oscillator_run(corner, band, vctrl, stop, start, step, state=state) for vctrl in voltages}
     while len({level for _, level in runs.values()}) > 1:
         finest = max(level for _, level in runs.values())
         for vctrl, (_, level) in list(runs.items()):
             if level < finest:
-                runs[vctrl] = oscillator_run(corner, band, vctrl, stop, start, step, finest)
+                runs[vctrl] = oscillator_run(corner, band, vctrl, stop, start, step, finest, state)
     return [runs[vctrl][0] for vctrl in voltages], runs[voltages[0]][1]
 
 
@@ -431,7 +480,7 @@ def behavioural_top(fit, load):
     return "\n".join(line for line in kept if not (line.split() and line.split()[0].lower().startswith("cw_") and line.split()[1] not in nets))
 
 
-def fit_oscillator(corner, band, finer=0):
+def fit_oscillator(corner, band, state, finer=0, kept=None):
     """f0 at vdd/2, kvco and kvco2 of the band, matched to the transistor oscillator as the ten-cycle runs see it.
 
     Runs of the oscillator alone give the curve's shape and a first guess at where it crosses
@@ -441,15 +490,18 @@ def fit_oscillator(corner, band, finer=0):
     second held run differed by 0.03 MHz. The held run starts finer levels finer, as the
     ten-cycle runs do."""
     middle, step = corner.vdd / 2, 0.1
-    (low, mid, high), alone_level = tuning_points(corner, band, [middle - step, middle, middle + step], stop=40e-9,
-                                                  start=25e-9, step=1 / TARGET_HZ / 50)
+    kept = {} if kept is None else kept
+    if "alone" not in kept:
+        kept["alone"] = tuning_points(corner, band, [middle - step, middle, middle + step], stop=ALONE_STOP,
+                                      start=ALONE_START, step=1 / TARGET_HZ / 50, state=state)
+    (low, mid, high), alone_level = kept["alone"]
     kvco = (high - low) / (2 * step)
     kvco2 = (high - 2 * mid + low) / (2 * step * step)
     rising(band, middle, kvco, kvco2, "the oscillator alone")
 
     anchor = middle + measure.tuning_offset(mid - TARGET_HZ, kvco, kvco2)
     inside_window(band, anchor, "the oscillator alone")
-    held, edges, rise, name = held_frequency(corner, band, anchor, finer)
+    held, edges, rise, name = held_frequency(corner, band, anchor, state, finer)
     names = [name]
     level = corner.step_levels[name]
 
@@ -462,13 +514,13 @@ def fit_oscillator(corner, band, finer=0):
         inside_window(band, moved, "the held run")
         first, first_held = anchor, held
         anchor = moved
-        held, edges, rise, name = held_frequency(corner, band, anchor, level)
+        held, edges, rise, name = held_frequency(corner, band, anchor, state, level)
         names.append(name)
         # The slope between two held runs at different step limits would carry the limit's
         # frequency shift, so the first is made again at the second's finer level.
         if corner.step_levels[name] > level:
             level = corner.step_levels[name]
-            first_held = held_frequency(corner, band, first, level)[0]
+            first_held = held_frequency(corner, band, first, state, level)[0]
         kvco = (held - first_held) / (anchor - first) - kvco2 * (anchor + first - 2 * middle)
 
     # The model and the settling run start at vdd/2, so the fit is written there. A phase step
@@ -479,15 +531,15 @@ def fit_oscillator(corner, band, finer=0):
     rising(band, middle, kvco, kvco2, "the fitted oscillator")
     return {"f0": held + slope * offset + kvco2 * offset * offset, "vc0": middle, "kvco": kvco, "kvco2": kvco2,
             "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges, "tedge": rise, "held_runs": names,
-            "alone_level": alone_level, "level": level}
+            "alone_level": alone_level, "level": level, "kvco_alone": (high - low) / (2 * step)}
 
 
-def ten_cycle_deck(corner, band, vctrl, mid, pump_on=None, shift=0.0):
+def ten_cycle_deck(corner, band, vctrl, mid, pump_on=None, shift=0.0, state=None):
     """The ten-cycle runs' circuit: the whole top started at vctrl and C1's plate at mid, vctrl
     held there until START_HOLD, the dividers released then and the pump off until pump_on.
 
     The hold is a bench switch to an ideal source. It stands for the settled state a long lock
-    leaves and is open for every cycle that is judged."""
+    leaves and is open for every cycle that is judged. With state the core starts from it."""
     levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1, "track_en": 0} | band_levels(band)
     changes = [("div_rst_n", START_HOLD, 1)] + ([("pump_en", pump_on, 1)] if pump_on is not None else [])
     return f"""vdd vdd 0 {{vdd}}
@@ -495,7 +547,7 @@ def ten_cycle_deck(corner, band, vctrl, mid, pump_on=None, shift=0.0):
 {logic_drivers(levels, changes)}
 {output_loads()}
 {TOP}
-{KICK}
+{KICK if state is None else settled.start_lines(TOP_PREFIX, state, vctrl)}
 .ic v(vctrl)={vctrl:.6f} v(xtop.xlpf.mid)={mid:.6f}
 vstart start_level 0 {vctrl:.6f}
 vstart_gate start_gate 0 pwl(0 1 {spice_time(START_HOLD - 1e-9)} 1 {spice_time(START_HOLD - 0.9e-9)} 0)
@@ -503,7 +555,7 @@ sstart vctrl start_level start_gate 0 start_switch
 .model start_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12"""
 
 
-def held_frequency(corner, band, vctrl, finer=0):
+def held_frequency(corner, band, vctrl, state, finer=0):
     """Oscillator frequency in the ten-cycle runs' own deck, time step and options, pump off and vctrl started at vctrl.
 
     It is read over the span the ten-cycle runs judge, where the amplitude control may still be
@@ -513,8 +565,8 @@ def held_frequency(corner, band, vctrl, finer=0):
     fb_clk rise time and the run's name."""
     name = f"held_{vctrl:.4f}".replace(".", "p")
     stop = START_HOLD + 2e-9 + (PUMP_CYCLES + CYCLES) * REF_PERIOD
-    vectors = ["v(xtop.clk1g6)", "v(ref_clk)", "v(fb_clk)"]
-    circuit = ten_cycle_deck(corner, band, vctrl, vctrl)
+    vectors = ["v(xtop.clk1g6)", "v(ref_clk)", "v(fb_clk)", *settled.vectors(TOP_PREFIX)]
+    circuit = ten_cycle_deck(corner, band, vctrl, vctrl, state=state)
     ngspice(corner, name, circuit + "\n" + transient(name, stop, TEN_CYCLE_STEP, vectors), finer)
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
     ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
@@ -527,6 +579,7 @@ def held_frequency(corner, band, vctrl, finer=0):
              if start <= edge <= end]
     if len(edges) < 100:
         raise BenchError(f"{name}: {len(edges)} clk1g6 edges from {start * 1e9:g} to {end * 1e9:g} ns")
+    corner.checks[name] = settled_check(name, columns, TOP_PREFIX, state, start, end)
     rise = measure.rise_time(columns["time"], columns["v(fb_clk)"], corner.vdd, START_HOLD)
     return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), (ref[0], fb[0]), rise, name
 
@@ -652,7 +705,7 @@ def settling_run(corner, band, fit, load, stop):
     return corner.folder / "settle.dat", switch
 
 
-def transistor_cycles(corner, band, vctrl, mid, edges, offset, name, finer=0):
+def transistor_cycles(corner, band, vctrl, mid, edges, offset, name, state, finer=0):
     """CYCLES reference periods on transistors alone, started in lock with fb_clk late by offset.
 
     edges are the first ref_clk and fb_clk edges of a probe of the same deck, and the run starts
@@ -662,8 +715,8 @@ def transistor_cycles(corner, band, vctrl, mid, edges, offset, name, finer=0):
     # The run goes 1 ns past the window, since its printed stop time is rounded.
     first = fb + PUMP_CYCLES * REF_PERIOD - offset
     stop = first + (CYCLES - 0.5) * REF_PERIOD
-    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "i(vdd)"]
-    body = f"""{ten_cycle_deck(corner, band, vctrl, mid, pump_on=fb + 2e-9, shift=shift)}
+    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "i(vdd)", *settled.vectors(TOP_PREFIX)]
+    body = f"""{ten_cycle_deck(corner, band, vctrl, mid, pump_on=fb + 2e-9, shift=shift, state=state)}
 .save {' '.join(vectors)}
 {transient(name, stop + 1e-9, TEN_CYCLE_STEP, vectors)}"""
     ngspice(corner, name, body, finer)
@@ -676,8 +729,20 @@ def transistor_cycles(corner, band, vctrl, mid, edges, offset, name, finer=0):
     moved = measure.value_at(times, columns["v(xtop.xlpf.mid)"], stop) - measure.value_at(times, columns["v(xtop.xlpf.mid)"], start)
     power = -corner.vdd * measure.average(times, columns["i(vdd)"], start, stop) * 1e3
     errors, _ = measure.edge_errors(ref_edges, fb_edges, start, stop)
+    if not errors:
+        raise BenchError(f"{name}: no fb_clk edge pairs with a reference edge in the judged cycles")
+    check = settled_check(name, columns, TOP_PREFIX, state, start, stop)
+    corner.checks[name] = check
     return {"ref_edges": len(ref_edges), "fb_edges": len(fb_edges), "mid_move_mv": moved * 1e3, "power_mw": power,
-            "errors": errors}
+            "opening_error_ps": opening_error(errors, offset) * 1e12, "swing_error_pct": check["deviation"] * 100,
+            "int_moved_mv": check["moved"] * 1e3, "errors": errors}
+
+
+def opening_error(errors, offset):
+    """The first judged edge's error against the error the run was started at."""
+    if not errors:
+        raise BenchError("no judged edge")
+    return errors[0] - offset
 
 
 
@@ -789,18 +854,21 @@ def model_step(corner, fit, parts, vc0, cycles):
     return [row[1] * 1e-12 for row in rows]
 
 
-def split_attempt(corner, band, stop, finer, lines):
-    """One pass of the split runs with the held and ten-cycle runs started finer levels finer.
-    Its printed lines go to lines. Returns the figures and the finest level that the held and
-    ten-cycle runs reached."""
-    fit = fit_oscillator(corner, band, finer)
+def split_attempt(corner, band, stop, finer, lines, state, kept):
+    """One pass of the split runs with the held and ten-cycle runs started finer levels finer,
+    and every short transistor run started from state. Its printed lines go to lines. Runs that
+    a finer step does not void (the oscillator alone, the wells) are kept in kept for the next
+    pass. Returns the figures, the finest level that the held and ten-cycle runs reached, and the fit."""
+    fit = fit_oscillator(corner, band, state, finer, kept)
     for key in ("f0", "kvco", "kvco2"):
         lines.append(f"fit_{key} = {fit[key]:.6g}")
     lines.append(f"held_vctrl_v = {fit['held_vctrl']:.6g}")
     lines.append(f"held_ghz = {fit['held_hz'] / 1e9:.7g}")
     lines.append(f"fb_rise_ps = {fit['tedge'] * 1e12:.4g}")
     lines.append(f"alone_step_level = {fit['alone_level']}")
-    wells, (rc_ohm, rc_f) = wells_capacitance(corner, band, fit["held_vctrl"])
+    if "wells" not in kept:
+        kept["wells"] = wells_capacitance(corner, band, fit["held_vctrl"])
+    wells, (rc_ohm, rc_f) = kept["wells"]
     lines.append(f"wells_pf = {wells * 1e12:.4g}")
     load = vctrl_load(wells)
     data, switch = settling_run(corner, band, fit, load, stop)
@@ -864,8 +932,8 @@ def split_attempt(corner, band, stop, finer, lines):
 
     # fb_clk late by 50 ps against the settled offset must pump up more than early by 50 ps.
     settled = settle["phase_error_ps"] * 1e-12
-    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled + 50e-12, "cycles_lead", fit["level"])
-    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled - 50e-12, "cycles_lag", fit["level"])
+    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled + 50e-12, "cycles_lead", state, fit["level"])
+    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled - 50e-12, "cycles_lag", state, fit["level"])
     for prefix, figures in (("cycles_lead", lead), ("cycles_lag", lag)):
         for name, value in figures.items():
             if name != "errors":
@@ -883,10 +951,16 @@ def split_attempt(corner, band, stop, finer, lines):
     drift = measure.shared_drift(lead["errors"], lag["errors"])
     lines.append(f"shared_drift_ps_per_cycle = {drift * 1e12:.6g}")
     steady = abs(drift) < DRIFT_LIMIT
+    opened = all(abs(figures["opening_error_ps"]) <= OPENING_LIMIT * 1e12 for figures in (lead, lag))
+    for name in fit["held_runs"]:
+        check = corner.checks[name]
+        lines.append(f"{name}_swing_error_pct = {check['deviation'] * 100:.4g}")
+        lines.append(f"{name}_int_moved_mv = {check['moved'] * 1e3:.4g}")
     # Both held runs count, since the slope comes from the two of them.
     levels = [corner.step_levels[name] for name in (*fit["held_runs"], "cycles_lead", "cycles_lag")]
-    return {"locked": int(bool(settle["locked"]) and counted and signed and steady), "phase_error_ps": settle["phase_error_ps"],
-            "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2}, levels
+    locked = bool(settle["locked"]) and counted and signed and steady and opened
+    return {"locked": int(locked), "phase_error_ps": settle["phase_error_ps"],
+            "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2}, levels, fit
 
 
 def split_runs(corner, band, stop):
@@ -899,19 +973,54 @@ def split_runs(corner, band, stop):
     ten-cycle runs start at the held runs' level, so a pass is made again only when one of them
     overflows further."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    finer = 0
+    state = settled_state(corner, band, corner.vdd / 2)
+    for name, value in settled.figures(state, "settled"):
+        print(f"{name} = {value:.6g}")
+    print(f"settled_int_allowed_mv = {state.allowed_move() * 1e3:.4g}")
+    finer, kept, passes = 0, {}, 0
     while True:
         lines = []
-        figures, levels = split_attempt(corner, band, stop, finer, lines)
+        figures, levels, fit = split_attempt(corner, band, stop, finer, lines, state, kept)
+        passes += 1
         finer = max(levels)
         if min(levels) == finer:
             break
     for line in lines:
         print(line)
     print(f"ten_cycle_step_level = {finer}")
+    print(f"split_passes = {passes}")
+    # loopgain's and the model bench's own Kvco measurements, at this band and from this state
+    kvcos = {"loop": fit["kvco"], "loopgain": loopgain_kvco(corner, band, state), "model": model_kvco(corner, band, state)}
+    difference = kvco_difference(kvcos)
     ended = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["run_minutes"] = (ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime) / 60
+    figures["kvco_lock_mhz_v"] = kvcos["loop"] / 1e6
+    figures["loopgain_kvco_lock_mhz_v"] = kvcos["loopgain"] / 1e6
+    figures["model_kvco_lock_mhz_v"] = kvcos["model"] / 1e6
+    figures["kvco_difference_pct"] = difference * 100
+    if difference > KVCO_AGREEMENT:
+        corner.problem = (f"Kvco at band {band}: fit {kvcos['loop'] / 1e6:.2f}, loopgain {kvcos['loopgain'] / 1e6:.2f}, "
+                          f"model bench {kvcos['model'] / 1e6:.2f} MHz/V differ by {difference:.1%}, "
+                          f"{KVCO_AGREEMENT:.0%} allowed")
     return figures
+
+
+def kvco_difference(kvcos):
+    """Largest difference between any two of the Kvco values, as a share of the smaller."""
+    values = list(kvcos.values())
+    if len(values) < 2 or any(not value > 0 for value in values):
+        raise BenchError(f"Kvco values {values}: two or more rising ones are needed")
+    return max(values) / min(values) - 1
+
+
+def loopgain_kvco(corner, band, state):
+    import loopgain
+    return loopgain.lock_kvco(corner, band, state, name="loopgain_kvco")["kvco_hz_v"]
+
+
+def model_kvco(corner, band, state):
+    import model
+    return model.lock_kvco(model.Corner(), band, state, name="model_kvco")["kvco_hz_v"]
 
 
 def judge(corner, data):
@@ -954,6 +1063,7 @@ def main():
     parser.add_argument("--mode", choices=("whole", "split"), default="whole",
                         help="whole: every block on transistors; split: settling run with the Verilog-A model, then ten cycles on transistors")
     arguments = parser.parse_args()
+    begun = resource.getrusage(resource.RUSAGE_CHILDREN)
     corner = Corner()
     corner.receiver = receiver_state(corner)
     band, table = pick_band(corner)
@@ -983,6 +1093,10 @@ def main():
     print(f"wall_minutes = {(time.time() - started) / 60:.3f}")
     for name, minutes in corner.cpu_minutes.items():
         print(f"cpu_{name}_minutes = {minutes:.4g}")
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(ended.ru_utime + ended.ru_stime - begun.ru_utime - begun.ru_stime) / 60:.4g}")
+    if corner.problem:
+        raise BenchError(corner.problem)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
 import measure  # noqa: E402
+import settled  # noqa: E402
 from bench import BenchError, Corner  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +28,9 @@ COARSE_BANDS = (8, 28, 48)
 # has not settled. The coarse runs only pick the band.
 COARSE_SETTLE = 3e-3
 FINE_SETTLE = 2e-4
+# Runs started from a settled state are judged over their last SETTLED_WINDOW.
+SETTLED_STOP = 16e-9
+SETTLED_WINDOW = 10e-9
 
 
 ngspice = functools.partial(bench.ngspice, spiceinit=bench.SPICEINIT)
@@ -81,11 +85,13 @@ def oscillator_logic(index, band, divided):
     return "\n".join(lines), nets
 
 
-def oscillator_runs(corner, name, cases, stop, settle):
+def oscillator_transient(corner, name, cases, stop, starts=None, extra=()):
     """Oscillators of the top with their real bias and loads in one transient, one a case (band, vctrl, divided).
 
-    A divided case also runs div16, whose fb_clk drives a flop as the pfd's does. Returns the
-    settled frequency of each case and the divider chain's delay of the first divided case."""
+    A divided case also runs div16, whose fb_clk drives a flop as the pfd's does. starts maps a
+    case's index to the kick and .ic lines it starts from, in place of the kick from the operating
+    point, and extra names more vectors to write. Returns the vectors and the columns."""
+    starts = starts or {}
     lines = ["vdd vdd 0 {vdd}", logic_levels(), cut_top("oscillator", OSCILLATOR_PORTS, OSCILLATOR),
              cut_top("oscillator_divided", OSCILLATOR_PORTS + " div_rst_n fb_clk", OSCILLATOR + ("xdiv16",))]
     vectors = []
@@ -98,7 +104,7 @@ def oscillator_runs(corner, name, cases, stop, settle):
                   f"chold{index} vctrl{index} 0 1p",
                   # A short current pulse across the tank starts it. An .ic on the tank would
                   # fight the coil's DC short.
-                  f"ikick{index} xosc{index}.tank_n xosc{index}.tank_p pulse(0 2m 0.1n 20p 20p 100p 1)"]
+                  starts.get(index, f"ikick{index} xosc{index}.tank_n xosc{index}.tank_p pulse(0 2m 0.1n 20p 20p 100p 1)")]
         if divided:
             lines += [f"xosc{index} vctrl{index} {nets} vdd 0 rst_{index} fb{index} oscillator_divided",
                       f"xfb{index} fb{index} one one 0 0 vdd_logic vdd_logic fbq{index} sky130_fd_sc_hd__dfrtp_1"]
@@ -108,13 +114,22 @@ def oscillator_runs(corner, name, cases, stop, settle):
     timed = [index for index, case in enumerate(cases) if case[2]]
     if timed:
         vectors += [f"v(xosc{timed[0]}.clk3g2)", f"v(xosc{timed[0]}.clk1g6)", f"v(fb{timed[0]})"]
+    vectors += [vector for vector in extra if vector not in vectors]
     lines += [f".save {' '.join(vectors)}",
               f".tran 5p {stop * 1e9:g}n 0 {OSC_STEP * 1e12:.4g}p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.dat {' '.join(vectors)}",
               ".endc"]
     ngspice(corner, name, "\n".join(lines))
-    columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
+    return vectors, measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
+
+
+def oscillator_runs(corner, name, cases, stop, settle):
+    """Oscillators of the top in one transient, one a case (band, vctrl, divided), each started
+    from the operating point. Returns the settled frequency of each case and the divider chain's
+    delay of the first divided case."""
+    vectors, columns = oscillator_transient(corner, name, cases, stop)
     times = columns["time"]
+    timed = [index for index, case in enumerate(cases) if case[2]]
     frequencies, tanks = [], []
     for index, case in enumerate(cases):
         tank = [p - n for p, n in zip(columns[f"v(xosc{index}.tank_p)"], columns[f"v(xosc{index}.tank_n)"])]
@@ -132,6 +147,43 @@ def oscillator_runs(corner, name, cases, stop, settle):
                            measure.crossings(times, columns[f"v(xosc{first}.clk1g6)"], half),
                            measure.crossings(times, columns[f"v(fb{first})"], half), stop - 12e-9)
     return frequencies, delays
+
+
+def settled_state(corner, band, name="settled"):
+    """The band's settled amplitude state at vdd/2, from one oscillator of oscillator_transient."""
+    middle = corner.vdd / 2
+    prefix = "xosc0.xvco"
+
+    def run(attempt, stop, lines):
+        return oscillator_transient(corner, f"{name}{attempt}", [(band, middle, False)], stop,
+                                    {0: lines.replace("ikick ", "ikick0 ", 1)}, settled.vectors(prefix))[1]
+
+    try:
+        return settled.settle(run, prefix, band, middle)
+    except settled.SettledError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def lock_kvco(corner, band, state, name="kvco"):
+    """f0 at vdd/2, Kvco and its curvature at the band from vdd/2 and vdd/2 +- KVCO_STEP, every
+    oscillator started from state and checked against its set point over the last SETTLED_WINDOW."""
+    middle = corner.vdd / 2
+    points = (middle, middle - KVCO_STEP, middle + KVCO_STEP)
+    cases = [(band, vctrl, False) for vctrl in points]
+    starts = {index: settled.start_lines(f"xosc{index}.xvco", state, vctrl, f"ikick{index}")
+              for index, vctrl in enumerate(points)}
+    extra = [vector for index in range(len(points)) for vector in settled.vectors(f"xosc{index}.xvco")]
+    _, columns = oscillator_transient(corner, name, cases, SETTLED_STOP, starts, extra)
+    checks = []
+    for index, vctrl in enumerate(points):
+        try:
+            checks.append(settled.check(f"{name}: band {band} at {vctrl:.3f} V", columns, f"xosc{index}.xvco", state,
+                                        SETTLED_STOP - SETTLED_WINDOW, SETTLED_STOP))
+        except settled.SettledError as error:
+            raise BenchError(str(error)) from None
+    centre, low, high = (check["frequency"] for check in checks)
+    return {"f0_hz": centre, "kvco_hz_v": (high - low) / (2 * KVCO_STEP),
+            "kvco2_hz_v2": (high - 2 * centre + low) / (2 * KVCO_STEP ** 2), "checks": checks}
 
 
 def settled_frequency(edges, first, middle, last):
@@ -538,6 +590,18 @@ def main():
     for band, frequency in sorted(oscillator["table"].items()):
         print(f"f_band{band:02d}_ghz = {frequency / 1e9:.5f}")
 
+    # Kvco and f0 at the band from settled starts. The search's runs end at the start-up swing.
+    state = settled_state(corner, oscillator["band"])
+    locked = lock_kvco(corner, oscillator["band"], state)
+    oscillator |= {key: locked[key] for key in ("f0_hz", "kvco_hz_v", "kvco2_hz_v2")}
+    for name, value in settled.figures(state, "settled"):
+        print(f"{name} = {value:.6g}")
+    for vctrl, check in zip(("middle", "low", "high"), locked["checks"]):
+        print(f"kvco_{vctrl}_swing_v = {check['swing']:.6g}")
+        print(f"kvco_{vctrl}_swing_error_pct = {check['deviation'] * 100:.4g}")
+        print(f"kvco_{vctrl}_int_moved_mv = {check['moved'] * 1e3:.4g}")
+    print(f"kvco_int_allowed_mv = {state.allowed_move() * 1e3:.4g}")
+
     blocks = block_runs(corner) | vctrl_load(corner, oscillator["band"])
     filter_values = blocks["filter"]
     values = {"fref_hz": FREF_HZ, "n_div": N_DIV, "icp_up_a": blocks["icp_up_a"], "icp_dn_a": blocks["icp_dn_a"],
@@ -551,7 +615,7 @@ def main():
 
     figures = {"icp_up_ua": values["icp_up_a"] * 1e6, "icp_dn_ua": values["icp_dn_a"] * 1e6,
                "icp_mismatch_pct": blocks["mismatch"] * 100, "icp_leak_na": values["icp_leak_a"] * 1e9,
-               "kvco_mhz_v": values["kvco_hz_v"] / 1e6, "kvco2_mhz_v2": values["kvco2_hz_v2"] / 1e6,
+               "kvco_mhz_v": values["kvco_hz_v"] / 1e6, "kvco_lock_mhz_v": values["kvco_hz_v"] / 1e6, "kvco2_mhz_v2": values["kvco2_hz_v2"] / 1e6,
                "f0_ghz": values["f0_hz"] / 1e9, "band": oscillator["band"], "step_mhz": oscillator["step_hz"] / 1e6,
                "r1_kohm": values["r1_ohm"] / 1e3, "c1_pf": values["c1_f"] * 1e12, "c2_pf": values["c2_f"] * 1e12,
                "c2_filter_pf": filter_values["c2_f"] * 1e12, "c_vctrl_load_pf": blocks["c_vctrl_load_f"] * 1e12,

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
 import measure  # noqa: E402
 import scenarios  # noqa: E402
+import settled  # noqa: E402
 import tank  # noqa: E402
 from bench import BenchError, read_figures, spice_time  # noqa: E402
 
@@ -506,21 +507,102 @@ def reset_width(corner):
     return sum(widths) / len(widths)
 
 
+# Lock band from settled starts
+
+# The band table's runs end at the start-up swing, 15 ns after the kick, where Kvco read up to
+# 38 % low at ff_cold. The lock band is run again from a settled amplitude state, and the table
+# is scaled to it.
+SETTLED_STOP = 16e-9
+SETTLED_WINDOW = 10e-9
+KVCO_STEP = 0.05
+PREFIX = "xvco"
+settled_ngspice = functools.partial(bench.ngspice, failures=FAILURES)
+
+
+def settled_transient(corner, name, band, vctrl, stop, lines, finer=0):
+    """The oscillator circuit at band and vctrl, started with lines (kick and .ic), to stop.
+    Returns its columns and the step level it ended at."""
+    vectors = settled.vectors(PREFIX)
+    body = "\n".join([oscillator_circuit(corner, band, lines), vctrl_source(vctrl), f".save {' '.join(vectors)}",
+                      ".control", init_lines(), f"tran {spice_time(STEP)} {spice_time(stop)} 0 {spice_time(STEP)}",
+                      f"wrdata {name}.dat {' '.join(vectors)}", ".endc"])
+    settled_ngspice(corner, name, body, finer=finer)
+    return measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors]), corner.step_levels[name]
+
+
+def lock_state(corner, band):
+    """The band's settled amplitude state at vdd/2."""
+    middle = corner.vdd / 2
+
+    def run(attempt, stop, lines):
+        return settled_transient(corner, f"settled_b{band:02d}_{attempt}", band, middle, stop, lines)[0]
+
+    try:
+        return settled.settle(run, PREFIX, band, middle)
+    except settled.SettledError as error:
+        raise BenchError(str(error)) from None
+
+
+def lock_kvco(corner, band, state, name="lock"):
+    """f0 at vdd/2, Kvco and its curvature at the band from vdd/2 and vdd/2 +- KVCO_STEP, each run
+    started from state and checked against its set point over its last SETTLED_WINDOW. A run that
+    a varactor overflow sent to a finer step is matched by running the others at that step too."""
+    middle = corner.vdd / 2
+    points = (middle, middle - KVCO_STEP, middle + KVCO_STEP)
+    runs = {}
+
+    def run(vctrl, finer):
+        label = f"{name}_b{band:02d}_v{vctrl * 1000:04.0f}"
+        columns, level = settled_transient(corner, label, band, vctrl, SETTLED_STOP,
+                                           settled.start_lines(PREFIX, state, vctrl), finer)
+        try:
+            check = settled.check(f"{label}: band {band} at {vctrl:.3f} V", columns, PREFIX, state,
+                                  SETTLED_STOP - SETTLED_WINDOW, SETTLED_STOP)
+        except settled.SettledError as error:
+            raise BenchError(str(error)) from None
+        return check, level
+
+    runs = {vctrl: run(vctrl, 0) for vctrl in points}
+    while len({level for _, level in runs.values()}) > 1:
+        finest = max(level for _, level in runs.values())
+        runs = {vctrl: run(vctrl, finest) if level < finest else (check, level) for vctrl, (check, level) in runs.items()}
+    centre, low, high = (runs[vctrl][0]["frequency"] for vctrl in points)
+    return {"f0_hz": centre, "kvco_hz_v": (high - low) / (2 * KVCO_STEP),
+            "kvco2_hz_v2": (high - 2 * centre + low) / (2 * KVCO_STEP ** 2),
+            "checks": [runs[vctrl][0] for vctrl in points]}
+
+
+def table_kvco(fit, band, middle):
+    """f0 at middle and Kvco of the band as the bank fit gives them."""
+    low, mid, high = (tank.band_frequency(fit, band, middle + offset) for offset in (-KVCO_STEP, 0.0, KVCO_STEP))
+    return mid, (high - low) / (2 * KVCO_STEP)
+
+
+def scaled_table(rows, ratio, offset, middle):
+    """Table rows (band, vctrl, frequency, gain) with each band's tuning scaled by ratio about its
+    frequency at middle, and every frequency moved by offset."""
+    centres = {band: frequency for band, vctrl, frequency, _ in rows if abs(vctrl - middle) < 1e-6}
+    missing = sorted({band for band, *_ in rows} - set(centres))
+    if missing:
+        raise BenchError(f"the band table has no point at {middle:g} V for bands {missing[:4]}")
+    if not ratio > 0:
+        raise BenchError(f"a tuning ratio of {ratio:g}")
+    return [(band, vctrl, centres[band] + offset + ratio * (frequency - centres[band]), ratio * gain)
+            for band, vctrl, frequency, gain in rows]
+
+
 # Parameter file
 
-def parameters(corner, table, pump, lpf, reset):
-    fit = table["fit"]
+def parameters(corner, table, pump, lpf, reset, locked):
+    """The model's parameters, the oscillator's from the settled lock band (locked)."""
     middle = corner.vdd / 2
-    band = tank.nearest_band(fit, TARGET_HZ, middle)
-    step = 0.05
-    low, mid, high = (tank.band_frequency(fit, band, middle + offset) for offset in (-step, 0.0, step))
     low_window, high_window = corner.window()
-    return band, {
+    return {
         "fref_hz": REF_HZ, "n_div": DIVIDE, "icp_up_a": pump["icp_up_a"], "icp_dn_a": pump["icp_dn_a"],
         "icp_leak_a": pump["icp_leak_a"], "r1_ohm": lpf["r1_ohm"], "c1_f": lpf["c1_f"], "c2_f": lpf["c2_f"],
         "wells_r_ohm": lpf["wells_r_ohm"], "wells_c_f": lpf["wells_c_f"],
-        "vdd_v": corner.vdd, "f0_hz": mid, "vc0_v": middle, "kvco_hz_v": (high - low) / (2 * step),
-        "kvco2_hz_v2": (high - 2 * mid + low) / (2 * step * step), "pfd_reset_s": reset,
+        "vdd_v": corner.vdd, "f0_hz": locked["f0_hz"], "vc0_v": middle, "kvco_hz_v": locked["kvco_hz_v"],
+        "kvco2_hz_v2": locked["kvco2_hz_v2"], "pfd_reset_s": reset,
         "div_delay_s": table["delay"], "vctrl_min_v": low_window, "vctrl_max_v": high_window}
 
 
@@ -612,16 +694,25 @@ def main():
     lpf = filter_values(corner)
     reset = reset_width(corner)
     window = window_thresholds(corner)
-    band, values = parameters(corner, table, pump, lpf, reset)
+    middle = corner.vdd / 2
+    band = tank.nearest_band(table["fit"], TARGET_HZ, middle)
+    state = lock_state(corner, band)
+    locked = lock_kvco(corner, band, state)
+    values = parameters(corner, table, pump, lpf, reset, locked)
     params = corner.folder / "model.params"
     write_parameters(params, corner, values)
-    write_table(corner.folder / "bands_corner.txt", corner, {corner.temp: table["tables"][corner.temp]})
-    write_table(corner.folder / "bands_ramp.txt", corner, {temp: table["tables"][temp] for temp in RAMP})
+    table_f0, table_gain = table_kvco(table["fit"], band, middle)
+    ratio, offset = locked["kvco_hz_v"] / table_gain, locked["f0_hz"] - table_f0
+    tables = {temp: scaled_table(rows, ratio, offset, middle) for temp, rows in table["tables"].items()}
+    write_table(corner.folder / "bands_corner.txt", corner, {corner.temp: tables[corner.temp]})
+    write_table(corner.folder / "bands_ramp.txt", corner, {temp: tables[temp] for temp in RAMP})
 
     figures = {"table_check_error_mhz": table["check_error"] / 1e6, "table_settle_mhz": table["settle"] / 1e6,
                "table_exponent": table["fit"]["exponent"],
                "oscillator_retries": len(corner.retries), "long_settles": corner.long_settles,
                "lock_band": band, "f0_ghz": values["f0_hz"] / 1e9, "kvco_mhz_v": values["kvco_hz_v"] / 1e6,
+               "kvco_lock_mhz_v": values["kvco_hz_v"] / 1e6, "table_kvco_mhz_v": table_gain / 1e6,
+               "table_f0_ghz": table_f0 / 1e9, "table_kvco_ratio": ratio, "table_f0_offset_mhz": offset / 1e6,
                "icp_up_ua": pump["icp_up_a"] * 1e6, "icp_dn_ua": pump["icp_dn_a"] * 1e6,
                "icp_leak_na": pump["icp_leak_a"] * 1e9, "r1_kohm": lpf["r1_ohm"] / 1e3, "c1_pf": lpf["c1_f"] * 1e12,
                "c2_pf": lpf["c2_f"] * 1e12, "vctrl_load_pf": lpf["vctrl_load_f"] * 1e12,
@@ -629,6 +720,11 @@ def main():
                "pfd_reset_ps": reset * 1e12, "div_delay_ps": table["delay"] * 1e12}
     if window is not None:
         figures |= window
+    figures |= dict(settled.figures(state, "settled"))
+    for label, check in zip(("middle", "low", "high"), locked["checks"]):
+        figures[f"kvco_{label}_swing_error_pct"] = check["deviation"] * 100
+        figures[f"kvco_{label}_int_moved_mv"] = check["moved"] * 1e3
+    figures["kvco_int_allowed_mv"] = state.allowed_move() * 1e3
     for temp, drift in sorted(table["drifts"].items()):
         label = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
         figures[f"drift_{label}_residual_mhz"] = drift["residual"] / 1e6

@@ -1,0 +1,260 @@
+"""Settled amplitude states of vco_core for short oscillator runs, and the check that a run is still settled."""
+
+import bisect
+import math
+
+import measure
+
+# Nodes a short run starts from. The integrator (int, steal) slews for about 100 ns from the
+# operating point, and the varactor bias vvar, behind about 280 kohm, takes as long to recover
+# from the swing's push. The others follow within a few ns and are set so that they start there.
+NODES = ("int", "steal", "tail_gate", "vpeak", "vrep", "ntail", "load", "cmp_s", "src_p", "src_n",
+         "vvar", "var_p", "var_n", "vwell")
+# The swing moves these as it appears, because the varactors' mean charge depends on it: at tt
+# var_p, var_n and vvar fall about 24 mV and vwell rises about 38 mV within 3 ns of the kick.
+# Each starts at its settled mean less that push, measured in the settled run, so that it is at
+# its settled mean once the swing is there.
+PUSHED = ("vvar", "var_p", "var_n", "vwell")
+# vwell's mean equals vctrl, because no DC current flows through the wells' resistor.
+FOLLOWS_VCTRL = ("vwell",)
+
+# Set point rule. The loop integrates vpeak against vrep, so in regulation vpeak sits at vrep,
+# up to the comparator's offset of a few mV; with the integrator at a rail the gap grows past
+# 40 mV. The swing that the settled run holds there, with its integrator still, is the set point.
+REGULATION = 0.02
+TOLERANCE = 0.02
+# Stopped rule. The integrator has stopped when its change over a window would move the swing by
+# less than STOPPED of the set point, at the sensitivity of swing to integrator measured on the
+# settled run's own trajectory. Half the tolerance keeps the swing within it over the window.
+STOPPED = 0.01
+# The sensitivity is the secant from the settled end to the last trajectory window whose swing
+# was at least this far from the set point. Closer in, the swing's lag behind the integrator
+# (the tail gate's pole and the tank's envelope, about 4 ns) inflates the slope.
+SECANT = 0.05
+SLICE = 5e-9
+
+# Settled runs: the first from the operating point, then each from the state the last reached,
+# twice as long, at most RUNS in all.
+FIRST = 60e-9
+RUNS = 3
+# Kick across the tank, amperes per volt of differential swing peak to peak at 3.2 GHz, corrected
+# after each run from the swing it gave. The first run aims at GUESS_SWING.
+KICK_GAIN = 11e-3
+GUESS_SWING = 2.5
+KICK_AT = 10e-12
+EARLY = 0.2e-9
+EARLY_PERIODS = 3
+
+
+class SettledError(Exception):
+    pass
+
+
+class State:
+    """A settled state at a band and vctrl: node means, pushes, set point swing and sensitivity."""
+
+    def __init__(self, band, vctrl, values, push, swing, sensitivity, frequency, kick_gain, gap, runs):
+        self.band, self.vctrl = band, vctrl
+        self.values, self.push = values, push
+        self.swing, self.sensitivity, self.frequency = swing, sensitivity, frequency
+        self.kick_gain, self.gap, self.runs = kick_gain, gap, runs
+
+    def allowed_move(self):
+        """Integrator change over a window that would move the swing by STOPPED of the set point."""
+        return STOPPED * self.swing / self.sensitivity
+
+    def start(self, vctrl):
+        """Node voltages a run at vctrl starts from."""
+        values = {}
+        for node in NODES:
+            value = self.values[node] - self.push.get(node, 0.0)
+            if node in FOLLOWS_VCTRL:
+                value += vctrl - self.vctrl
+            values[node] = value
+        return values
+
+
+def tank(prefix):
+    """The tank's nets, tank_p and tank_n beside the vco_core instance at prefix."""
+    parent = prefix.rpartition(".")[0]
+    return tuple(f"{parent}.{net}" if parent else net for net in ("tank_p", "tank_n"))
+
+
+def vectors(prefix):
+    return [f"v({prefix}.{node})" for node in NODES] + [f"v({net})" for net in tank(prefix)]
+
+
+def kick_line(name, prefix, swing, frequency, gain):
+    """A current pulse across the tank sized to give swing (V pp) at frequency."""
+    if not swing > 0 or not frequency > 0 or not gain > 0:
+        raise SettledError(f"{name}: a kick needs a positive swing, frequency and gain")
+    amplitude = gain * swing * (3.2e9 / frequency) ** 2
+    positive, negative = tank(prefix)
+    return f"{name} {negative} {positive} pulse(0 {amplitude:.6g} {KICK_AT * 1e12:g}p 10p 10p 40p 1)"
+
+
+def ic_line(prefix, values):
+    return ".ic " + " ".join(f"v({prefix}.{node})={value:.6f}" for node, value in values.items())
+
+
+def start_lines(prefix, state, vctrl, kick="ikick"):
+    """The kick and .ic lines that start a run at vctrl from state."""
+    return "\n".join([kick_line(kick, prefix, state.swing, state.frequency, state.kick_gain),
+                      ic_line(prefix, state.start(vctrl))])
+
+
+def columns_of(columns, prefix, name):
+    missing = [vector for vector in ["time", *vectors(prefix)] if vector not in columns]
+    if missing:
+        raise SettledError(f"{name}: no {', '.join(missing)} in the run's data")
+    times = columns["time"]
+    if len(times) < 3:
+        raise SettledError(f"{name}: the run's data holds no waveform")
+    return times
+
+
+def tank_difference(columns, prefix):
+    positive, negative = tank(prefix)
+    return [p - n for p, n in zip(columns[f"v({positive})"], columns[f"v({negative})"])]
+
+
+def window(columns, prefix, start, stop, name="run"):
+    """Swing, frequency and node means over the whole tank periods inside [start, stop].
+
+    The swing is the mean over those periods of each one's differential peak to peak."""
+    times = columns_of(columns, prefix, name)
+    difference = tank_difference(columns, prefix)
+    if any(value != value or abs(value) == math.inf for value in difference):
+        raise SettledError(f"{name}: the tank voltage is not a number")
+    low, high = max(bisect.bisect_left(times, start) - 1, 0), bisect.bisect_right(times, stop) + 1
+    zeros = [edge for edge in measure.crossings(times[low:high], difference[low:high], 0.0) if start <= edge <= stop]
+    if len(zeros) < 3:
+        raise SettledError(f"{name}: {len(zeros)} tank periods from {start * 1e9:g} to {stop * 1e9:g} ns; "
+                           "the oscillator did not run")
+    first, last = zeros[0], zeros[-1]
+    swings = []
+    for left, right in zip(zeros, zeros[1:]):
+        inside = difference[bisect.bisect_left(times, left):bisect.bisect_right(times, right)]
+        if len(inside) < 4:
+            raise SettledError(f"{name}: fewer than four points in a tank period at {left * 1e9:g} ns")
+        swings.append(max(inside) - min(inside))
+    low, high = max(bisect.bisect_right(times, first) - 1, 0), bisect.bisect_left(times, last) + 1
+    means = {node: measure.average(times[low:high], columns[f"v({prefix}.{node})"][low:high], first, last)
+             for node in NODES}
+    return {"swing": sum(swings) / len(swings), "frequency": (len(zeros) - 1) / (last - first), "means": means,
+            "start": first, "stop": last}
+
+
+def early(columns, prefix, name):
+    """The means over the first EARLY_PERIODS tank periods after the kick."""
+    times = columns_of(columns, prefix, name)
+    difference = tank_difference(columns, prefix)
+    zeros = [edge for edge in measure.crossings(times, difference, 0.0) if edge >= EARLY]
+    if len(zeros) < EARLY_PERIODS + 1:
+        raise SettledError(f"{name}: the tank did not start after the kick")
+    return window(columns, prefix, zeros[0], zeros[EARLY_PERIODS], name)
+
+
+def trajectory(columns, prefix, name, slice=SLICE):
+    """Windows of about slice each, from the end of the run back to its start."""
+    times = columns_of(columns, prefix, name)
+    windows, stop = [], times[-1]
+    while stop - slice >= times[0] + EARLY:
+        windows.append(window(columns, prefix, stop - slice, stop, name))
+        stop -= slice
+    if len(windows) < 2:
+        raise SettledError(f"{name}: the run is shorter than two windows of {slice * 1e9:g} ns")
+    return windows
+
+
+def sensitivity(points, swing, integrator):
+    """Swing per volt of integrator, the secant from the settled end (swing, integrator) to the
+    latest of points, (integrator, swing) pairs from the latest back, whose swing lies SECANT or
+    more from the set point."""
+    for point_integrator, point_swing in points:
+        if abs(point_swing - swing) >= SECANT * swing:
+            if point_integrator == integrator:
+                break
+            return abs((point_swing - swing) / (point_integrator - integrator))
+    raise SettledError(f"the settled run's swing never moved {SECANT:.0%} from its set point of {swing:.4g} V pp, "
+                       "so it gives no sensitivity to the integrator")
+
+
+def regulated(late, before, slope):
+    """Problems that keep the settled run's last window (late) from being regulated, with the
+    window before it (before) and the sensitivity slope; an empty list when it is."""
+    problems = []
+    gap = late["means"]["vpeak"] - late["means"]["vrep"]
+    if abs(gap) > REGULATION:
+        problems.append(f"vpeak is {gap * 1e3:+.1f} mV from vrep, {REGULATION * 1e3:g} mV allowed")
+    moved = late["means"]["int"] - before["means"]["int"]
+    allowed = STOPPED * late["swing"] / slope
+    if abs(moved) > allowed:
+        problems.append(f"the integrator moved {moved * 1e3:+.2f} mV over {SLICE * 1e9:g} ns, "
+                        f"{allowed * 1e3:.2f} mV allowed")
+    change = late["swing"] / before["swing"] - 1
+    if abs(change) > STOPPED:
+        problems.append(f"the swing moved {change:+.2%} over {SLICE * 1e9:g} ns, {STOPPED:.0%} allowed")
+    return problems
+
+
+def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS):
+    """A settled state at band and vctrl, from runs of run(attempt, stop, lines), which must
+    simulate the oscillator for stop with lines (kick and .ic) added and return its columns.
+
+    The first run starts from the operating point. Each later one starts from the state the last
+    reached, kicked to its swing, and lasts twice as long, up to runs in all."""
+    lines = kick_line("ikick", prefix, GUESS_SWING, 3.2e9, KICK_GAIN)
+    gain, aim, stop, points = KICK_GAIN, GUESS_SWING, first, []
+    for attempt in range(runs):
+        name = f"settled run {attempt + 1} of band {band} at {vctrl:.3f} V"
+        columns = run(attempt, stop, lines)
+        windows = trajectory(columns, prefix, name)
+        opening = early(columns, prefix, name)
+        late, before = windows[0], windows[1]
+        points = [(each["means"]["int"], each["swing"]) for each in windows] + points
+        at_start = {node: columns[f"v({prefix}.{node})"][0] for node in PUSHED}
+        push = {node: opening["means"][node] - at_start[node] for node in PUSHED}
+        gain *= aim / opening["swing"]
+        aim = late["swing"]
+        try:
+            slope = sensitivity(points, late["swing"], late["means"]["int"])
+            problems = regulated(late, before, slope)
+        except SettledError as error:
+            slope, problems = None, [str(error)]
+        if not problems:
+            return State(band, vctrl, late["means"], push, late["swing"], slope, late["frequency"], gain,
+                         late["means"]["vpeak"] - late["means"]["vrep"], attempt + 1)
+        if attempt == runs - 1:
+            raise SettledError(f"band {band} at {vctrl:.3f} V did not settle in {runs} runs: " + "; ".join(problems))
+        reached = State(band, vctrl, late["means"], push, late["swing"], slope or 1.0, late["frequency"], gain, 0.0, 0)
+        lines = start_lines(prefix, reached, vctrl)
+        stop *= 2
+    raise SettledError("no settled run was made")
+
+
+def check(name, columns, prefix, state, start, stop):
+    """Figures of a short run's window [start, stop] against state; fails unless its swing is
+    within TOLERANCE of the set point and its integrator has stopped."""
+    figures = window(columns, prefix, start, stop, name)
+    times = columns["time"]
+    span = min(1e-9, (figures["stop"] - figures["start"]) / 4)
+    trace = columns[f"v({prefix}.int)"]
+    moved = (measure.average(times, trace, figures["stop"] - span, figures["stop"])
+             - measure.average(times, trace, figures["start"], figures["start"] + span))
+    deviation = figures["swing"] / state.swing - 1
+    result = {"swing": figures["swing"], "set_point": state.swing, "deviation": deviation, "moved": moved,
+              "allowed": state.allowed_move(), "frequency": figures["frequency"]}
+    if abs(deviation) > TOLERANCE or abs(moved) > state.allowed_move():
+        raise SettledError(f"{name}: swing {figures['swing']:.4f} V pp against the set point {state.swing:.4f} "
+                           f"({deviation:+.2%}, {TOLERANCE:.0%} allowed); the integrator moved {moved * 1e3:+.2f} mV "
+                           f"from {figures['start'] * 1e9:.1f} to {figures['stop'] * 1e9:.1f} ns, "
+                           f"{state.allowed_move() * 1e3:.2f} mV allowed")
+    return result
+
+
+def figures(state, label):
+    """Printable figures of a settled state, as (name, value) pairs."""
+    return [(f"{label}_swing_v", state.swing), (f"{label}_ghz", state.frequency / 1e9),
+            (f"{label}_vpeak_over_vrep_mv", state.gap * 1e3), (f"{label}_swing_per_v", state.sensitivity),
+            (f"{label}_int_v", state.values["int"]), (f"{label}_runs", state.runs)]
