@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
 import measure  # noqa: E402
+import settled  # noqa: E402
 
 
 class Receiver:
@@ -47,16 +48,28 @@ def test_ten_cycle_deck_holds_vctrl_until_the_dividers_release():
     assert loop.spice_time(loop.START_HOLD) in release
 
 
+FIT = {"kvco": 76e6}
+
+
+def split_corner(monkeypatch, kvcos=(76e6, 77e6, 75e6)):
+    """A corner for split_runs with the settled run and the other benches' Kvco faked."""
+    state = settled.State(24, 0.9, {node: 0.5 for node in settled.NODES}, {}, 2.4, 14.0, 3.2e9, 11e-3, -0.005, 2)
+    monkeypatch.setattr(loop, "settled_state", lambda corner, band, vctrl: state)
+    monkeypatch.setattr(loop, "loopgain_kvco", lambda corner, band, state: kvcos[1])
+    monkeypatch.setattr(loop, "model_kvco", lambda corner, band, state: kvcos[2])
+    return type("Corner", (), {"vdd": 1.8, "problem": None})()
+
+
 def test_split_runs_repeat_at_the_finest_step_any_run_needed(monkeypatch, capsys):
     calls = []
 
-    def attempt(corner, band, stop, finer, lines):
+    def attempt(corner, band, stop, finer, lines, state, kept):
         calls.append(finer)
         lines.append(f"pass = {finer}")
-        return {"locked": 1}, {0: [0, 1, 1, 1], 1: [1, 1, 2, 1], 2: [2, 2, 2, 2]}[finer]
+        return {"locked": 1}, {0: [0, 1, 1, 1], 1: [1, 1, 2, 1], 2: [2, 2, 2, 2]}[finer], FIT
 
     monkeypatch.setattr(loop, "split_attempt", attempt)
-    figures = loop.split_runs(None, 24, 4.5e-6)
+    figures = loop.split_runs(split_corner(monkeypatch), 24, 4.5e-6)
     assert calls == [0, 1, 2]
     printed = capsys.readouterr().out
     assert "pass = 2" in printed and "pass = 0" not in printed and "pass = 1" not in printed
@@ -67,12 +80,12 @@ def test_split_runs_repeat_at_the_finest_step_any_run_needed(monkeypatch, capsys
 def test_split_runs_once_when_the_steps_agree(monkeypatch, capsys):
     calls = []
 
-    def attempt(corner, band, stop, finer, lines):
+    def attempt(corner, band, stop, finer, lines, state, kept):
         calls.append(finer)
-        return {"locked": 0}, [finer] * 4
+        return {"locked": 0}, [finer] * 4, FIT
 
     monkeypatch.setattr(loop, "split_attempt", attempt)
-    loop.split_runs(None, 24, 4.5e-6)
+    loop.split_runs(split_corner(monkeypatch), 24, 4.5e-6)
     assert calls == [0]
     assert "ten_cycle_step_level = 0" in capsys.readouterr().out
 
@@ -91,7 +104,7 @@ def fake_oscillator(monkeypatch, whole_offset_hz):
 
     held = []
 
-    def whole(corner, band, vctrl, finer=0):
+    def whole(corner, band, vctrl, state=None, finer=0):
         held.append(vctrl)
         corner.step_levels[f"held_{len(held)}"] = finer
         return alone(corner, band, vctrl) + whole_offset_hz, (1e-9, 31e-9), 80e-12, f"held_{len(held)}"
@@ -104,7 +117,7 @@ def fake_oscillator(monkeypatch, whole_offset_hz):
 
 def test_held_run_moves_to_the_lock_point_it_shows(monkeypatch):
     held = fake_oscillator(monkeypatch, 2.8e6)
-    fit = loop.fit_oscillator(FitCorner(), 41)
+    fit = loop.fit_oscillator(FitCorner(), 41, None)
     assert held[0] == pytest.approx(0.85, abs=1e-6)
     assert len(held) == 2 and held[1] == pytest.approx(0.85 - 2.8e6 / 56e6, abs=1e-4)
     assert fit["held_vctrl"] == pytest.approx(held[1]) and fit["held_runs"] == ["held_1", "held_2"]
@@ -116,12 +129,12 @@ def test_two_held_runs_give_the_slope(monkeypatch):
     held = fake_oscillator(monkeypatch, 2.8e6)
     steeper = loop.held_frequency
 
-    def whole(corner, band, vctrl, finer=0):
-        frequency, edges, rise, name = steeper(corner, band, vctrl, finer)
+    def whole(corner, band, vctrl, state=None, finer=0):
+        frequency, edges, rise, name = steeper(corner, band, vctrl, state, finer)
         return frequency + 20e6 * (vctrl - 0.85), edges, rise, name
 
     monkeypatch.setattr(loop, "held_frequency", whole)
-    fit = loop.fit_oscillator(FitCorner(), 41)
+    fit = loop.fit_oscillator(FitCorner(), 41, None)
     assert len(held) == 2
     assert fit["kvco"] == pytest.approx(76e6, rel=1e-3)
     assert fit["f0"] + fit["kvco"] * (held[1] - 0.9) == pytest.approx(3.2e9 + 2.8e6 + 76e6 * (held[1] - 0.85), rel=1e-9)
@@ -129,7 +142,7 @@ def test_two_held_runs_give_the_slope(monkeypatch):
 
 def test_held_run_stays_when_the_lock_point_is_near(monkeypatch):
     held = fake_oscillator(monkeypatch, -0.2e6)
-    fit = loop.fit_oscillator(FitCorner(), 41)
+    fit = loop.fit_oscillator(FitCorner(), 41, None)
     assert len(held) == 1 and fit["held_runs"] == ["held_1"]
 
 
@@ -138,7 +151,7 @@ def stepped_oscillator(monkeypatch, overflowing):
     reading 2.8 MHz higher. A run at a vctrl in overflowing stops at level 0 and ends at level 2."""
     runs = []
 
-    def run(corner, band, vctrl, stop, start, step, finer=0):
+    def run(corner, band, vctrl, stop, start, step, finer=0, state=None):
         level = max(finer, 2 if round(vctrl, 3) in overflowing else 0)
         runs.append((round(vctrl, 3), finer, level))
         offset = vctrl - 0.9
@@ -170,7 +183,7 @@ def test_fit_takes_its_curvature_at_one_step(monkeypatch):
     the three points read 300 MHz/V^2 and turned over inside the pump window."""
     held = fake_oscillator(monkeypatch, 0.0)
     stepped_oscillator(monkeypatch, {0.8, 1.0})
-    fit = loop.fit_oscillator(FitCorner(), 9)
+    fit = loop.fit_oscillator(FitCorner(), 9, None)
     assert fit["kvco2"] == pytest.approx(20e6, rel=1e-6) and fit["alone_level"] == 2
     assert held
 
@@ -186,17 +199,17 @@ def test_lock_point_outside_the_pump_window_fails(monkeypatch, whole_offset_hz, 
 
     monkeypatch.setattr(loop, "oscillator_run", slow)
     if message is None:
-        assert loop.fit_oscillator(FitCorner(), 41)["held_vctrl"] == pytest.approx(0.85, abs=1e-6)
+        assert loop.fit_oscillator(FitCorner(), 41, None)["held_vctrl"] == pytest.approx(0.85, abs=1e-6)
         return
     with pytest.raises(loop.BenchError, match=f"outside the pump window.*|{message}"):
-        loop.fit_oscillator(FitCorner(), 0)
+        loop.fit_oscillator(FitCorner(), 0, None)
     assert held == []
 
 
 def test_held_run_outside_the_pump_window_fails(monkeypatch):
     held = fake_oscillator(monkeypatch, -35e6)
     with pytest.raises(loop.BenchError, match="the held run puts 3.2 GHz at vctrl 1.475 V, outside the pump window"):
-        loop.fit_oscillator(FitCorner(), 0)
+        loop.fit_oscillator(FitCorner(), 0, None)
     assert len(held) == 1
 
 
@@ -249,12 +262,12 @@ def test_split_runs_keep_a_level_all_runs_share(monkeypatch, capsys):
     """Held runs that overflowed to level 2 start the ten-cycle runs there, and one pass is enough."""
     calls = []
 
-    def attempt(corner, band, stop, finer, lines):
+    def attempt(corner, band, stop, finer, lines, state, kept):
         calls.append(finer)
-        return {"locked": 1}, [2, 2, 2, 2]
+        return {"locked": 1}, [2, 2, 2, 2], FIT
 
     monkeypatch.setattr(loop, "split_attempt", attempt)
-    loop.split_runs(None, 9, 4.5e-6)
+    loop.split_runs(split_corner(monkeypatch), 9, 4.5e-6)
     assert calls == [0]
     assert "ten_cycle_step_level = 2" in capsys.readouterr().out
 
@@ -274,7 +287,7 @@ def test_second_held_run_at_a_finer_step_remakes_the_first(monkeypatch):
     def alone(corner, band, vctrl, *_, **__):
         return 3.2e9 + 56e6 * (vctrl - 0.85), 0
 
-    def whole(corner, band, vctrl, finer=0):
+    def whole(corner, band, vctrl, state=None, finer=0):
         level = max(finer, corner.levels.get(round(vctrl, 2), 1))
         name = f"held_{len(calls)}"
         calls.append((round(vctrl, 2), finer, level))
@@ -283,7 +296,35 @@ def test_second_held_run_at_a_finer_step_remakes_the_first(monkeypatch):
 
     monkeypatch.setattr(loop, "oscillator_run", alone)
     monkeypatch.setattr(loop, "held_frequency", whole)
-    fit = loop.fit_oscillator(corner, 41)
+    fit = loop.fit_oscillator(corner, 41, None)
     assert [call[:2] for call in calls] == [(0.85, 0), (0.78, 0), (0.85, 1)]
     assert fit["level"] == 1
     assert fit["kvco"] == pytest.approx(76e6, rel=1e-3)
+
+
+def test_kvco_difference_takes_the_widest_pair_in_either_order():
+    assert loop.kvco_difference({"loop": 76e6, "loopgain": 80e6, "model": 77e6}) == pytest.approx(80 / 76 - 1)
+    assert loop.kvco_difference({"loop": 80e6, "loopgain": 76e6, "model": 77e6}) == pytest.approx(80 / 76 - 1)
+    with pytest.raises(loop.BenchError):
+        loop.kvco_difference({"loop": 76e6, "loopgain": -1.0})
+
+
+def test_split_runs_fail_when_kvco_disagrees(monkeypatch, capsys):
+    def attempt(corner, band, stop, finer, lines, state, kept):
+        return {"locked": 1}, [0] * 4, FIT
+
+    monkeypatch.setattr(loop, "split_attempt", attempt)
+    corner = split_corner(monkeypatch, kvcos=(76e6, 57e6, 76.5e6))
+    figures = loop.split_runs(corner, 24, 4.5e-6)
+    assert figures["kvco_difference_pct"] == pytest.approx((76.5 / 57 - 1) * 100)
+    assert "57.00" in corner.problem and "allowed" in corner.problem
+    agreeing = split_corner(monkeypatch)
+    loop.split_runs(agreeing, 24, 4.5e-6)
+    assert agreeing.problem is None
+
+
+def test_opening_error_against_the_start_offset_both_ways():
+    assert loop.opening_error([38e-12, 30e-12], 40e-12) == pytest.approx(-2e-12)
+    assert loop.opening_error([-34e-12, -30e-12], -60e-12) == pytest.approx(26e-12)
+    with pytest.raises(loop.BenchError):
+        loop.opening_error([], 40e-12)

@@ -42,3 +42,16 @@ def test_bad_sweep_files_fail(name):
 def test_sweep_without_the_vector_fails():
     with pytest.raises(model.BenchError):
         model.read_sweep(CASES / "sweep_down.txt", "v(vwin_hi)")
+
+
+def test_scaled_table_scales_each_band_about_its_middle():
+    rows = [(0, 0.4, 3.40e9, 50e6), (0, 0.9, 3.42e9, 40e6), (0, 1.4, 3.44e9, 30e6),
+            (1, 0.4, 3.30e9, 50e6), (1, 0.9, 3.32e9, 40e6), (1, 1.4, 3.34e9, 30e6)]
+    scaled = model.scaled_table(rows, 1.5, 2e6, 0.9)
+    assert scaled[0] == (0, 0.4, pytest.approx(3.42e9 + 2e6 - 1.5 * 20e6), pytest.approx(75e6))
+    assert scaled[4] == (1, 0.9, pytest.approx(3.32e9 + 2e6), pytest.approx(60e6))
+    assert scaled[5][2] == pytest.approx(3.32e9 + 2e6 + 30e6)
+    with pytest.raises(model.BenchError):
+        model.scaled_table(rows[:1] + rows[2:], 1.5, 0.0, 0.9)
+    with pytest.raises(model.BenchError):
+        model.scaled_table(rows, 0.0, 0.0, 0.9)

@@ -1,0 +1,145 @@
+"""Settled amplitude states: set point, stopped integrator, sensitivity and the short-run check."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import settled  # noqa: E402
+
+PREFIX = "xosc.xvco"
+FREQUENCY = 3.2e9
+
+
+def waveform(stop, swing, integrator, step=10e-12, gap=-0.005, pushed=0.0):
+    """Columns of a run: the tank at swing(t) V pp and 3.2 GHz, int at integrator(t), every other
+    node at 0.5 V, vpeak gap from vrep, and the pushed nodes offset by pushed."""
+    count = int(round(stop / step)) + 1
+    times = [index * step for index in range(count)]
+    columns = {"time": times}
+    difference = [swing(time) / 2 * math.sin(2 * math.pi * FREQUENCY * time) for time in times]
+    columns["v(xosc.tank_p)"] = [1.8 + value / 2 for value in difference]
+    columns["v(xosc.tank_n)"] = [1.8 - value / 2 for value in difference]
+    for node in settled.NODES:
+        level = 0.5 + (pushed if node in settled.PUSHED else 0.0)
+        columns[f"v({PREFIX}.{node})"] = [level] * count
+    columns[f"v({PREFIX}.int)"] = [integrator(time) for time in times]
+    columns[f"v({PREFIX}.vpeak)"] = [0.3 + gap] * count
+    columns[f"v({PREFIX}.vrep)"] = [0.3] * count
+    return columns
+
+
+def state(swing=2.4, slope=14.0):
+    values = {node: 0.5 for node in settled.NODES}
+    return settled.State(20, 0.9, values, {"var_p": -0.02, "vwell": 0.03}, swing, slope, FREQUENCY, 11e-3, -0.005, 2)
+
+
+def test_window_reads_swing_and_frequency():
+    columns = waveform(12e-9, lambda time: 2.4, lambda time: 0.69)
+    figures = settled.window(columns, PREFIX, 2e-9, 10e-9)
+    assert figures["swing"] == pytest.approx(2.4, rel=2e-3)
+    assert figures["frequency"] == pytest.approx(FREQUENCY, rel=1e-4)
+    assert figures["means"]["int"] == pytest.approx(0.69)
+
+
+def test_sensitivity_is_the_secant_to_the_last_point_far_enough_away():
+    # From the latest back: within 5 % (ignored), then 2.7 V pp at 0.67 V
+    points = [(0.6927, 2.43), (0.690, 2.47), (0.67, 2.70), (0.60, 3.0)]
+    assert settled.sensitivity(points, 2.43, 0.6927) == pytest.approx(0.27 / 0.0227)
+    # A swing that rose to its set point from below gives the same magnitude
+    rising = [(0.30, 2.43), (0.29, 2.40), (0.28, 2.10)]
+    assert settled.sensitivity(rising, 2.43, 0.30) == pytest.approx(0.33 / 0.02)
+    with pytest.raises(settled.SettledError, match="no sensitivity"):
+        settled.sensitivity([(0.69, 2.43), (0.68, 2.45)], 2.43, 0.69)
+
+
+def test_regulation_needs_vpeak_at_vrep_and_a_still_integrator():
+    late = {"swing": 2.4, "means": {"vpeak": 0.295, "vrep": 0.3, "int": 0.690}}
+    before = {"swing": 2.4, "means": {"vpeak": 0.295, "vrep": 0.3, "int": 0.6899}}
+    assert settled.regulated(late, before, 14.0) == []
+    # 2.4 V pp at 14 V/V allows 1.7 mV of integrator a window, either way
+    for moved in (+0.002, -0.002):
+        ramp = dict(before, means=dict(before["means"], int=0.690 - moved))
+        assert any("integrator" in problem for problem in settled.regulated(late, ramp, 14.0))
+    for gap in (+0.03, -0.045):
+        floor = dict(late, means=dict(late["means"], vpeak=0.3 + gap))
+        assert any("vpeak" in problem for problem in settled.regulated(floor, before, 14.0))
+
+
+def test_settle_doubles_until_regulated():
+    calls = []
+
+    def run(attempt, stop, lines):
+        calls.append((attempt, stop, lines))
+        if attempt == 0:
+            # The integrator still slews from the operating point at the end
+            return waveform(stop, lambda time: 3.0, lambda time: 0.1 + 5e6 * time, pushed=-0.02)
+        # Settling with 10 ns from 0.45 V: swing 2.4 V pp + 14 V/V of integrator error
+        integrator = lambda time: 0.69 - 0.24 * math.exp(-time / 10e-9)  # noqa: E731
+        return waveform(stop, lambda time: 2.4 + 14 * (0.69 - integrator(time)), integrator)
+
+    found = settled.settle(run, PREFIX, 20, 0.9, first=40e-9)
+    assert [call[:2] for call in calls] == [(0, 40e-9), (1, 80e-9)]
+    assert ".ic " in calls[1][2] and "ikick xosc.tank_n xosc.tank_p" in calls[1][2]
+    assert found.runs == 2
+    assert found.swing == pytest.approx(2.4, rel=2e-3)
+    assert found.sensitivity == pytest.approx(14.0, rel=0.05)
+    assert found.values["int"] == pytest.approx(0.69, abs=2e-4)
+
+
+def test_settle_fails_on_a_run_still_ramping():
+    def run(attempt, stop, lines):
+        return waveform(stop, lambda time: 3.0 - 20e6 * time, lambda time: 0.1 + 20e6 * time)
+
+    with pytest.raises(settled.SettledError, match="did not settle in 3 runs.*integrator moved"):
+        settled.settle(run, PREFIX, 20, 0.9, first=20e-9)
+
+
+def test_start_takes_off_the_push_and_follows_vctrl():
+    values = state().start(0.95)
+    assert values["var_p"] == pytest.approx(0.52)
+    assert values["vwell"] == pytest.approx(0.5 - 0.03 + 0.05)
+    assert values["int"] == pytest.approx(0.5)
+
+
+def test_kick_scales_with_swing_and_tank_capacitance():
+    line = settled.kick_line("ikick", PREFIX, 2.0, 1.6e9, 10e-3)
+    assert line.startswith("ikick xosc.tank_n xosc.tank_p pulse(0 0.08 ")
+    assert settled.kick_line("ikick0", "xvco", 2.0, 3.2e9, 10e-3).startswith("ikick0 tank_n tank_p pulse(0 0.02 ")
+    with pytest.raises(settled.SettledError):
+        settled.kick_line("ikick", PREFIX, 0.0, 3.2e9, 10e-3)
+
+
+@pytest.mark.parametrize("swing", [2.4 * 1.03, 2.4 * 0.97])
+def test_check_fails_off_the_set_point_either_way(swing):
+    columns = waveform(16e-9, lambda time: swing, lambda time: 0.5)
+    with pytest.raises(settled.SettledError, match="set point 2.4000"):
+        settled.check("lock run", columns, PREFIX, state(), 6e-9, 16e-9)
+
+
+def test_check_passes_a_settled_run_and_fails_a_ramping_one():
+    columns = waveform(16e-9, lambda time: 2.4 * 1.01, lambda time: 0.5)
+    figures = settled.check("lock run", columns, PREFIX, state(), 6e-9, 16e-9)
+    assert figures["deviation"] == pytest.approx(0.01, abs=2e-3)
+    assert abs(figures["moved"]) < 1e-9
+    # 0.3 mV/ns over about 9 ns of the window is 2.7 mV against 1.7 allowed
+    for rate in (0.3e6, -0.3e6):
+        ramping = waveform(16e-9, lambda time: 2.4, lambda time: 0.5 + rate * time)
+        with pytest.raises(settled.SettledError, match="integrator moved"):
+            settled.check("ramping run", ramping, PREFIX, state(), 6e-9, 16e-9)
+
+
+def test_missing_node_or_garbled_record_fails():
+    columns = waveform(16e-9, lambda time: 2.4, lambda time: 0.5)
+    del columns[f"v({PREFIX}.vwell)"]
+    with pytest.raises(settled.SettledError, match="no v\\(xosc.xvco.vwell\\)"):
+        settled.check("short run", columns, PREFIX, state(), 6e-9, 16e-9)
+    garbled = waveform(16e-9, lambda time: 2.4, lambda time: 0.5)
+    garbled["v(xosc.tank_p)"][100] = float("nan")
+    with pytest.raises(settled.SettledError, match="not a number"):
+        settled.check("short run", garbled, PREFIX, state(), 6e-9, 16e-9)
+    dead = waveform(16e-9, lambda time: 0.0, lambda time: 0.5)
+    with pytest.raises(settled.SettledError, match="did not run"):
+        settled.check("short run", dead, PREFIX, state(), 6e-9, 16e-9)
