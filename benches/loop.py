@@ -49,6 +49,7 @@ ALONE_START = 6e-9
 # The fit's, loopgain's and the model bench's Kvco at the lock band must agree this closely.
 KVCO_AGREEMENT = 0.05
 OSC_PREFIX = "xosc.xvco"
+STATE_REUSE = 0.01
 TOP_PREFIX = "xtop.xvco"
 MODEL_STEP = ROOT / "build" / "model" / "step"
 VCTRL_MIN, VCTRL_MAX = 0.4, 1.4
@@ -79,6 +80,7 @@ class Corner(bench.Corner):
         self.receiver = None
         self.checks = {}
         self.problem = None
+        self.states = {}
 
 
 def settled_check(name, columns, prefix, state, start, stop):
@@ -88,14 +90,25 @@ def settled_check(name, columns, prefix, state, start, stop):
         raise BenchError(str(error)) from None
 
 
-def settled_state(corner, band, vctrl):
+def state_at(corner, band, vctrl):
+    """The band's settled state at vctrl: the nearest one made, when within STATE_REUSE, or a
+    settled run started from it. The state's integrator depends on vctrl through the tank's loss,
+    and started 0.1 V away a run opens about 2 % off its set point."""
+    near = min(corner.states, key=lambda made: abs(made - vctrl))
+    if abs(near - vctrl) <= STATE_REUSE:
+        return corner.states[near]
+    corner.states[vctrl] = settled_state(corner, band, vctrl, corner.states[near])
+    return corner.states[vctrl]
+
+
+def settled_state(corner, band, vctrl, start=None):
     """The band's settled amplitude state at vctrl, from runs of the oscillator alone with vctrl
-    held through 100 ohm and 1 pF, at the ten-cycle runs' step limit."""
+    held through 100 ohm and 1 pF, at the ten-cycle runs' step limit, started from start where given."""
     levels = {"bias_en": 1, "vco_en": 1} | band_levels(band)
     vectors = settled.vectors(OSC_PREFIX)
 
     def run(attempt, stop, lines):
-        name = f"settled_b{band:02d}_{attempt}"
+        name = f"settled_b{band:02d}_{vctrl:.3f}_{attempt}".replace(".", "p")
         body = f"""vdd vdd 0 {{vdd}}
 vvctrl vctrl_source 0 {vctrl:.6f}
 rvctrl vctrl_source vctrl 100
@@ -109,7 +122,9 @@ xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
         return measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
 
     try:
-        return settled.settle(run, OSC_PREFIX, band, vctrl)
+        if start is None:
+            return settled.settle(run, OSC_PREFIX, band, vctrl)
+        return settled.settle(run, OSC_PREFIX, band, vctrl, settled.NEARBY, start=start)
     except settled.SettledError as error:
         raise BenchError(str(error)) from None
 
@@ -293,19 +308,22 @@ xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
     return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), corner.step_levels[name]
 
 
-def tuning_points(corner, band, voltages, stop, start, step, state=None):
+def tuning_points(corner, band, voltages, stop, start, step, states=None):
     """The oscillator alone at each of voltages, every run at one step limit. Returns the
     frequencies and that limit's level.
 
     A varactor overflow sends a run to a finer step limit, which moves the frequency by about
     0.1 %. Three points 0.1 V apart would read that as hundreds of MHz/V^2 of curvature, so
     every run left coarser than the finest is made again at the finest level."""
-    runs = {vctrl: oscillator_run(corner, band, vctrl, stop, start, step, state=state) for vctrl in voltages}
+    def state(vctrl):
+        return states(vctrl) if states else None
+
+    runs = {vctrl: oscillator_run(corner, band, vctrl, stop, start, step, state=state(vctrl)) for vctrl in voltages}
     while len({level for _, level in runs.values()}) > 1:
         finest = max(level for _, level in runs.values())
         for vctrl, (_, level) in list(runs.items()):
             if level < finest:
-                runs[vctrl] = oscillator_run(corner, band, vctrl, stop, start, step, finest, state)
+                runs[vctrl] = oscillator_run(corner, band, vctrl, stop, start, step, finest, state(vctrl))
     return [runs[vctrl][0] for vctrl in voltages], runs[voltages[0]][1]
 
 
@@ -480,7 +498,7 @@ def behavioural_top(fit, load):
     return "\n".join(line for line in kept if not (line.split() and line.split()[0].lower().startswith("cw_") and line.split()[1] not in nets))
 
 
-def fit_oscillator(corner, band, state, finer=0, kept=None):
+def fit_oscillator(corner, band, states, finer=0, kept=None):
     """f0 at vdd/2, kvco and kvco2 of the band, matched to the transistor oscillator as the ten-cycle runs see it.
 
     Runs of the oscillator alone give the curve's shape and a first guess at where it crosses
@@ -493,7 +511,7 @@ def fit_oscillator(corner, band, state, finer=0, kept=None):
     kept = {} if kept is None else kept
     if "alone" not in kept:
         kept["alone"] = tuning_points(corner, band, [middle - step, middle, middle + step], stop=ALONE_STOP,
-                                      start=ALONE_START, step=1 / TARGET_HZ / 50, state=state)
+                                      start=ALONE_START, step=1 / TARGET_HZ / 50, states=states)
     (low, mid, high), alone_level = kept["alone"]
     kvco = (high - low) / (2 * step)
     kvco2 = (high - 2 * mid + low) / (2 * step * step)
@@ -501,7 +519,8 @@ def fit_oscillator(corner, band, state, finer=0, kept=None):
 
     anchor = middle + measure.tuning_offset(mid - TARGET_HZ, kvco, kvco2)
     inside_window(band, anchor, "the oscillator alone")
-    held, edges, rise, name = held_frequency(corner, band, anchor, state, finer)
+    state = states or (lambda vctrl: None)
+    held, edges, rise, name = held_frequency(corner, band, anchor, state(anchor), finer)
     names = [name]
     level = corner.step_levels[name]
 
@@ -514,13 +533,13 @@ def fit_oscillator(corner, band, state, finer=0, kept=None):
         inside_window(band, moved, "the held run")
         first, first_held = anchor, held
         anchor = moved
-        held, edges, rise, name = held_frequency(corner, band, anchor, state, level)
+        held, edges, rise, name = held_frequency(corner, band, anchor, state(anchor), level)
         names.append(name)
         # The slope between two held runs at different step limits would carry the limit's
         # frequency shift, so the first is made again at the second's finer level.
         if corner.step_levels[name] > level:
             level = corner.step_levels[name]
-            first_held = held_frequency(corner, band, first, state, level)[0]
+            first_held = held_frequency(corner, band, first, state(first), level)[0]
         kvco = (held - first_held) / (anchor - first) - kvco2 * (anchor + first - 2 * middle)
 
     # The model and the settling run start at vdd/2, so the fit is written there. A phase step
@@ -854,12 +873,12 @@ def model_step(corner, fit, parts, vc0, cycles):
     return [row[1] * 1e-12 for row in rows]
 
 
-def split_attempt(corner, band, stop, finer, lines, state, kept):
+def split_attempt(corner, band, stop, finer, lines, states, kept):
     """One pass of the split runs with the held and ten-cycle runs started finer levels finer,
-    and every short transistor run started from state. Its printed lines go to lines. Runs that
+    and every short transistor run started from states(vctrl). Its printed lines go to lines. Runs that
     a finer step does not void (the oscillator alone, the wells) are kept in kept for the next
     pass. Returns the figures, the finest level that the held and ten-cycle runs reached, and the fit."""
-    fit = fit_oscillator(corner, band, state, finer, kept)
+    fit = fit_oscillator(corner, band, states, finer, kept)
     for key in ("f0", "kvco", "kvco2"):
         lines.append(f"fit_{key} = {fit[key]:.6g}")
     lines.append(f"held_vctrl_v = {fit['held_vctrl']:.6g}")
@@ -932,8 +951,8 @@ def split_attempt(corner, band, stop, finer, lines, state, kept):
 
     # fb_clk late by 50 ps against the settled offset must pump up more than early by 50 ps.
     settled = settle["phase_error_ps"] * 1e-12
-    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled + 50e-12, "cycles_lead", state, fit["level"])
-    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled - 50e-12, "cycles_lag", state, fit["level"])
+    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled + 50e-12, "cycles_lead", states(vctrl), fit["level"])
+    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled - 50e-12, "cycles_lag", states(vctrl), fit["level"])
     for prefix, figures in (("cycles_lead", lead), ("cycles_lag", lag)):
         for name, value in figures.items():
             if name != "errors":
@@ -974,13 +993,18 @@ def split_runs(corner, band, stop):
     overflows further."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     state = settled_state(corner, band, corner.vdd / 2)
+    corner.states = {corner.vdd / 2: state}
+
+    def states(vctrl):
+        return state_at(corner, band, vctrl)
+
     for name, value in settled.figures(state, "settled"):
         print(f"{name} = {value:.6g}")
     print(f"settled_int_allowed_mv = {state.allowed_move() * 1e3:.4g}")
     finer, kept, passes = 0, {}, 0
     while True:
         lines = []
-        figures, levels, fit = split_attempt(corner, band, stop, finer, lines, state, kept)
+        figures, levels, fit = split_attempt(corner, band, stop, finer, lines, states, kept)
         passes += 1
         finer = max(levels)
         if min(levels) == finer:
@@ -990,7 +1014,7 @@ def split_runs(corner, band, stop):
     print(f"ten_cycle_step_level = {finer}")
     print(f"split_passes = {passes}")
     # loopgain's and the model bench's own Kvco measurements, at this band and from this state
-    kvcos = {"loop": fit["kvco"], "loopgain": loopgain_kvco(corner, band, state), "model": model_kvco(corner, band, state)}
+    kvcos = {"loop": fit["kvco"], "loopgain": loopgain_kvco(corner, band, states), "model": model_kvco(corner, band, states)}
     difference = kvco_difference(kvcos)
     ended = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["run_minutes"] = (ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime) / 60
@@ -1013,14 +1037,14 @@ def kvco_difference(kvcos):
     return max(values) / min(values) - 1
 
 
-def loopgain_kvco(corner, band, state):
+def loopgain_kvco(corner, band, states):
     import loopgain
-    return loopgain.lock_kvco(corner, band, state, name="loopgain_kvco")["kvco_hz_v"]
+    return loopgain.lock_kvco(corner, band, states, name="loopgain_kvco")["kvco_hz_v"]
 
 
-def model_kvco(corner, band, state):
+def model_kvco(corner, band, states):
     import model
-    return model.lock_kvco(model.Corner(), band, state, name="model_kvco")["kvco_hz_v"]
+    return model.lock_kvco(model.Corner(), band, states, name="model_kvco")["kvco_hz_v"]
 
 
 def judge(corner, data):

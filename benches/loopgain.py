@@ -149,35 +149,39 @@ def oscillator_runs(corner, name, cases, stop, settle):
     return frequencies, delays
 
 
-def settled_state(corner, band, name="settled"):
-    """The band's settled amplitude state at vdd/2, from one oscillator of oscillator_transient."""
-    middle = corner.vdd / 2
+def settled_state(corner, band, vctrl, start=None, name="settled"):
+    """The band's settled amplitude state at vctrl, from one oscillator of oscillator_transient,
+    started from start (a settled state at another vctrl) where given."""
     prefix = "xosc0.xvco"
+    label = f"{name}_{vctrl:.3f}".replace(".", "p")
 
     def run(attempt, stop, lines):
-        return oscillator_transient(corner, f"{name}{attempt}", [(band, middle, False)], stop,
+        return oscillator_transient(corner, f"{label}_{attempt}", [(band, vctrl, False)], stop,
                                     {0: lines.replace("ikick ", "ikick0 ", 1)}, settled.vectors(prefix))[1]
 
     try:
-        return settled.settle(run, prefix, band, middle)
+        if start is None:
+            return settled.settle(run, prefix, band, vctrl)
+        return settled.settle(run, prefix, band, vctrl, settled.NEARBY, start=start)
     except settled.SettledError as error:
         raise BenchError(f"{name}: {error}") from None
 
 
-def lock_kvco(corner, band, state, name="kvco"):
+def lock_kvco(corner, band, states, name="kvco"):
     """f0 at vdd/2, Kvco and its curvature at the band from vdd/2 and vdd/2 +- KVCO_STEP, every
-    oscillator started from state and checked against its set point over the last SETTLED_WINDOW."""
+    oscillator started from states(vctrl) and checked against its set point over the last SETTLED_WINDOW."""
     middle = corner.vdd / 2
     points = (middle, middle - KVCO_STEP, middle + KVCO_STEP)
     cases = [(band, vctrl, False) for vctrl in points]
-    starts = {index: settled.start_lines(f"xosc{index}.xvco", state, vctrl, f"ikick{index}")
+    found = {vctrl: states(vctrl) for vctrl in points}
+    starts = {index: settled.start_lines(f"xosc{index}.xvco", found[vctrl], vctrl, f"ikick{index}")
               for index, vctrl in enumerate(points)}
     extra = [vector for index in range(len(points)) for vector in settled.vectors(f"xosc{index}.xvco")]
     _, columns = oscillator_transient(corner, name, cases, SETTLED_STOP, starts, extra)
     checks = []
     for index, vctrl in enumerate(points):
         try:
-            checks.append(settled.check(f"{name}: band {band} at {vctrl:.3f} V", columns, f"xosc{index}.xvco", state,
+            checks.append(settled.check(f"{name}: band {band} at {vctrl:.3f} V", columns, f"xosc{index}.xvco", found[vctrl],
                                         SETTLED_STOP - SETTLED_WINDOW, SETTLED_STOP))
         except settled.SettledError as error:
             raise BenchError(str(error)) from None
@@ -591,8 +595,16 @@ def main():
         print(f"f_band{band:02d}_ghz = {frequency / 1e9:.5f}")
 
     # Kvco and f0 at the band from settled starts. The search's runs end at the start-up swing.
-    state = settled_state(corner, oscillator["band"])
-    locked = lock_kvco(corner, oscillator["band"], state)
+    band = oscillator["band"]
+    state = settled_state(corner, band, middle)
+    made = {middle: state}
+
+    def states(vctrl):
+        if vctrl not in made:
+            made[vctrl] = settled_state(corner, band, vctrl, state)
+        return made[vctrl]
+
+    locked = lock_kvco(corner, band, states)
     oscillator |= {key: locked[key] for key in ("f0_hz", "kvco_hz_v", "kvco2_hz_v2")}
     for name, value in settled.figures(state, "settled"):
         print(f"{name} = {value:.6g}")
@@ -601,6 +613,7 @@ def main():
         print(f"kvco_{vctrl}_swing_error_pct = {check['deviation'] * 100:.4g}")
         print(f"kvco_{vctrl}_int_moved_mv = {check['moved'] * 1e3:.4g}")
     print(f"kvco_int_allowed_mv = {state.allowed_move() * 1e3:.4g}")
+    print(f"settled_states = {len(made)}")
 
     blocks = block_runs(corner) | vctrl_load(corner, oscillator["band"])
     filter_values = blocks["filter"]

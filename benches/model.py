@@ -530,22 +530,25 @@ def settled_transient(corner, name, band, vctrl, stop, lines, finer=0):
     return measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors]), corner.step_levels[name]
 
 
-def lock_state(corner, band):
-    """The band's settled amplitude state at vdd/2."""
-    middle = corner.vdd / 2
+def lock_state(corner, band, vctrl, start=None):
+    """The band's settled amplitude state at vctrl, started from start (a settled state at another
+    vctrl) where given."""
+    label = f"settled_b{band:02d}_v{vctrl * 1000:04.0f}"
 
     def run(attempt, stop, lines):
-        return settled_transient(corner, f"settled_b{band:02d}_{attempt}", band, middle, stop, lines)[0]
+        return settled_transient(corner, f"{label}_{attempt}", band, vctrl, stop, lines)[0]
 
     try:
-        return settled.settle(run, PREFIX, band, middle)
+        if start is None:
+            return settled.settle(run, PREFIX, band, vctrl)
+        return settled.settle(run, PREFIX, band, vctrl, settled.NEARBY, start=start)
     except settled.SettledError as error:
         raise BenchError(str(error)) from None
 
 
-def lock_kvco(corner, band, state, name="lock"):
+def lock_kvco(corner, band, states, name="lock"):
     """f0 at vdd/2, Kvco and its curvature at the band from vdd/2 and vdd/2 +- KVCO_STEP, each run
-    started from state and checked against its set point over its last SETTLED_WINDOW. A run that
+    started from states(vctrl) and checked against its set point over its last SETTLED_WINDOW. A run that
     a varactor overflow sent to a finer step is matched by running the others at that step too."""
     middle = corner.vdd / 2
     points = (middle, middle - KVCO_STEP, middle + KVCO_STEP)
@@ -554,9 +557,9 @@ def lock_kvco(corner, band, state, name="lock"):
     def run(vctrl, finer):
         label = f"{name}_b{band:02d}_v{vctrl * 1000:04.0f}"
         columns, level = settled_transient(corner, label, band, vctrl, SETTLED_STOP,
-                                           settled.start_lines(PREFIX, state, vctrl), finer)
+                                           settled.start_lines(PREFIX, states(vctrl), vctrl), finer)
         try:
-            check = settled.check(f"{label}: band {band} at {vctrl:.3f} V", columns, PREFIX, state,
+            check = settled.check(f"{label}: band {band} at {vctrl:.3f} V", columns, PREFIX, states(vctrl),
                                   SETTLED_STOP - SETTLED_WINDOW, SETTLED_STOP)
         except settled.SettledError as error:
             raise BenchError(str(error)) from None
@@ -696,8 +699,15 @@ def main():
     window = window_thresholds(corner)
     middle = corner.vdd / 2
     band = tank.nearest_band(table["fit"], TARGET_HZ, middle)
-    state = lock_state(corner, band)
-    locked = lock_kvco(corner, band, state)
+    state = lock_state(corner, band, middle)
+    made = {middle: state}
+
+    def states(vctrl):
+        if vctrl not in made:
+            made[vctrl] = lock_state(corner, band, vctrl, state)
+        return made[vctrl]
+
+    locked = lock_kvco(corner, band, states)
     values = parameters(corner, table, pump, lpf, reset, locked)
     params = corner.folder / "model.params"
     write_parameters(params, corner, values)

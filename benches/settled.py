@@ -37,6 +37,8 @@ SLICE = 5e-9
 # twice as long, at most RUNS in all.
 FIRST = 60e-9
 RUNS = 3
+# A settled run from a settled state at a nearby vctrl
+NEARBY = 30e-9
 # Kick across the tank, amperes per volt of differential swing peak to peak at 3.2 GHz, corrected
 # after each run from the swing it gave. The first run aims at GUESS_SWING.
 KICK_GAIN = 11e-3
@@ -198,14 +200,19 @@ def regulated(late, before, slope):
     return problems
 
 
-def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS):
+def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None):
     """A settled state at band and vctrl, from runs of run(attempt, stop, lines), which must
     simulate the oscillator for stop with lines (kick and .ic) added and return its columns.
 
-    The first run starts from the operating point. Each later one starts from the state the last
-    reached, kicked to its swing, and lasts twice as long, up to runs in all."""
-    lines = kick_line("ikick", prefix, GUESS_SWING, 3.2e9, KICK_GAIN)
-    gain, aim, stop, points = KICK_GAIN, GUESS_SWING, first, []
+    The first run starts from the operating point, or from start, a settled state of the same
+    band at another vctrl, whose sensitivity it then keeps. Each later one starts from the state
+    the last reached, kicked to its swing, and lasts twice as long, up to runs in all."""
+    if start is None:
+        lines = kick_line("ikick", prefix, GUESS_SWING, 3.2e9, KICK_GAIN)
+        gain, aim = KICK_GAIN, GUESS_SWING
+    else:
+        lines, gain, aim = start_lines(prefix, start, vctrl), start.kick_gain, start.swing
+    stop, points = first, []
     for attempt in range(runs):
         name = f"settled run {attempt + 1} of band {band} at {vctrl:.3f} V"
         columns = run(attempt, stop, lines)
@@ -218,7 +225,7 @@ def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS):
         gain *= aim / opening["swing"]
         aim = late["swing"]
         try:
-            slope = sensitivity(points, late["swing"], late["means"]["int"])
+            slope = start.sensitivity if start else sensitivity(points, late["swing"], late["means"]["int"])
             problems = regulated(late, before, slope)
         except SettledError as error:
             slope, problems = None, [str(error)]

@@ -143,3 +143,18 @@ def test_missing_node_or_garbled_record_fails():
     dead = waveform(16e-9, lambda time: 0.0, lambda time: 0.5)
     with pytest.raises(settled.SettledError, match="did not run"):
         settled.check("short run", dead, PREFIX, state(), 6e-9, 16e-9)
+
+
+def test_settle_from_a_nearby_state_keeps_its_sensitivity():
+    calls = []
+
+    def run(attempt, stop, lines):
+        calls.append(lines)
+        # 2 % off and closing in 5 ns: no window lies 5 % from the set point
+        return waveform(stop, lambda time: 2.45 - 0.05 * (1 - math.exp(-time / 5e-9)),
+                        lambda time: 0.69 + 0.0036 * (1 - math.exp(-time / 5e-9)))
+
+    found = settled.settle(run, PREFIX, 20, 1.0, first=30e-9, start=state())
+    assert len(calls) == 1 and ".ic " in calls[0]
+    assert found.sensitivity == 14.0 and found.vctrl == 1.0
+    assert found.swing == pytest.approx(2.4, rel=2e-3)
