@@ -37,15 +37,13 @@ TEN_CYCLE_STEP = 5e-12
 HELD_MOVE = 0.01
 COLLAPSE = "Timestep too small"
 # The ten-cycle runs judge ten reference cycles that start this many cycles after the pump is
-# turned on.
+# turned on. The held run reads the frequency over the first HELD_CYCLES of them.
 PUMP_CYCLES = 1
 CYCLES = 10
+HELD_CYCLES = 4
 DRIFT_LIMIT = 2e-12
 # The first judged edge of each ten-cycle run against the settled error plus its offset
 OPENING_LIMIT = 5e-12
-# Oscillator-alone runs of the fit, started settled, and judged from ALONE_START
-ALONE_STOP = 16e-9
-ALONE_START = 6e-9
 # The fit's, loopgain's and the model bench's Kvco at the lock band must agree this closely.
 KVCO_AGREEMENT = 0.05
 OSC_PREFIX = "xosc.xvco"
@@ -81,6 +79,7 @@ class Corner(bench.Corner):
         self.checks = {}
         self.problem = None
         self.states = {}
+        self.notes = []
 
 
 def settled_check(name, columns, prefix, state, start, stop):
@@ -101,14 +100,15 @@ def state_at(corner, band, vctrl):
     return corner.states[vctrl]
 
 
-def settled_state(corner, band, vctrl, start=None):
+def settled_state(corner, band, vctrl, start=None, first=settled.NEARBY, finer=0, label="settled"):
     """The band's settled amplitude state at vctrl, from runs of the oscillator alone with vctrl
-    held through 100 ohm and 1 pF, at the ten-cycle runs' step limit, started from start where given."""
+    held through 100 ohm and 1 pF, at the ten-cycle runs' step limit, started from start where
+    given and finer levels finer."""
     levels = {"bias_en": 1, "vco_en": 1} | band_levels(band)
     vectors = settled.vectors(OSC_PREFIX)
 
-    def run(attempt, stop, lines):
-        name = f"settled_b{band:02d}_{vctrl:.3f}_{attempt}".replace(".", "p")
+    def run(attempt, stop, lines, level):
+        name = f"{label}_b{band:02d}_{vctrl:.3f}_{attempt}".replace(".", "p")
         body = f"""vdd vdd 0 {{vdd}}
 vvctrl vctrl_source 0 {vctrl:.6f}
 rvctrl vctrl_source vctrl 100
@@ -118,15 +118,28 @@ cvctrl vctrl 0 1p
 xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
 {lines}
 {transient(name, stop, TEN_CYCLE_STEP, vectors)}"""
-        ngspice(corner, name, body)
-        return measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
+        ngspice(corner, name, body, level)
+        return measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors]), corner.step_levels[name]
 
     try:
         if start is None:
-            return settled.settle(run, OSC_PREFIX, band, vctrl)
-        return settled.settle(run, OSC_PREFIX, band, vctrl, settled.NEARBY, start=start)
+            return settled.settle(run, OSC_PREFIX, band, vctrl, finer=finer)
+        return settled.settle(run, OSC_PREFIX, band, vctrl, first, start=start, finer=finer)
     except settled.SettledError as error:
         raise BenchError(str(error)) from None
+
+
+def alone_points(corner, band, voltages, states):
+    """Frequencies of the oscillator alone at voltages, read from the regulated end of each one's
+    settled run, all at one step level, and that level. A state left coarser than the finest is
+    made again from itself at the finest."""
+    def remake(state, level):
+        again = settled_state(corner, band, state.vctrl, state, settled.SAME, level, "again")
+        corner.states[state.vctrl] = again
+        return again
+
+    found = settled.at_one_level([states(vctrl) for vctrl in voltages], remake)
+    return [state.frequency for state in found], found[0].level
 
 
 def ngspice(corner, name, body, finer=0):
@@ -273,13 +286,12 @@ def oscillator_frequency(corner, band, vctrl, stop=14e-9, start=6e-9, step=5e-12
     return oscillator_run(corner, band, vctrl, stop, start, step)[0]
 
 
-def oscillator_run(corner, band, vctrl, stop, start, step, finer=0, state=None):
-    """oscillator_frequency started finer levels finer, and from state where given, which the run
-    is then checked against from start on. Returns the frequency and the level the run ended at."""
+def oscillator_run(corner, band, vctrl, stop, start, step, finer=0):
+    """oscillator_frequency started finer levels finer. Returns the frequency and the level the run ended at."""
     name = f"osc_b{band:02d}_{vctrl:.3f}_{stop * 1e9:.0f}".replace(".", "p")
     levels = {"bias_en": 1, "vco_en": 1} | band_levels(band)
-    kick = KICK.replace("xtop.", "xosc.") if state is None else settled.start_lines(OSC_PREFIX, state, vctrl)
-    vectors = ["v(xosc.clk1g6)"] + ([] if state is None else settled.vectors(OSC_PREFIX))
+    kick = KICK.replace("xtop.", "xosc.")
+    vectors = ["v(xosc.clk1g6)"]
     body = f"""vdd vdd 0 {{vdd}}
 vvctrl vctrl 0 {vctrl}
 {logic_drivers(levels)}
@@ -300,31 +312,10 @@ xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
                 raise
             level += 1
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
-    if state is not None:
-        corner.checks[name] = settled_check(name, columns, OSC_PREFIX, state, start, stop)
     edges = [edge for edge in measure.crossings(columns["time"], columns["v(xosc.clk1g6)"], corner.vdd / 2) if edge > start]
     if len(edges) < 8:
         raise BenchError(f"band {band}: div2 gave {len(edges)} edges after {start * 1e9:g} ns; the oscillator or div2 did not run")
     return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), corner.step_levels[name]
-
-
-def tuning_points(corner, band, voltages, stop, start, step, states=None):
-    """The oscillator alone at each of voltages, every run at one step limit. Returns the
-    frequencies and that limit's level.
-
-    A varactor overflow sends a run to a finer step limit, which moves the frequency by about
-    0.1 %. Three points 0.1 V apart would read that as hundreds of MHz/V^2 of curvature, so
-    every run left coarser than the finest is made again at the finest level."""
-    def state(vctrl):
-        return states(vctrl) if states else None
-
-    runs = {vctrl: oscillator_run(corner, band, vctrl, stop, start, step, state=state(vctrl)) for vctrl in voltages}
-    while len({level for _, level in runs.values()}) > 1:
-        finest = max(level for _, level in runs.values())
-        for vctrl, (_, level) in list(runs.items()):
-            if level < finest:
-                runs[vctrl] = oscillator_run(corner, band, vctrl, stop, start, step, finest, state(vctrl))
-    return [runs[vctrl][0] for vctrl in voltages], runs[voltages[0]][1]
 
 
 def rising(band, middle, kvco, kvco2, what):
@@ -501,17 +492,15 @@ def behavioural_top(fit, load):
 def fit_oscillator(corner, band, states, finer=0, kept=None):
     """f0 at vdd/2, kvco and kvco2 of the band, matched to the transistor oscillator as the ten-cycle runs see it.
 
-    Runs of the oscillator alone give the curve's shape and a first guess at where it crosses
-    3.2 GHz. A held run of the whole top there sets the frequency. The band search's short runs
-    read the amplitude before it settles and come out about 0.2 % slow, too far off for this.
-    The runs alone are close enough on the slope. At tt, 0.03 V from the anchor, their slope and a
-    second held run differed by 0.03 MHz. The held run starts finer levels finer, as the
-    ten-cycle runs do."""
+    The settled runs of the oscillator alone at vdd/2 and vdd/2 -+ 0.1 V give the curve's shape
+    and a first guess at where it crosses 3.2 GHz. A held run of the whole top there sets the
+    frequency. The band search's short runs read the amplitude before it settles and come out
+    about 0.2 % slow, too far off for this. The held run starts finer levels finer, as the
+    ten-cycle runs do, and hands its end state to them."""
     middle, step = corner.vdd / 2, 0.1
     kept = {} if kept is None else kept
     if "alone" not in kept:
-        kept["alone"] = tuning_points(corner, band, [middle - step, middle, middle + step], stop=ALONE_STOP,
-                                      start=ALONE_START, step=1 / TARGET_HZ / 50, states=states)
+        kept["alone"] = alone_points(corner, band, [middle - step, middle, middle + step], states)
     (low, mid, high), alone_level = kept["alone"]
     kvco = (high - low) / (2 * step)
     kvco2 = (high - 2 * mid + low) / (2 * step * step)
@@ -519,8 +508,8 @@ def fit_oscillator(corner, band, states, finer=0, kept=None):
 
     anchor = middle + measure.tuning_offset(mid - TARGET_HZ, kvco, kvco2)
     inside_window(band, anchor, "the oscillator alone")
-    state = states or (lambda vctrl: None)
-    held, edges, rise, name = held_frequency(corner, band, anchor, state(anchor), finer)
+    state = states
+    held, edges, rise, name, ended = held_frequency(corner, band, anchor, state(anchor), finer)
     names = [name]
     level = corner.step_levels[name]
 
@@ -533,7 +522,7 @@ def fit_oscillator(corner, band, states, finer=0, kept=None):
         inside_window(band, moved, "the held run")
         first, first_held = anchor, held
         anchor = moved
-        held, edges, rise, name = held_frequency(corner, band, anchor, state(anchor), level)
+        held, edges, rise, name, ended = held_frequency(corner, band, anchor, state(anchor), level)
         names.append(name)
         # The slope between two held runs at different step limits would carry the limit's
         # frequency shift, so the first is made again at the second's finer level.
@@ -550,7 +539,7 @@ def fit_oscillator(corner, band, states, finer=0, kept=None):
     rising(band, middle, kvco, kvco2, "the fitted oscillator")
     return {"f0": held + slope * offset + kvco2 * offset * offset, "vc0": middle, "kvco": kvco, "kvco2": kvco2,
             "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges, "tedge": rise, "held_runs": names,
-            "alone_level": alone_level, "level": level, "kvco_alone": (high - low) / (2 * step)}
+            "alone_level": alone_level, "level": level, "kvco_alone": (high - low) / (2 * step), "ended": ended}
 
 
 def ten_cycle_deck(corner, band, vctrl, mid, pump_on=None, shift=0.0, state=None):
@@ -577,30 +566,37 @@ sstart vctrl start_level start_gate 0 start_switch
 def held_frequency(corner, band, vctrl, state, finer=0):
     """Oscillator frequency in the ten-cycle runs' own deck, time step and options, pump off and vctrl started at vctrl.
 
-    It is read over the span the ten-cycle runs judge, where the amplitude control may still be
-    settling, so a later or a shorter window would not give the frequency those runs see. The run also stands
-    as their probe, since the first fb_clk edge comes within a nanosecond of the dividers' release
-    and hardly depends on vctrl. Returns the frequency, the first ref_clk and fb_clk edges, the
-    fb_clk rise time and the run's name."""
+    The run starts settled and is read over HELD_CYCLES reference cycles from where the ten-cycle
+    runs start judging, checked against its start state. It also stands as their probe, since the
+    first fb_clk edge comes within a nanosecond of the dividers' release and hardly depends on
+    vctrl. Returns the frequency, the first ref_clk and fb_clk edges, the fb_clk rise time, the
+    run's name and the state it ends in (None when its end is not regulated)."""
     name = f"held_{vctrl:.4f}".replace(".", "p")
-    stop = START_HOLD + 2e-9 + (PUMP_CYCLES + CYCLES) * REF_PERIOD
-    vectors = ["v(xtop.clk1g6)", "v(ref_clk)", "v(fb_clk)", *settled.vectors(TOP_PREFIX)]
+    stop = START_HOLD + 2e-9 + (PUMP_CYCLES + HELD_CYCLES) * REF_PERIOD
+    vectors = ["v(xtop.clk1g6)", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", *settled.vectors(TOP_PREFIX)]
     circuit = ten_cycle_deck(corner, band, vctrl, vctrl, state=state)
     ngspice(corner, name, circuit + "\n" + transient(name, stop, TEN_CYCLE_STEP, vectors), finer)
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
-    ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
-    fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > START_HOLD]
+    times = columns["time"]
+    ref = [edge for edge in measure.crossings(times, columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
+    fb = [edge for edge in measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2) if edge > START_HOLD]
     if not ref or not fb:
         raise BenchError(f"{name} saw no ref_clk edge after 5 ns or no fb_clk edge after {START_HOLD * 1e9:g} ns")
     start = fb[0] + (PUMP_CYCLES - 0.5) * REF_PERIOD
-    end = start + CYCLES * REF_PERIOD
-    edges = [edge for edge in measure.crossings(columns["time"], columns["v(xtop.clk1g6)"], corner.vdd / 2)
-             if start <= edge <= end]
-    if len(edges) < 100:
+    end = start + HELD_CYCLES * REF_PERIOD
+    edges = [edge for edge in measure.crossings(times, columns["v(xtop.clk1g6)"], corner.vdd / 2) if start <= edge <= end]
+    if len(edges) < 15 * HELD_CYCLES:
         raise BenchError(f"{name}: {len(edges)} clk1g6 edges from {start * 1e9:g} to {end * 1e9:g} ns")
     corner.checks[name] = settled_check(name, columns, TOP_PREFIX, state, start, end)
-    rise = measure.rise_time(columns["time"], columns["v(fb_clk)"], corner.vdd, START_HOLD)
-    return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), (ref[0], fb[0]), rise, name
+    rise = measure.rise_time(times, columns["v(fb_clk)"], corner.vdd, START_HOLD)
+    level = corner.step_levels[name]
+    ending = measure.average(times, columns["v(vctrl)"], times[-1] - settled.SLICE, times[-1])
+    try:
+        ended = settled.end_state(name, columns, TOP_PREFIX, state, ending, level)
+    except settled.SettledError as error:
+        corner.notes.append(str(error))
+        ended = None
+    return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), (ref[0], fb[0]), rise, name, ended
 
 
 def logic_cosim(band):
@@ -950,9 +946,15 @@ def split_attempt(corner, band, stop, finer, lines, states, kept):
     lines.append(f"step_error_pct = {measure.step_error_pct(response, model, PHASE_STEP):.6g}")
 
     # fb_clk late by 50 ps against the settled offset must pump up more than early by 50 ps.
-    settled = settle["phase_error_ps"] * 1e-12
-    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled + 50e-12, "cycles_lead", states(vctrl), fit["level"])
-    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled - 50e-12, "cycles_lag", states(vctrl), fit["level"])
+    # Both start from the held run's end state when it ended regulated near their vctrl.
+    error = settle["phase_error_ps"] * 1e-12
+    ended = fit["ended"]
+    handed = ended is not None and abs(ended.vctrl - vctrl) <= STATE_REUSE
+    start = ended if handed else states(vctrl)
+    lines.append(f"ten_cycle_start_vctrl_v = {start.vctrl:.6g}")
+    lines.append(f"ten_cycle_start_from_held = {int(handed)}")
+    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], error + 50e-12, "cycles_lead", start, fit["level"])
+    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], error - 50e-12, "cycles_lag", start, fit["level"])
     for prefix, figures in (("cycles_lead", lead), ("cycles_lag", lag)):
         for name, value in figures.items():
             if name != "errors":
@@ -1013,6 +1015,9 @@ def split_runs(corner, band, stop):
         print(line)
     print(f"ten_cycle_step_level = {finer}")
     print(f"split_passes = {passes}")
+    print(f"settled_states = {len(corner.states)}")
+    for note in corner.notes:
+        print(f"loop: {note}", file=sys.stderr)
     # loopgain's and the model bench's own Kvco measurements, at this band and from this state
     kvcos = {"loop": fit["kvco"], "loopgain": loopgain_kvco(corner, band, states), "model": model_kvco(corner, band, states)}
     difference = kvco_difference(kvcos)

@@ -28,9 +28,6 @@ COARSE_BANDS = (8, 28, 48)
 # has not settled. The coarse runs only pick the band.
 COARSE_SETTLE = 3e-3
 FINE_SETTLE = 2e-4
-# Runs started from a settled state are judged over their last SETTLED_WINDOW.
-SETTLED_STOP = 16e-9
-SETTLED_WINDOW = 10e-9
 
 
 ngspice = functools.partial(bench.ngspice, spiceinit=bench.SPICEINIT)
@@ -85,12 +82,13 @@ def oscillator_logic(index, band, divided):
     return "\n".join(lines), nets
 
 
-def oscillator_transient(corner, name, cases, stop, starts=None, extra=()):
+def oscillator_transient(corner, name, cases, stop, starts=None, extra=(), finer=0):
     """Oscillators of the top with their real bias and loads in one transient, one a case (band, vctrl, divided).
 
     A divided case also runs div16, whose fb_clk drives a flop as the pfd's does. starts maps a
     case's index to the kick and .ic lines it starts from, in place of the kick from the operating
-    point, and extra names more vectors to write. Returns the vectors and the columns."""
+    point, and extra names more vectors to write. The run starts finer step levels finer.
+    Returns the vectors and the columns."""
     starts = starts or {}
     lines = ["vdd vdd 0 {vdd}", logic_levels(), cut_top("oscillator", OSCILLATOR_PORTS, OSCILLATOR),
              cut_top("oscillator_divided", OSCILLATOR_PORTS + " div_rst_n fb_clk", OSCILLATOR + ("xdiv16",))]
@@ -119,7 +117,7 @@ def oscillator_transient(corner, name, cases, stop, starts=None, extra=()):
               f".tran 5p {stop * 1e9:g}n 0 {OSC_STEP * 1e12:.4g}p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.dat {' '.join(vectors)}",
               ".endc"]
-    ngspice(corner, name, "\n".join(lines))
+    ngspice(corner, name, "\n".join(lines), finer=finer)
     return vectors, measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
 
 
@@ -149,45 +147,48 @@ def oscillator_runs(corner, name, cases, stop, settle):
     return frequencies, delays
 
 
-def settled_state(corner, band, vctrl, start=None, name="settled"):
+def settled_state(corner, band, vctrl, start=None, name="settled", first=settled.NEARBY, finer=0):
     """The band's settled amplitude state at vctrl, from one oscillator of oscillator_transient,
-    started from start (a settled state at another vctrl) where given."""
+    started from start (a settled state at another vctrl, or one at this vctrl from another
+    bench) where given, and finer step levels finer."""
     prefix = "xosc0.xvco"
     label = f"{name}_{vctrl:.3f}".replace(".", "p")
 
-    def run(attempt, stop, lines):
-        return oscillator_transient(corner, f"{label}_{attempt}", [(band, vctrl, False)], stop,
-                                    {0: lines.replace("ikick ", "ikick0 ", 1)}, settled.vectors(prefix))[1]
+    def run(attempt, stop, lines, level):
+        run_name = f"{label}_{attempt}"
+        columns = oscillator_transient(corner, run_name, [(band, vctrl, False)], stop,
+                                       {0: lines.replace("ikick ", "ikick0 ", 1)}, settled.vectors(prefix), level)[1]
+        return columns, corner.step_levels[run_name]
 
     try:
         if start is None:
-            return settled.settle(run, prefix, band, vctrl)
-        return settled.settle(run, prefix, band, vctrl, settled.NEARBY, start=start)
+            return settled.settle(run, prefix, band, vctrl, finer=finer)
+        return settled.settle(run, prefix, band, vctrl, first, start=start, finer=finer)
     except settled.SettledError as error:
         raise BenchError(f"{name}: {error}") from None
 
 
-def lock_kvco(corner, band, states, name="kvco"):
-    """f0 at vdd/2, Kvco and its curvature at the band from vdd/2 and vdd/2 +- KVCO_STEP, every
-    oscillator started from states(vctrl) and checked against its set point over the last SETTLED_WINDOW."""
+def lock_kvco(corner, band, starts=None, name="settled"):
+    """f0 at vdd/2, Kvco and its curvature at the band, from the regulated ends of settled runs at
+    vdd/2 and vdd/2 -+ KVCO_STEP, all at one step level.
+
+    Without starts the run at vdd/2 starts from the operating point and the other two from its
+    state. starts(vctrl) gives another bench's settled state at each point, which the run there
+    starts from instead."""
     middle = corner.vdd / 2
     points = (middle, middle - KVCO_STEP, middle + KVCO_STEP)
-    cases = [(band, vctrl, False) for vctrl in points]
-    found = {vctrl: states(vctrl) for vctrl in points}
-    starts = {index: settled.start_lines(f"xosc{index}.xvco", found[vctrl], vctrl, f"ikick{index}")
-              for index, vctrl in enumerate(points)}
-    extra = [vector for index in range(len(points)) for vector in settled.vectors(f"xosc{index}.xvco")]
-    _, columns = oscillator_transient(corner, name, cases, SETTLED_STOP, starts, extra)
-    checks = []
-    for index, vctrl in enumerate(points):
-        try:
-            checks.append(settled.check(f"{name}: band {band} at {vctrl:.3f} V", columns, f"xosc{index}.xvco", found[vctrl],
-                                        SETTLED_STOP - SETTLED_WINDOW, SETTLED_STOP))
-        except settled.SettledError as error:
-            raise BenchError(str(error)) from None
-    centre, low, high = (check["frequency"] for check in checks)
-    return {"f0_hz": centre, "kvco_hz_v": (high - low) / (2 * KVCO_STEP),
-            "kvco2_hz_v2": (high - 2 * centre + low) / (2 * KVCO_STEP ** 2), "checks": checks}
+    if starts is None:
+        centre = settled_state(corner, band, middle, name=name)
+        made = [centre] + [settled_state(corner, band, vctrl, centre, name) for vctrl in points[1:]]
+    else:
+        made = [settled_state(corner, band, vctrl, starts(vctrl), name, settled.SAME) for vctrl in points]
+    made = settled.at_one_level(made, lambda state, level: settled_state(corner, band, state.vctrl, state, f"{name}_again",
+                                                                         settled.SAME, level))
+    try:
+        found = settled.tuning(made, KVCO_STEP)
+    except settled.SettledError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return found | {"states": made}
 
 
 def settled_frequency(edges, first, middle, last):
@@ -351,31 +352,29 @@ def model_figures(text):
 
 
 def fine_run(corner, band, other, earlier=None):
-    """The band at vdd/2 and at vdd/2 +- the Kvco step, and a neighbouring band at vdd/2, in one run.
+    """The band and a neighbouring band at vdd/2 in one run, which only picks the band.
 
     The first run also runs div16 on the neighbour, for the divider's delay. A later run keeps that
     delay, from a band one or two codes away, and takes the neighbour's frequency from the earlier
-    run where that measured it without div16, so it runs the band's three points alone."""
+    run where that measured it without div16, so it runs the band alone."""
     middle = corner.vdd / 2
-    cases = [(band, middle, False), (band, middle - KVCO_STEP, False), (band, middle + KVCO_STEP, False)]
+    cases = [(band, middle, False)]
     centres = dict(earlier["centres"]) if earlier else {}
     if earlier is None:
         cases.append((other, middle, True))
     elif other not in centres:
         cases.append((other, middle, False))
     frequencies, delays = oscillator_runs(corner, f"band{band:02d}", cases, FINE_STOP, FINE_SETTLE)
-    centre, low, high = frequencies[:3]
+    centre = frequencies[0]
     centres[band] = centre
     if earlier is None:
-        neighbour = frequencies[3]
+        neighbour = frequencies[1]
     else:
         delays = earlier["delays"]
-        if len(frequencies) == 4:
-            centres[other] = frequencies[3]
+        if len(frequencies) == 2:
+            centres[other] = frequencies[1]
         neighbour = centres[other]
-    return {"band": band, "f0_hz": centre, "kvco_hz_v": (high - low) / (2 * KVCO_STEP),
-            "kvco2_hz_v2": (high - 2 * centre + low) / (2 * KVCO_STEP ** 2),
-            "step_hz": abs(centre - neighbour), "table": {band: centre, other: neighbour},
+    return {"band": band, "step_hz": abs(centre - neighbour), "table": {band: centre, other: neighbour},
             "centres": centres, "delays": delays} | delays
 
 
@@ -594,26 +593,17 @@ def main():
     for band, frequency in sorted(oscillator["table"].items()):
         print(f"f_band{band:02d}_ghz = {frequency / 1e9:.5f}")
 
-    # Kvco and f0 at the band from settled starts. The search's runs end at the start-up swing.
+    # Kvco and f0 at the band from settled runs. The search's runs end at the start-up swing.
     band = oscillator["band"]
-    state = settled_state(corner, band, middle)
-    made = {middle: state}
-
-    def states(vctrl):
-        if vctrl not in made:
-            made[vctrl] = settled_state(corner, band, vctrl, state)
-        return made[vctrl]
-
-    locked = lock_kvco(corner, band, states)
+    locked = lock_kvco(corner, band)
     oscillator |= {key: locked[key] for key in ("f0_hz", "kvco_hz_v", "kvco2_hz_v2")}
-    for name, value in settled.figures(state, "settled"):
+    for name, value in settled.figures(locked["states"][0], "settled"):
         print(f"{name} = {value:.6g}")
-    for vctrl, check in zip(("middle", "low", "high"), locked["checks"]):
-        print(f"kvco_{vctrl}_swing_v = {check['swing']:.6g}")
-        print(f"kvco_{vctrl}_swing_error_pct = {check['deviation'] * 100:.4g}")
-        print(f"kvco_{vctrl}_int_moved_mv = {check['moved'] * 1e3:.4g}")
-    print(f"kvco_int_allowed_mv = {state.allowed_move() * 1e3:.4g}")
-    print(f"settled_states = {len(made)}")
+    for label, state in zip(("middle", "low", "high"), locked["states"]):
+        print(f"kvco_{label}_swing_v = {state.swing:.6g}")
+        print(f"kvco_{label}_vpeak_over_vrep_mv = {state.gap * 1e3:.4g}")
+        print(f"kvco_{label}_runs = {state.runs}")
+    print(f"kvco_step_level = {locked['states'][0].level}")
 
     blocks = block_runs(corner) | vctrl_load(corner, oscillator["band"])
     filter_values = blocks["filter"]

@@ -510,11 +510,9 @@ def reset_width(corner):
 # Lock band from settled starts
 
 # The band table's runs end at the start-up swing, 15 ns after the kick, where Kvco read up to
-# 38 % low at ff_cold. The lock band is run again from a settled amplitude state, and the table
+# 38 % low at ff_cold. The lock band's gain is read from settled runs instead, and the table
 # is scaled to it.
-SETTLED_STOP = 16e-9
-SETTLED_WINDOW = 10e-9
-KVCO_STEP = 0.05
+KVCO_STEP = 0.1
 PREFIX = "xvco"
 settled_ngspice = functools.partial(bench.ngspice, failures=FAILURES)
 
@@ -530,49 +528,43 @@ def settled_transient(corner, name, band, vctrl, stop, lines, finer=0):
     return measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors]), corner.step_levels[name]
 
 
-def lock_state(corner, band, vctrl, start=None):
+def lock_state(corner, band, vctrl, start=None, name="settled", first=settled.NEARBY, finer=0):
     """The band's settled amplitude state at vctrl, started from start (a settled state at another
-    vctrl) where given."""
-    label = f"settled_b{band:02d}_v{vctrl * 1000:04.0f}"
+    vctrl, or one at this vctrl from another bench) where given, and finer step levels finer."""
+    label = f"{name}_b{band:02d}_v{vctrl * 1000:04.0f}"
 
-    def run(attempt, stop, lines):
-        return settled_transient(corner, f"{label}_{attempt}", band, vctrl, stop, lines)[0]
+    def run(attempt, stop, lines, level):
+        return settled_transient(corner, f"{label}_{attempt}", band, vctrl, stop, lines, level)
 
     try:
         if start is None:
-            return settled.settle(run, PREFIX, band, vctrl)
-        return settled.settle(run, PREFIX, band, vctrl, settled.NEARBY, start=start)
+            return settled.settle(run, PREFIX, band, vctrl, finer=finer)
+        return settled.settle(run, PREFIX, band, vctrl, first, start=start, finer=finer)
     except settled.SettledError as error:
         raise BenchError(str(error)) from None
 
 
-def lock_kvco(corner, band, states, name="lock"):
-    """f0 at vdd/2, Kvco and its curvature at the band from vdd/2 and vdd/2 +- KVCO_STEP, each run
-    started from states(vctrl) and checked against its set point over its last SETTLED_WINDOW. A run that
-    a varactor overflow sent to a finer step is matched by running the others at that step too."""
+def lock_kvco(corner, band, starts=None, name="settled"):
+    """f0 at vdd/2, Kvco and its curvature at the band, from the regulated ends of settled runs at
+    vdd/2 and vdd/2 -+ KVCO_STEP, all at one step level.
+
+    Without starts the run at vdd/2 starts from the operating point and the other two from its
+    state. starts(vctrl) gives another bench's settled state at each point, which the run there
+    starts from instead."""
     middle = corner.vdd / 2
     points = (middle, middle - KVCO_STEP, middle + KVCO_STEP)
-    runs = {}
-
-    def run(vctrl, finer):
-        label = f"{name}_b{band:02d}_v{vctrl * 1000:04.0f}"
-        columns, level = settled_transient(corner, label, band, vctrl, SETTLED_STOP,
-                                           settled.start_lines(PREFIX, states(vctrl), vctrl), finer)
-        try:
-            check = settled.check(f"{label}: band {band} at {vctrl:.3f} V", columns, PREFIX, states(vctrl),
-                                  SETTLED_STOP - SETTLED_WINDOW, SETTLED_STOP)
-        except settled.SettledError as error:
-            raise BenchError(str(error)) from None
-        return check, level
-
-    runs = {vctrl: run(vctrl, 0) for vctrl in points}
-    while len({level for _, level in runs.values()}) > 1:
-        finest = max(level for _, level in runs.values())
-        runs = {vctrl: run(vctrl, finest) if level < finest else (check, level) for vctrl, (check, level) in runs.items()}
-    centre, low, high = (runs[vctrl][0]["frequency"] for vctrl in points)
-    return {"f0_hz": centre, "kvco_hz_v": (high - low) / (2 * KVCO_STEP),
-            "kvco2_hz_v2": (high - 2 * centre + low) / (2 * KVCO_STEP ** 2),
-            "checks": [runs[vctrl][0] for vctrl in points]}
+    if starts is None:
+        centre = lock_state(corner, band, middle, name=name)
+        made = [centre] + [lock_state(corner, band, vctrl, centre, name) for vctrl in points[1:]]
+    else:
+        made = [lock_state(corner, band, vctrl, starts(vctrl), name, settled.SAME) for vctrl in points]
+    made = settled.at_one_level(made, lambda state, level: lock_state(corner, band, state.vctrl, state, f"{name}_again",
+                                                                      settled.SAME, level))
+    try:
+        found = settled.tuning(made, KVCO_STEP)
+    except settled.SettledError as error:
+        raise BenchError(str(error)) from None
+    return found | {"states": made}
 
 
 def table_kvco(fit, band, middle):
@@ -699,15 +691,7 @@ def main():
     window = window_thresholds(corner)
     middle = corner.vdd / 2
     band = tank.nearest_band(table["fit"], TARGET_HZ, middle)
-    state = lock_state(corner, band, middle)
-    made = {middle: state}
-
-    def states(vctrl):
-        if vctrl not in made:
-            made[vctrl] = lock_state(corner, band, vctrl, state)
-        return made[vctrl]
-
-    locked = lock_kvco(corner, band, states)
+    locked = lock_kvco(corner, band)
     values = parameters(corner, table, pump, lpf, reset, locked)
     params = corner.folder / "model.params"
     write_parameters(params, corner, values)
@@ -730,11 +714,12 @@ def main():
                "pfd_reset_ps": reset * 1e12, "div_delay_ps": table["delay"] * 1e12}
     if window is not None:
         figures |= window
-    figures |= dict(settled.figures(state, "settled"))
-    for label, check in zip(("middle", "low", "high"), locked["checks"]):
-        figures[f"kvco_{label}_swing_error_pct"] = check["deviation"] * 100
-        figures[f"kvco_{label}_int_moved_mv"] = check["moved"] * 1e3
-    figures["kvco_int_allowed_mv"] = state.allowed_move() * 1e3
+    figures |= dict(settled.figures(locked["states"][0], "settled"))
+    for label, state in zip(("middle", "low", "high"), locked["states"]):
+        figures[f"kvco_{label}_swing_v"] = state.swing
+        figures[f"kvco_{label}_vpeak_over_vrep_mv"] = state.gap * 1e3
+        figures[f"kvco_{label}_runs"] = state.runs
+    figures["kvco_step_level"] = locked["states"][0].level
     for temp, drift in sorted(table["drifts"].items()):
         label = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
         figures[f"drift_{label}_residual_mhz"] = drift["residual"] / 1e6

@@ -37,8 +37,14 @@ SLICE = 5e-9
 # twice as long, at most RUNS in all.
 FIRST = 60e-9
 RUNS = 3
-# A settled run from a settled state at a nearby vctrl
+# The first run starts its integrator here, below where it settles at every corner (0.65 to 0.73 V
+# at band 11 to 41). From the operating point it sits near 0.15 V and slews for 100 ns at tt and
+# over 300 ns at ss_hot before the swing starts to fall.
+PRESET_INT = 0.6
+# A settled run from a settled state at a nearby vctrl, and from one at the same vctrl that
+# another bench's deck made
 NEARBY = 30e-9
+SAME = 16e-9
 # Kick across the tank, amperes per volt of differential swing peak to peak at 3.2 GHz, corrected
 # after each run from the swing it gave. The first run aims at GUESS_SWING.
 KICK_GAIN = 11e-3
@@ -53,13 +59,14 @@ class SettledError(Exception):
 
 
 class State:
-    """A settled state at a band and vctrl: node means, pushes, set point swing and sensitivity."""
+    """A settled state at a band and vctrl: node means, pushes, set point swing and sensitivity,
+    with the frequency over the run's regulated end and the step level that run ended at."""
 
-    def __init__(self, band, vctrl, values, push, swing, sensitivity, frequency, kick_gain, gap, runs):
+    def __init__(self, band, vctrl, values, push, swing, sensitivity, frequency, kick_gain, gap, runs, level=0):
         self.band, self.vctrl = band, vctrl
         self.values, self.push = values, push
         self.swing, self.sensitivity, self.frequency = swing, sensitivity, frequency
-        self.kick_gain, self.gap, self.runs = kick_gain, gap, runs
+        self.kick_gain, self.gap, self.runs, self.level = kick_gain, gap, runs, level
 
     def allowed_move(self):
         """Integrator change over a window that would move the swing by STOPPED of the set point."""
@@ -200,22 +207,25 @@ def regulated(late, before, slope):
     return problems
 
 
-def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None):
-    """A settled state at band and vctrl, from runs of run(attempt, stop, lines), which must
-    simulate the oscillator for stop with lines (kick and .ic) added and return its columns.
+def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None, finer=0):
+    """A settled state at band and vctrl, from runs of run(attempt, stop, lines, finer), which must
+    simulate the oscillator for stop with lines (kick and .ic) added, starting finer step levels
+    finer, and return its columns and the level it ended at.
 
     The first run starts from the operating point, or from start, a settled state of the same
     band at another vctrl, whose sensitivity it then keeps. Each later one starts from the state
-    the last reached, kicked to its swing, and lasts twice as long, up to runs in all."""
+    the last reached, kicked to its swing, and lasts twice as long, up to runs in all. A run that
+    a varactor overflow sent finer keeps the later ones there. The state's frequency is read over
+    the two windows that the regulation rule judges."""
     if start is None:
-        lines = kick_line("ikick", prefix, GUESS_SWING, 3.2e9, KICK_GAIN)
+        lines = "\n".join([kick_line("ikick", prefix, GUESS_SWING, 3.2e9, KICK_GAIN), ic_line(prefix, {"int": PRESET_INT})])
         gain, aim = KICK_GAIN, GUESS_SWING
     else:
         lines, gain, aim = start_lines(prefix, start, vctrl), start.kick_gain, start.swing
-    stop, points = first, []
+    stop, points, level = first, [], finer
     for attempt in range(runs):
         name = f"settled run {attempt + 1} of band {band} at {vctrl:.3f} V"
-        columns = run(attempt, stop, lines)
+        columns, level = run(attempt, stop, lines, level)
         windows = trajectory(columns, prefix, name)
         opening = early(columns, prefix, name)
         late, before = windows[0], windows[1]
@@ -230,14 +240,39 @@ def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None):
         except SettledError as error:
             slope, problems = None, [str(error)]
         if not problems:
-            return State(band, vctrl, late["means"], push, late["swing"], slope, late["frequency"], gain,
-                         late["means"]["vpeak"] - late["means"]["vrep"], attempt + 1)
+            frequency = window(columns, prefix, before["start"], late["stop"], name)["frequency"]
+            return State(band, vctrl, late["means"], push, late["swing"], slope, frequency, gain,
+                         late["means"]["vpeak"] - late["means"]["vrep"], attempt + 1, level)
         if attempt == runs - 1:
             raise SettledError(f"band {band} at {vctrl:.3f} V did not settle in {runs} runs: " + "; ".join(problems))
         reached = State(band, vctrl, late["means"], push, late["swing"], slope or 1.0, late["frequency"], gain, 0.0, 0)
         lines = start_lines(prefix, reached, vctrl)
         stop *= 2
     raise SettledError("no settled run was made")
+
+
+def end_state(name, columns, prefix, state, vctrl, level=0):
+    """The state that a run started from state ends in at vctrl, when its last two windows are
+    regulated at state's sensitivity; fails with the problems otherwise."""
+    windows = trajectory(columns, prefix, name)
+    late, before = windows[0], windows[1]
+    problems = regulated(late, before, state.sensitivity)
+    if problems:
+        raise SettledError(f"{name} does not end regulated: " + "; ".join(problems))
+    frequency = window(columns, prefix, before["start"], late["stop"], name)["frequency"]
+    return State(state.band, vctrl, late["means"], state.push, late["swing"], state.sensitivity, frequency,
+                 state.kick_gain, late["means"]["vpeak"] - late["means"]["vrep"], 0, level)
+
+
+def tuning(states, step):
+    """f0, Kvco and its curvature from the settled states at the middle and the middle -+ step,
+    in that order, which must share one step level."""
+    levels = {state.level for state in states}
+    if len(states) != 3 or len(levels) != 1:
+        raise SettledError(f"three states at one step level are needed, got levels {sorted(levels)}")
+    centre, low, high = (state.frequency for state in states)
+    return {"f0_hz": centre, "kvco_hz_v": (high - low) / (2 * step),
+            "kvco2_hz_v2": (high - 2 * centre + low) / (2 * step * step)}
 
 
 def check(name, columns, prefix, state, start, stop):
@@ -265,3 +300,14 @@ def figures(state, label):
     return [(f"{label}_swing_v", state.swing), (f"{label}_ghz", state.frequency / 1e9),
             (f"{label}_vpeak_over_vrep_mv", state.gap * 1e3), (f"{label}_swing_per_v", state.sensitivity),
             (f"{label}_int_v", state.values["int"]), (f"{label}_runs", state.runs)]
+
+
+def at_one_level(states, remake):
+    """states, with every one left coarser than the finest made again at that level by
+    remake(state, level). A finer step moves the tank by about 0.1 %, which three points 0.1 V
+    apart would read as a large error in Kvco."""
+    states = list(states)
+    while len({state.level for state in states}) > 1:
+        finest = max(state.level for state in states)
+        states = [state if state.level == finest else remake(state, finest) for state in states]
+    return states

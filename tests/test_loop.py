@@ -57,7 +57,7 @@ def split_corner(monkeypatch, kvcos=(76e6, 77e6, 75e6)):
     monkeypatch.setattr(loop, "settled_state", lambda corner, band, vctrl: state)
     monkeypatch.setattr(loop, "loopgain_kvco", lambda corner, band, state: kvcos[1])
     monkeypatch.setattr(loop, "model_kvco", lambda corner, band, state: kvcos[2])
-    return type("Corner", (), {"vdd": 1.8, "problem": None})()
+    return type("Corner", (), {"vdd": 1.8, "problem": None, "notes": []})()
 
 
 def test_split_runs_repeat_at_the_finest_step_any_run_needed(monkeypatch, capsys):
@@ -97,8 +97,9 @@ class FitCorner:
         self.step_levels = {}
 
 
-def fake_oscillator(monkeypatch, whole_offset_hz):
-    """Oscillator alone at 3.2 GHz + 56 MHz/V from vdd/2 less 50 mV; the whole top whole_offset_hz above it."""
+def fake_oscillator(monkeypatch, whole_offset_hz, alone_offset_hz=0.0):
+    """Oscillator alone at 3.2 GHz + 56 MHz/V from vdd/2 less 50 mV, read from settled states, and
+    alone_offset_hz above that; the whole top whole_offset_hz above the oscillator alone."""
     def alone(corner, band, vctrl, *_, **__):
         return 3.2e9 + 56e6 * (vctrl - 0.85)
 
@@ -107,17 +108,22 @@ def fake_oscillator(monkeypatch, whole_offset_hz):
     def whole(corner, band, vctrl, state=None, finer=0):
         held.append(vctrl)
         corner.step_levels[f"held_{len(held)}"] = finer
-        return alone(corner, band, vctrl) + whole_offset_hz, (1e-9, 31e-9), 80e-12, f"held_{len(held)}"
+        return alone(corner, band, vctrl) + whole_offset_hz, (1e-9, 31e-9), 80e-12, f"held_{len(held)}", None
 
     monkeypatch.setattr(loop, "oscillator_frequency", alone)
-    monkeypatch.setattr(loop, "oscillator_run", lambda *arguments, **_: (alone(*arguments), 0))
+    monkeypatch.setattr(loop, "alone_points", lambda corner, band, voltages, states:
+                        ([alone(corner, band, vctrl) + alone_offset_hz for vctrl in voltages], 0))
     monkeypatch.setattr(loop, "held_frequency", whole)
     return held
 
 
+def no_states(vctrl):
+    return None
+
+
 def test_held_run_moves_to_the_lock_point_it_shows(monkeypatch):
     held = fake_oscillator(monkeypatch, 2.8e6)
-    fit = loop.fit_oscillator(FitCorner(), 41, None)
+    fit = loop.fit_oscillator(FitCorner(), 41, no_states)
     assert held[0] == pytest.approx(0.85, abs=1e-6)
     assert len(held) == 2 and held[1] == pytest.approx(0.85 - 2.8e6 / 56e6, abs=1e-4)
     assert fit["held_vctrl"] == pytest.approx(held[1]) and fit["held_runs"] == ["held_1", "held_2"]
@@ -130,11 +136,11 @@ def test_two_held_runs_give_the_slope(monkeypatch):
     steeper = loop.held_frequency
 
     def whole(corner, band, vctrl, state=None, finer=0):
-        frequency, edges, rise, name = steeper(corner, band, vctrl, state, finer)
-        return frequency + 20e6 * (vctrl - 0.85), edges, rise, name
+        frequency, *rest = steeper(corner, band, vctrl, state, finer)
+        return (frequency + 20e6 * (vctrl - 0.85), *rest)
 
     monkeypatch.setattr(loop, "held_frequency", whole)
-    fit = loop.fit_oscillator(FitCorner(), 41, None)
+    fit = loop.fit_oscillator(FitCorner(), 41, no_states)
     assert len(held) == 2
     assert fit["kvco"] == pytest.approx(76e6, rel=1e-3)
     assert fit["f0"] + fit["kvco"] * (held[1] - 0.9) == pytest.approx(3.2e9 + 2.8e6 + 76e6 * (held[1] - 0.85), rel=1e-9)
@@ -142,74 +148,74 @@ def test_two_held_runs_give_the_slope(monkeypatch):
 
 def test_held_run_stays_when_the_lock_point_is_near(monkeypatch):
     held = fake_oscillator(monkeypatch, -0.2e6)
-    fit = loop.fit_oscillator(FitCorner(), 41, None)
+    fit = loop.fit_oscillator(FitCorner(), 41, no_states)
     assert len(held) == 1 and fit["held_runs"] == ["held_1"]
 
 
-def stepped_oscillator(monkeypatch, overflowing):
-    """Oscillator alone on a curve of 50 MHz/V and 20 MHz/V^2 about 0.9 V, each step level finer
-    reading 2.8 MHz higher. A run at a vctrl in overflowing stops at level 0 and ends at level 2."""
-    runs = []
+def stepped_states(monkeypatch, overflowing):
+    """Settled states on a curve of 50 MHz/V and 20 MHz/V^2 about 0.9 V, each step level finer
+    reading 2.8 MHz higher. The state at a vctrl in overflowing ended at level 2, the others at 0,
+    and a remade state ends at the level it was asked for."""
+    remade = []
 
-    def run(corner, band, vctrl, stop, start, step, finer=0, state=None):
-        level = max(finer, 2 if round(vctrl, 3) in overflowing else 0)
-        runs.append((round(vctrl, 3), finer, level))
+    def frequency(vctrl, level):
         offset = vctrl - 0.9
-        return 3.2e9 + 50e6 * offset + 20e6 * offset * offset + 2.8e6 * level, level
+        return 3.2e9 + 50e6 * offset + 20e6 * offset * offset + 2.8e6 * level
 
-    monkeypatch.setattr(loop, "oscillator_run", run)
-    return runs
+    def made(vctrl, level):
+        values = {node: 0.5 for node in settled.NODES}
+        return settled.State(9, vctrl, values, {}, 2.4, 14.0, frequency(vctrl, level), 11e-3, -0.005, 1, level)
+
+    def again(corner, band, vctrl, start, first, finer, label):
+        remade.append((round(vctrl, 3), finer, first, label))
+        return made(vctrl, finer)
+
+    monkeypatch.setattr(loop, "settled_state", again)
+    return remade, lambda vctrl: made(vctrl, 2 if round(vctrl, 3) in overflowing else 0)
+
+
+class StateCorner(FitCorner):
+    def __init__(self):
+        super().__init__()
+        self.states = {}
 
 
 @pytest.mark.parametrize("overflowing", [{0.8, 1.0}, {0.9}, {1.0}])
-def test_tuning_points_share_the_finest_step(monkeypatch, overflowing):
-    runs = stepped_oscillator(monkeypatch, overflowing)
-    (low, mid, high), level = loop.tuning_points(FitCorner(), 9, [0.8, 0.9, 1.0], 40e-9, 25e-9, 6.25e-12)
+def test_alone_points_share_the_finest_step(monkeypatch, overflowing):
+    """The extracted core's tt runs: 0.8 and 1.0 V overflowed at 6.25 ps and 0.9 V did not. Mixed,
+    the three points read 300 MHz/V^2 and turned over inside the pump window."""
+    remade, states = stepped_states(monkeypatch, overflowing)
+    corner = StateCorner()
+    (low, mid, high), level = loop.alone_points(corner, 9, [0.8, 0.9, 1.0], states)
     assert level == 2
     assert (high - 2 * mid + low) / (2 * 0.01) == pytest.approx(20e6, rel=1e-6)
     assert (high - low) / 0.2 == pytest.approx(50e6, rel=1e-6)
-    reruns = [vctrl for vctrl, finer, _ in runs if finer]
-    assert sorted(reruns) == sorted({0.8, 0.9, 1.0} - overflowing)
+    assert sorted(vctrl for vctrl, *_ in remade) == sorted({0.8, 0.9, 1.0} - overflowing)
+    assert all(finer == 2 and first == settled.SAME for _, finer, first, _ in remade)
+    assert sorted(round(vctrl, 3) for vctrl in corner.states) == sorted(vctrl for vctrl, *_ in remade)
 
 
-def test_tuning_points_run_once_when_the_steps_agree(monkeypatch):
-    runs = stepped_oscillator(monkeypatch, set())
-    _, level = loop.tuning_points(FitCorner(), 9, [0.8, 0.9, 1.0], 40e-9, 25e-9, 6.25e-12)
-    assert level == 0 and len(runs) == 3
-
-
-def test_fit_takes_its_curvature_at_one_step(monkeypatch):
-    """The extracted core's tt runs: 0.8 and 1.0 V overflowed at 6.25 ps and 0.9 V did not. Mixed,
-    the three points read 300 MHz/V^2 and turned over inside the pump window."""
-    held = fake_oscillator(monkeypatch, 0.0)
-    stepped_oscillator(monkeypatch, {0.8, 1.0})
-    fit = loop.fit_oscillator(FitCorner(), 9, None)
-    assert fit["kvco2"] == pytest.approx(20e6, rel=1e-6) and fit["alone_level"] == 2
-    assert held
+def test_alone_points_make_nothing_again_when_the_steps_agree(monkeypatch):
+    remade, states = stepped_states(monkeypatch, set())
+    _, level = loop.alone_points(StateCorner(), 9, [0.8, 0.9, 1.0], states)
+    assert level == 0 and remade == []
 
 
 @pytest.mark.parametrize("whole_offset_hz, message", [(-40e6, "the oscillator alone"), (0.0, None)])
 def test_lock_point_outside_the_pump_window_fails(monkeypatch, whole_offset_hz, message):
-    held = fake_oscillator(monkeypatch, 0.0)
-    alone = loop.oscillator_run
-
-    def slow(corner, band, vctrl, *arguments, **keywords):
-        frequency, level = alone(corner, band, vctrl, *arguments, **keywords)
-        return frequency + whole_offset_hz, level
-
-    monkeypatch.setattr(loop, "oscillator_run", slow)
+    held = fake_oscillator(monkeypatch, 0.0, whole_offset_hz)
     if message is None:
-        assert loop.fit_oscillator(FitCorner(), 41, None)["held_vctrl"] == pytest.approx(0.85, abs=1e-6)
+        assert loop.fit_oscillator(FitCorner(), 41, no_states)["held_vctrl"] == pytest.approx(0.85, abs=1e-6)
         return
     with pytest.raises(loop.BenchError, match=f"outside the pump window.*|{message}"):
-        loop.fit_oscillator(FitCorner(), 0, None)
+        loop.fit_oscillator(FitCorner(), 0, no_states)
     assert held == []
 
 
 def test_held_run_outside_the_pump_window_fails(monkeypatch):
     held = fake_oscillator(monkeypatch, -35e6)
     with pytest.raises(loop.BenchError, match="the held run puts 3.2 GHz at vctrl 1.475 V, outside the pump window"):
-        loop.fit_oscillator(FitCorner(), 0, None)
+        loop.fit_oscillator(FitCorner(), 0, no_states)
     assert len(held) == 1
 
 
@@ -284,19 +290,19 @@ def test_second_held_run_at_a_finer_step_remakes_the_first(monkeypatch):
     corner = LevelCorner({0.85: 0})
     calls = []
 
-    def alone(corner, band, vctrl, *_, **__):
-        return 3.2e9 + 56e6 * (vctrl - 0.85), 0
+    def alone(corner, band, voltages, states):
+        return [3.2e9 + 56e6 * (vctrl - 0.85) for vctrl in voltages], 0
 
     def whole(corner, band, vctrl, state=None, finer=0):
         level = max(finer, corner.levels.get(round(vctrl, 2), 1))
         name = f"held_{len(calls)}"
         calls.append((round(vctrl, 2), finer, level))
         corner.step_levels[name] = level
-        return 3.2e9 + 76e6 * (vctrl - 0.85) + 3.8e6 + 2.8e6 * level, (1e-9, 31e-9), 80e-12, name
+        return 3.2e9 + 76e6 * (vctrl - 0.85) + 3.8e6 + 2.8e6 * level, (1e-9, 31e-9), 80e-12, name, None
 
-    monkeypatch.setattr(loop, "oscillator_run", alone)
+    monkeypatch.setattr(loop, "alone_points", alone)
     monkeypatch.setattr(loop, "held_frequency", whole)
-    fit = loop.fit_oscillator(corner, 41, None)
+    fit = loop.fit_oscillator(corner, 41, no_states)
     assert [call[:2] for call in calls] == [(0.85, 0), (0.78, 0), (0.85, 1)]
     assert fit["level"] == 1
     assert fit["kvco"] == pytest.approx(76e6, rel=1e-3)

@@ -210,9 +210,8 @@ def test_fine_run_measures_the_neighbour_with_div16_first(monkeypatch):
     calls = []
     monkeypatch.setattr(loopgain, "oscillator_runs", fake_runs(calls))
     found = loopgain.fine_run(FakeCorner(), 26, 27)
-    assert [case[0] for case in calls[0]] == [26, 26, 26, 27]
-    assert [case[2] for case in calls[0]] == [False, False, False, True]
-    assert found["kvco_hz_v"] == pytest.approx(80e6)
+    assert [case[0] for case in calls[0]] == [26, 27]
+    assert [case[2] for case in calls[0]] == [False, True]
     assert found["step_hz"] == pytest.approx(band_frequency(26) - band_frequency(27))
     assert found["div_delay_ps"] == 401.0
     assert 27 not in found["centres"]
@@ -223,14 +222,14 @@ def test_fine_run_keeps_the_earlier_delay_and_centre(monkeypatch):
     monkeypatch.setattr(loopgain, "oscillator_runs", fake_runs(calls))
     first = loopgain.fine_run(FakeCorner(), 27, 26)
     second = loopgain.fine_run(FakeCorner(), 26, 27, first)
-    assert [case[0] for case in calls[1]] == [26, 26, 26]
+    assert [case[0] for case in calls[1]] == [26]
     assert second["div_delay_ps"] == 401.0
     assert second["step_hz"] == pytest.approx(band_frequency(26) - band_frequency(27))
     assert second["table"] == {26: pytest.approx(band_frequency(26)), 27: pytest.approx(band_frequency(27))}
 
     # A neighbour the earlier run measured only with div16 is run again, without it
     third = loopgain.fine_run(FakeCorner(), 25, 26, first)
-    assert [(case[0], case[2]) for case in calls[2]] == [(25, False)] * 3 + [(26, False)]
+    assert [(case[0], case[2]) for case in calls[2]] == [(25, False), (26, False)]
     assert third["step_hz"] == pytest.approx(band_frequency(25) - band_frequency(26))
 
 

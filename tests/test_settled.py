@@ -71,27 +71,31 @@ def test_regulation_needs_vpeak_at_vrep_and_a_still_integrator():
 def test_settle_doubles_until_regulated():
     calls = []
 
-    def run(attempt, stop, lines):
-        calls.append((attempt, stop, lines))
+    def run(attempt, stop, lines, level):
+        calls.append((attempt, stop, lines, level))
         if attempt == 0:
-            # The integrator still slews from the operating point at the end
-            return waveform(stop, lambda time: 3.0, lambda time: 0.1 + 5e6 * time, pushed=-0.02)
+            # The integrator still slews from its preset at the end, and the run overflowed once
+            return waveform(stop, lambda time: 3.0, lambda time: 0.1 + 5e6 * time, pushed=-0.02), 1
         # Settling with 10 ns from 0.45 V: swing 2.4 V pp + 14 V/V of integrator error
         integrator = lambda time: 0.69 - 0.24 * math.exp(-time / 10e-9)  # noqa: E731
-        return waveform(stop, lambda time: 2.4 + 14 * (0.69 - integrator(time)), integrator)
+        return waveform(stop, lambda time: 2.4 + 14 * (0.69 - integrator(time)), integrator), level
 
     found = settled.settle(run, PREFIX, 20, 0.9, first=40e-9)
     assert [call[:2] for call in calls] == [(0, 40e-9), (1, 80e-9)]
+    assert f"v(xosc.xvco.int)={settled.PRESET_INT:.6f}" in calls[0][2]
     assert ".ic " in calls[1][2] and "ikick xosc.tank_n xosc.tank_p" in calls[1][2]
-    assert found.runs == 2
+    # The second run starts at the level the first ended at, and the state keeps it
+    assert [call[3] for call in calls] == [0, 1]
+    assert found.runs == 2 and found.level == 1
+    assert found.frequency == pytest.approx(FREQUENCY, rel=1e-4)
     assert found.swing == pytest.approx(2.4, rel=2e-3)
     assert found.sensitivity == pytest.approx(14.0, rel=0.05)
     assert found.values["int"] == pytest.approx(0.69, abs=2e-4)
 
 
 def test_settle_fails_on_a_run_still_ramping():
-    def run(attempt, stop, lines):
-        return waveform(stop, lambda time: 3.0 - 20e6 * time, lambda time: 0.1 + 20e6 * time)
+    def run(attempt, stop, lines, level):
+        return waveform(stop, lambda time: 3.0 - 20e6 * time, lambda time: 0.1 + 20e6 * time), level
 
     with pytest.raises(settled.SettledError, match="did not settle in 3 runs.*integrator moved"):
         settled.settle(run, PREFIX, 20, 0.9, first=20e-9)
@@ -148,13 +152,65 @@ def test_missing_node_or_garbled_record_fails():
 def test_settle_from_a_nearby_state_keeps_its_sensitivity():
     calls = []
 
-    def run(attempt, stop, lines):
-        calls.append(lines)
+    def run(attempt, stop, lines, level):
+        calls.append((lines, level))
         # 2 % off and closing in 5 ns: no window lies 5 % from the set point
         return waveform(stop, lambda time: 2.45 - 0.05 * (1 - math.exp(-time / 5e-9)),
-                        lambda time: 0.69 + 0.0036 * (1 - math.exp(-time / 5e-9)))
+                        lambda time: 0.69 + 0.0036 * (1 - math.exp(-time / 5e-9))), level
 
-    found = settled.settle(run, PREFIX, 20, 1.0, first=30e-9, start=state())
-    assert len(calls) == 1 and ".ic " in calls[0]
+    found = settled.settle(run, PREFIX, 20, 1.0, first=30e-9, start=state(), finer=2)
+    assert len(calls) == 1 and ".ic " in calls[0][0] and calls[0][1] == 2
+    assert "v(xosc.xvco.int)=0.5" in calls[0][0]
+    assert found.level == 2
     assert found.sensitivity == 14.0 and found.vctrl == 1.0
     assert found.swing == pytest.approx(2.4, rel=2e-3)
+
+
+def frequency_state(frequency, level=0, vctrl=0.9):
+    found = state()
+    found.frequency, found.level, found.vctrl = frequency, level, vctrl
+    return found
+
+
+def test_tuning_reads_the_states_in_order_middle_low_high():
+    # 70 MHz/V and 20 MHz/V^2 about 3.2 GHz, points 0.1 V apart
+    points = [frequency_state(3.2e9 + 70e6 * offset + 20e6 * offset ** 2) for offset in (0.0, -0.1, 0.1)]
+    found = settled.tuning(points, 0.1)
+    assert found["f0_hz"] == pytest.approx(3.2e9)
+    assert found["kvco_hz_v"] == pytest.approx(70e6)
+    assert found["kvco2_hz_v2"] == pytest.approx(20e6)
+    # The low and high points swapped give a falling curve, not the same gain
+    swapped = settled.tuning([points[0], points[2], points[1]], 0.1)
+    assert swapped["kvco_hz_v"] == pytest.approx(-70e6)
+    with pytest.raises(settled.SettledError, match="one step level"):
+        settled.tuning([points[0], points[1], frequency_state(3.207e9, level=1)], 0.1)
+    with pytest.raises(settled.SettledError):
+        settled.tuning(points[:2], 0.1)
+
+
+@pytest.mark.parametrize("levels", [(0, 1, 0), (2, 0, 1)])
+def test_at_one_level_remakes_every_coarser_state_at_the_finest(levels):
+    made = []
+
+    def remake(found, level):
+        made.append((found.vctrl, level))
+        return frequency_state(found.frequency, level, found.vctrl)
+
+    states = [frequency_state(3.2e9, level, vctrl) for level, vctrl in zip(levels, (0.9, 0.8, 1.0))]
+    found = settled.at_one_level(states, remake)
+    finest = max(levels)
+    assert [each.level for each in found] == [finest] * 3
+    assert sorted(made) == sorted((vctrl, finest) for level, vctrl in zip(levels, (0.9, 0.8, 1.0)) if level < finest)
+    assert settled.at_one_level(found, remake) == found
+
+
+def test_end_state_of_a_regulated_run_and_of_a_ramping_one():
+    columns = waveform(40e-9, lambda time: 2.41, lambda time: 0.7)
+    ended = settled.end_state("held", columns, PREFIX, state(), 0.905, level=1)
+    assert ended.vctrl == 0.905 and ended.level == 1
+    assert ended.swing == pytest.approx(2.41, rel=2e-3)
+    assert ended.values["int"] == pytest.approx(0.7)
+    assert ended.sensitivity == 14.0 and ended.push == state().push
+    ramping = waveform(40e-9, lambda time: 2.41, lambda time: 0.6 + 1e6 * time)
+    with pytest.raises(settled.SettledError, match="does not end regulated.*integrator"):
+        settled.end_state("held", ramping, PREFIX, state(), 0.905)
