@@ -17,6 +17,10 @@ NODES = ("int", "steal", "tail_gate", "vpeak", "vrep", "ntail", "load", "cmp_s",
 PUSHED = ("vvar", "var_p", "var_n", "vwell")
 # vwell's mean equals vctrl, because no DC current flows through the wells' resistor.
 FOLLOWS_VCTRL = ("vwell",)
+# For the same reason the varactor bias settles back to its operating point within a mV (tt,
+# ss_hot and ff_cold after 180 to 420 ns), but it recovers from the push over about 150 ns. A
+# state keeps these nodes at that bias, and its frequency comes from a run started there.
+BIASED = ("vvar", "var_p", "var_n")
 
 # Set point rule. The loop integrates vpeak against vrep, so in regulation vpeak sits at vrep,
 # up to the comparator's offset of a few mV; with the integrator at a rail the gap grows past
@@ -214,14 +218,16 @@ def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None, finer=0
 
     The first run starts from the operating point, or from start, a settled state of the same
     band at another vctrl, whose sensitivity it then keeps. Each later one starts from the state
-    the last reached, kicked to its swing, and lasts twice as long, up to runs in all. A run that
+    the last reached, kicked to its swing, and lasts twice as long, or NEARBY when the last was
+    regulated, up to runs in all. A run from the operating point is never the last. A run that
     a varactor overflow sent finer keeps the later ones there. The state's frequency is read over
     the two windows that the regulation rule judges."""
     if start is None:
         lines = "\n".join([kick_line("ikick", prefix, GUESS_SWING, 3.2e9, KICK_GAIN), ic_line(prefix, {"int": PRESET_INT})])
-        gain, aim = KICK_GAIN, GUESS_SWING
+        gain, aim, bias = KICK_GAIN, GUESS_SWING, None
     else:
         lines, gain, aim = start_lines(prefix, start, vctrl), start.kick_gain, start.swing
+        bias = {node: start.values[node] for node in BIASED}
     stop, points, level = first, [], finer
     for attempt in range(runs):
         name = f"settled run {attempt + 1} of band {band} at {vctrl:.3f} V"
@@ -232,6 +238,12 @@ def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None, finer=0
         points = [(each["means"]["int"], each["swing"]) for each in windows] + points
         at_start = {node: columns[f"v({prefix}.{node})"][0] for node in PUSHED}
         push = {node: opening["means"][node] - at_start[node] for node in PUSHED}
+        # A run from the operating point starts the varactor bias where it settles, and the push
+        # then holds it off for the whole run, so its frequency is not the settled one.
+        fresh = bias is None
+        if fresh:
+            bias = {node: at_start[node] for node in BIASED}
+        values = late["means"] | bias
         gain *= aim / opening["swing"]
         aim = late["swing"]
         try:
@@ -239,15 +251,16 @@ def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None, finer=0
             problems = regulated(late, before, slope)
         except SettledError as error:
             slope, problems = None, [str(error)]
-        if not problems:
+        if not problems and not fresh:
             frequency = window(columns, prefix, before["start"], late["stop"], name)["frequency"]
-            return State(band, vctrl, late["means"], push, late["swing"], slope, frequency, gain,
+            return State(band, vctrl, values, push, late["swing"], slope, frequency, gain,
                          late["means"]["vpeak"] - late["means"]["vrep"], attempt + 1, level)
         if attempt == runs - 1:
-            raise SettledError(f"band {band} at {vctrl:.3f} V did not settle in {runs} runs: " + "; ".join(problems))
-        reached = State(band, vctrl, late["means"], push, late["swing"], slope or 1.0, late["frequency"], gain, 0.0, 0)
+            raise SettledError(f"band {band} at {vctrl:.3f} V did not settle in {runs} runs: "
+                               + "; ".join(problems or ["the last run started from the operating point"]))
+        reached = State(band, vctrl, values, push, late["swing"], slope or 1.0, late["frequency"], gain, 0.0, 0)
         lines = start_lines(prefix, reached, vctrl)
-        stop *= 2
+        stop = NEARBY if not problems else stop * 2
     raise SettledError("no settled run was made")
 
 
@@ -260,7 +273,8 @@ def end_state(name, columns, prefix, state, vctrl, level=0):
     if problems:
         raise SettledError(f"{name} does not end regulated: " + "; ".join(problems))
     frequency = window(columns, prefix, before["start"], late["stop"], name)["frequency"]
-    return State(state.band, vctrl, late["means"], state.push, late["swing"], state.sensitivity, frequency,
+    values = late["means"] | {node: state.values[node] for node in BIASED}
+    return State(state.band, vctrl, values, state.push, late["swing"], state.sensitivity, frequency,
                  state.kick_gain, late["means"]["vpeak"] - late["means"]["vrep"], 0, level)
 
 

@@ -214,3 +214,36 @@ def test_end_state_of_a_regulated_run_and_of_a_ramping_one():
     ramping = waveform(40e-9, lambda time: 2.41, lambda time: 0.6 + 1e6 * time)
     with pytest.raises(settled.SettledError, match="does not end regulated.*integrator"):
         settled.end_state("held", ramping, PREFIX, state(), 0.905)
+
+
+def converging(time):
+    return 0.69 - 0.09 * math.exp(-time / 5e-9)
+
+
+def test_a_regulated_run_from_the_operating_point_is_run_again_from_its_bias():
+    calls = []
+
+    def run(attempt, stop, lines, level):
+        calls.append((stop, lines))
+        # Regulated within 60 ns, the varactor bias pushed 24 mV below its operating point of 0.5 V
+        columns = waveform(stop, lambda time: 2.4 + 14 * (0.69 - converging(time)), converging,
+                           pushed=-0.024 if attempt == 0 else 0.0)
+        for node in settled.PUSHED:
+            columns[f"v({PREFIX}.{node})"][0] = 0.5
+        return columns, level
+
+    found = settled.settle(run, PREFIX, 20, 0.9, first=60e-9, start=None)
+    assert [stop for stop, _ in calls] == [60e-9, settled.NEARBY]
+    assert found.runs == 2
+    # The second run starts each biased node at its operating point less the push
+    for node in settled.BIASED:
+        assert found.values[node] == pytest.approx(0.5)
+    assert "v(xosc.xvco.vvar)=0.524000" in calls[1][1]
+
+
+def test_a_run_that_only_starts_from_the_operating_point_never_settles():
+    def run(attempt, stop, lines, level):
+        return waveform(stop, lambda time: 2.4 + 14 * (0.69 - converging(time)), converging), level
+
+    with pytest.raises(settled.SettledError, match="operating point"):
+        settled.settle(run, PREFIX, 20, 0.9, first=60e-9, runs=1)
