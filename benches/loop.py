@@ -753,6 +753,14 @@ def transistor_cycles(corner, band, vctrl, mid, edges, offset, name, state, fine
             "int_moved_mv": check["moved"] * 1e3, "errors": errors}
 
 
+def ten_cycle_start(ended, vctrl, states):
+    """The state the ten-cycle runs start from: the held run's end state when it ended regulated
+    within STATE_REUSE of vctrl, or else states(vctrl)."""
+    if ended is not None and abs(ended.vctrl - vctrl) <= STATE_REUSE:
+        return ended
+    return states(vctrl)
+
+
 def opening_error(errors, offset):
     """The first judged edge's error against the error the run was started at."""
     if not errors:
@@ -946,13 +954,10 @@ def split_attempt(corner, band, stop, finer, lines, states, kept):
     lines.append(f"step_error_pct = {measure.step_error_pct(response, model, PHASE_STEP):.6g}")
 
     # fb_clk late by 50 ps against the settled offset must pump up more than early by 50 ps.
-    # Both start from the held run's end state when it ended regulated near their vctrl.
     error = settle["phase_error_ps"] * 1e-12
-    ended = fit["ended"]
-    handed = ended is not None and abs(ended.vctrl - vctrl) <= STATE_REUSE
-    start = ended if handed else states(vctrl)
+    start = ten_cycle_start(fit["ended"], vctrl, states)
     lines.append(f"ten_cycle_start_vctrl_v = {start.vctrl:.6g}")
-    lines.append(f"ten_cycle_start_from_held = {int(handed)}")
+    lines.append(f"ten_cycle_start_from_held = {int(start is fit['ended'])}")
     lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], error + 50e-12, "cycles_lead", start, fit["level"])
     lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], error - 50e-12, "cycles_lag", start, fit["level"])
     for prefix, figures in (("cycles_lead", lead), ("cycles_lag", lag)):

@@ -334,3 +334,22 @@ def test_opening_error_against_the_start_offset_both_ways():
     assert loop.opening_error([-34e-12, -30e-12], -60e-12) == pytest.approx(26e-12)
     with pytest.raises(loop.BenchError):
         loop.opening_error([], 40e-12)
+
+
+def test_ten_cycle_runs_start_from_the_held_end_only_near_it():
+    def made(vctrl):
+        return settled.State(24, vctrl, {node: 0.5 for node in settled.NODES}, {}, 2.4, 14.0, 3.2e9, 11e-3, -0.005, 1)
+
+    ended = made(0.870)
+    asked = []
+
+    def states(vctrl):
+        asked.append(vctrl)
+        return made(vctrl)
+
+    for vctrl in (0.862, 0.878):
+        assert loop.ten_cycle_start(ended, vctrl, states) is ended
+    for vctrl in (0.855, 0.885):
+        assert loop.ten_cycle_start(ended, vctrl, states).vctrl == vctrl
+    assert loop.ten_cycle_start(None, 0.87, states).vctrl == 0.87
+    assert asked == [0.855, 0.885, 0.87]
