@@ -243,3 +243,43 @@ def test_probe_wells_splits_vco_core_off_vctrl():
     assert any(line.startswith("xcp ") and " vctrl " in line for line in probed)
     with pytest.raises(loopgain.BenchError, match="one xvco line"):
         loopgain.probe_wells(load_top.replace("\nxvco ", "\nxother "))
+
+
+def fake_states(monkeypatch, module, function, overflowing=()):
+    """settled_state stand-in on 70 MHz/V about 3.2 GHz at vdd/2, 2.8 MHz higher a step level finer.
+    A state at a vctrl in overflowing ends at level 1 when asked for level 0."""
+    import settled
+    calls = []
+
+    def made(corner, band, vctrl, start=None, name="settled", first=settled.NEARBY, finer=0):
+        level = max(finer, 1 if round(vctrl, 3) in overflowing else 0)
+        calls.append((round(vctrl, 3), None, None, finer) if start is None else
+                     (round(vctrl, 3), round(start.vctrl, 3), first, finer))
+        frequency = 3.2e9 + 70e6 * (vctrl - 0.9) + 2.8e6 * level
+        return settled.State(band, vctrl, {node: 0.5 for node in settled.NODES}, {}, 2.4, 14.0, frequency, 11e-3,
+                             -0.005, 1, level)
+
+    monkeypatch.setattr(module, function, made)
+    return calls, made
+
+
+@pytest.mark.parametrize("overflowing", [(), (1.0,)])
+def test_lock_kvco_reads_the_settled_states_at_one_level(monkeypatch, overflowing):
+    import settled
+    calls, made = fake_states(monkeypatch, loopgain, "settled_state", overflowing)
+    found = loopgain.lock_kvco(FakeCorner(), 26)
+    assert found["kvco_hz_v"] == pytest.approx(70e6, rel=1e-6)
+    assert found["f0_hz"] == pytest.approx(3.2e9 + 2.8e6 * len(overflowing), rel=1e-9)
+    assert abs(found["kvco2_hz_v2"]) < 1.0
+    # vdd/2 from the operating point, the other two from it, then the coarser ones again
+    assert calls[:3] == [(0.9, None, None, 0), (0.8, 0.9, settled.NEARBY, 0), (1.0, 0.9, settled.NEARBY, 0)]
+    assert [call[:1] + call[2:] for call in calls[3:]] == [(0.9, settled.SAME, 1), (0.8, settled.SAME, 1)][:2 * len(overflowing)]
+
+
+def test_lock_kvco_starts_each_point_from_the_other_bench(monkeypatch):
+    import settled
+    calls, made = fake_states(monkeypatch, loopgain, "settled_state")
+    starts = {round(vctrl, 3): made(FakeCorner(), 26, vctrl) for vctrl in (0.8, 0.9, 1.0)}
+    calls.clear()
+    loopgain.lock_kvco(FakeCorner(), 26, lambda vctrl: starts[round(vctrl, 3)])
+    assert calls == [(0.9, 0.9, settled.SAME, 0), (0.8, 0.8, settled.SAME, 0), (1.0, 1.0, settled.SAME, 0)]

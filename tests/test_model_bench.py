@@ -55,3 +55,21 @@ def test_scaled_table_scales_each_band_about_its_middle():
         model.scaled_table(rows[:1] + rows[2:], 1.5, 0.0, 0.9)
     with pytest.raises(model.BenchError):
         model.scaled_table(rows, 0.0, 0.0, 0.9)
+
+
+def test_lock_kvco_reads_the_settled_states_at_vdd_half_and_a_tenth_either_side(monkeypatch):
+    import settled
+    calls = []
+
+    def made(corner, band, vctrl, start=None, name="settled", first=settled.NEARBY, finer=0):
+        calls.append((round(vctrl, 3), None if start is None else round(start.vctrl, 3)))
+        frequency = 3.2e9 + 70e6 * (vctrl - 0.9) - 30e6 * (vctrl - 0.9) ** 2
+        return settled.State(band, vctrl, {node: 0.5 for node in settled.NODES}, {}, 2.4, 14.0, frequency, 11e-3,
+                             -0.005, 1, 0)
+
+    monkeypatch.setattr(model, "lock_state", made)
+    found = model.lock_kvco(type("Corner", (), {"vdd": 1.8})(), 24)
+    assert calls == [(0.9, None), (0.8, 0.9), (1.0, 0.9)]
+    assert found["kvco_hz_v"] == pytest.approx(70e6, rel=1e-6)
+    assert found["kvco2_hz_v2"] == pytest.approx(-30e6, rel=1e-6)
+    assert [state.vctrl for state in found["states"]] == pytest.approx([0.9, 0.8, 1.0])
