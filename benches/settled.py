@@ -46,9 +46,11 @@ RUNS = 3
 # over 300 ns at ss_hot before the swing starts to fall.
 PRESET_INT = 0.6
 # A settled run from a settled state at a nearby vctrl, and from one at the same vctrl that
-# another bench's deck made
+# another bench's deck made. A restart moves the integrator about 2 mV and the swing about 2 %
+# over its first 15 ns (vpeak dips as the detector takes the kick), so a run that is to end
+# with two regulated windows after it needs about 25 ns. At ff_cold 16 ns was not enough.
 NEARBY = 30e-9
-SAME = 16e-9
+SAME = 26e-9
 # Kick across the tank, amperes per volt of differential swing peak to peak at 3.2 GHz, corrected
 # after each run from the swing it gave. The first run aims at GUESS_SWING.
 KICK_GAIN = 11e-3
