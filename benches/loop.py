@@ -80,11 +80,12 @@ class Corner(bench.Corner):
         self.problem = None
         self.states = {}
         self.notes = []
+        self.int_per_vctrl = None
 
 
-def settled_check(name, columns, prefix, state, start, stop):
+def settled_check(name, columns, prefix, state, start, stop, tracking=None):
     try:
-        return settled.check(name, columns, prefix, state, start, stop)
+        return settled.check(name, columns, prefix, state, start, stop, tracking)
     except settled.SettledError as error:
         raise BenchError(str(error)) from None
 
@@ -139,6 +140,7 @@ def alone_points(corner, band, voltages, states):
         return again
 
     found = settled.at_one_level([states(vctrl) for vctrl in voltages], remake)
+    corner.int_per_vctrl = (found[-1].values["int"] - found[0].values["int"]) / (voltages[-1] - voltages[0])
     return [state.frequency for state in found], found[0].level
 
 
@@ -587,7 +589,7 @@ def held_frequency(corner, band, vctrl, state, finer=0):
     edges = [edge for edge in measure.crossings(times, columns["v(xtop.clk1g6)"], corner.vdd / 2) if start <= edge <= end]
     if len(edges) < 15 * HELD_CYCLES:
         raise BenchError(f"{name}: {len(edges)} clk1g6 edges from {start * 1e9:g} to {end * 1e9:g} ns")
-    corner.checks[name] = settled_check(name, columns, TOP_PREFIX, state, start, end)
+    corner.checks[name] = settled_check(name, columns, TOP_PREFIX, state, start, end, tracking(corner))
     rise = measure.rise_time(times, columns["v(fb_clk)"], corner.vdd, START_HOLD)
     level = corner.step_levels[name]
     ending = measure.average(times, columns["v(vctrl)"], times[-1] - settled.SLICE, times[-1])
@@ -746,11 +748,17 @@ def transistor_cycles(corner, band, vctrl, mid, edges, offset, name, state, fine
     errors, _ = measure.edge_errors(ref_edges, fb_edges, start, stop)
     if not errors:
         raise BenchError(f"{name}: no fb_clk edge pairs with a reference edge in the judged cycles")
-    check = settled_check(name, columns, TOP_PREFIX, state, start, stop)
+    check = settled_check(name, columns, TOP_PREFIX, state, start, stop, tracking(corner))
     corner.checks[name] = check
     return {"ref_edges": len(ref_edges), "fb_edges": len(fb_edges), "mid_move_mv": moved * 1e3, "power_mw": power,
             "opening_error_ps": opening_error(errors, offset) * 1e12, "swing_error_pct": check["deviation"] * 100,
-            "int_moved_mv": check["moved"] * 1e3, "errors": errors}
+            "int_moved_mv": check["moved"] * 1e3, "int_followed_mv": check["followed"] * 1e3, "errors": errors}
+
+
+def tracking(corner):
+    """The integrator's slope against vctrl between the settled states at vdd/2 -+ 0.1 V, with
+    the vector the held and ten-cycle runs read vctrl from."""
+    return corner.int_per_vctrl, "v(vctrl)"
 
 
 def ten_cycle_start(ended, vctrl, states):
@@ -889,6 +897,7 @@ def split_attempt(corner, band, stop, finer, lines, states, kept):
     lines.append(f"held_ghz = {fit['held_hz'] / 1e9:.7g}")
     lines.append(f"fb_rise_ps = {fit['tedge'] * 1e12:.4g}")
     lines.append(f"alone_step_level = {fit['alone_level']}")
+    lines.append(f"int_per_vctrl = {corner.int_per_vctrl:.4g}")
     if "wells" not in kept:
         kept["wells"] = wells_capacitance(corner, band, fit["held_vctrl"])
     wells, (rc_ohm, rc_f) = kept["wells"]

@@ -291,23 +291,36 @@ def tuning(states, step):
             "kvco2_hz_v2": (high - 2 * centre + low) / (2 * step * step)}
 
 
-def check(name, columns, prefix, state, start, stop):
+def check(name, columns, prefix, state, start, stop, tracking=None):
     """Figures of a short run's window [start, stop] against state; fails unless its swing is
-    within TOLERANCE of the set point and its integrator has stopped."""
+    within TOLERANCE of the set point and its integrator has stopped.
+
+    tracking, where given, is (slope, vector): the integrator follows vctrl (vector) at slope volts
+    a volt as the tank's loss changes with it, so that part of its move is taken off before the
+    stopped rule. A ten-cycle run's pump moves vctrl by 10 to 20 mV."""
     figures = window(columns, prefix, start, stop, name)
     times = columns["time"]
     span = min(1e-9, (figures["stop"] - figures["start"]) / 4)
-    trace = columns[f"v({prefix}.int)"]
-    moved = (measure.average(times, trace, figures["stop"] - span, figures["stop"])
-             - measure.average(times, trace, figures["start"], figures["start"] + span))
+
+    def moved_in(trace):
+        return (measure.average(times, trace, figures["stop"] - span, figures["stop"])
+                - measure.average(times, trace, figures["start"], figures["start"] + span))
+
+    moved = moved_in(columns[f"v({prefix}.int)"])
+    followed = 0.0
+    if tracking is not None:
+        slope, vector = tracking
+        if vector not in columns:
+            raise SettledError(f"{name}: no {vector} in the run's data")
+        followed = slope * moved_in(columns[vector])
     deviation = figures["swing"] / state.swing - 1
     result = {"swing": figures["swing"], "set_point": state.swing, "deviation": deviation, "moved": moved,
-              "allowed": state.allowed_move(), "frequency": figures["frequency"]}
-    if abs(deviation) > TOLERANCE or abs(moved) > state.allowed_move():
+              "followed": followed, "allowed": state.allowed_move(), "frequency": figures["frequency"]}
+    if abs(deviation) > TOLERANCE or abs(moved - followed) > state.allowed_move():
         raise SettledError(f"{name}: swing {figures['swing']:.4f} V pp against the set point {state.swing:.4f} "
                            f"({deviation:+.2%}, {TOLERANCE:.0%} allowed); the integrator moved {moved * 1e3:+.2f} mV "
                            f"from {figures['start'] * 1e9:.1f} to {figures['stop'] * 1e9:.1f} ns, "
-                           f"{state.allowed_move() * 1e3:.2f} mV allowed")
+                           f"{followed * 1e3:+.2f} mV of it following vctrl, {state.allowed_move() * 1e3:.2f} mV allowed")
     return result
 
 

@@ -247,3 +247,25 @@ def test_a_run_that_only_starts_from_the_operating_point_never_settles():
 
     with pytest.raises(settled.SettledError, match="operating point"):
         settled.settle(run, PREFIX, 20, 0.9, first=60e-9, runs=1)
+
+
+def test_check_takes_off_the_integrator_move_that_follows_vctrl():
+    # vctrl rises 20 mV over the window and the integrator follows at 0.1 V/V, 2 mV against 1.7 allowed
+    def tracking_run(follow):
+        columns = waveform(110e-9, lambda time: 2.4, lambda time: 0.69 + follow * 0.2e6 * time)
+        columns["v(vctrl)"] = [0.85 + 0.2e6 * time for time in columns["time"]]
+        return columns
+
+    with pytest.raises(settled.SettledError, match="integrator moved"):
+        settled.check("lead", tracking_run(0.1), PREFIX, state(), 10e-9, 110e-9)
+    figures = settled.check("lead", tracking_run(0.1), PREFIX, state(), 10e-9, 110e-9, (0.1, "v(vctrl)"))
+    assert figures["followed"] == pytest.approx(figures["moved"], rel=0.02)
+    assert figures["moved"] == pytest.approx(1.9e-3, rel=0.05)
+    # An integrator moving against vctrl is not taken off, and neither is a slope of the wrong sign
+    with pytest.raises(settled.SettledError, match="following vctrl"):
+        settled.check("lead", tracking_run(-0.1), PREFIX, state(), 10e-9, 110e-9, (0.1, "v(vctrl)"))
+    with pytest.raises(settled.SettledError, match="following vctrl"):
+        settled.check("lead", tracking_run(0.1), PREFIX, state(), 10e-9, 110e-9, (-0.1, "v(vctrl)"))
+    with pytest.raises(settled.SettledError, match="no v\\(vctrl\\)"):
+        settled.check("lead", waveform(110e-9, lambda time: 2.4, lambda time: 0.69), PREFIX, state(), 10e-9, 110e-9,
+                      (0.1, "v(vctrl)"))
