@@ -220,8 +220,9 @@ def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None, finer=0
 
     The first run starts from the operating point, or from start, a settled state of the same
     band at another vctrl, whose sensitivity it then keeps. Each later one starts from the state
-    the last reached, kicked to its swing, and lasts twice as long, or NEARBY when the last was
-    regulated, up to runs in all. A run from the operating point is never the last. A run that
+    the last reached, kicked to its swing, and lasts twice as long, or SAME when the last was
+    regulated, up to runs in all. A run from the operating point or from a state at another
+    vctrl is never the last. A run that
     a varactor overflow sent finer keeps the later ones there. The state's frequency is read over
     the two windows that the regulation rule judges."""
     if start is None:
@@ -241,9 +242,11 @@ def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None, finer=0
         at_start = {node: columns[f"v({prefix}.{node})"][0] for node in PUSHED}
         push = {node: opening["means"][node] - at_start[node] for node in PUSHED}
         # A run from the operating point starts the varactor bias where it settles, and the push
-        # then holds it off for the whole run, so its frequency is not the settled one.
-        fresh = bias is None
-        if fresh:
+        # then holds it off for the whole run, so its frequency is not the settled one. A run from
+        # a state at another vctrl starts it off by the change in the push, about 7 mV at tt
+        # over 0.1 V, which read Kvco 4 % high.
+        fresh = bias is None or (attempt == 0 and start.vctrl != vctrl)
+        if bias is None:
             bias = {node: at_start[node] for node in BIASED}
         values = late["means"] | bias
         gain *= aim / opening["swing"]
@@ -262,7 +265,7 @@ def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None, finer=0
                                + "; ".join(problems or ["the last run started from the operating point"]))
         reached = State(band, vctrl, values, push, late["swing"], slope or 1.0, late["frequency"], gain, 0.0, 0)
         lines = start_lines(prefix, reached, vctrl)
-        stop = NEARBY if not problems else stop * 2
+        stop = SAME if not problems else stop * 2
     raise SettledError("no settled run was made")
 
 

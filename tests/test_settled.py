@@ -159,9 +159,10 @@ def test_settle_from_a_nearby_state_keeps_its_sensitivity():
                         lambda time: 0.69 + 0.0036 * (1 - math.exp(-time / 5e-9))), level
 
     found = settled.settle(run, PREFIX, 20, 1.0, first=30e-9, start=state(), finer=2)
-    assert len(calls) == 1 and ".ic " in calls[0][0] and calls[0][1] == 2
+    # The state's frequency comes from a second run, started with the push the first measured here
+    assert len(calls) == 2 and ".ic " in calls[0][0] and calls[0][1] == 2 and calls[1][1] == 2
     assert "v(xosc.xvco.int)=0.5" in calls[0][0]
-    assert found.level == 2
+    assert found.level == 2 and found.runs == 2
     assert found.sensitivity == 14.0 and found.vctrl == 1.0
     assert found.swing == pytest.approx(2.4, rel=2e-3)
 
@@ -233,7 +234,7 @@ def test_a_regulated_run_from_the_operating_point_is_run_again_from_its_bias():
         return columns, level
 
     found = settled.settle(run, PREFIX, 20, 0.9, first=60e-9, start=None)
-    assert [stop for stop, _ in calls] == [60e-9, settled.NEARBY]
+    assert [stop for stop, _ in calls] == [60e-9, settled.SAME]
     assert found.runs == 2
     # The second run starts each biased node at its operating point less the push
     for node in settled.BIASED:
@@ -269,3 +270,14 @@ def test_check_takes_off_the_integrator_move_that_follows_vctrl():
     with pytest.raises(settled.SettledError, match="no v\\(vctrl\\)"):
         settled.check("lead", waveform(110e-9, lambda time: 2.4, lambda time: 0.69), PREFIX, state(), 10e-9, 110e-9,
                       (0.1, "v(vctrl)"))
+
+
+def test_a_state_at_the_same_vctrl_from_another_deck_needs_one_run():
+    calls = []
+
+    def run(attempt, stop, lines, level):
+        calls.append(stop)
+        return waveform(stop, lambda time: 2.4 + 14 * (0.69 - converging(time)), converging), level
+
+    found = settled.settle(run, PREFIX, 20, 0.9, first=settled.SAME, start=state())
+    assert calls == [settled.SAME] and found.runs == 1
