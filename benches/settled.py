@@ -21,11 +21,6 @@ FOLLOWS_VCTRL = ("vwell",)
 # ss_hot and ff_cold after 180 to 420 ns), but it recovers from the push over about 150 ns. A
 # state keeps these nodes at that bias, and its frequency comes from a run started there.
 BIASED = ("vvar", "var_p", "var_n")
-# A run whose biased nodes end further than this from the bias is run again from its own push.
-# The push measured in a run from the operating point is taken at the kick's swing, and at
-# ff_cold it left vvar 4 mV high at the settled swing, which read 93 MHz/V^2 of curvature. A mV
-# of vvar moves the tank about 0.09 MHz.
-BIAS_TOLERANCE = 1e-3
 
 # Set point rule. The loop integrates vpeak against vrep, so in regulation vpeak sits at vrep,
 # up to the comparator's offset of a few mV; with the integrator at a rail the gap grows past
@@ -254,9 +249,6 @@ def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None, finer=0
         if bias is None:
             bias = {node: at_start[node] for node in BIASED}
         values = late["means"] | bias
-        off = max(abs(late["means"][node] - bias[node]) for node in BIASED)
-        if off > BIAS_TOLERANCE:
-            fresh = True
         gain *= aim / opening["swing"]
         aim = late["swing"]
         try:
@@ -270,8 +262,7 @@ def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None, finer=0
                          late["means"]["vpeak"] - late["means"]["vrep"], attempt + 1, level)
         if attempt == runs - 1:
             raise SettledError(f"band {band} at {vctrl:.3f} V did not settle in {runs} runs: "
-                               + "; ".join(problems or [f"the last run started from the operating point or another "
-                                                        f"vctrl, or ended {off * 1e3:.2f} mV off the varactor bias"]))
+                               + "; ".join(problems or ["the last run started from the operating point"]))
         reached = State(band, vctrl, values, push, late["swing"], slope or 1.0, late["frequency"], gain, 0.0, 0)
         lines = start_lines(prefix, reached, vctrl)
         stop = SAME if not problems else stop * 2

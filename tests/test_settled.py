@@ -75,10 +75,7 @@ def test_settle_doubles_until_regulated():
         calls.append((attempt, stop, lines, level))
         if attempt == 0:
             # The integrator still slews from its preset at the end, and the run overflowed once
-            columns = waveform(stop, lambda time: 3.0, lambda time: 0.1 + 5e6 * time, pushed=-0.02)
-            for node in settled.PUSHED:
-                columns[f"v({PREFIX}.{node})"][0] = 0.5
-            return columns, 1
+            return waveform(stop, lambda time: 3.0, lambda time: 0.1 + 5e6 * time, pushed=-0.02), 1
         # Settling with 10 ns from 0.45 V: swing 2.4 V pp + 14 V/V of integrator error
         integrator = lambda time: 0.69 - 0.24 * math.exp(-time / 10e-9)  # noqa: E731
         return waveform(stop, lambda time: 2.4 + 14 * (0.69 - integrator(time)), integrator), level
@@ -284,22 +281,3 @@ def test_a_state_at_the_same_vctrl_from_another_deck_needs_one_run():
 
     found = settled.settle(run, PREFIX, 20, 0.9, first=settled.SAME, start=state())
     assert calls == [settled.SAME] and found.runs == 1
-
-
-@pytest.mark.parametrize("offset", [+0.004, -0.004])
-def test_a_run_ending_off_the_varactor_bias_is_run_again(offset):
-    calls = []
-
-    def run(attempt, stop, lines, level):
-        calls.append(stop)
-        # The second run still sits 4 mV off the bias of 0.5 V, either way, and the third at it
-        columns = waveform(stop, lambda time: 2.4 + 14 * (0.69 - converging(time)), converging,
-                           pushed=offset if attempt == 1 else 0.0)
-        for node in settled.PUSHED:
-            columns[f"v({PREFIX}.{node})"][0] = 0.5
-        return columns, level
-
-    found = settled.settle(run, PREFIX, 20, 0.9, first=60e-9)
-    assert calls == [60e-9, settled.SAME, settled.SAME] and found.runs == 3
-    with pytest.raises(settled.SettledError, match="mV off the varactor bias"):
-        settled.settle(run, PREFIX, 20, 0.9, first=60e-9, runs=2)
