@@ -516,9 +516,8 @@ def fit_oscillator(corner, band, states, finer=0, kept=None):
     level = corner.step_levels[name]
 
     # The whole top can run a few MHz off the oscillator alone, which puts the lock point tens of
-    # mV from the anchor, too far to reach on the runs alone's slope. The held run is then made
-    # again where its own offset puts 3.2 GHz.
-    # The two held runs then also give the slope, since the runs alone can read it a third low.
+    # mV from the anchor, too far to reach on the settled states' slope. The held run is then made
+    # again where its own offset puts 3.2 GHz, and the two held runs give the slope.
     moved = anchor + measure.tuning_offset(held - TARGET_HZ, kvco + 2 * kvco2 * (anchor - middle), kvco2)
     if abs(moved - anchor) > HELD_MOVE:
         inside_window(band, moved, "the held run")
