@@ -17,10 +17,6 @@ NODES = ("int", "steal", "tail_gate", "vpeak", "vrep", "ntail", "load", "cmp_s",
 PUSHED = ("vvar", "var_p", "var_n", "vwell")
 # vwell's mean equals vctrl, because no DC current flows through the wells' resistor.
 FOLLOWS_VCTRL = ("vwell",)
-# For the same reason the varactor bias settles back to its operating point within a mV (tt,
-# ss_hot and ff_cold after 180 to 420 ns), but it recovers from the push over about 150 ns. A
-# state keeps these nodes at that bias, and its frequency comes from a run started there.
-BIASED = ("vvar", "var_p", "var_n")
 
 # Set point rule. The loop integrates vpeak against vrep, so in regulation vpeak sits at vrep,
 # up to the comparator's offset of a few mV; with the integrator at a rail the gap grows past
@@ -227,10 +223,9 @@ def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None, finer=0
     the two windows that the regulation rule judges."""
     if start is None:
         lines = "\n".join([kick_line("ikick", prefix, GUESS_SWING, 3.2e9, KICK_GAIN), ic_line(prefix, {"int": PRESET_INT})])
-        gain, aim, bias = KICK_GAIN, GUESS_SWING, None
+        gain, aim = KICK_GAIN, GUESS_SWING
     else:
         lines, gain, aim = start_lines(prefix, start, vctrl), start.kick_gain, start.swing
-        bias = {node: start.values[node] for node in BIASED}
     stop, points, level = first, [], finer
     for attempt in range(runs):
         name = f"settled run {attempt + 1} of band {band} at {vctrl:.3f} V"
@@ -241,14 +236,13 @@ def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None, finer=0
         points = [(each["means"]["int"], each["swing"]) for each in windows] + points
         at_start = {node: columns[f"v({prefix}.{node})"][0] for node in PUSHED}
         push = {node: opening["means"][node] - at_start[node] for node in PUSHED}
-        # A run from the operating point starts the varactor bias where it settles, and the push
-        # then holds it off for the whole run, so its frequency is not the settled one. A run from
-        # a state at another vctrl starts it off by the change in the push, about 7 mV at tt
-        # over 0.1 V, which read Kvco 4 % high.
-        fresh = bias is None or (attempt == 0 and start.vctrl != vctrl)
-        if bias is None:
-            bias = {node: at_start[node] for node in BIASED}
-        values = late["means"] | bias
+        # A run from the operating point or from a state at another vctrl starts the varactor
+        # nodes off by the push or by its change with vctrl (about 7 mV at tt over 0.1 V, which
+        # read Kvco 4 % high), so such a run is never the last. The varactor nodes keep their late
+        # means: held at the operating point instead, a second run at ff_cold sat 4 mV high and
+        # read 93 MHz/V^2 of false curvature.
+        fresh = start is None and attempt == 0 or start is not None and attempt == 0 and start.vctrl != vctrl
+        values = late["means"]
         gain *= aim / opening["swing"]
         aim = late["swing"]
         try:
@@ -278,8 +272,7 @@ def end_state(name, columns, prefix, state, vctrl, level=0):
     if problems:
         raise SettledError(f"{name} does not end regulated: " + "; ".join(problems))
     frequency = window(columns, prefix, before["start"], late["stop"], name)["frequency"]
-    values = late["means"] | {node: state.values[node] for node in BIASED}
-    return State(state.band, vctrl, values, state.push, late["swing"], state.sensitivity, frequency,
+    return State(state.band, vctrl, late["means"], state.push, late["swing"], state.sensitivity, frequency,
                  state.kick_gain, late["means"]["vpeak"] - late["means"]["vrep"], 0, level)
 
 
