@@ -92,12 +92,14 @@ def settled_check(name, columns, prefix, state, start, stop, tracking=None):
 
 def state_at(corner, band, vctrl):
     """The band's settled state at vctrl: the nearest one made, when within STATE_REUSE, or a
-    settled run started from it. The state's integrator depends on vctrl through the tank's loss,
-    and started 0.1 V away a run opens about 2 % off its set point."""
+    settled run of its own from the operating point. The state's integrator depends on vctrl
+    through the tank's loss, and the varactor bias recovers from the swing's push over about
+    150 ns, so every state is made the same way and has the same age: states started from a
+    neighbour read false curvature in the fit (93 MHz/V2 at ff_cold)."""
     near = min(corner.states, key=lambda made: abs(made - vctrl))
     if abs(near - vctrl) <= STATE_REUSE:
         return corner.states[near]
-    corner.states[vctrl] = settled_state(corner, band, vctrl, corner.states[near])
+    corner.states[vctrl] = settled_state(corner, band, vctrl)
     return corner.states[vctrl]
 
 

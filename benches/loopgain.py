@@ -172,14 +172,14 @@ def lock_kvco(corner, band, starts=None, name="settled"):
     """f0 at vdd/2, Kvco and its curvature at the band, from the regulated ends of settled runs at
     vdd/2 and vdd/2 -+ KVCO_STEP, all at one step level.
 
-    Without starts the run at vdd/2 starts from the operating point and the other two from its
-    state. starts(vctrl) gives another bench's settled state at each point, which the run there
+    Without starts each run starts from the operating point, so that the three have the same age:
+    the varactor bias recovers from the swing's push over about 150 ns, and states of different
+    ages read false curvature (93 MHz/V2 at ff_cold). starts(vctrl) gives another bench's settled state at each point, which the run there
     starts from instead."""
     middle = corner.vdd / 2
     points = (middle, middle - KVCO_STEP, middle + KVCO_STEP)
     if starts is None:
-        centre = settled_state(corner, band, middle, name=name)
-        made = [centre] + [settled_state(corner, band, vctrl, centre, name) for vctrl in points[1:]]
+        made = [settled_state(corner, band, vctrl, name=name) for vctrl in points]
     else:
         made = [settled_state(corner, band, vctrl, starts(vctrl), name, settled.SAME) for vctrl in points]
     made = settled.at_one_level(made, lambda state, level: settled_state(corner, band, state.vctrl, state, f"{name}_again",

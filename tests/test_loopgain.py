@@ -271,8 +271,8 @@ def test_lock_kvco_reads_the_settled_states_at_one_level(monkeypatch, overflowin
     assert found["kvco_hz_v"] == pytest.approx(70e6, rel=1e-6)
     assert found["f0_hz"] == pytest.approx(3.2e9 + 2.8e6 * len(overflowing), rel=1e-9)
     assert abs(found["kvco2_hz_v2"]) < 1.0
-    # vdd/2 from the operating point, the other two from it, then the coarser ones again
-    assert calls[:3] == [(0.9, None, None, 0), (0.8, 0.9, settled.NEARBY, 0), (1.0, 0.9, settled.NEARBY, 0)]
+    # every point from the operating point, then the coarser ones again
+    assert calls[:3] == [(0.9, None, None, 0), (0.8, None, None, 0), (1.0, None, None, 0)]
     assert [call[:1] + call[2:] for call in calls[3:]] == [(0.9, settled.SAME, 1), (0.8, settled.SAME, 1)][:2 * len(overflowing)]
 
 

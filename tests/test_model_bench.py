@@ -69,7 +69,7 @@ def test_lock_kvco_reads_the_settled_states_at_vdd_half_and_a_tenth_either_side(
 
     monkeypatch.setattr(model, "lock_state", made)
     found = model.lock_kvco(type("Corner", (), {"vdd": 1.8})(), 24)
-    assert calls == [(0.9, None), (0.8, 0.9), (1.0, 0.9)]
+    assert calls == [(0.9, None), (0.8, None), (1.0, None)]
     assert found["kvco_hz_v"] == pytest.approx(70e6, rel=1e-6)
     assert found["kvco2_hz_v2"] == pytest.approx(-30e6, rel=1e-6)
     assert [state.vctrl for state in found["states"]] == pytest.approx([0.9, 0.8, 1.0])
