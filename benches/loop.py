@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
 import measure  # noqa: E402
+import settled  # noqa: E402
 import spicerun  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,10 +27,9 @@ PHASE_STEP = -500e-12
 STEP_AT = 3.5e-6
 STEP_REFERENCE_CYCLES = 20
 RELEASE = 12e-9
-# The ten-cycle runs hold vctrl at its start value while the tank starts, then release the
-# dividers. The start-up pushes about 20 mV onto vctrl through the varactor wells, which the
-# filter would take 30 ns a time constant to return into C1, well into the judged cycles.
-START_HOLD = 30e-9
+# The ten-cycle runs start from the settled amplitude state and hold vctrl at its start value
+# while the wells take the kick, then release the dividers.
+START_HOLD = 5e-9
 # Step limit of the held and ten-cycle runs. At 6.25 ps the varactor model overflowed in one
 # of the three runs at tt and at ff_cold.
 TEN_CYCLE_STEP = 5e-12
@@ -37,10 +37,18 @@ TEN_CYCLE_STEP = 5e-12
 HELD_MOVE = 0.01
 COLLAPSE = "Timestep too small"
 # The ten-cycle runs judge ten reference cycles that start this many cycles after the pump is
-# turned on, because the pump's own enable transient pulls vctrl down for about 50 ns.
-PUMP_CYCLES = 3
+# turned on. The held run reads the frequency over the first HELD_CYCLES of them.
+PUMP_CYCLES = 1
 CYCLES = 10
+HELD_CYCLES = 4
 DRIFT_LIMIT = 2e-12
+# The first judged edge of each ten-cycle run against the settled error plus its offset
+OPENING_LIMIT = 5e-12
+# The fit's, loopgain's and the model bench's Kvco at the lock band must agree this closely.
+KVCO_AGREEMENT = 0.05
+OSC_PREFIX = "xosc.xvco"
+STATE_REUSE = 0.01
+TOP_PREFIX = "xtop.xvco"
 MODEL_STEP = ROOT / "build" / "model" / "step"
 VCTRL_MIN, VCTRL_MAX = 0.4, 1.4
 FILTER_LOW, FILTER_MIDDLE = 1e3, 1e6
@@ -68,6 +76,74 @@ class Corner(bench.Corner):
     def __init__(self):
         super().__init__()
         self.receiver = None
+        self.checks = {}
+        self.problem = None
+        self.states = {}
+        self.notes = []
+        self.int_per_vctrl = None
+
+
+def settled_check(name, columns, prefix, state, start, stop, tracking=None):
+    try:
+        return settled.check(name, columns, prefix, state, start, stop, tracking)
+    except settled.SettledError as error:
+        raise BenchError(str(error)) from None
+
+
+def state_at(corner, band, vctrl):
+    """The band's settled state at vctrl: the nearest one made, when within STATE_REUSE, or a
+    settled run of its own from the operating point. The state's integrator depends on vctrl
+    through the tank's loss, and the varactor bias recovers from the swing's push over about
+    150 ns, so every state is made the same way and has the same age: states started from a
+    neighbour read false curvature in the fit (93 MHz/V2 at ff_cold)."""
+    near = min(corner.states, key=lambda made: abs(made - vctrl))
+    if abs(near - vctrl) <= STATE_REUSE:
+        return corner.states[near]
+    corner.states[vctrl] = settled_state(corner, band, vctrl)
+    return corner.states[vctrl]
+
+
+def settled_state(corner, band, vctrl, start=None, first=settled.NEARBY, finer=0, label="settled"):
+    """The band's settled amplitude state at vctrl, from runs of the oscillator alone with vctrl
+    held through 100 ohm and 1 pF, at the ten-cycle runs' step limit, started from start where
+    given and finer levels finer."""
+    levels = {"bias_en": 1, "vco_en": 1} | band_levels(band)
+    vectors = settled.vectors(OSC_PREFIX)
+
+    def run(attempt, stop, lines, level):
+        name = f"{label}_b{band:02d}_{vctrl:.3f}_{attempt}".replace(".", "p")
+        body = f"""vdd vdd 0 {{vdd}}
+vvctrl vctrl_source 0 {vctrl:.6f}
+rvctrl vctrl_source vctrl 100
+cvctrl vctrl 0 1p
+{logic_drivers(levels)}
+{oscillator_top()}
+xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
+{lines}
+{transient(name, stop, TEN_CYCLE_STEP, vectors)}"""
+        ngspice(corner, name, body, level)
+        return measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors]), corner.step_levels[name]
+
+    try:
+        if start is None:
+            return settled.settle(run, OSC_PREFIX, band, vctrl, finer=finer)
+        return settled.settle(run, OSC_PREFIX, band, vctrl, first, start=start, finer=finer)
+    except settled.SettledError as error:
+        raise BenchError(str(error)) from None
+
+
+def alone_points(corner, band, voltages, states):
+    """Frequencies of the oscillator alone at voltages, read from the regulated end of each one's
+    settled run, all at one step level, and that level. A state left coarser than the finest is
+    made again from itself at the finest."""
+    def remake(state, level):
+        again = settled_state(corner, band, state.vctrl, state, settled.SAME, level, "again")
+        corner.states[state.vctrl] = again
+        return again
+
+    found = settled.at_one_level([states(vctrl) for vctrl in voltages], remake)
+    corner.int_per_vctrl = (found[-1].values["int"] - found[0].values["int"]) / (voltages[-1] - voltages[0])
+    return [state.frequency for state in found], found[0].level
 
 
 def ngspice(corner, name, body, finer=0):
@@ -218,13 +294,15 @@ def oscillator_run(corner, band, vctrl, stop, start, step, finer=0):
     """oscillator_frequency started finer levels finer. Returns the frequency and the level the run ended at."""
     name = f"osc_b{band:02d}_{vctrl:.3f}_{stop * 1e9:.0f}".replace(".", "p")
     levels = {"bias_en": 1, "vco_en": 1} | band_levels(band)
+    kick = KICK.replace("xtop.", "xosc.")
+    vectors = ["v(xosc.clk1g6)"]
     body = f"""vdd vdd 0 {{vdd}}
 vvctrl vctrl 0 {vctrl}
 {logic_drivers(levels)}
 {oscillator_top()}
 xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
-{KICK.replace("xtop.", "xosc.")}
-{transient(name, stop, step, ["v(xosc.clk1g6)"])}"""
+{kick}
+{transient(name, stop, step, vectors)}"""
     # On the extracted core at ff_cold one run ended with its step collapsed at the stop time,
     # after an overflow had sent it one level finer. Such a run is started again one level finer
     # each time, up to the overflow's last level.
@@ -237,27 +315,11 @@ xosc vctrl band0 band1 band2 band3 band4 band5 vco_en bias_en vdd 0 oscillator
             if COLLAPSE not in str(error) or level >= spicerun.RETRIES:
                 raise
             level += 1
-    columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", "v(xosc.clk1g6)"])
+    columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
     edges = [edge for edge in measure.crossings(columns["time"], columns["v(xosc.clk1g6)"], corner.vdd / 2) if edge > start]
     if len(edges) < 8:
         raise BenchError(f"band {band}: div2 gave {len(edges)} edges after {start * 1e9:g} ns; the oscillator or div2 did not run")
     return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), corner.step_levels[name]
-
-
-def tuning_points(corner, band, voltages, stop, start, step):
-    """The oscillator alone at each of voltages, every run at one step limit. Returns the
-    frequencies and that limit's level.
-
-    A varactor overflow sends a run to a finer step limit, which moves the frequency by about
-    0.1 %. Three points 0.1 V apart would read that as hundreds of MHz/V^2 of curvature, so
-    every run left coarser than the finest is made again at the finest level."""
-    runs = {vctrl: oscillator_run(corner, band, vctrl, stop, start, step) for vctrl in voltages}
-    while len({level for _, level in runs.values()}) > 1:
-        finest = max(level for _, level in runs.values())
-        for vctrl, (_, level) in list(runs.items()):
-            if level < finest:
-                runs[vctrl] = oscillator_run(corner, band, vctrl, stop, start, step, finest)
-    return [runs[vctrl][0] for vctrl in voltages], runs[voltages[0]][1]
 
 
 def rising(band, middle, kvco, kvco2, what):
@@ -431,44 +493,45 @@ def behavioural_top(fit, load):
     return "\n".join(line for line in kept if not (line.split() and line.split()[0].lower().startswith("cw_") and line.split()[1] not in nets))
 
 
-def fit_oscillator(corner, band, finer=0):
+def fit_oscillator(corner, band, states, finer=0, kept=None):
     """f0 at vdd/2, kvco and kvco2 of the band, matched to the transistor oscillator as the ten-cycle runs see it.
 
-    Runs of the oscillator alone give the curve's shape and a first guess at where it crosses
-    3.2 GHz. A held run of the whole top there sets the frequency. The band search's short runs
-    read the amplitude before it settles and come out about 0.2 % slow, too far off for this.
-    The runs alone are close enough on the slope. At tt, 0.03 V from the anchor, their slope and a
-    second held run differed by 0.03 MHz. The held run starts finer levels finer, as the
-    ten-cycle runs do."""
+    The settled runs of the oscillator alone at vdd/2 and vdd/2 -+ 0.1 V give the curve's shape
+    and a first guess at where it crosses 3.2 GHz. A held run of the whole top there sets the
+    frequency. The band search's short runs read the amplitude before it settles and come out
+    about 0.2 % slow, too far off for this. The held run starts finer levels finer, as the
+    ten-cycle runs do, and hands its end state to them."""
     middle, step = corner.vdd / 2, 0.1
-    (low, mid, high), alone_level = tuning_points(corner, band, [middle - step, middle, middle + step], stop=40e-9,
-                                                  start=25e-9, step=1 / TARGET_HZ / 50)
+    kept = {} if kept is None else kept
+    if "alone" not in kept:
+        kept["alone"] = alone_points(corner, band, [middle - step, middle, middle + step], states)
+    (low, mid, high), alone_level = kept["alone"]
     kvco = (high - low) / (2 * step)
     kvco2 = (high - 2 * mid + low) / (2 * step * step)
     rising(band, middle, kvco, kvco2, "the oscillator alone")
 
     anchor = middle + measure.tuning_offset(mid - TARGET_HZ, kvco, kvco2)
     inside_window(band, anchor, "the oscillator alone")
-    held, edges, rise, name = held_frequency(corner, band, anchor, finer)
+    state = states
+    held, edges, rise, name, ended = held_frequency(corner, band, anchor, state(anchor), finer)
     names = [name]
     level = corner.step_levels[name]
 
     # The whole top can run a few MHz off the oscillator alone, which puts the lock point tens of
-    # mV from the anchor, too far to reach on the runs alone's slope. The held run is then made
-    # again where its own offset puts 3.2 GHz.
-    # The two held runs then also give the slope, since the runs alone can read it a third low.
+    # mV from the anchor, too far to reach on the settled states' slope. The held run is then made
+    # again where its own offset puts 3.2 GHz, and the two held runs give the slope.
     moved = anchor + measure.tuning_offset(held - TARGET_HZ, kvco + 2 * kvco2 * (anchor - middle), kvco2)
     if abs(moved - anchor) > HELD_MOVE:
         inside_window(band, moved, "the held run")
         first, first_held = anchor, held
         anchor = moved
-        held, edges, rise, name = held_frequency(corner, band, anchor, level)
+        held, edges, rise, name, ended = held_frequency(corner, band, anchor, state(anchor), level)
         names.append(name)
         # The slope between two held runs at different step limits would carry the limit's
         # frequency shift, so the first is made again at the second's finer level.
         if corner.step_levels[name] > level:
             level = corner.step_levels[name]
-            first_held = held_frequency(corner, band, first, level)[0]
+            first_held = held_frequency(corner, band, first, state(first), level)[0]
         kvco = (held - first_held) / (anchor - first) - kvco2 * (anchor + first - 2 * middle)
 
     # The model and the settling run start at vdd/2, so the fit is written there. A phase step
@@ -479,15 +542,15 @@ def fit_oscillator(corner, band, finer=0):
     rising(band, middle, kvco, kvco2, "the fitted oscillator")
     return {"f0": held + slope * offset + kvco2 * offset * offset, "vc0": middle, "kvco": kvco, "kvco2": kvco2,
             "phase0": 0.0, "held_vctrl": anchor, "held_hz": held, "edges": edges, "tedge": rise, "held_runs": names,
-            "alone_level": alone_level, "level": level}
+            "alone_level": alone_level, "level": level, "kvco_alone": (high - low) / (2 * step), "ended": ended}
 
 
-def ten_cycle_deck(corner, band, vctrl, mid, pump_on=None, shift=0.0):
+def ten_cycle_deck(corner, band, vctrl, mid, pump_on=None, shift=0.0, state=None):
     """The ten-cycle runs' circuit: the whole top started at vctrl and C1's plate at mid, vctrl
     held there until START_HOLD, the dividers released then and the pump off until pump_on.
 
     The hold is a bench switch to an ideal source. It stands for the settled state a long lock
-    leaves and is open for every cycle that is judged."""
+    leaves and is open for every cycle that is judged. With state the core starts from it."""
     levels = {"bias_en": 1, "vco_en": 1, "pump_en": 0, "hold": 0, "div_rst_n": 0, "out_en": 1, "track_en": 0} | band_levels(band)
     changes = [("div_rst_n", START_HOLD, 1)] + ([("pump_en", pump_on, 1)] if pump_on is not None else [])
     return f"""vdd vdd 0 {{vdd}}
@@ -495,7 +558,7 @@ def ten_cycle_deck(corner, band, vctrl, mid, pump_on=None, shift=0.0):
 {logic_drivers(levels, changes)}
 {output_loads()}
 {TOP}
-{KICK}
+{KICK if state is None else settled.start_lines(TOP_PREFIX, state, vctrl)}
 .ic v(vctrl)={vctrl:.6f} v(xtop.xlpf.mid)={mid:.6f}
 vstart start_level 0 {vctrl:.6f}
 vstart_gate start_gate 0 pwl(0 1 {spice_time(START_HOLD - 1e-9)} 1 {spice_time(START_HOLD - 0.9e-9)} 0)
@@ -503,32 +566,40 @@ sstart vctrl start_level start_gate 0 start_switch
 .model start_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12"""
 
 
-def held_frequency(corner, band, vctrl, finer=0):
+def held_frequency(corner, band, vctrl, state, finer=0):
     """Oscillator frequency in the ten-cycle runs' own deck, time step and options, pump off and vctrl started at vctrl.
 
-    It is read over the span the ten-cycle runs judge, where the amplitude control may still be
-    settling, so a later or a shorter window would not give the frequency those runs see. The run also stands
-    as their probe, since the first fb_clk edge comes within a nanosecond of the dividers' release
-    and hardly depends on vctrl. Returns the frequency, the first ref_clk and fb_clk edges, the
-    fb_clk rise time and the run's name."""
+    The run starts settled and is read over HELD_CYCLES reference cycles from where the ten-cycle
+    runs start judging, checked against its start state. It also stands as their probe, since the
+    first fb_clk edge comes within a nanosecond of the dividers' release and hardly depends on
+    vctrl. Returns the frequency, the first ref_clk and fb_clk edges, the fb_clk rise time, the
+    run's name and the state it ends in (None when its end is not regulated)."""
     name = f"held_{vctrl:.4f}".replace(".", "p")
-    stop = START_HOLD + 2e-9 + (PUMP_CYCLES + CYCLES) * REF_PERIOD
-    vectors = ["v(xtop.clk1g6)", "v(ref_clk)", "v(fb_clk)"]
-    circuit = ten_cycle_deck(corner, band, vctrl, vctrl)
+    stop = START_HOLD + 2e-9 + (PUMP_CYCLES + HELD_CYCLES) * REF_PERIOD
+    vectors = ["v(xtop.clk1g6)", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", *settled.vectors(TOP_PREFIX)]
+    circuit = ten_cycle_deck(corner, band, vctrl, vctrl, state=state)
     ngspice(corner, name, circuit + "\n" + transient(name, stop, TEN_CYCLE_STEP, vectors), finer)
     columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
-    ref = [edge for edge in measure.crossings(columns["time"], columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
-    fb = [edge for edge in measure.crossings(columns["time"], columns["v(fb_clk)"], corner.vdd / 2) if edge > START_HOLD]
+    times = columns["time"]
+    ref = [edge for edge in measure.crossings(times, columns["v(ref_clk)"], corner.vdd / 2) if edge > 5e-9]
+    fb = [edge for edge in measure.crossings(times, columns["v(fb_clk)"], corner.vdd / 2) if edge > START_HOLD]
     if not ref or not fb:
         raise BenchError(f"{name} saw no ref_clk edge after 5 ns or no fb_clk edge after {START_HOLD * 1e9:g} ns")
     start = fb[0] + (PUMP_CYCLES - 0.5) * REF_PERIOD
-    end = start + CYCLES * REF_PERIOD
-    edges = [edge for edge in measure.crossings(columns["time"], columns["v(xtop.clk1g6)"], corner.vdd / 2)
-             if start <= edge <= end]
-    if len(edges) < 100:
+    end = start + HELD_CYCLES * REF_PERIOD
+    edges = [edge for edge in measure.crossings(times, columns["v(xtop.clk1g6)"], corner.vdd / 2) if start <= edge <= end]
+    if len(edges) < 15 * HELD_CYCLES:
         raise BenchError(f"{name}: {len(edges)} clk1g6 edges from {start * 1e9:g} to {end * 1e9:g} ns")
-    rise = measure.rise_time(columns["time"], columns["v(fb_clk)"], corner.vdd, START_HOLD)
-    return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), (ref[0], fb[0]), rise, name
+    corner.checks[name] = settled_check(name, columns, TOP_PREFIX, state, start, end, tracking(corner))
+    rise = measure.rise_time(times, columns["v(fb_clk)"], corner.vdd, START_HOLD)
+    level = corner.step_levels[name]
+    ending = measure.average(times, columns["v(vctrl)"], times[-1] - settled.SLICE, times[-1])
+    try:
+        ended = settled.end_state(name, columns, TOP_PREFIX, state, ending, level)
+    except settled.SettledError as error:
+        corner.notes.append(str(error))
+        ended = None
+    return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), (ref[0], fb[0]), rise, name, ended
 
 
 def logic_cosim(band):
@@ -652,7 +723,7 @@ def settling_run(corner, band, fit, load, stop):
     return corner.folder / "settle.dat", switch
 
 
-def transistor_cycles(corner, band, vctrl, mid, edges, offset, name, finer=0):
+def transistor_cycles(corner, band, vctrl, mid, edges, offset, name, state, finer=0):
     """CYCLES reference periods on transistors alone, started in lock with fb_clk late by offset.
 
     edges are the first ref_clk and fb_clk edges of a probe of the same deck, and the run starts
@@ -662,8 +733,8 @@ def transistor_cycles(corner, band, vctrl, mid, edges, offset, name, finer=0):
     # The run goes 1 ns past the window, since its printed stop time is rounded.
     first = fb + PUMP_CYCLES * REF_PERIOD - offset
     stop = first + (CYCLES - 0.5) * REF_PERIOD
-    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "i(vdd)"]
-    body = f"""{ten_cycle_deck(corner, band, vctrl, mid, pump_on=fb + 2e-9, shift=shift)}
+    vectors = ["v(ref_clk)", "v(fb_clk)", "v(vctrl)", "v(xtop.xlpf.mid)", "i(vdd)", *settled.vectors(TOP_PREFIX)]
+    body = f"""{ten_cycle_deck(corner, band, vctrl, mid, pump_on=fb + 2e-9, shift=shift, state=state)}
 .save {' '.join(vectors)}
 {transient(name, stop + 1e-9, TEN_CYCLE_STEP, vectors)}"""
     ngspice(corner, name, body, finer)
@@ -676,8 +747,34 @@ def transistor_cycles(corner, band, vctrl, mid, edges, offset, name, finer=0):
     moved = measure.value_at(times, columns["v(xtop.xlpf.mid)"], stop) - measure.value_at(times, columns["v(xtop.xlpf.mid)"], start)
     power = -corner.vdd * measure.average(times, columns["i(vdd)"], start, stop) * 1e3
     errors, _ = measure.edge_errors(ref_edges, fb_edges, start, stop)
+    if not errors:
+        raise BenchError(f"{name}: no fb_clk edge pairs with a reference edge in the judged cycles")
+    check = settled_check(name, columns, TOP_PREFIX, state, start, stop, tracking(corner))
+    corner.checks[name] = check
     return {"ref_edges": len(ref_edges), "fb_edges": len(fb_edges), "mid_move_mv": moved * 1e3, "power_mw": power,
-            "errors": errors}
+            "opening_error_ps": opening_error(errors, offset) * 1e12, "swing_error_pct": check["deviation"] * 100,
+            "int_moved_mv": check["moved"] * 1e3, "int_followed_mv": check["followed"] * 1e3, "errors": errors}
+
+
+def tracking(corner):
+    """The integrator's slope against vctrl between the settled states at vdd/2 -+ 0.1 V, with
+    the vector the held and ten-cycle runs read vctrl from."""
+    return corner.int_per_vctrl, "v(vctrl)"
+
+
+def ten_cycle_start(ended, vctrl, states):
+    """The state the ten-cycle runs start from: the held run's end state when it ended regulated
+    within STATE_REUSE of vctrl, or else states(vctrl)."""
+    if ended is not None and abs(ended.vctrl - vctrl) <= STATE_REUSE:
+        return ended
+    return states(vctrl)
+
+
+def opening_error(errors, offset):
+    """The first judged edge's error against the error the run was started at."""
+    if not errors:
+        raise BenchError("no judged edge")
+    return errors[0] - offset
 
 
 
@@ -789,18 +886,22 @@ def model_step(corner, fit, parts, vc0, cycles):
     return [row[1] * 1e-12 for row in rows]
 
 
-def split_attempt(corner, band, stop, finer, lines):
-    """One pass of the split runs with the held and ten-cycle runs started finer levels finer.
-    Its printed lines go to lines. Returns the figures and the finest level that the held and
-    ten-cycle runs reached."""
-    fit = fit_oscillator(corner, band, finer)
+def split_attempt(corner, band, stop, finer, lines, states, kept):
+    """One pass of the split runs with the held and ten-cycle runs started finer levels finer,
+    and every short transistor run started from states(vctrl). Its printed lines go to lines. Runs that
+    a finer step does not void (the oscillator alone, the wells) are kept in kept for the next
+    pass. Returns the figures, the finest level that the held and ten-cycle runs reached, and the fit."""
+    fit = fit_oscillator(corner, band, states, finer, kept)
     for key in ("f0", "kvco", "kvco2"):
         lines.append(f"fit_{key} = {fit[key]:.6g}")
     lines.append(f"held_vctrl_v = {fit['held_vctrl']:.6g}")
     lines.append(f"held_ghz = {fit['held_hz'] / 1e9:.7g}")
     lines.append(f"fb_rise_ps = {fit['tedge'] * 1e12:.4g}")
     lines.append(f"alone_step_level = {fit['alone_level']}")
-    wells, (rc_ohm, rc_f) = wells_capacitance(corner, band, fit["held_vctrl"])
+    lines.append(f"int_per_vctrl = {corner.int_per_vctrl:.4g}")
+    if "wells" not in kept:
+        kept["wells"] = wells_capacitance(corner, band, fit["held_vctrl"])
+    wells, (rc_ohm, rc_f) = kept["wells"]
     lines.append(f"wells_pf = {wells * 1e12:.4g}")
     load = vctrl_load(wells)
     data, switch = settling_run(corner, band, fit, load, stop)
@@ -863,9 +964,12 @@ def split_attempt(corner, band, stop, finer, lines):
     lines.append(f"step_error_pct = {measure.step_error_pct(response, model, PHASE_STEP):.6g}")
 
     # fb_clk late by 50 ps against the settled offset must pump up more than early by 50 ps.
-    settled = settle["phase_error_ps"] * 1e-12
-    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled + 50e-12, "cycles_lead", fit["level"])
-    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], settled - 50e-12, "cycles_lag", fit["level"])
+    error = settle["phase_error_ps"] * 1e-12
+    start = ten_cycle_start(fit["ended"], vctrl, states)
+    lines.append(f"ten_cycle_start_vctrl_v = {start.vctrl:.6g}")
+    lines.append(f"ten_cycle_start_from_held = {int(start is fit['ended'])}")
+    lead = transistor_cycles(corner, band, vctrl, mid, fit["edges"], error + 50e-12, "cycles_lead", start, fit["level"])
+    lag = transistor_cycles(corner, band, vctrl, mid, fit["edges"], error - 50e-12, "cycles_lag", start, fit["level"])
     for prefix, figures in (("cycles_lead", lead), ("cycles_lag", lag)):
         for name, value in figures.items():
             if name != "errors":
@@ -883,10 +987,16 @@ def split_attempt(corner, band, stop, finer, lines):
     drift = measure.shared_drift(lead["errors"], lag["errors"])
     lines.append(f"shared_drift_ps_per_cycle = {drift * 1e12:.6g}")
     steady = abs(drift) < DRIFT_LIMIT
+    opened = all(abs(figures["opening_error_ps"]) <= OPENING_LIMIT * 1e12 for figures in (lead, lag))
+    for name in fit["held_runs"]:
+        check = corner.checks[name]
+        lines.append(f"{name}_swing_error_pct = {check['deviation'] * 100:.4g}")
+        lines.append(f"{name}_int_moved_mv = {check['moved'] * 1e3:.4g}")
     # Both held runs count, since the slope comes from the two of them.
     levels = [corner.step_levels[name] for name in (*fit["held_runs"], "cycles_lead", "cycles_lag")]
-    return {"locked": int(bool(settle["locked"]) and counted and signed and steady), "phase_error_ps": settle["phase_error_ps"],
-            "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2}, levels
+    locked = bool(settle["locked"]) and counted and signed and steady and opened
+    return {"locked": int(locked), "phase_error_ps": settle["phase_error_ps"],
+            "power_mw": (lead["power_mw"] + lag["power_mw"]) / 2}, levels, fit
 
 
 def split_runs(corner, band, stop):
@@ -899,19 +1009,62 @@ def split_runs(corner, band, stop):
     ten-cycle runs start at the held runs' level, so a pass is made again only when one of them
     overflows further."""
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    finer = 0
+    state = settled_state(corner, band, corner.vdd / 2)
+    corner.states = {corner.vdd / 2: state}
+
+    def states(vctrl):
+        return state_at(corner, band, vctrl)
+
+    for name, value in settled.figures(state, "settled"):
+        print(f"{name} = {value:.6g}")
+    print(f"settled_int_allowed_mv = {state.allowed_move() * 1e3:.4g}")
+    finer, kept, passes = 0, {}, 0
     while True:
         lines = []
-        figures, levels = split_attempt(corner, band, stop, finer, lines)
+        figures, levels, fit = split_attempt(corner, band, stop, finer, lines, states, kept)
+        passes += 1
         finer = max(levels)
         if min(levels) == finer:
             break
     for line in lines:
         print(line)
     print(f"ten_cycle_step_level = {finer}")
+    print(f"split_passes = {passes}")
+    print(f"settled_states = {len(corner.states)}")
+    for note in corner.notes:
+        print(f"loop: {note}", file=sys.stderr)
+    # loopgain's and the model bench's own Kvco measurements, at this band and from this state
+    kvcos = {"loop": fit["kvco"], "loopgain": loopgain_kvco(corner, band, states), "model": model_kvco(corner, band, states)}
+    difference = kvco_difference(kvcos)
     ended = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["run_minutes"] = (ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime) / 60
+    figures["kvco_lock_mhz_v"] = kvcos["loop"] / 1e6
+    figures["loopgain_kvco_lock_mhz_v"] = kvcos["loopgain"] / 1e6
+    figures["model_kvco_lock_mhz_v"] = kvcos["model"] / 1e6
+    figures["kvco_difference_pct"] = difference * 100
+    if difference > KVCO_AGREEMENT:
+        corner.problem = (f"Kvco at band {band}: fit {kvcos['loop'] / 1e6:.2f}, loopgain {kvcos['loopgain'] / 1e6:.2f}, "
+                          f"model bench {kvcos['model'] / 1e6:.2f} MHz/V differ by {difference:.1%}, "
+                          f"{KVCO_AGREEMENT:.0%} allowed")
     return figures
+
+
+def kvco_difference(kvcos):
+    """Largest difference between any two of the Kvco values, as a share of the smaller."""
+    values = list(kvcos.values())
+    if len(values) < 2 or any(not value > 0 for value in values):
+        raise BenchError(f"Kvco values {values}: two or more rising ones are needed")
+    return max(values) / min(values) - 1
+
+
+def loopgain_kvco(corner, band, states):
+    import loopgain
+    return loopgain.lock_kvco(corner, band, states, name="loopgain_kvco")["kvco_hz_v"]
+
+
+def model_kvco(corner, band, states):
+    import model
+    return model.lock_kvco(model.Corner(), band, states, name="model_kvco")["kvco_hz_v"]
 
 
 def judge(corner, data):
@@ -954,6 +1107,7 @@ def main():
     parser.add_argument("--mode", choices=("whole", "split"), default="whole",
                         help="whole: every block on transistors; split: settling run with the Verilog-A model, then ten cycles on transistors")
     arguments = parser.parse_args()
+    begun = resource.getrusage(resource.RUSAGE_CHILDREN)
     corner = Corner()
     corner.receiver = receiver_state(corner)
     band, table = pick_band(corner)
@@ -983,6 +1137,10 @@ def main():
     print(f"wall_minutes = {(time.time() - started) / 60:.3f}")
     for name, minutes in corner.cpu_minutes.items():
         print(f"cpu_{name}_minutes = {minutes:.4g}")
+    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(ended.ru_utime + ended.ru_stime - begun.ru_utime - begun.ru_stime) / 60:.4g}")
+    if corner.problem:
+        raise BenchError(corner.problem)
 
 
 if __name__ == "__main__":

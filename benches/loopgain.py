@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bench  # noqa: E402
 import measure  # noqa: E402
+import settled  # noqa: E402
 from bench import BenchError, Corner  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,11 +82,14 @@ def oscillator_logic(index, band, divided):
     return "\n".join(lines), nets
 
 
-def oscillator_runs(corner, name, cases, stop, settle):
+def oscillator_transient(corner, name, cases, stop, starts=None, extra=(), finer=0):
     """Oscillators of the top with their real bias and loads in one transient, one a case (band, vctrl, divided).
 
-    A divided case also runs div16, whose fb_clk drives a flop as the pfd's does. Returns the
-    settled frequency of each case and the divider chain's delay of the first divided case."""
+    A divided case also runs div16, whose fb_clk drives a flop as the pfd's does. starts maps a
+    case's index to the kick and .ic lines it starts from, in place of the kick from the operating
+    point, and extra names more vectors to write. The run starts finer step levels finer.
+    Returns the vectors and the columns."""
+    starts = starts or {}
     lines = ["vdd vdd 0 {vdd}", logic_levels(), cut_top("oscillator", OSCILLATOR_PORTS, OSCILLATOR),
              cut_top("oscillator_divided", OSCILLATOR_PORTS + " div_rst_n fb_clk", OSCILLATOR + ("xdiv16",))]
     vectors = []
@@ -98,7 +102,7 @@ def oscillator_runs(corner, name, cases, stop, settle):
                   f"chold{index} vctrl{index} 0 1p",
                   # A short current pulse across the tank starts it. An .ic on the tank would
                   # fight the coil's DC short.
-                  f"ikick{index} xosc{index}.tank_n xosc{index}.tank_p pulse(0 2m 0.1n 20p 20p 100p 1)"]
+                  starts.get(index, f"ikick{index} xosc{index}.tank_n xosc{index}.tank_p pulse(0 2m 0.1n 20p 20p 100p 1)")]
         if divided:
             lines += [f"xosc{index} vctrl{index} {nets} vdd 0 rst_{index} fb{index} oscillator_divided",
                       f"xfb{index} fb{index} one one 0 0 vdd_logic vdd_logic fbq{index} sky130_fd_sc_hd__dfrtp_1"]
@@ -108,13 +112,22 @@ def oscillator_runs(corner, name, cases, stop, settle):
     timed = [index for index, case in enumerate(cases) if case[2]]
     if timed:
         vectors += [f"v(xosc{timed[0]}.clk3g2)", f"v(xosc{timed[0]}.clk1g6)", f"v(fb{timed[0]})"]
+    vectors += [vector for vector in extra if vector not in vectors]
     lines += [f".save {' '.join(vectors)}",
               f".tran 5p {stop * 1e9:g}n 0 {OSC_STEP * 1e12:.4g}p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.dat {' '.join(vectors)}",
               ".endc"]
-    ngspice(corner, name, "\n".join(lines))
-    columns = measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
+    ngspice(corner, name, "\n".join(lines), finer=finer)
+    return vectors, measure.read_wrdata(corner.folder / f"{name}.dat", ["time", *vectors])
+
+
+def oscillator_runs(corner, name, cases, stop, settle):
+    """Oscillators of the top in one transient, one a case (band, vctrl, divided), each started
+    from the operating point. Returns the settled frequency of each case and the divider chain's
+    delay of the first divided case."""
+    vectors, columns = oscillator_transient(corner, name, cases, stop)
     times = columns["time"]
+    timed = [index for index, case in enumerate(cases) if case[2]]
     frequencies, tanks = [], []
     for index, case in enumerate(cases):
         tank = [p - n for p, n in zip(columns[f"v(xosc{index}.tank_p)"], columns[f"v(xosc{index}.tank_n)"])]
@@ -132,6 +145,50 @@ def oscillator_runs(corner, name, cases, stop, settle):
                            measure.crossings(times, columns[f"v(xosc{first}.clk1g6)"], half),
                            measure.crossings(times, columns[f"v(fb{first})"], half), stop - 12e-9)
     return frequencies, delays
+
+
+def settled_state(corner, band, vctrl, start=None, name="settled", first=settled.NEARBY, finer=0):
+    """The band's settled amplitude state at vctrl, from one oscillator of oscillator_transient,
+    started from start (a settled state at another vctrl, or one at this vctrl from another
+    bench) where given, and finer step levels finer."""
+    prefix = "xosc0.xvco"
+    label = f"{name}_{vctrl:.3f}".replace(".", "p")
+
+    def run(attempt, stop, lines, level):
+        run_name = f"{label}_{attempt}"
+        columns = oscillator_transient(corner, run_name, [(band, vctrl, False)], stop,
+                                       {0: lines.replace("ikick ", "ikick0 ", 1)}, settled.vectors(prefix), level)[1]
+        return columns, corner.step_levels[run_name]
+
+    try:
+        if start is None:
+            return settled.settle(run, prefix, band, vctrl, finer=finer)
+        return settled.settle(run, prefix, band, vctrl, first, start=start, finer=finer)
+    except settled.SettledError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def lock_kvco(corner, band, starts=None, name="settled"):
+    """f0 at vdd/2, Kvco and its curvature at the band, from the regulated ends of settled runs at
+    vdd/2 and vdd/2 -+ KVCO_STEP, all at one step level.
+
+    Without starts each run starts from the operating point, so that the three have the same age:
+    the varactor bias recovers from the swing's push over about 150 ns, and states of different
+    ages read false curvature (93 MHz/V2 at ff_cold). starts(vctrl) gives another bench's settled state at each point, which the run there
+    starts from instead."""
+    middle = corner.vdd / 2
+    points = (middle, middle - KVCO_STEP, middle + KVCO_STEP)
+    if starts is None:
+        made = [settled_state(corner, band, vctrl, name=name) for vctrl in points]
+    else:
+        made = [settled_state(corner, band, vctrl, starts(vctrl), name, settled.SAME) for vctrl in points]
+    made = settled.at_one_level(made, lambda state, level: settled_state(corner, band, state.vctrl, state, f"{name}_again",
+                                                                         settled.SAME, level))
+    try:
+        found = settled.tuning(made, KVCO_STEP)
+    except settled.SettledError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return found | {"states": made}
 
 
 def settled_frequency(edges, first, middle, last):
@@ -295,31 +352,29 @@ def model_figures(text):
 
 
 def fine_run(corner, band, other, earlier=None):
-    """The band at vdd/2 and at vdd/2 +- the Kvco step, and a neighbouring band at vdd/2, in one run.
+    """The band and a neighbouring band at vdd/2 in one run, which only picks the band.
 
     The first run also runs div16 on the neighbour, for the divider's delay. A later run keeps that
     delay, from a band one or two codes away, and takes the neighbour's frequency from the earlier
-    run where that measured it without div16, so it runs the band's three points alone."""
+    run where that measured it without div16, so it runs the band alone."""
     middle = corner.vdd / 2
-    cases = [(band, middle, False), (band, middle - KVCO_STEP, False), (band, middle + KVCO_STEP, False)]
+    cases = [(band, middle, False)]
     centres = dict(earlier["centres"]) if earlier else {}
     if earlier is None:
         cases.append((other, middle, True))
     elif other not in centres:
         cases.append((other, middle, False))
     frequencies, delays = oscillator_runs(corner, f"band{band:02d}", cases, FINE_STOP, FINE_SETTLE)
-    centre, low, high = frequencies[:3]
+    centre = frequencies[0]
     centres[band] = centre
     if earlier is None:
-        neighbour = frequencies[3]
+        neighbour = frequencies[1]
     else:
         delays = earlier["delays"]
-        if len(frequencies) == 4:
-            centres[other] = frequencies[3]
+        if len(frequencies) == 2:
+            centres[other] = frequencies[1]
         neighbour = centres[other]
-    return {"band": band, "f0_hz": centre, "kvco_hz_v": (high - low) / (2 * KVCO_STEP),
-            "kvco2_hz_v2": (high - 2 * centre + low) / (2 * KVCO_STEP ** 2),
-            "step_hz": abs(centre - neighbour), "table": {band: centre, other: neighbour},
+    return {"band": band, "step_hz": abs(centre - neighbour), "table": {band: centre, other: neighbour},
             "centres": centres, "delays": delays} | delays
 
 
@@ -538,6 +593,18 @@ def main():
     for band, frequency in sorted(oscillator["table"].items()):
         print(f"f_band{band:02d}_ghz = {frequency / 1e9:.5f}")
 
+    # Kvco and f0 at the band from settled runs. The search's runs end at the start-up swing.
+    band = oscillator["band"]
+    locked = lock_kvco(corner, band)
+    oscillator |= {key: locked[key] for key in ("f0_hz", "kvco_hz_v", "kvco2_hz_v2")}
+    for name, value in settled.figures(locked["states"][0], "settled"):
+        print(f"{name} = {value:.6g}")
+    for label, state in zip(("middle", "low", "high"), locked["states"]):
+        print(f"kvco_{label}_swing_v = {state.swing:.6g}")
+        print(f"kvco_{label}_vpeak_over_vrep_mv = {state.gap * 1e3:.4g}")
+        print(f"kvco_{label}_runs = {state.runs}")
+    print(f"kvco_step_level = {locked['states'][0].level}")
+
     blocks = block_runs(corner) | vctrl_load(corner, oscillator["band"])
     filter_values = blocks["filter"]
     values = {"fref_hz": FREF_HZ, "n_div": N_DIV, "icp_up_a": blocks["icp_up_a"], "icp_dn_a": blocks["icp_dn_a"],
@@ -551,7 +618,7 @@ def main():
 
     figures = {"icp_up_ua": values["icp_up_a"] * 1e6, "icp_dn_ua": values["icp_dn_a"] * 1e6,
                "icp_mismatch_pct": blocks["mismatch"] * 100, "icp_leak_na": values["icp_leak_a"] * 1e9,
-               "kvco_mhz_v": values["kvco_hz_v"] / 1e6, "kvco2_mhz_v2": values["kvco2_hz_v2"] / 1e6,
+               "kvco_mhz_v": values["kvco_hz_v"] / 1e6, "kvco_lock_mhz_v": values["kvco_hz_v"] / 1e6, "kvco2_mhz_v2": values["kvco2_hz_v2"] / 1e6,
                "f0_ghz": values["f0_hz"] / 1e9, "band": oscillator["band"], "step_mhz": oscillator["step_hz"] / 1e6,
                "r1_kohm": values["r1_ohm"] / 1e3, "c1_pf": values["c1_f"] * 1e12, "c2_pf": values["c2_f"] * 1e12,
                "c2_filter_pf": filter_values["c2_f"] * 1e12, "c_vctrl_load_pf": blocks["c_vctrl_load_f"] * 1e12,
