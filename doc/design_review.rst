@@ -606,8 +606,9 @@ Found while repairing and drawing the core
        made again at the lock point it shows, the slope comes from the two
        held runs, and all three runs share one step limit. The drift reads
        -2.25 ps a cycle at ff_cold (0.50 at tt, -0.04 at ss_hot, in the CI run of the landing that made the tail and walk benches command benches). Both
-       ten-cycle runs still open about 14 ps late and drift together, which
-       points at the pump after pump_en (T3, T9).
+       ten-cycle runs still opened about 14 ps late and drifted together. The
+       cause was the unsettled amplitude loop (Y17), not the pump after
+       pump_en, and the settled starts mend it.
      - ``lock_corners`` at ff_cold, and the loop bench's tests of the held
        runs.
    * - X6
@@ -646,6 +647,178 @@ Found while repairing and drawing the core
        kept out. Run time must come down and the slow and cold crossing be
        understood before the PLL's benches simulate the extraction.
      - Listed as ``extracted_core``.
+
+Review of the drawn core
+------------------------
+
+The drawn core, its extraction, the repaired bank's walk, the integrating set
+point and the logic's re-lock and power-down were reviewed by reading the
+netlists, the layout script and the benches, and by rerunning the core, walk
+and logic benches with probes, held probes of the loop bench's transistor
+decks at ff_cold, model-only runs and added logic cases. The rows below are
+those repaired with the settled starts and the logic; the layout, range,
+start-up and walk findings (Y1 to Y10, Y22, Z1, Z5) follow with the redrawn
+core, Y16 with the flow and Y19 with the model's comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y11
+     - Stopping the reference 0 to 30 ns after enable falls in lock left
+       vco_en and bias_en high for good in 10 of 31 cases, because the first
+       ref_clk edge reset the divider and fb_clk gave at most one more edge
+       where both hold chains needed two.
+     - hazard
+     - The hold that keeps vco_en and bias_en up after enable falls starts only when
+       out_en falls, counts fb_clk, and keeps div_rst_n released in OFF until it
+       ends, so fb_clk alone ends it with the reference stopped.
+     - Logic bench ref_stop_after_enable_fall_0_to_30ns (31 stop times, the
+       oscillator off 17.0 ns after enable fell in each).
+   * - Y12
+     - With a static fb_clk offset of 100 ps or 1 ns the lock detector's sum
+       rests at one count with no slip, so track_hold let every held walk go
+       10 ns after it became due.
+     - hazard
+     - vwin gains an outer pair at vdd/2 +- 0.42 V (vwin_far_hi, vwin_far_lo), and
+       a held walk goes when the flag on its side rises. The lock detector's
+       count no longer releases a held walk.
+     - Logic bench walk_held_fb_early_100ps, walk_held_fb_late_100ps and
+       walk_held_fb_late_1ns (vctrl rising through the outer threshold, each
+       walk within 40 ns of the flag, no loss); the vwin bench at the three
+       corners and five hand crossings. With vctrl falling, two cases
+       (fb_clk late by 100 ps and 1 ns) never see the outer flag in the
+       bench, whose flags sample vctrl at the clock edges, and are listed
+       misses.
+   * - Y13
+     - rst_n in lock dropped out_en, vco_en, bias_en and div_rst_n on one
+       edge and moved the band, which can put runts on the spine.
+     - hazard
+     - rst_n clears the sequencer through the enable path, so out_en falls at
+       once and vco_en and bias_en wait for the hold; div_rst_n and the band
+       clear only after the hold ends.
+     - Logic bench rst_n_in_lock, rst_n_mid_walk and rst_n_mid_selftest
+       (oscillator off 17.0, 10.0 and 17.0 ns after rst_n fell, band and
+       div_rst_n unchanged before it); the Icarus reset test (0 unknowns).
+   * - Y14
+     - With the default auto_recal, vctrl pinned 0.05 % off for 1 ms raised
+       lock 14 times (19 at 0.09 %), high 29 % of the time with a passing
+       self-test each time.
+     - hazard
+     - A loss within 65,535 reference cycles of the last re-lock waits in LOST
+       instead of searching again.
+     - Logic bench slip_research_fast_0.05pct and slip_research_slow_0.09pct
+       with the default registers (lock rose once in 1 ms) and
+       late_losses_recover.
+   * - Y15
+     - Manual band 30 re-locked on band 28 after a loss, with manual_band
+       still set.
+     - register behaviour
+     - Every exit from LOST in manual band re-acquires on the band in use at the
+       loss.
+     - Logic bench manual_band_walked_then_lost (band 30 walked to 26, relocked
+       on the band in use with no search).
+   * - Y17
+     - The loop bench's ten-cycle runs started before the amplitude loop had
+       settled. At ff_cold the swing stayed at 1.98 V differential peak
+       until about 37 ns and fell to 1.385 V by 60 ns, the tank ran 5 to
+       7 MHz slow and the wells pulled vctrl from 0.9606 to 0.9435 V, so
+       fb_clk opened 26 ps late and the loop's pull-back read as -2.25 ps a
+       cycle of shared drift. The pump after pump_en, blamed in X5, was not
+       the cause.
+     - false miss
+     - The held run and both ten-cycle runs start from a settled amplitude state:
+       integrator, tail gate, peak, replica, sources and varactor nodes from the
+       end of a settled run at the band and vctrl. Every such run checks its
+       swing within 2 % of the set point and its integrator stopped before it
+       measures, the ten-cycle runs start from the held run's end state, and
+       ``locked`` bounds each run's opening error at 5 ps.
+     - ``lock_typical`` and ``lock_corners``; the loop bench prints the opening
+       errors and the shared drift (single runs on the schematic during the work:
+       -0.10, -1.21 and +2.15 ps, -0.46, -0.14 and -0.16 ps a cycle at tt,
+       ss_hot and ff_cold, against -2.25 ps a cycle at ff_cold before).
+   * - Y18
+     - loopgain, the model bench and the loop's oscillator-alone runs read
+       Kvco at the start-up swing: 57.05, 47.8 and 56.2 MHz/V at ff_cold
+       against about 77 MHz/V settled, which every model row uses.
+     - every model row
+     - loopgain, the model bench and the loop's fit read Kvco at the lock band
+       from settled states. The loop bench also runs loopgain's and the model
+       bench's own Kvco measurement at its band and fails when any two differ
+       by more than 5 %. The model bench scales its band table about vdd/2 to
+       the settled Kvco at the lock band (1.41 times at tt).
+     - The loop bench's ``kvco_difference_pct`` (single runs: 4.55, 0.66 and 0.39 %, with Kvco
+       near 78, 69 and 75.5 MHz/V against 61, 60 and 57 before); ``bandwidth`` and
+       ``phase_margin`` now read the settled Kvco.
+   * - Y20
+     - With R1 doubled at tt the model's step stuck with vctrl at exactly
+       0.400000 V and dn high, time advancing about 3e-24 s an event, and no
+       bench bounded the model's run.
+     - hangs a bench
+     - A pump source that drives vctrl onto a window edge holds it there with
+       only the current that takes, and lets go when the rest of the circuit
+       pulls vctrl back in or out. Every loop run stops with a message after
+       10 million events (the longest real run, a 2 ms ramp, takes 4.3
+       million).
+     - Model tests test_pump_edge (R1 doubled at tt with a 500 ps step, and the
+       case that hung the old model) and the event bound's own test.
+   * - Y21
+     - The loop bench took 22.5 to 27.6 CPU minutes a corner, most of it
+       re-settling: every corner needed a second held run because the anchor
+       was measured at the wrong swing.
+     - budget
+     - One held run of 57 ns replaces two of 162 ns, the ten-cycle runs hold
+       vctrl for 5 ns and are judged from one cycle after pump_en (about 110 ns
+       in all), and the fit's oscillator-alone points come from the settled
+       runs.
+     - The loop bench's printed ``cpu_minutes`` (42 to 54 minutes a corner in single runs, on a
+       machine that took 2.3 to 2.7 times the previous landing's CPU time for
+       the unchanged settling run). The 18-minute budget is
+       not met: the settling run, unchanged, is about half of the bench, and
+       its linear step and shortening come with the model's comparison.
+
+.. list-table:: Review of the repairs' plan for the drawn core
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z2
+     - A power-down hold that counts clock edges never ends with the
+       oscillator off: with rst_n low at power-up, or after CAL_FAIL for a
+       missing fb_clk, no edge comes, so the band, div_rst_n and the
+       synchronisers are never reset or vco_en and bias_en stay on.
+     - hazard
+     - The hold of Y11 applies only when out_en was high. With out_en low
+       (reset, START, SEARCH, CAL_FAIL) vco_en and bias_en fall at once.
+     - Logic bench enable_fall_cal_fail_no_fb_clk and
+       rst_n_at_power_up_no_oscillator; the Icarus reset test with fb_clk
+       stopped.
+   * - Z3
+     - A held walk released on a one-count change is released by the same
+       count that declares loss of lock, so out_en goes down for about 70 us
+       instead of taking a 6 ps hit.
+     - hazard
+     - The outer vwin pair of Y12 releases a held walk before any slip.
+     - As Y12.
+   * - Z4
+     - A manual band written cold and walked four codes re-acquired on the
+       written band after a loss and ended in CAL_FAIL; with lol_seen never
+       cleared, a loss weeks later waits in LOST for good.
+     - register behaviour
+     - In manual band LOST's exits re-acquire on the band in use (Y15), and a
+       second loss waits in LOST only within 65,535 cycles of the last
+       re-lock (Y14).
+     - Logic bench manual_band_walked_then_lost and late_losses_recover (two
+       losses 660 us apart, lol_seen never cleared, both recovered).
 
 Loop run times
 --------------

@@ -812,6 +812,7 @@ The wells' pole left out of the loop gain
    ff_cold in the loopgain bench. The wells' 6.4 GHz ripple on vctrl rose
    from 0.6 to 1.0 mV to 1.4 to 1.9 mV over the corners and crossings in
    the osc bench.
+
 Band walk
 ---------
 
