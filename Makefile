@@ -35,12 +35,24 @@ lock: build
 doc/plots/lock_transient.png: doc/plots/lock_transient.gp $(LOOP_RUN)/lock_trace.txt
 	gnuplot -e "trace='$(LOOP_RUN)/lock_trace.txt'; corner='tt'; out='$@'" doc/plots/lock_transient.gp
 
+# The configurations run side by side, because the drawn core's checks would otherwise wait
+# for the PLL's longest bench with most cores idle. Each one's output is printed whole after.
+SIGNOFF_LOGS := build/signoff-logs
+
 check: build test
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"; cat signoff/pending
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status; } & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	  status=$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null); \
+	  [ "$$status" = 0 ] || { echo "signoff run $$config exited with $${status:-no status}"; failed=1; }; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$failed
 
 clean:
 	rm -rf build
