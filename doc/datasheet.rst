@@ -244,7 +244,7 @@ Loop
    * - vwin thresholds
      - vdd/2 +- 0.3 V from a res_high_po ladder on vdd
 
-From the ``loopgain`` bench: the pump's currents, the band nearest 3.2 GHz with its Kvco and step, the divider and pfd delays and the filter, each measured on transistors at the corner (schematic), then the model's loop gain (model).
+From the ``loopgain`` bench of this landing's CI run: the pump's currents, the band nearest 3.2 GHz with its Kvco and step, the divider and pfd delays and the filter, each measured on transistors at the corner (schematic), then the model's loop gain (model).
 
 .. list-table::
    :header-rows: 1
@@ -254,33 +254,38 @@ From the ``loopgain`` bench: the pump's currents, the band nearest 3.2 GHz with 
      - ss_hot
      - ff_cold
    * - Closed-loop bandwidth, MHz
-     - 3.38
-     - 2.71
-     - 3.32
+     - 3.24
+     - 2.66
+     - 3.12
    * - Phase margin, degrees
-     - 59.6
-     - 61.9
-     - 58.2
+     - 59.0
+     - 62.7
+     - 58.6
    * - Band, step (MHz)
-     - 25, 8.99
-     - 11, 9.03
-     - 42, 8.99
-   * - Kvco at vdd/2, MHz/V
-     - 83.8
-     - 70.2
-     - 77.7
+     - 24, 8.31
+     - 11, 8.76
+     - 41, 7.63
+   * - Kvco at vdd/2, settled, MHz/V
+     - 80.2
+     - 69.0
+     - 72.7
    * - Icp up / down at vdd/2, uA
      - 200.4 / 200.4
      - 159.4 / 159.4
      - 251.7 / 251.7
    * - R1 kohm, C1 pF, C2 pF
-     - 28.0, 20.0, 0.16
-     - 33.5, 22.4, 0.23
-     - 23.3, 17.8, 0.28
+     - 28.0, 20.0, 0.23
+     - 33.5, 22.4, 0.18
+     - 23.3, 17.8, 0.29
    * - Divider delay, pfd reset, ps
-     - 391, 315
-     - 493, 460
-     - 307, 228
+     - 379, 315
+     - 483, 460
+     - 297, 228
+
+Kvco is read at the lock band from settled amplitude states of the oscillator
+alone at vdd/2 and vdd/2 +- 0.1 V. Read at the start-up swing, as before this
+landing, it came out 25 to 38 % low, and the bandwidth was 2.48, 2.31 and
+2.46 MHz.
 
 Oscillator
 ----------
@@ -507,7 +512,7 @@ taken across a walk is not the steady-state one. CTRL.track_hold lets the
 integrator hold a wanted walk (STATUS.walk_request) until the hit is
 acceptable.
 
-From the ``walk`` bench (schematic): the core with its real loads and bias, walked from band 31 to 32, back, and from 31 to 30 with vctrl held at vdd/2.
+From the ``walk`` bench of this landing's CI run (schematic): the core with its real loads and bias, walked from band 31 to 32, back, and from 31 to 30 with vctrl held at vdd/2. The amplitude loop is settled first: a 100 ns run of band 31, run again from its own end state until the loop rests, gives the state that the walk starts from. Each walk is made at one switching phase of the tank.
 
 .. list-table::
    :header-rows: 1
@@ -516,38 +521,52 @@ From the ``walk`` bench (schematic): the core with its real loads and bias, walk
      - tt
      - ss_hot
      - ff_cold
-   * - Skew of the six switch gates, ps
-     - 7.2
-     - 8.9
-     - 6.6
+   * - Skew of the six switch gates, 31 to 32 and 32 to 31, ps
+     - 2.8, 6.3
+     - 9.1, 5.9
+     - 4.7, 8.0
    * - Period change of clk1g6, 31 to 32 and 32 to 31, %
-     - 0.41, 0.76
-     - 0.85, 0.52
-     - 0.72, 0.77
+     - 0.42, 0.49
+     - 0.94, 0.51
+     - 0.82, 1.02
    * - Band step's share, 31 to 32, %
      - 0.388
-     - 0.291
-     - 0.493
+     - 0.292
+     - 0.491
    * - Margin of the worst walk (walk_period), %
-     - -0.328
-     - -0.512
-     - -0.228
+     - -0.049
+     - -0.595
+     - -0.477
    * - Margin of the ordinary walk, 31 to 30, %
-     - 0.020
-     - -0.022
+     - 0.029
+     - -0.025
      - 0.046
    * - Output pulses lost or gained
      - 0
      - 0
      - 0
+   * - Detected peak against the replica at the carry, mV
+     - -4.7
+     - -21.7 (band 31 at full current)
+     - -2.2
    * - Worst excursion of von and voff, mV
-     - 25.6, 4.3
-     - 27.5, 5.3
-     - 30.3, 5.1
+     - 24.1, 4.1
+     - 27.7, 5.3
+     - 26.6, 4.3
    * - Off switches' worst gate-source voltage, V
-     - 0.48
-     - 0.31
-     - 0.63
+     - 0.32
+     - 0.32
+     - 0.42
+
+A walk across the major carry closes 31 or 32 units of the binary bank, whose
+capacitors draw their charge from the tank, so one period moves by about the
+closing capacitance over twice the tank's, times the tank voltage across the
+switch at that instant. At the worst phase that is about 6 ps, 1 % of a
+clk1g6 period, against a step's share of 0.3 to 0.5 %. A binary bank cannot
+meet the walk_period row, whose locked limit marks it out of reach, so a
+walk across a major carry should be expected to move one output period by up
+to 1 %. The figures above are at one switching phase each and are not that
+bound.
 
 Model figures
 -------------
