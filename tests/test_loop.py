@@ -353,3 +353,67 @@ def test_ten_cycle_runs_start_from_the_held_end_only_near_it():
         assert loop.ten_cycle_start(ended, vctrl, states).vctrl == vctrl
     assert loop.ten_cycle_start(None, 0.87, states).vctrl == 0.87
     assert asked == [0.855, 0.885, 0.87]
+
+
+def held_columns(stop, step=10e-12):
+    """Square ref_clk and fb_clk at 100 MHz and clk1g6 at 1.6 GHz to stop, as the held run writes them."""
+    times = [index * step for index in range(int(stop / step) + 1)]
+
+    def square(period, delay):
+        return [1.8 if time > delay and ((time - delay) % period) < period / 2 else 0.0 for time in times]
+
+    return {"time": times, "v(ref_clk)": square(10e-9, 1e-9), "v(fb_clk)": square(10e-9, loop.START_HOLD + 1e-9),
+            "v(xtop.clk1g6)": square(1 / 1.6e9, 0.2e-9), "v(vctrl)": [0.84] * len(times)}
+
+
+@pytest.mark.parametrize("first_passes", [True, False])
+def test_held_run_that_fails_its_check_runs_again_from_its_end(monkeypatch, first_passes):
+    class Corner:
+        vdd, step_levels, checks, notes, folder = 1.8, {}, {}, [], Path(".")
+
+    corner, runs, starts = Corner(), [], []
+    stop = loop.START_HOLD + 2e-9 + (loop.PUMP_CYCLES + loop.HELD_CYCLES) * loop.REF_PERIOD
+
+    def ngspice(corner, name, body, finer=0):
+        runs.append(name)
+        corner.step_levels[name] = finer
+
+    def check(name, columns, prefix, state, start, stop, tracking=None):
+        if state == "alone" and not first_passes:
+            raise loop.BenchError(f"{name}: the integrator moved +1.44 mV, 1.36 mV allowed")
+        return {"state": state}
+
+    monkeypatch.setattr(loop, "ngspice", ngspice)
+    monkeypatch.setattr(loop, "ten_cycle_deck", lambda *args, state=None, **kwargs: starts.append(state) or "")
+    monkeypatch.setattr(loop.measure, "read_wrdata", lambda path, names: held_columns(stop))
+    monkeypatch.setattr(loop, "settled_check", check)
+    monkeypatch.setattr(loop, "tracking", lambda corner: None)
+    monkeypatch.setattr(loop.settled, "end_state", lambda name, columns, prefix, state, vctrl, level: "top")
+    monkeypatch.setattr(loop.measure, "rise_time", lambda *args: 80e-12)
+    frequency, _, _, name, ended = loop.held_frequency(corner, 24, 0.8415, "alone")
+    assert frequency == pytest.approx(3.2e9, rel=1e-3)
+    assert ended == "top"
+    if first_passes:
+        assert (runs, starts, name) == (["held_0p8415"], ["alone"], "held_0p8415")
+    else:
+        assert (runs, starts, name) == (["held_0p8415", "held_0p8415_again"], ["alone", "top"], "held_0p8415_again")
+        assert corner.checks["held_0p8415_again"] == {"state": "top"}
+
+
+def test_held_run_fails_when_its_second_run_fails_too(monkeypatch):
+    class Corner:
+        vdd, step_levels, checks, notes, folder = 1.8, {}, {}, [], Path(".")
+
+    stop = loop.START_HOLD + 2e-9 + (loop.PUMP_CYCLES + loop.HELD_CYCLES) * loop.REF_PERIOD
+
+    def check(name, *args, **kwargs):
+        raise loop.BenchError(f"{name}: the integrator moved")
+
+    monkeypatch.setattr(loop, "ngspice", lambda corner, name, body, finer=0: corner.step_levels.__setitem__(name, finer))
+    monkeypatch.setattr(loop, "ten_cycle_deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(loop.measure, "read_wrdata", lambda path, names: held_columns(stop))
+    monkeypatch.setattr(loop, "settled_check", check)
+    monkeypatch.setattr(loop, "tracking", lambda corner: None)
+    monkeypatch.setattr(loop.settled, "end_state", lambda *args: "top")
+    with pytest.raises(loop.BenchError, match="held_0p8415_again"):
+        loop.held_frequency(Corner(), 24, 0.8415, "alone")
