@@ -566,19 +566,15 @@ sstart vctrl start_level start_gate 0 start_switch
 .model start_switch sw vt=0.5 vh=0.1 ron=50 roff=1e12"""
 
 
-def held_frequency(corner, band, vctrl, state, finer=0, again=True):
+def held_frequency(corner, band, vctrl, state, finer=0):
     """Oscillator frequency in the ten-cycle runs' own deck, time step and options, pump off and vctrl started at vctrl.
 
     The run starts settled and is read over HELD_CYCLES reference cycles from where the ten-cycle
     runs start judging, checked against its start state. It also stands as their probe, since the
     first fb_clk edge comes within a nanosecond of the dividers' release and hardly depends on
     vctrl. Returns the frequency, the first ref_clk and fb_clk edges, the fb_clk rise time, the
-    run's name and the state it ends in (None when its end is not regulated).
-
-    The state comes from the oscillator alone, whose loads differ a little from the whole top's,
-    so the integrator may still move toward the top's rest point (1.44 mV against 1.36 allowed at
-    tt, 0.84 V). A run that fails its check for that is made once more from its own regulated end."""
-    name = f"held_{vctrl:.4f}{'' if again else '_again'}".replace(".", "p")
+    run's name and the state it ends in (None when its end is not regulated)."""
+    name = f"held_{vctrl:.4f}".replace(".", "p")
     stop = START_HOLD + 2e-9 + (PUMP_CYCLES + HELD_CYCLES) * REF_PERIOD
     vectors = ["v(xtop.clk1g6)", "v(ref_clk)", "v(fb_clk)", "v(vctrl)", *settled.vectors(TOP_PREFIX)]
     circuit = ten_cycle_deck(corner, band, vctrl, vctrl, state=state)
@@ -594,6 +590,8 @@ def held_frequency(corner, band, vctrl, state, finer=0, again=True):
     edges = [edge for edge in measure.crossings(times, columns["v(xtop.clk1g6)"], corner.vdd / 2) if start <= edge <= end]
     if len(edges) < 15 * HELD_CYCLES:
         raise BenchError(f"{name}: {len(edges)} clk1g6 edges from {start * 1e9:g} to {end * 1e9:g} ns")
+    corner.checks[name] = settled_check(name, columns, TOP_PREFIX, state, start, end, tracking(corner))
+    rise = measure.rise_time(times, columns["v(fb_clk)"], corner.vdd, START_HOLD)
     level = corner.step_levels[name]
     ending = measure.average(times, columns["v(vctrl)"], times[-1] - settled.SLICE, times[-1])
     try:
@@ -601,14 +599,6 @@ def held_frequency(corner, band, vctrl, state, finer=0, again=True):
     except settled.SettledError as error:
         corner.notes.append(str(error))
         ended = None
-    try:
-        corner.checks[name] = settled_check(name, columns, TOP_PREFIX, state, start, end, tracking(corner))
-    except BenchError as error:
-        if not again or ended is None:
-            raise
-        corner.notes.append(str(error))
-        return held_frequency(corner, band, vctrl, ended, level, again=False)
-    rise = measure.rise_time(times, columns["v(fb_clk)"], corner.vdd, START_HOLD)
     return 2 * (len(edges) - 1) / (edges[-1] - edges[0]), (ref[0], fb[0]), rise, name, ended
 
 
