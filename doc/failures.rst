@@ -651,6 +651,17 @@ The stopped rule counted the integrator following vctrl
    The check now takes off the move that vctrl explains, at the slope between
    the settled states at vdd/2 -+ 0.1 V.
 
+The held run at tt judged inside the restart's recovery
+   With the held run shortened to a 5 ns hold and judged from one cycle
+   after pump_en, its judged window opens 11 ns into the run, inside the
+   about 15 ns that a run restarted from a settled state takes to recover
+   from the kick. At tt, at 0.8415 V, the swing held within 0.2 % of the set
+   point but the integrator moved 1.44 mV over the 40 ns judged against
+   1.36 mV allowed, and the bench stopped. A second held run from the first
+   one's own regulated end moved 1.47 mV again, so the state was not the
+   cause, and that retry was taken out. ss_hot and ff_cold pass. The check's
+   window must open after the restart has recovered.
+
 Logic
 -----
 
