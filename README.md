@@ -16,7 +16,7 @@ bias --> ibias_cp (fraction of vdd over an R1-matched resistor), ibias_vco
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner, except `core_cover`, which is from the extracted drawn core. All of them come from one `.ci/run` on a clean clone of this landing's code (2721 s of wall time and 191.3 CPU minutes on 8 cores), and CI repeats every row at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
+Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner, except `core_cover`, which is from the extracted drawn core. The osc, tail, walk, loopgain, model and logic figures come from one `.ci/run` on a clean clone of this landing's code, made before its last commit to the code (which runs the two sign-off configurations side by side) and before its docs; the drawn core's had not come out when the docs were written and are from single runs of this code. The loop bench's figures at ss_hot and ff_cold are from single runs during the work, on earlier ways of making the settled states, because the loop bench stops at tt on the held run's check. CI repeats every row at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,47 +29,52 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | osc_*_ff_hot | the same at ff, 1.89 V, 125 C, passives low | | | 3.107, 3.700; 45.8; 1.667; 5.19 | as above | osc | met (3.1255 GHz and 2.056 V with the previous set point) |
 | osc_dead_bands | band runs whose swing falls with the tails at full current | 0 | 8 (bands 56 to 63 at the window's low end) | 0 | at most 0 | osc | open at ss_hot (project row) |
 | osc_dead_bands_ss_cold, osc_dead_bands_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 0 | 0 | at most 0 | osc | met (project rows) |
+| osc_unsettled_runs | band runs whose amplitude loop is still moving when read (integrator over 1.5 mV in 4 ns, tails not at full current) | 30 of 138 | 61 of 130 | 7 of 138 | at most 0 | osc | open (project row) |
+| osc_unsettled_runs_ss_cold, _ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 32 of 138 | 7 of 138 | at most 0 | osc | open (project rows) |
 | drift_reach | varactor reach left after drift from -40 to 125 C, MHz | -33.4 | -30.0 | -47.3 | at least 0 | osc | open (project row) |
 | tail_ratio | tail sensitivity, split over merged, band nearest 3.2 GHz | 0.203 | 0.308 | 0.206 | at most 0.5 (stretch 0.333) | tail | met, stretch met |
 | tail_ratio_ss_cold, tail_ratio_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 0.224 | 0.474 | at most 0.5 | tail | met (the ff_hot run gave no value with the previous set point) |
 | tail_ratio_mismatch | worst of six seeds at tt | 0.206 | | | at most 0.5 | tail | met |
-| bandwidth | closed-loop -3 dB bandwidth, MHz (model) | 2.48 | 2.31 | 2.46 | 1 to 4 | loopgain | met |
-| phase_margin | phase margin, degrees (model) | 61.4 | 63.4 | 59.7 | at least 55 | loopgain | met |
-| lock_time | enable to lock, band search included, us (model) | 64.17 | 53.84 | 53.85 | at most 80 | model | met |
-| selftest_detect | a divided clock 0.5 % off flagged after, us (model) | 4.06 | 4.06 | 4.06 | at most 10 | model | met |
+| bandwidth | closed-loop -3 dB bandwidth, MHz (model, with the settled Kvco) | 3.24 | 2.66 | 3.12 | 1 to 4 | loopgain | met (2.48, 2.31, 2.46 with the start-up Kvco) |
+| phase_margin | phase margin, degrees (model) | 59.0 | 62.7 | 58.6 | at least 55 | loopgain | met |
+| lock_time | enable to lock, band search included, us (model) | 64.17 | 53.85 | 53.85 | at most 80 | model | met |
+| selftest_detect | a divided clock 0.5 % off flagged after, us (model) | 4.05 | 4.05 | 4.05 | at most 10 | model | met |
 | selftest_quiet | flags over 1 ms of lock (model) | 0 | 0 | 0 | at most 0 | model | met |
 | temp_track | lock or out_en drops over both ramps (model) | 0 | 0 | 0 | at most 0 | model | met |
-| walk_period_model | period change margin during walks, % (model) | 0.065 | 0.022 | 0.062 | at least 0 | model | met (project row; -0.155 at ss_hot with the old bank fit) |
-| walk_period | period change margin, worst of 31 to 32, 32 to 31 and 31 to 30, % | -0.328 | -0.512 | -0.228 | at least 0 | walk | open, no pulse lost |
-| lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | 1 | 1 | 0 | at least 1 | loop | open at ff_cold (see below) |
-|  | settled error before the step, last and worst of 50 cycles, ps | -9.8, 10.3 | -17.1, 17.1 | -6.6, 6.6 | within 20 | loop, settling run |  |
-|  | drift the two transistor runs share, ps a cycle | 0.50 | -0.04 | -2.25 | within 2 | loop, transistor runs |  |
-|  | C1 charged more in the late run, mV | 5.65 | 4.24 | 7.27 | above 0 | loop, transistor runs |  |
+| walk_period_model | period change margin during walks, % (model) | 0.103 | 0.071 | 0.060 | at least 0 | model | met (project row) |
+| walk_period | period change margin, worst of 31 to 32, 32 to 31 and 31 to 30, one switching phase a walk, % | -0.049 | -0.595 | -0.477 | at least 0 | walk | out of reach for a binary bank (locked, with three recorded attempts), printed; no pulse lost |
+| lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | no value | 1 (single run) | 1 (single run) | at least 1 | loop | open: the tt run stops at the held run's settled check (see below and `signoff/pending`) |
+|  | settled error before the step, last and worst of 50 cycles, ps |  | -15.5 (single run) | -6.6 (single run) | within 20 | loop, settling run |  |
+|  | drift the two transistor runs share, ps a cycle |  | -0.14 (single run) | -0.16 (single run) | within 2 | loop, transistor runs |  |
+|  | opening error of the late and early runs, ps |  | -1.21, -1.22 (single run) | +2.15, +2.13 (single run) | within 5 | loop, transistor runs |  |
+|  | Kvco at the lock band: loop fit, loopgain's and the model bench's measurement, MHz/V | loopgain 80.2 alone | 69.1, 69.6, 69.6 (single run) | 75.8, 75.5, 75.5 (single run) | within 5 % of each other | loop |  |
+|  | C1 charged more in the late run, mV |  | 3.71 (single run) | 7.20 (single run) | above 0 | loop, transistor runs |  |
 |  | the logic's lock flag through d_cosim | 1 | 1 | 1 |  | loop, settling run |  |
-| model_agreement | largest step-response difference from the model, % of the step | 7.51 | 6.91 | 9.17 | at most 20 | loop | met |
-| power | supply power of the analog blocks in lock, mW | 15.8 | | | at most 30 at tt | loop, transistor runs | met |
-| logic_failures, logic_cases, reset_unknowns | failed checks, cases, unknown outputs after reset | 0, 46, 0 |  |  | 0, at least 6, 0 | logic | met |
+| model_agreement | largest step-response difference from the model, % of the step | no value | 7.98 (single run) | 8.81 (single run) | at most 20 | loop | met |
+| power | supply power of the analog blocks in lock, mW | no value (14.4 in a single run) | | | at most 30 at tt | loop, transistor runs | met |
+| logic_failures, logic_cases, reset_unknowns | failed checks, cases, unknown outputs after reset | 0, 60, 0 (3 cases listed as misses, 6 checks) |  |  | 0, at least 6, 0 | logic | met; the listed misses are in `signoff/pending` |
 | core_cover | margin by which the extracted drawn core covers 3.12 to 3.28 GHz, MHz (merged extraction) | +30.7 | no value (band 63 decays; band 0 gives -103.5) | +171.8 | at least 0 | core, vco_core configuration | open |
 | ref_spur rows, jitter | | | | | | spur, noise | not built |
 | flow rows, power_total_mw | | | | | | flow | not built |
 
-`lock_corners` misses at ff_cold on the drift that the two ten-cycle transistor runs share, -2.25 ps a cycle against a limit of 2, while the settled error, the correction's sign and the model's agreement are met. The loop bench now runs the held run and both ten-cycle runs at one 5 ps step limit, makes the held run again at the lock point it shows when that lies more than 10 mV from the first, and takes the Verilog-A oscillator's slope from the two held runs. At the previous landing the held run sat where oscillator-alone runs put 3.2 GHz, 50 mV from where the whole top runs at 3.2 GHz at ff_cold, and the oscillator-alone runs read the slope as 56 MHz/V against 76 MHz/V between two held runs, so the settling run locked where the transistors did not run at 3.2 GHz; the drift read -3.9 ps a cycle. With the fit now within about 13 mV of a held run at 3.199 GHz, both ten-cycle runs still open about 14 ps later than the settled error plus their 50 ps offset and then drift together, which is about 0.7 MHz of frequency error in the transistor runs. The pump's behaviour once pump_en rises (the driver skew and both switches briefly off, T3 and T9 of the design review) is the next suspect, and its repair comes with the spur bench.
+Every short transistor run of the core starts from a settled amplitude state and checks it before it measures (design review Y17 and Y18). The integrating amplitude loop takes 50 to 100 ns to settle after a kick, and runs that ended before it acted read Kvco 25 to 38 % low and opened the ten-cycle runs 26 ps late at ff_cold. `benches/settled.py` makes a state from a run of the oscillator alone at the band and vctrl, with the integrator preset to 0.6 V and run again from the state it reached until it rests (at most three runs), and writes its integrator, steal node, tail gate, peak, replica, sources and varactor nodes as `.ic` lines with a kick scaled to its swing. A state is regulated when the peak sits within 20 mV of the replica and neither the integrator nor the swing moved over its last 5 ns, and its swing there is the set point. A run started from it must hold its swing within 2 % of the set point, and its integrator must move less than would shift the swing by 1 %, at the sensitivity read from the settled run's own trajectory (less the part that follows vctrl in the ten-cycle runs); a run that fails fails its bench. Every state at another vctrl is made the same way from the operating point, because the varactor bias recovers from the swing's push over about 150 ns behind 280 kohm, and states of different ages read a false curvature that the fit refused at ff_cold. The loop bench's held run and both ten-cycle runs start this way (the ten-cycle runs from the held run's end state), and `locked` also bounds each ten-cycle run's opening error at 5 ps. At the previous landing the ten-cycle runs at ff_cold opened with the swing still falling from its start-up level and drifted -2.25 ps a cycle together; the pump, which had been suspected, was not the cause. loopgain, the model bench and the loop's fit take Kvco at the lock band from settled states, and the loop bench also runs loopgain's and the model bench's own measurements at its band and fails when any two differ by more than 5 %. The model bench scales its band table about vdd/2 to the settled Kvco at the lock band. The osc bench, the walk bench and the core bench of the drawn configuration hold a run to the loop's rest point read from the integrator's rate (under 1.5 mV in 4 ns, about 2 % of the swing, with the peak within 20 mV of the replica) or accept it at full current. The osc bench cannot settle each of its 138 band runs within its budget yet, because each band runs 7 to 10 ns from the presets its neighbour left and the chain lags the bands' need, so it counts the runs still moving in `osc_unsettled_runs`, which is open.
 
-Bench CPU time a run, against the plan's budget. The command benches print their own; osc is a plain deck, timed by hand in single `signoff sim` runs. osc stays over its line, because it holds an integrating amplitude loop that must settle in every band, and the tail bench's slow and cold run took 1.66. In this CI run the loop, loopgain and model benches also ran over their lines at some corners, on the same simulations that took 19.7, 2.8 and 8.8 CPU minutes at tt at the previous landing, so about 30 % of it is the machine's speed. The walk bench's CPU time is now printed by the bench. The tail bench now runs the regulated core and the two open cores as two decks, which took its CPU time at tt on the schematic from 3.76 to 1.71 minutes in single runs with the machine's load average near 7.
+Bench CPU time a run in the CI run above, against the plan's budgets. This machine ran identical decks at 2.1 to 2.8 times the CPU time of the previous landing's CI run: the tail bench, unchanged, took 3.4 to 4.6 CPU minutes a run against 1.27 to 1.66, and the loop bench's settling run, unchanged, 21.7 to 25.9 in single runs against 9.4 to 9.8. The whole CI run is therefore far over 200 CPU minutes on this machine, and every bench is over its line. The settled starts cost the walk bench a settling run of band 31 (about 40 % more simulated time), loopgain and the model bench three settled states each, and saved the loop bench one of its two held runs and about a third of each ten-cycle run.
 
 | Bench | CPU minutes a run | Budget | Source |
 |---|---|---|---|
-| osc | 6.1 at tt and 5.9 at ss_hot with the dead-band count (load average 5 to 7 on 8 cores); before it 6.5 at ff, 1.89 V, 125 C and 7.1 to 7.3 at tt | 5 | single runs |
-| tail | 1.27 to 1.66 (eleven runs; 2.2 to 2.5 with one deck at the previous landing); 2.0 to 3.0 on the merged extraction in single runs | 1.5 | CI run |
-| walk | 1.41, 1.44, 1.53; 2.56, 2.17, 3.32 on the merged extraction of a trial bank in single runs | 2 | CI run |
-| loop | 27.6, 26.0, 27.4 (19.7, 18.9, 20.5 at the previous landing with the same runs: two held runs of 3.7 to 3.8, the settling run 9.4 to 9.8 and two ten-cycle runs of about 4 each) | 25 | CI run |
-| loopgain | 3.2, 2.1, 2.7 | 3 | CI run |
-| model | 10.1, 7.5, 9.9 | 10 | CI run |
-| core (drawn core) | 0.43 at tt on the merged extraction and 1.21 on Magic's netlist; 2.2, 4.0, 3.4 on Magic's netlist at the previous landing | 4 | single runs |
+| osc | not printed (a plain deck); 13 to 25 in single runs on this machine | 5 | single runs |
+| tail | 3.4 to 4.6 (eleven runs) | 1.5 | CI run |
+| walk | 6.3, 5.9, 6.4 | 3 with its phases | CI run |
+| loop | 48.6, 42.4, 54.3 in single runs during the work (settling run 24.0, 21.7, 25.9 of it) | 18 | single runs |
+| loopgain | 8.9, 8.0, 9.0 | 2.5 | CI run |
+| model | 36.7, 27.8, 38.2 | 5 | CI run |
+| logic | about 2 | 1 | single run |
+| core (drawn core) | 2 to 4 in single runs | 3 | single runs |
 
 The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passives and at ff, 1.89 V, 125 C with low passives. `drift_reach` and `walk_period_model` are the project's own rows. The oscillator's tuning curves are in `doc/plots/tuning.png` and the lock transient in `doc/plots/lock_transient.png`, both drawn from the tt runs of the CI run above, and the datasheet gives Kvco, the step and the amplitude at every corner and crossing.
 
-The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. The model sees a walk only as a change of tuning curve, so its `walk_period_model` row judges the loop's response alone, and the transistor walk bench judges the hit on the tank. Each bank bit has a pull device on each switch drain, gated with its switch, that takes the drains to a regulated on-state rail (von, near 0.6 V) within an output period, and two nmos return the bit's bias resistors to von when it is on and to voff (near 0.39 V) when it is off, so no DC current flows through them. A switch's gate edge moves its drains by about the two rails' difference, so the drains land near their new rail by themselves. With this bank a walk across the major carry (31 to 32 and back) loses no output pulse, where the calibrated loop's bank lost pulses at ss_hot, but one period still moves by up to about 0.9 %, against a step share of 0.3 to 0.5 %: one period moves 4 to 5 ps at the switching, and the frequency overshoots the new band for about 5 ns. That is the open `walk_period` row. Until it is mended, CTRL.track_hold lets the integrator hold a walk, and a walk across a major carry should be expected to move one output period by up to 1 %. The walk bench writes each of its runs as a deck of its own and runs it through the varactor retry that the tail bench also uses (the whole deck again with every step limit 0.8 times finer, at most three times), and every deck of a run takes the step level that the walk itself needed, because the step alone moves band 31's period by about 0.035 %. The walk holds band 31 for its first 30 ns, which stands in for the separate settled run of band 31.
+The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. The model sees a walk only as a change of tuning curve, so its `walk_period_model` row judges the loop's response alone, and the transistor walk bench judges the hit on the tank. Each bank bit has a pull device on each switch drain, gated with its switch, that takes the drains to a regulated on-state rail (von, near 0.6 V) within an output period, and two nmos return the bit's bias resistors to von when it is on and to voff (near 0.39 V) when it is off, so no DC current flows through them. A switch's gate edge moves its drains by about the two rails' difference, so the drains land near their new rail by themselves. With this bank a walk across the major carry (31 to 32 and back) loses no output pulse, where the calibrated loop's bank lost pulses at ss_hot. What remains is the binary bank's carry: the closing capacitors draw their charge from the tank, so one period moves by about the closing capacitance over twice the tank's, times the tank voltage across the switch at that instant, up to about 6 ps (1 % of clk1g6) at the worst switching phase (design review Y6 and Y8). The locked limits mark `walk_period` out of reach for a binary bank, with its three recorded attempts, and the row stays printed with its worst figure. A walk across a major carry should be expected to move one output period by up to 1 %, and CTRL.track_hold lets the integrator choose when a walk happens. The walk bench settles the amplitude loop first: a 100 ns run of band 31 at the walk's vctrl, run again from its own end state until the loop rests (at most three runs), gives the state (integrator, steal node, tail gate, peak, replica, sources, varactor gates and wells) that the walk and the single-band runs start from; the bench checks it before the first walk and prints the peak against the replica at each walk. With the loop settled the worst margins read -0.049, -0.595 and -0.477 % at tt, ss_hot and ff_cold (band 31 runs at full current at ss_hot), against -0.328, -0.512 and -0.228 % before. The bench still walks at one switching phase a walk, and the eight or more phases over two tank periods that the worst case needs come with the redrawn core. Each run is a deck of its own that goes through the varactor retry that the tail bench also uses (the whole deck again with every step limit 0.8 times finer, at most three times), and every deck of a run takes the step level that the walk itself needed, because the step alone moves band 31's period by about 0.035 %.
 
 The amplitude loop integrates, so the swing has no static error that follows the bias current. Its set point is 0.73 of the Vgs of a 512/0.5 nfet diode held in weak inversion by a feed of nominally ibias/32, so it holds over supply and falls about 28 % from slow and cold to fast and hot. That fall is what the crossings that pair temperature against the passives need: cold and slow, the swing must stay above the level where the merged-tail reference sits on its own peak of frequency against current, and hot and fast it must be low enough for the tail ratio and the pair's stress. The held swing runs from 0.59 V at ss, 1.71 V, -40 C to 0.53 V at ff, 1.89 V, 125 C (tail bench). After bias_en the set point and the swing settle within 1 % in 0.75 us at ss, 1.71 V, -40 C with high passives (`powerup` bench, schematic, run by hand), before the calibration's first band count at 2.1 us. The four crossings that the corners can't pair (the kit's res and cap corners against process and temperature) are run by hand and recorded in `doc/crossings.rst`; every osc and tail row holds at all four on this set point. At ss_hot the lowest bands (56 to 63) at the pump window's low end do not sustain oscillation with the tails at full current; the calibration never reaches them there, and the item is listed as `start_margin`.
 
