@@ -571,7 +571,7 @@ bound.
 Model figures
 -------------
 
-From the ``model`` bench: the band table fitted to a few transient bands at
+From the ``model`` bench of this landing's CI run: the band table fitted to a few transient bands at
 the corner, at its own temperature and at -40 and 125 C, the pump, filter,
 pfd and divider figures from block runs, then the C++ loop model with the
 Verilated logic (model).
@@ -585,12 +585,12 @@ Verilated logic (model).
      - ff_cold
    * - Lock time from enable, us
      - 64.2
-     - 53.8
+     - 53.9
      - 53.9
    * - Self-test detection of a 0.5 % error, us
-     - 4.06
-     - 4.06
-     - 4.06
+     - 4.05
+     - 4.05
+     - 4.05
    * - Self-test flags over 1 ms of lock
      - 0
      - 0
@@ -600,21 +600,25 @@ Verilated logic (model).
      - 0
      - 0
    * - Band walks, warming and cooling ramp
-     - 6, 7
-     - 2, 4
-     - 12, 12
+     - 5, 6
+     - 2, 3
+     - 11, 11
    * - Worst phase hit of a walk, ps
-     - 316
-     - 356
-     - 315
+     - 235
+     - 279
+     - 233
    * - Worst output period change, %
-     - 0.214
-     - 0.298
-     - 0.167
+     - 0.205
+     - 0.281
+     - 0.168
    * - Margin against one step's share plus 0.05 %, %
-     - 0.065
-     - 0.022
-     - 0.062
+     - 0.103
+     - 0.071
+     - 0.060
+
+The model's oscillator takes Kvco at the lock band from settled amplitude
+states (80.2, 68.9 and 71.9 MHz/V), and the band table, fitted to transient
+bands, is scaled about vdd/2 to it.
 
 Closed loop
 -----------
@@ -624,11 +628,21 @@ dividers fitted at that corner to the transistor oscillator, every other
 block on transistors and the Verilated logic through d_cosim, preset to the
 band and in ACQUIRE with LOCK_WINDOW at 4. It acquires from vctrl at
 mid-supply and takes a 500 ps phase step of the reference at 3.5 us. The
-Verilog-A fit takes its level, its slope and its fb_clk edge from two held
-runs of the ten-cycle deck itself, the second at the lock point that the
-first shows. The two ten-cycle runs put every block on
-transistors, start at vctrl and C1 just before the step with fb_clk 50 ps
-late and early against the settled error, and give the power.
+Verilog-A fit takes its slope and curvature from settled amplitude states of
+the oscillator alone at vdd/2 and vdd/2 +- 0.1 V, and its level and fb_clk
+edge from one held run of the ten-cycle deck itself, started settled. The two
+ten-cycle runs put every block on transistors, start from the held run's end
+state at vctrl and C1 just before the step with fb_clk 50 ps late and early
+against the settled error, and give the power. Each checks its swing against
+the set point before it is judged, and ``locked`` bounds its opening error at
+5 ps.
+
+The figures below are from single runs during the work, on earlier ways of
+making the settled states. On this landing's code the bench stops at tt on
+the held run's check: the swing holds within 0.2 % of the set point, but the
+integrator moves 1.44 mV over the 40 ns judged against 1.36 mV allowed,
+because the judged window opens inside the restart's recovery. The loop's
+rows at tt have no value until that is mended.
 
 .. list-table::
    :header-rows: 1
@@ -640,49 +654,46 @@ late and early against the settled error, and give the power.
    * - locked
      - 1
      - 1
-     - 0
+     - 1
    * - Band
      - 24
      - 11
      - 41
    * - Settled error before the step, fb_clk minus ref_clk, ps
      - -9.8
-     - -17.1
+     - -15.5
      - -6.6
-   * - Logic's lock flag, and when it rose (us)
-     - 1, 0.43
-     - 1, 0.43
-     - 1, 0.43
+   * - Opening error of the late and early runs, ps
+     - -0.10, -0.09
+     - -1.21, -1.22
+     - +2.15, +2.13
    * - Drift the ten-cycle runs share, ps a cycle
-     - 0.50
-     - -0.04
-     - -2.25
+     - -0.46
+     - -0.14
+     - -0.16
    * - C1 charged more in the late run, mV
-     - 5.65
-     - 4.24
-     - 7.27
+     - 5.11
+     - 3.71
+     - 7.20
+   * - Kvco: the fit, loopgain's and the model bench's measurement, MHz/V
+     - 81.8, 78.3, 78.3
+     - 69.1, 69.6, 69.6
+     - 75.8, 75.5, 75.5
    * - Largest step-response difference from the model, % of the step
-     - 7.5
-     - 6.9
-     - 9.2
+     - 6.8
+     - 8.0
+     - 8.8
    * - Supply power of the analog blocks, mW
-     - 15.8
-     - 16.6
+     - 14.4
+     - 14.4
      - 14.4
    * - Bench CPU time, minutes
-     - 27.6
-     - 26.0
-     - 27.4
+     - 48.6
+     - 42.4
+     - 54.3
 
-At ff_cold the two ten-cycle runs share a drift of -2.25 ps a cycle, against
-the 2 ps that ``locked`` allows, so ``locked`` is 0 there. Both runs open
-about 14 ps later than the settled error plus their offset and then drift
-together, about 0.7 MHz of frequency error in the transistor runs. The
-settling run holds lock at every corner.
-
-The lock transient at tt, with the model's response to the same step, is in
-``doc/plots/lock_transient.png``, drawn from the tt loop run of this landing's
-CI run.
+The lock transient at tt in ``doc/plots/lock_transient.png`` is from the
+previous landing's CI run, with the start-up swing; it has not been redrawn.
 
 Not yet measured
 ----------------
