@@ -72,7 +72,7 @@ Bench CPU time a run in the CI run above, against the plan's budgets. This machi
 | logic | about 2 | 1 | single run |
 | core (drawn core) | 2 to 4 in single runs | 3 | single runs |
 
-The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passives and at ff, 1.89 V, 125 C with low passives. `drift_reach` and `walk_period_model` are the project's own rows. The oscillator's tuning curves are in `doc/plots/tuning.png` and the lock transient in `doc/plots/lock_transient.png`, both drawn from the tt runs of the CI run above, and the datasheet gives Kvco, the step and the amplitude at every corner and crossing.
+The crossing rows run the oscillator bench at ss, 1.71 V, -40 C with high passives and at ff, 1.89 V, 125 C with low passives. `drift_reach` and `walk_period_model` are the project's own rows. The oscillator's tuning curves are in `doc/plots/tuning.png` and the lock transient in `doc/plots/lock_transient.png`, both drawn from the tt runs of the previous landing's CI run (the osc figures are unchanged; the lock transient was made with the start-up swing and has not been redrawn), and the datasheet gives Kvco, the step and the amplitude at every corner and crossing.
 
 The band drifts 39 to 70 MHz from -40 to 125 C at a fixed vctrl, more than the varactor reaches, so in lock the logic walks the band one code when vwin shows vctrl more than 0.3 V from mid-supply. The model's ramps (165 C in 1 ms, both ways, at each corner's process and supply) lose no lock. The model sees a walk only as a change of tuning curve, so its `walk_period_model` row judges the loop's response alone, and the transistor walk bench judges the hit on the tank. Each bank bit has a pull device on each switch drain, gated with its switch, that takes the drains to a regulated on-state rail (von, near 0.6 V) within an output period, and two nmos return the bit's bias resistors to von when it is on and to voff (near 0.39 V) when it is off, so no DC current flows through them. A switch's gate edge moves its drains by about the two rails' difference, so the drains land near their new rail by themselves. With this bank a walk across the major carry (31 to 32 and back) loses no output pulse, where the calibrated loop's bank lost pulses at ss_hot. What remains is the binary bank's carry: the closing capacitors draw their charge from the tank, so one period moves by about the closing capacitance over twice the tank's, times the tank voltage across the switch at that instant, up to about 6 ps (1 % of clk1g6) at the worst switching phase (design review Y6 and Y8). The locked limits mark `walk_period` out of reach for a binary bank, with its three recorded attempts, and the row stays printed with its worst figure. A walk across a major carry should be expected to move one output period by up to 1 %, and CTRL.track_hold lets the integrator choose when a walk happens. The walk bench settles the amplitude loop first: a 100 ns run of band 31 at the walk's vctrl, run again from its own end state until the loop rests (at most three runs), gives the state (integrator, steal node, tail gate, peak, replica, sources, varactor gates and wells) that the walk and the single-band runs start from; the bench checks it before the first walk and prints the peak against the replica at each walk. With the loop settled the worst margins read -0.049, -0.595 and -0.477 % at tt, ss_hot and ff_cold (band 31 runs at full current at ss_hot), against -0.328, -0.512 and -0.228 % before. The bench still walks at one switching phase a walk, and the eight or more phases over two tank periods that the worst case needs come with the redrawn core. Each run is a deck of its own that goes through the varactor retry that the tail bench also uses (the whole deck again with every step limit 0.8 times finer, at most three times), and every deck of a run takes the step level that the walk itself needed, because the step alone moves band 31's period by about 0.035 %.
 
