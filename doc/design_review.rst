@@ -741,7 +741,10 @@ core, Y16 with the flow and Y19 with the model's comparison.
      - ``lock_typical`` and ``lock_corners``; the loop bench prints the opening
        errors and the shared drift (single runs on the schematic during the work:
        -0.10, -1.21 and +2.15 ps, -0.46, -0.14 and -0.16 ps a cycle at tt,
-       ss_hot and ff_cold, against -2.25 ps a cycle at ff_cold before).
+       ss_hot and ff_cold, against -2.25 ps a cycle at ff_cold before). On
+       this landing's code the bench stops at tt on the held run's check, whose
+       window opens inside the restart's recovery, and the loop's rows are
+       listed in the pending list..
    * - Y18
      - loopgain, the model bench and the loop's oscillator-alone runs read
        Kvco at the start-up swing: 57.05, 47.8 and 56.2 MHz/V at ff_cold
