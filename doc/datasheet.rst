@@ -637,8 +637,9 @@ against the settled error, and give the power. Each checks its swing against
 the set point before it is judged, and ``locked`` bounds its opening error at
 5 ps.
 
-The figures below are from single runs during the work, on earlier ways of
-making the settled states. On this landing's code the bench stops at tt on
+The ss_hot figures below are from this landing's CI run, and the tt and
+ff_cold ones from single runs during the work, on earlier ways of making the
+settled states. On this landing's code the bench stops at tt on
 the held run's check: the swing holds within 0.2 % of the set point, but the
 integrator moves 1.44 mV over the 40 ns judged against 1.36 mV allowed,
 because the judged window opens inside the restart's recovery. The loop's
@@ -661,15 +662,15 @@ rows at tt have no value until that is mended.
      - 41
    * - Settled error before the step, fb_clk minus ref_clk, ps
      - -9.8
-     - -15.5
+     - -15.4
      - -6.6
    * - Opening error of the late and early runs, ps
      - -0.10, -0.09
-     - -1.21, -1.22
+     - -0.98, -0.98
      - +2.15, +2.13
    * - Drift the ten-cycle runs share, ps a cycle
      - -0.46
-     - -0.14
+     - 0.22
      - -0.16
    * - C1 charged more in the late run, mV
      - 5.11
@@ -677,11 +678,11 @@ rows at tt have no value until that is mended.
      - 7.20
    * - Kvco: the fit, loopgain's and the model bench's measurement, MHz/V
      - 81.8, 78.3, 78.3
-     - 69.1, 69.6, 69.6
+     - 68.9, 69.1, 69.1
      - 75.8, 75.5, 75.5
    * - Largest step-response difference from the model, % of the step
      - 6.8
-     - 8.0
+     - 8.1
      - 8.8
    * - Supply power of the analog blocks, mW
      - 14.4
@@ -689,7 +690,7 @@ rows at tt have no value until that is mended.
      - 14.4
    * - Bench CPU time, minutes
      - 48.6
-     - 42.4
+     - 46.8
      - 54.3
 
 The lock transient at tt in ``doc/plots/lock_transient.png`` is from the
