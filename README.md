@@ -16,7 +16,7 @@ bias --> ibias_cp (fraction of vdd over an R1-matched resistor), ibias_vco
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner, except `core_cover`, which is from the extracted drawn core. The osc, tail, walk, loopgain, model and logic figures come from one `.ci/run` on a clean clone of this landing's code, made before its last commit to the code (which runs the two sign-off configurations side by side) and before its docs; the drawn core's had not come out when the docs were written and are from single runs of this code. The loop bench's figures at ss_hot are from the CI run, and at ff_cold from a single run during the work on an earlier way of making the settled states; at tt the loop bench stops on the held run's check. CI repeats every row at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
+Every figure below is from a schematic simulation in ngspice 45 of the SKY130 transistor netlists in `spice/`, with junction areas and estimated wire loads, or from the C++ loop model with the Verilated logic where the row says so, fed by block simulations at the same corner, except `core_cover`, which is from the extracted drawn core. The osc, tail, walk, loopgain, model and logic figures come from one `.ci/run` on a clean clone of this landing's code, made before its last commit to the code (which runs the two sign-off configurations side by side) and before its docs; the drawn core's had not come out when the docs were written and are from single runs of this code. The loop bench's figures at ss_hot are from the CI run, and at ff_cold also, where the bench then fails its Kvco agreement (78.7 MHz/V from the fit against 73.8 from the other two decks); at tt the loop bench stops on the held run's check. CI repeats every row at every landing. Rows that are not met are listed in `signoff/pending`, with the reason.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Bench | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,14 +43,14 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | temp_track | lock or out_en drops over both ramps (model) | 0 | 0 | 0 | at most 0 | model | met |
 | walk_period_model | period change margin during walks, % (model) | 0.103 | 0.071 | 0.060 | at least 0 | model | met (project row) |
 | walk_period | period change margin, worst of 31 to 32, 32 to 31 and 31 to 30, one switching phase a walk, % | -0.049 | -0.595 | -0.477 | at least 0 | walk | out of reach for a binary bank (locked, with three recorded attempts), printed; no pulse lost |
-| lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | no value | 1 | 1 (single run) | at least 1 | loop | open: the tt run stops at the held run's settled check (see below and `signoff/pending`) |
+| lock_typical, lock_corners | closed loop reaches and holds lock (`locked`) | no value | 1 | 1, but the bench fails its Kvco agreement (6.56 %) | at least 1 | loop | open: the tt run stops at the held run's settled check (see below and `signoff/pending`) |
 |  | settled error before the step, last and worst of 50 cycles, ps |  | -15.4 | -6.6 (single run) | within 20 | loop, settling run |  |
-|  | drift the two transistor runs share, ps a cycle |  | 0.22 | -0.16 (single run) | within 2 | loop, transistor runs |  |
-|  | opening error of the late and early runs, ps |  | -0.98, -0.98 | +2.15, +2.13 (single run) | within 5 | loop, transistor runs |  |
-|  | Kvco at the lock band: loop fit, loopgain's and the model bench's measurement, MHz/V | loopgain 80.2 alone | 68.9, 69.1, 69.1 | 75.8, 75.5, 75.5 (single run) | within 5 % of each other | loop |  |
+|  | drift the two transistor runs share, ps a cycle |  | 0.22 | -0.03 | within 2 | loop, transistor runs |  |
+|  | opening error of the late and early runs, ps |  | -0.98, -0.98 | +0.21, +0.20 | within 5 | loop, transistor runs |  |
+|  | Kvco at the lock band: loop fit, loopgain's and the model bench's measurement, MHz/V | loopgain 80.2 alone | 68.9, 69.1, 69.1 | 78.7, 73.8, 73.8 | within 5 % of each other | loop |  |
 |  | C1 charged more in the late run, mV |  | 3.71 | 7.20 (single run) | above 0 | loop, transistor runs |  |
 |  | the logic's lock flag through d_cosim | 1 | 1 | 1 |  | loop, settling run |  |
-| model_agreement | largest step-response difference from the model, % of the step | no value | 8.07 | 8.81 (single run) | at most 20 | loop | met |
+| model_agreement | largest step-response difference from the model, % of the step | no value | 8.07 | 10.7 (bench failed) | at most 20 | loop | met |
 | power | supply power of the analog blocks in lock, mW | no value (14.4 in a single run) | | | at most 30 at tt | loop, transistor runs | met |
 | logic_failures, logic_cases, reset_unknowns | failed checks, cases, unknown outputs after reset | 0, 60, 0 (3 cases listed as misses, 6 checks) |  |  | 0, at least 6, 0 | logic | met; the listed misses are in `signoff/pending` |
 | core_cover | margin by which the extracted drawn core covers 3.12 to 3.28 GHz, MHz (merged extraction) | +30.7 | no value (band 63 decays; band 0 gives -103.5) | +171.8 | at least 0 | core, vco_core configuration | open |
