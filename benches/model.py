@@ -547,26 +547,15 @@ def lock_state(corner, band, vctrl, start=None, name="settled", first=settled.NE
 
 
 def lock_kvco(corner, band, starts=None, name="settled"):
-    """f0 at vdd/2, Kvco and its curvature at the band, from the regulated ends of settled runs at
-    vdd/2 and vdd/2 -+ KVCO_STEP, all at one step level.
+    """f0 at vdd/2, Kvco and its curvature at the band, from settled runs at vdd/2 and
+    vdd/2 -+ KVCO_STEP (settled.lock_tuning); starts(vctrl) gives another bench's states."""
+    def make(vctrl, start, again, first, finer):
+        return lock_state(corner, band, vctrl, start, f"{name}_again" if again else name, first, finer)
 
-    Without starts each run starts from the operating point, so that the three have the same age:
-    the varactor bias recovers from the swing's push over about 150 ns, and states of different
-    ages read false curvature (93 MHz/V2 at ff_cold). starts(vctrl) gives another bench's settled state at each point, which the run there
-    starts from instead."""
-    middle = corner.vdd / 2
-    points = (middle, middle - KVCO_STEP, middle + KVCO_STEP)
-    if starts is None:
-        made = [lock_state(corner, band, vctrl, name=name) for vctrl in points]
-    else:
-        made = [lock_state(corner, band, vctrl, starts(vctrl), name, settled.SAME) for vctrl in points]
-    made = settled.at_one_level(made, lambda state, level: lock_state(corner, band, state.vctrl, state, f"{name}_again",
-                                                                      settled.SAME, level))
     try:
-        found = settled.tuning(made, KVCO_STEP)
+        return settled.lock_tuning(make, corner.vdd / 2, KVCO_STEP, starts)
     except settled.SettledError as error:
         raise BenchError(str(error)) from None
-    return found | {"states": made}
 
 
 def table_kvco(fit, band, middle):

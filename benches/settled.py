@@ -241,7 +241,7 @@ def settle(run, prefix, band, vctrl, first=FIRST, runs=RUNS, start=None, finer=0
         # read Kvco 4 % high), so such a run is never the last. The varactor nodes keep their late
         # means: held at the operating point instead, a second run at ff_cold sat 4 mV high and
         # read 93 MHz/V^2 of false curvature.
-        fresh = start is None and attempt == 0 or start is not None and attempt == 0 and start.vctrl != vctrl
+        fresh = attempt == 0 and (start is None or start.vctrl != vctrl)
         values = late["means"]
         gain *= aim / opening["swing"]
         aim = late["swing"]
@@ -336,3 +336,21 @@ def at_one_level(states, remake):
         finest = max(state.level for state in states)
         states = [state if state.level == finest else remake(state, finest) for state in states]
     return states
+
+
+def lock_tuning(make, middle, step, starts=None):
+    """f0 at middle, Kvco and its curvature, from the regulated ends of settled runs at middle and
+    middle -+ step, all at one step level, with the states themselves under "states".
+
+    make(vctrl, start, again, first, finer) makes one state. Without starts each run starts from
+    the operating point, so that the three have the same age: the varactor bias recovers from the
+    swing's push over about 150 ns, and states of different ages read false curvature (93 MHz/V2
+    at ff_cold). starts(vctrl) gives another bench's settled state at each point, which the run
+    there starts from instead, for SAME."""
+    points = (middle, middle - step, middle + step)
+    if starts is None:
+        made = [make(vctrl, None, False, NEARBY, 0) for vctrl in points]
+    else:
+        made = [make(vctrl, starts(vctrl), False, SAME, 0) for vctrl in points]
+    made = at_one_level(made, lambda state, level: make(state.vctrl, state, True, SAME, level))
+    return tuning(made, step) | {"states": made}

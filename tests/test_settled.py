@@ -280,3 +280,24 @@ def test_a_state_at_the_same_vctrl_from_another_deck_needs_one_run():
 
     found = settled.settle(run, PREFIX, 20, 0.9, first=settled.SAME, start=state())
     assert calls == [settled.SAME] and found.runs == 1
+
+
+@pytest.mark.parametrize("with_starts", [False, True])
+def test_lock_tuning_known_answer_and_where_each_run_starts(with_starts):
+    calls = []
+
+    def make(vctrl, start, again, first, finer):
+        calls.append((round(vctrl, 3), start, again, first, finer))
+        frequency = 3.2e9 + 70e6 * (vctrl - 0.9) - 30e6 * (vctrl - 0.9) ** 2
+        return settled.State(24, vctrl, {node: 0.5 for node in settled.NODES}, {}, 2.4, 14.0, frequency, 11e-3,
+                             -0.005, 1, 0)
+
+    starts = (lambda vctrl: f"start {vctrl:.1f}") if with_starts else None
+    found = settled.lock_tuning(make, 0.9, 0.1, starts)
+    assert found["kvco_hz_v"] == pytest.approx(70e6, rel=1e-6)
+    assert found["kvco2_hz_v2"] == pytest.approx(-30e6, rel=1e-6)
+    if with_starts:
+        assert calls == [(0.9, "start 0.9", False, settled.SAME, 0), (0.8, "start 0.8", False, settled.SAME, 0),
+                         (1.0, "start 1.0", False, settled.SAME, 0)]
+    else:
+        assert calls == [(vctrl, None, False, settled.NEARBY, 0) for vctrl in (0.9, 0.8, 1.0)]
