@@ -450,7 +450,17 @@ cml2cmos and div2, one ``signoff sim`` run a corner) reads 2.823 to
 3.311 GHz at tt and 2.943 to 3.452 GHz at ff_cold. At ss_hot band 0 reaches
 only 3.176 GHz, and band 63 at the window's low end does not oscillate: with
 the tails at full current its swing decays with a time constant of 38 to
-52 ns, on the schematic as well, and div2 stops dividing once it has fallen. The ``core`` bench simulates
+52 ns, on the schematic as well, and div2 stops dividing once it has fallen.
+The drawn core also falls short at ss, 1.71 V, -40 C with high passives,
+where band 0 reaches only 3.149 GHz (one ``signoff sim`` run of the ``core``
+bench at ss_hot and -40 C) against 3.311 GHz on the schematic. Band 0 is the
+fastest band and vdd - 0.40 V its fastest point, so at vdd/2, where the search
+holds vctrl, it runs more than CAL_LIMIT (12.5 MHz) under 3.2 GHz in both
+conditions. With the drawn core the band search therefore ends on band 0 and
+the logic goes to CAL_FAIL, and the PLL does not lock at ss_hot or at ss,
+1.71 V, -40 C with high passives. The oscillator, model and closed-loop
+figures of this datasheet at those two conditions are the schematic core's.
+The ``core`` bench simulates
 Magic's netlist with its identical parallel fingers merged into one instance
 each (316 devices for 573), which gives the same figures as the unmerged
 netlist at a third of its CPU time. The PLL's other figures below are still
@@ -459,7 +469,7 @@ from the schematic with estimated wire loads.
 Tail sensitivity
 ~~~~~~~~~~~~~~~~
 
-From the ``tail`` bench (schematic): the frequency change of the core for a 10 % step of its own measured tail current, up and down, over that of the same core with C1 removed and the tails merged, at the band nearest 3.2 GHz at the run's own condition and vdd/2, at the current that the regulated core draws from the bias block. The bench runs the regulated core and the two open cores as two decks, and cuts the open cores by net from the netlist of the core that it is given.
+From the ``tail`` bench (schematic): the frequency change of the core for a 10 % step of its own measured tail current, up and down, over that of the same core with C1 removed and the tails merged, at the band nearest 3.2 GHz at the run's own condition and vdd/2, at the current that the regulated core draws from the bias block. The step is made on ibias_vco through the core's own mirror with the amplitude loop opened, so the tail gate keeps its diode, pass device and capacitor. A repeat of the measurement must not hold the tail gate from a source. The bench runs the regulated core and the two open cores as two decks, and cuts the open cores by net from the netlist of the core that it is given.
 
 .. list-table::
    :header-rows: 1

@@ -21,11 +21,11 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | osc_fmin | lowest frequency of the bands that run, GHz | 2.893 | 2.863 (band 55; 2.813 with the dead bands read as running) | 3.022 | at most 3.12 | osc | met |
-| osc_fmax | highest frequency, GHz | 3.489 | 3.332 | 3.656 | at least 3.28 | osc | met |
+| osc_fmax | highest frequency, GHz | 3.489 | 3.332 | 3.656 | at least 3.28 | osc | met on the schematic core; fails with the drawn core at ss_hot, whose band 0 reaches 3.176 GHz (see core_cover) |
 | osc_overlap | smallest overlap of adjacent bands, MHz | 41.8 | 21.4 | 50.0 | at least 0 | osc | met |
 | osc_stress | largest device voltage, V | 1.631 | 1.492 | 1.607 | at most 1.95 | osc | met |
 | osc_span | smallest varactor span, band steps | 5.07 | 4.34 (4.28 with the dead bands) | 4.46 | at least 4 | osc | met |
-| osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | | 2.727, 3.311; 30.4; 1.656; 4.41 | | as above | osc | met |
+| osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | | 2.727, 3.311; 30.4; 1.656; 4.41 | | as above | osc | met on the schematic core; fails with the drawn core at ss_hot and ss, 1.71 V, -40 C (see core_cover): the drawn core's fmax is 3.149 GHz at ss, 1.71 V, -40 C and 3.176 at ss_hot |
 | osc_*_ff_hot | the same at ff, 1.89 V, 125 C, passives low | | | 3.107, 3.700; 45.8; 1.667; 5.19 | as above | osc | met (3.1255 GHz and 2.056 V with the previous set point) |
 | osc_dead_bands | band runs whose swing falls with the tails at full current | 0 | 8 (bands 56 to 63 at the window's low end) | 0 | at most 0 | osc | open at ss_hot (project row) |
 | osc_dead_bands_ss_cold, osc_dead_bands_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 0 | 0 | at most 0 | osc | met (project rows) |
@@ -37,9 +37,9 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | tail_ratio_mismatch | worst of six seeds at tt | 0.206 | | | at most 0.5 | tail | met |
 | bandwidth | closed-loop -3 dB bandwidth, MHz (model, with the settled Kvco) | 3.24 | 2.66 | 3.12 | 1 to 4 | loopgain | met (2.48, 2.31, 2.46 with the start-up Kvco) |
 | phase_margin | phase margin, degrees (model) | 59.0 | 62.7 | 58.6 | at least 55 | loopgain | met |
-| lock_time | enable to lock, band search included, us (model) | 64.17 | 53.85 | 53.85 | at most 80 | model | met |
-| selftest_detect | a divided clock 0.5 % off flagged after, us (model) | 4.05 | 4.05 | 4.05 | at most 10 | model | met |
-| selftest_quiet | flags over 1 ms of lock (model) | 0 | 0 | 0 | at most 0 | model | met |
+| lock_time | enable to lock, band search included, us (model) | 64.17 | 53.85 | 53.85 | at most 80 | model | met on the schematic core; fails with the drawn core at ss_hot and ss, 1.71 V, -40 C (see core_cover) |
+| selftest_detect | a divided clock 0.5 % off flagged after, us (model) | 4.05 | 4.05 | 4.05 | at most 10 | model | met on the schematic core; fails with the drawn core at ss_hot and ss, 1.71 V, -40 C (see core_cover) |
+| selftest_quiet | flags over 1 ms of lock (model) | 0 | 0 | 0 | at most 0 | model | met on the schematic core; fails with the drawn core at ss_hot and ss, 1.71 V, -40 C (see core_cover) |
 | temp_track | lock or out_en drops over both ramps (model) | 0 | 0 | 0 | at most 0 | model | met |
 | walk_period_model | period change margin during walks, % (model) | 0.103 | 0.071 | 0.060 | at least 0 | model | met (project row) |
 | walk_period | period change margin, worst of 31 to 32, 32 to 31 and 31 to 30, one switching phase a walk, % | -0.049 | -0.595 | -0.477 | at least 0 | walk | out of reach for a binary bank (locked, with three recorded attempts), printed; no pulse lost |
