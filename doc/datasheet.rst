@@ -458,13 +458,12 @@ fastest band and vdd - 0.40 V its fastest point, so at vdd/2, where the search
 holds vctrl, it runs more than CAL_LIMIT (12.5 MHz) under 3.2 GHz in both
 conditions. With the drawn core the band search therefore ends on band 0 and
 the logic goes to CAL_FAIL, and the PLL does not lock at ss_hot or at ss,
-1.71 V, -40 C with high passives. The oscillator, model and closed-loop
-figures of this datasheet at those two conditions are the schematic core's.
-The ``core`` bench simulates
-Magic's netlist with its identical parallel fingers merged into one instance
-each (316 devices for 573), which gives the same figures as the unmerged
-netlist at a third of its CPU time. The PLL's other figures below are still
-from the schematic with estimated wire loads.
+1.71 V, -40 C with high passives. The ``core`` bench simulates Magic's
+netlist with its identical parallel fingers merged into one instance each
+(316 devices for 573), which gives the same figures as the unmerged netlist
+at a third of its CPU time. The PLL's other figures in this datasheet are
+from the schematic with estimated wire loads, so the oscillator, model and
+closed-loop figures at those two conditions hold for the schematic core only.
 
 Tail sensitivity
 ~~~~~~~~~~~~~~~~

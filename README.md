@@ -25,7 +25,7 @@ Every figure below is from a schematic simulation in ngspice 45 of the SKY130 tr
 | osc_overlap | smallest overlap of adjacent bands, MHz | 41.8 | 21.4 | 50.0 | at least 0 | osc | met |
 | osc_stress | largest device voltage, V | 1.631 | 1.492 | 1.607 | at most 1.95 | osc | met |
 | osc_span | smallest varactor span, band steps | 5.07 | 4.34 (4.28 with the dead bands) | 4.46 | at least 4 | osc | met |
-| osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | | 2.727, 3.311; 30.4; 1.656; 4.41 | | as above | osc | met on the schematic core; fails with the drawn core at ss_hot and ss, 1.71 V, -40 C (see core_cover): the drawn core's fmax is 3.149 GHz at ss, 1.71 V, -40 C and 3.176 at ss_hot |
+| osc_*_ss_cold | fmin, fmax GHz; overlap MHz; stress V; span, at ss, 1.71 V, -40 C, passives high | | 2.727, 3.311; 30.4; 1.656; 4.41 | | as above | osc | met on the schematic core; fails with the drawn core at ss_hot and ss, 1.71 V, -40 C (see core_cover). The drawn core's fmax is 3.149 GHz at the crossing and 3.176 at ss_hot |
 | osc_*_ff_hot | the same at ff, 1.89 V, 125 C, passives low | | | 3.107, 3.700; 45.8; 1.667; 5.19 | as above | osc | met (3.1255 GHz and 2.056 V with the previous set point) |
 | osc_dead_bands | band runs whose swing falls with the tails at full current | 0 | 8 (bands 56 to 63 at the window's low end) | 0 | at most 0 | osc | open at ss_hot (project row) |
 | osc_dead_bands_ss_cold, osc_dead_bands_ff_hot | the same at ss, 1.71 V, -40 C, high and at ff, 1.89 V, 125 C, low | | 0 | 0 | at most 0 | osc | met (project rows) |
